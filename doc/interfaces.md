@@ -1,0 +1,81 @@
+# pinclock: block interfaces
+
+How the leaf cells meet: supplies, levels, loads and bias. Ports and functions are those of
+"pinclock: architecture", section Blocks; this page fixes what that table leaves to the designer,
+so that cells designed apart connect without a stage between them. Figures measured on the cells
+replace the targets here as the cells land; each names the run that gave it.
+
+## Supplies
+
+| Net | Level | Tolerance the cells must take | Feeds |
+|---|---|---|---|
+| vdd | 1.80 V (1.71 at ss, 1.89 at ff) | ±5%, with a 30 mV pp tone | ldo ×2, cp, comparator ×3, lvlshift (out side), clk_driver's last stage, the logic's receiver |
+| vosc | 1.40 V from ldo_osc | 1.36 to 1.44 V | osc_core, peak_det |
+| vclk | 1.40 V from ldo_clk | 1.36 to 1.44 V | ref_rx (detector path), pfd, tank_buf, div_cml2, cml2cmos ×2, div_tspc2 ×4, lvlshift (in side), clk_driver |
+| vss | 0 V | | everything; one substrate ground |
+
+## Bias
+
+`vbn` is the gate of the unit NMOS mirror device, **sky130_fd_pr__nfet_01v8 w=2 l=1 with its
+source on vss, carrying 20 µA**. Each ldo drives its own: `vbn_clk` from ldo_clk serves tank_buf,
+div_cml2, cp and the comparators; `vbn_osc` from ldo_osc serves peak_det. A cell copies the
+current with `m` units of that device (or with its own mirror fed from one unit); it never loads
+vbn with more than gate capacitance. A unit bench makes vbn with an ideal 20 µA into one
+diode-connected unit device.
+
+## Levels
+
+| Signal | Level | Notes |
+|---|---|---|
+| b0–b3, f0–f3, hold, en | 0 / vdd | from the logic; b0 and f0 are the least significant bits |
+| pgood, amp_ok, vt_lo, vt_hi, wide_out, div8_out, ref_dig | 0 / vdd | to the logic |
+| tp, tn | common mode about vosc/2, each node swinging up to the rails of vosc | the tank |
+| tank_buf op/on, div_cml2 op/on | CML on vclk, about 0.4–0.5 V swing below vclk | |
+| CMOS signals of the clock path | 0 / vclk | cml2cmos out, div_tspc2 q, ref_rx out, pfd outputs, lvlshift in |
+| ref pin | 100 MHz, 0 / vdd square with 100 ps edges (a CMOS crystal oscillator) | AC-coupled inside ref_rx |
+| clk_out | 0 / vdd, 3.2 GHz, into 200 fF | |
+
+## Connections (pinclock_analog)
+
+- ref → ref_rx (on vclk) → pfd.ref; ref → a second ref_rx on vdd → ref_dig, always on: it clocks
+  the three comparators and the logic, so that nothing that starts the regulators depends on vclk
+  (second review, case 2).
+- tank tp/tn → tank_buf → div_cml2 → cml2cmos → div_tspc2 ×4 → pfd.div (100 MHz). The second
+  div_tspc2's q (÷8 of the tank, 400 MHz) → lvlshift → div8_out.
+- tank_buf → a second cml2cmos → clk_driver → clk_out.
+- pfd up/upb/dn/dnb → lvlshift ×4 → cp. The oscillator's gain is negative (the varactor's
+  capacitance rises with vtune), so pfd.up (reference early, divided clock late) drives cp.dn,
+  which sinks Icp and lowers vtune, and pfd.dn drives cp.up (design review R5).
+- cp.out → lpf.in; lpf.vtune → osc_core.vtune and the window comparators.
+- peak_det vpk, vth → comparator amp_ok (inp = vpk, inn = vth).
+- vt_lo: comparator with inp = vlo, inn = vtune (1 when vtune is below 0.3 V); vt_hi: inp = vtune,
+  inn = vhi (1 when vtune is above 1.5 V).
+- cp.vref takes vclk: vclk is the regulators' reference times a fixed ratio, so Icp = k·vclk/Rcp
+  is the architecture's k·Vref/Rcp with another k.
+
+## Cell contracts
+
+| Cell | Drives, is driven by | Contract |
+|---|---|---|
+| coil | tank | 1.5 nH, series R = ωL/coil_q, 25 fF at each end; ideal elements |
+| osc_core | coil, tank_buf, peak_det | band code up = frequency up; 2.93–3.47 GHz over the bands at tt; each band ≥ 100 MHz over vtune 0.4–1.4 V; excess gain ≥ 3 at code 15 at every corner |
+| ldo | | vout = 1.40 V (subcircuit parameter); ldo_osc about 4 mA, ldo_clk up to 10 mA with switching loads; ≥ 0.25 V across the pass device at vdd = 1.695 V; en = 0: vout falls to 0, pgood = 0 |
+| ref_rx | ref pin | works on vclk and on vdd; duty cycle kept; delay insensitive to its rail's level |
+| pfd | ref_rx, last div_tspc2 | rising-edge detector; reset pulse ≈ 150 ps; wide latched and cleared at each reference edge |
+| lvlshift | pfd, div_tspc2 | 0/vclk in, 0/vdd out; passes 150 ps pulses and 400 MHz; equal delay for up and dn paths |
+| cp | lvlshift | up = 1 sources Icp into out, dn = 1 sinks it; Icp = 200 µA set by one subcircuit parameter; mismatch ≤ 2% over out = 0.4–1.4 V |
+| lpf | cp, osc_core | R1 C1 C2 R3 C3; hold = 1 ties in and vtune to vmid; vmid 0.9, vlo 0.3, vhi 1.5 V from vdd |
+| tank_buf | tank | ≤ 40 fF on each tank node |
+| div_cml2 | tank_buf | divides 2.6–4.0 GHz at every corner |
+| cml2cmos | CML | 0/vclk, duty 50 ± 5% at 1.6 and 3.2 GHz |
+| div_tspc2 | cml2cmos or div_tspc2 | first stage toggles to ≥ 2.1 GHz at both ss corners |
+| clk_driver | cml2cmos | 0/vdd into 200 fF at 3.2 GHz |
+| peak_det | tank | vpk − vth crosses 0 at the threshold amplitude; vth from a zero-amplitude replica plus a fixed fraction of vosc |
+| comparator | ref_dig | out = (inp > inn) sampled at each rising clk, held until the next; input common mode 0.25–1.55 V; offset ≤ 10 mV; kickback into a 7 kΩ, 0.15 pF node ≪ 16 mV |
+
+## Simulation cost
+
+The whole loop runs on transistors for about 400 ns at ≤ 6.25 ps a step (design review R12:
+12 CPU-minutes a corner). A device instance costs about 10 µs a time step, so every cell keeps
+its instance count low: parallel devices are one instance with `m`, and no cell adds a node
+without a DC path.
