@@ -1,0 +1,16 @@
+* lpf stand-in: the third-order filter in ideal elements, hold as a switch, an ideal ladder
+* ports: in vtune vss vdd hold vmid vlo vhi
+* The values are those of blocks/lpf.spice (see the derivation there).
+.subckt lpf in vtune vss vdd hold vmid vlo vhi r1=20k c1=18p c2=0.9p r3=10k c3=0.15p
+R1 in c1top {r1}
+C1 c1top vss {c1}
+C2 in vss {c2}
+R3 in vtune {r3}
+C3 vtune vss {c3}
+.model lpf_sw sw(vt=0.9 vh=0.05 ron=200 roff=1e12)
+Shin in vmid hold vss lpf_sw
+Shvt vtune vmid hold vss lpf_sw
+Bmid vmid vss V = {v(vdd,vss)/2}
+Blo vlo vss V = {v(vdd,vss)/6}
+Bhi vhi vss V = {v(vdd,vss)*5/6}
+.ends lpf
