@@ -30,7 +30,8 @@ xdut vdd 0 ref clk_out en en pgood_osc pgood_clk b0 b1 b2 b3 f0 f1 f2 f3 hold am
 Cadc clk_out 0 200f
 * noise stands in for a start from rest: 5 fC into one tank node
 Ikick 0 xdut.tp pulse(0 100u 0.2n 10p 10p 50p 1)
-.ic v(xdut.vtune)=@VT0@ v(xdut.cpout)=@VT0@ v(xdut.xlpf.c1top)=@VT0@
+.param vt0=@VT0@
+.ic v(xdut.vtune)={vt0} v(xdut.cpout)={vt0} v(xdut.xlpf.c1top)={vt0}
 .option method=trap klu
 .save v(ref) v(xdut.div) v(xdut.vtune) i(vdd) v(xdut.vosc) v(xdut.vclk) v(clk_out)
 .end

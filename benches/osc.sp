@@ -1,7 +1,7 @@
 * pinclock oscillator bench: the circuit of the band search, the gain trim and the band sweep
 * The oscillator on its regulator with its peak detector and amplitude comparator, and the tank
-* buffer as the tank's load on a second regulator that also carries the rest of the clock path's
-* budget (10 mA in all). benches/pll.py fills the @...@ fields and drives the runs: it sets the
+* buffer as the tank's load (on an ideal vclk: the clock regulator's own headroom run is
+* benches/ldo_headroom.sp, and it would only add devices to every time step here). benches/pll.py fills the @...@ fields and drives the runs: it sets the
 * band and finger sources and vtune between runs, and each run starts from rest, from the operating
 * point at its codes, with a 5 fC kick into one tank node standing in for noise (design review R10).
 .include @HEADER@
@@ -10,14 +10,12 @@
 Vdd vdd 0 {vdd}
 Ven en 0 {vdd}
 xldo_osc vdd 0 vosc vbn_osc en pgood_osc ldo
-xldo_clk vdd 0 vclk vbn_clk en pgood_clk ldo
-* the clock path's budget less the tank buffer's own 2 mA
-Iclk vclk 0 8m
+Vclk_rail vclk 0 1.40
 xcoil tp tn 0 coil
 xosc tp tn vosc 0 vtune b0 b1 b2 b3 f0 f1 f2 f3 osc_core
-xpk vosc 0 tp tn vpk vth peak_det
+xpk vosc 0 tp tn vpk vth vbn_osc peak_det
 xamp vdd 0 vpk vth clk amp_ok comparator
-xtb vclk 0 tp tn bp bn vbn_clk tank_buf
+xtb vclk 0 tp tn bp bn vbn_osc tank_buf
 Vtune vtune 0 0.9
 Vb0 b0 0 0
 Vb1 b1 0 0
@@ -32,6 +30,6 @@ Vclk clk 0 pulse(0 {vdd} 5n 100p 100p 4.9n 10n)
 Bvd vd 0 V = {v(tp) - v(tn)}
 Ikick 0 tp pulse(0 100u 0.2n 10p 10p 50p 1)
 .option method=trap klu
-.save v(vd) v(amp_ok) v(vpk) v(vth) v(vosc) v(vclk) v(vtune)
+.save v(vd) v(amp_ok) v(vpk) v(vth) v(vosc) v(vtune)
 
 .end

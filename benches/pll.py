@@ -28,7 +28,11 @@ TRIM_STEP = 10e-12     # amplitude runs: 31 a cycle, enough for an envelope
 KICK_FROM = 18e-9      # frequency runs: settled from rest by 18 ns, counted to 30 ns
 FREQ_LENGTH = 30e-9
 TRIM_SETTLE = 200e-9   # gain trim: each candidate settles 200 ns, then amp_ok 8 of 8 samples
-SYNC_EDGE = 4          # loop: the reference copies the divided clock up to its 4th rising edge
+SWEEP_SETTLE = 12e-9   # band sweep: from rest at vtune 0.4 V, settled by 12 ns (peak_det settles in 16 ns
+SWEEP_RAMP = 25e-9     # from rest at its trimmed code, the amplitude before it), then 0.4 to 1.4 V in 25 ns
+SYNC_EDGE = 6          # loop: the reference copies the divided clock up to its 6th rising edge,
+SYNC_TRIES = 3         # after at most two corrections of the starting vtune
+N_DIV = 32
 LOOP_CYCLES = 40
 
 
@@ -44,7 +48,8 @@ def environment():
 
 
 ERRORS = re.compile(r"^\s*(Error|ERROR|error:)|simulation\(s\) aborted|Timestep too small|iteration limit reached|"
-                    r"could not find a valid modelname|^Undefined parameter|Unable to open|no such vector|failed!$")
+                    r"could not find a valid modelname|^Undefined parameter|Unable to open|no such vector|failed!$|"
+                    r"^Too (few|many) parameters|interrupted due to error|no circuit loaded")
 
 
 class Ngspice:
@@ -181,18 +186,24 @@ class Oscillator:
         return band, f
 
     def sweep(self, band, fing):
-        """From rest at vtune 0.4 V, then vtune ramped to 1.4 V over 30 ns: frequency cycle by cycle."""
-        self.start(band, fing, [(0, 0.4), (15e-9, 0.4), (45e-9, 1.4)], 45e-9, STEP)
+        """From rest at vtune 0.4 V, then vtune ramped to 1.4 V: frequency cycle by cycle."""
+        end = SWEEP_SETTLE + SWEEP_RAMP
+        self.start(band, fing, [(0, 0.4), (SWEEP_SETTLE, 0.4), (end, 1.4)], end, STEP)
         self.sim(f"wrdata sweep{band}.txt v(vd) v(vtune)")
         t, (vd, vt) = read_columns(self.sim.folder / f"sweep{band}.txt", 2)
         edges = rising(t, vd, 0.0)
         middle = (edges[1:] + edges[:-1]) / 2
         return np.interp(middle, t, vt), 1 / np.diff(edges), middle
 
-    def headroom(self):
-        """Design review R7: at vdd = 1.695 V, full gain and the largest current, both regulators."""
-        self.start(0, 15, [(0, 0.9), (1, 0.9)], 40e-9, STEP, vdd=1.695)
-        return self.sim.measure("vosc_avg avg v(vosc) from=30n to=40n", "vclk_avg avg v(vclk) from=30n to=40n")
+def headroom():
+    """Design review R7: both regulators at vdd = 1.695 V with their full loads (benches/ldo_headroom.sp)."""
+    sim = Ngspice("ldo_headroom", {})
+    text = sim("op", "print v(vosc) v(vclk)")
+    sim.close()
+    found = dict(re.findall(r"(?m)^v\((vosc|vclk)\)\s+=\s+([-+0-9.eE]+)", text))
+    if len(found) != 2:
+        raise SimulationFailed(f"ldo_headroom printed no v(vosc) and v(vclk); see {sim.log.name}")
+    return float(found["vosc"]), float(found["vclk"])
 
 
 def tuning(vdd):
@@ -206,7 +217,7 @@ def tuning(vdd):
     lows, highs, slopes = [], [], []
     for b in range(16):
         v, f, t = osc.sweep(b, fing)
-        inside = (t > 15e-9) & (v >= 0.4) & (v <= 1.4)
+        inside = (t > SWEEP_SETTLE) & (v >= 0.4) & (v <= 1.4)
         if inside.sum() < 50:
             raise SimulationFailed(f"band {b}: only {inside.sum()} cycles with vtune inside 0.4-1.4 V")
         v, f = v[inside], f[inside]
@@ -222,7 +233,7 @@ def tuning(vdd):
     print(f"f_max_ghz = {highs[15] / 1e9:.4f}")
     print(f"overlap_min_mhz = {min(highs[b] - lows[b + 1] for b in range(15)) / 1e6:.2f}")
     print(f"kvco_min_mhz_v = {min(slopes):.2f}")
-    vosc, vclk = osc.headroom()
+    vosc, vclk = headroom()
     print(f"vosc_at_1v695 = {vosc:.4f}")
     print(f"vclk_at_1v695 = {vclk:.4f}")
     print(f"headroom_osc_v = {1.695 - vosc:.4f}")
@@ -254,17 +265,29 @@ def loop(vdd):
     print(f"finger_code = {fing}")
     print(f"fail_amp = {fail_amp}")
     print(f"no_margin = {no_margin}")
-    print(f"vtune_start_v = {vt0:.4f}")
+    print(f"vtune_osc_bench_v = {vt0:.4f}")
     print(f"kvco_at_start_mhz_v = {kvco / 1e6:.2f}")
     print(f"osc_runs = {runs}")
-    step = 0.5e-9
     fields = {"VT0": f"{vt0:.5f}", **{f"B{k}": vdd * ((band >> k) & 1) for k in range(4)},
               **{f"F{k}": vdd * ((fing >> k) & 1) for k in range(4)}}
     sim = Ngspice("loop", fields)
-    # run 1: the reference copies the divided clock; find the divided clock's SYNC_EDGE-th rise
-    sim(f"tran {STEP:g} {(SYNC_EDGE + 3) * REF_PERIOD:g} 0 {STEP:g}")
-    (sync,) = sim.measure(f"tsync when v(xdut.div)=0.7 rise={SYNC_EDGE}")
+    # run 1: the reference copies the divided clock, so the loop sees no error, to the SYNC_EDGE-th
+    # divided edge. The whole deck does not run at exactly the oscillator bench's frequency at vt0
+    # (the varactors' charge moves vtune as the tank starts), so the last divided period sets a new
+    # vt0 from the measured gain, and run 1 is repeated (at most SYNC_TRIES runs in all).
+    vt = vt0
+    for attempt in range(SYNC_TRIES):
+        sim("destroy all", f"alterparam vt0 = {vt:.5f}", "reset", f"tran {STEP:g} {(SYNC_EDGE + 0.6) * REF_PERIOD:g} 0 {STEP:g}")
+        before, sync = sim.measure(f"tbefore when v(xdut.div)=0.7 rise={SYNC_EDGE - 1}", f"tsync when v(xdut.div)=0.7 rise={SYNC_EDGE}")
+        error = N_DIV / (sync - before) - TARGET_HZ
+        if abs(error) < 2e-4 * TARGET_HZ or attempt == SYNC_TRIES - 1:
+            break
+        vt += error / abs(kvco)
+    print(f"vtune_start_v = {vt:.4f}")
+    print(f"start_error_ppm = {error / TARGET_HZ * 1e6:.0f}")
+    print(f"sync_runs = {attempt + 1}")
     # run 2: the same start; from the next edge on, the reference is late by the step
+    step = 0.5e-9
     first = sync + REF_PERIOD + step
     stop = first + (LOOP_CYCLES - SYNC_EDGE - 1) * REF_PERIOD + 2e-9
     sim("destroy all", "reset", f"alter vtsw dc = {sync + 3e-9:g}",

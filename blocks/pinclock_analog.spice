@@ -15,7 +15,7 @@ xldo_clk vdd vss vclk vbn_clk en_clk pgood_clk ldo
 * ---- oscillator, its coil, its amplitude detector ----
 xcoil tp tn vss coil
 xosc tp tn vosc vss vtune b0 b1 b2 b3 f0 f1 f2 f3 osc_core
-xpk vosc vss tp tn vpk vth peak_det
+xpk vosc vss tp tn vpk vth vbn_osc peak_det
 xamp vdd vss vpk vth ref_dig amp_ok comparator
 
 * ---- clock path on vclk: tank buffer, CML divide-by-2, four TSPC divide-by-2 (N = 32) ----
@@ -50,7 +50,7 @@ xls_wide vclk vdd vss wide wide_out lvlshift
 
 * ---- pump and filter; the pump's current reference is vclk, the regulators' reference times a
 *      fixed ratio ----
-xcp vdd vss cp_up cp_upb cp_dn cp_dnb cpout vbn_clk vclk cp
+xcp vdd vss cp_up cp_upb cp_dn cp_dnb cpout vbn_clk vclk cp icp=734u
 xlpf cpout vtune vss vdd hold vmid vlo vhi lpf
 
 * ---- vtune window (design review R4) ----

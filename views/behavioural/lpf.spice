@@ -1,7 +1,7 @@
 * lpf stand-in: the third-order filter in ideal elements, hold as a switch, an ideal ladder
 * ports: in vtune vss vdd hold vmid vlo vhi
 * The values are those of blocks/lpf.spice (see the derivation there).
-.subckt lpf in vtune vss vdd hold vmid vlo vhi r1=20k c1=18p c2=0.9p r3=10k c3=0.15p
+.subckt lpf in vtune vss vdd hold vmid vlo vhi r1=2.84k c1=137.8p c2=6.25p r3=1.36k c3=1.25p
 R1 in c1top {r1}
 C1 c1top vss {c1}
 C2 in vss {c2}

@@ -1,0 +1,22 @@
+# pinclock: the two commands (README) and the steps they are made of.
+# `make lock`: the main job, the whole loop on transistors at tt, and its plot.
+# `make test`: the project's sign-off run, then the list of what is still open.
+PYTHON ?= python3
+CONFIG := signoff/pinclock.toml
+RUNS := build/signoff/pinclock.sim
+
+.PHONY: setup lock tuning test
+setup:
+	$(PYTHON) -m pip install --quiet --no-cache-dir --disable-pip-version-check -r requirements.txt
+
+lock: setup
+	signoff sim $(CONFIG) loop --corner tt
+	$(PYTHON) doc/plots/plot.py lock $(RUNS).loop/spec/loop/tt doc/plots/lock_tt.png
+
+tuning: setup
+	signoff sim $(CONFIG) tuning --corner tt
+	$(PYTHON) doc/plots/plot.py tuning $(RUNS).tuning/spec/tuning/tt doc/plots/tuning_tt.png
+
+test: setup
+	@status=0; signoff run $(CONFIG) || status=$$?; \
+	echo "---- signoff/pending: what is not met or not built yet ----"; cat signoff/pending; exit $$status

@@ -1,0 +1,91 @@
+* ldo unit bench, ac: supply rejection at 1, 3, 10, 50 MHz; loop crossover and phase margin at 0.5, 4, 10 mA
+* Loop gain from two copies at the same operating point: T = Zout(ea held) / Zout(closed loop) - 1, where
+* in the second copy a 1 F capacitor from ea to vdd holds the amplifier output (it moves no dc).
+.lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
+.include ../../blocks/ldo.spice
+vdd vdd 0 dc {vdd} ac 0
+ven en 0 dc {vdd}
+xdut vdd 0 vout vbn en pgood ldo
+xol vdd 0 vout2 vbn2 en pgood2 ldo
+iload vout 0 dc 10m ac 1
+iload2 vout2 0 dc 10m ac 1
+cfrz xol.ea vdd 1
+.control
+set num_threads=1
+* load 0.5m
+alter iload dc=0.5m
+alter iload2 dc=0.5m
+alter iload ac=1
+alter iload2 ac=1
+alter vdd ac=0
+ac dec 40 10k 1g
+let t = v(vout2)/v(vout) - 1
+let tm = mag(t)
+let tp = 180/pi*cph(t)
+meas ac fu when tm=1 fall=1
+meas ac ph_u find tp at=fu
+let loop_fu_0p5ma_mhz = fu/1e6
+let loop_pm_0p5ma_deg = 180 + ph_u
+print loop_fu_0p5ma_mhz loop_pm_0p5ma_deg
+alter iload ac=0
+alter iload2 ac=0
+alter vdd ac=1
+ac dec 40 100k 100meg
+let ps = db(v(vout))
+meas ac psrr_1mhz_0p5ma_db find ps at=1e6
+meas ac psrr_3mhz_0p5ma_db find ps at=3e6
+meas ac psrr_10mhz_0p5ma_db find ps at=10e6
+meas ac psrr_50mhz_0p5ma_db find ps at=50e6
+meas ac psrr_worst_0p5ma_db max ps from=1e6 to=50e6
+* load 4m
+alter iload dc=4m
+alter iload2 dc=4m
+alter iload ac=1
+alter iload2 ac=1
+alter vdd ac=0
+ac dec 40 10k 1g
+let t = v(vout2)/v(vout) - 1
+let tm = mag(t)
+let tp = 180/pi*cph(t)
+meas ac fu when tm=1 fall=1
+meas ac ph_u find tp at=fu
+let loop_fu_4ma_mhz = fu/1e6
+let loop_pm_4ma_deg = 180 + ph_u
+print loop_fu_4ma_mhz loop_pm_4ma_deg
+alter iload ac=0
+alter iload2 ac=0
+alter vdd ac=1
+ac dec 40 100k 100meg
+let ps = db(v(vout))
+meas ac psrr_1mhz_4ma_db find ps at=1e6
+meas ac psrr_3mhz_4ma_db find ps at=3e6
+meas ac psrr_10mhz_4ma_db find ps at=10e6
+meas ac psrr_50mhz_4ma_db find ps at=50e6
+meas ac psrr_worst_4ma_db max ps from=1e6 to=50e6
+* load 10m
+alter iload dc=10m
+alter iload2 dc=10m
+alter iload ac=1
+alter iload2 ac=1
+alter vdd ac=0
+ac dec 40 10k 1g
+let t = v(vout2)/v(vout) - 1
+let tm = mag(t)
+let tp = 180/pi*cph(t)
+meas ac fu when tm=1 fall=1
+meas ac ph_u find tp at=fu
+let loop_fu_10ma_mhz = fu/1e6
+let loop_pm_10ma_deg = 180 + ph_u
+print loop_fu_10ma_mhz loop_pm_10ma_deg
+alter iload ac=0
+alter iload2 ac=0
+alter vdd ac=1
+ac dec 40 100k 100meg
+let ps = db(v(vout))
+meas ac psrr_1mhz_10ma_db find ps at=1e6
+meas ac psrr_3mhz_10ma_db find ps at=3e6
+meas ac psrr_10mhz_10ma_db find ps at=10e6
+meas ac psrr_50mhz_10ma_db find ps at=50e6
+meas ac psrr_worst_10ma_db max ps from=1e6 to=50e6
+.endc
+.end

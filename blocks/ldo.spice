@@ -1,0 +1,91 @@
+* ldo: PMOS-pass regulator with a beta-multiplier reference (see pinclock: architecture, section Supplies, reference and bias)
+* ports: vdd vss vout vbn en pgood
+* vout = vout_v (1.40 V) from vdd; vbn = gate of the unit mirror device (nfet_01v8 w=2 l=1) at 20 uA;
+* en = 1 (0/vdd) turns the pass on; pgood = 1 once vout is above about 95% of vout_v; pgood swings
+* 0/vout (1.40 V high, read as 1 by a vdd-domain input).
+* The reference and vbn run whenever vdd is up; en gates only the output.
+* Loop: error amplifier with a lag network (DC gain, flat mid band), native follower driving the pass
+* gate, 1.84 nF on the output as the dominant pole; cff makes the divider flat at high frequency.
+.subckt ldo vdd vss vout vbn en pgood vout_v=1.40
+
+* --- reference core: beta multiplier; xmn1 is the vbn unit device itself ---
+* unit device: 20 uA at tt (K = 8, RB = 8.35 kohm: dVgs = 0.164 V across RB)
+xmn1 vbn vbn vss vss sky130_fd_pr__nfet_01v8 w=2 l=1
+* K = 8 units: dVgs = Vov1*(1 - 1/sqrt(8)) = 0.65*Vov1
+xmn2 pg vbn sr vss sky130_fd_pr__nfet_01v8 w=2 l=1 m=8
+* RB: 230.7 ohm/um * (35 + 0.25) um + 221 ohm head = 8.35 kohm
+xrb sr vss vss sky130_fd_pr__res_high_po w=1.41 l=35
+* mirror: lvt keeps pg >= 0.85 V at ss_cold (|Vth| <= 0.67 V); l=4 for output resistance (line)
+xmpa pg pg vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=4 m=11
+xmpb vbn pg vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=4 m=11
+* start-up: gate on vref, which lags vbn by the filter: from power-up until vref has charged it feeds
+* about 1 uA into vbn (Vsg = pg = 1.0..1.3 V), whatever vbn does; running, Vsg = pg - vref =
+* 0.1..0.37 V against |Vth| >= 0.45 V (l = 2, body at vdd): well below 0.1% of the core current
+xmsu vbn vref pg vdd sky130_fd_pr__pfet_01v8_lvt w=0.5 l=2
+
+* --- reference filter: 1.0 Mohm * 9.8 pF = 16 kHz, a decade below the 0.3 MHz noise band ---
+xrf vbn vref vss sky130_fd_pr__res_high_po w=0.35 l=1000
+xcf vref vss sky130_fd_pr__cap_mim_m3_1 w=70 l=70
+
+* --- error amplifier: one-unit tail (18 uA at tt), NMOS pair with a mirror load ---
+* fb side 11 times wider: in weak inversion fb settles n*kT/q*ln(11) = 0.11 V below vref, a
+* PTAT step that cancels the +0.26 mV/K of vbn (unit device above its zero-TC current)
+xmea da fb tail vss sky130_fd_pr__nfet_01v8_lvt w=10 l=1 m=11
+xmeb ea vref tail vss sky130_fd_pr__nfet_01v8_lvt w=10 l=1
+* mirror: small (w=2 l=2) so its pole stays above 100 MHz
+xmed da da vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=2
+xmeo ea da vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=2
+* tail: one unit on vbn (18 uA at tt: 0.28 V across it)
+xmet tail vbn vss vss sky130_fd_pr__nfet_01v8 w=2 l=1
+* lag network to vdd: mid-band gain Gm*Rz = 0.19 mS * 35.6 kohm = 6.6, zero at 1/(2 pi Rz Cz) =
+* 1/(2 pi 35.6 kohm 4.05 pF) = 1.1 MHz; tied to vdd so that ea follows the supply
+xrz ea zc vss sky130_fd_pr__res_high_po w=0.35 l=35
+xcz zc vdd sky130_fd_pr__cap_mim_m3_1 w=45 l=45
+
+* --- gate buffer: native follower (Vgs = -0.2..+0.1 V), so ea stays inside 0.45..1.6 V while gp
+* spans 0.5 V (ss_cold, 10 mA) to 1.6 V (no load); 40 um so that gp reaches vdd - 0.1 V at no load
+xmf vdd ea gp vss sky130_fd_pr__nfet_03v3_nvt w=10 l=0.5 m=4
+* 60 uA (3 units): gm = 1.25 mS against 0.95 pF of pass gate plus wiring, pole above 100 MHz
+xmfs gp vbn vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 m=3
+
+* --- pass and output capacitor ---
+* W = 1000 um: 10 mA at ss_cold, vdd = 1.695 V with gp = 0.53 V; Vds = 0.30 V > Vdsat = 0.20 V
+xmp vout gp vdd vdd sky130_fd_pr__pfet_01v8 w=5 l=0.15 m=200
+* MOS capacitor: 7.7 fF/um2 * 238000 um2 = 1.84 nF at 1.4 V, the dominant pole
+xco vss vout vss vss sky130_fd_pr__nfet_01v8 w=20 l=10 m=1190
+
+* --- divider: vout - r1 - tap - r2 - fb - r3 - vss, 19 uA; each resistor is 230.7 ohm per um of
+* (l + 1.205 um), the 1.205 um being the ends; fb = 0.7612 V at vout = 1.40 V; r1 follows vout_v
+xr1 vout tap vss sky130_fd_pr__res_high_po w=1.41 l={173.205*(vout_v/0.7612-1)-10.818}
+* r2 = 5.55% of r3: tap sits 5.55% above fb, which sets the pgood threshold near 95% of vout
+xr2 tap fb vss sky130_fd_pr__res_high_po w=1.41 l=8.408
+* r3: 230.7 ohm/um * 173.2 um = 40 kohm
+xr3 fb vss vss sky130_fd_pr__res_high_po w=1.41 l=172
+* cff = 8.2 pF: the divider is flat above 0.6 MHz, which removes the pole of fb (18 kohm with the
+* 0.5 pF of the wide input device) and lowers the amplifier's noise gain from 1.84 to 1
+xcff vout fb sky130_fd_pr__cap_mim_m3_1 w=64 l=64
+* supply feed-forward: 0.29 pF from vdd against the 9.0 pF at fb puts 3.2% of the ripple on fb; the
+* loop then cancels what the pass lets through, (1 + gds/gm of the pass - follower gain)/(mid-band
+* gain * follower gain) = 0.25/(6.6 * 0.9) = 4% by estimate, 3.2% best in simulation over the
+* corners; 1-10 MHz rejection goes from -27..-32 dB to below -40 dB
+xck vdd fb sky130_fd_pr__cap_mim_m3_1 w=12 l=12
+
+* --- power good: tap against the Vgs of xmcn (w=2 l=3 at 3.6 uA, 0.55 of xmn1's current per square,
+* 0.11 V below vbn), which stays within 1% of fb's level over the corners, so pgood trips 4.2 to 5.6%
+* below vout ---
+xmcn pgb tap vss vss sky130_fd_pr__nfet_01v8 w=2 l=3
+* 2/11 of the core current, 3.6 uA
+xmcp pgb pg vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=4 m=2
+* output stage from vout (own well): pgood cannot rise while vout is low, even before the core
+* has started (pgb undefined); its high level is vout
+xmin pgood pgb vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15
+xmip pgood pgb vout vout sky130_fd_pr__pfet_01v8 w=1 l=0.15
+
+* --- enable and discharge ---
+* en = 0: ea to vdd, the follower lifts gp to within 0.12 V of vdd, pass off (3 uA of leakage at ss_hot)
+xmen ea en vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15
+* pgb = 1 (vout below the pgood threshold): 0.1 mA pulls vout to 0 once en = 0, against the pass
+* leakage (3 uA at ss_hot); its 0.62 pF gate is the comparator's load: pgb moves at 3.6 uA / 0.62 pF
+* = 6 V/us, so pgood ignores the 0.1 us droop of a 9 mA load step and rises once vout has settled
+xmdn vout pgb vss vss sky130_fd_pr__nfet_01v8 w=9 l=9
+.ends ldo

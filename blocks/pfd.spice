@@ -1,0 +1,95 @@
+* pfd: tristate phase-frequency detector on rising edges, with the wide flag
+* (see pinclock: architecture, section Blocks; pinclock: design review, R4)
+* ports: vclk vss ref div up upb dn dnb wide
+* Each input sets its output through a dynamic true-single-phase stage: x precharges while the
+* input is low; the rising input pulls qb low through x (up = 1); rst (up and dn both set)
+* discharges x, which pulls qb high again. The loop qb -> rst -> x -> qb is three gates; it sets
+* the overlap of up and dn (the reset pulse, 149-183 ps at tt, 1.40 V), past the pump's switching
+* time, so there is no dead zone. up = not qb through an inverter, upb = qb through an always-on
+* transmission gate of about the same delay, so that up and upb cross together (dn, dnb alike).
+* wide: o = up or dn charges c through r; while rst is high (o is about to end) a clocked
+* inverter samples c against a threshold into a held node. c passes the threshold when o has
+* lasted longer than r and c allow, set so that wide = 1 for a phase error beyond 1 ns at tt
+* (o lasts the phase error plus the reset pulse). wide is rewritten once a reference cycle, at
+* the reset, 0.29-0.44 ns after the later input edge (unit_pfd), and holds until the next reset.
+* vclk is 1.40 V (1.36-1.44 V); device widths in um, all at l = 0.15 unless noted.
+.subckt pfd vclk vss ref div up upb dn dnb wide
+* ---- reference side (div side below is the same) ----
+* x precharge, two series PMOS (ref low, rst low): 0.5 um each charges x (~12 fF) in ~0.3 ns,
+* inside the 5 ns that ref is low; small, so the ref input sees ~1 fF from it
+xp1u nu ref vclk vclk sky130_fd_pr__pfet_01v8 w=0.5 l=0.15 nf=1 m=1
+xp2u xu rst nu vclk sky130_fd_pr__pfet_01v8 w=0.5 l=0.15 nf=1 m=1
+* reset of x: 3 um pulls x (~12 fF) down in ~25 ps, a third of the reset loop
+xn1u xu rst vss vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 nf=1 m=1
+* qb pull-up at reset: 6 um lifts qb (~15 fF: up inverter, NOR, NAND, TG) in ~35 ps
+xp3u qbu xu vclk vclk sky130_fd_pr__pfet_01v8 w=6 l=0.15 nf=1 m=1
+* qb pull-down on the rising ref while x is high: series 2 um (ref, nearest qb) and 1.5 um
+xn2u qbu ref n2u vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 m=1
+xn3u n2u xu vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 nf=1 m=1
+* up inverter, PMOS 3 : NMOS 0.9: its rise and fall match the transmission gate's, so upb
+* crosses up within 3 ps at tt and 22 ps at the corners; drives a level shifter (~4 fF)
+xp4u up qbu vclk vclk sky130_fd_pr__pfet_01v8 w=3 l=0.15 nf=1 m=1
+xn4u up qbu vss vss sky130_fd_pr__nfet_01v8 w=0.9 l=0.15 nf=1 m=1
+* upb: always-on transmission gate, PMOS 0.84 for the rising edge (its NMOS passes little above
+* vclk - Vtn at ss_cold), NMOS 0.42 for the falling one; ~4 kohm into the level shifter's ~4 fF
+xp5u upb vss qbu vclk sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1 m=1
+xn5u upb vclk qbu vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 m=1
+* ---- divided-clock side ----
+xp1d nd div vclk vclk sky130_fd_pr__pfet_01v8 w=0.5 l=0.15 nf=1 m=1
+xp2d xd rst nd vclk sky130_fd_pr__pfet_01v8 w=0.5 l=0.15 nf=1 m=1
+xn1d xd rst vss vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 nf=1 m=1
+xp3d qbd xd vclk vclk sky130_fd_pr__pfet_01v8 w=6 l=0.15 nf=1 m=1
+xn2d qbd div n2d vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 m=1
+xn3d n2d xd vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 nf=1 m=1
+xp4d dn qbd vclk vclk sky130_fd_pr__pfet_01v8 w=3 l=0.15 nf=1 m=1
+xn4d dn qbd vss vss sky130_fd_pr__nfet_01v8 w=0.9 l=0.15 nf=1 m=1
+xp5d dnb vss qbd vclk sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1 m=1
+xn5d dnb vclk qbd vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 m=1
+* ---- reset ----
+* rst = nor(qbu, qbd) = up and dn; two series PMOS of 6 um raise rst (~12 fF) in ~45 ps;
+* 0.5 um NMOS end it as soon as either qb rises (its end does not set the pulse width)
+xp6a p6 qbu vclk vclk sky130_fd_pr__pfet_01v8 w=6 l=0.15 nf=1 m=1
+xp6b rst qbd p6 vclk sky130_fd_pr__pfet_01v8 w=6 l=0.15 nf=1 m=1
+xn6a rst qbu vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 nf=1 m=1
+xn6b rst qbd vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 nf=1 m=1
+* rstb = nand(up, dn): falls with rst and rises after it, so the clocked inverter of wide is
+* open for the whole of rst (an inverter on rst opened it 50 ps late); 1 um series NMOS
+xp7a rstb up vclk vclk sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 nf=1 m=1
+xp7b rstb dn vclk vclk sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 nf=1 m=1
+xn7a rstb up n7 vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 m=1
+xn7b n7 dn vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 m=1
+* ---- wide ----
+* o = up or dn = nand(qbu, qbd); its 2 um PMOS (~2 kohm) drives r, an eighth of r
+xp8a o qbu vclk vclk sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 m=1
+xp8b o qbd vclk vclk sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 m=1
+xn8a o qbu n8 vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 m=1
+xn8b n8 qbd vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 m=1
+* timer: r = 16 kohm (15.3 um of 0.35 um poly, 0.326 um after etch, at 325 ohm/sq, plus the head)
+* into c = the channel of a 4 x 2 um NMOS with its gate on vclk (8 um2 x 8.4 fF/um2 = 67 fF; its
+* oxide moves 3% over the corners, a MIM capacitor 11%); the length of r is set by simulation so
+* that wide turns at 1.0 ns of phase error at tt (unit_pfd, tt); r follows res_high_po's
+* +-14% sheet and +0.05%/K, which moves that point by -12%/+14% over the corners
+xr9 o c vss sky130_fd_pr__res_high_po w=0.35 l=15.3
+xc9 c vclk c vss sky130_fd_pr__nfet_01v8 w=4 l=2 nf=1 m=1
+* threshold: NMOS 2 um : PMOS 0.42 um switches at 0.59-0.62 V at all four corners (a 1:1
+* inverter moves from 0.64 to 0.72 V); cb falls when c passes it
+xp13 cb c vclk vclk sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 nf=1 m=1
+xn13 cb c vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 m=1
+* sample: clocked inverter, open while rst is high and rstb low: w = not cb = (c passed);
+* 2 um / 1 um series stacks turn w (~4 fF) in ~30 ps, well inside the ~150 ps of rst
+xp10a p10 cb vclk vclk sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 m=1
+xp10b w rstb p10 vclk sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 m=1
+xn10b w rst n10 vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 m=1
+xn10a n10 cb vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 m=1
+* hold: wx = not w, and a clocked inverter from wx back to w, off while rst is high so that the
+* sample never fights it; minimum devices: they hold w against leakage for one reference period
+xp11 wx w vclk vclk sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1 m=1
+xn11 wx w vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 m=1
+xp12a p12 wx vclk vclk sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 nf=1 m=1
+xp12b w rst p12 vclk sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 nf=1 m=1
+xn12b w rstb n12 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 m=1
+xn12a n12 wx vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 m=1
+* output: wide = not wx, 1 : 0.5 um, drives a level shifter (~4 fF)
+xp14 wide wx vclk vclk sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 m=1
+xn14 wide wx vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 nf=1 m=1
+.ends pfd

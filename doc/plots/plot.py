@@ -1,0 +1,82 @@
+#!/usr/bin/env python3
+"""Draws pinclock's plots from a bench's run folder (this script is their generator).
+
+    python3 doc/plots/plot.py tuning RUN_FOLDER doc/plots/tuning_tt.png
+    python3 doc/plots/plot.py lock RUN_FOLDER doc/plots/lock_tt.png
+
+RUN_FOLDER is where `signoff sim signoff/pinclock.toml BENCH --corner tt` left its files
+(build/signoff/pinclock.sim.BENCH/spec/BENCH/tt); each plot's title names that run.
+"""
+
+import sys
+from pathlib import Path
+
+import matplotlib
+
+matplotlib.use("Agg")
+import matplotlib.pyplot as plt  # noqa: E402
+import numpy as np  # noqa: E402
+
+
+def rising(t, v, level):
+    i = np.nonzero((v[:-1] < level) & (v[1:] >= level))[0]
+    return t[i] + (level - v[i]) / (v[i + 1] - v[i]) * (t[i + 1] - t[i])
+
+
+def printed(folder):
+    values = {}
+    for line in (folder / "command.log").read_text().splitlines():
+        name, _, value = line.partition(" = ")
+        if value:
+            values[name.strip()] = value.strip()
+    return values
+
+
+def tuning(folder, out):
+    values = printed(folder)
+    fig, ax = plt.subplots(figsize=(6.4, 4.0), dpi=100)
+    for band in range(16):
+        data = np.loadtxt(folder / f"sweep{band}.txt")
+        t, vd, vt = data[:, 0], data[:, 1], data[:, 3]
+        edges = rising(t, vd, 0.0)
+        middle = (edges[1:] + edges[:-1]) / 2
+        v, f = np.interp(middle, t, vt), 1 / np.diff(edges)
+        keep = (middle > 12e-9) & (v >= 0.4) & (v <= 1.4)  # the bench's settling, SWEEP_SETTLE
+        ax.plot(v[keep], f[keep] / 1e9, lw=1)
+    ax.axhspan(3.12, 3.28, color="0.9", zorder=0, label="3.12-3.28 GHz, every corner")
+    ax.set_xlabel("vtune (V)")
+    ax.set_ylabel("frequency (GHz)")
+    ax.set_title(f"pinclock oscillator, 16 bands at finger code {values.get('finger_code', '?')}, tt\n"
+                 "signoff sim signoff/pinclock.toml tuning --corner tt", fontsize=9)
+    ax.legend(fontsize=8, loc="lower left")
+    ax.grid(alpha=0.3)
+    fig.tight_layout()
+    fig.savefig(out)
+
+
+def lock(folder, out):
+    values = printed(folder)
+    data = np.loadtxt(folder / "loop.txt")
+    t, ref, div, vtune = data[:, 0], data[:, 1], data[:, 3], data[:, 5]
+    vdd = float(ref.max())
+    ref_edges, div_edges = rising(t, ref, vdd / 2), rising(t, div, 0.7)
+    pairs = [(r, div_edges[np.argmin(abs(div_edges - r))] - r) for r in ref_edges]
+    fig, (top, bottom) = plt.subplots(2, 1, figsize=(6.4, 4.8), dpi=100, sharex=True)
+    top.plot(t * 1e9, vtune, lw=1)
+    top.set_ylabel("vtune (V)")
+    top.grid(alpha=0.3)
+    bottom.plot([p[0] * 1e9 for p in pairs], [p[1] * 1e12 for p in pairs], "o-", ms=3, lw=1)
+    bottom.axhspan(-1000, 1000, color="0.93", zorder=0)
+    bottom.set_ylim(-1100, 1100)
+    bottom.set_ylabel("divided - reference edge (ps)")
+    bottom.set_xlabel("time (ns)")
+    bottom.grid(alpha=0.3)
+    top.set_title(f"pinclock whole loop on transistors, tt: band {values.get('band_code', '?')}, "
+                  f"finger {values.get('finger_code', '?')}, locked = {values.get('locked', '?')}\n"
+                  "signoff sim signoff/pinclock.toml loop --corner tt", fontsize=9)
+    fig.tight_layout()
+    fig.savefig(out)
+
+
+if __name__ == "__main__":
+    {"tuning": tuning, "lock": lock}[sys.argv[1]](Path(sys.argv[2]), Path(sys.argv[3]))

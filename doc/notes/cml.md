@@ -1,0 +1,206 @@
+# CML clock path notes: tank_buf, div_cml2, cml2cmos
+
+Cells `blocks/tank_buf.spice`, `blocks/div_cml2.spice`, `blocks/cml2cmos.spice`; unit benches
+`benches/unit/tank_buf.sp`, `benches/unit/div_cml2.sp`, `benches/unit/cml2cmos.sp`. Every figure
+below names its run, made from the project root:
+
+    signoff sim build/cml.toml unit_tank_buf --corner CORNER    (benches/unit/tank_buf.sp)
+    signoff sim build/cml.toml unit_div_cml2 --corner CORNER    (benches/unit/div_cml2.sp)
+    signoff sim build/cml.toml unit_cml2cmos --corner CORNER    (benches/unit/cml2cmos.sp)
+
+`build/cml.toml` (not committed) includes `signoff/pinclock.limits.toml`, lists the cells
+`tank_buf`, `div_cml2`, `cml2cmos`, `div_tspc2`, `clk_driver` with `schematic =
+"blocks/{cell}.spice"` and names the three benches above; the three `[[bench]]` entries can go into
+`signoff/pinclock.toml` unchanged. Corners: tt (1.80 V, 27 °C), ss_hot (1.71 V, 125 °C), ss_cold
+(1.71 V, -40 °C), ff_cold (1.89 V, -40 °C). In every bench vclk is an ideal source per cell at
+1.40 V (1.36 and 1.44 V where a figure says so), vbn comes from an ideal 20 µA into one
+diode-connected nfet_01v8 w=2 l=1, and the tank is an ideal differential sine at 0.70 V common mode
+(0.3 V peak a side unless a figure says 0.6 V). Power is the cell's vclk current times the corner's
+vdd (the current passes through ldo_clk). Schematics only: no layout, no mismatch samples, no
+extraction. Each bench runs in 5 to 20 s a corner.
+
+The chain in the benches is the one of pinclock_analog: tank → tank_buf → div_cml2 and cml2cmos
+(output path); div_cml2 → cml2cmos (divider path). In unit_cml2cmos the converters drive the real
+next cells (the first div_tspc2; clk_driver with 200 fF at clk_out, its last stage on vdd); in
+unit_tank_buf and unit_div_cml2 they drive 5 fF (divider path) and 10 fF (output path).
+
+## Summary
+
+| Cell | Ports | Instances (limit) | Current from vclk, tt | Power from 1.8 V, tt (brief) |
+|---|---|---|---|---|
+| tank_buf | vclk vss tp tn op on vbn | 9 (10) | 1.96 mA | 3.53 mW (about 3.6) |
+| div_cml2 | vclk vss ip in op on vbn | 18 (20) | 1.36 mA | 2.45 mW (about 2.7) |
+| cml2cmos | vclk vss ip in out | 11 (12) | 0.71 mA at 1.6 GHz, 0.77 mA at 3.2 GHz | 1.28 / 1.39 mW (about 1.25 each) |
+
+Delays in the loop's edge path, and their sensitivity to vclk (slope between 1.36 and 1.44 V, tank
+at 3.2 GHz, 0.3 V peak), for the supply-jitter budget:
+
+| Delay, ps / sensitivity, ps/V | tt | ss_hot | ss_cold | ff_cold | Bench |
+|---|---|---|---|---|---|
+| tank_buf, tank to op/on | 12.3 / +0.6 | 15.4 / +1.1 | 13.9 / +1.4 | 9.5 / -0.1 | unit_tank_buf |
+| div_cml2, clock to op/on | 46.1 / -12.1 | 56.1 / -16.4 | 49.5 / -19.9 | 38.6 / -3.8 | unit_div_cml2 |
+| cml2cmos, divider path (1.6 GHz, into div_tspc2) | 104.1 / -120 | 126.5 / -160 | 114.0 / -170 | 88.7 / -93 | unit_cml2cmos |
+| cml2cmos, output path (3.2 GHz, into clk_driver) | 106.7 / -99 | 125.5 / -98 | 111.5 / -128 | 91.5 / -90 | unit_cml2cmos |
+
+tank_buf's delay moves by at most 1.4 ps/V and div_cml2's by 4-20 ps/V (its tail current follows
+the tail's headroom); the converter is CMOS and moves 0.8 to 1.5 ps/V for each ps of its delay
+(see Found elsewhere, item 2).
+
+## tank_buf
+
+Topology: a CML pair on a mirror tail, AC-coupled to the tank. The tank's 0.70 V common mode leaves
+no room for an NMOS pair with a tail (0.70 V - Vgs < 0), and a PMOS pair would need its source
+above vclk; so the tank couples through 50 fF MIM capacitors (top plate on the tank, the bottom
+plate's parasitic on the gate side) and the gates are re-biased at vclk through 21.9 kΩ. The pair
+is low-threshold 20/0.15 µm: with the standard device (Vgs 0.98-1.04 V at 1 mA with body effect)
+the tail would have sat at 0.32-0.42 V at vclk = 1.36-1.40 V. Tail: 100 units of the vbn device
+(2 mA). Loads 250 Ω res_high_po, 0.41-0.53 V single-ended swing. op follows tp. The series coupling
+capacitor sets the tank load: 50 fF in series with about 30 fF of gate.
+
+| Figure (unit_tank_buf) | tt | ss_hot | ss_cold | ff_cold |
+|---|---|---|---|---|
+| load on each tank node, small signal at the operating point, fF (2.6 / 3.2 / 4.0 GHz) | 19.9 / 19.8 / 19.7 | 20.6 / 20.5 / 20.4 | 21.5 / 21.3 / 21.2 | 18.9 / 18.9 / 18.8 |
+| load on each tank node, fundamental of the tank current, 0.3 / 0.6 V peak, fF | 19.3 / 17.9 | 20.1 / 19.2 | 20.4 / 18.5 | 18.2 / 16.7 |
+| current from vclk, mA | 1.96 | 1.94 | 1.96 | 1.97 |
+| power from vdd, mW | 3.53 | 3.32 | 3.36 | 3.72 |
+| tail node at the operating point, V | 0.536 | 0.500 | 0.475 | 0.573 |
+| output swing (op, peak to peak), 0.3 / 0.6 V peak tank, mV | 459 / 535 | 478 / 583 | 532 / 600 | 413 / 477 |
+| delay tank to op/on, 0.3 / 0.6 V peak, ps | 12.3 / 11.2 | 15.4 / 14.2 | 13.9 / 12.4 | 9.5 / 8.7 |
+| delay at vclk 1.36 / 1.44 V, ps | 12.29 / 12.34 | 15.34 / 15.43 | 13.80 / 13.91 | 9.50 / 9.49 |
+
+Limit ≤ 40 fF a node: met with 19 fF of margin at the worst corner (ss_cold). Not included: the
+MIM bottom plate's capacitance to substrate (the kit's cap_mim_m3_1 model has none; it sits on the
+gate side here) and wiring, to be added once drawn.
+
+## div_cml2
+
+Topology: master-slave CML divider, two latches with one inversion in the loop. In each latch a
+clock pair (nfet_01v8 10/0.15 µm) on a mirror tail (38 units, 0.76 mA) steers the current between a
+track pair (nfet_01v8_lvt 12/0.15) and a cross-coupled hold pair (nfet_01v8_lvt 16/0.15); loads
+693 Ω. The master tracks while ip > in, the slave while in > ip; op/on are the slave's outputs.
+The stack (load, track pair, clock switch, tail) fits 1.36 V only with low-threshold track and hold
+pairs; the clock pair keeps the standard threshold so that its off side (gate 0.41-0.60 V below the
+on side) is cut off. The tail node sits at 0.16-0.27 V at the balanced operating point and at
+0.21-0.32 V on average while dividing, where the mirror gives 79-93% of its 1.52 mA (the current
+row below). No kick or initial condition is used:
+the divider leaves its symmetric operating point on its own at all four corners.
+
+| Figure (unit_div_cml2) | tt | ss_hot | ss_cold | ff_cold |
+|---|---|---|---|---|
+| fin / fout, 0.3 V peak tank, at 2.6 / 3.2 / 4.0 GHz | 2 / 2 / 2 | 2 / 2 / 2 | 2 / 2 / 2 | 2 / 2 / 2 |
+| fin / fout, 0.6 V peak tank, at 2.6 / 3.2 / 4.0 GHz | 2 / 2 / 2 | 2 / 2 / 2 | 2 / 2 / 2 | 2 / 2 / 2 |
+| fin / fout, vclk 1.36 V, at 2.6 / 3.2 / 4.0 GHz | 2 / 2 / 2 | 2 / 2 / 2 | 2 / 2 / 2 | 2 / 2 / 2 |
+| output swing, differential peak to peak, 0.3 V tank at 2.6 / 4.0 GHz, mV | 937 / 903 | 950 / 884 | 1070 / 1033 | 822 / 798 |
+| output swing at vclk 1.36 V and 4.0 GHz, mV | 886 | 839 | 1006 | 795 |
+| self-oscillation (tank at rest), output / equivalent input, GHz | 3.93 / 7.86 | 3.23 / 6.47 | 3.56 / 7.12 | 4.67 / 9.34 |
+| tail node at the operating point / average while dividing at 3.2 GHz, V | 0.222 / 0.262 | 0.198 / 0.226 | 0.161 / 0.213 | 0.270 / 0.317 |
+| current from vclk, mA (3.2 GHz) | 1.36 | 1.20 | 1.34 | 1.42 |
+| power from vdd, mW | 2.45 | 2.06 | 2.29 | 2.69 |
+| delay, clock crossing to output crossing, ps (vclk 1.36 / 1.40 / 1.44 V) | 46.6 / 46.1 / 45.7 | 56.8 / 56.1 / 55.5 | 50.3 / 49.5 / 48.8 | 38.8 / 38.6 / 38.5 |
+
+fin/fout is printed to five digits (2.00000 to 2.00003); the bench also prints `div_all_ok = 1`
+when every ratio is within 0.1% of 2 (it is 1 at all four corners). The divider was not run below
+2.6 GHz or above 4.0 GHz through tank_buf; with an ideal 0.45 V clock the first sizing of the
+latch (below, failure 2) was run from 1 to 5 GHz.
+
+## cml2cmos
+
+Topology: the input `in` is AC-coupled (100 fF MIM) to the gate of an NMOS gain stage with a
+resistor pull-up (16 units of nfet_01v8_lvt 1/0.15 µm and of a res_high_po 0.35 x 16.3 µm);
+the gate is biased through 40.8 kΩ from a replica made of one such NMOS, diode-connected, on one
+0.35 x 16 µm resistor. Because the stage's resistor units are 2% longer than the replica's, its
+output x rests 10 mV below the replica level, at the first inverter's threshold. x (from
+0.15-0.31 V to 1.16-1.32 V over the corners) drives two inverters of similar fan-out: the first with a low-threshold PMOS 6/0.35 µm
+(NMOS 2/0.15), which still turns on hard from x's 0.2 V low at ss_cold, the second 2/6 µm. Their
+rise/fall skews fall on opposite output edges and largely cancel. out follows ip. `ip` carries a
+32 fF dummy capacitor, equal to the load on `in`, so that tank_buf and div_cml2 see balanced
+loads. No bias port: the replica draws 36 µA. Why not an inverter-based or mirror-based converter:
+on a 1.36 V rail at ss_cold the standard PMOS threshold is about 0.98 V (failures 3 and 4).
+
+| Figure (unit_cml2cmos) | tt | ss_hot | ss_cold | ff_cold |
+|---|---|---|---|---|
+| duty at 1.6 GHz (divider path, into div_tspc2), % | 49.7 | 50.1 | 51.7 | 48.6 |
+| duty at 3.2 GHz (output path, into clk_driver), % | 50.0 | 51.2 | 49.5 | 48.5 |
+| duty at 1.6 / 3.2 GHz, vclk 1.36 V, % | 49.9 / 50.5 | 50.3 / 52.0 | 52.6 / 49.3 | 49.1 / 49.0 |
+| duty at 1.6 / 3.2 GHz, vclk 1.44 V, % | 49.2 / 49.4 | 49.5 / 50.5 | 51.3 / 49.5 | 48.2 / 47.9 |
+| duty at 1.6 / 3.2 GHz, 0.6 V peak tank, % | 48.8 / 48.3 | 49.3 / 49.0 | 50.9 / 45.6 | 47.9 / 47.8 |
+| duty at 1.6 / 3.2 GHz, 5 fF of wiring added on each output, % | 49.9 / 50.0 | 50.6 / 51.9 | 51.3 / 47.9 | 48.6 / 48.2 |
+| duty with the tank at 2.6 GHz (1.3 / 2.6 GHz), % | 49.6 / 50.1 | 50.0 / 51.4 | 51.4 / 50.1 | 48.6 / 48.7 |
+| duty with the tank at 4.0 GHz (2.0 / 4.0 GHz), % | 49.0 / 49.3 | 49.2 / 50.0 | 52.6 / 48.1 | 47.9 / 47.9 |
+| current from vclk, divider path / output path, mA | 0.71 / 0.77 | 0.61 / 0.67 | 0.66 / 0.71 | 0.83 / 0.89 |
+| power from vdd, divider path / output path, mW | 1.28 / 1.39 | 1.04 / 1.15 | 1.13 / 1.21 | 1.57 / 1.68 |
+| delay, input crossing to out at vclk/2, divider / output path, ps | 104.1 / 106.7 | 126.5 / 125.5 | 114.0 / 111.5 | 88.7 / 91.5 |
+
+Limit 50 ± 5%: met in every case run, 45.6-52.6% over all of them. The closest is the output path
+at ss_cold with a 0.6 V peak tank (45.6%, 0.6% from the limit). Duty is taken after 24 ns, once
+the input coupling (6 ns time constant) has settled; before that it drifts by up to about 3%.
+
+## Design failures
+
+1. **div_cml2, standard-threshold stack.** First cut: track and hold pairs nfet_01v8 4/0.15 µm.
+   Cause: at 0.75 mA such a pair needs Vgs 1.1-1.2 V, which puts its source at 0.16 V on a 1.36 V
+   rail, with nothing left for the clock switch and the tail. Fix: low-threshold track and hold
+   pairs (12 and 16 µm), source near 0.5 V.
+2. **div_cml2 stuck at its symmetric point at ss_hot.** Second cut: track 12, hold 8 µm
+   (low threshold). At ss_hot it did not divide at any input from 1 to 5 GHz except 5 GHz (ideal
+   0.45 V clock): the outputs decayed to equal levels within 1 ns of a kick. Cause: with the tail at
+   0.21 V (76% of its current) and the loads 19% high, the hold pair's loop gain was about 1.1, so
+   the latch lost its state while the sinusoidal clock crossed over and the loop settled to the
+   symmetric point. Fix: hold pair 16 µm (wider than the track pair); it then divides from 1 to 5 GHz
+   at all four corners with the ideal clock, and from 2.6 to 4.0 GHz through tank_buf.
+3. **cml2cmos as an NMOS pair with a PMOS mirror.** Cause: pfet_01v8's |Vt| is about 0.98 V at
+   ss_cold, so a mirror diode carrying 0.25 mA in 4-10 µm sits 1.1-1.3 V below vclk, under the
+   pair's source; a low-threshold 0.35 µm mirror is wide enough only with a pole near 20 ps
+   (estimated from its gate capacitance and gm, not simulated), a 6% duty skew at 3.2 GHz. Dropped.
+4. **cml2cmos as an AC-coupled self-biased inverter.** Cause: at its switching point on 1.36 V at
+   ss_cold an inverter (1/3 µm) carries 0.7 µA, a low-threshold one 3 µA: no gain at 3.2 GHz.
+   Dropped; the gain stage became an NMOS with a resistor pull-up.
+5. **cml2cmos stopped at ss_cold with standard inverters.** The NMOS/resistor stage followed by
+   inverters with pfet_01v8 did not toggle at ss_cold even at 1.6 GHz. Cause: x's low level of
+   0.2 V leaves a standard PMOS 0.18 V of overdrive; the first inverter's output reached only
+   0.74 V. Fix: low-threshold PMOS (|Vt| 0.66 V at ss_cold) in the first inverter.
+6. **cml2cmos duty 22-40% with one output inverter.** Cause: x rested at the replica level
+   (0.87-0.94 V, standard-threshold replica) while the inverter switches at 0.63-0.74 V; with a stage gain of 3 to 6 on a sine
+   input of 0.15 V peak that offset alone moves the duty by 5-10%, and a single inverter's own
+   rise/fall skew varies by ±4% over the corners (PMOS/NMOS current ratio 1/2.1 to 1/4.3). Fix: two
+   inverters of similar fan-out, the first of threshold 0.75-0.80 V, and gain-stage resistor units
+   2% longer than the replica's, so x rests at that threshold.
+7. **cml2cmos latch (cross-coupled PMOS on AC-coupled NMOS).** Cause: the NMOS must overpower a
+   fully-on PMOS while the PMOS alone must pull the other side up; at sizes where it flips, the
+   latch toggled irregularly at 1.6 GHz at tt. Dropped.
+8. **cml2cmos duty feedback from out to the gate bias.** A resistor from out to the gate, beside the
+   one from the replica, pulls the duty toward vb/vclk (0.53-0.64) instead of 0.5; it gave 50-62%
+   over the corners. The reference has to be vclk/2, which needs more instances than the 12
+   allowed. Dropped.
+
+## Open problems
+
+- cml2cmos draws 1.28 + 1.39 = 2.67 mW at tt for the two instances, against 2.5 mW in pinclock:
+  architecture, section Budgets (+0.17 mW); the output path's 1.39 mW is 11% above "about 1.25 mW".
+  The power row (36 mW) is not at risk; the class-A gain stage carries about 0.35 mA.
+- cml2cmos duty margin is thin in one case: 45.6% at ss_cold with a 0.6 V peak tank on the output
+  path. It senses one side of the CML signal (the other side sees a dummy load), so the shape of
+  tank_buf's single-ended output enters the duty. Mismatch (no samples run) will widen the spread.
+- div_cml2's tails run at 0.21-0.32 V, at the edge of the vbn unit's saturation: its current (and
+  delay) follow the tail's headroom, 79-93% of the mirrored 1.52 mA. It divides everywhere tested;
+  a lower-Vdsat tail would need its own mirror, outside the interface's "m units of the vbn device".
+- cml2cmos delay sensitivity, -90 to -170 ps/V, is large; with the regulator's -40 dB it is about
+  0.03 ps for 30 mV pp on vdd, but it belongs in the supply-jitter model as measured.
+- The tank load (17-21 fF) excludes layout: MIM bottom plate and wiring.
+- No layout, no extraction, no mismatch samples for these cells.
+
+## Found elsewhere (files this group may not change)
+
+1. Brief (common): "lvt lengths from 0.35 um". In the kit's continuous models nfet_01v8_lvt has bins
+   from L = 0.15 µm (nlowvt_model, lmin 1.5e-7); only pfet_01v8_lvt starts at 0.35 µm. The cells
+   here use nfet_01v8_lvt at 0.15 µm; it simulates at all four corners.
+2. pinclock: architecture, section Supplies: "a CMOS chain moves ≈ 0.45 ps/V for each ps of delay".
+   On vclk = 1.36-1.44 V the converter moves 0.8-1.5 ps/V per ps (tt: -99 ps/V over 107 ps; ss_cold
+   divider path: -170 ps/V over 114 ps); the edge-path notes show ref_rx at about 0.85 ps/V per ps.
+   The supply-jitter budget should take the measured figures.
+3. pinclock: block interfaces, section Cell contracts and the brief: cml2cmos drives "clk_driver's
+   first inverter, about 5-10 fF". blocks/clk_driver.spice's first inverter is 10 µm of gate
+   (about 12 fF plus its Miller charge); unit_cml2cmos drives the real cell.
+4. pinclock: block interfaces, section Levels: "tank_buf op/on, div_cml2 op/on ... about 0.4-0.5 V
+   swing below vclk". Measured single-ended swings are 0.41-0.60 V (tank_buf, up to 0.6 V with a
+   0.6 V peak tank) and 0.40-0.55 V (div_cml2).
