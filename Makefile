@@ -11,11 +11,11 @@ setup:
 
 lock: setup
 	signoff sim $(CONFIG) loop --corner tt
-	$(PYTHON) doc/plots/plot.py lock $(RUNS).loop/spec/loop/tt doc/plots/lock_tt.png
+	$(PYTHON) doc/plots/plot.py lock $(RUNS).loop/spec/loop/tt doc/plots/lock_tt.png "signoff sim $(CONFIG) loop --corner tt"
 
 tuning: setup
 	signoff sim $(CONFIG) tuning --corner tt
-	$(PYTHON) doc/plots/plot.py tuning $(RUNS).tuning/spec/tuning/tt doc/plots/tuning_tt.png
+	$(PYTHON) doc/plots/plot.py tuning $(RUNS).tuning/spec/tuning/tt doc/plots/tuning_tt.png "signoff sim $(CONFIG) tuning --corner tt"
 
 test: setup
 	@status=0; signoff run $(CONFIG) || status=$$?; \

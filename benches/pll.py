@@ -33,7 +33,7 @@ SWEEP_RAMP = 25e-9     # from rest at its trimmed code, the amplitude before it)
 SYNC_EDGE = 6          # loop: the reference copies the divided clock up to its 6th rising edge,
 SYNC_TRIES = 3         # after at most two corrections of the starting vtune
 N_DIV = 32
-LOOP_CYCLES = 40
+LOOP_CYCLES = 40       # the run proper: 40 reference cycles from the step
 
 
 class SimulationFailed(Exception):
@@ -49,7 +49,10 @@ def environment():
 
 ERRORS = re.compile(r"^\s*(Error|ERROR|error:)|simulation\(s\) aborted|Timestep too small|iteration limit reached|"
                     r"could not find a valid modelname|^Undefined parameter|Unable to open|no such vector|failed!$|"
-                    r"^Too (few|many) parameters|interrupted due to error|no circuit loaded")
+                    r"^Too (few|many) parameters|interrupted due to error|no circuit loaded|"
+                    # a run whose operating point did not converge starts from ngspice's transient
+                    # fallback, which ignores .ic: not the start the bench asked for
+                    r"Transient op started")
 
 
 class Ngspice:
@@ -214,13 +217,18 @@ def tuning(vdd):
     print(f"finger_code = {fing}")
     print(f"fail_amp = {fail_amp}")
     print(f"no_margin = {no_margin}")
-    lows, highs, slopes = [], [], []
+    lows, highs, slopes, locks = [], [], [], []
     for b in range(16):
         v, f, t = osc.sweep(b, fing)
         inside = (t > SWEEP_SETTLE) & (v >= 0.4) & (v <= 1.4)
         if inside.sum() < 50:
             raise SimulationFailed(f"band {b}: only {inside.sum()} cycles with vtune inside 0.4-1.4 V")
         v, f = v[inside], f[inside]
+        if f.min() <= TARGET_HZ <= f.max():
+            # where this band meets 3.2 GHz, and the gain there (fitted over +-0.05 V)
+            at = float(np.interp(TARGET_HZ, f[::-1], v[::-1]))
+            near = abs(v - at) <= 0.05
+            locks.append((abs(at - 0.9), b, at, np.polyfit(v[near], f[near], 1)[0] / 1e6))
         # the slope in the design's direction (Kvco < 0), fitted over windows of 0.1 V
         windows = [(v >= lo) & (v <= lo + 0.1) for lo in np.arange(0.4, 1.35, 0.1)]
         slopes.append(min(-np.polyfit(v[w], f[w], 1)[0] / 1e6 for w in windows))
@@ -233,6 +241,12 @@ def tuning(vdd):
     print(f"f_max_ghz = {highs[15] / 1e9:.4f}")
     print(f"overlap_min_mhz = {min(highs[b] - lows[b + 1] for b in range(15)) / 1e6:.2f}")
     print(f"kvco_min_mhz_v = {min(slopes):.2f}")
+    if locks:
+        # the band nearest the centre at 3.2 GHz: the locked point that the loop is derived at (R1)
+        _, b, at, gain = min(locks)
+        print(f"lock_band = {b}")
+        print(f"vtune_lock_v = {at:.4f}")
+        print(f"kvco_lock_mhz_v = {gain:.2f}")
     vosc, vclk = headroom()
     print(f"vosc_at_1v695 = {vosc:.4f}")
     print(f"vclk_at_1v695 = {vclk:.4f}")
@@ -268,13 +282,17 @@ def loop(vdd):
     print(f"vtune_osc_bench_v = {vt0:.4f}")
     print(f"kvco_at_start_mhz_v = {kvco / 1e6:.2f}")
     print(f"osc_runs = {runs}")
+    used = resource.getrusage(resource.RUSAGE_CHILDREN)
+    print(f"cpu_codes_min = {(used.ru_utime + used.ru_stime) / 60:.2f}")
     fields = {"VT0": f"{vt0:.5f}", **{f"B{k}": vdd * ((band >> k) & 1) for k in range(4)},
               **{f"F{k}": vdd * ((fing >> k) & 1) for k in range(4)}}
     sim = Ngspice("loop", fields)
     # run 1: the reference copies the divided clock, so the loop sees no error, to the SYNC_EDGE-th
-    # divided edge. The whole deck does not run at exactly the oscillator bench's frequency at vt0
-    # (the varactors' charge moves vtune as the tank starts), so the last divided period sets a new
-    # vt0 from the measured gain, and run 1 is repeated (at most SYNC_TRIES runs in all).
+    # divided edge. As the tank starts, its varactors take charge from vtune (a dip that C1 refills
+    # through R1 in about 20 ns a time constant), and the whole deck does not
+    # run at exactly the oscillator bench's frequency at vt0: each repeat of run 1 moves vt0 by the
+    # last divided period's error over the measured gain, until the start is within 200 ppm of
+    # 3.2 GHz (at most SYNC_TRIES runs in all).
     vt = vt0
     for attempt in range(SYNC_TRIES):
         sim("destroy all", f"alterparam vt0 = {vt:.5f}", "reset", f"tran {STEP:g} {(SYNC_EDGE + 0.6) * REF_PERIOD:g} 0 {STEP:g}")
@@ -282,14 +300,14 @@ def loop(vdd):
         error = N_DIV / (sync - before) - TARGET_HZ
         if abs(error) < 2e-4 * TARGET_HZ or attempt == SYNC_TRIES - 1:
             break
-        vt += error / abs(kvco)
+        vt = float(np.clip(vt + error / abs(kvco), 0.4, 1.4))
     print(f"vtune_start_v = {vt:.4f}")
     print(f"start_error_ppm = {error / TARGET_HZ * 1e6:.0f}")
     print(f"sync_runs = {attempt + 1}")
     # run 2: the same start; from the next edge on, the reference is late by the step
     step = 0.5e-9
     first = sync + REF_PERIOD + step
-    stop = first + (LOOP_CYCLES - SYNC_EDGE - 1) * REF_PERIOD + 2e-9
+    stop = first + (LOOP_CYCLES - 1) * REF_PERIOD + 2e-9
     sim("destroy all", "reset", f"alter vtsw dc = {sync + 3e-9:g}",
         f"alter @vrefp[pulse] = [ 0 {vdd} {first - 50e-12:g} 100p 100p 4.9n 10n ]",
         f"tran {STEP:g} {stop:g} 0 {STEP:g}",
@@ -300,9 +318,9 @@ def loop(vdd):
 
 
 def judge_loop(t, ref, div, vtune, idd, vdd, first, stop, step):
-    """Lock as the specification defines it on transistors: over the last half of the run every
-    divided edge within 1 ns of its reference edge, and the divided clock's mean frequency within
-    0.1% of 100 MHz; then the peak phase error and the settling after the step."""
+    """Lock as the specification defines it on transistors: over the last half of the run (the 40
+    cycles from the step) every divided edge within 1 ns of its reference edge, and the divided
+    clock's mean frequency within 0.1% of 100 MHz; then the peak phase error and the settling."""
     ref_edges = rising(t, ref, vdd / 2)
     div_edges = rising(t, div, 0.7)
     ref_edges = ref_edges[ref_edges >= first - 1e-9]
@@ -310,8 +328,9 @@ def judge_loop(t, ref, div, vtune, idd, vdd, first, stop, step):
         raise SimulationFailed(f"only {len(ref_edges)} reference edges after the step")
     # pair each reference edge with the nearest divided edge
     pairs = np.array([div_edges[np.argmin(abs(div_edges - r))] - r for r in ref_edges])
-    half = ref_edges >= (first + stop) / 2
-    last = div_edges[div_edges >= (first + stop) / 2]
+    middle = first + LOOP_CYCLES / 2 * REF_PERIOD - 1e-9
+    half = ref_edges >= middle  # the last half of the run
+    last = div_edges[div_edges >= middle]
     mean_f = (len(last) - 1) / (last[-1] - last[0]) if len(last) > 2 else 0.0
     locked = int(np.all(abs(pairs[half]) <= 1e-9) and abs(mean_f / 100e6 - 1) <= 1e-3)
     final = pairs[-5:].mean()
@@ -320,7 +339,7 @@ def judge_loop(t, ref, div, vtune, idd, vdd, first, stop, step):
     outside = np.nonzero(abs(error) > 0.2 * step)[0]
     settle = (ref_edges[outside[-1] + 1] - first) if len(outside) and outside[-1] + 1 < len(ref_edges) else \
         (0.0 if not len(outside) else float("nan"))
-    window = (t >= (first + stop) / 2)
+    window = (t >= middle)
     power = -vdd * np.trapezoid(idd[window], t[window]) / (t[window][-1] - t[window][0])
     print(f"locked = {locked}")
     print(f"power_mw = {power * 1e3:.3f}")

@@ -1,24 +1,29 @@
 * clk_driver: tapered inverter chain from cml2cmos into the ADC clock input (see pinclock: architecture, section 3)
 * ports: vclk vdd vss in out
-* Five inverters on vclk (b1..b4, a) and one last stage on vdd: out = in (six inversions), 0/vdd
-* into 200 fF at 3.2 GHz. Only the last stage is on the raw rail, so only its delay moves with vdd.
-* Last-stage PMOS: its gate reaches only vclk, leaving vdd - vclk = 0.31 to 0.53 V of Vsg (ss_hot
-* at vclk 1.40 to ff_cold at 1.36). A pfet_01v8_hvt is used, whose |Vt| (0.75 V at ss_hot, 0.86 tt,
-* 0.92 ff_cold, 1.06 ss_cold) keeps that residual Vsg at least 0.39 V below threshold: about 0.2 uA
-* of leakage at the worst corner instead of 22 uA for a pfet_01v8, with its full vdd of drive when
-* on. A capacitive shift of the gate was built first and dropped: its PMOS sees only about 1.15 V
-* of Vsg when on and needs four times the gate load, which the 1.4 V chain cannot drive at the
-* slow corners within 6 mW (pinclock notes, cmos, failures 2 and 3).
-* Taper: at 1.36-1.40 V an inverter chain keeps full swing at 3.2 GHz at the slow corners only
-* with fan-outs under 2 and PMOS/NMOS near 3.4 (PMOS/NMOS current 1/3.1 at tt, 1/4.5 at ss_cold,
-* 1/2.4 at ss_hot). Fan-outs alternate light (1.4) and heavy (2.0) so that the slow PMOS-driven
-* edges weigh the same on the paths to the rising and the falling output edge; the fifth
-* inverter's left-over skew follows the last stage's own (hvt PMOS on vdd against NMOS on vclk)
-* with the opposite sign, which keeps the duty cycle within 47.5-53.5% over the corners.
-* Source and drain: per strip 0.29 um x finger width, perimeter 2 x finger width + 0.58 um;
-* nf fingers have nf/2 + 1 source strips and (nf + 1)/2 drain strips (integer division).
+* Five inverters on vclk (b1, b2, b3, b4, a) and one last stage on vdd: out = in (six inversions),
+* 0/vdd into 200 fF at 3.2 GHz. Only the last stage is on the raw rail.
+* Last-stage PMOS: its gate swings 0/vclk, so when it should be off it keeps vdd - vclk of Vsg,
+* 0.31 V (ss_hot, vclk 1.40) to 0.53 V (ff_cold, vclk 1.36). Its threshold is shifted instead of
+* its drive: a pfet_01v8_hvt, |Vt| 0.75 V (ss_hot), 0.86 (tt), 0.92 (ff_cold), 1.06 (ss_cold),
+* keeps that Vsg at least 0.39 V below threshold, so it is off (leak_ua in bench clk_driver, at
+* most 0.19 uA, against about 20 uA at ff_cold for a pfet_01v8 of this width), and it is on with
+* the whole of vdd. Why it must be off: with a pfet_01v8 that residual Vsg holds the PMOS in weak
+* inversion while out is low: a static current, exponential in vdd - vclk (5.7 uA at tt, 11 at
+* ss_hot, 21.5 at ff_cold for 60 um at vclk 1.36 V), that the ripple on vdd modulates.
+* A capacitive shift of the gate (MIM coupling and a clamp to vdd) was built and dropped: within
+* 12 devices every clamp tried pumps charge onto pg, which settles 0.25-0.45 V above vdd, and the
+* output then reaches only 44-89% of vdd (pinclock: CMOS clock-path notes, section Design failures).
+* Taper: at vclk 1.36 V and ss_cold (PMOS |Vt| 0.85 V) a uniform chain of fan-out 2 loses its
+* swing at 3.2 GHz; fan-outs here are 1.35 to 2.1 with PMOS/NMOS 3.3 to 4 (PMOS/NMOS current
+* 1/3.1 at tt, 1/4.5 at ss_cold, 1/2.4 at ss_hot). Light and heavy stages alternate so that the
+* slow PMOS-driven edges weigh alike on the paths to the rising and to the falling output edge;
+* the fifth inverter's left-over skew moves with the corners as the last stage's own does (hvt
+* PMOS on vdd against NMOS on vclk) and with the opposite sign on the duty cycle.
+* Source and drain: per strip 0.29 um x finger width, perimeter 2 x finger width + 0.58 um; nf
+* fingers have nf/2 + 1 source strips and (nf + 1)/2 drain strips (integer division).
 .subckt clk_driver vclk vdd vss in out
-* INV1: 10 um of gate (about 12 fF) for cml2cmos to drive; p/n 4 for the sharp input edge at ss_cold
+* INV1: 10 um of gate, the load cml2cmos drives (cin_ff in bench clk_driver); p/n 4 for its sharp
+* input edge at ss_cold
 xmn1 b1 in vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xmp1 b1 in vclk vclk sky130_fd_pr__pfet_01v8 w=8 l=0.15 nf=1 ad=2.32 as=2.32 pd=16.6 ps=16.6
 * INV2: 13.5 um = 1.35 x INV1 (light stage), p/n 3.5
@@ -30,14 +35,14 @@ xmp3 b3 b2 vclk vclk sky130_fd_pr__pfet_01v8 w=22 l=0.15 nf=4 ad=3.19 as=4.79 pd
 * INV4: 39 um = 1.37 x INV3 (light stage), p/n 3.3
 xmn4 b4 b3 vss vss sky130_fd_pr__nfet_01v8 w=9 l=0.15 nf=2 ad=1.3 as=2.61 pd=9.58 ps=19.2
 xmp4 b4 b3 vclk vclk sky130_fd_pr__pfet_01v8 w=30 l=0.15 nf=5 ad=5.22 as=5.22 pd=37.7 ps=37.7
-* INV5: 75 um = 1.9 x INV4 (heavy stage); drives the last stage's 76 um of gate (about 110 fF with
-* the Miller charge of a 1.8 V swing) with 0/vclk edges of 60-80 ps
+* INV5: 75 um = 1.9 x INV4 (heavy stage); drives the last stage's 76 um of gate, about 110 fF with
+* the Miller charge of the 1.8 V output swing
 xmn5 a b4 vss vss sky130_fd_pr__nfet_01v8 w=17 l=0.15 nf=3 ad=3.29 as=3.29 pd=23.8 ps=23.8
 xmp5 a b4 vclk vclk sky130_fd_pr__pfet_01v8 w=58 l=0.15 nf=10 ad=8.41 as=10.1 pd=60.9 ps=73.1
-* last stage NMOS (gate at vclk): 20 um x 213 uA/um (ss_hot, 1.4 V) = 4.3 mA discharges the 235 fF
-* (load and drains) by 1.37 V in 75 ps
+* last-stage NMOS, gate at 0/vclk: 20 um x 213 uA/um (ss_hot, 1.4 V) = 4.3 mA pulls the 200 fF load
+* and about 35 fF of drains down by 1.37 V (10-90%) in 75 ps; 70 ps measured at tt, 85 at ss_hot
 xmno out a vss vss sky130_fd_pr__nfet_01v8 w=20 l=0.15 nf=3 ad=3.87 as=3.87 pd=27.8 ps=27.8
-* last stage PMOS (hvt, see above): 56 um x 93 uA/um (ss_cold, Vsg 1.8 V, Vsd 0.9 V) = 5.2 mA,
-* sized with MNO for equal 50% delays at tt
+* last-stage PMOS (hvt, see above): 56 um x 93 uA/um (ss_cold, Vsg 1.8 V, Vsd 0.9 V) = 5.2 mA;
+* 56/20 is the ratio that, with the chain, keeps the duty cycle within 48-53.5% over the corners
 xmpo out a vdd vdd sky130_fd_pr__pfet_01v8_hvt w=56 l=0.15 nf=9 ad=9.02 as=9.02 pd=65.1 ps=65.1
 .ends clk_driver

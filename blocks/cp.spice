@@ -9,6 +9,9 @@
 * icp: the pump current (the loop derivation may change it); Rcp, Rcpc and Rs follow it.
 * Device m counts carry mult = m, so the kit's mismatch model sees the whole area.
 .subckt cp vdd vss up upb dn dnb out vbn vref icp=200u
+* u: device units for icp, a multiple of 4 (8 at 200 uA, 28 at 742 uA); the current-carrying devices'
+* m follow it, so current densities, and the reasons below, hold for any icp (written for 200 uA)
+.param u = {4*floor(icp/100u+0.5)}
 * ---- current reference: vk = 0.12 V from vref = 1.40 V ----
 * Rb 5.00 kohm = 221 ohm head + 230.7 ohm/um * (20.5 + 0.247) um at w = 1.41 (29 um2: 0.4 % sigma)
 xrb vk vss vss sky130_fd_pr__res_high_po w=1.41 l=20.5
@@ -19,7 +22,7 @@ xra vref vk vss sky130_fd_pr__res_high_po w=1.41 l=230.0
 xmoa nd vk vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=20 m=1
 xmob vgn xc vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=20 m=1
 * lvt mirror, W/L = 0.1: its diode sits at 0.74..0.79 V, level with the output vgn (0.76..0.85 V), so the
-* pair stays saturated and the systematic offset is within 1.6 mV at every corner; vgn (about 2 pF of
+* pair stays saturated and the systematic offset is within 1.6 mV at every corner; vgn (about 4 pF of
 * sink gates) is the loop's dominant pole
 xmnd nd nd vss vss sky130_fd_pr__nfet_01v8_lvt w=2 l=20 m=1
 xmno vgn nd vss vss sky130_fd_pr__nfet_01v8_lvt w=2 l=20 m=1
@@ -30,44 +33,44 @@ xrcp x vss vss sky130_fd_pr__res_high_po w=5.73 l={(0.24/icp-58.8)/56.73-0.247} 
 * ---- NMOS sinks, main 48 units : reference 24 units = 2 : 1, common gate vgn ----
 * 0.83 uA/um at l = 1, near weak inversion (Vgs 0.68 V, gm/Id 13.5..20 /V); degeneration gm*R = 1.6..2.4
 * cuts their Vt mismatch 2.6..3.4-fold; 240 um2 main, 120 um2 reference
-xm5 e vgn x vss sky130_fd_pr__nfet_01v8 w=5 l=1 m=48 mult=48
-xm5c ec vgn xc vss sky130_fd_pr__nfet_01v8 w=5 l=1 m=24 mult=24
+xm5 e vgn x vss sky130_fd_pr__nfet_01v8 w=5 l=1 m={6*u} mult={6*u}
+xm5c ec vgn xc vss sky130_fd_pr__nfet_01v8 w=5 l=1 m={3*u} mult={3*u}
 * lvt cascodes on the same gate, same density: their sources sit at xc + Vgs(reg) - Vgs(lvt) = 0.23 V, equal
 * for main and reference; Vdsat 0.14 V at 125 C plus the switch's 10 mV keep the main one saturated
 * down to out = 0.38 V; l = 1 for output resistance (Idn moves 0.6 % over out = 0.4..1.4 V at ss_hot)
-xm6 c vgn e vss sky130_fd_pr__nfet_01v8_lvt w=5 l=1 m=48 mult=48 ad=0.75 as=0.75 pd=5 ps=5
-xm6c vbp vgn ec vss sky130_fd_pr__nfet_01v8_lvt w=5 l=1 m=24 mult=24
+xm6 c vgn e vss sky130_fd_pr__nfet_01v8_lvt w=5 l=1 m={6*u} mult={6*u} ad=0.75 as=0.75 pd=5 ps=5
+xm6c vbp vgn ec vss sky130_fd_pr__nfet_01v8_lvt w=5 l=1 m={3*u} mult={3*u}
 * ---- PMOS master, half the up source: lvt cascode diode on top, Rs below it ----
 * Vsd(Mpr) = Vsg(reg) - Vsg(lvt) - (icp/2)*Rs = 0.46..0.58 - 0.25 = 0.21..0.33 V, the same for the up source
 * through its cascode: low, so the up source keeps its current when out = 1.4 V leaves 0.31 V at vdd = 1.71 V
-xmpr n1 vbp vdd vdd sky130_fd_pr__pfet_01v8 w=5 l=1 m=80 mult=80
-xmpc vcp vcp n1 vdd sky130_fd_pr__pfet_01v8_lvt w=5 l=0.5 m=40 mult=40
+xmpr n1 vbp vdd vdd sky130_fd_pr__pfet_01v8 w=5 l=1 m={10*u} mult={10*u}
+xmpc vcp vcp n1 vdd sky130_fd_pr__pfet_01v8_lvt w=5 l=0.5 m={5*u} mult={5*u}
 * Rs = 0.25 V / (icp/2) = 2.50 kohm at 200 uA = 221 + 230.7 * (l + 0.247) at w = 1.41
 xrs vcp vbp vss sky130_fd_pr__res_high_po w=1.41 l={(0.5/icp-221)/230.7-0.247}
 * ---- up source: 800 um at l = 1 (0.25 uA/um: weak inversion, knee near 0.15 V), lvt cascode 400 um ----
-xm1 a vbp vdd vdd sky130_fd_pr__pfet_01v8 w=5 l=1 m=160 mult=160
-xm2 b vcp a vdd sky130_fd_pr__pfet_01v8_lvt w=5 l=0.5 m=80 mult=80 ad=0.75 as=0.75 pd=5 ps=5
+xm1 a vbp vdd vdd sky130_fd_pr__pfet_01v8 w=5 l=1 m={20*u} mult={20*u}
+xm2 b vcp a vdd sky130_fd_pr__pfet_01v8_lvt w=5 l=0.5 m={10*u} mult={10*u} ad=0.75 as=0.75 pd=5 ps=5
 * ---- steering switches ----
 * up: lvt PMOS 40 um at l = 0.35: with out = 1.4 V the common node sits at 1.44 V, and a regular PMOS
 * (|Vt| 1.0 V) would leave both switches off at the 0.9 V crossing of up and upb; drop 25..29 mV there
-xm3 out upb b vdd sky130_fd_pr__pfet_01v8_lvt w=5 l=0.35 m=8 mult=8 ad=0.75 as=0.75 pd=5 ps=5
-xm4 dum up b vdd sky130_fd_pr__pfet_01v8_lvt w=5 l=0.35 m=8 mult=8 ad=0.75 as=0.75 pd=5 ps=5
+xm3 out upb b vdd sky130_fd_pr__pfet_01v8_lvt w=5 l=0.35 m={u} mult={u} ad=0.75 as=0.75 pd=5 ps=5
+xm4 dum up b vdd sky130_fd_pr__pfet_01v8_lvt w=5 l=0.35 m={u} mult={u} ad=0.75 as=0.75 pd=5 ps=5
 * dn: NMOS 15 um at l = 0.15, drop 11..19 mV with out = 0.4 V; above out = 1.1 V it runs as a cascode
-xm7 out dn c vss sky130_fd_pr__nfet_01v8 w=5 l=0.15 m=3 mult=3 ad=0.75 as=0.75 pd=5 ps=5
-xm8 dum dnb c vss sky130_fd_pr__nfet_01v8 w=5 l=0.15 m=3 mult=3 ad=0.75 as=0.75 pd=5 ps=5
+xm7 out dn c vss sky130_fd_pr__nfet_01v8 w=5 l=0.15 m={floor(3*u/8+0.5)} mult={floor(3*u/8+0.5)} ad=0.75 as=0.75 pd=5 ps=5
+xm8 dum dnb c vss sky130_fd_pr__nfet_01v8 w=5 l=0.15 m={floor(3*u/8+0.5)} mult={floor(3*u/8+0.5)} ad=0.75 as=0.75 pd=5 ps=5
 * ---- unity-gain buffer: two 5-transistor halves share the output dum, whose gate is their - input ----
 * NMOS half, out >= 0.85 V: lvt pair 30 um2 a side (sigma 1.0 mV), tail two vbn units (37 uA)
-xmbn1 bm out bt vss sky130_fd_pr__nfet_01v8_lvt w=5 l=1 m=6 mult=6
-xmbn2 dum dum bt vss sky130_fd_pr__nfet_01v8_lvt w=5 l=1 m=6 mult=6
-xmbt bt vbn vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 m=2 mult=2
+xmbn1 bm out bt vss sky130_fd_pr__nfet_01v8_lvt w=5 l=1 m={floor(3*u/4+0.5)} mult={floor(3*u/4+0.5)}
+xmbn2 dum dum bt vss sky130_fd_pr__nfet_01v8_lvt w=5 l=1 m={floor(3*u/4+0.5)} mult={floor(3*u/4+0.5)}
+xmbt bt vbn vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 m={u/4} mult={u/4}
 * lvt PMOS mirror, W/L = 10 at l = 3: Vsg 0.65..0.9 V keeps the pair saturated with out = 1.4 V
-xmbl1 bm bm vdd vdd sky130_fd_pr__pfet_01v8_lvt w=5 l=3 m=6 mult=6
-xmbl2 dum bm vdd vdd sky130_fd_pr__pfet_01v8_lvt w=5 l=3 m=6 mult=6
+xmbl1 bm bm vdd vdd sky130_fd_pr__pfet_01v8_lvt w=5 l=3 m={floor(3*u/4+0.5)} mult={floor(3*u/4+0.5)}
+xmbl2 dum bm vdd vdd sky130_fd_pr__pfet_01v8_lvt w=5 l=3 m={floor(3*u/4+0.5)} mult={floor(3*u/4+0.5)}
 * PMOS half, out <= 0.9 V: lvt pair with sources on vdd and no tail (the cell has 30 instances);
 * W/L = 0.83, 30 um2 (sigma 2.0 mV): 13..34 uA a side at out = 0.4 V, off above out = 1.2 V
-xmbp1 bk out vdd vdd sky130_fd_pr__pfet_01v8_lvt w=5 l=6 m=1
-xmbp2 dum dum vdd vdd sky130_fd_pr__pfet_01v8_lvt w=5 l=6 m=1
+xmbp1 bk out vdd vdd sky130_fd_pr__pfet_01v8_lvt w=5 l=6 m={floor(u/8+0.5)} mult={floor(u/8+0.5)}
+xmbp2 dum dum vdd vdd sky130_fd_pr__pfet_01v8_lvt w=5 l=6 m={floor(u/8+0.5)} mult={floor(u/8+0.5)}
 * NMOS mirror at l = 8 for output resistance: its output sits at dum, its diode at 0.63..0.73 V
-xmbk1 bk bk vss vss sky130_fd_pr__nfet_01v8 w=5 l=8 m=2 mult=2
-xmbk2 dum bk vss vss sky130_fd_pr__nfet_01v8 w=5 l=8 m=2 mult=2
+xmbk1 bk bk vss vss sky130_fd_pr__nfet_01v8 w=5 l=8 m={u/4} mult={u/4}
+xmbk2 dum bk vss vss sky130_fd_pr__nfet_01v8 w=5 l=8 m={u/4} mult={u/4}
 .ends cp

@@ -15,21 +15,22 @@
 * clk-low half period; w=2 each doubles w=1, which stopped the first stage at 2.8 GHz at ss_cold
 xmp1 s1 qb vclk vclk sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xmp2 n1 clk s1 vclk sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-* pull-down of n1: one NMOS at 260 uA/um (ss_cold) already discharges n1 in under 50 ps; minimum-ish
+* pull-down of n1: 0.5 um x 260 uA/um (ss_cold) = 130 uA discharges n1 (about 4 fF) in 40 ps
 xmn1 n1 qb vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
-* stage 2 (precharged): MP3 precharges n2 (gates of MP4 and MN5, about 5 fF) in the clk-low half;
-* w=2 to match the larger MP4 it loads
+* stage 2 (precharged): MP3 precharges n2 (gates of MP4 and MN5 and two drains, about 6 fF) in
+* the clk-low half; w=2, as for the stage-1 pull-ups
 xmp3 n2 clk vclk vclk sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-* evaluate: two NMOS in series, w=1 each (0.5 um effective, 130 uA at ss_cold) discharge n2 in ~40 ps
+* evaluate: two NMOS in series, w=1 each (0.5 um effective, 130 uA at ss_cold) discharge n2 in 60 ps
 xmn2 n2 n1 s2 vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xmn3 s2 clk vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 * stage 3 (qb = not n2 while clk is high): MP4 lifts qb (feedback gates and the output inverter,
-* about 6 fF); w=2.5 is 2.5x the series pair below, the PMOS/NMOS current ratio at ss_cold is 1/4.5
+* about 9 fF); w=2.5 is 2.5x the series pair below, the PMOS/NMOS current ratio at ss_cold is 1/4.5
 xmp4 qb n2 vclk vclk sky130_fd_pr__pfet_01v8 w=2.5 l=0.15 ad=0.725 as=0.725 pd=5.58 ps=5.58
 xmn4 qb clk s3 vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xmn5 s3 n2 vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-* output inverter: keeps the dynamic node qb off the load; drives about 9 fF (next clk input and
-* 2 fF of wire) with PMOS twice the NMOS, rising and falling edges within 20% of each other at tt
-xmp6 q qb vclk vclk sky130_fd_pr__pfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58
-xmn6 q qb vss vss sky130_fd_pr__nfet_01v8 w=0.7 l=0.15 ad=0.203 as=0.203 pd=1.98 ps=1.98
+* output inverter: keeps the dynamic node qb off the load; drives 8-13 fF (the next stage's clk,
+* 2 fF of wire, and 5 fF more at the level shifter or the detector); w=3/1.4 cuts the four-stage
+* delay from 729 to 639 ps at tt against w=1.5/0.7 and leaves f_max at ss_cold unchanged
+xmp6 q qb vclk vclk sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
+xmn6 q qb vss vss sky130_fd_pr__nfet_01v8 w=1.4 l=0.15 ad=0.406 as=0.406 pd=3.38 ps=3.38
 .ends div_tspc2

@@ -49,8 +49,8 @@ xls_d8 vclk vdd vss d8 div8_out lvlshift
 xls_wide vclk vdd vss wide wide_out lvlshift
 
 * ---- pump and filter; the pump's current reference is vclk, the regulators' reference times a
-*      fixed ratio ----
-xcp vdd vss cp_up cp_upb cp_dn cp_dnb cpout vbn_clk vclk cp icp=734u
+*      fixed ratio; icp = 804 uA from the loop's derivation (blocks/lpf.spice) ----
+xcp vdd vss cp_up cp_upb cp_dn cp_dnb cpout vbn_clk vclk cp icp=804u
 xlpf cpout vtune vss vdd hold vmid vlo vhi lpf
 
 * ---- vtune window (design review R4) ----

@@ -2,13 +2,15 @@
 .lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
 .include ../../blocks/clk_driver.spice
 * in: 0/vclk, 3.2 GHz, 50% duty, 50 ps linear ramps (40 ps 10-90%), as from cml2cmos.
-* out: 200 fF to ground (the ADC's sampling-clock input with its wire).
-* Runs (vdd offset, vclk): (0, 1.40 V) gives the figures; (0, 1.36) the low-vclk figures;
-* (0, 1.36) and (0, 1.44) the sensitivity to vclk; (-30 mV, 1.40) and (+30 mV, 1.40) the
-* sensitivity to vdd (the supply-jitter row's 30 mV pp).
-* Each run lasts 5 ns; measures use 2.5-4.375 ns (six periods).
+* out (= in): 200 fF to ground, the ADC's sampling-clock input with its wire.
+* Runs (vdd offset, vclk): (0, 1.40 V) gives the figures; (0, 1.36) the low-vclk figures and,
+* with (0, 1.44), the sensitivity to vclk; (-30 mV, 1.40) and (+30 mV, 1.40) the sensitivity to
+* vdd (the supply-jitter row's 30 mV pp). Each run lasts 5 ns; measures use 2.5-4.375 ns (six
+* periods); the chain is DC-coupled, so no node settles slower than a few stage delays.
 * Delay: from in crossing vclk/2 to out crossing vdd/2, traced back stage by stage (each stage is
-* faster than 150 ps), for the rising and the falling output edge.
+* faster than 150 ps): delay_rise for a rising out, delay_fall for a falling out.
+* Power: vdd and vclk times their mean currents (the input source's power is cml2cmos's).
+* Input capacitance: the charge the input source gives on its rising edges, per edge, over vclk.
 * Before the runs, an operating point with in low (out low, the last PMOS's gate at vclk) gives
 * the current that vdd still delivers: the last PMOS's leakage, at vclk = 1.40 and 1.36 V.
 .param vc=1.40 dv=0 fclk=3.2e9 tr=50p
@@ -19,13 +21,14 @@ xd vclk vdd 0 in out clk_driver
 cl out 0 200f
 .control
 set num_threads=1
-* figures, created before the first analysis so that they outlive each run's plot
+* figures and loop vectors, created before the first analysis so that they outlive each run's plot
 let leak_ua = 0
 let leak_136_ua = 0
 let duty_pct = 0
 let tr_ps = 0
 let tf_ps = 0
-let swing_pct = 0
+let out_min_v = 0
+let out_max_v = 0
 let power_mw = 0
 let power_vdd_mw = 0
 let power_vclk_mw = 0
@@ -33,7 +36,8 @@ let cin_ff = 0
 let duty_136_pct = 0
 let tr_136_ps = 0
 let tf_136_ps = 0
-let swing_136_pct = 0
+let out_min_136_v = 0
+let out_max_136_v = 0
 let power_136_mw = 0
 let dvl = vector(5)*0
 let vcl = vector(5)
@@ -84,7 +88,7 @@ while j < 5
   let tb = t1 - 150p
   meas tran ti when v(in)=$&hc rise=1 td=$&tb
   let dly_r[j] = (to - ti)*1e12
-  * falling output edge
+  * falling output edge: out f, a r, b4 f, b3 r, b2 f, b1 r, in f
   meas tran uo when v(out)=$&ho fall=1 td=3.5n
   let tb = uo - 150p
   meas tran ua when v(xd.a)=$&hc rise=1 td=$&tb
@@ -119,15 +123,15 @@ while j < 5
     let tfall = (f1 - f9)*1e12
     let pvdd = -idd*vdv*1e3
     let pvclk = -icl*vcv*1e3
-    let swing = (omax - omin)/vdv*100
     if j = 0
       let duty_pct = duty
       let tr_ps = trise
       let tf_ps = tfall
+      let out_min_v = omin
+      let out_max_v = omax
       let power_mw = pvdd + pvclk
       let power_vdd_mw = pvdd
       let power_vclk_mw = pvclk
-      let swing_pct = swing
       linearize i(vin)
       let iin = -i(vin)
       let ipos = iin*(iin gt 0)
@@ -137,8 +141,9 @@ while j < 5
       let duty_136_pct = duty
       let tr_136_ps = trise
       let tf_136_ps = tfall
+      let out_min_136_v = omin
+      let out_max_136_v = omax
       let power_136_mw = pvdd + pvclk
-      let swing_136_pct = swing
     end
   end
   let j = j + 1
@@ -150,8 +155,8 @@ let delay_rise_vdd_ps_v = (dly_r[4] - dly_r[3])/(vdds[4] - vdds[3])
 let delay_fall_vdd_ps_v = (dly_f[4] - dly_f[3])/(vdds[4] - vdds[3])
 let delay_rise_vclk_ps_v = (dly_r[2] - dly_r[1])/0.08
 let delay_fall_vclk_ps_v = (dly_f[2] - dly_f[1])/0.08
-print duty_pct tr_ps tf_ps swing_pct power_mw power_vdd_mw power_vclk_mw cin_ff
-print duty_136_pct tr_136_ps tf_136_ps swing_136_pct power_136_mw
+print duty_pct tr_ps tf_ps out_min_v out_max_v power_mw power_vdd_mw power_vclk_mw cin_ff
+print duty_136_pct tr_136_ps tf_136_ps out_min_136_v out_max_136_v power_136_mw
 print delay_rise_ps delay_fall_ps
 print delay_rise_vdd_ps_v delay_fall_vdd_ps_v delay_rise_vclk_ps_v delay_fall_vclk_ps_v
 print leak_ua leak_136_ua

@@ -1,6 +1,8 @@
 * comparator unit bench: ripple the comparator leaves on inputs of 7 kohm in parallel with 0.15 pF (vtune's node)
 .lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
 .include ../../blocks/comparator.spice
+* run by hand at tt's 1.80 V; signoff sets each corner's vdd after this line
+.param vdd=1.8
 
 vdd vdd 0 {vdd}
 vclk clk 0 pulse(0 {vdd} 5n 50p 50p 4.95n 10n)

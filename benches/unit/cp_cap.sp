@@ -1,6 +1,10 @@
 * cp unit bench: the output's own capacitance with both off (it counts in the filter's C2)
 .lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
 .include ../../blocks/cp.spice
+* run by hand at tt's 1.80 V; signoff sets each corner's vdd after this line
+.param vdd=1.8
+* the pump current the top level sets from the loop derivation (the cell's default is 200 uA)
+.param icp=742u
 
 ib 0 vbn 20u
 xbn vbn vbn 0 0 sky130_fd_pr__nfet_01v8 w=2 l=1
@@ -8,7 +12,7 @@ vref vref 0 1.40
 vdd vdd 0 {vdd}
 * both off: up = dn = 0, upb = dnb = vdd
 vo o 0 dc 0.9 ac 1
-xcp vdd 0 0 vdd 0 vdd o vbn vref cp
+xcp vdd 0 0 vdd 0 vdd o vbn vref cp icp={icp}
 
 .control
 set num_threads=1

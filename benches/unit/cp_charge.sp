@@ -1,6 +1,10 @@
 * cp unit bench: net charge of the 150 ps both-on reset pulse, single-sided pulses, recovery after a phase step
 .lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
 .include ../../blocks/cp.spice
+* run by hand at tt's 1.80 V; signoff sets each corner's vdd after this line
+.param vdd=1.8
+* the pump current the top level sets from the loop derivation (the cell's default is 200 uA)
+.param icp=742u
 
 ib 0 vbn 20u
 xbn vbn vbn 0 0 sky130_fd_pr__nfet_01v8 w=2 l=1
@@ -23,12 +27,12 @@ vstpb stpb 0 pwl(0 {vdd} 2n {vdd} 2.03n 0 2.15n 0 2.18n {vdd} 12n {vdd} 12.03n 0
 + 42n {vdd} 42.03n 0 42.15n 0 42.18n {vdd} 52n {vdd} 52.03n 0 52.15n 0 52.18n {vdd})
 
 * ports: vdd vss up upb dn dnb out vbn vref
-xa1 vdd 0 both bothb both bothb o1 vbn vref cp
-xa2 vdd 0 both bothb both bothb o2 vbn vref cp
-xa3 vdd 0 both bothb both bothb o3 vbn vref cp
-xb vdd 0 one oneb 0 vdd o4 vbn vref cp
-xc vdd 0 0 vdd one oneb o5 vbn vref cp
-xd vdd 0 stp stpb both bothb o6 vbn vref cp
+xa1 vdd 0 both bothb both bothb o1 vbn vref cp icp={icp}
+xa2 vdd 0 both bothb both bothb o2 vbn vref cp icp={icp}
+xa3 vdd 0 both bothb both bothb o3 vbn vref cp icp={icp}
+xb vdd 0 one oneb 0 vdd o4 vbn vref cp icp={icp}
+xc vdd 0 0 vdd one oneb o5 vbn vref cp icp={icp}
+xd vdd 0 stp stpb both bothb o6 vbn vref cp icp={icp}
 vo1 o1 0 0.4
 vo2 o2 0 0.9
 vo3 o3 0 1.4

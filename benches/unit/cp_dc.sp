@@ -1,6 +1,10 @@
 * cp unit bench: Icp up and dn against out, up/dn mismatch, leakage with both off, power; one pump
 .lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
 .include ../../blocks/cp.spice
+* run by hand at tt's 1.80 V; signoff sets each corner's vdd after this line
+.param vdd=1.8
+* the pump current the top level sets from the loop derivation (the cell's default is 200 uA)
+.param icp=742u
 
 * bias as the architecture gives it: 20 uA into one diode-connected unit device; vref = vclk = 1.40 V
 ib 0 vbn 20u
@@ -16,7 +20,7 @@ vupb upb 0 {(1-sup)*vdd}
 vdn dn 0 {sdn*vdd}
 vdnb dnb 0 {(1-sdn)*vdd}
 vo o 0 0.9
-xcp vdd 0 up upb dn dnb o vbn vref cp
+xcp vdd 0 up upb dn dnb o vbn vref cp icp={icp}
 
 .control
 set num_threads=1

@@ -1,11 +1,12 @@
 #!/usr/bin/env python3
 """Draws pinclock's plots from a bench's run folder (this script is their generator).
 
-    python3 doc/plots/plot.py tuning RUN_FOLDER doc/plots/tuning_tt.png
-    python3 doc/plots/plot.py lock RUN_FOLDER doc/plots/lock_tt.png
+    python3 doc/plots/plot.py tuning RUN_FOLDER doc/plots/tuning_tt.png "RUN"
+    python3 doc/plots/plot.py lock RUN_FOLDER doc/plots/lock_tt.png "RUN"
 
-RUN_FOLDER is where `signoff sim signoff/pinclock.toml BENCH --corner tt` left its files
-(build/signoff/pinclock.sim.BENCH/spec/BENCH/tt); each plot's title names that run.
+RUN_FOLDER is where a run of the bench left its files at tt (for `signoff sim signoff/pinclock.toml
+BENCH --corner tt`, build/signoff/pinclock.sim.BENCH/spec/BENCH/tt); RUN names that run, and each
+plot's title carries it.
 """
 
 import sys
@@ -32,7 +33,7 @@ def printed(folder):
     return values
 
 
-def tuning(folder, out):
+def tuning(folder, out, run):
     values = printed(folder)
     fig, ax = plt.subplots(figsize=(6.4, 4.0), dpi=100)
     for band in range(16):
@@ -47,14 +48,14 @@ def tuning(folder, out):
     ax.set_xlabel("vtune (V)")
     ax.set_ylabel("frequency (GHz)")
     ax.set_title(f"pinclock oscillator, 16 bands at finger code {values.get('finger_code', '?')}, tt\n"
-                 "signoff sim signoff/pinclock.toml tuning --corner tt", fontsize=9)
+                 f"{run}", fontsize=9)
     ax.legend(fontsize=8, loc="lower left")
     ax.grid(alpha=0.3)
     fig.tight_layout()
     fig.savefig(out)
 
 
-def lock(folder, out):
+def lock(folder, out, run):
     values = printed(folder)
     data = np.loadtxt(folder / "loop.txt")
     t, ref, div, vtune = data[:, 0], data[:, 1], data[:, 3], data[:, 5]
@@ -62,8 +63,11 @@ def lock(folder, out):
     ref_edges, div_edges = rising(t, ref, vdd / 2), rising(t, div, 0.7)
     pairs = [(r, div_edges[np.argmin(abs(div_edges - r))] - r) for r in ref_edges]
     fig, (top, bottom) = plt.subplots(2, 1, figsize=(6.4, 4.8), dpi=100, sharex=True)
-    top.plot(t * 1e9, vtune, lw=1)
-    top.set_ylabel("vtune (V)")
+    # vtune carries the varactors' ripple at twice the tank frequency: show its mean over each 1 ns
+    grid = np.arange(t[0], t[-1], 1e-9)
+    mean = np.diff(np.interp(grid, t, np.concatenate([[0], np.cumsum(np.diff(t) * (vtune[1:] + vtune[:-1]) / 2)]))) / 1e-9
+    top.plot(grid[:-1] * 1e9, mean, lw=1)
+    top.set_ylabel("vtune, 1 ns mean (V)")
     top.grid(alpha=0.3)
     bottom.plot([p[0] * 1e9 for p in pairs], [p[1] * 1e12 for p in pairs], "o-", ms=3, lw=1)
     bottom.axhspan(-1000, 1000, color="0.93", zorder=0)
@@ -73,10 +77,10 @@ def lock(folder, out):
     bottom.grid(alpha=0.3)
     top.set_title(f"pinclock whole loop on transistors, tt: band {values.get('band_code', '?')}, "
                   f"finger {values.get('finger_code', '?')}, locked = {values.get('locked', '?')}\n"
-                  "signoff sim signoff/pinclock.toml loop --corner tt", fontsize=9)
+                  f"{run}", fontsize=9)
     fig.tight_layout()
     fig.savefig(out)
 
 
 if __name__ == "__main__":
-    {"tuning": tuning, "lock": lock}[sys.argv[1]](Path(sys.argv[2]), Path(sys.argv[3]))
+    {"tuning": tuning, "lock": lock}[sys.argv[1]](Path(sys.argv[2]), Path(sys.argv[3]), sys.argv[4])

@@ -7,5 +7,8 @@
 ain [clk] [dclk] dts_in
 aff qb dclk null null dq qb dts_ff
 aout [dq] [xq] dts_out
-Bq q vss V = {v(vclk,vss)*v(xq,vss)}
+* through 1 kohm into 10 fF: a 10 ps edge, and a node the solver can set
+Bq yq vss V = {v(vclk,vss)*v(xq,vss)}
+Rq yq q 1k
+Cq q vss 10f
 .ends div_tspc2

@@ -1,12 +1,12 @@
 * lpf stand-in: the third-order filter in ideal elements, hold as a switch, an ideal ladder
 * ports: in vtune vss vdd hold vmid vlo vhi
-* The values are those of blocks/lpf.spice (see the derivation there).
-.subckt lpf in vtune vss vdd hold vmid vlo vhi r1=2.84k c1=137.8p c2=6.25p r3=1.36k c3=1.25p
+* The values are those of blocks/lpf.spice (see the derivation there). C3 is the varactors' own
+* capacitance, which the oscillator's stand-in puts on vtune, as in the transistor filter.
+.subckt lpf in vtune vss vdd hold vmid vlo vhi r1=2.71k c1=144.4p c2=6.55p r3=1.30k
 R1 in c1top {r1}
 C1 c1top vss {c1}
 C2 in vss {c2}
 R3 in vtune {r3}
-C3 vtune vss {c3}
 .model lpf_sw sw(vt=0.9 vh=0.05 ron=200 roff=1e12)
 Shin in vmid hold vss lpf_sw
 Shvt vtune vmid hold vss lpf_sw

@@ -29,9 +29,20 @@ aclr dref drefl pfd_late
 aflag zero drefl long null flag flagb pfd_ff
 awide flag dref null null dwide dwideb pfd_ff
 aout [dup dupb ddn ddnb dwide] [xup xupb xdn xdnb xwide] pfd_out
-Bup up vss V = {v(vclk,vss)*v(xup,vss)}
-Bupb upb vss V = {v(vclk,vss)*v(xupb,vss)}
-Bdn dn vss V = {v(vclk,vss)*v(xdn,vss)}
-Bdnb dnb vss V = {v(vclk,vss)*v(xdnb,vss)}
-Bwide wide vss V = {v(vclk,vss)*v(xwide,vss)}
+* each output through 1 kohm into 10 fF: a 10 ps edge, and a node the solver can set
+Bup yup vss V = {v(vclk,vss)*v(xup,vss)}
+Bupb yupb vss V = {v(vclk,vss)*v(xupb,vss)}
+Bdn ydn vss V = {v(vclk,vss)*v(xdn,vss)}
+Bdnb ydnb vss V = {v(vclk,vss)*v(xdnb,vss)}
+Bwide ywide vss V = {v(vclk,vss)*v(xwide,vss)}
+Rup yup up 1k
+Rupb yupb upb 1k
+Rdn ydn dn 1k
+Rdnb ydnb dnb 1k
+Rwide ywide wide 1k
+Cup up vss 10f
+Cupb upb vss 10f
+Cdn dn vss 10f
+Cdnb dnb vss 10f
+Cwide wide vss 10f
 .ends pfd

@@ -28,7 +28,8 @@ diode-connected unit device.
 | Signal | Level | Notes |
 |---|---|---|
 | b0–b3, f0–f3, hold, en | 0 / vdd | from the logic; b0 and f0 are the least significant bits |
-| pgood, amp_ok, vt_lo, vt_hi, wide_out, div8_out, ref_dig | 0 / vdd | to the logic |
+| amp_ok, vt_lo, vt_hi, wide_out, div8_out, ref_dig | 0 / vdd | to the logic |
+| pgood | 0 / vout (1.40 V), undervoltage only | to the logic, which reads 1.40 V as high (the regulator's notes) |
 | tp, tn | common mode about vosc/2, each node swinging up to the rails of vosc | the tank |
 | tank_buf op/on, div_cml2 op/on | CML on vclk, about 0.4–0.5 V swing below vclk | |
 | CMOS signals of the clock path | 0 / vclk | cml2cmos out, div_tspc2 q, ref_rx out, pfd outputs, lvlshift in |
@@ -52,6 +53,17 @@ diode-connected unit device.
   inn = vhi (1 when vtune is above 1.5 V).
 - cp.vref takes vclk: vclk is the regulators' reference times a fixed ratio, so Icp = k·vclk/Rcp
   is the architecture's k·Vref/Rcp with another k.
+- peak_det takes vbn_osc as a seventh port, after the architecture's six: the architecture's bias
+  table feeds the detector from vbn, and its port list has no pin for it.
+
+## Rules for parts not built yet
+
+- The logic and everything it clocks run from ref_dig, the receiver on vdd, never from the vclk
+  receiver (second review, case 2). The regulators' references need about 50 µs after vdd rises
+  before their first pgood (the regulator's notes): the sequencer holds en low that long after
+  power-up, or its 1.5 µs pgood timeout would fire.
+- The spur bench holds both window comparators on vtune, clocked from ref_dig, besides the
+  detector, pump and filter (second review, case 3).
 
 ## Cell contracts
 
@@ -63,8 +75,8 @@ diode-connected unit device.
 | ref_rx | ref pin | works on vclk and on vdd; duty cycle kept; delay insensitive to its rail's level |
 | pfd | ref_rx, last div_tspc2 | rising-edge detector; reset pulse ≈ 150 ps; wide latched and cleared at each reference edge |
 | lvlshift | pfd, div_tspc2 | 0/vclk in, 0/vdd out; passes 150 ps pulses and 400 MHz; equal delay for up and dn paths |
-| cp | lvlshift | up = 1 sources Icp into out, dn = 1 sinks it; Icp = 200 µA set by one subcircuit parameter; mismatch ≤ 2% over out = 0.4–1.4 V |
-| lpf | cp, osc_core | R1 C1 C2 R3 C3; hold = 1 ties in and vtune to vmid; vmid 0.9, vlo 0.3, vhi 1.5 V from vdd |
+| cp | lvlshift | up = 1 sources Icp into out, dn = 1 sinks it; Icp set by the subcircuit parameter icp (the loop derivation in blocks/lpf.spice sets it at the top level); mismatch ≤ 2% over out = 0.4–1.4 V |
+| lpf | cp, osc_core | R1 C1 C2 R3 C3 derived from the measured gain and the vtune node's own capacitance (the varactors put 1.0–1.5 pF there); hold = 1 ties in and vtune to vmid; vmid 0.9, vlo 0.3, vhi 1.5 V from vdd |
 | tank_buf | tank | ≤ 40 fF on each tank node |
 | div_cml2 | tank_buf | divides 2.6–4.0 GHz at every corner |
 | cml2cmos | CML | 0/vclk, duty 50 ± 5% at 1.6 and 3.2 GHz |

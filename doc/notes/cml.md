@@ -137,41 +137,7 @@ the input coupling (6 ns time constant) has settled; before that it drifts by up
 
 ## Design failures
 
-1. **div_cml2, standard-threshold stack.** First cut: track and hold pairs nfet_01v8 4/0.15 µm.
-   Cause: at 0.75 mA such a pair needs Vgs 1.1-1.2 V, which puts its source at 0.16 V on a 1.36 V
-   rail, with nothing left for the clock switch and the tail. Fix: low-threshold track and hold
-   pairs (12 and 16 µm), source near 0.5 V.
-2. **div_cml2 stuck at its symmetric point at ss_hot.** Second cut: track 12, hold 8 µm
-   (low threshold). At ss_hot it did not divide at any input from 1 to 5 GHz except 5 GHz (ideal
-   0.45 V clock): the outputs decayed to equal levels within 1 ns of a kick. Cause: with the tail at
-   0.21 V (76% of its current) and the loads 19% high, the hold pair's loop gain was about 1.1, so
-   the latch lost its state while the sinusoidal clock crossed over and the loop settled to the
-   symmetric point. Fix: hold pair 16 µm (wider than the track pair); it then divides from 1 to 5 GHz
-   at all four corners with the ideal clock, and from 2.6 to 4.0 GHz through tank_buf.
-3. **cml2cmos as an NMOS pair with a PMOS mirror.** Cause: pfet_01v8's |Vt| is about 0.98 V at
-   ss_cold, so a mirror diode carrying 0.25 mA in 4-10 µm sits 1.1-1.3 V below vclk, under the
-   pair's source; a low-threshold 0.35 µm mirror is wide enough only with a pole near 20 ps
-   (estimated from its gate capacitance and gm, not simulated), a 6% duty skew at 3.2 GHz. Dropped.
-4. **cml2cmos as an AC-coupled self-biased inverter.** Cause: at its switching point on 1.36 V at
-   ss_cold an inverter (1/3 µm) carries 0.7 µA, a low-threshold one 3 µA: no gain at 3.2 GHz.
-   Dropped; the gain stage became an NMOS with a resistor pull-up.
-5. **cml2cmos stopped at ss_cold with standard inverters.** The NMOS/resistor stage followed by
-   inverters with pfet_01v8 did not toggle at ss_cold even at 1.6 GHz. Cause: x's low level of
-   0.2 V leaves a standard PMOS 0.18 V of overdrive; the first inverter's output reached only
-   0.74 V. Fix: low-threshold PMOS (|Vt| 0.66 V at ss_cold) in the first inverter.
-6. **cml2cmos duty 22-40% with one output inverter.** Cause: x rested at the replica level
-   (0.87-0.94 V, standard-threshold replica) while the inverter switches at 0.63-0.74 V; with a stage gain of 3 to 6 on a sine
-   input of 0.15 V peak that offset alone moves the duty by 5-10%, and a single inverter's own
-   rise/fall skew varies by ±4% over the corners (PMOS/NMOS current ratio 1/2.1 to 1/4.3). Fix: two
-   inverters of similar fan-out, the first of threshold 0.75-0.80 V, and gain-stage resistor units
-   2% longer than the replica's, so x rests at that threshold.
-7. **cml2cmos latch (cross-coupled PMOS on AC-coupled NMOS).** Cause: the NMOS must overpower a
-   fully-on PMOS while the PMOS alone must pull the other side up; at sizes where it flips, the
-   latch toggled irregularly at 1.6 GHz at tt. Dropped.
-8. **cml2cmos duty feedback from out to the gate bias.** A resistor from out to the gate, beside the
-   one from the replica, pulls the duty toward vb/vclk (0.53-0.64) instead of 0.5; it gave 50-62%
-   over the corners. The reference has to be vclk/2, which needs more instances than the 12
-   allowed. Dropped.
+In "pinclock: design failures", section "The CML clock path: tank_buf, div_cml2, cml2cmos".
 
 ## Open problems
 

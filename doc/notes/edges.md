@@ -130,33 +130,9 @@ capacitance (about ±75 mV into the ideal 10 fF load). up and dn go through equa
 delays match by construction; the rise-fall difference (up to 9.5 ps) shortens a high pulse and
 lengthens a low one by the same amount, which moves up against upb at the pump by that much.
 
-## Design failures met
+## Design failures
 
-1. lvlshift, first sizing (stage 1 0.42/0.84 µm, stage 2 0.64/1.26 µm): 102/91 ps delay and a
-   150 ps pulse out at 131 ps (tt). Cause: the first stage was too weak for the second's gate.
-   Fix: both stages doubled: 77/71 ps, 144 ps.
-2. ref_rx, first inverter 1/2.5 µm: 99/106 ps, -79 ps/V (tt). Cause: the first stage follows the
-   pin's 18 mV/ps ramp into a fan-out-3 load (59 ps from g to o1). Fix: 2/5 µm: 76/82 ps, -64 ps/V.
-3. pfd, reset from nand(up, dn) and an inverter: 350 ps reset pulse, 270 ps after upsizing
-   (tt). Cause: five gates in the reset loop at 1.4 V, about 50 ps each. Fix: rst = nor(qbu, qbd),
-   three gates in the loop, stronger pull-ups: 149-183 ps at tt.
-4. wide lost its samples to the keeper: the clocked inverter fought an always-on weak keeper
-   (l = 1, then l = 4) inside a ~100 ps window and lifted w only to 0.46 V; the l = 4 keeper also
-   put 28 fF on wide. Fix: a clocked keeper, off while rst is high.
-5. wide's sampling window was 15 ps: rstb from an inverter on rst opened the clocked inverter
-   50 ps after rst rose. Fix: rstb = nand(up, dn), which falls with rst and rises after it.
-6. wide's decision depended on its previous state: the clocked inverter read c directly and
-   resolved slowly near its own threshold within the window. Fix: a separate threshold inverter
-   (NMOS 5× PMOS, 0.59-0.62 V at all corners) before the sample.
-7. wide's timer ran from a 0.42 µm NAND PMOS (~40 µA) instead of r: o sat at 0.4-0.9 V and c
-   ramped at the PMOS's current, threshold 1.75-2 ns for any r. Fix: 2 µm PMOS (~2 kΩ against r).
-8. up and upb crossed 45 ps apart at ss_cold with a minimum transmission gate. Cause: its NMOS
-   passes little above vclk - Vtn at ss_cold, so upb rose late. Fix: gate PMOS 0.84 µm, inverter
-   NMOS 0.9 µm: 3 ps at tt, at most 22 ps at any corner (28 ps at ss_cold, 1.36 V).
-9. unit_pfd stopped with "timestep too small" at a divided-clock delay of 4.0125 ns (the two
-   pulse sources' breakpoints). Fix: every delay carries 0.13 ps more than its phase.
-10. unit_pfd read wide = -6e-8 V as "not measured" (sentinel test at 0 V). Fix: the sentinel is
-   -1 V, tested against -0.5 V.
+In "pinclock: design failures", section "Reference receiver, detector, level shifter: ref_rx, pfd, lvlshift".
 
 ## Open problems
 

@@ -123,43 +123,9 @@ from the start, time from vdd = 1.6 V; shut-down: en falls, 1.4 kohm load):
 The regulator starts from .op in regulation and sits still from there; after a fast load change the lag
 network leaves a tail of about 0.15 us time constant (settle times above).
 
-### Design failures (what failed, cause, fix)
+### Design failures
 
-1. Reference core in triode, pg at 0.2-0.6 V. pfet_01v8 has |Vth| of 1.0-1.13 V at l >= 0.5 (0.69 at
-   l = 0.15); the w=8 l=1 mirror could not carry 20 uA. Fix: pfet_01v8_lvt mirrors (|Vth| 0.34-0.67 V).
-2. Reference 2.5% off over the corners. The unit device at 20 uA is above its zero-TC current (its Vgs
-   rises 0.26 mV/K). A zero-TC core (12 uA) needed a separate vbn branch (2 devices more). Fix: fb side of the
-   pair 11 times wider, a PTAT step of 0.11 V; vbn is the core's own device.
-3. Follower out of range. An lvt NMOS follower needed the amplifier above vdd at ss_hot light load; a PMOS
-   follower could not bring the pass gate down to 0.5 V at ss_cold. Fix: native nfet_03v3_nvt follower.
-4. PSRR -17 dB at 1 MHz, 10 mA. Mid-band rejection is (gds/gm of the pass + follower deficit 1 - 0.89) /
-   (mid-band loop gain), independent of the capacitor at a given crossover. A pfet injecting a supply-
-   dependent current into the pass gate (gate on vbn) gained 10 dB at tt but its DC current exceeded the
-   sink at ff_cold and killed the loop. Fix: 8.2 pF across the divider (loop gain up at high frequency) and
-   0.29 pF from vdd to fb (capacitive divider at fb, frequency-flat above 1 MHz).
-5. Noise 161 nV/rtHz at 0.3 MHz with a four-transistor amplifier: its tail flicker (and the unit device's,
-   through the tail gate) reached the output. Fix: five-transistor amplifier (tail noise common mode).
-6. Start-up took several us with a 13 pF feed-forward capacitor on a 280 kohm divider: fb followed vout
-   (regulating it first near vref) and decayed with 0.9 us. Fix: 70 kohm divider, 8.2 pF.
-7. PM 38 deg at 10 mA without the feed-forward capacitor: the 110 um input device and the 18 kohm divider
-   made a 17 MHz pole at fb. Fix: 8.2 pF across the divider.
-8. Start-up overshoot to 1.78 V: with en = 0 pulling the pass gate, the amplifier sat at its floor and
-   released a fully-on pass. Fix: en = 0 pulls the amplifier output to vdd instead (soft start, 0 mV).
-9. vout +4.5% at no load, ss_hot: the follower could lift the pass gate only to vdd - 0.12 V. Fix: follower
-   4 times wider (+2.3% left below 0.2 mA, outside the 0.5-10 mA range).
-10. vout 0.27-0.5 V with en = 0 at ss_hot, no load: pass leakage (3-10 uA) into the divider. Fix: nfet from
-    vout to vss gated by the comparator output (vout 17 mV).
-11. Start-up device: a regular pfet l=1 left the core at nA for over 10 us; an lvt l=0.35 on vbn leaked at
-    ss_hot, 1.95 V (line 203 mV/V, vout +3.9%); a regular l=0.15 did not start ss_cold. Fix: lvt w=0.5 l=2
-    gated by the filtered vref.
-12. Filter bypass (pfet on en, then nfet on the comparator output) dumped the discharged filter capacitor
-    into vbn at power-up and stalled the core at ss_cold for 5-25 us. Fix: no bypass; the power-up time
-    to pgood (26-43 us) is now the filter's, see Open problems.
-13. pgood high during power-up: the comparator output floats before the core runs, and the inverter's
-    output followed vdd through its well. Fix: inverter pull-up from vout, own well.
-14. pgood dropped during the 1 -> 10 mA step and rose at 83% of vout during start-up: above 0.6 MHz the
-    tap follows vout one for one (feed-forward capacitor), so the comparator sees 1.8 times the droop.
-    Fix: the discharge nfet's 0.62 pF gate loads the comparator (6 V/us).
+In "pinclock: design failures", section "The regulator: ldo".
 
 ### Open problems
 
@@ -181,9 +147,9 @@ network leaves a tail of about 0.15 us time constant (settle times above).
 - With en = 0 the cell still draws 78-125 uA (reference, amplifier, follower).
 - Below 0.2 mA of load vout rises up to 2.3% at ss_hot (pass leakage against the follower's range).
 
-### Found in files I may not touch
+### Found in files this block group may not change
 
-- doc/interfaces.md, Levels: pgood listed as 0/vdd; the transistor cell gives 0/vout (1.40 V high).
+- "pinclock: block interfaces", section Levels: pgood listed as 0/vdd; the transistor cell gives 0/vout (1.40 V high).
 - views/behavioural/ldo.spice: pgood is a +-5% window at vdd level and vbn carries a fixed 20 uA; the cell
   flags undervoltage only, and its unit current is 13 uA at ss_cold.
 - The common brief's device list does not mention nfet_03v3_nvt (used here; minimum length 0.5 um in the

@@ -139,30 +139,9 @@ ss_hot with less than the 33 mV it has now (3 x the comparator's 10 mV offset); 
 and the cold corners into the current-limited regime, with more frequency shift from the trim and less
 amplitude margin against Q falling with temperature after calibration (R10).
 
-## Design failures met (cause, fix)
+## Design failures
 
-1. Varactor with its gate on the tank gave no tuning below vtune 0.9 V. Cause: pfet_01v8 |Vt| is 0.85-1.05 V
-   with the well on vosc, and the tank's common mode is 0.66 V, so inversion needs vtune > 1.5 V; the
-   large-signal capacitance moved 0.03 fF per 10 um from 0.4 to 0.65 V (ss_cold), so the slope row
-   (>= 25 MHz/V at 0.4 V) was out of reach at any size. Fix: the gate is AC-coupled (2.3 pF) and held at vss;
-   the C-V midpoint moves to vtune = |Vtp| and the swing spreads it over 0.4-1.4 V (still inversion mode,
-   diffusions on vtune, well on vosc: R5 holds).
-2. lvt pair at L = 0.35 for both devices: 1.6 pF of gate oxide a node, so the tank's capacitance followed the
-   devices: trim from 15 to 9 moved f by +100 MHz, and f drifted -190 MHz from -40 to 125 C. Cause: the
-   channel capacitance of a tail-less pair switches with the finger and follows Vt with temperature. Fix:
-   nfet_01v8_lvt at L = 0.15 (the kit has lvt NMOS bins from 0.15 um; only pfet_01v8_lvt starts at 0.35),
-   PMOS kept narrow; trim 15 to 9 now shifts +68 MHz (see Tuning) and the drift fell to -135 MHz.
-3. Bank off state partly on. Cause: the bank midpoints floated near 0 V and swung 0.6 V below ground, so
-   the "off" switch and its junctions conducted at each trough. Fix: the bit biases the midpoints at vdd
-   through 46 kohm when off (and at 0 when on) with the switch gate on vosc.
-4. AC bench conductance read twice its value (0.5 A into each side was taken as 1 A of port current);
-   excess gain, a ratio, was right. Fix: Y = 0.5/(v(tp) - v(tn)).
-5. ngspice control: vectors made after `op` live in the op plot and vanish after the next `tran`; a `meas`
-   that fails keeps its old value. Fix: `setplot const` before making loop vectors; a point whose amplitude
-   is under 0.2 V reads 0 GHz so it fails every figure that uses it.
-6. First peak_det followers (1/0.5 um at 20 uA each) sat in strong inversion: vpk at zero amplitude 0.29 V
-   (under the comparator's 0.3 V) and a detector gain of 0.13 V/V. Fix: 3/0.35 um at 10 uA each, 12 fF
-   coupling; gain 0.32 V/V, vpk >= 0.44 V at every corner.
+In "pinclock: design failures", section "The oscillator: osc_core, peak_det".
 
 ## Open problems
 

@@ -1,0 +1,112 @@
+# pinclock
+
+pinclock is a 3.2 GHz integer-N charge-pump PLL with an LC oscillator: the sampling clock of a
+3.2 GS/s time-interleaved ADC on SKY130 (sky130A). It locks to a 100 MHz reference with N = 32 and
+a 2 MHz loop bandwidth, and runs its oscillator and its clock path from regulators of their own,
+because the ADC shares its 1.8 V supply with a large digital back end. "pinclock: specification"
+is the customer's brief and its rows; "pinclock: architecture" is the plan.
+
+This is the first cut: every analog block is a hand-written transistor netlist, and the whole
+loop on transistors locks at the typical corner. The logic, the real-number model, the noise
+budget, the spur and supply benches and the drawn oscillator core come in later work; what they
+will judge stands in `signoff/pending` with its reason.
+
+## Block diagram
+
+```
+ ref ─► ref_rx (vclk) ─► pfd ─up/dn─► lvlshift ×4 ─► cp ──► lpf ──vtune──► osc_core ══ coil (pi, Q)
+   │                      ▲  └ wide ─► lvlshift ─► logic      (R1 C1 C2 R3 C3, │ tp/tn
+   └► ref_rx (vdd) ─► ref_dig: logic, comparators              hold, window)   │ fingers f[3:0], bank b[3:0]
+                          │                                                    │
+ div_tspc2 ×4 ◄─ cml2cmos ◄─ div_cml2 ◄─────────────────────── tank_buf ◄──────┤
+ (÷8 tap ─► lvlshift ─► logic)                                     └► cml2cmos ─► clk_driver ─► clk_out (200 fF)
+                                              peak_det ─► comparator (amp_ok); vtune ─► comparators (vt_lo, vt_hi)
+ ldo_osc ─► vosc: osc_core, peak_det        ldo_clk ─► vclk: ref_rx, pfd, tank_buf, dividers, converters, driver
+ vdd (1.8 V): ldos, cp, comparators, lvlshift outputs, ref_dig, clk_driver's last stage
+```
+
+The oscillator's gain is negative (its inversion-mode varactors' capacitance rises with vtune), so
+the detector's up drives the pump's sink (design review R5). `blocks/pinclock_analog.spice` wires
+the cells; "pinclock: block interfaces" gives the levels, the bias and the
+rules between them.
+
+## Results
+
+Figures from `signoff run signoff/pinclock.toml` on 2026-12-21 (the run called "run 1" below;
+schematics, no layout), and from the unit benches where a row has no bench yet. "Pending" rows
+stand in `signoff/pending` with their reason; the specification's limits are in
+`signoff/pinclock.limits.toml`. Run 1 had the filter of the first derivation
+(Icp 742 µA, C1 133 pF); the committed filter (Icp 804 µA, C1 144 pF, after counting the window
+comparators at vtune) is the one the CI run judges.
+
+| Row | Limit | tt | ss_hot | ss_cold | ff_cold | Run | Stands |
+|---|---|---|---|---|---|---|---|
+| tuning_low (GHz) | ≤ 3.12 | 2.965 | 2.868 | 3.039 | 3.051 | run 1, tuning | met |
+| tuning_high (GHz) | ≥ 3.28 | 3.540 | 3.451 | 3.758 | 3.601 | run 1, tuning | met |
+| band_overlap (MHz) | ≥ 10 | 93.6 | 74.1 | 113.4 | 106.4 | run 1, tuning | met |
+| tuning_slope (MHz/V) | ≥ 25 | 34.7 | 23.7 | 53.5 | 54.1 | run 1, tuning | pending: ss_hot misses |
+| loop_bandwidth (MHz) | 1.3–2.7 | 1.95 (derivation) | | | | design/loop_filter.py | pending: model not built |
+| phase_margin (deg) | ≥ 55 | 59.5 (derivation) | | | | design/loop_filter.py | pending: model not built |
+| lock_time (µs) | ≤ 20 | | | | | | pending: model not built |
+| random_jitter (ps) | ≤ 1.5 (stretch 1.2) | | | | | | pending: model and budget not built |
+| supply_jitter (ps pp) | ≤ 3 | | | | | | pending: model and two-block bench not built |
+| codes_match | = 1 | | | | | | pending: model, logic, bring-up not built |
+| band_code, finger_code (printed) | | 8, 9 | 11, 13 | 5, 7 | 7, 6 | run 1, loop (transistor search) | pending: model prints them |
+| phase_noise_1mhz (dBc/Hz) | ≤ -110 | | | | | | pending: budget not built |
+| shift_tracking (%) | ≤ 25 | | | | | | pending: budget not built |
+| trim_noise_gain (dB, stretch) | ≥ 3 | | | | | | pending: budget not built |
+| reference_spur (dBc) | ≤ -42 | | | | | | pending: spur bench not built |
+| lock_typical | = 1 at tt | 1 | | | | run 1, loop | met |
+| lock_hold | = 1 | 1 | no value | no value | no value | run 1, loop | pending: no operating point at three corners |
+| model_peak_error, model_settling (%) | ≤ 20 | | | | | | pending: model not built |
+| power (mW) | ≤ 36 at tt | 24.75 | | | | run 1, loop | met |
+| logic_bench, flow_* | 0 failures, slack ≥ 0, 0 violations | | | | | | pending: logic not built |
+| osc_core_area (µm², printed) | | | | | | | pending: core not drawn |
+
+Run 1's loop at tt: band 8, finger code 9, vtune 0.983 V at the start (45 ppm off 3.2 GHz), peak
+phase error 623 ps after the 0.5 ns step, settled within 20% of the step in 170 ns, worst edge over
+the last half 133 ps, divided clock 99.978 MHz over the last half. Both regulators keep ≥ 0.30 V
+across their pass devices at vdd = 1.695 V at every corner (run 1, tuning: headroom_osc_v,
+headroom_clk_v; design review R7). CPU a corner (design review R12): tuning 6.1–6.3 min against
+2, loop 16.9 (tt) to 19.1 min against 12, with eight benches at once on an 8-core machine;
+pending.
+
+## Sign-off
+
+The project's sign-off is `signoff`, a tool that this project needs (it is on the machine's PATH;
+`signoff help` explains it). `signoff run signoff/pinclock.toml` runs every row of the
+specification at its corners through the project's benches and prints the verdict as its last
+line. Only **SIGNOFF PASS** is signed off. SIGNOFF OPEN means that everything that failed is on
+the pending list, `signoff/pending`, each with its reason; FAIL and ERROR mean a failure that is
+not on it, or a configuration that cannot be read.
+
+## Two commands
+
+Each does its own set-up on a fresh machine (the Python packages of `requirements.txt`):
+
+    make lock    # the main job: the whole loop on transistors at tt, and doc/plots/lock_tt.png
+    make test    # the tests: signoff run signoff/pinclock.toml, then signoff/pending
+
+`make tuning` runs the tuning bench at tt and draws doc/plots/tuning_tt.png. CI (`.ci/run`)
+installs what it uses and runs `make test`.
+
+## Plots
+
+- `doc/plots/tuning_tt.png`: the 16 bands at the trimmed finger code, tt.
+- `doc/plots/lock_tt.png`: the lock transient at tt, vtune and the phase error edge by edge.
+
+Both come from `doc/plots/plot.py`, run by the Makefile on the run folder of their bench.
+
+## Where things are
+
+| Path | What |
+|---|---|
+| `blocks/` | one leaf cell a file (SPICE subcircuits on sky130_fd_pr), and `pinclock_analog.spice`, the level above |
+| `views/behavioural/` | a stand-in of each cell with the same ports (B sources, XSPICE with every delay given) |
+| `benches/pll.py` | the command benches `tuning` and `loop` that the rows name |
+| `benches/osc.sp`, `benches/loop.sp`, `benches/ldo_headroom.sp` | the decks those benches drive |
+| `benches/unit/` | each cell's own unit benches (plain ngspice decks) |
+| `design/loop_filter.py` | the loop filter and pump current from the measured oscillator gain |
+| `design/swaps.py` | the swap sequence, stand-ins to transistors one cell at a time ("pinclock: the swap sequence") |
+| `signoff/` | the sign-off configuration, the locked limits, the pending list |
+| `doc/` | datasheet, interfaces, review table, second review, failures, each block group's notes, plots |

@@ -1,0 +1,267 @@
+# pinclock: design failures
+
+Each design failure met, with its cause and its fix: first the loop, its filter and its benches,
+then each block group (whose figures and open problems are in its notes, doc/notes/). Runs named
+as `signoff sim build/GROUP.toml BENCH` used a designer's own configuration of the same cells and
+benches, which is not committed; the benches are in benches/unit/.
+
+## The loop, its filter and its benches
+
+1. **Behavioural loop pumped before its first reference edge.** The first run on stand-ins drove
+   vtune to 1.67 V within 10 ns. Cause: with the reference starting later, dn rose at the first
+   divided edge and stayed high until the first reference edge, a 20 ns pump pulse. Fix (bench):
+   the reference copies the divided clock until a chosen divided edge, so the loop sees no error,
+   and only later reference edges carry the step (benches/loop.sp).
+2. **Stand-ins stuck in the second run of a session.** In run 2 the stand-in divider never
+   toggled. Cause: XSPICE flip-flops keep their state from one transient to the next in one ngspice
+   session. Fix (bench): `reset` before every run (benches/pll.py).
+3. **Stand-in divider's event loop never settled.** "Too many analog/event-driven solution
+   alternations" at the operating point. Cause: the stand-in's input bridge had its threshold at
+   exactly the tank's balanced point (0 V difference). Fix (stand-in): 20 mV of hysteresis.
+4. **The plan's filter cannot hold with this varactor.** The plan counts 0.15 pF at vtune
+   (C3 ≤ C2/5 with C2 = 0.9 pF). Measured with the oscillator running: 1.02, 1.21, 1.49 pF at
+   vtune 0.7, 0.9, 1.1 V (benches/unit/lpf_vtune_load.sp at tt), and the two window comparators
+   add 0.10 pF (the pump's notes): each inversion-mode varactor's channel capacitance goes from
+   vtune to a tank node, which is ground at the loop's frequencies. Cause: the plan counted only
+   the diffusions and the well. Fix: the derivation (design review R1) keeps the plan's rules with
+   C3 the node's own 1.31 pF: C2 = 6.55 pF, C1 = 144 pF, R1 = 2.71 kohm, R3 = 1.30 kohm, and
+   Icp = 804 µA for the crossover at the measured gain (blocks/lpf.spice). A first derivation with
+   1.25 pF and -200 MHz/V (Icp 734 µA) is the one the first whole-loop lock at tt ran with.
+5. **Loop started 0.3% off frequency.** The first whole transistor run locked only at the edge of
+   the 0.1% frequency criterion, and its phase error crept for 300 ns. Cause: as the tank starts,
+   the varactors take about 1.2 pC from vtune (a 0.16 V dip that C1 refills through R1 in about
+   20 ns a time constant), and the whole deck does not run at exactly the oscillator bench's
+   frequency at the found vtune. Fix (bench): run 1 is repeated (at most three runs), each repeat
+   moving vtune by the last divided period's error over the measured gain, and the step comes at
+   the 6th divided edge. A second try that also put the dip's charge on C2 and C3 beforehand (a
+   separate initial condition on vtune) left the operating point without a solution and was dropped.
+6. **Stand-in loop out of lock after the filter's re-derivation.** With the new filter the loop
+   on stand-ins missed the 0.1% frequency criterion (99.886 MHz over the last half). Cause: the
+   stand-in oscillator still had the plan's -100 MHz/V and no load on vtune, so its loop had half
+   the derived gain. Fix (stand-in): -195 MHz/V, the gain measured on the transistor core at its
+   locked point, and 1.25 pF on vtune.
+7. **Operating point of the whole deck on a metastable state.** Swap steps with the transistor
+   dividers stopped at their first time step ("timestep too small" at 0.06 ps on xdut.cp_up,
+   bref, the divider's nodes). Cause: the TSPC dividers and the detector are dynamic logic with no
+   operating point of their own; the solver left them at mid-rail, and the first step could not
+   follow the snap. Fix (bench): .nodeset of the dividers, the detector and the pump's inputs to a
+   clean digital state (benches/loop.sp).
+8. **KLU lost the whole deck's operating point.** With the nodesets and KLU, the operating point
+   failed at tt (gmin and source stepping both failed); with the default solver it converged.
+   Cause: not found; KLU cannot add matrix entries for a node that only a voltage source stamps,
+   which is what broke the stand-ins' nodesets. Fix: the loop deck uses the default solver (about
+   a fifth slower; see signoff/pending, r12_cpu_loop), and the stand-ins' outputs that a nodeset
+   names go through 1 kohm into 10 fF.
+9. **The whole deck has no operating point at three corners.** At ss_hot, ss_cold and ff_cold the
+   loop bench ran from ngspice's transient fallback, which ignores .ic: at ff_cold vtune started
+   at 0 V in place of 1.4 V, the tank ran at 3.41 GHz, and the search for the start clamped vtune
+   at 1.4 V. Seen: at ff_cold the operating point fails (gmin and source stepping) for a starting
+   vtune of 1.3 and 1.4 V, with or without nodesets on the regulators' outputs and with larger
+   iteration limits, and converges at 1.22 V only by true gmin stepping. Fix so far (bench): a run
+   that needs the fallback is a failed run, so the bench stops with that reason rather than judge a
+   start it did not ask for. The cause is open (signoff/pending, lock_hold).
+
+## The oscillator: osc_core, peak_det
+
+1. Varactor with its gate on the tank gave no tuning below vtune 0.9 V. Cause: pfet_01v8 |Vt| is 0.85-1.05 V
+   with the well on vosc, and the tank's common mode is 0.66 V, so inversion needs vtune > 1.5 V; the
+   large-signal capacitance moved 0.03 fF per 10 um from 0.4 to 0.65 V (ss_cold), so the slope row
+   (>= 25 MHz/V at 0.4 V) was out of reach at any size. Fix: the gate is AC-coupled (2.3 pF) and held at vss;
+   the C-V midpoint moves to vtune = |Vtp| and the swing spreads it over 0.4-1.4 V (still inversion mode,
+   diffusions on vtune, well on vosc: R5 holds).
+2. lvt pair at L = 0.35 for both devices: 1.6 pF of gate oxide a node, so the tank's capacitance followed the
+   devices: trim from 15 to 9 moved f by +100 MHz, and f drifted -190 MHz from -40 to 125 C. Cause: the
+   channel capacitance of a tail-less pair switches with the finger and follows Vt with temperature. Fix:
+   nfet_01v8_lvt at L = 0.15 (the kit has lvt NMOS bins from 0.15 um; only pfet_01v8_lvt starts at 0.35),
+   PMOS kept narrow; trim 15 to 9 now shifts +68 MHz (see Tuning) and the drift fell to -135 MHz.
+3. Bank off state partly on. Cause: the bank midpoints floated near 0 V and swung 0.6 V below ground, so
+   the "off" switch and its junctions conducted at each trough. Fix: the bit biases the midpoints at vdd
+   through 46 kohm when off (and at 0 when on) with the switch gate on vosc.
+4. AC bench conductance read twice its value (0.5 A into each side was taken as 1 A of port current);
+   excess gain, a ratio, was right. Fix: Y = 0.5/(v(tp) - v(tn)).
+5. ngspice control: vectors made after `op` live in the op plot and vanish after the next `tran`; a `meas`
+   that fails keeps its old value. Fix: `setplot const` before making loop vectors; a point whose amplitude
+   is under 0.2 V reads 0 GHz so it fails every figure that uses it.
+6. First peak_det followers (1/0.5 um at 20 uA each) sat in strong inversion: vpk at zero amplitude 0.29 V
+   (under the comparator's 0.3 V) and a detector gain of 0.13 V/V. Fix: 3/0.35 um at 10 uA each, 12 fF
+   coupling; gain 0.32 V/V, vpk >= 0.44 V at every corner.
+
+## The regulator: ldo
+
+1. Reference core in triode, pg at 0.2-0.6 V. pfet_01v8 has |Vth| of 1.0-1.13 V at l >= 0.5 (0.69 at
+   l = 0.15); the w=8 l=1 mirror could not carry 20 uA. Fix: pfet_01v8_lvt mirrors (|Vth| 0.34-0.67 V).
+2. Reference 2.5% off over the corners. The unit device at 20 uA is above its zero-TC current (its Vgs
+   rises 0.26 mV/K). A zero-TC core (12 uA) needed a separate vbn branch (2 devices more). Fix: fb side of the
+   pair 11 times wider, a PTAT step of 0.11 V; vbn is the core's own device.
+3. Follower out of range. An lvt NMOS follower needed the amplifier above vdd at ss_hot light load; a PMOS
+   follower could not bring the pass gate down to 0.5 V at ss_cold. Fix: native nfet_03v3_nvt follower.
+4. PSRR -17 dB at 1 MHz, 10 mA. Mid-band rejection is (gds/gm of the pass + follower deficit 1 - 0.89) /
+   (mid-band loop gain), independent of the capacitor at a given crossover. A pfet injecting a supply-
+   dependent current into the pass gate (gate on vbn) gained 10 dB at tt but its DC current exceeded the
+   sink at ff_cold and killed the loop. Fix: 8.2 pF across the divider (loop gain up at high frequency) and
+   0.29 pF from vdd to fb (capacitive divider at fb, frequency-flat above 1 MHz).
+5. Noise 161 nV/rtHz at 0.3 MHz with a four-transistor amplifier: its tail flicker (and the unit device's,
+   through the tail gate) reached the output. Fix: five-transistor amplifier (tail noise common mode).
+6. Start-up took several us with a 13 pF feed-forward capacitor on a 280 kohm divider: fb followed vout
+   (regulating it first near vref) and decayed with 0.9 us. Fix: 70 kohm divider, 8.2 pF.
+7. PM 38 deg at 10 mA without the feed-forward capacitor: the 110 um input device and the 18 kohm divider
+   made a 17 MHz pole at fb. Fix: 8.2 pF across the divider.
+8. Start-up overshoot to 1.78 V: with en = 0 pulling the pass gate, the amplifier sat at its floor and
+   released a fully-on pass. Fix: en = 0 pulls the amplifier output to vdd instead (soft start, 0 mV).
+9. vout +4.5% at no load, ss_hot: the follower could lift the pass gate only to vdd - 0.12 V. Fix: follower
+   4 times wider (+2.3% left below 0.2 mA, outside the 0.5-10 mA range).
+10. vout 0.27-0.5 V with en = 0 at ss_hot, no load: pass leakage (3-10 uA) into the divider. Fix: nfet from
+    vout to vss gated by the comparator output (vout 17 mV).
+11. Start-up device: a regular pfet l=1 left the core at nA for over 10 us; an lvt l=0.35 on vbn leaked at
+    ss_hot, 1.95 V (line 203 mV/V, vout +3.9%); a regular l=0.15 did not start ss_cold. Fix: lvt w=0.5 l=2
+    gated by the filtered vref.
+12. Filter bypass (pfet on en, then nfet on the comparator output) dumped the discharged filter capacitor
+    into vbn at power-up and stalled the core at ss_cold for 5-25 us. Fix: no bypass; the power-up time
+    to pgood (26-43 us) is now the filter's, see Open problems.
+13. pgood high during power-up: the comparator output floats before the core runs, and the inverter's
+    output followed vdd through its well. Fix: inverter pull-up from vout, own well.
+14. pgood dropped during the 1 -> 10 mA step and rose at 83% of vout during start-up: above 0.6 MHz the
+    tap follows vout one for one (feed-forward capacitor), so the comparator sees 1.8 times the droop.
+    Fix: the discharge nfet's 0.62 pF gate loads the comparator (6 V/us).
+
+## The CML clock path: tank_buf, div_cml2, cml2cmos
+
+1. **div_cml2, standard-threshold stack.** First cut: track and hold pairs nfet_01v8 4/0.15 µm.
+   Cause: at 0.75 mA such a pair needs Vgs 1.1-1.2 V, which puts its source at 0.16 V on a 1.36 V
+   rail, with nothing left for the clock switch and the tail. Fix: low-threshold track and hold
+   pairs (12 and 16 µm), source near 0.5 V.
+2. **div_cml2 stuck at its symmetric point at ss_hot.** Second cut: track 12, hold 8 µm
+   (low threshold). At ss_hot it did not divide at any input from 1 to 5 GHz except 5 GHz (ideal
+   0.45 V clock): the outputs decayed to equal levels within 1 ns of a kick. Cause: with the tail at
+   0.21 V (76% of its current) and the loads 19% high, the hold pair's loop gain was about 1.1, so
+   the latch lost its state while the sinusoidal clock crossed over and the loop settled to the
+   symmetric point. Fix: hold pair 16 µm (wider than the track pair); it then divides from 1 to 5 GHz
+   at all four corners with the ideal clock, and from 2.6 to 4.0 GHz through tank_buf.
+3. **cml2cmos as an NMOS pair with a PMOS mirror.** Cause: pfet_01v8's |Vt| is about 0.98 V at
+   ss_cold, so a mirror diode carrying 0.25 mA in 4-10 µm sits 1.1-1.3 V below vclk, under the
+   pair's source; a low-threshold 0.35 µm mirror is wide enough only with a pole near 20 ps
+   (estimated from its gate capacitance and gm, not simulated), a 6% duty skew at 3.2 GHz. Dropped.
+4. **cml2cmos as an AC-coupled self-biased inverter.** Cause: at its switching point on 1.36 V at
+   ss_cold an inverter (1/3 µm) carries 0.7 µA, a low-threshold one 3 µA: no gain at 3.2 GHz.
+   Dropped; the gain stage became an NMOS with a resistor pull-up.
+5. **cml2cmos stopped at ss_cold with standard inverters.** The NMOS/resistor stage followed by
+   inverters with pfet_01v8 did not toggle at ss_cold even at 1.6 GHz. Cause: x's low level of
+   0.2 V leaves a standard PMOS 0.18 V of overdrive; the first inverter's output reached only
+   0.74 V. Fix: low-threshold PMOS (|Vt| 0.66 V at ss_cold) in the first inverter.
+6. **cml2cmos duty 22-40% with one output inverter.** Cause: x rested at the replica level
+   (0.87-0.94 V, standard-threshold replica) while the inverter switches at 0.63-0.74 V; with a stage gain of 3 to 6 on a sine
+   input of 0.15 V peak that offset alone moves the duty by 5-10%, and a single inverter's own
+   rise/fall skew varies by ±4% over the corners (PMOS/NMOS current ratio 1/2.1 to 1/4.3). Fix: two
+   inverters of similar fan-out, the first of threshold 0.75-0.80 V, and gain-stage resistor units
+   2% longer than the replica's, so x rests at that threshold.
+7. **cml2cmos latch (cross-coupled PMOS on AC-coupled NMOS).** Cause: the NMOS must overpower a
+   fully-on PMOS while the PMOS alone must pull the other side up; at sizes where it flips, the
+   latch toggled irregularly at 1.6 GHz at tt. Dropped.
+8. **cml2cmos duty feedback from out to the gate bias.** A resistor from out to the gate, beside the
+   one from the replica, pulls the duty toward vb/vclk (0.53-0.64) instead of 0.5; it gave 50-62%
+   over the corners. The reference has to be vclk/2, which needs more instances than the 12
+   allowed. Dropped.
+
+## The CMOS clock path: div_tspc2, clk_driver
+
+1. div_tspc2, first sizing (all PMOS 1-1.5 um): f_max 2.8 GHz at ss_cold and vclk 1.36 V, with
+   little room for wiring. Cause: the two series PMOS of stage 1 and the n2 precharge and qb
+   pull-ups, at 0.5 V of overdrive. Fix: 2/2/2/2.5 um; 3.4 GHz, and 2.8 GHz with 1 fF of wire
+   added on every internal node (scratch run). A larger output inverter (3/1.4 um) then cut the
+   four-stage delay from 729 to 639 ps at tt at the same f_max.
+2. clk_driver, first tapers (fan-out about 3, then 2): the chain lost its swing at ss_cold and
+   vclk 1.36 V (b2 stuck between 0.87 and 1.42 V, a stuck low). Cause: pfet_01v8 |Vt| 0.85 V on
+   1.36 V; a uniform fan-out-2 chain already collapses at 3.2 GHz there (10-90% rise about 110 ps
+   against a 156 ps half period). Fix: fan-outs 1.35-2.1, PMOS/NMOS 3.3-4, alternating.
+3. clk_driver with four inverters before the last stage: duty 40.5-64.7% over the corners.
+   Cause: an even chain cancels its own skews, leaving the last stage's corner skew (hvt PMOS on
+   vdd against NMOS on vclk) alone. Fix: five inverters, whose left-over skew follows the last
+   stage's with the opposite sign; 48.2-53.4%.
+4. clk_driver, capacitive shift with the clamp gated by out: stuck state (tt, vclk 1.36 V: out
+   between 0.94 and 1.95 V, the coupled gate's top at 1.5 V). Cause: positive feedback, the clamp
+   needs out low and out low needs the clamp. Fix tried: clamp gated from the chain (failure 6).
+5. clk_driver, capacitive shift, sizing: at Vsg about 1.2 V a pfet_01v8 gives 26 uA per fF of
+   gate at ss_cold (lvt, l=0.35: 24) against 93 for an hvt driven with the whole vdd, so the
+   coupled PMOS needs about four times the gate load; with a 125 um pfet_01v8 the output reached
+   only 1.54 V at ss_cold. The version with an lvt PMOS (87 um, 1.92 pF of MIM, 4 inverters,
+   12 devices) met duty and power in its first bench, which was too short (failure 6).
+6. clk_driver, capacitive shift, clamp to vdd gated by b3 (one stage ahead of the coupling
+   node): the first bench measured 2.5-4.4 ns after the start and showed duty 47.7-52.3% and
+   +17 / -1 ps/V to vdd at tt, but the coupled gate is a slow node (about 2 pF through a small
+   clamp). Run longer (scratch runs, tt): with the 1.6 um clamp its top settles 0.35-0.40 V above
+   vdd after 40 ns and out reaches only 1.58 V; a clamp gated by out instead: 0.43-0.45 V above
+   vdd, out 0.79-1.28 V; two clamp devices in series gated by b3 and by out: 0.25-0.37 V above
+   vdd after 30-90 ns, out 1.49-1.79 V, duty 30-41%, worse with larger devices (out 1.44 V at
+   12 um, 0.96 V at 30 um). The PMOS gate oxide then sees up to 2.2 V against a low out. Cause:
+   each clamp conducts while the coupled gate is still low (before the coupling edge, after it,
+   or through the series pair's middle node) and pumps charge onto it. Fix: dropped for the hvt
+   threshold shift (DC-coupled, no slow node); an AC-coupled node is measured only after ten of
+   its time constants.
+7. Bench: `vector(5)` holds 0, 1, 2, 3, 4, not zeros: the first clk_driver sweep ran with vdd at
+   2.8 and 3.8 V. Fix: `vector(5)*0`.
+8. Bench: a vector first created after an analysis belongs to that run's plot and is gone after
+   the next run. Fix: every figure and loop vector is created before the first analysis.
+
+## Reference receiver, detector, level shifter: ref_rx, pfd, lvlshift
+
+1. lvlshift, first sizing (stage 1 0.42/0.84 µm, stage 2 0.64/1.26 µm): 102/91 ps delay and a
+   150 ps pulse out at 131 ps (tt). Cause: the first stage was too weak for the second's gate.
+   Fix: both stages doubled: 77/71 ps, 144 ps.
+2. ref_rx, first inverter 1/2.5 µm: 99/106 ps, -79 ps/V (tt). Cause: the first stage follows the
+   pin's 18 mV/ps ramp into a fan-out-3 load (59 ps from g to o1). Fix: 2/5 µm: 76/82 ps, -64 ps/V.
+3. pfd, reset from nand(up, dn) and an inverter: 350 ps reset pulse, 270 ps after upsizing
+   (tt). Cause: five gates in the reset loop at 1.4 V, about 50 ps each. Fix: rst = nor(qbu, qbd),
+   three gates in the loop, stronger pull-ups: 149-183 ps at tt.
+4. wide lost its samples to the keeper: the clocked inverter fought an always-on weak keeper
+   (l = 1, then l = 4) inside a ~100 ps window and lifted w only to 0.46 V; the l = 4 keeper also
+   put 28 fF on wide. Fix: a clocked keeper, off while rst is high.
+5. wide's sampling window was 15 ps: rstb from an inverter on rst opened the clocked inverter
+   50 ps after rst rose. Fix: rstb = nand(up, dn), which falls with rst and rises after it.
+6. wide's decision depended on its previous state: the clocked inverter read c directly and
+   resolved slowly near its own threshold within the window. Fix: a separate threshold inverter
+   (NMOS 5× PMOS, 0.59-0.62 V at all corners) before the sample.
+7. wide's timer ran from a 0.42 µm NAND PMOS (~40 µA) instead of r: o sat at 0.4-0.9 V and c
+   ramped at the PMOS's current, threshold 1.75-2 ns for any r. Fix: 2 µm PMOS (~2 kΩ against r).
+8. up and upb crossed 45 ps apart at ss_cold with a minimum transmission gate. Cause: its NMOS
+   passes little above vclk - Vtn at ss_cold, so upb rose late. Fix: gate PMOS 0.84 µm, inverter
+   NMOS 0.9 µm: 3 ps at tt, at most 22 ps at any corner (28 ps at ss_cold, 1.36 V).
+9. unit_pfd stopped with "timestep too small" at a divided-clock delay of 4.0125 ns (the two
+   pulse sources' breakpoints). Fix: every delay carries 0.13 ps more than its phase.
+10. unit_pfd read wide = -6e-8 V as "not measured" (sentinel test at 0 V). Fix: the sentinel is
+   -1 V, tested against -0.5 V.
+
+## Charge pump and comparator: cp, comparator
+
+1. cp, shared degeneration node: the main and reference sinks first shared one Rcp. With up held on,
+   the unfed dummy node fell, the main sink went to triode, the OTA raised the common gate and the
+   reference current with it: Iup read 716 uA. Fix: separate degeneration (Rcp, Rcpc), so the OTA sees
+   only the reference.
+2. Mismatch samples ignored m: the kit scales mismatch by sqrt(w*l*mult), not by m, so an m = 160
+   device drew the mismatch of one unit and samples showed 20 % up/dn mismatch. Fix: mult = m on every
+   multiplied device and resistor.
+3. cp bench measured up on one pump and dn on another, so each sample compared two different draws.
+   Fix: one pump, steady states set by alterparam.
+4. cp up switches in regular PMOS: with out = 1.4 V the common node sits at 1.44 V, and at the 0.9 V
+   crossing of up and upb both switches were off (|Vt| 1.0 V): the up pulse lost about 16 ps, -3..-5 fC
+   a both-on pulse. Fix: lvt PMOS switches.
+5. cp OTA offset 9 mV at ss_hot (7.6 % of Icp): the regular NMOS mirror's diode sat at 1.1 V and put
+   one PMOS of the tail-less pair in triode. Fix: lvt mirror, diode at 0.74..0.79 V, offset within
+   1.6 mV.
+6. cp dn current fell 1.7 % at out = 0.4 V (ss_hot) with an l = 0.5 lvt cascode (DIBL). Fix: l = 1,
+   wider sinks; 0.63 %.
+7. ngspice PULSE with pw = 159p stopped a transient at 22 ns with "Timestep too small" (a breakpoint
+   of two sources 1e-24 s apart); pw = 160p runs. Benches use round pulse widths.
+8. comparator, first draft (two 5-transistor halves tied at one output): at common mode 0.25 V the
+   output swung only 0.43..0.67 V and the next stage never switched; each half's output cannot pass
+   its own pair's source. Fix: folded cascode.
+9. comparator, second draft with a PMOS pair draining into the output node: Miller gain on the PMOS
+   gate-drain capacitance put 180..640 fF on vtune. Fix: the PMOS pair's drains moved to the bottom
+   cascodes' sources; the PMOS pair later gave way to the native pair (an off PMOS in accumulation still
+   loaded vtune with about 150 fF).
+10. comparator settling: large cascodes in triode added about 0.3 pF to the output at a rail, and a
+   +5 mV decision after a -100 mV input took 155 to more than 200 ns. Fix: small cascodes; 3..6 edges.
+11. comparator, native pair in triode at common mode 1.5..1.55 V at ss_hot shunted the folding nodes:
+   offset 4.9 mV, +5 mV not decided. Fix: folding nodes raised to 0.16..0.23 V below vdd (Rc 30 kohm,
+   wider sources).
+12. Bench error: `(r1 > 0.9)` in a `let` is an output redirect in ngspice; the error count silently
+   stayed 0. Fix: `gt`, checked by a deliberately wrong expected value (3 errors reported).
