@@ -1,4 +1,4 @@
-* cp: cascoded current-steering charge pump with a unity-gain dummy buffer (see pinclock: architecture, section 3)
+* cp: cascoded current-steering charge pump with a unity-gain dummy buffer (see pinclock: architecture, section Blocks)
 * ports: vdd vss up upb dn dnb out vbn vref
 * Icp = k*v(vref)/Rcp. An OTA holds the source of the reference sink at vk = vref*Rb/(Ra+Rb) = 0.12 V,
 * so the reference carries vk/Rcpc = icp/2 whatever the corner; the main sink is its 2:1 copy with the

@@ -10,7 +10,8 @@
 *   comparators' 0.10 pF (benches/unit/comparator_cap.sp, in the pump's notes). Each varactor's channel
 *   capacitance runs from vtune to a tank node, which is ground at the loop's frequencies; the plan
 *   had counted 0.15 pF in all.
-* The pump output's own capacitance = 0.24 pF at 0.9 V: benches/unit/cp_cap.sp at tt.
+* The pump output's own capacitance = 0.95 pF at 0.9 V with icp = 804 uA (0.51-1.29 pF over
+*   0.4-1.4 V): benches/unit/cp_cap.sp at tt, in the pump's notes.
 * G(s) = Icp/(2 pi) Z(s) 2 pi |Kvco|/(N s) exp(-s Td), N = 32, Td = 5 ns (half a reference period,
 *   the detector samples once a cycle) + 0.15 ns (reset pulse), Z the exact transimpedance to vtune
 *   with R1 C1 C2 R3 C3 as below. The plan's rules hold: C3 <= C2/5 and C1/C2 >= 20.
@@ -22,15 +23,15 @@
 *   blocks/pinclock_analog.spice).
 * Result on the exact impedance: crossover 1.95 MHz, phase margin 59.5 deg; at 0.7 and 1.3 times the
 *   loop gain 1.41 MHz, 60.3 deg and 2.47 MHz, 57.2 deg.
-*   python3 design/loop_filter.py 191.35 1.31 0.24 (it prints these values).
+*   python3 design/loop_filter.py 191.35 1.31 0.95 (it prints these values).
 .subckt lpf in vtune vss vdd hold vmid vlo vhi
 * R1 = 2.71 kohm: res_high_po w=1.41, as the pump's Rcp (head 221 ohm, body 230.5 ohm/um):
 *   l = (2710 - 221)/230.5 - 0.25
 xr1 in c1top vss sky130_fd_pr__res_high_po w=1.41 l=10.55
 * C1 = 144.4 pF: fifty MIM units of 37.9 x 37.9 um (2.89 pF each at 2 fF/um2)
 xc1 c1top vss sky130_fd_pr__cap_mim_m3_1 w=37.85 l=37.85 m=50
-* C2 = 6.55 pF at the pump's output: 6.31 pF of MIM (four units of 27.9 um) and the pump's own 0.24 pF
-xc2 in vss sky130_fd_pr__cap_mim_m3_1 w=27.93 l=27.93 m=4
+* C2 = 6.55 pF at the pump's output: 5.60 pF of MIM (four units of 26.3 um) and the pump's own 0.95 pF
+xc2 in vss sky130_fd_pr__cap_mim_m3_1 w=26.31 l=26.31 m=4
 * R3 = 1.30 kohm: l = (1300 - 221)/230.5 - 0.25
 xr3 in vtune vss sky130_fd_pr__res_high_po w=1.41 l=4.43
 * C3 = 1.31 pF at vtune: the varactors' and the window comparators' own, no capacitor added

@@ -24,8 +24,9 @@ benches, which is not committed; the benches are in benches/unit/.
    add 0.10 pF (the pump's notes): each inversion-mode varactor's channel capacitance goes from
    vtune to a tank node, which is ground at the loop's frequencies. Cause: the plan counted only
    the diffusions and the well. Fix: the derivation (design review R1) keeps the plan's rules with
-   C3 the node's own 1.31 pF: C2 = 6.55 pF, C1 = 144 pF, R1 = 2.71 kohm, R3 = 1.30 kohm, and
-   Icp = 804 µA for the crossover at the measured gain (blocks/lpf.spice). A first derivation with
+   C3 the node's own 1.31 pF: C2 = 6.55 pF (the pump's own 0.95 pF at 804 µA included), C1 = 144
+   pF, R1 = 2.71 kohm, R3 = 1.30 kohm, and Icp = 804 µA for the crossover at the measured gain
+   (blocks/lpf.spice). A first derivation with
    1.25 pF and -200 MHz/V (Icp 734 µA) is the one the first whole-loop lock at tt ran with.
 5. **Loop started 0.3% off frequency.** The first whole transistor run locked only at the edge of
    the 0.1% frequency criterion, and its phase error crept for 300 ns. Cause: as the tank starts,
@@ -265,3 +266,7 @@ benches, which is not committed; the benches are in benches/unit/.
    wider sources).
 12. Bench error: `(r1 > 0.9)` in a `let` is an output redirect in ngspice; the error count silently
    stayed 0. Fix: `gt`, checked by a deliberately wrong expected value (3 errors reported).
+13. cp sized for 200 uA, run at the 742 uA of the first loop derivation with only its resistors
+   following icp: current densities and switch drops 3.7 times higher, up/dn mismatch 13.2 % at
+   ss_hot (2.5 % at tt). Fix: the m of every current-carrying device follows icp through u; at 742 uA
+   the mismatch is 0.45..1.02 % over the corners.

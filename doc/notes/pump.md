@@ -1,6 +1,6 @@
 # Notes: charge pump (cp) and comparator
 
-Cells `blocks/cp.spice` and `blocks/comparator.spice`, designed to "pinclock: architecture", section
+Cells cp and comparator, designed to "pinclock: architecture", section
 Blocks, and "pinclock: block interfaces". Every figure below was printed by the bench named beside it,
 run from the project root with `signoff sim build/pump.toml BENCH --corner CORNER` (schematic, the
 corner's models, temperature and vdd from signoff; bias 20 uA into one unit device for vbn; vref an
@@ -10,9 +10,9 @@ extracted; nothing was run inside the loop.
 ## cp
 
 Ports: `vdd vss up upb dn dnb out vbn vref`, subcircuit parameter `icp` (default 200u; the top level
-sets 742u from the loop derivation). 30 instances (25 MOS, 5 res_high_po, no capacitor). The resistors
+sets 804u from the loop derivation). 30 instances (25 MOS, 5 res_high_po, no capacitor). The resistors
 that set the current (Rcp, Rcpc, Rs) follow icp, and so do the m of every current-carrying device
-(u = 4*floor(icp/100u + 0.5) units: 8 at 200 uA, 28 at 742 uA), so current densities stay put.
+(u = 4*floor(icp/100u + 0.5) units: 8 at 200 uA, 32 at 804 uA), so current densities stay put.
 
 Topology, in a few lines:
 - Reference: a res_high_po ladder gives vk = 0.0857*vref = 0.12 V. A tail-less PMOS-pair OTA holds the
@@ -29,26 +29,30 @@ Topology, in a few lines:
 - Dummy buffer: two 5-transistor halves share the dummy node (NMOS lvt half with a vbn-unit tail for
   out above 0.85 V; lvt PMOS half with no tail for out below 0.9 V).
 
-Figures at icp = 742u, the benches' setting (DC: `unit_cp_dc`; capacitance: `unit_cp_cap`;
-transients: `unit_cp_charge`):
+Figures at icp = 804u, the benches' setting, the value the top level now sets (DC: `unit_cp_dc`;
+capacitance: `unit_cp_cap`; transients: `unit_cp_charge`):
 
 | Figure | tt | ss_hot | ss_cold | ff_cold |
 |---|---|---|---|---|
-| Icp up at out = 0.4 / 0.9 / 1.4 V, uA | 742.8 / 742.2 / 739.4 | 626.2 / 625.2 / 618.0 | 663.2 / 662.7 / 658.7 | 885.6 / 885.0 / 883.2 |
-| Icp dn at out = 0.4 / 0.9 / 1.4 V, uA | 740.1 / 742.4 / 742.7 | 620.3 / 623.8 / 624.4 | 663.0 / 664.1 / 664.2 | 883.6 / 885.4 / 885.8 |
-| up/dn mismatch, worst over out = 0.4..1.4 V, % | 0.45 | 1.02 | 0.83 | 0.30 |
-| Iup spread over 0.4..1.4 V, % | 0.47 | 1.32 | 0.68 | 0.27 |
-| Idn spread over 0.4..1.4 V, % | 0.35 | 0.66 | 0.18 | 0.25 |
-| leakage into out, both off, worst over 0.4..1.4 V, pA | 35 | 166 | 32 | 37 |
-| output capacitance, both off, at out = 0.4 / 0.9 / 1.4 V, fF | 1222 / 916 / 488 | 1210 / 897 / 588 | 1186 / 695 / 630 | 1224 / 935 / 479 |
-| net charge of a 150 ps both-on pulse, out = 0.4 / 0.9 / 1.4 V, fC | 13.3 / 0.19 / 2.9 | 22.7 / 2.2 / -8.2 | 1.5 / -3.4 / -10.9 | 9.9 / 1.4 / 9.9 |
-| charge of a 1 ns up / dn pulse, fC (= transient Icp, uA) | 745.1 / 747.2 | 632.5 / 627.4 | 666.4 / 665.4 | 888.7 / 888.7 |
-| 0.5 ns up-only step: extra charge; next two cycles, fC | 374.1; 5.7, 0.79 | 315.0; 5.4, 1.0 | 336.4; 1.5, 0.00 | 445.4; 6.2, 0.50 |
-| dummy dip in that step; left at the next edge, mV | 273; 10 | 250; 11 | 300; 7 | 308; 11 |
-| power from vdd, both off, mW | 2.30 | 1.86 | 1.93 | 2.85 |
+| Icp up at out = 0.4 / 0.9 / 1.4 V, uA | 805.2 / 804.5 / 801.5 | 679.6 / 678.5 / 671.1 | 718.6 / 718.1 / 713.9 | 959.1 / 958.5 / 956.5 |
+| Icp dn at out = 0.4 / 0.9 / 1.4 V, uA | 802.3 / 804.7 / 805.0 | 673.2 / 676.9 / 677.5 | 718.4 / 719.6 / 719.7 | 957.0 / 958.8 / 959.2 |
+| up/dn mismatch, worst over out = 0.4..1.4 V, % | 0.43 | 0.95 | 0.80 | 0.29 |
+| Iup spread over 0.4..1.4 V, % | 0.46 | 1.25 | 0.66 | 0.27 |
+| Idn spread over 0.4..1.4 V, % | 0.33 | 0.64 | 0.17 | 0.24 |
+| leakage into out, both off, worst over 0.4..1.4 V, pA | 40 | 180 | 37 | 43 |
+| output capacitance, both off, at out = 0.4 / 0.9 / 1.4 V, fF | 1291 / 946 / 517 | 1277 / 928 / 624 | 1250 / 726 / 682 | 1291 / 965 / 506 |
+| net charge of a 150 ps both-on pulse, out = 0.4 / 0.9 / 1.4 V, fC | 14.0 / 0.50 / 5.4 | 24.0 / 2.8 / -7.2 | 1.7 / -3.6 / -10.7 | 10.0 / 1.8 / 13.4 |
+| charge of a 1 ns up / dn pulse, fC (= transient Icp, uA) | 808.9 / 810.5 | 688.2 / 681.2 | 722.3 / 721.1 | 963.0 / 963.1 |
+| 0.5 ns up-only step: extra charge; next two cycles, fC | 405.7; 6.5, 0.82 | 342.1; 6.3, 1.0 | 364.6; 1.5, 0.01 | 482.5; 6.9, 0.53 |
+| dummy dip in that step; left at the next edge, mV | 274; 11 | 251; 11 | 300; 7 | 308; 11 |
+| power from vdd, both off, mW | 2.50 | 2.03 | 2.11 | 3.10 |
 | current from vref (ladder), uA | 24.0 | 20.1 | 21.9 | 28.8 |
 
-MISMATCH_LINE
+Mismatch samples at 742 uA, the value of the previous derivation (`signoff sim build/pump.toml
+unit_cp_dc --corner tt --samples 30 -j 1` with `.param icp=742u`):
+worst up/dn mismatch over out = 0.4..1.4 V 0.45..1.83 % (sigma 0.31 %), systematic part included;
+Icp at 0.9 V 697..777 uA (sigma 21.7 uA, 2.9 %), up and dn moving together (the OTA's offset sets
+both).
 
 At icp = 200u (the cell's default; the same benches with `.param icp=200u`): mismatch 0.43 / 0.94 /
 0.80 / 0.29 % (tt / ss_hot / ss_cold / ff_cold), output capacitance 236 fF at out = 0.9 V (tt), power
@@ -57,10 +61,11 @@ At icp = 200u (the cell's default; the same benches with `.param icp=200u`): mis
 Notes on the figures:
 - Icp follows the res_high_po sheet resistance on purpose (-16 % at ss_hot, +19 % at ff_cold against
   tt), so Icp*R1 holds if R1 is the same resistor type; the loop model must take Icp per corner.
-- The output capacitance counts in the filter's C2 and moves with out (0.48..1.22 pF at 742 uA),
-  mostly the dummy buffer's input devices, which scale with icp. The filter's C2 was derived with the
-  0.24 pF measured at 200 uA. Its real part is slightly negative above 1 MHz (-2.3 uS at 10 MHz).
-- Both-on charge is 0.2..3.4 fC at out = 0.9 V. At out = 0.4 V it reaches 22.7 fC (ss_hot, 36 ps of
+- The output capacitance counts in the filter's C2 and moves with out,
+  mostly the dummy buffer's input devices, which scale with icp: 0.51..1.29 pF at 804 uA. The
+  filter's C2 was derived with the 0.24 pF measured at 200 uA. Its real part is slightly negative
+  above 1 MHz (-2.5 uS at 10 MHz).
+- Both-on charge is 0.5..3.6 fC at out = 0.9 V. At out = 0.4 V it reaches 24.0 fC (ss_hot, 35 ps of
   Icp): the dummy buffer's PMOS half, which has no tail, holds the dummy node 20..35 mV above out
   there, and the two common nodes share that step at each switching. At 200 uA the same run gave
   5.9 fC; a scratch run then, not committed (the pump with the architecture's first R1 C1 C2 R3 C3 on
@@ -114,11 +119,12 @@ In "pinclock: design failures", section "Charge pump and comparator: cp, compara
 - Comparator offset at common mode 0.25..0.3 V: sigma 4.5 mV (30 samples at tt, all within 9.35 mV),
   so about 2.5 % of parts would exceed 10 mV there; at 0.9..1.55 V sigma is 3.1 mV. The native pair's
   small gm against the folding devices limits it; larger input devices would add to vtune's load.
-- cp output capacitance at 742 uA: 0.92 pF at out = 0.9 V (tt), 0.48..1.22 pF over 0.4..1.4 V, against
+- cp output capacitance at 804 uA: 0.95 pF at out = 0.9 V (tt), 0.51..1.29 pF over 0.4..1.4 V, against
   the 0.24 pF (measured at 200 uA) that the filter's C2 was derived with.
-- cp both-on charge at out = 0.4 V: up to 22.7 fC at 742 uA (ss_hot), from the dummy buffer's weak
+- cp both-on charge at out = 0.4 V: up to 24.0 fC at 804 uA (ss_hot), from the dummy buffer's weak
   tail-less PMOS half; a tail would need a 31st instance.
-- CP_SIGMA_LINE
+- cp Icp sigma 2.9 % from the OTA's random offset (30 samples), inside the +-10 % Icp*R1 budget but a
+  large share of it.
 - The dummy node swings 250..310 mV during a 0.5 ns single-sided pulse and returns within about one
   reference cycle (7..11 mV left at the next edge); single-sided pulses of several ns (acquisition)
   take the dummy node to a rail, which the buffer restores slowly.
@@ -131,6 +137,6 @@ In "pinclock: design failures", section "Charge pump and comparator: cp, compara
 - The loop filter's derivation (the lpf cell's header) counts vtune's own 1.21 pF from a bench that
   has the oscillator but not the window comparators; vt_lo and vt_hi add 93..99 fF at vtune = 0.9 V
   (8 %), up to 162 fF at the window's edges.
-- The same derivation counts the pump's own 0.24 pF in C2; at the icp = 742u it chose, the pump's
-  own capacitance is 0.92 pF at out = 0.9 V (tt).
+- The same derivation counts the pump's own 0.24 pF in C2; at the icp = 804u it chose, the pump's
+  own capacitance is 0.95 pF at out = 0.9 V (tt).
 - "pinclock: block interfaces", Connections: cp's vref draws 20..29 uA from vclk (its ladder).
