@@ -32,44 +32,43 @@ rules between them.
 
 ## Results
 
-Figures from `signoff run signoff/pinclock.toml` on 2026-12-21 (the run called "run 1" below;
-schematics, no layout), and from the unit benches where a row has no bench yet. "Pending" rows
-stand in `signoff/pending` with their reason; the specification's limits are in
-`signoff/pinclock.limits.toml`. Run 1 had the filter of the first derivation
-(Icp 742 µA, C1 133 pF); the committed filter (Icp 804 µA, C1 144 pF, after counting the window
-comparators at vtune) is the one the CI run judges.
+Figures from the CI run of commit fb64cdc on 2026-12-21 (`.ci/run` on a clean clone with an empty
+HOME, which runs `make test`, that is `signoff run signoff/pinclock.toml`; schematics, no layout),
+called "the CI run" below, and from the filter's derivation where a row has no bench yet.
+"Pending" rows stand in `signoff/pending` with their reason; the specification's limits are in
+`signoff/pinclock.limits.toml`. The verdict of the CI run: SIGNOFF OPEN.
 
 | Row | Limit | tt | ss_hot | ss_cold | ff_cold | Run | Stands |
 |---|---|---|---|---|---|---|---|
-| tuning_low (GHz) | ≤ 3.12 | 2.965 | 2.868 | 3.039 | 3.051 | run 1, tuning | met |
-| tuning_high (GHz) | ≥ 3.28 | 3.540 | 3.451 | 3.758 | 3.601 | run 1, tuning | met |
-| band_overlap (MHz) | ≥ 10 | 93.6 | 74.1 | 113.4 | 106.4 | run 1, tuning | met |
-| tuning_slope (MHz/V) | ≥ 25 | 34.7 | 23.7 | 53.5 | 54.1 | run 1, tuning | pending: ss_hot misses |
+| tuning_low (GHz) | ≤ 3.12 | 2.965 | 2.868 | 3.039 | 3.051 | CI run, tuning | met |
+| tuning_high (GHz) | ≥ 3.28 | 3.540 | 3.451 | 3.758 | 3.601 | CI run, tuning | met |
+| band_overlap (MHz) | ≥ 10 | 93.6 | 74.1 | 113.4 | 106.4 | CI run, tuning | met |
+| tuning_slope (MHz/V) | ≥ 25 | 34.7 | 23.7 | 53.5 | 54.1 | CI run, tuning | pending: ss_hot misses |
 | loop_bandwidth (MHz) | 1.3–2.7 | 1.95 (derivation) | | | | design/loop_filter.py | pending: model not built |
 | phase_margin (deg) | ≥ 55 | 59.5 (derivation) | | | | design/loop_filter.py | pending: model not built |
 | lock_time (µs) | ≤ 20 | | | | | | pending: model not built |
 | random_jitter (ps) | ≤ 1.5 (stretch 1.2) | | | | | | pending: model and budget not built |
 | supply_jitter (ps pp) | ≤ 3 | | | | | | pending: model and two-block bench not built |
 | codes_match | = 1 | | | | | | pending: model, logic, bring-up not built |
-| band_code, finger_code (printed) | | 8, 9 | 11, 13 | 5, 7 | 7, 6 | run 1, loop (transistor search) | pending: model prints them |
+| band_code, finger_code (printed) | | 8, 9 | 11, 13 | 5, 7 | 7, 6 | CI run, loop (transistor search) | pending: the model prints them |
 | phase_noise_1mhz (dBc/Hz) | ≤ -110 | | | | | | pending: budget not built |
 | shift_tracking (%) | ≤ 25 | | | | | | pending: budget not built |
 | trim_noise_gain (dB, stretch) | ≥ 3 | | | | | | pending: budget not built |
 | reference_spur (dBc) | ≤ -42 | | | | | | pending: spur bench not built |
-| lock_typical | = 1 at tt | 1 | | | | run 1, loop | met |
-| lock_hold | = 1 | 1 | no value | no value | no value | run 1, loop | pending: no operating point at three corners |
+| lock_typical | = 1 at tt | 1 | | | | CI run, loop | met |
+| lock_hold | = 1 | 1 | no value | no value | 0 | CI run, loop | pending: no operating point at ss_hot and ss_cold; ff_cold starts 0.2% off and does not lock in 40 cycles |
 | model_peak_error, model_settling (%) | ≤ 20 | | | | | | pending: model not built |
-| power (mW) | ≤ 36 at tt | 24.75 | | | | run 1, loop | met |
+| power (mW) | ≤ 36 at tt | 25.18 | | | | CI run, loop | met |
 | logic_bench, flow_* | 0 failures, slack ≥ 0, 0 violations | | | | | | pending: logic not built |
 | osc_core_area (µm², printed) | | | | | | | pending: core not drawn |
 
-Run 1's loop at tt: band 8, finger code 9, vtune 0.983 V at the start (45 ppm off 3.2 GHz), peak
-phase error 623 ps after the 0.5 ns step, settled within 20% of the step in 170 ns, worst edge over
-the last half 133 ps, divided clock 99.978 MHz over the last half. Both regulators keep ≥ 0.30 V
-across their pass devices at vdd = 1.695 V at every corner (run 1, tuning: headroom_osc_v,
-headroom_clk_v; design review R7). CPU a corner (design review R12): tuning 6.1–6.3 min against
-2, loop 16.9 (tt) to 19.1 min against 12, with eight benches at once on an 8-core machine;
-pending.
+The loop at tt in the CI run: band 8, finger code 9, vtune 1.000 V at the start (154 ppm off
+3.2 GHz), peak phase error 674 ps after the 0.5 ns step, within 20% of the step after 170 ns,
+worst edge over the last half 206 ps, divided clock 99.983 MHz over the last half. Both regulators
+keep ≥ 0.30 V across their pass devices at vdd = 1.695 V at every corner (CI run, tuning:
+headroom_osc_v, headroom_clk_v; design review R7). CPU a corner (design review R12): tuning
+5.1–5.2 minutes against 2, loop 13.4 (tt) and 15.7 (ff_cold) minutes against 12; pending. The CI
+run took 951 s of wall time and 56.8 CPU-minutes on this 8-core machine.
 
 ## Sign-off
 

@@ -2,8 +2,8 @@
 
 3.2 GHz integer-N charge-pump PLL with an LC oscillator, for the sampling clock of a 3.2 GS/s ADC
 on SKY130 (sky130A). Reference 100 MHz, N = 32. Schematic figures only: nothing is drawn or
-extracted yet. Every figure names the run that made it; "run 1" is `signoff run
-signoff/pinclock.toml` of 2026-12-21 (see the README's results).
+extracted yet. Every figure names the run that made it; "the CI run" is `.ci/run` of commit
+fb64cdc on 2026-12-21 (`signoff run signoff/pinclock.toml`; see the README's results).
 
 ## Pins of pinclock_analog
 
@@ -23,7 +23,7 @@ signoff/pinclock.toml` of 2026-12-21 (see the README's results).
 | div8_out | out | 0/vdd | the tank divided by 8 (400 MHz), for the band-search counter |
 | ref_dig | out | 0/vdd | the reference on vdd, always on: the logic's clock |
 
-## Codes the calibration picks, on transistors (run 1)
+## Codes the calibration picks, on transistors (the CI run)
 
 | Corner | Finger code (tuning bench) | Band, finger (loop bench, after the band check) |
 |---|---|---|
@@ -36,13 +36,13 @@ signoff/pinclock.toml` of 2026-12-21 (see the README's results).
 
 | Figure | Value | Run |
 |---|---|---|
-| tuning range over the 16 bands, tt, trimmed code | 2.965–3.540 GHz | run 1, tuning |
-| oscillator gain at the locked point, tt | -191 MHz/V | run 1, tuning (kvco_lock_mhz_v) |
+| tuning range over the 16 bands, tt, trimmed code | 2.965–3.540 GHz | the CI run, tuning |
+| oscillator gain at the locked point, tt | -191 MHz/V | the CI run, tuning (kvco_lock_mhz_v) |
 | loop crossover, phase margin (tt, exact impedance) | 1.95 MHz, 59.5° | design/loop_filter.py |
-| power from vdd, locked, tt, with the 200 fF load | 24.75 mW | run 1, loop |
-| lock at tt after a 0.5 ns reference step | locked; peak 623 ps, settled to 20% in 170 ns | run 1, loop |
-| regulator headroom at vdd = 1.695 V | ≥ 0.300 V, every corner | run 1, tuning |
+| power from vdd, locked, tt, with the 200 fF load | 25.18 mW | the CI run, loop |
+| lock at tt after a 0.5 ns reference step | locked; peak 674 ps, within 20% of the step after 170 ns | the CI run, loop |
+| regulator headroom at vdd = 1.695 V | ≥ 0.300 V, every corner | the CI run, tuning |
 | area | not drawn yet | |
 
 Not yet available: loop bandwidth and margin from the model, jitter, phase noise, spur, lock time
-from cold, lock at ss_hot, ss_cold and ff_cold (see signoff/pending).
+from cold, lock at ss_hot, ss_cold and ff_cold (see the pending list).
