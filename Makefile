@@ -1,8 +1,11 @@
 # pinclock: the two commands (README) and the steps they are made of.
 # `make lock`: the main job, the whole loop on transistors at tt, and its plot.
-# `make test`: the project's sign-off run, then the list of what is still open.
+# `make test`: the project's sign-off run on each configuration in signoff/, then the list of what
+# is still open.
 PYTHON ?= python3
 CONFIG := signoff/pinclock.toml
+# every configuration: signoff/*.toml but the locked limits files they include
+CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 RUNS := build/signoff/pinclock.sim
 
 .PHONY: setup lock tuning test
@@ -18,5 +21,5 @@ tuning: setup
 	$(PYTHON) doc/plots/plot.py tuning $(RUNS).tuning/spec/tuning/tt doc/plots/tuning_tt.png "signoff sim $(CONFIG) tuning --corner tt"
 
 test: setup
-	@status=0; signoff run $(CONFIG) || status=$$?; \
+	@status=0; for config in $(CONFIGS); do signoff run $$config || status=1; done; \
 	echo "---- signoff/pending: what is not met or not built yet ----"; cat signoff/pending; exit $$status

@@ -30,7 +30,8 @@ regulator on; a logic clocked from that receiver never gets the edge that would 
 Held for the plan. Fixed in the analog top level: a second instance of the receiver on vdd,
 always on, gives ref_dig, which clocks the three comparators and is the logic's clock
 (blocks/pinclock_analog.spice); the receiver works on both rails (benches/unit/ref_rx.sp, both
-rails, four corners). The rule that the logic runs from ref_dig is in "pinclock: block
+rails, four corners), kept as the project's row ``case2_ref_dig_duty`` (its duty cycle on vdd within
+45-55% at every corner). The rule that the logic runs from ref_dig is in "pinclock: block
 interfaces". The power-up test with the vclk receiver silent until vclk is up needs the
 sequencer, which is not built yet: listed in signoff/pending (``case2_power_up_test``).
 
@@ -45,7 +46,8 @@ Held for the plan as written, which gave the comparator no isolation. In the des
 comparator's inputs drive a continuous folded preamplifier ahead of its flip-flop, so no decision
 or clock edge reaches them (blocks/comparator.spice). On a 7 kohm, 0.15 pF input node it leaves at
 most 14 uV pp of ripple, with a 100 MHz tone of 2.2 uV at most (benches/unit/comparator_kick.sp,
-four corners, in the pump's notes), against the case's 16 mV peak. vtune is also a lower impedance
+four corners, in the pump's notes), against the case's 16 mV peak; the project's row ``case3_comparator_ripple`` holds it under 1600 uV
+at every corner. vtune is also a lower impedance
 than the case assumed: the varactors and comparators put 1.31 pF on it, and the derived filter has
 C2 = 6.55 pF and R3 = 1.30 kohm in place of 0.9 pF and 10 kohm. The spur bench is not built yet;
 its rule, that it holds both window comparators clocked from ref_dig on vtune, is in "pinclock:

@@ -61,6 +61,8 @@ called "the CI run" below, and from the filter's derivation where a row has no b
 | power (mW) | ≤ 36 at tt | 25.18 | | | | CI run, loop | met |
 | logic_bench, flow_* | 0 failures, slack ≥ 0, 0 violations | | | | | | pending: logic not built |
 | osc_core_area (µm², printed) | | | | | | | pending: core not drawn |
+| case2_ref_dig_duty (project's, %) | 45–55 | 50.01–50.08 over the four corners | | | | signoff sim signoff/pinclock.toml unit_ref_rx, 2026-12-21 | met |
+| case3_comparator_ripple (project's, µV) | ≤ 1600 | 3.8–14.3 over the four corners | | | | signoff sim signoff/pinclock.toml unit_comparator_kick, 2026-12-21 | met |
 
 The loop at tt in the CI run: band 8, finger code 9, vtune 1.000 V at the start (154 ppm off
 3.2 GHz), peak phase error 674 ps after the 0.5 ns step, within 20% of the step after 170 ns,
@@ -75,7 +77,8 @@ run took 951 s of wall time and 56.8 CPU-minutes on this 8-core machine.
 The project's sign-off is `signoff`, a tool that this project needs (it is on the machine's PATH;
 `signoff help` explains it). `signoff run signoff/pinclock.toml` runs every row of the
 specification at its corners through the project's benches and prints the verdict as its last
-line. Only **SIGNOFF PASS** is signed off. SIGNOFF OPEN means that everything that failed is on
+line; `signoff run signoff/osc_core.toml` does the same for the drawn oscillator core's own row
+(the core is not drawn yet, so that row is pending). Only **SIGNOFF PASS** is signed off. SIGNOFF OPEN means that everything that failed is on
 the pending list, `signoff/pending`, each with its reason; FAIL and ERROR mean a failure that is
 not on it, or a configuration that cannot be read.
 
@@ -84,7 +87,7 @@ not on it, or a configuration that cannot be read.
 Each does its own set-up on a fresh machine (the Python packages of `requirements.txt`):
 
     make lock    # the main job: the whole loop on transistors at tt, and doc/plots/lock_tt.png
-    make test    # the tests: signoff run signoff/pinclock.toml, then signoff/pending
+    make test    # the tests: signoff run on each configuration in signoff/, then signoff/pending
 
 `make tuning` runs the tuning bench at tt and draws doc/plots/tuning_tt.png. CI (`.ci/run`)
 installs what it uses and runs `make test`.

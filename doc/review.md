@@ -28,5 +28,5 @@ their reason.
 | Case | Test or run that covers it | Where it stands |
 |---|---|---|
 | 1 Drift over 165 °C after calibration | benches/unit/osc_core_drift.sp (f at fixed codes from -40 to 125 °C); a loop run at each temperature extreme with codes from the other comes with the fix | still open: -135 MHz at tt against 24-89 MHz each side of vmid; pending |
-| 2 Start-up deadlock through the receiver's supply | ref_dig, a receiver on vdd, always on, clocks the comparators and the logic (blocks/pinclock_analog.spice); benches/unit/ref_rx.sp on both rails | fixed in the analog top level; the power-up test needs the sequencer: pending |
-| 3 Window comparators kick vtune | benches/unit/comparator_kick.sp (ripple on a 7 kohm, 0.15 pF input) | fixed in the comparator (continuous preamplifier): 14 uV pp worst; the spur bench with both comparators is pending |
+| 2 Start-up deadlock through the receiver's supply | ref_dig, a receiver on vdd, always on, clocks the comparators and the logic (blocks/pinclock_analog.spice); benches/unit/ref_rx.sp on both rails | fixed in the analog top level, kept as the project's row case2_ref_dig_duty (the receiver on vdd keeps 50.0-50.1% duty at every corner); the power-up test needs the sequencer: pending |
+| 3 Window comparators kick vtune | benches/unit/comparator_kick.sp (ripple on a 7 kohm, 0.15 pF input) | fixed in the comparator (continuous preamplifier), kept as the project's row case3_comparator_ripple (at most 1600 uV; 3.8-14.3 uV over the corners); the spur bench with both comparators is pending |
