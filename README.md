@@ -105,7 +105,7 @@ Both come from `doc/plots/plot.py`, run by the Makefile on the run folder of the
 |---|---|
 | `blocks/` | one leaf cell a file (SPICE subcircuits on sky130_fd_pr), and `pinclock_analog.spice`, the level above |
 | `views/behavioural/` | a stand-in of each cell with the same ports (B sources, XSPICE with every delay given) |
-| `benches/pll.py` | the command benches `tuning` and `loop` that the rows name |
+| `benches/pll.py`, `benches/pllbench/` | the command benches that the rows name: the script and its modes, one module a mode |
 | `benches/osc.sp`, `benches/loop.sp`, `benches/ldo_headroom.sp` | the decks those benches drive |
 | `benches/unit/` | each cell's own unit benches (plain ngspice decks) |
 | `design/loop_filter.py` | the loop filter and pump current from the measured oscillator gain |
