@@ -91,3 +91,39 @@ The whole loop runs on transistors for about 400 ns at ≤ 6.25 ps a step (desig
 12 CPU-minutes a corner). A device instance costs about 10 µs a time step, so every cell keeps
 its instance count low: parallel devices are one instance with `m`, and no cell adds a node
 without a DC path.
+
+## Logic and model
+
+The logic (`rtl/`) and the real-number model (`model/`) meet at the pins of pinclock_analog: the
+model stands in for the whole analog deck, pin for pin, so the logic runs unchanged against
+either. Digital pins are `logic`; the model's observation outputs are `real`. Time is in seconds
+where a value is `real`; `timescale 1ps/1fs` in every file.
+
+    module pinclock_logic (            // rtl/pinclock_logic.sv, clocked by ref_dig
+      input  logic clk,                // ref_dig, 100 MHz, always on
+      input  logic rst_n,              // power-on reset, asynchronous assert, synchronous release
+      input  logic div8,               // div8_out: the tank divided by 8, 400 MHz (band-search counter)
+      input  logic pgood_osc, pgood_clk,
+      input  logic amp_ok, vt_lo, vt_hi, wide,
+      input  logic sclk, csn, sdi,     // serial port, mode 0, sampled by clk
+      output logic sdo,
+      output logic en_osc, en_clk,
+      output logic [3:0] band,         // b3..b0
+      output logic [3:0] fing,         // f3..f0; 0 stops the oscillator
+      output logic hold,               // 1: filter tied to vmid, detector held in reset (pump off)
+      output logic lock);
+
+    module pinclock_model (            // model/pinclock_model.sv
+      input  logic ref_pin,            // the reference pin, 100 MHz
+      input  logic en_osc, en_clk,
+      input  logic [3:0] band, fing,
+      input  logic hold,
+      output logic pgood_osc, pgood_clk, amp_ok, vt_lo, vt_hi, wide, div8, ref_dig,
+      output real  vtune,              // V
+      output real  phase_error,        // s: divided-clock edge minus reference edge, at the detector
+      output real  f_osc);             // Hz
+
+The model reads the corner's measured tables from a text file named by the plusarg
+`+table=FILE` (its format is in the model's header comment); benches/pll.py writes that file from
+the transistor benches, and tests/cases/ keeps each corner's copy for the logic bench, with their
+generator.
