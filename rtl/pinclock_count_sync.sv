@@ -1,0 +1,35 @@
+// pinclock_count_sync: the Gray count brought into the reference domain through two flops, and
+// turned back into binary. moved is 1 when the count changed since the last cycle (watchdog).
+`timescale 1ps/1fs
+module pinclock_count_sync #(
+  parameter int W = 14
+) (
+  input  logic         clk,
+  input  logic         rst_n,
+  input  logic [W-1:0] gray_async,   // from the div8 domain
+  output logic [W-1:0] count,
+  output logic         moved
+);
+  logic [W-1:0] meta, gray_s, gray_last;
+
+  function automatic logic [W-1:0] gray2bin(input logic [W-1:0] g);
+    logic [W-1:0] b;
+    b[W-1] = g[W-1];
+    for (int i = W - 2; i >= 0; i--) b[i] = b[i+1] ^ g[i];
+    return b;
+  endfunction
+
+  always_ff @(posedge clk or negedge rst_n)
+    if (!rst_n) begin
+      meta      <= '0;
+      gray_s    <= '0;
+      gray_last <= '0;
+    end else begin
+      meta      <= gray_async;
+      gray_s    <= meta;
+      gray_last <= gray_s;
+    end
+
+  assign count = gray2bin(gray_s);
+  assign moved = gray_s != gray_last;
+endmodule

@@ -1,0 +1,21 @@
+// pinclock_sync2: two-flop synchroniser into the clk domain, for an input that changes on its own time
+`timescale 1ps/1fs
+module pinclock_sync2 #(
+  parameter logic RESET_VALUE = 1'b0
+) (
+  input  logic clk,
+  input  logic rst_n,
+  input  logic d,
+  output logic q
+);
+  logic meta;
+
+  always_ff @(posedge clk or negedge rst_n)
+    if (!rst_n) begin
+      meta <= RESET_VALUE;
+      q    <= RESET_VALUE;
+    end else begin
+      meta <= d;
+      q    <= meta;
+    end
+endmodule
