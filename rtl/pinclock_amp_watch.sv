@@ -2,6 +2,7 @@
 // locked, amp_ok is sampled once every AMP_PERIOD cycles; a miss is reported (miss, one cycle),
 // and the sequencer sets amp_low and, with amp_track, steps the finger code up by one.
 `timescale 1ps/1fs
+`default_nettype none
 module pinclock_amp_watch
   import pinclock_pkg::*;
 (
@@ -29,3 +30,4 @@ module pinclock_amp_watch
       end
     end
 endmodule
+`default_nettype wire

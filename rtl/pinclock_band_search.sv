@@ -9,6 +9,7 @@
 // fail_band when the chosen band's count is off by more than BAND_TOL (scaled to the window):
 // the target lies beyond band 0 or 15. no_clk when a window saw no divided edge at all.
 `timescale 1ps/1fs
+`default_nettype none
 module pinclock_band_search
   import pinclock_pkg::*;
 (
@@ -186,3 +187,4 @@ module pinclock_band_search
       endcase
     end
 endmodule
+`default_nettype wire

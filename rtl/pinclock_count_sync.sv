@@ -1,6 +1,7 @@
 // pinclock_count_sync: the Gray count brought into the reference domain through two flops, and
 // turned back into binary. moved is 1 when the count changed since the last cycle (watchdog).
 `timescale 1ps/1fs
+`default_nettype none
 module pinclock_count_sync #(
   parameter int W = 14
 ) (
@@ -33,3 +34,4 @@ module pinclock_count_sync #(
   assign count = gray2bin(gray_s);
   assign moved = gray_s != gray_last;
 endmodule
+`default_nettype wire

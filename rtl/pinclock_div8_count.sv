@@ -2,6 +2,7 @@
 // It runs on div8 (400 MHz) and shows its count in Gray code, so that the reference domain, which
 // samples it through two flops at any moment, reads either the old or the new value.
 `timescale 1ps/1fs
+`default_nettype none
 module pinclock_div8_count #(
   parameter int W = 14
 ) (
@@ -26,3 +27,4 @@ module pinclock_div8_count #(
       gray <= bin_next ^ (bin_next >> 1);   // one bit changes a count
     end
 endmodule
+`default_nettype wire

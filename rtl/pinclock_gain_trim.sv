@@ -7,6 +7,7 @@
 // The code set is the lowest that clears plus one; fail_amp when 15 does not clear (code 15 is
 // left); no_margin when only 15 clears (15 is kept).
 `timescale 1ps/1fs
+`default_nettype none
 module pinclock_gain_trim
   import pinclock_pkg::*;
 (
@@ -98,3 +99,4 @@ module pinclock_gain_trim
       endcase
     end
 endmodule
+`default_nettype wire

@@ -6,6 +6,7 @@
 // edge arrives for 2 windows (watchdog), or when vt_lo or vt_hi flags vtune outside 0.3-1.5 V.
 // wide arrives already sampled on the falling edge of clk, where it is stable.
 `timescale 1ps/1fs
+`default_nettype none
 module pinclock_lock_detect
   import pinclock_pkg::*;
 (
@@ -79,3 +80,4 @@ module pinclock_lock_detect
       end
     end
 endmodule
+`default_nettype wire

@@ -4,6 +4,7 @@
 // time goes through two flops; wide is taken on the falling edge of clk, where it is stable (the
 // detector rewrites it 0.29-0.44 ns after the later of its input edges), then on the rising edge.
 `timescale 1ps/1fs
+`default_nettype none
 module pinclock_logic
   import pinclock_pkg::*;
 (
@@ -76,3 +77,4 @@ module pinclock_logic
     .vt_hi(vt_hi_s), .wide(wide_s), .count, .moved,
     .en_osc, .en_clk, .band, .fing, .hold, .lock, .busy, .status, .no_clk, .cal_done, .step);
 endmodule
+`default_nettype wire

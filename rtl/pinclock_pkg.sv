@@ -2,6 +2,7 @@
 // the register map and the timing of each step are in the logic's notes, doc/notes/logic.md).
 // Times are counted in reference cycles of clk (ref_dig, 100 MHz: 10 ns a cycle).
 `timescale 1ps/1fs
+`default_nettype none
 package pinclock_pkg;
 
   // ---- serial registers ----
@@ -24,19 +25,19 @@ package pinclock_pkg;
 
   // ---- sequencer steps (read in STATUS2[7:4]) ----
   typedef logic [3:0] step_t;
-  localparam step_t ST_IDLE     = 4'd0;  // regulators off, finger 15, hold
-  localparam step_t ST_REG_ON   = 4'd1;  // regulators on, oscillator at rest (finger 0), wait for both pgood
-  localparam step_t ST_OSC_ON   = 4'd2;  // finger 15 from a reference edge, oscillator settles
-  localparam step_t ST_SEARCH   = 4'd3;  // band search, successive approximation, at finger 15
-  localparam step_t ST_TRIM1    = 4'd4;  // gain trim at the band found
-  localparam step_t ST_CHECK1   = 4'd5;  // band search again at the trimmed code (moves while a neighbour is nearer)
-  localparam step_t ST_TRIM2    = 4'd6;  // trim again, where the band moved
-  localparam step_t ST_CHECK2   = 4'd7;  // band checked once more, where the code moved
-  localparam step_t ST_ACQUIRE  = 4'd8;  // hold released, waiting for lock (busy, with a time-out)
-  localparam step_t ST_LOCKED   = 4'd9;  // locked; amplitude watch running
-  localparam step_t ST_TRACK    = 4'd10; // hold released, not busy: after a loss of lock or a lock time-out
-  localparam step_t ST_FAIL     = 4'd11; // fail_amp or fail_band: codes kept, hold on
-  localparam step_t ST_FAIL_OFF = 4'd12; // fail_bias: regulators off
+  localparam logic [3:0] ST_IDLE = 4'd0;  // regulators off, finger 15, hold
+  localparam logic [3:0] ST_REG_ON = 4'd1;  // regulators on, oscillator at rest (finger 0), wait for both pgood
+  localparam logic [3:0] ST_OSC_ON = 4'd2;  // finger 15 from a reference edge, oscillator settles
+  localparam logic [3:0] ST_SEARCH = 4'd3;  // band search, successive approximation, at finger 15
+  localparam logic [3:0] ST_TRIM1 = 4'd4;  // gain trim at the band found
+  localparam logic [3:0] ST_CHECK1 = 4'd5;  // band search again at the trimmed code (moves while a neighbour is nearer)
+  localparam logic [3:0] ST_TRIM2 = 4'd6;  // trim again, where the band moved
+  localparam logic [3:0] ST_CHECK2 = 4'd7;  // band checked once more, where the code moved
+  localparam logic [3:0] ST_ACQUIRE = 4'd8;  // hold released, waiting for lock (busy, with a time-out)
+  localparam logic [3:0] ST_LOCKED = 4'd9;  // locked; amplitude watch running
+  localparam logic [3:0] ST_TRACK = 4'd10; // hold released, not busy: after a loss of lock or a lock time-out
+  localparam logic [3:0] ST_FAIL = 4'd11; // fail_amp or fail_band: codes kept, hold on
+  localparam logic [3:0] ST_FAIL_OFF = 4'd12; // fail_bias: regulators off
 
   // ---- counter of the divide-by-8 tap ----
   localparam int CW = 14;            // 16384 counts: 2048 cycles at 434 MHz (CALCFG's longest window)
@@ -59,3 +60,4 @@ package pinclock_pkg;
   localparam int SAMPLES       = 8;     // gain trim: amp_ok in 8 of 8 samples
 
 endpackage
+`default_nettype wire

@@ -7,6 +7,7 @@
 // While busy, a write to CTRL, BAND, FING or CALCFG (whose windows the running sequence uses) is
 // ignored and sets busy_write; STATUS and STATUS2 (write 1 to clear) are written at any time.
 `timescale 1ps/1fs
+`default_nettype none
 module pinclock_regs
   import pinclock_pkg::*;
 (
@@ -131,3 +132,4 @@ module pinclock_regs
       end
     end
 endmodule
+`default_nettype wire

@@ -1,5 +1,6 @@
 // pinclock_rst_sync: reset for one clock domain, asserted at once, released on the second edge
 `timescale 1ps/1fs
+`default_nettype none
 module pinclock_rst_sync (
   input  logic clk,
   input  logic rst_n,       // asynchronous
@@ -16,3 +17,4 @@ module pinclock_rst_sync (
       rst_n_sync <= stage;
     end
 endmodule
+`default_nettype wire

@@ -10,6 +10,7 @@
 // Manual mode skips the searches and runs at BAND and FING. A loss of lock is kept in lol; with
 // auto_recal it starts the calibration again. Reset gives idle: regulators off, finger 15, hold.
 `timescale 1ps/1fs
+`default_nettype none
 module pinclock_sequencer
   import pinclock_pkg::*;
 (
@@ -84,8 +85,11 @@ module pinclock_sequencer
     .clk, .rst_n, .enable(ld_enable), .win_k(lock_k), .wide, .vt_lo, .vt_hi, .count, .moved,
     .lock(ld_lock), .lol(ld_lol), .dead(ld_dead));
 
+  logic aw_enable;
+  assign aw_enable = st == ST_LOCKED;
+
   pinclock_amp_watch u_amp (
-    .clk, .rst_n, .enable(st == ST_LOCKED), .amp_ok, .miss(aw_miss));
+    .clk, .rst_n, .enable(aw_enable), .amp_ok, .miss(aw_miss));
 
   // ---- times of the steps, in cycles ----
   logic [13:0] osc_settle, lock_timeout;
@@ -131,7 +135,7 @@ module pinclock_sequencer
         st <= ST_IDLE;
       end else begin
         case (st)
-          ST_IDLE, ST_FAIL_OFF: ;
+          ST_IDLE, ST_FAIL_OFF, ST_FAIL: begin end
           ST_REG_ON:
             if (timer >= 14'(REST_CYC - 1) && pgood_osc && pgood_clk) begin
               st     <= ST_OSC_ON;
@@ -223,7 +227,6 @@ module pinclock_sequencer
               amp_low <= 1'b1;
               if (amp_track && !manual && fing_q != 4'd15) fing_q <= fing_q + 4'd1;
             end
-          ST_FAIL: ;
           default: st <= ST_IDLE;
         endcase
         // manual codes follow BAND and FING wherever the sequence does not set them
@@ -241,7 +244,7 @@ module pinclock_sequencer
     end else begin
       en_osc <= !(st == ST_IDLE || st == ST_FAIL_OFF);
       en_clk <= !(st == ST_IDLE || st == ST_FAIL_OFF);
-      hold   <= !(st == ST_ACQUIRE || st == ST_LOCKED || st == ST_TRACK);
+      hold   <= !ld_enable;     // released while acquiring, locked or tracking
       lock   <= ld_lock && ld_enable;
       case (st)
         ST_IDLE, ST_FAIL_OFF: begin band <= band_q;  fing <= 4'd15;   end
@@ -253,3 +256,4 @@ module pinclock_sequencer
       endcase
     end
 endmodule
+`default_nettype wire

@@ -1,5 +1,6 @@
 // pinclock_sync2: two-flop synchroniser into the clk domain, for an input that changes on its own time
 `timescale 1ps/1fs
+`default_nettype none
 module pinclock_sync2 #(
   parameter logic RESET_VALUE = 1'b0
 ) (
@@ -19,3 +20,4 @@ module pinclock_sync2 #(
       q    <= meta;
     end
 endmodule
+`default_nettype wire

@@ -2,6 +2,7 @@
 // the synchronised count at the window's two ends (modulo 2^W). start (re)starts a window at
 // once; with cont, each window starts where the last one ended, with no gap.
 `timescale 1ps/1fs
+`default_nettype none
 module pinclock_window #(
   parameter int W = 14
 ) (
@@ -47,3 +48,4 @@ module pinclock_window #(
       end
     end
 endmodule
+`default_nettype wire
