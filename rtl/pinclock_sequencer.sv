@@ -158,17 +158,14 @@ module pinclock_sequencer
               end
             end
           ST_SEARCH:
+            // at finger 15 the target may lie beyond band 0 or 15 and still be reached at the
+            // trimmed code (the trim raises the frequency): fail_band is judged by the check
             if (bs_done) begin
-              band_q <= bs_band;
-              no_clk <= bs_no_clk;
-              if (bs_fail) begin
-                fail_band <= 1'b1;
-                st        <= ST_FAIL;
-              end else begin
-                band_trimmed <= bs_band;
-                gt_start     <= 1'b1;
-                st           <= ST_TRIM1;
-              end
+              band_q       <= bs_band;
+              no_clk       <= bs_no_clk;
+              band_trimmed <= bs_band;
+              gt_start     <= 1'b1;
+              st           <= ST_TRIM1;
             end
           ST_TRIM1, ST_TRIM2:
             if (gt_done) begin

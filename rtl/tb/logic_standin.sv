@@ -2,13 +2,13 @@
 // (pinclock: block interfaces, section Logic and model), for the logic's own cases. It is a test
 // stimulus, not the loop model: the loop is not solved; once hold is released, vtune moves toward
 // the value that gives 3.2 GHz with a fixed time constant, and the phase error is what the case
-// sets. Its table is parametric (set by plusargs, or by the bench through its variables):
+// sets, plus 10 ns/V of vtune's distance from its locked value while it settles. Its table is parametric (set by plusargs, or by the bench through its variables):
 //   f(band, fing, vtune) = fb(band) * (1 + shift * (15 - fing)) + kvco * (vtune - 0.9 V)
 //   1/fb(band)^2 linear in band, from f_lo (band 0) to f_hi (band 15), times scale
 // The oscillator starts from rest only at a code >= a_start, keeps running once started at any
 // code >= a_start - 2, and amp_ok is 1 while running at a code >= a_amp (a_amp <= a_start), so a
 // trim that skips the start from rest finds a code that cannot start. At the code a_chat, amp_ok
-// is 1 with probability p_chat at each sample (seeded).
+// is 1 with probability p_chat at each sample (seeded), from chat_at_us on.
 `timescale 1ps/1fs
 module logic_standin (
   input  logic       ref_pin,
@@ -45,6 +45,7 @@ module logic_standin (
   int  a_start = 8, a_amp = 7;
   int  a_chat = -1;
   real p_chat = 0.5;
+  real chat_at_us = 0.0;       // the chatter starts then
   real weaken_at_us = 1e9;     // amplitude falls: a_amp and a_start rise by weaken_codes
   int  weaken_codes = 1;
   int  rx_silent = 0;          // the detector's receiver (on vclk) silent until pgood_clk
@@ -69,6 +70,7 @@ module logic_standin (
     void'($value$plusargs("a_amp=%d", a_amp));
     void'($value$plusargs("a_chat=%d", a_chat));
     void'($value$plusargs("p_chat=%f", p_chat));
+    void'($value$plusargs("chat_at_us=%f", chat_at_us));
     void'($value$plusargs("weaken_at_us=%f", weaken_at_us));
     void'($value$plusargs("weaken_codes=%d", weaken_codes));
     void'($value$plusargs("rx_silent=%d", rx_silent));
@@ -176,7 +178,7 @@ module logic_standin (
     bit a;
     t_last_ref = $realtime;
     a = running && fing >= a_amp_now();
-    if (running && int'(fing) == a_chat) a = chance(p_chat);
+    if (running && int'(fing) == a_chat && us_now() >= chat_at_us) a = chance(p_chat);
     amp_ok <= #200 a;
     vt_lo  <= #200 vtune < 0.3;
     vt_hi  <= #200 vtune > 1.5;
@@ -185,7 +187,9 @@ module logic_standin (
       pe = 0.0;
       wide <= #350 1'b0;
     end else if (running && us_now() < dead_at_us) begin
-      if (!settled || vtune != v_lock) pe = 3.0;
+      // while settling, the phase error follows vtune's distance from its locked value
+      // (10 ns/V: 0.1 V, about 19 MHz off, reads 1 ns)
+      if (!settled || vtune != v_lock) pe = phase_ns + 10.0 * (vtune - v_lock);
       else if (us_now() >= slip_at_us) begin
         pe = pe + 10.0 * slip_ppm * 1e-6;
         if (pe > 5.0) pe = pe - 10.0;

@@ -37,6 +37,7 @@ module tb_logic;
   int    expect_lock = 1, expect_fing = -1, expect_band = -1, expect_fing_end = -1;
   int    expect_status = 0, status_mask = 8'hFC;   // every flag but lock and lol, unless asked
   int    expect_lol = -1, expect_lock_end = -1, expect_busy_write = -1;
+  int    expect_recal = -1;
   int    ctrl_extra = 0, calcfg = 0, place = -1, place_mid = -1;
   real   lock_us_max = 20.0, hold_us = 0.0, max_us = 80.0, reset_at_us = 3.0;
   real   refloss_at_us = 5.0, refloss_us = 5.0;
@@ -73,11 +74,12 @@ module tb_logic;
 
   // ---- watching the pins ----
   realtime t_start = 0, t_lock = -1, t_cal = -1;
-  int      lock_falls = 0, fing_down_locked = 0, code_moves_locked = 0;
+  int      lock_falls = 0, fing_down_locked = 0, code_moves_locked = 0, recals = 0;
   logic [3:0] fing_last = 4'd15, band_last = 4'd8;
   always @(posedge lock) if (t_lock < 0) t_lock = $realtime;
   always @(negedge lock) lock_falls++;
   always @(negedge hold) if (t_cal < 0) t_cal = $realtime;
+  always @(posedge hold) if (t_cal >= 0) recals++;   // hold back on: a calibration again
   always @(fing) begin
     if (lock && fing < fing_last) fing_down_locked++;
     fing_last = fing;
@@ -163,6 +165,7 @@ module tb_logic;
       fail($sformatf("busy_write is %b", status2[S2_BUSY_WRITE]));
     if (expect_fing_end >= 0 && fing != expect_fing_end) fail($sformatf("finger code %0d at the end, expected %0d", fing, expect_fing_end));
     if (fing_down_locked != 0) fail("the finger code stepped down while locked");
+    if (expect_recal >= 0 && (recals > 0) != expect_recal[0]) fail($sformatf("%0d calibrations after the first", recals));
   endtask
 
   task automatic cold();
@@ -205,6 +208,7 @@ module tb_logic;
     void'($value$plusargs("expect_lock_end=%d", expect_lock_end));
     void'($value$plusargs("expect_busy_write=%d", expect_busy_write));
     void'($value$plusargs("ctrl=%h", ctrl_extra));
+    void'($value$plusargs("expect_recal=%d", expect_recal));
     void'($value$plusargs("calcfg=%h", calcfg));
     void'($value$plusargs("place=%d", place));
     void'($value$plusargs("place_mid=%d", place_mid));
@@ -287,9 +291,9 @@ module tb_logic;
       end
     else fail({"no scenario ", scenario});
     if (stop_at != "cal") finish_checks();
-    $display("figures %s: band=%0d fing=%0d lock=%0d status=0x%02h status2=0x%02h lock_us=%0.3f cal_us=%0.3f vtune=%0.4f lock_falls=%0d",
+    $display("figures %s: band=%0d fing=%0d lock=%0d status=0x%02h status2=0x%02h lock_us=%0.3f cal_us=%0.3f vtune=%0.4f lock_falls=%0d recals=%0d",
              case_name, band, fing, lock, status, status2,
-             t_lock >= 0 ? us(t_lock - t_start) : -1.0, t_cal >= 0 ? us(t_cal - t_start) : -1.0, vtune, lock_falls);
+             t_lock >= 0 ? us(t_lock - t_start) : -1.0, t_cal >= 0 ? us(t_cal - t_start) : -1.0, vtune, lock_falls, recals);
     if (errors == 0) $display("case %s: pass", case_name);
     $finish;
   end
