@@ -5,10 +5,11 @@ Benches). Each part adds to one figure, `failures`, and prints what failed by na
             warning, no error from the reader
   lint      Verilator lints the RTL with -Wall: no warning
   reset     the reset test in Icarus (4-state, rtl/tb/tb_reset.sv): no unknown output
-  cases     the self-checking logic bench (rtl/tb/tb_logic.sv) in Verilator, one run a case: the
-            cases of tests/cases/logic_cases.txt against the analog deck's test stand-in, and the
-            band search placed at every band's centre and every midpoint (design review R2) on each
-            of its tables; with the model merged, the same around the model on each corner's table
+  cases     the self-checking logic bench (rtl/tb/tb_logic.sv), one run a case, with the cases of
+            tests/cases/logic_cases.txt: against the analog deck's test stand-in in Icarus, and
+            around the real-number model in Verilator (with the model's own assertions) on tt's
+            table or on every corner's table (tests/cases/model_table_CORNER.txt); on each table,
+            the band search placed at every band's centre and every midpoint (design review R2)
   model     the model's assertion failures and the C bring-up's failures, from the model group's
             target; while it is absent it counts as one failure, never as a pass
 
@@ -17,7 +18,6 @@ A run that prints no verdict (a crash, a time-out) is a failure. Runs one simula
 
 import os
 import re
-import shlex
 import subprocess
 from pathlib import Path
 
@@ -26,8 +26,9 @@ from .spice import ROOT, SimulationFailed
 RTL_LIST = ROOT / "rtl" / "pinclock_logic.f"
 CASES = ROOT / "tests" / "cases" / "logic_cases.txt"
 TB = ROOT / "rtl" / "tb"
-MODEL = ROOT / "model" / "pinclock_model.sv"
-CASE_SECONDS = 60
+MODEL_FILES = [ROOT / "model" / name for name in ("pinclock_loop_pkg.sv", "pinclock_model.sv", "pinclock_checks.sv")]
+MODEL_TABLES = ROOT / "tests" / "cases"
+CASE_SECONDS = 120
 
 
 def sources():
@@ -110,52 +111,67 @@ def reset_test(folder, files):
 
 
 def build_bench(folder, files, with_model):
-    """One Verilator binary for every case: the stand-in always, the model when it is merged."""
-    extra = []
-    if with_model:
-        extra = ["-DPINCLOCK_MODEL", str(MODEL)]
-    command = ["verilator", "--binary", "--timing", "-Wno-fatal", "-Wno-lint", "-Wno-style",
-               "--top-module", "tb_logic", "-MAKEFLAGS", "OPT_FAST=-O1 OPT_SLOW=-O0",
-               "-o", "tb_logic", *map(str, files), *extra, str(TB / "logic_standin.sv"),
-               str(TB / "tb_logic.sv")]
+    """The bench in Verilator: with the stand-in alone, or with the model as well (+model picks it
+    at run time; a model idle in a stand-in run still costs its 25 ps tick, hence two binaries).
+    Loops are not unrolled: the model's matrix exponential unrolled makes 15 MB of C++ and a 75 s
+    build, against 30 s and twice the run time without."""
+    folder = folder / ("bench_model" if with_model else "bench_standin")
+    folder.mkdir(exist_ok=True)
+    command = ["verilator", "--binary", "--timing", "--assert", "-Wno-fatal", "-Wno-lint", "-Wno-style",
+               "--unroll-count", "1", "--unroll-stmts", "1", "--top-module", "tb_logic",
+               "-MAKEFLAGS", "OPT_FAST=-O1 OPT_SLOW=-O0", "-o", "tb_logic", *map(str, files),
+               *([ "-DPINCLOCK_MODEL", *map(str, MODEL_FILES)] if with_model else []),
+               str(TB / "logic_standin.sv"), str(TB / "tb_logic.sv")]
     status, _ = run(command, folder, "bench_build.log", seconds=900)
     binary = folder / "obj_dir" / "tb_logic"
     if status != 0 or not binary.exists():
         raise SimulationFailed(f"the logic bench did not build (exit {status}); see {folder / 'bench_build.log'}")
-    return binary
+    return str(binary)
+
+
+def placements(name, args):
+    """Design review R2: 3.2 GHz at every band's centre and every midpoint between bands."""
+    cases = [(f"r2_{name}_centre_{band}", [f"+place={band}", "+until=cal", "+expect_band=-2", *args])
+             for band in range(16)]
+    cases += [(f"r2_{name}_midpoint_{band}_{band + 1}", [f"+place_mid={band}", "+until=cal", "+expect_band=-2", *args])
+              for band in range(15)]
+    return cases
 
 
 def read_cases():
-    """The case file: tables, then cases whose @NAME stands for a table's plusargs."""
-    tables, cases = {}, []
+    """The case file. Returns the stand-in's cases and the model's (name, plusargs) lists."""
+    tables, standin, model = {}, [], []
+    corners = sorted(p.stem[len("model_table_"):] for p in MODEL_TABLES.glob("model_table_*.txt"))
     for number, line in enumerate(CASES.read_text().splitlines(), 1):
         line = line.split("#", 1)[0].strip()
         if not line:
             continue
         kind, name, *args = line.split()
+        # the case's own plusargs first: a plusarg's first value is the one read
+        own, named = [a for a in args if not a.startswith("@")], [a[1:] for a in args if a.startswith("@")]
+        if unknown := [t for t in named if t not in tables]:
+            raise SimulationFailed(f"{CASES.name}:{number}: no table {unknown}")
+        args = own + [a for t in named for a in tables[t]]
         if kind == "table":
             tables[name] = args
+            standin += placements(f"standin_{name}", args)
         elif kind == "case":
-            # the case's own plusargs first: a plusarg's first value is the one read
-            own, named = [a for a in args if not a.startswith("@")], [a[1:] for a in args if a.startswith("@")]
-            if unknown := [t for t in named if t not in tables]:
-                raise SimulationFailed(f"{CASES.name}:{number}: no table {unknown}")
-            cases.append((name, own + [a for t in named for a in tables[t]]))
+            standin.append((name, args))
+        elif kind == "model":
+            model.append((f"model_{name}", [*args, "+model", f"+table={MODEL_TABLES / 'model_table_tt.txt'}"]))
+        elif kind == "model_all":
+            model += [(f"model_{name}_{corner}", [*args, "+model", f"+table={MODEL_TABLES / f'model_table_{corner}.txt'}"])
+                      for corner in corners]
         else:
-            raise SimulationFailed(f"{CASES.name}:{number}: a line must start with table or case")
-    # design review R2: 3.2 GHz at every band's centre and every midpoint, on every table
-    for table, args in tables.items():
-        for band in range(16):
-            cases.append((f"r2_{table}_centre_{band}", [f"+place={band}", "+until=cal", "+expect_band=-2", *args]))
-        for band in range(15):
-            cases.append((f"r2_{table}_midpoint_{band}_{band + 1}",
-                          [f"+place_mid={band}", "+until=cal", "+expect_band=-2", *args]))
-    return cases
+            raise SimulationFailed(f"{CASES.name}:{number}: a line starts with table, case, model or model_all")
+    for corner in corners:
+        model += placements(f"model_{corner}", ["+model", f"+table={MODEL_TABLES / f'model_table_{corner}.txt'}"])
+    return standin, model, corners
 
 
-def run_case(binary, folder, name, args):
+def run_case(command, folder, name, args):
     """One case; returns the reasons it failed (none when it passed)."""
-    status, output = run([str(binary), f"+case={name}", *args], folder, f"case_{name}.log", seconds=CASE_SECONDS)
+    status, output = run([*command, f"+case={name}", *args], folder, f"case_{name}.log", seconds=CASE_SECONDS)
     verdicts = re.findall(rf"^case {re.escape(name)}: (pass|FAIL: .*)$", output, flags=re.MULTILINE)
     if figures := re.search(rf"^figures {re.escape(name)}: (.*)$", output, flags=re.MULTILINE):
         with open(folder / "figures.txt", "a") as out:
@@ -180,16 +196,25 @@ def logic(vdd):
     (folder / "figures.txt").write_text("")
     files = sources()
     misses = synth(folder, files) + lint(folder, files) + reset_test(folder, files)
-    with_model = MODEL.exists()
-    binary = build_bench(folder, files, with_model)
-    cases = read_cases()
-    failed_cases = 0
-    for name, args in cases:
-        if fails := run_case(binary, folder, name, args):
-            failed_cases += 1
-            misses += [f"case {name}: {why}" for why in fails]
-    print(f"cases = {len(cases)}")
-    print(f"cases_failed = {failed_cases}")
+    standin, model, corners = read_cases()
+    with_model = all(f.exists() for f in MODEL_FILES)
+    runs = [([build_bench(folder, files, False)], standin)]
+    if with_model:
+        runs.append(([build_bench(folder, files, True)], model))
+        if "tt" not in corners:
+            misses.append("model: tests/cases/model_table_tt.txt is missing, so the model's cases at tt cannot run")
+    else:
+        misses.append(f"model: not merged ({', '.join(f.name for f in MODEL_FILES if not f.exists())} missing): no case around it ran")
+    print(f"model_tables = {len(corners)}")
+    total = failed = 0
+    for command, cases in runs:
+        for name, args in cases:
+            total += 1
+            if fails := run_case(command, folder, name, args):
+                failed += 1
+                misses += [f"case {name}: {why}" for why in fails]
+    print(f"cases = {total}")
+    print(f"cases_failed = {failed}")
     misses += model_checks()
     for miss in misses:
         print(f"failed: {miss}")

@@ -50,6 +50,7 @@ module logic_standin (
   int  weaken_codes = 1;
   int  rx_silent = 0;          // the detector's receiver (on vclk) silent until pgood_clk
   int  seed = 1;
+  bit  active = 1'b1;          // 0: the oscillator never starts (the bench runs the model instead)
   localparam real VMID = 0.9, VRAIL_LO = 0.2, VRAIL_HI = 1.6;
 
   initial begin
@@ -119,7 +120,7 @@ module logic_standin (
   endfunction
   always begin : oscillator
     #1000;   // 1 ns steps
-    if (!(en_osc && pgood_osc) || fing == 4'd0) running = 1'b0;
+    if (!active || !(en_osc && pgood_osc) || fing == 4'd0) running = 1'b0;
     else if (!running && fing >= a_start_now()) running = 1'b1;
     else if (running && fing < a_start_now() - 2) running = 1'b0;
   end

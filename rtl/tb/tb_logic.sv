@@ -19,17 +19,51 @@ module tb_logic;
   wire       pgood_osc, pgood_clk, amp_ok, vt_lo, vt_hi, wide, div8, ref_dig;
   real       vtune, phase_error, f_osc;
 
+  // the divided tap as the logic sees it: +div8_dead_at_us stops it there (a dead level shifter)
+  logic div8_alive = 1'b1;
+  wire  div8_in = div8 & div8_alive;
+
   pinclock_logic dut (
-    .clk(ref_dig), .rst_n, .div8, .pgood_osc, .pgood_clk, .amp_ok, .vt_lo, .vt_hi, .wide,
+    .clk(ref_dig), .rst_n, .div8(div8_in), .pgood_osc, .pgood_clk, .amp_ok, .vt_lo, .vt_hi, .wide,
     .sclk, .csn, .sdi, .sdo, .en_osc, .en_clk, .band, .fing, .hold, .lock);
 
+  // the analog deck: the stand-in, and with PINCLOCK_MODEL the model too; +model picks which
+  // one the logic sees (the other gets the same inputs and stays idle)
+  bit use_model = 1'b0;
+  wire       s_pgood_osc, s_pgood_clk, s_amp_ok, s_vt_lo, s_vt_hi, s_wide, s_div8, s_ref_dig;
+  real       s_vtune, s_phase_error, s_f_osc;
+  logic_standin u_sti (
+    .ref_pin, .en_osc, .en_clk, .band, .fing, .hold, .pgood_osc(s_pgood_osc), .pgood_clk(s_pgood_clk),
+    .amp_ok(s_amp_ok), .vt_lo(s_vt_lo), .vt_hi(s_vt_hi), .wide(s_wide), .div8(s_div8),
+    .ref_dig(s_ref_dig), .vtune(s_vtune), .phase_error(s_phase_error), .f_osc(s_f_osc));
 `ifdef PINCLOCK_MODEL
-  pinclock_model u_ana (
+  wire       m_pgood_osc, m_pgood_clk, m_amp_ok, m_vt_lo, m_vt_hi, m_wide, m_div8, m_ref_dig;
+  real       m_vtune, m_phase_error, m_f_osc;
+  pinclock_model u_model (
+    .ref_pin, .en_osc, .en_clk, .band, .fing, .hold, .pgood_osc(m_pgood_osc), .pgood_clk(m_pgood_clk),
+    .amp_ok(m_amp_ok), .vt_lo(m_vt_lo), .vt_hi(m_vt_hi), .wide(m_wide), .div8(m_div8),
+    .ref_dig(m_ref_dig), .vtune(m_vtune), .phase_error(m_phase_error), .f_osc(m_f_osc));
+  // the model's own checks that need the logic's flags
+  pinclock_checks u_checks (
+    .clk(ref_dig), .lock, .hold, .band, .fing, .codes_free(dut.u_regs.manual || !use_model), .vtune,
+    .phase_error, .vlo(u_model.vlo), .vhi(u_model.vhi));
+  assign {pgood_osc, pgood_clk, amp_ok, vt_lo, vt_hi, wide, div8, ref_dig} = use_model ?
+         {m_pgood_osc, m_pgood_clk, m_amp_ok, m_vt_lo, m_vt_hi, m_wide, m_div8, m_ref_dig} :
+         {s_pgood_osc, s_pgood_clk, s_amp_ok, s_vt_lo, s_vt_hi, s_wide, s_div8, s_ref_dig};
+  always_comb begin
+    vtune       = use_model ? m_vtune : s_vtune;
+    phase_error = use_model ? m_phase_error : s_phase_error;
+    f_osc       = use_model ? m_f_osc : s_f_osc;
+  end
 `else
-  logic_standin u_ana (
+  assign {pgood_osc, pgood_clk, amp_ok, vt_lo, vt_hi, wide, div8, ref_dig} =
+         {s_pgood_osc, s_pgood_clk, s_amp_ok, s_vt_lo, s_vt_hi, s_wide, s_div8, s_ref_dig};
+  always_comb begin
+    vtune       = s_vtune;
+    phase_error = s_phase_error;
+    f_osc       = s_f_osc;
+  end
 `endif
-    .ref_pin, .en_osc, .en_clk, .band, .fing, .hold, .pgood_osc, .pgood_clk, .amp_ok, .vt_lo,
-    .vt_hi, .wide, .div8, .ref_dig, .vtune, .phase_error, .f_osc);
 
   // ---- the case ----
   string case_name = "unnamed", scenario = "cold", stop_at = "lock";
@@ -41,6 +75,16 @@ module tb_logic;
   int    ctrl_extra = 0, calcfg = 0, place = -1, place_mid = -1;
   real   lock_us_max = 20.0, hold_us = 0.0, max_us = 80.0, reset_at_us = 3.0;
   real   refloss_at_us = 5.0, refloss_us = 5.0;
+  real   start_at_us = 0.0;       // the start write waits this long after reset (the regulators' references)
+  real   div8_dead_at_us = 1e9;
+  real   phase_ns = 0.0;          // with the model: the phase offset asked of it, checked while locked
+  // with the model, conditions set through its table: +m_power_up=1 keeps its references' start
+  // (t_ref_ready) after power-up, which the other cases set to 0; +m_scale (all frequencies, times this, at
+  // +m_scale_at_us), +m_amp=all_fail|only_15, +m_chat_code with +m_chat_p (that code's margin
+  // takes a random sign at each reference edge, from +m_chat_at_us)
+  real   m_scale = 1.0, m_scale_at_us = 1e9, m_chat_p = 0.5, m_chat_at_us = 0.0;
+  int    m_chat_code = -1, seed = 1;
+  string m_amp = "";
 
   task automatic fail(input string why);
     errors++;
@@ -118,10 +162,9 @@ module tb_logic;
   // the stand-in's frequency at vmid; the R2 check (chosen band within half a band step)
   function automatic real f_vmid(input int b, input int c);
 `ifdef PINCLOCK_MODEL
-    return 0.0;
-`else
-    return u_ana.f_at(b, c, 0.9);
+    if (use_model) return u_model.f_table(b, c, 0.9);
 `endif
+    return u_sti.f_at(b, c, 0.9);
   endfunction
   task automatic check_band_r2(input int b, input int c);
     real err, step;
@@ -135,17 +178,61 @@ module tb_logic;
   // the stand-in's table placed so that 3.2 GHz falls at a band centre or between two bands, at
   // the code the trim will set (a_start + 1)
   task automatic place_table();
-`ifndef PINCLOCK_MODEL
     int c;
     real f;
-    c = u_ana.a_start + 1;
-    if (c > 15) c = 15;
-    u_ana.scale = 1.0;
-    if (place >= 0) f = u_ana.f_at(place, c, 0.9);
-    else            f = 0.5 * (u_ana.f_at(place_mid, c, 0.9) + u_ana.f_at(place_mid + 1, c, 0.9));
-    u_ana.scale = 3.2e9 / f;
+`ifdef PINCLOCK_MODEL
+    if (use_model) begin
+      // the code the trim will set: one above the lowest code whose margin clears
+      c = 16;
+      for (int k = 15; k >= 1; k--) if (u_model.amp_margin[k] > 0.0) c = k;
+      c = (c >= 15) ? 15 : c + 1;
+      if (place >= 0) f = u_model.f_table(place, c, 0.9);
+      else            f = 0.5 * (u_model.f_table(place_mid, c, 0.9) + u_model.f_table(place_mid + 1, c, 0.9));
+      scale_model(3.2e9 / f);
+      return;
+    end
 `endif
+    c = u_sti.a_start + 1;
+    if (c > 15) c = 15;
+    u_sti.scale = 1.0;
+    if (place >= 0) f = u_sti.f_at(place, c, 0.9);
+    else            f = 0.5 * (u_sti.f_at(place_mid, c, 0.9) + u_sti.f_at(place_mid + 1, c, 0.9));
+    u_sti.scale = 3.2e9 / f;
   endtask
+
+`ifdef PINCLOCK_MODEL
+  // every frequency of the model's table times s
+  task automatic scale_model(input real s);
+    for (int b = 0; b < 16; b++)
+      for (int c = 1; c < 16; c++)
+        if (u_model.has_freq[b][c]) for (int i = 0; i < u_model.nv; i++) u_model.freq[b][c][i] *= s;
+  endtask
+  initial begin
+    void'($value$plusargs("m_scale=%f", m_scale));
+    void'($value$plusargs("m_scale_at_us=%f", m_scale_at_us));
+    #(m_scale_at_us * 1us + 2ns);   // after the model has read its table
+    if (use_model) scale_model(m_scale);
+  end
+  initial begin
+    int unsigned r;
+    void'($value$plusargs("m_chat_code=%d", m_chat_code));
+    void'($value$plusargs("m_chat_p=%f", m_chat_p));
+    void'($value$plusargs("m_chat_at_us=%f", m_chat_at_us));
+    void'($value$plusargs("seed=%d", seed));
+    r = seed;
+    #2ns;
+    if (use_model && m_chat_code >= 1) begin
+      real m;
+      #(m_chat_at_us * 1us);
+      m = (u_model.amp_margin[m_chat_code] < 0) ? -u_model.amp_margin[m_chat_code] : u_model.amp_margin[m_chat_code];
+      if (m < 5e-3) m = 5e-3;
+      forever @(posedge ref_dig) begin
+        r = r * 1664525 + 1013904223;
+        u_model.amp_margin[m_chat_code] = ((r >> 8) < m_chat_p * 16777216.0) ? m : -m;
+      end
+    end
+  end
+`endif
 
   // ---- the scenarios ----
   logic [7:0] status, status2, band_r, fing_r, q;
@@ -196,6 +283,10 @@ module tb_logic;
 
   initial begin
     void'($value$plusargs("case=%s", case_name));
+    use_model = $test$plusargs("model");
+`ifndef PINCLOCK_MODEL
+    if (use_model) fail("+model asked, but the bench was built without the model");
+`endif
     void'($value$plusargs("scenario=%s", scenario));
     void'($value$plusargs("until=%s", stop_at));
     void'($value$plusargs("expect_lock=%d", expect_lock));
@@ -218,10 +309,27 @@ module tb_logic;
     void'($value$plusargs("reset_at_us=%f", reset_at_us));
     void'($value$plusargs("refloss_at_us=%f", refloss_at_us));
     void'($value$plusargs("refloss_us=%f", refloss_us));
+    void'($value$plusargs("start_at_us=%f", start_at_us));
+    void'($value$plusargs("div8_dead_at_us=%f", div8_dead_at_us));
+    void'($value$plusargs("phase_ns=%f", phase_ns));
+    void'($value$plusargs("m_amp=%s", m_amp));
+    fork
+      begin #(div8_dead_at_us * 1us) div8_alive = 1'b0; end
+    join_none
     #1ns;
+    u_sti.active = !use_model;
+`ifdef PINCLOCK_MODEL
+    if (!use_model) u_model.loaded = 1'b0;   // the model idles
+    // the regulators' references ready at once (the fast start, design review F15), unless the
+    // case runs the power-up itself (+m_power_up=1)
+    if (!$test$plusargs("m_power_up=1")) u_model.t_ref_ready = 0.0;
+    if (m_amp == "all_fail") for (int k = 1; k < 16; k++) u_model.amp_margin[k] = -0.05;
+    else if (m_amp == "only_15") for (int k = 1; k < 15; k++) u_model.amp_margin[k] = -0.05;
+`endif
     if (place >= 0 || place_mid >= 0) place_table();
     reset_pulse();
     if (calcfg != 0) wr(A_CALCFG, 8'(calcfg));
+    if (start_at_us > 0) #(start_at_us * 1us);
     if (scenario == "cold") cold();
     else if (scenario == "regs") begin
         rd(A_ID, q);      if (q != ID_VALUE) fail($sformatf("ID reads 0x%02h", q));
@@ -291,6 +399,15 @@ module tb_logic;
       end
     else fail({"no scenario ", scenario});
     if (stop_at != "cal") finish_checks();
+`ifdef PINCLOCK_MODEL
+    if (use_model) begin
+    if (u_model.assertion_failures + u_checks.failures != 0)
+      fail($sformatf("%0d model assertions failed", u_model.assertion_failures + u_checks.failures));
+    $display("model_assertions %s: %0d", case_name, u_model.assertion_failures + u_checks.failures);
+    if (phase_ns != 0.0 && lock && (phase_error * 1e9 - phase_ns > 0.1 || phase_error * 1e9 - phase_ns < -0.1))
+      fail($sformatf("the model holds %0.3f ns, not the %0.3f ns the case asks for", phase_error * 1e9, phase_ns));
+    end
+`endif
     $display("figures %s: band=%0d fing=%0d lock=%0d status=0x%02h status2=0x%02h lock_us=%0.3f cal_us=%0.3f vtune=%0.4f lock_falls=%0d recals=%0d",
              case_name, band, fing, lock, status, status2,
              t_lock >= 0 ? us(t_lock - t_start) : -1.0, t_cal >= 0 ? us(t_cal - t_start) : -1.0, vtune, lock_falls, recals);
