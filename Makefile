@@ -8,7 +8,7 @@ CONFIG := signoff/pinclock.toml
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 RUNS := build/signoff/pinclock.sim
 
-.PHONY: setup lock tuning test
+.PHONY: setup lock tuning test rtl logic logic-standin
 setup:
 	$(PYTHON) -m pip install --quiet --no-cache-dir --disable-pip-version-check -r requirements.txt
 
@@ -23,3 +23,26 @@ tuning: setup
 test: setup
 	@status=0; for config in $(CONFIGS); do signoff run $$config || status=1; done; \
 	echo "---- signoff/pending: what is not met or not built yet ----"; cat signoff/pending; exit $$status
+
+# ---- the logic (rtl/) ----
+# `make rtl`: Verilator's lint, Yosys's synthesis (no latch), Icarus's build and the reset test.
+# `make logic`: the logic bench through signoff (mode logic of benches/pll.py, no corner).
+# `make logic-standin`: the logic bench's cases against the stand-in alone; fails on any failure
+# (the logic fault's own test).
+RTL := $(filter rtl/%,$(shell cat rtl/pinclock_logic.f))
+rtl:
+	mkdir -p build/rtl
+	verilator --lint-only -Wall --top-module pinclock_logic $(RTL)
+	cd build/rtl && yosys -q -l synth.log -p "read_slang $(addprefix ../../,$(RTL)); synth -top pinclock_logic; check -assert; stat" >/dev/null
+	! grep -E -q '[0-9]+ +.?\$$_?DLATCH' build/rtl/synth.log
+	iverilog -g2012 -o build/rtl/tb_reset.vvp -s tb_reset $(RTL) rtl/tb/tb_reset.sv
+	vvp -n build/rtl/tb_reset.vvp | tee build/rtl/reset.log
+	grep -q '^reset_test failures = 0$$' build/rtl/reset.log
+
+logic:
+	signoff sim $(CONFIG) logic --corner tt
+
+logic-standin:
+	mkdir -p build/logic_standin
+	SIGNOFF_VDD=1.8 SIGNOFF_DIR=build/logic_standin LOGIC_PART=standin $(PYTHON) benches/pll.py logic | tee build/logic_standin/bench.log
+	grep -q '^failures = 0$$' build/logic_standin/bench.log

@@ -14,6 +14,8 @@ Benches). Each part adds to one figure, `failures`, and prints what failed by na
             target; while it is absent it counts as one failure, never as a pass
 
 A run that prints no verdict (a crash, a time-out) is a failure. Runs one simulation at a time.
+With LOGIC_PART=standin only the cases against the stand-in run (the logic fault's own test,
+`make logic-standin`); the figure then counts those alone.
 """
 
 import os
@@ -195,16 +197,20 @@ def logic(vdd):
     folder.mkdir(parents=True, exist_ok=True)
     (folder / "figures.txt").write_text("")
     files = sources()
-    misses = synth(folder, files) + lint(folder, files) + reset_test(folder, files)
     standin, model, corners = read_cases()
-    with_model = all(f.exists() for f in MODEL_FILES)
-    runs = [([build_bench(folder, files, False)], standin)]
-    if with_model:
-        runs.append(([build_bench(folder, files, True)], model))
-        if "tt" not in corners:
-            misses.append("model: tests/cases/model_table_tt.txt is missing, so the model's cases at tt cannot run")
+    if os.environ.get("LOGIC_PART") == "standin":
+        misses, runs = [], [([build_bench(folder, files, False)], standin)]
     else:
-        misses.append(f"model: not merged ({', '.join(f.name for f in MODEL_FILES if not f.exists())} missing): no case around it ran")
+        misses = synth(folder, files) + lint(folder, files) + reset_test(folder, files)
+        runs = [([build_bench(folder, files, False)], standin)]
+        if all(f.exists() for f in MODEL_FILES):
+            runs.append(([build_bench(folder, files, True)], model))
+            if "tt" not in corners:
+                misses.append("model: tests/cases/model_table_tt.txt is missing, so the model's cases at tt cannot run")
+        else:
+            missing = ", ".join(f.name for f in MODEL_FILES if not f.exists())
+            misses.append(f"model: not merged ({missing} missing): no case around it ran")
+        misses += model_checks()
     print(f"model_tables = {len(corners)}")
     total = failed = 0
     for command, cases in runs:
@@ -215,7 +221,6 @@ def logic(vdd):
                 misses += [f"case {name}: {why}" for why in fails]
     print(f"cases = {total}")
     print(f"cases_failed = {failed}")
-    misses += model_checks()
     for miss in misses:
         print(f"failed: {miss}")
     print(f"failures = {len(misses)}")

@@ -72,6 +72,7 @@ module tb_logic;
   int    expect_status = 0, status_mask = 8'hFC;   // every flag but lock and lol, unless asked
   int    expect_lol = -1, expect_lock_end = -1, expect_busy_write = -1;
   int    expect_recal = -1;
+  real   vtune_window = -1.0;     // with lock: vtune within this of vmid (F3: 0.1 V)
   int    ctrl_extra = 0, calcfg = 0, place = -1, place_mid = -1;
   real   lock_us_max = 20.0, hold_us = 0.0, max_us = 80.0, reset_at_us = 3.0;
   real   refloss_at_us = 5.0, refloss_us = 5.0;
@@ -278,6 +279,8 @@ module tb_logic;
     if (expect_fing >= 0 && fing != expect_fing) fail($sformatf("finger code %0d, expected %0d", fing, expect_fing));
     if (expect_band >= 0 && band != expect_band) fail($sformatf("band %0d, expected %0d", band, expect_band));
     if (expect_band == -2) check_band_r2(band, fing);
+    if (vtune_window > 0 && lock && (vtune - 0.9 > vtune_window || 0.9 - vtune > vtune_window))
+      fail($sformatf("vtune %0.3f V at lock, more than %0.2f V from vmid", vtune, vtune_window));
     if (hold_us > 0) #(hold_us * 1us);
   endtask
 
@@ -300,6 +303,7 @@ module tb_logic;
     void'($value$plusargs("expect_busy_write=%d", expect_busy_write));
     void'($value$plusargs("ctrl=%h", ctrl_extra));
     void'($value$plusargs("expect_recal=%d", expect_recal));
+    void'($value$plusargs("vtune_window=%f", vtune_window));
     void'($value$plusargs("calcfg=%h", calcfg));
     void'($value$plusargs("place=%d", place));
     void'($value$plusargs("place_mid=%d", place_mid));

@@ -270,3 +270,27 @@ benches, which is not committed; the benches are in benches/unit/.
    following icp: current densities and switch drops 3.7 times higher, up/dn mismatch 13.2 % at
    ss_hot (2.5 % at tt). Fix: the m of every current-carrying device follows icp through u; at 742 uA
    the mismatch is 0.45..1.02 % over the corners.
+
+## The logic
+
+1. **Package constant read as a floating net.** In Icarus the sequencer's state went to z on its way
+   to "locked", and hold went to x in idle. Cause: `st == ST_LOCKED` in an instance's port
+   connection was the constant's first use in the module, and Icarus 13 made it an implicit net
+   (value z) rather than the imported constant; every later use in the module took that net.
+   Verilator and Yosys read it right. Fix: the comparison moved to a signal of its own, and every
+   RTL file starts with `default_nettype none`, so an implicit net is an error.
+2. **The first band search failed a reachable target.** With 3.2 GHz placed at band 15's centre at
+   the trimmed code, the calibration stopped with fail_band. Cause: the first search runs at finger
+   15, where the frequency is 2.2% below the trimmed code's (68 MHz at tt), so 3.2 GHz lay beyond
+   band 15 there. Fix: fail_band is judged only by the band check at the trimmed code.
+3. **Bench: reset never happened.** Every flop stayed unknown in the first runs. Cause: the bench
+   declared rst_n low at time 0, which makes no edge, and the flops reset on an edge. Fix: rst_n
+   starts high and falls at 1 ns; the reset test starts from unknown, which does make an edge.
+4. **Stand-in: every finger step while locked read as a loss of lock.** Cause: the stand-in put a
+   3 ns phase error on any vtune away from its locked value, where the loop's peak error for a
+   one-code step (about 11 MHz at the oscillator) is about 0.3 ns. Fix: while settling, the
+   stand-in's phase error is 10 ns/V of vtune's distance from its locked value.
+5. **A case asked for the wrong thing.** The slow-slip case (300 ppm) asked for lock = 0 at its end.
+   Cause: the count stays within ±1 at 300 ppm, so only wide sees the slip, and lock comes back in the
+   part of each 33 µs slip cycle where the phase error is inside 1 ns; the loss was flagged (lol).
+   Fix: the case asks only for the sticky lol.

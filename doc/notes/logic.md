@@ -1,0 +1,188 @@
+# pinclock: notes on the logic
+
+Designer's notes for `rtl/` (pinclock: architecture, section Logic, with section 8: F3, F9, F11,
+F13, F15). Its pins are those of "pinclock: block interfaces", section Logic and model. Every
+figure below names the run that printed it; "the logic bench" is
+`signoff sim signoff/pinclock.toml logic --corner tt` (mode `logic` of benches/pll.py; no corner
+bears on it, the tt in the command is signoff's label).
+
+## Files
+
+| File | What |
+|---|---|
+| `rtl/pinclock_logic.sv` | the top: input synchronisers, wide on the falling edge, the ÷8 counter, registers, sequencer |
+| `rtl/pinclock_pkg.sv` | register addresses and bits, the sequencer's steps, every timing constant |
+| `rtl/pinclock_sequencer.sv` | the sequence and its engines; every pin from a flop |
+| `rtl/pinclock_band_search.sv` | band search (successive approximation) and band check (move while a neighbour is nearer) |
+| `rtl/pinclock_gain_trim.sv` | gain trim: binary search, each candidate from rest, 8 of 8 samples |
+| `rtl/pinclock_lock_detect.sv` | lock and loss of lock |
+| `rtl/pinclock_amp_watch.sv` | amplitude watch while locked |
+| `rtl/pinclock_regs.sv` | serial port and registers |
+| `rtl/pinclock_div8_count.sv`, `pinclock_count_sync.sv`, `pinclock_window.sv` | the ÷8 tap's Gray counter, its two-flop crossing, the count over a window |
+| `rtl/pinclock_sync2.sv`, `pinclock_rst_sync.sv` | two-flop synchroniser; reset asserted at once, released on the second edge |
+| `rtl/pinclock_logic.f` | the sources in order, package first (read by the bench, Yosys, Verilator, Icarus) |
+| `rtl/tb/tb_reset.sv` | the reset test (Icarus, 4-state) |
+| `rtl/tb/tb_logic.sv` | the self-checking logic bench, one case a run |
+| `rtl/tb/logic_standin.sv` | a scripted stand-in of the analog deck for the logic's own cases (not the loop model) |
+| `sw/pinclock_regs.h` | the register map for the C bring-up, hand-written to match |
+| `tests/cases/logic_cases.txt` | the bench's cases (self-written) |
+| `tests/faults/logic_window_short.patch` | the logic fault: every count window one cycle short |
+
+Commands: `make rtl` (Verilator lint with -Wall, Yosys synthesis with `check -assert` and no
+latch, the reset test), `make logic` (the logic bench through signoff), `make logic-standin` (the
+cases against the stand-in alone; the logic fault's own test).
+
+## Clocks and crossings
+
+Everything runs on clk (ref_dig, 100 MHz, the always-on receiver on vdd) but the ÷8 tap's counter,
+a 14-bit binary counter on div8 (400 MHz) that shows its value in Gray code; the reference domain
+samples the Gray bits through two flops, so a sample is the old or the new count, and turns it back
+into binary. A count over a window is the difference of two samples, so the window needs no signal
+into the div8 domain and both ends carry the same two-cycle latency. The div8 domain's reset is
+asserted with rst_n and released on div8's own second edge.
+
+pgood_osc, pgood_clk, amp_ok, vt_lo, vt_hi, sclk, csn and sdi each pass two flops. wide is taken on
+the falling edge of clk, where it is stable (the detector rewrites it 0.29-0.44 ns after the later
+of its input edges: the edge-path notes; second review case 4, F9), then on the rising edge.
+
+Not checked here: timing of the 400 MHz counter (its 14-bit increment in one div8 cycle) and the
+Gray bus's skew (it must stay under one div8 period) need the flow, which is not built (rows
+flow_*); if the flow cannot close 400 MHz at its slow corner, the architecture's fall-back is the
+÷16 tap with twice the windows.
+
+## Registers
+
+Serial, SPI mode 0, sclk ≤ 10 MHz sampled by clk. A frame is 16 bits, most significant first,
+while csn is low: bit 15 R/W (1 = read), bits 14-8 the address, bits 7-0 the data. A read's data
+leaves on sdo from the falling sclk edge after the address (the master takes bits 7..0 on its rising
+edges 9-16); sdo is 0 otherwise. A write takes effect at the 16th rising edge; a shorter frame does
+nothing; bits past 16 are ignored. With 10 MHz sclk the synchronisers put sdo 20-30 ns after the
+falling edge, 20-30 ns before the master's next rising edge.
+
+| Addr | Name | Bits | Reset | Notes |
+|---|---|---|---|---|
+| 0x00 | ID | 0x32 | 0x32 | read only |
+| 0x01 | CTRL | 0 start, 1 pll_en, 2 manual, 3 auto_recal, 4 amp_track | 0x00 | start (with pll_en) runs the sequence and reads 0; pll_en = 0 stops everything (idle) |
+| 0x02 | BAND | 3-0 | 8 | written: manual band; read: the band at the pins (the chosen band) |
+| 0x03 | FING | 3-0 | 15 | written: manual finger code; read: the code at the pins |
+| 0x04 | STATUS | 0 lock, 1 lol, 2 fail_amp, 3 fail_band, 4 fail_lock, 5 fail_bias, 6 no_margin, 7 amp_low | 0x00 | lol and amp_low: write 1 to clear; a start clears all but lock |
+| 0x05 | CALCFG | 1-0 settle, 3-2 band window, 5-4 lock window | 0x00 | each step doubles: settle 200 ns << k, band window 64 cycles << k (target 256 << k), lock window 256 cycles << k (target 1024 << k) |
+| 0x06 | STATUS2 | 0 busy, 1 busy_write, 2 no_clk, 3 cal_done, 7-4 step | 0x00 | STATUS's flags past 8 bits; busy_write: write 1 to clear |
+
+While busy (from a start until lock or a failure), a write to CTRL, BAND, FING or CALCFG is
+ignored and sets busy_write (design review R9; CALCFG too, since the running sequence uses its
+windows). STATUS and STATUS2 take their write-1-to-clear writes at any time. The only way to stop a
+running sequence is rst_n: reset gives idle at once (asynchronous), with the regulators off,
+finger 15, band 8, hold = 1, lock = 0, sdo = 0 (R9).
+
+## The sequence
+
+| Step (STATUS2 7-4) | Pins | Ends | Time at CALCFG 0 |
+|---|---|---|---|
+| 0 idle | en 0, finger 15, hold | a start | |
+| 1 regulators on | en 1, finger 0 (the oscillator at rest), hold | both pgood (after at least 60 ns), or fail_bias at 1.5 µs (then step 12, en 0) | the regulators' start |
+| 2 oscillator on | finger 15 from a reference edge (manual: FING) | 23 cycles: 200 ns and the pipeline | 0.23 µs |
+| 3 band search | trial bands, finger 15, hold | 4 decisions (5 when no trial is kept) | 2.92 µs |
+| 4 gain trim | trial codes, each from rest, hold | 4 candidates | ≤ 1.52 µs |
+| 5 band check | bands from the found one, hold | the nearest band reached | 1.46 µs and 0.73 µs a move |
+| 6 trim again | where the band moved (F13) | 4 candidates | ≤ 1.52 µs |
+| 7 check again | where the code moved (F13) | the nearest band | ≥ 1.46 µs |
+| 8 acquire | hold released | lock; fail_lock after 4 lock windows (10.24 µs), then step 10 | ≥ 2.56 µs |
+| 9 locked | | lol: step 10, or with auto_recal step 1 again | |
+| 10 track | hold released, not busy | lock again: step 9 | |
+| 11 fail | codes kept, hold | fail_amp or fail_band | |
+| 12 fail off | en 0 | fail_bias | |
+
+Manual mode goes from step 2 (at BAND and FING) to step 8, and its codes follow BAND and FING in
+steps 8-11.
+
+**Band search** (R2). A decision counts the ÷8 tap over 64 cycles (target 256; ±1 count is
+±12.5 MHz) after 6 cycles for the new band to reach the counter's samples, with vtune held at vmid.
+Successive approximation over the 4 band bits keeps a trial whose count is not above 256; the band
+found and the next one up have then both been counted (the next one up was the last trial turned
+down), and the one nearer 256 is chosen: the count's value, not only its sign. When no trial is
+kept, band 0 is counted as a fifth decision. This first search, at finger 15, does not judge
+fail_band: the trim raises the frequency (+2.2% from code 15 to 9 at tt in the oscillator's notes),
+so a target beyond band 15 at code 15 may lie inside it at the trimmed code.
+
+**Gain trim** (R10). A binary search keeps the highest code that fails (bits from the top; a trial
+kept when it fails), so the lowest code that clears is one above it and was itself tried. Each
+candidate: finger 0 for 6 cycles (60 ns at the pin, ≥ 50 ns), then the candidate for 23 cycles
+(200 ns and the pipeline: the output flop and amp_ok's two flops), then amp_ok in 8 samples of 8
+in a row; a miss ends the candidate at once. The code set is one above the lowest that clears;
+fail_amp when 15 does not clear (finger 15 left, step 11); no_margin when only 15 clears (15 kept).
+
+**Band check** (F3). From the band found, count it; move one band toward 256 and count while the
+neighbour's count is nearer 256 and on the same side; where the count crosses 256, keep the nearer
+of the two. The error ends under half the local band step (with a count of quantisation). fail_band
+when the chosen band's count is off by 3 counts or more (37.5 MHz, at least 25 MHz after a count of
+quantisation; more than half the largest band step, 36 MHz at tt in the oscillator's notes): the
+target lies beyond band 0 or 15. Where the band moved, the trim runs again there; where the code then
+moved, the band is checked once more (F13); then hold is released. vtune ends within ±0.1 V of vmid
+only where half the local band step over |Kvco| is under 0.1 V. In the model's tt table
+(tests/cases/model_table_tt.txt, its rows at code 9) the band steps are 24.3-32.7 MHz and the
+mean slope over 0.9-1.4 V is 82-132 MHz/V, so a target half a step above vmid's frequency needs
+0.13-0.15 V: the band choice alone cannot hold ±0.1 V there (the case `model_r10_chatter_trim`
+locks at 1.024 V; the flat gain of F4 is the fix, on the oscillator's side).
+
+**Lock detector** (R4, F9). Hold released, windows of 256 cycles (target 1024) follow each other;
+before lock a cycle with wide = 1 restarts the window and the run of wide-free cycles. Lock when the
+run reaches 64, the last window's count is within 1024 ± 1, vt_lo and vt_hi are 0 and the watchdog
+is quiet. Loss of lock, while locked: wide = 1 in 4 of the last 16 cycles; a window's count off by 2
+or more; no change of the count for 2 windows (watchdog, also STATUS2.no_clk); vt_lo or vt_hi.
+A loss sets the sticky lol; with auto_recal the sequence starts again at step 1 (the regulators
+stay up, so it passes at once to the oscillator at finger 15). Latency: a vt flag reaches the
+detector 3 cycles after the comparator's decision (its output, two flops); wide needs 4 samples
+and 2.5 cycles of crossing, so lock stays up for at least 6 cycles into a loss.
+
+**Amplitude watch** (R10). While locked, amp_ok is sampled every 1024 cycles; a miss sets amp_low,
+and with amp_track (not in manual mode) steps the finger code up by one, never down, to 15 at most.
+
+## Synthesis
+
+Yosys 0.69 (`read_slang`, `synth -top pinclock_logic`), from the logic bench: 2588 cells of
+Yosys's internal library, 449 flops, no latch, no warning (`check` finds no problem). Timing and
+area on the standard cells come with the flow (not built).
+
+## The logic bench
+
+`tests/cases/logic_cases.txt` holds the cases; `rtl/tb/tb_logic.sv` runs one a run, drives the
+logic only through its serial port (as the C bring-up does) and reads its pins. Against the stand-in
+(`case` lines, Verilator): the cold start at four tables shaped like the CI run's corners, the
+lock detector's cases, the mode changes, chatter and the trim's start from rest, every failure
+flag, and the vclk receiver silent until vclk is up. Around the model (`model`, `model_all`
+lines, Verilator, the model's own assertions and `pinclock_checks` counted in each case): the cold
+start on each corner's table (lock within 20 µs of the start write, vtune within 0.1 V of vmid),
+power-up with the references' own start and the detector's receiver silent until vclk is up, and the
+R4, R9 and R10 cases, with conditions the model does not make itself set through its table (every
+frequency scaled at a time; the margins of chosen codes; a code's margin taking a random sign each
+cycle). On every table the band search is placed with 3.2 GHz at every band's centre and every
+midpoint (31 placements) and the chosen band must lie within half a step (R2).
+
+### Asked of the model
+
+- `+phase_ns=X`: the loop settles with the divided edge X ns after the reference edge at the
+  detector (a constant leakage into vtune does it). The cases `model_r4_locked_plus_0p9` and
+  `model_r4_locked_minus_0p9` read the phase error while locked and fail until the model holds it.
+- A dead divided clock inside the model (the divider stops, so the detector gets no divided edge);
+  the bench now stops div8 only at the logic's input.
+- The model's assertion "lock only while the phase error is inside ±1 ns, vtune inside the window"
+  (model/pinclock_checks.sv) is judged each cycle; the detector cannot drop lock before it has seen
+  the loss (see Latency above). A 5% step of frequency while locked trips it for 7-10 cycles
+  (cases `model_r4_drift_*`), as does the reference's return after 5 µs without it. The assertion
+  needs a grace of the detector's latency: 20 cycles for the phase error (16-cycle wide window and
+  the crossing), 4 for vtune.
+- vtune in the model has no rail: with the reference lost for 5 µs it reached 29 V
+  (`model_r9_reference_lost`); the pump cannot drive it past 0 V or vdd.
+- The C bring-up's target, which prints its failures (and the model's assertions in its runs) for
+  this bench to add.
+
+## Open
+
+- The logic bench's row fails (pending pinclock:spec:logic_bench): the two ±0.9 ns cases around the
+  model, the model's assertion on the lock detector's latency, and the absent bring-up.
+- The tables of ss_hot, ss_cold and ff_cold for the model are not in tests/cases yet; the bench
+  places the band search on each as it appears.
+- pgood: the sequence does not watch pgood after it starts; a regulator that drops out while locked
+  shows as a loss of lock (its rail gone, the divided clock stops).
+- Timing of the 400 MHz counter and the Gray bus: the flow (rows flow_*).
