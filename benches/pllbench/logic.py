@@ -20,6 +20,7 @@ With LOGIC_PART=standin only the cases against the stand-in run (the logic fault
 
 import os
 import re
+import resource
 import subprocess
 from pathlib import Path
 
@@ -39,6 +40,12 @@ def sources():
     if missing := [str(f) for f in files if not f.exists()]:
         raise SimulationFailed(f"{RTL_LIST.name} names files that do not exist: {missing}")
     return files
+
+
+def cpu_s():
+    """CPU seconds of every child process so far."""
+    used = resource.getrusage(resource.RUSAGE_CHILDREN)
+    return used.ru_utime + used.ru_stime
 
 
 def run(command, folder, log, seconds=600):
@@ -198,27 +205,31 @@ def logic(vdd):
     (folder / "figures.txt").write_text("")
     files = sources()
     standin, model, corners = read_cases()
+    start = cpu_s()
     if os.environ.get("LOGIC_PART") == "standin":
-        misses, runs = [], [([build_bench(folder, files, False)], standin)]
+        misses, runs = [], [("standin", [build_bench(folder, files, False)], standin)]
     else:
         misses = synth(folder, files) + lint(folder, files) + reset_test(folder, files)
-        runs = [([build_bench(folder, files, False)], standin)]
+        runs = [("standin", [build_bench(folder, files, False)], standin)]
         if all(f.exists() for f in MODEL_FILES):
-            runs.append(([build_bench(folder, files, True)], model))
+            runs.append(("model", [build_bench(folder, files, True)], model))
             if "tt" not in corners:
                 misses.append("model: tests/cases/model_table_tt.txt is missing, so the model's cases at tt cannot run")
         else:
             missing = ", ".join(f.name for f in MODEL_FILES if not f.exists())
             misses.append(f"model: not merged ({missing} missing): no case around it ran")
         misses += model_checks()
+    print(f"cpu_checks_and_builds_s = {cpu_s() - start:.1f}")
     print(f"model_tables = {len(corners)}")
     total = failed = 0
-    for command, cases in runs:
+    for part, command, cases in runs:
+        start = cpu_s()
         for name, args in cases:
             total += 1
             if fails := run_case(command, folder, name, args):
                 failed += 1
                 misses += [f"case {name}: {why}" for why in fails]
+        print(f"cpu_cases_{part}_s = {cpu_s() - start:.1f}")
     print(f"cases = {total}")
     print(f"cases_failed = {failed}")
     for miss in misses:
