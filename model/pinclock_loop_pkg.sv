@@ -38,6 +38,7 @@ package pinclock_loop_pkg;
 
   // ---- small matrix algebra ----
   function automatic mat_t mat_mul(mat_t a, mat_t b);
+    /*verilator no_inline_task*/
     mat_t c;
     for (int i = 0; i < NS; i++)
       for (int j = 0; j < NS; j++) begin
@@ -48,6 +49,7 @@ package pinclock_loop_pkg;
   endfunction
 
   function automatic vec_t mat_vec(mat_t a, vec_t x);
+    /*verilator no_inline_task*/
     vec_t y;
     for (int i = 0; i < NS; i++) begin
       y[i] = 0.0;
@@ -57,6 +59,7 @@ package pinclock_loop_pkg;
   endfunction
 
   function automatic mat_t mat_eye();
+    /*verilator no_inline_task*/
     mat_t e;
     for (int i = 0; i < NS; i++) for (int j = 0; j < NS; j++) e[i][j] = (i == j) ? 1.0 : 0.0;
     return e;
@@ -64,6 +67,7 @@ package pinclock_loop_pkg;
 
   // expm(A h) by scaling and squaring with a Taylor series of order 12 on ||A h|| <= 0.5
   function automatic mat_t expm(mat_t a, real h);
+    /*verilator no_inline_task*/
     mat_t m, term, sum;
     real norm, row;
     int squarings;
@@ -94,6 +98,7 @@ package pinclock_loop_pkg;
   // ---- the filter's state equations: dx/dt = A x, for a constant pump current i_cp (A, into
   //      the filter) and hold (1: switches to vmid closed) ----
   function automatic mat_t system(filter_t p, real i_cp, bit hold);
+    /*verilator no_inline_task*/
     mat_t a;
     real gc1, gin, gvt, k, ceff, c3o;
     gc1 = hold ? p.g_c1 : 0.0;
@@ -125,34 +130,42 @@ package pinclock_loop_pkg;
 
   // ---- complex numbers for the open-loop gain ----
   function automatic cplx_t cx(real re, real im);
+    /*verilator no_inline_task*/
     cplx_t z;
     z.re = re;
     z.im = im;
     return z;
   endfunction
   function automatic cplx_t cadd(cplx_t a, cplx_t b);
+    /*verilator no_inline_task*/
     return cx(a.re + b.re, a.im + b.im);
   endfunction
   function automatic cplx_t cmul(cplx_t a, cplx_t b);
+    /*verilator no_inline_task*/
     return cx(a.re * b.re - a.im * b.im, a.re * b.im + a.im * b.re);
   endfunction
   function automatic cplx_t cinv(cplx_t a);
+    /*verilator no_inline_task*/
     real d;
     d = a.re * a.re + a.im * a.im;
     return cx(a.re / d, -a.im / d);
   endfunction
   function automatic cplx_t cdiv(cplx_t a, cplx_t b);
+    /*verilator no_inline_task*/
     return cmul(a, cinv(b));
   endfunction
   function automatic real cabs(cplx_t a);
+    /*verilator no_inline_task*/
     return $sqrt(a.re * a.re + a.im * a.im);
   endfunction
   function automatic real cdeg(cplx_t a);
+    /*verilator no_inline_task*/
     return $atan2(a.im, a.re) * 180.0 / PI;
   endfunction
 
   // Z(s) = v3/i_cp, the transimpedance from the pump to vtune, hold open
   function automatic cplx_t transimpedance(filter_t p, real f);
+    /*verilator no_inline_task*/
     cplx_t s, y3, yvar, zg, zr1c1, y2, z2, v3_over_v2;
     s = cx(0.0, 2.0 * PI * f);
     zg = cinv(cadd(cmul(s, cx(p.cc, 0)), cx(1.0 / p.rg, 0)));          // gate to ground: cc || rg
@@ -167,6 +180,7 @@ package pinclock_loop_pkg;
 
   // Hgate(s) = veff/v3 = (1 + s rg cc)/(1 + s rg (cc + cv))
   function automatic cplx_t gate(filter_t p, real f);
+    /*verilator no_inline_task*/
     real w;
     w = 2.0 * PI * f;
     return cdiv(cx(1.0, w * p.rg * p.cc), cx(1.0, w * p.rg * (p.cc + p.cv)));
@@ -175,6 +189,7 @@ package pinclock_loop_pkg;
   // G(s) = Icp Z(s) Kvco Hgate(s) / (N s) exp(-s td): Icp in A, |Kvco| in Hz/V (the pump's wiring
   // carries the sign), td the sampling delay (half a reference period) and the reset pulse
   function automatic cplx_t open_loop(filter_t p, real icp, real kvco, real td, real f);
+    /*verilator no_inline_task*/
     cplx_t g, s;
     real w;
     w = 2.0 * PI * f;
@@ -186,6 +201,7 @@ package pinclock_loop_pkg;
 
   // unity-gain frequency of G, by bisection on a logarithmic scale between 10 kHz and 1 GHz
   function automatic real crossover(filter_t p, real icp, real kvco, real td);
+    /*verilator no_inline_task*/
     real lo, hi, mid;
     lo = 1e4;
     hi = 1e9;
@@ -198,6 +214,7 @@ package pinclock_loop_pkg;
   endfunction
 
   function automatic real phase_margin(filter_t p, real icp, real kvco, real td);
+    /*verilator no_inline_task*/
     real fc, ph;
     fc = crossover(p, icp, kvco, td);
     ph = cdeg(open_loop(p, icp, kvco, td, fc));
@@ -208,12 +225,14 @@ package pinclock_loop_pkg;
   // closed loop from the reference's phase to the divided clock's: H = G/(1 + G); its -3 dB
   // frequency: the first frequency, upward from the crossover's tenth, where |H| falls below 1/sqrt(2)
   function automatic real closed_loop(filter_t p, real icp, real kvco, real td, real f);
+    /*verilator no_inline_task*/
     cplx_t g;
     g = open_loop(p, icp, kvco, td, f);
     return cabs(cdiv(g, cadd(cx(1.0, 0.0), g)));
   endfunction
 
   function automatic real closed_loop_3db(filter_t p, real icp, real kvco, real td);
+    /*verilator no_inline_task*/
     real f, lo, hi, mid;
     f = crossover(p, icp, kvco, td) / 10.0;
     while (closed_loop(p, icp, kvco, td, f) >= $sqrt(0.5) && f < 1e9) f = f * 1.01;

@@ -97,6 +97,9 @@ module pinclock_model (
   int gen_osc, gen_clk;                    // counts en's rises, so a late pgood of an old rise is dropped
   mat_t step_tick[5];                      // expm(A TICK) for up/dn = 00, 01, 10, 11 and hold
   int assertion_failures = 0;              // read by the benches
+  // A bench may set divider_dead (hierarchically) to stop the dividers, the specification's
+  // bring-up case of a dead divided clock; nothing in the model sets it.
+  bit divider_dead = 0;
 
   function automatic real now_s();
     return $realtime * 1e-12;
@@ -291,7 +294,7 @@ module pinclock_model (
         te = t_both + t_reset;
         ev = 1;
       end
-      if (osc_on) begin
+      if (osc_on && !divider_dead) begin
         f0 = f_now();
         t8 = t_last + (4.0 * (k8 + 1) - phi) / f0;
         t32 = t_last + (32.0 * (k32 + 1) - phi) / f0;
@@ -347,7 +350,7 @@ module pinclock_model (
     real dt;
     vtune = x[2];
     f_osc = f_now();
-    div8 = div8_level && vclk_up && osc_on;
+    div8 = div8_level && vclk_up && osc_on && !divider_dead;
     if (wide_pending) begin
       wide_pending = 0;
       dt = wide_time - now_s();
@@ -403,108 +406,115 @@ module pinclock_model (
     drive();
   end
 
-  always #(TICK_PS) begin
+  // One engine process advances the state and applies every change, so that the advance is
+  // written (and compiled) once: a tick every TICK_PS, the inputs, ref_dig, and the regulators'
+  // delayed starts (vosc_req, vclk_req, set by their own processes below).
+  logic tick = 0;
+  bit vosc_req = 0, vclk_req = 0;
+  logic ref_last = 0, ref_dig_last = 0, en_osc_last = 0, en_clk_last = 0;
+  bit vosc_req_last = 0, vclk_req_last = 0, start_req = 0;
+  real start_vt0, start_t_ref;
+
+  always #(TICK_PS) tick = ~tick;
+
+  always @(tick or ref_pin or ref_dig or band or fing or hold or en_osc or en_clk or vosc_req or vclk_req
+           or start_req) begin
     if (loaded) begin
       advance_to(now_s());
-      check();
-      drive();
-    end
-  end
-
-  always @(posedge ref_pin) begin
-    if (loaded) begin
-      advance_to(now_s());
-      pfd_ref(now_s());
-      drive();
-    end
-  end
-
-  always @(ref_pin) ref_dig <= #(t_rx_dig * 1e12) ref_pin;
-
-  always @(posedge ref_dig) begin
-    advance_to(now_s());
-    amp_ok <= #(t_cmp * 1e12) (margin > 0.0);
-    vt_lo <= #(t_cmp * 1e12) (x[2] < vlo);
-    vt_hi <= #(t_cmp * 1e12) (x[2] > vhi);
-  end
-
-  always @(band or fing or hold) begin
-    if (loaded) begin
-      advance_to(now_s());
+      if (start_req) begin
+        start_req = 0;
+        set_locked(start_vt0, start_t_ref);
+      end
+      // regulators
+      if (!en_osc && en_osc_last) begin
+        vosc_up = 0;
+        pgood_osc = 0;
+      end
+      if (vosc_req && !vosc_req_last && en_osc) begin
+        vosc_up = 1;
+        pgood_osc = 1;
+      end
+      if (!en_clk && en_clk_last) begin
+        vclk_up = 0;
+        pgood_clk = 0;
+        up = 0;
+        dn = 0;
+      end
+      if (vclk_req && !vclk_req_last && en_clk) begin
+        vclk_up = 1;
+        pgood_clk = 1;
+      end
+      // hold holds the detector in reset; the oscillator starts or stops with vosc and fing
       if (hold) begin
         up = 0;
         dn = 0;
       end
       update_osc();
+      // the detector's reference edge
+      if (ref_pin && !ref_last) pfd_ref(now_s());
+      // the comparators, clocked by ref_dig
+      if (ref_dig && !ref_dig_last) begin
+        amp_ok <= #(t_cmp * 1e12) (margin > 0.0);
+        vt_lo <= #(t_cmp * 1e12) (x[2] < vlo);
+        vt_hi <= #(t_cmp * 1e12) (x[2] > vhi);
+      end
+      check();
       drive();
+      ref_last = ref_pin;
+      ref_dig_last = ref_dig;
+      en_osc_last = en_osc;
+      en_clk_last = en_clk;
+      vosc_req_last = vosc_req;
+      vclk_req_last = vclk_req;
     end
   end
 
-  // regulators: pgood t_pgood after en rises, and not before t_ref_ready from power-up
+  // the receiver on vdd, always on
+  always @(ref_pin) ref_dig <= #(t_rx_dig * 1e12) ref_pin;
+
+  // regulators: the rail and pgood t_pgood after en rises, and not before t_ref_ready from
+  // power-up; a later rise of en restarts the wait
   always @(posedge en_osc) begin
     int g;
     real wait_s;
     gen_osc++;
     g = gen_osc;
+    vosc_req = 0;
     wait_s = t_pgood_osc;
     if (now_s() + wait_s < t_ref_ready) wait_s = t_ref_ready - now_s();
     fork
       begin
         #(wait_s * 1e12);
-        if (en_osc && gen_osc == g) begin
-          advance_to(now_s());
-          vosc_up = 1;
-          pgood_osc = 1;
-          update_osc();
-          drive();
-        end
+        if (en_osc && gen_osc == g) vosc_req = 1;
       end
     join_none
   end
-
-  always @(negedge en_osc) begin
-    advance_to(now_s());
-    vosc_up = 0;
-    pgood_osc = 0;
-    update_osc();
-    drive();
-  end
+  always @(negedge en_osc) vosc_req = 0;
 
   always @(posedge en_clk) begin
     int g;
     real wait_s;
     gen_clk++;
     g = gen_clk;
+    vclk_req = 0;
     wait_s = t_pgood_clk;
     if (now_s() + wait_s < t_ref_ready) wait_s = t_ref_ready - now_s();
     fork
       begin
         #(wait_s * 1e12);
-        if (en_clk && gen_clk == g) begin
-          advance_to(now_s());
-          vclk_up = 1;
-          pgood_clk = 1;
-          drive();
-        end
+        if (en_clk && gen_clk == g) vclk_req = 1;
       end
     join_none
   end
-
-  always @(negedge en_clk) begin
-    advance_to(now_s());
-    vclk_up = 0;
-    pgood_clk = 0;
-    up = 0;
-    dn = 0;
-    drive();
-  end
+  always @(negedge en_clk) vclk_req = 0;
 
   // ---- for the benches: the open-loop gain at the present codes and vtune (design review R1) ----
-  // Kvco is the local slope of the table at the locked veff, over +-0.05 V.
+  // Kvco is the local slope of the table's interpolant at the locked veff (over +-1 mV): the
+  // small-signal gain that the model's loop runs with.
   function automatic real kvco_here();
     real v;
     v = veff();
-    return (f_table(int'(band), int'(fing), v + 0.05) - f_table(int'(band), int'(fing), v - 0.05)) / 0.1;
+    return (f_table(int'(band), int'(fing), v + 1e-3) - f_table(int'(band), int'(fing), v - 1e-3)) / 2e-3;
   endfunction
 
   function automatic real icp_mean();
@@ -515,11 +525,32 @@ module pinclock_model (
     return 5e-9 + t_reset;                   // half a reference period, and the reset pulse
   endfunction
 
+  // the loop's figures at the present codes and vtune: G(s) = Icp Z(s) Kvco Hgate(s)/(N s) exp(-s td)
+  task automatic report_loop();
+    real kv, icp, td;
+    kv = kvco_here();
+    icp = icp_mean();
+    td = td_loop();
+    if (kv < 0) kv = -kv;                    // the pump's wiring carries the sign (design review R5)
+    $display("loop_bw_mhz = %0.4f", crossover(flt, icp, kv, td) / 1e6);
+    $display("phase_margin_deg = %0.3f", phase_margin(flt, icp, kv, td));
+    $display("closed_loop_3db_mhz = %0.4f", closed_loop_3db(flt, icp, kv, td) / 1e6);
+    $display("kvco_mhz_v = %0.3f", -kv / 1e6);
+    $display("icp_ua = %0.2f", icp * 1e6);
+    $display("vtune_lock_v = %0.4f", x[2]);
+    $display("td_ns = %0.4f", td * 1e9);
+  endtask
+
   // a start in lock for the step benches: both rails up, the filter at vt0 everywhere (the gate
-  // at its bias), the oscillator at phase 0 now, its first divided edge with the next reference
-  // edge at t_ref_next (s)
+  // at its bias), the oscillator running with its divided edge on the next reference edge, at
+  // t_ref_next (s); the engine applies it at once
   task automatic start_locked(real vt0, real t_ref_next);
-    advance_to(now_s());
+    start_vt0 = vt0;
+    start_t_ref = t_ref_next;
+    start_req = 1;
+  endtask
+
+  function automatic void set_locked(real vt0, real t_ref_next);
     vosc_up = 1;
     vclk_up = 1;
     pgood_osc = 1;
@@ -531,12 +562,12 @@ module pinclock_model (
     osc_on = 0;
     update_osc();
     margin = amp_margin[fing];
-    // phase so that the 32nd tank cycle falls on t_ref_next
+    // the phase at which the 32nd tank cycle falls on t_ref_next
     phi = 32.0 - (t_ref_next - now_s()) * f_now();
+    if (phi < 0) $fatal(1, "pinclock_model: start_locked needs t_ref_next within a divided period");
     k32 = 0;
     k8 = int'($floor(phi / 4.0));
-    if (phi < 0) $fatal(1, "pinclock_model: start_locked needs t_ref_next within a divided period");
-    drive();
-  endtask
+    div8_level = k8 % 2;
+  endfunction
 
 endmodule
