@@ -8,7 +8,7 @@ CONFIG := signoff/pinclock.toml
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 RUNS := build/signoff/pinclock.sim
 
-.PHONY: setup lock tuning test
+.PHONY: setup lock tuning test model bringup
 setup:
 	$(PYTHON) -m pip install --quiet --no-cache-dir --disable-pip-version-check -r requirements.txt
 
@@ -23,3 +23,11 @@ tuning: setup
 test: setup
 	@status=0; for config in $(CONFIGS); do signoff run $$config || status=1; done; \
 	echo "---- signoff/pending: what is not met or not built yet ----"; cat signoff/pending; exit $$status
+
+# the real-number model: the loop equations' unit test (design review R1) and the smoke test
+model:
+	$(MAKE) -C model test
+
+# the C bring-up against the logic's RTL and the model: every case, then failures = N
+bringup:
+	$(MAKE) -C sw cases

@@ -10,7 +10,8 @@
 //   pfd         tristate: a reference edge sets up, a divided edge sets dn, both high reset both
 //               t_reset later; hold = 1 holds it in reset; wide is written t_wide after the later
 //               edge: 1 when the phase error passes wide_up (divided clock late) or wide_dn (early)
-//   cp          i_cp = icp_src dn - icp_snk up (up sinks: the oscillator's gain is negative, R5)
+//   cp          i_cp = icp_src dn - icp_snk up (up sinks: the oscillator's gain is negative, R5);
+//               the source gives nothing above v_pump_hi at its output, the sink below v_pump_lo
 //   lpf         x(t + h) = expm(A h) x(t) between events, the exact solution for a constant
 //               pump current (pinclock_loop_pkg::system); hold = 1 closes the switches to vmid
 //   osc_core    phase in tank cycles: dphi/dt = f(band, fing, veff), veff = vtune - vg through
@@ -26,6 +27,7 @@
 // The table (+table=FILE), one key a line, '#' starts a comment; every key is required:
 //   corner NAME                     the corner it was measured at
 //   icp_src A, icp_snk A            the pump's source and sink currents at vtune's lock point
+//   v_pump_lo v_pump_hi (V)         the pump's output where its sink, its source, is down to half
 //   r1 c1 c2 r3 c3 (ohm, F)         the filter; c2 and c3 are the nodes' whole capacitances
 //   rg cc cv (ohm, F)               the varactor's gate network
 //   g_c1 g_in g_vt (S)              hold switches to the buffered vmid (0: no switch at that node)
@@ -70,7 +72,7 @@ module pinclock_model (
   // ---- the corner's measured table ----
   string corner;
   filter_t flt;
-  real icp_src, icp_snk, vlo, vhi;
+  real icp_src, icp_snk, v_pump_lo, v_pump_hi, vlo, vhi;
   real t_reset, t_wide, wide_up, wide_dn, t_rx_dig, t_cmp;
   real t_ref_ready, t_pgood_osc, t_pgood_clk, amp_zero, amp_tau;
   real amp_margin[16], amp_start[16];
@@ -170,6 +172,8 @@ module pinclock_model (
     $fclose(fd);
     icp_src = need("icp_src", file);
     icp_snk = need("icp_snk", file);
+    v_pump_lo = need("v_pump_lo", file);
+    v_pump_hi = need("v_pump_hi", file);
     flt.r1 = need("r1", file);
     flt.c1 = need("c1", file);
     flt.c2 = need("c2", file);
@@ -240,14 +244,15 @@ module pinclock_model (
 
   // ---- the loop between events ----
   function automatic real pump_current();
-    return (dn ? icp_src : 0.0) - (up ? icp_snk : 0.0);
+    return (dn && x[1] < v_pump_hi ? icp_src : 0.0) - (up && x[1] > v_pump_lo ? icp_snk : 0.0);
   endfunction
 
   function automatic void step(real h);
     mat_t m;
     real fa, fb, target;
     if (h <= 0.0) return;
-    if (h > TICK * (1 - 1e-9) && h < TICK * (1 + 1e-9)) m = step_tick[hold ? 4 : (up ? 2 : 0) + (dn ? 1 : 0)];
+    if (h > TICK * (1 - 1e-9) && h < TICK * (1 + 1e-9))
+      m = step_tick[hold ? 4 : (up && x[1] > v_pump_lo ? 2 : 0) + (dn && x[1] < v_pump_hi ? 1 : 0)];
     else m = expm(system(flt, pump_current(), hold), h);
     fa = f_now();
     x = mat_vec(m, x);
