@@ -10,7 +10,8 @@
 //   pfd         tristate: a reference edge sets up, a divided edge sets dn, both high reset both
 //               t_reset later; hold = 1 holds it in reset; wide is written t_wide after the later
 //               edge: 1 when the phase error passes wide_up (divided clock late) or wide_dn (early)
-//   cp          i_cp = icp_src dn - icp_snk up (up sinks: the oscillator's gain is negative, R5)
+//   cp          i_cp = icp_src dn - icp_snk up (up sinks: the oscillator's gain is negative, R5);
+//               the source gives nothing above v_pump_hi at its output, the sink below v_pump_lo
 //   lpf         x(t + h) = expm(A h) x(t) between events, the exact solution for a constant
 //               pump current (pinclock_loop_pkg::system); hold = 1 closes the switches to vmid
 //   osc_core    phase in tank cycles: dphi/dt = f(band, fing, veff), veff = vtune - vg through
@@ -26,6 +27,7 @@
 // The table (+table=FILE), one key a line, '#' starts a comment; every key is required:
 //   corner NAME                     the corner it was measured at
 //   icp_src A, icp_snk A            the pump's source and sink currents at vtune's lock point
+//   v_pump_lo v_pump_hi (V)         the pump's output where its sink, its source, is down to half
 //   r1 c1 c2 r3 c3 (ohm, F)         the filter; c2 and c3 are the nodes' whole capacitances
 //   rg cc cv (ohm, F)               the varactor's gate network
 //   g_c1 g_in g_vt (S)              hold switches to the buffered vmid (0: no switch at that node)
@@ -70,7 +72,7 @@ module pinclock_model (
   // ---- the corner's measured table ----
   string corner;
   filter_t flt;
-  real icp_src, icp_snk, vlo, vhi;
+  real icp_src, icp_snk, v_pump_lo, v_pump_hi, vlo, vhi;
   real t_reset, t_wide, wide_up, wide_dn, t_rx_dig, t_cmp;
   real t_ref_ready, t_pgood_osc, t_pgood_clk, amp_zero, amp_tau;
   real amp_margin[16], amp_start[16];
@@ -97,6 +99,9 @@ module pinclock_model (
   int gen_osc, gen_clk;                    // counts en's rises, so a late pgood of an old rise is dropped
   mat_t step_tick[5];                      // expm(A TICK) for up/dn = 00, 01, 10, 11 and hold
   int assertion_failures = 0;              // read by the benches
+  // A bench may set divider_dead (hierarchically) to stop the dividers, the specification's
+  // bring-up case of a dead divided clock; nothing in the model sets it.
+  bit divider_dead = 0;
 
   function automatic real now_s();
     return $realtime * 1e-12;
@@ -167,6 +172,8 @@ module pinclock_model (
     $fclose(fd);
     icp_src = need("icp_src", file);
     icp_snk = need("icp_snk", file);
+    v_pump_lo = need("v_pump_lo", file);
+    v_pump_hi = need("v_pump_hi", file);
     flt.r1 = need("r1", file);
     flt.c1 = need("c1", file);
     flt.c2 = need("c2", file);
@@ -237,14 +244,15 @@ module pinclock_model (
 
   // ---- the loop between events ----
   function automatic real pump_current();
-    return (dn ? icp_src : 0.0) - (up ? icp_snk : 0.0);
+    return (dn && x[1] < v_pump_hi ? icp_src : 0.0) - (up && x[1] > v_pump_lo ? icp_snk : 0.0);
   endfunction
 
   function automatic void step(real h);
     mat_t m;
     real fa, fb, target;
     if (h <= 0.0) return;
-    if (h > TICK * (1 - 1e-9) && h < TICK * (1 + 1e-9)) m = step_tick[hold ? 4 : (up ? 2 : 0) + (dn ? 1 : 0)];
+    if (h > TICK * (1 - 1e-9) && h < TICK * (1 + 1e-9))
+      m = step_tick[hold ? 4 : (up && x[1] > v_pump_lo ? 2 : 0) + (dn && x[1] < v_pump_hi ? 1 : 0)];
     else m = expm(system(flt, pump_current(), hold), h);
     fa = f_now();
     x = mat_vec(m, x);
@@ -291,7 +299,7 @@ module pinclock_model (
         te = t_both + t_reset;
         ev = 1;
       end
-      if (osc_on) begin
+      if (osc_on && !divider_dead) begin
         f0 = f_now();
         t8 = t_last + (4.0 * (k8 + 1) - phi) / f0;
         t32 = t_last + (32.0 * (k32 + 1) - phi) / f0;
@@ -347,7 +355,7 @@ module pinclock_model (
     real dt;
     vtune = x[2];
     f_osc = f_now();
-    div8 = div8_level && vclk_up && osc_on;
+    div8 = div8_level && vclk_up && osc_on && !divider_dead;
     if (wide_pending) begin
       wide_pending = 0;
       dt = wide_time - now_s();
@@ -403,108 +411,115 @@ module pinclock_model (
     drive();
   end
 
-  always #(TICK_PS) begin
+  // One engine process advances the state and applies every change, so that the advance is
+  // written (and compiled) once: a tick every TICK_PS, the inputs, ref_dig, and the regulators'
+  // delayed starts (vosc_req, vclk_req, set by their own processes below).
+  logic tick = 0;
+  bit vosc_req = 0, vclk_req = 0;
+  logic ref_last = 0, ref_dig_last = 0, en_osc_last = 0, en_clk_last = 0;
+  bit vosc_req_last = 0, vclk_req_last = 0, start_req = 0;
+  real start_vt0, start_t_ref;
+
+  always #(TICK_PS) tick = ~tick;
+
+  always @(tick or ref_pin or ref_dig or band or fing or hold or en_osc or en_clk or vosc_req or vclk_req
+           or start_req) begin
     if (loaded) begin
       advance_to(now_s());
-      check();
-      drive();
-    end
-  end
-
-  always @(posedge ref_pin) begin
-    if (loaded) begin
-      advance_to(now_s());
-      pfd_ref(now_s());
-      drive();
-    end
-  end
-
-  always @(ref_pin) ref_dig <= #(t_rx_dig * 1e12) ref_pin;
-
-  always @(posedge ref_dig) begin
-    advance_to(now_s());
-    amp_ok <= #(t_cmp * 1e12) (margin > 0.0);
-    vt_lo <= #(t_cmp * 1e12) (x[2] < vlo);
-    vt_hi <= #(t_cmp * 1e12) (x[2] > vhi);
-  end
-
-  always @(band or fing or hold) begin
-    if (loaded) begin
-      advance_to(now_s());
+      if (start_req) begin
+        start_req = 0;
+        set_locked(start_vt0, start_t_ref);
+      end
+      // regulators
+      if (!en_osc && en_osc_last) begin
+        vosc_up = 0;
+        pgood_osc = 0;
+      end
+      if (vosc_req && !vosc_req_last && en_osc) begin
+        vosc_up = 1;
+        pgood_osc = 1;
+      end
+      if (!en_clk && en_clk_last) begin
+        vclk_up = 0;
+        pgood_clk = 0;
+        up = 0;
+        dn = 0;
+      end
+      if (vclk_req && !vclk_req_last && en_clk) begin
+        vclk_up = 1;
+        pgood_clk = 1;
+      end
+      // hold holds the detector in reset; the oscillator starts or stops with vosc and fing
       if (hold) begin
         up = 0;
         dn = 0;
       end
       update_osc();
+      // the detector's reference edge
+      if (ref_pin && !ref_last) pfd_ref(now_s());
+      // the comparators, clocked by ref_dig
+      if (ref_dig && !ref_dig_last) begin
+        amp_ok <= #(t_cmp * 1e12) (margin > 0.0);
+        vt_lo <= #(t_cmp * 1e12) (x[2] < vlo);
+        vt_hi <= #(t_cmp * 1e12) (x[2] > vhi);
+      end
+      check();
       drive();
+      ref_last = ref_pin;
+      ref_dig_last = ref_dig;
+      en_osc_last = en_osc;
+      en_clk_last = en_clk;
+      vosc_req_last = vosc_req;
+      vclk_req_last = vclk_req;
     end
   end
 
-  // regulators: pgood t_pgood after en rises, and not before t_ref_ready from power-up
+  // the receiver on vdd, always on
+  always @(ref_pin) ref_dig <= #(t_rx_dig * 1e12) ref_pin;
+
+  // regulators: the rail and pgood t_pgood after en rises, and not before t_ref_ready from
+  // power-up; a later rise of en restarts the wait
   always @(posedge en_osc) begin
     int g;
     real wait_s;
     gen_osc++;
     g = gen_osc;
+    vosc_req = 0;
     wait_s = t_pgood_osc;
     if (now_s() + wait_s < t_ref_ready) wait_s = t_ref_ready - now_s();
     fork
       begin
         #(wait_s * 1e12);
-        if (en_osc && gen_osc == g) begin
-          advance_to(now_s());
-          vosc_up = 1;
-          pgood_osc = 1;
-          update_osc();
-          drive();
-        end
+        if (en_osc && gen_osc == g) vosc_req = 1;
       end
     join_none
   end
-
-  always @(negedge en_osc) begin
-    advance_to(now_s());
-    vosc_up = 0;
-    pgood_osc = 0;
-    update_osc();
-    drive();
-  end
+  always @(negedge en_osc) vosc_req = 0;
 
   always @(posedge en_clk) begin
     int g;
     real wait_s;
     gen_clk++;
     g = gen_clk;
+    vclk_req = 0;
     wait_s = t_pgood_clk;
     if (now_s() + wait_s < t_ref_ready) wait_s = t_ref_ready - now_s();
     fork
       begin
         #(wait_s * 1e12);
-        if (en_clk && gen_clk == g) begin
-          advance_to(now_s());
-          vclk_up = 1;
-          pgood_clk = 1;
-          drive();
-        end
+        if (en_clk && gen_clk == g) vclk_req = 1;
       end
     join_none
   end
-
-  always @(negedge en_clk) begin
-    advance_to(now_s());
-    vclk_up = 0;
-    pgood_clk = 0;
-    up = 0;
-    dn = 0;
-    drive();
-  end
+  always @(negedge en_clk) vclk_req = 0;
 
   // ---- for the benches: the open-loop gain at the present codes and vtune (design review R1) ----
-  // Kvco is the local slope of the table at the locked veff, over +-0.05 V.
+  // Kvco is the local slope of the table's interpolant at the locked veff (over +-1 mV): the
+  // small-signal gain that the model's loop runs with.
   function automatic real kvco_here();
     real v;
     v = veff();
-    return (f_table(int'(band), int'(fing), v + 0.05) - f_table(int'(band), int'(fing), v - 0.05)) / 0.1;
+    return (f_table(int'(band), int'(fing), v + 1e-3) - f_table(int'(band), int'(fing), v - 1e-3)) / 2e-3;
   endfunction
 
   function automatic real icp_mean();
@@ -515,11 +530,32 @@ module pinclock_model (
     return 5e-9 + t_reset;                   // half a reference period, and the reset pulse
   endfunction
 
+  // the loop's figures at the present codes and vtune: G(s) = Icp Z(s) Kvco Hgate(s)/(N s) exp(-s td)
+  task automatic report_loop();
+    real kv, icp, td;
+    kv = kvco_here();
+    icp = icp_mean();
+    td = td_loop();
+    if (kv < 0) kv = -kv;                    // the pump's wiring carries the sign (design review R5)
+    $display("loop_bw_mhz = %0.4f", crossover(flt, icp, kv, td) / 1e6);
+    $display("phase_margin_deg = %0.3f", phase_margin(flt, icp, kv, td));
+    $display("closed_loop_3db_mhz = %0.4f", closed_loop_3db(flt, icp, kv, td) / 1e6);
+    $display("kvco_mhz_v = %0.3f", -kv / 1e6);
+    $display("icp_ua = %0.2f", icp * 1e6);
+    $display("vtune_lock_v = %0.4f", x[2]);
+    $display("td_ns = %0.4f", td * 1e9);
+  endtask
+
   // a start in lock for the step benches: both rails up, the filter at vt0 everywhere (the gate
-  // at its bias), the oscillator at phase 0 now, its first divided edge with the next reference
-  // edge at t_ref_next (s)
+  // at its bias), the oscillator running with its divided edge on the next reference edge, at
+  // t_ref_next (s); the engine applies it at once
   task automatic start_locked(real vt0, real t_ref_next);
-    advance_to(now_s());
+    start_vt0 = vt0;
+    start_t_ref = t_ref_next;
+    start_req = 1;
+  endtask
+
+  function automatic void set_locked(real vt0, real t_ref_next);
     vosc_up = 1;
     vclk_up = 1;
     pgood_osc = 1;
@@ -531,12 +567,12 @@ module pinclock_model (
     osc_on = 0;
     update_osc();
     margin = amp_margin[fing];
-    // phase so that the 32nd tank cycle falls on t_ref_next
+    // the phase at which the 32nd tank cycle falls on t_ref_next
     phi = 32.0 - (t_ref_next - now_s()) * f_now();
+    if (phi < 0) $fatal(1, "pinclock_model: start_locked needs t_ref_next within a divided period");
     k32 = 0;
     k8 = int'($floor(phi / 4.0));
-    if (phi < 0) $fatal(1, "pinclock_model: start_locked needs t_ref_next within a divided period");
-    drive();
-  endtask
+    div8_level = k8 % 2;
+  endfunction
 
 endmodule
