@@ -10,8 +10,9 @@ Benches). Each part adds to one figure, `failures`, and prints what failed by na
             around the real-number model in Verilator (with the model's own assertions) on tt's
             table or on every corner's table (tests/cases/model_table_CORNER.txt); on each table,
             the band search placed at every band's centre and every midpoint (design review R2)
-  model     the model's assertion failures and the C bring-up's failures, from the model group's
-            target; while it is absent it counts as one failure, never as a pass
+  bringup   the C bring-up's failures, from the model group's target (make -C sw cases); while
+            it is absent it counts as one failure, never as a pass (the model's own assertions
+            are counted in each case around the model)
 
 A run that prints no verdict (a crash, a time-out) is a failure. Runs one simulation at a time.
 With LOGIC_PART=standin only the cases against the stand-in run (the logic fault's own test,
@@ -193,9 +194,23 @@ def run_case(command, folder, name, args):
     return fails
 
 
-def model_checks():
-    """The model's assertions and the C bring-up, from the model group's target."""
-    return ["model: the model's assertions and the C bring-up's cases are not merged yet (no target prints them)"]
+def bringup(folder):
+    """The C bring-up's cases against the RTL and the model (the model group's target, `make -C sw
+    cases`, which prints `failures = N` and the cases that failed); a missing target, a build that
+    fails or a run without its count is a failure, never a pass."""
+    if not (ROOT / "sw" / "Makefile").exists():
+        return ["bringup: the C bring-up's target (sw/Makefile) is not merged"]
+    status, output = run(["make", "-s", "-C", str(ROOT / "sw"), "cases", f"BUILD={folder / 'bringup'}"],
+                         folder, "bringup.log", seconds=1800)
+    found = re.search(r"^failures = (\d+)$", output, flags=re.MULTILINE)
+    if status != 0 or not found:
+        return [f"bringup: no count printed (exit {status}; bringup.log)"]
+    print(f"bringup_failures = {found.group(1)}")
+    named = re.search(r"^failed: (.*)$", output, flags=re.MULTILINE)
+    names = named.group(1).split() if named else []
+    if len(names) != int(found.group(1)):
+        return [f"bringup: {found.group(1)} failures, but {len(names)} named (bringup.log)"]
+    return [f"bringup: case {name} (bringup.log)" for name in names]
 
 
 def logic(vdd):
@@ -218,7 +233,7 @@ def logic(vdd):
         else:
             missing = ", ".join(f.name for f in MODEL_FILES if not f.exists())
             misses.append(f"model: not merged ({missing} missing): no case around it ran")
-        misses += model_checks()
+        misses += bringup(folder)
     print(f"cpu_checks_and_builds_s = {cpu_s() - start:.1f}")
     print(f"model_tables = {len(corners)}")
     total = failed = 0

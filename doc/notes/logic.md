@@ -166,21 +166,13 @@ midpoint (31 placements) and the chosen band must lie within half a step (R2).
   `model_r4_locked_minus_0p9` read the phase error while locked and fail until the model holds it.
 - A dead divided clock inside the model (the divider stops, so the detector gets no divided edge);
   the bench now stops div8 only at the logic's input.
-- The model's assertion "lock only while the phase error is inside ±1 ns, vtune inside the window"
-  (model/pinclock_checks.sv) is judged each cycle; the detector cannot drop lock before it has seen
-  the loss (see Latency above). A 5% step of frequency while locked trips it for 7-10 cycles
-  (cases `model_r4_drift_*`), as does the reference's return after 5 µs without it. The assertion
-  needs a grace of the detector's latency: 20 cycles for the phase error (16-cycle wide window and
-  the crossing), 4 for vtune.
-- vtune in the model has no rail: with the reference lost for 5 µs it reached 29 V
-  (`model_r9_reference_lost`); the pump cannot drive it past 0 V or vdd.
-- The C bring-up's target, which prints its failures (and the model's assertions in its runs) for
-  this bench to add.
+- The model's checks now allow the lock detector's latency (8 cycles; model/pinclock_checks.sv),
+  and its pump limits vtune: the drift and reference-lost cases pass around it.
 
 ## Open
 
 - The logic bench's row fails (pending pinclock:spec:logic_bench): the two ±0.9 ns cases around the
-  model, the model's assertion on the lock detector's latency, and the absent bring-up.
+  model, and the C bring-up's cold starts at the corners whose model tables are not in yet.
 - The tables of ss_hot, ss_cold and ff_cold for the model are not in tests/cases yet; the bench
   places the band search on each as it appears.
 - pgood: the sequence does not watch pgood after it starts; a regulator that drops out while locked
