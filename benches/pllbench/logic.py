@@ -129,7 +129,9 @@ def build_bench(folder, files, with_model):
     folder.mkdir(exist_ok=True)
     command = ["verilator", "--binary", "--timing", "--assert", "-Wno-fatal", "-Wno-lint", "-Wno-style",
                "--unroll-count", "1", "--unroll-stmts", "1", "--top-module", "tb_logic",
-               "-MAKEFLAGS", "OPT_FAST=-O1 OPT_SLOW=-O0", "-o", "tb_logic", *map(str, files),
+               # the stand-in's runs take seconds in all: its build goes unoptimised
+               "-MAKEFLAGS", "OPT_FAST=-O1 OPT_SLOW=-O0" + ("" if with_model else " OPT_GLOBAL=-O0"),
+               "-o", "tb_logic", *map(str, files),
                *([ "-DPINCLOCK_MODEL", *map(str, MODEL_FILES)] if with_model else []),
                str(TB / "logic_standin.sv"), str(TB / "tb_logic.sv")]
     status, _ = run(command, folder, "bench_build.log", seconds=900)

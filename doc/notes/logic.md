@@ -93,6 +93,11 @@ finger 15, band 8, hold = 1, lock = 0, sdo = 0 (R9).
 | 11 fail | codes kept, hold | fail_amp or fail_band | |
 | 12 fail off | en 0 | fail_bias | |
 
+Around the model at tt (case `model_cold_tt` of the logic bench; the model's regulators give pgood
+0.72 and 0.82 µs after en): hold is released 9.38 µs and lock comes 12.92 µs after the start
+write's last sclk edge, at band 8, finger code 9, vtune 0.884 V. The C bring-up's own cold start
+(`make -C sw cases`, case lock_tt) picks the same band and code.
+
 Manual mode goes from step 2 (at BAND and FING) to step 8, and its codes follow BAND and FING in
 steps 8-11.
 
