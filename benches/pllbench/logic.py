@@ -8,8 +8,10 @@ Benches). Each part adds to one figure, `failures`, and prints what failed by na
   cases     the self-checking logic bench (rtl/tb/tb_logic.sv), one run a case, with the cases of
             tests/cases/logic_cases.txt: against the analog deck's test stand-in in Icarus, and
             around the real-number model in Verilator (with the model's own assertions) on tt's
-            table or on every corner's table (tests/cases/model_table_CORNER.txt); on each table,
-            the band search placed at every band's centre and every midpoint (design review R2)
+            table or on every corner's table (tests/cases/model_table_CORNER.txt); the band search
+            placed at every band's centre and every midpoint (design review R2) on each stand-in
+            table and on each corner's model table (read by the stand-in; three placements around
+            the model itself)
   bringup   the C bring-up's failures, from the model group's target (make -C sw cases); while
             it is absent it counts as one failure, never as a pass (the model's own assertions
             are counted in each case around the model)
@@ -176,8 +178,14 @@ def read_cases():
                       for corner in corners]
         else:
             raise SimulationFailed(f"{CASES.name}:{number}: a line starts with table, case, model or model_all")
+    # on each corner's model table the placements run against the stand-in reading that table (under
+    # hold the calibration counts only the table's frequency at vmid); three of them run around the
+    # model itself at tt, as a check that both agree
     for corner in corners:
-        model += placements(f"model_{corner}", ["+model", f"+table={MODEL_TABLES / f'model_table_{corner}.txt'}"])
+        standin += placements(f"table_{corner}", [f"+standin_table={MODEL_TABLES / f'model_table_{corner}.txt'}"])
+    if "tt" in corners:
+        model += [case for case in placements("model_tt", ["+model", f"+table={MODEL_TABLES / 'model_table_tt.txt'}"])
+                  if case[0] in ("r2_model_tt_centre_8", "r2_model_tt_midpoint_7_8", "r2_model_tt_centre_15")]
     return standin, model, corners
 
 

@@ -51,6 +51,7 @@ module logic_standin (
   int  rx_silent = 0;          // the detector's receiver (on vclk) silent until pgood_clk
   int  seed = 1;
   bit  active = 1'b1;          // 0: the oscillator never starts (the bench runs the model instead)
+  string table_file;          // +standin_table: the model's table, in place of the parametric one
   localparam real VMID = 0.9, VRAIL_LO = 0.2, VRAIL_HI = 1.6;
 
   initial begin
@@ -76,7 +77,88 @@ module logic_standin (
     void'($value$plusargs("weaken_codes=%d", weaken_codes));
     void'($value$plusargs("rx_silent=%d", rx_silent));
     void'($value$plusargs("seed=%d", seed));
+    if ($value$plusargs("standin_table=%s", table_file)) read_table(table_file);
   end
+
+  // ---- or the model's table (+standin_table=FILE, the format of model/pinclock_model.sv): its
+  // frequency rows (vtune linear between grid points and past the ends; a code between two rows
+  // of a band linear in the code, outside them the nearest row), and its margins: the lowest code
+  // with a positive margin both starts and clears (a_start = a_amp). Under hold the model's
+  // oscillator runs at the table's frequency at vmid, which is all the calibration counts.
+  bit  use_table = 1'b0;
+  int  nv = 0;
+  real vgrid[8];
+  real ftab[16][16][8];
+  bit  has_row[16][16];
+
+  function automatic void tokens(input string line, ref string toks[$]);
+    string tok;
+    toks.delete();
+    tok = "";
+    for (int i = 0; i < line.len(); i++) begin
+      byte c;
+      c = line.getc(i);
+      if (c == "#") break;
+      if (c == " " || c == "\t" || c == "\n" || c == "\r") begin
+        if (tok.len() > 0) toks.push_back(tok);
+        tok = "";
+      end else tok = {tok, string'(c)};
+    end
+    if (tok.len() > 0) toks.push_back(tok);
+  endfunction
+
+  task automatic read_table(input string file);
+    int fd, lowest;
+    string line;
+    string toks[$];
+    real margin[16];
+    fd = $fopen(file, "r");
+    if (fd == 0) $fatal(1, "logic_standin: cannot open %s", file);
+    for (int b = 0; b < 16; b++) for (int c = 0; c < 16; c++) has_row[b][c] = 1'b0;
+    for (int c = 0; c < 16; c++) margin[c] = -1.0;
+    while ($fgets(line, fd) > 0) begin
+      tokens(line, toks);
+      if (toks.size() == 0) continue;
+      if (toks[0] == "vgrid") begin
+        nv = toks.size() - 1;
+        if (nv < 2 || nv > 8) $fatal(1, "logic_standin: %s: vgrid of %0d points", file, nv);
+        for (int i = 0; i < nv; i++) vgrid[i] = toks[i+1].atoreal();
+      end else if (toks[0] == "freq") begin
+        int b, c;
+        b = toks[1].atoi();
+        c = toks[2].atoi();
+        if (toks.size() != nv + 3) $fatal(1, "logic_standin: %s: bad line '%s'", file, line);
+        for (int i = 0; i < nv; i++) ftab[b][c][i] = toks[i+3].atoreal();
+        has_row[b][c] = 1'b1;
+      end else if (toks[0] == "amp") begin
+        margin[toks[1].atoi()] = toks[2].atoreal();
+      end
+    end
+    $fclose(fd);
+    lowest = 16;
+    for (int c = 15; c >= 1; c--) if (margin[c] > 0.0) lowest = c;
+    a_start = lowest;
+    a_amp = lowest;
+    use_table = 1'b1;
+  endtask
+
+  function automatic real row_at(input int b, input int c, input real v);
+    int i;
+    i = 0;
+    while (i < nv - 2 && v > vgrid[i+1]) i++;
+    return ftab[b][c][i] + (ftab[b][c][i+1] - ftab[b][c][i]) * (v - vgrid[i]) / (vgrid[i+1] - vgrid[i]);
+  endfunction
+
+  function automatic real f_table(input int b, input int c, input real v);
+    int lo, hi;
+    lo = c;
+    hi = c;
+    while (lo >= 1 && !has_row[b][lo]) lo--;
+    while (hi <= 15 && !has_row[b][hi]) hi++;
+    if (lo < 1) return row_at(b, hi, v);
+    if (hi > 15 || lo == hi) return row_at(b, lo, v);
+    return row_at(b, lo, v) + (row_at(b, hi, v) - row_at(b, lo, v)) * (c - lo) / (hi - lo);
+  endfunction
 
   function automatic real fb(input int b);
     real ilo, ihi;
@@ -86,6 +168,7 @@ module logic_standin (
   endfunction
 
   function automatic real f_at(input int b, input int c, input real v);
+    if (use_table) return scale * f_table(b, c, v);
     return fb(b) * (1.0 + shift * (15 - c)) + kvco * (v - VMID);
   endfunction
 

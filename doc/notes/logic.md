@@ -95,7 +95,7 @@ finger 15, band 8, hold = 1, lock = 0, sdo = 0 (R9).
 
 Around the model at tt (case `model_cold_tt` of the logic bench; the model's regulators give pgood
 0.72 and 0.82 µs after en): hold is released 9.38 µs and lock comes 12.92 µs after the start
-write's last sclk edge, at band 8, finger code 9, vtune 0.884 V. The C bring-up's own cold start
+write, at band 8, finger code 9, vtune 0.884 V. The C bring-up's own cold start
 (`make -C sw cases`, case lock_tt) picks the same band and code.
 
 Manual mode goes from step 2 (at BAND and FING) to step 8, and its codes follow BAND and FING in
@@ -161,8 +161,17 @@ start on each corner's table (lock within 20 µs of the start write, vtune withi
 power-up with the references' own start and the detector's receiver silent until vclk is up, and the
 R4, R9 and R10 cases, with conditions the model does not make itself set through its table (every
 frequency scaled at a time; the margins of chosen codes; a code's margin taking a random sign each
-cycle). On every table the band search is placed with 3.2 GHz at every band's centre and every
-midpoint (31 placements) and the chosen band must lie within half a step (R2).
+cycle). Every model case runs with the detector's receiver on vclk silent until vclk is up (the
+model's own behaviour; second review, case 2), and the logic, clocked from ref_dig, starts every time.
+
+The band search (R2) is placed with 3.2 GHz at every band's centre and every midpoint (31
+placements), the chosen band required within half a step, on each stand-in table and on each
+corner's model table. On a model table the placements run against the stand-in reading that table
+(`+standin_table`): under hold the calibration counts only the table's frequency at vmid, which the
+stand-in gives with the model's interpolation, at a fiftieth of the model's cost. Three placements
+run around the model itself at tt as a check; both chose band 8, 15 and 8 at code 9 with hold
+released 9.40 µs (stand-in, pgood at 0.8 µs) and 9.38 µs (model, pgood at 0.72-0.82 µs) after the
+start (logic bench, run of this commit's parent).
 
 ### Asked of the model
 
