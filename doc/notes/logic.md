@@ -168,10 +168,10 @@ The band search (R2) is placed with 3.2 GHz at every band's centre and every mid
 placements), the chosen band required within half a step, on each stand-in table and on each
 corner's model table. On a model table the placements run against the stand-in reading that table
 (`+standin_table`): under hold the calibration counts only the table's frequency at vmid, which the
-stand-in gives with the model's interpolation, in 0.04 s of CPU a placement against the model's 0.52 s. Three placements
-run around the model itself at tt as a check; both chose band 8, 15 and 8 at code 9 with hold
-released 9.40 µs (stand-in, pgood at 0.8 µs) and 9.38 µs (model, pgood at 0.72-0.82 µs) after the
-start (logic bench, run of this commit's parent).
+stand-in gives with the model's interpolation, in 0.04 s of CPU a placement against the model's 0.52
+s. Three placements run around the model itself at tt as a check; both chose band 8, 15 and 8 at
+code 9 with hold released 9.40 µs (stand-in, pgood at 0.8 µs) and 9.38 µs (model, pgood at 0.72-0.82
+µs) after the start (logic bench, run of this commit's parent).
 
 ### Asked of the model
 
