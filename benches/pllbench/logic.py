@@ -189,8 +189,30 @@ def read_cases():
     return standin, model, corners
 
 
+def edit_tables(folder, name, args):
+    """+m_edit=KEY*FACTOR in a model case: a copy of its table with that scalar scaled, in the run
+    folder (a condition set through the model's table, as the model reads it)."""
+    edits = [a[len("+m_edit="):] for a in args if a.startswith("+m_edit=")]
+    args = [a for a in args if not a.startswith("+m_edit=")]
+    if not edits:
+        return args
+    source = Path(next(a[len("+table="):] for a in args if a.startswith("+table=")))
+    lines = source.read_text().splitlines()
+    for edit in edits:
+        key, factor = edit.split("*")
+        rows = [i for i, line in enumerate(lines) if line.split()[:1] == [key]]
+        if len(rows) != 1:
+            raise SimulationFailed(f"{name}: {source.name} has {len(rows)} lines for '{key}'")
+        value = float(lines[rows[0]].split()[1]) * float(factor)
+        lines[rows[0]] = f"{key} {value:.6g}    # {edit}: the case's condition"
+    edited = folder / f"table_{name}.txt"
+    edited.write_text("\n".join(lines) + "\n")
+    return [a for a in args if not a.startswith("+table=")] + [f"+table={edited}"]
+
+
 def run_case(command, folder, name, args):
     """One case; returns the reasons it failed (none when it passed)."""
+    args = edit_tables(folder, name, args)
     status, output = run([*command, f"+case={name}", *args], folder, f"case_{name}.log", seconds=CASE_SECONDS)
     verdicts = re.findall(rf"^case {re.escape(name)}: (pass|FAIL: .*)$", output, flags=re.MULTILINE)
     if figures := re.search(rf"^figures {re.escape(name)}: (.*)$", output, flags=re.MULTILINE):

@@ -412,9 +412,10 @@ module tb_logic;
       fail($sformatf("the model holds %0.3f ns, not the %0.3f ns the case asks for", phase_error * 1e9, phase_ns));
     end
 `endif
-    $display("figures %s: band=%0d fing=%0d lock=%0d status=0x%02h status2=0x%02h lock_us=%0.3f cal_us=%0.3f vtune=%0.4f lock_falls=%0d recals=%0d",
+    $display("figures %s: band=%0d fing=%0d lock=%0d status=0x%02h status2=0x%02h lock_us=%0.3f cal_us=%0.3f vtune=%0.4f phase_ns=%0.3f lock_falls=%0d recals=%0d",
              case_name, band, fing, lock, status, status2,
-             t_lock >= 0 ? us(t_lock - t_start) : -1.0, t_cal >= 0 ? us(t_cal - t_start) : -1.0, vtune, lock_falls, recals);
+             t_lock >= 0 ? us(t_lock - t_start) : -1.0, t_cal >= 0 ? us(t_cal - t_start) : -1.0, vtune,
+             phase_error * 1e9, lock_falls, recals);
     if (errors == 0) $display("case %s: pass", case_name);
     $finish;
   end
