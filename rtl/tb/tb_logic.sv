@@ -19,7 +19,7 @@ module tb_logic;
   wire       pgood_osc, pgood_clk, amp_ok, vt_lo, vt_hi, wide, div8, ref_dig;
   real       vtune, phase_error, f_osc;
 
-  // the divided tap as the logic sees it: +div8_dead_at_us stops it there (a dead level shifter)
+  // the divided tap as the logic sees it (+div8_dead_at_us stops it here against the stand-in)
   logic div8_alive = 1'b1;
   wire  div8_in = div8 & div8_alive;
 
@@ -72,6 +72,7 @@ module tb_logic;
   int    expect_status = 0, status_mask = 8'hFC;   // every flag but lock and lol, unless asked
   int    expect_lol = -1, expect_lock_end = -1, expect_busy_write = -1;
   int    expect_recal = -1;
+  int    expect_vt_flag = -1;     // 1: vt_lo or vt_hi seen after the first lock
   real   vtune_window = -1.0;     // with lock: vtune within this of vmid (F3: 0.1 V)
   int    ctrl_extra = 0, calcfg = 0, place = -1, place_mid = -1;
   real   lock_us_max = 20.0, hold_us = 0.0, max_us = 80.0, reset_at_us = 3.0;
@@ -125,6 +126,8 @@ module tb_logic;
   always @(negedge lock) lock_falls++;
   always @(negedge hold) if (t_cal < 0) t_cal = $realtime;
   always @(posedge hold) if (t_cal >= 0) recals++;   // hold back on: a calibration again
+  int vt_flags = 0;
+  always @(posedge ref_dig) if (t_lock >= 0 && (vt_lo === 1'b1 || vt_hi === 1'b1)) vt_flags++;
   always @(fing) begin
     if (lock && fing < fing_last) fing_down_locked++;
     fing_last = fing;
@@ -254,6 +257,7 @@ module tb_logic;
     if (expect_fing_end >= 0 && fing != expect_fing_end) fail($sformatf("finger code %0d at the end, expected %0d", fing, expect_fing_end));
     if (fing_down_locked != 0) fail("the finger code stepped down while locked");
     if (expect_recal >= 0 && (recals > 0) != expect_recal[0]) fail($sformatf("%0d calibrations after the first", recals));
+    if (expect_vt_flag >= 0 && (vt_flags > 0) != expect_vt_flag[0]) fail($sformatf("vt_lo or vt_hi high in %0d cycles after lock", vt_flags));
   endtask
 
   task automatic cold();
@@ -303,6 +307,7 @@ module tb_logic;
     void'($value$plusargs("expect_busy_write=%d", expect_busy_write));
     void'($value$plusargs("ctrl=%h", ctrl_extra));
     void'($value$plusargs("expect_recal=%d", expect_recal));
+    void'($value$plusargs("expect_vt_flag=%d", expect_vt_flag));
     void'($value$plusargs("vtune_window=%f", vtune_window));
     void'($value$plusargs("calcfg=%h", calcfg));
     void'($value$plusargs("place=%d", place));
@@ -317,8 +322,17 @@ module tb_logic;
     void'($value$plusargs("div8_dead_at_us=%f", div8_dead_at_us));
     void'($value$plusargs("phase_ns=%f", phase_ns));
     void'($value$plusargs("m_amp=%s", m_amp));
+    // a dead divided clock: around the model its dividers stop (the detector gets no divided edge
+    // either); against the stand-in, div8 stops at the logic's input
     fork
-      begin #(div8_dead_at_us * 1us) div8_alive = 1'b0; end
+      begin
+        #(div8_dead_at_us * 1us);
+`ifdef PINCLOCK_MODEL
+        if (use_model) u_model.divider_dead = 1'b1;
+        else
+`endif
+        div8_alive = 1'b0;
+      end
     join_none
     #1ns;
     u_sti.active = !use_model;
