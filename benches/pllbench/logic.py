@@ -190,21 +190,35 @@ def read_cases():
 
 
 def edit_tables(folder, name, args):
-    """+m_edit=KEY*FACTOR in a model case: a copy of its table with that scalar scaled, in the run
-    folder (a condition set through the model's table, as the model reads it)."""
+    """Conditions set through the model's table, in a copy of it in the run folder:
+    +m_edit=KEY*FACTOR scales that scalar line; +m_phase_ns=X makes the pump's mismatch that holds
+    the divided edge X ns late (X > 0) or early at the detector: the locked loop balances
+    icp_snk (X + t_reset) = icp_src t_reset, so icp_src = icp_snk (1 + X / t_reset), or for an
+    early edge icp_snk = icp_src (1 - X / t_reset)."""
     edits = [a[len("+m_edit="):] for a in args if a.startswith("+m_edit=")]
-    args = [a for a in args if not a.startswith("+m_edit=")]
-    if not edits:
+    phase = [float(a[len("+m_phase_ns="):]) for a in args if a.startswith("+m_phase_ns=")]
+    args = [a for a in args if not a.startswith(("+m_edit=", "+m_phase_ns="))]
+    if not edits and not phase:
         return args
     source = Path(next(a[len("+table="):] for a in args if a.startswith("+table=")))
     lines = source.read_text().splitlines()
-    for edit in edits:
-        key, factor = edit.split("*")
+
+    def row(key):
         rows = [i for i, line in enumerate(lines) if line.split()[:1] == [key]]
         if len(rows) != 1:
             raise SimulationFailed(f"{name}: {source.name} has {len(rows)} lines for '{key}'")
-        value = float(lines[rows[0]].split()[1]) * float(factor)
-        lines[rows[0]] = f"{key} {value:.6g}    # {edit}: the case's condition"
+        return rows[0], float(lines[rows[0]].split()[1])
+
+    for edit in edits:
+        key, factor = edit.split("*")
+        i, value = row(key)
+        lines[i] = f"{key} {value * float(factor):.6g}    # {edit}: the case's condition"
+    for x in phase:
+        _, t_reset = row("t_reset")
+        key, other = ("icp_src", "icp_snk") if x > 0 else ("icp_snk", "icp_src")
+        i, _ = row(key)
+        _, base = row(other)
+        lines[i] = f"{key} {base * (1 + abs(x) * 1e-9 / t_reset):.6g}    # holds a {x} ns phase error: the case's condition"
     edited = folder / f"table_{name}.txt"
     edited.write_text("\n".join(lines) + "\n")
     return [a for a in args if not a.startswith("+table=")] + [f"+table={edited}"]

@@ -173,20 +173,32 @@ s. Three placements run around the model itself at tt as a check; both chose ban
 code 9 with hold released 9.40 µs (stand-in, pgood at 0.8 µs) and 9.38 µs (model, pgood at 0.72-0.82
 µs) after the start (logic bench, run of this commit's parent).
 
-### Asked of the model
+### Conditions set through the model
 
-- `+phase_ns=X`: the loop settles with the divided edge X ns after the reference edge at the
-  detector (a constant leakage into vtune does it). The cases `model_r4_locked_plus_0p9` and
-  `model_r4_locked_minus_0p9` read the phase error while locked and fail until the model holds it.
-- A dead divided clock inside the model (the divider stops, so the detector gets no divided edge);
-  the bench now stops div8 only at the logic's input.
-- The model's checks now allow the lock detector's latency (8 cycles; model/pinclock_checks.sv),
-  and its pump limits vtune: the drift and reference-lost cases pass around it.
+The bench sets what the model does not make itself through its table or its variables:
+
+- a static phase error (R4, ±0.9 ns and 1.1 ns): a copy of the table with the pump's mismatch that
+  holds it, icp_src = icp_snk (1 + X / t_reset) for a late divided edge (the locked loop balances
+  icp_snk (X + t_reset) = icp_src t_reset), and the mirror for an early one; the case checks that
+  the model holds X within 0.1 ns (0.900 and -0.900 ns at tt);
+- a dead divided clock: the model's `divider_dead`, so the detector gets no divided edge either;
+- frequency drift: every frequency of the table scaled at a time (±5% while locked);
+- the amplitude: the margins of chosen codes (none clears, only 15 clears), or a code's margin
+  taking a random sign at each reference edge (chatter);
+- the regulators' references: ready at once (F15) in every case;
+- the pump's limits: the tt table's pump gives out at 0.3 and 1.5 V (v_pump_lo, v_pump_hi), the
+  window comparators' own levels, so vtune hardly passes them and vt_lo, vt_hi (strict
+  comparisons) barely flag; the two rail cases widen the pump's range to 0.18-1.65 V. Where the
+  pump's compliance really ends at the window's levels, a loop pinned at a rail is caught by wide
+  and the count, not by the window comparators.
 
 ## Open
 
-- The logic bench's row fails (pending pinclock:spec:logic_bench): the two ±0.9 ns cases around the
-  model, and the C bring-up's cold starts at the corners whose model tables are not in yet.
+- The logic bench's row fails (pending pinclock:spec:logic_bench): the C bring-up's cold starts at
+  the corners whose model tables are not in yet.
+- The detector's wide threshold is 0.87-0.89 ns at ff_cold and 1.12-1.17 ns at the ss corners (the
+  edge-path notes): once those corners' model tables carry it, the +0.9 ns case fails at ff_cold
+  and the 1.1 ns case at ss_hot and ss_cold, as design review R4 asks them to show.
 - The tables of ss_hot, ss_cold and ff_cold for the model are not in tests/cases yet; the bench
   places the band search on each as it appears.
 - pgood: the sequence does not watch pgood after it starts; a regulator that drops out while locked
