@@ -269,9 +269,14 @@ def logic(vdd):
     start = cpu_s()
     if os.environ.get("LOGIC_PART") == "standin":
         misses, runs = [], [("standin", [build_bench(folder, files, False)], standin)]
+        print(f"cpu_build_standin_s = {cpu_s() - start:.1f}")
     else:
         misses = synth(folder, files) + lint(folder, files) + reset_test(folder, files)
+        print(f"cpu_synth_lint_reset_s = {cpu_s() - start:.1f}")
+        start = cpu_s()
         runs = [("standin", [build_bench(folder, files, False)], standin)]
+        print(f"cpu_build_standin_s = {cpu_s() - start:.1f}")
+        start = cpu_s()
         if all(f.exists() for f in MODEL_FILES):
             runs.append(("model", [build_bench(folder, files, True)], model))
             if "tt" not in corners:
@@ -279,8 +284,10 @@ def logic(vdd):
         else:
             missing = ", ".join(f.name for f in MODEL_FILES if not f.exists())
             misses.append(f"model: not merged ({missing} missing): no case around it ran")
+        print(f"cpu_build_model_s = {cpu_s() - start:.1f}")
+        start = cpu_s()
         misses += bringup(folder)
-    print(f"cpu_checks_and_builds_s = {cpu_s() - start:.1f}")
+        print(f"cpu_bringup_s = {cpu_s() - start:.1f}")
     print(f"model_tables = {len(corners)}")
     total = failed = 0
     for part, command, cases in runs:
