@@ -171,7 +171,7 @@ corner's model table. On a model table the placements run against the stand-in r
 stand-in gives with the model's interpolation, in 0.04 s of CPU a placement against the model's 0.52
 s. Three placements run around the model itself at tt as a check; both chose band 8, 15 and 8 at
 code 9 with hold released 9.40 µs (stand-in, pgood at 0.8 µs) and 9.38 µs (model, pgood at 0.72-0.82
-µs) after the start (logic bench, run of this commit's parent).
+µs) after the start (the logic bench, run on commit e3ee956).
 
 ### Conditions set through the model
 
@@ -191,6 +191,20 @@ The bench sets what the model does not make itself through its table or its vari
   comparisons) barely flag; the two rail cases widen the pump's range to 0.18-1.65 V. Where the
   pump's compliance really ends at the window's levels, a loop pinned at a rail is caught by wide
   and the count, not by the window comparators.
+
+## Cost
+
+Design review R12 gives the logic bench 2 CPU-minutes, once. Run on commit e3ee956 with the
+machine's load average near 4.6 (other work on its 8 cores; CPU time from getrusage grows with the
+load, per the tool notes), `SIGNOFF_DIR=build/logic2 python3 benches/pll.py logic` took 1.77
+CPU-minutes: Yosys, lint and the reset test 2.2 s; the stand-in's Verilator build 20.2 s; the
+model's build 28.6 s; the C bring-up's build and its 10 cases 22.6 s; 192 cases against the
+stand-in 9.7 s; 16 cases around the model 22.9 s. `signoff sim signoff/pinclock.toml logic` on
+the same commit, load near 3.9: 1.99 CPU-minutes. Each further corner table adds about 12 s (31
+placements on the stand-in, four cases around the model, the bring-up's cold start), so with all
+four tables the bench will pass 2 minutes unless the model's 25 ps tick gets cheaper. The logic
+fault's own test (`make logic-standin`, clean and faulty) took 58 s of wall time for
+`signoff run signoff/pinclock.toml --only faults`.
 
 ## Open
 
