@@ -196,15 +196,15 @@ The bench sets what the model does not make itself through its table or its vari
 
 Design review R12 gives the logic bench 2 CPU-minutes, once. Run on commit 6c920ed with the
 machine's load average near 4.6 (other work on its 8 cores; CPU time from getrusage grows with the
-load, per the tool notes), `SIGNOFF_DIR=build/logic2 python3 benches/pll.py logic` took 1.77
-CPU-minutes: Yosys, lint and the reset test 2.2 s; the stand-in's Verilator build 20.2 s; the
-model's build 28.6 s; the C bring-up's build and its 10 cases 22.6 s; 192 cases against the
-stand-in 9.7 s; 16 cases around the model 22.9 s. `signoff sim signoff/pinclock.toml logic` on
-commit e3ee956 (the same bench but for these prints), load near 3.9: 1.99 CPU-minutes. Each further corner table adds about 12 s (31
-placements on the stand-in, four cases around the model, the bring-up's cold start), so with all
-four tables the bench will pass 2 minutes unless the model's 25 ps tick gets cheaper. The logic
-fault's own test (`make logic-standin`, clean and faulty) took 58 s of wall time for
-`signoff run signoff/pinclock.toml --only faults`.
+load, per the tool notes), `SIGNOFF_VDD=1.8 SIGNOFF_DIR=build/logic2 python3 benches/pll.py logic`
+took 1.77 CPU-minutes: Yosys, lint and the reset test 2.2 s; the stand-in's Verilator build 20.2 s;
+the model's build 28.6 s; the C bring-up's build and its 10 cases 22.6 s; 188 cases against the
+stand-in 9.7 s; 20 cases around the model 22.9 s. `signoff sim signoff/pinclock.toml logic` on
+commit e3ee956 (the same bench but for these prints), load near 3.9: 1.99 CPU-minutes. Each further
+corner table adds about 12 s (31 placements on the stand-in, four cases around the model, the bring-
+up's cold start), so with all four tables the bench will pass 2 minutes unless the model's 25 ps
+tick gets cheaper. The logic fault's own test (`make logic-standin`, clean and faulty) took 58 s of
+wall time for `signoff run signoff/pinclock.toml --only faults`.
 
 ## Open
 
