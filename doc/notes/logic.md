@@ -201,10 +201,10 @@ took 1.77 CPU-minutes: Yosys, lint and the reset test 2.2 s; the stand-in's Veri
 the model's build 28.6 s; the C bring-up's build and its 10 cases 22.6 s; 188 cases against the
 stand-in 9.7 s; 20 cases around the model 22.9 s. `signoff sim signoff/pinclock.toml logic` on
 commit e3ee956 (the same bench but for these prints), load near 3.9: 1.99 CPU-minutes. Each further
-corner table adds about 12 s (31 placements on the stand-in, four cases around the model, the bring-
-up's cold start), so with all four tables the bench will pass 2 minutes unless the model's 25 ps
-tick gets cheaper. The logic fault's own test (`make logic-standin`, clean and faulty) took 58 s of
-wall time for `signoff run signoff/pinclock.toml --only faults`.
+corner table adds about 12 s (31 placements on the stand-in, four cases around the model, the
+bring-up's cold start), so with all four tables the bench will pass 2 minutes unless the model's 25
+ps tick gets cheaper. The logic fault's own test (`make logic-standin`, clean and faulty) took 58 s
+of wall time for `signoff run signoff/pinclock.toml --only faults`.
 
 ## Open
 
