@@ -12,7 +12,7 @@ Benches). Each part adds to one figure, `failures`, and prints what failed by na
             placed at every band's centre and every midpoint (design review R2) on each stand-in
             table and on each corner's model table (read by the stand-in; three placements around
             the model itself)
-  bringup   the C bring-up's failures, from the model group's target (make -C sw cases); while
+  bringup   the C bring-up's failures, from the bring-up's own target (make -C sw cases); while
             it is absent it counts as one failure, never as a pass (the model's own assertions
             are counted in each case around the model)
 
@@ -241,7 +241,7 @@ def run_case(command, folder, name, args):
 
 
 def bringup(folder):
-    """The C bring-up's cases against the RTL and the model (the model group's target, `make -C sw
+    """The C bring-up's cases against the RTL and the model (the bring-up's own target, `make -C sw
     cases`, which prints `failures = N` and the cases that failed); a missing target, a build that
     fails or a run without its count is a failure, never a pass."""
     if not (ROOT / "sw" / "Makefile").exists():
