@@ -3,7 +3,10 @@
 * vout = vout_v (1.40 V) from vdd; vbn = gate of the unit mirror device (nfet_01v8 w=2 l=1) at 20 uA;
 * en = 1 (0/vdd) turns the pass on; pgood = 1 once vout is above about 95% of vout_v; pgood swings
 * 0/vout (1.40 V high, read as 1 by a vdd-domain input).
-* The reference and vbn run whenever vdd is up; en gates only the output.
+* The reference and vbn run whenever vdd is up; en gates only the output. Fast start: while vout is
+* below the pgood threshold (pgb high), a replica of the vbn branch charges the reference filter and a
+* capacitor under the divider makes it flat, so vout settles within 1% about 0.5-0.9 us after vdd
+* passes 1.6 V with en raised 0.1 us later (benches/unit/ldo_start.sp).
 * Loop: error amplifier with a lag network (DC gain, flat mid band), native follower driving the pass
 * gate, 1.84 nF on the output as the dominant pole; cff makes the divider flat at high frequency.
 .subckt ldo vdd vss vout vbn en pgood vout_v=1.40
@@ -18,10 +21,23 @@ xrb sr vss vss sky130_fd_pr__res_high_po w=1.41 l=35
 * mirror: lvt keeps pg >= 0.85 V at ss_cold (|Vth| <= 0.67 V); l=4 for output resistance (line)
 xmpa pg pg vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=4 m=11
 xmpb vbn pg vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=4 m=11
-* start-up: gate on vref, which lags vbn by the filter: from power-up until vref has charged it feeds
-* about 1 uA into vbn (Vsg = pg = 1.0..1.3 V), whatever vbn does; running, Vsg = pg - vref =
-* 0.1..0.37 V against |Vth| >= 0.45 V (l = 2, body at vdd): well below 0.1% of the core current
-xmsu vbn vref pg vdd sky130_fd_pr__pfet_01v8_lvt w=0.5 l=2
+* start-up: su is high while vbn is low and pulls pg down, so the mirror feeds vbn once vdd passes
+* 1.2..1.4 V at ss_cold (one PMOS and one NMOS threshold); running, the sensor holds su at 0.05 V
+* against the pull-up and xmsu is off (below 1e-21 A at every corner)
+xmsu pg su vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=1
+* sensor on vbn, a quarter unit: su falls once the core carries 4..8 uA
+xmss su vbn vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=1
+* pull-up: l = 8, 1.0..2.0 uA over the corners
+xmsp su vss vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=8
+
+* --- fast start: a replica of the vbn branch (2 units, 26..40 uA) charges the filter capacitor ---
+* its mirror device and diode have the unit's geometry, so vrep = vbn and the switch leaves vref where
+* the filter holds it: 9.8 pF * 0.85 V / 26 uA = 0.32 us at ss_cold
+xmpr vrep pg vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=4 m=22
+xmnr vrep vrep vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 m=2
+* switch: native, gate pgb: on (Vgs 0.8 V) while vout is below the pgood threshold and en = 0;
+* off in regulation (pgb 0.1 V, Vgs -0.75 V), so the filter alone sets vref and its noise (R8)
+xmsw vrep pgb vref vss sky130_fd_pr__nfet_03v3_nvt w=1 l=0.5
 
 * --- reference filter: 1.0 Mohm * 9.8 pF = 16 kHz, a decade below the 0.3 MHz noise band ---
 xrf vbn vref vss sky130_fd_pr__res_high_po w=0.35 l=1000
@@ -61,6 +77,12 @@ xr1 vout tap vss sky130_fd_pr__res_high_po w=1.41 l={173.205*(vout_v/0.7612-1)-1
 xr2 tap fb vss sky130_fd_pr__res_high_po w=1.41 l=8.408
 * r3: 230.7 ohm/um * 173.2 um = 40 kohm
 xr3 fb vss vss sky130_fd_pr__res_high_po w=1.41 l=172
+* start compensation: while pgb is high, cb = 6.1 pF from fb to vss makes the divider flat at its dc
+* ratio, cff/(cff + cb + 0.8 pF) = 0.544, so vout rises straight to 1.40 V; without it fb follows vout
+* 0.91:1 through cff and vout creeps the last 40% with r1 * cff = 0.28 us. Disconnected in regulation
+* (its bottom plate floats on the switch), so the loop and the rejection below are unchanged
+xcb fb cbn sky130_fd_pr__cap_mim_m3_1 w=55 l=55
+xscb cbn pgb vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15
 * cff = 8.2 pF: the divider is flat above 0.6 MHz, which removes the pole of fb (18 kohm with the
 * 0.5 pF of the wide input device) and lowers the amplifier's noise gain from 1.84 to 1
 xcff vout fb sky130_fd_pr__cap_mim_m3_1 w=64 l=64

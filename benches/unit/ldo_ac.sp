@@ -87,5 +87,6 @@ meas ac psrr_3mhz_10ma_db find ps at=3e6
 meas ac psrr_10mhz_10ma_db find ps at=10e6
 meas ac psrr_50mhz_10ma_db find ps at=50e6
 meas ac psrr_worst_10ma_db max ps from=1e6 to=50e6
+shell python3 $ROOT/benches/unit/ldo_cpu.py
 .endc
 .end

@@ -72,5 +72,6 @@ let pgood_off_v = v(pgood)
 let ioff_ua = -i(vdd)*1e6
 let pass_off_ua = 1e6*@m.xdut.xmp.msky130_fd_pr__pfet_01v8[id]
 print vout_off_mv pgood_off_v ioff_ua pass_off_ua
+shell python3 $ROOT/benches/unit/ldo_cpu.py
 .endc
 .end

@@ -34,5 +34,6 @@ print noise_max_10ma_nv noise_300k_10ma_nv noise_10m_10ma_nv
 setplot noise4
 let noise_rms_10ma_uv = onoise_total*1e6
 print noise_rms_10ma_uv
+shell python3 $ROOT/benches/unit/ldo_cpu.py
 .endc
 .end

@@ -64,13 +64,13 @@ alterparam v0=0
 alterparam istep=0
 alterparam rl=140
 reset
-tran 2n 60u
+tran 1n 6u
 meas tran tvdd when v(vdd)=1.6 rise=1
 meas tran tpg when v(pgood)=0.7 rise=1
-meas tran powerup_vout_20us_v find v(vout) at=20u
-meas tran powerup_vout_60us_v find v(vout) at=60u
+meas tran powerup_vout_3us_v find v(vout) at=3u
+meas tran powerup_vout_6us_v find v(vout) at=6u
 let powerup_pgood_us = (tpg - tvdd)*1e6
-print powerup_pgood_us powerup_vout_20us_v powerup_vout_60us_v
+print powerup_pgood_us powerup_vout_3us_v powerup_vout_6us_v
 * 5: shut-down: en falls at 0.2 us from the operating point, 1.4 kohm load
 alterparam v0=1
 alterparam e0=1
@@ -85,5 +85,6 @@ let shutdown_pgood_us = (tpgoff - 0.2u)*1e6
 let shutdown_vout_100mv_us = (toff - 0.2u)*1e6
 let shutdown_vout_5us_mv = 1000*vo5
 print shutdown_pgood_us shutdown_vout_100mv_us shutdown_vout_5us_mv
+shell python3 $ROOT/benches/unit/ldo_cpu.py
 .endc
 .end

@@ -117,13 +117,38 @@ benches, which is not committed; the benches are in benches/unit/.
     ss_hot, 1.95 V (line 203 mV/V, vout +3.9%); a regular l=0.15 did not start ss_cold. Fix: lvt w=0.5 l=2
     gated by the filtered vref.
 12. Filter bypass (pfet on en, then nfet on the comparator output) dumped the discharged filter capacitor
-    into vbn at power-up and stalled the core at ss_cold for 5-25 us. Fix: no bypass; the power-up time
-    to pgood (26-43 us) is now the filter's, see Open problems.
+    into vbn at power-up and stalled the core at ss_cold for 5-25 us. Fix then: no bypass, and 26-43 us
+    to pgood at power-up; since replaced by the fast start of items 15-18, which never loads vbn.
 13. pgood high during power-up: the comparator output floats before the core runs, and the inverter's
     output followed vdd through its well. Fix: inverter pull-up from vout, own well.
 14. pgood dropped during the 1 -> 10 mA step and rose at 83% of vout during start-up: above 0.6 MHz the
     tap follows vout one for one (feed-forward capacitor), so the comparator sees 1.8 times the droop.
     Fix: the discharge nfet's 0.62 pF gate loads the comparator (6 V/us).
+15. Power-up 26-43 us to pgood (first-cut review F15): the 1 Mohm, 9.8 pF reference filter charged from
+    vbn with its own time constant. A first fast start (a one-unit replica of the vbn branch tied to vref
+    by a native switch on the comparator output) gave pgood 1.96 us after vdd passed 1.6 V at ss_cold
+    (1 us ramp, 10 mA), against 1.5 us: three causes, found one by one in the runs below.
+16. The start-up pfet (from the mirror gate pg into vbn, gate on vref) needed two PMOS thresholds of
+    supply: during a 10 us ramp at ss_cold vbn stayed at 0.56 V (0.84 V running) until vdd reached
+    1.7 V. An nfet
+    from pg into vbn, gated by a sensor on vbn, did no better: its source sat on vbn and the body effect
+    kept it off. Fix: the nfet pulls pg to vss (the mirror then feeds vbn once vdd passes 1.2-1.4 V).
+17. The replica's switch on the comparator output could not close faster than that node rises (3.6 uA
+    into the discharge nfet's 0.62 pF). A pfet switch gated by pgood did not close at all at ss_cold:
+    before the core runs pgood floats at 0.3 V and the pfet had 0.5 V against a 0.67 V threshold.
+    Fix: native nfet on the comparator output, replica of two units (vref charged in about 0.3 us).
+18. After the reference was fast, vout still crept the last 40% of its rise for about 0.5 us: through
+    the 8.2 pF across the top of the divider, fb follows vout 0.91:1 at high frequency against a dc
+    ratio of 0.544, so the loop first sets vout to 0.83 V and the rest follows r1 * cff = 0.28 us. A wider
+    pass (1500 and 2000 um) was tried first on the wrong diagnosis and changed nothing. Halving the
+    divider's resistors halved that time but moved the divider's corner to 1.2 MHz, and the rejection at
+    1 MHz fell from -43 to -32 dB (ss_hot, 10 mA); dropped. A second, low-resistance divider switched in
+    at fb during the start (lvt switches at fb's level, gated by the comparator output) latched vout at
+    vdd (1.73 V, tt): the switches' resistance followed the comparator output, which follows vout, so
+    the divider's ratio fell as vout rose; dropped. Fix: while the comparator output is high, an nfet
+    connects 6.1 pF from fb to vss, which makes the divider flat at its dc ratio; it moves no dc level,
+    so nothing can latch, and it hangs on an open switch in regulation. pgood now comes 0.76-1.18 us
+    after vdd passes 1.6 V over the four corners (`signoff sim build/ldo.toml unit_ldo_start`).
 
 ## The CML clock path: tank_buf, div_cml2, cml2cmos
 
