@@ -9,35 +9,38 @@
 * passes 1.6 V with en raised 0.1 us later (benches/unit/ldo_start.sp).
 * Loop: error amplifier with a lag network (DC gain, flat mid band), native follower driving the pass
 * gate, 1.84 nF on the output as the dominant pole; cff makes the divider flat at high frequency.
+* Junctions: every MOS device carries ad/as/pd/ps, w * 0.29 um and 2 * (w + 0.29) um for a single
+* device; a device with m > 1 is laid out as fingers sharing their diffusions, half a strip a finger,
+* w * 0.145 um and w + 0.29 um. Wire loads (estimates until drawn) at the end, on the fast nodes.
 .subckt ldo vdd vss vout vbn en pgood vout_v=1.40
 
 * --- reference core: beta multiplier; xmn1 is the vbn unit device itself ---
 * unit device: 20 uA at tt (K = 8, RB = 8.35 kohm: dVgs = 0.164 V across RB)
-xmn1 vbn vbn vss vss sky130_fd_pr__nfet_01v8 w=2 l=1
+xmn1 vbn vbn vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 * K = 8 units: dVgs = Vov1*(1 - 1/sqrt(8)) = 0.65*Vov1
-xmn2 pg vbn sr vss sky130_fd_pr__nfet_01v8 w=2 l=1 m=8
+xmn2 pg vbn sr vss sky130_fd_pr__nfet_01v8 w=2 l=1 m=8 ad=0.29 as=0.29 pd=2.29 ps=2.29
 * RB: 230.7 ohm/um * (35 + 0.25) um + 221 ohm head = 8.35 kohm
 xrb sr vss vss sky130_fd_pr__res_high_po w=1.41 l=35
 * mirror: lvt keeps pg >= 0.85 V at ss_cold (|Vth| <= 0.67 V); l=4 for output resistance (line)
-xmpa pg pg vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=4 m=11
-xmpb vbn pg vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=4 m=11
+xmpa pg pg vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=4 m=11 ad=0.58 as=0.58 pd=4.29 ps=4.29
+xmpb vbn pg vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=4 m=11 ad=0.58 as=0.58 pd=4.29 ps=4.29
 * start-up: su is high while vbn is low and pulls pg down, so the mirror feeds vbn once vdd passes
 * 1.2..1.4 V at ss_cold (one PMOS and one NMOS threshold); running, the sensor holds su at 0.05 V
 * against the pull-up and xmsu is off (below 1e-21 A at every corner)
-xmsu pg su vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=1
+xmsu pg su vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
 * sensor on vbn, a quarter unit: su falls once the core carries 4..8 uA
-xmss su vbn vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=1
+xmss su vbn vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
 * pull-up: l = 8, 1.0..2.0 uA over the corners
-xmsp su vss vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=8
+xmsp su vss vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=8 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 * --- fast start: a replica of the vbn branch (2 units, 26..40 uA) charges the filter capacitor ---
 * its mirror device and diode have the unit's geometry, so vrep = vbn and the switch leaves vref where
 * the filter holds it: 9.8 pF * 0.85 V / 26 uA = 0.32 us at ss_cold
-xmpr vrep pg vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=4 m=22
-xmnr vrep vrep vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 m=2
+xmpr vrep pg vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=4 m=22 ad=0.58 as=0.58 pd=4.29 ps=4.29
+xmnr vrep vrep vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 m=2 ad=0.29 as=0.29 pd=2.29 ps=2.29
 * switch: native, gate pgb: on (Vgs 0.8 V) while vout is below the pgood threshold and en = 0;
 * off in regulation (pgb 0.1 V, Vgs -0.75 V), so the filter alone sets vref and its noise (R8)
-xmsw vrep pgb vref vss sky130_fd_pr__nfet_03v3_nvt w=1 l=0.5
+xmsw vrep pgb vref vss sky130_fd_pr__nfet_03v3_nvt w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * --- reference filter: 1.0 Mohm * 9.8 pF = 16 kHz, a decade below the 0.3 MHz noise band ---
 xrf vbn vref vss sky130_fd_pr__res_high_po w=0.35 l=1000
@@ -46,13 +49,14 @@ xcf vref vss sky130_fd_pr__cap_mim_m3_1 w=70 l=70
 * --- error amplifier: one-unit tail (18 uA at tt), NMOS pair with a mirror load ---
 * fb side 11 times wider: in weak inversion fb settles n*kT/q*ln(11) = 0.11 V below vref, a
 * PTAT step that cancels the +0.26 mV/K of vbn (unit device above its zero-TC current)
-xmea da fb tail vss sky130_fd_pr__nfet_01v8_lvt w=10 l=1 m=11
-xmeb ea vref tail vss sky130_fd_pr__nfet_01v8_lvt w=10 l=1
-* mirror: small (w=2 l=2) so its pole stays above 100 MHz
-xmed da da vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=2
-xmeo ea da vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=2
+xmea da fb tail vss sky130_fd_pr__nfet_01v8_lvt w=10 l=1 m=11 ad=1.45 as=1.45 pd=10.29 ps=10.29
+xmeb ea vref tail vss sky130_fd_pr__nfet_01v8_lvt w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
+* mirror: short (w=1.5 l=0.75) so that its pole stays near 100 MHz with the 11 drains of xmea on da;
+* its offset (fb regulates 5 mV lower than with l = 2) is in the divider below
+xmed da da vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1.5 l=0.75 ad=0.435 as=0.435 pd=3.58 ps=3.58
+xmeo ea da vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1.5 l=0.75 ad=0.435 as=0.435 pd=3.58 ps=3.58
 * tail: one unit on vbn (18 uA at tt: 0.28 V across it)
-xmet tail vbn vss vss sky130_fd_pr__nfet_01v8 w=2 l=1
+xmet tail vbn vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 * lag network to vdd: mid-band gain Gm*Rz = 0.19 mS * 35.6 kohm = 6.6, zero at 1/(2 pi Rz Cz) =
 * 1/(2 pi 35.6 kohm 4.05 pF) = 1.1 MHz; tied to vdd so that ea follows the supply
 xrz ea zc vss sky130_fd_pr__res_high_po w=0.35 l=35
@@ -60,21 +64,21 @@ xcz zc vdd sky130_fd_pr__cap_mim_m3_1 w=45 l=45
 
 * --- gate buffer: native follower (Vgs = -0.2..+0.1 V), so ea stays inside 0.45..1.6 V while gp
 * spans 0.5 V (ss_cold, 10 mA) to 1.6 V (no load); 40 um so that gp reaches vdd - 0.1 V at no load
-xmf vdd ea gp vss sky130_fd_pr__nfet_03v3_nvt w=10 l=0.5 m=4
+xmf vdd ea gp vss sky130_fd_pr__nfet_03v3_nvt w=10 l=0.5 m=4 ad=1.45 as=1.45 pd=10.29 ps=10.29
 * 60 uA (3 units): gm = 1.25 mS against 0.95 pF of pass gate plus wiring, pole above 100 MHz
-xmfs gp vbn vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 m=3
+xmfs gp vbn vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 m=3 ad=0.29 as=0.29 pd=2.29 ps=2.29
 
 * --- pass and output capacitor ---
 * W = 1000 um: 10 mA at ss_cold, vdd = 1.695 V with gp = 0.53 V; Vds = 0.30 V > Vdsat = 0.20 V
-xmp vout gp vdd vdd sky130_fd_pr__pfet_01v8 w=5 l=0.15 m=200
+xmp vout gp vdd vdd sky130_fd_pr__pfet_01v8 w=5 l=0.15 m=200 ad=0.725 as=0.725 pd=5.29 ps=5.29
 * MOS capacitor: 7.7 fF/um2 * 238000 um2 = 1.84 nF at 1.4 V, the dominant pole
-xco vss vout vss vss sky130_fd_pr__nfet_01v8 w=20 l=10 m=1190
+xco vss vout vss vss sky130_fd_pr__nfet_01v8 w=20 l=10 m=1190 ad=2.9 as=2.9 pd=20.29 ps=20.29
 
 * --- divider: vout - r1 - tap - r2 - fb - r3 - vss, 19 uA; each resistor is 230.7 ohm per um of
-* (l + 1.205 um), the 1.205 um being the ends; fb = 0.7612 V at vout = 1.40 V; r1 follows vout_v
-xr1 vout tap vss sky130_fd_pr__res_high_po w=1.41 l={173.205*(vout_v/0.7612-1)-10.818}
-* r2 = 5.55% of r3: tap sits 5.55% above fb, which sets the pgood threshold near 95% of vout
-xr2 tap fb vss sky130_fd_pr__res_high_po w=1.41 l=8.408
+* (l + 1.205 um), the 1.205 um being the ends; fb = 0.7561 V at vout = 1.40 V; r1 follows vout_v
+xr1 vout tap vss sky130_fd_pr__res_high_po w=1.41 l={173.205*(vout_v/0.7561-1)-11.685}
+* r2 = 6.05% of r3: tap sits 6.05% above fb, which sets the pgood threshold near 95% of vout
+xr2 tap fb vss sky130_fd_pr__res_high_po w=1.41 l=9.275
 * r3: 230.7 ohm/um * 173.2 um = 40 kohm
 xr3 fb vss vss sky130_fd_pr__res_high_po w=1.41 l=172
 * start compensation: while pgb is high, cb = 6.1 pF from fb to vss makes the divider flat at its dc
@@ -82,32 +86,38 @@ xr3 fb vss vss sky130_fd_pr__res_high_po w=1.41 l=172
 * 0.91:1 through cff and vout creeps the last 40% with r1 * cff = 0.28 us. Disconnected in regulation
 * (its bottom plate floats on the switch), so the loop and the rejection below are unchanged
 xcb fb cbn sky130_fd_pr__cap_mim_m3_1 w=55 l=55
-xscb cbn pgb vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15
+xscb cbn pgb vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 * cff = 8.2 pF: the divider is flat above 0.6 MHz, which removes the pole of fb (18 kohm with the
 * 0.5 pF of the wide input device) and lowers the amplifier's noise gain from 1.84 to 1
 xcff vout fb sky130_fd_pr__cap_mim_m3_1 w=64 l=64
-* supply feed-forward: 0.29 pF from vdd against the 9.0 pF at fb puts 3.2% of the ripple on fb; the
+* supply feed-forward: 0.30 pF from vdd against the 9.0 pF at fb puts 3.3% of the ripple on fb; the
 * loop then cancels what the pass lets through, (1 + gds/gm of the pass - follower gain)/(mid-band
-* gain * follower gain) = 0.25/(6.6 * 0.9) = 4% by estimate, 3.2% best in simulation over the
-* corners; 1-10 MHz rejection goes from -27..-32 dB to below -40 dB
-xck vdd fb sky130_fd_pr__cap_mim_m3_1 w=12 l=12
+* gain * follower gain) = 0.25/(6.6 * 0.9) = 4% by estimate, 3.3% best in simulation over the
+* corners (w = 11.6..12.6 swept); 1-10 MHz rejection goes from -27..-32 dB to -39..-62 dB
+xck vdd fb sky130_fd_pr__cap_mim_m3_1 w=12.2 l=12.2
 
 * --- power good: tap against the Vgs of xmcn (w=2 l=3 at 3.6 uA, 0.55 of xmn1's current per square,
 * 0.11 V below vbn), which stays within 1% of fb's level over the corners, so pgood trips 4.2 to 5.6%
 * below vout ---
-xmcn pgb tap vss vss sky130_fd_pr__nfet_01v8 w=2 l=3
+xmcn pgb tap vss vss sky130_fd_pr__nfet_01v8 w=2 l=3 ad=0.58 as=0.58 pd=4.58 ps=4.58
 * 2/11 of the core current, 3.6 uA
-xmcp pgb pg vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=4 m=2
+xmcp pgb pg vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=4 m=2 ad=0.58 as=0.58 pd=4.29 ps=4.29
 * output stage from vout (own well): pgood cannot rise while vout is low, even before the core
 * has started (pgb undefined); its high level is vout
-xmin pgood pgb vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15
-xmip pgood pgb vout vout sky130_fd_pr__pfet_01v8 w=1 l=0.15
+xmin pgood pgb vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xmip pgood pgb vout vout sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * --- enable and discharge ---
 * en = 0: ea to vdd, the follower lifts gp to within 0.12 V of vdd, pass off (3 uA of leakage at ss_hot)
-xmen ea en vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15
+xmen ea en vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 * pgb = 1 (vout below the pgood threshold): 0.1 mA pulls vout to 0 once en = 0, against the pass
 * leakage (3 uA at ss_hot); its 0.62 pF gate is the comparator's load: pgb moves at 3.6 uA / 0.62 pF
 * = 6 V/us, so pgood ignores the 0.1 us droop of a 9 mA load step and rises once vout has settled
-xmdn vout pgb vss vss sky130_fd_pr__nfet_01v8 w=9 l=9
+xmdn vout pgb vss vss sky130_fd_pr__nfet_01v8 w=9 l=9 ad=2.61 as=2.61 pd=18.58 ps=18.58
+
+* --- wire loads, estimates until drawn: the pass gate's bus along 200 fingers, the amplifier's nodes ---
+cwgp gp vss 20f
+cwea ea vss 5f
+cwda da vss 5f
+cwtail tail vss 5f
 .ends ldo

@@ -1,4 +1,5 @@
-* ldo unit bench, ac: supply rejection at 1, 3, 10, 50 MHz; loop crossover and phase margin at 0.5, 4, 10 mA
+* ldo unit bench, ac: supply rejection at 1, 3, 10, 50 MHz and its worst over 1-50, 1-10 and 20-50 MHz;
+* loop crossover and phase margin at 0.5, 4, 10 mA
 * Loop gain from two copies at the same operating point: T = Zout(ea held) / Zout(closed loop) - 1, where
 * in the second copy a 1 F capacitor from ea to vdd holds the amplifier output (it moves no dc).
 .lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
@@ -36,7 +37,13 @@ meas ac psrr_1mhz_0p5ma_db find ps at=1e6
 meas ac psrr_3mhz_0p5ma_db find ps at=3e6
 meas ac psrr_10mhz_0p5ma_db find ps at=10e6
 meas ac psrr_50mhz_0p5ma_db find ps at=50e6
-meas ac psrr_worst_0p5ma_db max ps from=1e6 to=50e6
+meas ac pw_0p5ma max ps from=1e6 to=50e6
+meas ac psrr_worst_1to10_0p5ma_db max ps from=1e6 to=10e6
+meas ac pw2050_0p5ma max ps from=20e6 to=50e6
+* the grid's last point below 50 MHz is 47.3 MHz: the 50 MHz value joins the worst
+let psrr_worst_20to50_0p5ma_db = (pw2050_0p5ma + psrr_50mhz_0p5ma_db + abs(pw2050_0p5ma - psrr_50mhz_0p5ma_db))/2
+let psrr_worst_0p5ma_db = (pw_0p5ma + psrr_50mhz_0p5ma_db + abs(pw_0p5ma - psrr_50mhz_0p5ma_db))/2
+print psrr_worst_20to50_0p5ma_db psrr_worst_0p5ma_db
 * load 4m
 alter iload dc=4m
 alter iload2 dc=4m
@@ -61,7 +68,13 @@ meas ac psrr_1mhz_4ma_db find ps at=1e6
 meas ac psrr_3mhz_4ma_db find ps at=3e6
 meas ac psrr_10mhz_4ma_db find ps at=10e6
 meas ac psrr_50mhz_4ma_db find ps at=50e6
-meas ac psrr_worst_4ma_db max ps from=1e6 to=50e6
+meas ac pw_4ma max ps from=1e6 to=50e6
+meas ac psrr_worst_1to10_4ma_db max ps from=1e6 to=10e6
+meas ac pw2050_4ma max ps from=20e6 to=50e6
+* the grid's last point below 50 MHz is 47.3 MHz: the 50 MHz value joins the worst
+let psrr_worst_20to50_4ma_db = (pw2050_4ma + psrr_50mhz_4ma_db + abs(pw2050_4ma - psrr_50mhz_4ma_db))/2
+let psrr_worst_4ma_db = (pw_4ma + psrr_50mhz_4ma_db + abs(pw_4ma - psrr_50mhz_4ma_db))/2
+print psrr_worst_20to50_4ma_db psrr_worst_4ma_db
 * load 10m
 alter iload dc=10m
 alter iload2 dc=10m
@@ -86,7 +99,13 @@ meas ac psrr_1mhz_10ma_db find ps at=1e6
 meas ac psrr_3mhz_10ma_db find ps at=3e6
 meas ac psrr_10mhz_10ma_db find ps at=10e6
 meas ac psrr_50mhz_10ma_db find ps at=50e6
-meas ac psrr_worst_10ma_db max ps from=1e6 to=50e6
+meas ac pw_10ma max ps from=1e6 to=50e6
+meas ac psrr_worst_1to10_10ma_db max ps from=1e6 to=10e6
+meas ac pw2050_10ma max ps from=20e6 to=50e6
+* the grid's last point below 50 MHz is 47.3 MHz: the 50 MHz value joins the worst
+let psrr_worst_20to50_10ma_db = (pw2050_10ma + psrr_50mhz_10ma_db + abs(pw2050_10ma - psrr_50mhz_10ma_db))/2
+let psrr_worst_10ma_db = (pw_10ma + psrr_50mhz_10ma_db + abs(pw_10ma - psrr_50mhz_10ma_db))/2
+print psrr_worst_20to50_10ma_db psrr_worst_10ma_db
 shell python3 $ROOT/benches/unit/ldo_cpu.py
 .endc
 .end
