@@ -8,7 +8,7 @@
 * capacitor under the divider makes it flat, so vout settles within 1% about 0.5-0.9 us after vdd
 * passes 1.6 V with en raised 0.1 us later (benches/unit/ldo_start.sp).
 * Loop: error amplifier with a lag network (DC gain, flat mid band), native follower driving the pass
-* gate, 1.84 nF on the output as the dominant pole; cff makes the divider flat at high frequency.
+* gate, 2.8 nF on the output as the dominant pole; cff makes the divider flat at high frequency.
 * Junctions: every MOS device carries ad/as/pd/ps, w * 0.29 um and 2 * (w + 0.29) um for a single
 * device; a device with m > 1 is laid out as fingers sharing their diffusions, half a strip a finger,
 * w * 0.145 um and w + 0.29 um. Wire loads (estimates until drawn) at the end, on the fast nodes.
@@ -73,6 +73,10 @@ xmfs gp vbn vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 m=3 ad=0.29 as=0.29 pd=2.29 
 xmp vout gp vdd vdd sky130_fd_pr__pfet_01v8 w=5 l=0.15 m=200 ad=0.725 as=0.725 pd=5.29 ps=5.29
 * MOS capacitor: 7.7 fF/um2 * 238000 um2 = 1.84 nF at 1.4 V, the dominant pole
 xco vss vout vss vss sky130_fd_pr__nfet_01v8 w=20 l=10 m=1190 ad=2.9 as=2.9 pd=20.29 ps=20.29
+* two MIM layers stacked over the MOS capacitor, 480 pF each on its 238000 um2 (no area of their own):
+* 2.8 nF in all, 20-50 MHz rejection at 10 mA -31 -> -36 dB (ss_cold), margin 58 -> 69 deg
+xcom1 vout vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30 m=264
+xcom2 vout vss sky130_fd_pr__cap_mim_m3_2 w=30 l=30 m=264
 
 * --- divider: vout - r1 - tap - r2 - fb - r3 - vss, 19 uA; each resistor is 230.7 ohm per um of
 * (l + 1.205 um), the 1.205 um being the ends; fb = 0.7561 V at vout = 1.40 V; r1 follows vout_v
@@ -93,8 +97,11 @@ xcff vout fb sky130_fd_pr__cap_mim_m3_1 w=64 l=64
 * supply feed-forward: 0.30 pF from vdd against the 9.0 pF at fb puts 3.3% of the ripple on fb; the
 * loop then cancels what the pass lets through, (1 + gds/gm of the pass - follower gain)/(mid-band
 * gain * follower gain) = 0.25/(6.6 * 0.9) = 4% by estimate, 3.3% best in simulation over the
-* corners (w = 11.6..12.6 swept); 1-10 MHz rejection goes from -27..-32 dB to -39..-62 dB
-xck vdd fb sky130_fd_pr__cap_mim_m3_1 w=12.2 l=12.2
+* corners (w = 11.6..13.0 swept); 1-10 MHz rejection goes from -27..-32 dB to -39..-62 dB
+xck vdd ckm sky130_fd_pr__cap_mim_m3_1 w=12.2 l=12.2
+* roll-off: 10.4 kohm turns the feed-forward 45 deg at 51 MHz, where the loop gain is gone and the
+* whole feed-forward over-corrects (10 mA, 20-50 MHz: -26 -> -31 dB at ss_cold; 8-13 kohm swept)
+xrck ckm fb vss sky130_fd_pr__res_high_po w=0.35 l=9.5
 
 * --- power good: tap against the Vgs of xmcn (w=2 l=3 at 3.6 uA, 0.55 of xmn1's current per square,
 * 0.11 V below vbn), which stays within 1% of fb's level over the corners, so pgood trips 4.2 to 5.6%

@@ -77,14 +77,14 @@ alterparam e0=1
 alterparam e1=0
 alterparam rl=1400
 reset
-tran 1n 5u
+tran 2n 12u
 meas tran tpgoff when v(pgood)=0.7 fall=1
 meas tran toff when v(vout)=0.1 fall=1
-meas tran vo5 find v(vout) at=5u
+meas tran vo10 find v(vout) at=10u
 let shutdown_pgood_us = (tpgoff - 0.2u)*1e6
 let shutdown_vout_100mv_us = (toff - 0.2u)*1e6
-let shutdown_vout_5us_mv = 1000*vo5
-print shutdown_pgood_us shutdown_vout_100mv_us shutdown_vout_5us_mv
+let shutdown_vout_10us_mv = 1000*vo10
+print shutdown_pgood_us shutdown_vout_100mv_us shutdown_vout_10us_mv
 shell python3 $ROOT/benches/unit/ldo_cpu.py
 .endc
 .end

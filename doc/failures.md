@@ -149,6 +149,23 @@ benches, which is not committed; the benches are in benches/unit/.
     connects 6.1 pF from fb to vss, which makes the divider flat at its dc ratio; it moves no dc level,
     so nothing can latch, and it hangs on an open switch in regulation. pgood now comes 0.76-1.18 us
     after vdd passes 1.6 V over the four corners (`signoff sim build/ldo.toml unit_ldo_start`).
+19. The first cut's amplifier was tuned on devices without junction areas (the kit's default is none).
+    With ad/as/pd/ps on every device (first-cut review F6) and 5-20 fF of wire on its fast nodes, the
+    11 drains of the wide input device on the mirror's node pulled the mirror's pole toward the loop's
+    crossover: margin at 10 mA 58.1 -> 54.0 deg (ss_cold), 1-10 MHz rejection -40.9 -> -38.1 dB (ss_hot,
+    4 mA), 20-50 MHz -28.7 -> -23.9 dB (ss_cold, 10 mA). Fix: mirror w=1.5 l=0.75 (was 2/2), whose
+    offset moves fb 5 mV down (taken up in the divider, and r2 lengthened to keep the pgood threshold),
+    and the feed-forward re-tuned; then the attempts in the regulator's notes (a roll-off resistor on the
+    feed-forward, two MIM layers over the output capacitor) bring 20-50 MHz to -36.2 dB.
+20. A capacitor from vdd to the amplifier output (20-100 fF), meant to make the follower's gate follow the
+    supply above the lag network's corner, cost 5-19 deg of margin and made 50 MHz worse (-29.9 to
+    -26.0 dB against -30.8 dB): the amplifier's output pole moved down onto the crossover. Dropped.
+21. The unit current's spread (13 uA at ss_cold) looked like a resistor problem, so RB went to n+
+    diffusion (+1.4e-3/K, +-5% over the corners): the current improved to 16 uA, but vout rose to
+    1.439 V at ss_cold (+2.8%, vout_err 3.5%), because vref is vbn itself and the first cut's reference
+    accuracy came from the balance of its threshold and its current over process. With the 8-unit device
+    in lvt as well the current was flat to 2% over temperature and vout spread -3.1/+4.3%. Cause: vref
+    and vbn are one node. A second core for vbn alone keeps the reference (attempt 3 in the notes).
 
 ## The CML clock path: tank_buf, div_cml2, cml2cmos
 

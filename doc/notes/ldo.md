@@ -44,23 +44,26 @@ Topology:
 - Gate buffer: native nfet_03v3_nvt source follower (Vgs -0.2..+0.1 V) sunk by 3 units (60 uA), so the
   amplifier output stays inside 0.45..1.6 V while the pass gate spans 0.5 V (ss_cold, 10 mA) to vdd - 0.1 V.
 - Pass: pfet_01v8 1000/0.15 (one instance, m = 200). Output capacitor: nfet_01v8 MOS capacitor, 238000 um2,
-  1.84 nF at 1.4 V (one instance), the dominant pole.
+  1.84 nF at 1.4 V (one instance), and two MIM layers stacked over it (cap_mim_m3_1 and cap_mim_m3_2,
+  480 pF each): 2.8 nF, the dominant pole.
 - Divider: res_high_po 31.6 + 2.4 + 40.0 kohm (19 uA) with a tap for pgood; fb regulates at 0.7561 V; 8.2 pF
   across the top makes the divider flat above 0.6 MHz (removes the pole of the wide input device at fb,
   noise gain 1.84 -> 1).
-- Supply feed-forward: 0.30 pF MIM from vdd to fb (3.3% of the ripple on fb). The loop then cancels the
-  ripple that the pass and the follower let through; 1-10 MHz rejection goes from -27..-32 dB to -39..-62 dB.
+- Supply feed-forward: 0.30 pF MIM from vdd to fb (3.3% of the ripple on fb) through 10.4 kohm. The loop
+  then cancels the ripple that the pass and the follower let through; 1-10 MHz rejection goes from
+  -27..-32 dB to -39.5..-68 dB. The resistor turns the feed-forward 45 deg at 51 MHz, where the loop gain
+  is gone and the whole feed-forward would over-correct.
 - pgood: the tap against the Vgs of an nfet w=2 l=3 fed 2/11 of the core current from a mirror copy, then an
   inverter whose pull-up comes from vout (own well). pgood is undervoltage only, high level = vout.
 - en = 0: a pfet pulls the amplifier output to vdd, the follower lifts the pass gate to vdd - 0.12 V; an
   nfet (w=9 l=9) on the comparator output pulls vout to 0 while vout is below the pgood threshold. Its
   0.62 pF gate also slows the comparator, so a 0.1 us droop does not reach pgood.
 
-Instance count: 37 devices (26 MOS, one of them the output capacitor; 6 res_high_po; 5 MIM; pass and output
-capacitor one instance each) and 4 ideal capacitors, the wire-load estimates.
+Instance count: 40 devices (26 MOS, one of them the output capacitor; 7 res_high_po; 7 MIM; pass and output
+capacitors one instance each) and 4 ideal capacitors, the wire-load estimates.
 
-Area estimate (drawn devices only, no layout): MOS capacitor 238000 um2; MIM 14200 um2 (can sit over the
-MOS capacitor); pass 200 devices of 5 um x 0.15 um.
+Area estimate (drawn devices only, no layout): MOS capacitor 238000 um2, with the two output MIM layers
+over it; other MIM 14300 um2; pass 200 devices of 5 um x 0.15 um.
 
 Quiescent current (en = 1, `unit_ldo_dc`, tt, 181 uA): core 40 uA, fast-start replica 40 uA, amplifier
 18 uA, follower 58 uA, divider 19 uA, comparator 3.6 uA, start-up pull-up 1.4 uA. With en = 0 the
@@ -77,19 +80,19 @@ Overshoot: largest vout above the settled value (negative: it stays below).
 
 | figure (us) | tt | ss_hot | ss_cold | ff_cold |
 |---|---|---|---|---|
-| start_pgood_us (row ldo_start_us, at most 1.5) | 0.809 | 0.906 | 1.191 | 0.768 |
-| ramp 1 us, 10 mA: vdd -> pgood / en -> pgood / vdd -> vout 1% | 0.809 / 0.709 / 0.674 | 0.906 / 0.805 / 0.866 | 1.191 / 1.091 / 0.962 | 0.768 / 0.668 / 0.539 |
-| ramp 1 us, 1 mA | 0.676 / 0.576 / 0.553 | 0.721 / 0.620 / 0.679 | 0.995 / 0.895 / 0.816 | 0.663 / 0.563 / 0.459 |
-| ramp 10 us, 10 mA | 0.762 / 0.661 / 0.693 | 0.840 / 0.739 / 0.805 | 1.138 / 1.037 / 0.912 | 0.722 / 0.622 / 0.600 |
-| ramp 10 us, 1 mA | 0.624 / 0.523 / 0.555 | 0.637 / 0.536 / 0.609 | 0.937 / 0.836 / 0.758 | 0.614 / 0.514 / 0.497 |
-| overshoot, mV (the four cases in that order) | 0.0 / 0.0 / -1.6 / -1.7 | -0.3 / -1.5 / -0.2 / -0.4 | 0.0 / 0.0 / 0.0 / 0.0 | 0.0 / 0.0 / -2.1 / -2.2 |
-| cpu_min | 0.049 | 0.072 | 0.077 | 0.051 |
+| start_pgood_us (row ldo_start_us, at most 1.5) | 0.793 | 0.882 | 1.166 | 0.756 |
+| ramp 1 us, 10 mA: vdd -> pgood / en -> pgood / vdd -> vout 1% | 0.793 / 0.692 / 0.656 | 0.882 / 0.781 / 0.841 | 1.166 / 1.066 / 0.941 | 0.756 / 0.656 / 0.525 |
+| ramp 1 us, 1 mA | 0.653 / 0.553 / 0.481 | 0.689 / 0.589 / 0.583 | 0.957 / 0.857 / 0.693 | 0.646 / 0.546 / 0.409 |
+| ramp 10 us, 10 mA | 0.746 / 0.645 / 0.672 | 0.816 / 0.715 / 0.775 | 1.113 / 1.012 / 0.890 | 0.710 / 0.610 / 0.584 |
+| ramp 10 us, 1 mA | 0.604 / 0.503 / 0.455 | 0.611 / 0.510 / 0.478 | 0.902 / 0.801 / 0.630 | 0.596 / 0.496 / 0.424 |
+| overshoot, mV (the four cases in that order) | 0.0 / 0.1 / -1.6 / -1.6 | -0.4 / -1.6 / -0.1 / -0.3 | 0.0 / 0.1 / 0.0 / 0.1 | 0.0 / 0.0 / -2.1 / -2.2 |
+| cpu_min | 0.045 | 0.045 | 0.044 | 0.050 |
 
-For the model's cold start: pgood comes 0.61-1.19 us after vdd passes 1.6 V (the slowest at ss_cold with
-the 1 us ramp and 10 mA), 0.51-1.09 us after en; vout is within 1% 0.46-0.96 us after vdd passes 1.6 V,
-before pgood at every corner (pgood lags by the comparator's slow edge, 0.03-0.23 us). With the reference
-already settled (en raised later; `unit_ldo_tran`, below) pgood comes 0.55-1.04 us after en, and with en
-high from the start of a 1 us ramp 0.69-1.18 us after vdd passes 1.6 V.
+For the model's cold start: pgood comes 0.60-1.17 us after vdd passes 1.6 V (the slowest at ss_cold with
+the 1 us ramp and 10 mA), 0.50-1.07 us after en; vout is within 1% 0.41-0.94 us after vdd passes 1.6 V,
+before pgood at every corner (pgood lags by the comparator's slow edge, 0.04-0.26 us). With the reference
+already settled (en raised later; `unit_ldo_tran`, below) pgood comes 0.52-1.02 us after en, and with en
+high from the start of a 1 us ramp 0.67-1.15 us after vdd passes 1.6 V.
 
 ### Figures (schematic)
 
@@ -127,15 +130,15 @@ with vdd at the corner's value (1.71 V at the ss corners):
 
 | figure | tt | ss_hot | ss_cold | ff_cold |
 |---|---|---|---|---|
-| loop fu MHz / PM deg, 0.5 mA | 3.21 / 78.1 | 2.30 / 77.9 | 3.58 / 79.2 | 4.11 / 78.2 |
-| 4 mA | 16.9 / 71.8 | 13.0 / 72.6 | 17.2 / 69.0 | 20.2 / 72.4 |
-| 10 mA | 28.4 / 60.3 | 21.8 / 62.4 | 27.0 / 57.7 | 33.3 / 61.6 |
-| PSRR dB 1 / 3 / 10 / 50 MHz, 0.5 mA | -43.3 / -46.8 / -51.1 / -49.5 | -39.1 / -43.3 / -49.5 / -49.4 | -44.3 / -47.3 / -47.8 / -45.9 | -48.4 / -44.9 / -51.7 / -52.9 |
-| 4 mA | -46.7 / -48.9 / -42.7 / -33.6 | -43.5 / -44.3 / -39.5 / -33.3 | -53.4 / -52.9 / -40.8 / -30.8 | -47.3 / -43.3 / -42.9 / -37.5 |
-| 10 mA | -54.3 / -54.8 / -44.9 / -28.2 | -41.6 / -39.8 / -40.5 / -28.8 | -44.5 / -41.6 / -40.2 / -26.1 | -45.1 / -41.7 / -41.2 / -32.8 |
-| worst 1-10 MHz, 0.5 / 4 / 10 mA | -43.4 / -43.1 / -45.4 | -39.2 / -39.9 / -39.7 | -44.4 / -41.3 / -40.4 | -44.8 / -42.6 / -41.0 |
-| worst 20-50 MHz, 0.5 / 4 / 10 mA | -49.5 / -33.6 / -28.2 | -49.4 / -33.3 / -28.8 | -45.9 / -30.8 / -26.1 | -52.9 / -37.5 / -32.8 |
-| cpu_min | 0.010 | 0.008 | 0.007 | 0.009 |
+| loop fu MHz / PM deg, 0.5 mA | 2.17 / 74.8 | 1.50 / 74.0 | 2.31 / 76.7 | 2.89 / 75.3 |
+| 4 mA | 11.3 / 77.2 | 8.3 / 78.0 | 11.0 / 76.0 | 14.0 / 77.2 |
+| 10 mA | 19.2 / 70.2 | 14.1 / 72.5 | 17.7 / 69.2 | 23.4 / 70.3 |
+| PSRR dB 1 / 3 / 10 / 50 MHz, 0.5 mA | -43.1 / -49.1 / -58.5 / -58.1 | -39.3 / -46.7 / -56.5 / -57.3 | -44.1 / -50.4 / -59.3 / -54.0 | -48.5 / -45.9 / -54.0 / -63.6 |
+| 4 mA | -46.8 / -49.7 / -51.2 / -43.1 | -43.4 / -45.1 / -47.4 / -41.8 | -54.1 / -68.0 / -62.2 / -39.8 | -47.7 / -43.1 / -43.4 / -50.4 |
+| 10 mA | -57.2 / -57.9 / -56.0 / -38.6 | -41.8 / -39.7 / -40.2 / -38.4 | -44.8 / -41.6 / -42.1 / -36.2 | -45.4 / -41.6 / -41.1 / -46.2 |
+| worst 1-10 MHz, 0.5 / 4 / 10 mA | -43.2 / -46.9 / -55.7 | -39.5 / -43.5 / -39.5 | -44.2 / -54.7 / -41.4 | -45.4 / -42.6 / -40.9 |
+| worst 20-50 MHz, 0.5 / 4 / 10 mA | -58.1 / -43.1 / -38.6 | -57.3 / -41.8 / -38.4 | -54.0 / -39.8 / -36.2 | -61.7 / -47.8 / -43.2 |
+| cpu_min | 0.007 | 0.006 | 0.008 | 0.007 |
 
 Noise, `signoff sim build/ldo.toml unit_ldo_noise --corner C` (.noise, default solver; largest density
 over 0.3-10 MHz, which is the 0.3 MHz point at every corner; rms over the band). Design review R8 asks for
@@ -143,44 +146,111 @@ at most 60 nV/rtHz from 0.3 to 10 MHz:
 
 | figure | tt | ss_hot | ss_cold | ff_cold |
 |---|---|---|---|---|
-| noise max nV/rtHz, 4 mA / 10 mA | 49.5 / 49.3 | 55.6 / 55.1 | 43.7 / 43.4 | 44.4 / 44.3 |
-| at 10 MHz, 4 mA | 18.9 | 23.5 | 18.0 | 15.1 |
-| rms 0.3-10 MHz uV, 4 mA | 68.5 | 83.7 | 62.7 | 57.6 |
-| cpu_min | 0.004 | 0.006 | 0.005 | 0.007 |
+| noise max nV/rtHz, 4 mA / 10 mA | 49.6 / 49.4 | 55.9 / 55.3 | 43.9 / 43.5 | 44.5 / 44.4 |
+| at 10 MHz, 4 mA | 16.9 | 19.3 | 15.9 | 14.1 |
+| rms 0.3-10 MHz uV, 4 mA | 67.2 | 79.8 | 61.1 | 57.2 |
+| cpu_min | 0.004 | 0.004 | 0.004 | 0.004 |
 
 At 0.3 MHz (ss_hot, first cut, with the mirror at l = 2) the largest sources were the amplifier's vref-side
 device (28 nV), the divider (23 and 22 nV), the fb-side device (21 nV), the unit device's flicker through
 the filter (12 nV) and the filter resistor (11 nV). The shorter mirror adds its flicker noise: 53.3 ->
-55.6 nV at ss_hot. The fast start's switches are off there and add nothing (with the first cut's mirror
+55.9 nV at ss_hot. The fast start's switches are off there and add nothing (with the first cut's mirror
 and no junctions, the cell with the fast start gave the first cut's densities within 0.1 nV).
 
 Transient, `signoff sim build/ldo.toml unit_ldo_tran --corner C` (start-up: vdd steady and the reference
 settled, en 0 -> vdd in 100 ps; times from en; step: 1 mA (1.4 kohm) plus 9 mA in 1 ns, 2 us, then released;
 settle: last time vout is 2 mV from its final value; power-up: vdd 0 -> corner value in 1 us with en high
-from the start, time from vdd = 1.6 V; shut-down: en falls, 1.4 kohm load):
+from the start, time from vdd = 1.6 V; shut-down: en falls, 1.4 kohm load, 12 us):
 
 | figure | tt | ss_hot | ss_cold | ff_cold |
 |---|---|---|---|---|
-| start, vout to 95%, 10 mA / 1 mA, us | 0.26 / 0.17 | 0.34 / 0.20 | 0.40 / 0.37 | 0.18 / 0.16 |
-| start, pgood, 10 mA / 1 mA, us | 0.69 / 0.55 | 0.75 / 0.55 | 1.04 / 0.84 | 0.66 / 0.55 |
+| start, vout to 95%, 10 mA / 1 mA, us | 0.24 / 0.20 | 0.32 / 0.22 | 0.42 / 0.40 | 0.19 / 0.18 |
+| start, pgood, 10 mA / 1 mA, us | 0.67 / 0.53 | 0.73 / 0.52 | 1.02 / 0.80 | 0.65 / 0.53 |
 | start, vout at the pgood edge, V | 1.391 | 1.380 | 1.390 | 1.394 |
 | start, overshoot mV | 0 | 0 | 0 | 0 |
-| step droop mV | 46.2 | 61.0 | 46.8 | 37.5 |
-| step overshoot after the droop (ringing) mV | 0.001 | 0.005 | 0.003 | 0 |
+| step droop mV | 43.1 | 57.1 | 42.8 | 35.2 |
+| step overshoot after the droop (ringing) mV | 0.001 | 0.005 | 0.002 | 0 |
 | step settle to 2 mV, ns | 751 | 1064 | 890 | 531 |
 | step dc shift mV | 7.6 | 11.0 | 7.2 | 6.1 |
-| release overshoot mV | 32.3 | 41.5 | 33.2 | 26.6 |
-| pgood minimum during the step, V | 1.358 | 1.340 | 1.356 | 1.365 |
-| power-up, pgood after vdd = 1.6 V, us | 0.74 | 0.85 | 1.18 | 0.69 |
+| release overshoot mV | 30.4 | 38.9 | 31.1 | 25.2 |
+| pgood minimum during the step, V | 1.361 | 1.344 | 1.360 | 1.367 |
+| power-up, pgood after vdd = 1.6 V, us | 0.73 | 0.83 | 1.15 | 0.67 |
 | power-up, vout at 3 us / 6 us, V | 1.397 / 1.397 | 1.389 / 1.390 | 1.395 / 1.396 | 1.396 / 1.396 |
-| shut-down, pgood low after en, us | 0.25 | 0.28 | 0.24 | 0.21 |
-| shut-down, vout below 0.1 V after en, us | 3.31 | 3.91 | 2.90 | 2.81 |
-| cpu_min | 0.132 | 0.095 | 0.098 | 0.097 |
+| shut-down, pgood low after en, us | 0.34 | 0.40 | 0.32 | 0.28 |
+| shut-down, vout below 0.1 V after en, us | 5.99 | 7.24 | 5.72 | 4.90 |
+| cpu_min | 0.088 | 0.084 | 0.081 | 0.077 |
 
 After a fast load change the lag network leaves a tail of about 0.15 us time constant (settle times above).
 
 CPU time: every regulator bench takes at most 0.25 CPU-minutes a corner (the cpu_min rows above, from runs
 on a machine shared with four other jobs, load average about 3 on 8 cores).
+
+### Attempts on the plan's figures the first cut missed
+
+Rejection from 20 to 50 MHz at 10 mA (the architecture's -40 dB; first cut -28.7 dB at ss_cold, and
+-26.1 dB once the junctions were in, `signoff sim build/ldo.toml unit_ldo_ac`, worst over the corners):
+1. A resistor in series with the feed-forward capacitor (ideal 8-40 kohm, then res_high_po): 10.4 kohm
+   gives -30.8 dB (ss_cold) with 1-10 MHz unchanged (-39.1 dB worst, against -39.2); 20 kohm gains 1.3-1.9
+   dB more above 20 MHz and loses up to 3.6 dB from 1 to 10 MHz, 40 kohm loses 8 dB there. Kept (10.4
+   kohm).
+2. A capacitor from vdd to the amplifier output (20, 50, 100 fF), so that the follower's gate follows the
+   supply above the lag network's corner: margin at 10 mA 58 -> 53 / 46 / 39 deg and 20-50 MHz -29.9 /
+   -29.4 / -26.0 dB, worse; dropped.
+3. Two MIM layers stacked over the MOS output capacitor (cap_mim_m3_1 and cap_mim_m3_2, 480 pF each):
+   -33.9 dB with one, -36.2 dB with both (ss_cold; tt -38.6, ss_hot -38.4, ff_cold -43.2), margin 69
+   deg, 1-10 MHz unchanged; kept. At 4 mA (ldo_osc) 20-50 MHz is now -39.8 dB at worst.
+Best: -36.2 dB at ss_cold, 10 mA, at 50 MHz. Analysis: above the loop's crossover (14-23 MHz at 10 mA) the
+rejection is the pass's feed-through (its gds plus its gm times the native follower's 10% gain deficit,
+about 20 mS at 10 mA) against the output capacitor's admittance; -40 dB at 50 MHz needs 2 pi 50 MHz C >=
+2 S, C >= 6.4 nF, 2.3 times the 2.8 nF here (the MOS capacitor's 0.24 mm2 again more than doubled), or a
+follower without body effect, which the kit's native device (on the substrate) cannot give. Estimate, not
+a simulation: with the architecture's 80 MHz/V of pushing, -36 dB at 20 MHz on 15 mV of ripple moves the
+oscillator by 19 kHz, 1 mrad or 0.1 ps pp at clk_out before the loop, against 3 ps pp for the whole
+supply-jitter row; that row (the model bench) judges it.
+
+Unit current at ss_cold (the architecture's 20 uA a unit; first cut 12.98 uA, -35%; the unit current is
+the beta multiplier's, I ~ 1/(mu R^2), and res_high_po is +13% at the high corner and rises only
+0.5e-3/K, so the current rises 0.5%/K and sits lowest at ss with high R and cold). Scratch copies,
+`signoff sim build/cand.toml unit_ldo_dc` and an op over -40, 27, 125 C at each corner's process:
+1. RB in n+ diffusion (res_generic_nd w=1 l=70.7: +1.4e-3/K, +-5% over the corners): 16.0-20.0 uA
+   (-20%), but vref = vbn lost the balance between its threshold and its current over process: vout
+   1.439 V at ss_cold, vout_err 3.5% against the reference's +-3%; dropped.
+2. RB in n+ diffusion (l=113) and the 8-unit device in lvt, so that the current is set by the two
+   thresholds' difference: 17.8-21.9 uA (-11%/+10%) and flat within 2% from -40 to 125 C; but vbn is then
+   temperature-flat and the amplifier's PTAT step over-compensates: vout 1.357-1.460 V (-3.1/+4.3%);
+   dropped.
+3. A second core of attempt 2 for the vbn port alone, the first core kept for vref and the regulator's
+   own bias: unit current 17.8-21.9 uA (ss_hot 18.0, ss_cold 17.8, tt 20.0, ff_cold 21.9), every figure
+   of the regulator unchanged (vout, rejection, start, noise), 41 uA and 8 devices more (iq 222 uA at
+   tt). Not adopted: it moves every client's bias (CML tails, comparators, pump) by -11% at ss_hot,
+   +37% at ss_cold and +10% at ff_cold against what those cells were designed and calibrated with, and
+   it raises the regulators' quiescent power to 0.80 mW. It is ready as a change that the client cells'
+   owners re-check together.
+
+### Crossings outside the limits file's corners
+
+Run once outside CI from a designer's configuration (build/ldo_x.toml, not committed, the same cell and
+benches) at corners the ranges allow but the limits file does not pair:
+`signoff sim build/ldo_x.toml unit_ldo_noise|unit_ldo_start|unit_ldo_dc --corner C`.
+
+| figure | ss -40 C 1.71 V, R and C low | ss 125 C 1.71 V, low | ff 125 C 1.71 V, low | ff 125 C 1.71 V, high | ff -40 C 1.89 V, high | ss -40 C 1.89 V, high |
+|---|---|---|---|---|---|---|
+| noise max nV/rtHz, 4 / 10 mA | 46.2 / 45.6 | 54.6 / 27.4 (vout 1.58 V) | 56.6 / 55.8 | 54.4 / 54.2 | 42.6 / 42.4 | 44.0 / 43.8 |
+| start_pgood_us (row ldo_start_us) | 0.62 | 0.51 | 0.46 | 1.15 | 1.43 | 1.21 |
+| vout_nom_v (4 mA) | 1.490 | 1.608 | 1.475 | 1.287 | 1.317 | 1.404 |
+| vout_err_pct | 7.2 | 16.7 | 7.0 | 8.5 | 6.6 | 0.7 |
+| ivbn_ua | 20.5 | 34.9 | 32.3 | 19.3 | 12.8 | 13.3 |
+| headroom_v (1.695 V, 10 mA) | 0.210 | 0.122 | 0.228 | 0.414 | 0.387 | 0.300 |
+| cpu_min (noise / start / dc) | 0.004 / 0.046 / 0.179 | 0.004 / 0.045 / 0.076 | 0.004 / 0.045 / 0.088 | 0.006 / 0.046 / 0.141 | 0.004 / 0.046 / 0.171 | 0.005 / 0.047 / 0.216 |
+
+What they show: the start and the noise hold everywhere (start at most 1.43 us, noise at most 56.6
+nV/rtHz where vout regulates). The reference does not: its +-0.8% at the four corners rests on the limits
+file pairing high R with ss and low R with ff. With R low and hot, the unit current reaches 32-35 uA and
+vout 1.475-1.608 V (+5..+15%, headroom 0.12 V at 1.695 V, so the 10 mA noise point at ss 125 C is taken out
+of regulation); with R high at ff, vout falls to 1.287-1.317 V (-6..-8%). The first cut gives the same
+(ss 125 C, R low: vout 1.617 V; ff 125 C 1.71 V, R low: 1.477 V). A reference that does not lean on the
+resistor corner (for example vref from its own core, as attempt 3 above does for vbn, with a ratio of
+resistors setting it) is not designed yet; see "Open problems".
 
 ### Design failures
 
@@ -188,30 +258,35 @@ In "pinclock: design failures", section "The regulator: ldo".
 
 ### Open problems
 
-- PSRR from 1 to 10 MHz is -39.2..-39.9 dB at ss_hot (0.5, 4 and 10 mA) and -40.2 dB or better elsewhere,
-  against -40 dB; the first cut, without junctions, missed only at ss_hot 0.5 mA, 1 MHz (-38.7 dB). The
-  feed-forward cancellation is sharp: its capacitor swept from w = 11.6 to 12.6 um moves the worst point
-  between ff_cold and ss_hot by 2-4 dB. From 20 to 50 MHz it is -26.1..-32.8 dB at 10 mA and
-  -30.8..-37.5 dB at 4 mA (the loop gain is gone there); see the attempts below.
+- PSRR from 1 to 10 MHz is -39.5 dB at ss_hot (0.5 mA at 1 MHz; 10 mA at 3-10 MHz) and -40.2 dB or
+  better elsewhere, against -40 dB; the first cut, without junctions, missed only at ss_hot 0.5 mA, 1 MHz
+  (-38.7 dB). The feed-forward cancellation is sharp: its capacitor swept from w = 11.6 to 13.0 um moves
+  the worst point between ff_cold and ss_hot by 2-4 dB. From 20 to 50 MHz it is -36.2..-43.2 dB at 10 mA
+  and -39.8..-47.8 dB at 4 mA after three recorded attempts (above).
+- The reference's accuracy rests on the limits file's pairing of the resistor corner with process and
+  temperature: at crossings (R low and 125 C) vout reaches 1.608 V (see Crossings).
 - vbn unit current is 13.0 uA at ss_cold (-35%; 19.8-20.3 uA elsewhere), the beta multiplier's
-  1/(mu R^2). Client cells (CML tails, comparators, pump) see 35% less current at ss_cold.
+  1/(mu R^2). Client cells (CML tails, comparators, pump) see 35% less current at ss_cold. Attempt 3
+  above brings it to 17.8-21.9 uA but is not adopted (it moves every client's bias).
 - pgood is undervoltage only (trips 4.2-5.6% below vout; no overvoltage flag), and its high level is vout
   (1.40 V), not vdd. The interface table says 0/vdd and the behavioural stand-in flags a +-5% window.
 - Quiescent current 181 uA at tt (122 at ss_cold), of which the fast start's replica takes 40 uA: both
   regulators draw 0.65 mW against the architecture's 0.6 mW budget line. The replica could be switched
   off in regulation, but then it must be running again before its switch closes on a droop; not done.
-- Load step 1 -> 10 mA: droop 38-61 mV (2.7-4.4%) and a 0.5-1.1 us tail to within 2 mV; release overshoot
-  28-44 mV. No ringing.
+- Shut-down with a 1.4 kohm load: vout takes 4.9-7.2 us to fall below 0.1 V (2.8 nF on the output).
+- Load step 1 -> 10 mA: droop 35-57 mV (2.5-4.1%) and a 0.5-1.1 us tail to within 2 mV; release overshoot
+  25-39 mV. No ringing.
 - The MOS output capacitor's channel resistance is not in the quasi-static model; the 10 um channel length
   should be checked once drawn (extraction or an RC ladder).
 - The follower and the fast-start switch are 3.3 V native devices (nfet_03v3_nvt, l >= 0.5): thick-oxide and
   native layers in layout.
 - With en = 0 the cell still draws 105-166 uA (reference, replica, amplifier, follower).
 - Below 0.2 mA of load vout rises up to 2.3% at ss_hot (pass leakage against the follower's range).
-- Junction areas and wire loads (F6) cost the first-cut amplifier 2-4 deg of margin and 1-3 dB of
-  rejection (a copy with the junctions alone, `signoff sim build/cand.toml unit_ldo_ac`: 10 mA margin
-  55.8 deg at ss_cold, 1-10 MHz -38.1 dB at ss_hot 4 mA, 20-50 MHz -25.5 dB at ss_cold); the shorter
-  mirror and the feed-forward re-tuned win most of it back (tables above). The wire loads are estimates.
+- Junction areas (F6) cost the first-cut amplifier about 2 deg of margin and 3 dB of rejection (a copy
+  with the junctions alone, `signoff sim build/cand.toml unit_ldo_ac`: 10 mA margin 55.8 deg at ss_cold,
+  1-10 MHz -38.1 dB at ss_hot 4 mA, 20-50 MHz -25.5 dB at ss_cold, against 58.1, -40.9 and -28.7); the
+  shorter mirror and the re-tuned feed-forward win most of it back, the attempts above go further. The
+  wire loads are estimates until the cell is drawn.
 
 ### Found in files this block group may not change
 
@@ -220,6 +295,9 @@ In "pinclock: design failures", section "The regulator: ldo".
   low about 50 us after power-up for the reference filter; with the fast start, pgood comes within 1.2 us
   of vdd passing 1.6 V with en raised 0.1 us later (unit_ldo_start), so that hold is no longer needed.
 - views/behavioural/ldo.spice: pgood is a +-5% window at vdd level and vbn carries a fixed 20 uA; the cell
-  flags undervoltage only, and its unit current is 13 uA at ss_cold.
+  flags undervoltage only, and its unit current is 13 uA at ss_cold. The stand-in starts at once; the cell
+  takes the times of "Cold start" above.
+- "pinclock: block interfaces", section Cell contracts, ldo: "en = 0: vout falls to 0" holds, but with a
+  1.4 kohm load it takes 4.9-7.2 us to fall below 0.1 V (2.8 nF on the output).
 - The common brief's device list does not mention nfet_03v3_nvt (used here; minimum length 0.5 um in the
   kit's bins).
