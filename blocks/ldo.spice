@@ -5,7 +5,7 @@
 * 0/vout (1.40 V high, read as 1 by a vdd-domain input).
 * The reference and vbn run whenever vdd is up; en gates only the output. Fast start: while vout is
 * below the pgood threshold (pgb high), a replica of the vbn branch charges the reference filter and a
-* capacitor under the divider makes it flat, so vout settles within 1% about 0.5-0.9 us after vdd
+* capacitor under the divider makes it flat, so vout settles within 1% about 0.4-0.9 us after vdd
 * passes 1.6 V with en raised 0.1 us later (benches/unit/ldo_start.sp).
 * Loop: error amplifier with a lag network (DC gain, flat mid band), native follower driving the pass
 * gate, 2.8 nF on the output as the dominant pole; cff makes the divider flat at high frequency.
@@ -97,14 +97,14 @@ xcff vout fb sky130_fd_pr__cap_mim_m3_1 w=64 l=64
 * supply feed-forward: 0.30 pF from vdd against the 9.0 pF at fb puts 3.3% of the ripple on fb; the
 * loop then cancels what the pass lets through, (1 + gds/gm of the pass - follower gain)/(mid-band
 * gain * follower gain) = 0.25/(6.6 * 0.9) = 4% by estimate, 3.3% best in simulation over the
-* corners (w = 11.6..13.0 swept); 1-10 MHz rejection goes from -27..-32 dB to -39..-62 dB
+* corners (w = 11.6..13.0 swept); 1-10 MHz rejection goes from -27..-32 dB to -39.5..-68 dB
 xck vdd ckm sky130_fd_pr__cap_mim_m3_1 w=12.2 l=12.2
 * roll-off: 10.4 kohm turns the feed-forward 45 deg at 51 MHz, where the loop gain is gone and the
 * whole feed-forward over-corrects (10 mA, 20-50 MHz: -26 -> -31 dB at ss_cold; 8-13 kohm swept)
 xrck ckm fb vss sky130_fd_pr__res_high_po w=0.35 l=9.5
 
 * --- power good: tap against the Vgs of xmcn (w=2 l=3 at 3.6 uA, 0.55 of xmn1's current per square,
-* 0.11 V below vbn), which stays within 1% of fb's level over the corners, so pgood trips 4.2 to 5.6%
+* 0.11 V below vbn), which stays within 1% of fb's level over the corners, so pgood trips 4.2 to 5.5%
 * below vout ---
 xmcn pgb tap vss vss sky130_fd_pr__nfet_01v8 w=2 l=3 ad=0.58 as=0.58 pd=4.58 ps=4.58
 * 2/11 of the core current, 3.6 uA

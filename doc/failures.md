@@ -147,7 +147,7 @@ benches, which is not committed; the benches are in benches/unit/.
     vdd (1.73 V, tt): the switches' resistance followed the comparator output, which follows vout, so
     the divider's ratio fell as vout rose; dropped. Fix: while the comparator output is high, an nfet
     connects 6.1 pF from fb to vss, which makes the divider flat at its dc ratio; it moves no dc level,
-    so nothing can latch, and it hangs on an open switch in regulation. pgood now comes 0.76-1.18 us
+    so nothing can latch, and it hangs on an open switch in regulation. pgood now comes 0.76-1.17 us
     after vdd passes 1.6 V over the four corners (`signoff sim build/ldo.toml unit_ldo_start`).
 19. The first cut's amplifier was tuned on devices without junction areas (the kit's default is none).
     With ad/as/pd/ps on every device (first-cut review F6) and 5-20 fF of wire on its fast nodes, the
