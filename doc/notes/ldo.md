@@ -184,7 +184,7 @@ After a fast load change the lag network leaves a tail of about 0.15 us time con
 
 In the whole loop: `signoff sim signoff/pinclock.toml loop --corner tt` with this cell (the loop group's
 bench, run once) locks (locked = 1, power_mw = 25.4, cpu_min = 6.39); both regulators at vdd = 1.695 V
-with 5.4 and 10 mA (benches/ldo_headroom.sp through an op at each corner) hold 0.300-0.305 V across the
+with 5.4 and 10 mA (benches/ldo_headroom.sp, run by hand as an op with signoff's header of each corner) hold 0.300-0.305 V across the
 pass of ldo_clk.
 
 CPU time: every regulator bench takes at most 0.25 CPU-minutes a corner (the cpu_min rows above, from runs
