@@ -304,5 +304,3 @@ In "pinclock: design failures", section "The regulator: ldo".
   takes the times of "Cold start" above.
 - "pinclock: block interfaces", section Cell contracts, ldo: "en = 0: vout falls to 0" holds, but with a
   1.4 kohm load it takes 4.9-7.2 us to fall below 0.1 V (2.8 nF on the output).
-- The common brief's device list does not mention nfet_03v3_nvt (used here; minimum length 0.5 um in the
-  kit's bins).
