@@ -3,6 +3,7 @@
 
     python3 benches/pll.py tuning   the oscillator on its regulator: trimmed code, every band swept
     python3 benches/pll.py loop     codes on transistors, then the whole deck with a reference step
+    python3 benches/pll.py drift    calibrated at one temperature extreme, the vtune for 3.2 GHz at the other
 
 Each mode includes $SIGNOFF_HEADER (models, temperature, vdd, the corner's params) and
 $SIGNOFF_NETLIST (the cells) in its decks, works in $SIGNOFF_DIR, prints `name = number` lines and
@@ -16,11 +17,12 @@ import os
 import resource
 import sys
 
+from pllbench.drift import drift
 from pllbench.loop import loop
 from pllbench.oscillator import tuning
 from pllbench.spice import SimulationFailed
 
-MODES = {"tuning": tuning, "loop": loop}
+MODES = {"tuning": tuning, "loop": loop, "drift": drift}
 
 
 def main():

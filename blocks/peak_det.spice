@@ -11,19 +11,19 @@ xccn tn gn sky130_fd_pr__cap_mim_m3_1 w=2.45 l=2.45
 * gate bias vb = (1 - k)*vosc through 93 kohm (100 um): 0.8 ns with 8 fF, far below the 6.4 GHz ripple period's inverse
 xrbp gp vb vss sky130_fd_pr__res_high_po w=0.35 l=100
 xrbn gn vb vss sky130_fd_pr__res_high_po w=0.35 l=100
-* divider sets k = R1/(R1+R2) = 0.175 (one width, so the ratio holds at every corner); 4 uA from vosc
-xr1 vosc vb vss sky130_fd_pr__res_high_po w=0.35 l=70
-xr2 vb vss vss sky130_fd_pr__res_high_po w=0.35 l=330
+* divider sets k = R1/(R1+R2) = 0.155 (one width, so the ratio holds at every corner); 3.5 uA from vosc
+xr1 vosc vb vss sky130_fd_pr__res_high_po w=0.35 l=62
+xr2 vb vss vss sky130_fd_pr__res_high_po w=0.35 l=338
 * followers: lvt so that vpk stays above 0.3 V at ss_cold (Vgs + body effect about 0.75 V);
 * L = 0.5 keeps DIBL low, so the detector (Vds about 0.9 V) and the replica (0.6 V) match
-xmdp vosc gp vpk vss sky130_fd_pr__nfet_01v8_lvt w=3 l=0.35
-xmdn vosc gn vpk vss sky130_fd_pr__nfet_01v8_lvt w=3 l=0.35
+xmdp vosc gp vpk vss sky130_fd_pr__nfet_01v8_lvt w=3 l=0.35 ad=0.87 as=0.87 pd=6.58 ps=6.58
+xmdn vosc gn vpk vss sky130_fd_pr__nfet_01v8_lvt w=3 l=0.35 ad=0.87 as=0.87 pd=6.58 ps=6.58
 * hold: 1 pF (22.4 x 22.4 um); 40 uA sink discharges 40 mV/ns (settles within 100 ns), 6 mV ripple at 6.4 GHz
 xch vpk vss sky130_fd_pr__cap_mim_m3_1 w=22.4 l=22.4
-xmsd vpk vbn vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 m=1
+xmsd vpk vbn vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 m=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 * replica: one follower at 20 uA (the detector's current per device), gate at vosc = vb + k*vosc
-xmr vosc vosc vth vss sky130_fd_pr__nfet_01v8_lvt w=3 l=0.35 m=2
-xmsr vth vbn vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 m=1
+xmr vosc vosc vth vss sky130_fd_pr__nfet_01v8_lvt w=3 l=0.35 m=2 ad=0.87 as=0.87 pd=6.58 ps=6.58
+xmsr vth vbn vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 m=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 * 200 fF (10 x 10 um) on vth against the comparator's kickback
 xcth vth vss sky130_fd_pr__cap_mim_m3_1 w=10 l=10
 .ends peak_det

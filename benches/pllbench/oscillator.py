@@ -1,66 +1,129 @@
 """The oscillator bench (benches/osc.sp): the oscillator on its regulator with its peak detector,
-comparator and tank load; the searches of the logic on it, and mode `tuning`."""
+comparator and tank load; the searches of the logic on it, and mode `tuning`.
+
+Every run starts from rest: the operating point at its codes, vtune and temperature, then a 15 fC
+kick. Run lengths come from the measured start-up (pinclock oscillator notes, section Start-up):
+from rest the tank is at full amplitude within 3-5 ns, but the varactor gates' common mode (stepped
+by the tank's own common-mode shift as it starts) and the regulator (its output dips 6-17 mV as the
+core's current changes) settle with 5-10 ns time constants; 22 ns leaves the counted frequency
+within 1 MHz of its value at 60 ns at tt and within 4 MHz at ss_cold, the slowest corner."""
 
 import re
+import subprocess
 
 import numpy as np
 
-from .spice import REF_PERIOD, TARGET_HZ, Ngspice, SimulationFailed, read_columns, rising
+from .spice import REF_PERIOD, ROOT, TARGET_HZ, Ngspice, SimulationFailed, environment
 
-STEP = 6e-12           # the largest time step: 52 a cycle at 3.2 GHz (50 asked)
+STEP = 5.5e-12         # frequency runs: 50 steps a cycle up to 3.64 GHz (the highest band at ss_cold)
+STEPS_A_CYCLE = 50.5   # a band's curve runs at 50 steps a cycle of its highest frequency (at vtune 0.4 V)
+FREQ_LENGTH = 22e-9    # from rest: settled (module docstring), then 8 periods counted at the end
+COUNT_FROM = 18.5e-9
 TRIM_STEP = 10e-12     # amplitude runs: 31 a cycle, enough for an envelope
-KICK_FROM = 18e-9      # frequency runs: settled from rest by 18 ns, counted to 30 ns
-FREQ_LENGTH = 30e-9
-TRIM_SETTLE = 200e-9   # gain trim: each candidate settles 200 ns, then amp_ok 8 of 8 samples
-SWEEP_SETTLE = 12e-9   # band sweep: from rest at vtune 0.4 V, settled by 12 ns (peak_det settles in 16 ns
-SWEEP_RAMP = 25e-9     # from rest at its trimmed code, the amplitude before it), then 0.4 to 1.4 V in 25 ns
+TRIM_SETTLE = 100e-9   # gain trim: from rest vpk settles by 25 ns and a comparator decision near its
+                       # offset takes up to 6 reference edges; then amp_ok 8 of 8 samples (R10)
+VMID = 0.9
+CURVE = [round(0.4 + 0.1 * k, 2) for k in range(11)]   # static points, 0.1 V apart (F14)
+COMPARATOR = "xamp vdd 0 vpk vth clk amp_ok comparator\n.save v(amp_ok)"
+
+
+class OscDeck(Ngspice):
+    """A process of benches/osc.sp under its own file name (deck and log), so that two processes
+    of the deck run side by side in one run folder."""
+
+    def __init__(self, fields, name):  # pylint: disable=super-init-not-called
+        header, netlist, self.folder = environment()
+        text = (ROOT / "benches" / "osc.sp").read_text()
+        for key, value in {"HEADER": header, "NETLIST": netlist, "ROOT": ROOT, **fields}.items():
+            text = text.replace(f"@{key}@", str(value))
+        if left := sorted(set(re.findall(r"@[A-Z0-9_]+@", text))):
+            raise SimulationFailed(f"benches/osc.sp has fields nobody filled: {left}")
+        self.name, deck = name, self.folder / f"{name}.sp"
+        deck.write_text(text)
+        self.log = open(self.folder / f"{name}.log", "w")
+        self.process = subprocess.Popen(["ngspice", "-p", str(deck)], cwd=self.folder, stdin=subprocess.PIPE,
+                                        stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True, bufsize=1)
+        self("set num_threads=1")
 
 
 class Oscillator:
-    """The oscillator on its regulator, with its peak detector, comparator and tank load."""
+    """The oscillator on its regulator, with its peak detector, comparator and tank load.
+
+    self.sim is the whole deck (comparator included) for amplitude runs; frequency runs use a
+    second process of the same deck without the comparator (self.fsim). Frequencies are kept by
+    (band, code, vtune, temperature, coil Q): a run from rest gives the same number every time."""
 
     def __init__(self, vdd):
-        self.vdd, self.sim, self.runs = vdd, Ngspice("osc", {}), 0
+        self.vdd, self.runs, self.freqs, self.biases = vdd, 0, {}, {}
+        self.sim = OscDeck({"AMP": COMPARATOR}, "osc")
+        self.fsim = OscDeck({"AMP": "* comparator left out: frequency runs"}, "osc_freq")
 
-    def start(self, band, fing, vtune, length, step, vdd=None):
+    def start(self, band, fing, vtune, length, step, vdd=None, temp=None, coil_q=None, sim=None):
         """A run from rest: reset (XSPICE stand-ins keep their state across runs otherwise), the
-        sources set, then the transient. vtune is a list of (time, volts) points."""
-        self.sim("destroy all", "reset", f"alter vdd dc = {vdd or self.vdd}",
-                 *(f"alter vb{k} dc = {self.vdd * ((band >> k) & 1)}" for k in range(4)),
-                 *(f"alter vf{k} dc = {self.vdd * ((fing >> k) & 1)}" for k in range(4)),
-                 f"alter @vtune[pwl] = [ {' '.join(f'{t:g} {v:g}' for t, v in vtune)} ]",
-                 f"tran {step:g} {length:g} 0 {step:g}")
+        sources set, then the transient. vtune is a list of (time, volts) points. temp (degrees C)
+        and coil_q, when given, hold for this run only: reset returns both to the corner's."""
+        sim = sim or self.sim
+        sim("destroy all", *([f"alterparam coil_q = {coil_q:g}"] if coil_q else []), "reset",
+            *([f"option temp = {temp:g}"] if temp is not None else []),
+            f"alter vdd dc = {vdd or self.vdd}",
+            *(f"alter vb{k} dc = {self.vdd * ((band >> k) & 1)}" for k in range(4)),
+            *(f"alter vf{k} dc = {self.vdd * ((fing >> k) & 1)}" for k in range(4)),
+            f"alter @vtune[pwl] = [ {' '.join(f'{t:g} {v:g}' for t, v in vtune)} ]",
+            f"tran {step:g} {length:g} 0 {step:g}")
         self.runs += 1
 
-    def frequency(self, band, fing, vtune):
-        """From rest, at fixed vtune: the mean frequency over 18-30 ns."""
-        self.start(band, fing, [(0, vtune), (1, vtune)], FREQ_LENGTH, STEP)
-        ta, tb = self.sim.measure(f"ta when v(vd)=0 rise=1 from={KICK_FROM:g}", f"tb when v(vd)=0 rise=26 from={KICK_FROM:g}")
-        return 25 / (tb - ta)
+    def frequency(self, band, fing, vtune, temp=None, coil_q=None, step=STEP):
+        """From rest, at fixed vtune: the mean frequency of 8 periods from 18.5 ns."""
+        key = (band, fing, round(vtune, 4), temp, coil_q)
+        if key not in self.freqs:
+            self.start(band, fing, [(0, vtune), (1, vtune)], FREQ_LENGTH, step, temp=temp, coil_q=coil_q, sim=self.fsim)
+            ta, tb = self.fsim.measure(f"ta when v(vd)=0 rise=1 from={COUNT_FROM:g}", f"tb when v(vd)=0 rise=9 from={COUNT_FROM:g}")
+            if not 0 < tb - ta < 8 / 2e9:
+                raise SimulationFailed(f"band {band}, code {fing}, vtune {vtune}: no oscillation ({tb - ta:g} s for 8 periods)")
+            self.freqs[key] = 8 / (tb - ta)
+            self.biases[key] = tuple(self.fsim.measure(f"vdb avg v(xosc.vd) from={COUNT_FROM:g}",
+                                                       f"vab avg v(xosc.va) from={COUNT_FROM:g}"))
+        return self.freqs[key]
 
-    def clears(self, band, fing):
-        """From rest at this finger code: amp_ok high in 8 of 8 reference samples after 200 ns."""
+    def bias(self, band, fing, vtune, temp=None, coil_q=None):
+        """The varactor's bias nodes (vd, va) in volts, over the counted periods of that run."""
+        self.frequency(band, fing, vtune, temp, coil_q)
+        return self.biases[(band, fing, round(vtune, 4), temp, coil_q)]
+
+    def clears(self, band, fing, temp=None, coil_q=None):
+        """From rest at this finger code: amp_ok high in 8 of 8 reference samples after the settle."""
         samples = [TRIM_SETTLE + 8e-9 + k * REF_PERIOD for k in range(8)]  # 3 ns after each clock edge
-        self.start(band, fing, [(0, 0.9), (1, 0.9)], samples[-1] + 1e-9, TRIM_STEP)
+        self.start(band, fing, [(0, VMID), (1, VMID)], samples[-1] + 1e-9, TRIM_STEP, temp=temp, coil_q=coil_q)
         values = self.sim.measure(*(f"amp{k} find v(amp_ok) at={t:g}" for k, t in enumerate(samples)))
         return all(value > self.vdd / 2 for value in values)
 
-    def band_search(self):
-        """Successive approximation at finger code 15 (band code up = frequency up): the highest band
-        whose frequency at vtune 0.9 V is not above 3.2 GHz, then the nearer of it and the next."""
+    def margin(self, band, fing, temp=None, coil_q=None):
+        """From rest at this finger code: vpk - vth over the 8 samples' span (volts)."""
+        samples = [TRIM_SETTLE + 8e-9 + k * REF_PERIOD for k in range(8)]
+        self.start(band, fing, [(0, VMID), (1, VMID)], samples[-1] + 1e-9, TRIM_STEP, temp=temp, coil_q=coil_q)
+        vpk, vth = self.sim.measure(f"mpk avg v(vpk) from={samples[0]:g} to={samples[-1]:g}",
+                                    f"mth avg v(vth) from={samples[0]:g} to={samples[-1]:g}")
+        return vpk - vth
+
+    def band_search(self, fing=15, temp=None, coil_q=None):
+        """Successive approximation at vtune = vmid (band code up = frequency up): the highest band
+        not above 3.2 GHz, then the nearer of it and the next (pinclock: architecture, section Logic)."""
+        f = lambda b: self.frequency(b, fing, VMID, temp, coil_q)
         band = 0
         for bit in (8, 4, 2, 1):
-            if self.frequency(band + bit, 15, 0.9) <= TARGET_HZ:
+            if f(band + bit) <= TARGET_HZ:
                 band += bit
+        if band < 15 and abs(f(band + 1) - TARGET_HZ) < abs(f(band) - TARGET_HZ):
+            band += 1
         return band
 
-    def trim(self, band):
+    def trim(self, band, temp=None, coil_q=None):
         """Binary search for the lowest finger code that clears; the code set is one above it.
         Returns (code, fail_amp, no_margin)."""
         fails, clears = 0, 16
         while clears - fails > 1:
             middle = (fails + clears) // 2
-            if self.clears(band, middle):
+            if self.clears(band, middle, temp, coil_q):
                 clears = middle
             else:
                 fails = middle
@@ -69,28 +132,48 @@ class Oscillator:
         return min(clears + 1, 15), 0, int(clears == 15)
 
     def band_check(self, band, fing):
-        """At the trimmed code: if the band's error is more than half the local band step, move one
-        band and count again, at most two moves (design review R3). Returns (band, frequency)."""
-        f = self.frequency(band, fing, 0.9)
+        """The first cut's check at the trimmed code (design review R3): if the band's error is more
+        than half the local band step, move one band and count again, at most two moves. The
+        calibration now searches again instead (calibrate); kept for the benches that use it.
+        Returns (band, frequency)."""
+        f = self.frequency(band, fing, VMID)
         for _ in range(2):
             other = band - 1 if f > TARGET_HZ else band + 1
             if not 0 <= other <= 15:
                 break
-            f_other = self.frequency(other, fing, 0.9)
+            f_other = self.frequency(other, fing, VMID)
             if abs(f - TARGET_HZ) <= abs(f - f_other) / 2:
                 break
             band, f = other, f_other
         return band, f
 
-    def sweep(self, band, fing):
-        """From rest at vtune 0.4 V, then vtune ramped to 1.4 V: frequency cycle by cycle."""
-        end = SWEEP_SETTLE + SWEEP_RAMP
-        self.start(band, fing, [(0, 0.4), (SWEEP_SETTLE, 0.4), (end, 1.4)], end, STEP)
-        self.sim(f"wrdata sweep{band}.txt v(vd) v(vtune)")
-        t, (vd, vt) = read_columns(self.sim.folder / f"sweep{band}.txt", 2)
-        edges = rising(t, vd, 0.0)
-        middle = (edges[1:] + edges[:-1]) / 2
-        return np.interp(middle, t, vt), 1 / np.diff(edges), middle
+    def calibrate(self, temp=None, coil_q=None):
+        """The calibration (pinclock: architecture, section Changes after the first cut): band search
+        at finger code 15, gain trim, band search again at the trimmed code. Returns (band, code,
+        fail_amp, no_margin, the first search's band). The architecture's further step (the trim again
+        where the band moved) is left to the logic: a second trim at another band can move the code,
+        and one code step moves the frequency by about one band step (the oscillator notes)."""
+        first = self.band_search(15, temp, coil_q)
+        fing, fail_amp, no_margin = self.trim(first, temp, coil_q)
+        band = self.band_search(fing, temp, coil_q)
+        return band, fing, fail_amp, no_margin, first
+
+    def curve(self, band, fing, temp=None, coil_q=None):
+        """Static tuning curve: a run from rest at each vtune of CURVE; the band's runs use 50 steps a
+        cycle of its highest frequency (its first point). Returns the frequencies (Hz)."""
+        f = [self.frequency(band, fing, CURVE[0], temp, coil_q)]
+        step = min(max(1 / (STEPS_A_CYCLE * f[0]), STEP), 6.9e-12)
+        return f + [self.frequency(band, fing, v, temp, coil_q, step) for v in CURVE[1:]]
+
+    def close(self):
+        self.sim.close()
+        self.fsim.close()
+
+
+def slopes(f):
+    """Slope between adjacent static points in the design's direction (Kvco < 0), MHz/V."""
+    return [-(f[k + 1] - f[k]) / (CURVE[k + 1] - CURVE[k]) / 1e6 for k in range(len(f) - 1)]
+
 
 def headroom():
     """Design review R7: both regulators at vdd = 1.695 V with their full loads (benches/ldo_headroom.sp)."""
@@ -104,49 +187,64 @@ def headroom():
 
 
 def tuning(vdd):
+    """Calibration as the logic does it, then every band's static curve at the trimmed code."""
     osc = Oscillator(vdd)
-    band = osc.band_search()
-    fing, fail_amp, no_margin = osc.trim(band)
-    print(f"search_band = {band}")
+    search = osc.band_search(15)
+    fing, fail_amp, no_margin = osc.trim(search)
+    margin15 = osc.margin(search, 15)
+    print(f"search_band = {search}")
     print(f"finger_code = {fing}")
     print(f"fail_amp = {fail_amp}")
     print(f"no_margin = {no_margin}")
-    lows, highs, slopes, locks = [], [], [], []
-    for b in range(16):
-        v, f, t = osc.sweep(b, fing)
-        inside = (t > SWEEP_SETTLE) & (v >= 0.4) & (v <= 1.4)
-        if inside.sum() < 50:
-            raise SimulationFailed(f"band {b}: only {inside.sum()} cycles with vtune inside 0.4-1.4 V")
-        v, f = v[inside], f[inside]
-        if f.min() <= TARGET_HZ <= f.max():
-            # where this band meets 3.2 GHz, and the gain there (fitted over +-0.05 V)
-            at = float(np.interp(TARGET_HZ, f[::-1], v[::-1]))
-            near = abs(v - at) <= 0.05
-            locks.append((abs(at - 0.9), b, at, np.polyfit(v[near], f[near], 1)[0] / 1e6))
-        # the slope in the design's direction (Kvco < 0), fitted over windows of 0.1 V
-        windows = [(v >= lo) & (v <= lo + 0.1) for lo in np.arange(0.4, 1.35, 0.1)]
-        slopes.append(min(-np.polyfit(v[w], f[w], 1)[0] / 1e6 for w in windows))
-        lows.append(f.min())
-        highs.append(f.max())
+    print(f"margin_code15_mv = {margin15 * 1e3:.1f}")
+    curves = [osc.curve(b, fing) for b in range(16)]
+    # band search again at the trimmed code: its runs are the curves' points at vmid
+    band = osc.band_search(fing)
+    print(f"band_code = {band}")
+    lows, highs, mins, maxs = [], [], [], []
+    for b, f in enumerate(curves):
+        s = slopes(f)
+        lows.append(min(f))
+        highs.append(max(f))
+        mins.append(min(s))
+        maxs.append(max(s))
         print(f"band{b}_low_ghz = {lows[-1] / 1e9:.4f}")
         print(f"band{b}_high_ghz = {highs[-1] / 1e9:.4f}")
-        print(f"band{b}_kvco_min_mhz_v = {slopes[-1]:.1f}")
-    print(f"f_min_ghz = {lows[0] / 1e9:.4f}")
-    print(f"f_max_ghz = {highs[15] / 1e9:.4f}")
+        print(f"band{b}_kvco_min_mhz_v = {mins[-1]:.1f}")
+        print(f"band{b}_kvco_max_mhz_v = {maxs[-1]:.1f}")
+        print(f"band{b}_points_ghz = " + " ".join(f"{x / 1e9:.4f}" for x in f))
+    print(f"f_min_ghz = {min(lows) / 1e9:.4f}")
+    print(f"f_max_ghz = {max(highs) / 1e9:.4f}")
     print(f"overlap_min_mhz = {min(highs[b] - lows[b + 1] for b in range(15)) / 1e6:.2f}")
-    print(f"kvco_min_mhz_v = {min(slopes):.2f}")
-    if locks:
-        # the band nearest the centre at 3.2 GHz: the locked point that the loop is derived at (R1)
-        _, b, at, gain = min(locks)
-        print(f"lock_band = {b}")
+    print(f"kvco_min_mhz_v = {min(mins):.2f}")
+    print(f"kvco_max_mhz_v = {max(maxs):.2f}")
+    # F4: the spread of the gain over 0.4-1.4 V, worst band
+    print(f"kvco_ratio_max = {max(mx / mn if mn > 0 else float('inf') for mn, mx in zip(mins, maxs)):.2f}")
+    # the calibrated band: where it meets 3.2 GHz, the gain there and the local band step
+    f = curves[band]
+    print(f"f_vmid_ghz = {f[CURVE.index(VMID)] / 1e9:.4f}")
+    if min(f) <= TARGET_HZ <= max(f):
+        at = float(np.interp(-TARGET_HZ, [-x for x in f], CURVE))
+        k = int(min(max(np.searchsorted(CURVE, at) - 1, 0), len(CURVE) - 2))
         print(f"vtune_lock_v = {at:.4f}")
-        print(f"kvco_lock_mhz_v = {gain:.2f}")
+        print(f"kvco_lock_mhz_v = {slopes(f)[k]:.1f}")
+    else:
+        print("# the calibrated band does not reach 3.2 GHz inside 0.4-1.4 V: no vtune_lock_v")
+    i = CURVE.index(VMID)
+    kmid = (curves[band][i - 1] - curves[band][i + 1]) / 0.2 / 1e6
+    steps = [curves[b + 1][i] - curves[b][i] for b in range(max(band - 1, 0), min(band + 1, 15))]
+    print(f"kvco_vmid_mhz_v = {kmid:.1f}")
+    print(f"band_step_mhz = {max(steps) / 1e6:.2f}")
+    # F3: half a band step at 3.2 GHz over the gain at vmid, at most 0.1 V
+    print(f"half_step_v = {max(steps) / 2e6 / kmid:.4f}")
     vosc, vclk = headroom()
     print(f"vosc_at_1v695 = {vosc:.4f}")
     print(f"vclk_at_1v695 = {vclk:.4f}")
     print(f"headroom_osc_v = {1.695 - vosc:.4f}")
     print(f"headroom_clk_v = {1.695 - vclk:.4f}")
     print(f"osc_runs = {osc.runs}")
-    osc.sim.close()
-
-
+    osc.close()
+    with open(osc.fsim.folder / "curves.txt", "w") as out:
+        out.write(f"# static tuning curves at finger code {fing}: vtune then GHz of bands 0-15 (benches/pllbench/oscillator.py)\n")
+        for k, v in enumerate(CURVE):
+            out.write(f"{v:.2f} " + " ".join(f"{curves[b][k] / 1e9:.5f}" for b in range(16)) + "\n")

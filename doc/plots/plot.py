@@ -34,21 +34,18 @@ def printed(folder):
 
 
 def tuning(folder, out, run):
+    """The static tuning curves the tuning bench wrote (curves.txt: vtune, then each band's GHz)."""
     values = printed(folder)
+    data = np.loadtxt(folder / "curves.txt")
+    vt, bands = data[:, 0], data[:, 1:]
     fig, ax = plt.subplots(figsize=(6.4, 4.0), dpi=100)
-    for band in range(16):
-        data = np.loadtxt(folder / f"sweep{band}.txt")
-        t, vd, vt = data[:, 0], data[:, 1], data[:, 3]
-        edges = rising(t, vd, 0.0)
-        middle = (edges[1:] + edges[:-1]) / 2
-        v, f = np.interp(middle, t, vt), 1 / np.diff(edges)
-        keep = (middle > 12e-9) & (v >= 0.4) & (v <= 1.4)  # the bench's settling, SWEEP_SETTLE
-        ax.plot(v[keep], f[keep] / 1e9, lw=1)
+    for band in range(bands.shape[1]):
+        ax.plot(vt, bands[:, band], "o-", ms=2, lw=1)
     ax.axhspan(3.12, 3.28, color="0.9", zorder=0, label="3.12-3.28 GHz, every corner")
     ax.set_xlabel("vtune (V)")
     ax.set_ylabel("frequency (GHz)")
-    ax.set_title(f"pinclock oscillator, 16 bands at finger code {values.get('finger_code', '?')}, tt\n"
-                 f"{run}", fontsize=9)
+    ax.set_title(f"pinclock oscillator, 16 bands at finger code {values.get('finger_code', '?')}, tt, "
+                 f"static points from rest\n{run}", fontsize=9)
     ax.legend(fontsize=8, loc="lower left")
     ax.grid(alpha=0.3)
     fig.tight_layout()

@@ -86,6 +86,42 @@ benches, which is not committed; the benches are in benches/unit/.
 6. First peak_det followers (1/0.5 um at 20 uA each) sat in strong inversion: vpk at zero amplitude 0.29 V
    (under the comparator's 0.3 V) and a detector gain of 0.13 V/V. Fix: 3/0.35 um at 10 uA each, 12 fF
    coupling; gain 0.32 V/V, vpk >= 0.44 V at every corner.
+7. **Split varactor, first bias (parts A and B on vss and on a ladder tap).** Flat gain at 27 C only: at -40 C
+   the gain at vtune 0.4-0.5 V was a fifth of its peak. Cause: inversion at vtune 0.4 V needs the gate 1.1-1.15 V
+   below it (|Vtp| of pfet_01v8 with 1.0 V of body bias at -40 C), so a gate trough at -0.7 V; with the part's
+   gate there, vtune 1.4 V puts 2.1 V across the 1.8 V oxide. No gate is biased below vss, so the low end at
+   -40 C rests on the tail of the lowest part (measured by the large-signal C-V of one device, describing
+   function, and on the core). Fix: none within the oxide's rating; the gain ratio at the cold corners stays
+   in the pending list with its figure (see the notes, section Flat gain).
+8. **Bias taps decoupled by 10 pF.** The first F12 fix put MIM capacitors on the bias taps so that a high-impedance
+   tap could feed the gate resistors. From rest the frequency then crept by 9-11 MHz over 100 ns (tt, ss_cold):
+   the tank's common-mode step at start-up charges the gates, and the tap gives that charge back through its own
+   resistance (20-40 ns). Cause: a slow second pole-zero pair. Fix: no tap capacitors; taps of low resistance
+   (the bias diode at 0.1 mA, the follower's 0.26 kohm load), so every pole of the gate network is above 24 MHz.
+9. **Bank unit 4.6 um.** With the span at vmid at 9% the calibration at 125 C (tt) ran out of bands: band 15 at
+   vmid gave 3.136 GHz. Cause: temperature (about 3.5% from -40 to 125 C), process and the trimmed code (the
+   fingers' capacitance grows with the swing: 25 MHz a code step) move f at vmid by 10% between the conditions
+   the calibration meets. Fix: unit 5.7 um (span 16-18%), fewer fixed femtofarads elsewhere (no fixed MIM,
+   varactor Cc's smaller).
+10. **Calibration with the trim again where the band moved.** Calibrated at -40 C (tt), the second trim moved
+   the code from 5 to 7 after the second search had chosen band 2, leaving 3.148 GHz at vmid (52 MHz low).
+   Cause: one code step moves the frequency by about one band step. Fix (bench): the drift and tuning benches
+   calibrate by band search at 15, trim, band search again at the trimmed code, and stop there; the further
+   step of the architecture is left to the logic, and written down in the notes.
+11. **Drift compensation by the varactor bias (three attempts).** (a) Part A's bias from an NMOS follower (0 V when
+   cold, rising with temperature) and part B's from the |Vtp| diode: drift -80 to -93 MHz calibrated cold,
+   +114 to +132 MHz calibrated hot; (b) part A's bias from a stacked PMOS and NMOS diode (steeper with
+   temperature): 20% less drift but a weaker low end at 125 C, net +0.03 V of margin, and the gain ratio
+   3.3-7; (c) a 1.3 times larger varactor: +0.1 V of margin, but excess gain 2.8 at ss_cold and the top band at
+   ss_hot below 3.28 GHz; (d) PMOS source degeneration (a narrower switch, so that its resistance grows with
+   temperature): more drift and less gain. Cause: the fingers' PMOS gate capacitance grows 100-120 fF a side
+   from -40 to 125 C as |Vtp| falls, and moving the varactor's C-V with its bias only trades range for drift.
+   Kept: (a); the hot-from-cold case at ss stays unmet (notes, section Drift after calibration).
+12. **Exploration runs in parallel shared one deck file.** Two variants of the excess-gain deck run at once wrote
+   the same file name and printed identical figures. Fix: each designer's run writes its own file (process
+   number in the name); the bench's two ngspice processes of benches/osc.sp use their own deck and log names.
+13. **Frequency count past the end of the run.** The tuning bench at tt and ss_hot stopped with "tb out of
+   interval": 9 rising edges from 19 ns do not fit in 22 ns below 3.0 GHz. Fix: the count starts at 18.5 ns.
 
 ## The regulator: ldo
 
