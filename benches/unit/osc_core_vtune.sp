@@ -5,8 +5,9 @@
 * v (the varactors' channels to their gates and the tank, their diffusions to the well); the start-up's own
 * charge cancels. The charge at each end is the mean of its running integral over 5 ns (its ripple at twice the
 * tank's frequency averages out).
-* The frequency over 8 periods before the step (19 ns), right after it (25.5 ns) and 30 ns later gives the
-* gain's fast part (what the varactors see through the gate network at once) and its settled value.
+* The frequency over 8 periods right after the step (from 25.5 ns) and 27 ns later (from 52 ns), each less the
+* same in the run without the step (so that the start-up's own creep cancels), gives the gain's fast part (what
+* the varactors see through the gate network at once, averaged over 2.5 ns) and its settled value.
 .lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
 .include ../../blocks/coil.spice
 .include ../../blocks/osc_core.spice
@@ -42,32 +43,37 @@ foreach vv 0.4 0.6 0.8 1.0 1.2 1.4
   alterparam v0=$vv
   alterparam dv=0
   reset
-  tran 5.5p 55n 0 5.5p
+  tran 5.5p 56n 0 5.5p
   let qc = integ(-vt#branch)
   meas tran qb0 avg qc from=20n to=25n
   meas tran qb1 avg qc from=50n to=55n
   let qb = qb1 - qb0
-  * a vector made after an analysis goes with its plot: keep the charge as a variable
+  let vd = v(tp)-v(tn)
+  meas tran u3 when vd=0 rise=1 from=25.5n
+  meas tran u4 when vd=0 rise=9 from=25.5n
+  meas tran u5 when vd=0 rise=1 from=52n
+  meas tran u6 when vd=0 rise=9 from=52n
+  let ff0 = 8/(u4-u3)
+  let fs0 = 8/(u6-u5)
+  * a vector made after an analysis goes with its plot: keep the run's figures as variables
   set qbs = $&qb
+  set ff0s = $&ff0
+  set fs0s = $&fs0
   alterparam dv=0.02
   reset
-  tran 5.5p 55n 0 5.5p
+  tran 5.5p 56n 0 5.5p
   let vd = v(tp)-v(tn)
   let qc = integ(-vt#branch)
   meas tran qa0 avg qc from=20n to=25n
   meas tran qa1 avg qc from=50n to=55n
   let qa = qa1 - qa0
-  meas tran t1 when vd=0 rise=1 from=19n
-  meas tran t2 when vd=0 rise=9 from=19n
   meas tran t3 when vd=0 rise=1 from=25.5n
   meas tran t4 when vd=0 rise=9 from=25.5n
   meas tran t5 when vd=0 rise=1 from=52n
   meas tran t6 when vd=0 rise=9 from=52n
-  * the step's charge: the mean over 50-55 ns lies 27.5 ns after the step's midpoint, the step adds 20 mV at once
   let cv = (qa - $qbs)/0.02*1e15
-  let fb = 8/(t2-t1)
-  let kfast = -(8/(t4-t3) - fb)/0.02/1e6
-  let kdc = -(8/(t6-t5) - fb)/0.02/1e6
+  let kfast = -(8/(t4-t3) - $ff0s)/0.02/1e6
+  let kdc = -(8/(t6-t5) - $fs0s)/0.02/1e6
   let fr = kfast/kdc
   echo "vtune $vv: c_vtune_ff = $&cv, kvco_fast_mhz_v = $&kfast, kvco_settled_mhz_v = $&kdc, fast_fraction = $&fr"
   if cv < cmin
