@@ -7,7 +7,7 @@
 .subckt osc_core tp tn vosc vss vtune b0 b1 b2 b3 f0 f1 f2 f3
 *
 * ---- gm fingers: finger k is 2^k units (m = 1, 2, 4, 8) ----
-* unit NMOS pair: lvt 36/0.15: 15 units give excess gain 3.06 at ss_cold in band 0 (1.6 mA at rest); more
+* unit NMOS pair: lvt 36/0.15: 15 units give excess gain 3.1 at ss_cold in band 0 (1.7 mA at rest); more
 *   width adds as much capacitance as gm, and band 0's coil loss grows as the frequency falls
 * unit PMOS pair: lvt 14/0.35 (1.8 V pfet leaves no headroom: Vtn + |Vtp| > vosc at ss_cold); narrower than
 *   the NMOS because its gate capacitance is what drifts with temperature (|Vtp| falls: more of the cycle inverted)
@@ -55,7 +55,8 @@ xip_3 fb3 f3 vosc vosc sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 p
 *   440 um; Cc = 1.5 pF (27.2 um)
 * Gate resistors: Rg*(Cc + Cv) plus the bias node's resistance set the gate network's pole (F12):
 *   A: 1.2 kohm (4.1 um) with va's 0.26 kohm, B: 1.4 kohm (4.9 um) with vd's 0.3 kohm: 4-6 ns, poles
-*   24-40 MHz over the corners (AC at the operating point), ten times the loop's 2 MHz. They load the tank by 4%.
+*   25-42 MHz over the corners (AC at the operating point), ten times the loop's 2 MHz. They cost 8% of the
+*   excess gain (3.52 against 3.83 with 20 kohm, ss_hot band 0).
 * At vtune 1.4 V and a gate trough of -0.5 V the oxide sees 1.9 V: no part is biased lower than vss.
 xccap tp gap sky130_fd_pr__cap_mim_m3_1 w=34.5 l=34.5
 xccan tn gan sky130_fd_pr__cap_mim_m3_1 w=34.5 l=34.5
@@ -81,9 +82,9 @@ xnf vosc vd va vss sky130_fd_pr__nfet_01v8 w=100 l=0.15 nf=10 ad=14.5 as=17.4 pd
 xra va vss vss sky130_fd_pr__res_high_po w=2.85 l=1.0
 *
 * ---- band bank: bit k is 2^k units, unit = 68 fF a side (5.7 x 5.7 um) ----
-* 15 equal steps (so steps rise as f^3) of about 25 MHz at 3.2 GHz; each band spans 150-250 MHz of vtune.
-* The span at vmid (band 0 to 15, 16-18%) covers the spread of the conditions (corner, temperature and the
-* trimmed code move f at vmid by 10%), so 3.2 GHz sits at vmid in some band at every corner.
+* 15 equal steps (so steps rise as f^3) of 20-40 MHz; each band spans 160-310 MHz of vtune.
+* The span at vmid (band 0 to 15, 11-16%) covers the spread of the conditions (corner, temperature and the
+* trimmed code move f at vmid by about 10%), so 3.2 GHz sits at vmid in some band at every corner.
 * The switch gate sits on vosc; the bit drives the switch's drain and source through Rb: b = 0 pulls them
 * to 0 (switch on, unit in: lower band), b = 1 pulls them to vdd (switch off and reverse-biased over the
 * whole swing: higher band). This gives band code up = frequency up without an inverter.

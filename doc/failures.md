@@ -101,7 +101,7 @@ benches, which is not committed; the benches are in benches/unit/.
 9. **Bank unit 4.6 um.** With the span at vmid at 9% the calibration at 125 C (tt) ran out of bands: band 15 at
    vmid gave 3.136 GHz. Cause: temperature (about 3.5% from -40 to 125 C), process and the trimmed code (the
    fingers' capacitance grows with the swing: 25 MHz a code step) move f at vmid by 10% between the conditions
-   the calibration meets. Fix: unit 5.7 um (span 16-18%), fewer fixed femtofarads elsewhere (no fixed MIM,
+   the calibration meets. Fix: unit 5.7 um (span at vmid 11-16%), fewer fixed femtofarads elsewhere (no fixed MIM,
    varactor Cc's smaller).
 10. **Calibration with the trim again where the band moved.** Calibrated at -40 C (tt), the second trim moved
    the code from 5 to 7 after the second search had chosen band 2, leaving 3.148 GHz at vmid (52 MHz low).

@@ -1,143 +1,232 @@
 # Oscillator notes: osc_core and peak_det
 
-Cells `blocks/osc_core.spice` and `blocks/peak_det.spice`; unit benches `benches/unit/osc_core_gain.sp`,
-`osc_core_tune.sp`, `osc_core_drift.sp`, `peak_det_trim.sp`, `peak_det_settle.sp`. Every figure below names its
-run: `signoff sim build/osc.toml BENCH --corner CORNER` from the project root (build/osc.toml lists the cells
-coil, osc_core, peak_det and the five benches). All benches put the core on the coil with vosc an ideal 1.40 V,
-40 fF a tank node standing in for tank_buf, the real peak_det on the tank, and vbn_osc from an ideal 20 uA into
-one diode-connected unit device. The schematic was simulated (no layout exists).
+Cells `blocks/osc_core.spice` and `blocks/peak_det.spice`; command benches `tuning` and `drift`
+(`benches/pll.py`, modules `benches/pllbench/oscillator.py` and `benches/pllbench/drift.py`, deck `benches/osc.sp`);
+unit benches `benches/unit/osc_core_gain.sp`, `osc_core_gate.sp`, `osc_core_vtune.sp`, `peak_det_trim.sp`,
+`peak_det_settle.sp`. Every figure below names its run. "Tuning run" is `signoff sim signoff/pinclock.toml tuning
+--corner tt,ss_hot,ss_cold,ff_cold -j 1` and "drift run" the same for `drift` (drift at tt and ss_hot from the
+run with `-j 2`), all at commit d7efb74 (tag osc-ready); "unit run NAME" is `signoff sim signoff/pinclock.toml
+unit_NAME --corner CORNER`, same commit. Schematics; no layout exists. The unit benches put the core on the coil
+with an ideal vosc of 1.40 V, 40 fF a tank node for tank_buf (or the real tank_buf) and the real peak_det; the
+command benches run it on its regulator (ldo_osc) with tank_buf and the comparator, as the loop does.
+
+The machine was shared with four other designers' runs while these ran (load average 2-6 on 8 cores), so the
+CPU times below are from a busy machine, not a quiet one.
 
 ## osc_core
 
-Ports (the architecture's order): `tp tn vosc vss vtune b0 b1 b2 b3 f0 f1 f2 f3`.
+Ports (unchanged): `tp tn vosc vss vtune b0 b1 b2 b3 f0 f1 f2 f3`.
 
 Topology:
 - Complementary cross-coupled pair without tail, four binary fingers (m = 1, 2, 4, 8). Unit: NMOS pair
-  nfet_01v8_lvt 30/0.15, PMOS pair pfet_01v8_lvt 16/0.35; NMOS source switch nfet_01v8 8/0.15 on f; PMOS
-  source switch pfet_01v8_lvt 24/0.35 whose gate comes from a minimum inverter on vosc.
-- Band bank, 4 binary bits of a 65 fF MIM unit a side (5.7 x 5.7 um) and a differential nfet_01v8 15/0.15
-  switch per unit. The switch gate sits on vosc; the bit drives the switch's drain and source through 46 kohm:
-  b = 0 pulls them to 0 (switch on, capacitance in), b = 1 pulls them to vdd (switch off and reverse-biased
-  over the whole swing). Band code up = frequency up, with no inverter.
-- Varactor: inversion-mode pfet_01v8 630/0.15 per side, diffusions on vtune, well on vosc (R5), gate
-  AC-coupled through a 2.3 pF MIM and held at vss by 28 kohm. Capacitance rises with vtune: Kvco < 0.
-- Fixed MIM 169 fF across the tank; 46 kohm from tp to vosc and from tn to vss (the tank's DC path at
-  every code, code 0 included: with the coil it rests at vosc/2); 20 fF a node of wire load until drawn.
+  nfet_01v8_lvt 36/0.15, PMOS pair pfet_01v8_lvt 14/0.35; NMOS source switch nfet_01v8 10/0.15; PMOS source switch
+  pfet_01v8_lvt 24/0.35 driven by a minimum inverter on vosc.
+- Band bank: 4 binary bits of a 68 fF MIM unit a side (5.7 x 5.7 um), differential nfet_01v8 30/0.15 switch per
+  unit, gate on vosc, drain and source biased by the bit through 46 kohm (b = 0: unit in). Band code up =
+  frequency up.
+- Varactor (F4, R5): inversion-mode pfet_01v8, L = 0.15, diffusions on vtune, well on vosc, gates AC-coupled, in
+  two parts a side:
+  - part A, 520 um, Cc = 2.40 pF (34.5 um MIM), Rg = 1.22 kohm to the bias node va;
+  - part B, 440 um, Cc = 1.50 pF (27.2 um MIM), Rg = 1.41 kohm to the bias node vd.
+  Large-signal capacitance of pfet_01v8 L = 0.15 with a 0.5 V gate swing (describing function of the
+  small-signal C-V, which matched a direct 0.5 V drive within 0.002 fF/um): 0.54 to 1.35 fF per um of width, so
+  part A spans 0.28-0.70 pF and part B 0.24-0.59 pF; through its Cc each part keeps 80-90% of the tank's swing on
+  its gate.
+- Varactor bias, inside the cell, from vosc: vd = vosc - Vsg of a pfet_01v8 diode (40/0.15, the varactor's own
+  device, into 5.94 kohm: about 0.1 mA), which follows |Vtp| with process and temperature (vd 0.43 V at ss_cold,
+  0.61 at tt, 0.73 at ss_hot: unit run osc_core_gate); va = vd - Vgs of an NMOS follower (nfet_01v8 100/0.15 into
+  0.26 kohm): 0 V when cold (follower off), 0.03 V at tt, 0.09 V at ss_hot. Part B's C-V step stays near vtune
+  1.3-1.4 V at every corner; part A's sits at its lowest place when cold and follows |Vtp| in the warm half.
+- Tank DC path: 46 kohm from tp to vosc and from tn to vss. No fixed MIM.
+- Every MOS device carries its junction areas and perimeters (F6; the rule is in the cell's header); wire load
+  20 fF a tank node and 10 fF on vtune until drawn.
 
-Instance count: 63 (38 MOS: 32 in the fingers, 2 varactors, 4 bank switches; 11 MIM; 12 res_high_po; 2 ideal
-wire-load capacitors). The brief's limit of 40 is not met; see Open problems.
+Instance count: 73 (42 MOS: 32 in the fingers, 4 varactor parts, 4 bank switches, 2 bias; 12 MIM; 16
+res_high_po; 3 wire-load capacitors).
 
-### Figures (schematic)
+### Excess gain (code 15, vtune 0.9 V, small signal at the start-up resonance; unit run osc_core_gain)
 
-Excess gain at finger code 15, vtune 0.9 V, small-signal at the start-up resonance
-(`unit_osc_core_gain`), minimum over bands 0, 4, 8, 12, 15 (the minimum is always band 0):
-
-| corner | excess gain min (band 0) | band 8 | band 15 |
-|---|---|---|---|
-| tt | 5.93 | 7.09 | 8.66 |
-| ss_hot | 3.65 | 4.49 | 5.77 |
-| ss_cold | 3.46 | 4.28 | 5.55 |
-| ff_cold | 9.60 | 11.13 | 12.96 |
-
-Amplitude (differential peak), vpk - vth and current from vosc against finger code, band 8, vtune 0.9 V, each
-code from rest, 100 ns (`unit_peak_det_trim`):
-
-| code | tt amp V / vpk-vth mV / mA | ss_hot | ss_cold | ff_cold |
+| corner | min over bands (band 0) | band 8 | band 15 | current at rest, code 15 |
 |---|---|---|---|---|
-| 15 | 1.348 / +91 / 5.17 | 1.203 / +33 / 5.16 | 1.351 / +126 / 4.18 | 1.441 / +127 / 5.43 |
-| 14 | 1.326 / +83 / 5.01 | 1.173 / +23 / 4.98 | 1.330 / +118 / 4.08 | 1.423 / +120 / 5.27 |
-| 13 | 1.300 / +74 / 4.84 | 1.139 / +13 / 4.77 | | |
-| 12 | 1.271 / +64 / 4.67 | 1.101 / +1 / 4.55 | 1.282 / +100 / 3.76 | 1.381 / +104 / 4.93 |
-| 11 | 1.239 / +53 / 4.46 | 1.058 / -12 / 4.31 | | |
-| 10 | 1.202 / +40 / 4.25 | 1.009 / -26 / 4.04 | | |
-| 9 | 1.158 / +26 / 3.99 | 0.953 / -42 / 3.73 | 1.179 / +63 / 3.23 | 1.294 / +72 / 4.31 |
-| 8 | 1.107 / +11 / 3.71 | 0.886 / -61 / 3.40 | 1.132 / +48 / 3.02 | 1.253 / +58 / 4.05 |
-| 7 | 1.047 / -8 / 3.41 | 0.807 / -82 / 3.01 | 1.076 / +29 / 2.74 | 1.205 / +42 / 3.78 |
-| 6 | 0.973 / -29 / 3.04 | 0.707 / -109 / 2.55 | 1.006 / +6 / 2.42 | 1.145 / +23 / 3.46 |
-| 5 | 0.880 / -56 / 2.61 | 0.559 / -144 / 2.00 | 0.910 / -25 / 2.04 | 1.069 / +1 (7 of 8) / 3.09 |
-| 4 | 0.757 / -91 / 2.08 | 0.340 / -186 / 1.41 | 0.640 / -113 / 1.28 | 0.969 / -29 / 2.62 |
+| tt | 5.34 | 6.01 | 6.76 | 4.64 mA |
+| ss_hot | 3.52 | 4.08 | 4.77 | 4.72 mA |
+| ss_cold | 3.12 | 3.59 | 4.14 | 1.68 mA |
+| ff_cold | 8.12 | 8.88 | 9.65 | 5.39 mA |
 
-(blank cells: printed by the bench, left out here for length; the full table is the bench's output.)
-Codes 3 and below at ss_hot and 3 and below at ss_cold do not start (amplitude under 0.06 V).
+Band 0 is the worst because the coil's parallel loss grows as the frequency falls (4.10 mS at ss_cold band 0
+against 3.09 mS at band 15). Wider fingers do not help there: they add capacitance in proportion to gm, and band 0
+moves lower.
 
-Trimmed code (the rule applied to the table: lowest code clearing in 8 of 8 samples, plus one):
-tt 9, ss_hot 13, ss_cold 7, ff_cold 7. The table was read, not searched: the binary search of the logic
-picks the same code because clearing is monotonic in the code at every corner above. Current from vosc at
-the trimmed code: tt 3.99 mA (7.2 mW from 1.8 V through ldo_osc), ss_hot 4.77, ss_cold 2.74, ff_cold 3.78 mA.
+### Tuning (tuning run: static points, each from rest)
 
-Tuning, every band from rest, vtune 0.4 / 0.9 / 1.4 V (`unit_osc_core_tune`, tt; finger code 9 = tt's trim):
+Every band at the trimmed code, vtune 0.4 to 1.4 V in steps of 0.1 V, each point a run from the operating point
+with a kick (F14). Band search at code 15, trim, band search again at the trimmed code on the same points.
 
-| band | trim f(0.4) | f(0.9) | f(1.4) GHz | range MHz | Kvco(0.9) MHz/V | code 15 f(0.4) / f(1.4) GHz |
-|---|---|---|---|---|---|---|
-| 0 | 3.071 | 2.992 | 2.951 | 120 | -170 | 2.994 / 2.879 |
-| 4 | 3.176 | 3.089 | 3.044 | 132 | -187 | 3.096 / 2.969 |
-| 8 | 3.291 | 3.197 | 3.145 | 146 | -206 | 3.209 / 3.068 |
-| 12 | 3.420 | 3.315 | 3.256 | 163 | -229 | 3.334 / 3.177 |
-| 15 | 3.525 | 3.413 | 3.347 | 178 | -248 | 3.437 / 3.266 |
+| corner | first search band | trimmed code | band | f_min GHz | f_max GHz | overlap MHz | kvco_min MHz/V | kvco_max | max/min, worst band | f(vmid) GHz | vtune at 3.2 GHz | Kvco there | Kvco at vmid | band step | half step / Kvco(vmid) | margin code 15 | CPU min |
+|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
+| tt | 12 | 8 | 7 | 2.9440 | 3.5270 | 152.2 | 96.5 | 302.7 | 2.31 | 3.1996 | 0.898 | 239 | 244 | 25.1 MHz | 0.052 V | 103 mV | 6.05 |
+| ss_hot | 12 | 12 | 11 | 2.8415 | 3.4387 | 137.6 | 117.7 | 273.0 | 1.70 | 3.2037 | 0.915 | 244 | 244 | 29.9 MHz | 0.061 V | 51 mV | 5.67 |
+| ss_cold | 8 | 7 | 2 | 2.9987 | 3.7361 | 180.7 | 46.4 | 453.7 | 6.99 | 3.1894 | 0.857 | 249 | 272 | 28.5 MHz | 0.052 V | 141 mV | 6.78 |
+| ff_cold | 12 | 6 | 4 | 3.0095 | 3.5527 | 154.2 | 65.9 | 318.1 | 3.76 | 3.1959 | 0.881 | 215 | 226 | 21.7 MHz | 0.048 V | 136 mV | 7.19 |
 
-At tt (trimmed code 9): f_min 2.951 GHz, f_max 3.525 GHz (code 15: 2.879-3.437); every band >= 120 MHz;
-smallest overlap of adjacent bands 97.6 MHz (81% of a band; code 15: 93.5 MHz); all 16 bands monotonic, band
-steps 25-36 MHz rising with f. Smallest slope in the design's direction, as the mean over each half of the
-range: 81 MHz/V (band 0, 0.9-1.4 V); the local slope falls toward 1.4 V (at ss_hot the varactor's C-V has
-moved down, so its top half is flattest there). Band nearest 3.2 GHz: band 8, f(0.9) = 3.197 GHz,
-Kvco(0.9) = -206 MHz/V, half-ranges +95 MHz (to 0.4 V) and -52 MHz (to 1.4 V).
-Trim shift: code 15 to code 9 raises f by 68 MHz in band 8 (3.129 to 3.197 GHz at 0.9 V), 2.4 band steps.
-The bench also prints all 16 bands, the half-ranges and both slopes of every band.
+Rows tuning_low, tuning_high, band_overlap and tuning_slope are met at every corner; fail_amp = 0 and
+no_margin = 0 at every corner; the regulators keep 0.301-0.304 V (vosc) and 0.303-0.306 V (vclk) across their
+pass devices at vdd = 1.695 V (R7). The curves at tt are in `doc/plots/tuning_tt.png` (drawn by
+`doc/plots/plot.py` from the tuning run's tt folder).
 
-Not run in this session at ss_hot, ss_cold, ff_cold (the deck is ready and takes about 7 CPU-minutes a
-corner): the tuning table, the corner coverage of 3.12-3.28 GHz under MIM +-11.5%, and Kvco there.
+Kvco against vtune at the calibrated band (slope between adjacent static points, MHz/V, design's direction;
+the points 0.4-0.5, 0.5-0.6, ..., 1.3-1.4 V; tuning run):
 
-Temperature drift, second review case 1 (`unit_osc_core_drift`, tt models; codes finger 9, band 8; only the
-temperature changes between runs):
+| corner, band | 0.45 | 0.55 | 0.65 | 0.75 | 0.85 | 0.95 | 1.05 | 1.15 | 1.25 | 1.35 |
+|---|---|---|---|---|---|---|---|---|---|---|
+| tt, 7 | 110 | 147 | 186 | 216 | 239 | 249 | 246 | 227 | 202 | 176 |
+| ss_hot, 11 | 146 | 177 | 208 | 231 | 244 | 244 | 234 | 214 | 191 | 165 |
+| ss_cold, 2 | 48 | 85 | 143 | 204 | 249 | 295 | 322 | 311 | 274 | 218 |
+| ff_cold, 4 | 70 | 108 | 151 | 187 | 215 | 237 | 250 | 243 | 215 | 185 |
 
-| | -40 C | 125 C |
+For the loop: at the locked point (vtune 0.86-0.92 V) |Kvco| is 215-249 MHz/V over the four corners, within
++-7% of 232 MHz/V, so the loop-gain spread the architecture allows Kvco (+-20%) holds with room. F3: half a band
+step over the gain at vmid is 0.048-0.061 V (at most 0.1 V). Band steps at vmid rise from 20 MHz (band 0,
+ff_cold) to 40 MHz (band 15, ss_cold) as f^3.
+
+The trim moves the frequency far: the first search (code 15) and the search at the trimmed code are 1 to 6 bands
+apart (tt 12 to 7, ss_cold 8 to 2), about 25 MHz a code step. The fingers' capacitance grows with the swing (the
+cross-coupled devices spend more of the cycle in triode at large swing): 0.9 fF a side per mV of differential
+amplitude at tt (designer's branch-current runs, below). The second search at the trimmed code puts vtune back
+near vmid; a second trim at the new band (the architecture's "trim again if the band moved") can move the code
+by a step or two and the frequency by as many band steps. The benches stop after the second search.
+
+### Flat gain (F4): what was reached and why not further
+
+The spread of the gain over 0.4-1.4 V (largest over smallest slope, worst band) is 2.31 at tt and 1.70 at ss_hot,
+against 7-8 for the first cut; at the -40 C corners it is 6.99 (ss_cold) and 3.76 (ff_cold), set by the lowest
+segment, 0.4-0.5 V. The review asks for well under 2:1 at every corner: not met (pending). The cause is the
+oxide, not the split: inversion of a pfet_01v8 channel at vtune 0.4 V needs the gate 1.1-1.15 V below it at
+-40 C (|Vtp| with 1.0 V of body bias, as the well sits on vosc), that is a gate trough near -0.7 V; a part biased
+there would see 2.1 V across its 1.8 V oxide when vtune is 1.4 V. With every gate at or above vss (1.9 V across
+the oxide at most), the low end at -40 C rests on the tail of part A. Measured on the designer's large-signal C-V
+of one device at each corner (describing function): with the gate at 0 V and 0.5 V of swing, the slope at
+0.4-0.5 V is a fifth of the peak at ss at -40 C and half of it at tt at 27 C; a pfet_01v8_lvt part (L = 0.35) is
+no better at ss_cold (2.5:1 for the part alone) and is not the device the specification names.
+
+### Gate network (F12)
+
+Unit run osc_core_gate: small signal at the operating point (band 8, code 9, vtune 0.9 V, tank at rest); H(f) =
+1 - v(gate)/v(vtune) for each part, the share of a vtune change that reaches the varactor.
+
+| corner | A: HF level / centre / gain, phase at 2 MHz | B: HF level / centre / gain, phase at 2 MHz |
 |---|---|---|
-| f at vtune 0.9 V | 3.260 GHz | 3.125 GHz |
-| half-range to 0.4 V | +82 MHz | +89 MHz |
-| half-range to 1.4 V | -81 MHz | -24 MHz |
-| Kvco at 0.9 V | -225 MHz/V | -120 MHz/V |
+| tt | 0.881 / 34.1 MHz / 0.9996, -0.44 deg | 0.964 / 32.0 MHz / 0.9999, -0.14 deg |
+| ss_hot | 0.876 / 27.9 MHz / 0.9993, -0.56 deg | 0.961 / 24.9 MHz / 0.9997, -0.20 deg |
+| ss_cold | 0.931 / 27.1 MHz / 0.9996, -0.31 deg | 0.970 / 27.3 MHz / 0.9998, -0.14 deg |
+| ff_cold | 0.896 / 41.8 MHz / 0.9998, -0.31 deg | 0.963 / 42.3 MHz / 0.9999, -0.11 deg |
 
-Drift -40 to 125 C: -135 MHz. Needed each side: 135 + 16.5 = 151 MHz; the worst available half-range is
-82 MHz (calibrated hot, run cold: toward 1.4 V at -40 C) and 89 MHz (calibrated cold, run hot: toward 0.4 V at
-125 C); margin -70 MHz. It cannot be covered by sizing the varactor: about 85 MHz of the drift comes from
-the fingers' channel capacitance (measured with the varactor replaced by a fixed 250 fF) and about 50 MHz
-from the varactor itself, whose C-V moves with |Vtp|; a larger varactor adds drift as fast as range (its
-hot upper half-range is only about a third of its span). Not run at the other corners in this session.
+The centre (H halfway, geometric, between 1 and its high-frequency level) lies just above the pole; every pole
+is above 24 MHz, ten times the 2 MHz crossover (first cut: 2.0-2.5 MHz). Each part is one pole-zero pair,
+Kvco(s) = Kvco(0) (1 + s Rt Cc)/(1 + s Rt (Cc + Cv)), with Rt = Rg plus twice the bias node's resistance (va:
+0.26 kohm, or the follower's 1/gm in parallel; vd: about 0.3 kohm): A: Rt about 1.7 kohm, Cc 2.40 pF; B: Rt
+about 2.0 kohm, Cc 1.50 pF; Cv per part as above (its mean over the cycle when running). The running
+oscillator agrees: unit run osc_core_vtune's gain 0.5-3 ns after a 20 mV step is 0.91-0.98 of its settled value.
+The gate resistors load the tank: excess gain at ss_hot band 0 is 3.52, against 3.83 with 20 kohm gate resistors
+(designer's run of the same bench on a copy of the core).
+
+### vtune's own capacitance (unit run osc_core_vtune; band 8, code 9, oscillator running)
+
+| vtune V | 0.4 | 0.6 | 0.8 | 1.0 | 1.2 | 1.4 |
+|---|---|---|---|---|---|---|
+| tt, pF | 1.36 | 1.69 | 2.02 | 2.49 | 3.19 | 3.86 |
+| ss_hot | 1.45 | 1.76 | 2.21 | 2.79 | 3.46 | 4.13 |
+| ss_cold | 1.26 | 1.53 | 1.90 | 2.36 | 2.97 | 3.70 |
+| ff_cold | 1.25 | 1.53 | 1.85 | 2.25 | 2.88 | 3.57 |
+
+About twice the first cut's 1.0-1.5 pF: the varactor is 2 x 960 um of channel against 2 x 630 um, and its
+channel now tracks the tank at lower vtune. The loop filter's C3 must be re-derived with it.
+
+### Current from vosc against finger code (unit run peak_det_trim; band 8, vtune 0.9 V, ideal vosc)
+
+| corner | trimmed code there | current at it | code 15 | code 15: vpk - vth |
+|---|---|---|---|---|
+| tt | 9 | 4.33 mA | 5.68 mA | +97 mV |
+| ss_hot | 13 | 5.26 mA | 5.69 mA | +44 mV |
+| ss_cold | 8 | 3.09 mA | 4.49 mA | +131 mV |
+| ff_cold | 7 | 4.11 mA | 6.03 mA | +134 mV |
+
+(The tuning run trims at the band the first search finds, on the regulator: codes 8, 12, 7, 6.) The
+architecture's budget is 3.6 mA (6.5 mW); 4.33 mA at tt is 7.8 mW from 1.8 V (pending). The varactor bias adds
+0.1 mA (vd) and up to 0.1 mA (follower, at tt 0.1 mA, at 125 C up to 0.6 mA).
+
+### Start-up and the length of a static point (F14)
+
+Designer's runs of the bench's circuit from rest (band 8, code 9, vtune 0.9 V, 60 ns, 5.5 ps): the tank reaches
+full swing within 3 ns (tt) and 5 ns (ss_cold); then the frequency rises by 11 MHz (tt) and 23 MHz (ss_cold) as
+the varactor gates' common mode (stepped by the tank's own common-mode shift at start-up) relaxes through the gate
+network and the regulator recovers from its dip (6.5 mV at tt, 17 mV at ss_cold). Left at 20 ns: 0.4 MHz below
+the 58 ns value at tt, 3.3 MHz at ss_cold; at 25 ns 0.05 and 1.2 MHz. The benches run 22 ns and count 8 periods
+from 18.5 ns (`FREQ_LENGTH`, `COUNT_FROM`), so each static point is within about 0.5 MHz (tt) and 3 MHz
+(ss_cold) of its settled value, the same at neighbouring points. A shorter run was not taken: at 12 ns the
+error is 2.6 MHz (tt) and 11 MHz (ss_cold). Curve runs use 50 steps a cycle of the band's highest frequency.
+
+The trim's runs (with the comparator) settle 100 ns from rest before 8 samples 10 ns apart: vpk settles by 25 ns
+and the comparator's decision took until 40 ns at ss_hot code 15 (+42 mV); a decision within a few mV of the
+offset takes up to six reference edges (the pump and comparator notes). The logic waits 200 ns; 100 ns keeps the
+rule (each candidate from rest, 8 of 8 samples) at half the cost.
+
+CPU a corner (busy machine): tuning 5.7-7.2 minutes against 2 (R12; pending). 185 runs: 176 static points of
+22 ns (about 1.7 s each), 5 search runs, 4 trim runs and one margin run of 180 ns with the comparator (about 12 s
+each), the headroom operating point. The budget of 2 minutes allows 0.7 s a point, about 9 ns of simulated time,
+less than the measured settling.
+
+### Drift after calibration (second review, case 1; drift run)
+
+At the corner's process and supply: calibrated at -40 C (coil Q 11.5), the vtune that gives 3.2 GHz at 125 C
+(Q 8.5) with those codes, and the reverse. The temperature changes inside one ngspice run (`option temp` after
+`reset`); the bias node vd moves with it (vd printed at both ends: 0.475 and 0.800 V at tt).
+
+| corner (process) | calibrated cold: band, code | drift to 125 C | vtune at 125 C | calibrated hot: band, code | drift to -40 C | vtune at -40 C | CPU min |
+|---|---|---|---|---|---|---|---|
+| tt | 4, 7 | -88.6 MHz | 0.460 V | 13, 12 | +115.9 MHz | 1.339 V | 2.73 |
+| ss_hot | 2, 7 | -94.4 MHz | 0.346 V | 11, 12 | +132.8 MHz | 1.332 V | 2.61 |
+| ss_cold | 2, 7 | -94.4 MHz | 0.346 V | 11, 12 | +132.8 MHz | 1.332 V | 2.25 |
+| ff_cold | 4, 6 | -71.4 MHz | 0.461 V | 15, 12 | +90.2 MHz | 1.274 V | 2.33 |
+
+ss_hot and ss_cold run the same case (same process, supply, R and C). Row case1_drift_cold_from_hot is met at
+every corner; case1_drift_hot_from_cold misses at ss (0.346 V against 0.4; pending). The first cut drifted -135 MHz
+at fixed codes against 24-89 MHz of tuning each side.
+
+Where the drift comes from (designer's runs: the fundamental current of each branch of the core, through zero-volt
+sources, over the tank voltage gives each branch's capacitance at the running frequency; tt, band 8, code 9,
+-40 C with Q 11.5 against 125 C with Q 8.5, a side): first cut: fingers' PMOS +119 fF, fingers' NMOS -28 fF,
+varactor +106 fF, bank 0 (-108 MHz); this core: PMOS +114 fF, NMOS -31 fF, varactor part A +59 fF, part B
++10 fF, bank 0 (-87 MHz).
+The PMOS fingers' gate capacitance grows as |Vtp| falls (more of each cycle inverted); the NMOS fingers' falls
+because the swing falls hot (0.9 fF a side per mV of swing, measured by changing the coil's Q at 27 C). The
+|Vtp|-tracking bias removed most of the varactor's own drift (part B); part A tracks only above about 27 C, where
+its follower turns on, because a part biased at vss cannot be moved lower when cold (section Flat gain). The
+remaining drift is the fingers'. Attempts (design failures 7, 11): a steeper bias for part A (less drift, weaker
+low end hot: net +0.03 V), a 1.3 times larger varactor (+0.1 V, but excess gain 2.8 at ss_cold and the top band
+at ss_hot below 3.28 GHz), PMOS source degeneration (worse). At ss the hot curve gives about 80 MHz between vmid
+and 0.4 V against 94 MHz of drift.
+
+### Crossings (designer's configuration build/osc_cross.toml, not committed; unit benches osc_core_gain and osc_core_gate)
+
+| crossing | excess gain, min over bands | gate network centre, lowest part |
+|---|---|---|
+| ss, 1.71 V, -40 C, typical R and C, Q 11.5 | 3.23 | 32.7 MHz |
+| ff, 1.71 V, 125 C, typical R and C, Q 8.5 | 5.39 | 30.5 MHz |
+| ss, 1.71 V, 125 C, low R and C, Q 8.5 | 3.81 | 36.7 MHz |
+| ff, 1.89 V, -40 C, high R and C, Q 11.5 | 7.69 | 27.2 MHz |
+
+Both hold at the crossings as at the corners. The tuning and drift benches were not run at the crossings.
 
 ## peak_det
 
-Ports: `vosc vss tp tn vpk vth vbn` (vbn added as the last port: see the list at the end).
+Ports: `vosc vss tp tn vpk vth vbn` (vbn the seventh port, as in the first cut).
 
-Topology: each tank node is coupled through 12 fF (2.45 x 2.45 um MIM) to the gate of an nfet_01v8_lvt 3/0.35
-source follower; both followers share vpk, a 1 pF hold MIM and a 20 uA sink (one unit vbn device). The
-follower gates are biased at vb = (1 - k) vosc through 93 kohm from a res_high_po divider (k = 0.175, one
-width, so k holds at every corner). The replica is the same follower (two in parallel at the sink's 20 uA,
-so the current density matches the detector's 10 uA a device) with its gate at vosc = vb + k vosc, driving
-vth, with 200 fF against the comparator's kickback. At zero amplitude vpk - vth = -k vosc less the replica's
-extra body effect; vpk rises 0.32 V per V of differential amplitude, so amp_ok trips at a differential peak
-amplitude of about 1.08 V (tt), 1.10 V (ss_hot), 1.00 V (ss_cold), 1.07 V (ff_cold).
-
-Instance count: 13 (5 MOS, 4 MIM, 4 res_high_po).
-
-Figures:
-- Load on a tank node at 3.2 GHz: 5.1 fF and 276 kohm in parallel (`unit_peak_det_settle`, tt).
-- Settling: from rest at code 15, vpk within 5 mV of its final value after 16.4 ns; after a step from code
-  15 to code 8 at 150 ns, within 5 mV after 11.9 ns (`unit_peak_det_settle`, tt).
-- Levels: vth 0.694 V (tt), 0.703 (ss_hot), 0.638 (ss_cold), 0.690 (ff_cold); vpk from 0.478 V (zero
-  amplitude, tt) to 0.817 V (code 15, ff_cold); both inside 0.3-1.4 V (`unit_peak_det_trim`).
-
-### The threshold and why
-k = 0.175 puts the trip point at about 80% of the code-15 amplitude at tt. The table shows no sharp knee: in
-band 8 the amplitude falls by 0.02-0.03 V a code from 15 to 11 (the swing is pinned near vosc: voltage
-limited) and by 0.05-0.12 V a code below 8 (current limited). The trimmed code lands on the bend: tt 9
-(amplitude 86% of full gain), ss_cold 7 and ff_cold 7 (80-84%), ss_hot 13 (95%: at Q 8.5 the core never
-pins at vosc). Excess gain at the trimmed code scales about as code/15: tt 7.1 x 9/15 = 4.3 against 7.1 at
-full gain, which is the reduction the stretch row trim_noise_gain asks the budget to turn into 3 dB at
-100 kHz ("Flicker Noise Up-Conversion due to Harmonic Distortion in Van der Pol CMOS Oscillators", Bonfanti
-et al., sections V-VI: up-conversion falls with excess gain). A higher threshold would leave code 15 at
-ss_hot with less than the 33 mV it has now (3 x the comparator's 10 mV offset); a lower one would trim tt
-and the cold corners into the current-limited regime, with more frequency shift from the trim and less
-amplitude margin against Q falling with temperature after calibration (R10).
+Unchanged but for two things: the divider's fraction k is 0.155 (62 and 338 um of res_high_po) instead of 0.175,
+and every device carries its junction areas. With 0.175 the trip amplitude (about 1.10 V differential at ss_hot)
+sat above this core's code-15 swing in band 0 at ss_hot (1.12 V): 7 mV of margin against the 30 mV (three times
+the comparator's offset) asked for. With 0.155: +44 mV in band 8 (unit run peak_det_trim) and +51 mV in band 12
+on the regulator (tuning run) at ss_hot, code 15. The trim then stops at 80-90% of the full swing, as before.
 
 ## Design failures
 
@@ -145,36 +234,24 @@ In "pinclock: design failures", section "The oscillator: osc_core, peak_det".
 
 ## Open problems
 
-1. Instance count: osc_core has 63 instances against the brief's 40. The structure asked for needs at least
-   32 in the fingers alone (4 x [2 NMOS + 2 PMOS + 2 source switches + a 2-device inverter]); a symmetric
-   MIM bank with NMOS switches and a defined off state needs 5 a bit (20); the varactor 6; tank bias 2. The
-   MOS count (38) is what sets the cost per time step; the 25 passives are linear.
-2. Temperature drift (case 1): -135 MHz at tt from -40 to 125 C at fixed codes against half-ranges of
-   24-89 MHz: margin -70 MHz. Ways out, for the lead: recalibrate when the window comparators flag vtune
-   (auto_recal), or bias the varactor gates from a |Vtp|-tracking voltage instead of vss (cancels the
-   varactor's 50 MHz and centres its C-V at every corner), and keep the finger capacitance down.
-3. Trim shift: +68 MHz from code 15 to the trimmed code at tt (2.4 band steps), more at the corners that trim
-   lower (ss_cold and ff_cold trim to 7). The band check (at most two moves) leaves vtune off centre.
-4. Power: 3.99 mA from vosc at the trimmed code at tt (7.2 mW from 1.8 V) against 3.6 mA budgeted; 4.77 mA at
-   ss_hot (code 13); 5.2-5.4 mA at code 15.
-5. Tuning at tt sits 0.7-1.6% above the plan at the trimmed code (2.95-3.53 GHz against 2.93-3.47); the
-   code-15 table is 2.88-3.44 GHz. The tuning, overlap and slope figures at ss_hot, ss_cold and ff_cold, and
-   the drift there, were not run (see above); excess gain, amplitude and trim were run at all four.
-6. Margin of code 15 at ss_hot: vpk - vth = +33 mV in band 8; lower bands at ss_hot have lower amplitude
-   (excess gain 3.65 in band 0 against 4.49 in band 8) and were not run through the detector.
-7. peak_det has a seventh port, vbn (see below); the top level must wire it.
+1. Drift after calibration: hot from cold at ss gives 0.346 V (at least 0.4). See the drift section.
+2. Flat gain at -40 C: the gain's spread is 6.99 (ss_cold) and 3.76 (ff_cold), 2.31 at tt; the oxide limits the
+   low end when cold. See the section Flat gain.
+3. CPU: tuning 5.7-7.2 minutes a corner against 2; drift 2.3-2.7 against about 2 (busy machine).
+4. Current: 4.33 mA from vosc at the trimmed code at tt against 3.6 mA budgeted.
+5. Trim shift: 1-6 bands between the searches at code 15 and at the trimmed code; a second trim after the second
+   search can leave f(vmid) one or two band steps off (design failure 10).
+6. vtune's own capacitance is 1.25-4.1 pF over 0.4-1.4 V: the filter's C3 must be re-derived.
 
 ## Found wrong or inconsistent in files this group may not touch
 
-- pinclock: architecture, section Blocks, gives peak_det the ports `vosc vss tp tn vpk vth`, but the same
-  document (section Supplies) and pinclock: block interfaces (section Bias) feed peak_det from vbn_osc. The
-  cell adds `vbn` as a seventh, last port; pinclock_analog must connect it to ldo_osc's vbn.
-- The common brief's note "lvt lengths from 0.35 um" holds for pfet_01v8_lvt only; nfet_01v8_lvt has model
-  bins from L = 0.15 um (sky130A models_fet.spice).
-- pinclock: specification, section 1 ("a small pfet_01v8 varactor") and architecture R5 (gate on the tank
-  node) cannot meet row tuning_slope at vtune 0.4 V with a tail-less complementary core (tank common mode
-  0.66 V): see failure 1. The cell keeps R5's inversion mode but AC-couples the gate.
-- pinclock: design review R3 estimates 80 fF a node for switching off half the fingers; the measured trim
-  shift (see Tuning) is larger than two band moves of the band check can absorb at every corner.
-- The architecture's power budget gives the oscillator 6.5 mW (3.6 mA from vosc); the trimmed current is
-  3.99 mA at tt (7.2 mW).
+- pinclock: architecture, section Changes after the first cut, asks for "trim again if the band moved" after the
+  second search; with this core a code step moves the frequency by about one band step, so that step can leave
+  the calibrated vtune off vmid. The logic needs a search after any trim that changed the code.
+- pinclock: design review of the first cut, F4, asks for less than 2:1 at every corner: with pfet_01v8, its well
+  on vosc (R5) and a 1.8 V oxide, the -40 C corners cannot reach it (section Flat gain).
+- benches/pllbench/spice.py: the class Ngspice names its deck and log after the bench only, so two processes of
+  one deck in a run folder overwrite each other's files; oscillator.py has its own subclass for that.
+- benches/pll.py prints cpu_min = 0.00 when a mode stops with an error: its ngspice children are not waited for,
+  and RUSAGE_CHILDREN counts only waited children.
+- The architecture's power budget gives the oscillator 6.5 mW (3.6 mA); this core draws 4.33 mA at tt.
