@@ -22,7 +22,7 @@ from pllbench.drift import drift
 from pllbench.logic import logic
 from pllbench.loop import loop
 from pllbench.oscillator import tuning
-from pllbench.spice import SimulationFailed
+from pllbench.spice import Ngspice, SimulationFailed
 
 MODES = {"tuning": tuning, "loop": loop, "drift": drift, "logic": logic}
 
@@ -38,6 +38,8 @@ def main():
     except (SimulationFailed, KeyError, ValueError, OSError) as failure:
         print(f"error: {failure}", file=sys.stderr)
         status = 1
+    finally:
+        Ngspice.stop_all()
     used = resource.getrusage(resource.RUSAGE_CHILDREN)
     print(f"cpu_min = {(used.ru_utime + used.ru_stime) / 60:.2f}")
     return status

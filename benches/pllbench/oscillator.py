@@ -9,11 +9,10 @@ core's current changes) settle with 5-10 ns time constants; 22 ns leaves the cou
 within 1 MHz of its value at 60 ns at tt and within 4 MHz at ss_cold, the slowest corner."""
 
 import re
-import subprocess
 
 import numpy as np
 
-from .spice import REF_PERIOD, ROOT, TARGET_HZ, Ngspice, SimulationFailed, environment
+from .spice import REF_PERIOD, TARGET_HZ, Ngspice, SimulationFailed
 
 STEP = 5.5e-12         # frequency runs: 50 steps a cycle up to 3.64 GHz (the highest band at ss_cold)
 STEPS_A_CYCLE = 50.5   # a band's curve runs at 50 steps a cycle of its highest frequency (at vtune 0.4 V)
@@ -27,25 +26,6 @@ CURVE = [round(0.4 + 0.1 * k, 2) for k in range(11)]   # static points, 0.1 V ap
 COMPARATOR = "xamp vdd 0 vpk vth clk amp_ok comparator\n.save v(amp_ok)"
 
 
-class OscDeck(Ngspice):
-    """A process of benches/osc.sp under its own file name (deck and log), so that two processes
-    of the deck run side by side in one run folder."""
-
-    def __init__(self, fields, name):  # pylint: disable=super-init-not-called
-        header, netlist, self.folder = environment()
-        text = (ROOT / "benches" / "osc.sp").read_text()
-        for key, value in {"HEADER": header, "NETLIST": netlist, "ROOT": ROOT, **fields}.items():
-            text = text.replace(f"@{key}@", str(value))
-        if left := sorted(set(re.findall(r"@[A-Z0-9_]+@", text))):
-            raise SimulationFailed(f"benches/osc.sp has fields nobody filled: {left}")
-        self.name, deck = name, self.folder / f"{name}.sp"
-        deck.write_text(text)
-        self.log = open(self.folder / f"{name}.log", "w")
-        self.process = subprocess.Popen(["ngspice", "-p", str(deck)], cwd=self.folder, stdin=subprocess.PIPE,
-                                        stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True, bufsize=1)
-        self("set num_threads=1")
-
-
 class Oscillator:
     """The oscillator on its regulator, with its peak detector, comparator and tank load.
 
@@ -55,8 +35,8 @@ class Oscillator:
 
     def __init__(self, vdd):
         self.vdd, self.runs, self.freqs, self.biases = vdd, 0, {}, {}
-        self.sim = OscDeck({"AMP": COMPARATOR}, "osc")
-        self.fsim = OscDeck({"AMP": "* comparator left out: frequency runs"}, "osc_freq")
+        self.sim = Ngspice("osc", {"AMP": COMPARATOR})
+        self.fsim = Ngspice("osc", {"AMP": "* comparator left out: frequency runs"}, "osc_freq")
 
     def start(self, band, fing, vtune, length, step, vdd=None, temp=None, coil_q=None, sim=None):
         """A run from rest: reset (XSPICE stand-ins keep their state across runs otherwise), the

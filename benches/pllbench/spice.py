@@ -37,19 +37,24 @@ class Ngspice:
     """One ngspice process in pipe mode on one deck: commands in, what they printed out."""
 
     DONE = "@@done@@"
+    running = []           # every process not yet closed
 
-    def __init__(self, name, fields):
+    def __init__(self, name, fields, run_name=None):
+        """benches/NAME.sp with its @FIELD@s filled, run as RUN_NAME.sp with its log RUN_NAME.log
+        (default NAME), so that two processes of one deck can share a run folder."""
         header, netlist, self.folder = environment()
         text = (ROOT / "benches" / f"{name}.sp").read_text()
         for key, value in {"HEADER": header, "NETLIST": netlist, "ROOT": ROOT, **fields}.items():
             text = text.replace(f"@{key}@", str(value))
         if left := sorted(set(re.findall(r"@[A-Z0-9_]+@", text))):
             raise SimulationFailed(f"benches/{name}.sp has fields nobody filled: {left}")
-        self.name, deck = name, self.folder / f"{name}.sp"
+        self.name = run_name or name
+        deck = self.folder / f"{self.name}.sp"
         deck.write_text(text)
-        self.log = open(self.folder / f"{name}.log", "w")
+        self.log = open(self.folder / f"{self.name}.log", "w")
         self.process = subprocess.Popen(["ngspice", "-p", str(deck)], cwd=self.folder, stdin=subprocess.PIPE,
                                         stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True, bufsize=1)
+        Ngspice.running.append(self)
         self("set num_threads=1")
 
     def __call__(self, *commands):
@@ -81,6 +86,17 @@ class Ngspice:
         self.process.stdin.close()
         self.process.wait()
         self.log.close()
+        Ngspice.running.remove(self)
+
+    @classmethod
+    def stop_all(cls):
+        """Ends every process still running (a mode that stopped on a failure), and waits for each,
+        so that its CPU time counts in the bench's cpu_min."""
+        for sim in list(cls.running):
+            sim.process.kill()
+            sim.process.wait()
+            sim.log.close()
+            cls.running.remove(sim)
 
 
 def rising(t, v, level):
