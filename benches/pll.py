@@ -3,6 +3,7 @@
 
     python3 benches/pll.py tuning   the oscillator on its regulator: trimmed code, every band swept
     python3 benches/pll.py loop     codes on transistors, then the whole deck with a reference step
+    python3 benches/pll.py model    the blocks at the corner, the model's table, its cold start with the logic and the C bring-up
     python3 benches/pll.py logic    the logic: synthesis, lint, reset test, the logic bench's cases
 
 Each mode includes $SIGNOFF_HEADER (models, temperature, vdd, the corner's params) and
@@ -19,10 +20,11 @@ import sys
 
 from pllbench.logic import logic
 from pllbench.loop import loop
+from pllbench.model import model
 from pllbench.oscillator import tuning
 from pllbench.spice import SimulationFailed
 
-MODES = {"tuning": tuning, "loop": loop, "logic": logic}
+MODES = {"tuning": tuning, "loop": loop, "logic": logic, "model": model}
 
 
 def main():

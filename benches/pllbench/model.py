@@ -44,6 +44,14 @@ class Deck(Ngspice):
                                         stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True, bufsize=1)
         self("set num_threads=1")
 
+    def measure_dc(self, *lines):
+        text = self(*(f"meas dc {line}" for line in lines))
+        found = dict(re.findall(r"(?m)^(\w+)\s+=\s+([-+0-9.eE]+)", text))
+        names = [line.split()[0] for line in lines]
+        if missing := [name for name in names if name not in found]:
+            raise SimulationFailed(f"{self.name}: no value for {missing}; see {self.log.name}")
+        return [float(found[name]) for name in names]
+
     def values(self, *names):
         """print each vector or expression; return their values in order."""
         out = []
@@ -56,9 +64,19 @@ class Deck(Ngspice):
         return out
 
 
-def cpu_minutes():
+def cpu_minutes(*running):
+    """CPU minutes of the children so far: those that ended, and the running ngspice processes
+    given (Ngspice objects), from /proc."""
     used = resource.getrusage(resource.RUSAGE_CHILDREN)
-    return (used.ru_utime + used.ru_stime) / 60
+    seconds = used.ru_utime + used.ru_stime
+    tick = os.sysconf("SC_CLK_TCK")
+    for sim in running:
+        try:
+            fields = Path(f"/proc/{sim.process.pid}/stat").read_text().rsplit(")", 1)[1].split()
+            seconds += (int(fields[11]) + int(fields[12])) / tick
+        except (OSError, IndexError, ValueError):
+            pass
+    return seconds / 60
 
 
 # ---- the netlist ----
@@ -201,6 +219,12 @@ def blocks(vdd, vt):
     out["c_pump"] = sim.values(f"-imag(i(vout))/{omega:.8g}")[0]
     for role in ("c1", "c2", "c3"):
         out[role] = sum(sim.values(f"-imag(i(v{role}_{k}_a))/{omega:.8g}")[0] for k in range(len(roles[role])))
+    # the pump's output limits: where its sink (its source) has fallen to half, the output swept
+    sim(f"alter vdn dc = {vdd}", "alter vdnb dc = 0", "dc vout 0 0.5 0.01")
+    out["v_pump_lo"], = sim.measure_dc(f"vlo when i(vout)={base - out['icp_snk'] / 2:.6e}")
+    sim("alter vdn dc = 0", f"alter vdnb dc = {vdd}", f"alter vup dc = {vdd}", "alter vupb dc = 0",
+        f"dc vout {vdd - 0.5:.4f} {vdd:.4f} 0.01")
+    out["v_pump_hi"], = sim.measure_dc(f"vhi when i(vout)={base + out['icp_src'] / 2:.6e}")
     sim.close()
     out["icp_parameter"] = icp
     return out
@@ -496,7 +520,8 @@ def amplitude_rows(measured):
             level = measured[(below or above)[-1 if below else 0]][1]
         near = min(codes, key=lambda m: abs(m - c))
         start = measured[near][2]
-        rows[c] = (level, start if start == start else 50e-9, "filled")
+        how = "filled: linear in the code" if below and above or len(above) >= 2 else "filled: the nearest measured code's"
+        rows[c] = (level, start if start == start else 50e-9, how)
     return rows
 
 
@@ -506,7 +531,8 @@ def write_table(path, corner, source, values, freq_rows, amp_rows, notes):
              "# keys are those of model/pinclock_model.sv's header."]
     lines += [f"# {note}" for note in notes]
     lines.append(f"corner {corner}")
-    for key in ("icp_src", "icp_snk", "r1", "c1", "c2", "r3", "c3", "rg", "cc", "cv", "g_c1", "g_in", "g_vt",
+    for key in ("icp_src", "icp_snk", "v_pump_lo", "v_pump_hi", "r1", "c1", "c2", "r3", "c3", "rg", "cc", "cv",
+                "g_c1", "g_in", "g_vt",
                 "vmid", "vlo", "vhi", "t_reset", "t_wide", "wide_up", "wide_dn", "t_rx_dig", "t_cmp",
                 "t_ref_ready", "t_pgood_osc", "t_pgood_clk", "amp_zero", "amp_tau"):
         lines.append(f"{key} {values[key]:.6g}")
@@ -517,3 +543,273 @@ def write_table(path, corner, source, values, freq_rows, amp_rows, notes):
     for (code, band), (row, how) in sorted(freq_rows.items()):
         lines.append(f"freq {band} {code} " + " ".join(f"{f:.7e}" for f in row) + f"    # {how}")
     Path(path).write_text("\n".join(lines) + "\n")
+
+
+# ---- the model in Verilator ----
+
+VFLAGS = ["--timing", "--assert", "-Wno-fatal", "-Wno-lint", "-Wno-style", "--build-jobs", "1"]
+
+
+def rtl_sources():
+    listing = ROOT / "rtl" / "pinclock_logic.f"
+    if not listing.exists():
+        raise SimulationFailed("rtl/pinclock_logic.f is missing: the logic's RTL is not in this tree")
+    return [str(ROOT / line.strip()) for line in listing.read_text().splitlines()
+            if line.strip() and not line.startswith("//")]
+
+
+def model_sources():
+    return [str(MODEL / f) for f in ("pinclock_loop_pkg.sv", "pinclock_model.sv", "pinclock_checks.sv")]
+
+
+def verilate(folder, name, top, sources, extra=()):
+    """Build a Verilator binary in folder/obj_NAME; return its path."""
+    mdir = folder / f"obj_{name}"
+    log = folder / f"verilator_{name}.log"
+    command = ["verilator", *VFLAGS, "--top-module", top, *extra, *sources, "-o", name, "--Mdir", str(mdir)]
+    with open(log, "w") as out:
+        done = subprocess.run(command, stdout=out, stderr=subprocess.STDOUT, cwd=ROOT)
+    binary = mdir / name
+    if done.returncode != 0 or not binary.exists():
+        raise SimulationFailed(f"Verilator could not build {name}; see {log}")
+    return binary
+
+
+def run_binary(binary, args, folder, name, timeout=900):
+    log = folder / f"{name}.log"
+    try:
+        done = subprocess.run([str(binary), *args], capture_output=True, text=True, timeout=timeout, cwd=folder)
+    except subprocess.TimeoutExpired:
+        raise SimulationFailed(f"{name} ran past {timeout} s") from None
+    log.write_text(done.stdout + done.stderr)
+    return done.returncode, done.stdout
+
+
+def figures(text):
+    return {k: float(v) for k, v in re.findall(r"(?m)^(\w+) = ([-+0-9.eE]+)\s*$", text)}
+
+
+def cold_start(folder, table):
+    binary = verilate(folder, "cold", "cold_tb", rtl_sources() + model_sources() + [str(MODEL / "cold_tb.sv")],
+                      ["--binary"])
+    code, text = run_binary(binary, [f"+table={table}", "+stop_us=200"], folder, "cold")
+    found = figures(text)
+    if code != 0 or "locked" not in found:
+        raise SimulationFailed(f"the model's cold start stopped (exit {code}); see {folder / 'cold.log'}")
+    return found, text
+
+
+def bringup(folder, table):
+    """The C bring-up's lock case against this corner's table: its codes and its verdict."""
+    sources = rtl_sources() + model_sources() + [str(ROOT / "sw" / "bringup_top.sv"),
+                                                  str(ROOT / "sw" / "harness.cpp"), str(ROOT / "sw" / "pinclock_bringup.c")]
+    binary = verilate(folder, "bringup", "bringup_top", sources,
+                      ["--cc", "--exe", "--build", "-CFLAGS", f"-I{ROOT / 'sw'}"])
+    code, text = run_binary(binary, [f"+table={table}", "+case=lock"], folder, "bringup")
+    match = re.search(r"case lock: outcome (-?\d+), band (\d+), finger (\d+), status 0x([0-9a-f]+)", text)
+    if not match:
+        raise SimulationFailed(f"the bring-up printed no outcome (exit {code}); see {folder / 'bringup.log'}")
+    passed = bool(re.search(r"(?m)^case lock: pass$", text))
+    return {"outcome": int(match.group(1)), "band": int(match.group(2)), "fing": int(match.group(3)),
+            "status": int(match.group(4), 16), "passed": passed}
+
+
+# ---- the measurement, the table, the mode ----
+
+def lock_point(row):
+    """vtune at which a row (f over VGRID, falling with vtune) meets 3.2 GHz; None outside it."""
+    f = np.array(row)
+    if not f.min() <= TARGET_HZ <= f.max():
+        return None
+    return float(np.interp(TARGET_HZ, f[::-1], np.array(VGRID)[::-1]))
+
+
+def measure(vdd, tank, band, fing, amplitude=True):
+    """Every block figure of the table at this corner, at the calibrated band and finger code.
+    Returns the table's values, its frequency and amplitude rows, notes for its header, and what
+    supports them."""
+    notes, extra = [], {}
+    reg = regulators(vdd)
+    cal = [tank.frequency(band, fing, v) for v in VGRID]
+    vt_lock = lock_point(cal)
+    extra["vtune_cal_v"] = vt_lock if vt_lock is not None else float("nan")
+    vt_at = vt_lock if vt_lock is not None else 0.9
+    blk = blocks(vdd, vt_at)
+    edg = edges(vdd, reg["vclk"])
+    load = vtune_load(vdd, band, fing, vt_at)
+    values = {key: blk[key] for key in ("icp_src", "icp_snk", "v_pump_lo", "v_pump_hi", "r1", "c1", "r3", "g_c1",
+                                        "g_in", "g_vt", "vmid", "vlo", "vhi")}
+    values["c2"] = blk["c2"] + blk["c_pump"]
+    values["c3"] = load["c3_osc"] + blk["c3"]
+    values.update({key: load[key] for key in ("rg", "cc", "cv")})
+    values.update({key: edg[key] for key in ("t_reset", "t_wide", "wide_up", "wide_dn", "t_rx_dig", "t_cmp")})
+    values.update({key: reg[key] for key in ("t_ref_ready", "t_pgood_osc", "t_pgood_clk")})
+    extra.update(icp_parameter_ua=blk["icp_parameter"] * 1e6, c_pump_pf=blk["c_pump"] * 1e12,
+                 c3_fast_pf=load["c3_fast"] * 1e12, gate_k=load["gate_k"], gate_tau_ns=load["gate_tau"] * 1e9,
+                 gate_fit_error=load["gate_fit_error"], vmid_held_v=blk["vmid_held"], vclk_v=reg["vclk"],
+                 vosc_v=reg["vosc"])
+    notes.append(f"pump, filter, hold switches: model/decks/model_blocks.sp at vtune {vt_at:.3f} V; "
+                 f"c2 = the filter's {blk['c2'] * 1e12:.3f} pF + the pump's own {blk['c_pump'] * 1e12:.3f} pF")
+    notes.append(f"c3, rg, cc, cv: model/decks/model_vtune.sp, band {band}, code {fing}, a {VT_DV * 1e3:.0f} mV step "
+                 f"at {vt_at:.3f} V; fast {load['c3_fast'] * 1e12:.3f} pF, share {load['gate_k']:.4f}, "
+                 f"tau {load['gate_tau'] * 1e9:.2f} ns, fit residual {load['gate_fit_error']:.3f}")
+    notes.append("detector: model/decks/model_edges.sp (wide's thresholds from wide = 0); receiver on vdd and "
+                 "comparator: model/decks/model_cmp.sp; regulators: model/decks/model_ldo.sp")
+    # frequency rows: every code measured at vmid on at least one band; vtune's shape from the
+    # calibrated row
+    shape = [f / cal[VGRID.index(0.9)] for f in cal]
+    codes = sorted({c for (b, c, v) in tank.freq if abs(v - 0.9) < 1e-9})
+    fits = {}
+    for code in codes:
+        points = {b: f for (b, c, v), f in tank.freq.items() if c == code and abs(v - 0.9) < 1e-9}
+        if len(points) >= 2:
+            fits[code] = band_rows(points, code, shape)
+    freq_rows = {}
+    for code in codes:
+        points = {b: f for (b, c, v), f in tank.freq.items() if c == code and abs(v - 0.9) < 1e-9}
+        if code in fits:
+            rows, worst = fits[code]
+        elif fits:
+            # one band measured at this code: the bank's step from the nearest fitted code
+            other = min(fits, key=lambda c: abs(c - code))
+            (b0, f0), = points.items()
+            ref_rows = fits[other][0]
+            rows = {b: [ref_rows[b][k] / ref_rows[b0][2] * f0 for k in range(len(VGRID))] for b in range(16)}
+            worst = 0.0
+        else:
+            raise SimulationFailed("no code has two bands measured at vmid")
+        for b in range(16):
+            if b == band and code == fing:
+                freq_rows[(code, b)] = (cal, "measured at every vtune point")
+            elif b in points:
+                freq_rows[(code, b)] = (rows[b], "measured at vmid; vtune's shape from the calibrated row")
+            else:
+                freq_rows[(code, b)] = (rows[b], "filled: 1/f^2 linear in the band code")
+        notes.append(f"code {code}: bands measured at vmid {sorted(points)}; the tank law's worst error at them "
+                     f"{worst * 100:.3f}%")
+        extra[f"fill_error_code{code}_pct"] = worst * 100
+    # amplitude: the codes measured at the calibrated band
+    if amplitude:
+        for c in (fing, fing - 1, fing - 2):
+            if c >= 1:
+                tank.amplitude(band, c)
+        measured = {c: a for (b, c), a in tank.amp.items() if b == band}
+        amp_rows = amplitude_rows(measured)
+        zeros = [a[3] for a in tank.amp.values()]
+        values["amp_zero"] = float(np.mean(zeros))
+        values["amp_tau"] = tank.amp[(band, fing)][4] if tank.amp[(band, fing)][4] == tank.amp[(band, fing)][4] \
+            else 5e-9
+        notes.append(f"amplitude: benches/osc.sp from rest at band {band}, codes {sorted(measured)} measured, "
+                     "the others filled linearly in the code")
+    else:
+        amp_rows = {c: (0.1, 5e-9, "not measured: the step bench does not use it") for c in range(1, 16)}
+        values["amp_zero"], values["amp_tau"] = -0.2, 5e-9
+    return values, freq_rows, amp_rows, notes, extra
+
+
+def step_response(vdd, band, fing, vt0, step, freq_points=None, cycles=40, lead=6):
+    """The model's phase step for the loop bench's comparison (pinclock: specification, section
+    Definitions, phase step): the blocks measured at this corner, the given codes and starting
+    vtune, the reference late by step (s) from lock as the detector sees it. freq_points:
+    {(band, code, vtune): Hz} from the transistor searches, if the caller has them. Returns the
+    peak phase error and the settling time (s), both against the settled error, and the edges."""
+    header, netlist, folder = environment()
+    tank = Tank(vdd)
+    if freq_points:
+        tank.freq.update({(b, c, round(v, 4)): f for (b, c, v), f in freq_points.items()})
+    for b in {band, max(band - 1, 0), min(band + 1, 15)}:
+        tank.frequency(b, fing, 0.9)
+    values, freq_rows, amp_rows, notes, extra = measure(vdd, tank, band, fing, amplitude=False)
+    tank.close()
+    table = folder / "model_step_table.txt"
+    write_table(table, os.environ.get("SIGNOFF_CORNER", "unknown"), "benches/pllbench/model.py (step_response)",
+                values, freq_rows, amp_rows, notes)
+    binary = verilate(folder, "step", "step_tb", model_sources() + [str(MODEL / "step_tb.sv")], ["--binary"])
+    code, text = run_binary(binary, [f"+table={table}", f"+band={band}", f"+fing={fing}", f"+vt0={vt0:.5f}",
+                                     f"+step_ps={step * 1e12:.3f}", f"+lead={lead}", f"+cycles={cycles}"],
+                            folder, "step")
+    edges_ps = [float(v) for k, v in re.findall(r"(?m)^edge (\d+) = ([-+0-9.eE]+)$", text)]
+    if code != 0 or len(edges_ps) != cycles:
+        raise SimulationFailed(f"the model's step printed {len(edges_ps)} of {cycles} edges; see {folder / 'step.log'}")
+    pairs = np.array(edges_ps) * 1e-12
+    final = pairs[-5:].mean()
+    error = pairs - final
+    peak = float(abs(error).max())
+    outside = np.nonzero(abs(error) > 0.2 * step)[0]
+    if not len(outside):
+        settle = 0.0
+    elif outside[-1] + 1 < len(pairs):
+        settle = float((outside[-1] + 1) * REF_PERIOD)
+    else:
+        settle = float("nan")
+    return {"peak": peak, "settling": settle, "final": float(final), "edges": pairs.tolist(), **extra}
+
+
+def model(vdd):
+    """Mode `model`: the blocks at this corner, the table, the model's cold start with the logic,
+    the C bring-up, the loop's figures and codes_match (pinclock: specification, section Rows)."""
+    tank = Tank(vdd)
+    try:
+        run_model(vdd, tank)
+    finally:
+        tank.close()
+
+
+def run_model(vdd, tank):
+    header, netlist, folder = environment()
+    corner = os.environ.get("SIGNOFF_CORNER", "unknown")
+    codes = transistor_codes(tank)
+    band, fing = codes["band"], codes["fing"]
+    print(f"transistor_band = {band}")
+    print(f"transistor_finger = {fing}")
+    print(f"transistor_fail_amp = {codes['fail_amp']}")
+    print(f"transistor_no_margin = {codes['no_margin']}")
+    print(f"cpu_searches_min = {cpu_minutes(tank.osc.sim):.2f}")
+    values, freq_rows, amp_rows, notes, extra = measure(vdd, tank, band, fing)
+    table = folder / "model_table.txt"
+    write_table(table, corner, "benches/pllbench/model.py (mode model)", values, freq_rows, amp_rows, notes)
+    for key in ("icp_src", "icp_snk", "r1", "c1", "c2", "r3", "c3", "rg", "cc", "cv", "t_reset", "wide_up",
+                "wide_dn", "t_ref_ready", "t_pgood_osc", "t_pgood_clk", "v_pump_lo", "v_pump_hi"):
+        print(f"table_{key} = {values[key]:.5g}")
+    for key, value in extra.items():
+        print(f"{key} = {value:.5g}")
+    print(f"cpu_blocks_min = {cpu_minutes(tank.osc.sim):.2f}")
+    # the model's cold start with the logic's RTL, then the C bring-up
+    cold, text = cold_start(folder, table)
+    for line in text.splitlines():
+        if line.startswith("step "):
+            print(f"# cold start: {line}")
+    for key in ("locked", "lock_time_us", "start_retries", "loop_bw_mhz", "phase_margin_deg",
+                "closed_loop_3db_mhz", "closed_loop_3db_pm_mhz", "kvco_mhz_v", "icp_ua", "vtune_lock_v",
+                "model_assertions"):
+        if key in cold:
+            print(f"{key} = {cold[key]:.5g}")
+    if "closed_loop_3db_mhz" in cold and "closed_loop_3db_pm_mhz" in cold:
+        print(f"closed_loop_agreement_pct = "
+              f"{(cold['closed_loop_3db_pm_mhz'] / cold['closed_loop_3db_mhz'] - 1) * 100:.2f}")
+    model_band, model_fing = int(cold.get("band_code", -1)), int(cold.get("finger_code", -1))
+    print(f"band_code = {model_band}")
+    print(f"finger_code = {model_fing}")
+    print(f"cpu_cold_start_min = {cpu_minutes(tank.osc.sim):.2f}")
+    c = bringup(folder, table)
+    print(f"bringup_band = {c['band']}")
+    print(f"bringup_finger = {c['fing']}")
+    print(f"bringup_passed = {int(c['passed'])}")
+    # codes_match (pinclock: specification, section Definitions)
+    part_a = int(c["band"] == model_band and c["fing"] == model_fing and c["passed"] and cold["locked"] == 1)
+    if 0 <= model_band <= 15 and 1 <= model_fing <= 15:
+        lo, hi = tank.frequency(model_band, model_fing, 0.4), tank.frequency(model_band, model_fing, 1.4)
+        part_b = int(min(lo, hi) <= TARGET_HZ <= max(lo, hi))
+        clears = {k: tank.amplitude(model_band, k)[0] for k in (model_fing, model_fing - 1, model_fing - 2) if k >= 1}
+        part_c = int(clears[model_fing] and clears.get(model_fing - 1, True) and not clears.get(model_fing - 2, False))
+        for k, ok in sorted(clears.items()):
+            print(f"transistor_clears_code{k} = {int(ok)}")
+    else:
+        part_b = part_c = 0
+    part_d = int(model_band == band and model_fing == fing)
+    print(f"codes_match_a = {part_a}")
+    print(f"codes_match_b = {part_b}")
+    print(f"codes_match_c = {part_c}")
+    print(f"codes_match_d = {part_d}")
+    print(f"codes_match = {int(part_a and part_b and part_c and part_d)}")
+    print(f"osc_runs = {tank.osc.runs}")
