@@ -5,7 +5,8 @@
 // The logic runs the sequence (bias, band search, gain trim, band search again, loop) to the lock
 // flag. Then, locked: the open-loop gain at the codes and vtune the model locked at, and the
 // closed loop measured by a small phase modulation of the reference at FM frequencies.
-// Prints name = value lines; +table=FILE (the corner's), +stop_us (the run's limit).
+// First the loop equations' unit test against the hand-worked cases (design review R1). Prints
+// name = value lines; +table=FILE (the corner's), +stop_us (the run's limit).
 `timescale 1ps / 1fs
 
 module cold_tb;
@@ -21,6 +22,7 @@ module cold_tb;
                         .vt_lo, .vt_hi, .wide, .div8, .ref_dig, .vtune, .phase_error, .f_osc);
   pinclock_logic logic_ (.clk(ref_dig), .rst_n, .div8, .pgood_osc, .pgood_clk, .amp_ok, .vt_lo, .vt_hi,
                          .wide, .sclk, .csn, .sdi, .sdo, .en_osc, .en_clk, .band, .fing, .hold, .lock);
+  r1_unit r1 ();                            // the loop equations' unit test (design review R1)
   pinclock_checks checks (.clk(ref_dig), .lock, .hold, .band, .fing, .codes_free(1'b0), .vtune, .phase_error,
                           .vlo(model.vlo), .vhi(model.vhi));
 
@@ -104,6 +106,8 @@ module cold_tb;
     real fms[10] = '{0.5e6, 1e6, 1.25e6, 2e6, 2.5e6, 3.125e6, 4e6, 5e6, 6.25e6, 10e6};
     int retries;
     if (!$value$plusargs("stop_us=%f", stop_us)) stop_us = 200.0;
+    r1.run(retries);
+    $display("r1_unit_failures = %0d", retries);
     fork
       begin
         #(stop_us * 1e6);

@@ -1,5 +1,7 @@
 // Unit test of the loop's equations (pinclock_loop_pkg) against cases worked by hand (design review
-// R1). It prints each check and failures = N, and stops with an error when any check fails.
+// R1). Module r1_unit's task run prints each check and returns the number that failed; the model
+// bench's cold start (model/cold_tb.sv) runs it first, and r1_unit_tb runs it alone, printing
+// failures = N and stopping with an error when any check fails.
 //
 // Case 1, the open-loop gain at w = 1e7 rad/s (f = 1.59155 MHz), with
 //   r1 = 100 ohm, c1 = 1 nF, c2 = 1 nF, r3 = 100 ohm, c3 = 2 nF of which cv = 1 nF, rg = 100 ohm,
@@ -28,7 +30,7 @@
 //   crossover 1.95 MHz and 59.5 deg, as design/loop_filter.py prints it (a second implementation).
 `timescale 1ps / 1fs
 
-module r1_unit_tb;
+module r1_unit;
   import pinclock_loop_pkg::*;
   int fails = 0;
 
@@ -42,7 +44,7 @@ module r1_unit_tb;
     end else $display("r1_unit: ok   %s: %g, hand %g", what, got, want);
   endtask
 
-  initial begin
+  task automatic run(output int failures);
     filter_t p;
     cplx_t g, z, hg;
     mat_t a, m;
@@ -105,8 +107,17 @@ module r1_unit_tb;
     p.rg = 1.0;
     near(crossover(p, 804e-6, 191.35e6, 5.15e-9) / 1e6, 1.95, 0.01, "case 5: crossover (MHz)");
     near(phase_margin(p, 804e-6, 191.35e6, 5.15e-9), 59.5, 0.15, "case 5: phase margin (deg)");
-    $display("failures = %0d", fails);
-    if (fails != 0) $fatal(1, "r1_unit: the loop's equations disagree with the hand-worked cases");
+    failures = fails;
+  endtask
+endmodule
+
+module r1_unit_tb;
+  r1_unit unit ();
+  initial begin
+    int failures;
+    unit.run(failures);
+    $display("failures = %0d", failures);
+    if (failures != 0) $fatal(1, "r1_unit: the loop's equations disagree with the hand-worked cases");
     $finish;
   end
 endmodule

@@ -319,3 +319,34 @@ benches, which is not committed; the benches are in benches/unit/.
    Cause: the count stays within ±1 at 300 ppm, so only wide sees the slip, and lock comes back in the
    part of each 33 µs slip cycle where the phase error is inside 1 ns; the loss was flagged (lol).
    Fix: the case asks only for the sticky lol.
+
+## The model and the bring-up
+
+1. **The cold start's Verilator build took 107 CPU-seconds and 185 MB.** Cause: Verilator inlines
+   every function at each call: the filter's expm (a 5 × 5 matrix product in a loop of twelve
+   terms, and squarings) was copied into each of the model's nine processes that advanced the
+   state. Fix: the package's pure functions (expm, the matrix algebra, the open-loop gain) carry
+   `/*verilator no_inline_task*/`, and one engine process advances the state for the tick, every
+   input and the regulators' starts: 14 CPU-seconds and 2.3 MB (model/pinclock_model.sv).
+2. **Open-loop gain and closed loop disagreed by 10%.** G(s) gave a closed-loop -3 dB frequency of
+   2.50 MHz against 2.78 MHz from the phase modulation, on the first tt table. Cause: Kvco for G was
+   the table's slope over ±50 mV, which straddled a breakpoint of the table (-159 MHz/V), while the
+   model's loop ran on the segment's own -188 MHz/V. Fix: Kvco is the interpolant's local slope
+   (±1 mV); the two then agreed within 4.5% on that table.
+3. **The phase modulation read the next edge's displacement.** The closed loop's magnitude rose to
+   0.61 at 10 MHz. Cause: the reference's process advanced its edge count before the sampler woke
+   on the same falling edge, so each phase error was paired with the next edge's displacement (36°
+   at 10 MHz). Fix: the edge's index is kept at its rising edge (model/cold_tb.sv).
+4. **vtune at -1.16 V in the dead-divider case.** With the divided clock stopped, the detector's up
+   stayed high and the model's pump sank its current into a filter with no floor. Cause: the
+   model's pump had no output limits. Fix: the bench measures where the pump's sink and source fall
+   to half their current (v_pump_lo, v_pump_hi: 0.09 and 1.75 V at tt), and the model's pump gives
+   nothing beyond them.
+5. **The detector's wide threshold came out different in each run.** A run that tested several
+   phases, one a cycle, read 1.0 ns as 0 after 0.9 ns and as 1 after 1.1 ns. Cause: near its
+   threshold the detector's wide keeps the previous cycle's decision (its held node). Fix: a cycle
+   at phase 0 (wide = 0) comes before each tested phase, so the bench gives the threshold from
+   wide = 0, the case the lock detector meets.
+6. **The detector's bench took 180 s at tt.** 24 runs of 22 ns at 2 ps steps with the regulator.
+   Fix: six phases a side in one run, three runs narrowing the bracket, vclk an ideal source at the
+   level the regulator gives, 10 ps steps: 17 s (model/decks/model_edges.sp).

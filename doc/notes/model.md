@@ -2,22 +2,41 @@
 
 The model (`model/`) stands in for the whole analog deck, pin for pin (pinclock: block interfaces,
 section Logic and model), so the logic's RTL runs against it unchanged in Verilator. It reads the
-corner's measured tables from `+table=FILE`; the table's keys are listed in the header comment of
-`model/pinclock_model.sv`.
+corner's measured table from `+table=FILE`; the table's keys are listed in the header comment of
+`model/pinclock_model.sv`. The model bench (`python3 benches/pll.py model`, through
+`signoff sim signoff/pinclock.toml model --corner CORNER`) measures the blocks at the corner, writes
+the table, runs the model's cold start with the logic and the C bring-up, and prints the rows
+loop_bandwidth, phase_margin, lock_time, codes_match, band_code and finger_code.
 
 ## Files
 
 | File | What |
 |---|---|
 | `model/pinclock_loop_pkg.sv` | the loop's equations: the filter's state matrix (R1 C1 C2 R3 C3, the varactor's gate network Rg Cc Cv, the hold switches), its exact step expm(A h), the open-loop gain G(s), its crossover, margin and closed-loop -3 dB frequency |
-| `model/pinclock_model.sv` | the deck: regulators, receivers, detector with its reset pulse and wide flag, pump, filter, oscillator phase from the table, dividers (÷8 tap, ÷32), peak detector and the three comparators; its own assertions (no NaN, up and dn never both high past the reset pulse) |
-| `model/pinclock_checks.sv` | the assertions that need the logic's flags (vtune in the window and phase error within ±1 ns while locked; codes move only in calibration) |
+| `model/pinclock_model.sv` | the deck: regulators, receivers, detector with its reset pulse and wide flag, pump with its output limits, filter, oscillator phase from the table, dividers (÷8 tap, ÷32), peak detector and the three comparators; its own assertions (no NaN, up and dn never both high past the reset pulse) |
+| `model/pinclock_checks.sv` | the assertions that need the logic's flags: vtune in the window and the phase error within ±1 ns while locked (lock may lag by 8 reference cycles: comparator, synchroniser, the lock detector's wide count, output flop), band and finger code moving only in calibration (the finger code also up by one while locked: the amplitude watch) |
+| `model/cold_tb.sv` | the cold start with the logic's RTL, then the open-loop gain's figures and the closed loop by phase modulation |
+| `model/step_tb.sv` | the phase step from lock, for the loop bench's comparison |
+| `model/decks/*.sp` | the model bench's decks: pump and filter (`model_blocks`), detector (`model_edges`), receiver and comparator (`model_cmp`), regulators (`model_ldo`), vtune's load and the gate network (`model_vtune`) |
 | `model/tests/r1_unit_tb.sv` | the loop equations against cases worked by hand (design review R1); fails on a mismatch |
 | `model/tests/smoke_tb.sv` | the model alone: rails up, a band held, the loop released; it must lock |
+| `sw/pinclock_bringup.c`, `.h` | the bring-up routine: ID, CTRL (start, pll_en), STATUS2 polled at most 200 times a try, a new try after fail_bias (at most 10), BAND, FING, STATUS |
+| `sw/harness.cpp`, `sw/bringup_top.sv` | Verilator harness: owns time, drives the serial port bit by bit (mode 0, 5 MHz), runs one case |
+| `sw/run_cases.py` | every case, then `failures = N` and the names of the cases that failed |
+| `benches/pllbench/model.py` | mode `model`, and `step_response` for the loop bench |
+| `tests/cases/model_table_CORNER.txt` | each corner's table, written by `tests/cases/model_tables.py` (signoff sim of the model bench) |
+| `tests/cases/model_case_*.txt` | the bring-up's case tables, written by `tests/cases/model_cases.py` from the tt table |
+| `tests/faults/cp_reference_half.patch` | the model's fault: the pump's reference resistors at half length |
 
 ## Commands
 
-    make -C model test      # unit test of the loop equations, then the smoke test at tt
+    make model       # the loop equations' unit test (R1), then the smoke test at tt
+    make bringup     # the C bring-up's cases against the logic's RTL and the model: failures = N
+    python3 tests/cases/model_tables.py [CORNER ...]   # each corner's table from the model bench
+
+The logic bench (mode `logic`) calls `make -C sw cases` and adds the `failures = N` it prints to its
+own count; a build that fails, or a run that prints no count, is a failure there. Each case prints
+`case NAME: pass` or `case NAME: FAIL (why)`; a case also fails on any model assertion.
 
 ## How the model advances
 
@@ -26,4 +45,36 @@ step the next event (a ÷8 toggle, a divided edge, the end of the detector's res
 so the pump's charge is exact to the event's time: the filter is advanced by expm(A h) with the
 pump's current constant over h, and the oscillator's phase by the trapezoid of f at both ends of h
 (its error is below 1e-5 cycles a step at the pump's fastest slew). Outputs that the logic reads
-(div8, wide, the comparators) change at the first tick after their event, within 25 ps.
+(div8, wide, the comparators) change at the first tick after their event, within 25 ps; wide and the
+comparators are scheduled at their own delays after it. One engine process does all of it, so
+Verilator compiles the advance once (see "pinclock: design failures", the model and the bring-up,
+item 1).
+
+Where the model is simpler than the deck, and why that is enough:
+- The detector's reference is the pin itself: its receiver's delay is common to every edge and
+  only moves the phase error's zero, which the loop takes out.
+- The band bank switches at once (the deck's bank settles through 46 kohm in about 25 ns); the
+  logic waits six reference cycles after a band change before it counts.
+- The pump's current is constant up to its output limits (measured), the filter's elements linear,
+  the varactor's gate network one lumped Rg, Cc, Cv fitted to the running oscillator.
+- The amplitude margin vpk - vth follows the table's value for the finger code with one time
+  constant, after a start delay from rest.
+
+## What the bench measures (a corner)
+
+| Key | How |
+|---|---|
+| band, finger code (transistors) | the logic's algorithm on the oscillator bench (benches/osc.sp, the oscillator group's Oscillator class): band search at code 15, gain trim (each candidate from rest, 200 ns, 8 of 8 samples), band search again at the trimmed code, the trim again if the band moved. The loop group's searches on the deck that runs replace these when they are merged |
+| freq rows | the calibrated band at the trimmed code at vtune 0.4, 0.65, 0.9, 1.15, 1.4 V, each from rest; every band the searches visited at vmid; the other bands by the tank's law, 1/f² linear in the band code (a binary MIM bank), fitted to the visited bands (its error at them is printed: fill_error_codeN_pct); vtune's shape from the calibrated row |
+| icp_src, icp_snk, v_pump_lo, v_pump_hi | the pump on ldo_clk's vbn and vclk, its output held at the calibrated vtune: operating points with each side on; DC sweeps of its output for the limits |
+| r1, c1, c2, r3 | the lpf's elements, found in the netlist by where they connect, each alone at the corner (resistors by an operating point, capacitors by AC at 10 MHz); c2 adds the pump's own output capacitance (AC) |
+| g_c1, g_in, g_vt, vmid, vlo, vhi | the lpf as built, hold = 0 and hold = 1, its nodes held 20 mV above vmid |
+| c3, rg, cc, cv | the oscillator running at the calibrated codes with both window comparators on vtune: two runs from rest, one with a 50 mV step of vtune; the charge from vtune's source and the frequency, cycle by cycle, fitted with one time constant |
+| t_reset, wide_up, wide_dn, t_wide | the detector with wide's level shifter, ideal edges on vclk at the regulator's level: one phase a cycle, each after a cycle at phase 0 |
+| t_rx_dig, t_cmp | the receiver on vdd and a comparator (its sixth edge after a start from rest: the receiver's coupling has not settled then) |
+| t_ref_ready, t_pgood_osc, t_pgood_clk | both regulators with their loads: power-up with en high from the start, and en raised with the references settled |
+| amp rows | vpk - vth from rest at the calibrated band at every code the trim visited and at the code set and the two below it; the others linear in the code between measured codes, the nearest measured code's above the highest |
+
+## Figures
+
+Filled in from the runs named beside them; see the end of this file.
