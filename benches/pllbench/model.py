@@ -369,16 +369,53 @@ class Tank:
         self.amp[key] = (clears, level, start, zero, tau)
         return self.amp[key]
 
+    # the logic's band decisions (rtl/pinclock_band_search.sv) on the count of the ÷8 tap over 64
+    # reference cycles, f x 80 ns against the target 256, taken here without its quantisation
+    TARGET = 256.0
+    TOL = 2.0
+
+    def count(self, band, code):
+        return self.frequency(band, code, 0.9) * 64 * REF_PERIOD / 8
+
     def band_search(self, code):
-        """Successive approximation (band code up = frequency up) at vmid: the highest band not
-        above 3.2 GHz, then the nearer of it and the next (pinclock: architecture, section Logic)."""
-        band = 0
+        """Successive approximation over the band bits: a trial is kept when its count is not above
+        the target; then the band found and the next one up, the nearer. Returns (band, fail_band)."""
+        kept, c_kept, c_rej = 0, None, None
         for bit in (8, 4, 2, 1):
-            if self.frequency(band + bit, code, 0.9) <= TARGET_HZ:
-                band += bit
-        if band < 15 and abs(self.frequency(band + 1, code, 0.9) - TARGET_HZ) < abs(self.frequency(band, code, 0.9) - TARGET_HZ):
-            band += 1
-        return band
+            c = self.count(kept | bit, code)
+            if c <= self.TARGET:
+                kept, c_kept = kept | bit, c
+            else:
+                c_rej = c
+        if c_kept is None:
+            c0 = self.count(0, code)
+            if abs(c_rej - self.TARGET) < abs(c0 - self.TARGET):
+                return 1, abs(c_rej - self.TARGET) > self.TOL
+            return 0, abs(c0 - self.TARGET) > self.TOL
+        if c_rej is not None and abs(c_rej - self.TARGET) < abs(c_kept - self.TARGET):
+            return kept + 1, abs(c_rej - self.TARGET) > self.TOL
+        return kept, abs(c_kept - self.TARGET) > self.TOL
+
+    def band_check(self, band, code):
+        """From band: move one band toward the target while the neighbour's count is nearer and on
+        the same side. Returns (band, fail_band)."""
+        c_cur = self.count(band, code)
+        up = c_cur < self.TARGET
+        if c_cur == self.TARGET or (up and band == 15) or (not up and band == 0):
+            return band, abs(c_cur - self.TARGET) > self.TOL
+        trial = band + 1 if up else band - 1
+        while True:
+            c_new = self.count(trial, code)
+            same_side = c_new < self.TARGET if up else c_new > self.TARGET
+            nearer = abs(c_new - self.TARGET) < abs(c_cur - self.TARGET)
+            at_end = trial == (15 if up else 0)
+            if same_side and nearer and not at_end:
+                band, c_cur = trial, c_new
+                trial = trial + 1 if up else trial - 1
+            elif nearer:
+                return trial, abs(c_new - self.TARGET) > self.TOL
+            else:
+                return band, abs(c_cur - self.TARGET) > self.TOL
 
     def trim(self, band):
         """Binary search for the lowest code that clears; the code set is one above it."""
@@ -398,89 +435,22 @@ class Tank:
 
 
 def transistor_codes(tank):
-    """The calibration on transistors (pinclock: architecture, section Changes after the first cut):
-    band search at code 15, gain trim, band search again at the trimmed code, and the trim again if
-    the band moved."""
-    band = tank.band_search(15)
+    """The calibration on transistors as the logic's sequencer runs it (rtl/pinclock_sequencer.sv;
+    pinclock: architecture, section Changes after the first cut): band search at code 15, gain
+    trim, the band checked at the trimmed code; where the band moved, the trim again there, and
+    where that moved the code, the band checked once more."""
+    band, _ = tank.band_search(15)
     fing, fail_amp, no_margin = tank.trim(band)
-    again = tank.band_search(fing)
-    if again != band:
-        band = again
-        fing, fail_amp, no_margin = tank.trim(band)
-    return {"band": band, "fing": fing, "fail_amp": fail_amp, "no_margin": no_margin}
-
-
-VT_STEP = 6e-12            # the vtune runs: 52 steps a cycle at 3.2 GHz
-VT_SETTLE = 20e-9          # from rest to the step
-VT_AFTER = 60e-9           # after the step
-VT_DV = 0.05
-
-
-def vtune_load(vdd, band, fing, v0):
-    """vtune's own capacitance and the varactor's gate network, the oscillator running at the
-    calibrated codes: two runs from rest at v0, one with vtune stepped by VT_DV at VT_SETTLE. Their
-    difference, cycle by cycle: the charge from the source, q(t) = dv (c_lo - (c_lo - c_hi) e^(-t/tau)),
-    and the frequency, f(t) = f_end - (f_end - f_0)(1 - (1 - k) ...): the share of the step that
-    the varactor sees at once is 1 - k, the rest comes with tau = rg (cc + cv)."""
-    bits = {f"B{k}": vdd * ((band >> k) & 1) for k in range(4)}
-    bits.update({f"F{k}": vdd * ((fing >> k) & 1) for k in range(4)})
-    sim = Deck("model_vtune", {"V0": f"{v0:.5f}", "T1": f"{VT_SETTLE:g}", **bits})
-    stop = VT_SETTLE + VT_AFTER
-    runs = []
-    for dv in (0.0, VT_DV):
-        sim("destroy all", f"alterparam dv = {dv}", "reset", f"tran {VT_STEP:g} {stop:g} 0 {VT_STEP:g}",
-            f"wrdata vt{len(runs)}.txt v(vd) i(vtune)")
-        t, (vd, i) = read_columns(sim.folder / f"vt{len(runs)}.txt", 2)
-        # charge into vtune (the source's current is out of vtune) and the cycle-by-cycle frequency
-        q = np.concatenate([[0.0], np.cumsum(-(i[1:] + i[:-1]) / 2 * np.diff(t))])
-        edges = rising(t, vd, 0.0)
-        runs.append((t, q, edges))
-    sim.close()
-    # both on the first run's cycle boundaries, in bins of 8 cycles from 2 ns after the step (the
-    # tank's own response to the step is over by then)
-    t0, q0, e0 = runs[0]
-    t1, q1, e1 = runs[1]
-    n = min(len(e0), len(e1))
-    e0, e1 = e0[:n], e1[:n]
-    first = int(np.searchsorted(e0, VT_SETTLE + 2e-9))
-    tb, dq, df = [], [], []
-    for k in range(first, n - 8, 8):
-        tb.append((e0[k] + e0[k + 8]) / 2 - VT_SETTLE)
-        df.append(8 / (e1[k + 8] - e1[k]) - 8 / (e0[k + 8] - e0[k]))
-        dq.append(np.mean(np.interp(e1[k:k + 9], t1, q1) - np.interp(e0[k:k + 9], t0, q0)))
-    tb, dq, df = np.array(tb), np.array(dq), np.array(df)
-    if len(tb) < 10:
-        raise SimulationFailed(f"model_vtune: only {len(tb)} bins of 8 cycles after the step")
-    # fit dq = a - b exp(-t/tau) and df = c - d exp(-t/tau) with one tau, searched on a log grid
-    best = None
-    for tau in np.geomspace(0.3e-9, 1e-6, 600):
-        basis = np.vstack([np.ones_like(tb), -np.exp(-tb / tau)]).T
-        cq, rq, *_ = np.linalg.lstsq(basis, dq, rcond=None)
-        cf, rf, *_ = np.linalg.lstsq(basis, df, rcond=None)
-        err = rq[0] / np.sum((dq - dq.mean()) ** 2) + rf[0] / np.sum((df - df.mean()) ** 2)
-        if best is None or err < best[0]:
-            best = (err, tau, cq, cf)
-    fit_error, tau, (qa, qb), (fa, fb) = best
-    c_lo, c_hi = qa / VT_DV, (qa - qb) / VT_DV
-    k = fb / fa                      # the share of the step that the gate follows at first
-    if 0.005 < k < 0.9 and c_hi < c_lo:
-        cv = (c_lo - c_hi) / k
-        cc = cv * (1 - k) / k
-        rg = tau / (cc + cv)
-        seen = 1
-    else:
-        # no slow part that the varactor sees: the frequency follows the step at once. The table
-        # then carries a gate network too small to matter (cv a thousandth of vtune's capacitance,
-        # cc a thousand times cv: Hgate within 0.1% of 1), and c3 is the mean capacitance after
-        # the step
-        c_lo = c_hi = float(np.mean(dq)) / VT_DV
-        cv = c_lo * 1e-3
-        cc = cv * 1e3
-        rg = 1e3
-        k, tau, fit_error = 0.0, 0.0, float("nan")
-        seen = 0
-    return {"gate_seen": seen, "c3_osc": c_lo, "c3_fast": c_hi, "gate_k": k, "gate_tau": tau, "cv": cv, "cc": cc, "rg": rg,
-            "kvco_step": fa / VT_DV, "gate_fit_error": fit_error, "vt_runs": 2}
+    fail_band = 0
+    if not fail_amp:
+        moved, fail_band = tank.band_check(band, fing)
+        if not fail_band and moved != band:
+            before = fing
+            band = moved
+            fing, fail_amp, no_margin = tank.trim(band)
+            if not fail_amp and fing != before:
+                band, fail_band = tank.band_check(band, fing)
+    return {"band": band, "fing": fing, "fail_amp": fail_amp, "no_margin": no_margin, "fail_band": int(fail_band)}
 
 
 # ---- the table ----
@@ -791,6 +761,7 @@ def run_model(vdd, tank):
     print(f"transistor_finger = {fing}")
     print(f"transistor_fail_amp = {codes['fail_amp']}")
     print(f"transistor_no_margin = {codes['no_margin']}")
+    print(f"transistor_fail_band = {codes['fail_band']}")
     print(f"cpu_searches_min = {cpu_minutes(tank.osc.sim):.2f}")
     values, freq_rows, amp_rows, notes, extra = measure(vdd, tank, band, fing)
     table = folder / "model_table.txt"

@@ -64,7 +64,7 @@ Where the model is simpler than the deck, and why that is enough:
 
 | Key | How |
 |---|---|
-| band, finger code (transistors) | the logic's algorithm on the oscillator bench (benches/osc.sp, the oscillator group's Oscillator class): band search at code 15, gain trim (each candidate from rest, 200 ns, 8 of 8 samples), band search again at the trimmed code, the trim again if the band moved. The loop group's searches on the deck that runs replace these when they are merged |
+| band, finger code (transistors) | the logic's sequence and decisions (rtl/pinclock_sequencer.sv, pinclock_band_search.sv, pinclock_gain_trim.sv) on the oscillator bench (benches/osc.sp, through its Oscillator class): band search at code 15 (successive approximation on the ÷8 tap's count over 64 cycles, f × 80 ns against 256, without the count's quantisation; then the nearer of the band found and the next), gain trim (binary search, each candidate from rest, 200 ns, 8 of 8 samples), the band checked at the trimmed code (moving while the neighbour is nearer), the trim again where the band moved and the band checked once more where the code moved. The searches on the deck that runs (the loop bench's) replace these when they are merged |
 | freq rows | the calibrated band at the trimmed code at vtune 0.4, 0.65, 0.9, 1.15, 1.4 V, each from rest; every band the searches visited at vmid; the other bands by the tank's law, 1/f² linear in the band code (a binary MIM bank), fitted to the visited bands (its error at them is printed: fill_error_codeN_pct); vtune's shape from the calibrated row |
 | icp_src, icp_snk, v_pump_lo, v_pump_hi | the pump on ldo_clk's vbn and vclk, its output held at the calibrated vtune: operating points with each side on; DC sweeps of its output for the limits |
 | r1, c1, c2, r3 | the lpf's elements, found in the netlist by where they connect, each alone at the corner (resistors by an operating point, capacitors by AC at 10 MHz); c2 adds the pump's own output capacitance (AC) |
@@ -74,6 +74,23 @@ Where the model is simpler than the deck, and why that is enough:
 | t_rx_dig, t_cmp | the receiver on vdd and a comparator (its sixth edge after a start from rest: the receiver's coupling has not settled then) |
 | t_ref_ready, t_pgood_osc, t_pgood_clk | both regulators with their loads: power-up with en high from the start, and en raised with the references settled |
 | amp rows | vpk - vth from rest at the calibrated band at every code the trim visited and at the code set and the two below it; the others linear in the code between measured codes, the nearest measured code's above the highest |
+
+## The step for the loop bench
+
+`benches/pllbench/model.py` gives the loop bench
+
+    step_response(vdd, band, fing, vt0, step, freq_points=None, cycles=40, lead=6)
+
+It measures the blocks at the corner as the model bench does (pump, filter, detector, regulators,
+vtune's load and the gate network; no amplitude, which a step does not use), takes the frequency
+points the caller's transistor searches gave ({(band, code, vtune): Hz}) and measures on the
+oscillator bench the points it still needs (the calibrated row, the neighbouring bands at vmid),
+writes its own table in the run folder and runs `model/step_tb.sv`: the model starts in lock as the
+detector sees it (rails up, the filter at vt0 everywhere, the divided edge on the reference edge),
+runs `lead` reference cycles, then every later reference edge is late by `step`. It returns the
+peak phase error and the settling time, both against the settled error (the mean of the last five
+edges), with the same definitions as the transistor run (settling: until the error stays within
+20% of the step), the settled error and each edge's error. About 1 CPU-minute at tt.
 
 ## Figures
 
