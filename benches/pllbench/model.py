@@ -453,6 +453,79 @@ def transistor_codes(tank):
     return {"band": band, "fing": fing, "fail_amp": fail_amp, "no_margin": no_margin, "fail_band": int(fail_band)}
 
 
+VT_STEP = 6e-12            # the vtune runs: 52 steps a cycle at 3.2 GHz
+VT_SETTLE = 20e-9          # from rest to the step
+VT_AFTER = 60e-9           # after the step
+VT_DV = 0.05
+
+
+def vtune_load(vdd, band, fing, v0):
+    """vtune's own capacitance and the varactor's gate network, the oscillator running at the
+    calibrated codes: two runs from rest at v0, one with vtune stepped by VT_DV at VT_SETTLE. Their
+    difference, cycle by cycle: the charge from the source, q(t) = dv (c_lo - (c_lo - c_hi) e^(-t/tau)),
+    and the frequency, f(t) = f_end - (f_end - f_0)(1 - (1 - k) ...): the share of the step that
+    the varactor sees at once is 1 - k, the rest comes with tau = rg (cc + cv)."""
+    bits = {f"B{k}": vdd * ((band >> k) & 1) for k in range(4)}
+    bits.update({f"F{k}": vdd * ((fing >> k) & 1) for k in range(4)})
+    sim = Deck("model_vtune", {"V0": f"{v0:.5f}", "T1": f"{VT_SETTLE:g}", **bits})
+    stop = VT_SETTLE + VT_AFTER
+    runs = []
+    for dv in (0.0, VT_DV):
+        sim("destroy all", f"alterparam dv = {dv}", "reset", f"tran {VT_STEP:g} {stop:g} 0 {VT_STEP:g}",
+            f"wrdata vt{len(runs)}.txt v(vd) i(vtune)")
+        t, (vd, i) = read_columns(sim.folder / f"vt{len(runs)}.txt", 2)
+        # charge into vtune (the source's current is out of vtune) and the cycle-by-cycle frequency
+        q = np.concatenate([[0.0], np.cumsum(-(i[1:] + i[:-1]) / 2 * np.diff(t))])
+        edges = rising(t, vd, 0.0)
+        runs.append((t, q, edges))
+    sim.close()
+    # both on the first run's cycle boundaries, in bins of 8 cycles from 2 ns after the step (the
+    # tank's own response to the step is over by then)
+    t0, q0, e0 = runs[0]
+    t1, q1, e1 = runs[1]
+    n = min(len(e0), len(e1))
+    e0, e1 = e0[:n], e1[:n]
+    first = int(np.searchsorted(e0, VT_SETTLE + 2e-9))
+    tb, dq, df = [], [], []
+    for k in range(first, n - 8, 8):
+        tb.append((e0[k] + e0[k + 8]) / 2 - VT_SETTLE)
+        df.append(8 / (e1[k + 8] - e1[k]) - 8 / (e0[k + 8] - e0[k]))
+        dq.append(np.mean(np.interp(e1[k:k + 9], t1, q1) - np.interp(e0[k:k + 9], t0, q0)))
+    tb, dq, df = np.array(tb), np.array(dq), np.array(df)
+    if len(tb) < 10:
+        raise SimulationFailed(f"model_vtune: only {len(tb)} bins of 8 cycles after the step")
+    # fit dq = a - b exp(-t/tau) and df = c - d exp(-t/tau) with one tau, searched on a log grid
+    best = None
+    for tau in np.geomspace(0.3e-9, 1e-6, 600):
+        basis = np.vstack([np.ones_like(tb), -np.exp(-tb / tau)]).T
+        cq, rq, *_ = np.linalg.lstsq(basis, dq, rcond=None)
+        cf, rf, *_ = np.linalg.lstsq(basis, df, rcond=None)
+        err = rq[0] / np.sum((dq - dq.mean()) ** 2) + rf[0] / np.sum((df - df.mean()) ** 2)
+        if best is None or err < best[0]:
+            best = (err, tau, cq, cf)
+    fit_error, tau, (qa, qb), (fa, fb) = best
+    c_lo, c_hi = qa / VT_DV, (qa - qb) / VT_DV
+    k = fb / fa                      # the share of the step that the gate follows at first
+    if 0.005 < k < 0.9 and c_hi < c_lo:
+        cv = (c_lo - c_hi) / k
+        cc = cv * (1 - k) / k
+        rg = tau / (cc + cv)
+        seen = 1
+    else:
+        # no slow part that the varactor sees: the frequency follows the step at once. The table
+        # then carries a gate network too small to matter (cv a thousandth of vtune's capacitance,
+        # cc a thousand times cv: Hgate within 0.1% of 1), and c3 is the mean capacitance after
+        # the step
+        c_lo = c_hi = float(np.mean(dq)) / VT_DV
+        cv = c_lo * 1e-3
+        cc = cv * 1e3
+        rg = 1e3
+        k, tau, fit_error = 0.0, 0.0, float("nan")
+        seen = 0
+    return {"gate_seen": seen, "c3_osc": c_lo, "c3_fast": c_hi, "gate_k": k, "gate_tau": tau, "cv": cv, "cc": cc, "rg": rg,
+            "kvco_step": fa / VT_DV, "gate_fit_error": fit_error, "vt_runs": 2}
+
+
 # ---- the table ----
 
 VGRID = (0.4, 0.65, 0.9, 1.15, 1.4)
