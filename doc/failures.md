@@ -350,3 +350,11 @@ benches, which is not committed; the benches are in benches/unit/.
 6. **The detector's bench took 180 s at tt.** 24 runs of 22 ns at 2 ps steps with the regulator.
    Fix: six phases a side in one run, three runs narrowing the bracket, vclk an ideal source at the
    level the regulator gives, 10 ps steps: 17 s (model/decks/model_edges.sp).
+7. **codes_match failed at ss_cold and ff_cold: the transistor search was not the logic's.** The
+   bench's first search on transistors (the oscillator bench's band search, trim, and a band search
+   again) gave band 3 at ss_cold and band 4 at ff_cold; the model with the logic's RTL gave 4 and 6.
+   Cause: the logic checks the band at the trimmed code by moving to the nearer neighbour, trims
+   again where the band moved, and checks once more where the code moved; the first search did
+   none of the last two, and picked the highest band below 3.2 GHz where the logic picks the nearer
+   count. Fix: the bench's searches follow the logic's sequence and its decisions on the ÷8 count
+   (benches/pllbench/model.py, Tank and transistor_codes).
