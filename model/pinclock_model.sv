@@ -10,8 +10,10 @@
 //   pfd         tristate: a reference edge sets up, a divided edge sets dn, both high reset both
 //               t_reset later; hold = 1 holds it in reset; wide is written t_wide after the later
 //               edge: 1 when the phase error passes wide_up (divided clock late) or wide_dn (early)
-//   cp          i_cp = icp_src dn - icp_snk up (up sinks: the oscillator's gain is negative, R5);
-//               the source gives nothing above v_pump_hi at its output, the sink below v_pump_lo
+//   cp          i_cp = icp_src dn - icp_snk up + i_leak (up sinks: the oscillator's gain is
+//               negative, R5); the source gives nothing above v_pump_hi at its output, the sink
+//               below v_pump_lo; i_leak flows at all times (the loop locks where the pump's net
+//               charge takes it out: a phase error of T i_leak / icp)
 //   lpf         x(t + h) = expm(A h) x(t) between events, the exact solution for a constant
 //               pump current (pinclock_loop_pkg::system); hold = 1 closes the switches to vmid
 //   osc_core    phase in tank cycles: dphi/dt = f(band, fing, veff), veff = vtune - vg through
@@ -28,6 +30,7 @@
 //   corner NAME                     the corner it was measured at
 //   icp_src A, icp_snk A            the pump's source and sink currents at vtune's lock point
 //   v_pump_lo v_pump_hi (V)         the pump's output where its sink, its source, is down to half
+//   i_leak A                        the current into the pump's output with both sides off
 //   r1 c1 c2 r3 c3 (ohm, F)         the filter; c2 and c3 are the nodes' whole capacitances
 //   rg cc cv (ohm, F)               the varactor's gate network
 //   g_c1 g_in g_vt (S)              hold switches to the buffered vmid (0: no switch at that node)
@@ -72,7 +75,7 @@ module pinclock_model (
   // ---- the corner's measured table ----
   string corner;
   filter_t flt;
-  real icp_src, icp_snk, v_pump_lo, v_pump_hi, vlo, vhi;
+  real icp_src, icp_snk, v_pump_lo, v_pump_hi, i_leak, vlo, vhi;
   real t_reset, t_wide, wide_up, wide_dn, t_rx_dig, t_cmp;
   real t_ref_ready, t_pgood_osc, t_pgood_clk, amp_zero, amp_tau;
   real amp_margin[16], amp_start[16];
@@ -174,6 +177,7 @@ module pinclock_model (
     icp_snk = need("icp_snk", file);
     v_pump_lo = need("v_pump_lo", file);
     v_pump_hi = need("v_pump_hi", file);
+    i_leak = need("i_leak", file);
     flt.r1 = need("r1", file);
     flt.c1 = need("c1", file);
     flt.c2 = need("c2", file);
@@ -207,11 +211,11 @@ module pinclock_model (
       if (!any) $fatal(1, "pinclock_model: %s has no freq row for band %0d", file, b);
     end
     if (flt.cv >= flt.c3) $fatal(1, "pinclock_model: %s: cv must be part of c3", file);
-    step_tick[0] = expm(system(flt, 0.0, 0), TICK);
-    step_tick[1] = expm(system(flt, icp_src, 0), TICK);       // dn alone: the pump sources
-    step_tick[2] = expm(system(flt, -icp_snk, 0), TICK);      // up alone: the pump sinks
-    step_tick[3] = expm(system(flt, icp_src - icp_snk, 0), TICK);
-    step_tick[4] = expm(system(flt, 0.0, 1), TICK);
+    step_tick[0] = expm(system(flt, i_leak, 0), TICK);
+    step_tick[1] = expm(system(flt, icp_src + i_leak, 0), TICK);       // dn alone: the pump sources
+    step_tick[2] = expm(system(flt, -icp_snk + i_leak, 0), TICK);      // up alone: the pump sinks
+    step_tick[3] = expm(system(flt, icp_src - icp_snk + i_leak, 0), TICK);
+    step_tick[4] = expm(system(flt, i_leak, 1), TICK);
     loaded = 1;
   endtask
 
@@ -244,7 +248,7 @@ module pinclock_model (
 
   // ---- the loop between events ----
   function automatic real pump_current();
-    return (dn && x[1] < v_pump_hi ? icp_src : 0.0) - (up && x[1] > v_pump_lo ? icp_snk : 0.0);
+    return (dn && x[1] < v_pump_hi ? icp_src : 0.0) - (up && x[1] > v_pump_lo ? icp_snk : 0.0) + i_leak;
   endfunction
 
   function automatic void step(real h);

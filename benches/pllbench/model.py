@@ -200,6 +200,7 @@ def blocks(vdd, vt):
     sim("alter vdn dc = 0", f"alter vdnb dc = {vdd}", "op")
     # the source sinks what the pump sources: i(vout) rises by icp_src with up on
     out["icp_src"], out["icp_snk"] = src - base, base - snk
+    out["i_leak"] = base
     for role, devices in roles.items():
         if role[0] == "r":
             currents = [sim.values(f"i(v{role}_{k}_a)")[0] for k in range(len(devices))]
@@ -583,7 +584,7 @@ def write_table(path, corner, source, values, freq_rows, amp_rows, notes, grid):
              "# keys are those of model/pinclock_model.sv's header."]
     lines += [f"# {note}" for note in notes]
     lines.append(f"corner {corner}")
-    for key in ("icp_src", "icp_snk", "v_pump_lo", "v_pump_hi", "r1", "c1", "c2", "r3", "c3", "rg", "cc", "cv",
+    for key in ("icp_src", "icp_snk", "v_pump_lo", "v_pump_hi", "i_leak", "r1", "c1", "c2", "r3", "c3", "rg", "cc", "cv",
                 "g_c1", "g_in", "g_vt",
                 "vmid", "vlo", "vhi", "t_reset", "t_wide", "wide_up", "wide_dn", "t_rx_dig", "t_cmp",
                 "t_ref_ready", "t_pgood_osc", "t_pgood_clk", "amp_zero", "amp_tau"):
@@ -700,7 +701,7 @@ def measure(vdd, tank, band, fing, amplitude=True):
     blk = blocks(vdd, vt_at)
     edg = edges(vdd, reg["vclk"])
     load = vtune_load(vdd, band, fing, vt_at)
-    values = {key: blk[key] for key in ("icp_src", "icp_snk", "v_pump_lo", "v_pump_hi", "r1", "c1", "r3", "g_c1",
+    values = {key: blk[key] for key in ("icp_src", "icp_snk", "v_pump_lo", "v_pump_hi", "i_leak", "r1", "c1", "r3", "g_c1",
                                         "g_in", "g_vt", "vmid", "vlo", "vhi")}
     values["c2"] = blk["c2"] + blk["c_pump"]
     values["c3"] = load["c3_osc"] + blk["c3"]

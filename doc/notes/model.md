@@ -94,4 +94,45 @@ edges), with the same definitions as the transistor run (settling: until the err
 
 ## Figures
 
-Filled in from the runs named beside them; see the end of this file.
+From `python3 tests/cases/model_tables.py` (that is, `signoff sim signoff/pinclock.toml model
+--corner C` at each corner, one after the other), the run that wrote the committed tables, on the
+cells of this tree before the oscillator's flat gain and gate-network fix, the loop's deck searches
+and its filter re-derivation. The machine was busy (load average 5-7 on 8 cores) during every run.
+
+| Figure | tt | ss_hot | ss_cold | ff_cold | Limit |
+|---|---|---|---|---|---|
+| loop_bw_mhz (unity gain of G) | 1.753 | 1.406 | 2.270 | 1.958 | 1.3-2.7 |
+| closed-loop -3 dB from G, MHz | 2.953 | 2.351 | 3.986 | 3.258 | |
+| closed-loop -3 dB by phase modulation, MHz | 2.822 | 2.264 | 3.682 | 3.047 | |
+| the two apart, % | -4.5 | -3.7 | -7.6 | -6.5 | |
+| phase_margin_deg | 51.8 | 52.6 | 56.5 | 57.1 | ≥ 55 |
+| lock_time_us (power-up to the lock flag) | 14.75 | 12.31 | 16.80 | 17.18 | ≤ 20 |
+| band_code, finger_code (model with the logic) | 8, 9 | 11, 13 | 4, 8 | 6, 7 | |
+| band, finger code (transistor searches) | 8, 9 | 11, 13 | 4, 8 | 5, 7 | |
+| codes_match (a, b, c, d) | 1 (1 1 1 1) | 1 (1 1 1 1) | 1 (1 1 1 1) | 0 (1 1 1 0) | = 1 |
+| Kvco at the model's locked vtune, MHz/V | -193.4 | -155.1 | -236.5 | -189.9 | |
+| Icp (mean of source and sink), µA | 803.5 | 673.8 | 717.2 | 956.7 | |
+| vtune where the model locks, V | 0.943 | 0.909 | 0.861 | 0.967 | |
+| vtune's capacitance c3 (varactors running, window comparators), pF | 2.083 | 2.251 | 1.550 | 1.546 | |
+| gate network: share of a step that comes late, its time constant | 0.214, 96 ns | 0.215, 113 ns | not seen | 0.079, 27 ns | |
+| wide's threshold, divided clock late / early, ns | 1.088 / 1.067 | 1.212 / 1.192 | 1.202 / 1.181 | 0.952 / 0.932 | |
+| regulators: pgood after power-up, µs | 1.61 | 1.76 | 2.08 | 1.52 | |
+| model assertions in the cold start | 0 | 0 | 0 | 0 | |
+| CPU minutes (busy machine) | 4.84 | 5.29 | 6.43 | 7.44 | 6 (R12) |
+
+What the figures say:
+- Phase margin misses at tt and ss_hot: the varactor's gate network (design review F12) puts a
+  pole-zero pair near the crossover: a fifth of a vtune step reaches the varactor only after about
+  100 ns (1.6 MHz), against a crossover of 1.4-1.75 MHz. The oscillator's fix moves it a decade up.
+- codes_match at ff_cold: at finger code 7, 3.2 GHz lies 0.6 MHz from the midpoint between bands 5
+  (3.1884 GHz at vmid) and 6 (3.2127 GHz), well inside one count of the ÷8 tap (12.5 MHz). The
+  logic's count picked 6, the transistor search (exact frequencies) 5. Either band locks (vtune
+  0.84 V on band 5, 0.97 V on band 6); the row asks for the same codes.
+- vtune's capacitance is 1.5-2.3 pF, not the 1.31 pF the filter was derived with (blocks/lpf.spice):
+  C3/C2 is 0.24-0.34 against the plan's rule C3 ≤ C2/5.
+- The regulators' fast start (pgood 1.5-2.1 µs after power-up) brings the cold start to 12-17 µs.
+- The closed loop by phase modulation agrees with G(s) within 3.7-7.6%, the modulation giving the
+  lower -3 dB frequency at every corner: G takes the detector's sampling as a delay of half a
+  period, which is only its first-order part.
+- CPU: the transistor searches on the oscillator bench take 2.8-3.6 of the minutes (the gain
+  trim's 290 ns runs most of it).
