@@ -5,6 +5,7 @@
     python3 benches/pll.py loop     codes on transistors, then the whole deck with a reference step
     python3 benches/pll.py model    the blocks at the corner, the model's table, its cold start with the logic and the C bring-up
     python3 benches/pll.py logic    the logic: synthesis, lint, reset test, the logic bench's cases
+    python3 benches/pll.py drift    calibrated at one temperature extreme, the vtune for 3.2 GHz at the other
 
 Each mode includes $SIGNOFF_HEADER (models, temperature, vdd, the corner's params) and
 $SIGNOFF_NETLIST (the cells) in its decks, works in $SIGNOFF_DIR, prints `name = number` lines and
@@ -19,12 +20,13 @@ import resource
 import sys
 
 from pllbench.logic import logic
+from pllbench.drift import drift
 from pllbench.loop import loop
 from pllbench.model import model
 from pllbench.oscillator import tuning
 from pllbench.spice import SimulationFailed
 
-MODES = {"tuning": tuning, "loop": loop, "logic": logic, "model": model}
+MODES = {"tuning": tuning, "loop": loop, "logic": logic, "model": model, "drift": drift}
 
 
 def main():
