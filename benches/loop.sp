@@ -1,17 +1,22 @@
-* pinclock loop: the whole analog deck, started near lock from the calibrated codes, with a reference step
-* benches/pll.py fills the @...@ fields (the corner's header, the cells, the codes and the vtune
-* that its search found) and drives two runs. In run 1 the reference copies the divided clock, so
-* the loop sees no error, until a chosen divided edge; run 2 repeats run 1 to that edge, then
-* moves every later reference edge by the step (pinclock: specification, section Definitions,
-* phase step) and goes on for 40 reference cycles: the run proper, after the tank's start from rest.
-* The default sparse solver: KLU failed this deck's operating point.
+* pinclock whole deck: pinclock_analog with its regulators, the ADC's 200 fF, the reference through 50 ohm
+* The deck that runs, for the calibration's frequency decisions (benches/pllbench/calibrate.py) and the
+* loop's step (benches/pllbench/loop.py). The script fills the @...@ fields and drives one transient,
+* paused and resumed at each decision (stop, alter, resume): it sets the band and finger sources, hold,
+* the reference's phase and the preset between pauses.
+* The start (design review F1): the whole deck's own operating point fails at the process corners,
+* because the dividers and the detector are dynamic logic with floating nodes. The script first takes
+* the operating point of the deck with those cells (pfd, div_tspc2, comparator) as their behavioural
+* stand-ins, the DC part alone, and writes every node of it here as .ic (@START@); the deck's own
+* operating point is then taken with those nodes held, so only the dynamic cells' inner nodes are
+* solved, and the transient starts from it (no uic: every inner device node is consistent).
 .include @HEADER@
 .include @NETLIST@
 .include @ROOT@/blocks/pinclock_analog.spice
 
 Vdd vdd 0 {vdd}
 Ven en 0 {vdd}
-Vhold hold 0 0
+* hold: 0/vdd, as the logic drives it
+Vhold hold 0 @HOLD@
 Vb0 b0 0 @B0@
 Vb1 b1 0 @B1@
 Vb2 b2 0 @B2@
@@ -20,25 +25,30 @@ Vf0 f0 0 @F0@
 Vf1 f1 0 @F1@
 Vf2 f2 0 @F2@
 Vf3 f3 0 @F3@
-* the reference pin: a copy of the divided clock until the time held by vtsw, then a 100 MHz
-* square wave with 100 ps edges from vrefp (a CMOS crystal oscillator)
-Vtsw tsw 0 1
-Vrefp refp 0 pulse(0 {vdd} 1 100p 100p 4.9n 10n)
-Bref ref 0 V = {time < v(tsw) ? vdd*0.5*(1 + tanh((v(xdut.div) - v(xdut.vclk)/2)/0.1)) : v(refp)}
+* the reference (pinclock: block interfaces, section Levels; design review F8): a CMOS crystal
+* oscillator's 0/vdd square, 100 ps edges (0 to 100%), 10 ns, through 50 ohm into the pin. Its rising
+* edges start at the times ph + k 10 ns; ph is a source that the script moves between pauses, in the
+* low half of the square, so the pin sees no glitch (the phase step is such a move)
+Vph ph 0 @PH@
+Brefs refs 0 V = {vdd*max(0, min(1, min((
++ (time - v(ph))/10n - floor((time - v(ph))/10n))/0.01, (0.51 - ((time - v(ph))/10n - floor((time - v(ph))/10n)))/0.01)))}
+Rref refs ref 50
 xdut vdd 0 ref clk_out en en pgood_osc pgood_clk b0 b1 b2 b3 f0 f1 f2 f3 hold amp_ok vt_lo vt_hi
 + wide_out div8_out ref_dig pinclock_analog
 * the ADC's sampling-clock input with its wire (pinclock: specification, section Definitions)
 Cadc clk_out 0 200f
 * noise stands in for a start from rest: 5 fC into one tank node
 Ikick 0 xdut.tp pulse(0 100u 0.2n 10p 10p 50p 1)
-.param vt0=@VT0@
-.ic v(xdut.vtune)={vt0} v(xdut.cpout)={vt0} v(xdut.xlpf.c1top)={vt0}
-.option method=trap
-* The dividers and the detector are dynamic logic, which has no operating point of its own: these
-* start the operating point from a clean digital state (dividers low, detector reset, pump off),
-* and the solver then settles each node where the circuit puts it.
-.nodeset v(xdut.d2)=0 v(xdut.d4)=0 v(xdut.d8)=0 v(xdut.d16)=0 v(xdut.div)=0 v(xdut.refc)=0
-+ v(xdut.up)=0 v(xdut.dn)=0 v(xdut.upb)=1.4 v(xdut.dnb)=1.4 v(xdut.wide)=0
-+ v(xdut.cp_up)=0 v(xdut.cp_dn)=0 v(xdut.cp_upb)={vdd} v(xdut.cp_dnb)={vdd} v(xdut.cko)=0
-.save v(ref) v(xdut.div) v(xdut.vtune) i(vdd) v(xdut.vosc) v(xdut.vclk) v(clk_out)
+* preset: while vpc = 1 an ideal source holds vtune, the pump's output and C1 at vpre, and takes the
+* pump's charge (its current is what the detector and pump deliver); released, the loop is closed
+Vpc pc 0 0
+Vpre pre 0 @VPRE@
+.model preset sw(vt=0.5 vh=0.1 ron=1 roff=1e12)
+Spre1 pre xdut.vtune pc 0 preset
+Spre2 pre xdut.cpout pc 0 preset
+Spre3 pre xdut.xlpf.c1top pc 0 preset
+.option method=trap @SOLVER@
+.save v(ref) v(xdut.refc) v(xdut.div) v(div8_out) v(xdut.vtune) v(xdut.vpk) v(xdut.vth) v(amp_ok)
++ v(xdut.vosc) v(xdut.vclk) i(vdd) i(vpre) v(xdut.cp_up) v(xdut.cp_dn)
+@START@
 .end

@@ -1,6 +1,8 @@
 * lpf: third-order passive loop filter, hold switches, vtune window ladder (see pinclock: architecture, section Blocks)
 * ports: in vtune vss vdd hold vmid vlo vhi
 * in is the pump's output (C2's node); vtune goes to the varactors and the window comparators.
+* hold = 1 (0/vdd): C1, in and vtune held at a buffered copy of vmid; the detector is held in reset
+* (blocks/pfd.spice), so the pump is off.
 *
 * ---- derivation (design review R1), from what was measured at tt ----
 * Kvco = -191.35 MHz/V at the locked point (vtune 0.84 V, band 7, finger code 9): the tuning bench,
@@ -36,16 +38,39 @@ xc2 in vss sky130_fd_pr__cap_mim_m3_1 w=26.31 l=26.31 m=4
 xr3 in vtune vss sky130_fd_pr__res_high_po w=1.41 l=4.43
 * C3 = 1.31 pF at vtune: the varactors' and the window comparators' own, no capacitor added
 *
-* ---- hold: transmission gates tie in and vtune to vmid; their own inverter makes holdb ----
+* ---- hold (pinclock: architecture, section Changes after the first cut): a unity-gain buffer of
+*      the ladder's vmid, powered from hold itself, drives vmb; transmission gates tie C1, in and
+*      vtune to vmb. C1 (144 pF) no longer charges through R1 from the ladder's 5 kohm, which
+*      sagged vmid to 0.35 V. With hold = 0 the buffer draws nothing and vmb rests on vmid through
+*      200 kohm, so the open gates see about 0 V across them ----
 xhi1 holdb hold vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15
 xhi2 holdb hold vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15
-* 4 um / 8 um gates: about 0.4 kohm at mid-rail, under R1 and the ladder's 5 kohm, so the held
-* nodes settle on vmid with the ladder's time constant (5 kohm x C2); C1 follows through R1 in
-* about 1 us, inside the calibration's hold
-xhn1 in hold vmid vss sky130_fd_pr__nfet_01v8 w=4 l=0.15
-xhp1 in holdb vmid vdd sky130_fd_pr__pfet_01v8 w=8 l=0.15
-xhn2 vtune hold vmid vss sky130_fd_pr__nfet_01v8 w=4 l=0.15
-xhp2 vtune holdb vmid vdd sky130_fd_pr__pfet_01v8 w=8 l=0.15
+* bias: 51.8 kohm (0.717 k head + 997 ohm/um at w = 0.35) from hold into one unit device
+*   (nfet_01v8 w=2 l=1): (1.80 - 0.75 V)/51.8 k = 20 uA at tt, 14-28 uA over the corners
+xbr hold nb vss sky130_fd_pr__res_high_po w=0.35 l=51
+xbd nb nb vss vss sky130_fd_pr__nfet_01v8 w=2 l=1
+* tail: 16 units, 320 uA at tt: the buffer's slew into C1 (144 pF x 0.9 V / 320 uA = 0.4 us)
+xbt bt nb vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 m=16
+* pair, lvt 40/1 um: near weak inversion, so the whole tail through one side (slewing) still
+*   leaves the tail node above the tail's saturation; the + input vmid, the - input vmb (unity gain)
+xbp1 ba vmid bt vss sky130_fd_pr__nfet_01v8_lvt w=10 l=1 m=4
+xbp2 vmb vmb bt vss sky130_fd_pr__nfet_01v8_lvt w=10 l=1 m=4
+* mirror, lvt 20/1 um: diode 0.6-1.05 V below vdd (ss_cold the most); both pair devices stay saturated
+xbl1 ba ba vdd vdd sky130_fd_pr__pfet_01v8_lvt w=10 l=1 m=2
+xbl2 vmb ba vdd vdd sky130_fd_pr__pfet_01v8_lvt w=10 l=1 m=2
+* vmb's rest with hold = 0: 200 kohm to vmid (0.9 V / 200 k = 4.5 uA at most from the ladder,
+*   a 22 mV sag, while C1 charges from 0)
+xbr2 vmb vmid vss sky130_fd_pr__res_high_po w=0.35 l=200
+* gates, low-threshold: at ss_cold a regular pair leaves only the NMOS barely on at mid-rail
+*   (Vgs - Vt about 0.08 V), and C1 crept its last 80 mV in 2 us. Open, each gate sees its terminals
+*   near 0.9 V with its gate at the far rail (|Vgs| about 0.9 V), so low thresholds add no leakage.
+*   4 um NMOS / 8 um PMOS: a few hundred ohm at mid-rail at every corner
+xhn0 c1top hold vmb vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15
+xhp0 c1top holdb vmb vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=0.35
+xhn1 in hold vmb vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15
+xhp1 in holdb vmb vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=0.35
+xhn2 vtune hold vmb vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15
+xhp2 vtune holdb vmb vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=0.35
 *
 * ---- ladder: six equal units of 3.33 kohm from vdd: vlo = vdd/6, vmid = vdd/2, vhi = 5 vdd/6
 *      (0.3, 0.9, 1.5 V at 1.8 V); 90 uA; vmid's source resistance 5 kohm ----

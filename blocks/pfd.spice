@@ -1,6 +1,6 @@
 * pfd: tristate phase-frequency detector on rising edges, with the wide flag
 * (see pinclock: architecture, section Blocks; pinclock: design review, R4)
-* ports: vclk vss ref div up upb dn dnb wide
+* ports: vclk vss ref div up upb dn dnb wide hold
 * Each input sets its output through a dynamic true-single-phase stage: x precharges while the
 * input is low; the rising input pulls qb low through x (up = 1); rst (up and dn both set)
 * discharges x, which pulls qb high again. The loop qb -> rst -> x -> qb is three gates; it sets
@@ -12,12 +12,23 @@
 * lasted longer than r and c allow, set so that wide = 1 for a phase error beyond 1 ns at tt
 * (o lasts the phase error plus the reset pulse). wide is rewritten once a reference cycle, at
 * the reset, 0.29-0.44 ns after the later input edge (unit_pfd), and holds until the next reset.
+* hold (0/vdd, from the logic; pinclock: architecture, section Changes after the first cut): while
+* hold = 1 the detector is held in reset, so the pump stays off during the calibration's counts:
+* both x nodes are held low (qb high, up = dn = 0, rst = 0) and their precharge is cut. After hold
+* falls, each side precharges once its input is low and fires on its next rising edge. wide keeps
+* its value while held (no reset pulse rewrites it).
 * vclk is 1.40 V (1.36-1.44 V); device widths in um, all at l = 0.15 unless noted.
-.subckt pfd vclk vss ref div up upb dn dnb wide
+.subckt pfd vclk vss ref div up upb dn dnb wide hold
+* ---- hold: one PMOS cuts both precharge paths (its gate at vdd, above vclk, so it is fully off);
+* 1 um, in series with the two 0.5 um precharge devices, still charges x (~12 fF) in ~0.4 ns ----
+xp0 hv hold vclk vclk sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 m=1
+* one 0.5 um NMOS a side holds x low; nothing else drives x while the precharge is cut
+xn0u xu hold vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 nf=1 m=1
+xn0d xd hold vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 nf=1 m=1
 * ---- reference side (div side below is the same) ----
 * x precharge, two series PMOS (ref low, rst low): 0.5 um each charges x (~12 fF) in ~0.3 ns,
 * inside the 5 ns that ref is low; small, so the ref input sees ~1 fF from it
-xp1u nu ref vclk vclk sky130_fd_pr__pfet_01v8 w=0.5 l=0.15 nf=1 m=1
+xp1u nu ref hv vclk sky130_fd_pr__pfet_01v8 w=0.5 l=0.15 nf=1 m=1
 xp2u xu rst nu vclk sky130_fd_pr__pfet_01v8 w=0.5 l=0.15 nf=1 m=1
 * reset of x: 3 um pulls x (~12 fF) down in ~25 ps, a third of the reset loop
 xn1u xu rst vss vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 nf=1 m=1
@@ -35,7 +46,7 @@ xn4u up qbu vss vss sky130_fd_pr__nfet_01v8 w=0.9 l=0.15 nf=1 m=1
 xp5u upb vss qbu vclk sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1 m=1
 xn5u upb vclk qbu vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 m=1
 * ---- divided-clock side ----
-xp1d nd div vclk vclk sky130_fd_pr__pfet_01v8 w=0.5 l=0.15 nf=1 m=1
+xp1d nd div hv vclk sky130_fd_pr__pfet_01v8 w=0.5 l=0.15 nf=1 m=1
 xp2d xd rst nd vclk sky130_fd_pr__pfet_01v8 w=0.5 l=0.15 nf=1 m=1
 xn1d xd rst vss vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 nf=1 m=1
 xp3d qbd xd vclk vclk sky130_fd_pr__pfet_01v8 w=6 l=0.15 nf=1 m=1

@@ -38,7 +38,7 @@ xrx vclk vss ref refc ref_rx
 xrx_dig vdd vss ref ref_dig ref_rx
 
 * ---- detector on vclk, its outputs shifted to the pump on vdd (design review R6) ----
-xpfd vclk vss refc div up upb dn dnb wide pfd
+xpfd vclk vss refc div up upb dn dnb wide hold pfd
 * The oscillator's gain is negative (the varactor's capacitance rises with vtune): a late divided
 * clock (up) must lower vtune, so up drives the pump's sink and dn its source (design review R5).
 xls_up vclk vdd vss up cp_dn lvlshift

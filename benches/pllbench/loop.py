@@ -1,107 +1,189 @@
-"""The whole loop (benches/loop.sp): codes on transistors, then the whole deck with a reference step;
-mode `loop`."""
+"""The whole loop on transistors (benches/loop.sp), mode `loop`: the calibration on the deck that runs,
+then, in the same transient, the loop started in lock as the detector sees it, the reference's phase
+step and 40 reference cycles (pinclock: specification, section Definitions, phase step and lock).
 
-import resource
+After the calibration (benches/pllbench/calibrate.py) the deck is paused with hold released and an ideal
+preset holding vtune, the pump's output and C1 at the calibrated vtune; the detector runs, and the
+preset takes the pump's charge. The bench then
+1. places the reference so that the detector sees the divided clock E_TRIAL early and then late, two
+   reference cycles each, and reads the pump's net charge per cycle from the preset's current: the
+   phase error at which it is zero is the loop's static offset as the detector sees it (phi0), and
+   the slope is the pump's current;
+2. places the reference so that the detector sees phi0, releases the preset between two pump pulses,
+   and runs LOCK_CYCLES cycles closed: the loop is in lock, its error the settled one;
+3. moves every later reference edge STEP_S later (a move of the source's phase in the low half of
+   the square, so the pin sees no glitch) and runs LOOP_CYCLES cycles.
+Lock is judged as the specification defines it on transistors (the divided clock's edge within 1 ns of
+the reference pin's edge over the last half, its mean frequency within 0.1% of 100 MHz); the peak phase
+error and the settling are taken at the detector, against the settled error (the mean of the last five
+cycles), as the model's phase error is.
+"""
 
 import numpy as np
 
-from .oscillator import STEP, Oscillator
-from .spice import N_DIV, REF_PERIOD, TARGET_HZ, Ngspice, SimulationFailed, read_columns, rising
+from .calibrate import SETTLE, report, search
+from .spice import REF_PERIOD, SimulationFailed, read_columns, rising
 
-SYNC_EDGE = 6          # loop: the reference copies the divided clock up to its 6th rising edge,
-SYNC_TRIES = 3         # after at most two corrections of the starting vtune
-LOOP_CYCLES = 40       # the run proper: 40 reference cycles from the step
+STEP_S = 0.5e-9        # the phase step: the reference later by 0.5 ns
+E_TRIAL = 0.2e-9       # the two placements that find the static offset
+Q_CYCLES = 2           # cycles at each placement (the charge of the second is read)
+LOCK_CYCLES = 3        # cycles closed and in lock before the step
+LOOP_CYCLES = 40       # the run proper, from the step
 
 
-def codes_for_loop(vdd):
-    """The codes the logic would pick, on transistors: band search, trim, band check; then the
-    vtune at which those codes give 3.2 GHz, from two points either side of 0.9 V."""
-    osc = Oscillator(vdd)
-    band = osc.band_search()
-    fing, fail_amp, no_margin = osc.trim(band)
-    band, f_mid = osc.band_check(band, fing)
-    f_lo, f_hi = osc.frequency(band, fing, 0.7), osc.frequency(band, fing, 1.1)
-    kvco = (f_hi - f_lo) / 0.4
-    vt0 = float(np.clip(0.9 + (TARGET_HZ - f_mid) / kvco, 0.4, 1.4))
-    osc.sim.close()
-    return band, fing, fail_amp, no_margin, vt0, kvco, osc.runs
+def model_step(cal, vtune, step):
+    """The model's run of the same step (benches/pllbench/model.py, the model group's), or None while
+    that function does not exist."""
+    try:
+        from . import model
+    except ImportError:
+        return None
+    run = getattr(model, "step_response", None)
+    return run(cal, vtune, step) if run else None
+
+
+class Reference:
+    """The reference source's phase: its rising edges at ph + k 10 ns (benches/loop.sp)."""
+
+    def __init__(self, deck, ph=3e-9):
+        self.deck, self.ph = deck, ph
+
+    def next_edge(self, t):
+        return self.ph + REF_PERIOD * np.ceil((t - self.ph) / REF_PERIOD)
+
+    def move(self, edge):
+        """Make `edge` (a time at least 12 ns ahead) a rising edge: the phase moves in the middle of the
+        time that both the old and the new square are low, so the pin sees no glitch."""
+        new = edge % REF_PERIOD
+        delta = (new - self.ph % REF_PERIOD + REF_PERIOD / 2) % REF_PERIOD - REF_PERIOD / 2
+        last = self.next_edge(self.deck.time) - REF_PERIOD
+        switch = last + 7.55e-9 + delta / 2
+        while switch <= self.deck.time + 0.1e-9:
+            switch += REF_PERIOD
+        if switch > edge - 1e-9:
+            raise SimulationFailed(f"the reference cannot move to {edge * 1e9:.3f} ns from {self.deck.time * 1e9:.3f} ns")
+        self.deck.run(switch)
+        self.ph = new
+        self.deck.set(ph=new)
+
+
+def detector_edges(deck, start, count):
+    """The reference's edges at the pin and at the detector, and the divided clock's, after start."""
+    vdd, vclk = deck.vdd, deck.held["xdut.vclk"]
+    pin = deck.edges("ref", vdd / 2, start, count)
+    refc = deck.edges("xdut.refc", vclk / 2, start, count)
+    div = deck.edges("xdut.div", vclk / 2, start, count)
+    return np.array(pin), np.array(refc), np.array(div)
 
 
 def loop(vdd):
-    band, fing, fail_amp, no_margin, vt0, kvco, runs = codes_for_loop(vdd)
-    print(f"band_code = {band}")
-    print(f"finger_code = {fing}")
-    print(f"fail_amp = {fail_amp}")
-    print(f"no_margin = {no_margin}")
-    print(f"vtune_osc_bench_v = {vt0:.4f}")
-    print(f"kvco_at_start_mhz_v = {kvco / 1e6:.2f}")
-    print(f"osc_runs = {runs}")
-    used = resource.getrusage(resource.RUSAGE_CHILDREN)
-    print(f"cpu_codes_min = {(used.ru_utime + used.ru_stime) / 60:.2f}")
-    fields = {"VT0": f"{vt0:.5f}", **{f"B{k}": vdd * ((band >> k) & 1) for k in range(4)},
-              **{f"F{k}": vdd * ((fing >> k) & 1) for k in range(4)}}
-    sim = Ngspice("loop", fields)
-    # run 1: the reference copies the divided clock, so the loop sees no error, to the SYNC_EDGE-th
-    # divided edge. As the tank starts, its varactors take charge from vtune (a dip that C1 refills
-    # through R1 in about 20 ns a time constant), and the whole deck does not
-    # run at exactly the oscillator bench's frequency at vt0: each repeat of run 1 moves vt0 by the
-    # last divided period's error over the measured gain, until the start is within 200 ppm of
-    # 3.2 GHz (at most SYNC_TRIES runs in all).
-    vt = vt0
-    for attempt in range(SYNC_TRIES):
-        sim("destroy all", f"alterparam vt0 = {vt:.5f}", "reset", f"tran {STEP:g} {(SYNC_EDGE + 0.6) * REF_PERIOD:g} 0 {STEP:g}")
-        before, sync = sim.measure(f"tbefore when v(xdut.div)=0.7 rise={SYNC_EDGE - 1}", f"tsync when v(xdut.div)=0.7 rise={SYNC_EDGE}")
-        error = N_DIV / (sync - before) - TARGET_HZ
-        if abs(error) < 2e-4 * TARGET_HZ or attempt == SYNC_TRIES - 1:
-            break
-        vt = float(np.clip(vt + error / abs(kvco), 0.4, 1.4))
-    print(f"vtune_start_v = {vt:.4f}")
-    print(f"start_error_ppm = {error / TARGET_HZ * 1e6:.0f}")
-    print(f"sync_runs = {attempt + 1}")
-    # run 2: the same start; from the next edge on, the reference is late by the step
-    step = 0.5e-9
-    first = sync + REF_PERIOD + step
-    stop = first + (LOOP_CYCLES - 1) * REF_PERIOD + 2e-9
-    sim("destroy all", "reset", f"alter vtsw dc = {sync + 3e-9:g}",
-        f"alter @vrefp[pulse] = [ 0 {vdd} {first - 50e-12:g} 100p 100p 4.9n 10n ]",
-        f"tran {STEP:g} {stop:g} 0 {STEP:g}",
-        "wrdata loop.txt v(ref) v(xdut.div) v(xdut.vtune) i(vdd) v(xdut.vosc) v(xdut.vclk)")
-    sim.close()
-    t, (ref, div, vtune, idd, vosc, vclk) = read_columns(sim.folder / "loop.txt", 6)
-    judge_loop(t, ref, div, vtune, idd, vdd, first, stop, step)
+    cal = search(vdd, keep=True)
+    report(cal)
+    deck = cal.deck
+    # from rest at the calibrated codes, hold released, the preset holding vtune at the calibrated vtune:
+    # the divided clock's period and phase there
+    deck.start(cal.band, cal.finger, hold=0, preset=1, vpre=cal.vtune_cal)
+    ref = Reference(deck)
+    n, f = deck.count(SETTLE)
+    print(f"start_error_ppm = {(f / 3.2e9 - 1) * 1e6:.0f}")
+    period = 32 / f
+    pin, refc, div = detector_edges(deck, deck.time - REF_PERIOD - 1e-9, 1)
+    d_rx = refc[0] - pin[0]
+    print(f"ref_rx_delay_ps = {d_rx * 1e12:.1f}")
+
+    def predict(k):
+        """The k-th divided edge from the last one timed."""
+        return div[-1] + k * period
+
+    # 1. the static offset: the pump's net charge per cycle with the divided clock E_TRIAL early and late
+    trials = []
+    for e in (E_TRIAL, -E_TRIAL):
+        k = int(np.ceil((deck.time + 13e-9 - div[-1]) / period))
+        ref.move(predict(k) - e - d_rx)
+        first = predict(k)
+        deck.run(first + Q_CYCLES * REF_PERIOD - 2e-9)
+        window = (first - 2e-9 + (Q_CYCLES - 1) * REF_PERIOD, first - 2e-9 + Q_CYCLES * REF_PERIOD)
+        charge = -deck.average("i(vpre)", window) * REF_PERIOD
+        pin, refc, div = detector_edges(deck, window[0], 1)
+        trials.append((div[0] - refc[0], charge))
+        print(f"offset_trial: detector error {(div[0] - refc[0]) * 1e12:.1f} ps, charge {charge * 1e15:.1f} fC")
+    (e1, q1), (e2, q2) = trials
+    icp = (q1 - q2) / (e1 - e2)
+    phi0 = e1 - q1 / icp
+    print(f"pump_gain_ua = {icp * 1e6:.1f}")
+    print(f"static_offset_ps = {phi0 * 1e12:.1f}")
+    # 2. in lock as the detector sees it: the preset released 5 ns after a reference edge
+    k = int(np.ceil((deck.time + 13e-9 - div[-1]) / period))
+    ref.move(predict(k) - phi0 - d_rx)
+    deck.run(predict(k) + 5e-9)
+    deck.set(preset=0)
+    lock_start = deck.time
+    deck.run(predict(k + LOCK_CYCLES) - 2e-9)
+    # 3. the step: the next reference edge and every later one STEP_S later
+    step_edge = ref.next_edge(deck.time + 2e-9) + STEP_S
+    ref.move(step_edge)
+    stop = step_edge + (LOOP_CYCLES - 0.5) * REF_PERIOD
+    deck.run(stop)
+    deck.sim("wrdata loop.txt v(ref) v(xdut.refc) v(xdut.div) v(xdut.vtune) i(vdd) v(xdut.vosc) v(xdut.vclk)")
+    cpu_deck = deck.sim.cpu_min()
+    deck.close()
+    t, (pin_v, refc_v, div_v, vtune, idd, vosc, vclk) = read_columns(deck.sim.folder / "loop.txt", 7)
+    judge(t, pin_v, refc_v, div_v, vtune, idd, vdd, deck.held["xdut.vclk"], lock_start, step_edge, stop, cal)
+    print(f"cpu_deck_min = {cpu_deck:.2f}")
 
 
-def judge_loop(t, ref, div, vtune, idd, vdd, first, stop, step):
-    """Lock as the specification defines it on transistors: over the last half of the run (the 40
-    cycles from the step) every divided edge within 1 ns of its reference edge, and the divided
-    clock's mean frequency within 0.1% of 100 MHz; then the peak phase error and the settling."""
-    ref_edges = rising(t, ref, vdd / 2)
-    div_edges = rising(t, div, 0.7)
-    ref_edges = ref_edges[ref_edges >= first - 1e-9]
-    if len(ref_edges) < LOOP_CYCLES // 2:
-        raise SimulationFailed(f"only {len(ref_edges)} reference edges after the step")
-    # pair each reference edge with the nearest divided edge
-    pairs = np.array([div_edges[np.argmin(abs(div_edges - r))] - r for r in ref_edges])
-    middle = first + LOOP_CYCLES / 2 * REF_PERIOD - 1e-9
-    half = ref_edges >= middle  # the last half of the run
-    last = div_edges[div_edges >= middle]
+def judge(t, pin_v, refc_v, div_v, vtune, idd, vdd, vclk, lock_start, step_edge, stop, cal):
+    """Lock as the specification defines it on transistors, and the step's peak and settling."""
+    pin = rising(t, pin_v, vdd / 2)
+    refc = rising(t, refc_v, vclk / 2)
+    div = rising(t, div_v, vclk / 2)
+    pin = pin[(pin > lock_start) & (pin < stop - 1e-9)]
+    if len(pin) < LOOP_CYCLES:
+        raise SimulationFailed(f"only {len(pin)} reference edges after the loop closed")
+
+    def nearest(edges, at):
+        return np.array([edges[np.argmin(abs(edges - a))] for a in at])
+
+    at_pin = nearest(div, pin) - pin                       # divided clock minus reference, at the pins
+    at_det = nearest(div, pin) - nearest(refc, pin)        # the same at the detector's inputs
+    after = pin >= step_edge - 1e-9
+    middle = step_edge + LOOP_CYCLES / 2 * REF_PERIOD - 1e-9
+    half = pin >= middle
+    last = div[div >= middle]
     mean_f = (len(last) - 1) / (last[-1] - last[0]) if len(last) > 2 else 0.0
-    locked = int(np.all(abs(pairs[half]) <= 1e-9) and abs(mean_f / 100e6 - 1) <= 1e-3)
-    final = pairs[-5:].mean()
-    error = pairs - final
+    locked = int(np.all(abs(at_pin[half]) <= 1e-9) and abs(mean_f / 100e6 - 1) <= 1e-3)
+    before = at_det[~after]
+    settled = at_det[-5:].mean()
+    error = at_det[after] - settled
     peak = abs(error).max()
-    outside = np.nonzero(abs(error) > 0.2 * step)[0]
-    settle = (ref_edges[outside[-1] + 1] - first) if len(outside) and outside[-1] + 1 < len(ref_edges) else \
-        (0.0 if not len(outside) else float("nan"))
-    window = (t >= middle)
+    outside = np.nonzero(abs(error) > 0.2 * STEP_S)[0]
+    edges = pin[after]
+    if not len(outside):
+        settle = 0.0
+    elif outside[-1] + 1 < len(edges):
+        settle = edges[outside[-1] + 1] - step_edge
+    else:
+        settle = float("nan")
+    window = t >= middle
     power = -vdd * np.trapezoid(idd[window], t[window]) / (t[window][-1] - t[window][0])
     print(f"locked = {locked}")
     print(f"power_mw = {power * 1e3:.3f}")
     print(f"div_frequency_mhz = {mean_f / 1e6:.5f}")
-    print(f"phase_error_end_ps = {final * 1e12:.1f}")
+    print(f"error_before_step_ps = {' '.join(f'{e * 1e12:.1f}' for e in before)}")
+    print(f"error_at_step_ps = {(at_det[after][0] - before[-1]) * 1e12:.1f}")
+    print(f"phase_error_end_ps = {settled * 1e12:.1f}")
+    print(f"pin_error_end_ps = {at_pin[-5:].mean() * 1e12:.1f}")
     print(f"peak_phase_error_ps = {peak * 1e12:.1f}")
     print(f"settling_ns = {settle * 1e9:.1f}")
-    print(f"worst_edge_last_half_ps = {abs(pairs[half]).max() * 1e12:.1f}")
+    print(f"worst_edge_last_half_ps = {abs(at_pin[half]).max() * 1e12:.1f}")
     print(f"vtune_end_v = {vtune[-1]:.4f}")
-
-
+    compared = model_step(cal, cal.vtune_cal, STEP_S)
+    if compared is None:
+        print("model_comparison: the model's step function is not there yet; peak_error_diff_pct and "
+              "settling_diff_pct are not printed")
+    else:
+        model_peak, model_settle = compared
+        print(f"model_peak_error_ps = {model_peak * 1e12:.1f}")
+        print(f"model_settling_ns = {model_settle * 1e9:.1f}")
+        print(f"peak_error_diff_pct = {abs(model_peak - peak) / peak * 100:.1f}")
+        print(f"settling_diff_pct = {abs(model_settle - settle) / settle * 100:.1f}")

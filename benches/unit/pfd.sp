@@ -22,10 +22,15 @@
 *   power_uw                   from vclk at ph = 0, averaged over one reference period
 *   wide_rise_after_edge_ps, wide_fall_after_edge_ps   wide at vclk/2 after the later input
 *                              edge (at vclk/2), for a cycle at +1.5 ns after cycles at 0, and back
+*   hold_out_max_v             largest of up and dn while hold = 1 (3 to 10.9 ns, ph = +0.5 ns:
+*                              the detector held in reset keeps the pump off)
+*   net_ps_after_hold          up width - dn width in the first cycle after hold falls (11 ns),
+*                              ph = +0.5 ns (ideal: 500)
 .lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
 .include ../../blocks/pfd.spice
 .include ../../blocks/lvlshift.spice
 .param vdd=1.8
+.csparam vdd0={vdd}
 
 vvdd vdd 0 dc {vdd}
 vvclk vclk 0 dc 1.40
@@ -35,7 +40,9 @@ vdiv divp 0 pulse(0 1.40 3n 40p 40p 4.96n 10n)
 * 0 V until 40 ns, so only the last run (to 56 ns) sees it: it holds the divided clock's edge
 * of 43 ns low until 44.5 ns, one cycle at ph = +1.5 ns between cycles at 0
 vjump div divp pwl(0 0 43n 0 43.04n -1.40 44.5n -1.40 44.54n 0)
-xdut vclk 0 ref div up upb dn dnb wide pfd
+* hold: 0/vdd from the logic; low but in the last run
+vhold hold 0 pwl(0 0 1 0)
+xdut vclk 0 ref div up upb dn dnb wide hold pfd
 xl1 vclk vdd 0 up lup lvlshift
 xl2 vclk vdd 0 upb lupb lvlshift
 xl3 vclk vdd 0 dn ldn lvlshift
@@ -277,5 +284,30 @@ let dr = (t1 - 44.52e-9)*1e12
 let df = (t2 - 53.02e-9)*1e12
 echo "wide_rise_after_edge_ps = $&dr"
 echo "wide_fall_after_edge_ps = $&df"
+* ---- hold: high until 11 ns, with the divided clock 0.5 ns late ----
+alter @vdiv[pulse] = [ 0 1.40 3.50013n 40p 40p 4.96n 10n ]
+alter @vhold[pwl] = [ 0 $&vdd0 11n $&vdd0 11.04n 0 ]
+tran 2p 26n 0 5p
+let hu = -1
+let hd = -1
+meas tran hu max v(up) from=3n to=10.9n
+meas tran hd max v(dn) from=3n to=10.9n
+let hm = hu
+if hd > hu
+  let hm = hd
+end
+echo "hold_out_max_v = $&hm"
+let t1 = 1
+let t2 = -1
+meas tran t1 when v(up)=0.7 rise=1 td=11.1n
+meas tran t2 when v(up)=0.7 fall=1 td=11.1n
+let wu = (t2 - t1)*1e12
+let t1 = 1
+let t2 = -1
+meas tran t1 when v(dn)=0.7 rise=1 td=11.1n
+meas tran t2 when v(dn)=0.7 fall=1 td=11.1n
+let wd = (t2 - t1)*1e12
+let net = wu - wd
+echo "net_ps_after_hold = $&net"
 .endc
 .end

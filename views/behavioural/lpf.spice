@@ -1,4 +1,5 @@
-* lpf stand-in: the third-order filter in ideal elements, hold as a switch, an ideal ladder
+* lpf stand-in: the third-order filter in ideal elements, hold as switches to an ideal buffer of
+* vmid (C1, in and vtune, as the transistor cell), an ideal ladder
 * ports: in vtune vss vdd hold vmid vlo vhi
 * The values are those of blocks/lpf.spice (see the derivation there). C3 is the varactors' own
 * capacitance, which the oscillator's stand-in puts on vtune, as in the transistor filter.
@@ -8,8 +9,10 @@ C1 c1top vss {c1}
 C2 in vss {c2}
 R3 in vtune {r3}
 .model lpf_sw sw(vt=0.9 vh=0.05 ron=200 roff=1e12)
-Shin in vmid hold vss lpf_sw
-Shvt vtune vmid hold vss lpf_sw
+Shc1 c1top vmb hold vss lpf_sw
+Shin in vmb hold vss lpf_sw
+Shvt vtune vmb hold vss lpf_sw
+Bmb vmb vss V = {v(vmid,vss)}
 Bmid vmid vss V = {v(vdd,vss)/2}
 Blo vlo vss V = {v(vdd,vss)/6}
 Bhi vhi vss V = {v(vdd,vss)*5/6}
