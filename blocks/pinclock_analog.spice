@@ -41,10 +41,12 @@ xrx_dig vdd vss ref ref_dig ref_rx
 xpfd vclk vss refc div up upb dn dnb wide hold pfd
 * The oscillator's gain is negative (the varactor's capacitance rises with vtune): a late divided
 * clock (up) must lower vtune, so up drives the pump's sink and dn its source (design review R5).
-xls_up vclk vdd vss up cp_dn lvlshift
-xls_upb vclk vdd vss upb cp_dnb lvlshift
-xls_dn vclk vdd vss dn cp_up lvlshift
-xls_dnb vclk vdd vss dnb cp_upb lvlshift
+* the shifters' last stages sized for the pump's switch gates at icp = 804 uA: 0.12 pF on cp_dn and
+* cp_dnb (its down switches), 0.58 pF on cp_up and cp_upb (its up switches) (blocks/lvlshift.spice)
+xls_up vclk vdd vss up cp_dn lvlshift k3=2 k4=5
+xls_upb vclk vdd vss upb cp_dnb lvlshift k3=2 k4=5
+xls_dn vclk vdd vss dn cp_up lvlshift k3=4 k4=20
+xls_dnb vclk vdd vss dnb cp_upb lvlshift k3=4 k4=20
 xls_d8 vclk vdd vss d8 div8_out lvlshift
 xls_wide vclk vdd vss wide wide_out lvlshift
 

@@ -1,47 +1,51 @@
 """The calibration's transistor searches on the deck that runs (pinclock: architecture, sections Logic
 and Changes after the first cut; design review F2, F3, F13).
 
-    search(vdd) -> Calibration
+    search(vdd, keep=False) -> Calibration
 
-runs, at the corner that signoff's header sets, the logic's calibration on transistors:
+runs, at the corner that signoff's header sets, the logic's calibration on transistors, with the
+decisions of its RTL (rtl/pinclock_band_search.sv, rtl/pinclock_gain_trim.sv, the sequencer's order):
 
-1. band search at finger code 15: successive approximation over the four band bits; each trial band is
-   counted, and its count decides the bit (count <= 256: keep it); then the count's value picks the
-   nearer of the band found and the band above it (the one whose count is nearer 256);
+1. band search at finger code 15: successive approximation over the four band bits, a trial kept when
+   its count is not above 256; then the band found and the next one up (the last trial turned down),
+   the one whose count is nearer 256 (the count's value, not only its sign); band 0 counted too when
+   no trial is kept;
 2. gain trim at that band: binary search for the lowest finger code that clears (each candidate from
    rest, amp_ok in 8 of 8 samples); the code set is that code plus one (fail_amp when 15 does not
-   clear; no_margin when only 15 clears);
-3. band search again at the trimmed code;
-4. trim again if the band moved; band search once more if the code moved.
+   clear, no_margin when only 15 clears);
+3. band check at the trimmed code: from the band found, move one band toward 256 while the
+   neighbour's count is nearer and on the same side, and keep the nearer where the count crosses
+   256 (fail_band past FAIL_COUNTS);
+4. where the band moved, the trim again there; where that moved the code, the band checked once more.
 
 Frequency decisions run on the whole deck (benches/loop.sp: pinclock_analog with its regulators, the
-200 fF load, the reference through 50 ohm) with hold = 1, so the detector is held in reset and the
-filter sits at the buffered vmid: every band reads its own frequency. The logic counts the divide-by-8
-tap over 64 reference cycles (640 ns, target 256); the deck counts the same tap (div8_out, the logic's
-input) over a shorter window, after the frequency has settled, and scales it: the count is
-f_div8 x 640 ns from the mean period of WINDOW_PERIODS periods timed edge to edge, which decides as a
-640 ns count does, without its +-1 of start phase (that quantisation is the logic's, and its model's).
-SETTLE_START and SETTLE are the settling allowed after the start and after each change of codes; both
-come from a run that timed the settling of the divided period (pinclock: edge-path notes, the deck's
-settling).
+200 fF load, the reference through 50 ohm) with hold = 1, so the detector is held in reset and C1, the
+pump's output and vtune sit at the buffered vmid: every band reads its own frequency. Each count runs
+from rest at its codes (Deck.start: the deck's operating point at those codes, a 5 fC kick into the
+tank), because the bank's switch biases take about 100 ns to settle after a change of band (the
+edge-path notes). The logic counts the divide-by-8 tap over 64 reference cycles (640 ns, target 256);
+the deck times WINDOW_PERIODS periods of the same tap (div8_out, the logic's input) edge to edge from
+SETTLE after the start, and scales the mean period to 640 ns: the same decision as a 640 ns count of a
+settled frequency, without that count's +-1 of start phase (the logic's own quantisation, which its
+model carries).
 
-The gain trim runs on the oscillator bench (benches/osc.sp, the Oscillator class of the oscillator
-group: the oscillator on its regulator with its peak detector, comparator and tank buffer), each
-candidate from rest as the logic starts it. The amplitude there is the deck's: after the last search
-the deck itself reads vpk - vth at the final codes, and the bench reads it at the same codes
-(amp_deck_mv, amp_bench_mv; the difference is printed, amp_diff_mv).
+The gain trim runs on the oscillator bench (benches/osc.sp through the oscillator group's Oscillator
+class: the oscillator on its regulator with its peak detector, comparator and tank buffer), each
+candidate from rest as the logic starts it. The amplitude there is the deck's: at the final codes the
+deck reads vpk - vth in its last count and the bench reads it at the end of a trim run at the same
+codes (amp_deck_mv, amp_bench_mv, amp_diff_mv are printed).
 
-The calibrated vtune is where the final codes give 3.2 GHz, on the deck: with hold released, an ideal
-preset holds vtune (and the pump's output and C1) at a trial voltage while the deck is counted; two
-such points and the one at vmid from the search give it by the secant (Deck.calibrated_vtune). The
-preset is the loop bench's start (benches/pllbench/loop.py); search() leaves the deck paused there
-when asked (keep=True).
+The calibrated vtune is where the final codes give 3.2 GHz on the deck: from rest, with hold released
+and an ideal preset holding vtune, the pump's output and C1 at a trial voltage (the preset takes the
+pump's charge), counted as above; the secant through the count at vmid and two such trials
+(calibrated_vtune). The preset is also the loop bench's start (benches/pllbench/loop.py), which goes on
+with the same deck (keep=True).
 
-Result (Calibration): band, finger, fail_amp, no_margin, fail_band, the search's every point
-(band, finger, vtune, count, frequency), the trim's decisions (band, code, cleared, vpk - vth), the
-amplitude comparison, vtune_held (vtune during hold), vtune_cal and kvco_cal (the slope there, Hz/V)
-and the CPU minutes it took. The model bench calls search(vdd) for the codes and the points on the
-deck; the loop bench calls it with keep=True and goes on from the preset.
+Calibration holds: band, finger, fail_amp, no_margin, fail_band; points, every count as (band, finger,
+vtune, count, frequency in Hz, vpk - vth in V); trims, every trim run as (band, code, cleared,
+vpk - vth); sequence, what each step chose; vmid, vtune_held (vtune during hold), vtune_cal and kvco_cal
+(the deck's slope there, Hz/V, negative); amp_deck_mv, amp_bench_mv; preset_points; cpu_min.
+report(cal) prints them. The model bench may call search(vdd) for the codes and the deck's points.
 """
 
 import os
@@ -59,6 +63,7 @@ from .spice import ROOT, TARGET_HZ, Ngspice, SimulationFailed, environment
 STEP = 6e-12            # the largest time step: 52 a cycle at 3.2 GHz
 COUNT_WINDOW = 640e-9   # the logic's count: 64 reference cycles of the divide-by-8 tap, target 256
 TARGET_COUNT = 256
+FAIL_COUNTS = 2.0       # fail_band past 2 counts (25 MHz): the logic's 3 counts less one of quantisation
 WINDOW_PERIODS = 4      # divide-by-8 periods timed for one count (10 ns at 3.2 GHz); even, because the
                         # tap's rising edges alternate by about 12 ps with the next stage's state
 SETTLE = 30e-9          # from rest (the oscillator started by a 5 fC kick) to the window: the amplitude and
@@ -228,35 +233,61 @@ class Deck:
         self.sim.close()
 
 
-def band_search(deck, cal, finger):
-    """Successive approximation over the band bits at this finger code; then the nearer of the band
-    found and the one above it. Returns the band."""
-    counts = {}
+class Counter:
+    """The deck's counts at one finger code, each from rest at its band with hold = 1, kept by band."""
 
-    def counted(band):
-        if band not in counts:
-            deck.start(band, finger, hold=1)
-            n, f = deck.count(SETTLE)
-            vt, amp = deck.average("v(xdut.vtune)"), deck.average("v(xdut.vpk)-v(xdut.vth)")
-            counts[band] = n
-            cal.points.append((band, finger, vt, n, f, amp))
-        return counts[band]
+    def __init__(self, deck, cal, finger):
+        self.deck, self.cal, self.finger, self.counts = deck, cal, finger, {}
 
-    band = 0
+    def __call__(self, band):
+        if band not in self.counts:
+            self.deck.start(band, self.finger, hold=1)
+            n, f = self.deck.count(SETTLE)
+            vt, amp = self.deck.average("v(xdut.vtune)"), self.deck.average("v(xdut.vpk)-v(xdut.vth)")
+            self.counts[band] = n
+            self.cal.points.append((band, self.finger, vt, n, f, amp))
+        return self.counts[band]
+
+
+def band_search(count):
+    """Successive approximation over the band bits (rtl/pinclock_band_search.sv): a trial is kept when
+    its count is not above 256; then the band found and the next one up (the last trial turned down),
+    the nearer. When no trial is kept, band 0 is counted too. fail_band is not judged here (the trim
+    moves the frequency)."""
+    kept, c_kept, c_rejected = 0, None, None
     for bit in (8, 4, 2, 1):
-        if counted(band + bit) <= TARGET_COUNT:
-            band += bit
-    if band == 0 and counted(0) > TARGET_COUNT:
-        # the target lies below band 0 by more than half its step
-        cal.fail_band = int(counted(0) - TARGET_COUNT > abs(counted(1) - counted(0)) / 2)
-        return 0
-    if band == 15:
-        cal.fail_band = int(TARGET_COUNT - counted(15) > abs(counted(15) - counted(14)) / 2)
-        return 15
-    # the count's value: the nearer of band and band + 1
-    if abs(counted(band + 1) - TARGET_COUNT) < abs(counted(band) - TARGET_COUNT):
-        band += 1
-    return band
+        c = count(kept | bit)
+        if c <= TARGET_COUNT:
+            kept, c_kept = kept | bit, c
+        else:
+            c_rejected = c
+    if c_kept is None:
+        return 1 if abs(c_rejected - TARGET_COUNT) < abs(count(0) - TARGET_COUNT) else 0
+    if c_rejected is not None and kept < 15 and abs(count(kept + 1) - TARGET_COUNT) < abs(c_kept - TARGET_COUNT):
+        return kept + 1
+    return kept
+
+
+def band_check(count, band):
+    """From the band found (rtl/pinclock_band_search.sv): move one band toward 256 while the neighbour's
+    count is nearer 256 and on the same side; where the count crosses 256, the nearer of the two.
+    Returns (band, fail_band): fail_band when the chosen band's count is off by more than FAIL_COUNTS."""
+    current = count(band)
+    up = current < TARGET_COUNT
+    if current == TARGET_COUNT or (up and band == 15) or (not up and band == 0):
+        return band, int(abs(current - TARGET_COUNT) > FAIL_COUNTS)
+    trial = band + 1 if up else band - 1
+    while True:
+        c = count(trial)
+        same_side = c < TARGET_COUNT if up else c > TARGET_COUNT
+        nearer = abs(c - TARGET_COUNT) < abs(current - TARGET_COUNT)
+        if same_side and nearer and trial != (15 if up else 0):
+            band, current = trial, c
+            trial = trial + 1 if up else trial - 1
+        elif nearer:
+            return trial, int(abs(c - TARGET_COUNT) > FAIL_COUNTS)
+        else:
+            return band, int(abs(current - TARGET_COUNT) > FAIL_COUNTS)
 
 
 def end_time(sim):
@@ -323,31 +354,36 @@ def calibrated_vtune(deck, cal):
 
 def search(vdd, keep=False):
     """The calibration at this corner on transistors (see the module's text). With keep=True the deck
-    stays open (Calibration.deck), paused at the calibrated vtune's last point with the preset on and
-    hold released, for the loop bench."""
+    stays open (Calibration.deck) for the loop bench."""
     before = resource.getrusage(resource.RUSAGE_CHILDREN)
     cal = Calibration(vdd=vdd)
     deck = Deck(vdd, 8, 15, 1)
     cal.vmid = deck.held["xdut.vmid"]
     osc = Oscillator(vdd)
-    band = band_search(deck, cal, 15)
+    band = band_search(Counter(deck, cal, 15))
     cal.sequence.append(("search", band, 15))
-    code, cal.fail_amp, cal.no_margin = trim(osc, cal, band)
-    cal.sequence.append(("trim", band, code))
-    band2 = band_search(deck, cal, code)
-    cal.sequence.append(("search", band2, code))
-    if band2 != band:
-        code2, cal.fail_amp, cal.no_margin = trim(osc, cal, band2)
-        cal.sequence.append(("trim", band2, code2))
-        if code2 != code:
-            code = code2
-            band2 = band_search(deck, cal, code)
-            cal.sequence.append(("search", band2, code))
-    cal.band, cal.finger = band2, code
-    final = [p for p in cal.points if (p[0], p[1]) == (cal.band, cal.finger)][-1]
-    cal.vtune_held, cal.amp_deck_mv = final[2], final[5] * 1e3
-    cal.amp_bench_mv = amplitude(osc, cal.band, cal.finger)[1] * 1e3
+    finger, cal.fail_amp, cal.no_margin = trim(osc, cal, band)
+    cal.sequence.append(("trim", band, finger))
+    if not cal.fail_amp:
+        moved, cal.fail_band = band_check(Counter(deck, cal, finger), band)
+        cal.sequence.append(("check", moved, finger))
+        if not cal.fail_band and moved != band:
+            before_code, band = finger, moved
+            finger, cal.fail_amp, cal.no_margin = trim(osc, cal, band)
+            cal.sequence.append(("trim", band, finger))
+            if not cal.fail_amp and finger != before_code:
+                band, cal.fail_band = band_check(Counter(deck, cal, finger), band)
+                cal.sequence.append(("check", band, finger))
+    cal.band, cal.finger = band, finger
+    final = [p for p in cal.points if (p[0], p[1]) == (band, finger)]
+    if not final:
+        Counter(deck, cal, finger)(band)
+        final = [p for p in cal.points if (p[0], p[1]) == (band, finger)]
+    cal.vtune_held, cal.amp_deck_mv = final[-1][2], final[-1][5] * 1e3
+    cal.amp_bench_mv = amplitude(osc, band, finger)[1] * 1e3
     osc.sim.close()
+    if hasattr(osc, "fsim"):
+        osc.fsim.close()
     calibrated_vtune(deck, cal)
     cal.deck = deck
     if not keep:

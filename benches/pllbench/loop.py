@@ -26,7 +26,7 @@ from .spice import REF_PERIOD, SimulationFailed, read_columns, rising
 
 STEP_S = 0.5e-9        # the phase step: the reference later by 0.5 ns
 E_TRIAL = 0.2e-9       # the two placements that find the static offset
-Q_CYCLES = 2           # cycles at each placement (the charge of the second is read)
+Q_CYCLES = 3           # cycles at each placement (the charge of the last is read)
 LOCK_CYCLES = 3        # cycles closed and in lock before the step
 LOOP_CYCLES = 40       # the run proper, from the step
 
@@ -49,22 +49,30 @@ class Reference:
         self.deck, self.ph = deck, ph
 
     def next_edge(self, t):
+        """The source's first rising edge at or after t."""
         return self.ph + REF_PERIOD * np.ceil((t - self.ph) / REF_PERIOD)
 
-    def move(self, edge):
-        """Make `edge` (a time at least 12 ns ahead) a rising edge: the phase moves in the middle of the
-        time that both the old and the new square are low, so the pin sees no glitch."""
-        new = edge % REF_PERIOD
-        delta = (new - self.ph % REF_PERIOD + REF_PERIOD / 2) % REF_PERIOD - REF_PERIOD / 2
+    def shift(self, delta):
+        """Move every rising edge after a switch point by delta (|delta| < 4.9 ns); the switch falls in the
+        middle of the time that both the old and the new square are low, so the pin sees no glitch.
+        Returns the first moved edge."""
         last = self.next_edge(self.deck.time) - REF_PERIOD
         switch = last + 7.55e-9 + delta / 2
         while switch <= self.deck.time + 0.1e-9:
             switch += REF_PERIOD
-        if switch > edge - 1e-9:
-            raise SimulationFailed(f"the reference cannot move to {edge * 1e9:.3f} ns from {self.deck.time * 1e9:.3f} ns")
+            last += REF_PERIOD
         self.deck.run(switch)
-        self.ph = new
-        self.deck.set(ph=new)
+        self.ph = (self.ph + delta) % REF_PERIOD
+        self.deck.set(ph=self.ph)
+        return last + REF_PERIOD + delta
+
+    def move(self, edge):
+        """Make `edge` (at least 16 ns ahead) a rising edge of the source."""
+        delta = ((edge - self.ph) % REF_PERIOD + REF_PERIOD / 2) % REF_PERIOD - REF_PERIOD / 2
+        first = self.shift(delta)
+        if first > edge + 1e-12:
+            raise SimulationFailed(f"the reference cannot move to {edge * 1e9:.3f} ns by {self.deck.time * 1e9:.3f} ns")
+        return first
 
 
 def detector_edges(deck, start, count):
@@ -79,49 +87,72 @@ def detector_edges(deck, start, count):
 def loop(vdd):
     cal = search(vdd, keep=True)
     report(cal)
+    step(vdd, cal)
+
+
+def step(vdd, cal):
+    """On the calibration's deck (cal.deck): the start in lock, the step and the run proper."""
     deck = cal.deck
     # from rest at the calibrated codes, hold released, the preset holding vtune at the calibrated vtune:
     # the divided clock's period and phase there
     deck.start(cal.band, cal.finger, hold=0, preset=1, vpre=cal.vtune_cal)
     ref = Reference(deck)
-    n, f = deck.count(SETTLE)
+    vclk = deck.held["xdut.vclk"]
+    # as soon as the dividers run, the reference near the divided clock: long single-sided pulses would
+    # take the pump's dummy node to a rail, from which its buffer is slow to return (the pump's notes)
+    deck.run(24e-9)
+    first_div = deck.edges("xdut.div", vclk / 2, 12e-9, 1)[0]
+    ref.move(first_div + np.ceil((deck.time + 16e-9 - first_div) / REF_PERIOD) * REF_PERIOD - 100e-12)
+    n, f = deck.count(max(SETTLE - deck.time, 0.0))
     print(f"start_error_ppm = {(f / 3.2e9 - 1) * 1e6:.0f}")
     period = 32 / f
+    # the pin's edge lags the source's phase (its 100 ps ramp, 50 ohm into the pin); the detector's
+    # reference lags the pin by the receiver's delay
     pin, refc, div = detector_edges(deck, deck.time - REF_PERIOD - 1e-9, 1)
+    lag = pin[0] - ref.next_edge(pin[0] - 1e-9)
     d_rx = refc[0] - pin[0]
     print(f"ref_rx_delay_ps = {d_rx * 1e12:.1f}")
 
-    def predict(k):
-        """The k-th divided edge from the last one timed."""
-        return div[-1] + k * period
+    def place(e):
+        """Move the reference so that the detector sees the divided clock e late at the next divided edge
+        at least 16 ns ahead; returns that edge's predicted time."""
+        k = int(np.ceil((deck.time + 16e-9 - div[-1]) / period))
+        edge = div[-1] + k * period
+        ref.move(edge - e - d_rx - lag)
+        return edge
 
-    # 1. the static offset: the pump's net charge per cycle with the divided clock E_TRIAL early and late
+    # 1. the static offset: the pump's net charge in a cycle (into the filter) with the divided clock
+    #    E_TRIAL late and early, read in the last of Q_CYCLES cycles at each placement
     trials = []
     for e in (E_TRIAL, -E_TRIAL):
-        k = int(np.ceil((deck.time + 13e-9 - div[-1]) / period))
-        ref.move(predict(k) - e - d_rx)
-        first = predict(k)
-        deck.run(first + Q_CYCLES * REF_PERIOD - 2e-9)
-        window = (first - 2e-9 + (Q_CYCLES - 1) * REF_PERIOD, first - 2e-9 + Q_CYCLES * REF_PERIOD)
-        charge = -deck.average("i(vpre)", window) * REF_PERIOD
+        first = place(e)
+        window = (first - 2e-9 + (Q_CYCLES - 1) * period, first - 2e-9 + Q_CYCLES * period)
+        deck.run(window[1])
+        charge = deck.average("i(vpre)", window) * (window[1] - window[0])
         pin, refc, div = detector_edges(deck, window[0], 1)
         trials.append((div[0] - refc[0], charge))
-        print(f"offset_trial: detector error {(div[0] - refc[0]) * 1e12:.1f} ps, charge {charge * 1e15:.1f} fC")
+        print(f"offset_trial: detector error {(div[0] - refc[0]) * 1e12:.1f} ps, charge into the filter "
+              f"{charge * 1e15:.1f} fC")
     (e1, q1), (e2, q2) = trials
-    icp = (q1 - q2) / (e1 - e2)
-    phi0 = e1 - q1 / icp
+    icp = -(q1 - q2) / (e1 - e2)
+    phi0 = e1 + q1 / icp
     print(f"pump_gain_ua = {icp * 1e6:.1f}")
     print(f"static_offset_ps = {phi0 * 1e12:.1f}")
-    # 2. in lock as the detector sees it: the preset released 5 ns after a reference edge
-    k = int(np.ceil((deck.time + 13e-9 - div[-1]) / period))
-    ref.move(predict(k) - phi0 - d_rx)
-    deck.run(predict(k) + 5e-9)
+    # the divided clock's period now (the deck has run longer than the count's settling): vtune moved by
+    # what the frequency has drifted since, at the calibration's slope
+    pin, refc, div = detector_edges(deck, deck.time - 2 * REF_PERIOD - 1e-9, 2)
+    period = div[1] - div[0]
+    vpre = cal.vtune_cal + (32 / period - 3.2e9) / -cal.kvco_cal
+    print(f"preset_drift_ppm = {(32 / period / 3.2e9 - 1) * 1e6:.0f}")
+    deck.set(vpre=vpre)
+    # 2. in lock as the detector sees it: the preset released 5 ns after a divided edge
+    edge = place(phi0)
+    deck.run(edge + 5e-9)
     deck.set(preset=0)
     lock_start = deck.time
-    deck.run(predict(k + LOCK_CYCLES) - 2e-9)
-    # 3. the step: the next reference edge and every later one STEP_S later
-    step_edge = ref.next_edge(deck.time + 2e-9) + STEP_S
-    ref.move(step_edge)
+    deck.run(edge + LOCK_CYCLES * period - 2e-9)
+    # 3. the step: from the next reference edge on, every one STEP_S later
+    step_edge = ref.shift(STEP_S) + lag
     stop = step_edge + (LOOP_CYCLES - 0.5) * REF_PERIOD
     deck.run(stop)
     deck.sim("wrdata loop.txt v(ref) v(xdut.refc) v(xdut.div) v(xdut.vtune) i(vdd) v(xdut.vosc) v(xdut.vclk)")
@@ -166,6 +197,8 @@ def judge(t, pin_v, refc_v, div_v, vtune, idd, vdd, vclk, lock_start, step_edge,
         settle = float("nan")
     window = t >= middle
     power = -vdd * np.trapezoid(idd[window], t[window]) / (t[window][-1] - t[window][0])
+    print(f"loop_closed_ns = {lock_start * 1e9:.2f}")
+    print(f"step_at_ns = {step_edge * 1e9:.2f}")
     print(f"locked = {locked}")
     print(f"power_mw = {power * 1e3:.3f}")
     print(f"div_frequency_mhz = {mean_f / 1e6:.5f}")

@@ -1,6 +1,7 @@
 * unit bench: ref_rx delay, duty cycle, rail sensitivity and power, on vclk and on vdd
-* The pin is a 100 MHz 0/vdd square with 100 ps edges (0 to 100%), held at the corner's vdd
-* while the rails are moved, so that a slope is the cell's own. It starts at vdd/2 so that the
+* The pin is driven through 50 ohm by a 100 MHz 0/vdd square with 100 ps edges (0 to 100%), a CMOS
+* crystal oscillator (design review F8), held at the corner's vdd while the rails are moved, so that a
+* slope is the cell's own. Delays are from the pin itself. It starts at vdd/2 so that the
 * coupling capacitors start charged to their mean; the last two periods of 200 ns are measured.
 * xrc: the detector's receiver on vclk, 10 fF load (the detector's ref input and its wire).
 * xrd: ref_dig, its vclk port on vdd, 50 fF load (the logic's clock input and three comparators).
@@ -18,9 +19,10 @@
 
 vvdd vdd 0 dc {vdd}
 vvclk vclk 0 dc 1.40
-* the pin: 0/vdd square, period 10 ns, 100 ps edges, first rising edge at 5 ns
+* the source: 0/vdd square, period 10 ns, 100 ps edges, first rising edge at 5 ns, 50 ohm into the pin
 vsq sq 0 pulse(0 1 5n 100p 100p 4.9n 10n)
-bpin pin 0 v = time < 1e-9 ? vdd/2 : vdd*v(sq)
+bsrc src 0 v = time < 1e-9 ? vdd/2 : vdd*v(sq)
+rsrc src pin 50
 xrc vclk 0 pin outc ref_rx
 xrd vdd 0 pin outd ref_rx
 cc outc 0 10f

@@ -57,26 +57,37 @@ def tuning(folder, out, run):
 
 def lock(folder, out, run):
     values = printed(folder)
+    # loop.txt (benches/pllbench/loop.py): v(ref) v(xdut.refc) v(xdut.div) v(xdut.vtune) i(vdd) v(xdut.vosc)
+    # v(xdut.vclk), each with its time column
     data = np.loadtxt(folder / "loop.txt")
-    t, ref, div, vtune = data[:, 0], data[:, 1], data[:, 3], data[:, 5]
-    vdd = float(ref.max())
-    ref_edges, div_edges = rising(t, ref, vdd / 2), rising(t, div, 0.7)
-    pairs = [(r, div_edges[np.argmin(abs(div_edges - r))] - r) for r in ref_edges]
+    t, ref, refc, div, vtune, vclk = data[:, 0], data[:, 1], data[:, 3], data[:, 5], data[:, 7], data[:, 13]
+    vdd, half = float(ref.max()), float(np.median(vclk)) / 2
+    ref_edges, refc_edges, div_edges = rising(t, ref, vdd / 2), rising(t, refc, half), rising(t, div, half)
+    start = float(values.get("loop_closed_ns", "0")) * 1e-9
+    ref_edges = ref_edges[ref_edges > start]
+    near = [div_edges[np.argmin(abs(div_edges - r))] for r in ref_edges]
+    at_pin = [d - r for d, r in zip(near, ref_edges)]
+    at_det = [d - refc_edges[np.argmin(abs(refc_edges - r))] for d, r in zip(near, ref_edges)]
     fig, (top, bottom) = plt.subplots(2, 1, figsize=(6.4, 4.8), dpi=100, sharex=True)
     # vtune carries the varactors' ripple at twice the tank frequency: show its mean over each 1 ns
-    grid = np.arange(t[0], t[-1], 1e-9)
-    mean = np.diff(np.interp(grid, t, np.concatenate([[0], np.cumsum(np.diff(t) * (vtune[1:] + vtune[:-1]) / 2)]))) / 1e-9
-    top.plot(grid[:-1] * 1e9, mean, lw=1)
+    grid = np.arange(start, t[-1], 1e-9)
+    area = np.concatenate([[0], np.cumsum(np.diff(t) * (vtune[1:] + vtune[:-1]) / 2)])
+    top.plot(grid[:-1] * 1e9, np.diff(np.interp(grid, t, area)) / 1e-9, lw=1)
     top.set_ylabel("vtune, 1 ns mean (V)")
     top.grid(alpha=0.3)
-    bottom.plot([p[0] * 1e9 for p in pairs], [p[1] * 1e12 for p in pairs], "o-", ms=3, lw=1)
+    bottom.plot(ref_edges * 1e9, np.array(at_pin) * 1e12, "o-", ms=3, lw=1, label="at the pins")
+    bottom.plot(ref_edges * 1e9, np.array(at_det) * 1e12, "s-", ms=3, lw=1, label="at the detector")
+    if "step_at_ns" in values:
+        for ax in (top, bottom):
+            ax.axvline(float(values["step_at_ns"]), color="0.5", lw=0.8, ls="--")
     bottom.axhspan(-1000, 1000, color="0.93", zorder=0)
     bottom.set_ylim(-1100, 1100)
     bottom.set_ylabel("divided - reference edge (ps)")
     bottom.set_xlabel("time (ns)")
+    bottom.legend(fontsize=8, loc="lower right")
     bottom.grid(alpha=0.3)
     top.set_title(f"pinclock whole loop on transistors, tt: band {values.get('band_code', '?')}, "
-                  f"finger {values.get('finger_code', '?')}, locked = {values.get('locked', '?')}\n"
+                  f"finger {values.get('finger_code', '?')}, 0.5 ns step, locked = {values.get('locked', '?')}\n"
                   f"{run}", fontsize=9)
     fig.tight_layout()
     fig.savefig(out)

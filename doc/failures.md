@@ -53,14 +53,52 @@ benches, which is not committed; the benches are in benches/unit/.
    which is what broke the stand-ins' nodesets. Fix: the loop deck uses the default solver (about
    a fifth slower; see signoff/pending, r12_cpu_loop), and the stand-ins' outputs that a nodeset
    names go through 1 kohm into 10 fF.
-9. **The whole deck has no operating point at three corners.** At ss_hot, ss_cold and ff_cold the
-   loop bench ran from ngspice's transient fallback, which ignores .ic: at ff_cold vtune started
-   at 0 V in place of 1.4 V, the tank ran at 3.41 GHz, and the search for the start clamped vtune
-   at 1.4 V. Seen: at ff_cold the operating point fails (gmin and source stepping) for a starting
-   vtune of 1.3 and 1.4 V, with or without nodesets on the regulators' outputs and with larger
-   iteration limits, and converges at 1.22 V only by true gmin stepping. Fix so far (bench): a run
-   that needs the fallback is a failed run, so the bench stops with that reason rather than judge a
-   start it did not ask for. The cause is open (signoff/pending, lock_hold).
+9. **The whole deck has no operating point at three corners (design review F1).** At ss_hot,
+   ss_cold and ff_cold the loop bench ran from ngspice's transient fallback, which ignores .ic: at
+   ff_cold vtune started at 0 V in place of 1.4 V. Cause: the dividers (TSPC), the detector and the
+   comparators' flip-flops are dynamic logic, whose floating nodes make the whole deck's operating
+   point an ill-conditioned problem; whether the solver found it was luck. Seen at ss_hot
+   (build/dev runs, not committed): the deck's op fails (dynamic and true gmin stepping, source
+   stepping); with any one of pfd, div_tspc2 or comparator replaced by its stand-in it converges.
+   Fix (benches/loop.sp, benches/pllbench/calibrate.py): the operating point of the DC part alone
+   (the deck with those three cells as their stand-ins) is taken first, and every node of it is
+   held by .ic while the whole deck's own operating point is taken (only the dynamic cells' inner
+   nodes, and the oscillator core's, which the codes set, are left to the solver); the transient
+   starts from that. Two tries failed first: 10 and 11.
+10. **The DC part's op carried with `uic`: time steps of 1e-18 s.** Starting the transient with
+   uic from the DC part's node voltages stalled at 1e-14 s ("timestep too small") at finger code
+   15, and crawled at 1e-15 s a step at other codes. Cause: uic leaves every node without .ic at
+   0 V, the models' inner body nodes included (they are not nodes .ic can name): each PMOS's
+   drain-to-body junction starts forward-biased through a body resistance of a few ohms, a
+   femtosecond time constant. Fix: no uic; the .ic values are held during an operating point
+   instead (item 9), which sets the inner nodes consistently.
+11. **KLU with uic.** With uic and the .ic list, KLU aborted ("out of memory") or stalled. With the
+   held operating point of item 9 KLU runs, and gives the same frequency as the default solver
+   to 7 digits (3.136022 GHz, tt, band 8, code 15) in 17% less time; the deck now uses KLU for the
+   transistor runs and the default solver for the DC part (stand-ins). Item 8's failure was the
+   whole deck's own operating point, which no longer exists.
+12. **The hold's buffer could not charge C1 at ss_cold (design review F11).** With vmid buffered
+   (blocks/lpf.spice) C1 still took 2.1-2.3 us to come within 10 mV at ss_cold (1.35 us at tt).
+   Cause: the hold's transmission gates of regular devices at mid-rail: at ss_cold the PMOS is off
+   (|Vt| about 1.0 V against 0.85 V) and the NMOS has 80 mV of overdrive, several kohm in series with
+   144 pF. Fix: low-threshold gates (their terminals sit near 0.9 V with the gate at the far rail
+   when open, so they leak no more); 0.6-1.5 us over the corners (unit_lpf_hold).
+13. **Band decisions in one running transient read the wrong band.** The first calibration switched
+   bands inside one transient with 20 ns of settling: the second search counted band 4 at 3.31 GHz,
+   above band 8, and ended in band 4 (tt). Cause: the bank's switch biases move through 46 kohm; a
+   bit switching in settles over about 100 ns (8 to 4: 3.35 GHz 20 ns after the change, 3.107 GHz
+   after 100 ns; build/dev run at tt). Fix: each count runs from rest at its codes (a new operating
+   point, item 9), counted 30 ns after the start. The bank's settling is in the edge-path notes, for
+   the logic's settle time before its 640 ns count.
+14. **The reference's placement missed by 75 ps.** The first start in lock placed the source's
+   phase at the wanted pin edge; the detector saw the divided clock 75-104 ps away from the aim.
+   Cause: the source's edge is a 100 ps ramp into 50 ohm, so the pin crosses vdd/2 50-70 ps after
+   the phase. Fix (bench): the lag of the pin behind the source is measured at the start and added.
+15. **The pfd's first edge after hold.** In unit_pfd, with hold falling 0.46 ns before a reference
+   edge, that edge was missed (the first cycle's net width read -9.44 ns). Cause: each side's x node
+   precharges through three series PMOS once hold falls, about 0.4 ns. Fix: none in the cell. hold
+   comes from a flip-flop clocked by ref_dig's rising edge, so it falls while ref is high and x
+   precharges in the low half that follows; the bench now releases hold 2 ns before the edge.
 
 ## The oscillator: osc_core, peak_det
 
