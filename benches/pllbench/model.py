@@ -17,6 +17,7 @@ from pathlib import Path
 
 import numpy as np
 
+from .calibrate import search
 from .spice import (ERRORS, N_DIV, REF_PERIOD, ROOT, TARGET_HZ, Ngspice, SimulationFailed, environment,
                     read_columns, rising)
 
@@ -155,6 +156,22 @@ def filter_elements(ports, body):
     return roles, c1_node
 
 
+def held_node(body, c1_node):
+    """The node that hold ties in, vtune and C1 to: the other side of the MOS switches whose gate is
+    hold and one side of which is one of those nodes."""
+    found = set()
+    for words in body:
+        model = next((w for w in words if "sky130_fd_pr__" in w), "")
+        if "fet" in model and len(words) > 5 and words[2] == "hold":
+            d, s_ = words[1], words[3]
+            for a, b in ((d, s_), (s_, d)):
+                if a in ("in", "vtune", c1_node):
+                    found.add(b)
+    if len(found) != 1:
+        raise SimulationFailed(f"lpf: the hold switches go to {sorted(found) or 'no node'}, not to one held node")
+    return found.pop()
+
+
 def element_lines(roles, vt):
     """Each filter element alone between test nodes driven by sources: a resistor with 0.1 V across
     it about vt, a capacitor from vt with an AC volt."""
@@ -183,6 +200,8 @@ def blocks(vdd, vt):
     icp, icp_text = instance_parameter((ROOT / "blocks" / "pinclock_analog.spice").read_text(), "cp", "icp")
     ports, body = subckt(netlist_text, "lpf")
     roles, c1_node = filter_elements(ports, body)
+    held = held_node(body, c1_node)
+    held_probe = "vmid" if held == "vmid" else f"xlpf.{held}"
     mapping = {"in": "fin", "vtune": "fvt", "vss": "0", "vdd": "vdd", "hold": "hold", "vmid": "vmid",
                "vlo": "vlo", "vhi": "vhi"}
     if unknown := [p for p in ports if p not in mapping]:
@@ -207,9 +226,13 @@ def blocks(vdd, vt):
             out[role] = 0.1 / -sum(currents) if len(devices) == 1 else float("nan")
     vmid, vlo, vhi = sim.values("v(vmid)", "v(vlo)", "v(vhi)")
     out.update(vmid=vmid, vlo=vlo, vhi=vhi)
+    # hold = 1: the held level with the nodes at vmid, then the switches' conductance with the nodes
+    # 20 mV above it
+    sim(f"alter vhold dc = {vdd}", f"alter vfin dc = {vmid:.6f}", f"alter vfvt dc = {vmid:.6f}", "op")
+    out["vmid_buffered"], = sim.values(f"v({held_probe})")
     delta = 0.02
-    sim(f"alter vhold dc = {vdd}", f"alter vfin dc = {vmid + delta:.6f}", f"alter vfvt dc = {vmid + delta:.6f}", "op")
-    i_in, i_vt, v_c1, vmid_held = sim.values("i(vfin)", "i(vfvt)", f"v(xlpf.{c1_node})", "v(vmid)")
+    sim(f"alter vfin dc = {vmid + delta:.6f}", f"alter vfvt dc = {vmid + delta:.6f}", "op")
+    i_in, i_vt, v_c1, vmid_held = sim.values("i(vfin)", "i(vfvt)", f"v(xlpf.{c1_node})", f"v({held_probe})")
     i_r1 = (vmid + delta - v_c1) / out["r1"]
     out["g_in"] = (-i_in - i_r1) / (vmid + delta - vmid_held)
     out["g_vt"] = -i_vt / (vmid + delta - vmid_held)
@@ -370,88 +393,8 @@ class Tank:
         self.amp[key] = (clears, level, start, zero, tau)
         return self.amp[key]
 
-    # the logic's band decisions (rtl/pinclock_band_search.sv) on the count of the ÷8 tap over 64
-    # reference cycles, f x 80 ns against the target 256, taken here without its quantisation
-    TARGET = 256.0
-    TOL = 2.0
-
-    def count(self, band, code):
-        return self.frequency(band, code, 0.9) * 64 * REF_PERIOD / 8
-
-    def band_search(self, code):
-        """Successive approximation over the band bits: a trial is kept when its count is not above
-        the target; then the band found and the next one up, the nearer. Returns (band, fail_band)."""
-        kept, c_kept, c_rej = 0, None, None
-        for bit in (8, 4, 2, 1):
-            c = self.count(kept | bit, code)
-            if c <= self.TARGET:
-                kept, c_kept = kept | bit, c
-            else:
-                c_rej = c
-        if c_kept is None:
-            c0 = self.count(0, code)
-            if abs(c_rej - self.TARGET) < abs(c0 - self.TARGET):
-                return 1, abs(c_rej - self.TARGET) > self.TOL
-            return 0, abs(c0 - self.TARGET) > self.TOL
-        if c_rej is not None and abs(c_rej - self.TARGET) < abs(c_kept - self.TARGET):
-            return kept + 1, abs(c_rej - self.TARGET) > self.TOL
-        return kept, abs(c_kept - self.TARGET) > self.TOL
-
-    def band_check(self, band, code):
-        """From band: move one band toward the target while the neighbour's count is nearer and on
-        the same side. Returns (band, fail_band)."""
-        c_cur = self.count(band, code)
-        up = c_cur < self.TARGET
-        if c_cur == self.TARGET or (up and band == 15) or (not up and band == 0):
-            return band, abs(c_cur - self.TARGET) > self.TOL
-        trial = band + 1 if up else band - 1
-        while True:
-            c_new = self.count(trial, code)
-            same_side = c_new < self.TARGET if up else c_new > self.TARGET
-            nearer = abs(c_new - self.TARGET) < abs(c_cur - self.TARGET)
-            at_end = trial == (15 if up else 0)
-            if same_side and nearer and not at_end:
-                band, c_cur = trial, c_new
-                trial = trial + 1 if up else trial - 1
-            elif nearer:
-                return trial, abs(c_new - self.TARGET) > self.TOL
-            else:
-                return band, abs(c_cur - self.TARGET) > self.TOL
-
-    def trim(self, band):
-        """Binary search for the lowest code that clears; the code set is one above it."""
-        fails, clears = 0, 16
-        while clears - fails > 1:
-            middle = (fails + clears) // 2
-            if self.amplitude(band, middle)[0]:
-                clears = middle
-            else:
-                fails = middle
-        if clears == 16:
-            return 15, 1, 0
-        return min(clears + 1, 15), 0, int(clears == 15)
-
     def close(self):
         self.osc.sim.close()
-
-
-def transistor_codes(tank):
-    """The calibration on transistors as the logic's sequencer runs it (rtl/pinclock_sequencer.sv;
-    pinclock: architecture, section Changes after the first cut): band search at code 15, gain
-    trim, the band checked at the trimmed code; where the band moved, the trim again there, and
-    where that moved the code, the band checked once more."""
-    band, _ = tank.band_search(15)
-    fing, fail_amp, no_margin = tank.trim(band)
-    fail_band = 0
-    if not fail_amp:
-        moved, fail_band = tank.band_check(band, fing)
-        if not fail_band and moved != band:
-            before = fing
-            band = moved
-            fing, fail_amp, no_margin = tank.trim(band)
-            if not fail_amp and fing != before:
-                band, fail_band = tank.band_check(band, fing)
-    return {"band": band, "fing": fing, "fail_amp": fail_amp, "no_margin": no_margin, "fail_band": int(fail_band)}
 
 
 VT_STEP = 6e-12            # the vtune runs: 52 steps a cycle at 3.2 GHz
@@ -559,7 +502,11 @@ def amplitude_rows(measured):
     rows = {}
     for c in range(1, 16):
         if c in measured:
-            rows[c] = (measured[c][1], measured[c][2], "measured")
+            start = measured[c][2]
+            if start != start:
+                timed = [m for m in codes if measured[m][2] == measured[m][2]]
+                start = measured[min(timed, key=lambda m: abs(m - c))][2] if timed else 50e-9
+            rows[c] = (measured[c][1], start, "measured")
             continue
         below = [m for m in codes if m < c]
         above = [m for m in codes if m > c]
@@ -571,7 +518,8 @@ def amplitude_rows(measured):
             level = measured[lo][1] + (measured[hi][1] - measured[lo][1]) * (c - lo) / (hi - lo)
         else:
             level = measured[(below or above)[-1 if below else 0]][1]
-        near = min(codes, key=lambda m: abs(m - c))
+        timed = [m for m in codes if measured[m][2] == measured[m][2]] or codes
+        near = min(timed, key=lambda m: abs(m - c))
         start = measured[near][2]
         how = "filled: linear in the code" if below and above or len(above) >= 2 else "filled: the nearest measured code's"
         rows[c] = (level, start if start == start else 50e-9, how)
@@ -679,22 +627,48 @@ def lock_point(row, grid):
     return float(np.interp(TARGET_HZ, f[::-1], np.array(grid)[::-1]))
 
 
-def measure(vdd, tank, band, fing, amplitude=True):
+def measure(vdd, tank, band, fing, amplitude=True, deck=None):
     """Every block figure of the table at this corner, at the calibrated band and finger code.
-    Returns the table's values, its frequency and amplitude rows, notes for its header, and what
-    supports them."""
+    deck: what the transistor searches on the deck that runs gave (benches/pllbench/calibrate.py):
+    {"points": [(band, code, vtune, Hz)] with hold, "row": [(vtune, Hz)] at the calibrated codes,
+    "trims": [(band, code, cleared, vpk - vth)], "vheld": vtune under hold}; without it the
+    oscillator bench gives every point. Returns the table's values, its frequency and amplitude
+    rows, notes for its header, and what supports them."""
     notes, extra = [], {}
     reg = regulators(vdd)
-    # the calibrated row: the trimmed code at the calibrated band on VGRID, then two points 50 mV
-    # either side of where it meets 3.2 GHz, so that Kvco there is the local slope
-    grid = list(VGRID)
-    vt_lock = lock_point([tank.frequency(band, fing, v) for v in grid], grid)
-    if vt_lock is not None:
-        for v in (vt_lock - 0.05, vt_lock + 0.05):
-            if 0.4 <= v <= 1.4 and all(abs(v - g) > 0.02 for g in grid):
-                grid.append(round(v, 4))
-        grid.sort()
-    cal = [tank.frequency(band, fing, v) for v in grid]
+    # the calibrated row: the deck's points, and the oscillator bench's on VGRID scaled to the deck
+    # by their mean ratio at the deck's points (its spread printed: deck_osc_spread_pct); without
+    # the deck, VGRID and two points 50 mV either side of where the row meets 3.2 GHz
+    if deck:
+        row = {round(v, 4): f for v, f in deck["row"]}
+        vref = round(deck["vheld"], 4)
+        ratios = [f / tank.frequency(band, fing, v) for v, f in row.items()]
+        ratio = float(np.mean(ratios))
+        extra["deck_osc_ratio"] = ratio
+        extra["deck_osc_spread_pct"] = (max(ratios) - min(ratios)) / ratio * 100
+        grid = sorted(set(row) | {g for g in VGRID if all(abs(g - v) > 0.02 for v in row)})
+        cal = [row[v] if v in row else tank.frequency(band, fing, v) * ratio for v in grid]
+        notes.append(f"calibrated row: the deck's points at {sorted(row)} V (benches/pllbench/calibrate.py), the "
+                     f"others from benches/osc.sp times {ratio:.5f}, the mean of the deck over the bench at the "
+                     f"deck's points (spread {extra['deck_osc_spread_pct']:.3f}%)")
+        points = {}
+        for b, c, v, f in deck["points"]:
+            points.setdefault(c, {})[b] = f
+        points.setdefault(fing, {})[band] = row[vref]
+    else:
+        grid = list(VGRID)
+        vt_lock = lock_point([tank.frequency(band, fing, v) for v in grid], grid)
+        if vt_lock is not None:
+            for v in (vt_lock - 0.05, vt_lock + 0.05):
+                if 0.4 <= v <= 1.4 and all(abs(v - g) > 0.02 for g in grid):
+                    grid.append(round(v, 4))
+            grid.sort()
+        cal = [tank.frequency(band, fing, v) for v in grid]
+        vref = 0.9
+        points = {}
+        for (b, c, v), f in tank.freq.items():
+            if abs(v - vref) < 1e-9:
+                points.setdefault(c, {})[b] = f
     vt_lock = lock_point(cal, grid)
     extra["vtune_cal_v"] = vt_lock if vt_lock is not None else float("nan")
     vt_at = vt_lock if vt_lock is not None else 0.9
@@ -702,7 +676,8 @@ def measure(vdd, tank, band, fing, amplitude=True):
     edg = edges(vdd, reg["vclk"])
     load = vtune_load(vdd, band, fing, vt_at)
     values = {key: blk[key] for key in ("icp_src", "icp_snk", "v_pump_lo", "v_pump_hi", "i_leak", "r1", "c1", "r3", "g_c1",
-                                        "g_in", "g_vt", "vmid", "vlo", "vhi")}
+                                        "g_in", "g_vt", "vlo", "vhi")}
+    values["vmid"] = blk["vmid_buffered"]          # what hold ties the filter to
     values["c2"] = blk["c2"] + blk["c_pump"]
     values["c3"] = load["c3_osc"] + blk["c3"]
     values.update({key: load[key] for key in ("rg", "cc", "cv")})
@@ -710,8 +685,8 @@ def measure(vdd, tank, band, fing, amplitude=True):
     values.update({key: reg[key] for key in ("t_ref_ready", "t_pgood_osc", "t_pgood_clk")})
     extra.update(icp_parameter_ua=blk["icp_parameter"] * 1e6, c_pump_pf=blk["c_pump"] * 1e12,
                  c3_fast_pf=load["c3_fast"] * 1e12, gate_k=load["gate_k"], gate_tau_ns=load["gate_tau"] * 1e9,
-                 gate_fit_error=load["gate_fit_error"], gate_seen=load["gate_seen"], vmid_held_v=blk["vmid_held"], vclk_v=reg["vclk"],
-                 vosc_v=reg["vosc"])
+                 gate_fit_error=load["gate_fit_error"], gate_seen=load["gate_seen"], vmid_ladder_v=blk["vmid"],
+                 vmid_held_v=blk["vmid_buffered"], vclk_v=reg["vclk"], vosc_v=reg["vosc"])
     notes.append(f"pump, filter, hold switches: model/decks/model_blocks.sp at vtune {vt_at:.3f} V; "
                  f"c2 = the filter's {blk['c2'] * 1e12:.3f} pF + the pump's own {blk['c_pump'] * 1e12:.3f} pF")
     if load["gate_seen"]:
@@ -724,50 +699,49 @@ def measure(vdd, tank, band, fing, amplitude=True):
                      "a negligible gate network (Hgate within 0.1% of 1)")
     notes.append("detector: model/decks/model_edges.sp (wide's thresholds from wide = 0); receiver on vdd and "
                  "comparator: model/decks/model_cmp.sp; regulators: model/decks/model_ldo.sp")
-    # frequency rows: every code measured at vmid on at least one band; vtune's shape from the
-    # calibrated row
-    shape = [f / cal[grid.index(0.9)] for f in cal]
-    codes = sorted({c for (b, c, v) in tank.freq if abs(v - 0.9) < 1e-9})
-    fits = {}
-    for code in codes:
-        points = {b: f for (b, c, v), f in tank.freq.items() if c == code and abs(v - 0.9) < 1e-9}
-        if len(points) >= 2:
-            fits[code] = band_rows(points, code, shape)
+    # frequency rows: every code with a band at the held vtune; vtune's shape from the calibrated row
+    shape = [f / cal[grid.index(vref)] for f in cal]
+    fits = {code: band_rows(bands, code, shape) for code, bands in points.items() if len(bands) >= 2}
+    if not fits:
+        raise SimulationFailed("no finger code has two bands measured at the held vtune")
     freq_rows = {}
-    for code in codes:
-        points = {b: f for (b, c, v), f in tank.freq.items() if c == code and abs(v - 0.9) < 1e-9}
+    for code, bands in sorted(points.items()):
         if code in fits:
             rows, worst = fits[code]
-        elif fits:
-            # one band measured at this code: the bank's step from the nearest fitted code
-            other = min(fits, key=lambda c: abs(c - code))
-            (b0, f0), = points.items()
-            ref_rows = fits[other][0]
-            rows = {b: [ref_rows[b][k] / ref_rows[b0][grid.index(0.9)] * f0 for k in range(len(grid))] for b in range(16)}
-            worst = 0.0
         else:
-            raise SimulationFailed("no code has two bands measured at vmid")
+            # one band at this code: the bank's steps from the nearest fitted code
+            other = min(fits, key=lambda c: abs(c - code))
+            (b0, f0), = bands.items()
+            ref_rows = fits[other][0]
+            rows = {b: [ref_rows[b][k] / ref_rows[b0][grid.index(vref)] * f0 for k in range(len(grid))]
+                    for b in range(16)}
+            worst = 0.0
         for b in range(16):
             if b == band and code == fing:
-                freq_rows[(code, b)] = (cal, "measured at every vtune point")
-            elif b in points:
-                freq_rows[(code, b)] = (rows[b], "measured at vmid; vtune's shape from the calibrated row")
+                freq_rows[(code, b)] = (cal, "the calibrated row")
+            elif b in bands:
+                freq_rows[(code, b)] = (rows[b], f"measured at {vref:g} V; vtune's shape from the calibrated row")
             else:
                 freq_rows[(code, b)] = (rows[b], "filled: 1/f^2 linear in the band code")
-        notes.append(f"code {code}: bands measured at vmid {sorted(points)}; the tank law's worst error at them "
+        notes.append(f"code {code}: bands measured at {vref:g} V {sorted(bands)}; the tank law's worst error at them "
                      f"{worst * 100:.3f}%")
         extra[f"fill_error_code{code}_pct"] = worst * 100
-    # amplitude: the codes measured at the calibrated band
+    # amplitude: the codes measured at the calibrated band (the deck's trims, and the oscillator
+    # bench's runs at the code set and the two below it)
     if amplitude:
         for c in (fing, fing - 1, fing - 2):
-            if c >= 1:
+            if c >= 1 and not (deck and any(t[0] == band and t[1] == c for t in deck["trims"])):
                 tank.amplitude(band, c)
+        tank.amplitude(band, fing)
         measured = {c: a for (b, c), a in tank.amp.items() if b == band}
+        if deck:
+            for b, c, ok, margin in deck["trims"]:
+                if b == band and c not in measured:
+                    measured[c] = (bool(ok), margin, float("nan"), float("nan"), float("nan"))
         amp_rows = amplitude_rows(measured)
-        zeros = [a[3] for a in tank.amp.values()]
-        values["amp_zero"] = float(np.mean(zeros))
-        values["amp_tau"] = tank.amp[(band, fing)][4] if tank.amp[(band, fing)][4] == tank.amp[(band, fing)][4] \
-            else 5e-9
+        values["amp_zero"] = float(np.nanmean([a[3] for a in tank.amp.values()]))
+        tau = tank.amp[(band, fing)][4]
+        values["amp_tau"] = tau if tau == tau else 5e-9
         notes.append(f"amplitude: benches/osc.sp from rest at band {band}, codes {sorted(measured)} measured, "
                      "the others filled linearly in the code")
     else:
@@ -777,20 +751,29 @@ def measure(vdd, tank, band, fing, amplitude=True):
     return values, freq_rows, amp_rows, notes, extra
 
 
-def step_response(vdd, band, fing, vt0, step, freq_points=None, cycles=40, lead=6):
+def deck_of(cal):
+    """What measure() takes from a calibration on the deck (benches/pllbench/calibrate.py)."""
+    return {"points": [(b, c, vt, f) for b, c, vt, n, f, amp in cal.points], "row": list(cal.preset_points),
+            "trims": list(cal.trims), "vheld": cal.vtune_held}
+
+
+def step_response(vdd, band, fing, vt0, step, cal=None, cycles=40, lead=6):
     """The model's phase step for the loop bench's comparison (pinclock: specification, section
     Definitions, phase step): the blocks measured at this corner, the given codes and starting
-    vtune, the reference late by step (s) from lock as the detector sees it. freq_points:
-    {(band, code, vtune): Hz} from the transistor searches, if the caller has them. Returns the
-    peak phase error and the settling time (s), both against the settled error, and the edges."""
+    vtune, the reference late by step (s) from lock as the detector sees it. cal: the caller's
+    calibration on the deck (benches/pllbench/calibrate.py), whose frequency points the table takes;
+    without it the oscillator bench gives them. Returns the peak phase error and the settling time
+    (s), both against the settled error, the settled error and each edge's error."""
     header, netlist, folder = environment()
     tank = Tank(vdd)
-    if freq_points:
-        tank.freq.update({(b, c, round(v, 4)): f for (b, c, v), f in freq_points.items()})
-    for b in {band, max(band - 1, 0), min(band + 1, 15)}:
-        tank.frequency(b, fing, 0.9)
-    values, freq_rows, amp_rows, notes, extra = measure(vdd, tank, band, fing, amplitude=False)
-    tank.close()
+    try:
+        if cal is None:
+            for b in {band, max(band - 1, 0), min(band + 1, 15)}:
+                tank.frequency(b, fing, 0.9)
+        values, freq_rows, amp_rows, notes, extra = measure(vdd, tank, band, fing, amplitude=False,
+                                                            deck=deck_of(cal) if cal is not None else None)
+    finally:
+        tank.close()
     table = folder / "model_step_table.txt"
     grid = extra.pop("grid")
     write_table(table, os.environ.get("SIGNOFF_CORNER", "unknown"), "benches/pllbench/model.py (step_response)",
@@ -829,15 +812,20 @@ def model(vdd):
 def run_model(vdd, tank):
     header, netlist, folder = environment()
     corner = os.environ.get("SIGNOFF_CORNER", "unknown")
-    codes = transistor_codes(tank)
-    band, fing = codes["band"], codes["fing"]
+    # the calibration on the deck that runs (the loop's searches, with the logic's decisions)
+    cal = search(vdd)
+    band, fing = cal.band, cal.finger
     print(f"transistor_band = {band}")
     print(f"transistor_finger = {fing}")
-    print(f"transistor_fail_amp = {codes['fail_amp']}")
-    print(f"transistor_no_margin = {codes['no_margin']}")
-    print(f"transistor_fail_band = {codes['fail_band']}")
+    print(f"transistor_fail_amp = {cal.fail_amp}")
+    print(f"transistor_no_margin = {cal.no_margin}")
+    print(f"transistor_fail_band = {cal.fail_band}")
+    print(f"transistor_vtune_cal_v = {cal.vtune_cal:.4f}")
+    print(f"transistor_kvco_cal_mhz_v = {cal.kvco_cal / 1e6:.2f}")
+    print(f"transistor_searches = {len(cal.points)}")
     print(f"cpu_searches_min = {cpu_minutes(tank.osc.sim):.2f}")
-    values, freq_rows, amp_rows, notes, extra = measure(vdd, tank, band, fing)
+    deck = deck_of(cal)
+    values, freq_rows, amp_rows, notes, extra = measure(vdd, tank, band, fing, deck=deck)
     table = folder / "model_table.txt"
     grid = extra.pop("grid")
     write_table(table, corner, "benches/pllbench/model.py (mode model)", values, freq_rows, amp_rows, notes, grid)
@@ -871,15 +859,24 @@ def run_model(vdd, tank):
     print(f"bringup_passed = {int(c['passed'])}")
     # codes_match (pinclock: specification, section Definitions)
     part_a = int(c["band"] == model_band and c["fing"] == model_fing and c["passed"] and cold["locked"] == 1)
-    if 0 <= model_band <= 15 and 1 <= model_fing <= 15:
+    if (model_band, model_fing) == (band, fing):
+        # (b) on the deck: the calibrated vtune, where the codes give 3.2 GHz
+        part_b = int(0.4 <= cal.vtune_cal <= 1.4)
+    elif 0 <= model_band <= 15 and 1 <= model_fing <= 15:
+        # other codes than the deck's: the oscillator bench at both ends of the range
         lo, hi = tank.frequency(model_band, model_fing, 0.4), tank.frequency(model_band, model_fing, 1.4)
         part_b = int(min(lo, hi) <= TARGET_HZ <= max(lo, hi))
-        clears = {k: tank.amplitude(model_band, k)[0] for k in (model_fing, model_fing - 1, model_fing - 2) if k >= 1}
+    else:
+        part_b = 0
+    if 0 <= model_band <= 15 and 1 <= model_fing <= 15:
+        trims = {c: bool(ok) for b, c, ok, m in cal.trims if b == model_band}
+        clears = {k: trims[k] if k in trims else tank.amplitude(model_band, k)[0]
+                  for k in (model_fing, model_fing - 1, model_fing - 2) if k >= 1}
         part_c = int(clears[model_fing] and clears.get(model_fing - 1, True) and not clears.get(model_fing - 2, False))
         for k, ok in sorted(clears.items()):
             print(f"transistor_clears_code{k} = {int(ok)}")
     else:
-        part_b = part_c = 0
+        part_c = 0
     part_d = int(model_band == band and model_fing == fing)
     print(f"codes_match_a = {part_a}")
     print(f"codes_match_b = {part_b}")

@@ -16,7 +16,9 @@ Vrefs refs 0 pwl(0 0 1 0)
 Vdivs divs 0 pwl(0 0 1 0)
 Bref refc 0 V = {v(vclk) * v(refs)}
 Bdiv div 0 V = {v(vclk) * v(divs)}
-xpfd vclk 0 refc div up upb dn dnb wide pfd
+* hold low: the detector runs
+Vhold hold 0 0
+xpfd vclk 0 refc div up upb dn dnb wide hold pfd
 xls_wide vclk vdd 0 wide wide_out lvlshift
 .option method=trap
 .save v(up) v(dn) v(wide_out)

@@ -3,9 +3,10 @@
 
     python3 tests/cases/model_cases.py
 
-writes tests/cases/model_case_fail_amp.txt (every finger code's vpk - vth moved down so that code 15
-misses the threshold by 20 mV: no code clears), model_case_no_margin.txt (moved down so that code 14
-misses by 5 mV: only 15 clears), model_case_fail_band.txt (every frequency times 1.1: 3.2 GHz lies
+writes tests/cases/model_case_fail_amp.txt (every finger code's vpk - vth moved down so that the
+highest of them misses the threshold by 20 mV: no code clears), model_case_no_margin.txt (codes 1-14
+moved down so that the highest of them misses by 5 mV, code 15 set to clear by 20 mV: only 15
+clears), model_case_fail_band.txt (every frequency times 1.1: 3.2 GHz lies
 below band 0), and model_case_phase_P.txt for P = p0p9, m0p9, p1p1, m1p1 (a leak into the pump's
 output of +-0.09 and +-0.11 times the pump's current, so that the loop locks with the divided
 edge 0.9 or 1.1 ns late or early at the detector: the locked phase error is T i_leak / icp). Each
@@ -20,9 +21,8 @@ def main():
     source = HERE / "model_table_tt.txt"
     lines = source.read_text().splitlines()
     margin = {int(w[1]): float(w[2]) for w in (l.split() for l in lines) if w and w[0] == "amp"}
-    shifts = {"fail_amp": margin[15] + 0.020, "no_margin": margin[14] + 0.005}
-    if margin[15] - shifts["no_margin"] <= 0.002:
-        raise SystemExit("model_cases: code 15 does not clear code 14 by enough for no_margin")
+    shifts = {"fail_amp": max(margin.values()) + 0.020,
+              "no_margin": max(m for c, m in margin.items() if c < 15) + 0.005}
     scalar = {w[0]: float(w[1]) for w in (l.split("#")[0].split() for l in lines) if len(w) == 2 and w[0] != "corner"}
     icp = (scalar["icp_src"] + scalar["icp_snk"]) / 2
     leaks = {"phase_p0p9": 0.09 * icp, "phase_m0p9": -0.09 * icp, "phase_p1p1": 0.11 * icp, "phase_m1p1": -0.11 * icp}
@@ -31,7 +31,9 @@ def main():
                "# tests/cases/model_table_tt.txt (see the generator for what it changes)"]
         for line in lines:
             words = line.split("#")[0].split()
-            if words and words[0] == "amp" and case in shifts:
+            if words and words[0] == "amp" and case == "no_margin" and words[1] == "15":
+                line = f"amp 15 0.02000 {words[3]}"
+            elif words and words[0] == "amp" and case in shifts:
                 line = f"amp {words[1]} {float(words[2]) - shifts[case]:.5f} {words[3]}"
             elif words and words[0] == "i_leak" and case in leaks:
                 line = f"i_leak {leaks[case]:.6g}"

@@ -430,5 +430,6 @@ benches, which is not committed; the benches are in benches/unit/.
    Cause: the logic checks the band at the trimmed code by moving to the nearer neighbour, trims
    again where the band moved, and checks once more where the code moved; the first search did
    none of the last two, and picked the highest band below 3.2 GHz where the logic picks the nearer
-   count. Fix: the bench's searches follow the logic's sequence and its decisions on the ÷8 count
-   (benches/pllbench/model.py, Tank and transistor_codes).
+   count. Fix: the bench's searches followed the logic's sequence and its decisions on the ÷8 count;
+   they are now the loop's searches on the deck that runs (benches/pllbench/calibrate.py), which
+   follow the same sequence.
