@@ -636,21 +636,28 @@ def measure(vdd, tank, band, fing, amplitude=True, deck=None):
     rows, notes for its header, and what supports them."""
     notes, extra = [], {}
     reg = regulators(vdd)
-    # the calibrated row: the deck's points, and the oscillator bench's on VGRID scaled to the deck
-    # by their mean ratio at the deck's points (its spread printed: deck_osc_spread_pct); without
-    # the deck, VGRID and two points 50 mV either side of where the row meets 3.2 GHz
+    # the calibrated row: the oscillator bench's on VGRID and 50 mV either side of where it meets
+    # 3.2 GHz; with the deck, scaled to pass through the deck's count at the held vtune (the deck's
+    # other points, the preset trials, show how well the scaling holds: deck_osc_spread_pct; the
+    # deck's counts of 10 ns are too short a window for a slope between points 20 mV apart)
     if deck:
         row = {round(v, 4): f for v, f in deck["row"]}
         vref = round(deck["vheld"], 4)
+        ratio = row[vref] / tank.frequency(band, fing, vref)
         ratios = [f / tank.frequency(band, fing, v) for v, f in row.items()]
-        ratio = float(np.mean(ratios))
         extra["deck_osc_ratio"] = ratio
         extra["deck_osc_spread_pct"] = (max(ratios) - min(ratios)) / ratio * 100
-        grid = sorted(set(row) | {g for g in VGRID if all(abs(g - v) > 0.02 for v in row)})
-        cal = [row[v] if v in row else tank.frequency(band, fing, v) * ratio for v in grid]
-        notes.append(f"calibrated row: the deck's points at {sorted(row)} V (benches/pllbench/calibrate.py), the "
-                     f"others from benches/osc.sp times {ratio:.5f}, the mean of the deck over the bench at the "
-                     f"deck's points (spread {extra['deck_osc_spread_pct']:.3f}%)")
+        grid = sorted({vref} | {g for g in VGRID if abs(g - vref) > 0.02})
+        vt_lock = lock_point([tank.frequency(band, fing, v) * ratio for v in grid], grid)
+        if vt_lock is not None:
+            for v in (vt_lock - 0.05, vt_lock + 0.05):
+                if 0.4 <= v <= 1.4 and all(abs(v - g) > 0.02 for g in grid):
+                    grid.append(round(v, 4))
+            grid.sort()
+        cal = [tank.frequency(band, fing, v) * ratio for v in grid]
+        notes.append(f"calibrated row: benches/osc.sp at each vtune point times {ratio:.5f}, the deck's count at "
+                     f"{vref:g} V over the bench's (benches/pllbench/calibrate.py); at the deck's other points "
+                     f"{sorted(row)} V the ratio spreads by {extra['deck_osc_spread_pct']:.3f}%")
         points = {}
         for b, c, v, f in deck["points"]:
             points.setdefault(c, {})[b] = f
