@@ -433,3 +433,11 @@ benches, which is not committed; the benches are in benches/unit/.
    count. Fix: the bench's searches followed the logic's sequence and its decisions on the ÷8 count;
    they are now the loop's searches on the deck that runs (benches/pllbench/calibrate.py), which
    follow the same sequence.
+8. **The deck's points made the calibrated row jagged.** With the deck's own counts as the row's
+   points at tt (0.881, 0.900 and 0.950 V), the slope between neighbours was -181 and -258 MHz/V,
+   and the model's Kvco at its locked vtune (-213.6 MHz/V, a chord down to 0.65 V) differed from
+   the deck's secant (-237 MHz/V) by 10%. Cause: each deck count times four periods of the ÷8 tap
+   (10 ns); its scatter, about 1 MHz (0.034% between the deck and the oscillator bench over the
+   three points), is a third of the step between points 20 mV apart. Fix: the row comes from the
+   oscillator bench (30 ns runs) on VGRID and 50 mV either side of the lock point, scaled to pass
+   through the deck's count at the held vtune; the deck's other points check the scaling.
