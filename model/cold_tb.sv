@@ -80,11 +80,12 @@ module cold_tb;
   //      e_k = (H - 1) theta_k at each reference cycle, over whole modulation periods ----
   task automatic closed_loop_at(input real fm, input real amp, output real mag);
     real es, ec, w, e;
-    int cycles, settle;
+    int cycles, settle, period;
     pm_freq = fm;
     pm_amp = amp;
     settle = 300;                                  // 3 us for the loop to follow the modulation
-    cycles = int'($ceil(2e-6 * fm)) * int'(100e6 / fm);
+    period = $rtoi(100e6 / fm + 0.5);              // reference cycles a modulation period
+    cycles = period * $rtoi($ceil(2e-6 * fm));
     repeat (settle) @(negedge ref_pin);
     es = 0;
     ec = 0;
@@ -103,7 +104,6 @@ module cold_tb;
 
   initial begin
     real stop_us, mag, f_lo, m_lo, f3db;
-    real fms[10] = '{0.5e6, 1e6, 1.25e6, 2e6, 2.5e6, 3.125e6, 4e6, 5e6, 6.25e6, 10e6};
     int retries;
     if (!$value$plusargs("stop_us=%f", stop_us)) stop_us = 200.0;
     r1.run(retries);
@@ -141,21 +141,30 @@ module cold_tb;
     $display("finger_code = %0d", fing);
     $display("status = 0x%02x", logic_.u_seq.status);
     #3us;
+    $display("phase_error_locked_ps = %0.2f", phase_error * 1e12);
     model.report_loop();
-    // the closed loop: |H| at each modulation frequency, and its -3 dB frequency
+    // the closed loop: |H| at modulation frequencies around the -3 dB frequency that G(s) gives
+    // (each a whole number of reference cycles a period, so the sums run over whole periods), and
+    // the -3 dB frequency where |H| falls through 1/sqrt(2), interpolated on a log scale
     f3db = -1;
     f_lo = 0;
     m_lo = 0;
-    foreach (fms[i]) begin
-      closed_loop_at(fms[i], 20e-12, mag);
-      $display("closed_loop_%0.3f_mhz = %0.4f", fms[i] / 1e6, mag);
-      if (f3db < 0 && f_lo > 0 && m_lo >= $sqrt(0.5) && mag < $sqrt(0.5))
-        f3db = f_lo * $exp($ln(fms[i] / f_lo) * (m_lo - $sqrt(0.5)) / (m_lo - mag));
-      f_lo = fms[i];
-      m_lo = mag;
+    begin
+      real predicted, ratios[9] = '{0.25, 0.5, 0.7, 0.8, 0.9, 1.0, 1.1, 1.25, 1.5};
+      predicted = model.closed_loop_3db_here();
+      foreach (ratios[i]) begin
+        real fm;
+        fm = 100e6 / $rtoi(100e6 / (predicted * ratios[i]) + 0.5);
+        closed_loop_at(fm, 20e-12, mag);
+        $display("closed_loop_%0.3f_mhz = %0.4f (G: %0.4f)", fm / 1e6, mag, model.closed_loop_here(fm));
+        if (f3db < 0 && f_lo > 0 && m_lo >= $sqrt(0.5) && mag < $sqrt(0.5))
+          f3db = f_lo * $exp($ln(fm / f_lo) * (m_lo - $sqrt(0.5)) / (m_lo - mag));
+        f_lo = fm;
+        m_lo = mag;
+      end
     end
     if (f3db > 0) $display("closed_loop_3db_pm_mhz = %0.4f", f3db / 1e6);
-    else $display("closed_loop_3db_pm: |H| does not fall through 0.707 over 0.5-10 MHz");
+    else $display("closed_loop_3db_pm: |H| does not fall through 0.707 over 0.25-1.5 times G's -3 dB frequency");
     $display("still_locked = %0d", lock);
     $display("model_assertions = %0d", model.assertion_failures + checks.failures);
     $finish;

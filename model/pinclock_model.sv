@@ -534,6 +534,20 @@ module pinclock_model (
     return 5e-9 + t_reset;                   // half a reference period, and the reset pulse
   endfunction
 
+  // |G/(1 + G)| at f, at the present codes and vtune
+  function automatic real closed_loop_here(real f);
+    real kv;
+    kv = kvco_here();
+    return closed_loop(flt, icp_mean(), kv < 0 ? -kv : kv, td_loop(), f);
+  endfunction
+
+  // the closed loop's -3 dB frequency that G(s) gives at the present codes and vtune
+  function automatic real closed_loop_3db_here();
+    real kv;
+    kv = kvco_here();
+    return closed_loop_3db(flt, icp_mean(), kv < 0 ? -kv : kv, td_loop());
+  endfunction
+
   // the loop's figures at the present codes and vtune: G(s) = Icp Z(s) Kvco Hgate(s)/(N s) exp(-s td)
   task automatic report_loop();
     real kv, icp, td;
