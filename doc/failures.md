@@ -441,3 +441,14 @@ benches, which is not committed; the benches are in benches/unit/.
    three points), is a third of the step between points 20 mV apart. Fix: the row comes from the
    oscillator bench (30 ns runs) on VGRID and 50 mV either side of the lock point, scaled to pass
    through the deck's count at the held vtune; the deck's other points check the scaling.
+9. **codes_match: the deck and the logic part at near-ties (open).** On the merged cells the model
+   with the logic picks band 11 at code 12 (ss_hot) and band 4 at code 8 (ss_cold); the deck's
+   searches pick 10 and 3. At ss_hot 3.2 GHz lies 13.6 MHz above band 10 and 15.7 MHz below band 11:
+   the two counts are within 0.2 of a count of each other. Cause: the deck decides on the count of a
+   settled frequency without its quantisation (benches/pllbench/calibrate.py), the logic on whole
+   edges of the divide-by-8 tap counted over 64 cycles (12.5 MHz a count), whose start phase breaks
+   the tie. With band steps of about 30 MHz, the two can part wherever 3.2 GHz lies within 0.21 of a
+   step of the midpoint between two bands (|e1| - |e2| under one count): about 40% of the places the
+   target can fall. Attempt 1 (the oscillator bench's search, item 7) and attempt 2 (the deck's
+   searches) are recorded here; a longer band window (CALCFG) narrows the region by its factor but
+   adds 0.64 µs a decision for each doubling to a cold start of 15-18.6 µs, against 20 µs.
