@@ -98,43 +98,56 @@ edges), with the same definitions as the transistor run (settling: until the err
 
 From `python3 tests/cases/model_tables.py` (that is, `signoff sim signoff/pinclock.toml model
 --corner C` at each corner, one after the other), the run that wrote the committed tables, on the
-cells of this tree before the oscillator's flat gain and gate-network fix, the loop's deck searches
-and its filter re-derivation. The machine was busy (load average 5-7 on 8 cores) during every run.
+cells after the oscillator's flat gain and gate-network fix, the loop's calibration on the deck and
+the regulators' fast start (the loop's filter is still the first cut's). Other runs shared the
+machine (load average 2-3 on 8 cores). The closed loop by phase modulation was measured again by
+the cold-start binary (model/cold_tb.sv) on the committed tables, with its points placed around
+G's -3 dB frequency.
 
 | Figure | tt | ss_hot | ss_cold | ff_cold | Limit |
 |---|---|---|---|---|---|
-| loop_bw_mhz (unity gain of G) | 1.753 | 1.406 | 2.270 | 1.958 | 1.3-2.7 |
-| closed-loop -3 dB from G, MHz | 2.953 | 2.351 | 3.986 | 3.258 | |
-| closed-loop -3 dB by phase modulation, MHz | 2.822 | 2.264 | 3.682 | 3.047 | |
-| the two apart, % | -4.5 | -3.7 | -7.6 | -6.5 | |
-| phase_margin_deg | 51.8 | 52.6 | 56.5 | 57.1 | ≥ 55 |
-| lock_time_us (power-up to the lock flag) | 14.75 | 12.31 | 16.80 | 17.18 | ≤ 20 |
-| band_code, finger_code (model with the logic) | 8, 9 | 11, 13 | 4, 8 | 6, 7 | |
-| band, finger code (transistor searches) | 8, 9 | 11, 13 | 4, 8 | 5, 7 | |
-| codes_match (a, b, c, d) | 1 (1 1 1 1) | 1 (1 1 1 1) | 1 (1 1 1 1) | 0 (1 1 1 0) | = 1 |
-| Kvco at the model's locked vtune, MHz/V | -193.4 | -155.1 | -236.5 | -189.9 | |
+| loop_bw_mhz (unity gain of G) | 2.294 | 2.191 | 2.755 | 2.421 | 1.3-2.7 |
+| closed-loop -3 dB from G, MHz | 4.086 | 3.915 | 4.961 | 4.279 | |
+| closed-loop -3 dB by phase modulation, MHz | 3.803 | 3.690 | 4.652 | 3.917 | |
+| the two apart, % | -6.9 | -5.8 | -6.2 | -8.5 | |
+| phase_margin_deg | 54.49 | 52.60 | 51.55 | 54.88 | ≥ 55 |
+| lock_time_us (power-up to the lock flag) | 16.27 | 15.02 | 17.54 | 18.61 | ≤ 20 |
+| band_code, finger_code (model with the logic) | 8, 9 | 11, 12 | 4, 8 | 7, 7 | |
+| band, finger code (the deck's searches) | 8, 9 | 10, 12 | 3, 8 | 7, 7 | |
+| codes_match (a, b, c, d) | 1 (1 1 1 1) | 0 (1 1 1 0) | 0 (1 1 1 0) | 1 (1 1 1 1) | = 1 |
+| Kvco at the model's locked vtune, MHz/V | -234.8 | -231.2 | -298.7 | -242.4 | |
+| the deck's secant at its calibrated vtune, MHz/V | -237.0 | -220.5 | -240.0 | | |
 | Icp (mean of source and sink), µA | 803.5 | 673.8 | 717.2 | 956.7 | |
-| vtune where the model locks, V | 0.943 | 0.909 | 0.861 | 0.967 | |
-| vtune's capacitance c3 (varactors running, window comparators), pF | 2.083 | 2.251 | 1.550 | 1.546 | |
-| gate network: share of a step that comes late, its time constant | 0.214, 96 ns | 0.215, 113 ns | not seen | 0.079, 27 ns | |
+| vtune where the model locks / the deck's calibrated vtune, V | 0.880 / 0.875 | 0.922 / 0.795 | 0.943 / 0.828 | 0.972 / 0.972 | |
+| c2 (filter and pump), c3 (vtune's own, running), pF | 6.55, 2.44 | 7.27, 2.45 | 7.13, 1.92 | 5.90, 2.46 | |
+| gate network: share of a step that comes late, its time constant | 0.091, 5.4 ns | 0.071, 7.0 ns | not seen | 0.101, 5.4 ns | |
+| deck over oscillator bench, spread over the deck's points, % | 0.034 | 0.028 | 0.060 | 0.011 | |
 | wide's threshold, divided clock late / early, ns | 1.088 / 1.067 | 1.212 / 1.192 | 1.202 / 1.181 | 0.952 / 0.932 | |
 | regulators: pgood after power-up, µs | 1.61 | 1.76 | 2.08 | 1.52 | |
-| model assertions in the cold start | 0 | 0 | 0 | 0 | |
-| CPU minutes (busy machine) | 4.84 | 5.29 | 6.43 | 7.44 | 6 (R12) |
+| R1 unit test failures, model assertions in the cold start | 0, 0 | 0, 0 | 0, 0 | 0, 0 | |
+| CPU minutes (others sharing the machine) | 12.5 | 8.8 | 15.2 | 17.4 | 6 (R12) |
+| of which the deck's searches | 10.4 | 6.0 | 12.1 | 14.8 | |
 
 What the figures say:
-- Phase margin misses at tt and ss_hot: the varactor's gate network (design review F12) puts a
-  pole-zero pair near the crossover: a fifth of a vtune step reaches the varactor only after about
-  100 ns (1.6 MHz), against a crossover of 1.4-1.75 MHz. The oscillator's fix moves it a decade up.
-- codes_match at ff_cold: at finger code 7, 3.2 GHz lies 0.6 MHz from the midpoint between bands 5
-  (3.1884 GHz at vmid) and 6 (3.2127 GHz), well inside one count of the ÷8 tap (12.5 MHz). The
-  logic's count picked 6, the transistor search (exact frequencies) 5. Either band locks (vtune
-  0.84 V on band 5, 0.97 V on band 6); the row asks for the same codes.
-- vtune's capacitance is 1.5-2.3 pF, not the 1.31 pF the filter was derived with (blocks/lpf.spice):
-  C3/C2 is 0.24-0.34 against the plan's rule C3 ≤ C2/5.
-- The regulators' fast start (pgood 1.5-2.1 µs after power-up) brings the cold start to 12-17 µs.
-- The closed loop by phase modulation agrees with G(s) within 3.7-7.6%, the modulation giving the
-  lower -3 dB frequency at every corner: G takes the detector's sampling as a delay of half a
-  period, which is only its first-order part.
-- CPU: the transistor searches on the oscillator bench take 2.8-3.6 of the minutes (the gain
-  trim's 290 ns runs most of it).
+- The filter (blocks/lpf.spice) was derived for |Kvco| 191 MHz/V and 1.31 pF on vtune. The flat
+  gain now gives 231-299 MHz/V where the model locks and the varactors load vtune with 1.9-2.5 pF,
+  so the crossover moved up (2.19-2.76 MHz, over 2.7 at ss_cold) and the margin down (51.5-54.9°
+  against 55): C3/C2 is 0.27-0.42 against the plan's C3 ≤ C2/5. The filter's re-derivation from
+  these figures is the loop's.
+- The gate network is no longer near the crossover: a tenth of a vtune step comes after 5-7 ns.
+- codes_match misses at ss_hot and ss_cold on near-ties between two bands (see "pinclock: design
+  failures", the model and the bring-up, item 9); both codes lock.
+- The regulators' fast start (pgood 1.5-2.1 µs after power-up) brings the cold start to 15-18.6 µs.
+- The closed loop by phase modulation has a 6-8.5% lower -3 dB frequency than G(s): G takes the
+  detector's sampling as a delay of half a period, which at a -3 dB frequency of fref/25 leaves
+  that much.
+- CPU: the deck's searches take most of the bench; the rest (blocks, the oscillator bench's points,
+  Verilator) about 2.5 minutes a corner.
+
+## The phase-offset cases for the lock detector
+
+`tests/cases/model_case_phase_p0p9.txt` and its kin carry a leak into the pump's output of ±0.09 and
+±0.11 times the pump's current, so that the loop locks with the divided edge 0.9 or 1.1 ns late
+(p) or early (m) at the detector. The cold-start binary on them (model/cold_tb.sv): ±0.9 ns locks,
+with the phase error at +899.96 and -900.05 ps; ±1.1 ns does not lock (wide's threshold at tt is
+1.09 / 1.07 ns), with no model assertion in any.
