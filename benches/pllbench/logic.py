@@ -8,8 +8,10 @@ Benches). Each part adds to one figure, `failures`, and prints what failed by na
   cases     the self-checking logic bench (rtl/tb/tb_logic.sv), one run a case, with the cases of
             tests/cases/logic_cases.txt: against the analog deck's test stand-in in Icarus, and
             around the real-number model in Verilator (with the model's own assertions) on tt's
-            table or on every corner's table (tests/cases/model_table_CORNER.txt); on each table,
-            the band search placed at every band's centre and every midpoint (design review R2)
+            table or on every corner's table (tests/cases/model_table_CORNER.txt); the band search
+            placed at every band's centre and every midpoint (design review R2) on each stand-in
+            table and on each corner's model table (read by the stand-in; three placements around
+            the model itself)
   bringup   the C bring-up's failures, from the model group's target (make -C sw cases); while
             it is absent it counts as one failure, never as a pass (the model's own assertions
             are counted in each case around the model)
@@ -129,7 +131,9 @@ def build_bench(folder, files, with_model):
     folder.mkdir(exist_ok=True)
     command = ["verilator", "--binary", "--timing", "--assert", "-Wno-fatal", "-Wno-lint", "-Wno-style",
                "--unroll-count", "1", "--unroll-stmts", "1", "--top-module", "tb_logic",
-               "-MAKEFLAGS", "OPT_FAST=-O1 OPT_SLOW=-O0", "-o", "tb_logic", *map(str, files),
+               # the stand-in's runs take seconds in all: its build goes unoptimised
+               "-MAKEFLAGS", "OPT_FAST=-O1 OPT_SLOW=-O0" + ("" if with_model else " OPT_GLOBAL=-O0"),
+               "-o", "tb_logic", *map(str, files),
                *([ "-DPINCLOCK_MODEL", *map(str, MODEL_FILES)] if with_model else []),
                str(TB / "logic_standin.sv"), str(TB / "tb_logic.sv")]
     status, _ = run(command, folder, "bench_build.log", seconds=900)
@@ -174,13 +178,55 @@ def read_cases():
                       for corner in corners]
         else:
             raise SimulationFailed(f"{CASES.name}:{number}: a line starts with table, case, model or model_all")
+    # on each corner's model table the placements run against the stand-in reading that table (under
+    # hold the calibration counts only the table's frequency at vmid); three of them run around the
+    # model itself at tt, as a check that both agree
     for corner in corners:
-        model += placements(f"model_{corner}", ["+model", f"+table={MODEL_TABLES / f'model_table_{corner}.txt'}"])
+        standin += placements(f"table_{corner}", [f"+standin_table={MODEL_TABLES / f'model_table_{corner}.txt'}"])
+    if "tt" in corners:
+        model += [case for case in placements("model_tt", ["+model", f"+table={MODEL_TABLES / 'model_table_tt.txt'}"])
+                  if case[0] in ("r2_model_tt_centre_8", "r2_model_tt_midpoint_7_8", "r2_model_tt_centre_15")]
     return standin, model, corners
+
+
+def edit_tables(folder, name, args):
+    """Conditions set through the model's table, in a copy of it in the run folder:
+    +m_edit=KEY*FACTOR scales that scalar line; +m_phase_ns=X makes the pump's mismatch that holds
+    the divided edge X ns late (X > 0) or early at the detector: the locked loop balances
+    icp_snk (X + t_reset) = icp_src t_reset, so icp_src = icp_snk (1 + X / t_reset), or for an
+    early edge icp_snk = icp_src (1 - X / t_reset)."""
+    edits = [a[len("+m_edit="):] for a in args if a.startswith("+m_edit=")]
+    phase = [float(a[len("+m_phase_ns="):]) for a in args if a.startswith("+m_phase_ns=")]
+    args = [a for a in args if not a.startswith(("+m_edit=", "+m_phase_ns="))]
+    if not edits and not phase:
+        return args
+    source = Path(next(a[len("+table="):] for a in args if a.startswith("+table=")))
+    lines = source.read_text().splitlines()
+
+    def row(key):
+        rows = [i for i, line in enumerate(lines) if line.split()[:1] == [key]]
+        if len(rows) != 1:
+            raise SimulationFailed(f"{name}: {source.name} has {len(rows)} lines for '{key}'")
+        return rows[0], float(lines[rows[0]].split()[1])
+
+    for edit in edits:
+        key, factor = edit.split("*")
+        i, value = row(key)
+        lines[i] = f"{key} {value * float(factor):.6g}    # {edit}: the case's condition"
+    for x in phase:
+        _, t_reset = row("t_reset")
+        key, other = ("icp_src", "icp_snk") if x > 0 else ("icp_snk", "icp_src")
+        i, _ = row(key)
+        _, base = row(other)
+        lines[i] = f"{key} {base * (1 + abs(x) * 1e-9 / t_reset):.6g}    # holds a {x} ns phase error: the case's condition"
+    edited = folder / f"table_{name}.txt"
+    edited.write_text("\n".join(lines) + "\n")
+    return [a for a in args if not a.startswith("+table=")] + [f"+table={edited}"]
 
 
 def run_case(command, folder, name, args):
     """One case; returns the reasons it failed (none when it passed)."""
+    args = edit_tables(folder, name, args)
     status, output = run([*command, f"+case={name}", *args], folder, f"case_{name}.log", seconds=CASE_SECONDS)
     verdicts = re.findall(rf"^case {re.escape(name)}: (pass|FAIL: .*)$", output, flags=re.MULTILINE)
     if figures := re.search(rf"^figures {re.escape(name)}: (.*)$", output, flags=re.MULTILINE):
@@ -223,9 +269,14 @@ def logic(vdd):
     start = cpu_s()
     if os.environ.get("LOGIC_PART") == "standin":
         misses, runs = [], [("standin", [build_bench(folder, files, False)], standin)]
+        print(f"cpu_build_standin_s = {cpu_s() - start:.1f}")
     else:
         misses = synth(folder, files) + lint(folder, files) + reset_test(folder, files)
+        print(f"cpu_synth_lint_reset_s = {cpu_s() - start:.1f}")
+        start = cpu_s()
         runs = [("standin", [build_bench(folder, files, False)], standin)]
+        print(f"cpu_build_standin_s = {cpu_s() - start:.1f}")
+        start = cpu_s()
         if all(f.exists() for f in MODEL_FILES):
             runs.append(("model", [build_bench(folder, files, True)], model))
             if "tt" not in corners:
@@ -233,8 +284,10 @@ def logic(vdd):
         else:
             missing = ", ".join(f.name for f in MODEL_FILES if not f.exists())
             misses.append(f"model: not merged ({missing} missing): no case around it ran")
+        print(f"cpu_build_model_s = {cpu_s() - start:.1f}")
+        start = cpu_s()
         misses += bringup(folder)
-    print(f"cpu_checks_and_builds_s = {cpu_s() - start:.1f}")
+        print(f"cpu_bringup_s = {cpu_s() - start:.1f}")
     print(f"model_tables = {len(corners)}")
     total = failed = 0
     for part, command, cases in runs:

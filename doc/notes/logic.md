@@ -93,6 +93,11 @@ finger 15, band 8, hold = 1, lock = 0, sdo = 0 (R9).
 | 11 fail | codes kept, hold | fail_amp or fail_band | |
 | 12 fail off | en 0 | fail_bias | |
 
+Around the model at tt (case `model_cold_tt` of the logic bench; the model's regulators give pgood
+0.72 and 0.82 µs after en): hold is released 9.38 µs and lock comes 12.92 µs after the start
+write, at band 8, finger code 9, vtune 0.884 V. The C bring-up's own cold start
+(`make -C sw cases`, case lock_tt) picks the same band and code.
+
 Manual mode goes from step 2 (at BAND and FING) to step 8, and its codes follow BAND and FING in
 steps 8-11.
 
@@ -156,23 +161,58 @@ start on each corner's table (lock within 20 µs of the start write, vtune withi
 power-up with the references' own start and the detector's receiver silent until vclk is up, and the
 R4, R9 and R10 cases, with conditions the model does not make itself set through its table (every
 frequency scaled at a time; the margins of chosen codes; a code's margin taking a random sign each
-cycle). On every table the band search is placed with 3.2 GHz at every band's centre and every
-midpoint (31 placements) and the chosen band must lie within half a step (R2).
+cycle). Every model case runs with the detector's receiver on vclk silent until vclk is up (the
+model's own behaviour; second review, case 2), and the logic, clocked from ref_dig, starts every time.
 
-### Asked of the model
+The band search (R2) is placed with 3.2 GHz at every band's centre and every midpoint (31
+placements), the chosen band required within half a step, on each stand-in table and on each
+corner's model table. On a model table the placements run against the stand-in reading that table
+(`+standin_table`): under hold the calibration counts only the table's frequency at vmid, which the
+stand-in gives with the model's interpolation, in 0.04 s of CPU a placement against the model's 0.52
+s. Three placements run around the model itself at tt as a check; both chose band 8, 15 and 8 at
+code 9 with hold released 9.40 µs (stand-in, pgood at 0.8 µs) and 9.38 µs (model, pgood at 0.72-0.82
+µs) after the start (the logic bench, run on commit e3ee956).
 
-- `+phase_ns=X`: the loop settles with the divided edge X ns after the reference edge at the
-  detector (a constant leakage into vtune does it). The cases `model_r4_locked_plus_0p9` and
-  `model_r4_locked_minus_0p9` read the phase error while locked and fail until the model holds it.
-- A dead divided clock inside the model (the divider stops, so the detector gets no divided edge);
-  the bench now stops div8 only at the logic's input.
-- The model's checks now allow the lock detector's latency (8 cycles; model/pinclock_checks.sv),
-  and its pump limits vtune: the drift and reference-lost cases pass around it.
+### Conditions set through the model
+
+The bench sets what the model does not make itself through its table or its variables:
+
+- a static phase error (R4, ±0.9 ns and 1.1 ns): a copy of the table with the pump's mismatch that
+  holds it, icp_src = icp_snk (1 + X / t_reset) for a late divided edge (the locked loop balances
+  icp_snk (X + t_reset) = icp_src t_reset), and the mirror for an early one; the case checks that
+  the model holds X within 0.1 ns (0.900 and -0.900 ns at tt);
+- a dead divided clock: the model's `divider_dead`, so the detector gets no divided edge either;
+- frequency drift: every frequency of the table scaled at a time (±5% while locked);
+- the amplitude: the margins of chosen codes (none clears, only 15 clears), or a code's margin
+  taking a random sign at each reference edge (chatter);
+- the regulators' references: ready at once (F15) in every case;
+- the pump's limits: the tt table's pump gives out at 0.3 and 1.5 V (v_pump_lo, v_pump_hi), the
+  window comparators' own levels, so vtune hardly passes them and vt_lo, vt_hi (strict
+  comparisons) barely flag; the two rail cases widen the pump's range to 0.18-1.65 V. Where the
+  pump's compliance really ends at the window's levels, a loop pinned at a rail is caught by wide
+  and the count, not by the window comparators.
+
+## Cost
+
+Design review R12 gives the logic bench 2 CPU-minutes, once. Run on commit 6c920ed with the
+machine's load average near 4.6 (other work on its 8 cores; CPU time from getrusage grows with the
+load, per the tool notes), `SIGNOFF_VDD=1.8 SIGNOFF_DIR=build/logic2 python3 benches/pll.py logic`
+took 1.77 CPU-minutes: Yosys, lint and the reset test 2.2 s; the stand-in's Verilator build 20.2 s;
+the model's build 28.6 s; the C bring-up's build and its 10 cases 22.6 s; 188 cases against the
+stand-in 9.7 s; 20 cases around the model 22.9 s. `signoff sim signoff/pinclock.toml logic` on
+commit e3ee956 (the same bench but for these prints), load near 3.9: 1.99 CPU-minutes. Each further
+corner table adds about 12 s (31 placements on the stand-in, four cases around the model, the
+bring-up's cold start), so with all four tables the bench will pass 2 minutes unless the model's 25
+ps tick gets cheaper. The logic fault's own test (`make logic-standin`, clean and faulty) took 58 s
+of wall time for `signoff run signoff/pinclock.toml --only faults`.
 
 ## Open
 
-- The logic bench's row fails (pending pinclock:spec:logic_bench): the two ±0.9 ns cases around the
-  model, and the C bring-up's cold starts at the corners whose model tables are not in yet.
+- The logic bench's row fails (pending pinclock:spec:logic_bench): the C bring-up's cold starts at
+  the corners whose model tables are not in yet.
+- The detector's wide threshold is 0.87-0.89 ns at ff_cold and 1.12-1.17 ns at the ss corners (the
+  edge-path notes): once those corners' model tables carry it, the +0.9 ns case fails at ff_cold
+  and the 1.1 ns case at ss_hot and ss_cold, as design review R4 asks them to show.
 - The tables of ss_hot, ss_cold and ff_cold for the model are not in tests/cases yet; the bench
   places the band search on each as it appears.
 - pgood: the sequence does not watch pgood after it starts; a regulator that drops out while locked
