@@ -2,8 +2,12 @@
 // section Model). A bench that runs pinclock_logic against pinclock_model instantiates it beside
 // them; it samples at each rising clk (ref_dig) and counts what fails in `failures`.
 //   - while lock = 1: vtune inside the window vlo..vhi, and the phase error inside +-1 ns; lock
-//     may stay high for GRACE cycles after either leaves (the comparators' sample, the two-flop
-//     synchroniser, the lock detector's 4 wide cycles and its output flop), not longer
+//     may stay high for GRACE cycles after either leaves, the loss-of-lock rule's own latency
+//     (pinclock: architecture, section Logic: wide = 1 in 4 of 16 cycles), not longer:
+//     1 the error seen at the clock edge before the detector writes wide (a divided edge early),
+//     2 wide taken on the falling edge and then the rising edge, 3 the lock detector's history
+//     register, 4-7 four cycles of wide, 8 its lock flop, 9 the lock pin's flop. The vtune
+//     window's path (comparator, two-flop synchroniser, the two flops) is shorter.
 //   - band changes only in a calibration step (hold = 1 at this sample or the last)
 //   - fing changes only in a calibration step, or up by one while locked (the amplitude watch)
 //   - codes_free = 1 (a bench's manual-mode writes) lifts the two code checks
@@ -21,7 +25,7 @@ module pinclock_checks (
     input real        vlo,
     input real        vhi
 );
-  localparam int GRACE = 8;
+  localparam int GRACE = 9;
   int failures = 0;
   int out_window = 0, out_phase = 0;          // consecutive locked cycles outside
   logic [3:0] band_last = 0, fing_last = 0;

@@ -469,3 +469,8 @@ benches, which is not committed; the benches are in benches/unit/.
    target can fall. Attempt 1 (the oscillator bench's search, item 7) and attempt 2 (the deck's
    searches) are recorded here; a longer band window (CALCFG) narrows the region by its factor but
    adds 0.64 µs a decision for each doubling to a cold start of 15-18.6 µs, against 20 µs.
+10. **The lock assertion fired in the logic bench's drift cases.** With the phase error at -3 ns the
+    lock flag stayed high for 9 reference cycles, one more than the checks allowed (8). Cause: the
+    allowance was an estimate; the loss-of-lock rule (wide = 1 in 4 of 16 cycles) with its
+    registers takes 9 cycles from the error to the pin (model/pinclock_checks.sv lists them).
+    Fix: the allowance is that latency, 9 cycles, written out beside it.
