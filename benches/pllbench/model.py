@@ -764,7 +764,7 @@ def deck_of(cal):
             "trims": list(cal.trims), "vheld": cal.vtune_held}
 
 
-def step_response(vdd, band, fing, vt0, step, cal=None, cycles=40, lead=6):
+def step_response(vdd, band, fing, vt0, step, cal=None, cycles=40, locked=6):
     """The model's phase step for the loop bench's comparison (pinclock: specification, section
     Definitions, phase step): the blocks measured at this corner, the given codes and starting
     vtune, the reference late by step (s) from lock as the detector sees it. cal: the caller's
@@ -787,7 +787,7 @@ def step_response(vdd, band, fing, vt0, step, cal=None, cycles=40, lead=6):
                 values, freq_rows, amp_rows, notes, grid)
     binary = verilate(folder, "step", "step_tb", model_sources() + [str(MODEL / "step_tb.sv")], ["--binary"])
     code, text = run_binary(binary, [f"+table={table}", f"+band={band}", f"+fing={fing}", f"+vt0={vt0:.5f}",
-                                     f"+step_ps={step * 1e12:.3f}", f"+lead={lead}", f"+cycles={cycles}"],
+                                     f"+step_ps={step * 1e12:.3f}", f"+locked={locked}", f"+cycles={cycles}"],
                             folder, "step")
     edges_ps = [float(v) for k, v in re.findall(r"(?m)^edge (\d+) = ([-+0-9.eE]+)$", text)]
     if code != 0 or len(edges_ps) != cycles:

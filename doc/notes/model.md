@@ -79,7 +79,7 @@ Where the model is simpler than the deck, and why that is enough:
 
 `benches/pllbench/model.py` gives the loop bench
 
-    step_response(vdd, band, fing, vt0, step, cal=None, cycles=40, lead=6)
+    step_response(vdd, band, fing, vt0, step, cal=None, cycles=40, locked=6)
 
 It measures the blocks at the corner as the model bench does (pump, filter, detector, regulators,
 vtune's load and the gate network; no amplitude, which a step does not use), takes the frequency
@@ -88,7 +88,7 @@ on the oscillator bench the points it still needs (the calibrated row on VGRID; 
 neighbouring bands at vmid too),
 writes its own table in the run folder and runs `model/step_tb.sv`: the model starts in lock as the
 detector sees it (rails up, the filter at vt0 everywhere, the divided edge on the reference edge),
-runs `lead` reference cycles, then every later reference edge is late by `step`. It returns the
+runs `locked` reference cycles, then every later reference edge is late by `step`. It returns the
 peak phase error and the settling time, both against the settled error (the mean of the last five
 edges), with the same definitions as the transistor run (settling: until the error stays within
 20% of the step), the settled error and each edge's error. About 1.8 CPU-minutes at tt without
