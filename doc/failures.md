@@ -53,14 +53,52 @@ benches, which is not committed; the benches are in benches/unit/.
    which is what broke the stand-ins' nodesets. Fix: the loop deck uses the default solver (about
    a fifth slower; see signoff/pending, r12_cpu_loop), and the stand-ins' outputs that a nodeset
    names go through 1 kohm into 10 fF.
-9. **The whole deck has no operating point at three corners.** At ss_hot, ss_cold and ff_cold the
-   loop bench ran from ngspice's transient fallback, which ignores .ic: at ff_cold vtune started
-   at 0 V in place of 1.4 V, the tank ran at 3.41 GHz, and the search for the start clamped vtune
-   at 1.4 V. Seen: at ff_cold the operating point fails (gmin and source stepping) for a starting
-   vtune of 1.3 and 1.4 V, with or without nodesets on the regulators' outputs and with larger
-   iteration limits, and converges at 1.22 V only by true gmin stepping. Fix so far (bench): a run
-   that needs the fallback is a failed run, so the bench stops with that reason rather than judge a
-   start it did not ask for. The cause is open (signoff/pending, lock_hold).
+9. **The whole deck has no operating point at three corners (design review F1).** At ss_hot,
+   ss_cold and ff_cold the loop bench ran from ngspice's transient fallback, which ignores .ic: at
+   ff_cold vtune started at 0 V in place of 1.4 V. Cause: the dividers (TSPC), the detector and the
+   comparators' flip-flops are dynamic logic, whose floating nodes make the whole deck's operating
+   point an ill-conditioned problem; whether the solver found it was luck. Seen at ss_hot
+   (build/dev runs, not committed): the deck's op fails (dynamic and true gmin stepping, source
+   stepping); with any one of pfd, div_tspc2 or comparator replaced by its stand-in it converges.
+   Fix (benches/loop.sp, benches/pllbench/calibrate.py): the operating point of the DC part alone
+   (the deck with those three cells as their stand-ins) is taken first, and every node of it is
+   held by .ic while the whole deck's own operating point is taken (only the dynamic cells' inner
+   nodes, and the oscillator core's, which the codes set, are left to the solver); the transient
+   starts from that. Two tries failed first: 10 and 11.
+10. **The DC part's op carried with `uic`: time steps of 1e-18 s.** Starting the transient with
+   uic from the DC part's node voltages stalled at 1e-14 s ("timestep too small") at finger code
+   15, and crawled at 1e-15 s a step at other codes. Cause: uic leaves every node without .ic at
+   0 V, the models' inner body nodes included (they are not nodes .ic can name): each PMOS's
+   drain-to-body junction starts forward-biased through a body resistance of a few ohms, a
+   femtosecond time constant. Fix: no uic; the .ic values are held during an operating point
+   instead (item 9), which sets the inner nodes consistently.
+11. **KLU with uic.** With uic and the .ic list, KLU aborted ("out of memory") or stalled. With the
+   held operating point of item 9 KLU runs, and gives the same frequency as the default solver
+   to 7 digits (3.136022 GHz, tt, band 8, code 15) in 17% less time; the deck now uses KLU for the
+   transistor runs and the default solver for the DC part (stand-ins). Item 8's failure was the
+   whole deck's own operating point, which no longer exists.
+12. **The hold's buffer could not charge C1 at ss_cold (design review F11).** With vmid buffered
+   (blocks/lpf.spice) C1 still took 2.1-2.3 us to come within 10 mV at ss_cold (1.35 us at tt).
+   Cause: the hold's transmission gates of regular devices at mid-rail: at ss_cold the PMOS is off
+   (|Vt| about 1.0 V against 0.85 V) and the NMOS has 80 mV of overdrive, several kohm in series with
+   144 pF. Fix: low-threshold gates (their terminals sit near 0.9 V with the gate at the far rail
+   when open, so they leak no more); 0.6-1.5 us over the corners (unit_lpf_hold).
+13. **Band decisions in one running transient read the wrong band.** The first calibration switched
+   bands inside one transient with 20 ns of settling: the second search counted band 4 at 3.31 GHz,
+   above band 8, and ended in band 4 (tt). Cause: the bank's switch biases move through 46 kohm; a
+   bit switching in settles over about 100 ns (8 to 4: 3.35 GHz 20 ns after the change, 3.107 GHz
+   after 100 ns; build/dev run at tt). Fix: each count runs from rest at its codes (a new operating
+   point, item 9), counted 30 ns after the start. The bank's settling is in the edge-path notes, for
+   the logic's settle time before its 640 ns count.
+14. **The reference's placement missed by 75 ps.** The first start in lock placed the source's
+   phase at the wanted pin edge; the detector saw the divided clock 75-104 ps away from the aim.
+   Cause: the source's edge is a 100 ps ramp into 50 ohm, so the pin crosses vdd/2 50-70 ps after
+   the phase. Fix (bench): the lag of the pin behind the source is measured at the start and added.
+15. **The pfd's first edge after hold.** In unit_pfd, with hold falling 0.46 ns before a reference
+   edge, that edge was missed (the first cycle's net width read -9.44 ns). Cause: each side's x node
+   precharges through three series PMOS once hold falls, about 0.4 ns. Fix: none in the cell. hold
+   comes from a flip-flop clocked by ref_dig's rising edge, so it falls while ref is high and x
+   precharges in the low half that follows; the bench now releases hold 2 ns before the edge.
 
 ## The oscillator: osc_core, peak_det
 
@@ -372,3 +410,67 @@ benches, which is not committed; the benches are in benches/unit/.
    Cause: the count stays within ±1 at 300 ppm, so only wide sees the slip, and lock comes back in the
    part of each 33 µs slip cycle where the phase error is inside 1 ns; the loss was flagged (lol).
    Fix: the case asks only for the sticky lol.
+
+## The model and the bring-up
+
+1. **The cold start's Verilator build took 107 CPU-seconds and 185 MB.** Cause: Verilator inlines
+   every function at each call: the filter's expm (a 5 × 5 matrix product in a loop of twelve
+   terms, and squarings) was copied into each of the model's nine processes that advanced the
+   state. Fix: the package's pure functions (expm, the matrix algebra, the open-loop gain) carry
+   `/*verilator no_inline_task*/`, and one engine process advances the state for the tick, every
+   input and the regulators' starts: 14 CPU-seconds and 2.3 MB (model/pinclock_model.sv).
+2. **Open-loop gain and closed loop disagreed by 10%.** G(s) gave a closed-loop -3 dB frequency of
+   2.50 MHz against 2.78 MHz from the phase modulation, on the first tt table. Cause: Kvco for G was
+   the table's slope over ±50 mV, which straddled a breakpoint of the table (-159 MHz/V), while the
+   model's loop ran on the segment's own -188 MHz/V. Fix: Kvco is the interpolant's local slope
+   (±1 mV); the two then agreed within 4.5% on that table.
+3. **The phase modulation read the next edge's displacement.** The closed loop's magnitude rose to
+   0.61 at 10 MHz. Cause: the reference's process advanced its edge count before the sampler woke
+   on the same falling edge, so each phase error was paired with the next edge's displacement (36°
+   at 10 MHz). Fix: the edge's index is kept at its rising edge (model/cold_tb.sv).
+4. **vtune at -1.16 V in the dead-divider case.** With the divided clock stopped, the detector's up
+   stayed high and the model's pump sank its current into a filter with no floor. Cause: the
+   model's pump had no output limits. Fix: the bench measures where the pump's sink and source fall
+   to half their current (v_pump_lo, v_pump_hi: 0.09 and 1.75 V at tt), and the model's pump gives
+   nothing beyond them.
+5. **The detector's wide threshold came out different in each run.** A run that tested several
+   phases, one a cycle, read 1.0 ns as 0 after 0.9 ns and as 1 after 1.1 ns. Cause: near its
+   threshold the detector's wide keeps the previous cycle's decision (its held node). Fix: a cycle
+   at phase 0 (wide = 0) comes before each tested phase, so the bench gives the threshold from
+   wide = 0, the case the lock detector meets.
+6. **The detector's bench took 180 s at tt.** 24 runs of 22 ns at 2 ps steps with the regulator.
+   Fix: six phases a side in one run, three runs narrowing the bracket, vclk an ideal source at the
+   level the regulator gives, 10 ps steps: 17 s (model/decks/model_edges.sp).
+7. **codes_match failed at ss_cold and ff_cold: the transistor search was not the logic's.** The
+   bench's first search on transistors (the oscillator bench's band search, trim, and a band search
+   again) gave band 3 at ss_cold and band 4 at ff_cold; the model with the logic's RTL gave 4 and 6.
+   Cause: the logic checks the band at the trimmed code by moving to the nearer neighbour, trims
+   again where the band moved, and checks once more where the code moved; the first search did
+   none of the last two, and picked the highest band below 3.2 GHz where the logic picks the nearer
+   count. Fix: the bench's searches followed the logic's sequence and its decisions on the ÷8 count;
+   they are now the loop's searches on the deck that runs (benches/pllbench/calibrate.py), which
+   follow the same sequence.
+8. **The deck's points made the calibrated row jagged.** With the deck's own counts as the row's
+   points at tt (0.881, 0.900 and 0.950 V), the slope between neighbours was -181 and -258 MHz/V,
+   and the model's Kvco at its locked vtune (-213.6 MHz/V, a chord down to 0.65 V) differed from
+   the deck's secant (-237 MHz/V) by 10%. Cause: each deck count times four periods of the ÷8 tap
+   (10 ns); its scatter, about 1 MHz (0.034% between the deck and the oscillator bench over the
+   three points), is a third of the step between points 20 mV apart. Fix: the row comes from the
+   oscillator bench (30 ns runs) on VGRID and 50 mV either side of the lock point, scaled to pass
+   through the deck's count at the held vtune; the deck's other points check the scaling.
+9. **codes_match: the deck and the logic part at near-ties (open).** On the merged cells the model
+   with the logic picks band 11 at code 12 (ss_hot) and band 4 at code 8 (ss_cold); the deck's
+   searches pick 10 and 3. At ss_hot 3.2 GHz lies 13.6 MHz above band 10 and 15.7 MHz below band 11:
+   the two counts are within 0.2 of a count of each other. Cause: the deck decides on the count of a
+   settled frequency without its quantisation (benches/pllbench/calibrate.py), the logic on whole
+   edges of the divide-by-8 tap counted over 64 cycles (12.5 MHz a count), whose start phase breaks
+   the tie. With band steps of about 30 MHz, the two can part wherever 3.2 GHz lies within 0.21 of a
+   step of the midpoint between two bands (|e1| - |e2| under one count): about 40% of the places the
+   target can fall. Attempt 1 (the oscillator bench's search, item 7) and attempt 2 (the deck's
+   searches) are recorded here; a longer band window (CALCFG) narrows the region by its factor but
+   adds 0.64 µs a decision for each doubling to a cold start of 15-18.6 µs, against 20 µs.
+10. **The lock assertion fired in the logic bench's drift cases.** With the phase error at -3 ns the
+    lock flag stayed high for 9 reference cycles, one more than the checks allowed (8). Cause: the
+    allowance was an estimate; the loss-of-lock rule (wide = 1 in 4 of 16 cycles) with its
+    registers takes 9 cycles from the error to the pin (model/pinclock_checks.sv lists them).
+    Fix: the allowance is that latency, 9 cycles, written out beside it.

@@ -2,22 +2,41 @@
 
 The model (`model/`) stands in for the whole analog deck, pin for pin (pinclock: block interfaces,
 section Logic and model), so the logic's RTL runs against it unchanged in Verilator. It reads the
-corner's measured tables from `+table=FILE`; the table's keys are listed in the header comment of
-`model/pinclock_model.sv`.
+corner's measured table from `+table=FILE`; the table's keys are listed in the header comment of
+`model/pinclock_model.sv`. The model bench (`python3 benches/pll.py model`, through
+`signoff sim signoff/pinclock.toml model --corner CORNER`) measures the blocks at the corner, writes
+the table, runs the model's cold start with the logic and the C bring-up, and prints the rows
+loop_bandwidth, phase_margin, lock_time, codes_match, band_code and finger_code.
 
 ## Files
 
 | File | What |
 |---|---|
 | `model/pinclock_loop_pkg.sv` | the loop's equations: the filter's state matrix (R1 C1 C2 R3 C3, the varactor's gate network Rg Cc Cv, the hold switches), its exact step expm(A h), the open-loop gain G(s), its crossover, margin and closed-loop -3 dB frequency |
-| `model/pinclock_model.sv` | the deck: regulators, receivers, detector with its reset pulse and wide flag, pump, filter, oscillator phase from the table, dividers (÷8 tap, ÷32), peak detector and the three comparators; its own assertions (no NaN, up and dn never both high past the reset pulse) |
-| `model/pinclock_checks.sv` | the assertions that need the logic's flags (vtune in the window and phase error within ±1 ns while locked; codes move only in calibration) |
+| `model/pinclock_model.sv` | the deck: regulators, receivers, detector with its reset pulse and wide flag, pump with its output limits, filter, oscillator phase from the table, dividers (÷8 tap, ÷32), peak detector and the three comparators; its own assertions (no NaN, up and dn never both high past the reset pulse) |
+| `model/pinclock_checks.sv` | the assertions that need the logic's flags: vtune in the window and the phase error within ±1 ns while locked (lock may lag by 8 reference cycles: comparator, synchroniser, the lock detector's wide count, output flop), band and finger code moving only in calibration (the finger code also up by one while locked: the amplitude watch) |
+| `model/cold_tb.sv` | the cold start with the logic's RTL, then the open-loop gain's figures and the closed loop by phase modulation |
+| `model/step_tb.sv` | the phase step from lock, for the loop bench's comparison |
+| `model/decks/*.sp` | the model bench's decks: pump and filter (`model_blocks`), detector (`model_edges`), receiver and comparator (`model_cmp`), regulators (`model_ldo`), vtune's load and the gate network (`model_vtune`) |
 | `model/tests/r1_unit_tb.sv` | the loop equations against cases worked by hand (design review R1); fails on a mismatch |
 | `model/tests/smoke_tb.sv` | the model alone: rails up, a band held, the loop released; it must lock |
+| `sw/pinclock_bringup.c`, `.h` | the bring-up routine: ID, CTRL (start, pll_en), STATUS2 polled at most 200 times a try, a new try after fail_bias (at most 10), BAND, FING, STATUS |
+| `sw/harness.cpp`, `sw/bringup_top.sv` | Verilator harness: owns time, drives the serial port bit by bit (mode 0, 5 MHz), runs one case |
+| `sw/run_cases.py` | every case, then `failures = N` and the names of the cases that failed |
+| `benches/pllbench/model.py` | mode `model`, and `step_response` for the loop bench |
+| `tests/cases/model_table_CORNER.txt` | each corner's table, written by `tests/cases/model_tables.py` (signoff sim of the model bench) |
+| `tests/cases/model_case_*.txt` | the bring-up's case tables, written by `tests/cases/model_cases.py` from the tt table |
+| `tests/faults/cp_reference_half.patch` | the model's fault: the pump's reference resistors at half length |
 
 ## Commands
 
-    make -C model test      # unit test of the loop equations, then the smoke test at tt
+    make model       # the loop equations' unit test (R1), then the smoke test at tt
+    make bringup     # the C bring-up's cases against the logic's RTL and the model: failures = N
+    python3 tests/cases/model_tables.py [CORNER ...]   # each corner's table from the model bench
+
+The logic bench (mode `logic`) calls `make -C sw cases` and adds the `failures = N` it prints to its
+own count; a build that fails, or a run that prints no count, is a failure there. Each case prints
+`case NAME: pass` or `case NAME: FAIL (why)`; a case also fails on any model assertion.
 
 ## How the model advances
 
@@ -26,4 +45,109 @@ step the next event (a ÷8 toggle, a divided edge, the end of the detector's res
 so the pump's charge is exact to the event's time: the filter is advanced by expm(A h) with the
 pump's current constant over h, and the oscillator's phase by the trapezoid of f at both ends of h
 (its error is below 1e-5 cycles a step at the pump's fastest slew). Outputs that the logic reads
-(div8, wide, the comparators) change at the first tick after their event, within 25 ps.
+(div8, wide, the comparators) change at the first tick after their event, within 25 ps; wide and the
+comparators are scheduled at their own delays after it. One engine process does all of it, so
+Verilator compiles the advance once (see "pinclock: design failures", the model and the bring-up,
+item 1).
+
+Where the model is simpler than the deck, and why that is enough:
+- The detector's reference is the pin itself: its receiver's delay is common to every edge and
+  only moves the phase error's zero, which the loop takes out.
+- The band bank switches at once (the deck's bank settles through 46 kohm in about 25 ns); the
+  logic waits six reference cycles after a band change before it counts.
+- The pump's current is constant up to its output limits (measured), the filter's elements linear,
+  the varactor's gate network one lumped Rg, Cc, Cv fitted to the running oscillator.
+- The amplitude margin vpk - vth follows the table's value for the finger code with one time
+  constant, after a start delay from rest.
+
+## What the bench measures (a corner)
+
+| Key | How |
+|---|---|
+| band, finger code (transistors) | the calibration on the deck that runs (benches/pllbench/calibrate.py, `search`): the logic's sequence and decisions, each count on the whole deck from rest with hold, the trims on the oscillator bench (benches/osc.sp), the calibrated vtune on the deck with a preset |
+| freq rows | the deck's counts (every band and code the searches visited, at the vtune that hold gives) and, for the calibrated codes, the deck's points at the held vtune and the two preset trials; the oscillator bench gives the calibrated row at 0.4, 0.65, 0.9, 1.15, 1.4 V, scaled to the deck by the mean ratio of deck to bench at the deck's points (its spread printed as deck_osc_spread_pct: how well the scaling holds); the bands not visited follow the tank's law, 1/f² linear in the band code (a binary MIM bank), fitted to the visited ones (its error at them is printed: fill_error_codeN_pct); each row's shape over vtune is the calibrated row's |
+| icp_src, icp_snk, v_pump_lo, v_pump_hi | the pump on ldo_clk's vbn and vclk, its output held at the calibrated vtune: operating points with each side on; DC sweeps of its output for the limits |
+| r1, c1, c2, r3 | the lpf's elements, found in the netlist by where they connect, each alone at the corner (resistors by an operating point, capacitors by AC at 10 MHz); c2 adds the pump's own output capacitance (AC) |
+| g_c1, g_in, g_vt, vmid, vlo, vhi | the lpf as built, hold = 0 and hold = 1, its nodes held 20 mV above vmid |
+| c3, rg, cc, cv | the oscillator running at the calibrated codes with both window comparators on vtune: two runs from rest, one with a 50 mV step of vtune; the charge from vtune's source and the frequency, cycle by cycle, fitted with one time constant |
+| t_reset, wide_up, wide_dn, t_wide | the detector with wide's level shifter, ideal edges on vclk at the regulator's level: one phase a cycle, each after a cycle at phase 0 |
+| t_rx_dig, t_cmp | the receiver on vdd and a comparator (its sixth edge after a start from rest: the receiver's coupling has not settled then) |
+| t_ref_ready, t_pgood_osc, t_pgood_clk | both regulators with their loads: power-up with en high from the start, and en raised with the references settled |
+| amp rows | vpk - vth at the calibrated band at every code the deck's trims visited (their runs on the oscillator bench), and from rest on the oscillator bench at the code set (and the two below it where the trim did not visit them), which also gives the start time, the detector's time constant and the zero-amplitude level; the others linear in the code between measured codes, the nearest measured code's above the highest |
+
+## The step for the loop bench
+
+`benches/pllbench/model.py` gives the loop bench
+
+    step_response(vdd, band, fing, vt0, step, cal=None, cycles=40, locked=6)
+
+It measures the blocks at the corner as the model bench does (pump, filter, detector, regulators,
+vtune's load and the gate network; no amplitude, which a step does not use), takes the frequency
+points of the caller's calibration on the deck (`cal`, what calibrate.search returned) and measures
+on the oscillator bench the points it still needs (the calibrated row on VGRID; without `cal`, the
+neighbouring bands at vmid too),
+writes its own table in the run folder and runs `model/step_tb.sv`: the model starts in lock as the
+detector sees it (rails up, the filter at vt0 everywhere, the divided edge on the reference edge),
+runs `locked` reference cycles, then every later reference edge is late by `step`. It returns the
+peak phase error and the settling time, both against the settled error (the mean of the last five
+edges), with the same definitions as the transistor run (settling: until the error stays within
+20% of the step), the settled error and each edge's error. About 1.8 CPU-minutes at tt without
+`cal` (a probe of it through signoff sim, the machine busy).
+
+## Figures
+
+From `python3 tests/cases/model_tables.py` (that is, `signoff sim signoff/pinclock.toml model
+--corner C` at each corner, one after the other), the run that wrote the committed tables, on the
+cells after the oscillator's flat gain and gate-network fix, the loop's calibration on the deck and
+the regulators' fast start (the loop's filter is still the first cut's). Other runs shared the
+machine (load average 2-3 on 8 cores). The closed loop by phase modulation was measured again by
+the cold-start binary (model/cold_tb.sv) on the committed tables, with its points placed around
+G's -3 dB frequency.
+
+| Figure | tt | ss_hot | ss_cold | ff_cold | Limit |
+|---|---|---|---|---|---|
+| loop_bw_mhz (unity gain of G) | 2.294 | 2.191 | 2.755 | 2.421 | 1.3-2.7 |
+| closed-loop -3 dB from G, MHz | 4.086 | 3.915 | 4.961 | 4.279 | |
+| closed-loop -3 dB by phase modulation, MHz | 3.803 | 3.690 | 4.652 | 3.917 | |
+| the two apart, % | -6.9 | -5.8 | -6.2 | -8.5 | |
+| phase_margin_deg | 54.49 | 52.60 | 51.55 | 54.88 | ≥ 55 |
+| lock_time_us (power-up to the lock flag) | 16.27 | 15.02 | 17.54 | 18.61 | ≤ 20 |
+| band_code, finger_code (model with the logic) | 8, 9 | 11, 12 | 4, 8 | 7, 7 | |
+| band, finger code (the deck's searches) | 8, 9 | 10, 12 | 3, 8 | 7, 7 | |
+| codes_match (a, b, c, d) | 1 (1 1 1 1) | 0 (1 1 1 0) | 0 (1 1 1 0) | 1 (1 1 1 1) | = 1 |
+| Kvco at the model's locked vtune, MHz/V | -234.8 | -231.2 | -298.7 | -242.4 | |
+| the deck's secant at its calibrated vtune, MHz/V | -237.0 | -220.5 | -240.0 | | |
+| Icp (mean of source and sink), µA | 803.5 | 673.8 | 717.2 | 956.7 | |
+| vtune where the model locks / the deck's calibrated vtune, V | 0.880 / 0.875 | 0.922 / 0.795 | 0.943 / 0.828 | 0.972 / 0.972 | |
+| c2 (filter and pump), c3 (vtune's own, running), pF | 6.55, 2.44 | 7.27, 2.45 | 7.13, 1.92 | 5.90, 2.46 | |
+| gate network: share of a step that comes late, its time constant | 0.091, 5.4 ns | 0.071, 7.0 ns | not seen | 0.101, 5.4 ns | |
+| deck over oscillator bench, spread over the deck's points, % | 0.034 | 0.028 | 0.060 | 0.011 | |
+| wide's threshold, divided clock late / early, ns | 1.088 / 1.067 | 1.212 / 1.192 | 1.202 / 1.181 | 0.952 / 0.932 | |
+| regulators: pgood after power-up, µs | 1.61 | 1.76 | 2.08 | 1.52 | |
+| R1 unit test failures, model assertions in the cold start | 0, 0 | 0, 0 | 0, 0 | 0, 0 | |
+| CPU minutes (others sharing the machine) | 12.5 | 8.8 | 15.2 | 17.4 | 6 (R12) |
+| of which the deck's searches | 10.4 | 6.0 | 12.1 | 14.8 | |
+
+What the figures say:
+- The filter (blocks/lpf.spice) was derived for |Kvco| 191 MHz/V and 1.31 pF on vtune. The flat
+  gain now gives 231-299 MHz/V where the model locks and the varactors load vtune with 1.9-2.5 pF,
+  so the crossover moved up (2.19-2.76 MHz, over 2.7 at ss_cold) and the margin down (51.5-54.9°
+  against 55): C3/C2 is 0.27-0.42 against the plan's C3 ≤ C2/5. The filter's re-derivation from
+  these figures is the loop's.
+- The gate network is no longer near the crossover: a tenth of a vtune step comes after 5-7 ns.
+- codes_match misses at ss_hot and ss_cold on near-ties between two bands (see "pinclock: design
+  failures", the model and the bring-up, item 9); both codes lock.
+- The regulators' fast start (pgood 1.5-2.1 µs after power-up) brings the cold start to 15-18.6 µs.
+- The closed loop by phase modulation has a 6-8.5% lower -3 dB frequency than G(s): G takes the
+  detector's sampling as a delay of half a period, which at a -3 dB frequency of fref/25 leaves
+  that much.
+- CPU: the deck's searches take most of the bench; the rest (blocks, the oscillator bench's points,
+  Verilator) about 2.5 minutes a corner.
+
+## The phase-offset cases for the lock detector
+
+`tests/cases/model_case_phase_p0p9.txt` and its kin carry a leak into the pump's output of ±0.09 and
+±0.11 times the pump's current, so that the loop locks with the divided edge 0.9 or 1.1 ns late
+(p) or early (m) at the detector. The cold-start binary on them (model/cold_tb.sv): ±0.9 ns locks,
+with the phase error at +899.96 and -900.05 ps; ±1.1 ns does not lock (wide's threshold at tt is
+1.09 / 1.07 ns), with no model assertion in any.
