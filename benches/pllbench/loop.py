@@ -31,15 +31,17 @@ LOCK_CYCLES = 3        # cycles closed and in lock before the step
 LOOP_CYCLES = 40       # the run proper, from the step
 
 
-def model_step(cal, vtune, step):
-    """The model's run of the same step (benches/pllbench/model.py, the model group's), or None while
-    that function does not exist."""
-    try:
-        from . import model
-    except ImportError:
-        return None
+def model_step(vdd, cal, step):
+    """The model's run of the same step from the same codes and vtune (benches/pllbench/model.py, the
+    model group's step_response), given the deck's frequency points; None while model.py has no such
+    function. Returns its peak phase error and settling (s)."""
+    from . import model
     run = getattr(model, "step_response", None)
-    return run(cal, vtune, step) if run else None
+    if run is None:
+        return None
+    points = {(band, finger, round(vt, 4)): f for band, finger, vt, _, f, _ in cal.points}
+    result = run(vdd, cal.band, cal.finger, cal.vtune_cal, step, freq_points=points, cycles=LOOP_CYCLES)
+    return result["peak"], result["settling"]
 
 
 class Reference:
@@ -210,7 +212,7 @@ def judge(t, pin_v, refc_v, div_v, vtune, idd, vdd, vclk, lock_start, step_edge,
     print(f"settling_ns = {settle * 1e9:.1f}")
     print(f"worst_edge_last_half_ps = {abs(at_pin[half]).max() * 1e12:.1f}")
     print(f"vtune_end_v = {vtune[-1]:.4f}")
-    compared = model_step(cal, cal.vtune_cal, STEP_S)
+    compared = model_step(vdd, cal, STEP_S)
     if compared is None:
         print("model_comparison: the model's step function is not there yet; peak_error_diff_pct and "
               "settling_diff_pct are not printed")
