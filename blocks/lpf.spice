@@ -4,43 +4,47 @@
 * hold = 1 (0/vdd): C1, in and vtune held at a buffered copy of vmid; the detector is held in reset
 * (blocks/pfd.spice), so the pump is off.
 *
-* ---- derivation (design review R1), from what was measured at tt ----
-* Kvco = -191.35 MHz/V at the locked point (vtune 0.84 V, band 7, finger code 9): the tuning bench,
-*   signoff sim signoff/pinclock.toml tuning --corner tt (kvco_lock_mhz_v).
-* vtune's own capacitance = 1.31 pF at 0.9 V: the varactors' 1.21 pF with the oscillator running
-*   (1.02 at 0.7 V, 1.49 at 1.1 V; benches/unit/lpf_vtune_load.sp at tt) and the two window
-*   comparators' 0.10 pF (benches/unit/comparator_cap.sp, in the pump's notes). Each varactor's channel
-*   capacitance runs from vtune to a tank node, which is ground at the loop's frequencies; the plan
-*   had counted 0.15 pF in all.
-* The pump output's own capacitance = 0.95 pF at 0.9 V with icp = 804 uA (0.51-1.29 pF over
-*   0.4-1.4 V): benches/unit/cp_cap.sp at tt, in the pump's notes.
-* G(s) = Icp/(2 pi) Z(s) 2 pi |Kvco|/(N s) exp(-s Td), N = 32, Td = 5 ns (half a reference period,
-*   the detector samples once a cycle) + 0.15 ns (reset pulse), Z the exact transimpedance to vtune
-*   with R1 C1 C2 R3 C3 as below. The plan's rules hold: C3 <= C2/5 and C1/C2 >= 20.
-* C3 = the node's own 1.31 pF, no capacitor added; C2 = 5 C3 = 6.55 pF; C1 = (alpha^2 - 1) C2 with
-*   alpha = 4.8 (zero at fc/alpha, second pole near fc*alpha): 144.4 pF; R1 = alpha/(2 pi fc C1) =
-*   2.71 kohm for fc = 1.95 MHz, the middle of 1.3-2.7 MHz for a loop gain within +-30%;
-*   R3 = 1/(2 pi 10 alpha fc C3) = 1.30 kohm (third pole ten times above the second); Icp = 804 uA
+* ---- derivation (design review R1, F12), from what was measured at tt on the present core ----
+* Kvco = -241.16 MHz/V at the calibrated point (band 8, finger code 9, vtune 0.880 V): the deck that
+*   runs, signoff sim signoff/pinclock.toml loop --corner tt (kvco_cal_mhz_v); the oscillator notes'
+*   static tuning curve gives 239-249 MHz/V at 0.85-0.95 V.
+* vtune's own capacitance = 2.31 pF at 0.88 V: the varactors' 2.21 pF with the oscillator running
+*   (2.02 pF at 0.8 V, 2.49 at 1.0 V; the oscillator notes, unit run osc_core_vtune at tt) and the
+*   two window comparators' 0.10 pF (benches/unit/comparator_cap.sp, in the pump's notes).
+* The pump output's own capacitance = 1.42 pF at 0.9 V with icp = 1160 uA (1.94 pF at 0.4 V,
+*   0.78 at 1.4 V): benches/unit/cp_cap.sp at tt with icp = 1160u.
+* The varactor's gate network (F12): each part a pole-zero pair from its coupling capacitor and gate
+*   resistor, at 32-34 MHz at tt (the oscillator notes, section Gate network): -0.3 deg at 1.95 MHz.
+* G(s) = Icp/(2 pi) Z(s) 2 pi |Kvco| H(s)/(N s) exp(-s Td), N = 32, Td = 5 ns (half a reference
+*   period, the detector samples once a cycle) + 0.15 ns (reset pulse), Z the exact transimpedance
+*   to vtune with R1 C1 C2 R3 C3 as below, H the gate network. The plan's rules hold: C3 <= C2/5 and
+*   C1/C2 >= 20.
+* C3 = the node's own 2.31 pF, no capacitor added; C2 = 5 C3 = 11.55 pF; C1 = (alpha^2 - 1) C2 with
+*   alpha = 4.8 (zero at fc/alpha, second pole near fc*alpha): 254.6 pF; R1 = alpha/(2 pi fc C1) =
+*   1.539 kohm for fc = 1.95 MHz, the middle of 1.3-2.7 MHz for a loop gain within +-30%;
+*   R3 = 1/(2 pi 10 alpha fc C3) = 0.736 kohm (third pole ten times above the second); Icp = 1125 uA
 *   puts the crossover at 1.95 MHz on the exact gain (the pump's parameter icp, set in
 *   blocks/pinclock_analog.spice).
-* Result on the exact impedance: crossover 1.95 MHz, phase margin 59.5 deg; at 0.7 and 1.3 times the
-*   loop gain 1.41 MHz, 60.3 deg and 2.47 MHz, 57.2 deg.
-*   python3 design/loop_filter.py 191.35 1.31 0.95 (it prints these values).
+* Result on the exact impedance: crossover 1.95 MHz, phase margin 59.2 deg; at 0.7 and 1.3 times the
+*   loop gain 1.41 MHz, 60.1 deg and 2.47 MHz, 56.8 deg; with the capacitors 11.5% low or high as
+*   well, 1.40-2.50 MHz and 56.3-60.7 deg.
+*   python3 design/loop_filter.py 241.16 2.31 1.42 (it prints these values).
 .subckt lpf in vtune vss vdd hold vmid vlo vhi
-* R1 = 2.71 kohm: res_high_po w=1.41, as the pump's Rcp (head 221 ohm, body 230.5 ohm/um):
-*   l = (2710 - 221)/230.5 - 0.25
-xr1 in c1top vss sky130_fd_pr__res_high_po w=1.41 l=10.55
-* C1 = 144.4 pF: fifty MIM units of 37.9 x 37.9 um (2.89 pF each at 2 fF/um2)
-xc1 c1top vss sky130_fd_pr__cap_mim_m3_1 w=37.85 l=37.85 m=50
-* C2 = 6.55 pF at the pump's output: 5.60 pF of MIM (four units of 26.3 um) and the pump's own 0.95 pF
-xc2 in vss sky130_fd_pr__cap_mim_m3_1 w=26.31 l=26.31 m=4
-* R3 = 1.30 kohm: l = (1300 - 221)/230.5 - 0.25
-xr3 in vtune vss sky130_fd_pr__res_high_po w=1.41 l=4.43
-* C3 = 1.31 pF at vtune: the varactors' and the window comparators' own, no capacitor added
+* R1 = 1.539 kohm: res_high_po w=1.41, as the pump's Rcp (head 221 ohm, body 230.5 ohm/um):
+*   l = (1539 - 221)/230.5 - 0.25
+xr1 in c1top vss sky130_fd_pr__res_high_po w=1.41 l=5.47
+* C1 = 254.3 pF: 88 MIM units of 37.85 x 37.85 um (2.89 pF each: 2 fF/um2 and 0.165 fF/um of edge)
+xc1 c1top vss sky130_fd_pr__cap_mim_m3_1 w=37.85 l=37.85 m=88
+* C2 = 11.55 pF at the pump's output: 10.13 pF of MIM (eight units of 25.0 um, 1.266 pF each) and the
+*   pump's own 1.42 pF
+xc2 in vss sky130_fd_pr__cap_mim_m3_1 w=25.0 l=25.0 m=8
+* R3 = 0.736 kohm: l = (736 - 221)/230.5 - 0.25
+xr3 in vtune vss sky130_fd_pr__res_high_po w=1.41 l=1.98
+* C3 = 2.31 pF at vtune: the varactors' and the window comparators' own, no capacitor added
 *
 * ---- hold (pinclock: architecture, section Changes after the first cut): a unity-gain buffer of
 *      the ladder's vmid, powered from hold itself, drives vmb; transmission gates tie C1, in and
-*      vtune to vmb. C1 (144 pF) no longer charges through R1 from the ladder's 5 kohm, which
+*      vtune to vmb. C1 no longer charges through R1 from the ladder's 5 kohm, which
 *      sagged vmid to 0.35 V. With hold = 0 the buffer draws nothing and vmb rests on vmid through
 *      200 kohm, so the open gates see about 0 V across them ----
 xhi1 holdb hold vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15
@@ -49,7 +53,7 @@ xhi2 holdb hold vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15
 *   (nfet_01v8 w=2 l=1): (1.80 - 0.75 V)/51.8 k = 20 uA at tt, 14-28 uA over the corners
 xbr hold nb vss sky130_fd_pr__res_high_po w=0.35 l=51
 xbd nb nb vss vss sky130_fd_pr__nfet_01v8 w=2 l=1
-* tail: 16 units, 320 uA at tt: the buffer's slew into C1 (144 pF x 0.9 V / 320 uA = 0.4 us)
+* tail: 16 units, 320 uA at tt: the buffer's slew into C1 (254 pF x 0.9 V / 320 uA = 0.7 us)
 xbt bt nb vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 m=16
 * pair, lvt 40/1 um: near weak inversion, so the whole tail through one side (slewing) still
 *   leaves the tail node above the tail's saturation; the + input vmid, the - input vmb (unity gain)
@@ -62,7 +66,7 @@ xbl2 vmb ba vdd vdd sky130_fd_pr__pfet_01v8_lvt w=10 l=1 m=2
 *   a 22 mV sag, while C1 charges from 0)
 xbr2 vmb vmid vss sky130_fd_pr__res_high_po w=0.35 l=200
 * gates, low-threshold: at ss_cold a regular pair leaves only the NMOS barely on at mid-rail
-*   (Vgs - Vt about 0.08 V), and C1 crept its last 80 mV in 2 us. Open, each gate sees its terminals
+*   (Vgs - Vt about 0.08 V), and C1 (then 144 pF) crept its last 80 mV in 2 us. Open, each gate sees its terminals
 *   near 0.9 V with its gate at the far rail (|Vgs| about 0.9 V), so low thresholds add no leakage.
 *   4 um NMOS / 8 um PMOS: a few hundred ohm at mid-rail at every corner
 xhn0 c1top hold vmb vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15

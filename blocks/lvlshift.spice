@@ -7,11 +7,12 @@
 * the first stage's PMOS is off when in = vclk: no cross-coupled latch and no fight, the rising
 * and falling paths go through the same gates (a 150 ps pulse keeps its width), and out is a
 * defined 0 while vclk is still off (the pump's switches stay open).
-* Stages 3 and 4 taper the drive up to the load: the pump's switch gates at icp = 804 uA are 0.58 pF
-* (the up switches, lvt PMOS 160 um at 0.35 um) and 0.12 pF (the down switches); two stages sized
-* for 10 fF let through no more than 1 V of a 150 ps reset pulse there, a dead zone of +-75 ps
-* (unit_pfd_cp_offset; pinclock: design failures). The first two stages load the detector's outputs
-* with about 4 fF whatever the load.
+* Stages 3 and 4 taper the drive up to the load: the pump's switch gates are 18 fF and 3.9 fF a unit
+* of its u (the up switches, lvt PMOS 5/0.35 um, and the down switches, NMOS 5/0.15 um): 0.80 pF and
+* 0.17 pF at icp = 1125 uA (u = 44). Two stages sized for 10 fF let through no more than 1 V of a
+* 150 ps reset pulse there (the first cut, at 804 uA), a dead zone of +-75 ps (unit_pfd_cp_offset;
+* pinclock: design failures). The first two stages load the detector's outputs with about 4 fF
+* whatever the load.
 * vclk feeds no device: the port stays for the architecture's port order.
 .subckt lvlshift vclk vdd vss in out k3=1 k4=1
 * stage 1 PMOS, hvt: at Vgs = -0.53 V (ff_cold, vdd 1.89, in 1.36) it leaks 5 nA/um where
@@ -24,9 +25,9 @@ xn1 s1 in vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 nf=1 m=1
 * stage 2, PMOS 2 : NMOS 1 for equal edges: drives stage 3 (one unit, ~7 fF) in ~25 ps
 xp2 s2 s1 vdd vdd sky130_fd_pr__pfet_01v8 w=2.52 l=0.15 nf=1 m=1
 xn2 s2 s1 vss vss sky130_fd_pr__nfet_01v8 w=1.26 l=0.15 nf=1 m=1
-* stages 3 and 4: k3 and k4 units of stage 2, a fan-out of about 4 to 5 a stage: 1 and 1 for 10 fF
-* (the divide-by-8 tap, wide: a logic input with its wire); 2 and 5 for the pump's down switches
-* (0.12 pF); 4 and 20 for its up switches (0.58 pF)
+* stages 3 and 4: k3 and k4 units of stage 2, a fan-out of about 4 to 6 a stage: 1 and 1 for 10 fF
+* (the divide-by-8 tap, wide: a logic input with its wire); 2 and 7 for the pump's down switches
+* (0.17 pF); 5 and 28 for its up switches (0.80 pF)
 xp3 s3 s2 vdd vdd sky130_fd_pr__pfet_01v8 w=2.52 l=0.15 nf=1 m={k3} mult={k3}
 xn3 s3 s2 vss vss sky130_fd_pr__nfet_01v8 w=1.26 l=0.15 nf=1 m={k3} mult={k3}
 xp4 out s3 vdd vdd sky130_fd_pr__pfet_01v8 w=2.52 l=0.15 nf=1 m={k4} mult={k4}

@@ -1,25 +1,29 @@
 #!/usr/bin/env python3
-"""pinclock's loop filter and pump current from the measured oscillator gain (design review R1).
+"""pinclock's loop filter and pump current from the measured oscillator gain (design review R1, F12).
 
     python3 design/loop_filter.py KVCO_MHZ_V C_VTUNE_PF C_PUMP_PF
 
-KVCO is the oscillator gain that the tuning bench measures at tt at the locked point (its size;
-the sign is the pump's wiring), C_VTUNE the vtune node's own capacitance (varactor diffusions,
-well, comparators, wiring), C_PUMP the pump output's own. It prints the values that
-blocks/lpf.spice and blocks/cp.spice carry, with the crossover, the phase margin and their spread.
+KVCO is the oscillator gain measured at tt at the calibrated point on the deck that runs (its size;
+the sign is the pump's wiring), C_VTUNE the vtune node's own capacitance there (varactors with the
+oscillator running, window comparators, wiring), C_PUMP the pump output's own. It prints the values
+that blocks/lpf.spice and blocks/pinclock_analog.spice carry, with the crossover, the phase margin
+and their spread.
 
-The open-loop gain is G(s) = Icp/(2 pi) * Z(s) * 2 pi Kvco / (N s) * exp(-s Td), with Z(s) the
+The open-loop gain is G(s) = Icp/(2 pi) * Z(s) * 2 pi Kvco H(s) / (N s) * exp(-s Td), with Z(s) the
 exact transimpedance from the pump's current to vtune:
 
     Z(s) = Zin(s) / (1 + s R3 C3),   1/Zin = s C2 + 1/(R1 + 1/(s C1)) + 1/(R3 + 1/(s C3))
 
-and Td half a reference period (the detector samples once a cycle) plus the reset pulse.
-The plan's rules (pinclock: architecture, section Loop) are kept: C1/C2 >= 20 and C3 <= C2/5,
-with C3 the whole capacitance at vtune. The varactors alone put about 1.2 pF there (measured by
-benches/unit/lpf_vtune_load.sp), against the plan's 0.15 pF, so C3 is the node's own capacitance
-with no capacitor added, C2 = 5 C3 (pump output included), C1 = (alpha^2 - 1) C2 puts the zero at
-fc/alpha and the second pole near fc*alpha, R1 follows from the zero, R3 puts the third pole ten
-times above the second, and Icp sets the crossover.
+Td half a reference period (the detector samples once a cycle) plus the reset pulse, and H(s) the
+varactor's gate network (design review F12; pinclock: oscillator notes, section Gate network): each
+varactor part sees vtune through its coupling capacitor Cc and its gate resistor, one pole-zero pair
+H_i(s) = (1 + s tau_z) / (1 + s tau_p) with H_i(inf) = tau_z / tau_p = h_i (the part's high-frequency
+level) and the geometric centre 1 / (2 pi sqrt(tau_z tau_p)) = fc_i; H = the parts' sum weighted by
+their share of the gain at the locked point.
+The plan's rules (pinclock: architecture, section Loop) are kept: C1/C2 >= 20 and C3 <= C2/5, with
+C3 the whole capacitance at vtune, no capacitor added: C2 = 5 C3 (the pump's output included),
+C1 = (alpha^2 - 1) C2 puts the zero at fc/alpha and the second pole near fc*alpha, R1 follows from
+the zero, R3 puts the third pole ten times above the second, and Icp sets the crossover.
 """
 
 import sys
@@ -31,6 +35,18 @@ TD = 5e-9 + 150e-12          # half of the 10 ns reference period, plus the rese
 FC = 1.95e6                  # centre of 1.3-2.7 MHz for a loop gain within +-30%
 ALPHA = 4.8                  # C1/C2 = alpha^2 - 1 = 22
 POLE3 = 10                   # third pole over the second
+# the varactor's gate network at tt (pinclock: oscillator notes, section Gate network, unit run
+# osc_core_gate): (share of the gain, high-frequency level, centre in Hz) for part A and part B
+GATE = ((0.6, 0.881, 34.1e6), (0.4, 0.964, 32.0e6))
+
+
+def gate(f):
+    s = 2j * np.pi * f
+    total = 0
+    for share, level, centre in GATE:
+        tau_p = 1 / (2 * np.pi * centre * np.sqrt(level))
+        total = total + share * (1 + s * level * tau_p) / (1 + s * tau_p)
+    return total
 
 
 def transimpedance(f, r1, c1, c2, r3, c3):
@@ -41,7 +57,7 @@ def transimpedance(f, r1, c1, c2, r3, c3):
 
 def open_loop(f, icp, kvco, values):
     s = 2j * np.pi * f
-    return icp / (2 * np.pi) * transimpedance(f, *values) * 2 * np.pi * kvco / (N * s) * np.exp(-s * TD)
+    return icp / (2 * np.pi) * transimpedance(f, *values) * 2 * np.pi * kvco * gate(f) / (N * s) * np.exp(-s * TD)
 
 
 def crossover(icp, kvco, values):
@@ -74,20 +90,26 @@ def main():
     fc, pm = crossover(icp, kvco, (r1, c1, c2, r3, c3))
     print(f"kvco_mhz_v = {kvco / 1e6:.2f}")
     print(f"icp_ua = {icp * 1e6:.1f}")
-    print(f"r1_kohm = {r1 / 1e3:.2f}")
+    print(f"r1_kohm = {r1 / 1e3:.3f}")
     print(f"c1_pf = {c1 * 1e12:.3f}")
     print(f"c2_total_pf = {c2 * 1e12:.4f}")
     print(f"c2_mim_pf = {(c2 - c_pump) * 1e12:.4f}")
-    print(f"r3_kohm = {r3 / 1e3:.2f}")
+    print(f"r3_kohm = {r3 / 1e3:.3f}")
     print(f"c3_total_pf = {c3 * 1e12:.4f}")
     print(f"c3_mim_pf = {(c3 - c_vtune) * 1e12:.4f}")
     print(f"c1_over_c2 = {c1 / c2:.2f}")
     print(f"c3_over_c2 = {c3 / c2:.3f}")
+    print(f"gate_phase_at_fc_deg = {np.degrees(np.angle(gate(fc))):.2f}")
     print(f"crossover_mhz = {fc / 1e6:.3f}")
     print(f"phase_margin_deg = {pm:.1f}")
     for scale in (0.7, 1.3):
         fcs, pms = crossover(icp * scale, kvco, (r1, c1, c2, r3, c3))
         print(f"gain_x{scale:g}: crossover_mhz = {fcs / 1e6:.3f}, phase_margin_deg = {pms:.1f}")
+    # the capacitors together at their corners (MIM +-11.5%), the loop gain +-30% with them
+    for cap in (0.885, 1.115):
+        for scale in (0.7, 1.3):
+            fcs, pms = crossover(icp * scale, kvco, (r1, c1 * cap, c2 * cap, r3, c3))
+            print(f"caps_x{cap:g}_gain_x{scale:g}: crossover_mhz = {fcs / 1e6:.3f}, phase_margin_deg = {pms:.1f}")
 
 
 if __name__ == "__main__":

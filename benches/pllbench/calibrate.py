@@ -37,7 +37,7 @@ codes (amp_deck_mv, amp_bench_mv, amp_diff_mv are printed).
 
 The calibrated vtune is where the final codes give 3.2 GHz on the deck: from rest, with hold released
 and an ideal preset holding vtune, the pump's output and C1 at a trial voltage (the preset takes the
-pump's charge), counted as above; the secant through the count at vmid and two such trials
+pump's charge), counted as above; the secant through the count at vmid and one such trial
 (calibrated_vtune). The preset is also the loop bench's start (benches/pllbench/loop.py), which goes on
 with the same deck (keep=True).
 
@@ -328,14 +328,14 @@ def trim(osc, cal, band):
 
 def calibrated_vtune(deck, cal):
     """The vtune at which the final codes give 3.2 GHz on the deck: from rest, with hold released and the
-    preset holding vtune at a trial voltage; the secant from the search's count at the held vtune, then
-    from the last two points (two trials). Leaves the deck at its last trial."""
+    preset holding vtune at a trial voltage; the secant through the search's count at the held vtune
+    and that trial. Leaves the deck at the trial."""
     held = [p for p in cal.points if (p[0], p[1]) == (cal.band, cal.finger)][-1]
     points = [(held[2], held[4])]
     # the first trial: the plan's gain, about -150 MHz/V, from the held point (at least 50 mV away)
     step = (held[4] - TARGET_HZ) / 150e6
     trial = held[2] + (step if abs(step) > 0.05 else 0.05)
-    for _ in range(2):
+    for _ in range(1):
         trial = float(np.clip(trial, 0.4, 1.4))
         deck.start(cal.band, cal.finger, hold=0, preset=1, vpre=trial)
         _, f = deck.count(SETTLE)

@@ -26,7 +26,7 @@ from .spice import REF_PERIOD, SimulationFailed, read_columns, rising
 
 STEP_S = 0.5e-9        # the phase step: the reference later by 0.5 ns
 E_TRIAL = 0.2e-9       # the two placements that find the static offset
-Q_CYCLES = 3           # cycles at each placement (the charge of the last is read)
+Q_CYCLES = 2           # cycles at each placement (the charge of the last is read)
 LOCK_CYCLES = 3        # cycles closed and in lock before the step
 LOOP_CYCLES = 40       # the run proper, from the step
 
@@ -108,6 +108,9 @@ def step(vdd, cal):
     n, f = deck.count(max(SETTLE - deck.time, 0.0))
     print(f"start_error_ppm = {(f / 3.2e9 - 1) * 1e6:.0f}")
     period = 32 / f
+    # the preset moved by what is left, at the calibration's slope (a third point of its secant)
+    vpre = cal.vtune_cal + (3.2e9 - f) / cal.kvco_cal
+    deck.set(vpre=vpre)
     # the pin's edge lags the source's phase (its 100 ps ramp, 50 ohm into the pin); the detector's
     # reference lags the pin by the receiver's delay
     pin, refc, div = detector_edges(deck, deck.time - REF_PERIOD - 1e-9, 1)
@@ -144,8 +147,9 @@ def step(vdd, cal):
     # what the frequency has drifted since, at the calibration's slope
     pin, refc, div = detector_edges(deck, deck.time - 2 * REF_PERIOD - 1e-9, 2)
     period = div[1] - div[0]
-    vpre = cal.vtune_cal + (32 / period - 3.2e9) / -cal.kvco_cal
+    vpre += (3.2e9 - 32 / period) / cal.kvco_cal
     print(f"preset_drift_ppm = {(32 / period / 3.2e9 - 1) * 1e6:.0f}")
+    print(f"vtune_start_v = {vpre:.4f}")
     deck.set(vpre=vpre)
     # 2. in lock as the detector sees it: the preset released 5 ns after a divided edge
     edge = place(phi0)

@@ -1,9 +1,10 @@
 * lpf stand-in: the third-order filter in ideal elements, hold as switches to an ideal buffer of
 * vmid (C1, in and vtune, as the transistor cell), an ideal ladder
 * ports: in vtune vss vdd hold vmid vlo vhi
-* The values are those of blocks/lpf.spice (see the derivation there). C3 is the varactors' own
+* The values are those of blocks/lpf.spice (see the derivation there); c2 is its MIM, the pump's own
+* capacitance being in the pump's stand-in. C3 is the varactors' own
 * capacitance, which the oscillator's stand-in puts on vtune, as in the transistor filter.
-.subckt lpf in vtune vss vdd hold vmid vlo vhi r1=2.71k c1=144.4p c2=6.55p r3=1.30k
+.subckt lpf in vtune vss vdd hold vmid vlo vhi r1=1.539k c1=254.3p c2=10.13p r3=0.736k
 R1 in c1top {r1}
 C1 c1top vss {c1}
 C2 in vss {c2}

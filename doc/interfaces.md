@@ -33,7 +33,7 @@ diode-connected unit device.
 | tp, tn | common mode about vosc/2, each node swinging up to the rails of vosc | the tank |
 | tank_buf op/on, div_cml2 op/on | CML on vclk, about 0.4–0.5 V swing below vclk | |
 | CMOS signals of the clock path | 0 / vclk | cml2cmos out, div_tspc2 q, ref_rx out, pfd outputs, lvlshift in |
-| ref pin | 100 MHz, 0 / vdd square with 100 ps edges (a CMOS crystal oscillator) | AC-coupled inside ref_rx |
+| ref pin | 100 MHz, 0 / vdd square with 100 ps edges (a CMOS crystal oscillator) through 50 Ω; every bench that drives the pin drives it so (design review F8) | AC-coupled inside ref_rx; the pin crosses vdd/2 50-70 ps after the source's edge starts |
 | clk_out | 0 / vdd, 3.2 GHz, into 200 fF | |
 
 ## Connections (pinclock_analog)
@@ -46,7 +46,11 @@ diode-connected unit device.
 - tank_buf → a second cml2cmos → clk_driver → clk_out.
 - pfd up/upb/dn/dnb → lvlshift ×4 → cp. The oscillator's gain is negative (the varactor's
   capacitance rises with vtune), so pfd.up (reference early, divided clock late) drives cp.dn,
-  which sinks Icp and lowers vtune, and pfd.dn drives cp.up (design review R5).
+  which sinks Icp and lowers vtune, and pfd.dn drives cp.up (design review R5). These four shifters
+  drive the pump's switch gates (0.12 pF on cp.dn and cp.dnb, 0.58 pF on cp.up and cp.upb at icp =
+  804 µA): their last stages are sized for it (lvlshift k3, k4 = 2, 5 and 4, 20).
+- hold (from the logic) → pfd.hold and lpf.hold: the detector held in reset, the filter at a
+  buffered vmid.
 - cp.out → lpf.in; lpf.vtune → osc_core.vtune and the window comparators.
 - peak_det vpk, vth → comparator amp_ok (inp = vpk, inn = vth).
 - vt_lo: comparator with inp = vlo, inn = vtune (1 when vtune is below 0.3 V); vt_hi: inp = vtune,
@@ -62,6 +66,18 @@ diode-connected unit device.
   receiver (second review, case 2). The regulators' references need about 50 µs after vdd rises
   before their first pgood (the regulator's notes): the sequencer holds en low that long after
   power-up, or its 1.5 µs pgood timeout would fire.
+- hold falls from a flip-flop on ref_dig's rising edge, while ref is high, so the detector's
+  reference side has the low half to precharge (it misses a rising edge that comes less than about
+  0.5 ns after hold falls: unit_pfd).
+- A change of band settles in about 100 ns (a bank bit switching in: its switch biases move
+  through 46 kΩ; the edge-path notes): the logic's settle before a count sets how much of that
+  transient its 640 ns count sees.
+- wide's threshold is 0.87-1.17 ns over the corners: the logic and the model take a phase error
+  under 0.86 ns as wide = 0 and over 1.18 ns as wide = 1 at every corner (the bisection's 13 ps
+  included), and nothing in between;
+  a "locked" test case at ±0.9 ns sets wide at ff_cold. The logic samples wide_out on ref_dig's
+  falling edge; for phase errors from -3 to +3 ns wide_out changes at least 1.5 ns from that edge at
+  every corner (unit_pfd_wide, row f9_wide_margin).
 - The spur bench holds both window comparators on vtune, clocked from ref_dig, besides the
   detector, pump and filter (second review, case 3).
 
@@ -73,10 +89,10 @@ diode-connected unit device.
 | osc_core | coil, tank_buf, peak_det | band code up = frequency up; 2.93–3.47 GHz over the bands at tt; each band ≥ 100 MHz over vtune 0.4–1.4 V; excess gain ≥ 3 at code 15 at every corner |
 | ldo | | vout = 1.40 V (subcircuit parameter); ldo_osc about 4 mA, ldo_clk up to 10 mA with switching loads; ≥ 0.25 V across the pass device at vdd = 1.695 V; en = 0: vout falls to 0, pgood = 0 |
 | ref_rx | ref pin | works on vclk and on vdd; duty cycle kept; delay insensitive to its rail's level |
-| pfd | ref_rx, last div_tspc2 | rising-edge detector; reset pulse ≈ 150 ps; wide latched and cleared at each reference edge |
-| lvlshift | pfd, div_tspc2 | 0/vclk in, 0/vdd out; passes 150 ps pulses and 400 MHz; equal delay for up and dn paths |
+| pfd | ref_rx, last div_tspc2, hold | rising-edge detector; reset pulse ≈ 150 ps (133-276 ps over the corners); hold = 1 holds it in reset (up = dn = 0), and after hold falls each side fires on its next rising edge that comes at least 0.5 ns later; wide rewritten at each of the detector's resets, 0.29-0.44 ns after the later input edge, and held until the next; its threshold is 0.87-1.17 ns of phase error over the corners (doc/notes/edges.md) |
+| lvlshift | pfd, div_tspc2 | 0/vclk in, 0/vdd out; passes 150 ps pulses and 400 MHz; equal delay for up and dn paths; parameters k3, k4 size its last two stages for the load (1, 1 for 10 fF) |
 | cp | lvlshift | up = 1 sources Icp into out, dn = 1 sinks it; Icp set by the subcircuit parameter icp (the loop derivation in blocks/lpf.spice sets it at the top level); mismatch ≤ 2% over out = 0.4–1.4 V |
-| lpf | cp, osc_core | R1 C1 C2 R3 C3 derived from the measured gain and the vtune node's own capacitance (the varactors put 1.0–1.5 pF there); hold = 1 ties in and vtune to vmid; vmid 0.9, vlo 0.3, vhi 1.5 V from vdd |
+| lpf | cp, osc_core | R1 C1 C2 R3 C3 derived from the measured gain and the vtune node's own capacitance (blocks/lpf.spice); hold = 1 ties C1, in and vtune to a buffered copy of vmid (within 3 mV; C1 from 0 V settles within 0.6-1.5 µs over the corners, unit_lpf_hold); the buffer draws 0.36-0.67 mW while hold = 1 and nothing otherwise; vmid = vdd/2, vlo = vdd/6, vhi = 5 vdd/6 |
 | tank_buf | tank | ≤ 40 fF on each tank node |
 | div_cml2 | tank_buf | divides 2.6–4.0 GHz at every corner |
 | cml2cmos | CML | 0/vclk, duty 50 ± 5% at 1.6 and 3.2 GHz |

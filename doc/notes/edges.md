@@ -4,13 +4,14 @@ Designer's notes for the reference receiver, the phase-frequency detector and th
 (pinclock: architecture, section Blocks; pinclock: block interfaces). Every figure below was
 printed by a unit bench run through signoff at the named corner:
 
-    signoff sim build/edges.toml unit_ref_rx  --corner CORNER    (benches/unit/ref_rx.sp)
-    signoff sim build/edges.toml unit_pfd     --corner CORNER    (benches/unit/pfd.sp)
-    signoff sim build/edges.toml unit_lvlshift --corner CORNER   (benches/unit/lvlshift.sp)
+    signoff sim build/dev.toml unit_ref_rx   --corner CORNER   (benches/unit/ref_rx.sp)
+    signoff sim build/dev.toml unit_pfd      --corner CORNER   (benches/unit/pfd.sp)
+    signoff sim build/dev.toml unit_lvlshift --corner CORNER   (benches/unit/lvlshift.sp)
+    signoff sim build/dev.toml unit_pfd_wide --corner CORNER   (benches/unit/pfd_wide.sp)
 
-`build/edges.toml` (not committed) includes `signoff/pinclock.limits.toml`, lists the cells
-`ref_rx`, `pfd`, `lvlshift` with `schematic = "blocks/{cell}.spice"`, and names the three benches
-above; the same three `[[bench]]` entries can go into `signoff/pinclock.toml` unchanged. vclk is an
+`build/dev.toml` (not committed) includes `signoff/pinclock.limits.toml`, lists every cell with
+`schematic = "blocks/{cell}.spice"`, and names the benches, as `signoff/pinclock.toml` does; the
+tables below were run on the cells of this commit's parent tree (hold port, four-stage shifter). vclk is an
 ideal 1.40 V source (and 1.36 V where a figure says so), vdd is the corner's: tt 1.80 V 27 °C,
 ss_hot 1.71 V 125 °C, ss_cold 1.71 V -40 °C, ff_cold 1.89 V -40 °C. Schematics only: no layout,
 no mismatch samples, no extraction.
@@ -20,12 +21,13 @@ no mismatch samples, no extraction.
 | Cell | Ports | Instances (limit) | Power, tt |
 |---|---|---|---|
 | ref_rx | vclk vss in out | 6 (8) | 17 µW on vclk, 40 µW as ref_dig on vdd (50 fF load) |
-| pfd | vclk vss ref div up upb dn dnb wide | 48 (50) | 21 µW at zero phase error |
-| lvlshift | vclk vdd vss in out | 4 (8) | 6.0 µW at 100 MHz into 10 fF |
+| pfd | vclk vss ref div up upb dn dnb wide hold | 51 | 21 µW at zero phase error |
+| lvlshift | vclk vdd vss in out (k3, k4) | 8 | 10.4 µW at 100 MHz into 10 fF (k3 = k4 = 1) |
 
-All three draw far less than the brief's "about 0.3 mW" (ref_rx, pfd) and 0.03 mW (lvlshift):
-with two receivers, the detector and six shifters the edge path takes about 0.11 mW of the 0.8 mW
-that pinclock: architecture, section Budgets, allocates to it.
+The receivers and the detector draw far less than the brief's "about 0.3 mW"; the four shifters
+that drive the pump's switch gates (0.17 and 0.80 pF at icp = 1125 µA) draw most of the edge path's
+power now: the gates alone take 2 x (0.17 + 0.80) pF x 1.8 V² x 100 MHz = 0.63 mW (estimate; the
+loop bench's power_mw holds it).
 
 ## ref_rx
 
@@ -37,9 +39,13 @@ Same polarity as the pin. The coupling time constant is 50 ns: after power-up, o
 starts, g needs about 250 ns to centre (edges are passed before that, the swing being ±0.9 V).
 Without a pin signal g sits at the threshold and the cell draws its idle current (table).
 
-Bench: pin 100 MHz, 0/vdd, 100 ps edges (0 to 100%), held at the corner's vdd while the rails are
-moved; rx on vclk into 10 fF; dig (the second instance, vclk port on vdd) into 50 fF. Delays from
-the pin at vdd/2 to out at half its rail; the last two periods of 200 ns.
+Bench: a 100 MHz source, 0/vdd, 100 ps edges (0 to 100%), through 50 Ω into the pin (design
+review F8), held at the corner's vdd while the rails are moved; rx on vclk into 10 fF; dig (the
+second instance, vclk port on vdd) into 50 fF. Delays from the pin itself at vdd/2 to out at half
+its rail; the last two periods of 200 ns. With the 50 Ω source every figure is within 0.3 ps and
+0.1 µW of the first cut's ideal pin. On the whole deck (benches/loop.sp) the detector's receiver,
+loaded by the detector's input alone, takes 44-48 ps from the pin at vdd/2 to refc at vclk/2
+(ref_rx_delay_ps of the loop bench; tt, ss_hot, ff_cold).
 
 | Figure (unit_ref_rx) | tt | ss_hot | ss_cold | ff_cold |
 |---|---|---|---|---|
@@ -72,7 +78,10 @@ holds until the next reset; it changes 0.29-0.44 ns after the later of the two i
 
 Bench: ref and div 0/vclk with 40 ps edges, each output into a lvlshift and 10 fF; phase error
 ph = div's delay after ref; third cycle of 26 ns measured. "net" = up width - dn width; "reset" =
-the shorter of the two (the overlap).
+the shorter of the two (the overlap). The table is the first cut's two-stage shifter; the run with
+the hold devices and the four-stage shifter gives reset pulses and static offsets within 1.2 ps of
+it at every corner (tt: 183.9 ps, -1.19 ps), and wide's thresholds in the row below, which it
+re-measured (the first cut's were 0.98-1.17 ns).
 
 | Figure (unit_pfd, vclk 1.40 V) | tt | ss_hot | ss_cold | ff_cold |
 |---|---|---|---|---|
@@ -93,7 +102,7 @@ the shorter of the two (the overlap).
 | dnb falls - dn rises, dnb rises - dn falls, ps | -3.8, -0.3 | 9.5, -9.4 | -16.1, 21.1 | -9.1, 5.6 |
 | wide at ph = -1.1, -0.9, +0.9, +1.1 ns | 1, 0, 0, 1 | 0, 0, 0, 0 | 0, 0, 0, 0 | 1, 1, 1, 1 |
 | wide at the same phases, vclk 1.36 V | 1, 0, 0, 1 | 0, 0, 0, 0 | 0, 0, 0, 0 | 1, 1, 0, 1 |
-| wide's threshold, dn side / up side, ns (bisection, 13 ps) | 0.981 / 1.006 | 1.156 / 1.169 | 1.119 / 1.144 | 0.869 / 0.894 |
+| wide's threshold, dn side / up side, ns (bisection, 13 ps) | 1.044 / 1.056 | 1.094 / 1.119 | 1.119 / 1.144 | 0.869 / 0.881 |
 | wide turns 0 -> 1 / 1 -> 0 after the later input edge, ps | 337 / 334 | 394 / 385 | 442 / 431 | 289 / 286 |
 | power at ph = 0, µW (1.40 / 1.36 V) | 21.3 / 20.1 | 21.4 / 20.2 | 20.2 / 19.2 | 21.1 / 20.0 |
 
@@ -102,33 +111,87 @@ near zero the small-signal gain is about 1.05 (net 52.5 ps at 50 ps), from 0.1 n
 The delays are common to up and dn within 4-9 ps and 6-10 ps/V, so in the net charge only the
 difference counts. The reset pulse is "about 150 ps" at tt and ff_cold, 207-243 ps at ss_cold.
 
+### hold (design review F11)
+
+hold (0/vdd, the logic's) holds the detector in reset: one PMOS with its gate on hold cuts both
+precharge paths (hold at vdd is above vclk, so it is fully off) and one 0.5 µm NMOS a side holds x
+low, so qb stays high, up = dn = 0 and rst = 0. When hold falls, each side precharges while its input
+is low (about 0.4 ns through three series PMOS) and fires on its next rising edge. Three devices
+added (51 in all). unit_pfd, the divided clock 0.5 ns late, hold high until 11 ns:
+
+| Figure (unit_pfd) | tt | ss_hot | ss_cold | ff_cold |
+|---|---|---|---|---|
+| largest of up and dn while held, mV | 0.64 | 0.85 | 0.60 | 0.50 |
+| net width of the first cycle after hold falls, ps (ideal 500) | 505.3 | 507.7 | 476.3 | 504.4 |
+
+The first cycle after hold is 24 ps short at ss_cold. A rising edge less than about 0.5 ns after
+hold falls is missed (failure 15 of the loop's list in "pinclock: design failures"): hold comes from a
+flip-flop on ref_dig's rising edge, so it falls while ref is high.
+
+### wide against the edge that samples it (design review F9; second review, case 4)
+
+The logic samples wide_out on ref_dig's falling edge. unit_pfd_wide runs the reference pin (through
+50 Ω) into both receivers, ref_rx on vclk for the detector and ref_rx on vdd for ref_dig (50 fF), the
+detector with its divided clock e late for two cycles between cycles on time, and wide through its
+shifter into 10 fF; for e from -3 to +3 ns (0.5 ns steps) it prints the time from every change of
+wide_out to the nearest falling edge of ref_dig, either side (row f9_wide_margin, at least 200 ps):
+
+| Figure (unit_pfd_wide) | tt | ss_hot | ss_cold | ff_cold |
+|---|---|---|---|---|
+| least margin over e = -3..+3 ns, ps (at e = +3 ns) | 1691.6 | 1516.1 | 1579.4 | 1641.2 |
+| margin for e = -3..-1.5 ns (wide changes after the reference edge), ps | 4597 | | | |
+| CPU, s (a machine with four other benches) | 89 | 95 | 89 | 86 |
+
+For a late divided clock wide changes e plus 0.3-0.45 ns after the reference edge, and ref_dig falls
+about 5.1 ns after it, so the margin falls by 1 ps per ps of e: it vanishes for e near +4.7 ns, where
+wide has long been 1 (a change there can be read a cycle late, which the lock detector's 4-of-16 rule
+tolerates). For an early divided clock wide changes 0.3-0.45 ns after the reference edge, 4.6 ns
+before the falling edge. What the logic and the model must assume about wide's threshold: below
+0.85 ns of phase error wide = 0 at every corner, above 1.16 ns wide = 1, in between the corner
+decides (table above: 0.869-1.144 ns, with the bisection's 13 ps); a test of a locked loop at
+±0.9 ns sets wide at ff_cold, one at ±1.1 ns clears it at ss_hot and ss_cold.
+
 ## lvlshift
 
-Topology: two inverters on vdd. The first has a pfet_01v8_hvt pull-up: vdd - vclk is at most
+Topology: four inverters on vdd. The first has a pfet_01v8_hvt pull-up: vdd - vclk is at most
 0.53 V (1.89 - 1.36), below its threshold at every corner (leakage 5 nA/µm at ff_cold, against
 0.6 µA/µm for pfet_01v8), so a 0/vclk input switches it fully without a cross-coupled latch. The
-rising and falling paths are the same two gates, pulses keep their width, and out is a defined 0
-while vclk is off. The vclk port feeds no device.
+rising and falling paths are the same gates, pulses keep their width, and out is a defined 0 while
+vclk is off. The vclk port feeds no device. Stages 3 and 4 are k3 and k4 units of stage 2, sized for
+the load: 1 and 1 for the divide-by-8 tap and wide (10 fF), 2 and 7 for the pump's down switches
+(0.17 pF), 5 and 28 for its up switches (0.80 pF) at icp = 1125 µA. The first cut's two stages,
+sized for 10 fF, took the pump's 150 ps reset pulse to no more than 1 V at the switch gates: a dead
+zone of ±75 ps around lock (unit_pfd_cp_offset; "pinclock: design failures", the loop, item 16).
 
-Bench: input 0/vclk with 30 ps edges, out into 10 fF; a 150 ps high pulse (up and dn during
-reset), a 150 ps low pulse (upb, dnb), edges, 400 MHz (the ÷8 tap) and 100 MHz (power). Delays from
-in at vclk/2 to out at vdd/2.
+Bench (k3 = k4 = 1): input 0/vclk with 30 ps edges, out into 10 fF; a 150 ps high pulse (up and dn
+during reset), a 150 ps low pulse (upb, dnb), edges, 400 MHz (the ÷8 tap) and 100 MHz (power).
+Delays from in at vclk/2 to out at vdd/2.
 
 | Figure (unit_lvlshift) | tt | ss_hot | ss_cold | ff_cold |
 |---|---|---|---|---|
-| delay rise / fall, ps (vclk 1.40) | 76.7 / 70.8 | 92.3 / 88.7 | 91.1 / 91.9 | 64.4 / 59.8 |
-| delay rise / fall, ps (vclk 1.36) | 79.9 / 70.5 | 96.2 / 88.4 | 95.2 / 91.7 | 66.8 / 59.5 |
-| out width for a 150 ps high pulse, ps (1.40 / 1.36) | 143.6 / 140.0 | 144.1 / 139.4 | 148.5 / 143.7 | 145.3 / 142.6 |
-| out width for a 150 ps low pulse, ps (1.40 / 1.36) | 155.9 / 159.4 | 153.0 / 157.2 | 148.7 / 152.9 | 154.6 / 157.3 |
-| 400 MHz: out high time, ps (1250 in) / swing, V | 1244 / 1.95 | 1246 / 1.86 | 1251 / 1.89 | 1245 / 2.03 |
-| sensitivity of the mean delay to vdd (±30 mV), ps/V | -43.6 | -54.2 | -91.1 | -34.7 |
-| sensitivity to vclk (1.36-1.44 V), ps/V | -33.8 | -41.7 | -43.8 | -24.8 |
-| power at 100 MHz into 10 fF, µW | 6.0 | 5.5 | 5.3 | 6.5 |
+| delay rise / fall, ps (vclk 1.40) | 119.4 / 113.2 | 147.1 / 143.3 | 143.9 / 144.3 | 98.8 / 93.8 |
+| delay rise / fall, ps (vclk 1.36) | 122.6 / 112.9 | 150.9 / 142.9 | 147.9 / 144.1 | 101.3 / 93.5 |
+| out width for a 150 ps high pulse, ps (1.40 / 1.36) | 143.7 / 140.1 | 145.1 / 140.7 | 149.9 / 145.4 | 144.9 / 142.2 |
+| out width for a 150 ps low pulse, ps (1.40 / 1.36) | 156.2 / 159.7 | 153.5 / 157.7 | 149.2 / 153.5 | 155.0 / 157.8 |
+| 400 MHz: out high time, ps (1250 in) / swing, V | 1244 / 2.01 | 1246 / 1.90 | 1250 / 1.94 | 1245 / 2.10 |
+| sensitivity of the mean delay to vdd (±30 mV), ps/V | -80.3 | -103.2 | -158.3 | -60.6 |
+| sensitivity to vclk (1.36-1.44 V), ps/V | -33.6 | -41.2 | -44.0 | -24.9 |
+| power at 100 MHz into 10 fF, µW | 10.4 | 9.6 | 9.1 | 11.4 |
 
-The swing above vdd is ringing from the 30 ps input edge through the stages' gate-drain
-capacitance (about ±75 mV into the ideal 10 fF load). up and dn go through equal cells, so their
-delays match by construction; the rise-fall difference (up to 9.5 ps) shortens a high pulse and
-lengthens a low one by the same amount, which moves up against upb at the pump by that much.
+Two more stages than the first cut: 43-56 ps more delay and about twice the sensitivity to vdd.
+up and dn go through equal cells, so their delays match; what is left at the pump is the difference
+between the up and down switches' drive (unit_pfd_cp_offset, in the pump's notes). The wide and
+divide-by-8 paths see the delay directly: the F9 margin above includes it.
+
+### The divided clock's count on the deck
+
+The calibration counts div8_out on the whole deck (benches/pllbench/calibrate.py). Two things set how:
+- a change of band settles in about 100 ns: the bank's switch biases move through 46 kΩ, and a bit
+  switching in (its midpoints falling from vdd) goes on settling after the bit switching out; band
+  8 to 4 at tt read 3.35 GHz 20 ns after the change and 3.107 GHz after 100 ns (build/dev run, tt,
+  the first cut's core). So each count of the calibration runs from rest at its codes.
+- div8_out's rising edges alternate by about 12 ps with the next divider's state (its input load
+  changes with it), so a count times an even number of periods (4).
 
 ## Design failures
 
@@ -136,23 +199,21 @@ In "pinclock: design failures", section "Reference receiver, detector, level shi
 
 ## Open problems
 
-- wide's 1 ns holds only at tt. Its threshold is 0.87-0.89 ns at ff_cold and 1.12-1.17 ns at the
+- wide's 1 ns holds only at tt. Its threshold is 0.87-0.88 ns at ff_cold and 1.09-1.14 ns at the
   ss corners, so the decision at 0.9 ns is wrong at ff_cold (wide = 1) and at 1.1 ns wrong at
-  ss_hot and ss_cold (wide = 0). Cause: the timer is r·c; res_high_po moves ±14% with its sheet
-  and +0.05%/K, and nothing in the cell's ports is a time reference (no bias, no trim, no clock
-  faster than ref). A tighter window needs a trim of r from the logic, or a delay counted on the
-  ÷8 tap; either changes the ports.
+  ss_cold (wide = 0). Cause: the timer is r·c; res_high_po moves ±14% with its sheet and
+  +0.05%/K, and nothing in the cell's ports is a time reference (no bias, no trim, no clock faster
+  than ref). A tighter window needs a trim of r from the logic, or a delay counted on the ÷8 tap;
+  either changes the ports. What the logic and the model assume meanwhile is in the section above.
 - wide is sampled at each detector reset, not "latched, read and cleared at the next reference
-  edge": it changes once a cycle, 0.29-0.44 ns after the later input edge (so at least that long
-  after the reference edge), and holds for the cycle. With a dead divided clock there is no reset
-  and wide keeps its last value; the lock detector's watchdog covers that case (design review,
-  R4). The logic samples wide on ref_dig: it should take it through a two-flop synchroniser, or
-  check its hold margin at that edge against ref_rx on vclk + pfd + lvlshift (about 0.4-0.65 ns
-  from the pin, from the tables here).
+  edge": it changes once a cycle, 0.29-0.44 ns after the later input edge, and holds for the cycle.
+  With a dead divided clock there is no reset and wide keeps its last value; the lock detector's
+  watchdog covers that case (design review, R4). Against ref_dig's falling edge, where the logic
+  samples it, it keeps at least 1.5 ns for phase errors of -3 to +3 ns (section above).
 - Reset pulse at ss_cold: 207-243 ps (276 ps at 1.36 V), against "about 150 ps".
-- Not run: the cells together with ref_rx and div_tspc2 driving the pfd, and the real pump
-  switches as the shifters' load (10 fF assumed); mismatch samples; a start-up transient from
-  vclk = 0; layout.
+- Not run: mismatch samples; a start-up transient from vclk = 0; layout. The detector with both
+  receivers runs in unit_pfd_wide, and with the pump's switches as the shifters' load in
+  unit_pfd_cp_offset (the pump's notes).
 
 ## Found in files outside these cells
 
@@ -167,5 +228,6 @@ In "pinclock: design failures", section "Reference receiver, detector, level shi
   reads 1 every cycle, this cell's keeps its last value.
 - pinclock: block interfaces, section Supplies, lists lvlshift's input side on vclk; this
   lvlshift draws nothing from vclk.
-- pinclock: architecture, section Budgets: "ref_rx+pfd+shifters 0.8 mW" against about 0.11 mW
-  measured (two receivers 57 µW, detector 21 µW, six shifters 36 µW, tt).
+- pinclock: architecture, section Budgets: "ref_rx+pfd+shifters 0.8 mW": the receivers, detector
+  and the two small shifters take about 0.1 mW (two receivers 57 µW, detector 21 µW, tt); the four
+  shifters that drive the pump's switch gates add about 0.6 mW (estimate above).
