@@ -1,14 +1,15 @@
 * pinclock whole deck: pinclock_analog with its regulators, the ADC's 200 fF, the reference through 50 ohm
 * The deck that runs, for the calibration's frequency decisions (benches/pllbench/calibrate.py) and the
-* loop's step (benches/pllbench/loop.py). The script fills the @...@ fields and drives one transient,
-* paused and resumed at each decision (stop, alter, resume): it sets the band and finger sources, hold,
-* the reference's phase and the preset between pauses.
+* loop's step (benches/pllbench/loop.py). The script fills the @...@ fields and drives the transients:
+* each count from rest at its band and finger codes, and the loop's run paused and resumed (stop,
+* alter, resume) where it moves the reference's phase, the preset and hold.
 * The start (design review F1): the whole deck's own operating point fails at the process corners,
 * because the dividers and the detector are dynamic logic with floating nodes. The script first takes
 * the operating point of the deck with those cells (pfd, div_tspc2, comparator) as their behavioural
 * stand-ins, the DC part alone, and writes every node of it here as .ic (@START@); the deck's own
-* operating point is then taken with those nodes held, so only the dynamic cells' inner nodes are
-* solved, and the transient starts from it (no uic: every inner device node is consistent).
+* operating point is then taken with those nodes held, so only the dynamic cells' inner nodes and the
+* oscillator core's (which the band and finger codes set) are solved, and each transient starts from
+* it (no uic: the models' inner nodes are consistent). The transistor runs use KLU (@SOLVER@).
 .include @HEADER@
 .include @NETLIST@
 .include @ROOT@/blocks/pinclock_analog.spice

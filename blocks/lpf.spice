@@ -53,8 +53,8 @@ xhi2 holdb hold vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15
 *   (nfet_01v8 w=2 l=1): (1.80 - 0.75 V)/51.8 k = 20 uA at tt, 14-28 uA over the corners
 xbr hold nb vss sky130_fd_pr__res_high_po w=0.35 l=51
 xbd nb nb vss vss sky130_fd_pr__nfet_01v8 w=2 l=1
-* tail: 16 units, 320 uA at tt: the buffer's slew into C1 (254 pF x 0.9 V / 320 uA = 0.7 us)
-xbt bt nb vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 m=16
+* tail: 24 units, 480 uA at tt: the buffer's slew into C1 (254 pF x 0.9 V / 480 uA = 0.48 us)
+xbt bt nb vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 m=24
 * pair, lvt 40/1 um: near weak inversion, so the whole tail through one side (slewing) still
 *   leaves the tail node above the tail's saturation; the + input vmid, the - input vmb (unity gain)
 xbp1 ba vmid bt vss sky130_fd_pr__nfet_01v8_lvt w=10 l=1 m=4

@@ -37,9 +37,10 @@ codes (amp_deck_mv, amp_bench_mv, amp_diff_mv are printed).
 
 The calibrated vtune is where the final codes give 3.2 GHz on the deck: from rest, with hold released
 and an ideal preset holding vtune, the pump's output and C1 at a trial voltage (the preset takes the
-pump's charge), counted as above; the secant through the count at vmid and one such trial
-(calibrated_vtune). The preset is also the loop bench's start (benches/pllbench/loop.py), which goes on
-with the same deck (keep=True).
+pump's charge), counted as above: two trials, the second from the secant through the first and
+the count at vmid, and vtune_cal from the secant through the two trials (calibrated_vtune). The
+preset is also the loop bench's start (benches/pllbench/loop.py), which goes on with the same deck
+(keep=True).
 
 Calibration holds: band, finger, fail_amp, no_margin, fail_band; points, every count as (band, finger,
 vtune, count, frequency in Hz, vpk - vth in V); trims, every trim run as (band, code, cleared,
@@ -328,27 +329,33 @@ def trim(osc, cal, band):
 
 def calibrated_vtune(deck, cal):
     """The vtune at which the final codes give 3.2 GHz on the deck: from rest, with hold released and the
-    preset holding vtune at a trial voltage; the secant through the search's count at the held vtune
-    and that trial. Leaves the deck at the trial."""
+    preset holding vtune at a trial voltage. The first trial comes from the search's count at the held
+    vtune and the plan's gain (about -150 MHz/V, at least 50 mV away), the second from the secant
+    through those two; vtune_cal and kvco_cal come from the secant through the two trials alone, both
+    taken with hold released. Leaves the deck at the second trial."""
     held = [p for p in cal.points if (p[0], p[1]) == (cal.band, cal.finger)][-1]
-    points = [(held[2], held[4])]
-    # the first trial: the plan's gain, about -150 MHz/V, from the held point (at least 50 mV away)
     step = (held[4] - TARGET_HZ) / 150e6
     trial = held[2] + (step if abs(step) > 0.05 else 0.05)
-    for _ in range(1):
+    points = [(held[2], held[4])]
+    for _ in range(2):
         trial = float(np.clip(trial, 0.4, 1.4))
         deck.start(cal.band, cal.finger, hold=0, preset=1, vpre=trial)
         _, f = deck.count(SETTLE)
         points.append((trial, f))
-        (v1, f1), (v2, f2) = sorted(points[-2:])
+        (v1, f1), (v2, f2) = points[-2:]
+        if abs(v2 - v1) < 1e-4:
+            raise SimulationFailed(f"the two trials of the calibrated vtune coincide at {v1:.4f} V")
         slope = (f2 - f1) / (v2 - v1)
         if not slope < 0:
             raise SimulationFailed(f"the deck's gain between {v1:.3f} and {v2:.3f} V is {slope / 1e6:.1f} MHz/V, "
                                    "not of the design's sign")
-        trial = points[-1][0] + (TARGET_HZ - points[-1][1]) / slope
+        trial = v2 + (TARGET_HZ - f2) / slope
+        # the second trial at least 20 mV from the first, so that the secant is a slope
+        if len(points) == 2 and abs(trial - v2) < 0.02:
+            trial = v2 + (0.02 if trial >= v2 else -0.02)
     cal.kvco_cal = slope
     cal.vtune_cal = float(trial)
-    cal.preset_points = points
+    cal.preset_points = points[1:]
     return cal.vtune_cal
 
 

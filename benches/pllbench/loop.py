@@ -16,7 +16,9 @@ preset takes the pump's charge. The bench then
 Lock is judged as the specification defines it on transistors (the divided clock's edge within 1 ns of
 the reference pin's edge over the last half, its mean frequency within 0.1% of 100 MHz); the peak phase
 error and the settling are taken at the detector, against the settled error (the mean of the last five
-cycles), as the model's phase error is.
+cycles), as the model's phase error is and as the model's step function takes them. The same against
+the error in lock before the step is printed beside them (peak_from_lock_ps, settling_from_lock_ns):
+the last five cycles still carry the slow tail of the filter's zero.
 """
 
 import numpy as np
@@ -201,6 +203,17 @@ def judge(t, pin_v, refc_v, div_v, vtune, idd, vdd, vclk, lock_start, step_edge,
         settle = edges[outside[-1] + 1] - step_edge
     else:
         settle = float("nan")
+    # the same against the error in lock before the step (a type-II loop returns to it; the last five
+    # cycles still carry the tail of the filter's zero, R1 C1 = 0.39 us)
+    in_lock = before.mean()
+    error_lock = at_det[after] - in_lock
+    outside_lock = np.nonzero(abs(error_lock) > 0.2 * STEP_S)[0]
+    if not len(outside_lock):
+        settle_lock = 0.0
+    elif outside_lock[-1] + 1 < len(edges):
+        settle_lock = edges[outside_lock[-1] + 1] - step_edge
+    else:
+        settle_lock = float("nan")
     window = t >= middle
     power = -vdd * np.trapezoid(idd[window], t[window]) / (t[window][-1] - t[window][0])
     print(f"loop_closed_ns = {lock_start * 1e9:.2f}")
@@ -215,6 +228,10 @@ def judge(t, pin_v, refc_v, div_v, vtune, idd, vdd, vclk, lock_start, step_edge,
     print(f"peak_phase_error_ps = {peak * 1e12:.1f}")
     print(f"settling_ns = {settle * 1e9:.1f}")
     print(f"worst_edge_last_half_ps = {abs(at_pin[half]).max() * 1e12:.1f}")
+    print(f"phase_error_in_lock_ps = {in_lock * 1e12:.1f}")
+    print(f"peak_from_lock_ps = {abs(error_lock).max() * 1e12:.1f}")
+    print(f"settling_from_lock_ns = {settle_lock * 1e9:.1f}")
+    print("phase_errors_ps: " + " ".join(f"{e * 1e12:.0f}" for e in at_det))
     print(f"vtune_end_v = {vtune[-1]:.4f}")
     compared = model_step(vdd, cal, STEP_S)
     if compared is None:

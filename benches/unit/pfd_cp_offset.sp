@@ -24,7 +24,9 @@
 
 vvdd vdd 0 dc {vdd}
 vvclk vclk 0 dc 1.40
-vhold hold 0 dc 0
+* hold until 2 ns: the operating point and the first ns in the detector's reset, so the pump starts
+* with both currents in its dummy branch (a dynamic detector's own operating point is arbitrary)
+vhold hold 0 pwl(0 {vdd} 2n {vdd} 2.04n 0)
 vref ref 0 pulse(0 1.40 3n 40p 40p 4.96n 10n)
 vdiv div 0 pulse(0 1.40 3.00013n 40p 40p 4.96n 10n)
 xpfd vclk 0 ref div up upb dn dnb wide hold pfd

@@ -82,7 +82,8 @@ benches, which is not committed; the benches are in benches/unit/.
    Cause: the hold's transmission gates of regular devices at mid-rail: at ss_cold the PMOS is off
    (|Vt| about 1.0 V against 0.85 V) and the NMOS has 80 mV of overdrive, several kohm in series with
    144 pF. Fix: low-threshold gates (their terminals sit near 0.9 V with the gate at the far rail
-   when open, so they leak no more); 0.6-1.5 us over the corners (unit_lpf_hold).
+   when open, so they leak no more): 0.6-1.5 us over the corners with the first cut's 144 pF, and
+   0.85-2.09 us with the re-derived 254 pF and a 24-unit tail (unit_lpf_hold).
 13. **Band decisions in one running transient read the wrong band.** The first calibration switched
    bands inside one transient with 20 ns of settling: the second search counted band 4 at 3.31 GHz,
    above band 8, and ended in band 4 (tt). Cause: the bank's switch biases move through 46 kohm; a
@@ -99,6 +100,24 @@ benches, which is not committed; the benches are in benches/unit/.
    precharges through three series PMOS once hold falls, about 0.4 ns. Fix: none in the cell. hold
    comes from a flip-flop clocked by ref_dig's rising edge, so it falls while ref is high and x
    precharges in the low half that follows; the bench now releases hold 2 ns before the edge.
+16. **A dead zone of +-75 ps at the pump (static offset, design review F5).** With the detector, its
+   shifters and the pump together (unit_pfd_cp_offset, tt), the net charge stayed under 1 fC for
+   phase errors from -50 to +50 ps and reached 12 fC at -100 ps; the reset pulse took the pump's
+   switch gates only to 0.95 V (cp_upb) and 1.08 V (cp_dn) instead of 0 and 1.8 V. Cause: the level
+   shifters were sized for 10 fF (the first cut's assumption, in the edge-path notes' list of what
+   was not run), and the pump's switch gates at icp = 804 uA are 0.58 pF (up) and 0.12 pF (down):
+   a 150 ps pulse died in the shifters' slow edges. In the whole loop the divided clock wandered
+   inside that zone, which was most of the first cut's static offset at the pins. Fix: the shifter
+   has two more stages, sized by parameters for its load (blocks/lvlshift.spice); the switch gates
+   now swing rail to rail and the charge is linear through zero, with its zero at +8 to +33 ps
+   over the corners at 0.9 V (the pump's notes).
+17. **The offset bench's first corners read a pump that had not started.** At ss_cold the first
+   run of unit_pfd_cp_offset gave -1.2 pC a cycle and an offset of -279 ps. Cause: the dynamic
+   detector's own operating point was arbitrary (dnb low, so the pump's sink node floated at 0 V);
+   the first reset pulse shared that node's charge with the dummy branch, which fell 0.6 V and
+   recovered at about 10 mV/ns (ss_cold), slower than the bench's three cycles. Fix (bench): hold
+   high for the first 2 ns, so the detector starts in reset and the pump with both currents in its
+   dummy branch. The pump's slow recovery from such a kick stays an open problem (the pump's notes).
 
 ## The oscillator: osc_core, peak_det
 

@@ -92,7 +92,7 @@ diode-connected unit device.
 | pfd | ref_rx, last div_tspc2, hold | rising-edge detector; reset pulse ≈ 150 ps (133-276 ps over the corners); hold = 1 holds it in reset (up = dn = 0), and after hold falls each side fires on its next rising edge that comes at least 0.5 ns later; wide rewritten at each of the detector's resets, 0.29-0.44 ns after the later input edge, and held until the next; its threshold is 0.87-1.17 ns of phase error over the corners (doc/notes/edges.md) |
 | lvlshift | pfd, div_tspc2 | 0/vclk in, 0/vdd out; passes 150 ps pulses and 400 MHz; equal delay for up and dn paths; parameters k3, k4 size its last two stages for the load (1, 1 for 10 fF) |
 | cp | lvlshift | up = 1 sources Icp into out, dn = 1 sinks it; Icp set by the subcircuit parameter icp (the loop derivation in blocks/lpf.spice sets it at the top level); mismatch ≤ 2% over out = 0.4–1.4 V |
-| lpf | cp, osc_core | R1 C1 C2 R3 C3 derived from the measured gain and the vtune node's own capacitance (blocks/lpf.spice); hold = 1 ties C1, in and vtune to a buffered copy of vmid (within 3 mV; C1 from 0 V settles within 0.6-1.5 µs over the corners, unit_lpf_hold); the buffer draws 0.36-0.67 mW while hold = 1 and nothing otherwise; vmid = vdd/2, vlo = vdd/6, vhi = 5 vdd/6 |
+| lpf | cp, osc_core | R1 C1 C2 R3 C3 derived from the measured gain and the vtune node's own capacitance (blocks/lpf.spice); hold = 1 ties C1, in and vtune to a buffered copy of vmid (within 4.2 mV; C1 from 0 V settles within 0.85-2.09 µs over the corners, unit_lpf_hold); the buffer draws 0.50-0.96 mW while hold = 1 and nothing otherwise; vmid = vdd/2, vlo = vdd/6, vhi = 5 vdd/6 |
 | tank_buf | tank | ≤ 40 fF on each tank node |
 | div_cml2 | tank_buf | divides 2.6–4.0 GHz at every corner |
 | cml2cmos | CML | 0/vclk, duty 50 ± 5% at 1.6 and 3.2 GHz |
