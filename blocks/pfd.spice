@@ -3,9 +3,10 @@
 * ports: vclk vss ref div up upb dn dnb wide hold
 * Each input sets its output through a dynamic true-single-phase stage: x precharges while the
 * input is low; the rising input pulls qb low through x (up = 1); rst (up and dn both set)
-* discharges x, which pulls qb high again. The loop qb -> rst -> x -> qb is three gates; it sets
-* the overlap of up and dn (the reset pulse, 149-183 ps at tt, 1.40 V), past the pump's switching
-* time, so there is no dead zone. up = not qb through an inverter, upb = qb through an always-on
+* discharges x, which pulls qb high again. The loop qb -> rst -> (two inverters) -> x -> qb sets
+* the overlap of up and dn (the reset pulse, 248-279 ps at tt, 1.40 V), long enough for the pump's
+* switch drivers to carry it whole at every corner, so there is no dead zone (the first cut's three
+* gates, 149-183 ps, left the pump's up switches half on at ss_hot: the pump's notes). up = not qb through an inverter, upb = qb through an always-on
 * transmission gate of about the same delay, so that up and upb cross together (dn, dnb alike).
 * wide: o = up or dn charges c through r; while rst is high (o is about to end) a clocked
 * inverter samples c against a threshold into a held node. c passes the threshold when o has
@@ -31,7 +32,7 @@ xn0d xd hold vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 nf=1 m=1
 xp1u nu ref hv vclk sky130_fd_pr__pfet_01v8 w=0.5 l=0.15 nf=1 m=1
 xp2u xu rst nu vclk sky130_fd_pr__pfet_01v8 w=0.5 l=0.15 nf=1 m=1
 * reset of x: 3 um pulls x (~12 fF) down in ~25 ps, a third of the reset loop
-xn1u xu rst vss vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 nf=1 m=1
+xn1u xu rstd vss vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 nf=1 m=1
 * qb pull-up at reset: 6 um lifts qb (~15 fF: up inverter, NOR, NAND, TG) in ~35 ps
 xp3u qbu xu vclk vclk sky130_fd_pr__pfet_01v8 w=6 l=0.15 nf=1 m=1
 * qb pull-down on the rising ref while x is high: series 2 um (ref, nearest qb) and 1.5 um
@@ -48,7 +49,7 @@ xn5u upb vclk qbu vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 m=1
 * ---- divided-clock side ----
 xp1d nd div hv vclk sky130_fd_pr__pfet_01v8 w=0.5 l=0.15 nf=1 m=1
 xp2d xd rst nd vclk sky130_fd_pr__pfet_01v8 w=0.5 l=0.15 nf=1 m=1
-xn1d xd rst vss vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 nf=1 m=1
+xn1d xd rstd vss vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 nf=1 m=1
 xp3d qbd xd vclk vclk sky130_fd_pr__pfet_01v8 w=6 l=0.15 nf=1 m=1
 xn2d qbd div n2d vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 m=1
 xn3d n2d xd vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 nf=1 m=1
@@ -63,6 +64,13 @@ xp6a p6 qbu vclk vclk sky130_fd_pr__pfet_01v8 w=6 l=0.15 nf=1 m=1
 xp6b rst qbd p6 vclk sky130_fd_pr__pfet_01v8 w=6 l=0.15 nf=1 m=1
 xn6a rst qbu vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 nf=1 m=1
 xn6b rst qbd vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 nf=1 m=1
+* the reset's delay: two inverters from rst to the x pull-downs lengthen the reset pulse by about
+* 95 ps (tt), so that the pump's switch drivers (blocks/lvlshift.spice, 0.8 pF at the end) carry the
+* whole pulse at every corner; 1/0.5 um, then 2/1 um for the two 3 um gates
+xp15 rstx rst vclk vclk sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 m=1
+xn15 rstx rst vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 nf=1 m=1
+xp16 rstd rstx vclk vclk sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 m=1
+xn16 rstd rstx vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 m=1
 * rstb = nand(up, dn): falls with rst and rises after it, so the clocked inverter of wide is
 * open for the whole of rst (an inverter on rst opened it 50 ps late); 1 um series NMOS
 xp7a rstb up vclk vclk sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 nf=1 m=1
@@ -75,12 +83,13 @@ xp8a o qbu vclk vclk sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 m=1
 xp8b o qbd vclk vclk sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 m=1
 xn8a o qbu n8 vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 m=1
 xn8b n8 qbd vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 m=1
-* timer: r = 16 kohm (15.3 um of 0.35 um poly, 0.326 um after etch, at 325 ohm/sq, plus the head)
+* timer: r = 16.8 kohm (15.95 um of 0.35 um poly, 0.326 um after etch, at 325 ohm/sq, plus the head)
 * into c = the channel of a 4 x 2 um NMOS with its gate on vclk (8 um2 x 8.4 fF/um2 = 67 fF; its
 * oxide moves 3% over the corners, a MIM capacitor 11%); the length of r is set by simulation so
-* that wide turns at 1.0 ns of phase error at tt (unit_pfd, tt); r follows res_high_po's
+* that wide turns at 1.0 ns of phase error at tt (unit_pfd, tt; o lasts that plus the reset
+* pulse); r follows res_high_po's
 * +-14% sheet and +0.05%/K, which moves that point by -12%/+14% over the corners
-xr9 o c vss sky130_fd_pr__res_high_po w=0.35 l=15.3
+xr9 o c vss sky130_fd_pr__res_high_po w=0.35 l=15.95
 xc9 c vclk c vss sky130_fd_pr__nfet_01v8 w=4 l=2 nf=1 m=1
 * threshold: NMOS 2 um : PMOS 0.42 um switches at 0.59-0.62 V at all four corners (a 1:1
 * inverter moves from 0.64 to 0.72 V); cb falls when c passes it
