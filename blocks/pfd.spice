@@ -12,7 +12,7 @@
 * inverter samples c against a threshold into a held node. c passes the threshold when o has
 * lasted longer than r and c allow, set so that wide = 1 for a phase error beyond 1 ns at tt
 * (o lasts the phase error plus the reset pulse). wide is rewritten once a reference cycle, at
-* the reset, 0.29-0.44 ns after the later input edge (unit_pfd), and holds until the next reset.
+* the reset, 0.25-0.44 ns after the later input edge (unit_pfd), and holds until the next reset.
 * hold (0/vdd, from the logic; pinclock: architecture, section Changes after the first cut): while
 * hold = 1 the detector is held in reset, so the pump stays off during the calibration's counts:
 * both x nodes are held low (qb high, up = dn = 0, rst = 0) and their precharge is cut. After hold

@@ -118,6 +118,16 @@ benches, which is not committed; the benches are in benches/unit/.
    recovered at about 10 mV/ns (ss_cold), slower than the bench's three cycles. Fix (bench): hold
    high for the first 2 ns, so the detector starts in reset and the pump with both currents in its
    dummy branch. The pump's slow recovery from such a kick stays an open problem (the pump's notes).
+18. **Near lock the pump's gain was three times Icp at ss_hot.** With the tapered shifters
+   (item 16) the charge against phase error was linear at tt, ss_cold and ff_cold, but at ss_hot
+   its slope over +-30 ps was 2.9-3.6 mA (Icp about 0.95 mA there) and the up switches' gate fell
+   only to 0.09-0.51 V in the reset pulse (unit_pfd_cp_offset). Cause: the reset pulse (161-200 ps
+   at ss_hot) was shorter than the four-stage driver chain needs to bring 0.8 pF to a rail at
+   125 C; a partly switched pulse makes the charge's slope steep where the pulses just get
+   through. Larger last stages made it worse (7 and 40 units: the gate stayed above 1.29 V), as the
+   second stage then drives more. Fix (pfd): two inverters in the reset path, 248-279 ps of reset
+   pulse at tt; the gates swing rail to rail at every corner and the slope at 0.9 V is 0.85-1.10 mA,
+   close to Icp; wide's timer 4% longer to keep its threshold near 1 ns at tt.
 
 ## The oscillator: osc_core, peak_det
 

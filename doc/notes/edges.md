@@ -21,7 +21,7 @@ no mismatch samples, no extraction.
 | Cell | Ports | Instances (limit) | Power, tt |
 |---|---|---|---|
 | ref_rx | vclk vss in out | 6 (8) | 17 µW on vclk, 40 µW as ref_dig on vdd (50 fF load) |
-| pfd | vclk vss ref div up upb dn dnb wide hold | 51 | 21 µW at zero phase error |
+| pfd | vclk vss ref div up upb dn dnb wide hold | 55 | 25 µW at zero phase error |
 | lvlshift | vclk vdd vss in out (k3, k4) | 8 | 10.4 µW at 100 MHz into 10 fF (k3 = k4 = 1) |
 
 The receivers and the detector draw far less than the brief's "about 0.3 mW"; the four shifters
@@ -74,14 +74,14 @@ res_high_po); while rst is high (up and dn are about to end) a clocked inverter 
 threshold inverter (NMOS 5× PMOS, switch point 0.59-0.62 V at all corners) into a node held by a
 clocked keeper; wide is its buffered output. The length of r is set so that wide turns at 1.0 ns
 of phase error at tt. wide is rewritten once a reference cycle, at the detector's reset, and
-holds until the next reset; it changes 0.29-0.44 ns after the later of the two input edges.
+holds until the next reset; it changes 0.25-0.44 ns after the later of the two input edges.
 
 Bench: ref and div 0/vclk with 40 ps edges, each output into a lvlshift and 10 fF; phase error
 ph = div's delay after ref; third cycle of 26 ns measured. "net" = up width - dn width; "reset" =
 the shorter of the two (the overlap). The table is the first cut's two-stage shifter; the run with
-the hold devices and the four-stage shifter gives reset pulses and static offsets within 1.2 ps of
-it at every corner (tt: 183.9 ps, -1.19 ps), and wide's thresholds in the row below, which it
-re-measured (the first cut's were 0.98-1.17 ns).
+the hold devices, the reset's delay and the four-stage shifter is in the next two tables (reset
+pulse, static offset, wide's threshold); the widths' linearity is kept (largest |net - ph| 4.3-10.0
+ps, gain 1.002-1.005).
 
 | Figure (unit_pfd, vclk 1.40 V) | tt | ss_hot | ss_cold | ff_cold |
 |---|---|---|---|---|
@@ -102,8 +102,8 @@ re-measured (the first cut's were 0.98-1.17 ns).
 | dnb falls - dn rises, dnb rises - dn falls, ps | -3.8, -0.3 | 9.5, -9.4 | -16.1, 21.1 | -9.1, 5.6 |
 | wide at ph = -1.1, -0.9, +0.9, +1.1 ns | 1, 0, 0, 1 | 0, 0, 0, 0 | 0, 0, 0, 0 | 1, 1, 1, 1 |
 | wide at the same phases, vclk 1.36 V | 1, 0, 0, 1 | 0, 0, 0, 0 | 0, 0, 0, 0 | 1, 1, 0, 1 |
-| wide's threshold, dn side / up side, ns (bisection, 13 ps) | 1.044 / 1.056 | 1.094 / 1.119 | 1.119 / 1.144 | 0.869 / 0.881 |
-| wide turns 0 -> 1 / 1 -> 0 after the later input edge, ps | 337 / 334 | 394 / 385 | 442 / 431 | 289 / 286 |
+| wide's threshold, dn side / up side, ns (bisection, 13 ps) | 0.981 / 0.994 | 1.081 / 1.106 | 1.056 / 1.081 | 0.856 / 0.881 |
+| wide turns 0 -> 1 / 1 -> 0 after the later input edge, ps | 336 / 297 | 393 / 349 | 441 / 376 | 290 / 252 |
 | power at ph = 0, µW (1.40 / 1.36 V) | 21.3 / 20.1 | 21.4 / 20.2 | 20.2 / 19.2 | 21.1 / 20.0 |
 
 The widths are linear through zero with no dead zone (the reset pulse never falls below 133 ps);
@@ -122,9 +122,16 @@ added (51 in all). unit_pfd, the divided clock 0.5 ns late, hold high until 11 n
 | Figure (unit_pfd) | tt | ss_hot | ss_cold | ff_cold |
 |---|---|---|---|---|
 | largest of up and dn while held, mV | 0.64 | 0.85 | 0.60 | 0.50 |
-| net width of the first cycle after hold falls, ps (ideal 500) | 505.3 | 507.7 | 476.3 | 504.4 |
+| net width of the first cycle after hold falls, ps (ideal 500) | 499.0 | 498.8 | 470.7 | 500.0 |
+| reset pulse at ph = 0 / least over the 15 phases, ps (vclk 1.40) | 279.4 / 247.6 | 316.2 / 280.3 | 369.4 / 335.8 | 245.8 / 216.5 |
+| reset pulse at ph = 0, vclk 1.36 V, ps | 302.0 | 337.6 | 414.6 | 268.6 |
+| static offset at ph = 0, ps | -2.81 | -4.65 | -2.47 | -1.55 |
+| ref to up, div to dn, ps | 121.6, 117.2 | 143.7, 136.7 | 145.1, 140.2 | 101.3, 98.7 |
+| power at ph = 0, µW | 25.1 | 25.7 | 23.8 | 24.7 |
 
-The first cycle after hold is 24 ps short at ss_cold. A rising edge less than about 0.5 ns after
+The reset pulse is the first cut's plus two inverters in the reset path (about 95 ps at tt): the
+first cut's 133-243 ps left the pump's up switches half on at ss_hot ("pinclock: design failures",
+the loop, item 18). The first cycle after hold is 29 ps short at ss_cold. A rising edge less than about 0.5 ns after
 hold falls is missed (failure 15 of the loop's list in "pinclock: design failures"): hold comes from a
 flip-flop on ref_dig's rising edge, so it falls while ref is high.
 
@@ -138,18 +145,17 @@ wide_out to the nearest falling edge of ref_dig, either side (row f9_wide_margin
 
 | Figure (unit_pfd_wide) | tt | ss_hot | ss_cold | ff_cold |
 |---|---|---|---|---|
-| least margin over e = -3..+3 ns, ps (at e = +3 ns) | 1691.6 | 1516.1 | 1579.4 | 1641.2 |
-| margin for e = -3..-1.5 ns (wide changes after the reference edge), ps | 4597 | | | |
-| CPU, s (a machine with four other benches) | 89 | 95 | 89 | 86 |
+| least margin over e = -3..+3 ns, ps (at e = +3 ns) | 1641.4 | 1579.3 | 1516.8 | 1690.2 |
+| CPU, s (a machine with four other benches) | 89 | 96 | 106 | 98 |
 
-For a late divided clock wide changes e plus 0.3-0.45 ns after the reference edge, and ref_dig falls
+For a late divided clock wide changes e plus 0.25-0.45 ns after the reference edge, and ref_dig falls
 about 5.1 ns after it, so the margin falls by 1 ps per ps of e: it vanishes for e near +4.7 ns, where
 wide has long been 1 (a change there can be read a cycle late, which the lock detector's 4-of-16 rule
-tolerates). For an early divided clock wide changes 0.3-0.45 ns after the reference edge, 4.6 ns
-before the falling edge. What the logic and the model must assume about wide's threshold: below
-0.85 ns of phase error wide = 0 at every corner, above 1.16 ns wide = 1, in between the corner
-decides (table above: 0.869-1.144 ns, with the bisection's 13 ps); a test of a locked loop at
-±0.9 ns sets wide at ff_cold, one at ±1.1 ns clears it at ss_hot and ss_cold.
+tolerates). For an early divided clock wide changes 0.25-0.45 ns after the reference edge, 4.6 ns
+before the falling edge (margin about 4.6 ns). What the logic and the model must assume about wide's
+threshold: below 0.84 ns of phase error wide = 0 at every corner, above 1.12 ns wide = 1, in between
+the corner decides (table above: 0.856-1.106 ns, with the bisection's 13 ps); a test of a locked loop
+at ±0.9 ns sets wide at ff_cold, one at ±1.1 ns clears it at ss_hot.
 
 ## lvlshift
 
@@ -199,18 +205,19 @@ In "pinclock: design failures", section "Reference receiver, detector, level shi
 
 ## Open problems
 
-- wide's 1 ns holds only at tt. Its threshold is 0.87-0.88 ns at ff_cold and 1.09-1.14 ns at the
+- wide's 1 ns holds only at tt. Its threshold is 0.86-0.88 ns at ff_cold and 1.06-1.11 ns at the
   ss corners, so the decision at 0.9 ns is wrong at ff_cold (wide = 1) and at 1.1 ns wrong at
-  ss_cold (wide = 0). Cause: the timer is r·c; res_high_po moves ±14% with its sheet and
+  ss_hot (wide = 0). Cause: the timer is r·c; res_high_po moves ±14% with its sheet and
   +0.05%/K, and nothing in the cell's ports is a time reference (no bias, no trim, no clock faster
   than ref). A tighter window needs a trim of r from the logic, or a delay counted on the ÷8 tap;
   either changes the ports. What the logic and the model assume meanwhile is in the section above.
 - wide is sampled at each detector reset, not "latched, read and cleared at the next reference
-  edge": it changes once a cycle, 0.29-0.44 ns after the later input edge, and holds for the cycle.
+  edge": it changes once a cycle, 0.25-0.44 ns after the later input edge, and holds for the cycle.
   With a dead divided clock there is no reset and wide keeps its last value; the lock detector's
   watchdog covers that case (design review, R4). Against ref_dig's falling edge, where the logic
   samples it, it keeps at least 1.5 ns for phase errors of -3 to +3 ns (section above).
-- Reset pulse at ss_cold: 207-243 ps (276 ps at 1.36 V), against "about 150 ps".
+- Reset pulse: 216-369 ps over the corners (415 ps at ss_cold, 1.36 V), against the plan's "about
+  150 ps": the price of the pump's large switches (above).
 - Not run: mismatch samples; a start-up transient from vclk = 0; layout. The detector with both
   receivers runs in unit_pfd_wide, and with the pump's switches as the shifters' load in
   unit_pfd_cp_offset (the pump's notes).
@@ -224,7 +231,7 @@ In "pinclock: design failures", section "Reference receiver, detector, level shi
 - The pfd's behavioural stand-in differs from this cell in three ways that the model and the
   logic see: its wide turns at 1 ns of the OR's width (about 0.85 ns of phase error), this cell's
   at 1.0 ns of phase error (tt); its wide is read at each reference edge, this cell's is written
-  at each detector reset (0.29-0.44 ns after the later edge); with a dead divided clock its wide
+  at each detector reset (0.25-0.44 ns after the later edge); with a dead divided clock its wide
   reads 1 every cycle, this cell's keeps its last value.
 - pinclock: block interfaces, section Supplies, lists lvlshift's input side on vclk; this
   lvlshift draws nothing from vclk.

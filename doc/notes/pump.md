@@ -5,7 +5,7 @@ Blocks, and "pinclock: block interfaces". Every figure below was printed by the 
 run from the project root with `signoff sim build/pump.toml BENCH --corner CORNER` (schematic, the
 corner's models, temperature and vdd from signoff; bias 20 uA into one unit device for vbn; vref an
 ideal 1.40 V). Mismatch figures come from `--samples 30 -j 1` at tt (seeds 1 to 30). Nothing here was
-extracted; nothing was run inside the loop.
+extracted; nothing was run inside the loop but the section "The pump in the loop" below.
 
 ## cp
 
@@ -110,6 +110,68 @@ with the input's own loading (the pins' capacitance changes the RC step); it hap
 decision changes. The preamplifier is continuous: an input must stand for the edges above before the
 flip-flop shows it; a static input is decided at every edge.
 
+## The pump in the loop: its drive, its static offset, the filter's hold
+
+Runs of this section: `signoff sim build/dev.toml BENCH --corner CORNER` (the designer's
+configuration of every cell, not committed), on the cells of this commit's tree, with icp = 1125 uA
+(the filter's re-derivation, blocks/lpf.spice).
+
+### Drive and static offset (unit_pfd_cp_offset)
+
+The detector, its four level shifters and the pump as pinclock_analog wires them, the pump's
+output held by an ideal source at 0.4, 0.9 or 1.4 V; the detector's inputs ideal 0/vclk squares, the
+divided clock e late; the net charge into the output in a cycle, at e = -30, 0, +30 ps. The offset
+is the phase error (at the detector's inputs) at which that charge is zero: the loop settles there.
+
+| Figure (unit_pfd_cp_offset) | tt | ss_hot | ss_cold | ff_cold |
+|---|---|---|---|---|
+| offset at out = 0.4 / 0.9 / 1.4 V, ps | 38.6 / 30.5 / 85.9 | 52.2 / 42.3 / 40.5 | 50.4 / 48.9 / -5.5 | 28.6 / 21.7 / 94.4 |
+| slope of the charge over +-30 ps at 0.4 / 0.9 / 1.4 V, mA | 1.17 / 1.00 / 0.51 | 1.14 / 0.96 / 0.63 | 0.92 / 0.85 / 0.38 | 1.31 / 1.10 / 0.46 |
+| sink command's width less the source command's at e = 0, 0.9 V, ps | -50.6 | -4.1 | -65.3 | -65.3 |
+| lowest cp_upb / highest cp_dn in the reset pulse at 0.9 V, V | -0.02 / 1.86 | -0.02 / 1.77 | -0.04 / 1.79 | -0.02 / 1.95 |
+
+Where the offset comes from (design review F5). In the loop at tt the divided clock settles 45-110
+ps after the reference at the pins (the loop bench's pin_error_end_ps): the reference receiver's
+delay, 44-48 ps from the pin to the detector's input on the deck, plus the detector and pump's own
+offset at the detector, +20 to +50 ps at 0.9 V here, and the tail of the step still in the last
+cycles (the loop bench). The detector alone is within 3.2 ps of zero (unit_pfd); the rest is the
+pump's switching: the sink's command is 50-65 ps narrower than the source's (the shifters drive an
+NMOS gate of 0.17 pF and a PMOS gate of 0.80 pF), and the switches turn on at different points of
+their ramps. The first cut's 175 ps was mostly a dead zone: its shifters, sized for 10 fF, brought
+the reset pulse to the switch gates as 1 V pulses, and the divided clock wandered within +-75 ps
+("pinclock: design failures", the loop, items 16 and 18).
+
+What it costs in spur (an estimate, not a bench): in lock each cycle carries a charge dipole, Icp
+times the offset (1125 uA x 30 ps = 34 fC) one way during the offset and the same back within the
+reset pulse (about 0.25 ns later). Its 100 MHz component is 2 Q f 2 sin(pi f 0.25 ns) = 1.1 uA; the
+filter's transimpedance to vtune at 100 MHz is 85 ohm (design/loop_filter.py's Z), so 90 uV at
+vtune, and with 241 MHz/V the spur is 20 log(241 MHz/V x 90 uV / 200 MHz) = -79 dBc. If the charge
+came back spread over the cycle instead (an impulse of 34 fC), -63 dBc. Both are far inside -42 dBc;
+the spur bench judges.
+
+Near 1.4 V the slope falls to 0.38-0.63 mA and the offset moves to 86-94 ps at tt and ff_cold: the up
+source has 0.31 V at vdd = 1.71 V there (see Icp above), and the short pulses of lock do not reach
+its full current. The loop sits at 0.80-0.98 V at every corner (the loop bench), where the slope is
+0.85-1.10 mA.
+
+### The filter's hold (unit_lpf_hold)
+
+The filter alone; C1, in and vtune from 0 V; hold high for 3 us, then low for 1 us (pump open).
+
+| Figure (unit_lpf_hold) | tt | ss_hot | ss_cold | ff_cold |
+|---|---|---|---|---|
+| C1 within 10 mV of its final value after hold rises, us | 1.35 | 2.09 | 1.87 | 0.85 |
+| vtune - vmid at the end of the hold, mV | -2.0 | -2.2 | -4.1 | -1.7 |
+| vtune's move in the 100 ns after hold falls, mV | -1.3 | -1.9 | -0.2 | -0.2 |
+| vmid's drop while C1 charges (200 kohm to vmb), mV | 19.5 | 19.0 | 19.5 | 19.5 |
+| vmid's dip in the 50 ns after hold rises (the buffer turning on), mV | 188 | 186 | 155 | 191 |
+| power of the buffer while hold = 1, uW (nothing while hold = 0) | 695 | 496 | 526 | 959 |
+| vtune's drift with hold low and the pump open, mV/us | -0.05 | 0.06 | -0.03 | -0.08 |
+
+The first cut tied in and vtune to the ladder's vmid (5 kohm) and let C1 charge through R1: vmid sank
+to 0.35 V while it did (design review F11). The dip at turn-on is the pair's gate capacitance on the
+ladder's 5 kohm; it is over within 50 ns and nothing reads vmid then.
+
 ## Design failures
 
 In "pinclock: design failures", section "Charge pump and comparator: cp, comparator".
@@ -119,15 +181,23 @@ In "pinclock: design failures", section "Charge pump and comparator: cp, compara
 - Comparator offset at common mode 0.25..0.3 V: sigma 4.5 mV (30 samples at tt, all within 9.35 mV),
   so about 2.5 % of parts would exceed 10 mV there; at 0.9..1.55 V sigma is 3.1 mV. The native pair's
   small gm against the folding devices limits it; larger input devices would add to vtune's load.
-- cp output capacitance at 804 uA: 0.95 pF at out = 0.9 V (tt), 0.51..1.29 pF over 0.4..1.4 V, against
-  the 0.24 pF (measured at 200 uA) that the filter's C2 was derived with.
+- cp output capacitance at 1125 uA (the present top level): 1.42 pF at out = 0.9 V (tt), 0.78..1.94 pF
+  over 0.4..1.4 V (cp_cap by hand with icp = 1160u); the filter's C2 counts the 1.42 pF.
 - cp both-on charge at out = 0.4 V: up to 24.0 fC at 804 uA (ss_hot), from the dummy buffer's weak
   tail-less PMOS half; a tail would need a 31st instance.
 - cp Icp sigma 2.9 % from the OTA's random offset (30 samples), inside the +-10 % Icp*R1 budget but a
   large share of it.
 - The dummy node swings 250..310 mV during a 0.5 ns single-sided pulse and returns within about one
   reference cycle (7..11 mV left at the next edge); single-sided pulses of several ns (acquisition)
-  take the dummy node to a rail, which the buffer restores slowly.
+  take the dummy node to a rail, which the buffer restores slowly: at ss_cold, after the sink's node
+  started at 0 V (a dynamic detector's own operating point), the dummy node fell 0.6 V and came back
+  at about 10 mV/ns (unit_pfd_cp_offset before its start in reset; "pinclock: design failures", the
+  loop, item 17). The loop bench keeps the reference near the divided clock from its first edges.
+- Near out = 1.4 V the charge's slope near lock is 0.38..0.63 mA against Icp 0.95..1.34 mA, and the
+  offset 86..94 ps (tt, ff_cold): the up source's headroom (section above).
+- The reset pulse is now 248..279 ps at tt (the detector's notes give the corners): longer both-on
+  time than the plan's 150 ps, so more of the pump's noise reaches the loop (the noise budget's pump
+  line).
 
 ## Found in files this block group may not change
 
