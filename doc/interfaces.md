@@ -102,8 +102,11 @@ diode-connected unit device.
 
 ## Simulation cost
 
-The whole loop runs on transistors for about 400 ns at ≤ 6.25 ps a step (design review R12:
-12 CPU-minutes a corner). A device instance costs about 10 µs a time step, so every cell keeps
+The loop bench runs the whole deck on transistors at 6 ps a step for about 1.1 µs of simulated
+time a corner: 12 to 15 counts of the calibration from rest (40 ns each), two preset points, and
+the loop's start, step and 40 cycles (about 560 ns); with the gain trim on the oscillator bench it
+took 11.8-17.8 CPU-minutes a corner on a machine shared with four other benches, against design
+review R12's 12. A device instance costs about 10 µs a time step, so every cell keeps
 its instance count low: parallel devices are one instance with `m`, and no cell adds a node
 without a DC path.
 

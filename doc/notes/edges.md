@@ -66,10 +66,11 @@ The duty cycle stays within 0.1% of 50% on both rails at every corner (limit ±5
 
 Topology: two true-single-phase set stages (one per input): x precharges while the input is low,
 the rising input pulls qb low through x (up or dn = 1), and rst = nor(qbu, qbd), high when both
-are set, discharges x, which pulls qb high. The reset loop is three gates (qb, rst, x), which
-gives the overlap of up and dn (the reset pulse) without added delay. up = not qb; upb = qb through
+are set, discharges x (through two inverters), which pulls qb high. The reset loop (qb, rst, the
+two inverters, x) gives the overlap of up and dn, the reset pulse: the two inverters lengthen it to
+what the pump's switch drivers need (section hold below). up = not qb; upb = qb through
 an always-on transmission gate sized to cross up together; dn, dnb likewise.
-wide: o = nand(qbu, qbd) = up or dn charges c (a 67 fF NMOS channel) through r (16 kΩ
+wide: o = nand(qbu, qbd) = up or dn charges c (a 67 fF NMOS channel) through r (16.8 kΩ
 res_high_po); while rst is high (up and dn are about to end) a clocked inverter samples c against a
 threshold inverter (NMOS 5× PMOS, switch point 0.59-0.62 V at all corners) into a node held by a
 clocked keeper; wide is its buffered output. The length of r is set so that wide turns at 1.0 ns
@@ -78,36 +79,34 @@ holds until the next reset; it changes 0.25-0.44 ns after the later of the two i
 
 Bench: ref and div 0/vclk with 40 ps edges, each output into a lvlshift and 10 fF; phase error
 ph = div's delay after ref; third cycle of 26 ns measured. "net" = up width - dn width; "reset" =
-the shorter of the two (the overlap). The table is the first cut's two-stage shifter; the run with
-the hold devices, the reset's delay and the four-stage shifter is in the next two tables (reset
-pulse, static offset, wide's threshold); the widths' linearity is kept (largest |net - ph| 4.3-10.0
-ps, gain 1.002-1.005).
+the shorter of the two (the overlap). The table is the cell with its hold devices and the reset's
+delay, into the four-stage shifter.
 
 | Figure (unit_pfd, vclk 1.40 V) | tt | ss_hot | ss_cold | ff_cold |
 |---|---|---|---|---|
-| net at ph = -2, -1, -0.5 ns, ps | -2007.6, -1006.9, -506.8 | -2013.2, -1012.7, -512.6 | -2006.3, -1005.5, -505.1 | -2004.4, -1003.9, -503.6 |
-| net at ph = -0.2, -0.1, -0.05 ns, ps | -206.5, -105.7, -55.6 | -211.9, -110.6, -59.7 | -204.7, -103.9, -54.1 | -203.4, -103.0, -52.8 |
-| net at ph = 0 (static offset), ps | -1.2 | -3.1 | -0.2 | -0.1 |
-| net at ph = +0.05, +0.1, +0.2 ns, ps | 52.5, 104.6, 205.8 | 52.2, 105.4, 208.2 | 51.5, 102.3, 203.7 | 52.5, 103.9, 204.3 |
-| net at ph = +0.5, +1, +2 ns, ps | 505.9, 1006.0, 2006.2 | 509.0, 1009.1, 2009.4 | 503.9, 1003.8, 2003.9 | 504.3, 1004.3, 2004.4 |
-| gain (net(+1) - net(-1)) / 2 ns | 1.006 | 1.011 | 1.005 | 1.004 |
-| largest \|net - ph\| over -2..+2 ns, ps | 7.6 | 13.2 | 6.3 | 4.4 |
-| reset pulse at ph = 0, ps (1.40 / 1.36 V) | 183 / 199 | 199 / 213 | 243 / 276 | 165 / 182 |
-| reset pulse, least over the 15 phases, ps | 149 | 161 | 207 | 133 |
-| ref to up, div to dn, ps | 122, 118 | 145, 138 | 146, 141 | 102, 99 |
-| ref to up, div to dn at 1.36 V, ps | 131, 127 | 154, 147 | 160, 154 | 109, 107 |
-| sensitivity of ref to up, div to dn, ps/V (1.36-1.44 V) | -208, -201 | -224, -214 | -322, -313 | -177, -173 |
-| upb falls - up rises, upb rises - up falls, ps | -2.8, 0.9 | 13.4, -7.6 | -16.9, 22.1 | -9.0, 6.6 |
-| the same at 1.36 V, ps | -2.5, 1.7 | 15.8, -8.0 | -19.7, 27.6 | -10.0, 8.3 |
-| dnb falls - dn rises, dnb rises - dn falls, ps | -3.8, -0.3 | 9.5, -9.4 | -16.1, 21.1 | -9.1, 5.6 |
-| wide at ph = -1.1, -0.9, +0.9, +1.1 ns | 1, 0, 0, 1 | 0, 0, 0, 0 | 0, 0, 0, 0 | 1, 1, 1, 1 |
-| wide at the same phases, vclk 1.36 V | 1, 0, 0, 1 | 0, 0, 0, 0 | 0, 0, 0, 0 | 1, 1, 0, 1 |
+| net at ph = -2, -1, -0.5 ns, ps | -2006.5, -1005.7, -505.6 | -2010.0, -1009.5, -509.4 | -2006.2, -1005.7, -505.2 | -2004.3, -1003.9, -503.5 |
+| net at ph = -0.2, -0.1, -0.05 ns, ps | -205.0, -104.4, -54.6 | -208.4, -107.8, -58.0 | -204.5, -104.0, -54.4 | -203.1, -102.7, -52.6 |
+| net at ph = 0 (static offset), ps | -2.81 | -4.65 | -2.47 | -1.55 |
+| net at ph = +0.05, +0.1, +0.2 ns, ps | 47.8, 98.6, 199.3 | 47.2, 98.4, 199.6 | 47.0, 97.0, 197.9 | 48.8, 99.5, 199.8 |
+| net at ph = +0.5, +1, +2 ns, ps | 499.6, 999.5, 1999.7 | 500.4, 1000.3, 2000.5 | 498.2, 998.0, 1997.9 | 499.8, 999.7, 1999.8 |
+| gain (net(+1) - net(-1)) / 2 ns | 1.003 | 1.005 | 1.002 | 1.002 |
+| largest \|net - ph\| over -2..+2 ns, ps | 6.5 | 10.0 | 6.2 | 4.3 |
+| reset pulse at ph = 0, ps (1.40 / 1.36 V) | 279 / 302 | 316 / 338 | 369 / 415 | 246 / 269 |
+| reset pulse, least over the 15 phases, ps | 248 | 280 | 336 | 216 |
+| ref to up, div to dn, ps | 122, 117 | 144, 137 | 145, 140 | 101, 99 |
+| ref to up, div to dn at 1.36 V, ps | 130, 126 | 153, 146 | 159, 154 | 109, 106 |
+| sensitivity of ref to up, div to dn, ps/V (1.36-1.44 V) | -206, -199 | -222, -212 | -321, -312 | -176, -172 |
+| upb falls - up rises, upb rises - up falls, ps | -2.8, 0.4 | 13.3, -8.5 | -16.9, 22.3 | -9.0, 6.5 |
+| the same at 1.36 V, ps | -2.5, 1.2 | 15.7, -8.9 | -19.7, 27.9 | -10.0, 8.3 |
+| dnb falls - dn rises, dnb rises - dn falls, ps | -3.8, -0.1 | 9.5, -9.3 | -16.1, 22.1 | -9.1, 5.9 |
+| wide at ph = -1.1, -0.9, +0.9, +1.1 ns | 1, 0, 0, 1 | 1, 0, 0, 0 | 1, 0, 0, 1 | 1, 1, 1, 1 |
+| wide at the same phases, vclk 1.36 V | 1, 0, 0, 1 | 1, 0, 0, 0 | 1, 0, 0, 1 | 1, 1, 1, 1 |
 | wide's threshold, dn side / up side, ns (bisection, 13 ps) | 0.981 / 0.994 | 1.081 / 1.106 | 1.056 / 1.081 | 0.856 / 0.881 |
 | wide turns 0 -> 1 / 1 -> 0 after the later input edge, ps | 336 / 297 | 393 / 349 | 441 / 376 | 290 / 252 |
-| power at ph = 0, µW (1.40 / 1.36 V) | 21.3 / 20.1 | 21.4 / 20.2 | 20.2 / 19.2 | 21.1 / 20.0 |
+| power at ph = 0, µW (1.40 / 1.36 V) | 25.1 / 23.7 | 25.7 / 24.3 | 23.8 / 22.6 | 24.7 / 23.4 |
 
-The widths are linear through zero with no dead zone (the reset pulse never falls below 133 ps);
-near zero the small-signal gain is about 1.05 (net 52.5 ps at 50 ps), from 0.1 ns outwards 1.006.
+The widths are linear through zero with no dead zone (the reset pulse never falls below 216 ps);
+near zero the small-signal gain is about 0.96 (net 47.8 ps at 50 ps), from 0.1 ns outwards 1.003.
 The delays are common to up and dn within 4-9 ps and 6-10 ps/V, so in the net charge only the
 difference counts. The reset pulse is "about 150 ps" at tt and ff_cold, 207-243 ps at ss_cold.
 
@@ -123,11 +122,6 @@ added (51 in all). unit_pfd, the divided clock 0.5 ns late, hold high until 11 n
 |---|---|---|---|---|
 | largest of up and dn while held, mV | 0.64 | 0.85 | 0.60 | 0.50 |
 | net width of the first cycle after hold falls, ps (ideal 500) | 499.0 | 498.8 | 470.7 | 500.0 |
-| reset pulse at ph = 0 / least over the 15 phases, ps (vclk 1.40) | 279.4 / 247.6 | 316.2 / 280.3 | 369.4 / 335.8 | 245.8 / 216.5 |
-| reset pulse at ph = 0, vclk 1.36 V, ps | 302.0 | 337.6 | 414.6 | 268.6 |
-| static offset at ph = 0, ps | -2.81 | -4.65 | -2.47 | -1.55 |
-| ref to up, div to dn, ps | 121.6, 117.2 | 143.7, 136.7 | 145.1, 140.2 | 101.3, 98.7 |
-| power at ph = 0, µW | 25.1 | 25.7 | 23.8 | 24.7 |
 
 The reset pulse is the first cut's plus two inverters in the reset path (about 95 ps at tt): the
 first cut's 133-243 ps left the pump's up switches half on at ss_hot ("pinclock: design failures",
