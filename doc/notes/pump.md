@@ -172,6 +172,54 @@ The first cut tied in and vtune to the ladder's vmid (5 kohm) and let C1 charge 
 to 0.35 V while it did (design review F11). The dip at turn-on is the pair's gate capacitance on the
 ladder's 5 kohm; it is over within 50 ns and nothing reads vmid then.
 
+### The whole loop (the loop bench)
+
+`signoff sim build/dev.toml loop --corner CORNER`, the designer's configuration of every cell and
+benches/pll.py loop (benches/pllbench/calibrate.py and loop.py), on the cells of this commit's parent
+tree; at tt `make lock` (signoff sim signoff/pinclock.toml loop --corner tt) printed the same figures
+to the digit. The calibration runs on the deck that runs (hold asserted), then the loop starts in lock
+as the detector sees it (the reference placed at the static offset the preset measured), takes the
+0.5 ns step and runs 40 cycles. "Settled error" is the specification's (the mean of the last five
+cycles), which the peak and the settling are read against, as the model's step function reads its own.
+
+| Figure (loop bench) | tt | ss_hot | ss_cold | ff_cold |
+|---|---|---|---|---|
+| calibration | search 12/15, trim 12/8, check 7/8, trim 7/9, check 8/9 | search 12/15, trim 12/12, check 10/12, trim 10/12 | search 8/15, trim 8/7, check 2/7, trim 2/8, check 3/8 | search 13/15, trim 13/6, check 5/6, trim 5/7, check 7/7 |
+| band, finger code | 8, 9 | 10, 12 | 3, 8 | 7, 7 |
+| counts on the deck | 13 | 7 | 15 | 17 |
+| vtune during hold (buffered vmid), V | 0.8984 | 0.8541 | 0.8523 | 0.9436 |
+| calibrated vtune, V | 0.8804 | 0.7961 | 0.8405 | 0.9776 |
+| calibrated vtune - vmid, V (goal +-0.1) | -0.0196 | -0.0589 | -0.0144 | 0.0327 |
+| Kvco on the deck there, MHz/V | -242.17 | -223.56 | -248.37 | -241.00 |
+| vpk - vth at the final codes, deck / bench, mV | 28.4 / 29.3 | 13.5 / 15.0 | 37.9 / 40.8 | 37.6 / 37.9 |
+| start error at the calibrated vtune, ppm | -34 | 42 | -17 | 13 |
+| reference receiver on the deck, pin to refc, ps | 46.1 | 48.4 | 55.0 | 42.6 |
+| detector and pump's charge slope, uA | 958.3 | 888.4 | 883.6 | 1017.3 |
+| static offset at the detector (preset), ps | 51.4 | 61.3 | 72.0 | 68.5 |
+| error in lock before the step, ps | 34.2 | 36.1 | 44.3 | 53.0 |
+| error at the step (detector), ps | -501.4 | -502.3 | -503.7 | -502.0 |
+| settled error (last five cycles), ps | 119.1 | 114.3 | 172.3 | 134.3 |
+| the same at the pins, ps | 184.2 | 189.7 | 250.5 | 190.0 |
+| peak phase error against the settled error, ps | 588.4 | 584.0 | 637.7 | 586.5 |
+| settling against the settled error, ns | 170.0 | 160.0 | 200.0 | 180.0 |
+| peak against the error in lock, ps | 503.5 | 505.8 | 509.6 | 505.3 |
+| settling against the error in lock, ns | 130.0 | 130.0 | nan | 140.0 |
+| worst edge over the last half (pins), ps | 184.5 | 192.9 | 252.9 | 190.5 |
+| divided clock over the last half, MHz | 99.97148 | 99.98479 | 99.95193 | 99.95997 |
+| locked | 1 | 1 | 1 | 1 |
+| power over the last half, mW | 27.101 | 25.465 | 20.079 | 29.576 |
+| CPU, minutes (shared machine) | 16.10 | 13.48 | 20.48 | 21.46 |
+
+Lock holds at every corner; power at tt 27.1 mW (limit 36). The calibrated vtune lies within 0.06 V
+of vmid at every corner (design review F3's goal, 0.1 V). After the step the error settles 80-130 ps
+from where it was in lock before the step, at every corner (signoff/pending, loop_settled_error):
+read against the error in lock the peak is 504-510 ps and the settling 130-140 ns, but at ss_cold the
+error does not come back within 20% of the step (100 ps) of it in the 40 cycles. Not found: whether
+the pump's dummy branch, pushed by the step's 0.5 ns single-sided pulses, sets a new offset until it
+recovers (the deck does not save its node; a run that saves v(xdut.xcp.dum) would tell). The CPU
+figures are from a machine shared with four other groups' benches (load 2-6); they exceed design
+review R12's 12 minutes (signoff/pending, r12_cpu_loop).
+
 ## Design failures
 
 In "pinclock: design failures", section "Charge pump and comparator: cp, comparator".
