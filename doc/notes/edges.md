@@ -190,6 +190,10 @@ The calibration counts div8_out on the whole deck (benches/pllbench/calibrate.py
   switching in (its midpoints falling from vdd) goes on settling after the bit switching out; band
   8 to 4 at tt read 3.35 GHz 20 ns after the change and 3.107 GHz after 100 ns (build/dev run, tt,
   the first cut's core). So each count of the calibration runs from rest at its codes.
+- from rest (the deck's operating point at the codes, a 5 fC kick) the divided frequency settles
+  within a few tens of ns: at ss_cold (band 2, code 7, hold = 1; build/dev run on the flat-gain core)
+  a 10 ns window from 22.5 ns read 5.9 MHz under its value at 50 ns, from 27.5 ns 2.7 MHz, from
+  32.5 ns 0.9 MHz (a count of 256 is 12.5 MHz a count). The calibration counts from 30 ns.
 - div8_out's rising edges alternate by about 12 ps with the next divider's state (its input load
   changes with it), so a count times an even number of periods (4).
 
