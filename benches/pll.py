@@ -3,6 +3,7 @@
 
     python3 benches/pll.py tuning   the oscillator on its regulator: trimmed code, every band swept
     python3 benches/pll.py loop     codes on transistors, then the whole deck with a reference step
+    python3 benches/pll.py model    the blocks at the corner, the model's table, its cold start with the logic and the C bring-up
     python3 benches/pll.py logic    the logic: synthesis, lint, reset test, the logic bench's cases
     python3 benches/pll.py drift    calibrated at one temperature extreme, the vtune for 3.2 GHz at the other
 
@@ -18,13 +19,14 @@ import os
 import resource
 import sys
 
-from pllbench.drift import drift
 from pllbench.logic import logic
+from pllbench.drift import drift
 from pllbench.loop import loop
+from pllbench.model import model
 from pllbench.oscillator import tuning
 from pllbench.spice import SimulationFailed
 
-MODES = {"tuning": tuning, "loop": loop, "logic": logic, "drift": drift}
+MODES = {"tuning": tuning, "loop": loop, "logic": logic, "model": model, "drift": drift}
 
 
 def main():

@@ -5,19 +5,23 @@ Benches). Each part adds to one figure, `failures`, and prints what failed by na
             warning, no error from the reader
   lint      Verilator lints the RTL with -Wall: no warning
   reset     the reset test in Icarus (4-state, rtl/tb/tb_reset.sv): no unknown output
-  cases     the self-checking logic bench (rtl/tb/tb_logic.sv) in Verilator, one run a case: the
-            cases of tests/cases/logic_cases.txt against the analog deck's test stand-in, and the
-            band search placed at every band's centre and every midpoint (design review R2) on each
-            of its tables; with the model merged, the same around the model on each corner's table
-  model     the model's assertion failures and the C bring-up's failures, from the model group's
-            target; while it is absent it counts as one failure, never as a pass
+  cases     the self-checking logic bench (rtl/tb/tb_logic.sv), one run a case, with the cases of
+            tests/cases/logic_cases.txt: against the analog deck's test stand-in in Icarus, and
+            around the real-number model in Verilator (with the model's own assertions) on tt's
+            table or on every corner's table (tests/cases/model_table_CORNER.txt); on each table,
+            the band search placed at every band's centre and every midpoint (design review R2)
+  bringup   the C bring-up's failures, from the model group's target (make -C sw cases); while
+            it is absent it counts as one failure, never as a pass (the model's own assertions
+            are counted in each case around the model)
 
 A run that prints no verdict (a crash, a time-out) is a failure. Runs one simulation at a time.
+With LOGIC_PART=standin only the cases against the stand-in run (the logic fault's own test,
+`make logic-standin`); the figure then counts those alone.
 """
 
 import os
 import re
-import shlex
+import resource
 import subprocess
 from pathlib import Path
 
@@ -26,8 +30,9 @@ from .spice import ROOT, SimulationFailed
 RTL_LIST = ROOT / "rtl" / "pinclock_logic.f"
 CASES = ROOT / "tests" / "cases" / "logic_cases.txt"
 TB = ROOT / "rtl" / "tb"
-MODEL = ROOT / "model" / "pinclock_model.sv"
-CASE_SECONDS = 60
+MODEL_FILES = [ROOT / "model" / name for name in ("pinclock_loop_pkg.sv", "pinclock_model.sv", "pinclock_checks.sv")]
+MODEL_TABLES = ROOT / "tests" / "cases"
+CASE_SECONDS = 120
 
 
 def sources():
@@ -36,6 +41,12 @@ def sources():
     if missing := [str(f) for f in files if not f.exists()]:
         raise SimulationFailed(f"{RTL_LIST.name} names files that do not exist: {missing}")
     return files
+
+
+def cpu_s():
+    """CPU seconds of every child process so far."""
+    used = resource.getrusage(resource.RUSAGE_CHILDREN)
+    return used.ru_utime + used.ru_stime
 
 
 def run(command, folder, log, seconds=600):
@@ -110,52 +121,67 @@ def reset_test(folder, files):
 
 
 def build_bench(folder, files, with_model):
-    """One Verilator binary for every case: the stand-in always, the model when it is merged."""
-    extra = []
-    if with_model:
-        extra = ["-DPINCLOCK_MODEL", str(MODEL)]
-    command = ["verilator", "--binary", "--timing", "-Wno-fatal", "-Wno-lint", "-Wno-style",
-               "--top-module", "tb_logic", "-MAKEFLAGS", "OPT_FAST=-O1 OPT_SLOW=-O0",
-               "-o", "tb_logic", *map(str, files), *extra, str(TB / "logic_standin.sv"),
-               str(TB / "tb_logic.sv")]
+    """The bench in Verilator: with the stand-in alone, or with the model as well (+model picks it
+    at run time; a model idle in a stand-in run still costs its 25 ps tick, hence two binaries).
+    Loops are not unrolled: the model's matrix exponential unrolled makes 15 MB of C++ and a 75 s
+    build, against 30 s and twice the run time without."""
+    folder = folder / ("bench_model" if with_model else "bench_standin")
+    folder.mkdir(exist_ok=True)
+    command = ["verilator", "--binary", "--timing", "--assert", "-Wno-fatal", "-Wno-lint", "-Wno-style",
+               "--unroll-count", "1", "--unroll-stmts", "1", "--top-module", "tb_logic",
+               "-MAKEFLAGS", "OPT_FAST=-O1 OPT_SLOW=-O0", "-o", "tb_logic", *map(str, files),
+               *([ "-DPINCLOCK_MODEL", *map(str, MODEL_FILES)] if with_model else []),
+               str(TB / "logic_standin.sv"), str(TB / "tb_logic.sv")]
     status, _ = run(command, folder, "bench_build.log", seconds=900)
     binary = folder / "obj_dir" / "tb_logic"
     if status != 0 or not binary.exists():
         raise SimulationFailed(f"the logic bench did not build (exit {status}); see {folder / 'bench_build.log'}")
-    return binary
+    return str(binary)
+
+
+def placements(name, args):
+    """Design review R2: 3.2 GHz at every band's centre and every midpoint between bands."""
+    cases = [(f"r2_{name}_centre_{band}", [f"+place={band}", "+until=cal", "+expect_band=-2", *args])
+             for band in range(16)]
+    cases += [(f"r2_{name}_midpoint_{band}_{band + 1}", [f"+place_mid={band}", "+until=cal", "+expect_band=-2", *args])
+              for band in range(15)]
+    return cases
 
 
 def read_cases():
-    """The case file: tables, then cases whose @NAME stands for a table's plusargs."""
-    tables, cases = {}, []
+    """The case file. Returns the stand-in's cases and the model's (name, plusargs) lists."""
+    tables, standin, model = {}, [], []
+    corners = sorted(p.stem[len("model_table_"):] for p in MODEL_TABLES.glob("model_table_*.txt"))
     for number, line in enumerate(CASES.read_text().splitlines(), 1):
         line = line.split("#", 1)[0].strip()
         if not line:
             continue
         kind, name, *args = line.split()
+        # the case's own plusargs first: a plusarg's first value is the one read
+        own, named = [a for a in args if not a.startswith("@")], [a[1:] for a in args if a.startswith("@")]
+        if unknown := [t for t in named if t not in tables]:
+            raise SimulationFailed(f"{CASES.name}:{number}: no table {unknown}")
+        args = own + [a for t in named for a in tables[t]]
         if kind == "table":
             tables[name] = args
+            standin += placements(f"standin_{name}", args)
         elif kind == "case":
-            # the case's own plusargs first: a plusarg's first value is the one read
-            own, named = [a for a in args if not a.startswith("@")], [a[1:] for a in args if a.startswith("@")]
-            if unknown := [t for t in named if t not in tables]:
-                raise SimulationFailed(f"{CASES.name}:{number}: no table {unknown}")
-            cases.append((name, own + [a for t in named for a in tables[t]]))
+            standin.append((name, args))
+        elif kind == "model":
+            model.append((f"model_{name}", [*args, "+model", f"+table={MODEL_TABLES / 'model_table_tt.txt'}"]))
+        elif kind == "model_all":
+            model += [(f"model_{name}_{corner}", [*args, "+model", f"+table={MODEL_TABLES / f'model_table_{corner}.txt'}"])
+                      for corner in corners]
         else:
-            raise SimulationFailed(f"{CASES.name}:{number}: a line must start with table or case")
-    # design review R2: 3.2 GHz at every band's centre and every midpoint, on every table
-    for table, args in tables.items():
-        for band in range(16):
-            cases.append((f"r2_{table}_centre_{band}", [f"+place={band}", "+until=cal", "+expect_band=-2", *args]))
-        for band in range(15):
-            cases.append((f"r2_{table}_midpoint_{band}_{band + 1}",
-                          [f"+place_mid={band}", "+until=cal", "+expect_band=-2", *args]))
-    return cases
+            raise SimulationFailed(f"{CASES.name}:{number}: a line starts with table, case, model or model_all")
+    for corner in corners:
+        model += placements(f"model_{corner}", ["+model", f"+table={MODEL_TABLES / f'model_table_{corner}.txt'}"])
+    return standin, model, corners
 
 
-def run_case(binary, folder, name, args):
+def run_case(command, folder, name, args):
     """One case; returns the reasons it failed (none when it passed)."""
-    status, output = run([str(binary), f"+case={name}", *args], folder, f"case_{name}.log", seconds=CASE_SECONDS)
+    status, output = run([*command, f"+case={name}", *args], folder, f"case_{name}.log", seconds=CASE_SECONDS)
     verdicts = re.findall(rf"^case {re.escape(name)}: (pass|FAIL: .*)$", output, flags=re.MULTILINE)
     if figures := re.search(rf"^figures {re.escape(name)}: (.*)$", output, flags=re.MULTILINE):
         with open(folder / "figures.txt", "a") as out:
@@ -168,9 +194,23 @@ def run_case(binary, folder, name, args):
     return fails
 
 
-def model_checks():
-    """The model's assertions and the C bring-up, from the model group's target."""
-    return ["model: the model's assertions and the C bring-up's cases are not merged yet (no target prints them)"]
+def bringup(folder):
+    """The C bring-up's cases against the RTL and the model (the model group's target, `make -C sw
+    cases`, which prints `failures = N` and the cases that failed); a missing target, a build that
+    fails or a run without its count is a failure, never a pass."""
+    if not (ROOT / "sw" / "Makefile").exists():
+        return ["bringup: the C bring-up's target (sw/Makefile) is not merged"]
+    status, output = run(["make", "-s", "-C", str(ROOT / "sw"), "cases", f"BUILD={folder / 'bringup'}"],
+                         folder, "bringup.log", seconds=1800)
+    found = re.search(r"^failures = (\d+)$", output, flags=re.MULTILINE)
+    if status != 0 or not found:
+        return [f"bringup: no count printed (exit {status}; bringup.log)"]
+    print(f"bringup_failures = {found.group(1)}")
+    named = re.search(r"^failed: (.*)$", output, flags=re.MULTILINE)
+    names = named.group(1).split() if named else []
+    if len(names) != int(found.group(1)):
+        return [f"bringup: {found.group(1)} failures, but {len(names)} named (bringup.log)"]
+    return [f"bringup: case {name} (bringup.log)" for name in names]
 
 
 def logic(vdd):
@@ -179,18 +219,34 @@ def logic(vdd):
     folder.mkdir(parents=True, exist_ok=True)
     (folder / "figures.txt").write_text("")
     files = sources()
-    misses = synth(folder, files) + lint(folder, files) + reset_test(folder, files)
-    with_model = MODEL.exists()
-    binary = build_bench(folder, files, with_model)
-    cases = read_cases()
-    failed_cases = 0
-    for name, args in cases:
-        if fails := run_case(binary, folder, name, args):
-            failed_cases += 1
-            misses += [f"case {name}: {why}" for why in fails]
-    print(f"cases = {len(cases)}")
-    print(f"cases_failed = {failed_cases}")
-    misses += model_checks()
+    standin, model, corners = read_cases()
+    start = cpu_s()
+    if os.environ.get("LOGIC_PART") == "standin":
+        misses, runs = [], [("standin", [build_bench(folder, files, False)], standin)]
+    else:
+        misses = synth(folder, files) + lint(folder, files) + reset_test(folder, files)
+        runs = [("standin", [build_bench(folder, files, False)], standin)]
+        if all(f.exists() for f in MODEL_FILES):
+            runs.append(("model", [build_bench(folder, files, True)], model))
+            if "tt" not in corners:
+                misses.append("model: tests/cases/model_table_tt.txt is missing, so the model's cases at tt cannot run")
+        else:
+            missing = ", ".join(f.name for f in MODEL_FILES if not f.exists())
+            misses.append(f"model: not merged ({missing} missing): no case around it ran")
+        misses += bringup(folder)
+    print(f"cpu_checks_and_builds_s = {cpu_s() - start:.1f}")
+    print(f"model_tables = {len(corners)}")
+    total = failed = 0
+    for part, command, cases in runs:
+        start = cpu_s()
+        for name, args in cases:
+            total += 1
+            if fails := run_case(command, folder, name, args):
+                failed += 1
+                misses += [f"case {name}: {why}" for why in fails]
+        print(f"cpu_cases_{part}_s = {cpu_s() - start:.1f}")
+    print(f"cases = {total}")
+    print(f"cases_failed = {failed}")
     for miss in misses:
         print(f"failed: {miss}")
     print(f"failures = {len(misses)}")

@@ -17,6 +17,7 @@ from pathlib import Path
 
 import numpy as np
 
+from .calibrate import search
 from .spice import (ERRORS, N_DIV, REF_PERIOD, ROOT, TARGET_HZ, Ngspice, SimulationFailed, environment,
                     read_columns, rising)
 
@@ -44,6 +45,14 @@ class Deck(Ngspice):
                                         stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True, bufsize=1)
         self("set num_threads=1")
 
+    def measure_dc(self, *lines):
+        text = self(*(f"meas dc {line}" for line in lines))
+        found = dict(re.findall(r"(?m)^(\w+)\s+=\s+([-+0-9.eE]+)", text))
+        names = [line.split()[0] for line in lines]
+        if missing := [name for name in names if name not in found]:
+            raise SimulationFailed(f"{self.name}: no value for {missing}; see {self.log.name}")
+        return [float(found[name]) for name in names]
+
     def values(self, *names):
         """print each vector or expression; return their values in order."""
         out = []
@@ -56,9 +65,19 @@ class Deck(Ngspice):
         return out
 
 
-def cpu_minutes():
+def cpu_minutes(*running):
+    """CPU minutes of the children so far: those that ended, and the running ngspice processes
+    given (Ngspice objects), from /proc."""
     used = resource.getrusage(resource.RUSAGE_CHILDREN)
-    return (used.ru_utime + used.ru_stime) / 60
+    seconds = used.ru_utime + used.ru_stime
+    tick = os.sysconf("SC_CLK_TCK")
+    for sim in running:
+        try:
+            fields = Path(f"/proc/{sim.process.pid}/stat").read_text().rsplit(")", 1)[1].split()
+            seconds += (int(fields[11]) + int(fields[12])) / tick
+        except (OSError, IndexError, ValueError):
+            pass
+    return seconds / 60
 
 
 # ---- the netlist ----
@@ -137,6 +156,22 @@ def filter_elements(ports, body):
     return roles, c1_node
 
 
+def held_node(body, c1_node):
+    """The node that hold ties in, vtune and C1 to: the other side of the MOS switches whose gate is
+    hold and one side of which is one of those nodes."""
+    found = set()
+    for words in body:
+        model = next((w for w in words if "sky130_fd_pr__" in w), "")
+        if "fet" in model and len(words) > 5 and words[2] == "hold":
+            d, s_ = words[1], words[3]
+            for a, b in ((d, s_), (s_, d)):
+                if a in ("in", "vtune", c1_node):
+                    found.add(b)
+    if len(found) != 1:
+        raise SimulationFailed(f"lpf: the hold switches go to {sorted(found) or 'no node'}, not to one held node")
+    return found.pop()
+
+
 def element_lines(roles, vt):
     """Each filter element alone between test nodes driven by sources: a resistor with 0.1 V across
     it about vt, a capacitor from vt with an AC volt."""
@@ -165,6 +200,8 @@ def blocks(vdd, vt):
     icp, icp_text = instance_parameter((ROOT / "blocks" / "pinclock_analog.spice").read_text(), "cp", "icp")
     ports, body = subckt(netlist_text, "lpf")
     roles, c1_node = filter_elements(ports, body)
+    held = held_node(body, c1_node)
+    held_probe = "vmid" if held == "vmid" else f"xlpf.{held}"
     mapping = {"in": "fin", "vtune": "fvt", "vss": "0", "vdd": "vdd", "hold": "hold", "vmid": "vmid",
                "vlo": "vlo", "vhi": "vhi"}
     if unknown := [p for p in ports if p not in mapping]:
@@ -182,15 +219,20 @@ def blocks(vdd, vt):
     sim("alter vdn dc = 0", f"alter vdnb dc = {vdd}", "op")
     # the source sinks what the pump sources: i(vout) rises by icp_src with up on
     out["icp_src"], out["icp_snk"] = src - base, base - snk
+    out["i_leak"] = base
     for role, devices in roles.items():
         if role[0] == "r":
             currents = [sim.values(f"i(v{role}_{k}_a)")[0] for k in range(len(devices))]
             out[role] = 0.1 / -sum(currents) if len(devices) == 1 else float("nan")
     vmid, vlo, vhi = sim.values("v(vmid)", "v(vlo)", "v(vhi)")
     out.update(vmid=vmid, vlo=vlo, vhi=vhi)
+    # hold = 1: the held level with the nodes at vmid, then the switches' conductance with the nodes
+    # 20 mV above it
+    sim(f"alter vhold dc = {vdd}", f"alter vfin dc = {vmid:.6f}", f"alter vfvt dc = {vmid:.6f}", "op")
+    out["vmid_buffered"], = sim.values(f"v({held_probe})")
     delta = 0.02
-    sim(f"alter vhold dc = {vdd}", f"alter vfin dc = {vmid + delta:.6f}", f"alter vfvt dc = {vmid + delta:.6f}", "op")
-    i_in, i_vt, v_c1, vmid_held = sim.values("i(vfin)", "i(vfvt)", f"v(xlpf.{c1_node})", "v(vmid)")
+    sim(f"alter vfin dc = {vmid + delta:.6f}", f"alter vfvt dc = {vmid + delta:.6f}", "op")
+    i_in, i_vt, v_c1, vmid_held = sim.values("i(vfin)", "i(vfvt)", f"v(xlpf.{c1_node})", f"v({held_probe})")
     i_r1 = (vmid + delta - v_c1) / out["r1"]
     out["g_in"] = (-i_in - i_r1) / (vmid + delta - vmid_held)
     out["g_vt"] = -i_vt / (vmid + delta - vmid_held)
@@ -201,6 +243,12 @@ def blocks(vdd, vt):
     out["c_pump"] = sim.values(f"-imag(i(vout))/{omega:.8g}")[0]
     for role in ("c1", "c2", "c3"):
         out[role] = sum(sim.values(f"-imag(i(v{role}_{k}_a))/{omega:.8g}")[0] for k in range(len(roles[role])))
+    # the pump's output limits: where its sink (its source) has fallen to half, the output swept
+    sim(f"alter vdn dc = {vdd}", "alter vdnb dc = 0", "dc vout 0 0.5 0.01")
+    out["v_pump_lo"], = sim.measure_dc(f"vlo when i(vout)={base - out['icp_snk'] / 2:.6e}")
+    sim("alter vdn dc = 0", f"alter vdnb dc = {vdd}", f"alter vup dc = {vdd}", "alter vupb dc = 0",
+        f"dc vout {vdd - 0.5:.4f} {vdd:.4f} 0.01")
+    out["v_pump_hi"], = sim.measure_dc(f"vhi when i(vout)={base + out['icp_src'] / 2:.6e}")
     sim.close()
     out["icp_parameter"] = icp
     return out
@@ -345,45 +393,8 @@ class Tank:
         self.amp[key] = (clears, level, start, zero, tau)
         return self.amp[key]
 
-    def band_search(self, code):
-        """Successive approximation (band code up = frequency up) at vmid: the highest band not
-        above 3.2 GHz, then the nearer of it and the next (pinclock: architecture, section Logic)."""
-        band = 0
-        for bit in (8, 4, 2, 1):
-            if self.frequency(band + bit, code, 0.9) <= TARGET_HZ:
-                band += bit
-        if band < 15 and abs(self.frequency(band + 1, code, 0.9) - TARGET_HZ) < abs(self.frequency(band, code, 0.9) - TARGET_HZ):
-            band += 1
-        return band
-
-    def trim(self, band):
-        """Binary search for the lowest code that clears; the code set is one above it."""
-        fails, clears = 0, 16
-        while clears - fails > 1:
-            middle = (fails + clears) // 2
-            if self.amplitude(band, middle)[0]:
-                clears = middle
-            else:
-                fails = middle
-        if clears == 16:
-            return 15, 1, 0
-        return min(clears + 1, 15), 0, int(clears == 15)
-
     def close(self):
         self.osc.sim.close()
-
-
-def transistor_codes(tank):
-    """The calibration on transistors (pinclock: architecture, section Changes after the first cut):
-    band search at code 15, gain trim, band search again at the trimmed code, and the trim again if
-    the band moved."""
-    band = tank.band_search(15)
-    fing, fail_amp, no_margin = tank.trim(band)
-    again = tank.band_search(fing)
-    if again != band:
-        band = again
-        fing, fail_amp, no_margin = tank.trim(band)
-    return {"band": band, "fing": fing, "fail_amp": fail_amp, "no_margin": no_margin}
 
 
 VT_STEP = 6e-12            # the vtune runs: 52 steps a cycle at 3.2 GHz
@@ -436,17 +447,26 @@ def vtune_load(vdd, band, fing, v0):
         err = rq[0] / np.sum((dq - dq.mean()) ** 2) + rf[0] / np.sum((df - df.mean()) ** 2)
         if best is None or err < best[0]:
             best = (err, tau, cq, cf)
-    _, tau, (qa, qb), (fa, fb) = best
+    fit_error, tau, (qa, qb), (fa, fb) = best
     c_lo, c_hi = qa / VT_DV, (qa - qb) / VT_DV
     k = fb / fa                      # the share of the step that the gate follows at first
-    if not 0.002 < k < 0.9 or c_hi >= c_lo:
-        raise SimulationFailed(f"model_vtune: no gate network in the step (share {k:.4f}, "
-                               f"{c_hi * 1e12:.3f} to {c_lo * 1e12:.3f} pF)")
-    cv = (c_lo - c_hi) / k
-    cc = cv * (1 - k) / k
-    rg = tau / (cc + cv)
-    fit_error = best[0]
-    return {"c3_osc": c_lo, "c3_fast": c_hi, "gate_k": k, "gate_tau": tau, "cv": cv, "cc": cc, "rg": rg,
+    if 0.005 < k < 0.9 and c_hi < c_lo:
+        cv = (c_lo - c_hi) / k
+        cc = cv * (1 - k) / k
+        rg = tau / (cc + cv)
+        seen = 1
+    else:
+        # no slow part that the varactor sees: the frequency follows the step at once. The table
+        # then carries a gate network too small to matter (cv a thousandth of vtune's capacitance,
+        # cc a thousand times cv: Hgate within 0.1% of 1), and c3 is the mean capacitance after
+        # the step
+        c_lo = c_hi = float(np.mean(dq)) / VT_DV
+        cv = c_lo * 1e-3
+        cc = cv * 1e3
+        rg = 1e3
+        k, tau, fit_error = 0.0, 0.0, float("nan")
+        seen = 0
+    return {"gate_seen": seen, "c3_osc": c_lo, "c3_fast": c_hi, "gate_k": k, "gate_tau": tau, "cv": cv, "cc": cc, "rg": rg,
             "kvco_step": fa / VT_DV, "gate_fit_error": fit_error, "vt_runs": 2}
 
 
@@ -482,7 +502,11 @@ def amplitude_rows(measured):
     rows = {}
     for c in range(1, 16):
         if c in measured:
-            rows[c] = (measured[c][1], measured[c][2], "measured")
+            start = measured[c][2]
+            if start != start:
+                timed = [m for m in codes if measured[m][2] == measured[m][2]]
+                start = measured[min(timed, key=lambda m: abs(m - c))][2] if timed else 50e-9
+            rows[c] = (measured[c][1], start, "measured")
             continue
         below = [m for m in codes if m < c]
         above = [m for m in codes if m > c]
@@ -494,26 +518,376 @@ def amplitude_rows(measured):
             level = measured[lo][1] + (measured[hi][1] - measured[lo][1]) * (c - lo) / (hi - lo)
         else:
             level = measured[(below or above)[-1 if below else 0]][1]
-        near = min(codes, key=lambda m: abs(m - c))
+        timed = [m for m in codes if measured[m][2] == measured[m][2]] or codes
+        near = min(timed, key=lambda m: abs(m - c))
         start = measured[near][2]
-        rows[c] = (level, start if start == start else 50e-9, "filled")
+        how = "filled: linear in the code" if below and above or len(above) >= 2 else "filled: the nearest measured code's"
+        rows[c] = (level, start if start == start else 50e-9, how)
     return rows
 
 
-def write_table(path, corner, source, values, freq_rows, amp_rows, notes):
+def write_table(path, corner, source, values, freq_rows, amp_rows, notes, grid):
     lines = [f"# pinclock_model table, corner {corner}: generated by {source}",
              "# from the transistor blocks at this corner (pinclock: architecture, section Model); the",
              "# keys are those of model/pinclock_model.sv's header."]
     lines += [f"# {note}" for note in notes]
     lines.append(f"corner {corner}")
-    for key in ("icp_src", "icp_snk", "r1", "c1", "c2", "r3", "c3", "rg", "cc", "cv", "g_c1", "g_in", "g_vt",
+    for key in ("icp_src", "icp_snk", "v_pump_lo", "v_pump_hi", "i_leak", "r1", "c1", "c2", "r3", "c3", "rg", "cc", "cv",
+                "g_c1", "g_in", "g_vt",
                 "vmid", "vlo", "vhi", "t_reset", "t_wide", "wide_up", "wide_dn", "t_rx_dig", "t_cmp",
                 "t_ref_ready", "t_pgood_osc", "t_pgood_clk", "amp_zero", "amp_tau"):
         lines.append(f"{key} {values[key]:.6g}")
     for c in range(1, 16):
         level, start, how = amp_rows[c]
         lines.append(f"amp {c} {level:.5f} {start:.4g}    # {how}")
-    lines.append("vgrid " + " ".join(f"{v:g}" for v in VGRID))
+    lines.append("vgrid " + " ".join(f"{v:g}" for v in grid))
     for (code, band), (row, how) in sorted(freq_rows.items()):
         lines.append(f"freq {band} {code} " + " ".join(f"{f:.7e}" for f in row) + f"    # {how}")
     Path(path).write_text("\n".join(lines) + "\n")
+
+
+# ---- the model in Verilator ----
+
+VFLAGS = ["--timing", "--assert", "-Wno-fatal", "-Wno-lint", "-Wno-style", "--build-jobs", "1"]
+
+
+def rtl_sources():
+    listing = ROOT / "rtl" / "pinclock_logic.f"
+    if not listing.exists():
+        raise SimulationFailed("rtl/pinclock_logic.f is missing: the logic's RTL is not in this tree")
+    return [str(ROOT / line.strip()) for line in listing.read_text().splitlines()
+            if line.strip() and not line.startswith("//")]
+
+
+def model_sources():
+    return [str(MODEL / f) for f in ("pinclock_loop_pkg.sv", "pinclock_model.sv", "pinclock_checks.sv")]
+
+
+def verilate(folder, name, top, sources, extra=()):
+    """Build a Verilator binary in folder/obj_NAME; return its path."""
+    mdir = folder / f"obj_{name}"
+    log = folder / f"verilator_{name}.log"
+    command = ["verilator", *VFLAGS, "--top-module", top, *extra, *sources, "-o", name, "--Mdir", str(mdir)]
+    with open(log, "w") as out:
+        done = subprocess.run(command, stdout=out, stderr=subprocess.STDOUT, cwd=ROOT)
+    binary = mdir / name
+    if done.returncode != 0 or not binary.exists():
+        raise SimulationFailed(f"Verilator could not build {name}; see {log}")
+    return binary
+
+
+def run_binary(binary, args, folder, name, timeout=900):
+    log = folder / f"{name}.log"
+    try:
+        done = subprocess.run([str(binary), *args], capture_output=True, text=True, timeout=timeout, cwd=folder)
+    except subprocess.TimeoutExpired:
+        raise SimulationFailed(f"{name} ran past {timeout} s") from None
+    log.write_text(done.stdout + done.stderr)
+    return done.returncode, done.stdout
+
+
+def figures(text):
+    return {k: float(v) for k, v in re.findall(r"(?m)^(\w+) = ([-+0-9.eE]+)\s*$", text)}
+
+
+def cold_start(folder, table):
+    binary = verilate(folder, "cold", "cold_tb", rtl_sources() + model_sources() +
+                      [str(MODEL / "tests" / "r1_unit_tb.sv"), str(MODEL / "cold_tb.sv")], ["--binary"])
+    code, text = run_binary(binary, [f"+table={table}", "+stop_us=200"], folder, "cold")
+    found = figures(text)
+    if found.get("r1_unit_failures", 1) != 0:
+        raise SimulationFailed(f"the loop equations' unit test (design review R1) failed; see {folder / 'cold.log'}")
+    if code != 0 or "locked" not in found:
+        raise SimulationFailed(f"the model's cold start stopped (exit {code}); see {folder / 'cold.log'}")
+    return found, text
+
+
+def bringup(folder, table):
+    """The C bring-up's lock case against this corner's table: its codes and its verdict."""
+    sources = rtl_sources() + model_sources() + [str(ROOT / "sw" / "bringup_top.sv"),
+                                                  str(ROOT / "sw" / "harness.cpp"), str(ROOT / "sw" / "pinclock_bringup.c")]
+    binary = verilate(folder, "bringup", "bringup_top", sources,
+                      ["--cc", "--exe", "--build", "-CFLAGS", f"-I{ROOT / 'sw'}"])
+    code, text = run_binary(binary, [f"+table={table}", "+case=lock"], folder, "bringup")
+    match = re.search(r"case lock: outcome (-?\d+), band (\d+), finger (\d+), status 0x([0-9a-f]+)", text)
+    if not match:
+        raise SimulationFailed(f"the bring-up printed no outcome (exit {code}); see {folder / 'bringup.log'}")
+    passed = bool(re.search(r"(?m)^case lock: pass$", text))
+    return {"outcome": int(match.group(1)), "band": int(match.group(2)), "fing": int(match.group(3)),
+            "status": int(match.group(4), 16), "passed": passed}
+
+
+# ---- the measurement, the table, the mode ----
+
+def lock_point(row, grid):
+    """vtune at which a row (f over grid, falling with vtune) meets 3.2 GHz; None outside it."""
+    f = np.array(row)
+    if not f.min() <= TARGET_HZ <= f.max():
+        return None
+    return float(np.interp(TARGET_HZ, f[::-1], np.array(grid)[::-1]))
+
+
+def measure(vdd, tank, band, fing, amplitude=True, deck=None):
+    """Every block figure of the table at this corner, at the calibrated band and finger code.
+    deck: what the transistor searches on the deck that runs gave (benches/pllbench/calibrate.py):
+    {"points": [(band, code, vtune, Hz)] with hold, "row": [(vtune, Hz)] at the calibrated codes,
+    "trims": [(band, code, cleared, vpk - vth)], "vheld": vtune under hold}; without it the
+    oscillator bench gives every point. Returns the table's values, its frequency and amplitude
+    rows, notes for its header, and what supports them."""
+    notes, extra = [], {}
+    reg = regulators(vdd)
+    # the calibrated row: the oscillator bench's on VGRID and 50 mV either side of where it meets
+    # 3.2 GHz; with the deck, scaled to pass through the deck's count at the held vtune (the deck's
+    # other points, the preset trials, show how well the scaling holds: deck_osc_spread_pct; the
+    # deck's counts of 10 ns are too short a window for a slope between points 20 mV apart)
+    if deck:
+        row = {round(v, 4): f for v, f in deck["row"]}
+        vref = round(deck["vheld"], 4)
+        ratio = row[vref] / tank.frequency(band, fing, vref)
+        ratios = [f / tank.frequency(band, fing, v) for v, f in row.items()]
+        extra["deck_osc_ratio"] = ratio
+        extra["deck_osc_spread_pct"] = (max(ratios) - min(ratios)) / ratio * 100
+        grid = sorted({vref} | {g for g in VGRID if abs(g - vref) > 0.02})
+        vt_lock = lock_point([tank.frequency(band, fing, v) * ratio for v in grid], grid)
+        if vt_lock is not None:
+            for v in (vt_lock - 0.05, vt_lock + 0.05):
+                if 0.4 <= v <= 1.4 and all(abs(v - g) > 0.02 for g in grid):
+                    grid.append(round(v, 4))
+            grid.sort()
+        cal = [tank.frequency(band, fing, v) * ratio for v in grid]
+        notes.append(f"calibrated row: benches/osc.sp at each vtune point times {ratio:.5f}, the deck's count at "
+                     f"{vref:g} V over the bench's (benches/pllbench/calibrate.py); at the deck's other points "
+                     f"{sorted(row)} V the ratio spreads by {extra['deck_osc_spread_pct']:.3f}%")
+        points = {}
+        for b, c, v, f in deck["points"]:
+            points.setdefault(c, {})[b] = f
+        points.setdefault(fing, {})[band] = row[vref]
+    else:
+        grid = list(VGRID)
+        vt_lock = lock_point([tank.frequency(band, fing, v) for v in grid], grid)
+        if vt_lock is not None:
+            for v in (vt_lock - 0.05, vt_lock + 0.05):
+                if 0.4 <= v <= 1.4 and all(abs(v - g) > 0.02 for g in grid):
+                    grid.append(round(v, 4))
+            grid.sort()
+        cal = [tank.frequency(band, fing, v) for v in grid]
+        vref = 0.9
+        points = {}
+        for (b, c, v), f in tank.freq.items():
+            if abs(v - vref) < 1e-9:
+                points.setdefault(c, {})[b] = f
+    vt_lock = lock_point(cal, grid)
+    extra["vtune_cal_v"] = vt_lock if vt_lock is not None else float("nan")
+    vt_at = vt_lock if vt_lock is not None else 0.9
+    blk = blocks(vdd, vt_at)
+    edg = edges(vdd, reg["vclk"])
+    load = vtune_load(vdd, band, fing, vt_at)
+    values = {key: blk[key] for key in ("icp_src", "icp_snk", "v_pump_lo", "v_pump_hi", "i_leak", "r1", "c1", "r3", "g_c1",
+                                        "g_in", "g_vt", "vlo", "vhi")}
+    values["vmid"] = blk["vmid_buffered"]          # what hold ties the filter to
+    values["c2"] = blk["c2"] + blk["c_pump"]
+    values["c3"] = load["c3_osc"] + blk["c3"]
+    values.update({key: load[key] for key in ("rg", "cc", "cv")})
+    values.update({key: edg[key] for key in ("t_reset", "t_wide", "wide_up", "wide_dn", "t_rx_dig", "t_cmp")})
+    values.update({key: reg[key] for key in ("t_ref_ready", "t_pgood_osc", "t_pgood_clk")})
+    extra.update(icp_parameter_ua=blk["icp_parameter"] * 1e6, c_pump_pf=blk["c_pump"] * 1e12,
+                 c3_fast_pf=load["c3_fast"] * 1e12, gate_k=load["gate_k"], gate_tau_ns=load["gate_tau"] * 1e9,
+                 gate_fit_error=load["gate_fit_error"], gate_seen=load["gate_seen"], vmid_ladder_v=blk["vmid"],
+                 vmid_held_v=blk["vmid_buffered"], vclk_v=reg["vclk"], vosc_v=reg["vosc"])
+    notes.append(f"pump, filter, hold switches: model/decks/model_blocks.sp at vtune {vt_at:.3f} V; "
+                 f"c2 = the filter's {blk['c2'] * 1e12:.3f} pF + the pump's own {blk['c_pump'] * 1e12:.3f} pF")
+    if load["gate_seen"]:
+        notes.append(f"c3, rg, cc, cv: model/decks/model_vtune.sp, band {band}, code {fing}, a {VT_DV * 1e3:.0f} mV "
+                     f"step at {vt_at:.3f} V; fast {load['c3_fast'] * 1e12:.3f} pF, share {load['gate_k']:.4f}, "
+                     f"tau {load['gate_tau'] * 1e9:.2f} ns, fit residual {load['gate_fit_error']:.3f}")
+    else:
+        notes.append(f"c3: model/decks/model_vtune.sp, band {band}, code {fing}, a {VT_DV * 1e3:.0f} mV step at "
+                     f"{vt_at:.3f} V; the frequency follows the step at once (no slow part), so rg, cc, cv are "
+                     "a negligible gate network (Hgate within 0.1% of 1)")
+    notes.append("detector: model/decks/model_edges.sp (wide's thresholds from wide = 0); receiver on vdd and "
+                 "comparator: model/decks/model_cmp.sp; regulators: model/decks/model_ldo.sp")
+    # frequency rows: every code with a band at the held vtune; vtune's shape from the calibrated row
+    shape = [f / cal[grid.index(vref)] for f in cal]
+    fits = {code: band_rows(bands, code, shape) for code, bands in points.items() if len(bands) >= 2}
+    if not fits:
+        raise SimulationFailed("no finger code has two bands measured at the held vtune")
+    freq_rows = {}
+    for code, bands in sorted(points.items()):
+        if code in fits:
+            rows, worst = fits[code]
+        else:
+            # one band at this code: the bank's steps from the nearest fitted code
+            other = min(fits, key=lambda c: abs(c - code))
+            (b0, f0), = bands.items()
+            ref_rows = fits[other][0]
+            rows = {b: [ref_rows[b][k] / ref_rows[b0][grid.index(vref)] * f0 for k in range(len(grid))]
+                    for b in range(16)}
+            worst = 0.0
+        for b in range(16):
+            if b == band and code == fing:
+                freq_rows[(code, b)] = (cal, "the calibrated row")
+            elif b in bands:
+                freq_rows[(code, b)] = (rows[b], f"measured at {vref:g} V; vtune's shape from the calibrated row")
+            else:
+                freq_rows[(code, b)] = (rows[b], "filled: 1/f^2 linear in the band code")
+        notes.append(f"code {code}: bands measured at {vref:g} V {sorted(bands)}; the tank law's worst error at them "
+                     f"{worst * 100:.3f}%")
+        extra[f"fill_error_code{code}_pct"] = worst * 100
+    # amplitude: the codes measured at the calibrated band (the deck's trims, and the oscillator
+    # bench's runs at the code set and the two below it)
+    if amplitude:
+        for c in (fing, fing - 1, fing - 2):
+            if c >= 1 and not (deck and any(t[0] == band and t[1] == c for t in deck["trims"])):
+                tank.amplitude(band, c)
+        tank.amplitude(band, fing)
+        measured = {c: a for (b, c), a in tank.amp.items() if b == band}
+        if deck:
+            for b, c, ok, margin in deck["trims"]:
+                if b == band and c not in measured:
+                    measured[c] = (bool(ok), margin, float("nan"), float("nan"), float("nan"))
+        amp_rows = amplitude_rows(measured)
+        values["amp_zero"] = float(np.nanmean([a[3] for a in tank.amp.values()]))
+        tau = tank.amp[(band, fing)][4]
+        values["amp_tau"] = tau if tau == tau else 5e-9
+        notes.append(f"amplitude: benches/osc.sp from rest at band {band}, codes {sorted(measured)} measured, "
+                     "the others filled linearly in the code")
+    else:
+        amp_rows = {c: (0.1, 5e-9, "not measured: the step bench does not use it") for c in range(1, 16)}
+        values["amp_zero"], values["amp_tau"] = -0.2, 5e-9
+    extra["grid"] = grid
+    return values, freq_rows, amp_rows, notes, extra
+
+
+def deck_of(cal):
+    """What measure() takes from a calibration on the deck (benches/pllbench/calibrate.py)."""
+    return {"points": [(b, c, vt, f) for b, c, vt, n, f, amp in cal.points], "row": list(cal.preset_points),
+            "trims": list(cal.trims), "vheld": cal.vtune_held}
+
+
+def step_response(vdd, band, fing, vt0, step, cal=None, cycles=40, lead=6):
+    """The model's phase step for the loop bench's comparison (pinclock: specification, section
+    Definitions, phase step): the blocks measured at this corner, the given codes and starting
+    vtune, the reference late by step (s) from lock as the detector sees it. cal: the caller's
+    calibration on the deck (benches/pllbench/calibrate.py), whose frequency points the table takes;
+    without it the oscillator bench gives them. Returns the peak phase error and the settling time
+    (s), both against the settled error, the settled error and each edge's error."""
+    header, netlist, folder = environment()
+    tank = Tank(vdd)
+    try:
+        if cal is None:
+            for b in {band, max(band - 1, 0), min(band + 1, 15)}:
+                tank.frequency(b, fing, 0.9)
+        values, freq_rows, amp_rows, notes, extra = measure(vdd, tank, band, fing, amplitude=False,
+                                                            deck=deck_of(cal) if cal is not None else None)
+    finally:
+        tank.close()
+    table = folder / "model_step_table.txt"
+    grid = extra.pop("grid")
+    write_table(table, os.environ.get("SIGNOFF_CORNER", "unknown"), "benches/pllbench/model.py (step_response)",
+                values, freq_rows, amp_rows, notes, grid)
+    binary = verilate(folder, "step", "step_tb", model_sources() + [str(MODEL / "step_tb.sv")], ["--binary"])
+    code, text = run_binary(binary, [f"+table={table}", f"+band={band}", f"+fing={fing}", f"+vt0={vt0:.5f}",
+                                     f"+step_ps={step * 1e12:.3f}", f"+lead={lead}", f"+cycles={cycles}"],
+                            folder, "step")
+    edges_ps = [float(v) for k, v in re.findall(r"(?m)^edge (\d+) = ([-+0-9.eE]+)$", text)]
+    if code != 0 or len(edges_ps) != cycles:
+        raise SimulationFailed(f"the model's step printed {len(edges_ps)} of {cycles} edges; see {folder / 'step.log'}")
+    pairs = np.array(edges_ps) * 1e-12
+    final = pairs[-5:].mean()
+    error = pairs - final
+    peak = float(abs(error).max())
+    outside = np.nonzero(abs(error) > 0.2 * step)[0]
+    if not len(outside):
+        settle = 0.0
+    elif outside[-1] + 1 < len(pairs):
+        settle = float((outside[-1] + 1) * REF_PERIOD)
+    else:
+        settle = float("nan")
+    return {"peak": peak, "settling": settle, "final": float(final), "edges": pairs.tolist(), **extra}
+
+
+def model(vdd):
+    """Mode `model`: the blocks at this corner, the table, the model's cold start with the logic,
+    the C bring-up, the loop's figures and codes_match (pinclock: specification, section Rows)."""
+    tank = Tank(vdd)
+    try:
+        run_model(vdd, tank)
+    finally:
+        tank.close()
+
+
+def run_model(vdd, tank):
+    header, netlist, folder = environment()
+    corner = os.environ.get("SIGNOFF_CORNER", "unknown")
+    # the calibration on the deck that runs (the loop's searches, with the logic's decisions)
+    cal = search(vdd)
+    band, fing = cal.band, cal.finger
+    print(f"transistor_band = {band}")
+    print(f"transistor_finger = {fing}")
+    print(f"transistor_fail_amp = {cal.fail_amp}")
+    print(f"transistor_no_margin = {cal.no_margin}")
+    print(f"transistor_fail_band = {cal.fail_band}")
+    print(f"transistor_vtune_cal_v = {cal.vtune_cal:.4f}")
+    print(f"transistor_kvco_cal_mhz_v = {cal.kvco_cal / 1e6:.2f}")
+    print(f"transistor_searches = {len(cal.points)}")
+    print(f"cpu_searches_min = {cpu_minutes(tank.osc.sim):.2f}")
+    deck = deck_of(cal)
+    values, freq_rows, amp_rows, notes, extra = measure(vdd, tank, band, fing, deck=deck)
+    table = folder / "model_table.txt"
+    grid = extra.pop("grid")
+    write_table(table, corner, "benches/pllbench/model.py (mode model)", values, freq_rows, amp_rows, notes, grid)
+    for key in ("icp_src", "icp_snk", "r1", "c1", "c2", "r3", "c3", "rg", "cc", "cv", "t_reset", "wide_up",
+                "wide_dn", "t_ref_ready", "t_pgood_osc", "t_pgood_clk", "v_pump_lo", "v_pump_hi"):
+        print(f"table_{key} = {values[key]:.5g}")
+    for key, value in extra.items():
+        if math.isfinite(value):
+            print(f"{key} = {value:.5g}")
+    print(f"cpu_blocks_min = {cpu_minutes(tank.osc.sim):.2f}")
+    # the model's cold start with the logic's RTL, then the C bring-up
+    cold, text = cold_start(folder, table)
+    for line in text.splitlines():
+        if line.startswith("step "):
+            print(f"# cold start: {line}")
+    for key in ("r1_unit_failures", "locked", "lock_time_us", "start_retries", "loop_bw_mhz", "phase_margin_deg",
+                "closed_loop_3db_mhz", "closed_loop_3db_pm_mhz", "kvco_mhz_v", "icp_ua", "vtune_lock_v",
+                "model_assertions"):
+        if key in cold:
+            print(f"{key} = {cold[key]:.5g}")
+    if "closed_loop_3db_mhz" in cold and "closed_loop_3db_pm_mhz" in cold:
+        print(f"closed_loop_agreement_pct = "
+              f"{(cold['closed_loop_3db_pm_mhz'] / cold['closed_loop_3db_mhz'] - 1) * 100:.2f}")
+    model_band, model_fing = int(cold.get("band_code", -1)), int(cold.get("finger_code", -1))
+    print(f"band_code = {model_band}")
+    print(f"finger_code = {model_fing}")
+    print(f"cpu_cold_start_min = {cpu_minutes(tank.osc.sim):.2f}")
+    c = bringup(folder, table)
+    print(f"bringup_band = {c['band']}")
+    print(f"bringup_finger = {c['fing']}")
+    print(f"bringup_passed = {int(c['passed'])}")
+    # codes_match (pinclock: specification, section Definitions)
+    part_a = int(c["band"] == model_band and c["fing"] == model_fing and c["passed"] and cold["locked"] == 1)
+    if (model_band, model_fing) == (band, fing):
+        # (b) on the deck: the calibrated vtune, where the codes give 3.2 GHz
+        part_b = int(0.4 <= cal.vtune_cal <= 1.4)
+    elif 0 <= model_band <= 15 and 1 <= model_fing <= 15:
+        # other codes than the deck's: the oscillator bench at both ends of the range
+        lo, hi = tank.frequency(model_band, model_fing, 0.4), tank.frequency(model_band, model_fing, 1.4)
+        part_b = int(min(lo, hi) <= TARGET_HZ <= max(lo, hi))
+    else:
+        part_b = 0
+    if 0 <= model_band <= 15 and 1 <= model_fing <= 15:
+        trims = {c: bool(ok) for b, c, ok, m in cal.trims if b == model_band}
+        clears = {k: trims[k] if k in trims else tank.amplitude(model_band, k)[0]
+                  for k in (model_fing, model_fing - 1, model_fing - 2) if k >= 1}
+        part_c = int(clears[model_fing] and clears.get(model_fing - 1, True) and not clears.get(model_fing - 2, False))
+        for k, ok in sorted(clears.items()):
+            print(f"transistor_clears_code{k} = {int(ok)}")
+    else:
+        part_c = 0
+    part_d = int(model_band == band and model_fing == fing)
+    print(f"codes_match_a = {part_a}")
+    print(f"codes_match_b = {part_b}")
+    print(f"codes_match_c = {part_c}")
+    print(f"codes_match_d = {part_d}")
+    print(f"codes_match = {int(part_a and part_b and part_c and part_d)}")
+    print(f"osc_runs = {tank.osc.runs}")

@@ -220,13 +220,38 @@ benches, which is not committed; the benches are in benches/unit/.
     ss_hot, 1.95 V (line 203 mV/V, vout +3.9%); a regular l=0.15 did not start ss_cold. Fix: lvt w=0.5 l=2
     gated by the filtered vref.
 12. Filter bypass (pfet on en, then nfet on the comparator output) dumped the discharged filter capacitor
-    into vbn at power-up and stalled the core at ss_cold for 5-25 us. Fix: no bypass; the power-up time
-    to pgood (26-43 us) is now the filter's, see Open problems.
+    into vbn at power-up and stalled the core at ss_cold for 5-25 us. Fix then: no bypass, and 26-43 us
+    to pgood at power-up; since replaced by the fast start of items 15-18, which never loads vbn.
 13. pgood high during power-up: the comparator output floats before the core runs, and the inverter's
     output followed vdd through its well. Fix: inverter pull-up from vout, own well.
 14. pgood dropped during the 1 -> 10 mA step and rose at 83% of vout during start-up: above 0.6 MHz the
     tap follows vout one for one (feed-forward capacitor), so the comparator sees 1.8 times the droop.
     Fix: the discharge nfet's 0.62 pF gate loads the comparator (6 V/us).
+15. Power-up 26-43 us to pgood (first-cut review F15): the 1 Mohm, 9.8 pF reference filter charged from
+    vbn with its own time constant. A first fast start (a one-unit replica of the vbn branch tied to vref
+    by a native switch on the comparator output) gave pgood 1.96 us after vdd passed 1.6 V at ss_cold
+    (1 us ramp, 10 mA), against 1.5 us: three causes, found one by one in the runs below.
+16. The start-up pfet (from the mirror gate pg into vbn, gate on vref) needed two PMOS thresholds of
+    supply: during a 10 us ramp at ss_cold vbn stayed at 0.56 V (0.84 V running) until vdd reached
+    1.7 V. An nfet
+    from pg into vbn, gated by a sensor on vbn, did no better: its source sat on vbn and the body effect
+    kept it off. Fix: the nfet pulls pg to vss (the mirror then feeds vbn once vdd passes 1.2-1.4 V).
+17. The replica's switch on the comparator output could not close faster than that node rises (3.6 uA
+    into the discharge nfet's 0.62 pF). A pfet switch gated by pgood did not close at all at ss_cold:
+    before the core runs pgood floats at 0.3 V and the pfet had 0.5 V against a 0.67 V threshold.
+    Fix: native nfet on the comparator output, replica of two units (vref charged in about 0.3 us).
+18. After the reference was fast, vout still crept the last 40% of its rise for about 0.5 us: through
+    the 8.2 pF across the top of the divider, fb follows vout 0.91:1 at high frequency against a dc
+    ratio of 0.544, so the loop first sets vout to 0.83 V and the rest follows r1 * cff = 0.28 us. A wider
+    pass (1500 and 2000 um) was tried first on the wrong diagnosis and changed nothing. Halving the
+    divider's resistors halved that time but moved the divider's corner to 1.2 MHz, and the rejection at
+    1 MHz fell from -43 to -32 dB (ss_hot, 10 mA); dropped. A second, low-resistance divider switched in
+    at fb during the start (lvt switches at fb's level, gated by the comparator output) latched vout at
+    vdd (1.73 V, tt): the switches' resistance followed the comparator output, which follows vout, so
+    the divider's ratio fell as vout rose; dropped. Fix: while the comparator output is high, an nfet
+    connects 6.1 pF from fb to vss, which makes the divider flat at its dc ratio; it moves no dc level,
+    so nothing can latch, and it hangs on an open switch in regulation. pgood now comes 0.76-1.18 us
+    after vdd passes 1.6 V over the four corners (`signoff sim build/ldo.toml unit_ldo_start`).
 
 ## The CML clock path: tank_buf, div_cml2, cml2cmos
 
@@ -373,3 +398,86 @@ benches, which is not committed; the benches are in benches/unit/.
    following icp: current densities and switch drops 3.7 times higher, up/dn mismatch 13.2 % at
    ss_hot (2.5 % at tt). Fix: the m of every current-carrying device follows icp through u; at 742 uA
    the mismatch is 0.45..1.02 % over the corners.
+
+## The logic
+
+1. **Package constant read as a floating net.** In Icarus the sequencer's state went to z on its way
+   to "locked", and hold went to x in idle. Cause: `st == ST_LOCKED` in an instance's port
+   connection was the constant's first use in the module, and Icarus 13 made it an implicit net
+   (value z) rather than the imported constant; every later use in the module took that net.
+   Verilator and Yosys read it right. Fix: the comparison moved to a signal of its own, and every
+   RTL file starts with `default_nettype none`, so an implicit net is an error.
+2. **The first band search failed a reachable target.** With 3.2 GHz placed at band 15's centre at
+   the trimmed code, the calibration stopped with fail_band. Cause: the first search runs at finger
+   15, where the frequency is 2.2% below the trimmed code's (68 MHz at tt), so 3.2 GHz lay beyond
+   band 15 there. Fix: fail_band is judged only by the band check at the trimmed code.
+3. **Bench: reset never happened.** Every flop stayed unknown in the first runs. Cause: the bench
+   declared rst_n low at time 0, which makes no edge, and the flops reset on an edge. Fix: rst_n
+   starts high and falls at 1 ns; the reset test starts from unknown, which does make an edge.
+4. **Stand-in: every finger step while locked read as a loss of lock.** Cause: the stand-in put a
+   3 ns phase error on any vtune away from its locked value, where the loop's peak error for a
+   one-code step (about 11 MHz at the oscillator) is about 0.3 ns. Fix: while settling, the
+   stand-in's phase error is 10 ns/V of vtune's distance from its locked value.
+5. **A case asked for the wrong thing.** The slow-slip case (300 ppm) asked for lock = 0 at its end.
+   Cause: the count stays within ±1 at 300 ppm, so only wide sees the slip, and lock comes back in the
+   part of each 33 µs slip cycle where the phase error is inside 1 ns; the loss was flagged (lol).
+   Fix: the case asks only for the sticky lol.
+
+## The model and the bring-up
+
+1. **The cold start's Verilator build took 107 CPU-seconds and 185 MB.** Cause: Verilator inlines
+   every function at each call: the filter's expm (a 5 × 5 matrix product in a loop of twelve
+   terms, and squarings) was copied into each of the model's nine processes that advanced the
+   state. Fix: the package's pure functions (expm, the matrix algebra, the open-loop gain) carry
+   `/*verilator no_inline_task*/`, and one engine process advances the state for the tick, every
+   input and the regulators' starts: 14 CPU-seconds and 2.3 MB (model/pinclock_model.sv).
+2. **Open-loop gain and closed loop disagreed by 10%.** G(s) gave a closed-loop -3 dB frequency of
+   2.50 MHz against 2.78 MHz from the phase modulation, on the first tt table. Cause: Kvco for G was
+   the table's slope over ±50 mV, which straddled a breakpoint of the table (-159 MHz/V), while the
+   model's loop ran on the segment's own -188 MHz/V. Fix: Kvco is the interpolant's local slope
+   (±1 mV); the two then agreed within 4.5% on that table.
+3. **The phase modulation read the next edge's displacement.** The closed loop's magnitude rose to
+   0.61 at 10 MHz. Cause: the reference's process advanced its edge count before the sampler woke
+   on the same falling edge, so each phase error was paired with the next edge's displacement (36°
+   at 10 MHz). Fix: the edge's index is kept at its rising edge (model/cold_tb.sv).
+4. **vtune at -1.16 V in the dead-divider case.** With the divided clock stopped, the detector's up
+   stayed high and the model's pump sank its current into a filter with no floor. Cause: the
+   model's pump had no output limits. Fix: the bench measures where the pump's sink and source fall
+   to half their current (v_pump_lo, v_pump_hi: 0.09 and 1.75 V at tt), and the model's pump gives
+   nothing beyond them.
+5. **The detector's wide threshold came out different in each run.** A run that tested several
+   phases, one a cycle, read 1.0 ns as 0 after 0.9 ns and as 1 after 1.1 ns. Cause: near its
+   threshold the detector's wide keeps the previous cycle's decision (its held node). Fix: a cycle
+   at phase 0 (wide = 0) comes before each tested phase, so the bench gives the threshold from
+   wide = 0, the case the lock detector meets.
+6. **The detector's bench took 180 s at tt.** 24 runs of 22 ns at 2 ps steps with the regulator.
+   Fix: six phases a side in one run, three runs narrowing the bracket, vclk an ideal source at the
+   level the regulator gives, 10 ps steps: 17 s (model/decks/model_edges.sp).
+7. **codes_match failed at ss_cold and ff_cold: the transistor search was not the logic's.** The
+   bench's first search on transistors (the oscillator bench's band search, trim, and a band search
+   again) gave band 3 at ss_cold and band 4 at ff_cold; the model with the logic's RTL gave 4 and 6.
+   Cause: the logic checks the band at the trimmed code by moving to the nearer neighbour, trims
+   again where the band moved, and checks once more where the code moved; the first search did
+   none of the last two, and picked the highest band below 3.2 GHz where the logic picks the nearer
+   count. Fix: the bench's searches followed the logic's sequence and its decisions on the ÷8 count;
+   they are now the loop's searches on the deck that runs (benches/pllbench/calibrate.py), which
+   follow the same sequence.
+8. **The deck's points made the calibrated row jagged.** With the deck's own counts as the row's
+   points at tt (0.881, 0.900 and 0.950 V), the slope between neighbours was -181 and -258 MHz/V,
+   and the model's Kvco at its locked vtune (-213.6 MHz/V, a chord down to 0.65 V) differed from
+   the deck's secant (-237 MHz/V) by 10%. Cause: each deck count times four periods of the ÷8 tap
+   (10 ns); its scatter, about 1 MHz (0.034% between the deck and the oscillator bench over the
+   three points), is a third of the step between points 20 mV apart. Fix: the row comes from the
+   oscillator bench (30 ns runs) on VGRID and 50 mV either side of the lock point, scaled to pass
+   through the deck's count at the held vtune; the deck's other points check the scaling.
+9. **codes_match: the deck and the logic part at near-ties (open).** On the merged cells the model
+   with the logic picks band 11 at code 12 (ss_hot) and band 4 at code 8 (ss_cold); the deck's
+   searches pick 10 and 3. At ss_hot 3.2 GHz lies 13.6 MHz above band 10 and 15.7 MHz below band 11:
+   the two counts are within 0.2 of a count of each other. Cause: the deck decides on the count of a
+   settled frequency without its quantisation (benches/pllbench/calibrate.py), the logic on whole
+   edges of the divide-by-8 tap counted over 64 cycles (12.5 MHz a count), whose start phase breaks
+   the tie. With band steps of about 30 MHz, the two can part wherever 3.2 GHz lies within 0.21 of a
+   step of the midpoint between two bands (|e1| - |e2| under one count): about 40% of the places the
+   target can fall. Attempt 1 (the oscillator bench's search, item 7) and attempt 2 (the deck's
+   searches) are recorded here; a longer band window (CALCFG) narrows the region by its factor but
+   adds 0.64 µs a decision for each doubling to a cold start of 15-18.6 µs, against 20 µs.
