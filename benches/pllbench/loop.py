@@ -34,15 +34,14 @@ LOOP_CYCLES = 40       # the run proper, from the step
 
 
 def model_step(vdd, cal, step):
-    """The model's run of the same step from the same codes and vtune (benches/pllbench/model.py, the
-    model group's step_response), given the deck's frequency points; None while model.py has no such
-    function. Returns its peak phase error and settling (s)."""
+    """The model's run of the same step from the same codes and vtune (step_response in
+    benches/pllbench/model.py, the model group's), given this calibration on the deck; None while
+    model.py has no such function. Returns its peak phase error and settling (s)."""
     from . import model
     run = getattr(model, "step_response", None)
     if run is None:
         return None
-    points = {(band, finger, round(vt, 4)): f for band, finger, vt, _, f, _ in cal.points}
-    result = run(vdd, cal.band, cal.finger, cal.vtune_cal, step, freq_points=points, cycles=LOOP_CYCLES)
+    result = run(vdd, cal.band, cal.finger, cal.vtune_cal, step, cal=cal, cycles=LOOP_CYCLES)
     return result["peak"], result["settling"]
 
 
