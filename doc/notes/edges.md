@@ -197,6 +197,26 @@ The calibration counts div8_out on the whole deck (benches/pllbench/calibrate.py
 - div8_out's rising edges alternate by about 12 ps with the next divider's state (its input load
   changes with it), so a count times an even number of periods (4).
 
+## Crossings
+
+Runs at crossings the corners do not cover, once, outside CI: `signoff sim build/cross.toml BENCH
+--corner CORNER`, a designer's configuration (not committed) with the four corners x_ss_cold_1v89
+(ss, 1.89 V, -40 C, R and C high), x_ff_hot_1v71 (ff, 1.71 V, 125 C, low), x_ss_hot_lowrc (ss,
+1.71 V, 125 C, R and C low) and x_ff_cold_highrc (ff, 1.89 V, -40 C, high), coil_q 11.5 at -40 C and
+8.5 at 125 C, on the cells of this commit's parent tree.
+
+| Figure | x_ss_cold_1v89 | x_ff_hot_1v71 | x_ss_hot_lowrc | x_ff_cold_highrc |
+|---|---|---|---|---|
+| ref_rx on vclk: delay rise / fall, ps; duty, % (unit_ref_rx) | 89.9 / 92.9; 50.03 | 66.3 / 68.8; 50.02 | 82.7 / 87.8; 50.05 | 68.3 / 74.1; 50.06 |
+| ref_dig: delay rise, ps; duty, % | 91.4; 50.05 | 84.0; 50.02 | 102.0; 50.08 | 72.5; 50.05 |
+| lvlshift: delay rise / fall, ps (unit_lvlshift) | 129.1 / 117.2 | 113.3 / 117.2 | 147.1 / 143.3 | 98.8 / 93.8 |
+| lvlshift: out for a 150 ps high / low pulse, ps | 137.9 / 161.9 | 153.8 / 146.1 | 145.1 / 153.5 | 144.9 / 155.0 |
+| wide against ref_dig's falling edge, least margin, ps (unit_pfd_wide; row at least 200) | 1509.8 | 1715.6 | 1575.0 | 1693.4 |
+
+Nothing new: every figure lies within the four corners' spread but the shifter's 150 ps high pulse
+at ss, -40 C, 1.89 V (137.9 ps, its least; the corners' least is 140.1 ps at 1.36 V) and wide's
+least margin there (1509.8 ps, 7 ps under ss_cold's).
+
 ## Design failures
 
 In "pinclock: design failures", section "Reference receiver, detector, level shifter: ref_rx, pfd, lvlshift".

@@ -220,6 +220,28 @@ recovers (the deck does not save its node; a run that saves v(xdut.xcp.dum) woul
 figures are from a machine shared with four other groups' benches (load 2-6); they exceed design
 review R12's 12 minutes (signoff/pending, r12_cpu_loop).
 
+### Crossings
+
+Runs at crossings the corners do not cover, once, outside CI: `signoff sim build/cross.toml BENCH
+--corner CORNER`, a designer's configuration (not committed) with the four corners x_ss_cold_1v89
+(ss, 1.89 V, -40 C, R and C high), x_ff_hot_1v71 (ff, 1.71 V, 125 C, low), x_ss_hot_lowrc (ss,
+1.71 V, 125 C, R and C low) and x_ff_cold_highrc (ff, 1.89 V, -40 C, high), coil_q 11.5 at -40 C and
+8.5 at 125 C, on the cells of this commit's parent tree.
+
+| Figure | x_ss_cold_1v89 | x_ff_hot_1v71 | x_ss_hot_lowrc | x_ff_cold_highrc |
+|---|---|---|---|---|
+| detector and pump: offset at 0.4 / 0.9 / 1.4 V, ps (unit_pfd_cp_offset, icp 1125 uA) | 55.9 / 52.9 / 17.4 | 38.3 / 26.7 / 20.8 | 59.4 / 44.3 / 26.1 | 26.4 / 13.7 / 60.4 |
+| slope of the charge at 0.9 V, mA; lowest cp_upb / highest cp_dn, V | 0.86; -0.04 / 1.96 | 1.28; -0.01 / 1.77 | 1.22; -0.02 / 1.78 | 0.86; -0.02 / 1.95 |
+| cp alone at icp 804 uA: Icp up / dn at 0.9 V, uA; worst mismatch over 0.4-1.4 V, % (unit_cp_dc) | 725.8 / 726.2; 0.41 | 895.8 / 860.9; 5.74 | 898.4 / 896.7; 1.46 | 723.4 / 723.6; 0.25 |
+| filter's hold: C1 within 10 mV, us; vtune - vmid, mV; vtune's move after release, mV (unit_lpf_hold) | 1.43; -3.2; -0.2 | 1.30; 0.1; -0.4 | 1.56; -2.3; -2.1 | 1.23; -0.8; -0.3 |
+| comparator: wrong decisions; edges to decide / to recover; delay rise / fall, ps (unit_comparator_dec) | 0; 3 / 4; 83 / 115 | 0; 4 / 5; 90 / 105 | 0; 4 / 5; 110 / 144 | 0; 3 / 4; 62 / 87 |
+
+One crossing breaks a contract: at ff, 125 C and 1.71 V the pump's up and down currents differ by
+5.7% (896 against 861 uA at 0.9 V), against 2% (signoff/pending, cp_mismatch_ff_hot); at every
+corner and the other crossings the worst is 1.46%. Not found yet which of the pump's devices leaves
+saturation there (the unit bench prints currents, not bias points). The offset and slope there stay
+inside the corners' spread, since the loop's lock balances what the currents give.
+
 ## Design failures
 
 In "pinclock: design failures", section "Charge pump and comparator: cp, comparator".
