@@ -45,7 +45,8 @@ preset is also the loop bench's start (benches/pllbench/loop.py), which goes on 
 Calibration holds: band, finger, fail_amp, no_margin, fail_band; points, every count as (band, finger,
 vtune, count, frequency in Hz, vpk - vth in V); trims, every trim run as (band, code, cleared,
 vpk - vth); sequence, what each step chose; vmid, vtune_held (vtune during hold), vtune_cal and kvco_cal
-(the deck's slope there, Hz/V, negative); amp_deck_mv, amp_bench_mv; preset_points; cpu_min.
+(the deck's slope there, Hz/V, negative); amp_deck_mv, amp_bench_mv; preset_points, (vtune, Hz) at
+the final codes: the search's count with hold first, then the two preset trials; cpu_min.
 report(cal) prints them. The model bench may call search(vdd) for the codes and the deck's points.
 """
 
@@ -355,7 +356,7 @@ def calibrated_vtune(deck, cal):
             trial = v2 + (0.02 if trial >= v2 else -0.02)
     cal.kvco_cal = slope
     cal.vtune_cal = float(trial)
-    cal.preset_points = points[1:]
+    cal.preset_points = points
     return cal.vtune_cal
 
 
