@@ -11,7 +11,7 @@ printed by a unit bench run through signoff at the named corner:
 
 `build/dev.toml` (not committed) includes `signoff/pinclock.limits.toml`, lists every cell with
 `schematic = "blocks/{cell}.spice"`, and names the benches, as `signoff/pinclock.toml` does; the
-tables below were run on the cells of this commit's parent tree (hold port, four-stage shifter). vclk is an
+tables below were run on the cells of commit 73d8b9b (hold port, four-stage shifter). vclk is an
 ideal 1.40 V source (and 1.36 V where a figure says so), vdd is the corner's: tt 1.80 V 27 °C,
 ss_hot 1.71 V 125 °C, ss_cold 1.71 V -40 °C, ff_cold 1.89 V -40 °C. Schematics only: no layout,
 no mismatch samples, no extraction.
@@ -203,7 +203,7 @@ Runs at crossings the corners do not cover, once, outside CI: `signoff sim build
 --corner CORNER`, a designer's configuration (not committed) with the four corners x_ss_cold_1v89
 (ss, 1.89 V, -40 C, R and C high), x_ff_hot_1v71 (ff, 1.71 V, 125 C, low), x_ss_hot_lowrc (ss,
 1.71 V, 125 C, R and C low) and x_ff_cold_highrc (ff, 1.89 V, -40 C, high), coil_q 11.5 at -40 C and
-8.5 at 125 C, on the cells of this commit's parent tree.
+8.5 at 125 C, on the cells of commit 73d8b9b.
 
 | Figure | x_ss_cold_1v89 | x_ff_hot_1v71 | x_ss_hot_lowrc | x_ff_cold_highrc |
 |---|---|---|---|---|

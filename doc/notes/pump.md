@@ -113,7 +113,7 @@ flip-flop shows it; a static input is decided at every edge.
 ## The pump in the loop: its drive, its static offset, the filter's hold
 
 Runs of this section: `signoff sim build/dev.toml BENCH --corner CORNER` (the designer's
-configuration of every cell, not committed), on the cells of this commit's tree, with icp = 1125 uA
+configuration of every cell, not committed), on the cells of commit 73d8b9b, with icp = 1125 uA
 (the filter's re-derivation, blocks/lpf.spice).
 
 ### Drive and static offset (unit_pfd_cp_offset)
@@ -175,7 +175,7 @@ ladder's 5 kohm; it is over within 50 ns and nothing reads vmid then.
 ### The whole loop (the loop bench)
 
 `signoff sim build/dev.toml loop --corner CORNER`, the designer's configuration of every cell and
-benches/pll.py loop (benches/pllbench/calibrate.py and loop.py), on the cells of this commit's parent
+benches/pll.py loop (benches/pllbench/calibrate.py and loop.py), on the cells of commit 73d8b9b
 tree; at tt `make lock` (signoff sim signoff/pinclock.toml loop --corner tt) printed the same figures
 to the digit. The calibration runs on the deck that runs (hold asserted), then the loop starts in lock
 as the detector sees it (the reference placed at the static offset the preset measured), takes the
@@ -226,7 +226,7 @@ Runs at crossings the corners do not cover, once, outside CI: `signoff sim build
 --corner CORNER`, a designer's configuration (not committed) with the four corners x_ss_cold_1v89
 (ss, 1.89 V, -40 C, R and C high), x_ff_hot_1v71 (ff, 1.71 V, 125 C, low), x_ss_hot_lowrc (ss,
 1.71 V, 125 C, R and C low) and x_ff_cold_highrc (ff, 1.89 V, -40 C, high), coil_q 11.5 at -40 C and
-8.5 at 125 C, on the cells of this commit's parent tree.
+8.5 at 125 C, on the cells of commit 73d8b9b.
 
 | Figure | x_ss_cold_1v89 | x_ff_hot_1v71 | x_ss_hot_lowrc | x_ff_cold_highrc |
 |---|---|---|---|---|
