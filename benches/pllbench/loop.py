@@ -16,7 +16,9 @@ preset takes the pump's charge. The bench then
 Lock is judged as the specification defines it on transistors (the divided clock's edge within 1 ns of
 the reference pin's edge over the last half, its mean frequency within 0.1% of 100 MHz); the peak phase
 error and the settling are taken at the detector, against the settled error (the mean of the last five
-cycles), as the model's phase error is.
+cycles), as the model's phase error is and as the model's step function takes them. The same against
+the error in lock before the step is printed beside them (peak_from_lock_ps, settling_from_lock_ns):
+the last five cycles still carry the slow tail of the filter's zero.
 """
 
 import numpy as np
@@ -26,20 +28,21 @@ from .spice import REF_PERIOD, SimulationFailed, read_columns, rising
 
 STEP_S = 0.5e-9        # the phase step: the reference later by 0.5 ns
 E_TRIAL = 0.2e-9       # the two placements that find the static offset
-Q_CYCLES = 3           # cycles at each placement (the charge of the last is read)
+Q_CYCLES = 2           # cycles at each placement (the charge of the last is read)
 LOCK_CYCLES = 3        # cycles closed and in lock before the step
 LOOP_CYCLES = 40       # the run proper, from the step
 
 
-def model_step(cal, vtune, step):
-    """The model's run of the same step (benches/pllbench/model.py, the model group's), or None while
-    that function does not exist."""
-    try:
-        from . import model
-    except ImportError:
-        return None
+def model_step(vdd, cal, step):
+    """The model's run of the same step from the same codes and vtune (step_response in
+    benches/pllbench/model.py, the model group's), given this calibration on the deck; None while
+    model.py has no such function. Returns its peak phase error and settling (s)."""
+    from . import model
     run = getattr(model, "step_response", None)
-    return run(cal, vtune, step) if run else None
+    if run is None:
+        return None
+    result = run(vdd, cal.band, cal.finger, cal.vtune_cal, step, cal=cal, cycles=LOOP_CYCLES)
+    return result["peak"], result["settling"]
 
 
 class Reference:
@@ -106,6 +109,9 @@ def step(vdd, cal):
     n, f = deck.count(max(SETTLE - deck.time, 0.0))
     print(f"start_error_ppm = {(f / 3.2e9 - 1) * 1e6:.0f}")
     period = 32 / f
+    # the preset moved by what is left, at the calibration's slope (a third point of its secant)
+    vpre = cal.vtune_cal + (3.2e9 - f) / cal.kvco_cal
+    deck.set(vpre=vpre)
     # the pin's edge lags the source's phase (its 100 ps ramp, 50 ohm into the pin); the detector's
     # reference lags the pin by the receiver's delay
     pin, refc, div = detector_edges(deck, deck.time - REF_PERIOD - 1e-9, 1)
@@ -142,8 +148,9 @@ def step(vdd, cal):
     # what the frequency has drifted since, at the calibration's slope
     pin, refc, div = detector_edges(deck, deck.time - 2 * REF_PERIOD - 1e-9, 2)
     period = div[1] - div[0]
-    vpre = cal.vtune_cal + (32 / period - 3.2e9) / -cal.kvco_cal
+    vpre += (3.2e9 - 32 / period) / cal.kvco_cal
     print(f"preset_drift_ppm = {(32 / period / 3.2e9 - 1) * 1e6:.0f}")
+    print(f"vtune_start_v = {vpre:.4f}")
     deck.set(vpre=vpre)
     # 2. in lock as the detector sees it: the preset released 5 ns after a divided edge
     edge = place(phi0)
@@ -195,6 +202,17 @@ def judge(t, pin_v, refc_v, div_v, vtune, idd, vdd, vclk, lock_start, step_edge,
         settle = edges[outside[-1] + 1] - step_edge
     else:
         settle = float("nan")
+    # the same against the error in lock before the step (a type-II loop returns to it; the last five
+    # cycles still carry the tail of the filter's zero, R1 C1 = 0.39 us)
+    in_lock = before.mean()
+    error_lock = at_det[after] - in_lock
+    outside_lock = np.nonzero(abs(error_lock) > 0.2 * STEP_S)[0]
+    if not len(outside_lock):
+        settle_lock = 0.0
+    elif outside_lock[-1] + 1 < len(edges):
+        settle_lock = edges[outside_lock[-1] + 1] - step_edge
+    else:
+        settle_lock = float("nan")
     window = t >= middle
     power = -vdd * np.trapezoid(idd[window], t[window]) / (t[window][-1] - t[window][0])
     print(f"loop_closed_ns = {lock_start * 1e9:.2f}")
@@ -209,8 +227,12 @@ def judge(t, pin_v, refc_v, div_v, vtune, idd, vdd, vclk, lock_start, step_edge,
     print(f"peak_phase_error_ps = {peak * 1e12:.1f}")
     print(f"settling_ns = {settle * 1e9:.1f}")
     print(f"worst_edge_last_half_ps = {abs(at_pin[half]).max() * 1e12:.1f}")
+    print(f"phase_error_in_lock_ps = {in_lock * 1e12:.1f}")
+    print(f"peak_from_lock_ps = {abs(error_lock).max() * 1e12:.1f}")
+    print(f"settling_from_lock_ns = {settle_lock * 1e9:.1f}")
+    print("phase_errors_ps: " + " ".join(f"{e * 1e12:.0f}" for e in at_det))
     print(f"vtune_end_v = {vtune[-1]:.4f}")
-    compared = model_step(cal, cal.vtune_cal, STEP_S)
+    compared = model_step(vdd, cal, STEP_S)
     if compared is None:
         print("model_comparison: the model's step function is not there yet; peak_error_diff_pct and "
               "settling_diff_pct are not printed")

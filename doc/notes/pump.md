@@ -5,7 +5,7 @@ Blocks, and "pinclock: block interfaces". Every figure below was printed by the 
 run from the project root with `signoff sim build/pump.toml BENCH --corner CORNER` (schematic, the
 corner's models, temperature and vdd from signoff; bias 20 uA into one unit device for vbn; vref an
 ideal 1.40 V). Mismatch figures come from `--samples 30 -j 1` at tt (seeds 1 to 30). Nothing here was
-extracted; nothing was run inside the loop.
+extracted; nothing was run inside the loop but the section "The pump in the loop" below.
 
 ## cp
 
@@ -110,6 +110,138 @@ with the input's own loading (the pins' capacitance changes the RC step); it hap
 decision changes. The preamplifier is continuous: an input must stand for the edges above before the
 flip-flop shows it; a static input is decided at every edge.
 
+## The pump in the loop: its drive, its static offset, the filter's hold
+
+Runs of this section: `signoff sim build/dev.toml BENCH --corner CORNER` (the designer's
+configuration of every cell, not committed), on the cells of commit 73d8b9b, with icp = 1125 uA
+(the filter's re-derivation, blocks/lpf.spice).
+
+### Drive and static offset (unit_pfd_cp_offset)
+
+The detector, its four level shifters and the pump as pinclock_analog wires them, the pump's
+output held by an ideal source at 0.4, 0.9 or 1.4 V; the detector's inputs ideal 0/vclk squares, the
+divided clock e late; the net charge into the output in a cycle, at e = -30, 0, +30 ps. The offset
+is the phase error (at the detector's inputs) at which that charge is zero: the loop settles there.
+
+| Figure (unit_pfd_cp_offset) | tt | ss_hot | ss_cold | ff_cold |
+|---|---|---|---|---|
+| offset at out = 0.4 / 0.9 / 1.4 V, ps | 38.6 / 30.5 / 85.9 | 52.2 / 42.3 / 40.5 | 50.4 / 48.9 / -5.5 | 28.6 / 21.7 / 94.4 |
+| slope of the charge over +-30 ps at 0.4 / 0.9 / 1.4 V, mA | 1.17 / 1.00 / 0.51 | 1.14 / 0.96 / 0.63 | 0.92 / 0.85 / 0.38 | 1.31 / 1.10 / 0.46 |
+| sink command's width less the source command's at e = 0, 0.9 V, ps | -50.6 | -4.1 | -65.3 | -65.3 |
+| lowest cp_upb / highest cp_dn in the reset pulse at 0.9 V, V | -0.02 / 1.86 | -0.02 / 1.77 | -0.04 / 1.79 | -0.02 / 1.95 |
+
+Where the offset comes from (design review F5). In the loop at tt the divided clock settles 45-110
+ps after the reference at the pins (the loop bench's pin_error_end_ps): the reference receiver's
+delay, 44-48 ps from the pin to the detector's input on the deck, plus the detector and pump's own
+offset at the detector, +20 to +50 ps at 0.9 V here, and the tail of the step still in the last
+cycles (the loop bench). The detector alone is within 3.2 ps of zero (unit_pfd); the rest is the
+pump's switching: the sink's command is 50-65 ps narrower than the source's (the shifters drive an
+NMOS gate of 0.17 pF and a PMOS gate of 0.80 pF), and the switches turn on at different points of
+their ramps. The first cut's 175 ps was mostly a dead zone: its shifters, sized for 10 fF, brought
+the reset pulse to the switch gates as 1 V pulses, and the divided clock wandered within +-75 ps
+("pinclock: design failures", the loop, items 16 and 18).
+
+What it costs in spur (an estimate, not a bench): in lock each cycle carries a charge dipole, Icp
+times the offset (1125 uA x 30 ps = 34 fC) one way during the offset and the same back within the
+reset pulse (about 0.25 ns later). Its 100 MHz component is 2 Q f 2 sin(pi f 0.25 ns) = 1.1 uA; the
+filter's transimpedance to vtune at 100 MHz is 85 ohm (design/loop_filter.py's Z), so 90 uV at
+vtune, and with 241 MHz/V the spur is 20 log(241 MHz/V x 90 uV / 200 MHz) = -79 dBc. If the charge
+came back spread over the cycle instead (an impulse of 34 fC), -63 dBc. Both are far inside -42 dBc;
+the spur bench judges.
+
+Near 1.4 V the slope falls to 0.38-0.63 mA and the offset moves to 86-94 ps at tt and ff_cold: the up
+source has 0.31 V at vdd = 1.71 V there (see Icp above), and the short pulses of lock do not reach
+its full current. The loop sits at 0.80-0.98 V at every corner (the loop bench), where the slope is
+0.85-1.10 mA.
+
+### The filter's hold (unit_lpf_hold)
+
+The filter alone; C1, in and vtune from 0 V; hold high for 3 us, then low for 1 us (pump open).
+
+| Figure (unit_lpf_hold) | tt | ss_hot | ss_cold | ff_cold |
+|---|---|---|---|---|
+| C1 within 10 mV of its final value after hold rises, us | 1.35 | 2.09 | 1.87 | 0.85 |
+| vtune - vmid at the end of the hold, mV | -2.0 | -2.2 | -4.1 | -1.7 |
+| vtune's move in the 100 ns after hold falls, mV | -1.3 | -1.9 | -0.2 | -0.2 |
+| vmid's drop while C1 charges (200 kohm to vmb), mV | 19.5 | 19.0 | 19.5 | 19.5 |
+| vmid's dip in the 50 ns after hold rises (the buffer turning on), mV | 188 | 186 | 155 | 191 |
+| power of the buffer while hold = 1, uW (nothing while hold = 0) | 695 | 496 | 526 | 959 |
+| vtune's drift with hold low and the pump open, mV/us | -0.05 | 0.06 | -0.03 | -0.08 |
+
+The first cut tied in and vtune to the ladder's vmid (5 kohm) and let C1 charge through R1: vmid sank
+to 0.35 V while it did (design review F11). The dip at turn-on is the pair's gate capacitance on the
+ladder's 5 kohm; it is over within 50 ns and nothing reads vmid then.
+
+### The whole loop (the loop bench)
+
+`signoff sim build/dev.toml loop --corner CORNER`, the designer's configuration of every cell and
+benches/pll.py loop (benches/pllbench/calibrate.py and loop.py), on the cells of commit 73d8b9b
+tree; at tt `make lock` (signoff sim signoff/pinclock.toml loop --corner tt) printed the same figures
+to the digit. The calibration runs on the deck that runs (hold asserted), then the loop starts in lock
+as the detector sees it (the reference placed at the static offset the preset measured), takes the
+0.5 ns step and runs 40 cycles. "Settled error" is the specification's (the mean of the last five
+cycles), which the peak and the settling are read against, as the model's step function reads its own.
+
+| Figure (loop bench) | tt | ss_hot | ss_cold | ff_cold |
+|---|---|---|---|---|
+| calibration | search 12/15, trim 12/8, check 7/8, trim 7/9, check 8/9 | search 12/15, trim 12/12, check 10/12, trim 10/12 | search 8/15, trim 8/7, check 2/7, trim 2/8, check 3/8 | search 13/15, trim 13/6, check 5/6, trim 5/7, check 7/7 |
+| band, finger code | 8, 9 | 10, 12 | 3, 8 | 7, 7 |
+| counts on the deck | 13 | 7 | 15 | 17 |
+| vtune during hold (buffered vmid), V | 0.8984 | 0.8541 | 0.8523 | 0.9436 |
+| calibrated vtune, V | 0.8804 | 0.7961 | 0.8405 | 0.9776 |
+| calibrated vtune - vmid, V (goal +-0.1) | -0.0196 | -0.0589 | -0.0144 | 0.0327 |
+| Kvco on the deck there, MHz/V | -242.17 | -223.56 | -248.37 | -241.00 |
+| vpk - vth at the final codes, deck / bench, mV | 28.4 / 29.3 | 13.5 / 15.0 | 37.9 / 40.8 | 37.6 / 37.9 |
+| start error at the calibrated vtune, ppm | -34 | 42 | -17 | 13 |
+| reference receiver on the deck, pin to refc, ps | 46.1 | 48.4 | 55.0 | 42.6 |
+| detector and pump's charge slope, uA | 958.3 | 888.4 | 883.6 | 1017.3 |
+| static offset at the detector (preset), ps | 51.4 | 61.3 | 72.0 | 68.5 |
+| error in lock before the step, ps | 34.2 | 36.1 | 44.3 | 53.0 |
+| error at the step (detector), ps | -501.4 | -502.3 | -503.7 | -502.0 |
+| settled error (last five cycles), ps | 119.1 | 114.3 | 172.3 | 134.3 |
+| the same at the pins, ps | 184.2 | 189.7 | 250.5 | 190.0 |
+| peak phase error against the settled error, ps | 588.4 | 584.0 | 637.7 | 586.5 |
+| settling against the settled error, ns | 170.0 | 160.0 | 200.0 | 180.0 |
+| peak against the error in lock, ps | 503.5 | 505.8 | 509.6 | 505.3 |
+| settling against the error in lock, ns | 130.0 | 130.0 | nan | 140.0 |
+| worst edge over the last half (pins), ps | 184.5 | 192.9 | 252.9 | 190.5 |
+| divided clock over the last half, MHz | 99.97148 | 99.98479 | 99.95193 | 99.95997 |
+| locked | 1 | 1 | 1 | 1 |
+| power over the last half, mW | 27.101 | 25.465 | 20.079 | 29.576 |
+| CPU, minutes (shared machine) | 16.10 | 13.48 | 20.48 | 21.46 |
+
+Lock holds at every corner; power at tt 27.1 mW (limit 36). The calibrated vtune lies within 0.06 V
+of vmid at every corner (design review F3's goal, 0.1 V). After the step the error settles 80-130 ps
+from where it was in lock before the step, at every corner (signoff/pending, loop_settled_error):
+read against the error in lock the peak is 504-510 ps and the settling 130-140 ns, but at ss_cold the
+error does not come back within 20% of the step (100 ps) of it in the 40 cycles. Not found: whether
+the pump's dummy branch, pushed by the step's 0.5 ns single-sided pulses, sets a new offset until it
+recovers (the deck does not save its node; a run that saves v(xdut.xcp.dum) would tell). The CPU
+figures are from a machine shared with four other groups' benches (load 2-6); they exceed design
+review R12's 12 minutes (signoff/pending, r12_cpu_loop).
+
+### Crossings
+
+Runs at crossings the corners do not cover, once, outside CI: `signoff sim build/cross.toml BENCH
+--corner CORNER`, a designer's configuration (not committed) with the four corners x_ss_cold_1v89
+(ss, 1.89 V, -40 C, R and C high), x_ff_hot_1v71 (ff, 1.71 V, 125 C, low), x_ss_hot_lowrc (ss,
+1.71 V, 125 C, R and C low) and x_ff_cold_highrc (ff, 1.89 V, -40 C, high), coil_q 11.5 at -40 C and
+8.5 at 125 C, on the cells of commit 73d8b9b.
+
+| Figure | x_ss_cold_1v89 | x_ff_hot_1v71 | x_ss_hot_lowrc | x_ff_cold_highrc |
+|---|---|---|---|---|
+| detector and pump: offset at 0.4 / 0.9 / 1.4 V, ps (unit_pfd_cp_offset, icp 1125 uA) | 55.9 / 52.9 / 17.4 | 38.3 / 26.7 / 20.8 | 59.4 / 44.3 / 26.1 | 26.4 / 13.7 / 60.4 |
+| slope of the charge at 0.9 V, mA; lowest cp_upb / highest cp_dn, V | 0.86; -0.04 / 1.96 | 1.28; -0.01 / 1.77 | 1.22; -0.02 / 1.78 | 0.86; -0.02 / 1.95 |
+| cp alone at icp 804 uA: Icp up / dn at 0.9 V, uA; worst mismatch over 0.4-1.4 V, % (unit_cp_dc) | 725.8 / 726.2; 0.41 | 895.8 / 860.9; 5.74 | 898.4 / 896.7; 1.46 | 723.4 / 723.6; 0.25 |
+| filter's hold: C1 within 10 mV, us; vtune - vmid, mV; vtune's move after release, mV (unit_lpf_hold) | 1.43; -3.2; -0.2 | 1.30; 0.1; -0.4 | 1.56; -2.3; -2.1 | 1.23; -0.8; -0.3 |
+| comparator: wrong decisions; edges to decide / to recover; delay rise / fall, ps (unit_comparator_dec) | 0; 3 / 4; 83 / 115 | 0; 4 / 5; 90 / 105 | 0; 4 / 5; 110 / 144 | 0; 3 / 4; 62 / 87 |
+
+One crossing breaks a contract: at ff, 125 C and 1.71 V the pump's up and down currents differ by
+5.7% (896 against 861 uA at 0.9 V), against 2% (signoff/pending, cp_mismatch_ff_hot); at every
+corner and the other crossings the worst is 1.46%. Not found yet which of the pump's devices leaves
+saturation there (the unit bench prints currents, not bias points). The offset and slope there stay
+inside the corners' spread, since the loop's lock balances what the currents give.
+
 ## Design failures
 
 In "pinclock: design failures", section "Charge pump and comparator: cp, comparator".
@@ -119,15 +251,23 @@ In "pinclock: design failures", section "Charge pump and comparator: cp, compara
 - Comparator offset at common mode 0.25..0.3 V: sigma 4.5 mV (30 samples at tt, all within 9.35 mV),
   so about 2.5 % of parts would exceed 10 mV there; at 0.9..1.55 V sigma is 3.1 mV. The native pair's
   small gm against the folding devices limits it; larger input devices would add to vtune's load.
-- cp output capacitance at 804 uA: 0.95 pF at out = 0.9 V (tt), 0.51..1.29 pF over 0.4..1.4 V, against
-  the 0.24 pF (measured at 200 uA) that the filter's C2 was derived with.
+- cp output capacitance at 1125 uA (the present top level): 1.42 pF at out = 0.9 V (tt), 0.78..1.94 pF
+  over 0.4..1.4 V (cp_cap by hand with icp = 1160u); the filter's C2 counts the 1.42 pF.
 - cp both-on charge at out = 0.4 V: up to 24.0 fC at 804 uA (ss_hot), from the dummy buffer's weak
   tail-less PMOS half; a tail would need a 31st instance.
 - cp Icp sigma 2.9 % from the OTA's random offset (30 samples), inside the +-10 % Icp*R1 budget but a
   large share of it.
 - The dummy node swings 250..310 mV during a 0.5 ns single-sided pulse and returns within about one
   reference cycle (7..11 mV left at the next edge); single-sided pulses of several ns (acquisition)
-  take the dummy node to a rail, which the buffer restores slowly.
+  take the dummy node to a rail, which the buffer restores slowly: at ss_cold, after the sink's node
+  started at 0 V (a dynamic detector's own operating point), the dummy node fell 0.6 V and came back
+  at about 10 mV/ns (unit_pfd_cp_offset before its start in reset; "pinclock: design failures", the
+  loop, item 17). The loop bench keeps the reference near the divided clock from its first edges.
+- Near out = 1.4 V the charge's slope near lock is 0.38..0.63 mA against Icp 0.95..1.34 mA, and the
+  offset 86..94 ps (tt, ff_cold): the up source's headroom (section above).
+- The reset pulse is now 248..279 ps at tt (the detector's notes give the corners): longer both-on
+  time than the plan's 150 ps, so more of the pump's noise reaches the loop (the noise budget's pump
+  line).
 
 ## Found in files this block group may not change
 
