@@ -35,13 +35,10 @@ LOOP_CYCLES = 40       # the run proper, from the step
 
 def model_step(vdd, cal, step):
     """The model's run of the same step from the same codes and vtune (step_response in
-    benches/pllbench/model.py, the model group's), given this calibration on the deck; None while
-    model.py has no such function. Returns its peak phase error and settling (s)."""
-    from . import model
-    run = getattr(model, "step_response", None)
-    if run is None:
-        return None
-    result = run(vdd, cal.band, cal.finger, cal.vtune_cal, step, cal=cal, cycles=LOOP_CYCLES)
+    benches/pllbench/model.py), given this calibration on the deck. Returns its peak phase error and
+    settling (s); a model run that fails raises, so the comparison is never left out."""
+    from .model import step_response
+    result = step_response(vdd, cal.band, cal.finger, cal.vtune_cal, step, cal=cal, cycles=LOOP_CYCLES)
     return result["peak"], result["settling"]
 
 
@@ -233,12 +230,8 @@ def judge(t, pin_v, refc_v, div_v, vtune, idd, vdd, vclk, lock_start, step_edge,
     print("phase_errors_ps: " + " ".join(f"{e * 1e12:.0f}" for e in at_det))
     print(f"vtune_end_v = {vtune[-1]:.4f}")
     compared = model_step(vdd, cal, STEP_S)
-    if compared is None:
-        print("model_comparison: the model's step function is not there yet; peak_error_diff_pct and "
-              "settling_diff_pct are not printed")
-    else:
-        model_peak, model_settle = compared
-        print(f"model_peak_error_ps = {model_peak * 1e12:.1f}")
-        print(f"model_settling_ns = {model_settle * 1e9:.1f}")
-        print(f"peak_error_diff_pct = {abs(model_peak - peak) / peak * 100:.1f}")
-        print(f"settling_diff_pct = {abs(model_settle - settle) / settle * 100:.1f}")
+    model_peak, model_settle = compared
+    print(f"model_peak_error_ps = {model_peak * 1e12:.1f}")
+    print(f"model_settling_ns = {model_settle * 1e9:.1f}")
+    print(f"peak_error_diff_pct = {abs(model_peak - peak) / peak * 100:.1f}")
+    print(f"settling_diff_pct = {abs(model_settle - settle) / settle * 100:.1f}")
