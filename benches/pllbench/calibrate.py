@@ -53,7 +53,6 @@ report(cal) prints them. The model bench may call search(vdd) for the codes and 
 import os
 import re
 import resource
-import subprocess
 from dataclasses import dataclass, field
 from pathlib import Path
 
@@ -78,21 +77,10 @@ def bits(code, vdd):
 
 
 class Session(Ngspice):
-    """Ngspice on benches/DECK.sp, written and logged under its own label (two sessions of one deck)."""
+    """Ngspice on benches/DECK.sp, written and logged under its own label (two processes of one deck)."""
 
     def __init__(self, deck, label, fields):
-        header, netlist, self.folder = environment()
-        text = (ROOT / "benches" / f"{deck}.sp").read_text()
-        for key, value in {"HEADER": header, "NETLIST": netlist, "ROOT": ROOT, **fields}.items():
-            text = text.replace(f"@{key}@", str(value))
-        if left := sorted(set(re.findall(r"@[A-Z0-9_]+@", text))):
-            raise SimulationFailed(f"benches/{deck}.sp has fields nobody filled: {left}")
-        self.name, path = label, self.folder / f"{label}.sp"
-        path.write_text(text)
-        self.log = open(self.folder / f"{label}.log", "w")
-        self.process = subprocess.Popen(["ngspice", "-p", str(path)], cwd=self.folder, stdin=subprocess.PIPE,
-                                        stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True, bufsize=1)
-        self("set num_threads=1")
+        super().__init__(deck, fields, run_name=label)
 
     def cpu_min(self):
         """CPU minutes of the running ngspice so far (a running child is not in getrusage yet)."""
