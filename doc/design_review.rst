@@ -1,55 +1,238 @@
-pinclock: second review
-=======================
+pinclock: review table
+======================
 
-The cases of the second review of the plan (the issue "Cases from a second review of the plan")
-that held for the plan, each in a few lines: what goes wrong, what shows it, and where it stands.
-Each case is also a row of "pinclock: review table", and an open case stands in signoff/pending.
+The one review table of the project: every finding of every review, its severity, its fix (or
+the reason for none) and the test or run that covers it, with where that test stands. The
+findings come from three reviews: "pinclock: design review" (R1 to R12, on the first plan, by
+reading), the second review of the plan (cases 1 to 4, by reading the plan and the
+specification), and "pinclock: design review", section Review of the first cut (F1 to F16, on
+the first cut that locked at tt). Severity: **high**, a row of the specification fails or the
+loop loses lock; **medium**, a margin or a budget of the plan is lost, or a row holds only by
+luck; **low**, a document or a bench, not the circuit. An open item stands in signoff/pending
+with its reason. "The CI run" is the run named in the README's results.
 
-Case 1: temperature drift after calibration
--------------------------------------------
+Design review of the plan
+-------------------------
 
-The plan budgets 30 MHz of drift for 80 °C after calibration, but the chip may be calibrated at
-one end of -40 to 125 °C and run at the other with the codes kept. Every row calibrates and runs
-at one temperature, so none of them sees it.
+.. list-table::
+   :header-rows: 1
+   :widths: 6 26 6 26 36
 
-Held: at tt, band 8 and finger code 9, vtune 0.9 V, the oscillator moves -135 MHz from -40 to
-125 °C (``signoff sim signoff/pinclock.toml unit_osc_core_drift --corner tt``, recorded in the
-oscillator's notes). Tuning range each side of vmid is 24 to 89
-MHz, so the loop would leave the vtune window; a larger varactor adds drift about as fast as it
-adds range (its own gate capacitance follows the threshold). Still open, listed in
-signoff/pending (``case1_temperature_drift``): the ways out are a varactor bias that tracks the
-PMOS threshold, and a recalibration when the window comparators flag vtune; a run at each
-temperature extreme with codes calibrated at the other comes with the fix.
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run, and where it stands
+   * - R1
+     - The first filter crossed at 1.69 MHz with 48 degrees (44 with the sampling delay)
+     - high
+     - Derive on the exact impedance with the sampling delay and vtune's own capacitance;
+       C1/C2 >= 20, C3 <= C2/5
+     - The filter is derived in blocks/lpf.spice's header on the measured |Kvco| and vtune's capacitance; rows loop_bandwidth and phase_margin from the model bench at every corner; a miss stands in signoff/pending under its row
+   * - R2
+     - Band search windows coarser than a band step; the outcome depended on the start phase
+     - high
+     - Count the ÷8 tap over 64 reference cycles, using the count's value; oscillator enabled
+       on a reference edge
+     - The logic's band search counts the ÷8 tap (rtl/); the logic bench's band-placement cases around the model; rows codes_match and band_code from the model bench; the cases at the other corners' tables are listed (r2_band_search_test)
+   * - R3
+     - The trim after the band search shifts the frequency out of the band
+     - high
+     - A band check at the trimmed code (replaced by F3's second band search)
+     - Replaced by F3: the logic and the deck's calibration search the band again at the trimmed code; rows codes_match and lock_time from the model bench
+   * - R4
+     - The lock detector could not declare lock and missed real losses
+     - high
+     - wide from the detector, a count of the ÷8 tap over 256 cycles, a watchdog, vtune
+       window comparators
+     - The detector's wide, the ÷8 count, the watchdog and the window comparators are built; the logic bench's lock-detector cases run around the model at tt and the stand-in; the other corners are listed (r4_lock_detector_tests)
+   * - R5
+     - The varactor's tuning curve turned back inside 0.4-1.4 V
+     - high
+     - Inversion-mode varactor, Kvco < 0, the pump wired to match, the model carries the sign
+     - Row tuning_slope, tuning bench, every band at every corner
+   * - R6
+     - Detector-side timing on the raw rail
+     - medium
+     - Receiver and detector on vclk; up and dn level-shifted to the pump
+     - Built in blocks/pinclock_analog.spice; the supply-jitter row's bench is not built (pinclock:spec:supply_jitter, listed)
+   * - R7
+     - Regulators at their dropout at 1.71 V
+     - medium
+     - vosc and vclk at 1.40 V (>= 0.25 V headroom), a MOS-only reference within 3%
+     - The tuning bench prints both regulators' headroom at 1.695 V with full loads at every corner; rejection short of the plan is listed (ldo_psrr)
+   * - R8
+     - Regulator noise left out of the random jitter
+     - medium
+     - vosc noise <= 60 nV/rtHz from 0.3 to 10 MHz; a regulator line of 0.4 ps in the budget
+     - The noise budget is not built: listed (budget, pinclock:spec:random_jitter)
+   * - R9
+     - Mode changes (writes while busy, reset mid-sequence) had no defined outcome
+     - medium
+     - Writes while busy ignored and flagged; reset returns to idle at finger 15 with hold on
+     - The logic's reset test (Icarus) and the logic bench's mode-change cases; row logic_bench
+   * - R10
+     - The gain trim never proved that its code starts, and tracked nothing afterwards
+     - high
+     - Binary search, each candidate from rest, 8 of 8 samples; threshold from a
+       zero-amplitude replica; amplitude watch while locked
+     - The logic's binary trim with 8 of 8 samples and the amplitude watch (rtl/); every tuning and loop run starts from rest at its code; the logic bench's trim cases
+   * - R11
+     - The band plan missed 3.12 GHz at the fast corner
+     - high
+     - Cover 2.93-3.47 GHz at tt, steps rising as f^3, overlap >= 50% of a band
+     - Rows tuning_low, tuning_high and band_overlap, tuning bench, every corner
+   * - R12
+     - No run-time split: CI could pass 150 CPU-minutes
+     - medium
+     - A CPU allocation for each bench, which prints its own CPU time
+     - Every bench prints cpu_min; benches over their allocation are listed (r12_cpu_tuning, r12_cpu_drift, r12_cpu_loop, r12_cpu_model, r12_cpu_faults)
 
-Case 2: start-up deadlock through the reference receiver's supply
------------------------------------------------------------------
+Second review of the plan
+-------------------------
 
-The only reference receiver was on vclk, which is 0 V until the sequencer turns the clock
-regulator on; a logic clocked from that receiver never gets the edge that would turn it on.
+Each case was read against the plan and then run as the shortest simulation that shows it; a
+case that held for the plan is described in a line of its own before the table.
 
-Held for the plan. Fixed in the analog top level: a second instance of the receiver on vdd,
-always on, gives ref_dig, which clocks the three comparators and is the logic's clock
-(blocks/pinclock_analog.spice); the receiver works on both rails (benches/unit/ref_rx.sp, both
-rails, four corners), kept as the project's row ``case2_ref_dig_duty`` (its duty cycle on vdd within
-45-55% at every corner). The rule that the logic runs from ref_dig is in "pinclock: block
-interfaces". The power-up test with the vclk receiver silent until vclk is up needs the
-sequencer, which is not built yet: listed in signoff/pending (``case2_power_up_test``).
+- Case 1 held: every row calibrates and runs at one temperature, but a chip calibrated at one
+  end of -40 to 125 °C may run at the other with its codes kept, and the plan budgeted 30 MHz of
+  drift for 80 °C only.
+- Case 2 held: the only reference receiver was on vclk, which stays at 0 V until the sequencer
+  turns the clock regulator on, so logic clocked from it would never get the edge that turns it on.
+- Case 3 held for the plan as written, whose comparator had no isolation: the charge that a latch
+  kicks into vtune at each decision and reset would make a reference-frequency ripple, and the
+  spur bench held only the detector, pump and filter.
+- Case 4 held: wide was to be read and cleared by the detector on the same reference edge at
+  which the logic samples it, so the logic could read 0 every cycle.
 
-Case 3: window comparators kick the tuning node
------------------------------------------------
+.. list-table::
+   :header-rows: 1
+   :widths: 6 26 6 26 36
 
-vt_lo and vt_hi sample vtune at 100 MHz; the charge that a latch kicks into its input at each
-decision and reset lands on vtune as a reference-frequency ripple, and the planned spur bench
-holds only the detector, pump and filter.
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run, and where it stands
+   * - 1
+     - Codes calibrated at one temperature extreme leave 3.2 GHz outside vtune 0.4-1.4 V at the
+       other
+     - high
+     - A split varactor on gate biases that track the PMOS threshold, which takes most of the drift; the calibration searches the band again after the trim
+     - Drift bench, rows case1_drift_hot_from_cold and case1_drift_cold_from_hot at every corner; still open at ss (vtune below 0.4 V): listed under its row, with the attempts in the design failures
+   * - 2
+     - Start-up deadlock through the reference receiver's supply
+     - high
+     - ref_dig: a second receiver on vdd, always on, clocks the logic and the comparators;
+       ref_rx on vclk serves the detector alone
+     - Fixed: row case2_ref_dig_duty (the receiver on vdd at every corner); the logic bench's power-up case with ref_rx silent until vclk is up
+   * - 3
+     - Clocked window comparators kick vtune every reference cycle
+     - medium
+     - A continuous preamplifier ahead of the comparator's latch; the spur bench holds both
+       window comparators, clocked
+     - Comparator fixed: row case3_comparator_ripple at every corner; the spur bench with both comparators clocked is not built (listed: case3_spur_bench_comparators, pinclock:spec:reference_spur)
+   * - 4
+     - The wide flag is cleared on the edge at which the logic reads it
+     - high
+     - The logic samples wide on the falling edge of ref_dig, where it is stable (F9)
+     - Fixed: row f9_wide_margin (detector and both receivers on transistors) and the logic's falling-edge sample (rtl/)
 
-Held for the plan as written, which gave the comparator no isolation. In the design the
-comparator's inputs drive a continuous folded preamplifier ahead of its flip-flop, so no decision
-or clock edge reaches them (blocks/comparator.spice). On a 7 kohm, 0.15 pF input node it leaves at
-most 14 uV pp of ripple, with a 100 MHz tone of 2.2 uV at most (benches/unit/comparator_kick.sp,
-four corners, in the pump's notes), against the case's 16 mV peak; the project's row ``case3_comparator_ripple`` holds it under 1600 uV
-at every corner. vtune is also a lower impedance
-than the case assumed: the varactors and comparators put 1.31 pF on it, and the derived filter has
-C2 = 6.55 pF and R3 = 1.30 kohm in place of 0.9 pF and 10 kohm. The spur bench is not built yet;
-its rule, that it holds both window comparators clocked from ref_dig on vtune, is in "pinclock:
-block interfaces", section Rules for parts not built yet, and the case stays in signoff/pending
-(``case3_spur_bench_comparators``).
+Review of the first cut
+-----------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 26 6 26 36
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run, and where it stands
+   * - F1
+     - The whole deck had no operating point at ss_hot and ss_cold, so the loop bench stopped
+     - high
+     - The deck's operating point from its DC part with the dynamic cells as stand-ins, held by .ic; a run whose operating point falls back to ngspice's transient op fails
+     - Loop bench at every corner (rows lock_typical, lock_hold)
+   * - F2
+     - Codes from the oscillator bench; the whole deck ran 0.2% off and did not lock at ff_cold
+     - high
+     - The band and finger codes searched on the whole deck that runs (benches/pllbench/calibrate.py), by the logic's rules
+     - Loop bench at every corner; row codes_match (model bench) compares them with the logic's
+   * - F3
+     - The trim shifted several bands; vtune landed at 1.12-1.22 V where the gain had fallen
+     - high
+     - The band searched again at the trimmed code, in the logic and in the deck's calibration
+     - Loop bench's calibrated vtune at every corner; row codes_match
+   * - F4
+     - The oscillator's gain varied fivefold over vtune; tuning_slope missed at ss_hot
+     - high
+     - A varactor in two parts on gate biases that track |Vtp|
+     - Row tuning_slope met at every corner; the spread over vtune is short of 2:1 at the -40 °C corners: listed (f4_gain_flatness)
+   * - F5
+     - The run did not start from the loop's own equilibrium: a 0.68 ns step, not 0.5 ns
+     - medium
+     - The loop is started in lock as the detector sees it (its static offset measured on the deck first), then the 0.5 ns step
+     - Loop bench at every corner (static_offset_ps, error_at_step_ps); the error settling away from its value before the step is listed (loop_settled_error)
+   * - F6
+     - No junction areas; wire loads in osc_core only
+     - medium
+     - Areas and perimeters on every device, wire loads on every net
+     - Junction areas are on the cells; the wire loads from the drawn core's extraction are not built: listed (f6_wire_loads)
+   * - F7
+     - The detector is a dynamic precharge design, not the specification's tristate NAND
+     - medium
+     - A static NAND detector with a delay in its reset
+     - Not built: listed (f7_static_detector)
+   * - F8
+     - The reference came from an ideal source
+     - low
+     - The reference from a 50 ohm source with a 100 ps edge into ref_rx's pin
+     - Loop bench at every corner; benches/unit/ref_rx.sp
+   * - F9
+     - Second review case 4 was not covered
+     - high
+     - The logic samples wide on ref_dig's falling edge
+     - Row f9_wide_margin (benches/unit/pfd_wide.sp) at every corner; the logic's reset and logic benches
+   * - F10
+     - Two review tables, neither the specification's; project files spoke of how the work was organised, not in the project's terms
+     - low
+     - This table, the only one; the project's files speak in its own terms
+     - This table
+   * - F11
+     - Hold could not hold vtune: the pump ran into the hold switches during every count
+     - high
+     - vmid buffered onto C1 through the hold switches; the pump held off while hold is high
+     - benches/unit/lpf_hold.sp; C1's settling from a discharged filter is listed (lpf_hold_settle)
+   * - F12
+     - The varactor's gate network put a pole-zero pair on the crossover: 52-55 degrees
+     - high
+     - Low-resistance taps on the varactor's gate network, its pole-zero pair above 24 MHz, and the network in the filter's derivation
+     - The oscillator's gate bench (benches/unit/); rows phase_margin and loop_bandwidth from the model bench
+   * - F13
+     - The trim ran at another band than the one kept: codes_match (c) failed at ff_cold
+     - high
+     - The trim runs at the band that is kept (the search after the trim)
+     - Row codes_match (model bench) at every corner; a miss stands under its row
+   * - F14
+     - The tuning sweep outran the varactor's gate: curves 6-9 MHz high, slopes wrong
+     - medium
+     - Static tuning points, each from rest, long enough for the gate network
+     - Rows tuning_low, tuning_high, band_overlap and tuning_slope at every corner; its CPU time over the allocation is listed (r12_cpu_tuning)
+   * - F15
+     - The regulators' reference filter settled in 26-43 us against 20 us of lock from cold
+     - high
+     - A fast start of the regulators' reference
+     - Row ldo_start_us (unit_ldo_start) at every corner
+   * - F16
+     - `make lock` exited 2 on a fresh machine although the loop locked; no plot
+     - medium
+     - `make lock` reads the loop bench's own figures and draws the lock plot
+     - `make lock` on a clean clone
+   * - clk_driver
+     - The clock driver's last stage on vdd alone moves 1.4-3.1 ps pp, more than the whole
+       supply_jitter row
+     - high
+     - Not fixed: the supply-jitter bench is not built
+     - Listed in signoff/pending (clk_driver_supply_jitter)

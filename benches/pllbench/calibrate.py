@@ -29,7 +29,7 @@ SETTLE after the start, and scales the mean period to 640 ns: the same decision 
 settled frequency, without that count's +-1 of start phase (the logic's own quantisation, which its
 model carries).
 
-The gain trim runs on the oscillator bench (benches/osc.sp through the oscillator group's Oscillator
+The gain trim runs on the oscillator bench (benches/osc.sp through benches/pllbench/oscillator.py's Oscillator
 class: the oscillator on its regulator with its peak detector, comparator and tank buffer), each
 candidate from rest as the logic starts it. The amplitude there is the deck's: at the final codes the
 deck reads vpk - vth in its last count and the bench reads it at the end of a trim run at the same

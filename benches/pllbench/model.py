@@ -349,7 +349,7 @@ def regulators(vdd):
 # ---- the oscillator: searches, frequencies, amplitude ----
 
 class Tank:
-    """The oscillator bench (benches/osc.sp, through the oscillator group's Oscillator class): every
+    """The oscillator bench (benches/osc.sp, through benches/pllbench/oscillator.py's Oscillator class): every
     frequency and amplitude point it gives, kept by (band, code, vtune) and (band, code)."""
 
     def __init__(self, vdd):

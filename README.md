@@ -4,7 +4,7 @@ pinclock is a 3.2 GHz integer-N charge-pump PLL with an LC oscillator: the sampl
 3.2 GS/s time-interleaved ADC on SKY130 (sky130A). It locks to a 100 MHz reference with N = 32 and
 a 2 MHz loop bandwidth, and runs its oscillator and its clock path from regulators of their own,
 because the ADC shares its 1.8 V supply with a large digital back end. "pinclock: specification"
-is the customer's brief and its rows; "pinclock: architecture" is the plan.
+is the specification and its rows; "pinclock: architecture" is the plan.
 
 This is the first cut: every analog block is a hand-written transistor netlist, and the whole
 loop on transistors locks at the typical corner. The logic, the real-number model, the noise
@@ -111,4 +111,4 @@ Both come from `doc/plots/plot.py`, run by the Makefile on the run folder of the
 | `design/loop_filter.py` | the loop filter and pump current from the measured oscillator gain |
 | `design/swaps.py` | the swap sequence, stand-ins to transistors one cell at a time ("pinclock: the swap sequence") |
 | `signoff/` | the sign-off configuration, the locked limits, the pending list |
-| `doc/` | datasheet, interfaces, review table, second review, failures, each block group's notes, plots |
+| `doc/` | datasheet, interfaces, review table, failures, each block's notes, plots |

@@ -1,8 +1,8 @@
 # pinclock: design failures
 
 Each design failure met, with its cause and its fix: first the loop, its filter and its benches,
-then each block group (whose figures and open problems are in its notes, doc/notes/). Runs named
-as `signoff sim build/GROUP.toml BENCH` used a designer's own configuration of the same cells and
+then each block (whose figures and open problems are in its notes, doc/notes/). Runs named
+as `signoff sim build/BLOCK.toml BENCH` used a designer's own configuration of the same cells and
 benches, which is not committed; the benches are in benches/unit/.
 
 ## The loop, its filter and its benches

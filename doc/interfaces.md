@@ -11,7 +11,7 @@ replace the targets here as the cells land; each names the run that gave it.
 |---|---|---|---|
 | vdd | 1.80 V (1.71 at ss, 1.89 at ff) | ±5%, with a 30 mV pp tone | ldo ×2, cp, comparator ×3, lvlshift (out side), clk_driver's last stage, the logic's receiver |
 | vosc | 1.40 V from ldo_osc | 1.36 to 1.44 V | osc_core, peak_det |
-| vclk | 1.40 V from ldo_clk | 1.36 to 1.44 V | ref_rx (detector path), pfd, tank_buf, div_cml2, cml2cmos ×2, div_tspc2 ×4, lvlshift (in side), clk_driver |
+| vclk | 1.40 V from ldo_clk | 1.36 to 1.44 V | ref_rx (detector path), pfd, tank_buf, div_cml2, cml2cmos ×2, div_tspc2 ×4, clk_driver, cp's vref ladder (20-29 µA); lvlshift's input side draws nothing from it |
 | vss | 0 V | | everything; one substrate ground |
 
 ## Bias
@@ -31,7 +31,7 @@ diode-connected unit device.
 | amp_ok, vt_lo, vt_hi, wide_out, div8_out, ref_dig | 0 / vdd | to the logic |
 | pgood | 0 / vout (1.40 V), undervoltage only | to the logic, which reads 1.40 V as high (the regulator's notes) |
 | tp, tn | common mode about vosc/2, each node swinging up to the rails of vosc | the tank |
-| tank_buf op/on, div_cml2 op/on | CML on vclk, about 0.4–0.5 V swing below vclk | |
+| tank_buf op/on, div_cml2 op/on | CML on vclk, 0.41–0.60 V single-ended swing below vclk (tank_buf), 0.40–0.55 V (div_cml2) | the CML clock-path notes |
 | CMOS signals of the clock path | 0 / vclk | cml2cmos out, div_tspc2 q, ref_rx out, pfd outputs, lvlshift in |
 | ref pin | 100 MHz, 0 / vdd square with 100 ps edges (a CMOS crystal oscillator) through 50 Ω; every bench that drives the pin drives it so (design review F8) | AC-coupled inside ref_rx; the pin crosses vdd/2 50-70 ps after the source's edge starts |
 | clk_out | 0 / vdd, 3.2 GHz, into 200 fF | |
@@ -47,8 +47,8 @@ diode-connected unit device.
 - pfd up/upb/dn/dnb → lvlshift ×4 → cp. The oscillator's gain is negative (the varactor's
   capacitance rises with vtune), so pfd.up (reference early, divided clock late) drives cp.dn,
   which sinks Icp and lowers vtune, and pfd.dn drives cp.up (design review R5). These four shifters
-  drive the pump's switch gates (0.12 pF on cp.dn and cp.dnb, 0.58 pF on cp.up and cp.upb at icp =
-  804 µA): their last stages are sized for it (lvlshift k3, k4 = 2, 5 and 4, 20).
+  drive the pump's switch gates (0.17 pF on cp.dn and cp.dnb, 0.80 pF on cp.up and cp.upb at icp =
+  1125 µA): their last stages are sized for it (lvlshift k3, k4 = 2, 7 and 5, 28).
 - hold (from the logic) → pfd.hold and lpf.hold: the detector held in reset, the filter at a
   buffered vmid.
 - cp.out → lpf.in; lpf.vtune → osc_core.vtune and the window comparators.
@@ -63,9 +63,9 @@ diode-connected unit device.
 ## Rules for parts not built yet
 
 - The logic and everything it clocks run from ref_dig, the receiver on vdd, never from the vclk
-  receiver (second review, case 2). The regulators' references need about 50 µs after vdd rises
-  before their first pgood (the regulator's notes): the sequencer holds en low that long after
-  power-up, or its 1.5 µs pgood timeout would fire.
+  receiver (second review, case 2). With their fast start the regulators give pgood within 1.2 µs
+  of vdd passing 1.6 V, with en raised 0.1 µs later (row ldo_start_us), inside the sequencer's
+  1.5 µs pgood timeout; the sequencer needs no wait before it raises en.
 - hold falls from a flip-flop on ref_dig's rising edge, while ref is high, so the detector's
   reference side has the low half to precharge (it misses a rising edge that comes less than about
   0.5 ns after hold falls: unit_pfd).
@@ -86,7 +86,7 @@ diode-connected unit device.
 |---|---|---|
 | coil | tank | 1.5 nH, series R = ωL/coil_q, 25 fF at each end; ideal elements |
 | osc_core | coil, tank_buf, peak_det | band code up = frequency up; 2.93–3.47 GHz over the bands at tt; each band ≥ 100 MHz over vtune 0.4–1.4 V; excess gain ≥ 3 at code 15 at every corner |
-| ldo | | vout = 1.40 V (subcircuit parameter); ldo_osc about 4 mA, ldo_clk up to 10 mA with switching loads; ≥ 0.25 V across the pass device at vdd = 1.695 V; en = 0: vout falls to 0, pgood = 0 |
+| ldo | | vout = 1.40 V (subcircuit parameter); ldo_osc about 4 mA, ldo_clk up to 10 mA with switching loads; ≥ 0.25 V across the pass device at vdd = 1.695 V; en = 0: vout falls to 0 (4.9-7.2 µs to 0.1 V into 1.4 kohm, the regulator's notes), pgood = 0 |
 | ref_rx | ref pin | works on vclk and on vdd; duty cycle kept; delay insensitive to its rail's level |
 | pfd | ref_rx, last div_tspc2, hold | rising-edge detector; reset pulse 216-369 ps over the corners (the plan's ≈ 150 ps was too short for the pump's switch drivers); hold = 1 holds it in reset (up = dn = 0), and after hold falls each side fires on its next rising edge that comes at least 0.5 ns later; wide rewritten at each of the detector's resets, 0.25-0.44 ns after the later input edge, and held until the next; its threshold is 0.86-1.11 ns of phase error over the corners (doc/notes/edges.md) |
 | lvlshift | pfd, div_tspc2 | 0/vclk in, 0/vdd out; passes 150 ps pulses and 400 MHz; equal delay for up and dn paths; parameters k3, k4 size its last two stages for the load (1, 1 for 10 fF) |

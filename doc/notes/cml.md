@@ -26,7 +26,7 @@ unit_tank_buf and unit_div_cml2 they drive 5 fF (divider path) and 10 fF (output
 
 ## Summary
 
-| Cell | Ports | Instances (limit) | Current from vclk, tt | Power from 1.8 V, tt (brief) |
+| Cell | Ports | Instances (limit) | Current from vclk, tt | Power from 1.8 V, tt (plan) |
 |---|---|---|---|---|
 | tank_buf | vclk vss tp tn op on vbn | 9 (10) | 1.96 mA | 3.53 mW (about 3.6) |
 | div_cml2 | vclk vss ip in op on vbn | 18 (20) | 1.36 mA | 2.45 mW (about 2.7) |
@@ -155,16 +155,16 @@ In "pinclock: design failures", section "The CML clock path: tank_buf, div_cml2,
 - The tank load (17-21 fF) excludes layout: MIM bottom plate and wiring.
 - No layout, no extraction, no mismatch samples for these cells.
 
-## Found elsewhere (files this group may not change)
+## Found in the plan and in other files
 
-1. Brief (common): "lvt lengths from 0.35 um". In the kit's continuous models nfet_01v8_lvt has bins
+1. lvt lengths: in the kit's continuous models nfet_01v8_lvt has bins
    from L = 0.15 µm (nlowvt_model, lmin 1.5e-7); only pfet_01v8_lvt starts at 0.35 µm. The cells
    here use nfet_01v8_lvt at 0.15 µm; it simulates at all four corners.
 2. pinclock: architecture, section Supplies: "a CMOS chain moves ≈ 0.45 ps/V for each ps of delay".
    On vclk = 1.36-1.44 V the converter moves 0.8-1.5 ps/V per ps (tt: -99 ps/V over 107 ps; ss_cold
    divider path: -170 ps/V over 114 ps); the edge-path notes show ref_rx at about 0.85 ps/V per ps.
    The supply-jitter budget should take the measured figures.
-3. pinclock: block interfaces, section Cell contracts and the brief: cml2cmos drives "clk_driver's
+3. pinclock: block interfaces, section Cell contracts: cml2cmos drives "clk_driver's
    first inverter, about 5-10 fF". blocks/clk_driver.spice's first inverter is 10 µm of gate
    (about 12 fF plus its Miller charge); unit_cml2cmos drives the real cell.
 4. pinclock: block interfaces, section Levels: "tank_buf op/on, div_cml2 op/on ... about 0.4-0.5 V

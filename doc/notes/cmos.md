@@ -104,7 +104,7 @@ The capacitive shift was built first; see Design failures 4 to 6 for why it was 
 
 In "pinclock: design failures", section "The CMOS clock path: div_tspc2, clk_driver".
 
-## Found in files this group may not touch
+## Found in the plan and in other files
 
 - "pinclock: architecture", section Supplies, reference and bias: "a CMOS chain moves about
   0.45 ps/V for each ps of delay". On vclk (1.4 V) chains the measured figure is 1.1-1.8 ps/V per
@@ -129,7 +129,7 @@ In "pinclock: design failures", section "The CMOS clock path: div_tspc2, clk_dri
    vdd. A last stage driven with an ideal source referred to vdd measured +4 to +5 ps/V (rising)
    and +15 ps/V (falling) at tt (scratch run). A capacitive shift needs a clamp that conducts
    only inside the coupling node's high phase (for example gated by a NAND of a and a delayed a:
-   about six more devices, 18 in all); not built. Choices for the lead: allow more devices, take
+   about six more devices, 18 in all); not built. The choices: allow more devices, take
    the falling edge as the sampling edge and re-allocate, or accept the present figures.
 2. Extracted wiring is not in: the benches add 2 fF on each q and none inside the cells. With
    1 fF on every internal node of div_tspc2, f_max at ss_cold / 1.36 V falls from 3.4 to 2.8 GHz

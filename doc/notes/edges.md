@@ -24,7 +24,7 @@ no mismatch samples, no extraction.
 | pfd | vclk vss ref div up upb dn dnb wide hold | 55 | 25 µW at zero phase error |
 | lvlshift | vclk vdd vss in out (k3, k4) | 8 | 10.4 µW at 100 MHz into 10 fF (k3 = k4 = 1) |
 
-The receivers and the detector draw far less than the brief's "about 0.3 mW"; the four shifters
+The receivers and the detector draw far less than the plan's "about 0.3 mW"; the four shifters
 that drive the pump's switch gates (0.17 and 0.80 pF at icp = 1125 µA) draw most of the edge path's
 power now: the gates alone take 2 x (0.17 + 0.80) pF x 1.8 V² x 100 MHz = 0.63 mW (estimate; the
 loop bench's power_mw holds it).
@@ -242,7 +242,7 @@ In "pinclock: design failures", section "Reference receiver, detector, level shi
 
 ## Found in files outside these cells
 
-- pinclock: architecture, section Blocks, and the brief put wide's 1 ns on "up or dn stayed high",
+- pinclock: architecture, section Blocks, puts wide's 1 ns on "up or dn stayed high",
   the OR's width, which includes the reset pulse (133-243 ps); design review R4 tests "a locked loop
   at ±0.9 ns". This cell puts the 1 ns on the phase error (the OR's width is then about 1.15 ns at
   tt). The architecture should say which; the model's wide should follow the same choice.

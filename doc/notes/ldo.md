@@ -182,7 +182,7 @@ from the start, time from vdd = 1.6 V; shut-down: en falls, 1.4 kohm load, 12 us
 
 After a fast load change the lag network leaves a tail of about 0.15 us time constant (settle times above).
 
-In the whole loop: `signoff sim signoff/pinclock.toml loop --corner tt` with this cell (the loop group's
+In the whole loop: `signoff sim signoff/pinclock.toml loop --corner tt` with this cell (the loop's
 bench, run once) locks (locked = 1, power_mw = 25.4, cpu_min = 6.39); both regulators at vdd = 1.695 V
 with 5.4 and 10 mA (benches/ldo_headroom.sp, run by hand as an op with signoff's header of each corner) hold 0.300-0.305 V across the
 pass of ldo_clk.
@@ -293,7 +293,7 @@ In "pinclock: design failures", section "The regulator: ldo".
   shorter mirror and the re-tuned feed-forward win most of it back, the attempts above go further. The
   wire loads are estimates until the cell is drawn.
 
-### Found in files this block group may not change
+### Found in the plan and in other files
 
 - "pinclock: block interfaces", section Levels: pgood listed as 0/vdd; the transistor cell gives 0/vout (1.40 V high).
 - "pinclock: block interfaces", section Start-up (the sequencer's note): it asks the sequencer to hold en

@@ -243,7 +243,7 @@ In "pinclock: design failures", section "The oscillator: osc_core, peak_det".
    search can leave f(vmid) one or two band steps off (design failure 10).
 6. vtune's own capacitance is 1.25-4.1 pF over 0.4-1.4 V: the filter's C3 must be re-derived.
 
-## Found wrong or inconsistent in files this group may not touch
+## Found wrong or inconsistent in the plan and in other files
 
 - pinclock: architecture, section Changes after the first cut, asks for "trim again if the band moved" after the
   second search; with this core a code step moves the frequency by about one band step, so that step can leave

@@ -71,7 +71,7 @@ Notes on the figures:
   5.9 fC; a scratch run then, not committed (the pump with the architecture's first R1 C1 C2 R3 C3 on
   out at 0.4 V, ss_hot, dn 40 ps longer than up as lock would set it), gave 2.5..3 mV pp on vtune. The
   spur bench is the judge.
-- Power scales with icp: about 1 mW was the brief's figure for 200 uA (0.63 mW there).
+- Power scales with icp: about 1 mW was the plan's figure for 200 uA (0.63 mW there).
 
 ## comparator
 
@@ -217,7 +217,7 @@ read against the error in lock the peak is 504-510 ps and the settling 130-140 n
 error does not come back within 20% of the step (100 ps) of it in the 40 cycles. Not found: whether
 the pump's dummy branch, pushed by the step's 0.5 ns single-sided pulses, sets a new offset until it
 recovers (the deck does not save its node; a run that saves v(xdut.xcp.dum) would tell). The CPU
-figures are from a machine shared with four other groups' benches (load 2-6); they exceed design
+figures are from a machine shared with four other benches (load 2-6); they exceed design
 review R12's 12 minutes (signoff/pending, r12_cpu_loop).
 
 ### Crossings
@@ -269,7 +269,7 @@ In "pinclock: design failures", section "Charge pump and comparator: cp, compara
   time than the plan's 150 ps, so more of the pump's noise reaches the loop (the noise budget's pump
   line).
 
-## Found in files this block group may not change
+## Found in the plan and in other files
 
 - "pinclock: architecture", section Blocks, gives the comparator no vbn port, while its section
   Supplies and "pinclock: block interfaces", section Bias, list the comparators among vbn's loads.
