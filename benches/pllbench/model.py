@@ -31,19 +31,8 @@ class Deck(Ngspice):
     """An ngspice process in pipe mode on a deck of model/decks/ (the fields filled as in
     benches/)."""
 
-    def __init__(self, name, fields):  # pylint: disable=super-init-not-called
-        header, netlist, self.folder = environment()
-        text = (DECKS / f"{name}.sp").read_text()
-        for key, value in {"HEADER": header, "NETLIST": netlist, "ROOT": ROOT, **fields}.items():
-            text = text.replace(f"@{key}@", str(value))
-        if left := sorted(set(re.findall(r"@[A-Z0-9_]+@", text))):
-            raise SimulationFailed(f"model/decks/{name}.sp has fields nobody filled: {left}")
-        self.name, deck = name, self.folder / f"{name}.sp"
-        deck.write_text(text)
-        self.log = open(self.folder / f"{name}.log", "w")
-        self.process = subprocess.Popen(["ngspice", "-p", str(deck)], cwd=self.folder, stdin=subprocess.PIPE,
-                                        stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True, bufsize=1)
-        self("set num_threads=1")
+    def __init__(self, name, fields):
+        super().__init__(name, fields, source=DECKS / f"{name}.sp")
 
     def measure_dc(self, *lines):
         text = self(*(f"meas dc {line}" for line in lines))

@@ -39,15 +39,16 @@ class Ngspice:
     DONE = "@@done@@"
     running = []           # every process not yet closed
 
-    def __init__(self, name, fields, run_name=None):
-        """benches/NAME.sp with its @FIELD@s filled, run as RUN_NAME.sp with its log RUN_NAME.log
-        (default NAME), so that two processes of one deck can share a run folder."""
+    def __init__(self, name, fields, run_name=None, source=None):
+        """benches/NAME.sp (or the deck at `source`) with its @FIELD@s filled, run as RUN_NAME.sp with
+        its log RUN_NAME.log (default NAME), so that two processes of one deck can share a run folder."""
         header, netlist, self.folder = environment()
-        text = (ROOT / "benches" / f"{name}.sp").read_text()
+        source = Path(source) if source else ROOT / "benches" / f"{name}.sp"
+        text = source.read_text()
         for key, value in {"HEADER": header, "NETLIST": netlist, "ROOT": ROOT, **fields}.items():
             text = text.replace(f"@{key}@", str(value))
         if left := sorted(set(re.findall(r"@[A-Z0-9_]+@", text))):
-            raise SimulationFailed(f"benches/{name}.sp has fields nobody filled: {left}")
+            raise SimulationFailed(f"{source.relative_to(ROOT)} has fields nobody filled: {left}")
         self.name = run_name or name
         deck = self.folder / f"{self.name}.sp"
         deck.write_text(text)
@@ -82,6 +83,8 @@ class Ngspice:
         return [float(found[name]) for name in names]
 
     def close(self):
+        if self not in Ngspice.running:       # closed already
+            return
         self.process.stdin.write("quit\n")
         self.process.stdin.close()
         self.process.wait()
