@@ -6,10 +6,13 @@ a 2 MHz loop bandwidth, and runs its oscillator and its clock path from regulato
 because the ADC shares its 1.8 V supply with a large digital back end. "pinclock: specification"
 is the specification and its rows; "pinclock: architecture" is the plan.
 
-This is the first cut: every analog block is a hand-written transistor netlist, and the whole
-loop on transistors locks at the typical corner. The logic, the real-number model, the noise
-budget, the spur and supply benches and the drawn oscillator core come in later work; what they
-will judge stands in `signoff/pending` with its reason.
+Every analog block is a hand-written transistor netlist, and the whole loop on transistors locks
+at every corner from codes that its own calibration finds on the deck. The logic (sequencer, band
+search, gain trim, lock detector, amplitude watch, serial registers) is synthesisable
+SystemVerilog in `rtl/`; the real-number model of the loop in `model/` is built from the blocks
+measured at each corner; the C bring-up in `sw/` runs against it in Verilator. The noise budget,
+the spur and supply benches and the drawn oscillator core are not built yet; what they will judge
+stands in `signoff/pending` with its reason.
 
 ## Block diagram
 
@@ -32,7 +35,10 @@ rules between them.
 
 ## Results
 
-Figures from the CI run of commit fb64cdc on 2026-12-21 (`.ci/run` on a clean clone with an empty
+The table below holds the figures of the CI run of commit fb64cdc on 2026-12-21, before the
+logic, the model, the bring-up and the filter's re-derivation went in; the rows those added are
+judged by `make test` as it stands, whose printout and `signoff/pending` give their present
+figures. Figures from the CI run of commit fb64cdc on 2026-12-21 (`.ci/run` on a clean clone with an empty
 HOME, which runs `make test`, that is `signoff run signoff/pinclock.toml`; schematics, no layout),
 called "the CI run" below, and from the filter's derivation where a row has no bench yet.
 "Pending" rows stand in `signoff/pending` with their reason; the specification's limits are in
@@ -110,5 +116,9 @@ Both come from `doc/plots/plot.py`, run by the Makefile on the run folder of the
 | `benches/unit/` | each cell's own unit benches (plain ngspice decks) |
 | `design/loop_filter.py` | the loop filter and pump current from the measured oscillator gain |
 | `design/swaps.py` | the swap sequence, stand-ins to transistors one cell at a time ("pinclock: the swap sequence") |
-| `signoff/` | the sign-off configuration, the locked limits, the pending list |
+| `rtl/`, `rtl/tb/` | the logic (SystemVerilog) and its reset test and logic bench |
+| `model/` | the real-number model of the loop, its checks and its decks |
+| `sw/` | the register map and the C bring-up, with its Verilator harness |
+| `tests/cases/`, `tests/faults/` | self-written cases and tables (with their generators), and the planted faults |
+| `signoff/` | the sign-off configurations, the locked limits, the pending list |
 | `doc/` | datasheet, interfaces, review table, failures, each block's notes, plots |
