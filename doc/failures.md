@@ -129,6 +129,13 @@ benches, which is not committed; the benches are in benches/unit/.
    pulse at tt; the gates swing rail to rail at every corner and the slope at 0.9 V is 0.85-1.10 mA,
    close to Icp; wide's timer 4% longer to keep its threshold near 1 ns at tt.
 
+19. **The loop and model benches stopped at once after the merge ("list.remove(x): x not in list").**
+   Cause: the shared driver keeps a list of its running ngspice processes, so that a mode that
+   fails waits for them and counts their CPU time; the calibration's and the model's deck classes
+   started their processes themselves and never joined the list, so their close() failed. Fix
+   (benches): both go through the driver's constructor (a deck path may be given), and a second
+   close does nothing.
+
 ## The oscillator: osc_core, peak_det
 
 1. Varactor with its gate on the tank gave no tuning below vtune 0.9 V. Cause: pfet_01v8 |Vt| is 0.85-1.05 V
