@@ -119,7 +119,7 @@ case that held for the plan is described in a line of its own before the table.
        other
      - high
      - A split varactor on gate biases that track the PMOS threshold, which takes most of the drift; the calibration searches the band again after the trim
-     - Drift bench, rows case1_drift_hot_from_cold and case1_drift_cold_from_hot at every corner; still open at ss (vtune below 0.4 V): listed under its row, with the attempts in the design failures
+     - Drift bench, rows case1_drift_hot_from_cold and case1_drift_cold_from_hot at every corner; both met at every corner, but at ss only because the band search at -40 C picks the upper of two bands that tie within 0.1 MHz (the lower needs 0.335 V): still open, listed as case1_drift_band_tie, with the attempts in the design failures
    * - 2
      - Start-up deadlock through the reference receiver's supply
      - high

@@ -185,12 +185,18 @@ At the corner's process and supply: calibrated at -40 C (coil Q 11.5), the vtune
 | corner (process) | calibrated cold: band, code | drift to 125 C | vtune at 125 C | calibrated hot: band, code | drift to -40 C | vtune at -40 C | CPU min |
 |---|---|---|---|---|---|---|---|
 | tt | 4, 7 | -88.6 MHz | 0.460 V | 13, 12 | +115.9 MHz | 1.339 V | 2.73 |
-| ss_hot | 2, 7 | -94.4 MHz | 0.346 V | 11, 12 | +132.8 MHz | 1.332 V | 2.61 |
-| ss_cold | 2, 7 | -94.4 MHz | 0.346 V | 11, 12 | +132.8 MHz | 1.332 V | 2.25 |
+| ss_hot | 3, 7 | -93.8 MHz | 0.544 V | 11, 12 | +128.8 MHz | 1.324 V | 3.13 |
+| ss_cold | (the same case as ss_hot) | | | | | | |
 | ff_cold | 4, 6 | -71.4 MHz | 0.461 V | 15, 12 | +90.2 MHz | 1.274 V | 2.33 |
 
-ss_hot and ss_cold run the same case (same process, supply, R and C). Row case1_drift_cold_from_hot is met at
-every corner; case1_drift_hot_from_cold misses at ss (0.346 V against 0.4; pending). The first cut drifted -135 MHz
+ss_hot and ss_cold run the same case (same process, supply, R and C). The tt and ff_cold rows are from the runs
+at commit d7efb74; the ss row is from `signoff sim signoff/pinclock.toml drift --corner ss_hot` on the merged
+cells (an idle machine). Both rows are met at every corner, but at ss only by a tie: at -40 C, code 7, band 2
+gives 3.1858 GHz and band 3 3.2141 GHz (14.2 and 14.1 MHz from 3.2 GHz; runs of the drift bench's own
+oscillator deck in signoff's ngspice set-up). The run at commit d7efb74 picked band 2 and needed 0.346 V; with
+band 2 the present cells need 0.335 V. Band 3 reaches 99 MHz below vmid at 125 C (3.1203 GHz at vmid, 3.2196 at
+0.4 V) against 94 MHz of drift, so the case holds only when the calibration's error at -40 C is above about
+-7 MHz; the logic decides on whole counts of 12.5 MHz and may pick either band (pending: case1_drift_band_tie). The first cut drifted -135 MHz
 at fixed codes against 24-89 MHz of tuning each side.
 
 Where the drift comes from (designer's runs: the fundamental current of each branch of the core, through zero-volt
@@ -234,7 +240,8 @@ In "pinclock: design failures", section "The oscillator: osc_core, peak_det".
 
 ## Open problems
 
-1. Drift after calibration: hot from cold at ss gives 0.346 V (at least 0.4). See the drift section.
+1. Drift after calibration: hot from cold at ss is met (0.544 V) only because the cold band search picks the
+   upper of two bands that tie within 0.1 MHz; the lower gives 0.335 V. See the drift section.
 2. Flat gain at -40 C: the gain's spread is 6.99 (ss_cold) and 3.76 (ff_cold), 2.31 at tt; the oxide limits the
    low end when cold. See the section Flat gain.
 3. CPU: tuning 5.7-7.2 minutes a corner against 2; drift 2.3-2.7 against about 2 (busy machine).
