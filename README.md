@@ -35,48 +35,66 @@ rules between them.
 
 ## Results
 
-The table below holds the figures of the CI run of commit fb64cdc on 2026-12-21, before the
-logic, the model, the bring-up and the filter's re-derivation went in; the rows those added are
-judged by `make test` as it stands, whose printout and `signoff/pending` give their present
-figures. Figures from the CI run of commit fb64cdc on 2026-12-21 (`.ci/run` on a clean clone with an empty
-HOME, which runs `make test`, that is `signoff run signoff/pinclock.toml`; schematics, no layout),
-called "the CI run" below, and from the filter's derivation where a row has no bench yet.
-"Pending" rows stand in `signoff/pending` with their reason; the specification's limits are in
-`signoff/pinclock.limits.toml`. The verdict of the CI run: SIGNOFF OPEN.
+Figures from the CI run of commit 3a0539e on 2026-12-22 (`.ci/run` on a clean clone with an empty
+HOME, which runs `make test`, that is `signoff run` on signoff/pinclock.toml and
+signoff/osc_core.toml; schematics, no layout), called "the CI run" below. Its verdict: SIGNOFF
+OPEN on both configurations, every failure on the pending list. "Pending" rows stand in
+`signoff/pending` with their reason; the specification's limits are in
+`signoff/pinclock.limits.toml`.
 
 | Row | Limit | tt | ss_hot | ss_cold | ff_cold | Run | Stands |
 |---|---|---|---|---|---|---|---|
-| tuning_low (GHz) | ≤ 3.12 | 2.965 | 2.868 | 3.039 | 3.051 | CI run, tuning | met |
-| tuning_high (GHz) | ≥ 3.28 | 3.540 | 3.451 | 3.758 | 3.601 | CI run, tuning | met |
-| band_overlap (MHz) | ≥ 10 | 93.6 | 74.1 | 113.4 | 106.4 | CI run, tuning | met |
-| tuning_slope (MHz/V) | ≥ 25 | 34.7 | 23.7 | 53.5 | 54.1 | CI run, tuning | pending: ss_hot misses |
-| loop_bandwidth (MHz) | 1.3–2.7 | 1.95 (derivation) | | | | design/loop_filter.py | pending: model not built |
-| phase_margin (deg) | ≥ 55 | 59.5 (derivation) | | | | design/loop_filter.py | pending: model not built |
-| lock_time (µs) | ≤ 20 | | | | | | pending: model not built |
-| random_jitter (ps) | ≤ 1.5 (stretch 1.2) | | | | | | pending: model and budget not built |
-| supply_jitter (ps pp) | ≤ 3 | | | | | | pending: model and two-block bench not built |
-| codes_match | = 1 | | | | | | pending: model, logic, bring-up not built |
-| band_code, finger_code (printed) | | 8, 9 | 11, 13 | 5, 7 | 7, 6 | CI run, loop (transistor search) | pending: the model prints them |
+| tuning_low (GHz) | ≤ 3.12 | 2.943 | 2.841 | 2.996 | 3.008 | CI run, tuning | met |
+| tuning_high (GHz) | ≥ 3.28 | 3.525 | 3.438 | 3.728 | 3.550 | CI run, tuning | met |
+| band_overlap (MHz) | ≥ 10 | 151.5 | 137.3 | 178.5 | 153.3 | CI run, tuning | met |
+| tuning_slope (MHz/V) | ≥ 25 | 95.8 | 116.9 | 46.2 | 65.7 | CI run, tuning | met |
+| loop_bandwidth (MHz) | 1.3–2.7 | 1.89 | 1.83 | 1.73 | 1.99 | CI run, model | met |
+| phase_margin (deg) | ≥ 55 | 59.1 | 58.4 | 60.7 | 58.4 | CI run, model | met |
+| lock_time (µs) | ≤ 20 | 16.3 | 15.0 | 17.5 | 18.6 | CI run, model | met |
+| random_jitter (ps) | ≤ 1.5 (stretch 1.2) | | | | | | pending: noise budget not built |
+| supply_jitter (ps pp) | ≤ 3 | | | | | | pending: two-block supply bench not built |
+| codes_match | = 1 | 1 | 0 | 1 | 1 | CI run, model | pending: at ss_hot the model picks band 11, the deck's search band 10 (a tie within 0.2 of a count) |
+| band_code, finger_code (printed) | | 8, 9 | 11, 12 | 3, 8 | 7, 7 | CI run, model | printed |
 | phase_noise_1mhz (dBc/Hz) | ≤ -110 | | | | | | pending: budget not built |
 | shift_tracking (%) | ≤ 25 | | | | | | pending: budget not built |
 | trim_noise_gain (dB, stretch) | ≥ 3 | | | | | | pending: budget not built |
-| reference_spur (dBc) | ≤ -42 | | | | | | pending: spur bench not built |
+| reference_spur, reference_spur_mismatch (dBc) | ≤ -42 | | | | | | pending: spur bench not built |
 | lock_typical | = 1 at tt | 1 | | | | CI run, loop | met |
-| lock_hold | = 1 | 1 | no value | no value | 0 | CI run, loop | pending: no operating point at ss_hot and ss_cold; ff_cold starts 0.2% off and does not lock in 40 cycles |
-| model_peak_error, model_settling (%) | ≤ 20 | | | | | | pending: model not built |
-| power (mW) | ≤ 36 at tt | 25.18 | | | | CI run, loop | met |
-| logic_bench, flow_* | 0 failures, slack ≥ 0, 0 violations | | | | | | pending: logic not built |
+| lock_hold | = 1 | 1 | 1 | 1 | 1 | CI run, loop | met |
+| model_peak_error (%) | ≤ 20 | 3.6 | 4.6 | 11.1 | 5.0 | CI run, loop | met |
+| model_settling (%) | ≤ 20 | 23.5 | 12.5 | 30.0 | 36.8 | CI run, loop | pending: the model settles sooner than the transistors |
+| power (mW) | ≤ 36 at tt | 27.31 | 25.65 | 20.27 | 29.80 | CI run, loop | met (judged at tt) |
+| logic_bench (failures) | 0 | 11 | | | | CI run, logic | pending: 5 of 313 cases miss |
+| flow_* (slack, DRC, LVS, antenna) | ≥ 0 ns, 0 | | | | | | pending: the logic's flow not built |
 | osc_core_area (µm², printed) | | | | | | | pending: core not drawn |
-| case2_ref_dig_duty (project's, %) | 45–55 | 50.01–50.08 over the four corners | | | | signoff sim signoff/pinclock.toml unit_ref_rx, 2026-12-21 | met |
-| case3_comparator_ripple (project's, µV) | ≤ 1600 | 3.8–14.3 over the four corners | | | | signoff sim signoff/pinclock.toml unit_comparator_kick, 2026-12-21 | met |
+| core_coverage (osc_core's own) | | | | | | | pending: core not drawn |
 
-The loop at tt in the CI run: band 8, finger code 9, vtune 1.000 V at the start (154 ppm off
-3.2 GHz), peak phase error 674 ps after the 0.5 ns step, within 20% of the step after 170 ns,
-worst edge over the last half 206 ps, divided clock 99.983 MHz over the last half. Both regulators
-keep ≥ 0.30 V across their pass devices at vdd = 1.695 V at every corner (CI run, tuning:
-headroom_osc_v, headroom_clk_v; design review R7). CPU a corner (design review R12): tuning
-5.1–5.2 minutes against 2, loop 13.4 (tt) and 15.7 (ff_cold) minutes against 12; pending. The CI
-run took 951 s of wall time and 56.8 CPU-minutes on this 8-core machine.
+The project's own rows (signoff/pinclock.toml), from the same run:
+
+| Row | Limit | tt | ss_hot | ss_cold | ff_cold | Run | Stands |
+|---|---|---|---|---|---|---|---|
+| case1_drift_hot_from_cold (V) | 0.4–1.4 | 0.456 | 0.544 | 0.544 | 0.468 | CI run, drift | met; at ss only by a 0.1 MHz tie between two bands (pending: case1_drift_band_tie) |
+| case1_drift_cold_from_hot (V) | 0.4–1.4 | 1.334 | 1.324 | 1.324 | 1.270 | CI run, drift | met |
+| case2_ref_dig_duty (%) | 45–55 | 50.01–50.08 over the four corners | | | | CI run, unit_ref_rx | met |
+| case3_comparator_ripple (µV) | ≤ 1600 | 3.8–14.3 over the four corners | | | | CI run, unit_comparator_kick | met |
+| f9_wide_margin (ps) | ≥ 200 | 1517–1690 over the four corners | | | | CI run, unit_pfd_wide | met |
+| ldo_start_us (µs) | ≤ 1.5 | 0.76–1.17 over the four corners | | | | CI run, unit_ldo_start | met |
+
+Both planted faults were caught in the CI run: pump_reference_half (the pump's reference
+resistors at half length) moves loop_bandwidth to 3.16–3.64 MHz at every corner, and
+logic_window_short fails the logic bench's case cold_tt.
+
+The loop at tt in the CI run: band 8, finger code 9, calibrated vtune 0.877 V (-23 mV from vmid),
+peak phase error 590 ps after the 0.5 ns step (503 ps against the error in lock before it), within
+20% of the step after 170 ns, worst edge over the last half 185 ps, divided clock 99.971 MHz over
+the last half. Both regulators keep ≥ 0.297 V across their pass devices at vdd = 1.695 V at every
+corner (CI run, tuning: headroom_osc_v, headroom_clk_v; design review R7, which asks 0.25 V).
+
+CPU a corner in the CI run (design review R12; every bench at once on 8 cores, so contention
+inflates each figure): tuning 7.7–8.5 minutes against 2, model 9.8–16.3 against 6, loop
+16.2–25.0 against 12, drift 2.8–3.5, logic 2.5 once; the two faults took 1236 s of wall time. The
+CI run took 3265 s of wall time and 271.6 CPU-minutes, against the architecture's 150 CPU-minutes
+for the whole run; pending (r12_cpu_*).
 
 ## Sign-off
 

@@ -1,9 +1,9 @@
-# pinclock: datasheet (first cut)
+# pinclock: datasheet
 
 3.2 GHz integer-N charge-pump PLL with an LC oscillator, for the sampling clock of a 3.2 GS/s ADC
 on SKY130 (sky130A). Reference 100 MHz, N = 32. Schematic figures only: nothing is drawn or
 extracted yet. Every figure names the run that made it; "the CI run" is `.ci/run` of commit
-fb64cdc on 2026-12-21 (`signoff run signoff/pinclock.toml`; see the README's results).
+3a0539e on 2026-12-22 (`signoff run signoff/pinclock.toml`; see the README's results).
 
 ## Pins of pinclock_analog
 
@@ -23,26 +23,33 @@ fb64cdc on 2026-12-21 (`signoff run signoff/pinclock.toml`; see the README's res
 | div8_out | out | 0/vdd | the tank divided by 8 (400 MHz), for the band-search counter |
 | ref_dig | out | 0/vdd | the reference on vdd, always on: the logic's clock |
 
-## Codes the calibration picks, on transistors (the CI run)
+## Codes the calibration picks (the CI run)
 
-| Corner | Finger code (tuning bench) | Band, finger (loop bench, after the band check) |
-|---|---|---|
-| tt | 9 | 8, 9 |
-| ss_hot | 13 | 11, 13 |
-| ss_cold | 7 | 5, 7 |
-| ff_cold | 6 | 7, 6 |
+| Corner | Trimmed code, oscillator bench (tuning) | Band, finger: model with the logic | Band, finger: searches on the transistor deck | Calibrated vtune on the deck |
+|---|---|---|---|---|
+| tt | 8 | 8, 9 | 8, 9 | 0.877 V |
+| ss_hot | 12 | 11, 12 | 10, 12 | 0.794 V |
+| ss_cold | 7 | 3, 8 | 3, 8 | 0.822 V |
+| ff_cold | 6 | 7, 7 | 7, 7 | 0.972 V |
+
+Each trims at the band that its own search at finger code 15 found; the oscillator bench (no
+divider, ideal vclk) and the deck read slightly different frequencies, so their searches can end
+on different bands, and the trim there on another code. At ss_hot the model
+and the deck tie within 0.2 of a count between bands 10 and 11 (pending: codes_match).
 
 ## Figures
 
 | Figure | Value | Run |
 |---|---|---|
-| tuning range over the 16 bands, tt, trimmed code | 2.965–3.540 GHz | the CI run, tuning |
-| oscillator gain at the locked point, tt | -191 MHz/V | the CI run, tuning (kvco_lock_mhz_v) |
-| loop crossover, phase margin (tt, exact impedance) | 1.95 MHz, 59.5° | design/loop_filter.py |
-| power from vdd, locked, tt, with the 200 fF load | 25.18 mW | the CI run, loop |
-| lock at tt after a 0.5 ns reference step | locked; peak 674 ps, within 20% of the step after 170 ns | the CI run, loop |
-| regulator headroom at vdd = 1.695 V | ≥ 0.300 V, every corner | the CI run, tuning |
+| tuning range over the 16 bands, trimmed code | 2.943–3.525 GHz (tt); 2.841–3.728 GHz over the corners | the CI run, tuning |
+| oscillator gain at the locked point, tt | -237 MHz/V (tuning bench), -238 MHz/V (deck) | the CI run, tuning (kvco_lock_mhz_v) and loop (kvco_cal_mhz_v) |
+| smallest gain over vtune 0.4–1.4 V | 46 MHz/V (ss_cold) | the CI run, tuning |
+| loop bandwidth, phase margin | 1.73–1.99 MHz, 58.4–60.7° over the corners | the CI run, model |
+| lock time from cold, both calibrations | 15.0–18.6 µs over the corners | the CI run, model |
+| power from vdd, locked, with the 200 fF load | 27.31 mW (tt); 20.27–29.80 mW over the corners | the CI run, loop |
+| lock after a 0.5 ns reference step | locked at every corner; peak 590–635 ps, within 20% of the step after 160–200 ns | the CI run, loop |
+| drift after calibration at one temperature extreme | vtune for 3.2 GHz at the other 0.456–1.334 V | the CI run, drift |
+| regulator headroom at vdd = 1.695 V | ≥ 0.297 V, every corner | the CI run, tuning |
 | area | not drawn yet | |
 
-Not yet available: loop bandwidth and margin from the model, jitter, phase noise, spur, lock time
-from cold, lock at ss_hot, ss_cold and ff_cold (see the pending list).
+Not yet available: jitter, phase noise, spur, area (see the pending list).
