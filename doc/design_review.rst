@@ -159,7 +159,7 @@ Review of the first cut
      - Codes from the oscillator bench; the whole deck ran 0.2% off and did not lock at ff_cold
      - high
      - The band and finger codes searched on the whole deck that runs (benches/pllbench/calibrate.py), by the logic's rules
-     - Loop bench at every corner; row codes_match (model bench) compares them with the logic's
+     - Loop bench at every corner; row model_codes_agree (loop bench) compares them with the codes the model and the logic pick on a table fitted to the same deck
    * - F3
      - The trim shifted several bands; vtune landed at 1.12-1.22 V where the gain had fallen
      - high

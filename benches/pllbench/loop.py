@@ -19,6 +19,9 @@ error and the settling are taken at the detector, against the settled error (the
 cycles), as the model's phase error is and as the model's step function takes them. The same against
 the error in lock before the step is printed beside them (peak_from_lock_ps, settling_from_lock_ns):
 the last five cycles still carry the slow tail of the filter's zero.
+The model's run of the same step uses a table whose frequencies are fitted to this deck's counts; on
+that table the model's cold start with the logic's RTL picks its codes, which must be the deck's own
+(model_codes_agree; design review F2).
 """
 
 import numpy as np
@@ -35,11 +38,13 @@ LOOP_CYCLES = 40       # the run proper, from the step
 
 def model_step(vdd, cal, step):
     """The model's run of the same step from the same codes and vtune (step_response in
-    benches/pllbench/model.py), given this calibration on the deck. Returns its peak phase error and
-    settling (s); a model run that fails raises, so the comparison is never left out."""
-    from .model import step_response
+    benches/pllbench/model.py), given this calibration on the deck, and the codes that the model's
+    cold start with the logic picks on the same table (fitted to the deck's counts). Returns its peak
+    phase error and settling (s) and those codes; a model run that fails raises, so the comparison is
+    never left out."""
+    from .model import codes_on_table, step_response
     result = step_response(vdd, cal.band, cal.finger, cal.vtune_cal, step, cal=cal, cycles=LOOP_CYCLES)
-    return result["peak"], result["settling"]
+    return result["peak"], result["settling"], codes_on_table(result["table"])
 
 
 class Reference:
@@ -229,8 +234,12 @@ def judge(t, pin_v, refc_v, div_v, vtune, idd, vdd, vclk, lock_start, step_edge,
     print(f"settling_from_lock_ns = {settle_lock * 1e9:.1f}")
     print("phase_errors_ps: " + " ".join(f"{e * 1e12:.0f}" for e in at_det))
     print(f"vtune_end_v = {vtune[-1]:.4f}")
-    compared = model_step(vdd, cal, STEP_S)
-    model_peak, model_settle = compared
+    model_peak, model_settle, (model_band, model_finger) = model_step(vdd, cal, STEP_S)
+    # the model's calibration on the table fitted to this deck against the deck's own searches
+    # (design review F2): the same band and finger code
+    print(f"model_band_on_deck_table = {model_band}")
+    print(f"model_finger_on_deck_table = {model_finger}")
+    print(f"model_codes_agree = {int((model_band, model_finger) == (cal.band, cal.finger))}")
     print(f"model_peak_error_ps = {model_peak * 1e12:.1f}")
     print(f"model_settling_ns = {model_settle * 1e9:.1f}")
     print(f"peak_error_diff_pct = {abs(model_peak - peak) / peak * 100:.1f}")

@@ -1,7 +1,12 @@
 """Mode `model` (pinclock: architecture, sections Model, Benches and Changes after the first cut):
 the blocks measured at the corner, the model's table written from them, the model's cold start with
 the logic's RTL and the C bring-up, the open-loop gain, and codes_match. Also the model's step
-for the loop bench's comparison (step_response).
+for the loop bench's comparison (step_response), and the model's codes on that table, fitted to the
+deck's own counts (codes_on_table), which the loop bench compares with the deck's searches.
+
+The codes the table is measured at come from the logic's calibration run on the oscillator bench
+(bench_calibration: the decisions of benches/pllbench/calibrate.py, with counts from the bench's
+frequencies); the searches on the whole transistor deck run once a corner, in the loop bench.
 
 The decks are in model/decks/; the model and its benches in model/, the bring-up in sw/. What is
 measured, and how, is in the table's header that this mode writes, and in doc/notes/model.md.
@@ -17,7 +22,7 @@ from pathlib import Path
 
 import numpy as np
 
-from .calibrate import search
+from .calibrate import COUNT_WINDOW, Calibration, band_check, band_search
 from .spice import (ERRORS, N_DIV, REF_PERIOD, ROOT, TARGET_HZ, Ngspice, SimulationFailed, environment,
                     read_columns, rising)
 
@@ -383,7 +388,49 @@ class Tank:
         return self.amp[key]
 
     def close(self):
-        self.osc.sim.close()
+        self.osc.close()
+
+
+def bench_calibration(tank):
+    """The logic's calibration (rtl/: band search at finger code 15, gain trim, band check at the
+    trimmed code, the trim again where the band moved, the check once more where the code moved)
+    with the decisions of benches/pllbench/calibrate.py, on the oscillator bench: a band's count is
+    its frequency at vmid over the logic's 640 ns window of the divide-by-8 tap (256 at 3.2 GHz),
+    unquantised as the deck's; each trim candidate from rest (Tank.amplitude, the logic's rule).
+    Returns a Calibration with band, finger, fail_amp, no_margin, fail_band and sequence."""
+    cal = Calibration(vdd=tank.vdd)
+
+    def counter(code):
+        return lambda band: tank.frequency(band, code, 0.9) * COUNT_WINDOW / 8
+
+    def trim(band):
+        fails, clears = 0, 16
+        while clears - fails > 1:
+            middle = (fails + clears) // 2
+            if tank.amplitude(band, middle)[0]:
+                clears = middle
+            else:
+                fails = middle
+        if clears == 16:
+            return 15, 1, 0
+        return min(clears + 1, 15), 0, int(clears == 15)
+
+    band = band_search(counter(15))
+    cal.sequence.append(("search", band, 15))
+    finger, cal.fail_amp, cal.no_margin = trim(band)
+    cal.sequence.append(("trim", band, finger))
+    if not cal.fail_amp:
+        moved, cal.fail_band = band_check(counter(finger), band)
+        cal.sequence.append(("check", moved, finger))
+        if not cal.fail_band and moved != band:
+            before_code, band = finger, moved
+            finger, cal.fail_amp, cal.no_margin = trim(band)
+            cal.sequence.append(("trim", band, finger))
+            if not cal.fail_amp and finger != before_code:
+                band, cal.fail_band = band_check(counter(finger), band)
+                cal.sequence.append(("check", band, finger))
+    cal.band, cal.finger = band, finger
+    return cal
 
 
 VT_STEP = 6e-12            # the vtune runs: 52 steps a cycle at 3.2 GHz
@@ -759,14 +806,16 @@ def step_response(vdd, band, fing, vt0, step, cal=None, cycles=40, locked=6):
     vtune, the reference late by step (s) from lock as the detector sees it. cal: the caller's
     calibration on the deck (benches/pllbench/calibrate.py), whose frequency points the table takes;
     without it the oscillator bench gives them. Returns the peak phase error and the settling time
-    (s), both against the settled error, the settled error and each edge's error."""
+    (s), both against the settled error, the settled error and each edge's error, and the table
+    (key table: its path), whose amplitude rows are measured too, so that the model's cold start
+    can run on it (codes_on_table)."""
     header, netlist, folder = environment()
     tank = Tank(vdd)
     try:
         if cal is None:
             for b in {band, max(band - 1, 0), min(band + 1, 15)}:
                 tank.frequency(b, fing, 0.9)
-        values, freq_rows, amp_rows, notes, extra = measure(vdd, tank, band, fing, amplitude=False,
+        values, freq_rows, amp_rows, notes, extra = measure(vdd, tank, band, fing,
                                                             deck=deck_of(cal) if cal is not None else None)
     finally:
         tank.close()
@@ -792,7 +841,13 @@ def step_response(vdd, band, fing, vt0, step, cal=None, cycles=40, locked=6):
         settle = float((outside[-1] + 1) * REF_PERIOD)
     else:
         settle = float("nan")
-    return {"peak": peak, "settling": settle, "final": float(final), "edges": pairs.tolist(), **extra}
+    return {"peak": peak, "settling": settle, "final": float(final), "edges": pairs.tolist(), "table": table, **extra}
+
+
+def codes_on_table(table):
+    """The codes that the model's cold start with the logic's RTL picks on a table: (band, finger)."""
+    cold, _ = cold_start(environment()[2], table)
+    return int(cold.get("band_code", -1)), int(cold.get("finger_code", -1))
 
 
 def model(vdd):
@@ -808,20 +863,17 @@ def model(vdd):
 def run_model(vdd, tank):
     header, netlist, folder = environment()
     corner = os.environ.get("SIGNOFF_CORNER", "unknown")
-    # the calibration on the deck that runs (the loop's searches, with the logic's decisions)
-    cal = search(vdd)
+    # the logic's calibration on the oscillator bench: the codes the table is measured at
+    cal = bench_calibration(tank)
     band, fing = cal.band, cal.finger
-    print(f"transistor_band = {band}")
-    print(f"transistor_finger = {fing}")
-    print(f"transistor_fail_amp = {cal.fail_amp}")
-    print(f"transistor_no_margin = {cal.no_margin}")
-    print(f"transistor_fail_band = {cal.fail_band}")
-    print(f"transistor_vtune_cal_v = {cal.vtune_cal:.4f}")
-    print(f"transistor_kvco_cal_mhz_v = {cal.kvco_cal / 1e6:.2f}")
-    print(f"transistor_searches = {len(cal.points)}")
-    print(f"cpu_searches_min = {cpu_minutes(tank.osc.sim):.2f}")
-    deck = deck_of(cal)
-    values, freq_rows, amp_rows, notes, extra = measure(vdd, tank, band, fing, deck=deck)
+    print(f"osc_bench_band = {band}")
+    print(f"osc_bench_finger = {fing}")
+    print(f"osc_bench_fail_amp = {cal.fail_amp}")
+    print(f"osc_bench_no_margin = {cal.no_margin}")
+    print(f"osc_bench_fail_band = {cal.fail_band}")
+    print(f"# calibration on the oscillator bench: {', '.join(f'{step} band {b} code {c}' for step, b, c in cal.sequence)}")
+    print(f"cpu_calibration_min = {cpu_minutes(tank.osc.sim, tank.osc.fsim):.2f}")
+    values, freq_rows, amp_rows, notes, extra = measure(vdd, tank, band, fing)
     table = folder / "model_table.txt"
     grid = extra.pop("grid")
     write_table(table, corner, "benches/pllbench/model.py (mode model)", values, freq_rows, amp_rows, notes, grid)
@@ -831,7 +883,7 @@ def run_model(vdd, tank):
     for key, value in extra.items():
         if math.isfinite(value):
             print(f"{key} = {value:.5g}")
-    print(f"cpu_blocks_min = {cpu_minutes(tank.osc.sim):.2f}")
+    print(f"cpu_blocks_min = {cpu_minutes(tank.osc.sim, tank.osc.fsim):.2f}")
     # the model's cold start with the logic's RTL, then the C bring-up
     cold, text = cold_start(folder, table)
     for line in text.splitlines():
@@ -848,35 +900,31 @@ def run_model(vdd, tank):
     model_band, model_fing = int(cold.get("band_code", -1)), int(cold.get("finger_code", -1))
     print(f"band_code = {model_band}")
     print(f"finger_code = {model_fing}")
-    print(f"cpu_cold_start_min = {cpu_minutes(tank.osc.sim):.2f}")
+    print(f"cpu_cold_start_min = {cpu_minutes(tank.osc.sim, tank.osc.fsim):.2f}")
     c = bringup(folder, table)
     print(f"bringup_band = {c['band']}")
     print(f"bringup_finger = {c['fing']}")
     print(f"bringup_passed = {int(c['passed'])}")
     # codes_match (pinclock: specification, section Definitions)
     part_a = int(c["band"] == model_band and c["fing"] == model_fing and c["passed"] and cold["locked"] == 1)
-    if (model_band, model_fing) == (band, fing):
-        # (b) on the deck: the calibrated vtune, where the codes give 3.2 GHz
-        part_b = int(0.4 <= cal.vtune_cal <= 1.4)
-    elif 0 <= model_band <= 15 and 1 <= model_fing <= 15:
-        # other codes than the deck's: the oscillator bench at both ends of the range
+    # (b): the oscillator bench at both ends of the tuning range, at the model's codes
+    if 0 <= model_band <= 15 and 1 <= model_fing <= 15:
         lo, hi = tank.frequency(model_band, model_fing, 0.4), tank.frequency(model_band, model_fing, 1.4)
         part_b = int(min(lo, hi) <= TARGET_HZ <= max(lo, hi))
+        print(f"transistor_f_0v4_ghz = {lo / 1e9:.4f}")
+        print(f"transistor_f_1v4_ghz = {hi / 1e9:.4f}")
     else:
         part_b = 0
+    # (c): the oscillator bench's peak detector and comparator at the model's band, each code from rest
     if 0 <= model_band <= 15 and 1 <= model_fing <= 15:
-        trims = {c: bool(ok) for b, c, ok, m in cal.trims if b == model_band}
-        clears = {k: trims[k] if k in trims else tank.amplitude(model_band, k)[0]
-                  for k in (model_fing, model_fing - 1, model_fing - 2) if k >= 1}
+        clears = {k: tank.amplitude(model_band, k)[0] for k in (model_fing, model_fing - 1, model_fing - 2) if k >= 1}
         part_c = int(clears[model_fing] and clears.get(model_fing - 1, True) and not clears.get(model_fing - 2, False))
         for k, ok in sorted(clears.items()):
             print(f"transistor_clears_code{k} = {int(ok)}")
     else:
         part_c = 0
-    part_d = int(model_band == band and model_fing == fing)
     print(f"codes_match_a = {part_a}")
     print(f"codes_match_b = {part_b}")
     print(f"codes_match_c = {part_c}")
-    print(f"codes_match_d = {part_d}")
-    print(f"codes_match = {int(part_a and part_b and part_c and part_d)}")
+    print(f"codes_match = {int(part_a and part_b and part_c)}")
     print(f"osc_runs = {tank.osc.runs}")

@@ -64,8 +64,8 @@ Where the model is simpler than the deck, and why that is enough:
 
 | Key | How |
 |---|---|
-| band, finger code (transistors) | the calibration on the deck that runs (benches/pllbench/calibrate.py, `search`): the logic's sequence and decisions, each count on the whole deck from rest with hold, the trims on the oscillator bench (benches/osc.sp), the calibrated vtune on the deck with a preset |
-| freq rows | the deck's counts (every band and code the searches visited, at the vtune that hold gives) and, for the calibrated codes, the deck's points at the held vtune and the two preset trials; the oscillator bench gives the calibrated row at 0.4, 0.65, 0.9, 1.15, 1.4 V, scaled to the deck by the mean ratio of deck to bench at the deck's points (its spread printed as deck_osc_spread_pct: how well the scaling holds); the bands not visited follow the tank's law, 1/f² linear in the band code (a binary MIM bank), fitted to the visited ones (its error at them is printed: fill_error_codeN_pct); each row's shape over vtune is the calibrated row's |
+| band, finger code (transistors) | the logic's calibration (the sequence and decisions of benches/pllbench/calibrate.py) on the oscillator bench (benches/osc.sp: the oscillator on its regulator with its peak detector, comparator and tank buffer; `bench_calibration`): a band's count is its frequency at vmid over the logic's 640 ns window of the divide-by-8 tap, unquantised; each trim candidate from rest by the logic's rule. The searches on the whole deck run once a corner, in the loop bench, which compares their codes with the model's (row model_codes_agree) |
+| freq rows | the oscillator bench's frequencies at vmid (every band and code the calibration visited) and the calibrated row at 0.4, 0.65, 0.9, 1.15, 1.4 V and 50 mV either side of where it meets 3.2 GHz; the bands not visited follow the tank's law, 1/f² linear in the band code (a binary MIM bank), fitted to the visited ones (its error at them is printed: fill_error_codeN_pct); each row's shape over vtune is the calibrated row's. In the loop bench's table (step_response with the deck's calibration) the visited points are the deck's counts and the calibrated row is scaled to the deck (deck_osc_spread_pct: how well the scaling holds) |
 | icp_src, icp_snk, v_pump_lo, v_pump_hi | the pump on ldo_clk's vbn and vclk, its output held at the calibrated vtune: operating points with each side on; DC sweeps of its output for the limits |
 | r1, c1, c2, r3 | the lpf's elements, found in the netlist by where they connect, each alone at the corner (resistors by an operating point, capacitors by AC at 10 MHz); c2 adds the pump's own output capacitance (AC) |
 | g_c1, g_in, g_vt, vmid, vlo, vhi | the lpf as built, hold = 0 and hold = 1, its nodes held 20 mV above vmid |
@@ -73,7 +73,7 @@ Where the model is simpler than the deck, and why that is enough:
 | t_reset, wide_up, wide_dn, t_wide | the detector with wide's level shifter, ideal edges on vclk at the regulator's level: one phase a cycle, each after a cycle at phase 0 |
 | t_rx_dig, t_cmp | the receiver on vdd and a comparator (its sixth edge after a start from rest: the receiver's coupling has not settled then) |
 | t_ref_ready, t_pgood_osc, t_pgood_clk | both regulators with their loads: power-up with en high from the start, and en raised with the references settled |
-| amp rows | vpk - vth at the calibrated band at every code the deck's trims visited (their runs on the oscillator bench), and from rest on the oscillator bench at the code set (and the two below it where the trim did not visit them), which also gives the start time, the detector's time constant and the zero-amplitude level; the others linear in the code between measured codes, the nearest measured code's above the highest |
+| amp rows | vpk - vth at the calibrated band at every code the trims visited (their runs on the oscillator bench), and from rest on the oscillator bench at the code set (and the two below it where the trim did not visit them), which also gives the start time, the detector's time constant and the zero-amplitude level; the others linear in the code between measured codes, the nearest measured code's above the highest |
 
 ## The step for the loop bench
 
@@ -82,7 +82,8 @@ Where the model is simpler than the deck, and why that is enough:
     step_response(vdd, band, fing, vt0, step, cal=None, cycles=40, locked=6)
 
 It measures the blocks at the corner as the model bench does (pump, filter, detector, regulators,
-vtune's load and the gate network; no amplitude, which a step does not use), takes the frequency
+vtune's load, the gate network and the amplitude rows, which the step does not use but the cold start
+on the same table does), takes the frequency
 points of the caller's calibration on the deck (`cal`, what calibrate.search returned) and measures
 on the oscillator bench the points it still needs (the calibrated row on VGRID; without `cal`, the
 neighbouring bands at vmid too),
@@ -91,8 +92,14 @@ detector sees it (rails up, the filter at vt0 everywhere, the divided edge on th
 runs `locked` reference cycles, then every later reference edge is late by `step`. It returns the
 peak phase error and the settling time, both against the settled error (the mean of the last five
 edges), with the same definitions as the transistor run (settling: until the error stays within
-20% of the step), the settled error and each edge's error. About 1.8 CPU-minutes at tt without
-`cal` (a probe of it through signoff sim, the machine busy).
+20% of the step), the settled error and each edge's error, and the table's path. About 1.8
+CPU-minutes at tt without `cal` (a probe of it through signoff sim, the machine busy).
+
+The loop bench then runs the model's cold start with the logic on that table (`codes_on_table`) and
+prints model_codes_agree: 1 when the model picks the band and finger code that the searches on the
+deck picked (design review F2; the project's row model_codes_agree). Until commit 3a0539e the model
+bench ran the deck's searches itself and judged this as a fourth part of codes_match; the searches
+took most of its CPU (the table below) and ran again in the loop bench and in the model's fault.
 
 ## Figures
 
