@@ -86,7 +86,7 @@ Design review of the plan
      - No run-time split: CI could pass 150 CPU-minutes
      - medium
      - A CPU allocation for each bench, which prints its own CPU time
-     - Every bench prints cpu_min; benches over their allocation are listed (r12_cpu_tuning, r12_cpu_drift, r12_cpu_loop, r12_cpu_model, r12_cpu_faults)
+     - Every bench prints cpu_min; benches over their allocation are listed (r12_cpu_tuning, r12_cpu_drift, r12_cpu_loop, r12_cpu_model), and the whole run (r12_cpu_whole: 199.3 CPU-minutes against 150 in the CI run of commit 9e9b6be); the faults took 22.5 CPU-minutes of their 30 there
 
 Second review of the plan
 -------------------------

@@ -35,7 +35,7 @@ rules between them.
 
 ## Results
 
-Figures from the CI run of commit 3a0539e on 2026-12-22 (`.ci/run` on a clean clone with an empty
+Figures from the CI run of commit 9e9b6be on 2026-12-22 (`.ci/run` on a clean clone with an empty
 HOME, which runs `make test`, that is `signoff run` on signoff/pinclock.toml and
 signoff/osc_core.toml; schematics, no layout), called "the CI run" below. Its verdict: SIGNOFF
 OPEN on both configurations, every failure on the pending list. "Pending" rows stand in
@@ -48,13 +48,13 @@ OPEN on both configurations, every failure on the pending list. "Pending" rows s
 | tuning_high (GHz) | ≥ 3.28 | 3.525 | 3.438 | 3.728 | 3.550 | CI run, tuning | met |
 | band_overlap (MHz) | ≥ 10 | 151.5 | 137.3 | 178.5 | 153.3 | CI run, tuning | met |
 | tuning_slope (MHz/V) | ≥ 25 | 95.8 | 116.9 | 46.2 | 65.7 | CI run, tuning | met |
-| loop_bandwidth (MHz) | 1.3–2.7 | 1.89 | 1.83 | 1.73 | 1.99 | CI run, model | met |
-| phase_margin (deg) | ≥ 55 | 59.1 | 58.4 | 60.7 | 58.4 | CI run, model | met |
+| loop_bandwidth (MHz) | 1.3–2.7 | 1.97 | 1.92 | 1.59 | 2.03 | CI run, model | met |
+| phase_margin (deg) | ≥ 55 | 58.8 | 57.2 | 60.5 | 58.7 | CI run, model | met |
 | lock_time (µs) | ≤ 20 | 16.3 | 15.0 | 17.5 | 18.6 | CI run, model | met |
 | random_jitter (ps) | ≤ 1.5 (stretch 1.2) | | | | | | pending: noise budget not built |
 | supply_jitter (ps pp) | ≤ 3 | | | | | | pending: two-block supply bench not built |
-| codes_match | = 1 | 1 | 0 | 1 | 1 | CI run, model | pending: at ss_hot the model picks band 11, the deck's search band 10 (a tie within 0.2 of a count) |
-| band_code, finger_code (printed) | | 8, 9 | 11, 12 | 3, 8 | 7, 7 | CI run, model | printed |
+| codes_match | = 1 | 1 | 1 | 1 | 1 | CI run, model | met |
+| band_code, finger_code (printed) | | 9, 9 | 11, 12 | 3, 8 | 7, 7 | CI run, model | printed |
 | phase_noise_1mhz (dBc/Hz) | ≤ -110 | | | | | | pending: budget not built |
 | shift_tracking (%) | ≤ 25 | | | | | | pending: budget not built |
 | trim_noise_gain (dB, stretch) | ≥ 3 | | | | | | pending: budget not built |
@@ -73,6 +73,7 @@ The project's own rows (signoff/pinclock.toml), from the same run:
 
 | Row | Limit | tt | ss_hot | ss_cold | ff_cold | Run | Stands |
 |---|---|---|---|---|---|---|---|
+| model_codes_agree (the model's codes on the deck-fitted table = the deck's searches) | = 1 | 1 | 0 | 1 | 1 | CI run, loop | pending: at ss_hot the model picks band 11, the deck's searches band 10 (a tie within 0.2 of a count) |
 | case1_drift_hot_from_cold (V) | 0.4–1.4 | 0.456 | 0.544 | 0.544 | 0.468 | CI run, drift | met; at ss only by a 0.1 MHz tie between two bands (pending: case1_drift_band_tie) |
 | case1_drift_cold_from_hot (V) | 0.4–1.4 | 1.334 | 1.324 | 1.324 | 1.270 | CI run, drift | met |
 | case2_ref_dig_duty (%) | 45–55 | 50.01–50.08 over the four corners | | | | CI run, unit_ref_rx | met |
@@ -81,7 +82,7 @@ The project's own rows (signoff/pinclock.toml), from the same run:
 | ldo_start_us (µs) | ≤ 1.5 | 0.76–1.17 over the four corners | | | | CI run, unit_ldo_start | met |
 
 Both planted faults were caught in the CI run: pump_reference_half (the pump's reference
-resistors at half length) moves loop_bandwidth to 3.16–3.64 MHz at every corner, and
+resistors at half length) moves loop_bandwidth to 2.91–3.71 MHz at every corner, and
 logic_window_short fails the logic bench's case cold_tt.
 
 The loop at tt in the CI run: band 8, finger code 9, calibrated vtune 0.877 V (-23 mV from vmid),
@@ -91,10 +92,11 @@ the last half. Both regulators keep ≥ 0.297 V across their pass devices at vdd
 corner (CI run, tuning: headroom_osc_v, headroom_clk_v; design review R7, which asks 0.25 V).
 
 CPU a corner in the CI run (design review R12; every bench at once on 8 cores, so contention
-inflates each figure): tuning 7.7–8.5 minutes against 2, model 9.8–16.3 against 6, loop
-16.2–25.0 against 12, drift 2.8–3.5, logic 2.5 once; the two faults took 1236 s of wall time. The
-CI run took 3265 s of wall time and 271.6 CPU-minutes, against the architecture's 150 CPU-minutes
-for the whole run; pending (r12_cpu_*).
+inflates each figure): tuning 9.3–10.2 minutes against 2, model 5.4–8.3 against 6, loop
+15.8–22.7 against 12, drift 3.0–3.3, logic 2.6 once; the two faults 22.5 against their 30. The
+CI run took 2257 s of wall time and 199.3 CPU-minutes, against the architecture's 150 CPU-minutes
+for the whole run; pending (r12_cpu_*). The CI run of commit 3a0539e, before the model bench
+stopped repeating the deck's searches, took 3265 s and 271.6 CPU-minutes.
 
 ## Sign-off
 

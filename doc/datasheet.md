@@ -3,7 +3,7 @@
 3.2 GHz integer-N charge-pump PLL with an LC oscillator, for the sampling clock of a 3.2 GS/s ADC
 on SKY130 (sky130A). Reference 100 MHz, N = 32. Schematic figures only: nothing is drawn or
 extracted yet. Every figure names the run that made it; "the CI run" is `.ci/run` of commit
-3a0539e on 2026-12-22 (`signoff run signoff/pinclock.toml`; see the README's results).
+9e9b6be on 2026-12-22 (`signoff run signoff/pinclock.toml`; see the README's results).
 
 ## Pins of pinclock_analog
 
@@ -27,15 +27,18 @@ extracted yet. Every figure names the run that made it; "the CI run" is `.ci/run
 
 | Corner | Trimmed code, oscillator bench (tuning) | Band, finger: model with the logic | Band, finger: searches on the transistor deck | Calibrated vtune on the deck |
 |---|---|---|---|---|
-| tt | 8 | 8, 9 | 8, 9 | 0.877 V |
+| tt | 8 | 9, 9 | 8, 9 | 0.877 V |
 | ss_hot | 12 | 11, 12 | 10, 12 | 0.794 V |
 | ss_cold | 7 | 3, 8 | 3, 8 | 0.822 V |
 | ff_cold | 6 | 7, 7 | 7, 7 | 0.972 V |
 
 Each trims at the band that its own search at finger code 15 found; the oscillator bench (no
 divider, ideal vclk) and the deck read slightly different frequencies, so their searches can end
-on different bands, and the trim there on another code. At ss_hot the model
-and the deck tie within 0.2 of a count between bands 10 and 11 (pending: codes_match).
+on different bands, and the trim there on another code. The model (with the
+logic's whole counts of 12.5 MHz against band steps of about 25 MHz) can end one band from the
+transistors' unquantised choice: at tt it locks on band 9 at 0.99 V. On a table fitted to the
+deck's own counts it picks the deck's codes at tt, ss_cold and ff_cold; at ss_hot bands 10 and
+11 tie within 0.2 of a count (pending: model_codes_agree).
 
 ## Figures
 
@@ -44,7 +47,7 @@ and the deck tie within 0.2 of a count between bands 10 and 11 (pending: codes_m
 | tuning range over the 16 bands, trimmed code | 2.943–3.525 GHz (tt); 2.841–3.728 GHz over the corners | the CI run, tuning |
 | oscillator gain at the locked point, tt | -237 MHz/V (tuning bench), -238 MHz/V (deck) | the CI run, tuning (kvco_lock_mhz_v) and loop (kvco_cal_mhz_v) |
 | smallest gain over vtune 0.4–1.4 V | 46 MHz/V (ss_cold) | the CI run, tuning |
-| loop bandwidth, phase margin | 1.73–1.99 MHz, 58.4–60.7° over the corners | the CI run, model |
+| loop bandwidth, phase margin | 1.59–2.03 MHz, 57.2–60.5° over the corners | the CI run, model |
 | lock time from cold, both calibrations | 15.0–18.6 µs over the corners | the CI run, model |
 | power from vdd, locked, with the 200 fF load | 27.31 mW (tt); 20.27–29.80 mW over the corners | the CI run, loop |
 | lock after a 0.5 ns reference step | locked at every corner; peak 590–635 ps, within 20% of the step after 160–200 ns | the CI run, loop |

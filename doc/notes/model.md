@@ -103,8 +103,17 @@ took most of its CPU (the table below) and ran again in the loop bench and in th
 
 ## Figures
 
+### An earlier generation of the tables, on the first cut's filter
+
+The committed tables (tests/cases/model_table_*.txt) were written again at commit 8c5df43 on the
+merged cells and the re-derived filter, by the model bench as it then was (the deck's searches,
+the table fitted to the deck's counts); that bench gave the figures of the CI run of commit
+3a0539e: loop_bw_mhz 1.89, 1.83, 1.73, 1.99; phase_margin_deg 59.1, 58.4, 60.7, 58.4;
+lock_time_us 16.3, 15.0, 17.5, 18.6 (tt, ss_hot, ss_cold, ff_cold). The table below is from the
+generation before that one.
+
 From `python3 tests/cases/model_tables.py` (that is, `signoff sim signoff/pinclock.toml model
---corner C` at each corner, one after the other), the run that wrote the committed tables, on the
+--corner C` at each corner, one after the other), the run that wrote the tables then, on the
 cells after the oscillator's flat gain and gate-network fix, the loop's calibration on the deck and
 the regulators' fast start (the loop's filter is still the first cut's). Other runs shared the
 machine (load average 2-3 on 8 cores). The closed loop by phase modulation was measured again by
@@ -148,8 +157,31 @@ What the figures say:
 - The closed loop by phase modulation has a 6-8.5% lower -3 dB frequency than G(s): G takes the
   detector's sampling as a delay of half a period, which at a -3 dB frequency of fref/25 leaves
   that much.
-- CPU: the deck's searches take most of the bench; the rest (blocks, the oscillator bench's points,
-  Verilator) about 2.5 minutes a corner.
+- CPU: the deck's searches took most of the bench; the rest (blocks, the oscillator bench's points,
+  Verilator) about 2.5 minutes a corner. The bench now calibrates on the oscillator bench instead
+  (the section after this one).
+
+### The model bench in the CI run of commit 9e9b6be
+
+Calibrated on the oscillator bench (bench_calibration), every bench at once on 8 cores:
+
+| Figure | tt | ss_hot | ss_cold | ff_cold | Limit |
+|---|---|---|---|---|---|
+| loop_bw_mhz | 1.973 | 1.919 | 1.587 | 2.026 | 1.3-2.7 |
+| phase_margin_deg | 58.82 | 57.24 | 60.54 | 58.66 | ≥ 55 |
+| lock_time_us | 16.33 | 14.99 | 17.47 | 18.63 | ≤ 20 |
+| the calibration on the oscillator bench: band, finger | 8, 9 | 11, 12 | 4, 8 | 6, 7 | |
+| band_code, finger_code (model with the logic) | 9, 9 | 11, 12 | 3, 8 | 7, 7 | |
+| codes_match (a, b, c) | 1 (1 1 1) | 1 (1 1 1) | 1 (1 1 1) | 1 (1 1 1) | = 1 |
+| on the loop bench's deck-fitted table, the model's codes / the deck's searches | 8, 9 / 8, 9 | 11, 12 / 10, 12 | 3, 8 / 3, 8 | 7, 7 / 7, 7 | equal |
+| CPU minutes (calibration) | 8.09 (3.43) | 5.44 (2.95) | 6.85 (3.26) | 8.33 (3.80) | 6 (R12) |
+
+The model with the logic ends one band from the oscillator bench's own calibration at tt, ss_cold
+and ff_cold: the logic decides on whole counts of 12.5 MHz, the bench on unquantised ones, and a
+band step is about 25 MHz, so two bands that straddle 3.2 GHz can read 255 and 257 (at tt, code 9
+at 0.9 V: band 8 3.6 MHz below, band 9 21.7 MHz above; the model locks on band 9 at 0.99 V). Both
+codes reach 3.2 GHz inside 0.4-1.4 V and clear the trim as codes_match asks; design review R2
+(r2_band_search_test) is the same effect.
 
 ## The phase-offset cases for the lock detector
 
