@@ -58,7 +58,7 @@ from pathlib import Path
 
 import numpy as np
 
-from .oscillator import Oscillator
+from .oscillator import Oscillator, lowest_clearing
 from .spice import ROOT, TARGET_HZ, Ngspice, SimulationFailed, environment
 
 STEP = 6e-12            # the largest time step: 52 a cycle at 3.2 GHz
@@ -300,20 +300,36 @@ def amplitude(osc, band, code):
 
 
 def trim(osc, cal, band):
-    """Binary search for the lowest finger code that clears, each candidate from rest on the oscillator
-    bench; returns the code set (lowest + 1), fail_amp, no_margin."""
-    fails, clears = 0, 16
-    while clears - fails > 1:
-        middle = (fails + clears) // 2
-        ok, margin = amplitude(osc, band, middle)
-        cal.trims.append((band, middle, int(ok), margin))
-        if ok:
-            clears = middle
-        else:
-            fails = middle
-    if clears == 16:
-        return 15, 1, 0
-    return min(clears + 1, 15), 0, int(clears == 15)
+    """The gain trim (lowest_clearing), each candidate from rest on the oscillator bench, every run kept
+    in cal.trims; returns the code set (lowest + 1), fail_amp, no_margin."""
+    def clears(code):
+        ok, margin = amplitude(osc, band, code)
+        cal.trims.append((band, code, int(ok), margin))
+        return ok
+    return lowest_clearing(clears)
+
+
+def sequence(cal, counter, trim_at):
+    """The logic's order (see the module's text, steps 1 to 4): band search at finger code 15, the trim,
+    the band check at the trimmed code, and where the band moved the trim again there and, where that
+    moved the code, the check once more. counter(code) gives the counts at a finger code (band -> count),
+    trim_at(band) the trim (code, fail_amp, no_margin). Sets cal's band, finger, fail_amp, no_margin,
+    fail_band and sequence."""
+    band = band_search(counter(15))
+    cal.sequence.append(("search", band, 15))
+    finger, cal.fail_amp, cal.no_margin = trim_at(band)
+    cal.sequence.append(("trim", band, finger))
+    if not cal.fail_amp:
+        moved, cal.fail_band = band_check(counter(finger), band)
+        cal.sequence.append(("check", moved, finger))
+        if not cal.fail_band and moved != band:
+            before_code, band = finger, moved
+            finger, cal.fail_amp, cal.no_margin = trim_at(band)
+            cal.sequence.append(("trim", band, finger))
+            if not cal.fail_amp and finger != before_code:
+                band, cal.fail_band = band_check(counter(finger), band)
+                cal.sequence.append(("check", band, finger))
+    cal.band, cal.finger = band, finger
 
 
 def calibrated_vtune(deck, cal):
@@ -356,21 +372,8 @@ def search(vdd, keep=False):
     deck = Deck(vdd, 8, 15, 1)
     cal.vmid = deck.held["xdut.vmid"]
     osc = Oscillator(vdd)
-    band = band_search(Counter(deck, cal, 15))
-    cal.sequence.append(("search", band, 15))
-    finger, cal.fail_amp, cal.no_margin = trim(osc, cal, band)
-    cal.sequence.append(("trim", band, finger))
-    if not cal.fail_amp:
-        moved, cal.fail_band = band_check(Counter(deck, cal, finger), band)
-        cal.sequence.append(("check", moved, finger))
-        if not cal.fail_band and moved != band:
-            before_code, band = finger, moved
-            finger, cal.fail_amp, cal.no_margin = trim(osc, cal, band)
-            cal.sequence.append(("trim", band, finger))
-            if not cal.fail_amp and finger != before_code:
-                band, cal.fail_band = band_check(Counter(deck, cal, finger), band)
-                cal.sequence.append(("check", band, finger))
-    cal.band, cal.finger = band, finger
+    sequence(cal, lambda code: Counter(deck, cal, code), lambda band: trim(osc, cal, band))
+    band, finger = cal.band, cal.finger
     final = [p for p in cal.points if (p[0], p[1]) == (band, finger)]
     if not final:
         Counter(deck, cal, finger)(band)

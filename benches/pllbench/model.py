@@ -22,7 +22,8 @@ from pathlib import Path
 
 import numpy as np
 
-from .calibrate import COUNT_WINDOW, Calibration, band_check, band_search
+from .calibrate import COUNT_WINDOW, Calibration, sequence
+from .oscillator import lowest_clearing
 from .spice import (ERRORS, N_DIV, REF_PERIOD, ROOT, TARGET_HZ, Ngspice, SimulationFailed, environment,
                     read_columns, rising)
 
@@ -399,37 +400,8 @@ def bench_calibration(tank):
     unquantised as the deck's; each trim candidate from rest (Tank.amplitude, the logic's rule).
     Returns a Calibration with band, finger, fail_amp, no_margin, fail_band and sequence."""
     cal = Calibration(vdd=tank.vdd)
-
-    def counter(code):
-        return lambda band: tank.frequency(band, code, 0.9) * COUNT_WINDOW / 8
-
-    def trim(band):
-        fails, clears = 0, 16
-        while clears - fails > 1:
-            middle = (fails + clears) // 2
-            if tank.amplitude(band, middle)[0]:
-                clears = middle
-            else:
-                fails = middle
-        if clears == 16:
-            return 15, 1, 0
-        return min(clears + 1, 15), 0, int(clears == 15)
-
-    band = band_search(counter(15))
-    cal.sequence.append(("search", band, 15))
-    finger, cal.fail_amp, cal.no_margin = trim(band)
-    cal.sequence.append(("trim", band, finger))
-    if not cal.fail_amp:
-        moved, cal.fail_band = band_check(counter(finger), band)
-        cal.sequence.append(("check", moved, finger))
-        if not cal.fail_band and moved != band:
-            before_code, band = finger, moved
-            finger, cal.fail_amp, cal.no_margin = trim(band)
-            cal.sequence.append(("trim", band, finger))
-            if not cal.fail_amp and finger != before_code:
-                band, cal.fail_band = band_check(counter(finger), band)
-                cal.sequence.append(("check", band, finger))
-    cal.band, cal.finger = band, finger
+    sequence(cal, lambda code: (lambda band: tank.frequency(band, code, 0.9) * COUNT_WINDOW / 8),
+             lambda band: lowest_clearing(lambda code: tank.amplitude(band, code)[0]))
     return cal
 
 
@@ -907,22 +879,18 @@ def run_model(vdd, tank):
     print(f"bringup_passed = {int(c['passed'])}")
     # codes_match (pinclock: specification, section Definitions)
     part_a = int(c["band"] == model_band and c["fing"] == model_fing and c["passed"] and cold["locked"] == 1)
-    # (b): the oscillator bench at both ends of the tuning range, at the model's codes
+    part_b = part_c = 0
     if 0 <= model_band <= 15 and 1 <= model_fing <= 15:
+        # (b): the oscillator bench at both ends of the tuning range, at the model's codes
         lo, hi = tank.frequency(model_band, model_fing, 0.4), tank.frequency(model_band, model_fing, 1.4)
         part_b = int(min(lo, hi) <= TARGET_HZ <= max(lo, hi))
         print(f"transistor_f_0v4_ghz = {lo / 1e9:.4f}")
         print(f"transistor_f_1v4_ghz = {hi / 1e9:.4f}")
-    else:
-        part_b = 0
-    # (c): the oscillator bench's peak detector and comparator at the model's band, each code from rest
-    if 0 <= model_band <= 15 and 1 <= model_fing <= 15:
+        # (c): the oscillator bench's peak detector and comparator at the model's band, each code from rest
         clears = {k: tank.amplitude(model_band, k)[0] for k in (model_fing, model_fing - 1, model_fing - 2) if k >= 1}
         part_c = int(clears[model_fing] and clears.get(model_fing - 1, True) and not clears.get(model_fing - 2, False))
         for k, ok in sorted(clears.items()):
             print(f"transistor_clears_code{k} = {int(ok)}")
-    else:
-        part_c = 0
     print(f"codes_match_a = {part_a}")
     print(f"codes_match_b = {part_b}")
     print(f"codes_match_c = {part_c}")

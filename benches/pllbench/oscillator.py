@@ -26,6 +26,22 @@ CURVE = [round(0.4 + 0.1 * k, 2) for k in range(11)]   # static points, 0.1 V ap
 COMPARATOR = "xamp vdd 0 vpk vth clk amp_ok comparator\n.save v(amp_ok)"
 
 
+def lowest_clearing(clears):
+    """The gain trim's binary search (rtl/pinclock_gain_trim.sv) for the lowest finger code that
+    clears, clears(code) -> bool; the code set is one above it. Returns (code, fail_amp, no_margin):
+    fail_amp when 15 does not clear, no_margin when only 15 does."""
+    fails, cleared = 0, 16
+    while cleared - fails > 1:
+        middle = (fails + cleared) // 2
+        if clears(middle):
+            cleared = middle
+        else:
+            fails = middle
+    if cleared == 16:
+        return 15, 1, 0
+    return min(cleared + 1, 15), 0, int(cleared == 15)
+
+
 class Oscillator:
     """The oscillator on its regulator, with its peak detector, comparator and tank load.
 
@@ -98,18 +114,8 @@ class Oscillator:
         return band
 
     def trim(self, band, temp=None, coil_q=None):
-        """Binary search for the lowest finger code that clears; the code set is one above it.
-        Returns (code, fail_amp, no_margin)."""
-        fails, clears = 0, 16
-        while clears - fails > 1:
-            middle = (fails + clears) // 2
-            if self.clears(band, middle, temp, coil_q):
-                clears = middle
-            else:
-                fails = middle
-        if clears == 16:
-            return 15, 1, 0
-        return min(clears + 1, 15), 0, int(clears == 15)
+        """The gain trim at this band (lowest_clearing). Returns (code, fail_amp, no_margin)."""
+        return lowest_clearing(lambda code: self.clears(band, code, temp, coil_q))
 
     def band_check(self, band, fing):
         """The first cut's check at the trimmed code (design review R3): if the band's error is more
