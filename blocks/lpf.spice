@@ -23,8 +23,10 @@
 *   alpha = 4.8 (zero at fc/alpha, second pole near fc*alpha): 254.6 pF; R1 = alpha/(2 pi fc C1) =
 *   1.539 kohm for fc = 1.95 MHz, the middle of 1.3-2.7 MHz for a loop gain within +-30%;
 *   R3 = 1/(2 pi 10 alpha fc C3) = 0.736 kohm (third pole ten times above the second); Icp = 1125 uA
-*   puts the crossover at 1.95 MHz on the exact gain (the pump's parameter icp, set in
-*   blocks/pinclock_analog.spice).
+*   puts the crossover at 1.95 MHz on the exact gain. Icp here is the detector and pump's gain in
+*   lock, the slope of their charge in a cycle against the phase error, which is 0.69-0.81 of the
+*   pump's DC current over the corners (the model's qcp rows): the pump's parameter icp = 1400 uA
+*   in blocks/pinclock_analog.spice gives about 1.1 mA of it at tt.
 * Result on the exact impedance: crossover 1.95 MHz, phase margin 59.2 deg; at 0.7 and 1.3 times the
 *   loop gain 1.41 MHz, 60.1 deg and 2.47 MHz, 56.8 deg; with the capacitors 11.5% low or high as
 *   well, 1.40-2.50 MHz and 56.3-60.7 deg.

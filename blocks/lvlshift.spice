@@ -8,8 +8,8 @@
 * and falling paths go through the same gates (a 150 ps pulse keeps its width), and out is a
 * defined 0 while vclk is still off (the pump's switches stay open).
 * Stages 3 and 4 taper the drive up to the load: the pump's switch gates are 18 fF and 3.9 fF a unit
-* of its u (the up switches, lvt PMOS 5/0.35 um, and the down switches, NMOS 5/0.15 um): 0.80 pF and
-* 0.17 pF at icp = 1125 uA (u = 44). Two stages sized for 10 fF let through no more than 1 V of a
+* of its u (the up switches, lvt PMOS 5/0.35 um, and the down switches, NMOS 5/0.15 um): 1.01 pF and
+* 0.22 pF at icp = 1400 uA (u = 56). Two stages sized for 10 fF let through no more than 1 V of a
 * 150 ps reset pulse there (the first cut, at 804 uA), a dead zone of +-75 ps (unit_pfd_cp_offset;
 * pinclock: design failures). The first two stages load the detector's outputs with about 4 fF
 * whatever the load.
@@ -26,8 +26,8 @@ xn1 s1 in vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 nf=1 m=1
 xp2 s2 s1 vdd vdd sky130_fd_pr__pfet_01v8 w=2.52 l=0.15 nf=1 m=1
 xn2 s2 s1 vss vss sky130_fd_pr__nfet_01v8 w=1.26 l=0.15 nf=1 m=1
 * stages 3 and 4: k3 and k4 units of stage 2, a fan-out of about 4 to 6 a stage: 1 and 1 for 10 fF
-* (the divide-by-8 tap, wide: a logic input with its wire); 2 and 7 for the pump's down switches
-* (0.17 pF); 5 and 28 for its up switches (0.80 pF)
+* (the divide-by-8 tap, wide: a logic input with its wire); 2 and 9 for the pump's down switches
+* (0.22 pF); 6 and 36 for its up switches (1.01 pF)
 xp3 s3 s2 vdd vdd sky130_fd_pr__pfet_01v8 w=2.52 l=0.15 nf=1 m={k3} mult={k3}
 xn3 s3 s2 vss vss sky130_fd_pr__nfet_01v8 w=1.26 l=0.15 nf=1 m={k3} mult={k3}
 xp4 out s3 vdd vdd sky130_fd_pr__pfet_01v8 w=2.52 l=0.15 nf=1 m={k4} mult={k4}

@@ -24,6 +24,9 @@ The plan's rules (pinclock: architecture, section Loop) are kept: C1/C2 >= 20 an
 C3 the whole capacitance at vtune, no capacitor added: C2 = 5 C3 (the pump's output included),
 C1 = (alpha^2 - 1) C2 puts the zero at fc/alpha and the second pole near fc*alpha, R1 follows from
 the zero, R3 puts the third pole ten times above the second, and Icp sets the crossover.
+Icp is the detector and pump's gain in lock, the slope of their charge in a cycle against the phase
+error (the model's qcp rows), not the pump's DC current: that slope is 0.66-0.83 of it over the
+corners, so the pump's parameter in blocks/pinclock_analog.spice is set above the Icp printed here.
 """
 
 import sys

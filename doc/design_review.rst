@@ -28,7 +28,7 @@ Design review of the plan
      - high
      - Derive on the exact impedance with the sampling delay and vtune's own capacitance;
        C1/C2 >= 20, C3 <= C2/5
-     - The filter is derived in blocks/lpf.spice's header on the measured |Kvco| and vtune's capacitance; rows loop_bandwidth and phase_margin from the model bench at every corner; a miss stands in signoff/pending under its row
+     - The filter is derived in blocks/lpf.spice's header on the measured |Kvco| and vtune's capacitance, with the detector and pump's gain in lock (their charge against the phase error, 0.66-0.83 of the pump's DC current; the pump's current raised to 1400 uA for it); rows loop_bandwidth and phase_margin from the model bench at every corner, whose table carries that charge (qcp rows); the thin room at ss_cold and ss_hot is listed (loop_gain_spread)
    * - R2
      - Band search windows coarser than a band step; the outcome depended on the start phase
      - high
@@ -86,7 +86,7 @@ Design review of the plan
      - No run-time split: CI could pass 150 CPU-minutes
      - medium
      - A CPU allocation for each bench, which prints its own CPU time
-     - Every bench prints cpu_min; benches over their allocation are listed (r12_cpu_tuning, r12_cpu_drift, r12_cpu_loop, r12_cpu_model), and the whole run (r12_cpu_whole: 199.3 CPU-minutes against 150 in the CI run of commit 9e9b6be); the faults took 22.5 CPU-minutes of their 30 there
+     - Every bench prints cpu_min; benches over their allocation are listed (r12_cpu_tuning, r12_cpu_drift, r12_cpu_loop, r12_cpu_model), and the whole run (r12_cpu_whole: 182.3 CPU-minutes against 150 in the CI run of commit 00782f8); the faults took 26.7 CPU-minutes of their 30 there; attempts and what bounds the tuning and loop benches in "pinclock: design failures", the loop, item 20
 
 Second review of the plan
 -------------------------
@@ -173,8 +173,8 @@ Review of the first cut
    * - F5
      - The run did not start from the loop's own equilibrium: a 0.68 ns step, not 0.5 ns
      - medium
-     - The loop is started in lock as the detector sees it (its static offset measured on the deck first), then the 0.5 ns step
-     - Loop bench at every corner (static_offset_ps, error_at_step_ps); the error settling away from its value before the step is listed (loop_settled_error)
+     - The loop is started in lock as the detector sees it (its static offset measured on the deck first), then the 0.5 ns step; the model starts at its own zero of the measured charge (e_lock) and takes each cycle's charge from the same measurement
+     - Loop bench at every corner (static_offset_ps, error_at_step_ps, peak_error_diff_pct, settling_diff_pct); the error after the step overshoots and is still on the filter's slow tail in the last five cycles, in the deck and in the model alike; at ss_cold the deck's oscillator also drifts with its regulator's output, which the model does not have (osc_pushing)
    * - F6
      - No junction areas; wire loads in osc_core only
      - medium

@@ -12,8 +12,11 @@
 //               edge: 1 when the phase error passes wide_up (divided clock late) or wide_dn (early)
 //   cp          i_cp = icp_src dn - icp_snk up + i_leak (up sinks: the oscillator's gain is
 //               negative, R5); the source gives nothing above v_pump_hi at its output, the sink
-//               below v_pump_lo; i_leak flows at all times (the loop locks where the pump's net
-//               charge takes it out: a phase error of T i_leak / icp)
+//               below v_pump_lo; i_leak flows at all times. At each reset the pump's output gets
+//               the charge by which the transistors' cycle differs from these ideal pulses:
+//               dq(e) = qcp(e) - q_ideal(e), qcp measured against the phase error e (the detector
+//               and pump's switching, their static offset and their gain the loop sees), past the
+//               measured range the end's dq. The loop locks where qcp(e) + T i_leak = 0
 //   lpf         x(t + h) = expm(A h) x(t) between events, the exact solution for a constant
 //               pump current (pinclock_loop_pkg::system); hold = 1 closes the switches to vmid
 //   osc_core    phase in tank cycles: dphi/dt = f(band, fing, veff), veff = vtune - vg through
@@ -39,6 +42,9 @@
 //   t_rx_dig t_cmp (s)              ref_dig's receiver delay, the comparators' clock-to-out
 //   t_ref_ready t_pgood_osc t_pgood_clk (s)   the regulators' start
 //   amp_zero amp_tau (V, s)         vpk - vth at zero amplitude; the detector's settling
+//   qcp E Q                         the detector and pump's charge (C) into the filter in one
+//                                   reference cycle, steady, at phase error E (s, the divided
+//                                   clock late); at least 3 rows, E rising
 //   amp CODE MARGIN START           vpk - vth (V) at each finger code 1-15, from rest, and the
 //                                   time (s) from the start until it leaves amp_zero
 //   vgrid V0 V1 ...                 the vtune points of the frequency rows (V, rising)
@@ -71,6 +77,8 @@ module pinclock_model (
   localparam real TICK_PS = 25.0;          // the model's tick: 1/50 of div8's half period
   localparam real TICK = TICK_PS * 1e-12;
   localparam int MAXV = 32;
+  localparam int MAXQ = 32;
+  localparam real T_REF = 10e-9;           // the reference period
 
   // ---- the corner's measured table ----
   string corner;
@@ -82,6 +90,8 @@ module pinclock_model (
   int nv;
   real vgrid[MAXV];
   real freq[16][16][MAXV];
+  int nq;
+  real qcp_e[MAXQ], qcp_q[MAXQ];
   bit has_freq[16][16];
   bit loaded = 0;
 
@@ -143,6 +153,7 @@ module pinclock_model (
     fd = $fopen(file, "r");
     if (fd == 0) $fatal(1, "pinclock_model: cannot open %s", file);
     nv = 0;
+    nq = 0;
     for (int b = 0; b < 16; b++) for (int c = 0; c < 16; c++) has_freq[b][c] = 0;
     for (int c = 0; c < 16; c++) amp_seen[c] = 0;
     while ($fgets(line, fd) > 0) begin
@@ -155,6 +166,12 @@ module pinclock_model (
         amp_margin[code] = toks[2].atoreal();
         amp_start[code] = toks[3].atoreal();
         amp_seen[code] = 1;
+      end else if (toks[0] == "qcp") begin
+        if (toks.size() != 3 || nq >= MAXQ) $fatal(1, "pinclock_model: %s: bad line '%s'", file, line);
+        qcp_e[nq] = toks[1].atoreal();
+        qcp_q[nq] = toks[2].atoreal();
+        if (nq > 0 && qcp_e[nq] <= qcp_e[nq-1]) $fatal(1, "pinclock_model: %s: qcp rows must rise in E", file);
+        nq++;
       end else if (toks[0] == "vgrid") begin
         nv = toks.size() - 1;
         if (nv < 2 || nv > MAXV) $fatal(1, "pinclock_model: %s: vgrid has %0d points", file, nv);
@@ -211,6 +228,7 @@ module pinclock_model (
       if (!any) $fatal(1, "pinclock_model: %s has no freq row for band %0d", file, b);
     end
     if (flt.cv >= flt.c3) $fatal(1, "pinclock_model: %s: cv must be part of c3", file);
+    if (nq < 3) $fatal(1, "pinclock_model: %s has %0d qcp rows, at least 3 needed", file, nq);
     step_tick[0] = expm(system(flt, i_leak, 0), TICK);
     step_tick[1] = expm(system(flt, icp_src + i_leak, 0), TICK);       // dn alone: the pump sources
     step_tick[2] = expm(system(flt, -icp_snk + i_leak, 0), TICK);      // up alone: the pump sinks
@@ -244,6 +262,45 @@ module pinclock_model (
 
   function automatic real f_now();
     return osc_on ? f_table(int'(band), int'(fing), veff()) : 0.0;
+  endfunction
+
+  // ---- the pump's charge in a cycle ----
+  // the ideal pulses' charge at phase error e (s): both sides on for t_reset, the later edge's
+  // side on for |e| more
+  function automatic real q_ideal(real e);
+    return icp_src * (t_reset + (e < 0.0 ? -e : 0.0)) - icp_snk * (t_reset + (e > 0.0 ? e : 0.0));
+  endfunction
+
+  // the measured charge, linear between rows; past either end the end's charge and the ideal
+  // pulses' further charge
+  function automatic real q_cycle(real e);
+    int i;
+    if (e <= qcp_e[0]) return qcp_q[0] + q_ideal(e) - q_ideal(qcp_e[0]);
+    if (e >= qcp_e[nq-1]) return qcp_q[nq-1] + q_ideal(e) - q_ideal(qcp_e[nq-1]);
+    i = 0;
+    while (e > qcp_e[i+1]) i++;
+    return qcp_q[i] + (qcp_q[i+1] - qcp_q[i]) * (e - qcp_e[i]) / (qcp_e[i+1] - qcp_e[i]);
+  endfunction
+
+  // the phase error in lock: the net charge of a cycle, leak included, is zero (bisection; the
+  // charge falls as e grows)
+  function automatic real e_lock();
+    real lo, hi, mid;
+    lo = qcp_e[0] - 2e-9;
+    hi = qcp_e[nq-1] + 2e-9;
+    for (int k = 0; k < 60; k++) begin
+      mid = (lo + hi) / 2.0;
+      if (q_cycle(mid) + T_REF * i_leak > 0.0) lo = mid;
+      else hi = mid;
+    end
+    return (lo + hi) / 2.0;
+  endfunction
+
+  // the pump's gain as the loop sees it in lock: the charge's slope over e_lock +- 20 ps (A)
+  function automatic real icp_loop();
+    real e0;
+    e0 = e_lock();
+    return (q_cycle(e0 - 20e-12) - q_cycle(e0 + 20e-12)) / 40e-12;
   endfunction
 
   // ---- the loop between events ----
@@ -322,6 +379,9 @@ module pinclock_model (
       t_last = te;                           // exactly, whatever the sum of steps
       case (ev)
         1: begin
+          // the transistors' cycle against the ideal pulses, into the pump's output node
+          if (x[1] > v_pump_lo && x[1] < v_pump_hi)
+            x[1] += (q_cycle(phase_error) - q_ideal(phase_error)) / flt.c2;
           up = 0;
           dn = 0;
         end
@@ -526,9 +586,6 @@ module pinclock_model (
     return (f_table(int'(band), int'(fing), v + 1e-3) - f_table(int'(band), int'(fing), v - 1e-3)) / 2e-3;
   endfunction
 
-  function automatic real icp_mean();
-    return (icp_src + icp_snk) / 2.0;
-  endfunction
 
   function automatic real td_loop();
     return 5e-9 + t_reset;                   // half a reference period, and the reset pulse
@@ -538,21 +595,21 @@ module pinclock_model (
   function automatic real closed_loop_here(real f);
     real kv;
     kv = kvco_here();
-    return closed_loop(flt, icp_mean(), kv < 0 ? -kv : kv, td_loop(), f);
+    return closed_loop(flt, icp_loop(), kv < 0 ? -kv : kv, td_loop(), f);
   endfunction
 
   // the closed loop's -3 dB frequency that G(s) gives at the present codes and vtune
   function automatic real closed_loop_3db_here();
     real kv;
     kv = kvco_here();
-    return closed_loop_3db(flt, icp_mean(), kv < 0 ? -kv : kv, td_loop());
+    return closed_loop_3db(flt, icp_loop(), kv < 0 ? -kv : kv, td_loop());
   endfunction
 
   // the loop's figures at the present codes and vtune: G(s) = Icp Z(s) Kvco Hgate(s)/(N s) exp(-s td)
   task automatic report_loop();
     real kv, icp, td;
     kv = kvco_here();
-    icp = icp_mean();
+    icp = icp_loop();
     td = td_loop();
     if (kv < 0) kv = -kv;                    // the pump's wiring carries the sign (design review R5)
     $display("loop_bw_mhz = %0.4f", crossover(flt, icp, kv, td) / 1e6);
@@ -560,13 +617,14 @@ module pinclock_model (
     $display("closed_loop_3db_mhz = %0.4f", closed_loop_3db(flt, icp, kv, td) / 1e6);
     $display("kvco_mhz_v = %0.3f", -kv / 1e6);
     $display("icp_ua = %0.2f", icp * 1e6);
+    $display("e_lock_ps = %0.2f", e_lock() * 1e12);
     $display("vtune_lock_v = %0.4f", x[2]);
     $display("td_ns = %0.4f", td * 1e9);
   endtask
 
   // a start in lock for the step benches: both rails up, the filter at vt0 everywhere (the gate
-  // at its bias), the oscillator running with its divided edge on the next reference edge, at
-  // t_ref_next (s); the engine applies it at once
+  // at its bias), the oscillator running with its divided edge e_lock after the next reference
+  // edge, at t_ref_next (s): in lock as the detector sees it; the engine applies it at once
   task automatic start_locked(real vt0, real t_ref_next);
     start_vt0 = vt0;
     start_t_ref = t_ref_next;
@@ -585,8 +643,8 @@ module pinclock_model (
     osc_on = 0;
     update_osc();
     margin = amp_margin[fing];
-    // the phase at which the 32nd tank cycle falls on t_ref_next
-    phi = 32.0 - (t_ref_next - now_s()) * f_now();
+    // the phase at which the 32nd tank cycle falls e_lock after t_ref_next
+    phi = 32.0 - (t_ref_next + e_lock() - now_s()) * f_now();
     if (phi < 0) $fatal(1, "pinclock_model: start_locked needs t_ref_next within a divided period");
     k32 = 0;
     k8 = int'($floor(phi / 4.0));

@@ -1,7 +1,8 @@
 // The model's phase step, for the loop bench's comparison with the transistor deck (pinclock:
 // specification, section Definitions, phase step). The model starts in lock as the detector sees
-// it: rails up, codes +band +fing, the filter at +vt0 (V) everywhere, the divided edge on the
-// reference edge; after +locked reference cycles every later reference edge is late by +step_ps.
+// it: rails up, codes +band +fing, the filter at +vt0 (V) everywhere, the divided edge at the
+// phase error where the pump's charge in a cycle is zero (the model's e_lock); after +locked
+// reference cycles every later reference edge is late by +step_ps.
 // It prints the phase error at the detector (divided edge minus reference edge) of each reference
 // cycle from the step on, for +cycles cycles, as "edge K = PS", and the model's assertion count.
 `timescale 1ps / 1fs

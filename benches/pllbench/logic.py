@@ -27,7 +27,7 @@ import resource
 import subprocess
 from pathlib import Path
 
-from .spice import ROOT, SimulationFailed
+from .spice import REF_PERIOD, ROOT, SimulationFailed
 
 RTL_LIST = ROOT / "rtl" / "pinclock_logic.f"
 CASES = ROOT / "tests" / "cases" / "logic_cases.txt"
@@ -191,10 +191,11 @@ def read_cases():
 
 def edit_tables(folder, name, args):
     """Conditions set through the model's table, in a copy of it in the run folder:
-    +m_edit=KEY*FACTOR scales that scalar line; +m_phase_ns=X makes the pump's mismatch that holds
-    the divided edge X ns late (X > 0) or early at the detector: the locked loop balances
-    icp_snk (X + t_reset) = icp_src t_reset, so icp_src = icp_snk (1 + X / t_reset), or for an
-    early edge icp_snk = icp_src (1 - X / t_reset)."""
+    +m_edit=KEY*FACTOR scales that scalar line; +m_phase_ns=X holds the divided edge X ns late
+    (X > 0) or early at the detector: the detector and pump's charge in a cycle (the qcp rows) moved
+    along the phase error so that its zero, where the locked loop sits, falls at X (the model
+    takes each cycle's charge from those rows, so a mismatch of icp_src and icp_snk alone would
+    not move it)."""
     edits = [a[len("+m_edit="):] for a in args if a.startswith("+m_edit=")]
     phase = [float(a[len("+m_phase_ns="):]) for a in args if a.startswith("+m_phase_ns=")]
     args = [a for a in args if not a.startswith(("+m_edit=", "+m_phase_ns="))]
@@ -214,11 +215,17 @@ def edit_tables(folder, name, args):
         i, value = row(key)
         lines[i] = f"{key} {value * float(factor):.6g}    # {edit}: the case's condition"
     for x in phase:
-        _, t_reset = row("t_reset")
-        key, other = ("icp_src", "icp_snk") if x > 0 else ("icp_snk", "icp_src")
-        i, _ = row(key)
-        _, base = row(other)
-        lines[i] = f"{key} {base * (1 + abs(x) * 1e-9 / t_reset):.6g}    # holds a {x} ns phase error: the case's condition"
+        _, leak = row("i_leak")
+        rows = [i for i, line in enumerate(lines) if line.split()[:1] == ["qcp"]]
+        points = [(float(lines[i].split()[1]), float(lines[i].split()[2]) + leak * REF_PERIOD) for i in rows]
+        crossing = [(e1 - q1 * (e2 - e1) / (q2 - q1)) for (e1, q1), (e2, q2) in zip(points, points[1:])
+                    if q1 > 0 >= q2]
+        if len(rows) < 3 or len(crossing) != 1:
+            raise SimulationFailed(f"{name}: {source.name}'s qcp rows have {len(crossing)} zeros, not one")
+        shift = x * 1e-9 - crossing[0]
+        for i in rows:
+            _, e, q = lines[i].split()[:3]
+            lines[i] = f"qcp {float(e) + shift:.6g} {q}    # moved {shift * 1e9:+.4f} ns: holds a {x} ns phase error, the case's condition"
     edited = folder / f"table_{name}.txt"
     edited.write_text("\n".join(lines) + "\n")
     return [a for a in args if not a.startswith("+table=")] + [f"+table={edited}"]

@@ -249,6 +249,64 @@ def blocks(vdd, vt):
     return out
 
 
+# the detector and pump's charge in a cycle (model/decks/model_pump.sp): the phase errors, one run
+# a side, each stepped from 0 through its errors; every error held STAIR cycles and the last one
+# measured whole (the pump's internal nodes carry a cycle's pulses into the next: from one error to
+# the next the charge settles within 1 fC by the second cycle, where the first run from the
+# detector's reset takes four; a designer's run at tt matched six cycles held at each error within 1.5 fC)
+PUMP_SIDES = ((-30e-12, -100e-12, -200e-12, -300e-12, -500e-12), (30e-12, 100e-12, 200e-12, 300e-12, 500e-12))
+PUMP_INSTANCES = ("xpfd", "xls_up", "xls_upb", "xls_dn", "xls_dnb", "xls_wide", "xcp")
+STAIR = 2
+PUMP_STEP = 5e-12        # 10 ps moves the charge by up to 8 fC against 5 ps (the reset pulse's edges)
+
+
+def pump_instances():
+    """The detector's, its shifters' and the pump's instance lines in blocks/pinclock_analog.spice."""
+    text = (ROOT / "blocks" / "pinclock_analog.spice").read_text()
+    lines = {line.split()[0]: line for line in re.findall(r"(?m)^(x\S+ .*(?:\n\+.*)*)", text)}
+    if missing := [name for name in PUMP_INSTANCES if name not in lines]:
+        raise SimulationFailed(f"blocks/pinclock_analog.spice has no instance {missing}")
+    return "\n".join(lines[name] for name in PUMP_INSTANCES)
+
+
+def pump_charge(vt):
+    """The detector and pump's charge into the filter (C) in one steady reference cycle at each
+    phase error e (s, the divided clock late), the pump's output held at vt: [(e, q)], e rising."""
+    sim = Deck("model_pump", {"ICLK": f"{ICLK_LOAD:g}", "VT": f"{vt:.5f}", "CELLS": pump_instances()})
+    found = []
+    for side in PUMP_SIDES:
+        errors = [0.0] * STAIR + [e for e in side for _ in range(STAIR)]
+        points = [(0.0, 0.0)]
+        for k, e in enumerate(errors):
+            t = 3e-9 + k * REF_PERIOD + e
+            points += [(t, 0.0), (t + 40e-12, 1.0), (t + 5e-9, 1.0), (t + 5.04e-9, 0.0)]
+        end = 3e-9 + len(errors) * REF_PERIOD - 1.5e-9
+        sim("destroy all", f"alter @vdivs[pwl] = [ {' '.join(f'{a:.6e} {b:g}' for a, b in points)} ]",
+            f"tran {PUMP_STEP:g} {end:.6e} 0 {PUMP_STEP:g}")
+        for j, e in enumerate([0.0, *side]):
+            start = 3e-9 + (STAIR - 1 + STAIR * j) * REF_PERIOD - 1.5e-9
+            q, = sim.measure(f"q_ integ i(vout) from={start:.6e} to={start + REF_PERIOD:.6e}")
+            found.append((e, q))
+    sim.close()
+    rows = {}
+    for e, q in found:
+        rows.setdefault(round(e * 1e15), []).append((e, q))
+    # e = 0 is measured in both runs: their mean
+    return [(group[0][0], float(np.mean([q for _, q in group]))) for _, group in sorted(rows.items())]
+
+
+def pump_figures(rows, i_leak):
+    """Where the cycle's charge, leak included, is zero (the static offset, s) and its slope there
+    over +-20 ps (A): the figures the model's e_lock and icp_loop give."""
+    e = np.array([r[0] for r in rows])
+    q = np.array([r[1] for r in rows]) + i_leak * REF_PERIOD
+    if not (q[0] > 0 > q[-1]):
+        raise SimulationFailed(f"the pump's charge does not change sign over {e[0] * 1e12:.0f} to {e[-1] * 1e12:.0f} ps")
+    e0 = float(np.interp(0.0, q[::-1], e[::-1]))
+    slope = (np.interp(e0 - 20e-12, e, q) - np.interp(e0 + 20e-12, e, q)) / 40e-12
+    return e0, float(slope)
+
+
 EDGE_STEP = 10e-12
 EDGE_CYCLES = 6          # phases a side in one run of the detector's deck
 
@@ -545,6 +603,8 @@ def write_table(path, corner, source, values, freq_rows, amp_rows, notes, grid):
                 "vmid", "vlo", "vhi", "t_reset", "t_wide", "wide_up", "wide_dn", "t_rx_dig", "t_cmp",
                 "t_ref_ready", "t_pgood_osc", "t_pgood_clk", "amp_zero", "amp_tau"):
         lines.append(f"{key} {values[key]:.6g}")
+    for e, q in values["qcp"]:
+        lines.append(f"qcp {e:.4g} {q:.6g}")
     for c in range(1, 16):
         level, start, how = amp_rows[c]
         lines.append(f"amp {c} {level:.5f} {start:.4g}    # {how}")
@@ -688,11 +748,16 @@ def measure(vdd, tank, band, fing, amplitude=True, deck=None):
     extra["vtune_cal_v"] = vt_lock if vt_lock is not None else float("nan")
     vt_at = vt_lock if vt_lock is not None else 0.9
     blk = blocks(vdd, vt_at)
+    qcp = pump_charge(vt_at)
     edg = edges(vdd, reg["vclk"])
     load = vtune_load(vdd, band, fing, vt_at)
     values = {key: blk[key] for key in ("icp_src", "icp_snk", "v_pump_lo", "v_pump_hi", "i_leak", "r1", "c1", "r3", "g_c1",
                                         "g_in", "g_vt", "vlo", "vhi")}
     values["vmid"] = blk["vmid_buffered"]          # what hold ties the filter to
+    values["qcp"] = qcp
+    e_lock, icp_lock = pump_figures(qcp, blk["i_leak"])
+    extra.update(pump_e_lock_ps=e_lock * 1e12, pump_gain_lock_ua=icp_lock * 1e6,
+                 pump_gain_dc_ua=(blk["icp_src"] + blk["icp_snk"]) / 2 * 1e6)
     values["c2"] = blk["c2"] + blk["c_pump"]
     values["c3"] = load["c3_osc"] + blk["c3"]
     values.update({key: load[key] for key in ("rg", "cc", "cv")})
@@ -712,6 +777,9 @@ def measure(vdd, tank, band, fing, amplitude=True, deck=None):
         notes.append(f"c3: model/decks/model_vtune.sp, band {band}, code {fing}, a {VT_DV * 1e3:.0f} mV step at "
                      f"{vt_at:.3f} V; the frequency follows the step at once (no slow part), so rg, cc, cv are "
                      "a negligible gate network (Hgate within 0.1% of 1)")
+    notes.append(f"qcp: model/decks/model_pump.sp at vtune {vt_at:.3f} V, each error held {STAIR} cycles, the last "
+                 f"measured; zero at {e_lock * 1e12:.1f} ps, slope there {icp_lock * 1e6:.1f} uA against the DC "
+                 f"currents' {(blk['icp_src'] + blk['icp_snk']) / 2 * 1e6:.1f} uA")
     notes.append("detector: model/decks/model_edges.sp (wide's thresholds from wide = 0); receiver on vdd and "
                  "comparator: model/decks/model_cmp.sp; regulators: model/decks/model_ldo.sp")
     # frequency rows: every code with a band at the held vtune; vtune's shape from the calibrated row

@@ -1,5 +1,5 @@
 * unit bench: the loop's static phase offset at the detector, and where it comes from (design review F5)
-* The detector, its four level shifters and the pump (icp = 1125 uA, the top level's) as in
+* The detector, its four level shifters and the pump (icp = 1400 uA, the top level's) as in
 * pinclock_analog; the pump's output held by an ideal source at vout, which takes the pump's charge.
 * ref and div are 100 MHz, 0/vclk, 40 ps edges (ref_rx and div_tspc2 give 30-45 ps); div is e late
 * (e > 0: the divided clock late, the detector's up the longer pulse). The offset is the phase error at
@@ -31,15 +31,15 @@ vref ref 0 pulse(0 1.40 3n 40p 40p 4.96n 10n)
 vdiv div 0 pulse(0 1.40 3.00013n 40p 40p 4.96n 10n)
 xpfd vclk 0 ref div up upb dn dnb wide hold pfd
 * as in pinclock_analog: the oscillator's gain is negative, so the detector's up drives the pump's sink
-xls_up vclk vdd 0 up cp_dn lvlshift k3=2 k4=7
-xls_upb vclk vdd 0 upb cp_dnb lvlshift k3=2 k4=7
-xls_dn vclk vdd 0 dn cp_up lvlshift k3=5 k4=28
-xls_dnb vclk vdd 0 dnb cp_upb lvlshift k3=5 k4=28
+xls_up vclk vdd 0 up cp_dn lvlshift k3=2 k4=9
+xls_upb vclk vdd 0 upb cp_dnb lvlshift k3=2 k4=9
+xls_dn vclk vdd 0 dn cp_up lvlshift k3=6 k4=36
+xls_dnb vclk vdd 0 dnb cp_upb lvlshift k3=6 k4=36
 xls_wide vclk vdd 0 wide wide_out lvlshift
 cwide wide_out 0 10f
 ibn vdd vbn 20u
 xmbn vbn vbn 0 0 sky130_fd_pr__nfet_01v8 w=2 l=1
-xcp vdd 0 cp_up cp_upb cp_dn cp_dnb out vbn vclk cp icp=1125u
+xcp vdd 0 cp_up cp_upb cp_dn cp_dnb out vbn vclk cp icp=1400u
 vout out 0 dc 0.9
 
 .options method=trap

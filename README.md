@@ -35,7 +35,7 @@ rules between them.
 
 ## Results
 
-Figures from the CI run of commit 9e9b6be on 2026-12-22 (`.ci/run` on a clean clone with an empty
+Figures from the CI run of commit 00782f8 on 2026-12-23 (`.ci/run` on a clean clone with an empty
 HOME, which runs `make test`, that is `signoff run` on signoff/pinclock.toml and
 signoff/osc_core.toml; schematics, no layout), called "the CI run" below. Its verdict: SIGNOFF
 OPEN on both configurations, every failure on the pending list. "Pending" rows stand in
@@ -48,8 +48,8 @@ OPEN on both configurations, every failure on the pending list. "Pending" rows s
 | tuning_high (GHz) | ≥ 3.28 | 3.525 | 3.438 | 3.728 | 3.550 | CI run, tuning | met |
 | band_overlap (MHz) | ≥ 10 | 151.5 | 137.3 | 178.5 | 153.3 | CI run, tuning | met |
 | tuning_slope (MHz/V) | ≥ 25 | 95.8 | 116.9 | 46.2 | 65.7 | CI run, tuning | met |
-| loop_bandwidth (MHz) | 1.3–2.7 | 1.97 | 1.92 | 1.59 | 2.03 | CI run, model | met |
-| phase_margin (deg) | ≥ 55 | 58.8 | 57.2 | 60.5 | 58.7 | CI run, model | met |
+| loop_bandwidth (MHz) | 1.3–2.7 | 1.91 | 1.98 | 1.32 | 1.82 | CI run, model | met; little room at ss_cold (pending: loop_gain_spread) |
+| phase_margin (deg) | ≥ 55 | 58.8 | 56.5 | 61.0 | 58.5 | CI run, model | met; little room at ss_hot (pending: loop_gain_spread) |
 | lock_time (µs) | ≤ 20 | 16.3 | 15.0 | 17.5 | 18.6 | CI run, model | met |
 | random_jitter (ps) | ≤ 1.5 (stretch 1.2) | | | | | | pending: noise budget not built |
 | supply_jitter (ps pp) | ≤ 3 | | | | | | pending: two-block supply bench not built |
@@ -61,10 +61,10 @@ OPEN on both configurations, every failure on the pending list. "Pending" rows s
 | reference_spur, reference_spur_mismatch (dBc) | ≤ -42 | | | | | | pending: spur bench not built |
 | lock_typical | = 1 at tt | 1 | | | | CI run, loop | met |
 | lock_hold | = 1 | 1 | 1 | 1 | 1 | CI run, loop | met |
-| model_peak_error (%) | ≤ 20 | 3.6 | 4.6 | 11.1 | 5.0 | CI run, loop | met |
-| model_settling (%) | ≤ 20 | 23.5 | 12.5 | 30.0 | 36.8 | CI run, loop | pending: the model settles sooner than the transistors |
-| power (mW) | ≤ 36 at tt | 27.31 | 25.65 | 20.27 | 29.80 | CI run, loop | met (judged at tt) |
-| logic_bench (failures) | 0 | 11 | | | | CI run, logic | pending: 5 of 313 cases miss |
+| model_peak_error (%) | ≤ 20 | 0.3 | 3.1 | 7.9 | 1.5 | CI run, loop | met |
+| model_settling (%) | ≤ 20 | 7.7 | 8.3 | 18.7 | 12.5 | CI run, loop | met |
+| power (mW) | ≤ 36 at tt | 28.26 | 26.44 | 21.04 | 30.94 | CI run, loop | met (judged at tt) |
+| logic_bench (failures) | 0 | 14 | | | | CI run, logic | pending: 8 of 313 cases miss |
 | flow_* (slack, DRC, LVS, antenna) | ≥ 0 ns, 0 | | | | | | pending: the logic's flow not built |
 | osc_core_area (µm², printed) | | | | | | | pending: core not drawn |
 | core_coverage (osc_core's own) | | | | | | | pending: core not drawn |
@@ -74,29 +74,37 @@ The project's own rows (signoff/pinclock.toml), from the same run:
 | Row | Limit | tt | ss_hot | ss_cold | ff_cold | Run | Stands |
 |---|---|---|---|---|---|---|---|
 | model_codes_agree (the model's codes on the deck-fitted table = the deck's searches) | = 1 | 1 | 0 | 1 | 1 | CI run, loop | pending: at ss_hot the model picks band 11, the deck's searches band 10 (a tie within 0.2 of a count) |
-| case1_drift_hot_from_cold (V) | 0.4–1.4 | 0.456 | 0.544 | 0.544 | 0.468 | CI run, drift | met; at ss only by a 0.1 MHz tie between two bands (pending: case1_drift_band_tie) |
-| case1_drift_cold_from_hot (V) | 0.4–1.4 | 1.334 | 1.324 | 1.324 | 1.270 | CI run, drift | met |
+| case1_drift_hot_from_cold (V) | 0.4–1.4 | 0.456 | 0.544 | (ss_hot's case) | 0.468 | CI run, drift | met; at ss only by a 0.1 MHz tie between two bands (pending: case1_drift_band_tie) |
+| case1_drift_cold_from_hot (V) | 0.4–1.4 | 1.334 | 1.324 | (ss_hot's case) | 1.270 | CI run, drift | met |
 | case2_ref_dig_duty (%) | 45–55 | 50.01–50.08 over the four corners | | | | CI run, unit_ref_rx | met |
 | case3_comparator_ripple (µV) | ≤ 1600 | 3.8–14.3 over the four corners | | | | CI run, unit_comparator_kick | met |
 | f9_wide_margin (ps) | ≥ 200 | 1517–1690 over the four corners | | | | CI run, unit_pfd_wide | met |
 | ldo_start_us (µs) | ≤ 1.5 | 0.76–1.17 over the four corners | | | | CI run, unit_ldo_start | met |
 
 Both planted faults were caught in the CI run: pump_reference_half (the pump's reference
-resistors at half length) moves loop_bandwidth to 2.91–3.71 MHz at every corner, and
-logic_window_short fails the logic bench's case cold_tt.
+resistors at half length) moves loop_bandwidth to 3.24, 3.51 and 2.92 MHz at tt, ss_hot and
+ff_cold (2.35 MHz at ss_cold, inside the limits), and logic_window_short fails the stand-in's
+case cold_tt (make logic-standin).
 
 The loop at tt in the CI run: band 8, finger code 9, calibrated vtune 0.877 V (-23 mV from vmid),
-peak phase error 590 ps after the 0.5 ns step (503 ps against the error in lock before it), within
-20% of the step after 170 ns, worst edge over the last half 185 ps, divided clock 99.971 MHz over
-the last half. Both regulators keep ≥ 0.297 V across their pass devices at vdd = 1.695 V at every
+peak phase error 578 ps after the 0.5 ns step (503 ps against the error in lock before it), within
+20% of the step after 130 ns (the model: 577 ps, 120 ns), worst edge over the last half 181 ps,
+divided clock 99.995 MHz over the last half. The model carries the detector and pump's charge in a
+cycle against the phase error, measured at each corner (the table's qcp rows; the pump's notes,
+section Charge against phase error): the gain in lock is 0.66-0.83 of the pump's DC current, for
+which the pump's current is 1400 uA. Both regulators keep ≥ 0.297 V across their pass devices at vdd = 1.695 V at every
 corner (CI run, tuning: headroom_osc_v, headroom_clk_v; design review R7, which asks 0.25 V).
 
 CPU a corner in the CI run (design review R12; every bench at once on 8 cores, so contention
-inflates each figure): tuning 9.3–10.2 minutes against 2, model 5.4–8.3 against 6, loop
-15.8–22.7 against 12, drift 3.0–3.3, logic 2.6 once; the two faults 22.5 against their 30. The
-CI run took 2257 s of wall time and 199.3 CPU-minutes, against the architecture's 150 CPU-minutes
-for the whole run; pending (r12_cpu_*). The CI run of commit 3a0539e, before the model bench
-stopped repeating the deck's searches, took 3265 s and 271.6 CPU-minutes.
+inflates each figure): tuning 7.5–8.3 minutes against 2, model 5.1–7.1 against 6, loop
+15.3–21.9 against 12, drift 2.7–2.8 (three corners), logic 2.5 once; the two faults 26.7 (their
+benches' own cpu_min) against their 30. The CI run took 2185 s of wall time and 182.3 CPU-minutes
+(user 180.8, system 1.5), against the architecture's 150 CPU-minutes for the whole run; pending
+(r12_cpu_*, with what bounds each in "pinclock: design failures", the loop, item 20). The same
+`.ci/run` of commit d167ef7 (documents only after 00782f8) held to two cores of this machine
+(`taskset -c 0,1`) passed with the same verdicts in 6621 s of `make test` (1:50:21 in all) and
+194.5 CPU-minutes: within CI's 120 minutes on 2 cores, by 10 minutes. The CI run of commit 9e9b6be took 2257 s and 199.3 CPU-minutes, that of
+commit 3a0539e, before the model bench stopped repeating the deck's searches, 3265 s and 271.6.
 
 ## Sign-off
 
@@ -123,7 +131,8 @@ installs what it uses and runs `make test`.
 - `doc/plots/tuning_tt.png`: the 16 bands at the trimmed finger code, tt.
 - `doc/plots/lock_tt.png`: the lock transient at tt, vtune and the phase error edge by edge.
 
-Both come from `doc/plots/plot.py`, run by the Makefile on the run folder of their bench.
+Both come from `doc/plots/plot.py`, run by the Makefile on the run folder of their bench; the
+committed ones were drawn from the CI run's folders, which their titles name.
 
 ## Where things are
 

@@ -3,7 +3,7 @@
 3.2 GHz integer-N charge-pump PLL with an LC oscillator, for the sampling clock of a 3.2 GS/s ADC
 on SKY130 (sky130A). Reference 100 MHz, N = 32. Schematic figures only: nothing is drawn or
 extracted yet. Every figure names the run that made it; "the CI run" is `.ci/run` of commit
-9e9b6be on 2026-12-22 (`signoff run signoff/pinclock.toml`; see the README's results).
+00782f8 on 2026-12-23 (`signoff run signoff/pinclock.toml`; see the README's results).
 
 ## Pins of pinclock_analog
 
@@ -47,10 +47,11 @@ deck's own counts it picks the deck's codes at tt, ss_cold and ff_cold; at ss_ho
 | tuning range over the 16 bands, trimmed code | 2.943–3.525 GHz (tt); 2.841–3.728 GHz over the corners | the CI run, tuning |
 | oscillator gain at the locked point, tt | -237 MHz/V (tuning bench), -238 MHz/V (deck) | the CI run, tuning (kvco_lock_mhz_v) and loop (kvco_cal_mhz_v) |
 | smallest gain over vtune 0.4–1.4 V | 46 MHz/V (ss_cold) | the CI run, tuning |
-| loop bandwidth, phase margin | 1.59–2.03 MHz, 57.2–60.5° over the corners | the CI run, model |
+| loop bandwidth, phase margin | 1.32–1.98 MHz, 56.5–61.0° over the corners | the CI run, model |
+| detector and pump: gain in lock, static offset | 822–1183 µA, 0.66–0.83 of the pump's DC current (its parameter icp = 1400 µA); +26 to +60 ps | the CI run, model (pump_gain_lock_ua, pump_e_lock_ps) |
 | lock time from cold, both calibrations | 15.0–18.6 µs over the corners | the CI run, model |
-| power from vdd, locked, with the 200 fF load | 27.31 mW (tt); 20.27–29.80 mW over the corners | the CI run, loop |
-| lock after a 0.5 ns reference step | locked at every corner; peak 590–635 ps, within 20% of the step after 160–200 ns | the CI run, loop |
+| power from vdd, locked, with the 200 fF load | 28.26 mW (tt); 21.04–30.94 mW over the corners | the CI run, loop |
+| lock after a 0.5 ns reference step | locked at every corner; peak 572–617 ps, within 20% of the step after 120–160 ns | the CI run, loop |
 | drift after calibration at one temperature extreme | vtune for 3.2 GHz at the other 0.456–1.334 V | the CI run, drift |
 | regulator headroom at vdd = 1.695 V | ≥ 0.297 V, every corner | the CI run, tuning |
 | area | not drawn yet | |

@@ -136,6 +136,27 @@ benches, which is not committed; the benches are in benches/unit/.
    (benches): both go through the driver's constructor (a deck path may be given), and a second
    close does nothing.
 
+20. **The benches over the plan's CPU allocations (design review R12; open).** Recorded attempts
+   and what bounds them, each measured with one ngspice process on the machine unless said:
+   - The model bench stopped repeating the deck's searches (commit 9e9b6be): 9.8-16.3 to 5.4-8.3
+     CPU-minutes a corner in CI.
+   - The drift rows run at tt, ss_hot and ff_cold: ss_cold ran the case of ss_hot again (the bench
+     sets temperature and coil Q itself), about 3.3 CPU-minutes saved.
+   - Shorter counts on the deck (30 to 20 ns from rest): rejected, the count at ss_cold reads 5.9
+     MHz low 22.5 ns after the start (the edge-path notes), where tt reads 0.03 counts low at 20 ns.
+   - Newton tolerances (vntol 1e-5, reltol 2e-3) on a tuning point: the same 3 iterations a time
+     step and the same frequency; nothing saved. Verilator's C++ at -O1 and -O0: the cold start's
+     build took 16.7 and 19.2 CPU-seconds against 16.0 (the headers dominate), its run 31 s at -O0.
+   What bounds them: a tuning point is 4044 time steps of 5.5 ps (22 ns from rest, the start-up's
+   length) at 3 iterations and about 0.16 ms an iteration for the oscillator, its regulator (a
+   quarter), peak detector and tank buffer: 2.0 s, so the 176 static points of design review F14
+   need about 6 CPU-minutes against the allocation's 2. A count on the whole deck (about 500
+   devices) is 7638 steps of 6 ps at 3.6 iterations and 1.0 ms an iteration (0.71 of it the
+   devices' load): 28 s; the loop
+   bench at tt runs 13 counts and 2 preset trials and then about 590 ns of the step run, about 13
+   CPU-minutes of deck against the allocation's 12 for the whole bench (17.6 measured for the
+   bench at tt, the machine otherwise idle, before the pump's charge rows added about 40 s).
+
 ## The oscillator: osc_core, peak_det
 
 1. Varactor with its gate on the tank gave no tuning below vtune 0.9 V. Cause: pfet_01v8 |Vt| is 0.85-1.05 V
@@ -510,3 +531,27 @@ benches, which is not committed; the benches are in benches/unit/.
     allowance was an estimate; the loss-of-lock rule (wide = 1 in 4 of 16 cycles) with its
     registers takes 9 cycles from the error to the pin (model/pinclock_checks.sv lists them).
     Fix: the allowance is that latency, 9 cycles, written out beside it.
+11. **The model's loop ran faster than the transistors' after the step (model_settling 12.5-36.8%).**
+    After the 0.5 ns step the model's error came back sooner (tt: -221 against -245 ps at the eighth
+    edge, zero crossed five cycles earlier) and overshot less (69 against 87 ps). Cause: the model's
+    pump delivered its DC currents (1124 uA at tt) for the pulses' width, where the detector and
+    pump deliver less per picosecond of phase error and not in proportion: held at vtune 0.88 V at
+    tt, each error two cycles, the charge of a cycle (model/decks/model_pump.sp, a designer's run)
+    is +498, +337, +165, +68, +33, +5, -53, -131, -208 and -359 fC at -500, -300, -100, -30, 0, +30,
+    +100, +200, +300 and +500 ps: a slope of 0.8 mA at large errors either side, 1.1-1.4 mA between
+    -100 and 0 ps, and a static offset of +33 ps. With 850 uA the model's first ten edges after the
+    step fell within 6 ps of the transistors'. Fix: the table carries that charge against the phase
+    error (qcp rows); at each reset the model adds to the pump's output the charge by which the
+    measured cycle differs from its ideal pulses, starts the step at the measured zero (e_lock), and
+    takes its open-loop figures' pump gain from the charge's slope there. On the loop bench's tt
+    table with those rows the model's edges after the step fell within 25 ps of the transistors' and
+    settled at 119-122 ps against 119-120 (the transistors' "settled error" 80-130 ps from the error
+    in lock is the loop's own slow tail through the filter's zero after this overshoot, which the
+    model shows too; a designer's burst run of the detector and pump found no memory in the pump:
+    the charge at the lock error is the same after 15 cycles of the step's errors within 0.02 fC).
+    The gain in lock being 0.66-0.83 of the DC current, the model bench then put the crossover at
+    1.13 MHz at ss_cold: the pump's current is now 1400 uA (the pump's notes, section
+    Charge against phase error). With both, the loop bench (signoff sim, a designer's runs) gave
+    peak and settling 0.3% and 7.7% apart at tt (120 against 130 ns) and 7.9% and 18.7% at ss_cold,
+    where the deck's oscillator also drifts with its regulator's output while the step runs
+    (signoff/pending, osc_pushing).

@@ -55,8 +55,12 @@ Where the model is simpler than the deck, and why that is enough:
   only moves the phase error's zero, which the loop takes out.
 - The band bank switches at once (the deck's bank settles through 46 kohm in about 25 ns); the
   logic waits six reference cycles after a band change before it counts.
-- The pump's current is constant up to its output limits (measured), the filter's elements linear,
-  the varactor's gate network one lumped Rg, Cc, Cv fitted to the running oscillator.
+- The pump's current is constant up to its output limits (measured) during the detector's pulses,
+  and at the end of each reset pulse the pump's output node gets the charge by which the
+  transistors' cycle at that phase error differs from those ideal pulses (the qcp rows, below), so
+  each cycle carries the measured charge: the detector and pump's static offset, and their gain,
+  which is not the DC current's. The filter's elements are linear, the varactor's gate network one
+  lumped Rg, Cc, Cv fitted to the running oscillator.
 - The amplitude margin vpk - vth follows the table's value for the finger code with one time
   constant, after a start delay from rest.
 
@@ -67,6 +71,7 @@ Where the model is simpler than the deck, and why that is enough:
 | band, finger code (transistors) | the logic's calibration (the sequence and decisions of benches/pllbench/calibrate.py) on the oscillator bench (benches/osc.sp: the oscillator on its regulator with its peak detector, comparator and tank buffer; `bench_calibration`): a band's count is its frequency at vmid over the logic's 640 ns window of the divide-by-8 tap, unquantised; each trim candidate from rest by the logic's rule. The searches on the whole deck run once a corner, in the loop bench, which compares their codes with the model's (row model_codes_agree) |
 | freq rows | the oscillator bench's frequencies at vmid (every band and code the calibration visited) and the calibrated row at 0.4, 0.65, 0.9, 1.15, 1.4 V and 50 mV either side of where it meets 3.2 GHz; the bands not visited follow the tank's law, 1/f² linear in the band code (a binary MIM bank), fitted to the visited ones (its error at them is printed: fill_error_codeN_pct); each row's shape over vtune is the calibrated row's. In the loop bench's table (step_response with the deck's calibration) the visited points are the deck's counts and the calibrated row is scaled to the deck (deck_osc_spread_pct: how well the scaling holds) |
 | icp_src, icp_snk, v_pump_lo, v_pump_hi | the pump on ldo_clk's vbn and vclk, its output held at the calibrated vtune: operating points with each side on; DC sweeps of its output for the limits |
+| qcp rows | the detector, its level shifters and the pump (their instance lines from pinclock_analog) on ldo_clk with the clock path's load, the pump's output held at the calibrated vtune, 0/vclk inputs with 40 ps edges (model/decks/model_pump.sp): the charge into the output over one whole reference cycle at phase errors 0, ±30, ±100, ±200, ±300 and ±500 ps, one run a side, each error held two cycles and the second measured. The charge settles within 1 fC by the second cycle after a move; the first cycles after the detector leaves reset carry several pC (the pump's internal nodes), so neither side starts far from 0. Printed: pump_e_lock_ps (where the charge with the leak is zero, the model's e_lock) and pump_gain_lock_ua (its slope there over ±20 ps, the gain the model's open-loop figures use) against pump_gain_dc_ua |
 | r1, c1, c2, r3 | the lpf's elements, found in the netlist by where they connect, each alone at the corner (resistors by an operating point, capacitors by AC at 10 MHz); c2 adds the pump's own output capacitance (AC) |
 | g_c1, g_in, g_vt, vmid, vlo, vhi | the lpf as built, hold = 0 and hold = 1, its nodes held 20 mV above vmid |
 | c3, rg, cc, cv | the oscillator running at the calibrated codes with both window comparators on vtune: two runs from rest, one with a 50 mV step of vtune; the charge from vtune's source and the frequency, cycle by cycle, fitted with one time constant |
@@ -88,8 +93,9 @@ points of the caller's calibration on the deck (`cal`, what calibrate.search ret
 on the oscillator bench the points it still needs (the calibrated row on VGRID; without `cal`, the
 neighbouring bands at vmid too),
 writes its own table in the run folder and runs `model/step_tb.sv`: the model starts in lock as the
-detector sees it (rails up, the filter at vt0 everywhere, the divided edge on the reference edge),
-runs `locked` reference cycles, then every later reference edge is late by `step`. It returns the
+detector sees it (rails up, the filter at vt0 everywhere, the divided edge at e_lock),
+runs `locked` reference cycles, then every later reference edge is late by `step`. The divided edge
+starts at e_lock after the reference edge, where the measured charge of a cycle is zero. It returns the
 peak phase error and the settling time, both against the settled error (the mean of the last five
 edges), with the same definitions as the transistor run (settling: until the error stays within
 20% of the step), the settled error and each edge's error, and the table's path. About 1.8
@@ -183,10 +189,37 @@ at 0.9 V: band 8 3.6 MHz below, band 9 21.7 MHz above; the model locks on band 9
 codes reach 3.2 GHz inside 0.4-1.4 V and clear the trim as codes_match asks; design review R2
 (r2_band_search_test) is the same effect.
 
+### The model bench in the CI run of commit 00782f8
+
+With the detector and pump's charge rows (qcp) and the pump at 1400 uA; every bench at once on 8
+cores. The same figures came from `python3 tests/cases/model_tables.py` at each corner, which
+wrote the committed tables.
+
+| Figure | tt | ss_hot | ss_cold | ff_cold | Limit |
+|---|---|---|---|---|---|
+| loop_bw_mhz | 1.906 | 1.984 | 1.323 | 1.817 | 1.3-2.7 |
+| phase_margin_deg | 58.82 | 56.50 | 61.03 | 58.47 | ≥ 55 |
+| lock_time_us | 16.31 | 14.98 | 17.46 | 18.61 | ≤ 20 |
+| pump_gain_lock_ua / pump_gain_dc_ua | 1084.8 / 1399.0 | 986.7 / 1185.2 | 821.6 / 1245.4 | 1183.2 / 1652.3 | |
+| pump_e_lock_ps (the charge's zero) | 35.3 | 47.4 | 60.0 | 25.9 | |
+| band_code, finger_code (model with the logic) | 9, 9 | 11, 12 | 3, 8 | 7, 7 | |
+| codes_match | 1 | 1 | 1 | 1 | = 1 |
+| CPU minutes (calibration) | 6.83 (2.52) | 5.11 (2.27) | 6.15 (2.46) | 7.08 (2.74) | 6 (R12) |
+
+The loop bench's comparison in the same run (the model's step on its deck-fitted table against
+the transistors' 40 cycles): peak 0.3 / 3.1 / 7.9 / 1.5% apart and settling 7.7 / 8.3 / 18.7 /
+12.5% (tt / ss_hot / ss_cold / ff_cold). At ss_cold the rest is the deck's oscillator drifting
+with its regulator's output after the start from rest (signoff/pending, osc_pushing), which the
+model does not have.
+
 ## The phase-offset cases for the lock detector
 
-`tests/cases/model_case_phase_p0p9.txt` and its kin carry a leak into the pump's output of ±0.09 and
-±0.11 times the pump's current, so that the loop locks with the divided edge 0.9 or 1.1 ns late
-(p) or early (m) at the detector. The cold-start binary on them (model/cold_tb.sv): ±0.9 ns locks,
-with the phase error at +899.96 and -900.05 ps; ±1.1 ns does not lock (wide's threshold at tt is
-1.09 / 1.07 ns), with no model assertion in any.
+`tests/cases/model_case_phase_p0p9.txt` and its kin carry the tt table's charge rows (qcp) moved
+along the phase error so that their zero, where the locked loop sits, falls at the divided edge
+0.9 or 1.1 ns late (p) or early (m) at the detector (tests/cases/model_cases.py; the logic bench's
+R4 cases move the rows of each corner's table the same way). Until the charge rows, a leak into the
+pump's output of ±0.09 and ±0.11 times the pump's current did this; the model now takes each
+cycle's charge from the rows, which a leak would only shift along the charge. The cold-start
+binary on them (model/cold_tb.sv, built from the present sources, run by hand): ±0.9 ns locks,
+with the phase error at +900.00 and -900.00 ps; ±1.1 ns does not lock (wide's threshold at tt is
+1.03 / 1.01 ns in the tt table), with no model assertion in any.

@@ -122,6 +122,9 @@ The detector, its four level shifters and the pump as pinclock_analog wires them
 output held by an ideal source at 0.4, 0.9 or 1.4 V; the detector's inputs ideal 0/vclk squares, the
 divided clock e late; the net charge into the output in a cycle, at e = -30, 0, +30 ps. The offset
 is the phase error (at the detector's inputs) at which that charge is zero: the loop settles there.
+The table below was run with the pump at 1125 uA and the shifters' last stages at 2, 7 and 5, 28;
+the bench now carries the top level's 1400 uA and 2, 9 and 6, 36 and was not run again (the model
+bench's charge rows, in the section after this one, cover the same at each corner).
 
 | Figure (unit_pfd_cp_offset) | tt | ss_hot | ss_cold | ff_cold |
 |---|---|---|---|---|
@@ -153,6 +156,41 @@ Near 1.4 V the slope falls to 0.38-0.63 mA and the offset moves to 86-94 ps at t
 source has 0.31 V at vdd = 1.71 V there (see Icp above), and the short pulses of lock do not reach
 its full current. The loop sits at 0.80-0.98 V at every corner (the loop bench), where the slope is
 0.85-1.10 mA.
+
+### Charge against phase error, and the pump's current (model/decks/model_pump.sp)
+
+The detector, its four shifters and the pump on ldo_clk with the clock path's load, the pump's output
+held at the model bench's vtune, 0/vclk inputs with 40 ps edges; the charge into the output over a
+whole reference cycle, each phase error held two cycles and the second measured (the model bench,
+which writes these as the table's qcp rows; tests/cases/model_table_CORNER.txt from
+tests/cases/model_tables.py). fC, at icp = 1400 uA:
+
+| e (divided clock late), ps | -500 | -300 | -200 | -100 | -30 | 0 | +30 | +100 | +200 | +300 | +500 |
+|---|---|---|---|---|---|---|---|---|---|---|---|
+| tt (0.885 V) | 617.6 | 419.0 | 317.3 | 199.0 | 81.2 | 41.2 | 5.4 | -66.1 | -162.7 | -255.5 | -437.1 |
+| ss_hot (0.915 V) | 602.9 | 420.0 | 317.8 | 196.6 | 91.7 | 53.1 | 16.9 | -51.1 | -135.4 | -218.2 | -381.7 |
+| ss_cold (0.929 V) | 586.1 | 401.2 | 296.1 | 177.0 | 84.8 | 51.9 | 24.7 | -32.9 | -110.9 | -185.8 | -329.5 |
+| ff_cold (0.895 V) | 684.8 | 452.8 | 336.6 | 212.4 | 77.4 | 33.8 | -5.4 | -75.2 | -179.2 | -281.0 | -470.5 |
+
+The charge is zero at +26 to +60 ps (the static offset; the leak adds nothing that shows), and its
+slope there, the gain the loop sees in lock, is 1085 / 987 / 822 / 1183 uA (tt / ss_hot / ss_cold /
+ff_cold) against the pump's DC currents of 1399 / 1185 / 1245 / 1652 uA: 0.66 to 0.83 of them. Away
+from lock the slope falls further on the sink's side (the divided clock late: 0.72-0.95 mA between
++100 and +500 ps) and is highest between -100 and 0 ps. The pump alone, driven by ideal 1 ns
+pulses, delivered its DC current at 804 uA (unit_cp_charge, the table above); what is lost lies in
+the detector's and shifters' pulses at the switches and the switches' own turn-on and turn-off, and was not taken
+apart further. Stronger shifters for the switches (k3, k4 = 3, 14 and 9, 54, a designer's run at
+ss_cold) did not raise it.
+
+Until this was measured, the loop's derivation took the DC current as the gain: at icp = 1125 uA,
+with the rows measured at that current (0.69-0.81 of it in lock), the model bench put the crossover
+at 1.13 MHz at ss_cold (limit 1.3), 1.56 at tt and 1.59 at ss_hot (ff_cold was not run). The
+pump's parameter is now 1400 uA, its shifters' last stages scaled with its switch gates
+(blocks/pinclock_analog.spice): the model bench gives 1.32 / 1.98 / 1.91 / 1.82 MHz (ss_cold /
+ss_hot / tt / ff_cold) with 61.0 / 56.5 / 58.8 / 58.5 deg (signoff sim signoff/pinclock.toml model
+at each corner, through tests/cases/model_tables.py, which wrote the tables). The spread of the
+gain over the corners (ss_cold's low slope and low Kvco against ss_hot's) leaves little room either
+way: 0.02 MHz at ss_cold, 1.5 deg at ss_hot (signoff/pending, loop_gain_spread).
 
 ### The filter's hold (unit_lpf_hold)
 
@@ -212,11 +250,17 @@ cycles), which the peak and the settling are read against, as the model's step f
 
 Lock holds at every corner; power at tt 27.1 mW (limit 36). The calibrated vtune lies within 0.06 V
 of vmid at every corner (design review F3's goal, 0.1 V). After the step the error settles 80-130 ps
-from where it was in lock before the step, at every corner (signoff/pending, loop_settled_error):
-read against the error in lock the peak is 504-510 ps and the settling 130-140 ns, but at ss_cold the
-error does not come back within 20% of the step (100 ps) of it in the 40 cycles. Not found: whether
-the pump's dummy branch, pushed by the step's 0.5 ns single-sided pulses, sets a new offset until it
-recovers (the deck does not save its node; a run that saves v(xdut.xcp.dum) would tell). The CPU
+from where it was in lock before the step, at every corner: read against the error in lock the peak
+is 504-510 ps and the settling 130-140 ns, but at ss_cold the error does not come back within 20%
+of the step (100 ps) of it in the 40 cycles. Found since (the figures in this table are from the
+cells of commit 73d8b9b, icp = 1125 uA): the pump has no memory of the step (a designer's burst run
+at tt and ss_cold: the charge at the lock error after 15 cycles of the step's errors is the one
+before within 0.02 fC, the dummy node back within 0.1 mV a cycle later); the error overshoots and
+is still on the filter's slow tail (R1 C1 = 0.39 us) in the last five cycles, larger than the
+model's then, because the detector and pump deliver less charge per picosecond at large errors
+(section Charge against phase error, which the model now carries); and at ss_cold the deck's
+oscillator drifts with its regulator's output, still rising after the start from rest (signoff/
+pending, osc_pushing). The CPU
 figures are from a machine shared with four other benches (load 2-6); they exceed design
 review R12's 12 minutes (signoff/pending, r12_cpu_loop).
 
