@@ -27,6 +27,7 @@ import resource
 import subprocess
 from pathlib import Path
 
+from .charge import locked_error
 from .spice import REF_PERIOD, ROOT, SimulationFailed
 
 RTL_LIST = ROOT / "rtl" / "pinclock_logic.f"
@@ -218,11 +219,10 @@ def edit_tables(folder, name, args):
         _, leak = row("i_leak")
         rows = [i for i, line in enumerate(lines) if line.split()[:1] == ["qcp"]]
         points = [(float(lines[i].split()[1]), float(lines[i].split()[2]) + leak * REF_PERIOD) for i in rows]
-        crossing = [(e1 - q1 * (e2 - e1) / (q2 - q1)) for (e1, q1), (e2, q2) in zip(points, points[1:])
-                    if q1 > 0 >= q2]
-        if len(rows) < 3 or len(crossing) != 1:
-            raise SimulationFailed(f"{name}: {source.name}'s qcp rows have {len(crossing)} zeros, not one")
-        shift = x * 1e-9 - crossing[0]
+        try:
+            shift = x * 1e-9 - locked_error(points)
+        except ValueError as bad:
+            raise SimulationFailed(f"{name}: {source.name}'s qcp rows: {bad}") from None
         for i in rows:
             _, e, q = lines[i].split()[:3]
             lines[i] = f"qcp {float(e) + shift:.6g} {q}    # moved {shift * 1e9:+.4f} ns: holds a {x} ns phase error, the case's condition"
