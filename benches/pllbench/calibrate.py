@@ -46,7 +46,8 @@ Calibration holds: band, finger, fail_amp, no_margin, fail_band; points, every c
 vtune, count, frequency in Hz, vpk - vth in V); trims, every trim run as (band, code, cleared,
 vpk - vth); sequence, what each step chose; vmid, vtune_held (vtune during hold), vtune_cal and kvco_cal
 (the deck's slope there, Hz/V, negative); amp_deck_mv, amp_bench_mv; preset_points, (vtune, Hz) at
-the final codes: the search's count with hold first, then the two preset trials; cpu_min.
+the final codes: the search's count with hold first, then the two preset trials; cpu_min; with
+keep=True also deck and osc (the oscillator bench, whose amplitude runs' waveforms it keeps).
 report(cal) prints them. The model bench may call search(vdd) for the codes and the deck's points.
 """
 
@@ -59,7 +60,7 @@ from pathlib import Path
 import numpy as np
 
 from .oscillator import Oscillator, lowest_clearing
-from .spice import ROOT, TARGET_HZ, Ngspice, SimulationFailed, environment
+from .spice import ROOT, TARGET_HZ, Ngspice, SimulationFailed, environment, read_columns
 
 STEP = 6e-12            # the largest time step: 52 a cycle at 3.2 GHz
 COUNT_WINDOW = 640e-9   # the logic's count: 64 reference cycles of the divide-by-8 tap, target 256
@@ -163,7 +164,9 @@ class Deck:
     def start(self, band, finger, hold, preset=0, vpre=0.9, ph=3e-9):
         """A new transient from rest at these codes: the deck's operating point again, with the DC part's
         nodes held but for the oscillator core's own, which the new codes set (its bank and fingers).
-        Runs from rest need no settling of the bank's 46 kohm switch biases (about 100 ns for bit 3)."""
+        Runs from rest need no settling of the bank's 46 kohm switch biases (about 100 ns for bit 3).
+        reset re-creates the circuit: without it the counts are the same to the last digit, but the
+        transients after a paused one took 15% more CPU (doc/failures.md, the loop, item 20)."""
         self.sim("destroy all", "reset")
         self.started, self.time = False, 0.0
         self.set(band=band, finger=finger, hold=hold, preset=preset, vpre=vpre, ph=ph)
@@ -296,6 +299,9 @@ def amplitude(osc, band, code):
     end = end_time(osc.sim)
     vpk, vth = osc.sim.measure(f"vpk_ avg v(vpk) from={end - 9e-9:.6e} to={end - 1e-9:.6e}",
                                f"vth_ avg v(vth) from={end - 9e-9:.6e} to={end - 1e-9:.6e}")
+    # the waveform, so that the model's table on the same process takes this run (model.Tank)
+    osc.sim("wrdata amp_cal.txt v(vpk) v(vth) v(amp_ok)")
+    osc.waves[(band, code)] = read_columns(osc.sim.folder / "amp_cal.txt", 3)
     return ok, vpk - vth
 
 
@@ -380,12 +386,12 @@ def search(vdd, keep=False):
         final = [p for p in cal.points if (p[0], p[1]) == (band, finger)]
     cal.vtune_held, cal.amp_deck_mv = final[-1][2], final[-1][5] * 1e3
     cal.amp_bench_mv = amplitude(osc, band, finger)[1] * 1e3
-    osc.sim.close()
-    if hasattr(osc, "fsim"):
-        osc.fsim.close()
     calibrated_vtune(deck, cal)
     cal.deck = deck
-    if not keep:
+    if keep:
+        cal.osc = osc          # the loop bench's model table takes its runs (model.step_response)
+    else:
+        osc.close()
         deck.close()
     used = resource.getrusage(resource.RUSAGE_CHILDREN)
     cal.cpu_min = (used.ru_utime + used.ru_stime - before.ru_utime - before.ru_stime) / 60 + \

@@ -12,6 +12,8 @@ The decks are in model/decks/; the model and its benches in model/, the bring-up
 measured, and how, is in the table's header that this mode writes, and in doc/notes/model.md.
 """
 
+import fcntl
+import hashlib
 import math
 import os
 import re
@@ -388,8 +390,11 @@ def regulators(vdd):
     to, tc = sim.measure(f"to when v(pgood_osc)={half} rise=1 from=0.2u", f"tc when v(pgood_clk)={half} rise=1 from=0.2u")
     out["t_pgood_osc"], out["t_pgood_clk"] = to - 0.2e-6, tc - 0.2e-6
     out["vosc"], out["vclk"] = sim.measure("vo find v(vosc) at=2.5u", "vc find v(vclk) at=2.5u")
-    # power-up: vdd from 0 in 1 us at t = 0; pgood of both, the later
-    sim("destroy all", "alterparam up = 1", "reset", "tran 10n 80u 0 10n")
+    # power-up: vdd from 0 in 1 us at t = 0; pgood of both, the later. The run ends at the first time
+    # point with both pgood high (a stop that only watches: what came before is the whole run's), or
+    # at 80 us
+    sim("destroy all", "alterparam up = 1", "reset", "stop when v(pgood_osc) > 0.7 when v(pgood_clk) > 0.7",
+        "tran 10n 80u 0 10n")
     text = sim("meas tran to when v(pgood_osc)=0.7 rise=1", "meas tran tc when v(pgood_clk)=0.7 rise=1")
     found = dict(re.findall(r"(?m)^(to|tc)\s+=\s+([-+0-9.eE]+)", text))
     if len(found) != 2:
@@ -403,14 +408,17 @@ def regulators(vdd):
 
 class Tank:
     """The oscillator bench (benches/osc.sp, through benches/pllbench/oscillator.py's Oscillator class): every
-    frequency and amplitude point it gives, kept by (band, code, vtune) and (band, code)."""
+    frequency and amplitude point it gives, kept by (band, code, vtune) and (band, code). osc: an
+    Oscillator already open (the loop bench's calibration), whose amplitude runs (Oscillator.waves)
+    are taken as they are."""
 
-    def __init__(self, vdd):
+    def __init__(self, vdd, osc=None):
         from .oscillator import Oscillator
-        self.osc = Oscillator(vdd)
+        self.osc = osc or Oscillator(vdd)
         self.vdd = vdd
         self.freq = {}
         self.amp = {}
+        self.partial = set()      # amplitude runs that ended at the first sample (early)
 
     def frequency(self, band, code, vtune):
         key = (band, code, round(vtune, 4))
@@ -418,19 +426,37 @@ class Tank:
             self.freq[key] = self.osc.frequency(band, code, vtune)
         return self.freq[key]
 
-    def amplitude(self, band, code):
+    def amplitude(self, band, code, early=False):
         """From rest at this code, vtune at vmid: amp_ok in 8 of 8 reference samples after 200 ns
         (the logic's rule), vpk - vth at the samples' mean, and the time at which vpk - vth first
-        leaves its zero-amplitude level by 10 mV."""
+        leaves its zero-amplitude level by 10 mV. early (the trim's decisions): the run pauses at the
+        first sample and ends there when amp_ok is low, which decides the logic's rule; the entry
+        then has its decision and its zero-amplitude level (at 1 ns, before the pause, as the whole
+        run's) and no level (complete() runs it whole where the table needs it)."""
         from .oscillator import TRIM_SETTLE, TRIM_STEP
         key = (band, code)
-        if key in self.amp:
+        if key in self.amp and not (key in self.partial and not early):
             return self.amp[key]
         samples = [TRIM_SETTLE + 8e-9 + k * REF_PERIOD for k in range(8)]
-        self.osc.start(band, code, [(0, 0.9), (1, 0.9)], samples[-1] + 1e-9, TRIM_STEP)
         sim = self.osc.sim
-        sim(f"wrdata amp.txt v(vpk) v(vth) v(amp_ok)")
-        t, (vpk, vth, ok) = read_columns(sim.folder / "amp.txt", 3)
+        if key in self.osc.waves and not early:
+            t, (vpk, vth, ok) = self.osc.waves[key]
+        else:
+            self.osc.start(band, code, [(0, 0.9), (1, 0.9)], samples[-1] + 1e-9, TRIM_STEP,
+                           pause=samples[0] if early else None)
+            if early:
+                sim(f"wrdata amp.txt v(vpk) v(vth) v(amp_ok)", "delete all")
+                t, (vpk, vth, ok) = read_columns(sim.folder / "amp.txt", 3)
+                if not np.interp(samples[0], t, ok) > self.vdd / 2:
+                    zero = float(np.interp(1e-9, t, vpk - vth))
+                    self.amp[key] = (False, float("nan"), float("nan"), zero, float("nan"))
+                    self.partial.add(key)
+                    self.osc.left_paused(sim)
+                    return self.amp[key]
+                sim("resume")
+            sim(f"wrdata amp.txt v(vpk) v(vth) v(amp_ok)")
+            t, (vpk, vth, ok) = read_columns(sim.folder / "amp.txt", 3)
+        self.partial.discard(key)
         margin = vpk - vth
         clears = all(np.interp(s, t, ok) > self.vdd / 2 for s in samples)
         zero = float(np.interp(1e-9, t, margin))
@@ -446,6 +472,11 @@ class Tank:
         self.amp[key] = (clears, level, start, zero, tau)
         return self.amp[key]
 
+    def complete(self, band):
+        """Every amplitude run at this band that ended early, run again whole (its entry keeps its place)."""
+        for b, c in [key for key in self.amp if key in self.partial and key[0] == band]:
+            self.amplitude(b, c)
+
     def close(self):
         self.osc.close()
 
@@ -459,7 +490,7 @@ def bench_calibration(tank):
     Returns a Calibration with band, finger, fail_amp, no_margin, fail_band and sequence."""
     cal = Calibration(vdd=tank.vdd)
     sequence(cal, lambda code: (lambda band: tank.frequency(band, code, 0.9) * COUNT_WINDOW / 8),
-             lambda band: lowest_clearing(lambda code: tank.amplitude(band, code)[0]))
+             lambda band: lowest_clearing(lambda code: tank.amplitude(band, code, early=True)[0]))
     return cal
 
 
@@ -631,16 +662,48 @@ def model_sources():
     return [str(MODEL / f) for f in ("pinclock_loop_pkg.sv", "pinclock_model.sv", "pinclock_checks.sv")]
 
 
+VERILATED = ROOT / "build" / "verilated"
+
+
+def build_key(top, sources, extra):
+    """What a build depends on: Verilator's version, the flags, the top and every source's content
+    (and every file of sw/, whose headers the bring-up's harness includes), by path inside the tree."""
+    version = subprocess.run(["verilator", "--version"], capture_output=True, text=True).stdout.strip()
+    if not version:
+        raise SimulationFailed("verilator --version printed nothing: Verilator is not on this machine")
+    digest = hashlib.sha256("\0".join([version, *VFLAGS, top, *extra]).encode())
+    files = {Path(s).resolve() for s in sources} | {f.resolve() for f in (ROOT / "sw").iterdir() if f.is_file()}
+    for path in sorted(files):
+        digest.update(b"\0" + str(path.relative_to(ROOT) if path.is_relative_to(ROOT) else path).encode() + b"\0")
+        digest.update(path.read_bytes())
+    return digest.hexdigest()[:20]
+
+
 def verilate(folder, name, top, sources, extra=()):
-    """Build a Verilator binary in folder/obj_NAME; return its path."""
-    mdir = folder / f"obj_{name}"
+    """Build a Verilator binary; return its path. One build serves every bench and corner that asks for
+    the same build (build_key): the first one builds it in build/verilated/NAME-KEY/ under a lock, while
+    the others wait, and it is renamed into place only whole. The run folder's verilator_NAME.log is the
+    build's own log or says which build was taken."""
+    key = build_key(top, sources, extra)
+    home = VERILATED / f"{name}-{key}"
+    binary = home / name
     log = folder / f"verilator_{name}.log"
-    command = ["verilator", *VFLAGS, "--top-module", top, *extra, *sources, "-o", name, "--Mdir", str(mdir)]
-    with open(log, "w") as out:
-        done = subprocess.run(command, stdout=out, stderr=subprocess.STDOUT, cwd=ROOT)
-    binary = mdir / name
-    if done.returncode != 0 or not binary.exists():
-        raise SimulationFailed(f"Verilator could not build {name}; see {log}")
+    VERILATED.mkdir(parents=True, exist_ok=True)
+    with open(VERILATED / f"{name}-{key}.lock", "w") as lock:
+        fcntl.flock(lock, fcntl.LOCK_EX)
+        if binary.exists():
+            log.write_text(f"the build {home} of the same sources, flags and Verilator was taken; "
+                           f"its log: {home}/verilator.log\n")
+            return binary
+        work = VERILATED / f"{name}-{key}.{os.getpid()}"
+        shutil.rmtree(work, ignore_errors=True)
+        command = ["verilator", *VFLAGS, "--top-module", top, *extra, *sources, "-o", name, "--Mdir", str(work)]
+        with open(log, "w") as out:
+            done = subprocess.run(command, stdout=out, stderr=subprocess.STDOUT, cwd=ROOT)
+        if done.returncode != 0 or not (work / name).exists():
+            raise SimulationFailed(f"Verilator could not build {name}; see {log}")
+        shutil.copy(log, work / "verilator.log")
+        work.rename(home)
     return binary
 
 
@@ -812,6 +875,7 @@ def measure(vdd, tank, band, fing, amplitude=True, deck=None):
     # amplitude: the codes measured at the calibrated band (the deck's trims, and the oscillator
     # bench's runs at the code set and the two below it)
     if amplitude:
+        tank.complete(band)
         for c in (fing, fing - 1, fing - 2):
             if c >= 1 and not (deck and any(t[0] == band and t[1] == c for t in deck["trims"])):
                 tank.amplitude(band, c)
@@ -850,7 +914,9 @@ def step_response(vdd, band, fing, vt0, step, cal=None, cycles=40, locked=6):
     (key table: its path), whose amplitude rows are measured too, so that the model's cold start
     can run on it (codes_on_table)."""
     header, netlist, folder = environment()
-    tank = Tank(vdd)
+    # the calibration's oscillator bench when it is still open (the loop bench): its processes and its
+    # amplitude runs serve the table too
+    tank = Tank(vdd, osc=getattr(cal, "osc", None))
     try:
         if cal is None:
             for b in {band, max(band - 1, 0), min(band + 1, 15)}:
@@ -955,7 +1021,7 @@ def run_model(vdd, tank):
         print(f"transistor_f_0v4_ghz = {lo / 1e9:.4f}")
         print(f"transistor_f_1v4_ghz = {hi / 1e9:.4f}")
         # (c): the oscillator bench's peak detector and comparator at the model's band, each code from rest
-        clears = {k: tank.amplitude(model_band, k)[0] for k in (model_fing, model_fing - 1, model_fing - 2) if k >= 1}
+        clears = {k: tank.amplitude(model_band, k, early=True)[0] for k in (model_fing, model_fing - 1, model_fing - 2) if k >= 1}
         part_c = int(clears[model_fing] and clears.get(model_fing - 1, True) and not clears.get(model_fing - 2, False))
         for k, ok in sorted(clears.items()):
             print(f"transistor_clears_code{k} = {int(ok)}")

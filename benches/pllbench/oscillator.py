@@ -53,20 +53,40 @@ class Oscillator:
         self.vdd, self.runs, self.freqs, self.biases = vdd, 0, {}, {}
         self.sim = Ngspice("osc", {"AMP": COMPARATOR})
         self.fsim = Ngspice("osc", {"AMP": "* comparator left out: frequency runs"}, "osc_freq")
+        # the amplitude runs whose waveforms were written (calibrate.amplitude): (band, code) ->
+        # (time, [vpk, vth, amp_ok]), for the model's table on the same process (model.Tank)
+        self.waves = {}
+        # each process's (temperature, coil Q) as its last run left them; a new process has the corner's
+        self.state = {id(self.sim): (None, None), id(self.fsim): (None, None)}
 
-    def start(self, band, fing, vtune, length, step, vdd=None, temp=None, coil_q=None, sim=None):
-        """A run from rest: reset (XSPICE stand-ins keep their state across runs otherwise), the
-        sources set, then the transient. vtune is a list of (time, volts) points. temp (degrees C)
-        and coil_q, when given, hold for this run only: reset returns both to the corner's."""
+    def start(self, band, fing, vtune, length, step, vdd=None, temp=None, coil_q=None, sim=None, pause=None):
+        """A run from rest: the sources set, then the transient, whose operating point is taken anew.
+        vtune is a list of (time, volts) points. temp (degrees C) and coil_q, when given, hold for this
+        run only. The deck has no XSPICE parts, so a run keeps nothing of the one before; reset (which
+        re-creates the circuit, 0.08 s a run) comes only where the temperature or coil Q differ from
+        the process's last run or that run ended in a pause: it returns both to the corner's, and
+        alterparam takes effect there.
+        The frequencies are the same to the last digit with and without it (doc/failures.md, the
+        loop, item 20). pause: the run stops at the first time point past it (resume goes on)."""
         sim = sim or self.sim
-        sim("destroy all", *([f"alterparam coil_q = {coil_q:g}"] if coil_q else []), "reset",
-            *([f"option temp = {temp:g}"] if temp is not None else []),
+        if self.state.get(id(sim)) != (temp, coil_q):
+            sim("destroy all", *([f"alterparam coil_q = {coil_q:g}"] if coil_q else []), "reset",
+                *([f"option temp = {temp:g}"] if temp is not None else []))
+            self.state[id(sim)] = (temp, coil_q)
+        sim("destroy all",
             f"alter vdd dc = {vdd or self.vdd}",
             *(f"alter vb{k} dc = {self.vdd * ((band >> k) & 1)}" for k in range(4)),
             *(f"alter vf{k} dc = {self.vdd * ((fing >> k) & 1)}" for k in range(4)),
             f"alter @vtune[pwl] = [ {' '.join(f'{t:g} {v:g}' for t, v in vtune)} ]",
+            *([f"stop when time > {pause:.6e}"] if pause else []),
             f"tran {step:g} {length:g} 0 {step:g}")
         self.runs += 1
+
+    def left_paused(self, sim):
+        """The process's last run ended in a pause: the next run resets first (a transient started
+        after a paused one without reset took 15% more CPU on the whole deck; doc/failures.md, the
+        loop, item 20)."""
+        self.state[id(sim)] = "paused"
 
     def frequency(self, band, fing, vtune, temp=None, coil_q=None, step=STEP):
         """From rest, at fixed vtune: the mean frequency of 8 periods from 18.5 ns."""
@@ -86,10 +106,22 @@ class Oscillator:
         self.frequency(band, fing, vtune, temp, coil_q)
         return self.biases[(band, fing, round(vtune, 4), temp, coil_q)]
 
-    def clears(self, band, fing, temp=None, coil_q=None):
-        """From rest at this finger code: amp_ok high in 8 of 8 reference samples after the settle."""
+    def clears(self, band, fing, temp=None, coil_q=None, early=False):
+        """From rest at this finger code: amp_ok high in 8 of 8 reference samples after the settle.
+        early: the run pauses at the first sample and ends there when amp_ok is low, which already
+        decides the logic's 8 of 8 (the run's end is then not the full run's); otherwise it goes on
+        to the last sample. The pause moves what follows it by a few microvolts of vpk (it restarts
+        the time step), so the runs whose end is read (calibrate.amplitude) run whole."""
         samples = [TRIM_SETTLE + 8e-9 + k * REF_PERIOD for k in range(8)]  # 3 ns after each clock edge
-        self.start(band, fing, [(0, VMID), (1, VMID)], samples[-1] + 1e-9, TRIM_STEP, temp=temp, coil_q=coil_q)
+        self.start(band, fing, [(0, VMID), (1, VMID)], samples[-1] + 1e-9, TRIM_STEP, temp=temp, coil_q=coil_q,
+                   pause=samples[0] if early else None)
+        if early:
+            first = self.sim.measure(f"amp0 find v(amp_ok) at={samples[0]:g}")[0]
+            self.sim("delete all")
+            if not first > self.vdd / 2:
+                self.left_paused(self.sim)
+                return False
+            self.sim("resume")
         values = self.sim.measure(*(f"amp{k} find v(amp_ok) at={t:g}" for k, t in enumerate(samples)))
         return all(value > self.vdd / 2 for value in values)
 
@@ -115,7 +147,7 @@ class Oscillator:
 
     def trim(self, band, temp=None, coil_q=None):
         """The gain trim at this band (lowest_clearing). Returns (code, fail_amp, no_margin)."""
-        return lowest_clearing(lambda code: self.clears(band, code, temp, coil_q))
+        return lowest_clearing(lambda code: self.clears(band, code, temp, coil_q, early=True))
 
     def band_check(self, band, fing):
         """The first cut's check at the trimmed code (design review R3): if the band's error is more
