@@ -9,8 +9,13 @@
 * Loads: clk sees 6 um of gate (MP2, MP3, MN3, MN4); q drives the next stage's clk, the
 * detector's div input or the level shifter. Sizes are set at ss_cold with vclk = 1.36 V, where
 * the PMOS threshold is 0.85 V: the pull-ups are two to three times the pull-downs.
-* Source and drain: ad = as = 0.29 um x w, pd = ps = 2 (w + 0.29) um, one contacted strip a side.
-.subckt div_tspc2 vclk vss clk q
+* Junction areas (house formula, as in osc_core): ad = ceil(nf/2)*(w/nf)*0.29, as = (floor(nf/2)+1)*(w/nf)*0.29
+*   um2, pd/ps = 2*(w/nf + 0.29) um a stripe (drain on the inner stripes); with m the values are one
+*   device's (m multiplies). 0.29 um is the gate-to-contact-centre pitch of the kit's Magic device
+*   generator (0.145 um) twice, above the kit's minimum of 0.28 um (licon.11 + licon.1 + licon.11).
+* Wire loads (estimates until drawn, at the end): 0.1 fF/um of wire plus 0.05 fF a contact, on every
+*   internal net and output port; the rule and the lengths' floorplan in "pinclock: CMOS clock-path notes", section Wire loads.
+.subckt div_tspc2 vclk vss clk q lq=20
 * stage 1 (n1 = not qb while clk is low): two PMOS in series charge n1 (about 4 fF) in the
 * clk-low half period; w=2 each doubles w=1, which stopped the first stage at 2.8 GHz at ss_cold
 xmp1 s1 qb vclk vclk sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
@@ -33,4 +38,15 @@ xmn5 s3 n2 vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps
 * delay from 729 to 639 ps at tt against w=1.5/0.7 and leaves f_max at ss_cold unchanged
 xmp6 q qb vclk vclk sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
 xmn6 q qb vss vss sky130_fd_pr__nfet_01v8 w=1.4 l=0.15 ad=0.406 as=0.406 pd=3.38 ps=3.38
+* ---- wire loads, estimates until drawn: 0.1 fF/um + 0.05 fF a contact (device terminals on the net,
+*      m counted, and the port); series stacks' inner nodes are shared diffusion, no wire ----
+* n1: stage 1 to the evaluate gate: 4 um, 3 contacts
+cw_n1 n1 vss 0.6f
+* n2: precharge node to stage 3's two gates: 6 um, 4 contacts
+cw_n2 n2 vss 0.8f
+* qb: stage 3 to the feedback gates and the output inverter: 8 um, 6 contacts
+cw_qb qb vss 1.1f
+* q: to the next stage's clk (lq = 20 um, the default), or 40 um to the next stage and the level
+*   shifter of the divide-by-8 tap, or to the detector's div input (pinclock_analog); 3 contacts
+cw_q q vss {(0.1*lq+0.15)*1f}
 .ends div_tspc2

@@ -9,21 +9,24 @@
 * passes 1.6 V with en raised 0.1 us later (benches/unit/ldo_start.sp).
 * Loop: error amplifier with a lag network (DC gain, flat mid band), native follower driving the pass
 * gate, 2.8 nF on the output as the dominant pole; cff makes the divider flat at high frequency.
-* Junctions: every MOS device carries ad/as/pd/ps, w * 0.29 um and 2 * (w + 0.29) um for a single
-* device; a device with m > 1 is laid out as fingers sharing their diffusions, half a strip a finger,
-* w * 0.145 um and w + 0.29 um. Wire loads (estimates until drawn) at the end, on the fast nodes.
+* Junction areas (house formula, as in osc_core): ad = ceil(nf/2)*(w/nf)*0.29, as = (floor(nf/2)+1)*(w/nf)*0.29
+*   um2, pd/ps = 2*(w/nf + 0.29) um a stripe (drain on the inner stripes); with m the values are one
+*   device's (m multiplies). 0.29 um is the gate-to-contact-centre pitch of the kit's Magic device
+*   generator (0.145 um) twice, above the kit's minimum of 0.28 um (licon.11 + licon.1 + licon.11).
+* Wire loads (estimates until drawn, at the end): 0.1 fF/um of wire plus 0.05 fF a contact, on every
+*   internal net and output port; the rule and the lengths' floorplan in "Regulator notes: ldo", section Wire loads.
 .subckt ldo vdd vss vout vbn en pgood vout_v=1.40
 
 * --- reference core: beta multiplier; xmn1 is the vbn unit device itself ---
 * unit device: 20 uA at tt (K = 8, RB = 8.35 kohm: dVgs = 0.164 V across RB)
 xmn1 vbn vbn vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 * K = 8 units: dVgs = Vov1*(1 - 1/sqrt(8)) = 0.65*Vov1
-xmn2 pg vbn sr vss sky130_fd_pr__nfet_01v8 w=2 l=1 m=8 ad=0.29 as=0.29 pd=2.29 ps=2.29
+xmn2 pg vbn sr vss sky130_fd_pr__nfet_01v8 w=2 l=1 m=8 ad=0.58 as=0.58 pd=4.58 ps=4.58
 * RB: 230.7 ohm/um * (35 + 0.25) um + 221 ohm head = 8.35 kohm
 xrb sr vss vss sky130_fd_pr__res_high_po w=1.41 l=35
 * mirror: lvt keeps pg >= 0.85 V at ss_cold (|Vth| <= 0.67 V); l=4 for output resistance (line)
-xmpa pg pg vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=4 m=11 ad=0.58 as=0.58 pd=4.29 ps=4.29
-xmpb vbn pg vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=4 m=11 ad=0.58 as=0.58 pd=4.29 ps=4.29
+xmpa pg pg vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=4 m=11 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xmpb vbn pg vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=4 m=11 ad=1.16 as=1.16 pd=8.58 ps=8.58
 * start-up: su is high while vbn is low and pulls pg down, so the mirror feeds vbn once vdd passes
 * 1.2..1.4 V at ss_cold (one PMOS and one NMOS threshold); running, the sensor holds su at 0.05 V
 * against the pull-up and xmsu is off (below 1e-21 A at every corner)
@@ -36,8 +39,8 @@ xmsp su vss vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=8 ad=0.1218 as=0.1218 pd=1.
 * --- fast start: a replica of the vbn branch (2 units, 26..40 uA) charges the filter capacitor ---
 * its mirror device and diode have the unit's geometry, so vrep = vbn and the switch leaves vref where
 * the filter holds it: 9.8 pF * 0.85 V / 26 uA = 0.32 us at ss_cold
-xmpr vrep pg vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=4 m=22 ad=0.58 as=0.58 pd=4.29 ps=4.29
-xmnr vrep vrep vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 m=2 ad=0.29 as=0.29 pd=2.29 ps=2.29
+xmpr vrep pg vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=4 m=22 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xmnr vrep vrep vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 m=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
 * switch: native, gate pgb: on (Vgs 0.8 V) while vout is below the pgood threshold and en = 0;
 * off in regulation (pgb 0.1 V, Vgs -0.75 V), so the filter alone sets vref and its noise (R8)
 xmsw vrep pgb vref vss sky130_fd_pr__nfet_03v3_nvt w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
@@ -49,7 +52,7 @@ xcf vref vss sky130_fd_pr__cap_mim_m3_1 w=70 l=70
 * --- error amplifier: one-unit tail (18 uA at tt), NMOS pair with a mirror load ---
 * fb side 11 times wider: in weak inversion fb settles n*kT/q*ln(11) = 0.11 V below vref, a
 * PTAT step that cancels the +0.26 mV/K of vbn (unit device above its zero-TC current)
-xmea da fb tail vss sky130_fd_pr__nfet_01v8_lvt w=10 l=1 m=11 ad=1.45 as=1.45 pd=10.29 ps=10.29
+xmea da fb tail vss sky130_fd_pr__nfet_01v8_lvt w=10 l=1 m=11 ad=2.9 as=2.9 pd=20.58 ps=20.58
 xmeb ea vref tail vss sky130_fd_pr__nfet_01v8_lvt w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
 * mirror: short (w=1.5 l=0.75) so that its pole stays near 100 MHz with the 11 drains of xmea on da;
 * its offset (fb regulates 5 mV lower than with l = 2) is in the divider below
@@ -64,15 +67,15 @@ xcz zc vdd sky130_fd_pr__cap_mim_m3_1 w=45 l=45
 
 * --- gate buffer: native follower (Vgs = -0.2..+0.1 V), so ea stays inside 0.45..1.6 V while gp
 * spans 0.5 V (ss_cold, 10 mA) to 1.6 V (no load); 40 um so that gp reaches vdd - 0.1 V at no load
-xmf vdd ea gp vss sky130_fd_pr__nfet_03v3_nvt w=10 l=0.5 m=4 ad=1.45 as=1.45 pd=10.29 ps=10.29
+xmf vdd ea gp vss sky130_fd_pr__nfet_03v3_nvt w=10 l=0.5 m=4 ad=2.9 as=2.9 pd=20.58 ps=20.58
 * 60 uA (3 units): gm = 1.25 mS against 0.95 pF of pass gate plus wiring, pole above 100 MHz
-xmfs gp vbn vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 m=3 ad=0.29 as=0.29 pd=2.29 ps=2.29
+xmfs gp vbn vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 m=3 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * --- pass and output capacitor ---
 * W = 1000 um: 10 mA at ss_cold, vdd = 1.695 V with gp = 0.53 V; Vds = 0.30 V > Vdsat = 0.20 V
-xmp vout gp vdd vdd sky130_fd_pr__pfet_01v8 w=5 l=0.15 m=200 ad=0.725 as=0.725 pd=5.29 ps=5.29
+xmp vout gp vdd vdd sky130_fd_pr__pfet_01v8 w=5 l=0.15 m=200 ad=1.45 as=1.45 pd=10.58 ps=10.58
 * MOS capacitor: 7.7 fF/um2 * 238000 um2 = 1.84 nF at 1.4 V, the dominant pole
-xco vss vout vss vss sky130_fd_pr__nfet_01v8 w=20 l=10 m=1190 ad=2.9 as=2.9 pd=20.29 ps=20.29
+xco vss vout vss vss sky130_fd_pr__nfet_01v8 w=20 l=10 m=1190 ad=5.8 as=5.8 pd=40.58 ps=40.58
 * two MIM layers stacked over the MOS capacitor, 480 pF each on its 238000 um2 (no area of their own):
 * 2.8 nF in all, 20-50 MHz rejection at 10 mA -31 -> -36 dB (ss_cold), margin 58 -> 69 deg
 xcom1 vout vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30 m=264
@@ -108,7 +111,7 @@ xrck ckm fb vss sky130_fd_pr__res_high_po w=0.35 l=9.5
 * below vout ---
 xmcn pgb tap vss vss sky130_fd_pr__nfet_01v8 w=2 l=3 ad=0.58 as=0.58 pd=4.58 ps=4.58
 * 2/11 of the core current, 3.6 uA
-xmcp pgb pg vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=4 m=2 ad=0.58 as=0.58 pd=4.29 ps=4.29
+xmcp pgb pg vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=4 m=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
 * output stage from vout (own well): pgood cannot rise while vout is low, even before the core
 * has started (pgb undefined); its high level is vout
 xmin pgood pgb vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
@@ -122,9 +125,40 @@ xmen ea en vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps
 * = 6 V/us, so pgood ignores the 0.1 us droop of a 9 mA load step and rises once vout has settled
 xmdn vout pgb vss vss sky130_fd_pr__nfet_01v8 w=9 l=9 ad=2.61 as=2.61 pd=18.58 ps=18.58
 
-* --- wire loads, estimates until drawn: the pass gate's bus along 200 fingers, the amplifier's nodes ---
-cwgp gp vss 20f
-cwea ea vss 5f
-cwda da vss 5f
-cwtail tail vss 5f
+* ---- wire loads, estimates until drawn: 0.1 fF/um + 0.05 fF a contact (device terminals on the net,
+*      m counted, and the port); vout is a supply, carried by its 2.8 nF ----
+* gp: the pass gate's bus along its 200 devices: 150 um, 207 contacts
+cw_gp gp vss 25.4f
+* ea: amplifier output to the follower, enable switch and lag network: 20 um, 8 contacts
+cw_ea ea vss 2.4f
+* da: amplifier mirror: 10 um, 14 contacts
+cw_da da vss 1.7f
+* tail: amplifier tail: 10 um, 13 contacts
+cw_tail tail vss 1.6f
+* pg: beta multiplier's PMOS gate bus: 20 um, 66 contacts
+cw_pg pg vss 5.3f
+* sr: RB: 5 um, 9 contacts
+cw_sr sr vss 0.9f
+* su: start-up: 5 um, 3 contacts
+cw_su su vss 0.7f
+* vrep: fast start's replica: 10 um, 27 contacts
+cw_vrep vrep vss 2.4f
+* vref: reference filter to the amplifier: 20 um, 4 contacts
+cw_vref vref vss 2.2f
+* fb: divider tap, feed-forward and fast-start capacitors: 20 um, 16 contacts
+cw_fb fb vss 2.8f
+* tap: pgood comparator's tap: 10 um, 3 contacts
+cw_tap tap vss 1.1f
+* zc: lag network: 10 um, 2 contacts
+cw_zc zc vss 1.1f
+* cbn: fast-start capacitor's switch: 5 um, 2 contacts
+cw_cbn cbn vss 0.6f
+* ckm: divider's ripple network: 10 um, 2 contacts
+cw_ckm ckm vss 1.1f
+* pgb: pgood comparator to its inverter and the discharge switch: 20 um, 8 contacts
+cw_pgb pgb vss 2.4f
+* vbn: bias to the client cells' mirrors: 200 um, 28 contacts
+cw_vbn vbn vss 21.4f
+* pgood: to the logic's input: 150 um, 3 contacts
+cw_pgood pgood vss 15.2f
 .ends ldo

@@ -31,6 +31,12 @@
 *   loop gain 1.41 MHz, 60.1 deg and 2.47 MHz, 56.8 deg; with the capacitors 11.5% low or high as
 *   well, 1.40-2.50 MHz and 56.3-60.7 deg.
 *   python3 design/loop_filter.py 241.16 2.31 1.42 (it prints these values).
+* Junction areas (house formula, as in osc_core): ad = ceil(nf/2)*(w/nf)*0.29, as = (floor(nf/2)+1)*(w/nf)*0.29
+*   um2, pd/ps = 2*(w/nf + 0.29) um a stripe (drain on the inner stripes); with m the values are one
+*   device's (m multiplies). 0.29 um is the gate-to-contact-centre pitch of the kit's Magic device
+*   generator (0.145 um) twice, above the kit's minimum of 0.28 um (licon.11 + licon.1 + licon.11).
+* Wire loads (estimates until drawn, at the end): 0.1 fF/um of wire plus 0.05 fF a contact, on every
+*   internal net and output port; the rule and the lengths' floorplan in "Notes: charge pump (cp) and comparator", section Wire loads.
 .subckt lpf in vtune vss vdd hold vmid vlo vhi
 * R1 = 1.539 kohm: res_high_po w=1.41, as the pump's Rcp (head 221 ohm, body 230.5 ohm/um):
 *   l = (1539 - 221)/230.5 - 0.25
@@ -49,21 +55,21 @@ xr3 in vtune vss sky130_fd_pr__res_high_po w=1.41 l=1.98
 *      vtune to vmb. C1 no longer charges through R1 from the ladder's 5 kohm, which
 *      sagged vmid to 0.35 V. With hold = 0 the buffer draws nothing and vmb rests on vmid through
 *      200 kohm, so the open gates see about 0 V across them ----
-xhi1 holdb hold vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15
-xhi2 holdb hold vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15
+xhi1 holdb hold vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xhi2 holdb hold vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
 * bias: 51.8 kohm (0.717 k head + 997 ohm/um at w = 0.35) from hold into one unit device
 *   (nfet_01v8 w=2 l=1): (1.80 - 0.75 V)/51.8 k = 20 uA at tt, 14-28 uA over the corners
 xbr hold nb vss sky130_fd_pr__res_high_po w=0.35 l=51
-xbd nb nb vss vss sky130_fd_pr__nfet_01v8 w=2 l=1
+xbd nb nb vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 * tail: 24 units, 480 uA at tt: the buffer's slew into C1 (254 pF x 0.9 V / 480 uA = 0.48 us)
-xbt bt nb vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 m=24
+xbt bt nb vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 m=24 ad=0.58 as=0.58 pd=4.58 ps=4.58
 * pair, lvt 40/1 um: near weak inversion, so the whole tail through one side (slewing) still
 *   leaves the tail node above the tail's saturation; the + input vmid, the - input vmb (unity gain)
-xbp1 ba vmid bt vss sky130_fd_pr__nfet_01v8_lvt w=10 l=1 m=4
-xbp2 vmb vmb bt vss sky130_fd_pr__nfet_01v8_lvt w=10 l=1 m=4
+xbp1 ba vmid bt vss sky130_fd_pr__nfet_01v8_lvt w=10 l=1 m=4 ad=2.9 as=2.9 pd=20.58 ps=20.58
+xbp2 vmb vmb bt vss sky130_fd_pr__nfet_01v8_lvt w=10 l=1 m=4 ad=2.9 as=2.9 pd=20.58 ps=20.58
 * mirror, lvt 20/1 um: diode 0.6-1.05 V below vdd (ss_cold the most); both pair devices stay saturated
-xbl1 ba ba vdd vdd sky130_fd_pr__pfet_01v8_lvt w=10 l=1 m=2
-xbl2 vmb ba vdd vdd sky130_fd_pr__pfet_01v8_lvt w=10 l=1 m=2
+xbl1 ba ba vdd vdd sky130_fd_pr__pfet_01v8_lvt w=10 l=1 m=2 ad=2.9 as=2.9 pd=20.58 ps=20.58
+xbl2 vmb ba vdd vdd sky130_fd_pr__pfet_01v8_lvt w=10 l=1 m=2 ad=2.9 as=2.9 pd=20.58 ps=20.58
 * vmb's rest with hold = 0: 200 kohm to vmid (0.9 V / 200 k = 4.5 uA at most from the ladder,
 *   a 22 mV sag, while C1 charges from 0)
 xbr2 vmb vmid vss sky130_fd_pr__res_high_po w=0.35 l=200
@@ -71,12 +77,12 @@ xbr2 vmb vmid vss sky130_fd_pr__res_high_po w=0.35 l=200
 *   (Vgs - Vt about 0.08 V), and C1 (then 144 pF) crept its last 80 mV in 2 us. Open, each gate sees its terminals
 *   near 0.9 V with its gate at the far rail (|Vgs| about 0.9 V), so low thresholds add no leakage.
 *   4 um NMOS / 8 um PMOS: a few hundred ohm at mid-rail at every corner
-xhn0 c1top hold vmb vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15
-xhp0 c1top holdb vmb vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=0.35
-xhn1 in hold vmb vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15
-xhp1 in holdb vmb vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=0.35
-xhn2 vtune hold vmb vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15
-xhp2 vtune holdb vmb vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=0.35
+xhn0 c1top hold vmb vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xhp0 c1top holdb vmb vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=0.35 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xhn1 in hold vmb vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xhp1 in holdb vmb vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=0.35 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xhn2 vtune hold vmb vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xhp2 vtune holdb vmb vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=0.35 ad=2.32 as=2.32 pd=16.58 ps=16.58
 *
 * ---- ladder: six equal units of 3.33 kohm from vdd: vlo = vdd/6, vmid = vdd/2, vhi = 5 vdd/6
 *      (0.3, 0.9, 1.5 V at 1.8 V); 90 uA; vmid's source resistance 5 kohm ----
@@ -87,4 +93,32 @@ xl3 l2 vmid vss sky130_fd_pr__res_high_po w=0.69 l=5.96
 xl4 vmid l4 vss sky130_fd_pr__res_high_po w=0.69 l=5.96
 xl5 l4 vlo vss sky130_fd_pr__res_high_po w=0.69 l=5.96
 xl6 vlo vss vss sky130_fd_pr__res_high_po w=0.69 l=5.96
+* ---- wire loads, estimates until drawn: 0.1 fF/um + 0.05 fF a contact (device terminals on the net,
+*      m counted, and the port); series stacks' inner nodes are shared diffusion, no wire ----
+* c1top: R1 to the C1 array's edge and the hold switches: 30 um, 91 contacts
+cw_c1top c1top vss 7.5f
+* in: pump output: R1, C2, R3, hold switches: 30 um, 13 contacts
+cw_in in vss 3.6f
+* vtune: R3 to the oscillator core and the two window comparators: 150 um, 4 contacts
+cw_vtune vtune vss 15.2f
+* holdb: hold inverter to the PMOS hold switches: 5 um, 5 contacts
+cw_holdb holdb vss 0.8f
+* nb: bias diode to the buffer tail: 10 um, 27 contacts
+cw_nb nb vss 2.4f
+* bt: buffer tail: 10 um, 32 contacts
+cw_bt bt vss 2.6f
+* ba: buffer mirror: 10 um, 10 contacts
+cw_ba ba vss 1.5f
+* vmb: buffered vmid to the three hold switches: 30 um, 17 contacts
+cw_vmb vmb vss 3.9f
+* l2: ladder: 5 um, 2 contacts
+cw_l2 l2 vss 0.6f
+* l4: ladder: 5 um, 2 contacts
+cw_l4 l4 vss 0.6f
+* vmid: ladder tap to the buffer: 10 um, 8 contacts
+cw_vmid vmid vss 1.4f
+* vlo: ladder tap to the vt_lo comparator: 100 um, 3 contacts
+cw_vlo vlo vss 10.2f
+* vhi: ladder tap to the vt_hi comparator: 100 um, 3 contacts
+cw_vhi vhi vss 10.2f
 .ends lpf

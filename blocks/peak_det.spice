@@ -4,6 +4,12 @@
 * vpk rises with the tank amplitude; vth = the detector's own zero-amplitude output + k*vosc, so
 * vpk - vth crosses 0 at a tank amplitude that scales with vosc and not with the followers' Vgs.
 * vbn: the gate of the unit mirror device (nfet_01v8 w=2 l=1, 20 uA); this cell adds gate load only.
+* Junction areas (house formula, as in osc_core): ad = ceil(nf/2)*(w/nf)*0.29, as = (floor(nf/2)+1)*(w/nf)*0.29
+*   um2, pd/ps = 2*(w/nf + 0.29) um a stripe (drain on the inner stripes); with m the values are one
+*   device's (m multiplies). 0.29 um is the gate-to-contact-centre pitch of the kit's Magic device
+*   generator (0.145 um) twice, above the kit's minimum of 0.28 um (licon.11 + licon.1 + licon.11).
+* Wire loads (estimates until drawn, at the end): 0.1 fF/um of wire plus 0.05 fF a contact, on every
+*   internal net and output port; the rule and the lengths' floorplan in "CML clock path notes", section Wire loads.
 .subckt peak_det vosc vss tp tn vpk vth vbn
 * coupling: 8 fF (2 x 2 um) into the follower gate (about 3 fF): 7 fF on each tank node (limit 20 fF)
 xccp tp gp sky130_fd_pr__cap_mim_m3_1 w=2.45 l=2.45
@@ -26,4 +32,16 @@ xmr vosc vosc vth vss sky130_fd_pr__nfet_01v8_lvt w=3 l=0.35 m=2 ad=0.87 as=0.87
 xmsr vth vbn vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 m=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 * 200 fF (10 x 10 um) on vth against the comparator's kickback
 xcth vth vss sky130_fd_pr__cap_mim_m3_1 w=10 l=10
+* ---- wire loads, estimates until drawn: 0.1 fF/um + 0.05 fF a contact (device terminals on the net,
+*      m counted, and the port); series stacks' inner nodes are shared diffusion, no wire ----
+* gp: coupling MIM plate to the detector gate and its bias resistor: 5 um, 3 contacts
+cw_gp gp vss 0.7f
+* gn: the same, other side: 5 um, 3 contacts
+cw_gn gn vss 0.7f
+* vb: bias divider to both gate resistors: 20 um, 4 contacts
+cw_vb vb vss 2.2f
+* vpk: hold capacitor to the amp_ok comparator: 40 um, 5 contacts
+cw_vpk vpk vss 4.2f
+* vth: replica to the amp_ok comparator: 40 um, 5 contacts
+cw_vth vth vss 4.2f
 .ends peak_det

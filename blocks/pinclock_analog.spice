@@ -18,14 +18,15 @@ xosc tp tn vosc vss vtune b0 b1 b2 b3 f0 f1 f2 f3 osc_core
 xpk vosc vss tp tn vpk vth vbn_osc peak_det
 xamp vdd vss vpk vth ref_dig amp_ok comparator
 
-* ---- clock path on vclk: tank buffer, CML divide-by-2, four TSPC divide-by-2 (N = 32) ----
+* ---- clock path on vclk: tank buffer, CML divide-by-2, four TSPC divide-by-2 (N = 32); lq, the wire
+*      from q: 40 um where it also feeds the divide-by-8 tap's shifter (d8) or the detector (div) ----
 xtb vclk vss tp tn bp bn vbn_clk tank_buf
 xdcml vclk vss bp bn dcp dcn vbn_clk div_cml2
 xc2c_div vclk vss dcp dcn d2 cml2cmos
 xt1 vclk vss d2 d4 div_tspc2
-xt2 vclk vss d4 d8 div_tspc2
+xt2 vclk vss d4 d8 div_tspc2 lq=40
 xt3 vclk vss d8 d16 div_tspc2
-xt4 vclk vss d16 div div_tspc2
+xt4 vclk vss d16 div div_tspc2 lq=40
 
 * ---- output path: the tank buffer's second load, to the ADC's clock input ----
 xc2c_out vclk vss bp bn cko cml2cmos
@@ -33,9 +34,9 @@ xdrv vclk vdd vss cko clk_out clk_driver
 
 * ---- reference: one receiver on vclk for the detector; one on vdd, always on, for the logic and
 *      the comparators, so that nothing that turns the regulators on waits for vclk
-*      (second review of the plan, case 2) ----
+*      (second review of the plan, case 2); lo, the wire from out: 200 um from ref_dig to the logic ----
 xrx vclk vss ref refc ref_rx
-xrx_dig vdd vss ref ref_dig ref_rx
+xrx_dig vdd vss ref ref_dig ref_rx lo=200
 
 * ---- detector on vclk, its outputs shifted to the pump on vdd (design review R6) ----
 xpfd vclk vss refc div up upb dn dnb wide hold pfd

@@ -2,7 +2,7 @@
 .lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
 .include ../../blocks/div_tspc2.spice
 * One stage, clocked by a 0/vclk square wave of 50% duty with 50 ps linear ramps (40 ps 10-90%),
-* loaded as in the chain: the next stage's clk input and 2 fF of wire.
+* loaded as in the chain: the next stage's clk input and the wire (in the cell, lq = 20 um).
 * For vclk = 1.40 V and 1.36 V, the clock is swept upwards: 0.2 GHz, then every 0.25 GHz up to
 * the first failure, then every 0.05 GHz from the last pass. A point passes when, over 32 clock
 * periods after 12 for settling, the clock has 32 rising edges, q has exactly 16 rising crossings
@@ -13,7 +13,6 @@ vclk vclk 0 {vc}
 vck clk 0 pulse(0 {vc} 0 {tr} {tr} {0.5/fclk-tr} {1/fclk})
 xdut vclk 0 clk q div_tspc2
 xnext vclk 0 q qn div_tspc2
-cw q 0 2f
 .control
 set num_threads=1
 let vlist = vector(2)

@@ -1,7 +1,7 @@
 * div_tspc2 start bench: the stage divides from any power-up state
 .lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
 .include ../../blocks/div_tspc2.spice
-* One stage at 1.6 GHz (its load: the next stage and 2 fF), started 32 ways: each of the 16
+* One stage at 1.6 GHz (its load: the next stage and the wire in the cell), started 32 ways: each of the 16
 * combinations of its storage nodes n1, n2, qb and q held at 0 or vclk by .ic at the operating
 * point, with the clock starting low and starting high. A case passes when, over the 8 clock
 * periods that follow the first 4, q has exactly 4 rising crossings of vclk/2, 4 of 0.8 vclk and
@@ -14,7 +14,6 @@ vckr ckr 0 pulse({ck0} {1-ck0} 0 {tr} {tr} {0.5/fclk-tr} {1/fclk})
 bck clk 0 v = v(ckr)*v(vclk)
 xdut vclk 0 clk q div_tspc2
 xnext vclk 0 q qn div_tspc2
-cw q 0 2f
 .ic v(xdut.n1)={b1*vc} v(xdut.n2)={b2*vc} v(xdut.qb)={b3*vc} v(q)={b4*vc}
 .control
 set num_threads=1

@@ -1,6 +1,7 @@
 * unit bench: lvlshift delay, rail sensitivity, 150 ps pulses, 400 MHz, power at 100 MHz
 * One transient a rail setting. The input is 0/vclk with 30 ps edges (the detector's inverters
-* give 25-40 ps); out drives 10 fF (a pump switch gate or a logic input with its wire).
+* give 25-40 ps); out drives 3 fF (a logic input) and
+* its 100 um wire, which is in the cell.
 * Pattern: 1 ns a 150 ps high pulse (up and dn both high during reset); 3 ns a rising edge;
 * 5 ns a 150 ps low pulse (upb during reset); 7 ns a falling edge; 10-20 ns 400 MHz (the
 * divide-by-8 tap); 20-40 ns 100 MHz (the detector outputs), where power is averaged.
@@ -25,7 +26,7 @@ vpat pat 0 pwl(0 0 1n 0 1.03n 1 1.15n 1 1.18n 0 3n 0 3.03n 1 5n 1 5.03n 0 5.15n 
 + 30n 0 30.03n 1 35n 1 35.03n 0 40n 0)
 bin in 0 v = v(pat)*v(vclk)
 xdut vclk vdd 0 in out lvlshift
-cload out 0 10f
+cload out 0 3f
 
 .options method=trap
 .control

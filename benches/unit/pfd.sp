@@ -48,11 +48,12 @@ xl2 vclk vdd 0 upb lupb lvlshift
 xl3 vclk vdd 0 dn ldn lvlshift
 xl4 vclk vdd 0 dnb ldnb lvlshift
 xl5 vclk vdd 0 wide lwide lvlshift
-c1 lup 0 10f
-c2 lupb 0 10f
-c3 ldn 0 10f
-c4 ldnb 0 10f
-c5 lwide 0 10f
+* each shifter drives a logic input (3 fF) past its 100 um wire, which is in the cell
+c1 lup 0 3f
+c2 lupb 0 3f
+c3 ldn 0 3f
+c4 ldnb 0 3f
+c5 lwide 0 3f
 
 .options method=trap
 .control

@@ -33,7 +33,7 @@ vsq sq 0 pulse(0 1 3n 100p 100p 4.9n 10n)
 bsrc src 0 v = time < 1e-9 ? vdd/2 : vdd*v(sq)
 rsrc src pin 50
 xrc vclk 0 pin refc ref_rx
-xrd vdd 0 pin ref_dig ref_rx
+xrd vdd 0 pin ref_dig ref_rx lo=200
 cdig ref_dig 0 50f
 * the divided clock: div0 on time, div1 late by e; div follows div1 from t1 to t2, where both are
 * low (the middle of their common low time, 10.5 + e/2 ns into a cycle)
@@ -49,11 +49,12 @@ xl2 vclk vdd 0 upb lupb lvlshift
 xl3 vclk vdd 0 dn ldn lvlshift
 xl4 vclk vdd 0 dnb ldnb lvlshift
 xl5 vclk vdd 0 wide wide_out lvlshift
-c1 lup 0 10f
-c2 lupb 0 10f
-c3 ldn 0 10f
-c4 ldnb 0 10f
-c5 wide_out 0 10f
+* each shifter drives a logic input (3 fF) past its 100 um wire, which is in the cell
+c1 lup 0 3f
+c2 lupb 0 3f
+c3 ldn 0 3f
+c4 ldnb 0 3f
+c5 wide_out 0 3f
 
 .options method=trap
 .control

@@ -3,8 +3,9 @@
 * crystal oscillator (design review F8), held at the corner's vdd while the rails are moved, so that a
 * slope is the cell's own. Delays are from the pin itself. It starts at vdd/2 so that the
 * coupling capacitors start charged to their mean; the last two periods of 200 ns are measured.
-* xrc: the detector's receiver on vclk, 10 fF load (the detector's ref input and its wire).
-* xrd: ref_dig, its vclk port on vdd, 50 fF load (the logic's clock input and three comparators).
+* xrc: the detector's receiver on vclk, 5 fF load (the detector's ref input; its 40 um wire is in the cell).
+* xrd: ref_dig, its vclk port on vdd, 50 fF load (the logic's clock input and three comparators) and
+*   its 200 um wire in the cell (lo = 200).
 * Figures, for rx (on vclk) and dig (on vdd); suffix _1v36: vclk at 1.36 V instead of 1.40 V:
 *   rx_delay_rise_ps, rx_delay_fall_ps   pin at vdd/2 to out at half its rail
 *   rx_duty_pct                          out high time over the period
@@ -24,8 +25,8 @@ vsq sq 0 pulse(0 1 5n 100p 100p 4.9n 10n)
 bsrc src 0 v = time < 1e-9 ? vdd/2 : vdd*v(sq)
 rsrc src pin 50
 xrc vclk 0 pin outc ref_rx
-xrd vdd 0 pin outd ref_rx
-cc outc 0 10f
+xrd vdd 0 pin outd ref_rx lo=200
+cc outc 0 5f
 cd outd 0 50f
 
 .options method=trap
