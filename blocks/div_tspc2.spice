@@ -15,7 +15,7 @@
 *   generator (0.145 um) twice, above the kit's minimum of 0.28 um (licon.11 + licon.1 + licon.11).
 * Wire loads (estimates until drawn, at the end): 0.1 fF/um of wire plus 0.05 fF a contact, on every
 *   internal net and output port; the rule and the lengths' floorplan in "pinclock: CMOS clock-path notes", section Wire loads.
-.subckt div_tspc2 vclk vss clk q lq=20
+.subckt div_tspc2 vclk vss clk q
 * stage 1 (n1 = not qb while clk is low): two PMOS in series charge n1 (about 4 fF) in the
 * clk-low half period; w=2 each doubles w=1, which stopped the first stage at 2.8 GHz at ss_cold
 xmp1 s1 qb vclk vclk sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
@@ -46,7 +46,7 @@ cw_n1 n1 vss 0.6f
 cw_n2 n2 vss 0.8f
 * qb: stage 3 to the feedback gates and the output inverter: 8 um, 6 contacts
 cw_qb qb vss 1.1f
-* q: to the next stage's clk (lq = 20 um, the default), or 40 um to the next stage and the level
-*   shifter of the divide-by-8 tap, or to the detector's div input (pinclock_analog); 3 contacts
-cw_q q vss {(0.1*lq+0.15)*1f}
+* q: to the next stage's clk: 20 um, 3 contacts (where q also runs on to the divide-by-8 tap's level
+*   shifter or to the detector, pinclock_analog carries the 20 um more)
+cw_q q vss 2.2f
 .ends div_tspc2

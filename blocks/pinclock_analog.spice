@@ -18,18 +18,23 @@ xosc tp tn vosc vss vtune b0 b1 b2 b3 f0 f1 f2 f3 osc_core
 xpk vosc vss tp tn vpk vth vbn_osc peak_det
 xamp vdd vss vpk vth ref_dig amp_ok comparator
 
-* ---- clock path on vclk: tank buffer, CML divide-by-2, four TSPC divide-by-2 (N = 32); lq, the wire
-*      from q: 40 um where it also feeds the divide-by-8 tap's shifter (d8) or the detector (div) ----
+* ---- clock path on vclk: tank buffer, CML divide-by-2, four TSPC divide-by-2 (N = 32) ----
 xtb vclk vss tp tn bp bn vbn_clk tank_buf
 xdcml vclk vss bp bn dcp dcn vbn_clk div_cml2
 xc2c_div vclk vss dcp dcn d2 cml2cmos
 xt1 vclk vss d2 d4 div_tspc2
-xt2 vclk vss d4 d8 div_tspc2 lq=40
+xt2 vclk vss d4 d8 div_tspc2
 xt3 vclk vss d8 d16 div_tspc2
-xt4 vclk vss d16 div div_tspc2 lq=40
+xt4 vclk vss d16 div div_tspc2
+* wire past what a cell's own output capacitor holds (20 um to the next stage): d8 runs 20 um on to the
+* divide-by-8 tap's shifter, div 40 um to the detector (0.1 fF/um; "pinclock: CMOS clock-path notes",
+* section Wire loads)
+cw_d8 d8 vss 2f
+cw_div div vss 2f
 
 * ---- output path: the tank buffer's second load, to the ADC's clock input ----
-xc2c_out vclk vss bp bn cko cml2cmos
+* the output path's converter at 3.2 GHz: 24 gain-stage units against the divider path's 16 (blocks/cml2cmos.spice)
+xc2c_out vclk vss bp bn cko cml2cmos u=24
 xdrv vclk vdd vss cko clk_out clk_driver
 
 * ---- reference: one receiver on vclk for the detector; one on vdd, always on, for the logic and

@@ -32,7 +32,7 @@ xdiv vckd 0 bp bn dp dn vbn div_cml2
 xc1 vck1 0 dp dn o1 cml2cmos
 xt1 vckt 0 o1 q1 div_tspc2
 c1 o1 0 {cw}
-xc2 vck2 0 bp bn o2 cml2cmos
+xc2 vck2 0 bp bn o2 cml2cmos u=24
 xdrv vckt vdd 0 o2 cko clk_driver
 ckl cko 0 200f
 c2 o2 0 {cw}

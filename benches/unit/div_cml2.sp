@@ -21,7 +21,7 @@ xbuf vckb 0 tp tn bp bn vbn tank_buf
 xdut vckd 0 bp bn dp dn vbn div_cml2
 xc1 vckc 0 dp dn o1 cml2cmos
 c1 o1 0 5f
-xc2 vckc 0 bp bn o2 cml2cmos
+xc2 vckc 0 bp bn o2 cml2cmos u=24
 c2 o2 0 10f
 .option method=trap
 

@@ -2,7 +2,7 @@
 .lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
 .include ../../blocks/div_tspc2.spice
 * One stage, clocked by a 0/vclk square wave of 50% duty with 50 ps linear ramps (40 ps 10-90%),
-* loaded as in the chain: the next stage's clk input and the wire (in the cell, lq = 20 um).
+* loaded as in the chain: the next stage's clk input and the wire (in the cell).
 * For vclk = 1.40 V and 1.36 V, the clock is swept upwards: 0.2 GHz, then every 0.25 GHz up to
 * the first failure, then every 0.05 GHz from the last pass. A point passes when, over 32 clock
 * periods after 12 for settling, the clock has 32 rising edges, q has exactly 16 rising crossings

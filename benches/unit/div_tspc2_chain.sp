@@ -2,8 +2,8 @@
 .lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
 .include ../../blocks/div_tspc2.spice
 * The clock is 0/vclk, 1.6 GHz, 50% duty, 50 ps linear ramps (40 ps 10-90%), as from cml2cmos.
-* Each q's wire is in the cell (lq = 20 um, 2.2 fF); q2 (400 MHz) also drives the level shifter and
-* q4 (100 MHz) the detector's div input: lq = 40 um (4.2 fF) and 5 fF of their gates. Three runs: vclk = 1.40 V (the figures), 1.36 V and 1.44 V
+* Each q's first 20 um of wire is in the cell (2.2 fF); q2 (400 MHz) also drives the level shifter and
+* q4 (100 MHz) the detector's div input: 20 um more wire (2 fF, as in pinclock_analog) and 5 fF of gate. Three runs: vclk = 1.40 V (the figures), 1.36 V and 1.44 V
 * (division at the regulator's limits, and the delay's sensitivity to vclk).
 * Division: over 20-60 ns (64 clock periods, four of q4) each q must have exactly 32, 16, 8, 4
 * rising crossings of vclk/2, and as many of 0.8 vclk and falling crossings of 0.2 vclk.
@@ -14,11 +14,11 @@
 vclk vclk 0 {vc}
 vck clk 0 pulse(0 {vc} 0 {tr} {tr} {0.5/fclk-tr} {1/fclk})
 x1 vclk 0 clk q1 div_tspc2
-x2 vclk 0 q1 q2 div_tspc2 lq=40
+x2 vclk 0 q1 q2 div_tspc2
 x3 vclk 0 q2 q3 div_tspc2
-x4 vclk 0 q3 q4 div_tspc2 lq=40
-cg2 q2 0 5f
-cg4 q4 0 5f
+x4 vclk 0 q3 q4 div_tspc2
+cg2 q2 0 7f
+cg4 q4 0 7f
 .control
 set num_threads=1
 * figures, created before the first analysis so that they outlive each run's plot

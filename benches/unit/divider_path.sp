@@ -19,11 +19,13 @@ xtb vclk 0 tp tn bp bn vbn tank_buf
 xdcml vclk 0 bp bn dcp dcn vbn div_cml2
 xc2c vclk 0 dcp dcn d2 cml2cmos
 xt1 vclk 0 d2 d4 div_tspc2
-xt2 vclk 0 d4 d8 div_tspc2 lq=40
+xt2 vclk 0 d4 d8 div_tspc2
 xt3 vclk 0 d8 d16 div_tspc2
-xt4 vclk 0 d16 div div_tspc2 lq=40
+xt4 vclk 0 d16 div div_tspc2
+cw_d8 d8 0 2f
+cw_div div 0 2f
 * the output path's converter and driver load tank_buf as in the whole deck
-xc2o vclk 0 bp bn cko cml2cmos
+xc2o vclk 0 bp bn cko cml2cmos u=24
 xdrv vclk vdd 0 cko clk_out clk_driver
 Cadc clk_out 0 200f
 .option method=trap

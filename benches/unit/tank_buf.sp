@@ -21,7 +21,7 @@ vtp tp 0 dc 0.7 ac 1 sin(0.7 {amp} {fin})
 vtn tn 0 dc 0.7 ac 1 180 sin(0.7 {-amp} {fin})
 xdut vckb 0 tp tn bp bn vbn tank_buf
 xdiv vckd 0 bp bn dp dn vbn div_cml2
-xc2c vckc 0 bp bn cko cml2cmos
+xc2c vckc 0 bp bn cko cml2cmos u=24
 cko cko 0 10f
 .option method=trap
 
