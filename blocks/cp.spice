@@ -80,7 +80,8 @@ xmbp2 dum dum vdd vdd sky130_fd_pr__pfet_01v8_lvt w=5 l=6 m={floor(u/8+0.5)} mul
 xmbk1 bk bk vss vss sky130_fd_pr__nfet_01v8 w=5 l=8 m={u/4} mult={u/4} ad=1.45 as=1.45 pd=10.58 ps=10.58
 xmbk2 dum bk vss vss sky130_fd_pr__nfet_01v8 w=5 l=8 m={u/4} mult={u/4} ad=1.45 as=1.45 pd=10.58 ps=10.58
 * ---- wire loads, estimates until drawn: 0.1 fF/um + 0.05 fF a contact (device terminals on the net,
-*      m counted, and the port); series stacks' inner nodes are shared diffusion, no wire ----
+*      m counted at the top level's icp = 1400 uA, u = 56, and the port); fixed values, so a pump
+*      built for another icp keeps these ----
 * vk: divider tap to the OTA gate: 10 um, 3 contacts
 cw_vk vk vss 1.1f
 * nd: OTA mirror: 10 um, 4 contacts

@@ -95,10 +95,9 @@ xl5 l4 vlo vss sky130_fd_pr__res_high_po w=0.69 l=5.96
 xl6 vlo vss vss sky130_fd_pr__res_high_po w=0.69 l=5.96
 * ---- wire loads, estimates until drawn: 0.1 fF/um + 0.05 fF a contact (device terminals on the net,
 *      m counted, and the port); series stacks' inner nodes are shared diffusion, no wire ----
-* c1top: R1 to the C1 array's edge and the hold switches: 30 um, 91 contacts
-cw_c1top c1top vss 7.5f
-* in: pump output: R1, C2, R3, hold switches: 30 um, 13 contacts
-cw_in in vss 3.6f
+* c1top (30 um, 88 contacts: 7.5 fF) and in (30 um, 6 contacts: 3.6 fF) carry no capacitor: their wire is
+*   under 0.01% of C1 and 0.04% of C2, and the model bench takes C1 and C2 as the one capacitor from each
+*   of those nodes to vss (benches/pllbench/model.py, filter_elements)
 * vtune: R3 to the oscillator core and the two window comparators: 150 um, 4 contacts
 cw_vtune vtune vss 15.2f
 * holdb: hold inverter to the PMOS hold switches: 5 um, 5 contacts

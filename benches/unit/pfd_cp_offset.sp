@@ -24,9 +24,12 @@
 
 vvdd vdd 0 dc {vdd}
 vvclk vclk 0 dc 1.40
-* hold until 2 ns: the operating point and the first ns in the detector's reset, so the pump starts
-* with both currents in its dummy branch (a dynamic detector's own operating point is arbitrary)
-vhold hold 0 pwl(0 {vdd} 2n {vdd} 2.04n 0)
+* hold until 1 ns: the operating point and the first ns in the detector's reset, so the pump starts
+* with both currents in its dummy branch (a dynamic detector's own operating point is arbitrary).
+* Released 2 ns before the first edges: the logic releases hold on a reference edge, which leaves the
+* detector the reference's low half to precharge its x nodes (about 1.2 ns at ss_hot with the junction
+* areas and wire loads of design review F6; released 0.96 ns before the edges, the first cycle misfired)
+vhold hold 0 pwl(0 {vdd} 1n {vdd} 1.04n 0)
 vref ref 0 pulse(0 1.40 3n 40p 40p 4.96n 10n)
 vdiv div 0 pulse(0 1.40 3.00013n 40p 40p 4.96n 10n)
 xpfd vclk 0 ref div up upb dn dnb wide hold pfd

@@ -335,6 +335,21 @@ benches, which is not committed; the benches are in benches/unit/.
    one from the replica, pulls the duty toward vb/vclk (0.53-0.64) instead of 0.5; it gave 50-62%
    over the corners. The reference has to be vclk/2, which needs more instances than the 12
    allowed. Dropped.
+9. **cml2cmos output path's duty at 39.6% with the junction areas and wire loads (design review
+   F6).** With every device's junction areas and the estimated wire loads (commit 3ff6cca) the
+   output path's duty fell from 45.6-50.1% to 39.6-48.0% at ss_cold over its seven cases (39.6%
+   with a 0.6 V peak tank) and to 34.9% at ss_hot with the tank at 4.0 GHz (unit_cml2cmos). Cause:
+   x rises through the gain stage's resistor units and falls through its NMOS; the units' drain
+   junctions and x's 3.7 fF of wire slow the rise, so x spends less of each 3.2 GHz cycle above
+   the first inverter's threshold, the more so with a larger input (the tries below: what speeds
+   the rise helps). Tried, in copies of the tree, at ss_cold with a 0.6 V tank unless named: x
+   resting 10 mV higher (resistor units 16.0 um): 40.4%; the 16 NMOS units as one 16-finger device
+   (less drain junction): 38.3%, and its base case moved to 43.7% against 46.1%; a smaller first
+   inverter: 27.3% at ss_hot, 4.0 GHz; 20 units: 42.1%; 20 units with a stronger first-inverter
+   NMOS (2.5 um): 46.1%, but 58.3% at ss_hot; 20 units, a 6.5 um output PMOS and a 75 fF coupling
+   capacitor: 44.9%. Fix: 24 units on the output path only (cell parameter u; the divider path at
+   1.6 GHz keeps 16) and a 6.5 um output PMOS in both converters: 45.5-54.5% over the four corners
+   and seven cases (commit 7eeaaf0), for 0.29 mA more.
 
 ## The CMOS clock path: div_tspc2, clk_driver
 
@@ -375,6 +390,11 @@ benches, which is not committed; the benches are in benches/unit/.
    2.8 and 3.8 V. Fix: `vector(5)*0`.
 8. Bench: a vector first created after an analysis belongs to that run's plot and is gone after
    the next run. Fix: every figure and loop vector is created before the first analysis.
+9. Bench: unit_divider_path failed at ss_cold ("the measure tb found nothing"), before the F6 loads
+   as after them (commits 498d267 and 3ff6cca). Cause: it timed the 4th to the 8th rising edge of
+   the divided clock, and at ss_cold the first edge comes at about 11.5 ns, so the 8th falls past
+   the run's 80 ns. Fix: the 3rd to the 7th edge, still four periods; 10.000 ns at ss_hot and
+   ss_cold (commit 7eeaaf0).
 
 ## Reference receiver, detector, level shifter: ref_rx, pfd, lvlshift
 
@@ -403,6 +423,14 @@ benches, which is not committed; the benches are in benches/unit/.
    pulse sources' breakpoints). Fix: every delay carries 0.13 ps more than its phase.
 10. unit_pfd read wide = -6e-8 V as "not measured" (sentinel test at 0 V). Fix: the sentinel is
    -1 V, tested against -0.5 V.
+11. unit_pfd_cp_offset at ss_hot gave a net charge of -418 fC at +30 ps (vout 0.9 V) and a gain of
+   -9118 uA with the junction areas and wire loads of design review F6 (commit 3ff6cca), against
+   12.6 fC and -1227 uA before. Cause: the bench released hold 0.96 ns before the first edges; with
+   the F6 loads the detector's x nodes precharge more slowly after hold (0.71 V at the first edge
+   against 0.94 V before), so the reference side missed that edge and the divided-clock side
+   fired 2.5 ns late, a dn pulse of 8 ns whose recovery in the pump still showed in the measured
+   third cycle. The logic releases hold on a reference edge, so the detector has the reference's
+   low half, 5 ns, to precharge. Fix: the bench releases hold at 1 ns, 2 ns before the first edges.
 
 ## Charge pump and comparator: cp, comparator
 

@@ -26,6 +26,10 @@ unit_tank_buf and unit_div_cml2 they drive 5 fF (divider path) and 10 fF (output
 
 ## Summary
 
+The tables of this section and of the three cells' sections were made before the junction areas
+and wire loads of design review F6 (commit 498d267 and earlier); the section Wire loads gives what
+they moved, at ss_hot and ss_cold, on commit 7eeaaf0.
+
 | Cell | Ports | Instances (limit) | Current from vclk, tt | Power from 1.8 V, tt (plan) |
 |---|---|---|---|---|
 | tank_buf | vclk vss tp tn op on vbn | 9 (10) | 1.96 mA | 3.53 mW (about 3.6) |
@@ -70,7 +74,8 @@ capacitor sets the tank load: 50 fF in series with about 30 fF of gate.
 
 Limit ≤ 40 fF a node: met with 19 fF of margin at the worst corner (ss_cold). Not included: the
 MIM bottom plate's capacitance to substrate (the kit's cap_mim_m3_1 model has none; it sits on the
-gate side here) and wiring, to be added once drawn.
+gate side here) and, in this table, the wiring (section Wire loads: 20.5 fF at ss_hot, 20.9 at ss_cold
+with it).
 
 ## div_cml2
 
@@ -135,6 +140,80 @@ Limit 50 ± 5%: met in every case run, 45.6-52.6% over all of them. The closest 
 at ss_cold with a 0.6 V peak tank (45.6%, 0.6% from the limit). Duty is taken after 24 ns, once
 the input coupling (6 ns time constant) has settled; before that it drifts by up to about 3%.
 
+## Wire loads
+
+Design review F6 ("pinclock: design review", F6). Every MOS device carries its junction areas and
+perimeters by the house formula, as osc_core does: ad = ceil(nf/2)·(w/nf)·0.29 µm², as =
+(floor(nf/2)+1)·(w/nf)·0.29 µm², pd/ps = 2·(w/nf + 0.29) µm a stripe, the drain on the inner
+stripes; with m the values are one device's (m multiplies). The 0.29 µm stripe is twice the
+gate-to-contact-centre distance of the kit's Magic device generator (0.145 µm); the kit's rules
+allow 0.28 µm between two gates (licon.11 0.055 + licon.1 0.17 + licon.11 0.055 µm) and 0.265 to
+0.285 µm at a device's end (licon.5a, licon.5c), so the formula is at most 4% above the smallest
+drawable diffusion.
+
+Every internal net and every output port carries a capacitor to vss, an estimate until the cells
+are drawn: **0.1 fF per µm of wire plus 0.05 fF a contact** (each device terminal on the net, m
+counted, and the port), rounded to 0.1 fF. 0.1 fF/µm: metal1 and metal2 at their minimum width
+(0.14 µm) over field have 0.085 and 0.078 fF/µm to the substrate by the kit's Magic extraction
+rules (metal1 25.8 aF/µm² and 40.6 aF/µm of fringe a side, metal2 17.5 and 37.8), and about 0.02
+fF/µm more stands for neighbours and crossings; 0.05 fF a contact is its li1 pad and mcon (li1 37
+aF/µm², 40.7 aF/µm of fringe). The inner nodes of series stacks are shared diffusion and carry
+none; input ports carry none (the driving cell's output port carries the wire); supply nets carry
+none. Each capacitor's comment names its net, the length and the contacts.
+
+Lengths come from a floorplan assumed until the blocks are drawn ("pinclock: architecture",
+section Loop, gives their order; no floorplan with dimensions exists): tank_buf beside the core, with
+div_cml2 and the output path's cml2cmos on either side of it (30 µm to each); the divider's
+cml2cmos, the four div_tspc2 and the detector in a row (20 µm from one stage's q to the next's clk,
+40 µm where q also feeds the divide-by-8 tap's shifter or the detector); clk_driver abutting its
+cml2cmos; the level shifters between the detector and the pump (30 µm from the detector, 100 µm
+to the pump's switch gates with the bus along its switch array, or to the logic); the pump and
+filter beside the core's vtune (150 µm from the filter to the core and the window comparators);
+the logic, the digital back end, 150 to 200 µm away (ref_dig 200 µm). Inside a cell a net runs 3 to
+20 µm, 50 to 150 µm on the pump's and the regulator's device arrays. The estimates give 0.5 to 3
+fF on local nets and 3 to 25 fF on nets that cross between blocks.
+
+The three cells here: tank_buf's gate nodes gp/gn 10 µm (1.1 fF each), the pair's sources 20 µm
+across the tail's 100 units (7.1 fF), op/on 60 µm, 30 µm to each of their two loads (6.2 fF);
+div_cml2's master outputs 15 µm (1.8 fF), the pairs' sources 5 µm (0.7 fF), the tails 10 µm across
+38 units (3.0 fF), op/on 45 µm, 15 µm back to the master and 30 µm to the divider path's cml2cmos
+(4.8 fF); cml2cmos's g 5 µm (1.4 fF at 16 units, 1.8 fF at 24), x 20 µm across the gain stage's
+units (3.7 / 4.5 fF), y 5 µm (0.7 fF), out 20 µm to the abutting div_tspc2 or clk_driver (2.1 fF).
+peak_det, beside tank_buf on the tank (blocks/peak_det.spice), follows the same rule: gate nodes 5
+µm, vb 20 µm, vpk and vth 40 µm to the amp_ok comparator (4.2 fF each).
+
+### What they moved, and the repair of cml2cmos
+
+Each cell's unit bench before (commit 498d267, every cell as it was) and after (commit 7eeaaf0):
+`signoff sim signoff/pinclock.toml unit_NAME --corner C` from the root of a copy of each tree, with
+the same benches but for the loads they no longer add outside the cells. CPU time of each run 3 to
+25 s (with the loop bench and other work on the machine: load 5 to 6 on 8 cores).
+
+| Figure | ss_hot before | ss_hot after | ss_cold before | ss_cold after |
+|---|---|---|---|---|
+| tank_buf: load on each tank node, 0.3 / 0.6 V peak, fF | 20.1 / 19.2 | 20.5 / 19.7 | 20.4 / 18.5 | 20.9 / 19.2 |
+| tank_buf: delay, tank to op/on, ps | 15.4 | 18.0 | 13.9 | 16.3 |
+| tank_buf: output swing, 0.3 V peak, mV | 478 | 472 | 532 | 537 |
+| div_cml2: divides by 2 at 2.6-4.0 GHz, 0.3 and 0.6 V, vclk 1.36-1.44 V (div_all_ok) | 1 | 1 | 1 | 1 |
+| div_cml2: delay, ps | 56.1 | 64.1 | 49.5 | 57.0 |
+| div_cml2: output swing at 3.2 GHz, 0.3 V tank, mV | 924 | 899 | 1057 | 1057 |
+| div_cml2: self-oscillation, output, GHz | 3.23 | 3.69 | 3.56 | 3.43 |
+| cml2cmos: duty, divider path, all seven cases, % | 49.2-50.6 | 49.6-51.2 | 50.9-52.6 | 51.0-52.6 |
+| cml2cmos: duty, output path, all seven cases, % | 49.0-52.0 | 48.3-54.5 | 45.6-50.1 | 45.5-51.8 |
+| cml2cmos: delay, divider / output path, ps | 126.5 / 125.5 | 168.4 / 151.8 | 114.0 / 111.5 | 150.3 / 138.6 |
+| cml2cmos: current, divider / output path, mA | 0.61 / 0.67 | 0.63 / 0.96 | 0.66 / 0.71 | 0.68 / 1.02 |
+
+With the loads alone (commit 3ff6cca, before the repair) the output path's duty fell to 39.6% at
+ss_cold with a 0.6 V peak tank (43.6% with 5 fF more wire, 42.3% with the tank at 4.0 GHz) and to
+34.9% at ss_hot with the tank at 4.0 GHz: x's rise through the resistor units now lags its fall
+(pinclock: design failures, the CML clock path, item 9). The repair: the output path's converter
+has 24 gain-stage units instead of 16 (cell parameter u, set on that instance in pinclock_analog;
+the divider path at 1.6 GHz keeps 16) and both converters' output PMOS is 6.5 µm instead of 6. Over
+the seven cases the output path then gives 49.4-52.5% at tt and 48.7-50.3% at ff_cold (a copy of
+the tree with the repair, the same bench), 45.5-54.5% over the four corners: 0.5% inside the
+limit at both ends (ss_cold with a 0.6 V tank; ss_hot at vclk 1.36 V). The cost is 0.29 mA more on
+the output path (about 0.5 mW at tt), over the plan's 1.25 mW for that converter.
+
 ## Design failures
 
 In "pinclock: design failures", section "The CML clock path: tank_buf, div_cml2, cml2cmos".
@@ -152,8 +231,9 @@ In "pinclock: design failures", section "The CML clock path: tank_buf, div_cml2,
   a lower-Vdsat tail would need its own mirror, outside the interface's "m units of the vbn device".
 - cml2cmos delay sensitivity, -90 to -170 ps/V, is large; with the regulator's -40 dB it is about
   0.03 ps for 30 mV pp on vdd, but it belongs in the supply-jitter model as measured.
-- The tank load (17-21 fF) excludes layout: MIM bottom plate and wiring.
-- No layout, no extraction, no mismatch samples for these cells.
+- The tank load (17-21 fF) excludes the MIM bottom plate; the wiring is an estimate until drawn (section
+  Wire loads).
+- No layout, no extraction, no mismatch samples for these cells; the wire loads are estimates.
 
 ## Found in the plan and in other files
 

@@ -17,9 +17,11 @@ div_tspc2 and clk_driver with `schematic = "blocks/{cell}.spice"`, and names the
 with C = tt, ss_hot, ss_cold, ff_cold (all four were run for every bench). vclk is an ideal
 source (1.40 V, and 1.36 and 1.44 V where named); the clocks into the cells are ideal 0/vclk
 square waves of 50% duty with 50 ps linear ramps (40 ps 10-90%). Schematic only: no layout, no
-mismatch samples. Loads are lumped (2 fF of wire on every q, 5 fF for the level shifter and the
-detector, 200 fF on clk_out). Device junctions are in: every device carries ad/as/pd/ps for one
-contacted strip a side (0.29 um). The sizes were searched with scratch decks outside the project
+mismatch samples. Device junctions are in: every device carries ad/as/pd/ps by the house formula
+(section Wire loads). The tables below were made before the wire loads of design review F6, with
+2 fF of wire on every q outside the cell, 5 fF for the level shifter and the detector, 200 fF on
+clk_out; since commit 3ff6cca each cell carries its own wire loads (section Wire loads, which gives
+what they moved). The sizes were searched with scratch decks outside the project
 (coordinate searches over the clk_driver chain, at most one ngspice run at a time); only the
 benches above give the figures.
 
@@ -100,6 +102,74 @@ The capacitive shift was built first; see Design failures 4 to 6 for why it was 
   allocates 0.8 ps pp: not met (Open, 1). On vclk (0.3 mV pp after the regulator) the chain adds
   0.09 to 0.19 ps pp.
 
+## Wire loads
+
+Design review F6 ("pinclock: design review", F6). Every MOS device carries its junction areas and
+perimeters by the house formula, as osc_core does: ad = ceil(nf/2)·(w/nf)·0.29 µm², as =
+(floor(nf/2)+1)·(w/nf)·0.29 µm², pd/ps = 2·(w/nf + 0.29) µm a stripe, the drain on the inner
+stripes; with m the values are one device's (m multiplies). The 0.29 µm stripe is twice the
+gate-to-contact-centre distance of the kit's Magic device generator (0.145 µm); the kit's rules
+allow 0.28 µm between two gates (licon.11 0.055 + licon.1 0.17 + licon.11 0.055 µm) and 0.265 to
+0.285 µm at a device's end (licon.5a, licon.5c), so the formula is at most 4% above the smallest
+drawable diffusion.
+
+Every internal net and every output port carries a capacitor to vss, an estimate until the cells
+are drawn: **0.1 fF per µm of wire plus 0.05 fF a contact** (each device terminal on the net, m
+counted, and the port), rounded to 0.1 fF. 0.1 fF/µm: metal1 and metal2 at their minimum width
+(0.14 µm) over field have 0.085 and 0.078 fF/µm to the substrate by the kit's Magic extraction
+rules (metal1 25.8 aF/µm² and 40.6 aF/µm of fringe a side, metal2 17.5 and 37.8), and about 0.02
+fF/µm more stands for neighbours and crossings; 0.05 fF a contact is its li1 pad and mcon (li1 37
+aF/µm², 40.7 aF/µm of fringe). The inner nodes of series stacks are shared diffusion and carry
+none; input ports carry none (the driving cell's output port carries the wire); supply nets carry
+none. Each capacitor's comment names its net, the length and the contacts.
+
+Lengths come from a floorplan assumed until the blocks are drawn ("pinclock: architecture",
+section Loop, gives their order; no floorplan with dimensions exists): tank_buf beside the core, with
+div_cml2 and the output path's cml2cmos on either side of it (30 µm to each); the divider's
+cml2cmos, the four div_tspc2 and the detector in a row (20 µm from one stage's q to the next's clk,
+40 µm where q also feeds the divide-by-8 tap's shifter or the detector); clk_driver abutting its
+cml2cmos; the level shifters between the detector and the pump (30 µm from the detector, 100 µm
+to the pump's switch gates with the bus along its switch array, or to the logic); the pump and
+filter beside the core's vtune (150 µm from the filter to the core and the window comparators);
+the logic, the digital back end, 150 to 200 µm away (ref_dig 200 µm). Inside a cell a net runs 3 to
+20 µm, 50 to 150 µm on the pump's and the regulator's device arrays. The estimates give 0.5 to 3
+fF on local nets and 3 to 25 fF on nets that cross between blocks.
+
+The two cells here: div_tspc2's n1 4 µm (0.6 fF), n2 6 µm (0.8 fF), qb 8 µm (1.1 fF), q 20 µm to the
+next stage's clk (2.2 fF; pinclock_analog adds 2 fF on d8 and on div for the 20 µm more to the
+divide-by-8 tap's shifter and to the detector); s1, s2, s3 are inner nodes of series stacks, no
+wire. clk_driver's b1 and b2 5 µm (0.7 fF), b3 and b4 10 µm into the next stage's fingers (1.2 fF),
+a 20 µm into the last stage's 12 fingers (2.2 fF), out 15 µm of drain strap in the cell (1.6 fF);
+the wire from out to the ADC is in the specification's 200 fF ("pinclock: specification", ADC clock
+input), so nothing more is added there. Both cells carried the house formula's junction areas
+before (clk_driver's values are now to four digits).
+
+### What they moved
+
+Before: commit 498d267 (2 fF on every q in the benches); after: commit 7eeaaf0; `signoff sim
+signoff/pinclock.toml unit_NAME --corner C` from the root of a copy of each tree; CPU time of each run
+3 to 25 s, with the loop bench and other work on the machine (load 5 to 6 on 8 cores).
+
+| Figure | ss_hot before | ss_hot after | ss_cold before | ss_cold after |
+|---|---|---|---|---|
+| div_tspc2: f_max at vclk 1.40 / 1.36 V, GHz (unit_div_tspc2; at least 2.1) | 4.10 / 3.85 | 3.65 / 3.45 | 3.85 / 3.45 | 3.40 / 3.05 |
+| four div_tspc2: division errors at 1.36, 1.40, 1.44 V (unit_div_tspc2_chain) | 0 | 0 | 0 | 0 |
+| four div_tspc2: delay clk to q4, rise / fall, ps | 769 / 821 | 842 / 897 | 819 / 878 | 901 / 961 |
+| four div_tspc2: q4 rise / fall time, ps | 91.8 / 61.5 | 108.2 / 73.3 | 105.0 / 53.4 | 126.2 / 63.8 |
+| four div_tspc2: power, mW | 0.113 | 0.123 | 0.103 | 0.113 |
+| div_tspc2: starts from all 33 states (unit_div_tspc2_start) | 33 / 0 failures | 33 / 0 | 33 / 0 | 33 / 0 |
+| clk_driver: duty at vclk 1.40 / 1.36 V, % (unit_clk_driver) | 48.6 / 48.9 | 47.9 / 47.8 | 48.2 / 50.3 | 48.2 / 50.4 |
+| clk_driver: rise / fall, ps | 74.8 / 84.7 | 75.1 / 85.5 | 84.3 / 71.0 | 84.7 / 71.5 |
+| clk_driver: delay rise / fall, ps | 332.6 / 328.1 | 337.5 / 331.0 | 360.2 / 354.6 | 365.1 / 359.5 |
+| clk_driver: last stage on vdd, rise / fall, ps/V | -59.6 / +46.8 | -60.0 / +48.5 | -104.6 / +66.1 | -105.2 / +67.4 |
+| clk_driver: power with the 200 fF, mW | 4.60 | 4.63 | 4.27 | 4.30 |
+| divider path, tank to div: period, ns (unit_divider_path) | 10.000 | 10.000 | 10.000 | 10.000 |
+
+Every cell still works at both corners; div_tspc2's f_max at ss_cold and 1.36 V keeps 0.95 GHz
+above the 2.1 GHz it needs. unit_divider_path at ss_cold failed before and after as first written
+(its eighth divided edge fell past the 80 ns run: pinclock: design failures, the CMOS clock path,
+item 9); the figures above measure edges 3 to 7.
+
 ## Design failures
 
 In "pinclock: design failures", section "The CMOS clock path: div_tspc2, clk_driver".
@@ -131,7 +201,6 @@ In "pinclock: design failures", section "The CMOS clock path: div_tspc2, clk_dri
    only inside the coupling node's high phase (for example gated by a NAND of a and a delayed a:
    about six more devices, 18 in all); not built. The choices: allow more devices, take
    the falling edge as the sampling edge and re-allocate, or accept the present figures.
-2. Extracted wiring is not in: the benches add 2 fF on each q and none inside the cells. With
-   1 fF on every internal node of div_tspc2, f_max at ss_cold / 1.36 V falls from 3.4 to 2.8 GHz
-   (scratch run), still above 2.1.
+2. Extracted wiring is not in: the cells carry estimated wire loads (section Wire loads); with them
+   div_tspc2's f_max at ss_cold / 1.36 V is 3.05 GHz (unit_div_tspc2, commit 7eeaaf0), above 2.1.
 3. No mismatch samples were run for either cell.
