@@ -26,16 +26,22 @@ xt1 vclk vss d2 d4 div_tspc2
 xt2 vclk vss d4 d8 div_tspc2
 xt3 vclk vss d8 d16 div_tspc2
 xt4 vclk vss d16 div div_tspc2
+* wire past what a cell's own output capacitor holds (20 um to the next stage): d8 runs 20 um on to the
+* divide-by-8 tap's shifter, div 40 um to the detector (0.1 fF/um; "pinclock: CMOS clock-path notes",
+* section Wire loads)
+cw_d8 d8 vss 2f
+cw_div div vss 2f
 
 * ---- output path: the tank buffer's second load, to the ADC's clock input ----
-xc2c_out vclk vss bp bn cko cml2cmos
+* the output path's converter at 3.2 GHz: 24 gain-stage units against the divider path's 16 (blocks/cml2cmos.spice)
+xc2c_out vclk vss bp bn cko cml2cmos u=24
 xdrv vclk vdd vss cko clk_out clk_driver
 
 * ---- reference: one receiver on vclk for the detector; one on vdd, always on, for the logic and
 *      the comparators, so that nothing that turns the regulators on waits for vclk
-*      (second review of the plan, case 2) ----
+*      (second review of the plan, case 2); lo, the wire from out: 200 um from ref_dig to the logic ----
 xrx vclk vss ref refc ref_rx
-xrx_dig vdd vss ref ref_dig ref_rx
+xrx_dig vdd vss ref ref_dig ref_rx lo=200
 
 * ---- detector on vclk, its outputs shifted to the pump on vdd (design review R6) ----
 xpfd vclk vss refc div up upb dn dnb wide hold pfd
