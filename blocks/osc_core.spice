@@ -50,7 +50,8 @@ xip_3 fb3 f3 vosc vosc sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 p
 * Two parts a side whose gates sit at different DC levels, so their C-V steps fall at different vtune and the
 * gain is flatter than one part's (F4). L = 0.15: the widest C-V (Cmax/Cmin 2.5) and the highest Q.
 * Part A (low half): gates on va, about 0 V when cold, rising with temperature (bias below): C-V step near 0.8-1.0 V.
-*   520 um: about 60% of the gain; Cc = 2.4 pF (34.5 um) keeps about 80% of the tank swing on the gate
+*   520 um: about 60% of the gain; Cc = 2.4 pF keeps about 80% of the tank swing on the gate: two MIMs of
+*   24.4 um (2 x 1191 um2 against one of 34.5 um, 1190 um2): the kit's MIM generator draws at most 30 um a side
 * Part B (high half): gates on vd = vosc - |Vsg| of a pfet_01v8 diode (about 0.6 V at tt): step near 1.3-1.4 V.
 *   440 um; Cc = 1.5 pF (27.2 um)
 * Gate resistors: Rg*(Cc + Cv) plus the bias node's resistance set the gate network's pole (F12):
@@ -58,8 +59,8 @@ xip_3 fb3 f3 vosc vosc sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 p
 *   25-42 MHz over the corners (AC at the operating point), ten times the loop's 2 MHz. They cost 8% of the
 *   excess gain (3.52 against 3.83 with 20 kohm, ss_hot band 0).
 * At vtune 1.4 V and a gate trough of -0.5 V the oxide sees 1.9 V: no part is biased lower than vss.
-xccap tp gap sky130_fd_pr__cap_mim_m3_1 w=34.5 l=34.5
-xccan tn gan sky130_fd_pr__cap_mim_m3_1 w=34.5 l=34.5
+xccap tp gap sky130_fd_pr__cap_mim_m3_1 w=24.4 l=24.4 m=2
+xccan tn gan sky130_fd_pr__cap_mim_m3_1 w=24.4 l=24.4 m=2
 xvap vtune gap vtune vosc sky130_fd_pr__pfet_01v8 w=520 l=0.15 nf=65 ad=76.56 as=76.56 pd=547.1 ps=547.1
 xvan vtune gan vtune vosc sky130_fd_pr__pfet_01v8 w=520 l=0.15 nf=65 ad=76.56 as=76.56 pd=547.1 ps=547.1
 xrgap gap va vss sky130_fd_pr__res_high_po w=1.41 l=4.1
@@ -116,8 +117,6 @@ xrb3n y3 b3 vss sky130_fd_pr__res_high_po w=0.35 l=50
 xrtp tp vosc vss sky130_fd_pr__res_high_po w=0.35 l=50
 xrtn tn vss vss sky130_fd_pr__res_high_po w=0.35 l=50
 *
-* ---- wire load until drawn: 20 fF a tank node, 10 fF on vtune ----
-cwp tp vss 20f
-cwn tn vss 20f
-cwt vtune vss 10f
+* No wire loads here: the drawn core (layout/osc_core.tcl) and its extraction carry the wiring's
+* capacitance wherever the extracted netlist is simulated.
 .ends osc_core
