@@ -8,7 +8,7 @@ CONFIG := signoff/pinclock.toml
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 RUNS := build/signoff/pinclock.sim
 
-.PHONY: setup lock tuning test model bringup rtl logic logic-standin
+.PHONY: setup lock tuning test model bringup rtl logic logic-standin layout
 setup:
 	$(PYTHON) -m pip install --quiet --no-cache-dir --disable-pip-version-check -r requirements.txt
 
@@ -29,7 +29,17 @@ tuning: setup
 	signoff sim $(CONFIG) tuning --corner tt
 	$(PYTHON) doc/plots/plot.py tuning $(RUNS).tuning/spec/tuning/tt doc/plots/tuning_tt.png "signoff sim $(CONFIG) tuning --corner tt"
 
-test: setup
+# the drawn oscillator core: Magic runs layout/osc_core.tcl in build/layout, which writes osc_core.gds
+MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+layout:
+	mkdir -p build/layout
+	rm -f build/layout/osc_core.gds
+	cd build/layout && magic -dnull -noconsole -rcfile $(MAGICRC) ../../layout/osc_core.tcl > magic.log 2>&1 \
+		|| { tail -20 magic.log; exit 1; }
+	@test -s build/layout/osc_core.gds || { echo "make layout: no build/layout/osc_core.gds; see build/layout/magic.log"; exit 1; }
+	@! grep -q "^Error\|error:" build/layout/magic.log || { grep "^Error\|error:" build/layout/magic.log; exit 1; }
+
+test: setup layout
 	@status=0; for config in $(CONFIGS); do signoff run $$config || status=1; done; \
 	echo "---- signoff/pending: what is not met or not built yet ----"; cat signoff/pending; exit $$status
 

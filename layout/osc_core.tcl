@@ -127,9 +127,11 @@ proc mos {type name w l nf d g s b} {
         via2 [expr {$x0-0.55}] $cy; drop $s [expr {$x0-0.55}] $cy
         via2 [expr {$x1+0.55}] $cy; drop $d [expr {$x1+0.55}] $cy
     } else {
-        # metal2 bars: drain in the upper half, source in the lower half
+        # metal2 bars: drain in the upper half, source in the lower half, or the other way round
+        # when the drain leaves downward and the source upward (no drop crosses the other bar)
         set yd [expr {$cy + $w/4.0}]
         set ys [expr {$cy - $w/4.0}]
+        if {[tside $d] < 0 && [tside $s] > 0} { lassign [list $ys $yd] yd ys }
         foreach yb [list $yd $ys] {
             R m2 [expr {[lindex $xs 0]-0.19}] [expr {$yb-0.2}] [expr {[lindex $xs end]+0.19}] [expr {$yb+0.2}]
         }
