@@ -174,13 +174,13 @@ proc res {name w l top bot b} {
 }
 
 # MIM array of nx units w x w: top plates (tp or tn) get metal4 tabs to their track in the gap
-# above; bottom plates are joined on metal3 and dropped at the array's centre to the gap below.
+# above; bottom plates are joined by a 1 um metal3 strip along their lower edge and dropped at the array's centre to the gap below.
 proc mim {name w nx top bot} {
     global X tabs ROW
     lassign [gen sky130_fd_pr__cap_mim_m3_1 $name w $w l $w nx $nx ny 1] bx1 by1 bx2 by2
     set cy [expr {($by1+$by2)/2.0}]
     set hp [expr {$w/2.0 + 0.2}]
-    R m3 $bx1 [expr {$cy-$hp}] $bx2 [expr {$cy+$hp}]
+    R m3 $bx1 [expr {$cy-$hp}] $bx2 [expr {$cy-$hp+1.0}]
     set pitch [expr {$w + 3.06}]
     set tw [expr {$w > 8 ? 2.0 : 1.0}]
     for {set i 0} {$i < $nx} {incr i} {
@@ -202,9 +202,11 @@ proc gap {g lo hi} {
     set y [expr {$Y + $MARGIN}]
     foreach part {lo hi} slots [list $lo $hi] {
         foreach slot $slots {
-            set hh [expr {[regexp {^t[pn]} $slot] ? 1.0 : 0.4}]
+            # tank tracks 2 um wide and 2 um from their neighbours; the others 0.5 um, 0.6 apart
+            set tank [regexp {^t[pn]} $slot]
+            set hh [expr {$tank ? 1.0 : 0.25}]
             foreach net [split $slot |] { set TY($g,$net,$part) [list [expr {$y + $hh}] $hh] }
-            set y [expr {$y + 2*$hh + 0.6}]
+            set y [expr {$y + 2*$hh + ($tank ? 2.0 : 0.6)}]
         }
     }
     lappend GAPS $g
@@ -282,18 +284,19 @@ row 5 {
     mos sky130_fd_pr__nfet_01v8 xnf 10 0.15 10 "vosc d" "vd u" "va u" "vss d"
 }
 gap 5 {x0 x1 x2 x3 y0 y1 y2 y3 vd va} {x0 x1 x2 x3 y0 y1 y2 y3 vd va vosc vss}
-# resistors, tp side left, tn side right
+# resistors, tp side left, tn side right; the tank's DC-path resistors next to the axis, where the
+# tank straps come down
 row 6 {
-    res xrtp 0.35 50 "tp u" "vosc d" "vss d"
     res xrgap 1.41 4.1 "gap u" "va d" "vss d"
     res xrgbp 1.41 4.9 "gbp u" "vd d" "vss d"
     foreach k {3 2 1 0} { res xrb${k}p 0.35 50 "b$k u" "x$k d" "vss d" }
+    res xrtp 0.35 50 "tp u" "vosc d" "vss d"
     res xrd 0.35 5 "vss u" "vd d" "vss d"
     res xra 2.85 1.0 "vss u" "va d" "vss d"
+    res xrtn 0.35 50 "tn u" "vss d" "vss d"
     foreach k {0 1 2 3} { res xrb${k}n 0.35 50 "b$k u" "y$k d" "vss d" }
     res xrgbn 1.41 4.9 "gbn u" "vd d" "vss d"
     res xrgan 1.41 4.1 "gan u" "va d" "vss d"
-    res xrtn 0.35 50 "tn u" "vss d" "vss d"
 }
 gap 6 {b0 b1 b2 b3 tp|tn vss gap gan gbp gbn} {vtune gap gan gbp gbn vosc}
 # varactors: pfet_01v8 65 x 8/0.15 (part A) and 55 x 8/0.15 (part B) a side
@@ -373,7 +376,9 @@ foreach net {tp tn} {
     R m5 $sx1 [expr {[tcl::mathfunc::min {*}$ys] - 1.0}] $sx2 [expr {[tcl::mathfunc::max {*}$ys] + 1.0}]
 }
 # metal3 risers outside the rows for nets on more than one gap
-set RISERS {left {vss vosc f0 f1 f2 f3 fb0 fb1 fb2 fb3} right {x0 x1 x2 x3 y0 y1 y2 y3 gap gan gbp gbn}}
+# tp-side nets climb on the left, tn-side ones on the right, so that no track crosses the axis
+# for them
+set RISERS {left {gap gbp x3 x2 x1 x0 f0 f1 f2 f3 fb0 fb1 fb2 fb3} right {gan gbn y3 y2 y1 y0 vss vosc}}
 # a net with a lower and an upper track in one gap and no riser: a metal3 link right of the gap's drops
 set i 0
 foreach g $GAPS {
