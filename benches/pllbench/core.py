@@ -8,7 +8,7 @@ Points: bands 0 and 15 at both ends of vtune, 0.4 and 1.4 V, four runs. The capa
 vtune and falls with the band code over the whole range (the oscillator notes, section Tuning), so
 band 0's lowest frequency is its point at 1.4 V and band 15's highest its point at 0.4 V; the other
 end of each shows that the direction holds on the drawn core. Bands 1 to 14 are not run here: a run
-on the extracted netlist (824 transistors, one a finger) costs about 17 CPU-seconds against 1 on the
+on the extracted netlist (772 transistors, one a finger) costs about 17 CPU-seconds against 1 on the
 schematic, so the 32 ends of all sixteen bands would take about 9 CPU-minutes a corner against the
 bench's 2; the tuning bench sweeps every band on the extracted core in the whole PLL's configuration."""
 

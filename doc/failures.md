@@ -217,6 +217,32 @@ benches, which is not committed; the benches are in benches/unit/.
    number in the name); the bench's two ngspice processes of benches/osc.sp use their own deck and log names.
 13. **Frequency count past the end of the run.** The tuning bench at tt and ss_hot stopped with "tb out of
    interval": 9 rising edges from 19 ns do not fit in 22 ns below 3.0 GHz. Fix: the count starts at 18.5 ns.
+14. **Drawn core far below the band plan (row core_coverage of the core's configuration, unmet).** On its
+   extraction the core alone (bench core, finger code 15) reaches 2.98-3.11 GHz at band 15 and vtune 0.4 V against
+   3.35-3.53 GHz on the schematic: 167-304 MHz short of 3.28 GHz over the corners (`signoff run
+   signoff/osc_core.toml`, commit 9b5332d). Cause: the wiring's and the multi-finger devices' capacitance, about
+   650 fF on each tank node (89 fF of it between tp and tn) and 100-260 fF on each varactor gate and bank plate, where
+   the schematic allowed 20 fF a tank node; designer's runs with the capacitors of chosen nets removed put 220 MHz
+   on tp and tn, 68 MHz on the fingers' sources, 65 MHz on the bank's plates and 46 MHz on the varactor gates.
+   Attempts (tt): the first drawing (risers of the tp-side nets right of the rows, tracks across the axis) gave
+   2.947 GHz; risers on each net's own side, tank tracks 2 um
+   apart, narrower tracks and bottom plates joined by a strip gave 3.020 GHz; the DC-path resistors next to the
+   axis 3.021 GHz. Fix: none in the layout; the schematic must be re-centred for about 20% less fixed
+   capacitance (open; the oscillator notes, section Layout).
+15. **Drops crossing between the bars.** The first layout to match in LVS failed DRC on metal3 spacing in the PMOS pair row (2 places in KLayout's
+   deck, 24 marks in Magic's):
+   there the drain leaves downward from the upper metal2 bar and the source upward from the lower one, so their
+   metal3 drops ran side by side, one stripe apart, between the bars. Fix: the bars swap (the bar of the terminal
+   that leaves downward lies lower).
+16. **Generators that centre their cell.** The MIM generator places its array centred on the box, the MOS and
+   resistor generators at its corner: the coupling MIM arrays overlapped and shorted tp to tn. Fix: every
+   generated cell is moved so that its box starts at the cursor. Moving a row's paint and cells together with an
+   area selection left them apart; each row is now measured in a scratch cell first and drawn once, centred.
+17. **An extracted run costs 17 times a schematic one.** The extracted core holds 772 transistors (one a finger)
+   against 42 instances: a run from rest takes about 17 CPU-seconds against 1, so every band's ends (32 runs)
+   would have taken about 9 CPU-minutes a corner against the bench's 2. Fix: bench core runs bands 0 and 15 at
+   both ends (1.3-1.5 CPU-minutes); the tuning bench, which sweeps every band, becomes as much slower once the
+   whole PLL simulates the drawn core.
 
 ## The regulator: ldo
 

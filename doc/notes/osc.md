@@ -6,7 +6,7 @@ unit benches `benches/unit/osc_core_gain.sp`, `osc_core_gate.sp`, `osc_core_vtun
 `peak_det_settle.sp`. Every figure below names its run. "Tuning run" is `signoff sim signoff/pinclock.toml tuning
 --corner tt,ss_hot,ss_cold,ff_cold -j 1` and "drift run" the same for `drift` (drift at tt and ss_hot from the
 run with `-j 2`), all at commit d7efb74 (tag osc-ready); "unit run NAME" is `signoff sim signoff/pinclock.toml
-unit_NAME --corner CORNER`, same commit. Schematics; no layout exists. The unit benches put the core on the coil
+unit_NAME --corner CORNER`, same commit, on the schematics (the core is now drawn: section Layout). The unit benches put the core on the coil
 with an ideal vosc of 1.40 V, 40 fF a tank node for tank_buf (or the real tank_buf) and the real peak_det; the
 command benches run it on its regulator (ldo_osc) with tank_buf and the comparator, as the loop does.
 
@@ -38,11 +38,13 @@ Topology:
   0.26 kohm): 0 V when cold (follower off), 0.03 V at tt, 0.09 V at ss_hot. Part B's C-V step stays near vtune
   1.3-1.4 V at every corner; part A's sits at its lowest place when cold and follows |Vtp| in the warm half.
 - Tank DC path: 46 kohm from tp to vosc and from tn to vss. No fixed MIM.
-- Every MOS device carries its junction areas and perimeters (F6; the rule is in the cell's header); wire load
-  20 fF a tank node and 10 fF on vtune until drawn.
+- Every MOS device carries its junction areas and perimeters (F6; the rule is in the cell's header); the first
+  cut's wire loads (20 fF a tank node, 10 fF on vtune) went when the core was drawn.
 
-Instance count: 73 (42 MOS: 32 in the fingers, 4 varactor parts, 4 bank switches, 2 bias; 12 MIM; 16
-res_high_po; 3 wire-load capacitors).
+Instance count: 70 (42 MOS: 32 in the fingers, 4 varactor parts, 4 bank switches, 2 bias; 12 MIM; 16
+res_high_po). The three wire-load capacitors of the first cut are gone: the drawn core's extraction carries the
+wiring (section Layout). Part A's coupling MIM is two units of 24.4 um (m = 2, 2 x 1191 um2 against 1190 for
+one of 34.5 um): the kit's MIM generator draws at most 30 um a side.
 
 ### Excess gain (code 15, vtune 0.9 V, small signal at the start-up resonance; unit run osc_core_gain)
 
@@ -224,6 +226,85 @@ and 0.4 V against 94 MHz of drift.
 
 Both hold at the crossings as at the corners. The tuning and drift benches were not run at the crossings.
 
+
+## Layout
+
+Script `layout/osc_core.tcl` (Magic, batch; `make layout` runs it in build/layout and writes
+build/layout/osc_core.gds; `make test` builds it before the sign-off runs). Every device is the kit's generator
+(sky130::*_draw through magic::gencell, the kit's magicrc); the wiring is straight metal painted by the script.
+Sign-off: `signoff run signoff/osc_core.toml` (kind analog, the locked limits of the core), "core run" below:
+that command at commit 9b5332d, the four corners at once on 8 cores with two other designers' runs (load
+average 5-6).
+
+Floorplan, bottom to top (picture `doc/plots/osc_core_layout.png`, drawn by `doc/plots/layout.py` from the
+GDS of `make layout` at commit 9b5332d):
+
+| row | devices |
+|---|---|
+| 1 | NMOS source switches and the inverters' NMOS, bits 0-3 |
+| 2 | NMOS pair, each bit as half of A, B, half of A (A: drain tp, gate tn; B the mirror) |
+| 3 | PMOS pair, the same order |
+| 4 | PMOS source switches and the inverters' PMOS |
+| 5 | the bias diode, the four band switches, the bias follower |
+| 6 | resistors: gate resistors and the bank's bias resistors, tp side left, tn side right; the tank's DC-path resistors and the bias resistors next to the axis |
+| 7 | varactors: part A and part B of the tp side left, their mirror right |
+| 8 | band bit 3: 8 MIM units a side |
+| 9 | band bits 2, 1, 0, mirrored about the axis |
+| 10 | coupling MIMs: part A (2 x 24.4 um) and part B (27.2 um) a side |
+
+Between two rows lies a gap of horizontal metal4 tracks, one a net; the lower tracks take the metal3 drops that
+come up from the row below and the upper ones those that come down from the row above, so no two drops cross.
+Inside a device: a metal1 gate comb (a bar over each row of gate contacts, joined left of the guard ring),
+metal2 bars over the drain and source stripes (via1 on their own stripes), a metal1 strip with contacts on the
+guard ring (NMOS rings and resistor rings to vss, n-well rings to vosc). Nets on more than one gap climb on
+metal3 risers outside the rows: tp-side nets (gap, gbp, x0-x3) and the finger codes on the left, tn-side nets
+(gan, gbn, y0-y3) and the supplies on the right.
+
+Symmetry: the tank's axis is x = 0. Every tp-side part (coupling MIMs, varactor parts, bank units, gate and bank
+resistors, DC-path resistor) has its tn-side twin at the mirrored place; the gm pairs are common-centroid bit by
+bit (half of A, B, half of A, so A's and B's centroids coincide). Not mirrored: every MOS joins its gate comb on
+its left and takes its ring's via stack on its right, on both sides of the axis.
+
+Tank wiring: tp and tn run on metal4 tracks 2 um wide (2 um from their neighbours) in the gap between the pair
+rows (four tracks: a lower and an upper for each node), in the resistors' gap and above each MIM row (one
+track, tp left of the axis and tn right), joined by two metal5 straps 6 um wide (tp at x = -9 to -3 um, tn at
+3 to 9 um) with three via4 on every tank track. The MIM top plates reach their track by metal4 tabs (1 um wide
+for the bank units, 2 um for the coupling MIMs).
+
+Size: 207.0 x 292.7 um, 60583 um2 (osc_core.area_um2, core run).
+
+DRC and LVS (core run): no error in the kit's KLayout deck nor in Magic's full rules (antenna and density rules
+not run, as the check notes); LVS matched; the extracted netlist (parasitics "c", capacitance only, as the
+specification asks) has 772 MOS (one a finger), 36 MIM units, 16 resistors and 319 wiring capacitors.
+
+### The drawn core alone (bench core: mode core of benches/pll.py, deck benches/core.sp)
+
+The extracted core on the coil with an ideal 1.40 V vosc, finger code 15, bands 0 and 15 at vtune 0.4 and 1.4 V,
+each point from rest (the module's docstring gives why only these four points). Core run, and the same bench on
+the schematic (`signoff sim signoff/osc_core.toml core --schematic --corner tt,ss_hot,ss_cold,ff_cold -j 1`, same
+commit), GHz:
+
+| corner | band 0, 1.4 V | band 15, 0.4 V | core_coverage (MHz) | schematic: band 0, 1.4 V | band 15, 0.4 V | margin | CPU min |
+|---|---|---|---|---|---|---|---|
+| tt | 2.6567 | 3.0207 | -259.3 | 2.8557 | 3.3950 | +115.0 | 1.36 |
+| ss_hot | 2.6331 | 3.0397 | -240.4 | 2.8213 | 3.4102 | +130.2 | 1.33 |
+| ss_cold | 2.6771 | 3.1130 | -167.0 | 2.8790 | 3.5291 | +241.0 | 1.46 |
+| ff_cold | 2.6605 | 2.9755 | -304.5 | 2.8706 | 3.3455 | +65.5 | 1.38 |
+
+The drawn core runs 6-7% below its schematic at band 0 and 11-12% below it at band 15: row core_coverage fails at
+every corner, by 167-304 MHz at the top of the plan, while the bottom keeps 443-487 MHz. The whole range would
+have to move up by about 11% (the tank's fixed capacitance down by about 20%) to cover 3.12-3.28 GHz again.
+Where the frequency goes (band 15, 0.4 V, tt; a designer's runs of the core deck on the extracted netlist with
+the wiring capacitors of chosen nets removed, not a bench): 3.020 GHz as drawn; 3.240 without those on tp and tn
+(+220 MHz: tp-tn 89 fF, tp to vss 96 fF, to the pair's sources sn3 57 fF, sn2 29 fF); 3.087 without those on the
+fingers' source nodes; 3.085 without those on the bank's plates; 3.066 without those on the varactor gates;
+3.374 without any of these, against 3.395 on the schematic. Much of it lies inside the generators' multi-finger
+devices (source and drain stripes side by side, 4.5 um long, in every finger) rather than in the tracks.
+
+CPU: 1.33-1.46 CPU-minutes a corner (the bench's own cpu_min, ngspice's user and system time from getrusage of
+its children; core run, busy machine as above): a run from rest on the extracted netlist takes about 17
+CPU-seconds against 1 on the schematic.
+
 ## peak_det
 
 Ports: `vosc vss tp tn vpk vth vbn` (vbn the seventh port, as in the first cut).
@@ -249,6 +330,8 @@ In "pinclock: design failures", section "The oscillator: osc_core, peak_det".
 5. Trim shift: 1-6 bands between the searches at code 15 and at the trimmed code; a second trim after the second
    search can leave f(vmid) one or two band steps off (design failure 10).
 6. vtune's own capacitance is 1.25-4.1 pF over 0.4-1.4 V: the filter's C3 must be re-derived.
+7. The drawn core misses the band plan by 167-304 MHz at its top (row core_coverage of the core's
+   configuration; section Layout): the schematic must be re-centred for the drawn core's capacitance.
 
 ## Found wrong or inconsistent in the plan and in other files
 
