@@ -6,6 +6,7 @@
     python3 benches/pll.py model    the blocks at the corner, the model's table, its cold start with the logic and the C bring-up
     python3 benches/pll.py logic    the logic: synthesis, lint, reset test, the logic bench's cases
     python3 benches/pll.py drift    calibrated at one temperature extreme, the vtune for 3.2 GHz at the other
+    python3 benches/pll.py noise    the oscillator's noise budget (estimates): ISF from kicks, .noise spectra, trim
 
 Each mode includes $SIGNOFF_HEADER (models, temperature, vdd, the corner's params) and
 $SIGNOFF_NETLIST (the cells) in its decks, works in $SIGNOFF_DIR, prints `name = number` lines and
@@ -23,10 +24,11 @@ from pllbench.logic import logic
 from pllbench.drift import drift
 from pllbench.loop import loop
 from pllbench.model import model
+from pllbench.noise import noise
 from pllbench.oscillator import tuning
 from pllbench.spice import Ngspice, SimulationFailed
 
-MODES = {"tuning": tuning, "loop": loop, "logic": logic, "model": model, "drift": drift}
+MODES = {"tuning": tuning, "loop": loop, "logic": logic, "model": model, "drift": drift, "noise": noise}
 
 
 def main():

@@ -1,0 +1,376 @@
+"""Mode `noise`: the oscillator's noise budget at this corner, every figure an estimate (the budget's
+equations are in budget/phase_noise.py; pinclock oscillator noise notes).
+
+1. The calibration as the logic does it, on the oscillator bench (benches/osc.sp through
+   benches/pllbench/oscillator.py's Oscillator; the model bench's bench_calibration): band search at
+   finger code 15, gain trim, band check at the trimmed code.
+2. At the trimmed code and at code 15, at the calibrated band and vtune = vmid, on the same deck with
+   kick sources added: a reference run from rest, then one run for each noise node with KICKS charge
+   kicks swept over the phase of the cycle, SPACING cycles apart (budget/isf.py gives the ISF).
+3. At BIAS_POINTS phases of the reference run's last cycle: the deck without KLU (KLU breaks .noise),
+   each noise node held at its value there through a noiseless resistor, .noise of the current into
+   each held node (thermal and flicker, split by ngspice's generators); and at the cycle's mean bias,
+   the varactor gates' common-mode voltage noise (its gate network, Rg) and vosc's voltage noise.
+4. Kvco from two runs at vmid +- KVCO_DV and the supply's pushing from a run with PUSH_CURRENT drawn
+   from vosc, both on the oscillator bench's deck: the gate network and the supply are slow modulating
+   sources, which a kick read a few cycles later cannot show.
+5. The Groszkowski shift against finger code from the tank voltage's harmonics at SHIFT codes, against
+   the frequencies the oscillator bench itself measures at those codes.
+
+Prints pn_1mhz_dbc, shift_error_pct, trim_gain_100k_db and the parts, and writes noise_sources.txt
+(budget/spectra.py gives its format) in $SIGNOFF_DIR. Every figure is an estimate of the budget."""
+
+import os
+import re
+import sys
+
+import numpy as np
+
+from .model import Tank, bench_calibration, cpu_minutes
+from .oscillator import VMID
+from .spice import ROOT, Ngspice, SimulationFailed, environment, read_columns
+
+sys.path.insert(0, str(ROOT))
+from budget import isf, phase_noise as pn, spectra  # noqa: E402  (the project's budget package)
+
+STEP = 5.5e-12          # as the oscillator bench's frequency runs: 50+ steps a cycle
+SETTLE = 14e-9          # from rest: full swing by 3-5 ns (oscillator notes, Start-up); the reference run
+                        # takes out the slower drift
+KICKS = 24              # kicks a node, swept over the cycle
+SPACING = 4             # cycles between kicks: the amplitude recovers in 2-3 (read the last 2 crossings)
+WIDTH = 8e-12           # a kick's half width: a triangle of 16 ps
+CHARGE = {"tp": 10e-15, "tn": 10e-15, "sn": 20e-15, "sp": 20e-15, "vosc": 200e-15}
+BIAS_POINTS = 12        # phases of the cycle at which .noise runs
+FREQS = "dec 5 1k 10g"  # .noise: 1 kHz to 10 GHz, 5 points a decade (the carrier included)
+OFFSETS = np.array([1e3, 1e4, 1e5, 1e6, 1e7])    # the spectra's offsets in the file and the figures
+KVCO_DV = 0.05
+PUSH_CURRENT = 5e-3
+SHIFT_LENGTH = 22e-9    # steady runs for the Groszkowski shift: the oscillator bench's frequency-run length
+
+
+def fingers(code):
+    return [k for k in range(4) if (code >> k) & 1]
+
+
+class KickDeck:
+    """The oscillator bench's deck with a kick source on every noise node (zero until altered)."""
+
+    NODES = {"tp": "tp", "tn": "tn", "vosc": "vosc",
+             **{f"sn{k}": f"xosc.sn{k}" for k in range(4)}, **{f"sp{k}": f"xosc.sp{k}" for k in range(4)}}
+
+    def __init__(self, vdd):
+        self.vdd = vdd
+        lines = ["* noise budget: a kick source on each noise node, zero until altered"]
+        lines += [f"Ik_{name} 0 {node} pwl(0 0 1 0)" for name, node in self.NODES.items()]
+        lines.append("Ipush vosc 0 dc 0")
+        switches = " ".join(f"@m.xosc.xsn_{k}.msky130_fd_pr__nfet_01v8[id]" for k in range(4))
+        lines += [".save v(tp) v(tn) " + " ".join(f"v({n})" for n in self.NODES.values() if n not in ("tp", "tn")),
+                  f".save {switches}"]
+        self.sim = Ngspice("osc", {"AMP": "\n".join(lines)}, "noise_kick")
+
+    def run(self, band, code, length, kicks=None, push=0.0):
+        """From rest at (band, code), vtune at vmid; kicks: {node name: [(centre, charge)]}. Returns the
+        waveforms: time, vd, and each saved node voltage, and the core's current (the NMOS switches)."""
+        kicks = kicks or {}
+        times = sorted({t for pulses in kicks.values() for t, _ in pulses})
+        commands = ["destroy all", "reset", f"alter vdd dc = {self.vdd}",
+                    *(f"alter vb{k} dc = {self.vdd * ((band >> k) & 1)}" for k in range(4)),
+                    *(f"alter vf{k} dc = {self.vdd * ((code >> k) & 1)}" for k in range(4)),
+                    f"alter @vtune[pwl] = [ 0 {VMID} 1 {VMID} ]", f"alter ipush dc = {push:g}"]
+        for name in self.NODES:
+            charge = dict(kicks.get(name, []))
+            points = ["0 0"]
+            for t in times:      # every source breaks at every kick, so that the runs share time steps
+                amp = charge.get(t, 0.0) / WIDTH
+                points.append(f"{t - WIDTH:.6e} 0 {t:.6e} {amp:.6e} {t + WIDTH:.6e} 0")
+            points.append("1 0")
+            commands.append(f"alter @ik_{name}[pwl] = [ {' '.join(points)} ]")
+        commands.append(f"tran {STEP:g} {length:g} 0 {STEP:g}")
+        self.sim(*commands)
+        names = ["v(vd)"] + [f"v({n})" for n in self.NODES.values()] + \
+            [f"@m.xosc.xsn_{k}.msky130_fd_pr__nfet_01v8[id]" for k in range(4)]
+        path = self.sim.folder / "noise_kick.txt"
+        self.sim(f"wrdata {path.name} " + " ".join(names))
+        t, columns = read_columns(path, len(names))
+        waves = dict(zip(["vd", *self.NODES], columns[: 1 + len(self.NODES)]))
+        waves["icore"] = sum(columns[1 + len(self.NODES):])
+        waves["t"] = t
+        return waves
+
+    def close(self):
+        self.sim.close()
+
+
+class NoiseDeck:
+    """The oscillator bench's deck for .noise (its KLU option taken out: KLU breaks .noise), each
+    noise node held through a noiseless 1 mohm resistor (released by setting it to 1 Tohm), an output
+    for the current into each held node (or group of nodes) and for the slow sources' voltages."""
+
+    HELD = KickDeck.NODES
+    OUTPUTS = {"tp": "i(vh_tp)", "tn": "i(vh_tn)", "vosc": "i(vh_vosc)",
+               "sn": "+".join(f"i(vh_sn{k})" for k in range(4)), "sp": "+".join(f"i(vh_sp{k})" for k in range(4)),
+               "gate_a": "0.5*(v(xosc.gap)+v(xosc.gan))", "gate_b": "0.5*(v(xosc.gbp)+v(xosc.gbn))",
+               "supply": "v(vosc)"}
+
+    def __init__(self, vdd):
+        self.vdd = vdd
+        _, _, folder = environment()
+        text = (ROOT / "benches" / "osc.sp").read_text()
+        if text.count(".option method=trap klu") != 1:
+            raise SimulationFailed("benches/osc.sp: its `.option method=trap klu` line is not there once")
+        source = folder / "noise_deck_source.sp"
+        text = text.replace(".option method=trap klu", "* .noise on the default solver (KLU breaks it)\n.option method=trap")
+        # the bench's .save list would leave .noise with nothing to keep
+        source.write_text(re.sub(r"(?m)^\.save ", "* (.save left out for .noise) ", text))
+        lines = ["* noise budget: holds, outputs and the noise input (a dummy source)",
+                 "Vnz nz 0 dc 0 ac 1", "Rnz nz 0 1k noisy=0"]
+        for name, node in self.HELD.items():
+            lines += [f"Vh_{name} h_{name} 0 dc 0", f"Rh_{name} h_{name} {node} 1e12 noisy=0"]
+        lines += [f"Bo_{name} o_{name} 0 V = {expr}" for name, expr in self.OUTPUTS.items()]
+        self.sim = Ngspice("osc", {"AMP": "\n".join(lines)}, "noise_ac", source=source)
+        self.flicker_names = None
+
+    def set_codes(self, band, code):
+        self.sim(f"alter vdd dc = {self.vdd}",
+                 *(f"alter vb{k} dc = {self.vdd * ((band >> k) & 1)}" for k in range(4)),
+                 *(f"alter vf{k} dc = {self.vdd * ((code >> k) & 1)}" for k in range(4)),
+                 f"alter @vtune[pwl] = [ 0 {VMID} 1 {VMID} ]")
+
+    def hold(self, values):
+        """values: {held node name: volts}; the others released."""
+        commands = []
+        for name in self.HELD:
+            if name in values:
+                commands += [f"alter vh_{name} dc = {values[name]:.6f}", f"alter rh_{name} resistance = 1e-3"]
+            else:
+                commands.append(f"alter rh_{name} resistance = 1e12")
+        self.sim(*commands)
+
+    def spectrum(self, output):
+        """.noise of one output: frequencies, total density^2 and flicker density^2 (the sum of the
+        generators ngspice names 1overf), per Hz."""
+        self.sim("destroy all", f"noise v(o_{output}) vnz {FREQS} 1", "setplot noise1")
+        if self.flicker_names is None:
+            listed = self.sim("display")
+            self.flicker_names = re.findall(r"(?m)^\s+(onoise\S*1overf)\s*:", listed)
+            if not self.flicker_names:
+                raise SimulationFailed(f"{self.sim.name}: .noise named no flicker generator; see {self.sim.log.name}")
+        path = self.sim.folder / "noise_ac.txt"
+        names = ["onoise_spectrum"] + self.flicker_names
+        self.sim(f"wrdata {path.name} " + " ".join(names))
+        f, columns = read_columns(path, len(names))
+        total = columns[0] ** 2
+        flicker = sum(c ** 2 for c in columns[1:])
+        return f, total, flicker
+
+    def close(self):
+        self.sim.close()
+
+
+def tank_capacitance(f0):
+    """The tank's differential capacitance at f0 against the coil's 1.5 nH (the coil cell)."""
+    return 1 / ((2 * np.pi * f0) ** 2 * COIL_H)
+
+
+COIL_H = 1.5e-9
+GRID = 2 * np.pi * np.arange(BIAS_POINTS) / BIAS_POINTS
+FILE_OFFSETS = np.logspace(3, 8, 26)
+
+
+def kick_times(f0):
+    period = 1 / f0
+    kicks = [SETTLE + k * (SPACING + 1 / KICKS) * period for k in range(KICKS)]
+    return kicks, kicks[-1] + (SPACING + 0.5) * period
+
+
+def steady(waves, cycles=8):
+    """The last `cycles` cycles of a run: harmonics of vd, its frequency, the core's mean current."""
+    amplitudes, f = pn.harmonics(waves["t"], waves["vd"], cycles)
+    rise = isf.crossings(waves["t"], waves["vd"])
+    window = waves["t"] >= rise[-cycles - 1]
+    return amplitudes, f, float(np.mean(waves["icore"][window]))
+
+
+class Budget:
+    """The budget at one code: ISF of each kicked node, spectra at the cycle's bias points."""
+
+    def __init__(self, kd, nd, band, code, f_bench):
+        self.band, self.code = band, code
+        kicks, length = kick_times(f_bench)
+        self.ref = kd.run(band, code, length, {"tp": [(t, 0.0) for t in kicks]})
+        self.amplitudes, self.f0, self.icore = steady(self.ref)
+        self.groszkowski_hz = self.f0 * pn.groszkowski(self.amplitudes[:15])
+        self.v1 = float(self.amplitudes[0])
+        self.q_max = tank_capacitance(self.f0) * self.v1     # differential charge swing (normalisation only)
+        top = max(fingers(code))
+        kicked = {"tp": "tp", "tn": "tn", "sn": f"sn{top}", "sp": f"sp{top}", "vosc": "vosc"}
+        self.gamma, self.gamma_points = {}, {}
+        for group, node in kicked.items():
+            dq = CHARGE[group]
+            run = kd.run(band, code, length, {node: [(t, dq) for t in kicks]})
+            phases, dphis = isf.phase_steps(self.ref["t"], self.ref["vd"], run["t"], run["vd"], kicks, WIDTH)
+            phases, gamma = isf.isf(phases, dphis, dq, self.q_max)
+            self.gamma_points[group] = (phases, gamma)
+            self.gamma[group] = isf.resample(phases, gamma, GRID)
+        # the bias points: the reference run's last whole cycle at the phases of GRID
+        rise = isf.crossings(self.ref["t"], self.ref["vd"])
+        times = rise[-2] + (rise[-1] - rise[-2]) * GRID / (2 * np.pi)
+        self.bias = [{name: float(np.interp(t, self.ref["t"], self.ref[name])) for name in KickDeck.NODES}
+                     for t in times]
+        nd.set_codes(band, code)
+        self.s_th, self.s_fl = {}, {}
+        for group in ("tp", "tn", "sn", "sp"):
+            th, fl = [], []
+            for point in self.bias:
+                nd.hold(point)
+                f, total, flicker = nd.spectrum(group)
+                th.append(pn.interp_log(f, total - flicker, [self.f0])[0])
+                fl.append(pn.interp_log(f, flicker, FILE_OFFSETS))
+            self.s_th[group], self.s_fl[group] = np.array(th), np.array(fl)
+        self.freqs = f
+
+    def node_sources(self):
+        """[(name, kind, L linear at FILE_OFFSETS)] of the kicked nodes but vosc (see the notes)."""
+        out = []
+        for group in ("tp", "tn", "sn", "sp"):
+            g = self.gamma[group]
+            out.append((f"{group}_thermal", "thermal",
+                        pn.hajimiri(pn.white_term(g, self.s_th[group]), self.q_max, FILE_OFFSETS)))
+            out.append((f"{group}_flicker", "flicker",
+                        pn.hajimiri(pn.flicker_term(g, self.s_fl[group]), self.q_max, FILE_OFFSETS)))
+        return out
+
+    def core_flicker(self):
+        """The core's flicker current density at FILE_OFFSETS: the cycle's mean at the finger sources."""
+        return np.mean(self.s_fl["sn"], axis=0) + np.mean(self.s_fl["sp"], axis=0)
+
+
+def slow_sources(nd, budget):
+    """Density (V^2/Hz at FILE_OFFSETS) of the varactor gates' common mode (gate network, vosc held)
+    and of vosc (the supply), at the cycle's mean bias: tank nodes at their common mode."""
+    mean = {name: float(np.mean([p[name] for p in budget.bias])) for name in KickDeck.NODES}
+    cm = 0.5 * (mean["tp"] + mean["tn"])
+    nd.set_codes(budget.band, budget.code)
+    out = {}
+    for name, held in (("gate_a", {"tp": cm, "tn": cm, "vosc": mean["vosc"]}),
+                       ("gate_b", {"tp": cm, "tn": cm, "vosc": mean["vosc"]}),
+                       ("supply", {"tp": cm, "tn": cm})):
+        nd.hold(held)
+        f, total, _ = nd.spectrum(name)
+        out[name] = pn.interp_log(f, total, FILE_OFFSETS)
+    return out
+
+
+def pushing(kd, band, code, base):
+    """df/dvosc (Hz/V): a run with PUSH_CURRENT drawn from vosc against `base` (the same deck and
+    length without it), each over its last 8 cycles."""
+    run = kd.run(band, code, SHIFT_LENGTH, push=PUSH_CURRENT)
+    _, f_push, _ = steady(run)
+    _, f_base, _ = steady(base)
+    window = lambda w: w["t"] >= w["t"][-1] - 3e-9
+    dv = float(np.mean(run["vosc"][window(run)]) - np.mean(base["vosc"][window(base)]))
+    if abs(dv) < 1e-4:
+        raise SimulationFailed(f"drawing {PUSH_CURRENT * 1e3:g} mA from vosc moved it by {dv * 1e3:.3f} mV only")
+    return (f_push - f_base) / dv, dv
+
+
+def shift_codes(code):
+    """The finger codes of the shift comparison: the lowest that clears (one below the trimmed code),
+    the trimmed code, one halfway to 15, and 15."""
+    return sorted({max(code - 1, 1), code, (code + 15) // 2, 15})
+
+
+def noise(vdd):
+    """The noise budget at this corner (see the module's text); every figure an estimate."""
+    _, _, folder = environment()
+    corner = os.environ.get("SIGNOFF_CORNER", "unknown")
+    tank = Tank(vdd)
+    cal = bench_calibration(tank)
+    cpu_cal = cpu_minutes(*Ngspice.running)
+    band, code = cal.band, cal.finger
+    print(f"band_code = {band}")
+    print(f"finger_code = {code}")
+    print(f"fail_amp = {cal.fail_amp}")
+    print(f"fail_band = {cal.fail_band}")
+    print("cal_sequence: " + ", ".join(f"{step} band {b} finger {c}" for step, b, c in cal.sequence))
+    if cal.fail_amp:
+        raise SimulationFailed("the gain trim found no code that clears (fail_amp): no trimmed code to judge")
+    osc = tank.osc
+    # the oscillator bench's own frequencies at the shift codes, and its Kvco at the trimmed code
+    codes = shift_codes(code)
+    measured = {c: tank.frequency(band, c, VMID) for c in codes}
+    f_lo, f_hi = (osc.frequency(band, code, VMID + dv) for dv in (-KVCO_DV, KVCO_DV))
+    kvco = (f_hi - f_lo) / (2 * KVCO_DV)
+    tank.close()
+
+    kd, nd = KickDeck(vdd), NoiseDeck(vdd)
+    budgets = {c: Budget(kd, nd, band, c, measured[c]) for c in (code, 15)}
+    steadies = {c: (b.groszkowski_hz, b.f0, b.icore) for c, b in budgets.items()}
+    for c in codes:
+        if c not in steadies:
+            run = kd.run(band, c, SHIFT_LENGTH)
+            amplitudes, f0, icore = steady(run)
+            steadies[c] = (f0 * pn.groszkowski(amplitudes[:15]), f0, icore)
+    # the supply's pushing at both codes (the supply is the same; the core's response is not)
+    push = {c: pushing(kd, band, c, kd.run(band, c, SHIFT_LENGTH)) for c in (code, 15)}
+    slow = slow_sources(nd, budgets[code])
+    kd.close()
+    nd.close()
+
+    # the Groszkowski shift against finger code, the budget's, against the bench's frequencies
+    ref = 15
+    span = max(measured.values()) - min(measured.values())
+    errors = [abs((steadies[c][0] - steadies[ref][0]) - (measured[c] - measured[ref])) for c in codes]
+    for c in codes:
+        print(f"shift_code{c}: bench {(measured[c] - measured[ref]) / 1e6:+.2f} MHz, budget (Groszkowski) "
+              f"{(steadies[c][0] - steadies[ref][0]) / 1e6:+.2f} MHz, groszkowski {steadies[c][0] / 1e6:+.2f} MHz "
+              f"at {steadies[c][1] / 1e9:.4f} GHz, core current {steadies[c][2] * 1e3:.2f} mA")
+    print(f"shift_span_mhz = {span / 1e6:.2f}")
+    shift_error = 100 * max(errors) / span if span > 0 else float("inf")
+    # the Groszkowski path of the core's flicker: d(shift)/d(core current), local slopes
+    def slope(a, b):
+        (ga, _, ia), (gb, _, ib) = steadies[a], steadies[b]
+        return (gb - ga) / (ib - ia)
+    s_g = {code: slope(codes[0], codes[1]) if len(codes) > 1 else 0.0, 15: slope(codes[-2], codes[-1])}
+
+    results = {}
+    for c, b in budgets.items():
+        sources = [(n, k, v) for n, k, v in b.node_sources()]
+        sources.append(("core_groszkowski", "groszkowski", pn.fm(s_g[c], b.core_flicker(), FILE_OFFSETS)))
+        sources.append(("gate_network_a", "gate_network", pn.fm(kvco, slow["gate_a"], FILE_OFFSETS)))
+        sources.append(("gate_network_b", "gate_network", pn.fm(kvco, slow["gate_b"], FILE_OFFSETS)))
+        sources.append(("supply_vosc", "supply", pn.fm(push[c][0], slow["supply"], FILE_OFFSETS)))
+        total = sum(v for _, _, v in sources)
+        sources.append(("total", "total", total))
+        results[c] = (b, sources, total)
+
+    b, sources, total = results[code]
+    at = lambda values, f: float(pn.db(np.interp(np.log(f), np.log(FILE_OFFSETS), values)))
+    print(f"f0_ghz = {b.f0 / 1e9:.4f}")
+    print(f"v1_diff_v = {b.v1:.3f}")
+    print(f"q_max_pc = {b.q_max * 1e12:.3f}")
+    print(f"kvco_mhz_v = {kvco / 1e6:.1f}")
+    for c, (k, dv) in push.items():
+        print(f"pushing_code{c}_mhz_v = {k / 1e6:.1f}")
+        print(f"pushing_code{c}_dv_mv = {dv * 1e3:.3f}")
+    for c, (bc, sc, tc) in results.items():
+        for group, g in bc.gamma.items():
+            dc, rms = isf.dc_and_rms(g)
+            print(f"isf_code{c}_{group}: gamma_dc {dc:+.4f} gamma_rms {rms:.4f}")
+        print(f"groszkowski_slope_code{c}_mhz_ma = {s_g[c] / 1e9:.3f}")
+        for name, kind, values in sc:
+            print(f"pn_code{c}_{name}: " + " ".join(f"{at(values, f):.1f}" for f in OFFSETS) +
+                  " dBc/Hz at " + " ".join(f"{f:.0e}" for f in OFFSETS))
+    print(f"pn_1mhz_dbc = {at(total, 1e6):.2f}")
+    print(f"pn_100k_trimmed_dbc = {at(total, 1e5):.2f}")
+    print(f"pn_100k_code15_dbc = {at(results[15][2], 1e5):.2f}")
+    print(f"trim_gain_100k_db = {at(results[15][2], 1e5) - at(total, 1e5):.2f}")
+    print(f"shift_error_pct = {shift_error:.1f}")
+    spectra.write(folder / "noise_sources.txt", corner, b.f0, FILE_OFFSETS,
+                  [(n, k, pn.db(v)) for n, k, v in sources],
+                  [f"pinclock oscillator noise sources at {corner}: an estimate of the noise budget "
+                   f"(benches/pllbench/noise.py, format in budget/spectra.py)",
+                   f"band {band}, trimmed finger code {code}, vtune {VMID} V; L(df) in dBc/Hz, single sideband"])
+    print(f"cpu_calibration_min = {cpu_cal:.2f}")
+    print(f"cpu_budget_min = {cpu_minutes() - cpu_cal:.2f}")
+    print("note: every figure above is an estimate of the noise budget")
