@@ -29,7 +29,12 @@ tuning: setup
 	signoff sim $(CONFIG) tuning --corner tt
 	$(PYTHON) doc/plots/plot.py tuning $(RUNS).tuning/spec/tuning/tt doc/plots/tuning_tt.png "signoff sim $(CONFIG) tuning --corner tt"
 
-test: setup
+# the noise budget's own unit tests (budget/tests, inputs in tests/cases/budget_*), before the sign-off runs
+.PHONY: budget-test
+budget-test:
+	$(PYTHON) -m unittest discover -s budget/tests -t .
+
+test: setup budget-test
 	@status=0; for config in $(CONFIGS); do signoff run $$config || status=1; done; \
 	echo "---- signoff/pending: what is not met or not built yet ----"; cat signoff/pending; exit $$status
 
