@@ -11,9 +11,10 @@ equations are in budget/phase_noise.py; pinclock oscillator noise notes).
    each noise node held at its value there through a noiseless resistor, .noise of the current into
    each held node (thermal and flicker, split by ngspice's generators); and at the cycle's mean bias,
    the varactor gates' common-mode voltage noise (its gate network, Rg) and vosc's voltage noise.
-4. Kvco from two runs at vmid +- KVCO_DV and the supply's pushing from a run with PUSH_CURRENT drawn
-   from vosc, both on the oscillator bench's deck: the gate network and the supply are slow modulating
-   sources, which a kick read a few cycles later cannot show.
+4. Kvco from two runs at vmid +- KVCO_DV on the oscillator bench, and the supply's pushing from a run
+   with vosc PUSH_VOLTS above the regulator's output (a source in series, in the kick deck's copy of
+   benches/osc.sp): the gate network and the supply are slow modulating sources, which a kick read a
+   few cycles later cannot show.
 5. The Groszkowski shift against finger code from the tank voltage's harmonics at SHIFT codes, against
    the frequencies the oscillator bench itself measures at those codes.
 
@@ -44,7 +45,7 @@ BIAS_POINTS = 12        # phases of the cycle at which .noise runs
 FREQS = "dec 5 1k 10g"  # .noise: 1 kHz to 10 GHz, 5 points a decade (the carrier included)
 OFFSETS = np.array([1e3, 1e4, 1e5, 1e6, 1e7])    # the spectra's offsets in the file and the figures
 KVCO_DV = 0.05
-PUSH_CURRENT = 5e-3
+PUSH_VOLTS = 0.01       # the pushing run: vosc 10 mV above the regulator's output
 SHIFT_LENGTH = 22e-9    # steady runs for the Groszkowski shift: the oscillator bench's frequency-run length
 
 
@@ -62,11 +63,18 @@ class KickDeck:
         self.vdd = vdd
         lines = ["* noise budget: a kick source on each noise node, zero until altered"]
         lines += [f"Ik_{name} 0 {node} pwl(0 0 1 0)" for name, node in self.NODES.items()]
-        lines.append("Ipush vosc 0 dc 0")
+        # the regulator's output reaches vosc through a source in series (0 V but for the pushing run)
+        lines.append("Vpush vosc_reg vosc dc 0")
         switches = " ".join(f"@m.xosc.xsn_{k}.msky130_fd_pr__nfet_01v8[id]" for k in range(4))
         lines += [".save v(tp) v(tn) " + " ".join(f"v({n})" for n in self.NODES.values() if n not in ("tp", "tn")),
                   f".save {switches}"]
-        self.sim = Ngspice("osc", {"AMP": "\n".join(lines)}, "noise_kick")
+        _, _, folder = environment()
+        text = (ROOT / "benches" / "osc.sp").read_text()
+        if text.count("xldo_osc vdd 0 vosc ") != 1:
+            raise SimulationFailed("benches/osc.sp: its `xldo_osc vdd 0 vosc` line is not there once")
+        source = folder / "noise_kick_source.sp"
+        source.write_text(text.replace("xldo_osc vdd 0 vosc ", "xldo_osc vdd 0 vosc_reg "))
+        self.sim = Ngspice("osc", {"AMP": "\n".join(lines)}, "noise_kick", source=source)
 
     def run(self, band, code, length, kicks=None, push=0.0):
         """From rest at (band, code), vtune at vmid; kicks: {node name: [(centre, charge)]}. Returns the
@@ -76,7 +84,7 @@ class KickDeck:
         commands = ["destroy all", "reset", f"alter vdd dc = {self.vdd}",
                     *(f"alter vb{k} dc = {self.vdd * ((band >> k) & 1)}" for k in range(4)),
                     *(f"alter vf{k} dc = {self.vdd * ((code >> k) & 1)}" for k in range(4)),
-                    f"alter @vtune[pwl] = [ 0 {VMID} 1 {VMID} ]", f"alter ipush dc = {push:g}"]
+                    f"alter @vtune[pwl] = [ 0 {VMID} 1 {VMID} ]", f"alter vpush dc = {push:g}"]
         for name in self.NODES:
             charge = dict(kicks.get(name, []))
             points = ["0 0"]
@@ -262,16 +270,30 @@ def slow_sources(nd, budget):
 
 
 def pushing(kd, band, code, base):
-    """df/dvosc (Hz/V): a run with PUSH_CURRENT drawn from vosc against `base` (the same deck and
-    length without it), each over its last 8 cycles."""
-    run = kd.run(band, code, SHIFT_LENGTH, push=PUSH_CURRENT)
+    """df/dvosc (Hz/V): a run with vosc PUSH_VOLTS above the regulator's output against `base` (the
+    same deck and length without it), each over its last 8 cycles; and vosc's mean shift (V)."""
+    run = kd.run(band, code, SHIFT_LENGTH, push=PUSH_VOLTS)
     _, f_push, _ = steady(run)
     _, f_base, _ = steady(base)
     window = lambda w: w["t"] >= w["t"][-1] - 3e-9
     dv = float(np.mean(run["vosc"][window(run)]) - np.mean(base["vosc"][window(base)]))
-    if abs(dv) < 1e-4:
-        raise SimulationFailed(f"drawing {PUSH_CURRENT * 1e3:g} mA from vosc moved it by {dv * 1e3:.3f} mV only")
-    return (f_push - f_base) / dv, dv
+    return (f_push - f_base) / PUSH_VOLTS, dv
+
+
+def device_corner(flicker, thermal):
+    """The offset (Hz) at which a source's cycle-mean flicker density (at FILE_OFFSETS) falls to its
+    thermal density; the ends of FILE_OFFSETS when it never crosses inside them."""
+    above = flicker > thermal
+    if above.all():
+        return float(FILE_OFFSETS[-1])
+    if not above.any():
+        return float(FILE_OFFSETS[0])
+    k = int(np.nonzero(~above)[0][0])
+    if k == 0:
+        return float(FILE_OFFSETS[0])
+    x = np.log(FILE_OFFSETS[k - 1:k + 1])
+    y = np.log(flicker[k - 1:k + 1] / thermal)
+    return float(np.exp(x[0] - y[0] * (x[1] - x[0]) / (y[1] - y[0])))
 
 
 def shift_codes(code):
@@ -361,6 +383,20 @@ def noise(vdd):
         for name, kind, values in sc:
             print(f"pn_code{c}_{name}: " + " ".join(f"{at(values, f):.1f}" for f in OFFSETS) +
                   " dBc/Hz at " + " ".join(f"{f:.0e}" for f in OFFSETS))
+    for c, (bc, sc, tc) in results.items():
+        for group in ("tp", "tn", "sn", "sp"):
+            flicker = np.mean(bc.s_fl[group], axis=0)
+            thermal = float(np.mean(bc.s_th[group]))
+            corner_hz = device_corner(flicker, thermal)
+            print(f"corner_code{c}_{group}: device 1/f corner {corner_hz / 1e6:.2f} MHz, 1/f^3 corner "
+                  f"{pn.flicker_corner(corner_hz, bc.gamma[group]) / 1e3:.1f} kHz (Gamma_dc^2/Gamma_rms^2 "
+                  f"{pn.flicker_corner(1.0, bc.gamma[group]):.4f})")
+        kinds = {}
+        for name, kind, values in sc:
+            if kind != "total":
+                kinds[kind] = kinds.get(kind, 0.0) + values
+        print(f"pn_code{c}_1mhz_by_kind: " + ", ".join(f"{k} {at(v, 1e6):.1f}" for k, v in kinds.items()) + " dBc/Hz")
+        print(f"pn_code{c}_1mhz_without_supply_dbc = {at(tc - kinds['supply'], 1e6):.2f}")
     print(f"pn_1mhz_dbc = {at(total, 1e6):.2f}")
     print(f"pn_100k_trimmed_dbc = {at(total, 1e5):.2f}")
     print(f"pn_100k_code15_dbc = {at(results[15][2], 1e5):.2f}")
