@@ -12,7 +12,7 @@ equations are in budget/phase_noise.py; pinclock oscillator noise notes).
    each held node (thermal and flicker, split by ngspice's generators); and at the cycle's mean bias,
    the varactor gates' common-mode voltage noise (its gate network, Rg) and vosc's voltage noise.
 4. Kvco from two runs at vmid +- KVCO_DV on the oscillator bench, and the supply's pushing from a run
-   with vosc PUSH_VOLTS above the regulator's output (a source in series, in the kick deck's copy of
+   with vosc PUSH_VOLTS below the regulator's output (a source in series, in the kick deck's copy of
    benches/osc.sp): the gate network and the supply are slow modulating sources, which a kick read a
    few cycles later cannot show.
 5. The Groszkowski shift against finger code from the tank voltage's harmonics at SHIFT codes, against
@@ -35,9 +35,9 @@ sys.path.insert(0, str(ROOT))
 from budget import isf, phase_noise as pn, spectra  # noqa: E402  (the project's budget package)
 
 STEP = 5.5e-12          # as the oscillator bench's frequency runs: 50+ steps a cycle
-SETTLE = 14e-9          # from rest: full swing by 3-5 ns (oscillator notes, Start-up); the reference run
+SETTLE = 10e-9          # from rest: full swing by 3-5 ns (oscillator notes, Start-up); the reference run
                         # takes out the slower drift
-KICKS = 24              # kicks a node, swept over the cycle
+KICKS = 20              # kicks a node, swept over the cycle
 SPACING = 4             # cycles between kicks: the amplitude recovers in 2-3 (read the last 2 crossings)
 WIDTH = 8e-12           # a kick's half width: a triangle of 16 ps
 CHARGE = {"tp": 10e-15, "tn": 10e-15, "sn": 20e-15, "sp": 20e-15, "vosc": 200e-15}
@@ -64,7 +64,7 @@ class KickDeck:
         lines = ["* noise budget: a kick source on each noise node, zero until altered"]
         lines += [f"Ik_{name} 0 {node} pwl(0 0 1 0)" for name, node in self.NODES.items()]
         # the regulator's output reaches vosc through a source in series (0 V but for the pushing run)
-        lines.append("Vpush vosc_reg vosc dc 0")
+        lines.append("Vpush vosc_reg vosc dc 0")       # vosc = v(vosc_reg) - vpush
         switches = " ".join(f"@m.xosc.xsn_{k}.msky130_fd_pr__nfet_01v8[id]" for k in range(4))
         lines += [".save v(tp) v(tn) " + " ".join(f"v({n})" for n in self.NODES.values() if n not in ("tp", "tn")),
                   f".save {switches}"]
@@ -270,14 +270,17 @@ def slow_sources(nd, budget):
 
 
 def pushing(kd, band, code, base):
-    """df/dvosc (Hz/V): a run with vosc PUSH_VOLTS above the regulator's output against `base` (the
-    same deck and length without it), each over its last 8 cycles; and vosc's mean shift (V)."""
+    """df/dvosc (Hz/V): a run with vosc PUSH_VOLTS below the regulator's output against `base` (the
+    same deck and length without it), each over its last 8 cycles, over vosc's mean shift over the
+    last 3 ns (V, also returned)."""
     run = kd.run(band, code, SHIFT_LENGTH, push=PUSH_VOLTS)
     _, f_push, _ = steady(run)
     _, f_base, _ = steady(base)
     window = lambda w: w["t"] >= w["t"][-1] - 3e-9
     dv = float(np.mean(run["vosc"][window(run)]) - np.mean(base["vosc"][window(base)]))
-    return (f_push - f_base) / PUSH_VOLTS, dv
+    if not 0.5 * PUSH_VOLTS < -dv < 1.5 * PUSH_VOLTS:     # vosc = the regulator's output - PUSH_VOLTS
+        raise SimulationFailed(f"the pushing run moved vosc by {dv * 1e3:.2f} mV, not about {-PUSH_VOLTS * 1e3:g}")
+    return (f_push - f_base) / dv, dv
 
 
 def device_corner(flicker, thermal):
