@@ -3,18 +3,22 @@ equations are in budget/phase_noise.py; pinclock oscillator noise notes).
 
 1. The calibration as the logic does it, on the oscillator bench (benches/osc.sp through
    benches/pllbench/oscillator.py's Oscillator; the model bench's bench_calibration): band search at
-   finger code 15, gain trim, band check at the trimmed code.
+   finger code 15, gain trim, band check at the trimmed code, the trim again where the band moved.
 2. At the trimmed code and at code 15, at the calibrated band and vtune = vmid, on the same deck with
    kick sources added: a reference run from rest, then one run for each noise node with KICKS charge
-   kicks swept over the phase of the cycle, SPACING cycles apart (budget/isf.py gives the ISF).
+   kicks swept over the phase of the cycle, SPACING cycles apart (budget/isf.py gives the ISF): tp, tn,
+   the sources of the largest finger that is on (NMOS and PMOS side) and, at the trimmed code only,
+   vosc (printed, not added: the supply enters through its pushing).
 3. At BIAS_POINTS phases of the reference run's last cycle: the deck without KLU (KLU breaks .noise),
    each noise node held at its value there through a noiseless resistor, .noise of the current into
    each held node (thermal and flicker, split by ngspice's generators); and at the cycle's mean bias,
    the varactor gates' common-mode voltage noise (its gate network, Rg) and vosc's voltage noise.
-4. Kvco from two runs at vmid +- KVCO_DV on the oscillator bench, and the supply's pushing from a run
-   with vosc PUSH_VOLTS below the regulator's output (a source in series, in the kick deck's copy of
-   benches/osc.sp): the gate network and the supply are slow modulating sources, which a kick read a
-   few cycles later cannot show.
+4. The varactor parts' tuning gains from their gates (a run with GATE_CURRENT into each gate of one
+   part, for each part; -(K_A + K_B) is the gates' share of Kvco, the diffusions' junctions on vtune
+   tune too), and the supply's pushing from a run with vosc PUSH_VOLTS
+   below the regulator's output (a source in series, in the kick deck's copy of benches/osc.sp): the
+   gate network and the supply are slow modulating sources, which a kick read a few cycles later
+   cannot show.
 5. The Groszkowski shift against finger code from the tank voltage's harmonics at SHIFT codes, against
    the frequencies the oscillator bench itself measures at those codes.
 
@@ -35,16 +39,17 @@ sys.path.insert(0, str(ROOT))
 from budget import isf, phase_noise as pn, spectra  # noqa: E402  (the project's budget package)
 
 STEP = 5.5e-12          # as the oscillator bench's frequency runs: 50+ steps a cycle
-SETTLE = 10e-9          # from rest: full swing by 3-5 ns (oscillator notes, Start-up); the reference run
+SETTLE = 8e-9           # from rest: full swing by 3-5 ns (oscillator notes, Start-up); the reference run
                         # takes out the slower drift
 KICKS = 20              # kicks a node, swept over the cycle
 SPACING = 4             # cycles between kicks: the amplitude recovers in 2-3 (read the last 2 crossings)
 WIDTH = 8e-12           # a kick's half width: a triangle of 16 ps
 CHARGE = {"tp": 10e-15, "tn": 10e-15, "sn": 20e-15, "sp": 20e-15, "vosc": 200e-15}
-BIAS_POINTS = 12        # phases of the cycle at which .noise runs
+BIAS_POINTS = 10        # phases of the cycle at which .noise runs
 FREQS = "dec 5 1k 10g"  # .noise: 1 kHz to 10 GHz, 5 points a decade (the carrier included)
 OFFSETS = np.array([1e3, 1e4, 1e5, 1e6, 1e7])    # the spectra's offsets in the file and the figures
-KVCO_DV = 0.05
+GATES = ("gap", "gan", "gbp", "gbn")     # the varactor's gates: part A (p, n sides), part B
+GATE_CURRENT = 30e-6    # the gate-gain runs: into each gate of one part, through its Rg (about 40 mV)
 PUSH_VOLTS = 0.01       # the pushing run: vosc 10 mV above the regulator's output
 SHIFT_LENGTH = 22e-9    # steady runs for the Groszkowski shift: the oscillator bench's frequency-run length
 
@@ -65,8 +70,11 @@ class KickDeck:
         lines += [f"Ik_{name} 0 {node} pwl(0 0 1 0)" for name, node in self.NODES.items()]
         # the regulator's output reaches vosc through a source in series (0 V but for the pushing run)
         lines.append("Vpush vosc_reg vosc dc 0")       # vosc = v(vosc_reg) - vpush
+        # a DC current into each varactor gate, zero but for the gate-gain runs
+        lines += [f"Ig_{g} 0 xosc.{g} dc 0" for g in GATES]
         switches = " ".join(f"@m.xosc.xsn_{k}.msky130_fd_pr__nfet_01v8[id]" for k in range(4))
         lines += [".save v(tp) v(tn) " + " ".join(f"v({n})" for n in self.NODES.values() if n not in ("tp", "tn")),
+                  ".save " + " ".join(f"v(xosc.{g})" for g in GATES),
                   f".save {switches}"]
         _, _, folder = environment()
         text = (ROOT / "benches" / "osc.sp").read_text()
@@ -76,7 +84,7 @@ class KickDeck:
         source.write_text(text.replace("xldo_osc vdd 0 vosc ", "xldo_osc vdd 0 vosc_reg "))
         self.sim = Ngspice("osc", {"AMP": "\n".join(lines)}, "noise_kick", source=source)
 
-    def run(self, band, code, length, kicks=None, push=0.0):
+    def run(self, band, code, length, kicks=None, push=0.0, gates=(0.0, 0.0)):
         """From rest at (band, code), vtune at vmid; kicks: {node name: [(centre, charge)]}. Returns the
         waveforms: time, vd, and each saved node voltage, and the core's current (the NMOS switches)."""
         kicks = kicks or {}
@@ -84,7 +92,8 @@ class KickDeck:
         commands = ["destroy all", "reset", f"alter vdd dc = {self.vdd}",
                     *(f"alter vb{k} dc = {self.vdd * ((band >> k) & 1)}" for k in range(4)),
                     *(f"alter vf{k} dc = {self.vdd * ((code >> k) & 1)}" for k in range(4)),
-                    f"alter @vtune[pwl] = [ 0 {VMID} 1 {VMID} ]", f"alter vpush dc = {push:g}"]
+                    f"alter @vtune[pwl] = [ 0 {VMID} 1 {VMID} ]", f"alter vpush dc = {push:g}",
+                    *(f"alter ig_{g} dc = {gates[0] if g.startswith('ga') else gates[1]:g}" for g in GATES)]
         for name in self.NODES:
             charge = dict(kicks.get(name, []))
             points = ["0 0"]
@@ -95,13 +104,15 @@ class KickDeck:
             commands.append(f"alter @ik_{name}[pwl] = [ {' '.join(points)} ]")
         commands.append(f"tran {STEP:g} {length:g} 0 {STEP:g}")
         self.sim(*commands)
-        names = ["v(vd)"] + [f"v({n})" for n in self.NODES.values()] + \
+        names = ["v(vd)"] + [f"v({n})" for n in self.NODES.values()] + [f"v(xosc.{g})" for g in GATES] + \
             [f"@m.xosc.xsn_{k}.msky130_fd_pr__nfet_01v8[id]" for k in range(4)]
         path = self.sim.folder / "noise_kick.txt"
         self.sim(f"wrdata {path.name} " + " ".join(names))
         t, columns = read_columns(path, len(names))
         waves = dict(zip(["vd", *self.NODES], columns[: 1 + len(self.NODES)]))
-        waves["icore"] = sum(columns[1 + len(self.NODES):])
+        for k, g in enumerate(GATES):
+            waves[g] = columns[1 + len(self.NODES) + k]
+        waves["icore"] = sum(columns[1 + len(self.NODES) + len(GATES):])
         waves["t"] = t
         return waves
 
@@ -118,6 +129,7 @@ class NoiseDeck:
     OUTPUTS = {"tp": "i(vh_tp)", "tn": "i(vh_tn)", "vosc": "i(vh_vosc)",
                "sn": "+".join(f"i(vh_sn{k})" for k in range(4)), "sp": "+".join(f"i(vh_sp{k})" for k in range(4)),
                "gate_a": "0.5*(v(xosc.gap)+v(xosc.gan))", "gate_b": "0.5*(v(xosc.gbp)+v(xosc.gbn))",
+               "gate_sum": "0.5*(v(xosc.gap)+v(xosc.gan)+v(xosc.gbp)+v(xosc.gbn))",
                "supply": "v(vosc)"}
 
     def __init__(self, vdd):
@@ -202,7 +214,7 @@ def steady(waves, cycles=8):
 class Budget:
     """The budget at one code: ISF of each kicked node, spectra at the cycle's bias points."""
 
-    def __init__(self, kd, nd, band, code, f_bench):
+    def __init__(self, kd, nd, band, code, f_bench, supply_kick=True):
         self.band, self.code = band, code
         kicks, length = kick_times(f_bench)
         self.ref = kd.run(band, code, length, {"tp": [(t, 0.0) for t in kicks]})
@@ -211,7 +223,7 @@ class Budget:
         self.v1 = float(self.amplitudes[0])
         self.q_max = tank_capacitance(self.f0) * self.v1     # differential charge swing (normalisation only)
         top = max(fingers(code))
-        kicked = {"tp": "tp", "tn": "tn", "sn": f"sn{top}", "sp": f"sp{top}", "vosc": "vosc"}
+        kicked = {"tp": "tp", "tn": "tn", "sn": f"sn{top}", "sp": f"sp{top}", **({"vosc": "vosc"} if supply_kick else {})}
         self.gamma, self.gamma_points = {}, {}
         for group, node in kicked.items():
             dq = CHARGE[group]
@@ -262,6 +274,7 @@ def slow_sources(nd, budget):
     out = {}
     for name, held in (("gate_a", {"tp": cm, "tn": cm, "vosc": mean["vosc"]}),
                        ("gate_b", {"tp": cm, "tn": cm, "vosc": mean["vosc"]}),
+                       ("gate_sum", {"tp": cm, "tn": cm, "vosc": mean["vosc"]}),
                        ("supply", {"tp": cm, "tn": cm})):
         nd.hold(held)
         f, total, _ = nd.spectrum(name)
@@ -281,6 +294,35 @@ def pushing(kd, band, code, base):
     if not 0.5 * PUSH_VOLTS < -dv < 1.5 * PUSH_VOLTS:     # vosc = the regulator's output - PUSH_VOLTS
         raise SimulationFailed(f"the pushing run moved vosc by {dv * 1e3:.2f} mV, not about {-PUSH_VOLTS * 1e3:g}")
     return (f_push - f_base) / dv, dv
+
+
+def cycle_mean(waves, name, cycles=8):
+    """The mean of a saved node over the run's last `cycles` whole cycles."""
+    rise = isf.crossings(waves["t"], waves["vd"])
+    if len(rise) < cycles + 1:
+        raise isf.TruncatedInput(f"{len(rise)} rising crossings, {cycles + 1} needed")
+    window = (waves["t"] >= rise[-cycles - 1]) & (waves["t"] < rise[-1])
+    return float(np.mean(waves[name][window]))
+
+
+def gate_gains(kd, band, code, base):
+    """Each varactor part's tuning gain from its gates' common mode, K_A and K_B (Hz/V): a run with
+    GATE_CURRENT into each gate of part A, one with it into part B's, against `base`; each moves both
+    parts' gates a little (vd feeds va), so df = K_A dv_A + K_B dv_B is solved from the two runs.
+    A part's channel capacitance follows its gate minus vtune, so -(K_A + K_B) is the gates' share of
+    Kvco (the diffusions' junctions on vtune make the rest)."""
+    cm = lambda w, part: 0.5 * (cycle_mean(w, f"g{part}p") + cycle_mean(w, f"g{part}n"))
+    _, f_base, _ = steady(base)
+    rows, df = [], []
+    for currents in ((GATE_CURRENT, 0.0), (0.0, GATE_CURRENT)):
+        run = kd.run(band, code, SHIFT_LENGTH, gates=currents)
+        rows.append([cm(run, "a") - cm(base, "a"), cm(run, "b") - cm(base, "b")])
+        df.append(steady(run)[1] - f_base)
+    rows = np.array(rows)
+    if abs(np.linalg.det(rows)) < 1e-6 or min(abs(rows[0, 0]), abs(rows[1, 1])) < 5e-3:
+        raise SimulationFailed(f"the gate-gain runs moved the gates' common mode by {rows.tolist()} V: no gains")
+    k_a, k_b = np.linalg.solve(rows, df)
+    return float(k_a), float(k_b), rows
 
 
 def device_corner(flicker, thermal):
@@ -320,16 +362,14 @@ def noise(vdd):
     print("cal_sequence: " + ", ".join(f"{step} band {b} finger {c}" for step, b, c in cal.sequence))
     if cal.fail_amp:
         raise SimulationFailed("the gain trim found no code that clears (fail_amp): no trimmed code to judge")
-    osc = tank.osc
     # the oscillator bench's own frequencies at the shift codes, and its Kvco at the trimmed code
     codes = shift_codes(code)
     measured = {c: tank.frequency(band, c, VMID) for c in codes}
-    f_lo, f_hi = (osc.frequency(band, code, VMID + dv) for dv in (-KVCO_DV, KVCO_DV))
-    kvco = (f_hi - f_lo) / (2 * KVCO_DV)
     tank.close()
 
     kd, nd = KickDeck(vdd), NoiseDeck(vdd)
-    budgets = {c: Budget(kd, nd, band, c, measured[c]) for c in (code, 15)}
+    # vosc's kick is printed, not added (see the noise notes), so it runs at the trimmed code only
+    budgets = {c: Budget(kd, nd, band, c, measured[c], supply_kick=(c == code)) for c in (code, 15)}
     steadies = {c: (b.groszkowski_hz, b.f0, b.icore) for c, b in budgets.items()}
     for c in codes:
         if c not in steadies:
@@ -337,7 +377,10 @@ def noise(vdd):
             amplitudes, f0, icore = steady(run)
             steadies[c] = (f0 * pn.groszkowski(amplitudes[:15]), f0, icore)
     # the supply's pushing at both codes (the supply is the same; the core's response is not)
-    push = {c: pushing(kd, band, c, kd.run(band, c, SHIFT_LENGTH)) for c in (code, 15)}
+    bases = {c: kd.run(band, c, SHIFT_LENGTH) for c in (code, 15)}
+    push = {c: pushing(kd, band, c, bases[c]) for c in (code, 15)}
+    k_a, k_b, gate_moves = gate_gains(kd, band, code, bases[code])
+    kvco = -(k_a + k_b)
     slow = slow_sources(nd, budgets[code])
     kd.close()
     nd.close()
@@ -358,12 +401,17 @@ def noise(vdd):
         return (gb - ga) / (ib - ia)
     s_g = {code: slope(codes[0], codes[1]) if len(codes) > 1 else 0.0, 15: slope(codes[-2], codes[-1])}
 
+    # the gate network's frequency density: both parts through their gains, with their cross-spectrum
+    # (vd feeds part B and, through the follower, va and part A)
+    cross = 0.5 * (slow["gate_sum"] - slow["gate_a"] - slow["gate_b"])
+    gate_density = k_a ** 2 * slow["gate_a"] + k_b ** 2 * slow["gate_b"] + 2 * k_a * k_b * cross
+    if np.any(gate_density <= 0):
+        raise SimulationFailed("the gate network's weighted density is not positive: its spectra disagree")
     results = {}
     for c, b in budgets.items():
         sources = [(n, k, v) for n, k, v in b.node_sources()]
         sources.append(("core_groszkowski", "groszkowski", pn.fm(s_g[c], b.core_flicker(), FILE_OFFSETS)))
-        sources.append(("gate_network_a", "gate_network", pn.fm(kvco, slow["gate_a"], FILE_OFFSETS)))
-        sources.append(("gate_network_b", "gate_network", pn.fm(kvco, slow["gate_b"], FILE_OFFSETS)))
+        sources.append(("gate_network", "gate_network", pn.fm(1.0, gate_density, FILE_OFFSETS)))
         sources.append(("supply_vosc", "supply", pn.fm(push[c][0], slow["supply"], FILE_OFFSETS)))
         total = sum(v for _, _, v in sources)
         sources.append(("total", "total", total))
@@ -374,7 +422,11 @@ def noise(vdd):
     print(f"f0_ghz = {b.f0 / 1e9:.4f}")
     print(f"v1_diff_v = {b.v1:.3f}")
     print(f"q_max_pc = {b.q_max * 1e12:.3f}")
-    print(f"kvco_mhz_v = {kvco / 1e6:.1f}")
+    print(f"gate_gain_a_mhz_v = {k_a / 1e6:.1f}")
+    print(f"gate_gain_b_mhz_v = {k_b / 1e6:.1f}")
+    print(f"kvco_gates_mhz_v = {kvco / 1e6:.1f}")
+    print("gate_runs: " + "; ".join(f"part {p} driven: gates A {m[0] * 1e3:+.1f} mV, B {m[1] * 1e3:+.1f} mV"
+                                     for p, m in zip("AB", gate_moves)))
     for c, (k, dv) in push.items():
         print(f"pushing_code{c}_mhz_v = {k / 1e6:.1f}")
         print(f"pushing_code{c}_dv_mv = {dv * 1e3:.3f}")
