@@ -218,6 +218,9 @@ class Budget:
         self.band, self.code = band, code
         kicks, length = kick_times(f_bench)
         self.ref = kd.run(band, code, length, {"tp": [(t, 0.0) for t in kicks]})
+        # its first SHIFT_LENGTH, kick-free, is a steady run as long as the other codes' and the base of
+        # the pushing and gate runs
+        self.early = {name: w[self.ref["t"] <= SHIFT_LENGTH] for name, w in self.ref.items()}
         self.amplitudes, self.f0, self.icore = steady(self.ref)
         self.groszkowski_hz = self.f0 * pn.groszkowski(self.amplitudes[:15])
         self.v1 = float(self.amplitudes[0])
@@ -370,14 +373,13 @@ def noise(vdd):
     kd, nd = KickDeck(vdd), NoiseDeck(vdd)
     # vosc's kick is printed, not added (see the noise notes), so it runs at the trimmed code only
     budgets = {c: Budget(kd, nd, band, c, measured[c], supply_kick=(c == code)) for c in (code, 15)}
-    steadies = {c: (b.groszkowski_hz, b.f0, b.icore) for c, b in budgets.items()}
+    steadies = {}
     for c in codes:
-        if c not in steadies:
-            run = kd.run(band, c, SHIFT_LENGTH)
-            amplitudes, f0, icore = steady(run)
-            steadies[c] = (f0 * pn.groszkowski(amplitudes[:15]), f0, icore)
+        run = budgets[c].early if c in budgets else kd.run(band, c, SHIFT_LENGTH)
+        amplitudes, f0, icore = steady(run)
+        steadies[c] = (f0 * pn.groszkowski(amplitudes[:15]), f0, icore)
     # the supply's pushing at both codes (the supply is the same; the core's response is not)
-    bases = {c: kd.run(band, c, SHIFT_LENGTH) for c in (code, 15)}
+    bases = {c: budgets[c].early for c in (code, 15)}
     push = {c: pushing(kd, band, c, bases[c]) for c in (code, 15)}
     k_a, k_b, gate_moves = gate_gains(kd, band, code, bases[code])
     kvco = -(k_a + k_b)
