@@ -39,7 +39,12 @@ layout:
 	@test -s build/layout/osc_core.gds || { echo "make layout: no build/layout/osc_core.gds; see build/layout/magic.log"; exit 1; }
 	@! grep -q "^Error\|error:" build/layout/magic.log || { grep "^Error\|error:" build/layout/magic.log; exit 1; }
 
-test: setup layout
+# the noise budget's own unit tests (budget/tests, inputs in tests/cases/budget_*), before the sign-off runs
+.PHONY: budget-test
+budget-test:
+	$(PYTHON) -m unittest discover -s budget/tests -t .
+
+test: setup layout budget-test
 	@status=0; for config in $(CONFIGS); do signoff run $$config || status=1; done; \
 	echo "---- signoff/pending: what is not met or not built yet ----"; cat signoff/pending; exit $$status
 
