@@ -8,7 +8,7 @@ CONFIG := signoff/pinclock.toml
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 RUNS := build/signoff/pinclock.sim
 
-.PHONY: setup lock tuning test model bringup rtl logic logic-standin layout
+.PHONY: setup lock tuning test model bringup rtl logic logic-standin layout extract
 setup:
 	$(PYTHON) -m pip install --quiet --no-cache-dir --disable-pip-version-check -r requirements.txt
 
@@ -39,12 +39,18 @@ layout:
 	@test -s build/layout/osc_core.gds || { echo "make layout: no build/layout/osc_core.gds; see build/layout/magic.log"; exit 1; }
 	@! grep -q "^Error\|error:" build/layout/magic.log || { grep "^Error\|error:" build/layout/magic.log; exit 1; }
 
+# its extracted netlist (signoff extract: Magic's extraction, matched to the schematic), with parallel
+# fingers and MIM units merged for the whole PLL's benches (signoff/pinclock.toml, cell osc_core)
+extract: layout
+	signoff extract signoff/osc_core.toml osc_core
+	$(PYTHON) layout/merge_parallel.py build/extracted/osc_core.spice build/extracted/osc_core_merged.spice
+
 # the noise budget's own unit tests (budget/tests, inputs in tests/cases/budget_*), before the sign-off runs
 .PHONY: budget-test
 budget-test:
 	$(PYTHON) -m unittest discover -s budget/tests -t .
 
-test: setup layout budget-test
+test: setup extract budget-test
 	@status=0; for config in $(CONFIGS); do signoff run $$config || status=1; done; \
 	echo "---- signoff/pending: what is not met or not built yet ----"; cat signoff/pending; exit $$status
 
