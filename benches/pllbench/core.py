@@ -29,6 +29,7 @@ class Core(Oscillator):
         self.vdd, self.runs, self.freqs, self.biases = vdd, 0, {}, {}
         self.fsim = Ngspice("core", {}, source=ROOT / "benches" / "core.sp")
         self.sim = self.fsim
+        self.state = {id(self.fsim): (None, None)}      # as Oscillator: the process's last (temp, coil Q)
 
     def close(self):
         self.fsim.close()
