@@ -217,6 +217,65 @@ Nothing new: every figure lies within the four corners' spread but the shifter's
 at ss, -40 C, 1.89 V (137.9 ps, its least; the corners' least is 140.1 ps at 1.36 V) and wide's
 least margin there (1509.8 ps, 7 ps under ss_cold's).
 
+## Wire loads
+
+Design review F6 ("pinclock: design review", F6). Every MOS device carries its junction areas and
+perimeters by the house formula, as osc_core does: ad = ceil(nf/2)·(w/nf)·0.29 µm², as =
+(floor(nf/2)+1)·(w/nf)·0.29 µm², pd/ps = 2·(w/nf + 0.29) µm a stripe, the drain on the inner
+stripes; with m the values are one device's (m multiplies). The 0.29 µm stripe is twice the
+gate-to-contact-centre distance of the kit's Magic device generator (0.145 µm); the kit's rules
+allow 0.28 µm between two gates (licon.11 0.055 + licon.1 0.17 + licon.11 0.055 µm) and 0.265 to
+0.285 µm at a device's end (licon.5a, licon.5c), so the formula is at most 4% above the smallest
+drawable diffusion.
+
+Every internal net and every output port carries a capacitor to vss, an estimate until the cells
+are drawn: **0.1 fF per µm of wire plus 0.05 fF a contact** (each device terminal on the net, m
+counted, and the port), rounded to 0.1 fF. 0.1 fF/µm: metal1 and metal2 at their minimum width
+(0.14 µm) over field have 0.085 and 0.078 fF/µm to the substrate by the kit's Magic extraction
+rules (metal1 25.8 aF/µm² and 40.6 aF/µm of fringe a side, metal2 17.5 and 37.8), and about 0.02
+fF/µm more stands for neighbours and crossings; 0.05 fF a contact is its li1 pad and mcon (li1 37
+aF/µm², 40.7 aF/µm of fringe). The inner nodes of series stacks are shared diffusion and carry
+none; input ports carry none (the driving cell's output port carries the wire); supply nets carry
+none. Each capacitor's comment names its net, the length and the contacts.
+
+Lengths come from a floorplan assumed until the blocks are drawn ("pinclock: architecture",
+section Loop, gives their order; no floorplan with dimensions exists): tank_buf beside the core, with
+div_cml2 and the output path's cml2cmos on either side of it (30 µm to each); the divider's
+cml2cmos, the four div_tspc2 and the detector in a row (20 µm from one stage's q to the next's clk,
+40 µm where q also feeds the divide-by-8 tap's shifter or the detector); clk_driver abutting its
+cml2cmos; the level shifters between the detector and the pump (30 µm from the detector, 100 µm
+to the pump's switch gates with the bus along its switch array, or to the logic); the pump and
+filter beside the core's vtune (150 µm from the filter to the core and the window comparators);
+the logic, the digital back end, 150 to 200 µm away (ref_dig 200 µm). Inside a cell a net runs 3 to
+20 µm, 50 to 150 µm on the pump's and the regulator's device arrays. The estimates give 0.5 to 3
+fF on local nets and 3 to 25 fF on nets that cross between blocks.
+
+The three cells here: ref_rx's g and o1 5 µm (0.7 and 0.8 fF), out (parameter lo) 40 µm to the
+detector's ref input (4.15 fF) or, as ref_dig (lo = 200 in pinclock_analog), 200 µm to the logic's
+clock input and the three comparators (20.15 fF). pfd: hv 10 µm to both precharge stacks (1.1 fF),
+x 8 µm (1.1 fF a side), qb 15 µm across the up inverter, transmission gate, NOR and NAND (2.0 fF a
+side), rst 20 µm (2.5 fF), rstd 15 µm to both sides' pull-downs (1.7 fF), rstb 10 µm (1.2 fF), the
+wide path's nodes 5 µm (0.7-0.8 fF), up, upb, dn, dnb and wide 30 µm to their shifters (3.1-3.2 fF);
+the inner nodes of its series stacks carry none. lvlshift: s1 3 µm, s2 5 µm (0.5, 0.7 fF), s3 10 µm
+into stage 4's units (1.0 fF + 0.1 fF per unit of k3 + k4), out 100 µm to the pump's switch gates
+with the bus along its switch array, or to the logic (10.05 fF + 0.1 fF per unit of k4). The unit
+benches' loads beyond the cells drop the wire now inside them (ref_rx's detector load 10 to 5 fF;
+the shifters' loads in unit_lvlshift, unit_pfd and unit_pfd_wide 10 to 3 fF).
+
+Unit benches with the wire loads, at commit 69f72c4 (`signoff sim signoff/pinclock.toml BENCH --corner CORNER`, each bench at each of the four corners):
+
+| Bench | Figure | tt | ss_hot | ss_cold | ff_cold |
+|---|---|---|---|---|---|
+| unit_ref_rx | detector receiver, rising delay (ps); duty (%) | 83.4; 50.06 | 96.6; 50.06 | 104.0; 50.07 | 70.9; 50.06 |
+| unit_ref_rx | ref_dig, rising delay (ps); duty (%) (row case2_ref_dig_duty) | 107.6; 50.05 | 131.2; 50.10 | 136.9; 49.96 | 86.3; 50.04 |
+| unit_pfd | reset pulse (ps), least to most over the phase errors | 330-361 | 375-410 | 460-493 | 287-315 |
+| unit_pfd | ref to up (ps); largest error of the net width over +-2 ns (ps) | 167.7; 6.6 | 200.4; 10.6 | 205.0; 5.3 | 138.0; 4.4 |
+| unit_pfd_wide | margin of wide against its sampling edge (ps) (row f9_wide_margin) | 1436 | 1340 | 1203 | 1514 |
+| unit_lvlshift | rising, falling delay (ps); a 150 ps pulse out, high (ps) | 150.5, 142.5; 140.6 | 188.0, 182.7; 138.1 | 184.7, 184.3; 145.1 | 122.7, 116.3; 143.3 |
+
+The wire loads lengthened the reset pulse from 216-369 ps (before them) to 287-493 ps over the corners
+(signoff/pending, pfd_reset_pulse) and cut the wide flag's margin from 1517-1690 ps to 1203-1514 ps,
+still six times the 200 ps that the row asks. Every cell still works at every corner.
 ## Design failures
 
 In "pinclock: design failures", section "Reference receiver, detector, level shifter: ref_rx, pfd, lvlshift".

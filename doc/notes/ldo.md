@@ -8,9 +8,10 @@ benches unit_ldo_dc, unit_ldo_tran, unit_ldo_ac, unit_ldo_noise and unit_ldo_sta
 the limits file; unit_ldo_start is also in signoff/pinclock.toml, where the row ldo_start_us judges it. The
 loads are ideal current sources or resistors; vbn drives one client unit device (nfet_01v8 w=2 l=1, drain
 at 0.9 V) in the dc bench and nothing else. The schematic was simulated; there is no layout. Every MOS
-device carries its junction areas (w * 0.29 um and 2 * (w + 0.29) um; a device of m > 1 fingers shares
-its diffusions, w * 0.145 um and w + 0.29 um a finger), and the amplifier's nodes and the pass gate carry
-estimated wire loads (5-20 fF), as the architecture asks since the first-cut review (F6).
+device carries its junction areas by the house formula (section Wire loads; until commit 3ff6cca a device
+of m > 1 carried half a stripe, w * 0.145 um and w + 0.29 um), and every internal net and output port but
+vout an estimated wire load (section Wire loads), as the architecture asks since the first-cut review
+(F6). The figures below were made before that change unless a figure names a later commit.
 
 ## ldo
 
@@ -60,7 +61,7 @@ Topology:
   0.62 pF gate also slows the comparator, so a 0.1 us droop does not reach pgood.
 
 Instance count: 40 devices (26 MOS, one of them the output capacitor; 7 res_high_po; 7 MIM; pass and output
-capacitors one instance each) and 4 ideal capacitors, the wire-load estimates.
+capacitors one instance each) and 17 ideal capacitors, the wire-load estimates.
 
 Area estimate (drawn devices only, no layout): MOS capacitor 238000 um2, with the two output MIM layers
 over it; other MIM 14300 um2; pass 200 devices of 5 um x 0.15 um.
@@ -256,6 +257,59 @@ of regulation); with R high at ff, vout falls to 1.287-1.317 V (-6..-8%). The fi
 (ss 125 C, R low: vout 1.617 V; ff 125 C 1.71 V, R low: 1.477 V). A reference that does not lean on the
 resistor corner (for example vref from its own core, as attempt 3 above does for vbn, with a ratio of
 resistors setting it) is not designed yet; see "Open problems".
+
+### Wire loads
+
+Design review F6 ("pinclock: design review", F6). Every MOS device carries its junction areas and
+perimeters by the house formula, as osc_core does: ad = ceil(nf/2)·(w/nf)·0.29 µm², as =
+(floor(nf/2)+1)·(w/nf)·0.29 µm², pd/ps = 2·(w/nf + 0.29) µm a stripe, the drain on the inner
+stripes; with m the values are one device's (m multiplies). The 0.29 µm stripe is twice the
+gate-to-contact-centre distance of the kit's Magic device generator (0.145 µm); the kit's rules
+allow 0.28 µm between two gates (licon.11 0.055 + licon.1 0.17 + licon.11 0.055 µm) and 0.265 to
+0.285 µm at a device's end (licon.5a, licon.5c), so the formula is at most 4% above the smallest
+drawable diffusion.
+
+Every internal net and every output port carries a capacitor to vss, an estimate until the cells
+are drawn: **0.1 fF per µm of wire plus 0.05 fF a contact** (each device terminal on the net, m
+counted, and the port), rounded to 0.1 fF. 0.1 fF/µm: metal1 and metal2 at their minimum width
+(0.14 µm) over field have 0.085 and 0.078 fF/µm to the substrate by the kit's Magic extraction
+rules (metal1 25.8 aF/µm² and 40.6 aF/µm of fringe a side, metal2 17.5 and 37.8), and about 0.02
+fF/µm more stands for neighbours and crossings; 0.05 fF a contact is its li1 pad and mcon (li1 37
+aF/µm², 40.7 aF/µm of fringe). The inner nodes of series stacks are shared diffusion and carry
+none; input ports carry none (the driving cell's output port carries the wire); supply nets carry
+none. Each capacitor's comment names its net, the length and the contacts.
+
+Lengths come from a floorplan assumed until the blocks are drawn ("pinclock: architecture",
+section Loop, gives their order; no floorplan with dimensions exists): tank_buf beside the core, with
+div_cml2 and the output path's cml2cmos on either side of it (30 µm to each); the divider's
+cml2cmos, the four div_tspc2 and the detector in a row (20 µm from one stage's q to the next's clk,
+40 µm where q also feeds the divide-by-8 tap's shifter or the detector); clk_driver abutting its
+cml2cmos; the level shifters between the detector and the pump (30 µm from the detector, 100 µm
+to the pump's switch gates with the bus along its switch array, or to the logic); the pump and
+filter beside the core's vtune (150 µm from the filter to the core and the window comparators);
+the logic, the digital back end, 150 to 200 µm away (ref_dig 200 µm). Inside a cell a net runs 3 to
+20 µm, 50 to 150 µm on the pump's and the regulator's device arrays. The estimates give 0.5 to 3
+fF on local nets and 3 to 25 fF on nets that cross between blocks.
+
+The cell's nets: the pass gate gp 150 µm along the 200 pass devices (25.4 fF, 20 fF before by a
+rougher estimate), the amplifier's ea 20 µm (2.4 fF, was 5), da and tail 10 µm (1.7 and 1.6 fF, were
+5), the reference's pg 20 µm (5.3 fF), vref 20 µm (2.2 fF), the divider's fb 20 µm (2.8 fF) and tap
+10 µm, the pgood comparator's pgb 20 µm (2.4 fF), the small nodes 5-10 µm (0.6-2.4 fF); the outputs
+vbn 200 µm to the client cells' mirrors (21.4 fF) and pgood 150 µm to the logic (15.2 fF). vout is a
+supply (2.8 nF) and carries none.
+
+Unit benches with the wire loads, at commit 69f72c4 (`signoff sim signoff/pinclock.toml BENCH --corner CORNER`, each bench at each of the four corners):
+
+| Bench | Figure | tt | ss_hot | ss_cold | ff_cold |
+|---|---|---|---|---|---|
+| unit_ldo_dc | quiescent current (uA); vout's error over load and line (%) | 180.6; 0.73 | 180.8; 0.78 | 122.1; 0.71 | 185.2; 0.71 |
+| unit_ldo_ac | loop phase margin at 0.5 / 4 / 10 mA (deg) | 74.8 / 76.9 / 69.9 | 73.9 / 77.7 / 72.0 | 76.6 / 75.6 / 68.7 | 75.3 / 77.1 / 70.2 |
+| unit_ldo_ac | PSRR worst over 1-10 MHz at 0.5 / 4 mA (dB) | -42.5 / -45.9 | -39.1 / -42.8 | -43.4 / -43.4 | -46.4 / -43.3 |
+| unit_ldo_ac | PSRR at 50 MHz, 10 mA (dB) | -33.9 | -34.6 | -31.6 | -38.9 |
+| unit_ldo_start | start to pgood, worst of the four cases (us) (row ldo_start_us) | 0.80 | 0.89 | 1.21 | 0.76 |
+
+The rejection at 20-50 MHz fell with the wire loads: at 10 mA it is -31.6 dB at 50 MHz at ss_cold,
+where the worst over 20-50 MHz was -36.2 dB before them (signoff/pending, ldo_psrr).
 
 ### Design failures
 

@@ -286,6 +286,72 @@ corner and the other crossings the worst is 1.46%. Not found yet which of the pu
 saturation there (the unit bench prints currents, not bias points). The offset and slope there stay
 inside the corners' spread, since the loop's lock balances what the currents give.
 
+## Wire loads
+
+Design review F6 ("pinclock: design review", F6). Every MOS device carries its junction areas and
+perimeters by the house formula, as osc_core does: ad = ceil(nf/2)·(w/nf)·0.29 µm², as =
+(floor(nf/2)+1)·(w/nf)·0.29 µm², pd/ps = 2·(w/nf + 0.29) µm a stripe, the drain on the inner
+stripes; with m the values are one device's (m multiplies). The 0.29 µm stripe is twice the
+gate-to-contact-centre distance of the kit's Magic device generator (0.145 µm); the kit's rules
+allow 0.28 µm between two gates (licon.11 0.055 + licon.1 0.17 + licon.11 0.055 µm) and 0.265 to
+0.285 µm at a device's end (licon.5a, licon.5c), so the formula is at most 4% above the smallest
+drawable diffusion.
+
+Every internal net and every output port carries a capacitor to vss, an estimate until the cells
+are drawn: **0.1 fF per µm of wire plus 0.05 fF a contact** (each device terminal on the net, m
+counted, and the port), rounded to 0.1 fF. 0.1 fF/µm: metal1 and metal2 at their minimum width
+(0.14 µm) over field have 0.085 and 0.078 fF/µm to the substrate by the kit's Magic extraction
+rules (metal1 25.8 aF/µm² and 40.6 aF/µm of fringe a side, metal2 17.5 and 37.8), and about 0.02
+fF/µm more stands for neighbours and crossings; 0.05 fF a contact is its li1 pad and mcon (li1 37
+aF/µm², 40.7 aF/µm of fringe). The inner nodes of series stacks are shared diffusion and carry
+none; input ports carry none (the driving cell's output port carries the wire); supply nets carry
+none. Each capacitor's comment names its net, the length and the contacts.
+
+Lengths come from a floorplan assumed until the blocks are drawn ("pinclock: architecture",
+section Loop, gives their order; no floorplan with dimensions exists): tank_buf beside the core, with
+div_cml2 and the output path's cml2cmos on either side of it (30 µm to each); the divider's
+cml2cmos, the four div_tspc2 and the detector in a row (20 µm from one stage's q to the next's clk,
+40 µm where q also feeds the divide-by-8 tap's shifter or the detector); clk_driver abutting its
+cml2cmos; the level shifters between the detector and the pump (30 µm from the detector, 100 µm
+to the pump's switch gates with the bus along its switch array, or to the logic); the pump and
+filter beside the core's vtune (150 µm from the filter to the core and the window comparators);
+the logic, the digital back end, 150 to 200 µm away (ref_dig 200 µm). Inside a cell a net runs 3 to
+20 µm, 50 to 150 µm on the pump's and the regulator's device arrays. The estimates give 0.5 to 3
+fF on local nets and 3 to 25 fF on nets that cross between blocks.
+
+The cells here: cp's nets run over its device arrays (at the top level's icp = 1400 µA, u = 56: the
+sink, cascode and up-source arrays span about 100 µm), so its wire is counted at u = 56 and kept
+fixed for any icp: vgn 100 µm (60.5 fF), vbp 100 µm (102.5 fF), vcp 50 µm (61.1 fF), a 80 µm (92 fF),
+e 50 µm (38.6 fF), c 50 µm (23.9 fF), b 30 µm (36.6 fF), n1 30 µm (45 fF), ec 30 µm (19.8 fF), x 20 µm
+(18.9 fF), the buffer's dum 30 µm (14.6 fF) and its mirrors and tail 10-20 µm (4-10 fF), the OTA's
+nodes 10 µm (1.1-1.2 fF), out 60 µm, 30 µm in the cell and 30 µm to the filter (12.4 fF); these sit on
+nodes whose gates and junctions are far larger (vgn about 4 pF of sink gates, the cell's header; out
+0.69-1.33 pF at 804 µA, unit_cp_cap at ss_hot). The comparator's nets 3 to 20 µm (0.5-3.0 fF)
+and its out 150 µm to the logic (15.2 fF). lpf: vtune 150 µm to the oscillator core and the two
+window comparators (15.2 fF, 0.7% of vtune's own 2.31 pF), vlo and vhi 100 µm to their comparators
+(10.2 fF), the hold buffer's nodes 5-30 µm (0.8-3.9 fF), the ladder's taps 5-10 µm; C1's node and
+the pump's output node carry none (7.5 and 3.6 fF by the rule, under 0.04% of C1 and C2; the model
+bench reads C1 and C2 as the one capacitor from each of those nodes). The cp's six devices that
+carried junction areas before (0.75 µm², 5 µm a side, half a stripe) now carry the house formula's
+1.45 µm² and 10.58 µm, and its other devices theirs for the first time.
+
+Unit benches with the wire loads, at commit 69f72c4 (`signoff sim signoff/pinclock.toml BENCH --corner CORNER`, each bench at each of the four corners):
+
+| Bench | Figure | tt | ss_hot | ss_cold | ff_cold |
+|---|---|---|---|---|---|
+| unit_cp_dc | up current at 0.9 V (uA, bench icp 804 uA); largest up/down mismatch over 0.4-1.4 V (%) | 804.5; 0.43 | 678.5; 0.95 | 718.1; 0.80 | 958.5; 0.29 |
+| unit_cp_charge | net charge of a both-on pulse at out 0.4, 0.9, 1.4 V (fC) | 14.8, 0.2, 0.1 | 25.9, 3.0, -11.6 | 1.0, -4.7, -15.9 | 10.3, 1.4, 6.9 |
+| unit_cp_cap | capacitance at out, 0.4 / 0.9 / 1.4 V (fF) | 1340 / 996 / 570 | 1333 / 983 / 689 | 1301 / 778 / 739 | 1335 / 1010 / 552 |
+| unit_pfd_cp_offset | zero of the net charge at out 0.4, 0.9, 1.4 V (ps); slope at 0.9 V (uA) | 78, 65, 32; 1146 | 106, 82, 9; 1177 | 72, 118, -90; 1008 | 56, 60, 59; 1136 |
+| unit_comparator_dec | decision delay, rising / falling (ps); decision errors | 143 / 173; 0 | 193 / 234; 0 | 187 / 211; 0 | 110 / 137; 0 |
+| unit_comparator_kick | ripple on the 7 kohm, 0.15 pF node (uV pp) (row case3_comparator_ripple) | 5.57 | 6.74 | 0.77 | 5.35 |
+| unit_lpf_hold | C1 within 10 mV of vmid after hold (us) | 1.36 | 2.10 | 1.88 | 0.86 |
+| unit_lpf_vtune_load | capacitance on vtune (pF) | 3.40 | 3.85 | 3.12 | 3.01 |
+
+The wire loads and junction areas moved the detector and pump's zero at 0.9 V from +22 to +49 ps
+(before them) to +60 to +118 ps over the corners: the detector's slower edges (its notes, the edge
+path) reach the pump's up and down switches at different times (signoff/pending, cp_both_on_charge).
+The loop takes this offset in lock from the charge rows that the model bench measures.
 ## Design failures
 
 In "pinclock: design failures", section "Charge pump and comparator: cp, comparator".
