@@ -178,8 +178,8 @@ Review of the first cut
    * - F6
      - No junction areas; wire loads in osc_core only
      - medium
-     - Areas and perimeters on every device, wire loads on every net
-     - Junction areas are on the cells; the wire loads from the drawn core's extraction are not built: listed (f6_wire_loads)
+     - Areas and perimeters on every device by one formula; an estimated wire load (0.1 fF/um plus 0.05 fF a contact, from an assumed floorplan) on every internal net and output port of every schematic cell; the oscillator core drawn and simulated from its extraction in every bench that holds it
+     - The cells' unit benches at every corner (commit 69f72c4; the notes of the edge path, the pump and the regulator, sections Wire loads); cml2cmos resized for its duty with the loads (its notes); the core's configuration (DRC, LVS, bench core); the whole PLL's benches on the extracted core (signoff/pinclock.toml, cell osc_core)
    * - F7
      - The detector is a dynamic precharge design, not the specification's tristate NAND
      - medium

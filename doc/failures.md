@@ -609,3 +609,46 @@ benches, which is not committed; the benches are in benches/unit/.
     peak and settling 0.3% and 7.7% apart at tt (120 against 130 ns) and 7.9% and 18.7% at ss_cold,
     where the deck's oscillator also drifts with its regulator's output while the step runs
     (signoff/pending, osc_pushing).
+
+## The noise budget
+
+Runs: `signoff sim signoff/pinclock.toml noise --corner CORNER` (the noise notes name each one's commit).
+Every figure here is an estimate of the noise budget.
+
+1. **.noise on the oscillator bench's deck saved nothing.** "no data saved for Noise analysis": the deck's
+   `.save` list (kept short for its transients) leaves .noise no vector to keep; and .noise needs an input
+   source with an AC value, which the deck has not. Fix (bench): the noise deck's copy leaves out the
+   `.save` lines and KLU (KLU breaks .noise), and adds a dummy input (ac 1 into a noiseless 1 kohm).
+2. **Pushing from a current drawn from vosc.** 5 mA drawn from vosc moved it by 1.8 mV at tt and 3.5 mV at
+   ss_hot, but by 0.03 mV at ss_cold, where the regulator's output impedance after 22 ns is a few
+   milliohm: the run stopped (no pushing to take). Fix (bench): the kick deck's copy of the oscillator bench
+   puts a source in series with the regulator's output; the pushing run sets it to 10 mV, so vosc moves by
+   -9.97 to -10.10 mV (the regulator's output follows its load a little) at every corner, and the pushing is
+   the frequency's change over vosc's measured change. The first runs with it took the source's sign the wrong
+   way (+564 MHz/V at ss_cold); their L figures, which square the gain, were not affected.
+3. **Phase noise at 1 MHz misses -110 dBc/Hz at every corner run: -101.7 (tt), -104.3 (ss_hot), @SSCOLD@
+   (ss_cold), @FFCOLD@ (ff_cold) dBc/Hz.** Cause: the supply. vosc's noise (about 29 nV/rtHz at 1 MHz at tt,
+   within the regulator's own 60 nV/rtHz plan) moves the frequency through the oscillator's pushing, -250
+   to -400 MHz/V at the trimmed codes (@PUSHRANGE@ over the corners) against the architecture's 80 MHz/V
+   (signoff/pending, osc_pushing), and gives -101.9 (tt) and -105.0 (ss_hot) dBc/Hz by itself. Without the
+   supply the budget gives -114.6 (tt), -113.0 (ss_hot), @NOSUPPLY@ dBc/Hz: the tank, the fingers and the
+   varactor's gate network alone would meet the row. At the plan's own figures (80 MHz/V, 60 nV/rtHz) the
+   regulator's line would be -109.4 dBc/Hz at 1 MHz by itself, so the row leaves the regulator little room
+   even then. Fix: open; the pushing must fall about 5 times (the varactor's bias nodes, vd and va, follow
+   vosc, and the fingers' capacitance follows the swing, which follows vosc), or vosc's noise by 10-14 dB.
+4. **The Groszkowski shift does not track the shift against finger code (error 93-94% of the span).** The
+   oscillator bench moves 118.9 MHz (tt) and 57.6 MHz (ss_hot) from one code below the trimmed code to 15;
+   the budget's Groszkowski shift from the tank voltage's harmonics moves 8.4 and 3.6 MHz the same way.
+   Cause: the shift against finger code is the fingers' capacitance, which grows with the swing (the
+   oscillator notes: 0.9 fF a side per mV of amplitude at tt), not the harmonic content: at code 15 the
+   Groszkowski shift is -18.9 MHz (tt) in all. Fix: open; the budget's shift follows the architecture
+   ("Groszkowski shift from the harmonics against finger code") and the row stays unmet with its figure.
+   It also means the up-conversion that the specification expects to grow with excess gain is not the
+   dominant one here (item 5).
+5. **Trim does not lower the phase noise at 100 kHz (stretch row: -1.6 dB at tt, -0.9 dB at ss_hot, @TRIMREST@,
+   against at least +3).** The trimmed code is the noisier one. Causes: at 100 kHz the supply (item 3) and the
+   gate network lead, and the pushing is larger at the trimmed code (-399 against -332 MHz/V at tt); the
+   core's own terms are worse trimmed too: the thermal terms are 1.7 dB higher (-117.2 against -118.9 dBc/Hz
+   at 1 MHz, tt; the swing is smaller), and the ISF's mean grows as the gain falls (Gamma_dc of tp -0.166 at code 9,
+   -0.087 at code 15, tt), the opposite of the paper's harmonic mechanism: the capacitive one of item 4 grows
+   as the swing leaves the supply's limit. Fix: open (stretch).
