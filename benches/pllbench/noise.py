@@ -72,10 +72,11 @@ class KickDeck:
         lines.append("Vpush vosc_reg vosc dc 0")       # vosc = v(vosc_reg) - vpush
         # a DC current into each varactor gate, zero but for the gate-gain runs
         lines += [f"Ig_{g} 0 xosc.{g} dc 0" for g in GATES]
-        switches = " ".join(f"@m.xosc.xsn_{k}.msky130_fd_pr__nfet_01v8[id]" for k in range(4))
+        # the core's current is vosc's whole load through vpush (the core and the peak detector's bias): the
+        # extracted core's devices have no schematic names to probe; only its differences between codes are used
         lines += [".save v(tp) v(tn) " + " ".join(f"v({n})" for n in self.NODES.values() if n not in ("tp", "tn")),
                   ".save " + " ".join(f"v(xosc.{g})" for g in GATES),
-                  f".save {switches}"]
+                  ".save i(vpush)"]
         _, _, folder = environment()
         text = (ROOT / "benches" / "osc.sp").read_text()
         if text.count("xldo_osc vdd 0 vosc ") != 1:
@@ -86,7 +87,7 @@ class KickDeck:
 
     def run(self, band, code, length, kicks=None, push=0.0, gates=(0.0, 0.0)):
         """From rest at (band, code), vtune at vmid; kicks: {node name: [(centre, charge)]}. Returns the
-        waveforms: time, vd, and each saved node voltage, and the core's current (the NMOS switches)."""
+        waveforms: time, vd, and each saved node voltage, and the core's current (vosc's load)."""
         kicks = kicks or {}
         times = sorted({t for pulses in kicks.values() for t, _ in pulses})
         commands = ["destroy all", "reset", f"alter vdd dc = {self.vdd}",
@@ -105,7 +106,7 @@ class KickDeck:
         commands.append(f"tran {STEP:g} {length:g} 0 {STEP:g}")
         self.sim(*commands)
         names = ["v(vd)"] + [f"v({n})" for n in self.NODES.values()] + [f"v(xosc.{g})" for g in GATES] + \
-            [f"@m.xosc.xsn_{k}.msky130_fd_pr__nfet_01v8[id]" for k in range(4)]
+            ["i(vpush)"]
         path = self.sim.folder / "noise_kick.txt"
         self.sim(f"wrdata {path.name} " + " ".join(names))
         t, columns = read_columns(path, len(names))
