@@ -4,30 +4,50 @@ bench's runs, Oscillator.frequency). Prints coverage_margin_mhz: the smaller of 
 band 0's lowest frequency and band 15's highest frequency minus 3280 MHz (row core_coverage of the
 core's configuration).
 
-Points: bands 0 and 15 at both ends of vtune, 0.4 and 1.4 V, four runs. The capacitance rises with
-vtune and falls with the band code over the whole range (the oscillator notes, section Tuning), so
-band 0's lowest frequency is its point at 1.4 V and band 15's highest its point at 0.4 V; the other
-end of each shows that the direction holds on the drawn core. Bands 1 to 14 are not run here: a run
-on the extracted netlist (772 transistors, one a finger) costs about 17 CPU-seconds against 1 on the
-schematic, so the 32 ends of all sixteen bands would take about 9 CPU-minutes a corner against the
-bench's 2; the tuning bench sweeps every band on the extracted core in the whole PLL's configuration."""
+Points: every band, 0 to 15, at both ends of vtune, 0.4 and 1.4 V: 32 runs. Band 0's lowest
+frequency is the lower of its two ends and band 15's highest the higher of its two; the bench also
+prints the lowest and highest over every band (f_min_ghz, f_max_ghz) and how many band ends do not
+lie above the same end of the band below (band_order_misses): 0 when the band code moves the
+frequency up over the whole range, as the logic's search assumes.
+
+Netlist: $SIGNOFF_NETLIST holds Magic's extraction as signoff writes it, every finger of a
+multi-finger MOS and every MIM unit its own device (772 transistors); a run from rest on it costs
+about 17 CPU-seconds against 1 on the schematic. The bench first merges the parallel devices
+(layout/merge_parallel.py, the same step `make extract` applies for the whole PLL's benches) into
+$SIGNOFF_DIR/cells_merged.spice and runs that: the same circuit, as the layout-versus-schematic
+match groups it, at about the schematic's cost, so the 32 points fit in the bench's 2 CPU-minutes."""
+
+import subprocess
+import sys
 
 from .oscillator import Oscillator
-from .spice import ROOT, Ngspice
+from .spice import ROOT, Ngspice, SimulationFailed, environment
 
-POINTS = [(0, 0.4), (0, 1.4), (15, 0.4), (15, 1.4)]     # (band, vtune)
+BANDS = range(16)
+VTUNE = (0.4, 1.4)
 FINGERS = 15
 BAND_LOW_MHZ = 3120.0      # the band plan's span: 3.2 GHz less and plus 2.5%
 BAND_HIGH_MHZ = 3280.0
+
+
+def merged_netlist():
+    """$SIGNOFF_NETLIST with its parallel devices merged, written into $SIGNOFF_DIR."""
+    _, netlist, folder = environment()
+    merged = folder / "cells_merged.spice"
+    done = subprocess.run([sys.executable, str(ROOT / "layout" / "merge_parallel.py"), str(netlist), str(merged)],
+                          capture_output=True, text=True)
+    if done.returncode != 0 or not merged.is_file():
+        raise SimulationFailed(f"layout/merge_parallel.py on {netlist}: {(done.stderr or done.stdout).strip()}")
+    return merged
 
 
 class Core(Oscillator):
     """The oscillator bench's runs from rest (Oscillator.start and .frequency) on the core's own
     deck: one ngspice process, no comparator."""
 
-    def __init__(self, vdd):
+    def __init__(self, vdd, netlist):
         self.vdd, self.runs, self.freqs, self.biases = vdd, 0, {}, {}
-        self.fsim = Ngspice("core", {}, source=ROOT / "benches" / "core.sp")
+        self.fsim = Ngspice("core", {"NETLIST": netlist}, source=ROOT / "benches" / "core.sp")
         self.sim = self.fsim
         self.state = {id(self.fsim): (None, None)}      # as Oscillator: the process's last (temp, coil Q)
 
@@ -36,15 +56,17 @@ class Core(Oscillator):
 
 
 def core(vdd):
-    osc = Core(vdd)
-    f = {point: osc.frequency(point[0], FINGERS, point[1]) for point in POINTS}
+    osc = Core(vdd, merged_netlist())
+    f = {(band, vtune): osc.frequency(band, FINGERS, vtune) for band in BANDS for vtune in VTUNE}
     osc.close()
     for (band, vtune), hz in f.items():
         print(f"band{band}_{vtune:.1f}v_ghz = {hz / 1e9:.4f}")
-    lowest = min(f[(0, 0.4)], f[(0, 1.4)])
-    highest = max(f[(15, 0.4)], f[(15, 1.4)])
-    print(f"f_min_ghz = {lowest / 1e9:.4f}")
-    print(f"f_max_ghz = {highest / 1e9:.4f}")
+    misses = sum(f[(band, vtune)] <= f[(band - 1, vtune)] for band in BANDS if band for vtune in VTUNE)
+    lowest = min(f[(0, vtune)] for vtune in VTUNE)
+    highest = max(f[(15, vtune)] for vtune in VTUNE)
+    print(f"f_min_ghz = {min(f.values()) / 1e9:.4f}")
+    print(f"f_max_ghz = {max(f.values()) / 1e9:.4f}")
+    print(f"band_order_misses = {misses}")
     low_margin = BAND_LOW_MHZ - lowest / 1e6
     high_margin = highest / 1e6 - BAND_HIGH_MHZ
     print(f"low_margin_mhz = {low_margin:.2f}")
