@@ -13,36 +13,36 @@
 *   the NMOS because its gate capacitance is what drifts with temperature (|Vtp| falls: more of the cycle inverted)
 * NMOS source switch: 10 um at Vgs = vdd: under 40 mV drop at the unit's peak current
 * PMOS source switch: lvt 24 um at Vsg = vosc; gate from a minimum inverter on vosc (f at vdd turns its PMOS off)
-xmn1_0 tp tn sn0 vss sky130_fd_pr__nfet_01v8_lvt w=36 l=0.15 nf=8 m=1 ad=5.22 as=6.525 pd=38.32 ps=47.9
-xmn2_0 tn tp sn0 vss sky130_fd_pr__nfet_01v8_lvt w=36 l=0.15 nf=8 m=1 ad=5.22 as=6.525 pd=38.32 ps=47.9
-xmp1_0 tp tn sp0 vosc sky130_fd_pr__pfet_01v8_lvt w=14 l=0.35 nf=4 m=1 ad=2.03 as=3.045 pd=15.16 ps=22.74
-xmp2_0 tn tp sp0 vosc sky130_fd_pr__pfet_01v8_lvt w=14 l=0.35 nf=4 m=1 ad=2.03 as=3.045 pd=15.16 ps=22.74
-xsn_0 sn0 f0 vss vss sky130_fd_pr__nfet_01v8 w=10 l=0.15 nf=2 m=1 ad=1.45 as=2.9 pd=10.58 ps=21.16
-xsp_0 sp0 fb0 vosc vosc sky130_fd_pr__pfet_01v8_lvt w=24 l=0.35 nf=4 m=1 ad=3.48 as=5.22 pd=25.16 ps=37.74
+xmn1_0 tp tn sn0 vss sky130_fd_pr__nfet_01v8_lvt w=14 l=0.15 nf=2 m=1 ad=2.03 as=4.06 pd=14.58 ps=29.16
+xmn2_0 tn tp sn0 vss sky130_fd_pr__nfet_01v8_lvt w=14 l=0.15 nf=2 m=1 ad=2.03 as=4.06 pd=14.58 ps=29.16
+xmp1_0 tp tn sp0 vosc sky130_fd_pr__pfet_01v8_lvt w=21 l=0.35 nf=4 m=1 ad=3.045 as=4.568 pd=22.16 ps=33.24
+xmp2_0 tn tp sp0 vosc sky130_fd_pr__pfet_01v8_lvt w=21 l=0.35 nf=4 m=1 ad=3.045 as=4.568 pd=22.16 ps=33.24
+xsn_0 sn0 f0 vss vss sky130_fd_pr__nfet_01v8 w=8 l=0.15 nf=2 m=1 ad=1.16 as=2.32 pd=8.58 ps=17.16
+xsp_0 sp0 fb0 vosc vosc sky130_fd_pr__pfet_01v8_lvt w=36 l=0.35 nf=4 m=1 ad=5.22 as=7.83 pd=37.16 ps=55.74
 xin_0 fb0 f0 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
 xip_0 fb0 f0 vosc vosc sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
-xmn1_1 tp tn sn1 vss sky130_fd_pr__nfet_01v8_lvt w=36 l=0.15 nf=8 m=2 ad=5.22 as=6.525 pd=38.32 ps=47.9
-xmn2_1 tn tp sn1 vss sky130_fd_pr__nfet_01v8_lvt w=36 l=0.15 nf=8 m=2 ad=5.22 as=6.525 pd=38.32 ps=47.9
-xmp1_1 tp tn sp1 vosc sky130_fd_pr__pfet_01v8_lvt w=14 l=0.35 nf=4 m=2 ad=2.03 as=3.045 pd=15.16 ps=22.74
-xmp2_1 tn tp sp1 vosc sky130_fd_pr__pfet_01v8_lvt w=14 l=0.35 nf=4 m=2 ad=2.03 as=3.045 pd=15.16 ps=22.74
-xsn_1 sn1 f1 vss vss sky130_fd_pr__nfet_01v8 w=10 l=0.15 nf=2 m=2 ad=1.45 as=2.9 pd=10.58 ps=21.16
-xsp_1 sp1 fb1 vosc vosc sky130_fd_pr__pfet_01v8_lvt w=24 l=0.35 nf=4 m=2 ad=3.48 as=5.22 pd=25.16 ps=37.74
+xmn1_1 tp tn sn1 vss sky130_fd_pr__nfet_01v8_lvt w=14 l=0.15 nf=2 m=2 ad=2.03 as=4.06 pd=14.58 ps=29.16
+xmn2_1 tn tp sn1 vss sky130_fd_pr__nfet_01v8_lvt w=14 l=0.15 nf=2 m=2 ad=2.03 as=4.06 pd=14.58 ps=29.16
+xmp1_1 tp tn sp1 vosc sky130_fd_pr__pfet_01v8_lvt w=21 l=0.35 nf=4 m=2 ad=3.045 as=4.568 pd=22.16 ps=33.24
+xmp2_1 tn tp sp1 vosc sky130_fd_pr__pfet_01v8_lvt w=21 l=0.35 nf=4 m=2 ad=3.045 as=4.568 pd=22.16 ps=33.24
+xsn_1 sn1 f1 vss vss sky130_fd_pr__nfet_01v8 w=8 l=0.15 nf=2 m=2 ad=1.16 as=2.32 pd=8.58 ps=17.16
+xsp_1 sp1 fb1 vosc vosc sky130_fd_pr__pfet_01v8_lvt w=36 l=0.35 nf=4 m=2 ad=5.22 as=7.83 pd=37.16 ps=55.74
 xin_1 fb1 f1 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
 xip_1 fb1 f1 vosc vosc sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
-xmn1_2 tp tn sn2 vss sky130_fd_pr__nfet_01v8_lvt w=36 l=0.15 nf=8 m=4 ad=5.22 as=6.525 pd=38.32 ps=47.9
-xmn2_2 tn tp sn2 vss sky130_fd_pr__nfet_01v8_lvt w=36 l=0.15 nf=8 m=4 ad=5.22 as=6.525 pd=38.32 ps=47.9
-xmp1_2 tp tn sp2 vosc sky130_fd_pr__pfet_01v8_lvt w=14 l=0.35 nf=4 m=4 ad=2.03 as=3.045 pd=15.16 ps=22.74
-xmp2_2 tn tp sp2 vosc sky130_fd_pr__pfet_01v8_lvt w=14 l=0.35 nf=4 m=4 ad=2.03 as=3.045 pd=15.16 ps=22.74
-xsn_2 sn2 f2 vss vss sky130_fd_pr__nfet_01v8 w=10 l=0.15 nf=2 m=4 ad=1.45 as=2.9 pd=10.58 ps=21.16
-xsp_2 sp2 fb2 vosc vosc sky130_fd_pr__pfet_01v8_lvt w=24 l=0.35 nf=4 m=4 ad=3.48 as=5.22 pd=25.16 ps=37.74
+xmn1_2 tp tn sn2 vss sky130_fd_pr__nfet_01v8_lvt w=14 l=0.15 nf=2 m=4 ad=2.03 as=4.06 pd=14.58 ps=29.16
+xmn2_2 tn tp sn2 vss sky130_fd_pr__nfet_01v8_lvt w=14 l=0.15 nf=2 m=4 ad=2.03 as=4.06 pd=14.58 ps=29.16
+xmp1_2 tp tn sp2 vosc sky130_fd_pr__pfet_01v8_lvt w=21 l=0.35 nf=4 m=4 ad=3.045 as=4.568 pd=22.16 ps=33.24
+xmp2_2 tn tp sp2 vosc sky130_fd_pr__pfet_01v8_lvt w=21 l=0.35 nf=4 m=4 ad=3.045 as=4.568 pd=22.16 ps=33.24
+xsn_2 sn2 f2 vss vss sky130_fd_pr__nfet_01v8 w=8 l=0.15 nf=2 m=4 ad=1.16 as=2.32 pd=8.58 ps=17.16
+xsp_2 sp2 fb2 vosc vosc sky130_fd_pr__pfet_01v8_lvt w=36 l=0.35 nf=4 m=4 ad=5.22 as=7.83 pd=37.16 ps=55.74
 xin_2 fb2 f2 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
 xip_2 fb2 f2 vosc vosc sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
-xmn1_3 tp tn sn3 vss sky130_fd_pr__nfet_01v8_lvt w=36 l=0.15 nf=8 m=8 ad=5.22 as=6.525 pd=38.32 ps=47.9
-xmn2_3 tn tp sn3 vss sky130_fd_pr__nfet_01v8_lvt w=36 l=0.15 nf=8 m=8 ad=5.22 as=6.525 pd=38.32 ps=47.9
-xmp1_3 tp tn sp3 vosc sky130_fd_pr__pfet_01v8_lvt w=14 l=0.35 nf=4 m=8 ad=2.03 as=3.045 pd=15.16 ps=22.74
-xmp2_3 tn tp sp3 vosc sky130_fd_pr__pfet_01v8_lvt w=14 l=0.35 nf=4 m=8 ad=2.03 as=3.045 pd=15.16 ps=22.74
-xsn_3 sn3 f3 vss vss sky130_fd_pr__nfet_01v8 w=10 l=0.15 nf=2 m=8 ad=1.45 as=2.9 pd=10.58 ps=21.16
-xsp_3 sp3 fb3 vosc vosc sky130_fd_pr__pfet_01v8_lvt w=24 l=0.35 nf=4 m=8 ad=3.48 as=5.22 pd=25.16 ps=37.74
+xmn1_3 tp tn sn3 vss sky130_fd_pr__nfet_01v8_lvt w=14 l=0.15 nf=2 m=8 ad=2.03 as=4.06 pd=14.58 ps=29.16
+xmn2_3 tn tp sn3 vss sky130_fd_pr__nfet_01v8_lvt w=14 l=0.15 nf=2 m=8 ad=2.03 as=4.06 pd=14.58 ps=29.16
+xmp1_3 tp tn sp3 vosc sky130_fd_pr__pfet_01v8_lvt w=21 l=0.35 nf=4 m=8 ad=3.045 as=4.568 pd=22.16 ps=33.24
+xmp2_3 tn tp sp3 vosc sky130_fd_pr__pfet_01v8_lvt w=21 l=0.35 nf=4 m=8 ad=3.045 as=4.568 pd=22.16 ps=33.24
+xsn_3 sn3 f3 vss vss sky130_fd_pr__nfet_01v8 w=8 l=0.15 nf=2 m=8 ad=1.16 as=2.32 pd=8.58 ps=17.16
+xsp_3 sp3 fb3 vosc vosc sky130_fd_pr__pfet_01v8_lvt w=36 l=0.35 nf=4 m=8 ad=5.22 as=7.83 pd=37.16 ps=55.74
 xin_3 fb3 f3 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
 xip_3 fb3 f3 vosc vosc sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
 *
@@ -93,22 +93,22 @@ xra va vss vss sky130_fd_pr__res_high_po w=2.85 l=1.0
 * Rb = 46 kohm (50 um): loads each node with > 11 kohm with all four bits off; 25 ns to switch bit 3
 xcb0p tp x0 sky130_fd_pr__cap_mim_m3_1 w=5.7 l=5.7 m=1
 xcb0n tn y0 sky130_fd_pr__cap_mim_m3_1 w=5.7 l=5.7 m=1
-xsb0 x0 vosc y0 vss sky130_fd_pr__nfet_01v8 w=30 l=0.15 nf=4 m=1 ad=4.35 as=6.525 pd=31.16 ps=46.74
+xsb0 x0 vosc y0 vss sky130_fd_pr__nfet_01v8 w=20 l=0.15 nf=4 m=1 ad=2.9 as=4.35 pd=21.16 ps=31.74
 xrb0p x0 b0 vss sky130_fd_pr__res_high_po w=0.35 l=50
 xrb0n y0 b0 vss sky130_fd_pr__res_high_po w=0.35 l=50
 xcb1p tp x1 sky130_fd_pr__cap_mim_m3_1 w=5.7 l=5.7 m=2
 xcb1n tn y1 sky130_fd_pr__cap_mim_m3_1 w=5.7 l=5.7 m=2
-xsb1 x1 vosc y1 vss sky130_fd_pr__nfet_01v8 w=30 l=0.15 nf=4 m=2 ad=4.35 as=6.525 pd=31.16 ps=46.74
+xsb1 x1 vosc y1 vss sky130_fd_pr__nfet_01v8 w=20 l=0.15 nf=4 m=2 ad=2.9 as=4.35 pd=21.16 ps=31.74
 xrb1p x1 b1 vss sky130_fd_pr__res_high_po w=0.35 l=50
 xrb1n y1 b1 vss sky130_fd_pr__res_high_po w=0.35 l=50
 xcb2p tp x2 sky130_fd_pr__cap_mim_m3_1 w=5.7 l=5.7 m=4
 xcb2n tn y2 sky130_fd_pr__cap_mim_m3_1 w=5.7 l=5.7 m=4
-xsb2 x2 vosc y2 vss sky130_fd_pr__nfet_01v8 w=30 l=0.15 nf=4 m=4 ad=4.35 as=6.525 pd=31.16 ps=46.74
+xsb2 x2 vosc y2 vss sky130_fd_pr__nfet_01v8 w=20 l=0.15 nf=4 m=4 ad=2.9 as=4.35 pd=21.16 ps=31.74
 xrb2p x2 b2 vss sky130_fd_pr__res_high_po w=0.35 l=50
 xrb2n y2 b2 vss sky130_fd_pr__res_high_po w=0.35 l=50
 xcb3p tp x3 sky130_fd_pr__cap_mim_m3_1 w=5.7 l=5.7 m=8
 xcb3n tn y3 sky130_fd_pr__cap_mim_m3_1 w=5.7 l=5.7 m=8
-xsb3 x3 vosc y3 vss sky130_fd_pr__nfet_01v8 w=30 l=0.15 nf=4 m=8 ad=4.35 as=6.525 pd=31.16 ps=46.74
+xsb3 x3 vosc y3 vss sky130_fd_pr__nfet_01v8 w=20 l=0.15 nf=4 m=8 ad=2.9 as=4.35 pd=21.16 ps=31.74
 xrb3p x3 b3 vss sky130_fd_pr__res_high_po w=0.35 l=50
 xrb3n y3 b3 vss sky130_fd_pr__res_high_po w=0.35 l=50
 *

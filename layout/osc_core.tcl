@@ -242,7 +242,7 @@ gap 0 {} {vss f0 f1 f2 f3 fb0 fb1 fb2 fb3}
 row 1 {
     foreach k {0 1 2 3} {
         set m [expr {1 << $k}]
-        mos sky130_fd_pr__nfet_01v8 xsn_$k 5 0.15 [expr {2*$m}] "sn$k u" "f$k d" "vss d" "vss d"
+        mos sky130_fd_pr__nfet_01v8 xsn_$k 4 0.15 [expr {2*$m}] "sn$k u" "f$k d" "vss d" "vss d"
         mos sky130_fd_pr__nfet_01v8 xin_$k 0.42 0.15 1 "fb$k d" "f$k d" "vss d" "vss d"
     }
 }
@@ -251,25 +251,25 @@ gap 1 {sn0 sn1 sn2 sn3} {vss sn0 sn1 sn2 sn3}
 row 2 {
     foreach k {0 1 2 3} {
         set m [expr {1 << $k}]
-        mos sky130_fd_pr__nfet_01v8_lvt xmn1_${k}a 4.5 0.15 [expr {4*$m}] "tp u" "tn u" "sn$k d" "vss d"
-        mos sky130_fd_pr__nfet_01v8_lvt xmn2_$k 4.5 0.15 [expr {8*$m}] "tn u" "tp u" "sn$k d" "vss d"
-        mos sky130_fd_pr__nfet_01v8_lvt xmn1_${k}b 4.5 0.15 [expr {4*$m}] "tp u" "tn u" "sn$k d" "vss d"
+        mos sky130_fd_pr__nfet_01v8_lvt xmn1_${k}a 7 0.15 [expr {$m}] "tp u" "tn u" "sn$k d" "vss d"
+        mos sky130_fd_pr__nfet_01v8_lvt xmn2_$k 7 0.15 [expr {2*$m}] "tn u" "tp u" "sn$k d" "vss d"
+        mos sky130_fd_pr__nfet_01v8_lvt xmn1_${k}b 7 0.15 [expr {$m}] "tp u" "tn u" "sn$k d" "vss d"
     }
 }
 gap 2 {tp tn} {tn tp}
 row 3 {
     foreach k {0 1 2 3} {
         set m [expr {1 << $k}]
-        mos sky130_fd_pr__pfet_01v8_lvt xmp1_${k}a 3.5 0.35 [expr {2*$m}] "tp d" "tn d" "sp$k u" "vosc u"
-        mos sky130_fd_pr__pfet_01v8_lvt xmp2_$k 3.5 0.35 [expr {4*$m}] "tn d" "tp d" "sp$k u" "vosc u"
-        mos sky130_fd_pr__pfet_01v8_lvt xmp1_${k}b 3.5 0.35 [expr {2*$m}] "tp d" "tn d" "sp$k u" "vosc u"
+        mos sky130_fd_pr__pfet_01v8_lvt xmp1_${k}a 5.25 0.35 [expr {2*$m}] "tp d" "tn d" "sp$k u" "vosc u"
+        mos sky130_fd_pr__pfet_01v8_lvt xmp2_$k 5.25 0.35 [expr {4*$m}] "tn d" "tp d" "sp$k u" "vosc u"
+        mos sky130_fd_pr__pfet_01v8_lvt xmp1_${k}b 5.25 0.35 [expr {2*$m}] "tp d" "tn d" "sp$k u" "vosc u"
     }
 }
 gap 3 {vosc sp0 sp1 sp2 sp3} {sp0 sp1 sp2 sp3}
 row 4 {
     foreach k {0 1 2 3} {
         set m [expr {1 << $k}]
-        mos sky130_fd_pr__pfet_01v8_lvt xsp_$k 6 0.35 [expr {4*$m}] "sp$k d" "fb$k u" "vosc u" "vosc u"
+        mos sky130_fd_pr__pfet_01v8_lvt xsp_$k 9 0.35 [expr {4*$m}] "sp$k d" "fb$k u" "vosc u" "vosc u"
         mos sky130_fd_pr__pfet_01v8 xip_$k 0.84 0.15 1 "fb$k u" "f$k u" "vosc u" "vosc u"
     }
 }
@@ -279,7 +279,7 @@ gap 4 {vosc fb0 fb1 fb2 fb3 f0 f1 f2 f3} {vosc vss}
 row 5 {
     mos sky130_fd_pr__pfet_01v8 xpb 10 0.15 4 "vd u" "vd u" "vosc d" "vosc d"
     foreach k {3 2 1 0} {
-        mos sky130_fd_pr__nfet_01v8 xsb$k 7.5 0.15 [expr {4 << $k}] "x$k u" "vosc d" "y$k u" "vss d"
+        mos sky130_fd_pr__nfet_01v8 xsb$k 5 0.15 [expr {4 << $k}] "x$k u" "vosc d" "y$k u" "vss d"
     }
     mos sky130_fd_pr__nfet_01v8 xnf 10 0.15 10 "vosc d" "vd u" "va u" "vss d"
 }
