@@ -7,12 +7,17 @@
 .subckt osc_core tp tn vosc vss vtune b0 b1 b2 b3 f0 f1 f2 f3
 *
 * ---- gm fingers: finger k is 2^k units (m = 1, 2, 4, 8) ----
-* unit NMOS pair: lvt 36/0.15: 15 units give excess gain 3.1 at ss_cold in band 0 (1.7 mA at rest); more
-*   width adds as much capacitance as gm, and band 0's coil loss grows as the frequency falls
-* unit PMOS pair: lvt 14/0.35 (1.8 V pfet leaves no headroom: Vtn + |Vtp| > vosc at ss_cold); narrower than
-*   the NMOS because its gate capacitance is what drifts with temperature (|Vtp| falls: more of the cycle inverted)
-* NMOS source switch: 10 um at Vgs = vdd: under 40 mV drop at the unit's peak current
-* PMOS source switch: lvt 24 um at Vsg = vosc; gate from a minimum inverter on vosc (f at vdd turns its PMOS off)
+* Sizes re-centred for the drawn core: its extraction adds about 530 fF of wiring to each tank node, so the
+*   tank's own devices must hold that much less (pinclock: design failures, the oscillator, item 14).
+* unit NMOS pair: lvt 14/0.15, 2 fingers of 7 um: without a tail the pair's current is set by the PMOS, so
+*   NMOS width past it adds capacitance and little gm: 36 um gave the same excess gain at ss_cold as 29 um and
+*   held band 15 of the drawn core 260 MHz low; few wide fingers: fewer stripes side by side, less wiring
+* unit PMOS pair: lvt 21/0.35, 4 fingers of 5.25 um (1.8 V pfet leaves no headroom: Vtn + |Vtp| > vosc at
+*   ss_cold): the gm and current the NMOS cut gave up; 15 units give excess gain 3.17 at ss_cold in band 0 on the
+*   drawn core. Its gate capacitance is what drifts with temperature (|Vtp| falls: more of the cycle inverted)
+* NMOS source switch: 8 um at Vgs = vdd, cut with the NMOS unit (10 um for the 36 um unit)
+* PMOS source switch: lvt 36 um at Vsg = vosc, 1.5 times with the PMOS unit; gate from a minimum inverter on
+*   vosc (f at vdd turns its PMOS off)
 xmn1_0 tp tn sn0 vss sky130_fd_pr__nfet_01v8_lvt w=14 l=0.15 nf=2 m=1 ad=2.03 as=4.06 pd=14.58 ps=29.16
 xmn2_0 tn tp sn0 vss sky130_fd_pr__nfet_01v8_lvt w=14 l=0.15 nf=2 m=1 ad=2.03 as=4.06 pd=14.58 ps=29.16
 xmp1_0 tp tn sp0 vosc sky130_fd_pr__pfet_01v8_lvt w=21 l=0.35 nf=4 m=1 ad=3.045 as=4.568 pd=22.16 ps=33.24
@@ -89,7 +94,9 @@ xra va vss vss sky130_fd_pr__res_high_po w=2.85 l=1.0
 * The switch gate sits on vosc; the bit drives the switch's drain and source through Rb: b = 0 pulls them
 * to 0 (switch on, unit in: lower band), b = 1 pulls them to vdd (switch off and reverse-biased over the
 * whole swing: higher band). This gives band code up = frequency up without an inverter.
-* unit switch 30 um: Ron about 35 ohm at Vgs = 1.4 V; wider than Cu needs, for band 0's loss at ss_cold
+* unit switch 20 um: Ron about 50 ohm at Vgs = 1.4 V; its drain and source junctions and the plates' wiring
+*   are the unit's off-state capacitance, which holds band 15 down; 30 um (first cut) gave band 0 less loss,
+*   which matters less now that band 0 sits 200 MHz higher (excess gain at ss_cold band 0: 3.17)
 * Rb = 46 kohm (50 um): loads each node with > 11 kohm with all four bits off; 25 ns to switch bit 3
 xcb0p tp x0 sky130_fd_pr__cap_mim_m3_1 w=5.7 l=5.7 m=1
 xcb0n tn y0 sky130_fd_pr__cap_mim_m3_1 w=5.7 l=5.7 m=1

@@ -236,8 +236,8 @@ proc row {r body} {
 }
 
 # ---------------------------------------------------------------- the core
-# finger k: 2^k units; unit NMOS pair nfet_01v8_lvt 8 x 4.5/0.15, unit PMOS pair pfet_01v8_lvt
-# 4 x 3.5/0.35, NMOS switch 2 x 5/0.15, PMOS switch 4 x 6/0.35 (blocks/osc_core.spice)
+# finger k: 2^k units; unit NMOS pair nfet_01v8_lvt 2 x 7/0.15, unit PMOS pair pfet_01v8_lvt
+# 4 x 5.25/0.35, NMOS switch 2 x 4/0.15, PMOS switch 4 x 9/0.35 (blocks/osc_core.spice)
 gap 0 {} {vss f0 f1 f2 f3 fb0 fb1 fb2 fb3}
 row 1 {
     foreach k {0 1 2 3} {
@@ -274,7 +274,7 @@ row 4 {
     }
 }
 gap 4 {vosc fb0 fb1 fb2 fb3 f0 f1 f2 f3} {vosc vss}
-# band switches (4 x 7.5/0.15 a unit) and the varactor bias: the diode (4 x 10/0.15) and the
+# band switches (4 x 5/0.15 a unit) and the varactor bias: the diode (4 x 10/0.15) and the
 # follower (10 x 10/0.15)
 row 5 {
     mos sky130_fd_pr__pfet_01v8 xpb 10 0.15 4 "vd u" "vd u" "vosc d" "vosc d"
