@@ -6,7 +6,7 @@
     python3 benches/pll.py model    the blocks at the corner, the model's table, its cold start with the logic and the C bring-up
     python3 benches/pll.py logic    the logic: synthesis, lint, reset test, the logic bench's cases
     python3 benches/pll.py drift    calibrated at one temperature extreme, the vtune for 3.2 GHz at the other
-    python3 benches/pll.py core     the drawn core alone, extracted, on the coil: bands 0 and 15 at code 15
+    python3 benches/pll.py core     the drawn core alone, extracted, on the coil: every band at code 15
     python3 benches/pll.py noise    the oscillator's noise budget (estimates): ISF from kicks, .noise spectra, trim
 
 Each mode includes $SIGNOFF_HEADER (models, temperature, vdd, the corner's params) and

@@ -66,8 +66,8 @@ OPEN on both configurations, every failure on the pending list. "Pending" rows s
 | power (mW) | ≤ 36 at tt | 28.26 | 26.44 | 21.04 | 30.94 | CI run, loop | met (judged at tt) |
 | logic_bench (failures) | 0 | 14 | | | | CI run, logic | pending: 8 of 313 cases miss |
 | flow_* (slack, DRC, LVS, antenna) | ≥ 0 ns, 0 | | | | | | pending: the logic's flow not built |
-| osc_core_area (µm², printed) | | | | | | | pending: core not drawn |
-| core_coverage (osc_core's own) | | | | | | | pending: core not drawn |
+| osc_core_area (µm², printed) | | 61877 (206.96 × 298.98 µm, every corner) | | | | `signoff run signoff/osc_core.toml -j 1`, commit cb53854 | printed |
+| core_coverage (osc_core's own, MHz) | ≥ 0 | +83.2 | +85.7 | +229.8 | +34.5 | `signoff run signoff/osc_core.toml -j 1`, commit cb53854 | met |
 
 The project's own rows (signoff/pinclock.toml), from the same run:
 
@@ -111,8 +111,8 @@ commit 3a0539e, before the model bench stopped repeating the deck's searches, 32
 The project's sign-off is `signoff`, a tool that this project needs (it is on the machine's PATH;
 `signoff help` explains it). `signoff run signoff/pinclock.toml` runs every row of the
 specification at its corners through the project's benches and prints the verdict as its last
-line; `signoff run signoff/osc_core.toml` does the same for the drawn oscillator core's own row
-(the core is not drawn yet, so that row is pending). Only **SIGNOFF PASS** is signed off. SIGNOFF OPEN means that everything that failed is on
+line; `signoff run signoff/osc_core.toml` does the same for the drawn oscillator core (DRC, LVS,
+extraction and its own row, core_coverage, met at every corner). Only **SIGNOFF PASS** is signed off. SIGNOFF OPEN means that everything that failed is on
 the pending list, `signoff/pending`, each with its reason; FAIL and ERROR mean a failure that is
 not on it, or a configuration that cannot be read.
 

@@ -54,6 +54,6 @@ deck's own counts it picks the deck's codes at tt, ss_cold and ff_cold; at ss_ho
 | lock after a 0.5 ns reference step | locked at every corner; peak 572–617 ps, within 20% of the step after 120–160 ns | the CI run, loop |
 | drift after calibration at one temperature extreme | vtune for 3.2 GHz at the other 0.456–1.334 V | the CI run, drift |
 | regulator headroom at vdd = 1.695 V | ≥ 0.297 V, every corner | the CI run, tuning |
-| area | not drawn yet | |
+| area of the oscillator core (drawn, layout/osc_core.tcl) | 206.96 × 298.98 µm, 61877 µm² | `signoff run signoff/osc_core.toml -j 1`, commit cb53854 (osc_core.area_um2) |
 
-Not yet available: jitter, phase noise, spur, area (see the pending list).
+Not yet available: jitter, phase noise, spur, the area of the whole PLL (see the pending list).

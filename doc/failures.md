@@ -217,18 +217,34 @@ benches, which is not committed; the benches are in benches/unit/.
    number in the name); the bench's two ngspice processes of benches/osc.sp use their own deck and log names.
 13. **Frequency count past the end of the run.** The tuning bench at tt and ss_hot stopped with "tb out of
    interval": 9 rising edges from 19 ns do not fit in 22 ns below 3.0 GHz. Fix: the count starts at 18.5 ns.
-14. **Drawn core far below the band plan (row core_coverage of the core's configuration, unmet).** On its
-   extraction the core alone (bench core, finger code 15) reaches 2.98-3.11 GHz at band 15 and vtune 0.4 V against
+14. **Drawn core far below the band plan (row core_coverage of the core's configuration).** On its
+   extraction the core alone (bench core, finger code 15) reached 2.98-3.11 GHz at band 15 and vtune 0.4 V against
    3.35-3.53 GHz on the schematic: 167-304 MHz short of 3.28 GHz over the corners (`signoff run
-   signoff/osc_core.toml`, commit 9b5332d). Cause: the wiring's and the multi-finger devices' capacitance, about
-   650 fF on each tank node (89 fF of it between tp and tn) and 100-260 fF on each varactor gate and bank plate, where
-   the schematic allowed 20 fF a tank node; designer's runs with the capacitors of chosen nets removed put 220 MHz
-   on tp and tn, 68 MHz on the fingers' sources, 65 MHz on the bank's plates and 46 MHz on the varactor gates.
-   Attempts (tt): the first drawing (risers of the tp-side nets right of the rows, tracks across the axis) gave
-   2.947 GHz; risers on each net's own side, tank tracks 2 um
-   apart, narrower tracks and bottom plates joined by a strip gave 3.020 GHz; the DC-path resistors next to the
-   axis 3.021 GHz. Fix: none in the layout; the schematic must be re-centred for about 20% less fixed
-   capacitance (open; the oscillator notes, section Layout).
+   signoff/osc_core.toml`, commit 9b5332d), while band 0 sat 443-487 MHz below 3.12 GHz. Cause: the wiring's and
+   the multi-finger devices' capacitance, about 650 fF on each tank node (89 fF of it between tp and tn) and
+   100-260 fF on each varactor gate and bank plate, where the schematic allowed 20 fF a tank node; designer's runs
+   with the capacitors of chosen nets removed put 220 MHz on tp and tn, 68 MHz on the fingers' sources, 65 MHz on
+   the bank's plates and 46 MHz on the varactor gates. Attempts, in the layout (tt, band 15 at 0.4 V): the first
+   drawing (risers of the tp-side nets right of the rows, tracks across the axis) gave 2.947 GHz; risers on each
+   net's own side, tank tracks 2 um apart, narrower tracks and bottom plates joined by a strip 3.020 GHz; the
+   DC-path resistors next to the axis 3.021 GHz. In the schematic (designer's runs on the merged extraction with
+   chosen devices' m scaled, tt band 15 at 0.4 V and the excess gain at ss_cold band 0, 2.82 as drawn): every
+   finger halved 3.681 GHz; the PMOS pair at 0.7 times 3.131 GHz, gain 2.33; the NMOS pair at 0.8 times 3.149 GHz,
+   gain 2.80; halved 3.383 GHz, gain 2.66; the NMOS pair at 0.375 and the PMOS pair at 1.5 times 3.281 GHz, gain
+   3.04. Without a tail the pair's current is set by the PMOS, so the NMOS width past it (36 um a unit) held
+   capacitance and gave little gm. Fix (commit 46e0299): NMOS pair unit 14/0.15 in 2 fingers of 7 um, PMOS pair
+   unit 21/0.35, source switches 8 and 36 um, band switches 20 um; the layout's wiring fell with the NMOS row
+   (about 530 fF a tank node). Bench core, which now sweeps every band at both ends on the merged extraction:
+   core_coverage +83.2 (tt), +85.7 (ss_hot), +229.8 (ss_cold), +34.5 MHz (ff_cold), `signoff run
+   signoff/osc_core.toml -j 1`, commit cb53854; excess gain 3.17 at ss_cold, 3.37 at ss_hot (unit_osc_core_gain);
+   the tuning bench meets its four rows at tt and ss_cold. Left uneven: the band steps (14-36 MHz at vmid at tt),
+   as bit 0's and bit 1's plates couple 30 fF through tracks and risers side by side. Three drawings against that,
+   not kept (`signoff sim signoff/osc_core.toml core --corner tt,ff_cold -j 2` on each): plates' tracks and
+   risers 2 um apart: coupling 15 fF, but the core grew to 75216 um2 and core_coverage fell to +69.4 (tt) and
+   +21.6 MHz (ff_cold) with the steps no more even; bits 0-2 of the bank and their resistors in the reverse order
+   (bit 0 next to its risers): no change (+82.9, +34.3 MHz, the same steps); the plates' tracks alternating x
+   and y: coupling 20 fF, the smallest step at ff_cold 12.1 to 13.3 MHz (0.4 V), core_coverage +79.9 and +31.5 MHz
+   (the notes of the oscillator, section Layout).
 15. **Drops crossing between the bars.** The first layout to match in LVS failed DRC on metal3 spacing in the PMOS pair row (2 places in KLayout's
    deck, 24 marks in Magic's):
    there the drain leaves downward from the upper metal2 bar and the source upward from the lower one, so their
@@ -240,9 +256,11 @@ benches, which is not committed; the benches are in benches/unit/.
    area selection left them apart; each row is now measured in a scratch cell first and drawn once, centred.
 17. **An extracted run costs 17 times a schematic one.** The extracted core holds 772 transistors (one a finger)
    against 42 instances: a run from rest takes about 17 CPU-seconds against 1, so every band's ends (32 runs)
-   would have taken about 9 CPU-minutes a corner against the bench's 2. Fix: bench core runs bands 0 and 15 at
-   both ends (1.3-1.5 CPU-minutes); the tuning bench, which sweeps every band, becomes as much slower once the
-   whole PLL simulates the drawn core.
+   would have taken about 9 CPU-minutes a corner against the bench's 2. Fix: first, bench core ran bands 0 and
+   15 at both ends (1.3-1.5 CPU-minutes); now it merges the parallel devices of the extraction it is given
+   (layout/merge_parallel.py, as `make extract` does for the whole PLL's benches) and sweeps every band at both
+   ends in 0.70-0.82 CPU-minutes a corner (`signoff run signoff/osc_core.toml -j 1`, commit cb53854); the
+   tuning bench on the merged core takes 7.2-7.4 (tt, ss_cold), as on the schematic.
 
 ## The regulator: ldo
 

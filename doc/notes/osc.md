@@ -19,10 +19,12 @@ Ports (unchanged): `tp tn vosc vss vtune b0 b1 b2 b3 f0 f1 f2 f3`.
 
 Topology:
 - Complementary cross-coupled pair without tail, four binary fingers (m = 1, 2, 4, 8). Unit: NMOS pair
-  nfet_01v8_lvt 36/0.15, PMOS pair pfet_01v8_lvt 14/0.35; NMOS source switch nfet_01v8 10/0.15; PMOS source switch
-  pfet_01v8_lvt 24/0.35 driven by a minimum inverter on vosc.
-- Band bank: 4 binary bits of a 68 fF MIM unit a side (5.7 x 5.7 um), differential nfet_01v8 30/0.15 switch per
-  unit, gate on vosc, drain and source biased by the bit through 46 kohm (b = 0: unit in). Band code up =
+  nfet_01v8_lvt 14/0.15 (2 fingers of 7 um), PMOS pair pfet_01v8_lvt 21/0.35 (4 fingers of 5.25 um); NMOS source
+  switch nfet_01v8 8/0.15; PMOS source switch pfet_01v8_lvt 36/0.35 driven by a minimum inverter on vosc. These
+  are the sizes re-centred for the drawn core (section Layout, "Re-centring"); the first cut's were NMOS 36/0.15,
+  PMOS 14/0.35, switches 10 and 24 um, and the tables of this section up to Crossings are from those schematics.
+- Band bank: 4 binary bits of a 68 fF MIM unit a side (5.7 x 5.7 um), differential nfet_01v8 20/0.15 switch per
+  unit (30/0.15 before the re-centring), gate on vosc, drain and source biased by the bit through 46 kohm (b = 0: unit in). Band code up =
   frequency up.
 - Varactor (F4, R5): inversion-mode pfet_01v8, L = 0.15, diffusions on vtune, well on vosc, gates AC-coupled, in
   two parts a side:
@@ -271,18 +273,26 @@ track, tp left of the axis and tn right), joined by two metal5 straps 6 um wide 
 3 to 9 um) with three via4 on every tank track. The MIM top plates reach their track by metal4 tabs (1 um wide
 for the bank units, 2 um for the coupling MIMs).
 
-Size: 207.0 x 292.7 um, 60583 um2 (osc_core.area_um2, core run).
+Size, re-centred (below): 206.96 x 298.98 um, 61877 um2 (osc_core.area_um2 of `signoff run
+signoff/osc_core.toml -j 1` at commit cb53854, "re-centred run" below). The MIM rows set the width; the rows of
+the pairs are now narrower (the NMOS pair's row has 60 fingers against 240) and the PMOS source switches' row
+taller (9 um fingers). Before the re-centring: 207.0 x 292.7 um, 60583 um2 (core run).
 
-DRC and LVS (core run): no error in the kit's KLayout deck nor in Magic's full rules (antenna and density rules
-not run, as the check notes); LVS matched; the extracted netlist (parasitics "c", capacitance only, as the
-specification asks) has 772 MOS (one a finger), 36 MIM units, 16 resistors and 319 wiring capacitors.
+DRC and LVS (re-centred run): no error in the kit's KLayout deck nor in Magic's full rules (antenna and density
+rules not run, as the check notes); LVS matched; fault bank_unit_open caught by LVS. The extracted netlist
+(parasitics "c", capacitance only, as the specification asks) has 592 MOS (one a finger), 36 MIM units, 16
+resistors and 297 wiring capacitors (core run, before the re-centring: 772 MOS, 319 capacitors).
 
 ### The drawn core alone (bench core: mode core of benches/pll.py, deck benches/core.sp)
 
-The extracted core on the coil with an ideal 1.40 V vosc, finger code 15, bands 0 and 15 at vtune 0.4 and 1.4 V,
-each point from rest (the module's docstring gives why only these four points). Core run, and the same bench on
-the schematic (`signoff sim signoff/osc_core.toml core --schematic --corner tt,ss_hot,ss_cold,ff_cold -j 1`, same
-commit), GHz:
+The extracted core on the coil with an ideal 1.40 V vosc, finger code 15, every band at vtune 0.4 and 1.4 V, each
+point from rest. The bench merges the parallel devices of the extraction that signoff hands it (layout/
+merge_parallel.py into its run folder) and runs the merged netlist: the same frequencies to the last digit as the
+unmerged one (band 0 at 1.4 V and band 15 at 0.4 V, tt: 2.6567 and 3.0207 GHz both ways on the core before the
+re-centring; `signoff sim signoff/osc_core.toml core --corner tt` at commits 69f72c4 and 0184f9e), at 0.6-0.8 CPU-minutes a corner for 32 points against 1.3-1.5 for 4 unmerged.
+
+Before the re-centring (core run, bands 0 and 15 only, and the same bench on the schematic: `signoff sim
+signoff/osc_core.toml core --schematic --corner tt,ss_hot,ss_cold,ff_cold -j 1`, same commit), GHz:
 
 | corner | band 0, 1.4 V | band 15, 0.4 V | core_coverage (MHz) | schematic: band 0, 1.4 V | band 15, 0.4 V | margin | CPU min |
 |---|---|---|---|---|---|---|---|
@@ -291,9 +301,9 @@ commit), GHz:
 | ss_cold | 2.6771 | 3.1130 | -167.0 | 2.8790 | 3.5291 | +241.0 | 1.46 |
 | ff_cold | 2.6605 | 2.9755 | -304.5 | 2.8706 | 3.3455 | +65.5 | 1.38 |
 
-The drawn core runs 6-7% below its schematic at band 0 and 11-12% below it at band 15: row core_coverage fails at
-every corner, by 167-304 MHz at the top of the plan, while the bottom keeps 443-487 MHz. The whole range would
-have to move up by about 11% (the tank's fixed capacitance down by about 20%) to cover 3.12-3.28 GHz again.
+The drawn core ran 6-7% below its schematic at band 0 and 11-12% below it at band 15: row core_coverage failed at
+every corner, by 167-304 MHz at the top of the plan, while the bottom kept 443-487 MHz. The whole range had
+to move up by about 11% (the tank's fixed capacitance down by about 20%) to cover 3.12-3.28 GHz again.
 Where the frequency goes (band 15, 0.4 V, tt; a designer's runs of the core deck on the extracted netlist with
 the wiring capacitors of chosen nets removed, not a bench): 3.020 GHz as drawn; 3.240 without those on tp and tn
 (+220 MHz: tp-tn 89 fF, tp to vss 96 fF, to the pair's sources sn3 57 fF, sn2 29 fF); 3.087 without those on the
@@ -301,9 +311,74 @@ fingers' source nodes; 3.085 without those on the bank's plates; 3.066 without t
 3.374 without any of these, against 3.395 on the schematic. Much of it lies inside the generators' multi-finger
 devices (source and drain stripes side by side, 4.5 um long, in every finger) rather than in the tracks.
 
-CPU: 1.33-1.46 CPU-minutes a corner (the bench's own cpu_min, ngspice's user and system time from getrusage of
-its children; core run, busy machine as above): a run from rest on the extracted netlist takes about 17
-CPU-seconds against 1 on the schematic.
+CPU then: 1.33-1.46 CPU-minutes a corner for 4 points on the unmerged netlist (core run): a run from rest on it
+takes about 17 CPU-seconds against 1 on the schematic.
+
+### Re-centring for the drawn core
+
+Where to take the capacitance from (designer's runs, not benches: the core deck at tt on the merged extraction of
+the core before the re-centring, with chosen devices' m scaled and the wiring left as drawn; excess gain from the
+deck of unit bench osc_core_gain at ss_cold on the same netlists; band 15 at 0.4 V, then the gain's minimum, band
+0): as drawn 3.021 GHz, 2.82; every finger halved 3.681 GHz; the NMOS pair at 0.8 times 3.149 GHz and 2.80; the
+PMOS pair at 0.7 times 3.131 GHz and 2.33; the NMOS pair halved 3.383 GHz and 2.66; the NMOS pair at 0.375 and
+the PMOS pair at 1.5 times 3.281 GHz and 3.04; the same with band switches at 0.67 and source switches scaled
+3.300 GHz and 3.02. Without a tail the pair's current is set by the PMOS: the NMOS width past it (36 um a unit)
+held about 1 pF of the tank's 1.85 pF (differential) and gave little gm. Shrinking the NMOS and widening the PMOS
+moves the frequency up at the same excess gain; the layout's own wiring then shrinks with the NMOS row.
+
+Kept (commit 46e0299, comments cb53854): NMOS pair unit 14/0.15 (2 x 7 um), PMOS pair unit 21/0.35 (4 x 5.25
+um), NMOS source switch 8 um, PMOS source switch 36 um, band switch 20 um; bank unit, varactor, coupling MIMs and
+gate resistors unchanged (Kvco and the gate network's poles as in the sections above: the total capacitance near
+3.2 GHz is again about the first cut's schematic's). Re-centred run (bench core at every corner, commit cb53854;
+the schematic columns from `signoff sim signoff/osc_core.toml core --schematic --corner tt,ss_hot,ss_cold,ff_cold
+-j 2`, same commit, where the whole PLL's configuration no longer matters), GHz:
+
+| corner | band 0, 0.4 / 1.4 V | band 15, 0.4 / 1.4 V | core_coverage (MHz) | low end, high end margin | schematic: band 0, 1.4 V / band 15, 0.4 V | CPU min |
+|---|---|---|---|---|---|---|
+| tt | 2.9923 / 2.8564 | 3.3632 / 3.1763 | +83.2 | 263.6, 83.2 | 3.0593 / 3.7950 | 0.76 |
+| ss_hot | 2.9490 / 2.8097 | 3.3657 / 3.1684 | +85.7 | 310.3, 85.7 | 3.0004 / 3.7933 | 0.70 |
+| ss_cold | 3.0430 / 2.8902 | 3.5121 / 3.2876 | +229.8 | 229.8, 232.1 | 3.1003 / 4.0221 | 0.82 |
+| ff_cold | 3.0000 / 2.8759 | 3.3145 / 3.1503 | +34.5 | 244.1, 34.5 | 3.0879 / 3.7321 | 0.70 |
+
+Row core_coverage is met at every corner, by 34.5 MHz at least (ff_cold, the top of the plan); band_order_misses = 0
+at every corner. The wiring now adds about 530 fF to each tank node (tp-tn 72 fF, tp to vss 71, to the pairs'
+sources 22 (sn3) and 29 (sp3)) against 620 before. The schematic alone now runs 7-13% above the drawn core: it is
+no longer the frequency plan, the extraction is (every bench of the whole PLL takes it).
+
+Excess gain at code 15 on the extracted core (`signoff sim signoff/pinclock.toml unit_osc_core_gain --corner
+tt,ss_hot,ss_cold,ff_cold -j 2`, commit 46e0299; vtune 0.9 V):
+
+| corner | min (band 0) | band 8 | band 15 | band 0 start, GHz | current at rest, code 15 |
+|---|---|---|---|---|---|
+| tt | 5.35 | 6.11 | 7.12 | 3.005 | 5.29 mA |
+| ss_hot | 3.37 | 3.96 | 4.82 | 2.928 | 5.12 mA |
+| ss_cold | 3.17 | 3.76 | 4.66 | 3.129 | 1.65 mA |
+| ff_cold | 8.64 | 9.62 | 10.77 | 3.069 | 6.85 mA |
+
+The drawn core before the re-centring gave 2.82 at ss_cold and 3.15 at ss_hot (the same bench at commit 69f72c4). The current at
+rest at code 15 rose with the PMOS (tt 4.64 mA before, on the schematic); the current at the trimmed code was not
+measured again (unit bench peak_det_trim not run), so row osc_current's 4.33 mA is the first cut's figure.
+
+The whole PLL's tuning bench on the re-centred core (`signoff sim signoff/pinclock.toml tuning --corner tt` and
+`--corner ss_cold`, commit 46e0299, one at a time; the curves at tt in `doc/plots/tuning_tt.png`):
+
+| corner | first search band | trimmed code | band | f_min GHz | f_max GHz | overlap MHz | kvco_min MHz/V | f(vmid) GHz | vtune at 3.2 GHz | Kvco at vmid | band steps at vmid, MHz | half step / Kvco(vmid) | margin code 15 | CPU min |
+|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
+| tt | 12 | 8 | 9 | 2.9283 | 3.4598 | 135.7 | 91.6 | 3.2026 | 0.912 | 215 | 14.3-35.6 (mean 23.8) | 0.049 V | 97.9 mV | 7.21 |
+| ss_cold | 8 | 7 | 4 | 2.9947 | 3.6620 | 161.2 | 48.5 | 3.2104 | 0.941 | 235 | 18.6-45.5 (mean 30.6) | 0.061 V | 140.7 mV | 7.42 |
+
+Rows tuning_low, tuning_high, band_overlap and tuning_slope are met at both; fail_amp = 0, no_margin = 0; ss_hot
+and ff_cold were not run. The band steps are uneven: the step of bit 0 is 14-20 MHz where bit 1 is in and 22-32
+MHz where it is out (tt). Bit 0's and bit 1's plate nets (x0, x1 and y0, y1) couple 30 fF through their tracks
+and risers, 0.6 and 0.8 um apart, and the plate of bit 0 carries about 70 fF of wiring against its 68 fF unit, so
+bit 0 weighs about half its share. Three drawings against it, not kept (`signoff sim signoff/osc_core.toml core
+--corner tt,ff_cold -j 2` on each): the plates' tracks and risers 2 um apart halved the coupling (x0-x1 15 fF) but
+grew the core to 226 x 333 um (75216 um2), lengthened the tank's tracks and straps with it, and took the top of
+the plan down: core_coverage +69.4 (tt) and +21.6 MHz (ff_cold), with steps no more even; bits 0-2 and their
+resistors in the reverse order (bit 0 next to its risers): +82.9 and +34.3 MHz, the same steps; the plates'
+tracks alternating x and y (x0, y0, x1, ...): x0-x1 20 fF, the smallest step at ff_cold (0.4 V) 13.3 MHz against
+12.1, core_coverage +79.9 and +31.5 MHz. The largest step sets the calibration's worst error: half of it over the calibrated band's Kvco
+at vmid (tuning runs above) is 0.083 V at tt and 0.097 V at ss_cold (45.5 MHz between bands 11 and 12), against F3's 0.1 V.
 
 ## peak_det
 
@@ -330,8 +405,10 @@ In "pinclock: design failures", section "The oscillator: osc_core, peak_det".
 5. Trim shift: 1-6 bands between the searches at code 15 and at the trimmed code; a second trim after the second
    search can leave f(vmid) one or two band steps off (design failure 10).
 6. vtune's own capacitance is 1.25-4.1 pF over 0.4-1.4 V: the filter's C3 must be re-derived.
-7. The drawn core misses the band plan by 167-304 MHz at its top (row core_coverage of the core's
-   configuration; section Layout): the schematic must be re-centred for the drawn core's capacitance.
+7. The drawn core is re-centred (row core_coverage met, 34.5-232 MHz; section Layout), but its band steps are
+   uneven (14-36 MHz at tt, 19-46 at ss_cold): bit 0's plate wiring and its coupling to bit 1's.
+8. The re-centred core's excess gain is 3.17 at ss_cold (band 0), 0.17 above the row; the tuning bench ran at tt
+   and ss_cold only, and the drift, loop and model benches were not run on it.
 
 ## Found wrong or inconsistent in the plan and in other files
 
