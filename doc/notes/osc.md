@@ -356,8 +356,10 @@ tt,ss_hot,ss_cold,ff_cold -j 2`, commit 46e0299; vtune 0.9 V):
 | ff_cold | 8.64 | 9.62 | 10.77 | 3.069 | 6.85 mA |
 
 The drawn core before the re-centring gave 2.82 at ss_cold and 3.15 at ss_hot (the same bench at commit 69f72c4). The current at
-rest at code 15 rose with the PMOS (tt 4.64 mA before, on the schematic); the current at the trimmed code was not
-measured again (unit bench peak_det_trim not run), so row osc_current's 4.33 mA is the first cut's figure.
+rest at code 15 rose with the PMOS (tt 4.64 mA before, on the schematic). At the trimmed code, band 8, vtune 0.9 V,
+tt (`signoff sim signoff/pinclock.toml unit_peak_det_trim --corner tt`, commit ce86e61, on the drawn core): code
+8, 4.42 mA (4.33 on the first cut's schematic, code 9), vpk - vth +23 mV there and +92 mV at code 15 (6.06 mA);
+the other corners were not run.
 
 The whole PLL's tuning bench on the re-centred core (`signoff sim signoff/pinclock.toml tuning --corner tt` and
 `--corner ss_cold`, commit 46e0299, one at a time; the curves at tt in `doc/plots/tuning_tt.png`):
@@ -401,7 +403,8 @@ In "pinclock: design failures", section "The oscillator: osc_core, peak_det".
 2. Flat gain at -40 C: the gain's spread is 6.99 (ss_cold) and 3.76 (ff_cold), 2.31 at tt; the oxide limits the
    low end when cold. See the section Flat gain.
 3. CPU: tuning 5.7-7.2 minutes a corner against 2; drift 2.3-2.7 against about 2 (busy machine).
-4. Current: 4.33 mA from vosc at the trimmed code at tt against 3.6 mA budgeted.
+4. Current: 4.42 mA from vosc at the trimmed code at tt on the drawn core (4.33 on the first cut's schematic)
+   against 3.6 mA budgeted.
 5. Trim shift: 1-6 bands between the searches at code 15 and at the trimmed code; a second trim after the second
    search can leave f(vmid) one or two band steps off (design failure 10).
 6. vtune's own capacitance is 1.25-4.1 pF over 0.4-1.4 V: the filter's C3 must be re-derived.
