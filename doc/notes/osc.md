@@ -361,6 +361,12 @@ tt (`signoff sim signoff/pinclock.toml unit_peak_det_trim --corner tt`, commit c
 8, 4.42 mA (4.33 on the first cut's schematic, code 9), vpk - vth +23 mV there and +92 mV at code 15 (6.06 mA);
 the other corners were not run.
 
+The gate network on the drawn core (`signoff sim signoff/pinclock.toml unit_osc_core_gate --corner
+tt,ss_hot,ss_cold,ff_cold -j 2`, commit 7085215; same operating point as section Gate network): centres of part A
+31.7 / 25.9 / 25.6 / 39.1 MHz and of part B 30.5 / 23.9 / 25.9 / 39.9 MHz (tt / ss_hot / ss_cold / ff_cold), high-
+frequency levels 0.88-0.93 (A) and 0.95-0.96 (B), phase at 2 MHz -0.14 to -0.60 deg: the gates' wiring moves the
+lowest centre from 24.9 (schematic) to 23.9 MHz, still 12 times the loop's 2 MHz.
+
 The whole PLL's tuning bench on the re-centred core (`signoff sim signoff/pinclock.toml tuning --corner tt` and
 `--corner ss_cold`, commit 46e0299, one at a time; the curves at tt in `doc/plots/tuning_tt.png`):
 
