@@ -236,7 +236,7 @@ benches, which is not committed; the benches are in benches/unit/.
    unit 21/0.35, source switches 8 and 36 um, band switches 20 um; the layout's wiring fell with the NMOS row
    (about 530 fF a tank node). Bench core, which now sweeps every band at both ends on the merged extraction:
    core_coverage +83.2 (tt), +85.7 (ss_hot), +229.8 (ss_cold), +34.5 MHz (ff_cold), `signoff run
-   signoff/osc_core.toml -j 1`, commit cb53854; excess gain 3.17 at ss_cold, 3.37 at ss_hot (unit_osc_core_gain);
+   signoff/osc_core.toml -j 1`, commit cb53854, and the same with SIGNOFF PASS at commit 3d9a6f2; excess gain 3.17 at ss_cold, 3.37 at ss_hot (unit_osc_core_gain);
    the tuning bench meets its four rows at tt and ss_cold. Left uneven: the band steps (14-36 MHz at vmid at tt),
    as bit 0's and bit 1's plates couple 30 fF through tracks and risers side by side. Three drawings against that,
    not kept (`signoff sim signoff/osc_core.toml core --corner tt,ff_cold -j 2` on each): plates' tracks and

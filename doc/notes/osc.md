@@ -341,7 +341,8 @@ the schematic columns from `signoff sim signoff/osc_core.toml core --schematic -
 | ff_cold | 3.0000 / 2.8759 | 3.3145 / 3.1503 | +34.5 | 244.1, 34.5 | 3.0879 / 3.7321 | 0.70 |
 
 Row core_coverage is met at every corner, by 34.5 MHz at least (ff_cold, the top of the plan); band_order_misses = 0
-at every corner. The wiring now adds about 530 fF to each tank node (tp-tn 72 fF, tp to vss 71, to the pairs'
+at every corner. `signoff run signoff/osc_core.toml -j 2` at commit 3d9a6f2 (the same drawing and schematic)
+gave the same figures to the last digit and SIGNOFF PASS (DRC in both decks, LVS, extraction, the row, the fault). The wiring now adds about 530 fF to each tank node (tp-tn 72 fF, tp to vss 71, to the pairs'
 sources 22 (sn3) and 29 (sp3)) against 620 before. The schematic alone now runs 7-13% above the drawn core: it is
 no longer the frequency plan, the extraction is (every bench of the whole PLL takes it).
 
