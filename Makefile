@@ -16,7 +16,7 @@ setup:
 # while any of them is open; the main job reads the bench's own figures instead: it fails when the
 # run failed or did not lock, and draws the plot when the loop locked.
 LOCK_RUN := $(RUNS).loop/spec/loop/tt
-lock: setup
+lock: setup extract
 	@rm -f $(LOCK_RUN)/command.log
 	-signoff sim $(CONFIG) loop --corner tt
 	@test -f $(LOCK_RUN)/command.log || { echo "make lock: the loop bench did not run"; exit 1; }
@@ -25,7 +25,7 @@ lock: setup
 	$(PYTHON) doc/plots/plot.py lock $(LOCK_RUN) doc/plots/lock_tt.png "signoff sim $(CONFIG) loop --corner tt"
 	@echo "make lock: the loop locked at tt; plot in doc/plots/lock_tt.png"
 
-tuning: setup
+tuning: setup extract
 	signoff sim $(CONFIG) tuning --corner tt
 	$(PYTHON) doc/plots/plot.py tuning $(RUNS).tuning/spec/tuning/tt doc/plots/tuning_tt.png "signoff sim $(CONFIG) tuning --corner tt"
 
