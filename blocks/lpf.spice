@@ -4,7 +4,8 @@
 * hold = 1 (0/vdd): C1, in and vtune held at a buffered copy of vmid; the detector is held in reset
 * (blocks/pfd.spice), so the pump is off.
 *
-* ---- derivation (design review R1, F12), from what was measured at tt on the present core ----
+* ---- derivation (design review R1, F12), from what was measured at tt on the first cut's schematic core;
+*      R1 and C2 below depart from it for the drawn core, each with its reason beside it ----
 * Kvco = -241.16 MHz/V at the calibrated point (band 8, finger code 9, vtune 0.880 V): the deck that
 *   runs, signoff sim signoff/pinclock.toml loop --corner tt (kvco_cal_mhz_v); the oscillator notes'
 *   static tuning curve gives 239-249 MHz/V at 0.85-0.95 V.
@@ -17,8 +18,8 @@
 *   resistor, at 32-34 MHz at tt (the oscillator notes, section Gate network): -0.3 deg at 1.95 MHz.
 * G(s) = Icp/(2 pi) Z(s) 2 pi |Kvco| H(s)/(N s) exp(-s Td), N = 32, Td = 5 ns (half a reference
 *   period, the detector samples once a cycle) + 0.15 ns (reset pulse), Z the exact transimpedance
-*   to vtune with R1 C1 C2 R3 C3 as below, H the gate network. The plan's rules hold: C3 <= C2/5 and
-*   C1/C2 >= 20.
+*   to vtune with R1 C1 C2 R3 C3 as below, H the gate network. The derivation keeps the plan's rules: C3 <= C2/5
+*   and C1/C2 >= 20.
 * C3 = the node's own 2.31 pF, no capacitor added; C2 = 5 C3 = 11.55 pF; C1 = (alpha^2 - 1) C2 with
 *   alpha = 4.8 (zero at fc/alpha, second pole near fc*alpha): 254.6 pF; R1 = alpha/(2 pi fc C1) =
 *   1.539 kohm for fc = 1.95 MHz, the middle of 1.3-2.7 MHz for a loop gain within +-30%;
@@ -38,14 +39,23 @@
 * Wire loads (estimates until drawn, at the end): 0.1 fF/um of wire plus 0.05 fF a contact, on every
 *   internal net and output port; the rule and the lengths' floorplan in "Notes: charge pump (cp) and comparator", section Wire loads.
 .subckt lpf in vtune vss vdd hold vmid vlo vhi
-* R1 = 1.539 kohm: res_high_po w=1.41, as the pump's Rcp (head 221 ohm, body 230.5 ohm/um):
-*   l = (1539 - 221)/230.5 - 0.25
-xr1 in c1top vss sky130_fd_pr__res_high_po w=1.41 l=5.47
+* R1 = 1.770 kohm: 1.15 times the derivation's 1.539 kohm (below): with the drawn core and the cells'
+*   wire loads the detector and pump's gain in lock grows less than their current at ss_cold (1.17
+*   times from icp 1400 to 2000 uA, unit_pfd_cp_offset at 0.9 V), so the loop's gain at the slowest
+*   corner also comes from R1 (zero 15% lower, second pole 15% lower; pinclock: design failures, the
+*   loop). res_high_po w=1.41, as the pump's Rcp (head 221 ohm, body 230.5 ohm/um):
+*   l = (1770 - 221)/230.5 - 0.25
+xr1 in c1top vss sky130_fd_pr__res_high_po w=1.41 l=6.47
 * C1 = 254.3 pF: 88 MIM units of 37.85 x 37.85 um (2.89 pF each: 2 fF/um2 and 0.165 fF/um of edge)
 xc1 c1top vss sky130_fd_pr__cap_mim_m3_1 w=37.85 l=37.85 m=88
-* C2 = 11.55 pF at the pump's output: 10.13 pF of MIM (eight units of 25.0 um, 1.266 pF each) and the
-*   pump's own 1.42 pF
-xc2 in vss sky130_fd_pr__cap_mim_m3_1 w=25.0 l=25.0 m=8
+* C2 at the pump's output: 5.07 pF of MIM (four units of 25.0 um, 1.266 pF each) and the pump's own,
+*   2.46 pF at 0.9 V with icp = 2000 uA (the model bench's c_pump_pf at tt): 7.5 pF, half the
+*   derivation's MIM. With the higher R1 the derivation's 11.55 pF put the second pole at 5.8 MHz at
+*   ss_hot (high R and C), where the loop crosses at 2.2-2.4 MHz: phase margin 50-54 deg there. Four
+*   units put it near 8.5 MHz (vtune's 3.2-3.7 pF through R3 adds to C2 at the crossover): 56.3 deg at
+*   ss_hot, 60.1 at tt (signoff sim signoff/pinclock.toml model, each corner; pinclock: design failures,
+*   the loop). C1/C2 = 34 (at least 20); C3/C2 = 0.43 against the plan's 0.2 (signoff/pending)
+xc2 in vss sky130_fd_pr__cap_mim_m3_1 w=25.0 l=25.0 m=4
 * R3 = 0.736 kohm: l = (736 - 221)/230.5 - 0.25
 xr3 in vtune vss sky130_fd_pr__res_high_po w=1.41 l=1.98
 * C3 = 2.31 pF at vtune: the varactors' and the window comparators' own, no capacitor added

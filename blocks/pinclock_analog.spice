@@ -47,22 +47,25 @@ xrx_dig vdd vss ref ref_dig ref_rx lo=200
 xpfd vclk vss refc div up upb dn dnb wide hold pfd
 * The oscillator's gain is negative (the varactor's capacitance rises with vtune): a late divided
 * clock (up) must lower vtune, so up drives the pump's sink and dn its source (design review R5).
-* the shifters' last stages sized for the pump's switch gates at icp = 1400 uA (u = 56): 0.22 pF on
-* cp_dn and cp_dnb (its down switches), 1.01 pF on cp_up and cp_upb (its up switches)
+* the shifters' last stages sized for the pump's switch gates at icp = 2000 uA (u = 80): 0.31 pF on
+* cp_dn and cp_dnb (its down switches), 1.44 pF on cp_up and cp_upb (its up switches); k3 and k4
+* are those sized at u = 56 times 80/56, so the edges at the switch gates keep their speed
 * (blocks/lvlshift.spice)
-xls_up vclk vdd vss up cp_dn lvlshift k3=2 k4=9
-xls_upb vclk vdd vss upb cp_dnb lvlshift k3=2 k4=9
-xls_dn vclk vdd vss dn cp_up lvlshift k3=6 k4=36
-xls_dnb vclk vdd vss dnb cp_upb lvlshift k3=6 k4=36
+xls_up vclk vdd vss up cp_dn lvlshift k3=3 k4=13
+xls_upb vclk vdd vss upb cp_dnb lvlshift k3=3 k4=13
+xls_dn vclk vdd vss dn cp_up lvlshift k3=9 k4=51
+xls_dnb vclk vdd vss dnb cp_upb lvlshift k3=9 k4=51
 xls_d8 vclk vdd vss d8 div8_out lvlshift
 xls_wide vclk vdd vss wide wide_out lvlshift
 
 * ---- pump and filter; the pump's current reference is vclk, the regulators' reference times a
-*      fixed ratio. icp = 1400 uA: the loop's derivation (blocks/lpf.spice) asks for a gain of
-*      1125 uA in lock, and the detector and pump deliver 0.69-0.81 of their DC current per
-*      second of phase error there (their charge in a cycle against the phase error, the model's
-*      qcp rows; pinclock: design failures, the model, item 11) ----
-xcp vdd vss cp_up cp_upb cp_dn cp_dnb cpout vbn_clk vclk cp icp=1400u
+*      fixed ratio. icp = 2000 uA: with the drawn core and the cells' wire loads the detector and
+*      pump deliver only 0.55-0.67 of their DC current per second of phase error in lock (their
+*      charge in a cycle against the phase error, the model's qcp rows) and the core's gain there
+*      is 186-221 MHz/V, so at 1400 uA the loop crossed at 1.05-1.50 MHz; 2000 uA puts the
+*      corners' spread (1.43:1) near the middle of 1.3-2.7 MHz with the filter of blocks/lpf.spice
+*      unchanged (pinclock: design failures, the loop) ----
+xcp vdd vss cp_up cp_upb cp_dn cp_dnb cpout vbn_clk vclk cp icp=2000u
 xlpf cpout vtune vss vdd hold vmid vlo vhi lpf
 
 * ---- vtune window (design review R4) ----

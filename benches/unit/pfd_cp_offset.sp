@@ -33,16 +33,16 @@ vhold hold 0 pwl(0 {vdd} 1n {vdd} 1.04n 0)
 vref ref 0 pulse(0 1.40 3n 40p 40p 4.96n 10n)
 vdiv div 0 pulse(0 1.40 3.00013n 40p 40p 4.96n 10n)
 xpfd vclk 0 ref div up upb dn dnb wide hold pfd
-* as in pinclock_analog: the oscillator's gain is negative, so the detector's up drives the pump's sink
-xls_up vclk vdd 0 up cp_dn lvlshift k3=2 k4=9
-xls_upb vclk vdd 0 upb cp_dnb lvlshift k3=2 k4=9
-xls_dn vclk vdd 0 dn cp_up lvlshift k3=6 k4=36
-xls_dnb vclk vdd 0 dnb cp_upb lvlshift k3=6 k4=36
+* as in pinclock_analog: the oscillator's gain is negative, so the detector's up drives the pump's sink (shifters and pump as sized there)
+xls_up vclk vdd 0 up cp_dn lvlshift k3=3 k4=13
+xls_upb vclk vdd 0 upb cp_dnb lvlshift k3=3 k4=13
+xls_dn vclk vdd 0 dn cp_up lvlshift k3=9 k4=51
+xls_dnb vclk vdd 0 dnb cp_upb lvlshift k3=9 k4=51
 xls_wide vclk vdd 0 wide wide_out lvlshift
 cwide wide_out 0 10f
 ibn vdd vbn 20u
 xmbn vbn vbn 0 0 sky130_fd_pr__nfet_01v8 w=2 l=1
-xcp vdd 0 cp_up cp_upb cp_dn cp_dnb out vbn vclk cp icp=1400u
+xcp vdd 0 cp_up cp_upb cp_dn cp_dnb out vbn vclk cp icp=2000u
 vout out 0 dc 0.9
 
 .options method=trap

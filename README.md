@@ -10,28 +10,13 @@ Every analog block is a hand-written transistor netlist, and the whole loop on t
 at every corner from codes that its own calibration finds on the deck. The logic (sequencer, band
 search, gain trim, lock detector, amplitude watch, serial registers) is synthesisable
 SystemVerilog in `rtl/`; the real-number model of the loop in `model/` is built from the blocks
-measured at each corner; the C bring-up in `sw/` runs against it in Verilator. The noise budget,
-the spur and supply benches and the drawn oscillator core are not built yet; what they will judge
-stands in `signoff/pending` with its reason.
-
-## Block diagram
-
-```
- ref ─► ref_rx (vclk) ─► pfd ─up/dn─► lvlshift ×4 ─► cp ──► lpf ──vtune──► osc_core ══ coil (pi, Q)
-   │                      ▲  └ wide ─► lvlshift ─► logic      (R1 C1 C2 R3 C3, │ tp/tn
-   └► ref_rx (vdd) ─► ref_dig: logic, comparators              hold, window)   │ fingers f[3:0], bank b[3:0]
-                          │                                                    │
- div_tspc2 ×4 ◄─ cml2cmos ◄─ div_cml2 ◄─────────────────────── tank_buf ◄──────┤
- (÷8 tap ─► lvlshift ─► logic)                                     └► cml2cmos ─► clk_driver ─► clk_out (200 fF)
-                                              peak_det ─► comparator (amp_ok); vtune ─► comparators (vt_lo, vt_hi)
- ldo_osc ─► vosc: osc_core, peak_det        ldo_clk ─► vclk: ref_rx, pfd, tank_buf, dividers, converters, driver
- vdd (1.8 V): ldos, cp, comparators, lvlshift outputs, ref_dig, clk_driver's last stage
-```
-
-The oscillator's gain is negative (its inversion-mode varactors' capacitance rises with vtune), so
-the detector's up drives the pump's sink (design review R5). `blocks/pinclock_analog.spice` wires
-the cells; "pinclock: block interfaces" gives the levels, the bias and the
-rules between them.
+measured at each corner; the C bring-up in `sw/` runs against it in Verilator. The oscillator
+core is drawn (`layout/osc_core.tcl`, a Magic script with the kit's device generators), DRC clean
+and matched, and every bench of the whole PLL simulates its extraction; the other cells are
+schematics with junction areas and estimated wire loads. The noise budget in `budget/` estimates
+the oscillator's phase noise from its impulse sensitivity and its devices' spectra. The spur and
+supply benches, random and supply jitter through the model, the static detector and the logic's
+flow are not built yet; what they will judge stands in `signoff/pending` with its reason.
 
 ## Results
 
@@ -128,11 +113,14 @@ installs what it uses and runs `make test`.
 
 ## Plots
 
-- `doc/plots/tuning_tt.png`: the 16 bands at the trimmed finger code, tt.
+- `doc/plots/tuning_tt.png`: the 16 bands at the trimmed finger code, tt (extracted core).
 - `doc/plots/lock_tt.png`: the lock transient at tt, vtune and the phase error edge by edge.
+- `doc/plots/noise_tt.png`: the oscillator's phase noise by source at tt, an estimate of the noise budget.
+- `doc/plots/osc_core_layout.png`: the drawn oscillator core.
 
-Both come from `doc/plots/plot.py`, run by the Makefile on the run folder of their bench; the
-committed ones were drawn from the CI run's folders, which their titles name.
+The first two come from `doc/plots/plot.py`, run by the Makefile on the run folder of their bench,
+the third from `budget/plot.py` on the noise bench's run folder, the fourth from
+`doc/plots/layout.py` on build/layout/osc_core.gds; each names in its title the run that made it.
 
 ## Where things are
 
@@ -143,6 +131,9 @@ committed ones were drawn from the CI run's folders, which their titles name.
 | `benches/pll.py`, `benches/pllbench/` | the command benches that the rows name: the script and its modes, one module a mode |
 | `benches/osc.sp`, `benches/loop.sp`, `benches/ldo_headroom.sp` | the decks those benches drive |
 | `benches/unit/` | each cell's own unit benches (plain ngspice decks) |
+| `benches/core.sp` | the drawn core alone on the coil (bench core of signoff/osc_core.toml) |
+| `layout/` | the oscillator core's layout script (Magic) and the merge of its extraction's parallel devices |
+| `budget/`, `budget/tests/` | the noise budget (ISF, spectra, phase noise, jitter integral, plot) and its unit tests |
 | `design/loop_filter.py` | the loop filter and pump current from the measured oscillator gain |
 | `design/swaps.py` | the swap sequence, stand-ins to transistors one cell at a time ("pinclock: the swap sequence") |
 | `rtl/`, `rtl/tb/` | the logic (SystemVerilog) and its reset test and logic bench |

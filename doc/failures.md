@@ -644,29 +644,30 @@ Every figure here is an estimate of the noise budget.
    -9.97 to -10.10 mV (the regulator's output follows its load a little) at every corner, and the pushing is
    the frequency's change over vosc's measured change. The first runs with it took the source's sign the wrong
    way (+564 MHz/V at ss_cold); their L figures, which square the gain, were not affected.
-3. **Phase noise at 1 MHz misses -110 dBc/Hz at every corner run: -101.7 (tt), -104.3 (ss_hot), @SSCOLD@
-   (ss_cold), @FFCOLD@ (ff_cold) dBc/Hz.** Cause: the supply. vosc's noise (about 29 nV/rtHz at 1 MHz at tt,
-   within the regulator's own 60 nV/rtHz plan) moves the frequency through the oscillator's pushing, -250
-   to -400 MHz/V at the trimmed codes (@PUSHRANGE@ over the corners) against the architecture's 80 MHz/V
-   (signoff/pending, osc_pushing), and gives -101.9 (tt) and -105.0 (ss_hot) dBc/Hz by itself. Without the
-   supply the budget gives -114.6 (tt), -113.0 (ss_hot), @NOSUPPLY@ dBc/Hz: the tank, the fingers and the
-   varactor's gate network alone would meet the row. At the plan's own figures (80 MHz/V, 60 nV/rtHz) the
-   regulator's line would be -109.4 dBc/Hz at 1 MHz by itself, so the row leaves the regulator little room
-   even then. Fix: open; the pushing must fall about 5 times (the varactor's bias nodes, vd and va, follow
-   vosc, and the fingers' capacitance follows the swing, which follows vosc), or vosc's noise by 10-14 dB.
-4. **The Groszkowski shift does not track the shift against finger code (error 93-94% of the span).** The
-   oscillator bench moves 118.9 MHz (tt) and 57.6 MHz (ss_hot) from one code below the trimmed code to 15;
-   the budget's Groszkowski shift from the tank voltage's harmonics moves 8.4 and 3.6 MHz the same way.
+3. **Phase noise at 1 MHz misses -110 dBc/Hz at every corner: -102.3 (tt), -105.4 (ss_hot), -99.6
+   (ss_cold), -100.5 (ff_cold) dBc/Hz** (the drawn core, commit 7a47129; the noise notes, Results). Cause: the
+   supply. vosc's noise (about 29 nV/rtHz at 1 MHz at tt, within the regulator's own 60 nV/rtHz plan) moves
+   the frequency through the oscillator's pushing, -233 to -598 MHz/V at the trimmed codes over the corners,
+   against the architecture's 80 MHz/V (signoff/pending, osc_pushing), and gives -102.4 (tt) to -99.6
+   (ss_cold) dBc/Hz by itself. Without the supply the budget gives -116.6 to -117.8 dBc/Hz: the tank, the
+   fingers and the varactor's gate network alone would meet the row. At the plan's own figures (80 MHz/V, 60
+   nV/rtHz) the regulator's line would be -109.4 dBc/Hz at 1 MHz by itself, so the row leaves the regulator
+   little room even then. Fix: open; the pushing must fall about 5 times (the varactor's bias nodes, vd and
+   va, follow vosc, and the fingers' capacitance follows the swing, which follows vosc), or vosc's noise by
+   10-14 dB.
+4. **The Groszkowski shift does not track the shift against finger code (error 91-95% of the span).** The
+   oscillator bench moves 122.5 MHz (tt), 67.0 (ss_hot), 172.3 (ss_cold) and 177.4 MHz (ff_cold) from one code
+   below the trimmed code to 15 on the drawn core; the budget's Groszkowski shift from the tank voltage's
+   harmonics moves 8.2, 3.4, 10.4 and 15.5 MHz the same way.
    Cause: the shift against finger code is the fingers' capacitance, which grows with the swing (the
-   oscillator notes: 0.9 fF a side per mV of amplitude at tt), not the harmonic content: at code 15 the
-   Groszkowski shift is -18.9 MHz (tt) in all. Fix: open; the budget's shift follows the architecture
+   oscillator notes), not the harmonic content. Fix: open; the budget's shift follows the architecture
    ("Groszkowski shift from the harmonics against finger code") and the row stays unmet with its figure.
    It also means the up-conversion that the specification expects to grow with excess gain is not the
    dominant one here (item 5).
-5. **Trim does not lower the phase noise at 100 kHz (stretch row: -1.6 dB at tt, -0.9 dB at ss_hot, @TRIMREST@,
-   against at least +3).** The trimmed code is the noisier one. Causes: at 100 kHz the supply (item 3) and the
-   gate network lead, and the pushing is larger at the trimmed code (-399 against -332 MHz/V at tt); the
-   core's own terms are worse trimmed too: the thermal terms are 1.7 dB higher (-117.2 against -118.9 dBc/Hz
-   at 1 MHz, tt; the swing is smaller), and the ISF's mean grows as the gain falls (Gamma_dc of tp -0.166 at code 9,
-   -0.087 at code 15, tt), the opposite of the paper's harmonic mechanism: the capacitive one of item 4 grows
+5. **Trim does not lower the phase noise at 100 kHz (stretch row: -2.56 dB at tt, -2.10 at ss_hot, -2.92 at
+   ss_cold, -2.38 at ff_cold, against at least +3).** The trimmed code is the noisier one. Causes: at 100 kHz
+   the supply (item 3) leads, and the pushing is larger at the trimmed code (-378.9 against -281.8 MHz/V at
+   tt); the core's own terms are worse trimmed too (-117.4 against -119.0 dBc/Hz at 1 MHz without the supply,
+   tt; the swing is smaller), and the ISF's mean grows as the gain falls (Gamma_dc of tp -0.094 at code 8,
+   -0.034 at code 15, tt), the opposite of the paper's harmonic mechanism: the capacitive one of item 4 grows
    as the swing leaves the supply's limit. Fix: open (stretch).
