@@ -157,6 +157,23 @@ benches, which is not committed; the benches are in benches/unit/.
    CPU-minutes of deck against the allocation's 12 for the whole bench (17.6 measured for the
    bench at tt, the machine otherwise idle, before the pump's charge rows added about 40 s).
 
+21. **The loop's gain fell with the drawn core and the wire loads (rows loop_bandwidth and
+   phase_margin).** With the core's extraction in every bench (re-centred) and the cells' wire loads, the
+   model bench at icp = 1400 uA gave 1.50 (tt), 1.48 (ss_hot), 1.05 (ss_cold) and 1.22 MHz (ff_cold):
+   the core's gain at the calibrated point is 186-221 MHz/V (199-246 before) and the detector and pump
+   deliver 0.55-0.67 of their DC current per second of phase error in lock (0.66-0.83 before), least at
+   ss_cold, where the detector's reset pulse is longest (460-493 ps) and the pump's zero sits at +149 ps.
+   Attempts (`signoff sim signoff/pinclock.toml model --corner C` at each corner):
+   (a) icp = 2000 uA with the shifters' last stages scaled by 80/56 and R1 1.15 times: 1.44-2.25 MHz,
+   but 54.8 deg at tt and 50.0 at ss_hot: R1's rise brought the second pole (R1 with C2 and the pump's
+   2.3-2.5 pF) down to 5.8 MHz at ss_hot, where R and C are high; the gain in lock at ss_cold rose only
+   1.17 times for 1.43 times the current (unit_pfd_cp_offset, 1179 against 1008 uA at 0.9 V).
+   (b) icp = 2000 uA, R1 as derived: ss_cold 1.29 MHz, ss_hot 53.8 deg. (c) R1 1.07 times: ss_hot 52.0 deg.
+   (d) icp = 2000 uA, R1 1.15 times, C2's MIM halved (four units): 1.50-2.39 MHz and 56.3-64.1 deg, kept.
+   The spread of the gain over the corners (1.6:1 in crossover) leaves ss_hot's phase margin 1.3 deg
+   inside its limit; C3/C2 = 0.43 against the plan's 0.2 (signoff/pending, loop_gain_spread and
+   lpf_c3_over_c2).
+
 ## The oscillator: osc_core, peak_det
 
 1. Varactor with its gate on the tank gave no tuning below vtune 0.9 V. Cause: pfet_01v8 |Vt| is 0.85-1.05 V

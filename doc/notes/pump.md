@@ -352,6 +352,11 @@ The wire loads and junction areas moved the detector and pump's zero at 0.9 V fr
 (before them) to +60 to +118 ps over the corners: the detector's slower edges (its notes, the edge
 path) reach the pump's up and down switches at different times (signoff/pending, cp_both_on_charge).
 The loop takes this offset in lock from the charge rows that the model bench measures.
+
+With icp = 2000 uA and the shifters' last stages scaled by 80/56 (blocks/pinclock_analog.spice; the
+design failures, the loop, item 21), unit_pfd_cp_offset at commit 2158bf4 gives the zero at 0.9 V at
++71 (tt), +77 (ss_hot), +149 (ss_cold) and +71 ps (ff_cold), and the slope there 1454, 1621, 1179 and
+1509 uA: 1.27-1.38 times the slope at 1400 uA, but 1.17 times at ss_cold.
 ## Design failures
 
 In "pinclock: design failures", section "Charge pump and comparator: cp, comparator".
