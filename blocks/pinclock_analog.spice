@@ -60,11 +60,11 @@ xls_wide vclk vdd vss wide wide_out lvlshift
 
 * ---- pump and filter; the pump's current reference is vclk, the regulators' reference times a
 *      fixed ratio. icp = 2000 uA: with the drawn core and the cells' wire loads the detector and
-*      pump deliver only 0.55-0.67 of their DC current per second of phase error in lock (their
-*      charge in a cycle against the phase error, the model's qcp rows) and the core's gain there
-*      is 186-221 MHz/V, so at 1400 uA the loop crossed at 1.05-1.50 MHz; 2000 uA puts the
-*      corners' spread (1.43:1) near the middle of 1.3-2.7 MHz with the filter of blocks/lpf.spice
-*      unchanged (pinclock: design failures, the loop) ----
+*      pump deliver only 0.55-0.69 of their DC current per second of phase error in lock at 1400 uA
+*      (0.49-0.69 at 2000 uA; their charge in a cycle against the phase error, the model's qcp
+*      rows) and the core's gain there is 186-221 MHz/V, so at 1400 uA the loop crossed at
+*      1.05-1.50 MHz; with 2000 uA and blocks/lpf.spice's R1 and C2 it crosses at 1.50-2.39 MHz
+*      (pinclock: design failures, the loop, item 21) ----
 xcp vdd vss cp_up cp_upb cp_dn cp_dnb cpout vbn_clk vclk cp icp=2000u
 xlpf cpout vtune vss vdd hold vmid vlo vhi lpf
 

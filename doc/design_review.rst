@@ -81,7 +81,7 @@ Design review of the plan
      - The band plan missed 3.12 GHz at the fast corner
      - high
      - Cover 2.93-3.47 GHz at tt, steps rising as f^3, overlap >= 50% of a band
-     - Rows tuning_low, tuning_high and band_overlap, tuning bench, every corner
+     - Rows tuning_low, tuning_high and band_overlap, tuning bench, every corner, on the drawn core's extraction (met in the CI run); bench core of the core's configuration (row core_coverage); the drawn core's steps are uneven: listed (band_steps_uneven)
    * - R12
      - No run-time split: CI could pass 150 CPU-minutes
      - medium
@@ -169,7 +169,7 @@ Review of the first cut
      - The oscillator's gain varied fivefold over vtune; tuning_slope missed at ss_hot
      - high
      - A varactor in two parts on gate biases that track |Vtp|
-     - Row tuning_slope met at every corner; the spread over vtune is short of 2:1 at the -40 °C corners: listed (f4_gain_flatness)
+     - Row tuning_slope met at every corner on the drawn core; the spread over vtune is 2.10 at tt and above 2:1 at the -40 °C corners: listed (f4_gain_flatness)
    * - F5
      - The run did not start from the loop's own equilibrium: a 0.68 ns step, not 0.5 ns
      - medium
@@ -209,12 +209,12 @@ Review of the first cut
      - The varactor's gate network put a pole-zero pair on the crossover: 52-55 degrees
      - high
      - Low-resistance taps on the varactor's gate network, its pole-zero pair above 24 MHz, and the network in the filter's derivation
-     - The oscillator's gate bench (benches/unit/); rows phase_margin and loop_bandwidth from the model bench
+     - The oscillator's gate bench (benches/unit/; on the drawn core the lowest pole is 23.9 MHz, at ss_hot); rows phase_margin and loop_bandwidth from the model bench, met at every corner with the pump at 2000 µA, R1 1.77 kohm and C2's MIM halved ("pinclock: design failures", the loop, item 21); ss_hot keeps 1.3 degrees: listed (loop_gain_spread)
    * - F13
      - The trim ran at another band than the one kept: codes_match (c) failed at ff_cold
      - high
      - The trim runs at the band that is kept (the search after the trim)
-     - Row codes_match (model bench) at every corner; a miss stands under its row
+     - Row codes_match (model bench) at every corner; on the drawn core part (c) misses at ss_hot, where the model ends one band below the oscillator bench's and its amplitude rows come from that other band: listed under its row
    * - F14
      - The tuning sweep outran the varactor's gate: curves 6-9 MHz high, slopes wrong
      - medium

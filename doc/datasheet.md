@@ -1,9 +1,11 @@
 # pinclock: datasheet
 
 3.2 GHz integer-N charge-pump PLL with an LC oscillator, for the sampling clock of a 3.2 GS/s ADC
-on SKY130 (sky130A). Reference 100 MHz, N = 32. Schematic figures only: nothing is drawn or
-extracted yet. Every figure names the run that made it; "the CI run" is `.ci/run` of commit
-00782f8 on 2026-12-23 (`signoff run signoff/pinclock.toml`; see the README's results).
+on SKY130 (sky130A). Reference 100 MHz, N = 32. The oscillator core is drawn (layout/osc_core.tcl)
+and every bench that holds it simulates its extraction (Magic's capacitance-only netlist, parallel
+devices merged); the other cells are schematics with junction areas and estimated wire loads.
+Every figure names the run that made it; "the CI run" is `.ci/run` of commit 15a6131 on 2026-12-23
+(`signoff run` on signoff/pinclock.toml and signoff/osc_core.toml; see the README's results).
 
 ## Pins of pinclock_analog
 
@@ -27,33 +29,40 @@ extracted yet. Every figure names the run that made it; "the CI run" is `.ci/run
 
 | Corner | Trimmed code, oscillator bench (tuning) | Band, finger: model with the logic | Band, finger: searches on the transistor deck | Calibrated vtune on the deck |
 |---|---|---|---|---|
-| tt | 8 | 9, 9 | 8, 9 | 0.877 V |
-| ss_hot | 12 | 11, 12 | 10, 12 | 0.794 V |
-| ss_cold | 7 | 3, 8 | 3, 8 | 0.822 V |
-| ff_cold | 6 | 7, 7 | 7, 7 | 0.972 V |
+| tt | 8 | 9, 8 | 9, 8 | 0.903 V |
+| ss_hot | 11 | 11, 11 | 12, 12 | 0.909 V |
+| ss_cold | 7 | 3, 7 | 3, 7 | 0.827 V |
+| ff_cold | 6 | 7, 6 | 7, 6 | 0.883 V |
 
 Each trims at the band that its own search at finger code 15 found; the oscillator bench (no
 divider, ideal vclk) and the deck read slightly different frequencies, so their searches can end
-on different bands, and the trim there on another code. The model (with the
-logic's whole counts of 12.5 MHz against band steps of about 25 MHz) can end one band from the
-transistors' unquantised choice: at tt it locks on band 9 at 0.99 V. On a table fitted to the
-deck's own counts it picks the deck's codes at tt, ss_cold and ff_cold; at ss_hot bands 10 and
-11 tie within 0.2 of a count (pending: model_codes_agree).
+on different bands, and the trim there on another code. The model decides on the logic's whole
+counts of 12.5 MHz, against the drawn core's band steps of 11-46 MHz (uneven: pending,
+band_steps_uneven), and at ss_hot ends one band below the transistors' unquantised choice; there
+the code it keeps is not one above the lowest that clears on transistors (pending, codes_match).
 
 ## Figures
 
 | Figure | Value | Run |
 |---|---|---|
-| tuning range over the 16 bands, trimmed code | 2.943–3.525 GHz (tt); 2.841–3.728 GHz over the corners | the CI run, tuning |
-| oscillator gain at the locked point, tt | -237 MHz/V (tuning bench), -238 MHz/V (deck) | the CI run, tuning (kvco_lock_mhz_v) and loop (kvco_cal_mhz_v) |
-| smallest gain over vtune 0.4–1.4 V | 46 MHz/V (ss_cold) | the CI run, tuning |
-| loop bandwidth, phase margin | 1.32–1.98 MHz, 56.5–61.0° over the corners | the CI run, model |
-| detector and pump: gain in lock, static offset | 822–1183 µA, 0.66–0.83 of the pump's DC current (its parameter icp = 1400 µA); +26 to +60 ps | the CI run, model (pump_gain_lock_ua, pump_e_lock_ps) |
-| lock time from cold, both calibrations | 15.0–18.6 µs over the corners | the CI run, model |
-| power from vdd, locked, with the 200 fF load | 28.26 mW (tt); 21.04–30.94 mW over the corners | the CI run, loop |
-| lock after a 0.5 ns reference step | locked at every corner; peak 572–617 ps, within 20% of the step after 120–160 ns | the CI run, loop |
-| drift after calibration at one temperature extreme | vtune for 3.2 GHz at the other 0.456–1.334 V | the CI run, drift |
+| tuning range over the 16 bands, trimmed code (extracted core) | 2.928–3.460 GHz (tt); 2.844–3.662 GHz over the corners | the CI run, tuning |
+| oscillator gain at the locked point, tt | -222 MHz/V (tuning bench), -219 MHz/V (deck) | the CI run, tuning (kvco_lock_mhz_v) and loop (kvco_cal_mhz_v) |
+| smallest gain over vtune 0.4–1.4 V | 48.5 MHz/V (ss_cold) | the CI run, tuning |
+| loop bandwidth, phase margin | 1.50–2.39 MHz, 56.3–64.1° over the corners | the CI run, model |
+| detector and pump: gain in lock, static offset | 863–1240 µA, 0.49–0.69 of the pump's DC current (its parameter icp = 2000 µA); +83 to +203 ps | the CI run, model (pump_gain_lock_ua, pump_e_lock_ps) |
+| lock time from cold, both calibrations | 15.2–19.1 µs over the corners | the CI run, model |
+| power from vdd, locked, with the 200 fF load | 31.42 mW (tt); 21.73–34.61 mW over the corners | the CI run, loop |
+| lock after a 0.5 ns reference step | locked at every corner; peak 601–645 ps, within 20% of the step after 90–180 ns | the CI run, loop |
+| drift after calibration at one temperature extreme | vtune for 3.2 GHz at the other 0.211–1.507 V (pending: case1_drift_*) | the CI run, drift |
 | regulator headroom at vdd = 1.695 V | ≥ 0.297 V, every corner | the CI run, tuning |
-| area of the oscillator core (drawn, layout/osc_core.tcl) | 206.96 × 298.98 µm, 61877 µm² | `signoff run signoff/osc_core.toml -j 1`, commit cb53854 (osc_core.area_um2) |
+| oscillator phase noise at 1 MHz, trimmed code (estimate) | -102.3 dBc/Hz (tt); -99.6 to -105.4 over the corners (pending: phase_noise_1mhz) | the CI run, noise |
+| area of the oscillator core (drawn, layout/osc_core.tcl) | 206.96 × 298.98 µm, 61877 µm² | the CI run, signoff/osc_core.toml (osc_core.area_um2) |
 
-Not yet available: jitter, phase noise, spur, the area of the whole PLL (see the pending list).
+Not yet available: jitter, spur, the area of the whole PLL (see the pending list).
+
+## Plots
+
+- `doc/plots/tuning_tt.png`: the tuning curves of the 16 bands at tt (extracted core).
+- `doc/plots/lock_tt.png`: the lock transient at tt.
+- `doc/plots/noise_tt.png`: the oscillator's phase noise by source at tt, an estimate.
+- `doc/plots/osc_core_layout.png`: the drawn core.

@@ -161,7 +161,7 @@ benches, which is not committed; the benches are in benches/unit/.
    phase_margin).** With the core's extraction in every bench (re-centred) and the cells' wire loads, the
    model bench at icp = 1400 uA gave 1.50 (tt), 1.48 (ss_hot), 1.05 (ss_cold) and 1.22 MHz (ff_cold):
    the core's gain at the calibrated point is 186-221 MHz/V (199-246 before) and the detector and pump
-   deliver 0.55-0.67 of their DC current per second of phase error in lock (0.66-0.83 before), least at
+   deliver 0.55-0.69 of their DC current per second of phase error in lock (0.66-0.83 before), least at
    ss_cold, where the detector's reset pulse is longest (460-493 ps) and the pump's zero sits at +149 ps.
    Attempts (`signoff sim signoff/pinclock.toml model --corner C` at each corner):
    (a) icp = 2000 uA with the shifters' last stages scaled by 80/56 and R1 1.15 times: 1.44-2.25 MHz,
