@@ -26,8 +26,8 @@
 *   R3 = 1/(2 pi 10 alpha fc C3) = 0.736 kohm (third pole ten times above the second); Icp = 1125 uA
 *   puts the crossover at 1.95 MHz on the exact gain. Icp here is the detector and pump's gain in
 *   lock, the slope of their charge in a cycle against the phase error, which is 0.69-0.81 of the
-*   pump's DC current over the corners (the model's qcp rows): the pump's parameter icp = 1400 uA
-*   in blocks/pinclock_analog.spice gives about 1.1 mA of it at tt.
+*   pump's DC current over the corners (the model's qcp rows): the pump's parameter icp was 1400 uA
+*   in blocks/pinclock_analog.spice for about 1.1 mA of it at tt (2000 uA now: see R1 and C2 below).
 * Result on the exact impedance: crossover 1.95 MHz, phase margin 59.2 deg; at 0.7 and 1.3 times the
 *   loop gain 1.41 MHz, 60.1 deg and 2.47 MHz, 56.8 deg; with the capacitors 11.5% low or high as
 *   well, 1.40-2.50 MHz and 56.3-60.7 deg.

@@ -9,7 +9,8 @@
 * defined 0 while vclk is still off (the pump's switches stay open).
 * Stages 3 and 4 taper the drive up to the load: the pump's switch gates are 18 fF and 3.9 fF a unit
 * of its u (the up switches, lvt PMOS 5/0.35 um, and the down switches, NMOS 5/0.15 um): 1.01 pF and
-* 0.22 pF at icp = 1400 uA (u = 56). Two stages sized for 10 fF let through no more than 1 V of a
+* 0.22 pF at icp = 1400 uA (u = 56), 1.44 and 0.31 pF at the top level's 2000 uA (u = 80), for which
+* blocks/pinclock_analog.spice scales k3 and k4 by 80/56. Two stages sized for 10 fF let through no more than 1 V of a
 * 150 ps reset pulse there (the first cut, at 804 uA), a dead zone of +-75 ps (unit_pfd_cp_offset;
 * pinclock: design failures). The first two stages load the detector's outputs with about 4 fF
 * whatever the load.

@@ -28,7 +28,7 @@ Design review of the plan
      - high
      - Derive on the exact impedance with the sampling delay and vtune's own capacitance;
        C1/C2 >= 20, C3 <= C2/5
-     - The filter is derived in blocks/lpf.spice's header on the measured |Kvco| and vtune's capacitance, with the detector and pump's gain in lock (their charge against the phase error, 0.66-0.83 of the pump's DC current; the pump's current raised to 1400 uA for it); rows loop_bandwidth and phase_margin from the model bench at every corner, whose table carries that charge (qcp rows); the thin room at ss_cold and ss_hot is listed (loop_gain_spread)
+     - The filter is derived in blocks/lpf.spice's header on the measured |Kvco| and vtune's capacitance, with the detector and pump's gain in lock (their charge against the phase error, 0.49-0.69 of the pump's DC current with the drawn core and the wire loads; the pump's current raised to 2000 uA, R1 to 1.77 kohm and C2's MIM halved for it, "pinclock: design failures", the loop, item 21); rows loop_bandwidth and phase_margin from the model bench at every corner, whose table carries that charge (qcp rows); the thin room at ss_cold and ss_hot is listed (loop_gain_spread)
    * - R2
      - Band search windows coarser than a band step; the outcome depended on the start phase
      - high

@@ -1,5 +1,5 @@
 * unit bench: the loop's static phase offset at the detector, and where it comes from (design review F5)
-* The detector, its four level shifters and the pump (icp = 1400 uA, the top level's) as in
+* The detector, its four level shifters and the pump (icp = 2000 uA, the top level's) as in
 * pinclock_analog; the pump's output held by an ideal source at vout, which takes the pump's charge.
 * ref and div are 100 MHz, 0/vclk, 40 ps edges (ref_rx and div_tspc2 give 30-45 ps); div is e late
 * (e > 0: the divided clock late, the detector's up the longer pulse). The offset is the phase error at

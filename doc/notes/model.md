@@ -212,6 +212,28 @@ the transistors' 40 cycles): peak 0.3 / 3.1 / 7.9 / 1.5% apart and settling 7.7 
 with its regulator's output after the start from rest (signoff/pending, osc_pushing), which the
 model does not have.
 
+### The model bench on the drawn core
+
+The whole PLL's benches simulate the drawn core's extraction, the cells carry junction areas and wire
+loads, and the pump runs at 2000 uA with R1 = 1.77 kohm and four MIM units in C2 ("pinclock: design
+failures", the loop, item 21). `python3 tests/cases/model_tables.py CORNER` at commit 2158bf4, the four
+corners side by side with the loop benches on 8 cores, wrote the committed tables:
+
+| Figure | tt | ss_hot | ss_cold | ff_cold | Limit |
+|---|---|---|---|---|---|
+| loop_bw_mhz | 2.241 | 2.393 | 1.495 | 1.783 | 1.3-2.7 |
+| phase_margin_deg | 60.06 | 56.27 | 64.06 | 61.34 | ≥ 55 |
+| lock_time_us | 15.60 | 15.23 | 17.70 | 19.11 | ≤ 20 |
+| pump_gain_lock_ua / pump_gain_dc_ua | 1232.0 / 1998.1 | 1185.3 / 1710.2 | 863.0 / 1774.5 | 1240.1 / 2340.9 | |
+| pump_e_lock_ps (the charge's zero) | 82.8 | 98.2 | 202.8 | 91.4 | |
+| band_code, finger_code (model with the logic) | 9, 8 | 11, 11 | 3, 7 | 7, 6 | |
+| codes_match | 1 | 0 (part c) | 1 | 1 | = 1 |
+
+The loop bench's comparison (`signoff sim signoff/pinclock.toml loop --corner C`, commit 2158bf4):
+peak 7.5 / 11.1 / 14.9 / 4.7% apart and settling 25.0 / 22.2 / 35.7 / 33.3% (tt / ss_hot / ss_cold /
+ff_cold): the model settles 20-60 ns sooner than the deck at every corner (signoff/pending,
+model_settling).
+
 ## The phase-offset cases for the lock detector
 
 `tests/cases/model_case_phase_p0p9.txt` and its kin carry the tt table's charge rows (qcp) moved

@@ -123,8 +123,9 @@ output held by an ideal source at 0.4, 0.9 or 1.4 V; the detector's inputs ideal
 divided clock e late; the net charge into the output in a cycle, at e = -30, 0, +30 ps. The offset
 is the phase error (at the detector's inputs) at which that charge is zero: the loop settles there.
 The table below was run with the pump at 1125 uA and the shifters' last stages at 2, 7 and 5, 28;
-the bench now carries the top level's 1400 uA and 2, 9 and 6, 36 and was not run again (the model
-bench's charge rows, in the section after this one, cover the same at each corner).
+the bench carried the top level's 1400 uA and 2, 9 and 6, 36 after that, and carries its 2000 uA and 3, 13 and
+9, 51 now (section Wire loads gives its figures at both; the model bench's charge rows, in the section after
+this one, cover the same at each corner).
 
 | Figure (unit_pfd_cp_offset) | tt | ss_hot | ss_cold | ff_cold |
 |---|---|---|---|---|
@@ -185,7 +186,7 @@ ss_cold) did not raise it.
 Until this was measured, the loop's derivation took the DC current as the gain: at icp = 1125 uA,
 with the rows measured at that current (0.69-0.81 of it in lock), the model bench put the crossover
 at 1.13 MHz at ss_cold (limit 1.3), 1.56 at tt and 1.59 at ss_hot (ff_cold was not run). The
-pump's parameter is now 1400 uA, its shifters' last stages scaled with its switch gates
+pump's parameter then went to 1400 uA, its shifters' last stages scaled with its switch gates
 (blocks/pinclock_analog.spice): the model bench gives 1.32 / 1.98 / 1.91 / 1.82 MHz (ss_cold /
 ss_hot / tt / ff_cold) with 61.0 / 56.5 / 58.8 / 58.5 deg (signoff sim signoff/pinclock.toml model
 at each corner, through tests/cases/model_tables.py, which wrote the tables). The spread of the
