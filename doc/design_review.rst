@@ -86,7 +86,7 @@ Design review of the plan
      - No run-time split: CI could pass 150 CPU-minutes
      - medium
      - A CPU allocation for each bench, which prints its own CPU time
-     - Every bench prints cpu_min; benches over their allocation are listed (r12_cpu_tuning, r12_cpu_drift, r12_cpu_loop, r12_cpu_model), and the whole run (r12_cpu_whole: 182.3 CPU-minutes against 150 in the CI run of commit 00782f8); the faults took 26.7 CPU-minutes of their 30 there; attempts and what bounds the tuning and loop benches in "pinclock: design failures", the loop, item 20
+     - Every bench prints cpu_min; benches over their allocation are listed (r12_cpu_tuning, r12_cpu_drift, r12_cpu_loop), and the whole run (r12_cpu_whole: 166.6 CPU-minutes against 150 in the CI run of commit 6116005, the drawn core and the noise bench included); the model bench (4.7-5.8 a corner) and the noise bench (3.1-3.5) are within their allocations; attempts and what bounds the tuning and loop benches in "pinclock: design failures", the loop, item 20
 
 Second review of the plan
 -------------------------

@@ -20,10 +20,11 @@ flow are not built yet; what they will judge stands in `signoff/pending` with it
 
 ## Results
 
-Figures from the CI run of commit 15a6131 on 2026-12-23 (`.ci/run` on a clean clone with an empty
+Figures from the CI run of commit 6116005 on 2026-12-23 (`.ci/run` on a clean clone with an empty
 HOME, which runs `make test`: the drawn core built and extracted, the noise budget's unit tests,
 then `signoff run` on signoff/osc_core.toml and signoff/pinclock.toml), called "the CI run" below.
-Its verdict: @VERDICT@. "Pending" rows stand in `signoff/pending` with their reason; the
+Its verdict: SIGNOFF PASS on signoff/osc_core.toml and SIGNOFF OPEN on signoff/pinclock.toml, every
+failure on the pending list. "Pending" rows stand in `signoff/pending` with their reason; the
 specification's limits are in `signoff/pinclock.limits.toml` and `signoff/osc_core.limits.toml`.
 
 Every bench that holds the oscillator core simulates its extraction (tuning, model, loop, noise,
@@ -73,7 +74,11 @@ The project's own rows (signoff/pinclock.toml), from the same run:
 | f9_wide_margin (ps) | ≥ 200 | 1203–1514 over the four corners | | | | CI run, unit_pfd_wide | met |
 | ldo_start_us (µs) | ≤ 1.5 | 0.76–1.21 over the four corners | | | | CI run, unit_ldo_start | met |
 
-@FAULTS@
+All three planted faults were caught in the CI run: bank_unit_open (one MIM unit of the core's band
+bit 3 drawn without its top-plate tab) by LVS in the core's configuration; pump_reference_half (the
+pump's reference resistors at half length) moves loop_bandwidth to 2.79-4.12 MHz at the four
+corners; logic_window_short fails the stand-in's case cold_tt (make logic-standin, which passes
+without it on its listed misses, tests/cases/logic_standin_misses.txt).
 
 The loop at tt in the CI run: band 9, finger code 8, calibrated vtune 0.903 V (+3 mV from vmid),
 peak phase error 601 ps after the 0.5 ns step (503 ps against the error in lock before it), within
@@ -84,7 +89,17 @@ current, for which the pump's current is 2000 uA. Both regulators keep ≥ 0.297
 pass devices at vdd = 1.695 V at every corner (CI run, tuning: headroom_osc_v, headroom_clk_v;
 design review R7, which asks 0.25 V).
 
-@CPU@
+CPU a corner in the CI run (design review R12; every bench at once on 8 cores, so contention
+inflates each figure): tuning 7.1–7.9 minutes against 2, model 4.7–5.8 against 6, loop 13.8–16.0
+against 12, noise 3.1–3.5 against 4, drift 2.4–2.5 (three corners), the drawn core's bench 0.7–0.8,
+logic 2.5 once; the faults' checks took 322 s. The CI run took 1846 s of `make test` (30:46 in all)
+and 166.6 CPU-minutes (user 164.9, system 1.8), against the architecture's 150 CPU-minutes for the
+whole run; pending (r12_cpu_*, with what bounds each in "pinclock: design failures", the loop, item
+20). It was not run held to two cores this time: the same run of commit d167ef7 (182.3 CPU-minutes on
+8 cores) took 194.5 CPU-minutes and 1:50:21 on two; at that ratio this run would need about 1:41 on
+two cores, an estimate. The first CI run of this work (commit 15a6131, the same benches and figures)
+took 2001 s and 178.4 CPU-minutes and failed only in the logic fault's own test (design failures,
+the logic, item 6).
 
 ## Sign-off
 

@@ -4,7 +4,7 @@
 on SKY130 (sky130A). Reference 100 MHz, N = 32. The oscillator core is drawn (layout/osc_core.tcl)
 and every bench that holds it simulates its extraction (Magic's capacitance-only netlist, parallel
 devices merged); the other cells are schematics with junction areas and estimated wire loads.
-Every figure names the run that made it; "the CI run" is `.ci/run` of commit 15a6131 on 2026-12-23
+Every figure names the run that made it; "the CI run" is `.ci/run` of commit 6116005 on 2026-12-23
 (`signoff run` on signoff/pinclock.toml and signoff/osc_core.toml; see the README's results).
 
 ## Pins of pinclock_analog
