@@ -25,6 +25,7 @@ from pathlib import Path
 import numpy as np
 
 from .calibrate import COUNT_WINDOW, Calibration, sequence
+from .charge import locked_error
 from .oscillator import lowest_clearing
 from .spice import (ERRORS, N_DIV, REF_PERIOD, ROOT, TARGET_HZ, Ngspice, SimulationFailed, environment,
                     read_columns, rising)
@@ -304,7 +305,10 @@ def pump_figures(rows, i_leak):
     q = np.array([r[1] for r in rows]) + i_leak * REF_PERIOD
     if not (q[0] > 0 > q[-1]):
         raise SimulationFailed(f"the pump's charge does not change sign over {e[0] * 1e12:.0f} to {e[-1] * 1e12:.0f} ps")
-    e0 = float(np.interp(0.0, q[::-1], e[::-1]))
+    try:
+        e0 = locked_error(zip(e, q))
+    except ValueError as bad:
+        raise SimulationFailed(f"the pump's charge rows: {bad}") from None
     slope = (np.interp(e0 - 20e-12, e, q) - np.interp(e0 + 20e-12, e, q)) / 40e-12
     return e0, float(slope)
 
