@@ -1,4 +1,4 @@
-# osc_core: the oscillator core of pinclock, drawn (pinclock: architecture, section Blocks).
+# osc_core: the oscillator core of pinclock, drawn.
 # Magic batch script: magic -dnull -noconsole -rcfile $PDK_ROOT/sky130A/libs.tech/magic/sky130A.magicrc
 #   layout/osc_core.tcl   (run from build/layout; `make layout` does it). Writes osc_core.gds there.
 # Every device is the kit's own generator (sky130::*_draw through magic::gencell); the wiring is
@@ -9,8 +9,8 @@
 # contacts, joined on the left), metal2 bars over the drain and source stripes (via1 on their own
 # stripes), metal1 strip on the guard ring. Each terminal leaves on a vertical metal3 drop into the
 # gap above or below and lands on its net's track with a via3. Nets in more than one gap climb on
-# metal3 risers outside the rows (left: supplies, finger codes, bias; right: bank plates and varactor
-# gates). The tank nodes tp and tn run on wide metal4 tracks and on two metal5 straps, tp left of
+# metal3 risers outside the rows (left: tp-side plates and gates, finger codes; right: tn-side plates
+# and gates, band codes, supplies). The tank nodes tp and tn run on wide metal4 tracks and on two metal5 straps, tp left of
 # the axis x = 0 and tn right of it; every tp-side part is the mirror image of its tn-side part,
 # and the gm pairs are drawn common-centroid, bit by bit (half of A, B, half of A).
 
@@ -237,13 +237,16 @@ proc row {r body} {
 
 # ---------------------------------------------------------------- the core
 # finger k: 2^k units; unit NMOS pair nfet_01v8_lvt 2 x 7/0.15, unit PMOS pair pfet_01v8_lvt
-# 4 x 5.25/0.35, NMOS switch 2 x 4/0.15, PMOS switch 4 x 9/0.35 (blocks/osc_core.spice)
-gap 0 {} {vss f0 f1 f2 f3 fb0 fb1 fb2 fb3}
+# 4 x 5.25/0.35, NMOS switch 2 x 5/0.15, PMOS switch 4 x 9/0.35; the second inverter (fv) beside
+# the NMOS switch it drives
+gap 0 {} {vss vosc f0 f1 f2 f3 fb0 fb1 fb2 fb3 fv0 fv1 fv2 fv3}
 row 1 {
     foreach k {0 1 2 3} {
         set m [expr {1 << $k}]
-        mos sky130_fd_pr__nfet_01v8 xsn_$k 4 0.15 [expr {2*$m}] "sn$k u" "f$k d" "vss d" "vss d"
+        mos sky130_fd_pr__nfet_01v8 xsn_$k 5 0.15 [expr {2*$m}] "sn$k u" "fv$k d" "vss d" "vss d"
         mos sky130_fd_pr__nfet_01v8 xin_$k 0.42 0.15 1 "fb$k d" "f$k d" "vss d" "vss d"
+        mos sky130_fd_pr__nfet_01v8 xfn_$k 0.42 0.15 1 "fv$k d" "fb$k d" "vss d" "vss d"
+        mos sky130_fd_pr__pfet_01v8 xfp_$k 0.84 0.15 1 "fv$k d" "fb$k d" "vosc d" "vosc d"
     }
 }
 gap 1 {sn0 sn1 sn2 sn3} {vss sn0 sn1 sn2 sn3}
@@ -273,13 +276,17 @@ row 4 {
         mos sky130_fd_pr__pfet_01v8 xip_$k 0.84 0.15 1 "fb$k u" "f$k u" "vosc u" "vosc u"
     }
 }
-gap 4 {vosc fb0 fb1 fb2 fb3 f0 f1 f2 f3} {vosc vss}
+gap 4 {vosc fb0 fb1 fb2 fb3 f0 f1 f2 f3} {vosc vss b0 b1 b2 b3 bg0 bg1 bg2 bg3 bv0 bv1 bv2 bv3}
 # band switches (4 x 5/0.15 a unit) and the varactor bias: the diode (4 x 10/0.15) and the
 # follower (10 x 10/0.15)
 row 5 {
     mos sky130_fd_pr__pfet_01v8 xpb 10 0.15 4 "vd u" "vd u" "vosc d" "vosc d"
     foreach k {3 2 1 0} {
-        mos sky130_fd_pr__nfet_01v8 xsb$k 5 0.15 [expr {4 << $k}] "x$k u" "vosc d" "y$k u" "vss d"
+        mos sky130_fd_pr__nfet_01v8 xsb$k 5 0.15 [expr {4 << $k}] "x$k u" "bg$k d" "y$k u" "vss d"
+        mos sky130_fd_pr__nfet_01v8 xgn_$k 0.42 0.15 1 "bg$k d" "b$k d" "vss d" "vss d"
+        mos sky130_fd_pr__pfet_01v8 xgp_$k 0.84 0.15 1 "bg$k d" "b$k d" "vosc d" "vosc d"
+        mos sky130_fd_pr__nfet_01v8 xbn_$k 0.42 0.15 1 "bv$k d" "bg$k d" "vss d" "vss d"
+        mos sky130_fd_pr__pfet_01v8 xbp_$k 0.84 0.15 1 "bv$k d" "bg$k d" "vosc d" "vosc d"
     }
     mos sky130_fd_pr__nfet_01v8 xnf 10 0.15 10 "vosc d" "vd u" "va u" "vss d"
 }
@@ -289,16 +296,16 @@ gap 5 {x0 x1 x2 x3 y0 y1 y2 y3 vd va} {x0 x1 x2 x3 y0 y1 y2 y3 vd va vosc vss}
 row 6 {
     res xrgap 1.41 4.1 "gap u" "va d" "vss d"
     res xrgbp 1.41 4.9 "gbp u" "vd d" "vss d"
-    foreach k {3 2 1 0} { res xrb${k}p 0.35 50 "b$k u" "x$k d" "vss d" }
+    foreach k {3 2 1 0} { res xrb${k}p 0.35 50 "bv$k u" "x$k d" "vss d" }
     res xrtp 0.35 50 "tp u" "vosc d" "vss d"
     res xrd 0.35 5 "vss u" "vd d" "vss d"
     res xra 2.85 1.0 "vss u" "va d" "vss d"
     res xrtn 0.35 50 "tn u" "vss d" "vss d"
-    foreach k {0 1 2 3} { res xrb${k}n 0.35 50 "b$k u" "y$k d" "vss d" }
+    foreach k {0 1 2 3} { res xrb${k}n 0.35 50 "bv$k u" "y$k d" "vss d" }
     res xrgbn 1.41 4.9 "gbn u" "vd d" "vss d"
     res xrgan 1.41 4.1 "gan u" "va d" "vss d"
 }
-gap 6 {b0 b1 b2 b3 tp|tn vss gap gan gbp gbn} {vtune gap gan gbp gbn vosc}
+gap 6 {bv0 bv1 bv2 bv3 tp|tn vss gap gan gbp gbn} {vtune gap gan gbp gbn vosc}
 # varactors: pfet_01v8 65 x 8/0.15 (part A) and 55 x 8/0.15 (part B) a side
 row 7 {
     mos sky130_fd_pr__pfet_01v8 xvap 8 0.15 65 "vtune d" "gap d" "vtune d" "vosc d"
@@ -378,7 +385,7 @@ foreach net {tp tn} {
 # metal3 risers outside the rows for nets on more than one gap
 # tp-side nets climb on the left, tn-side ones on the right, so that no track crosses the axis
 # for them
-set RISERS {left {gap gbp x3 x2 x1 x0 f0 f1 f2 f3 fb0 fb1 fb2 fb3} right {gan gbn y3 y2 y1 y0 vss vosc}}
+set RISERS {left {gap gbp x3 x2 x1 x0 f0 f1 f2 f3 fb0 fb1 fb2 fb3} right {gan gbn y3 y2 y1 y0 bv0 bv1 bv2 bv3 vss vosc}}
 # a net with a lower and an upper track in one gap and no riser: a metal3 link right of the gap's drops
 set i 0
 foreach g $GAPS {
@@ -422,7 +429,7 @@ foreach key [array names TY] {
 # ports, labelled on their tracks in the schematic's order
 set i 1
 foreach {net key} {tp 2,tp,lo tn 2,tn,lo vosc 3,vosc,lo vss 0,vss,hi vtune 6,vtune,hi
-                   b0 6,b0,lo b1 6,b1,lo b2 6,b2,lo b3 6,b3,lo f0 0,f0,hi f1 0,f1,hi f2 0,f2,hi f3 0,f3,hi} {
+                   b0 4,b0,hi b1 4,b1,hi b2 4,b2,hi b3 4,b3,hi f0 0,f0,hi f1 0,f1,hi f2 0,f2,hi f3 0,f3,hi} {
     set t [ty $key]
     set x [expr {[lindex $XS($key) 0] + 0.2}]
     box values [u $x] [u [expr {$t-0.2}]] [u [expr {$x+0.4}]] [u [expr {$t+0.2}]]
