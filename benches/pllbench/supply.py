@@ -2,8 +2,8 @@
 Definitions, supply jitter): 30 mV pp on vdd at 12 tones from 1 to 50 MHz, log-spaced.
 
 The oscillator's frequency moves with vdd through its regulator (rejection times pushing) and
-through the pins that cells on vdd drive into the core (the band and finger bits); the loop's error
-transfer 1/(1 + G) shapes it. The edges between the tank and the detector move with their rails
+through the core's own vdd path (the band and finger bits, which the core levels to vosc, and the
+regulator's bias); the loop's error transfer 1/(1 + G) shapes it. The edges between the tank and the detector move with their rails
 and reach clk_out through the tracking transfer G/(1 + G); those between the tank and clk_out
 reach it directly. Every path is added per tone with its phase.
 
@@ -45,8 +45,8 @@ FIT_LENGTH = 40e-9                      # and run 40 ns or a cycle of the tone, 
 PUSH_STEP_AT = 25e-9
 VOSC_STEP = 0.01
 VDD_STEP = 0.03
-PUSH_END = 70e-9                        # 45 ns after the steps: the band bits' RC (46 kohm on their
-                                        # switches' junctions) and the filter's R1 behind vtune
+PUSH_END = 70e-9                        # 45 ns after the steps: the band switches' junctions behind
+                                        # 46 kohm and the filter's R1 behind vtune
 DELTA_VCLK = 0.01
 DELTA_VDD = 0.03
 PATH_END = 46e-9                        # the dividers' fifth divided edge, the pin's fifth rising edge: the
@@ -106,10 +106,13 @@ def time_error(base, other):
 def step_fit(u, x, delta):
     """A step of delta (V) at u = 0 and the time error x(u) it leaves: the frequency's step response
     k(u) = k_end - sum b_i exp(-u/tau_i) (Hz/V), from x(u) = -(delta/f0) integral of k, with one or two
-    time constants searched on a log grid. Returns (k_end, [(b_i, tau_i)], rms residual / rms x)."""
+    time constants searched on a log grid
+    up to u's span. Returns (k_end, [(b_i, tau_i)], rms residual / rms x)."""
     scale = -delta / TARGET_HZ
     best = None
-    grid = np.geomspace(0.3e-9, 300e-9, 40)
+    # time constants up to the span after the step: a slower one is not measured, and two of them can
+    # cancel within the span and extrapolate to any static value
+    grid = np.geomspace(0.3e-9, float(u[-1]), 40)
     pairs = [(a,) for a in grid] + [(a, b) for i, a in enumerate(grid) for b in grid[i + 4:]]
     for taus in pairs:
         basis = np.vstack([u] + [-tau * (1 - np.exp(-u / tau)) for tau in taus]).T * scale
