@@ -25,8 +25,8 @@ met are on the pending list (signoff/pending), each with its reason.
 | clk_out | out | 0/vclk (1.40 V), 3.2 GHz | the ADC's sampling clock, into 200 fF; the ADC's clock input takes a 0/vclk swing |
 | en_osc, en_clk | in | 0/vdd | enable of the oscillator's and the clock path's regulators |
 | pgood_osc, pgood_clk | out | 0/1.40 V | regulator output above 95% of 1.40 V |
-| b0–b3 | in | 0/vdd | band code, b0 least significant; up = frequency up |
-| f0–f3 | in | 0/vdd | finger code, 15 = full gain; 0 stops the oscillator |
+| b0–b3 | in | 0/vdd | band code, b0 least significant; up = frequency up; levelled to vosc inside the oscillator core |
+| f0–f3 | in | 0/vdd | finger code, 15 = full gain; 0 stops the oscillator; levelled to vosc inside the oscillator core |
 | hold | in | 0/vdd | ties the filter to vmid (vdd/2) and holds the detector cleared, during calibration |
 | amp_ok | out | 0/vdd | oscillator amplitude above its threshold, sampled at each reference edge |
 | vt_lo, vt_hi | out | 0/vdd | vtune below vdd/6, above 5 vdd/6, sampled at each reference edge |

@@ -285,6 +285,15 @@ benches, which is not committed; the benches are in benches/unit/.
    Cause: the fingers' gate capacitance grows as the thresholds fall, and ff with 125 C, which the limits file
    never pairs, gives the lowest thresholds. Fix: none yet; re-centring the range moves the loop's figures
    (signoff/pending, x_ff_hot_tuning_top).
+19. **vdd into the tank through the bits.** The band and finger bits come from the logic at 0/vdd and the core
+   ran them as they came: a band bit at 1 held its off switch's drain and source at vdd through 46 kohm, and the
+   NMOS finger switches were gated at vdd. With vosc held the oscillator moved 5.4 (ff_cold) to 25.8 MHz/V (ss_hot)
+   with vdd, the largest line of the supply jitter (design review of the drawn core, D2). No bench saw it, as
+   every one drove the bits from ideal sources. Fix: every bit levelled to vosc inside the core by minimum
+   inverters on vosc (the band switch gated by the inverted bit, its drain and source biased by the bit at vosc;
+   the NMOS finger switch gated by a second inverter, 10 um for the same Ron at Vgs = vosc); unit bench
+   osc_core_vdd and row osc_vdd_sensitivity, 0 to 0.07 MHz/V at the four corners (the oscillator notes, section
+   The bits' levels).
 
 ## The regulator: ldo
 

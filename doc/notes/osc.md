@@ -20,12 +20,15 @@ Ports (unchanged): `tp tn vosc vss vtune b0 b1 b2 b3 f0 f1 f2 f3`.
 Topology:
 - Complementary cross-coupled pair without tail, four binary fingers (m = 1, 2, 4, 8). Unit: NMOS pair
   nfet_01v8_lvt 14/0.15 (2 fingers of 7 um), PMOS pair pfet_01v8_lvt 21/0.35 (4 fingers of 5.25 um); NMOS source
-  switch nfet_01v8 8/0.15; PMOS source switch pfet_01v8_lvt 36/0.35 driven by a minimum inverter on vosc. These
-  are the sizes re-centred for the drawn core (section Layout, "Re-centring"); the first cut's were NMOS 36/0.15,
-  PMOS 14/0.35, switches 10 and 24 um, and the tables of this section up to Crossings are from those schematics.
+  switch nfet_01v8 10/0.15 gated by f at vosc (two minimum inverters on vosc); PMOS source switch pfet_01v8_lvt
+  36/0.35 driven by the first of them. These are the sizes re-centred for the drawn core (section Layout,
+  "Re-centring"), with the NMOS switch widened from 8 um when its gate moved from vdd to vosc (section The bits'
+  levels); the first cut's were NMOS 36/0.15, PMOS 14/0.35, switches 10 and 24 um, and the tables of this section
+  up to Crossings are from those schematics.
 - Band bank: 4 binary bits of a 68 fF MIM unit a side (5.7 x 5.7 um), differential nfet_01v8 20/0.15 switch per
-  unit (30/0.15 before the re-centring), gate on vosc, drain and source biased by the bit through 46 kohm (b = 0: unit in). Band code up =
-  frequency up.
+  unit (30/0.15 before the re-centring), gated by the inverted bit and its drain and source biased by the bit
+  through 46 kohm, both at vosc level from two minimum inverters on vosc (b = 0: gate at vosc, switch side at 0,
+  unit in; b = 1: gate at 0, switch side at vosc, unit out). Band code up = frequency up.
 - Varactor (F4, R5): inversion-mode pfet_01v8, L = 0.15, diffusions on vtune, well on vosc, gates AC-coupled, in
   two parts a side:
   - part A, 520 um, Cc = 2.40 pF (34.5 um MIM), Rg = 1.22 kohm to the bias node va;
@@ -43,8 +46,8 @@ Topology:
 - Every MOS device carries its junction areas and perimeters (F6; the rule is in the cell's header); the first
   cut's wire loads (20 fF a tank node, 10 fF on vtune) went when the core was drawn.
 
-Instance count: 70 (42 MOS: 32 in the fingers, 4 varactor parts, 4 bank switches, 2 bias; 12 MIM; 16
-res_high_po). The three wire-load capacitors of the first cut are gone: the drawn core's extraction carries the
+Instance count: 94 (66 MOS: 40 in the fingers with their inverters, 4 varactor parts, 4 bank switches and their 16
+inverters, 2 bias; 12 MIM; 16 res_high_po). The three wire-load capacitors of the first cut are gone: the drawn core's extraction carries the
 wiring (section Layout). Part A's coupling MIM is two units of 24.4 um (m = 2, 2 x 1191 um2 against 1190 for
 one of 34.5 um): the kit's MIM generator draws at most 30 um a side.
 
@@ -264,6 +267,91 @@ crossing sets fail_amp or no_margin. Excess gain, the gate network and vtune's c
 edge of the corners' spread (vtune's largest capacitance, 4.97 pF at x_ss_hot_lowrc, is 1% above the corners').
 
 
+### The bits' levels (design review of the drawn core, D2)
+
+The band and finger bits come from the logic at 0/vdd, while the core runs on vosc. Until commit 8bc4844 a band
+bit at 1 held its off switch's drain and source at vdd through Rb, and the NMOS finger switches were gated at
+vdd, so vdd reached the tank: with vosc held the oscillator moved 5 to 26 MHz/V with vdd. We now level every bit
+to vosc inside the core with minimum inverters on vosc (nfet_01v8 0.42/0.15, pfet_01v8 0.84/0.15), so that no
+node of the core is biased from vdd. Only the first inverters' gates see vdd. An inverter on vosc takes the 0/vdd
+bit as it comes: at 1 its PMOS has its gate 0.3-0.5 V above its source and stays off.
+
+In the band bank the first inverter gives bg, the inverted bit, which gates the unit's switch. The second gives
+bv, the bit at vosc, which biases the plates' switch side through Rb. A unit in (b = 0) is as before: gate at
+vosc, switch side at 0. A unit out (b = 1) has its gate at 0 and its switch side at vosc. Its switch then stays
+off with 0.9 V to spare while the side swings with the tank, and its junctions stay reverse-biased. They sit at
+vosc instead of vdd, 0.3-0.5 V lower, which adds a little capacitance. With the wider NMOS switches below and
+the longer tracks, the top of band 15 falls 4-6 MHz at tt, ss_hot and ss_cold and rises 1 MHz at ff_cold (core run
+below). Band code up = frequency up still holds.
+
+For the fingers the PMOS switch keeps its inverter (fb), and a second inverter gives fv, the bit at vosc, which
+gates the NMOS source switch. At Vgs = vosc an 8 um switch would have about 130 ohm against 99 at Vgs = vdd (tt),
+and the excess gain at code 15, band 0 would fall 1.5% (ss_cold) and 2.1% (tt). At 10 um it has 104 ohm, and the
+gain and the core's current stay within 0.4% of the switch gated at vdd (designer's runs of osc_core_gain's deck on
+the schematics with coil Q 11.5, not benches). So the switch is 10 um.
+
+The core's own path from vdd and the bank's plates (unit bench osc_core_vdd, `signoff sim signoff/pinclock.toml
+unit_osc_core_vdd --corner C -j 1`, commit ee6cd6a; "before" is the same deck in its two-oscillator form on the
+core of commit 8bc4844, run from a copy of that tree). The row osc_vdd_sensitivity asks for at most 0.5 MHz/V.
+
+| corner | before: 2-12 ns after the step / settled / largest, MHz/V | after: largest, MHz/V | off switch: largest Vgs, V | units out: switch side's least, V | units in: switch side's least, V | tank node, pp at code 15, V |
+|---|---|---|---|---|---|---|
+| tt | -14.60 / -12.74 / 14.60 | 0.07 | -0.92 | 0.94 | -0.060 | 1.35 |
+| ss_hot | -25.78 / -22.06 / 25.78 | 0 | -0.95 | 0.96 | -0.063 | 1.21 |
+| ss_cold | -21.90 / -17.34 / 21.90 | 0 | -0.90 | 0.92 | -0.073 | 1.36 |
+| ff_cold | -5.37 / -4.20 / 5.37 | 0 | -0.90 | 0.93 | -0.063 | 1.44 |
+
+A 0 means that the two oscillators' windows agree to the last digit of the measure. Once the bits are levelled, a
+bit's 10 mV reaches only an inverter's gate, whose output is held at its rail by a device that carries no
+current. The 0.07 MHz/V at tt is the bench's floor: one window, about 10 as of crossing time. The units in dip
+60-73 mV below vss at the trough, as before (that state did not change), so no junction conducts.
+
+The whole oscillator on its regulator, in the model bench's supply part (`signoff sim signoff/pinclock.toml model
+--corner C -j 1`; before: commit 8bc4844, the CI run's figures again; after: commit f139ac1). Every vdd-fed source
+of the two-block deck carries the tone, the bits' drivers included (band 9: b0 and b3 at v(vdd), finger code 8:
+f3 at v(vdd), at tt). The supply bench's step fits now search their time constants up to the 45 ns they observe:
+with the core's vdd path this small, at ss_cold a pair of 148 and 300 ns cancelled within the run and extrapolated
+to -27.6 MHz/V at DC (commit ee6cd6a), where the same deck run 300 ns reads -0.2 to -0.3 MHz/V from 5 to 275 ns
+after the step (a designer's run of the bench's deck). The fits of the pushing move by less than 1% at 1 MHz.
+
+@SUPPLY@
+
+The drawn core alone (bench core at finger code 15; before: the re-centred run above, commit cb53854; after: the
+levelled run, commit 8f7a034), MHz:
+
+| corner | band 15 at 0.4 V, GHz: before / after | core_coverage: before / after |
+|---|---|---|
+| tt | 3.3632 / 3.3589 | +83.2 / +78.9 |
+| ss_hot | 3.3657 / 3.3595 | +85.7 / +79.5 |
+| ss_cold | 3.5121 / 3.5067 | +229.8 / +226.7 |
+| ff_cold | 3.3145 / 3.3156 | +34.5 / +35.6 |
+
+band_order_misses = 0 at every corner. Excess gain at code 15, band 0, on the extracted core (`signoff sim
+signoff/pinclock.toml unit_osc_core_gain --corner C -j 1`, commit ee6cd6a): 3.16 at ss_cold and 3.36 at ss_hot,
+against 3.17 and 3.37 (commit 46e0299).
+
+On the regulator (tuning bench, `signoff sim signoff/pinclock.toml tuning --corner C -j 1 --out
+/work/runs/bits_tuning_C`; before: commit 8bc4844, after: commit ee6cd6a, the same loaded machine):
+
+| figure | tt: before / after | ss_cold: before / after |
+|---|---|---|
+| first search band, trimmed code, calibrated band | 12, 8, 9 / 13, 8, 9 | 8, 7, 4 / 8, 7, 4 |
+| f_min, GHz (tuning_low: at most 3.12) | 2.9283 / 2.9288 | 2.9947 / 2.9951 |
+| f_max, GHz (tuning_high: at least 3.28) | 3.4598 / 3.4554 | 3.6620 / 3.6565 |
+| smallest overlap, MHz (band_overlap: at least 10) | 135.72 / 136.07 | 161.16 / 161.41 |
+| kvco_min, MHz/V (tuning_slope: at least 25) | 91.61 / 91.29 | 48.54 / 47.80 |
+| f(vmid), GHz; vtune at lock, V | 3.2026, 0.9117 / 3.2016, 0.9072 | 3.2104, 0.9411 / 3.2105, 0.9417 |
+| band steps at vmid, MHz | 14.3-35.6 / 14.3-35.0 | 18.6-45.5 / 18.6-44.8 |
+| half a step over Kvco at vmid, V | 0.0487 / 0.0488 | 0.0609 / 0.0609 |
+| amplitude margin at code 15, mV | 97.9 / 98.0 | 140.7 / 140.2 |
+| CPU-minutes | 8.19 / 11.18 | 8.20 / 11.20 |
+
+Every tuning row still holds, the calibrated codes are those of the CI run, and the steps are as uneven as before
+(band_steps_uneven). The first search at tt ends one band higher (13 against 12), where two bands lie close at
+code 15; the trimmed code and the band after it are unchanged. The CPU rose by about 37%: the merged extraction
+holds 425 wiring capacitors against 297 (the bits' new tracks in gaps 0 and 4 and their risers) and 94 devices
+against 70; both runs shared 8 cores with other designers' runs (load average 10-15).
+
 ## Layout
 
 Script `layout/osc_core.tcl` (Magic, batch; `make layout` runs it in build/layout and writes
@@ -278,11 +366,11 @@ GDS of `make layout` at commit 9b5332d):
 
 | row | devices |
 |---|---|
-| 1 | NMOS source switches and the inverters' NMOS, bits 0-3 |
+| 1 | NMOS source switches, the first inverters' NMOS and the second inverters (fv), bits 0-3 |
 | 2 | NMOS pair, each bit as half of A, B, half of A (A: drain tp, gate tn; B the mirror) |
 | 3 | PMOS pair, the same order |
 | 4 | PMOS source switches and the inverters' PMOS |
-| 5 | the bias diode, the four band switches, the bias follower |
+| 5 | the bias diode, the four band switches each with its two inverters (bg, bv), the bias follower |
 | 6 | resistors: gate resistors and the bank's bias resistors, tp side left, tn side right; the tank's DC-path resistors and the bias resistors next to the axis |
 | 7 | varactors: part A and part B of the tp side left, their mirror right |
 | 8 | band bit 3: 8 MIM units a side |
@@ -312,6 +400,14 @@ Size, re-centred (below): 206.96 x 298.98 um, 61877 um2 (osc_core.area_um2 of `s
 signoff/osc_core.toml -j 1` at commit cb53854, "re-centred run" below). The MIM rows set the width; the rows of
 the pairs are now narrower (the NMOS pair's row has 60 fingers against 240) and the PMOS source switches' row
 taller (9 um fingers). Before the re-centring: 207.0 x 292.7 um, 60583 um2 (core run).
+
+With the bits levelled to vosc (section The bits' levels): 212.56 x 318.68 um, 67739 um2 (`signoff run
+signoff/osc_core.toml` at commit 8f7a034, "levelled run"). The second finger inverters sit beside the NMOS source
+switches in row 1 (gap 0 gains vosc and fv0-fv3), the band inverters beside their switches in row 5 (gap 4 gains
+b0-b3, bg0-bg3 and bv0-bv3: 13 um of height), and bv0-bv3 climb to the bank resistors' gap on four risers on the
+right (5.6 um of width). The bits' ports now sit on gap 4's tracks. The levelled run passes DRC in both decks, LVS,
+the core's row and the fault (SIGNOFF PASS); its extracted netlist has 616 MOS, 36 MIM units, 16 resistors and
+425 wiring capacitors.
 
 DRC and LVS (re-centred run): no error in the kit's KLayout deck nor in Magic's full rules (antenna and density
 rules not run, as the check notes); LVS matched; fault bank_unit_open caught by LVS. The extracted netlist
