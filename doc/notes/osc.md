@@ -362,7 +362,7 @@ that command at commit 9b5332d, the four corners at once on 8 cores with two oth
 average 5-6).
 
 Floorplan, bottom to top (picture `doc/plots/osc_core_layout.png`, drawn by `doc/plots/layout.py` from the
-GDS of `make layout` at commit 9b5332d):
+GDS of `make layout` at commit 8f7a034, the bits levelled):
 
 | row | devices |
 |---|---|
