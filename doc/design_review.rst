@@ -259,3 +259,8 @@ Review of the drawn core
      - high
      - |pushing x rejection| at most 1.2 MHz/V over 1-5 MHz; supply_jitter measured with every vdd-fed pin carrying the tone. Done here: clk_driver's last stage on vclk, and the supply bench with the tone on the regulator and on every vdd-fed pin of the deck (the band and finger bits, en, hold and the filter's vdd); the pushing and the bits are the core's
      - Row supply_jitter from the model bench (benches/pllbench/supply.py, commit 450df97): 8.16 (tt), 7.82 (ss_hot), 12.44 ps pp (ff_cold), not measured at ss_cold where clk_out did not swing (20.37 ps pp at the tank's edges); with the duty corrector in cml2cmos 8.49 (tt), 6.28 (ss_hot), 19.22 (ss_cold) and 3.74 ps pp (ff_cold) (commit 3890325); led by the core's own vdd path (D2) and at ff_cold by the shifters and pump; |pushing x rejection| over 1-5 MHz 1.19-3.41 MHz/V, met at ss_hot only. Listed: pinclock:spec:supply_jitter, d1_pushing_rejection, osc_pushing
+   * - D2
+     - The band and finger bits carried raw vdd into the tank: a band bit at 1 biased its switch's junctions at vdd through 46 kohm, and the NMOS finger switches were gated at vdd; every bench drove the bits from ideal sources, so none saw it
+     - high
+     - Every bit levelled to vosc inside the core by minimum inverters on vosc: the band switch gated by the inverted bit, its drain and source biased by the bit at vosc; the NMOS finger switch gated by a second inverter (10 um for the same Ron at Vgs = vosc); drawn in the core's layout (SIGNOFF PASS of signoff/osc_core.toml at commit 8f7a034). The supply bench ripples every vdd-fed source of its deck, the bits' drivers included, and its step fits no longer extrapolate past the span they observe
+     - Row osc_vdd_sensitivity (unit bench osc_core_vdd, vdd alone stepped 10 mV at the calibrated codes of tt, vosc held): 0.07 (tt) and 0 MHz/V (ss_hot, ss_cold, ff_cold) at commit ee6cd6a, against 14.6, 25.8, 21.9 and 5.4 MHz/V on the core of commit 8bc4844; the same bench shows the off band switches at Vgs -0.90 V or lower over the whole swing and no junction below -73 mV. Row supply_jitter from the model bench (commit f139ac1): 1.72 (tt) and 1.36 ps pp (ss_cold) against 8.49 and 19.22, the core's vdd path 0.09 and 0.46 ps pp against 8.00 and 20.73 (the oscillator notes, section The bits' levels); tuning rows and band steps unchanged at tt and ss_cold (tuning bench)

@@ -332,6 +332,14 @@ supply's part took 2.16-2.51 CPU-minutes, the path deck 0.53-0.72 of it, and the
 9.5-11.8, on a machine loaded by other benches (`signoff sim signoff/pinclock.toml model --corner C
 -j 1 --out /work/runs/duty_model_C`).
 
+Since commit 8f7a034 the core levels its band and finger bits to vosc (the oscillator notes, section
+The bits' levels), and the core's own vdd path is 0.09 (tt) and 0.46 ps pp (ss_cold) at the worst
+tone: supply_jitter_ps is 1.72 (tt) and 1.36 ps pp (ss_cold), both at 1.00 MHz, led by ldo_osc's
+line (1.29 and 1.64) and at tt by the shifters and the pump (1.89) (`signoff sim
+signoff/pinclock.toml model --corner C -j 1 --out /work/runs/bits_model_C_after2`, commit f139ac1).
+The pushing rose by about a tenth with the NMOS finger switches' gates on vosc (-409 MHz/V at tt,
+-649 at ss_cold).
+
 What the figures say:
 - The core's own vdd path leads at tt, ss_hot and ss_cold. It is the finger bits' switches, whose
   gates sit at vdd, with the band bits' switch junctions biased from vdd through 46 kohm (design
@@ -353,8 +361,11 @@ What the figures say:
   converter's duty corrector lets clk_out swing there (the paragraph below the table).
 - The two-block transients agree with the parts within 11% and 6 degrees at 50 and 17.2 MHz at
   every corner, vosc's ripple with the AC rejection within 1.8 dB (the regulator's notes).
-- The pushing's slow part at ss_cold fits a time constant at the search's end (300 ns, about 4% of
-  the static figure); the 45 ns after the step cannot tell it better.
+- The step fits search their time constants up to the 45 ns that the runs observe after the step.
+  Before commit f139ac1 they searched up to 300 ns: the pushing's slow part at ss_cold took 300 ns
+  (about 4% of the static figure), and once the bits were levelled the core's small vdd path took a
+  pair of 148 and 300 ns that cancelled within the run and read -27.6 MHz/V at DC, where a 300 ns run
+  of the deck reads -0.2 to -0.3. The pushing's transfer at 1-5 MHz moves by less than 1% with it.
 - CPU: the supply's part takes 1.4-1.6 minutes a corner (two-block runs 0.4, pushing runs 0.36, the
   pump's runs 0.5, the path runs 0.14, AC 0.02), against the 1 the plan gave it; the pump's runs
   measure their sixth cycle (design failures, the model, item 12), and a 10 ps step instead of 5

@@ -314,7 +314,27 @@ with the core's vdd path this small, at ss_cold a pair of 148 and 300 ns cancell
 to -27.6 MHz/V at DC (commit ee6cd6a), where the same deck run 300 ns reads -0.2 to -0.3 MHz/V from 5 to 275 ns
 after the step (a designer's run of the bench's deck). The fits of the pushing move by less than 1% at 1 MHz.
 
-@SUPPLY@
+| figure | tt: before / after | ss_cold: before / after |
+|---|---|---|
+| supply_jitter, ps pp at clk_out (row: at most 3) | 8.49 / 1.72 | 19.22 / 1.36 |
+| worst tone, MHz | 1.43 / 1.00 | 1.00 / 1.00 |
+| the core's own vdd path at the worst tone, ps pp | 8.00 / 0.09 | 20.73 / 0.46 |
+| ldo_osc's rejection times the pushing, ps pp | 1.08 / 1.29 | 2.04 / 1.64 |
+| the shifters and the pump on vdd, ps pp | 1.74 / 1.89 | 0.20 / 0.25 |
+| the divider on vclk; the output path on vclk, ps pp | 0.10; 0.035 / 0.14; 0.046 | 0.32; 0.095 / 0.32; 0.099 |
+| the core's vdd path at DC; its fast part, MHz/V | -11.91; -1.88 / -0.14; -0.41 | -21.60; -13.76 / -0.69; -0.50 |
+| pushing at DC, MHz/V | -373.1 / -409.4 | -589.3 / -648.9 |
+| pushing x rejection, worst over 1-5 MHz, MHz/V (design review D1: at most 1.2) | 1.79 / 1.96 | 2.13 / 2.29 |
+| the model's band and code with the logic; loop bandwidth, MHz | 9, 8; 2.39 / 9, 8; 2.39 | 3, 7; 1.65 / 4, 7; 2.18 |
+| CPU-minutes: the supply's part / the whole bench | 2.27 / 10.44, after 2.09 / 10.52 | 2.07 / 11.12, after 2.19 / 11.01 |
+
+The core's own vdd path falls from 8.00 and 20.73 to 0.09 and 0.46 ps pp, and supply_jitter is met at both
+corners. What remains is ldo_osc's line and, at tt, the shifters and the pump. The levelling moves the NMOS finger
+switches' gates from vdd onto vosc, so the pushing grows by about a tenth: at tt -373 to -409 MHz/V (-373.4 with
+the new fit on the old runs), at ss_cold -610 to -649 (-589 before with the old fit's 300 ns part). Through
+ldo_osc's -46 to -49 dB over 1-5 MHz that costs 0.2 ps pp at tt, far less than the vdd path it replaces, but
+pushing x rejection moves further from D1's 1.2 MHz/V. At ss_cold the model with the logic now ends in band 4, the
+oscillator bench's band, where it ended one band lower before, and its loop crosses at 2.18 MHz instead of 1.65.
 
 The drawn core alone (bench core at finger code 15; before: the re-centred run above, commit cb53854; after: the
 levelled run, commit 8f7a034), MHz:
