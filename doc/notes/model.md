@@ -334,8 +334,8 @@ supply's part took 2.16-2.51 CPU-minutes, the path deck 0.53-0.72 of it, and the
 
 Since commit 8f7a034 the core levels its band and finger bits to vosc (the oscillator notes, section
 The bits' levels), and the core's own vdd path is 0.09 (tt) and 0.46 ps pp (ss_cold) at the worst
-tone: supply_jitter_ps is 1.72 (tt) and 1.36 ps pp (ss_cold), both at 1.00 MHz, led by ldo_osc's
-line (1.29 and 1.64) and at tt by the shifters and the pump (1.89) (`signoff sim
+tone: supply_jitter_ps is 1.72 (tt) and 1.36 ps pp (ss_cold), both at 1.00 MHz, led at tt by the
+shifters and the pump (1.89; ldo_osc's line 1.29) and at ss_cold by ldo_osc's line (1.64) (`signoff sim
 signoff/pinclock.toml model --corner C -j 1 --out /work/runs/bits_model_C_after2`, commit f139ac1).
 The pushing rose by about a tenth with the NMOS finger switches' gates on vosc (-409 MHz/V at tt,
 -649 at ss_cold).
