@@ -6,7 +6,7 @@
 *
 * ---- gm fingers: finger k is 2^k units (m = 1, 2, 4, 8) ----
 * unit NMOS pair lvt 14/0.15: the PMOS sets the current, more NMOS width adds capacitance, not gm
-* unit PMOS pair lvt 21/0.35: 15 units give excess gain 3.17 at ss_cold, band 0
+* unit PMOS pair lvt 21/0.35: 15 units give excess gain 3.16 at ss_cold, band 0
 * NMOS source switch 10/0.15: Ron about 100 ohm a unit at Vgs = vosc
 * PMOS source switch lvt 36/0.35 at Vsg = vosc, 1.5 times the PMOS unit
 * inverters on vosc, minimum size: fb = not f gates the PMOS switch, fv = f at vosc gates the NMOS switch
@@ -51,9 +51,9 @@ xip_3 fb3 f3 vosc vosc sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 p
 xfn_3 fv3 fb3 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
 xfp_3 fv3 fb3 vosc vosc sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
 *
-* ---- varactor: inversion-mode pfet_01v8, diffusions on vtune, well on vosc (R5), gates AC-coupled ----
+* ---- varactor: inversion-mode pfet_01v8, diffusions on vtune, well on vosc, gates AC-coupled ----
 * Two parts a side whose gates sit at different DC levels, so their C-V steps fall at different vtune and the
-* gain is flatter than one part's (F4). L = 0.15: the widest C-V (Cmax/Cmin 2.5) and the highest Q.
+* gain is flatter than one part's. L = 0.15: the widest C-V (Cmax/Cmin 2.5) and the highest Q.
 * Part A (low half): gates on va, about 0 V when cold, rising with temperature (bias below): C-V step near 0.8-1.0 V.
 *   520 um: about 60% of the gain; Cc = 2.4 pF keeps about 80% of the tank swing on the gate: two MIMs of
 *   24.4 um (2 x 1191 um2 against one of 34.5 um, 1190 um2): the kit's MIM generator draws at most 30 um a side
