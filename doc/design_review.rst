@@ -263,4 +263,4 @@ Review of the drawn core
      - The band and finger bits carried raw vdd into the tank: a band bit at 1 biased its switch's junctions at vdd through 46 kohm, and the NMOS finger switches were gated at vdd; every bench drove the bits from ideal sources, so none saw it
      - high
      - Every bit levelled to vosc inside the core by minimum inverters on vosc: the band switch gated by the inverted bit, its drain and source biased by the bit at vosc; the NMOS finger switch gated by a second inverter (10 um for the same Ron at Vgs = vosc); drawn in the core's layout (SIGNOFF PASS of signoff/osc_core.toml at commit 8f7a034). The supply bench ripples every vdd-fed source of its deck, the bits' drivers included, and its step fits no longer extrapolate past the span they observe
-     - Row osc_vdd_sensitivity (unit bench osc_core_vdd, vdd alone stepped 10 mV at the calibrated codes of tt, vosc held): 0.07 (tt) and 0 MHz/V (ss_hot, ss_cold, ff_cold) at commit ee6cd6a, against 14.6, 25.8, 21.9 and 5.4 MHz/V on the core of commit 8bc4844; the same bench shows the off band switches at Vgs -0.90 V or lower over the whole swing and no junction below -73 mV. Row supply_jitter from the model bench (commit f139ac1): 1.72 (tt) and 1.36 ps pp (ss_cold) against 8.49 and 19.22, the core's vdd path 0.09 and 0.46 ps pp against 8.00 and 20.73 (the oscillator notes, section The bits' levels); tuning rows and band steps unchanged at tt and ss_cold (tuning bench)
+     - Row osc_vdd_sensitivity (unit bench osc_core_vdd, vdd alone stepped 10 mV at the calibrated codes of tt, vosc held): 0.07 (tt) and 0 MHz/V (ss_hot, ss_cold, ff_cold) at commit ee6cd6a, against 14.6, 25.8, 21.9 and 5.4 MHz/V on the core of commit 8bc4844; the same bench shows the off band switches at Vgs -0.90 V or lower over the whole swing and no junction below -73 mV. Row supply_jitter from the model bench (commit f139ac1): 1.72 (tt), 0.90 (ss_hot), 1.36 (ss_cold) and 1.37 ps pp (ff_cold), met at every corner, against 8.49, 6.28, 19.22 and 3.74 in the CI run of commit 5dd489d; the core's vdd path 0.07-0.46 ps pp against 3.09-20.73 (the oscillator notes, section The bits' levels); tuning rows and band steps unchanged at tt and ss_cold (tuning bench)

@@ -337,8 +337,10 @@ The bits' levels), and the core's own vdd path is 0.09 (tt) and 0.46 ps pp (ss_c
 tone: supply_jitter_ps is 1.72 (tt) and 1.36 ps pp (ss_cold), both at 1.00 MHz, led at tt by the
 shifters and the pump (1.89; ldo_osc's line 1.29) and at ss_cold by ldo_osc's line (1.64) (`signoff sim
 signoff/pinclock.toml model --corner C -j 1 --out /work/runs/bits_model_C_after2`, commit f139ac1).
-The pushing rose by about a tenth with the NMOS finger switches' gates on vosc (-409 MHz/V at tt,
--649 at ss_cold).
+At ss_hot and ff_cold the same bench gives 0.90 and 1.37 ps pp (the shifters and the pump 0.39 and
+2.19, ldo_osc's line 0.77 and 1.95), so the row is met at every corner. The pushing rose by about a
+tenth with the NMOS finger switches' gates on vosc (-409 MHz/V at tt, -243 at ss_hot, -649 at
+ss_cold, -525 at ff_cold), and pushing x rejection over 1-5 MHz is 1.96, 1.17, 2.29 and 3.61 MHz/V.
 
 What the figures say:
 - The core's own vdd path leads at tt, ss_hot and ss_cold. It is the finger bits' switches, whose
