@@ -55,7 +55,7 @@ Design review of the plan
      - Detector-side timing on the raw rail
      - medium
      - Receiver and detector on vclk; up and dn level-shifted to the pump
-     - Built in blocks/pinclock_analog.spice; the model bench measures every clock-path stage's delay on its own rail and the detector, shifters and pump's charge against vclk and against vdd (benches/pllbench/supply.py; the model's notes, section Supply jitter, commit 450df97): the vclk side stays under 0.5 ps pp in all, but the shifters and pump on vdd give 0.34-0.87 ps pp and 7.31 at ff_cold, where the up and down shifters' widths do not move alike; row supply_jitter misses (pinclock:spec:supply_jitter, listed)
+     - Built in blocks/pinclock_analog.spice; the model bench measures every clock-path stage's delay on its own rail and the detector, shifters and pump's charge against vclk and against vdd (benches/pllbench/supply.py; the model's notes, section Supply jitter, commit 450df97): the vclk side stays under 0.5 ps pp in all, but the shifters and pump on vdd give 0.34-0.87 ps pp and 7.31 at ff_cold, where the up and down shifters' widths do not move alike; row supply_jitter, which missed (led by the core's vdd path, D2), is met at every corner with the bits levelled, the shifters and pump there 0.25-2.19 ps pp at the worst tone (the model bench at commit f139ac1)
    * - R7
      - Regulators at their dropout at 1.71 V
      - medium
@@ -258,7 +258,7 @@ Review of the drawn core
      - 30 mV pp on vdd through ldo_osc's rejection and the core's pushing, peaked by the loop's error transfer, with clk_driver and the divider: about 3.1-5.0 ps pp against 3
      - high
      - |pushing x rejection| at most 1.2 MHz/V over 1-5 MHz; supply_jitter measured with every vdd-fed pin carrying the tone. Done here: clk_driver's last stage on vclk, and the supply bench with the tone on the regulator and on every vdd-fed pin of the deck (the band and finger bits, en, hold and the filter's vdd); the pushing and the bits are the core's
-     - Row supply_jitter from the model bench (benches/pllbench/supply.py, commit 450df97): 8.16 (tt), 7.82 (ss_hot), 12.44 ps pp (ff_cold), not measured at ss_cold where clk_out did not swing (20.37 ps pp at the tank's edges); with the duty corrector in cml2cmos 8.49 (tt), 6.28 (ss_hot), 19.22 (ss_cold) and 3.74 ps pp (ff_cold) (commit 3890325); led by the core's own vdd path (D2) and at ff_cold by the shifters and pump; |pushing x rejection| over 1-5 MHz 1.19-3.41 MHz/V, met at ss_hot only. Listed: pinclock:spec:supply_jitter, d1_pushing_rejection, osc_pushing
+     - Row supply_jitter from the model bench (benches/pllbench/supply.py, commit 450df97): 8.16 (tt), 7.82 (ss_hot), 12.44 ps pp (ff_cold), not measured at ss_cold where clk_out did not swing (20.37 ps pp at the tank's edges); with the duty corrector in cml2cmos 8.49 (tt), 6.28 (ss_hot), 19.22 (ss_cold) and 3.74 ps pp (ff_cold) (commit 3890325); led by the core's own vdd path (D2) and at ff_cold by the shifters and pump; |pushing x rejection| over 1-5 MHz 1.19-3.41 MHz/V, met at ss_hot only. With the bits levelled (D2; commit f139ac1) supply_jitter is 0.90-1.72 ps pp, met at every corner, and |pushing x rejection| 1.17-3.61 MHz/V, met at ss_hot only. Listed: d1_pushing_rejection, osc_pushing
    * - D2
      - The band and finger bits carried raw vdd into the tank: a band bit at 1 biased its switch's junctions at vdd through 46 kohm, and the NMOS finger switches were gated at vdd; every bench drove the bits from ideal sources, so none saw it
      - high
