@@ -1,0 +1,34 @@
+* pinclock pushing bench: the oscillator's pushing by path (mode pushing of benches/pll.py)
+* The extracted osc_core on the coil with vosc split into one ideal source a path: benches/pllbench/pushing.py
+* generates osc_core_paths (PATHS) from the extraction, each device's vosc terminal moved to its path's port;
+* the wiring capacitors to vosc stay on vosc. Each run starts from rest at the trimmed codes with a kick.
+.include @HEADER@
+.include @NETLIST@
+.include @PATHS@
+
+.param dgm=0 dbias=0 dwell=0 dband=0 dtank=0 dwire=0
+Vdd vdd 0 {vdd}
+* core's supply and one source a path
+Vosc vosc 0 {1.40 + dwire}
+Vgm vosc_gm 0 {1.40 + dgm}
+Vbias vosc_bias 0 {1.40 + dbias}
+Vwell vosc_well 0 {1.40 + dwell}
+Vband vosc_band 0 {1.40 + dband}
+Vtank vosc_tank 0 {1.40 + dtank}
+xcoil tp tn 0 coil
+xosc tp tn vosc vosc_gm vosc_bias vosc_well vosc_band vosc_tank 0 vtune b0 b1 b2 b3 f0 f1 f2 f3 osc_core_paths
+Vtune vtune 0 0.9
+Vb0 b0 0 0
+Vb1 b1 0 0
+Vb2 b2 0 0
+Vb3 b3 0 0
+Vf0 f0 0 {vdd}
+Vf1 f1 0 {vdd}
+Vf2 f2 0 {vdd}
+Vf3 f3 0 {vdd}
+Bvd vd 0 V = {v(tp) - v(tn)}
+Ikick 0 tp pulse(0 300u 0.2n 10p 10p 50p 1)
+.option method=trap klu
+.save v(vd) v(xosc.vd) v(xosc.va) v(xosc.gap) v(xosc.gbp)
+
+.end
