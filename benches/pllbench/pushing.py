@@ -6,7 +6,9 @@ that $SIGNOFF_NETLIST holds (the drawn core's extraction, parallel devices merge
 whose terminal is on vosc is sorted by its terminals into one path, and that terminal moves to the
 path's own port. The wiring capacitors to vosc stay on vosc (path wire).
 
-    gm     the gm devices against the swing: the PMOS pairs' bodies, the finger switches and inverters
+    pair      the PMOS pairs' bodies
+    switch    the finger switches: the pairs' sources through them, against the swing
+    inverter  the finger switches' gate inverters
     bias   the varactor's bias: the devices on vd or va (the diode xpb, the follower xnf)
     well   the varactor's well: the bodies of the devices whose gate is a varactor gate
     band   the band switches' gates
@@ -24,7 +26,7 @@ from .model import Tank, bench_calibration
 from .oscillator import VMID
 from .spice import ROOT, Ngspice, SimulationFailed, environment
 
-PATHS = ("gm", "bias", "well", "band", "tank", "wire")
+PATHS = ("pair", "switch", "inverter", "bias", "well", "band", "tank", "wire")
 STEP_VOLTS = 0.01
 LENGTH = 31e-9          # from rest: the gate network settles by 20 ns on an ideal vosc
 COUNT_FROM = 20e-9
@@ -45,7 +47,9 @@ def classify(nodes, model):
         return "well"
     if gate == "vosc" and "nfet" in model and re.fullmatch(r"[xy]\d", drain):
         return "band"
-    return "gm"
+    if gate in ("tp", "tn"):
+        return "pair"
+    return "switch" if re.fullmatch(r"sp\d", drain) or re.fullmatch(r"sp\d", source) else "inverter"
 
 
 def split_core(cells):
