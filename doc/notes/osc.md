@@ -217,6 +217,84 @@ low end hot: net +0.03 V), a 1.3 times larger varactor (+0.1 V, but excess gain 
 at ss_hot below 3.28 GHz), PMOS source degeneration (worse). At ss the hot curve gives about 80 MHz between vmid
 and 0.4 V against 94 MHz of drift.
 
+### Pushing by path (design review of the drawn core, D1; pushing run)
+
+The core has no tail source, so its swing follows vosc, and vosc reaches the tank through several devices. We
+split vosc into one ideal source a path and step each by 10 mV with the others held. The bench does this on
+the drawn core's extraction (parallel devices merged): it sorts every extracted device with a terminal on vosc
+by its terminals and gives that terminal its path's source. The wiring capacitors to vosc stay on the core's
+own source (path wire). It runs the core alone on the coil at the trimmed code and vtune = vmid, with no
+regulator, peak detector or tank buffer, each point a run from rest counted over 32 periods.
+
+The paths:
+- pair: the PMOS pairs' bodies (the pairs' sources sit on sp0-sp3, behind the finger switches);
+- switch: the finger switches' sources and bodies, through which vosc feeds the pairs and sets the swing;
+- inverter: the switches' gate inverters;
+- bias: the varactor's bias devices on vosc, the diode xpb (vd) and the follower xnf (va);
+- well: the varactor's bodies;
+- band: the band switches' gates;
+- tank: the tank's DC resistor from tp to vosc.
+
+`signoff sim signoff/pinclock.toml pushing --corner C --out /work/runs/push_paths2_C -j 1`, commit 7c4941a
+(tt: band 9, code 8, 3.2125 GHz; ss_cold: band 4, code 7, 3.2190 GHz), MHz/V:
+
+| corner | switch | pair | bias | well | band | inverter, tank, wire | sum | all stepped | vd, va against vosc |
+|---|---|---|---|---|---|---|---|---|---|
+| tt | -621.9 | +140.4 | +71.0 | +44.8 | -8.1 | +0.3, 0, 0 | -373.5 | -379.1 | 0.896, 0.315 |
+| ss_cold | -783.6 | +150.6 | +16.8 | +47.9 | -24.3 | +0.3, -0.3, 0 | -592.5 | -592.8 | 0.893, 0.001 |
+
+The pushing falls as the core warms (tt's models: -547 at -40 C, -379 at 27 C, -221 MHz/V at 125 C; the
+attempts below). The paths add up to the whole within 6 MHz/V, and the whole matches the noise bench's pushing on the regulator
+(-378.9 and -597.6 MHz/V, `signoff sim signoff/pinclock.toml noise --corner C --out
+/work/runs/push_noise_base_C -j 1`, commit 8bc4844). The switch path leads: a higher vosc gives a larger
+swing, and the fingers' capacitance grows with the swing (design failures, the noise budget, item 4). The
+PMOS pairs' bodies give back about a quarter of it (a higher well raises |Vtp|, so less of each cycle is
+inverted). The varactor's own paths are positive, because its capacitance falls as its gates and well rise.
+
+The bias path is small because part A, which holds the gain at vmid, barely moves. The noise bench's gate
+gains at the same codes are 145.1 (part A) and 17.3 MHz/V (part B) at tt, 159.8 and 9.1 at ss_cold. Part B
+sits on the flat side of its C-V step at vmid, so vd moving one to one with vosc brings only 15 MHz/V. Part A's
+bias va comes from a follower into 0.26 kohm: in weak inversion at 27 C (va 0.03 V, slope 0.32) and off at
+-40 C (va 0 V, slope 0).
+
+The same bench then holds vd and va with ideal sources at their measured levels, vd at its measured slope and
+va at a slope of 1, 2 and 3 against vosc (same runs), MHz/V:
+
+| corner | va slope 1 | 2 | 3 |
+|---|---|---|---|
+| tt | -282.9 | -137.3 | +12.6 |
+| ss_cold | -439.2 | -279.9 | -121.7 |
+
+So part A's bias would need a slope of about 2.5 at tt and 3.2 at ss_cold to bring the pushing to 100 MHz/V,
+about 1 + |pushing| / K_A as expected. At ss_cold that slope must hold at -40 C, where va sits at 0 V today.
+
+Why the core's bias cannot give that slope. The core has only vosc and vss. A bias node with a slope k against
+vosc is k times the distance between vosc and some reference inside the core, and any such reference is a
+stack of thresholds (a PMOS Vsg, an NMOS Vgs). The gain k then multiplies the stack's drift with temperature
+too: vd - Vgs falls about 3.5 mV/K in total, so k = 3 gives about 10 mV/K on va, where part A's tracking wants
+about 1.5. The gain also multiplies the stack's noise. At K_A = 150 MHz/V, 10 nV/rtHz on va is already
+-120 dBc/Hz at 1 MHz, and today's va node is 0.26 kohm to keep it that quiet.
+
+Attempts: designer's runs of the pushing deck (commit c83a42a) on the split extraction with its bias devices
+edited, under the tt and ss_cold models, at 27, 125 and -40 C; none kept, none drawn:
+
+| attempt | tt, 27 C: pushing, va | tt, 125 C: pushing, va | tt, -40 C: pushing | ss_cold | verdict |
+|---|---|---|---|---|---|
+| as drawn | -379.1, 0.025 V | -221.2, 0.144 V | -547.4 | -592.8 | |
+| xra 4 um (about 1 kohm): the follower nearer unity gain | -368.4, 0.040 V | -213.5, 0.180 V | | -584.1 | 3% at tt |
+| xra 10 um (about 2.4 kohm) | -359.2, 0.055 V | -208.7, 0.211 V | -534.5 | -574.5 | 5% at tt, 3% at ss_cold, more noise on va |
+| follower into 2.4 kohm, its current mirrored 5 times into 2.4 kohm (gain about 5) | -199.1, 0.151 V | -171.3, 0.652 V | -532.5 | -574.1 | see below |
+
+The mirror with gain halves the pushing at tt, 27 C, but va reaches 0.65 V at 125 C, which moves part A's C-V
+step about 0.5 V up in vtune, and at -40 C the follower is still off (va slope 0.01), so ss_cold keeps -574 MHz/V. Its noise at
+va (2.4 kohm and a mirror of gain 5, about 25 nV/rtHz by hand) would add about -118 dBc/Hz at 1 MHz by itself.
+We did not keep it.
+
+What would meet the aim: either a bias of part A from a reference that does not come from vosc (a gain of
+about 3 on vosc minus the regulator's reference, with less than about 10 nV/rtHz at va up to 5 MHz: an
+amplifier and a new port of the core), or less pushing at its source, the finger switches (the swing set by
+vosc; the bank's and fingers' owner). Both lie outside the varactor's bias network.
+
 ### Crossings
 
 We ran the core's, the coil's and the peak detector's shortest benches once at four crossings that the ranges
@@ -454,6 +532,9 @@ In "pinclock: design failures", section "The oscillator: osc_core, peak_det".
    uneven (14-36 MHz at tt, 19-46 at ss_cold): bit 0's plate wiring and its coupling to bit 1's.
 8. The re-centred core's excess gain is 3.17 at ss_cold (band 0), 0.17 above the row; the tuning bench ran at tt
    and ss_cold only, and the drift, loop and model benches were not run on it.
+9. Pushing: -379 (tt) and -593 MHz/V (ss_cold) at the trimmed code against the plan's 80, led by the finger
+   switches' path (-622 and -784 MHz/V). The varactor's bias from vosc cannot cancel it without a reference
+   other than vosc (section Pushing by path).
 
 ## Found wrong or inconsistent in the plan and in other files
 
