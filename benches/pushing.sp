@@ -6,17 +6,18 @@
 .include @NETLIST@
 .include @PATHS@
 
+.param vosc_v=1.40
 .param dpair=0 dswitch=0 dinverter=0 dbias=0 dwell=0 dband=0 dtank=0 dwire=0
 Vdd vdd 0 {vdd}
 * core's supply and one source a path
-Vosc vosc 0 {1.40 + dwire}
-Vpair vosc_pair 0 {1.40 + dpair}
-Vswitch vosc_switch 0 {1.40 + dswitch}
-Vinverter vosc_inverter 0 {1.40 + dinverter}
-Vbias vosc_bias 0 {1.40 + dbias}
-Vwell vosc_well 0 {1.40 + dwell}
-Vband vosc_band 0 {1.40 + dband}
-Vtank vosc_tank 0 {1.40 + dtank}
+Vosc vosc 0 {vosc_v + dwire}
+Vpair vosc_pair 0 {vosc_v + dpair}
+Vswitch vosc_switch 0 {vosc_v + dswitch}
+Vinverter vosc_inverter 0 {vosc_v + dinverter}
+Vbias vosc_bias 0 {vosc_v + dbias}
+Vwell vosc_well 0 {vosc_v + dwell}
+Vband vosc_band 0 {vosc_v + dband}
+Vtank vosc_tank 0 {vosc_v + dtank}
 xcoil tp tn 0 coil
 xosc tp tn vosc vosc_pair vosc_switch vosc_inverter vosc_bias vosc_well vosc_band vosc_tank 0 vtune b0 b1 b2 b3 f0 f1 f2 f3 osc_core_paths
 Vtune vtune 0 0.9

@@ -16,7 +16,7 @@ path's own port. The wiring capacitors to vosc stay on vosc (path wire).
     wire      vosc itself: the wiring capacitors only
 
 On the core alone on the coil (no regulator, peak detector or tank buffer), at vtune = vmid, each
-run from rest: one with every source at 1.40 V, one for each path with its source STEP_VOLTS
+run from rest: one with every source at vosc's level, one for each path with its source STEP_VOLTS
 higher, and one with all of them higher. Prints each path's pushing (MHz/V), their sum, the whole
 (all sources stepped) and the varactor's bias nodes' slopes against vosc.
 
@@ -82,8 +82,8 @@ def split_core(cells, held=None):
         lines.append(line)
     if held:
         vd, vd_slope, va, va_slope = held
-        lines += [f"Bvd vd vss V = {vd:.5f} + {vd_slope:.4f} * (v(vosc_bias) - 1.40)",
-                  f"Bva va vss V = {va:.5f} + {va_slope:.4f} * (v(vosc_bias) - 1.40)"]
+        lines += [f"Bvd vd vss V = {vd:.5f} + {vd_slope:.4f} * (v(vosc_bias) - {{vosc_v}})",
+                  f"Bva va vss V = {va:.5f} + {va_slope:.4f} * (v(vosc_bias) - {{vosc_v}})"]
     if not all(moved[path] for path in PATHS if path != "wire"):
         raise SimulationFailed(f"a path has no device: {moved}")
     at = ports.index("vosc") + 1
@@ -95,7 +95,7 @@ def split_core(cells, held=None):
 
 
 def frequency(sim, steps, band, code, vdd):
-    """From rest with the sources `steps` ({path: volts}) above 1.40 V: the mean frequency of PERIODS
+    """From rest with the sources `steps` ({path: volts}) above vosc's level: the mean frequency of PERIODS
     periods from COUNT_FROM, and the bias nodes vd, va over them."""
     sim("destroy all",
         *(f"alterparam d{path} = {steps.get(path, 0.0):g}" for path in PATHS), "reset",
