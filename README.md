@@ -33,7 +33,7 @@ every corner from that run's values (written by doc/datasheet.py), with the code
 picks and the figures the benches print beside the rows; the specification's limits are in
 `signoff/pinclock.limits.toml` and `signoff/osc_core.limits.toml`.
 
-Every bench that holds the oscillator core simulates its extraction (tuning, model, loop, noise,
+Every bench that holds the oscillator core simulates its extraction (tuning, model, loop, noise, pushing,
 spur, drift and the core's own bench). The other cells are schematics with junction areas and
 estimated wire loads; signoff's table says "on the schematic" for those runs because of them.
 

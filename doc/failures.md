@@ -287,19 +287,20 @@ benches, which is not committed; the benches are in benches/unit/.
    (signoff/pending, x_ff_hot_tuning_top).
 
 19. **The drawn core's pushing is 5 to 7 times the plan's 80 MHz/V, and its varactor's bias cannot cancel
-   it.** At the trimmed code the pushing is -379 (tt) and -593 MHz/V (ss_cold) (`signoff sim
-   signoff/pinclock.toml pushing --corner C -j 1`, commit 7c4941a). Cause: without a tail source the swing
-   follows vosc, and the fingers' capacitance follows the swing: the finger switches' path alone gives -622 and
-   -784 MHz/V. The PMOS pairs' bodies (+140, +151), the varactor's well (+45, +48) and its bias (+71, +17) give
-   some back. Part A of the varactor holds the gain at vmid (145-160 MHz/V from its gates), but its bias va
+   it.** At the trimmed code the pushing is -379 (tt), -235 (ss_hot), -593 (ss_cold) and -495 MHz/V
+   (ff_cold) (`signoff sim signoff/pinclock.toml pushing --corner C -j 1`, commits 7c4941a and 80249a4). Cause:
+   without a tail source the swing follows vosc, and the fingers' capacitance follows the swing: the finger
+   switches' path alone gives -521 to -784 MHz/V. The PMOS pairs' bodies (+131 to +151), the varactor's well
+   (+35 to +55) and its bias (+17 to +100) give some back. Part A of the varactor holds the gain at vmid (145-160 MHz/V from its gates), but its bias va
    barely moves with vosc: 0.32 of vosc's step at tt and nothing at -40 C, where its follower is off. An ideal
-   va with a slope of 2.5 (tt) and 3.2 (ss_cold) against vosc would bring the pushing to 100 MHz/V. Attempts on
+   va with a slope of 2.2 (tt), 1.5 (ss_hot), 3.1 (ss_cold) or 2.9 (ff_cold) against vosc would bring the
+   pushing to -100 MHz/V, and a slope of 3 leaves +13 to -122 MHz/V at every corner. Attempts on
    the bias (the oscillator notes, section Pushing by path): the follower into 1 and 2.4 kohm (-368 and -359
    MHz/V at tt, 3-5%); its current mirrored with a gain of 5 (-199 MHz/V at tt, 27 C, but va 0.65 V at 125 C,
    which moves part A's C-V step 0.5 V, -574 MHz/V at ss_cold, and about 25 nV/rtHz on va). Inside the core
    the only reference for a gain on vosc is a stack of thresholds, so the gain multiplies its temperature drift
-   and its noise too. Fix: open, outside the bias network: part A's bias from a gain of about 3 on vosc minus
-   the regulator's reference (a new port), or less swing dependence in the fingers.
+   and its noise too. Fix: open, outside the bias network: part A's bias as today plus 3 times vosc's departure from
+   the regulator's reference (an amplifier and a new port), or less swing dependence in the fingers.
 
 ## The regulator: ldo
 

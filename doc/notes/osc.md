@@ -235,13 +235,15 @@ The paths:
 - band: the band switches' gates;
 - tank: the tank's DC resistor from tp to vosc.
 
-`signoff sim signoff/pinclock.toml pushing --corner C --out /work/runs/push_paths2_C -j 1`, commit 7c4941a
-(tt: band 9, code 8, 3.2125 GHz; ss_cold: band 4, code 7, 3.2190 GHz), MHz/V:
+`signoff sim signoff/pinclock.toml pushing --corner C --out /work/runs/push_paths2_C -j 1`, commit 7c4941a at tt
+and ss_cold, commit 80249a4 at ss_hot and ff_cold (the same circuit), MHz/V:
 
-| corner | switch | pair | bias | well | band | inverter, tank, wire | sum | all stepped | vd, va against vosc |
+| corner: band, code | switch | pair | bias | well | band | inverter, tank, wire | sum | all stepped | vd, va against vosc |
 |---|---|---|---|---|---|---|---|---|---|
-| tt | -621.9 | +140.4 | +71.0 | +44.8 | -8.1 | +0.3, 0, 0 | -373.5 | -379.1 | 0.896, 0.315 |
-| ss_cold | -783.6 | +150.6 | +16.8 | +47.9 | -24.3 | +0.3, -0.3, 0 | -592.5 | -592.8 | 0.893, 0.001 |
+| tt: 9, 8 | -621.9 | +140.4 | +71.0 | +44.8 | -8.1 | +0.3, 0, 0 | -373.5 | -379.1 | 0.896, 0.315 |
+| ss_hot: 12, 11 | -521.4 | +142.4 | +99.7 | +54.7 | -6.8 | +0.7, 0, 0 | -230.9 | -235.2 | 0.891, 0.476 |
+| ss_cold: 4, 7 | -783.6 | +150.6 | +16.8 | +47.9 | -24.3 | +0.3, -0.3, 0 | -592.5 | -592.8 | 0.893, 0.001 |
+| ff_cold: 7, 6 | -682.5 | +130.7 | +29.3 | +34.8 | -6.4 | 0, -0.3, 0 | -494.5 | -494.9 | 0.904, 0.141 |
 
 The pushing falls as the core warms (tt's models: -547 at -40 C, -379 at 27 C, -221 MHz/V at 125 C; the
 attempts below). The paths add up to the whole within 6 MHz/V, and the whole matches the noise bench's pushing on the regulator
@@ -263,10 +265,14 @@ va at a slope of 1, 2 and 3 against vosc (same runs), MHz/V:
 | corner | va slope 1 | 2 | 3 |
 |---|---|---|---|
 | tt | -282.9 | -137.3 | +12.6 |
+| ss_hot | -165.0 | -27.4 | +111.1 |
 | ss_cold | -439.2 | -279.9 | -121.7 |
+| ff_cold | -372.3 | -222.3 | -86.6 |
 
-So part A's bias would need a slope of about 2.5 at tt and 3.2 at ss_cold to bring the pushing to 100 MHz/V,
-about 1 + |pushing| / K_A as expected. At ss_cold that slope must hold at -40 C, where va sits at 0 V today.
+So part A's bias would need a slope of about 2.2 (tt), 1.5 (ss_hot), 3.1 (ss_cold) and 2.9 (ff_cold) to bring
+the pushing to -100 MHz/V, about 1 + |pushing| / K_A as expected. One slope for every corner,
+3, leaves +12.6, +111.1, -121.7 and -86.6 MHz/V: within the 150 MHz/V we aim for at every corner. The cold
+corners need the most, at -40 C, where va sits at 0 V today.
 
 Why the core's bias cannot give that slope. The core has only vosc and vss. A bias node with a slope k against
 vosc is k times the distance between vosc and some reference inside the core, and any such reference is a
@@ -290,10 +296,10 @@ step about 0.5 V up in vtune, and at -40 C the follower is still off (va slope 0
 va (2.4 kohm and a mirror of gain 5, about 25 nV/rtHz by hand) would add about -118 dBc/Hz at 1 MHz by itself.
 We did not keep it.
 
-What would meet the aim: either a bias of part A from a reference that does not come from vosc (a gain of
-about 3 on vosc minus the regulator's reference, with less than about 10 nV/rtHz at va up to 5 MHz: an
-amplifier and a new port of the core), or less pushing at its source, the finger switches (the swing set by
-vosc; the bank's and fingers' owner). Both lie outside the varactor's bias network.
+What would meet the aim: either a bias of part A from a reference that does not come from vosc, or less
+pushing at its source, the finger switches (the swing set by vosc). The first is va as today plus 3 times
+vosc's departure from the regulator's reference, with its own noise under about 10 nV/rtHz at va up to 5
+MHz: an amplifier and a new port of the core. Both lie outside the varactor's bias network.
 
 ### Crossings
 
