@@ -299,7 +299,9 @@ We did not keep it.
 What would meet the aim: either a bias of part A from a reference that does not come from vosc, or less
 pushing at its source, the finger switches (the swing set by vosc). The first is va as today plus 3 times
 vosc's departure from the regulator's reference, with its own noise under about 10 nV/rtHz at va up to 5
-MHz: an amplifier and a new port of the core. Both lie outside the varactor's bias network.
+MHz: an amplifier and a new port of the core. With a gain of 3 its input-referred noise must stay under
+about 3 nV/rtHz, a tenth of vosc's own 29 nV/rtHz at tt: a few mS of transconductance, 1-2 mA from vosc by
+hand. Both lie outside the varactor's bias network.
 
 ### Crossings
 
