@@ -246,8 +246,8 @@ and ss_cold, commit 80249a4 at ss_hot and ff_cold (the same circuit), MHz/V:
 | ff_cold: 7, 6 | -682.5 | +130.7 | +29.3 | +34.8 | -6.4 | 0, -0.3, 0 | -494.5 | -494.9 | 0.904, 0.141 |
 
 The pushing falls as the core warms (tt's models: -547 at -40 C, -379 at 27 C, -221 MHz/V at 125 C; the
-attempts below). The paths add up to the whole within 6 MHz/V, and the whole matches the noise bench's pushing on the regulator
-(-378.9 and -597.6 MHz/V, `signoff sim signoff/pinclock.toml noise --corner C --out
+attempts below). The paths add up to the whole within 6 MHz/V. The whole matches the noise bench's pushing
+on the regulator (-378.9 and -597.6 MHz/V at tt and ss_cold, `signoff sim signoff/pinclock.toml noise --corner C --out
 /work/runs/push_noise_base_C -j 1`, commit 8bc4844). The switch path leads: a higher vosc gives a larger
 swing, and the fingers' capacitance grows with the swing (design failures, the noise budget, item 4). The
 PMOS pairs' bodies give back about a quarter of it (a higher well raises |Vtp|, so less of each cycle is
@@ -277,7 +277,7 @@ corners need the most, at -40 C, where va sits at 0 V today.
 Why the core's bias cannot give that slope. The core has only vosc and vss. A bias node with a slope k against
 vosc is k times the distance between vosc and some reference inside the core, and any such reference is a
 stack of thresholds (a PMOS Vsg, an NMOS Vgs). The gain k then multiplies the stack's drift with temperature
-too: vd - Vgs falls about 3.5 mV/K in total, so k = 3 gives about 10 mV/K on va, where part A's tracking wants
+too: vd - Vgs rises about 3.5 mV/K, so k = 3 gives about 10 mV/K on va, where part A's tracking wants
 about 1.5. The gain also multiplies the stack's noise. At K_A = 150 MHz/V, 10 nV/rtHz on va is already
 -120 dBc/Hz at 1 MHz, and today's va node is 0.26 kohm to keep it that quiet.
 
@@ -292,9 +292,9 @@ edited, under the tt and ss_cold models, at 27, 125 and -40 C; none kept, none d
 | follower into 2.4 kohm, its current mirrored 5 times into 2.4 kohm (gain about 5) | -199.1, 0.151 V | -171.3, 0.652 V | -532.5 | -574.1 | see below |
 
 The mirror with gain halves the pushing at tt, 27 C, but va reaches 0.65 V at 125 C, which moves part A's C-V
-step about 0.5 V up in vtune, and at -40 C the follower is still off (va slope 0.01), so ss_cold keeps -574 MHz/V. Its noise at
-va (2.4 kohm and a mirror of gain 5, about 25 nV/rtHz by hand) would add about -118 dBc/Hz at 1 MHz by itself.
-We did not keep it.
+step about 0.5 V up in vtune. At -40 C the follower is still off (va slope 0.01), so ss_cold keeps -574 MHz/V.
+Its noise at va (2.4 kohm and a mirror of gain 5, about 25 nV/rtHz by hand) would give about -112 dBc/Hz at
+1 MHz by itself. We did not keep it.
 
 What would meet the aim: either a bias of part A from a reference that does not come from vosc, or less
 pushing at its source, the finger switches (the swing set by vosc). The first is va as today plus 3 times
