@@ -217,6 +217,92 @@ low end hot: net +0.03 V), a 1.3 times larger varactor (+0.1 V, but excess gain 
 at ss_hot below 3.28 GHz), PMOS source degeneration (worse). At ss the hot curve gives about 80 MHz between vmid
 and 0.4 V against 94 MHz of drift.
 
+### Pushing by path (design review of the drawn core, D1; pushing run)
+
+The core has no tail source, so its swing follows vosc, and vosc reaches the tank through several devices. We
+split vosc into one ideal source a path and step each by 10 mV with the others held. The bench does this on
+the drawn core's extraction (parallel devices merged): it sorts every extracted device with a terminal on vosc
+by its terminals and gives that terminal its path's source. The wiring capacitors to vosc stay on the core's
+own source (path wire). It runs the core alone on the coil at the trimmed code and vtune = vmid, with no
+regulator, peak detector or tank buffer, each point a run from rest counted over 32 periods.
+
+The paths:
+- pair: the PMOS pairs' bodies (the pairs' sources sit on sp0-sp3, behind the finger switches);
+- switch: the finger switches' sources and bodies, through which vosc feeds the pairs and sets the swing;
+- inverter: the switches' gate inverters;
+- bias: the varactor's bias devices on vosc, the diode xpb (vd) and the follower xnf (va);
+- well: the varactor's bodies;
+- band: the band switches' gates;
+- tank: the tank's DC resistor from tp to vosc.
+
+`signoff sim signoff/pinclock.toml pushing --corner C --out /work/runs/push_paths2_C -j 1`, commit 7c4941a at tt
+and ss_cold, commit 80249a4 at ss_hot and ff_cold (the same circuit), MHz/V:
+
+| corner: band, code | switch | pair | bias | well | band | inverter, tank, wire | sum | all stepped | vd, va against vosc |
+|---|---|---|---|---|---|---|---|---|---|
+| tt: 9, 8 | -621.9 | +140.4 | +71.0 | +44.8 | -8.1 | +0.3, 0, 0 | -373.5 | -379.1 | 0.896, 0.315 |
+| ss_hot: 12, 11 | -521.4 | +142.4 | +99.7 | +54.7 | -6.8 | +0.7, 0, 0 | -230.9 | -235.2 | 0.891, 0.476 |
+| ss_cold: 4, 7 | -783.6 | +150.6 | +16.8 | +47.9 | -24.3 | +0.3, -0.3, 0 | -592.5 | -592.8 | 0.893, 0.001 |
+| ff_cold: 7, 6 | -682.5 | +130.7 | +29.3 | +34.8 | -6.4 | 0, -0.3, 0 | -494.5 | -494.9 | 0.904, 0.141 |
+
+The pushing falls as the core warms (tt's models: -547 at -40 C, -379 at 27 C, -221 MHz/V at 125 C; the
+attempts below). The paths add up to the whole within 6 MHz/V. The whole matches the noise bench's pushing
+on the regulator (-378.9 and -597.6 MHz/V at tt and ss_cold, `signoff sim signoff/pinclock.toml noise --corner C --out
+/work/runs/push_noise_base_C -j 1`, commit 8bc4844). The switch path leads: a higher vosc gives a larger
+swing, and the fingers' capacitance grows with the swing (design failures, the noise budget, item 4). The
+PMOS pairs' bodies give back about a quarter of it (a higher well raises |Vtp|, so less of each cycle is
+inverted). The varactor's own paths are positive, because its capacitance falls as its gates and well rise.
+
+The bias path is small because part A, which holds the gain at vmid, barely moves. The noise bench's gate
+gains at the same codes are 145.1 (part A) and 17.3 MHz/V (part B) at tt, 159.8 and 9.1 at ss_cold. Part B
+sits on the flat side of its C-V step at vmid, so vd moving one to one with vosc brings only 15 MHz/V. Part A's
+bias va comes from a follower into 0.26 kohm: in weak inversion at 27 C (va 0.03 V, slope 0.32) and off at
+-40 C (va 0 V, slope 0).
+
+The same bench then holds vd and va with ideal sources at their measured levels, vd at its measured slope and
+va at a slope of 1, 2 and 3 against vosc (same runs), MHz/V:
+
+| corner | va slope 1 | 2 | 3 |
+|---|---|---|---|
+| tt | -282.9 | -137.3 | +12.6 |
+| ss_hot | -165.0 | -27.4 | +111.1 |
+| ss_cold | -439.2 | -279.9 | -121.7 |
+| ff_cold | -372.3 | -222.3 | -86.6 |
+
+So part A's bias would need a slope of about 2.2 (tt), 1.5 (ss_hot), 3.1 (ss_cold) and 2.9 (ff_cold) to bring
+the pushing to -100 MHz/V, about 1 + |pushing| / K_A as expected. One slope for every corner,
+3, leaves +12.6, +111.1, -121.7 and -86.6 MHz/V: within the 150 MHz/V we aim for at every corner. The cold
+corners need the most, at -40 C, where va sits at 0 V today.
+
+Why the core's bias cannot give that slope. The core has only vosc and vss. A bias node with a slope k against
+vosc is k times the distance between vosc and some reference inside the core, and any such reference is a
+stack of thresholds (a PMOS Vsg, an NMOS Vgs). The gain k then multiplies the stack's drift with temperature
+too: vd - Vgs rises about 3.5 mV/K, so k = 3 gives about 10 mV/K on va, where part A's tracking wants
+about 1.5. The gain also multiplies the stack's noise. At K_A = 150 MHz/V, 10 nV/rtHz on va is already
+-120 dBc/Hz at 1 MHz, and today's va node is 0.26 kohm to keep it that quiet.
+
+Attempts: designer's runs of the pushing deck (commit c83a42a) on the split extraction with its bias devices
+edited, under the tt and ss_cold models, at 27, 125 and -40 C; none kept, none drawn:
+
+| attempt | tt, 27 C: pushing, va | tt, 125 C: pushing, va | tt, -40 C: pushing | ss_cold | verdict |
+|---|---|---|---|---|---|
+| as drawn | -379.1, 0.025 V | -221.2, 0.144 V | -547.4 | -592.8 | |
+| xra 4 um (about 1 kohm): the follower nearer unity gain | -368.4, 0.040 V | -213.5, 0.180 V | | -584.1 | 3% at tt |
+| xra 10 um (about 2.4 kohm) | -359.2, 0.055 V | -208.7, 0.211 V | -534.5 | -574.5 | 5% at tt, 3% at ss_cold, more noise on va |
+| follower into 2.4 kohm, its current mirrored 5 times into 2.4 kohm (gain about 5) | -199.1, 0.151 V | -171.3, 0.652 V | -532.5 | -574.1 | see below |
+
+The mirror with gain halves the pushing at tt, 27 C, but va reaches 0.65 V at 125 C, which moves part A's C-V
+step about 0.5 V up in vtune. At -40 C the follower is still off (va slope 0.01), so ss_cold keeps -574 MHz/V.
+Its noise at va (2.4 kohm and a mirror of gain 5, about 25 nV/rtHz by hand) would give about -112 dBc/Hz at
+1 MHz by itself. We did not keep it.
+
+What would meet the aim: either a bias of part A from a reference that does not come from vosc, or less
+pushing at its source, the finger switches (the swing set by vosc). The first is va as today plus 3 times
+vosc's departure from the regulator's reference, with its own noise under about 10 nV/rtHz at va up to 5
+MHz: an amplifier and a new port of the core. With a gain of 3 its input-referred noise must stay under
+about 3 nV/rtHz, a tenth of vosc's own 29 nV/rtHz at tt: a few mS of transconductance, 1-2 mA from vosc by
+hand. Both lie outside the varactor's bias network.
+
 ### Crossings
 
 We ran the core's, the coil's and the peak detector's shortest benches once at four crossings that the ranges
@@ -454,6 +540,9 @@ In "pinclock: design failures", section "The oscillator: osc_core, peak_det".
    uneven (14-36 MHz at tt, 19-46 at ss_cold): bit 0's plate wiring and its coupling to bit 1's.
 8. The re-centred core's excess gain is 3.17 at ss_cold (band 0), 0.17 above the row; the tuning bench ran at tt
    and ss_cold only, and the drift, loop and model benches were not run on it.
+9. Pushing: -379 (tt) and -593 MHz/V (ss_cold) at the trimmed code against the plan's 80, led by the finger
+   switches' path (-622 and -784 MHz/V). The varactor's bias from vosc cannot cancel it without a reference
+   other than vosc (section Pushing by path).
 
 ## Found wrong or inconsistent in the plan and in other files
 
