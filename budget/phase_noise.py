@@ -19,14 +19,25 @@ K = df/dx; narrow-band FM gives S_phi = K^2 S_x / df^2 and L = S_phi / 2:
 
     L(df) = K^2 S_x(df) / (2 df^2)
 
-Groszkowski (Bonfanti et al., section V): the reactive power of the tank's harmonics must be
-balanced at the fundamental, so a distorted oscillation runs below resonance:
+Groszkowski (Bonfanti et al., section V), as the energy balance of the tank: across a linear tank
+(L, C, G) a memoryless element i = g(v) takes no net reactive energy over a cycle, <g(v) dv/dt> = 0,
+so that C <v'^2> = <v^2> / L and, with V_n the differential tank voltage's harmonics,
 
-    (f - f0) / f0 = -1/2 sum_{n>=2} (n^2 - 1)/n (V_n / V_1)^2
+    (f / f0)^2 = sum_n V_n^2 / sum_n n^2 V_n^2 ,   (f - f0) / f0 ~ -1/2 sum_{n>=2} (n^2 - 1) (V_n / V_1)^2
 
-V_n the differential tank voltage's harmonics. A slow current of the core's devices moves the
-harmonic content as a change of the core's current does; with s_G = d(f - f0)/dI_core, taken
-between finger codes, the core's flicker current S_fl,core gives L(df) = s_G^2 S_fl,core / (2 df^2)."""
+(Van der Pol's -eps^2/16). The core is not memoryless: its devices' charge follows the swing. Its
+current into the tank, i, enters the same balance through the capacitance it shows over the cycle,
+
+    C_core = <i dv/dt> / <(dv/dt)^2> = sum_n n Im(I_n V_n*) / (w sum_n n^2 |V_n|^2)
+
+(zero for a memoryless element, C for a capacitor C), so that the core's large-signal describing
+function gives the frequency as
+
+    f = sqrt(sum_n V_n^2 / sum_n n^2 V_n^2) / (2 pi sqrt(L (C_coil + C_core)))
+
+A slow current of the core's devices moves the swing and with it both parts of this shift, as a
+change of the core's current does between finger codes; with s_G = df/dI_core from that whole
+shift, the core's flicker current S_fl,core gives L(df) = s_G^2 S_fl,core / (2 df^2)."""
 
 import numpy as np
 
@@ -68,26 +79,62 @@ def flicker_corner(f_corner_device, gamma):
     return f_corner_device * (np.mean(gamma) ** 2 / np.mean(gamma ** 2))
 
 
-def harmonics(t, v, cycles=8, points=256):
-    """Amplitudes V_1, V_2, ... of v over the last `cycles` whole cycles (between rising zero
-    crossings), resampled uniformly: the fundamental first."""
+def _cycles(t, v, cycles, points):
+    """A uniform grid over the last `cycles` whole cycles of v (between rising zero crossings)."""
     from .isf import crossings
     rise = crossings(t, v, True)
     if len(rise) < cycles + 1:
         raise TruncatedInput(f"{len(rise)} rising crossings, {cycles + 1} needed")
     t0, t1 = rise[-cycles - 1], rise[-1]
-    grid = np.linspace(t0, t1, cycles * points, endpoint=False)
-    spectrum = np.abs(np.fft.rfft(np.interp(grid, t, v))) * 2 / grid.size
-    return spectrum[cycles::cycles][: points // 2 - 1], cycles / (t1 - t0)
+    return np.linspace(t0, t1, cycles * points, endpoint=False), cycles / (t1 - t0)
+
+
+def phasors(t, v, cycles=8, points=256, other=None):
+    """Complex harmonics V_1, V_2, ... of v over its last `cycles` whole cycles (and of `other` on
+    the same grid, when given), and the frequency: v = Re sum V_n exp(j n w t)."""
+    grid, f = _cycles(t, v, cycles, points)
+    take = lambda w: (np.fft.rfft(np.interp(grid, t, w)) * 2 / grid.size)[cycles::cycles][: points // 2 - 1]
+    return take(v), (None if other is None else take(other)), f
+
+
+def harmonics(t, v, cycles=8, points=256):
+    """Amplitudes V_1, V_2, ... of v over the last `cycles` whole cycles (between rising zero
+    crossings), resampled uniformly: the fundamental first."""
+    v_n, _, f = phasors(t, v, cycles, points)
+    return np.abs(v_n), f
 
 
 def groszkowski(amplitudes):
-    """(f - f0)/f0 from the harmonics' amplitudes V_1, V_2, ... (Groszkowski's reactive balance)."""
+    """(f - f0)/f0 from the harmonics' amplitudes V_1, V_2, ...: the energy balance of a memoryless
+    element across the tank, sqrt(sum V_n^2 / sum n^2 V_n^2) - 1."""
     v = np.asarray(amplitudes, float)
     if v.size < 2 or v[0] <= 0:
         raise TruncatedInput(f"{v.size} harmonics")
-    n = np.arange(2, v.size + 1)
-    return float(-0.5 * np.sum((n ** 2 - 1) / n * (v[1:] / v[0]) ** 2))
+    n = np.arange(1, v.size + 1)
+    return float(np.sqrt(np.sum(v ** 2) / np.sum(n ** 2 * v ** 2)) - 1)
+
+
+def core_capacitance(v_n, i_n):
+    """The capacitance a current i (into the element, harmonics i_n) across v (harmonics v_n, the
+    fundamental first) shows over the cycle, <i dv/dt> / <(dv/dt)^2>, in units of i over w v (F when
+    multiplied by 1/w): returned as sum n Im(I_n V_n*) / sum n^2 |V_n|^2, which is w C_core."""
+    v_n, i_n = np.asarray(v_n, complex), np.asarray(i_n, complex)
+    if v_n.size < 2 or v_n.size != i_n.size:
+        raise TruncatedInput(f"{v_n.size} voltage and {i_n.size} current harmonics")
+    n = np.arange(1, v_n.size + 1)
+    return float(np.sum(n * np.imag(i_n * np.conj(v_n))) / np.sum(n ** 2 * np.abs(v_n) ** 2))
+
+
+def describing_frequency(v_n, i_n, f_run, l_coil, c_coil, r_coil=0.0):
+    """The frequency the core's large-signal describing function gives across the coil (L, its
+    series loss R, its own capacitance C), and C_core: sqrt(sum V_n^2 / sum n^2 V_n^2) /
+    (2 pi sqrt(L_eff (C + C_core))), L_eff = L (1 + (R / w L)^2), the series loss seen as a parallel
+    element at w."""
+    w = 2 * np.pi * f_run
+    c_core = core_capacitance(v_n, i_n) / w
+    l_eff = l_coil * (1 + (r_coil / (w * l_coil)) ** 2)
+    ratio = 1 + groszkowski(np.abs(v_n))
+    return float(ratio / (2 * np.pi * np.sqrt(l_eff * (c_coil + c_core)))), c_core
 
 
 def db(linear):

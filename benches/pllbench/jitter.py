@@ -399,20 +399,18 @@ def oscillator(vdd, band, code, vtune):
     kd, nd = noise.KickDeck(vdd, vtune), noise.NoiseDeck(vdd, vtune)
     try:
         budget = noise.Budget(kd, nd, band, code, TARGET_HZ, supply_kick=False)
-        base = budget.early
+        base = budget.base
         push, _ = noise.pushing(kd, band, code, base)
         k_a, k_b, _ = noise.gate_gains(kd, band, code, base)
         slow = noise.slow_sources(nd, budget)
-        # the Groszkowski path's slope against the core's current, to the next code down (up from 1)
+        # the flicker path's slope: the describing function's whole shift against the core's current, to
+        # the next code down (up from 1)
         other = code - 1 if code > 1 else code + 1
-        steadies = {}
-        for c, run in ((code, base), (other, kd.run(band, other, noise.SHIFT_LENGTH))):
-            amplitudes, f0, icore = noise.steady(run)
-            steadies[c] = (f0 * pn.groszkowski(amplitudes[:15]), icore)
+        steadies = {code: noise.shift(base), other: noise.shift(kd.run(band, other, noise.SHIFT_LENGTH))}
     finally:
         kd.close()
         nd.close()
-    s_g = (steadies[code][0] - steadies[other][0]) / (steadies[code][1] - steadies[other][1])
+    s_g = (steadies[code]["f"] - steadies[other]["f"]) / (steadies[code]["icore"] - steadies[other]["icore"])
     cross = 0.5 * (slow["gate_sum"] - slow["gate_a"] - slow["gate_b"])
     gate_density = k_a ** 2 * slow["gate_a"] + k_b ** 2 * slow["gate_b"] + 2 * k_a * k_b * cross
     if np.any(gate_density <= 0):

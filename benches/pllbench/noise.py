@@ -19,8 +19,10 @@ equations are in budget/phase_noise.py; pinclock oscillator noise notes).
    below the regulator's output (a source in series, in the kick deck's copy of benches/osc.sp): the
    gate network and the supply are slow modulating sources, which a kick read a few cycles later
    cannot show.
-5. The Groszkowski shift against finger code from the tank voltage's harmonics at SHIFT codes, against
-   the frequencies the oscillator bench itself measures at those codes.
+5. The shift against finger code from the core's large-signal describing function at the shift codes
+   (the tank voltage's harmonics and the capacitance the core's current into the tank shows over the
+   cycle, budget/phase_noise.py), against the frequencies the oscillator bench itself measures at
+   those codes; the flicker path's slope from that whole shift.
 
 Prints pn_1mhz_dbc, shift_error_pct, trim_gain_100k_db and the parts, and writes noise_sources.txt
 (budget/spectra.py gives its format) in $SIGNOFF_DIR. Every figure is an estimate of the budget."""
@@ -38,7 +40,8 @@ from .spice import ROOT, Ngspice, SimulationFailed, environment, read_columns
 sys.path.insert(0, str(ROOT))
 from budget import isf, phase_noise as pn, spectra  # noqa: E402  (the project's budget package)
 
-STEP = 5.5e-12          # as the oscillator bench's frequency runs: 50+ steps a cycle
+STEP = 5.5e-12          # steady runs, as the oscillator bench's frequency runs: 50+ steps a cycle
+KICK_STEP = 1.5e-12     # kick runs: 200 steps a cycle up to 3.33 GHz (5.5 ps biased Gamma_dc by 0.01-0.03)
 SETTLE = 8e-9           # from rest: full swing by 3-5 ns (oscillator notes, Start-up); the reference run
                         # takes out the slower drift
 KICKS = 20              # kicks a node, swept over the cycle
@@ -51,11 +54,23 @@ OFFSETS = np.array([1e3, 1e4, 1e5, 1e6, 1e7])    # the spectra's offsets in the 
 GATES = ("gap", "gan", "gbp", "gbn")     # the varactor's gates: part A (p, n sides), part B
 GATE_CURRENT = 30e-6    # the gate-gain runs: into each gate of one part, through its Rg (about 40 mV)
 PUSH_VOLTS = 0.01       # the pushing run: vosc 10 mV above the regulator's output
-SHIFT_LENGTH = 22e-9    # steady runs for the Groszkowski shift: the oscillator bench's frequency-run length
+SHIFT_LENGTH = 22e-9    # steady runs for the shift: the oscillator bench's frequency-run length
 
 
 def fingers(code):
     return [k for k in range(4) if (code >> k) & 1]
+
+
+def kick_pwl(times, charge):
+    """A kick source's PWL points: a triangle of half width WIDTH at each of `times`, of the charge
+    charge[t] (zero where not given), so that every source breaks at every kick and the runs share
+    their time steps."""
+    points = ["0 0"]
+    for t in times:
+        amp = charge.get(t, 0.0) / WIDTH
+        points.append(f"{t - WIDTH:.6e} 0 {t:.6e} {amp:.6e} {t + WIDTH:.6e} 0")
+    points.append("1 0")
+    return " ".join(points)
 
 
 class KickDeck:
@@ -71,24 +86,30 @@ class KickDeck:
         lines += [f"Ik_{name} 0 {node} pwl(0 0 1 0)" for name, node in self.NODES.items()]
         # the regulator's output reaches vosc through a source in series (0 V but for the pushing run)
         lines.append("Vpush vosc_reg vosc dc 0")       # vosc = v(vosc_reg) - vpush
+        # the coil's current at each tank node: the rest of the tank's load is the core's describing function
+        lines += ["Vcoil_p tp tp_coil dc 0", "Vcoil_n tn tn_coil dc 0"]
         # a DC current into each varactor gate, zero but for the gate-gain runs
         lines += [f"Ig_{g} 0 xosc.{g} dc 0" for g in GATES]
         # the core's current is vosc's whole load through vpush (the core and the peak detector's bias): the
         # extracted core's devices have no schematic names to probe; only its differences between codes are used
         lines += [".save v(tp) v(tn) " + " ".join(f"v({n})" for n in self.NODES.values() if n not in ("tp", "tn")),
                   ".save " + " ".join(f"v(xosc.{g})" for g in GATES),
-                  ".save i(vpush)"]
+                  ".save i(vpush) i(vcoil_p) i(vcoil_n)"]
         _, _, folder = environment()
         text = (ROOT / "benches" / "osc.sp").read_text()
-        if text.count("xldo_osc vdd 0 vosc ") != 1:
-            raise SimulationFailed("benches/osc.sp: its `xldo_osc vdd 0 vosc` line is not there once")
+        for line in ("xldo_osc vdd 0 vosc ", "xcoil tp tn 0 coil\n"):
+            if text.count(line) != 1:
+                raise SimulationFailed(f"benches/osc.sp: its `{line.strip()}` line is not there once")
         source = folder / "noise_kick_source.sp"
-        source.write_text(text.replace("xldo_osc vdd 0 vosc ", "xldo_osc vdd 0 vosc_reg "))
+        source.write_text(text.replace("xldo_osc vdd 0 vosc ", "xldo_osc vdd 0 vosc_reg ")
+                          .replace("xcoil tp tn 0 coil\n", "xcoil tp_coil tn_coil 0 coil\n"))
         self.sim = Ngspice("osc", {"AMP": "\n".join(lines)}, "noise_kick", source=source)
 
-    def run(self, band, code, length, kicks=None, push=0.0, gates=(0.0, 0.0)):
+    def run(self, band, code, length, kicks=None, push=0.0, gates=(0.0, 0.0), step=STEP):
         """From rest at (band, code), vtune held; kicks: {node name: [(centre, charge)]}. Returns the
-        waveforms: time, vd, and each saved node voltage, and the core's current (vosc's load)."""
+        waveforms: time, vd, and each saved node voltage, the core's current (vosc's load) and the
+        differential current into the tank's load but the coil (icell: the core, the peak detector
+        and the tank buffer)."""
         kicks = kicks or {}
         times = sorted({t for pulses in kicks.values() for t, _ in pulses})
         commands = ["destroy all", "reset", f"alter vdd dc = {self.vdd}",
@@ -97,24 +118,21 @@ class KickDeck:
                     f"alter @vtune[pwl] = [ 0 {self.vtune} 1 {self.vtune} ]", f"alter vpush dc = {push:g}",
                     *(f"alter ig_{g} dc = {gates[0] if g.startswith('ga') else gates[1]:g}" for g in GATES)]
         for name in self.NODES:
-            charge = dict(kicks.get(name, []))
-            points = ["0 0"]
-            for t in times:      # every source breaks at every kick, so that the runs share time steps
-                amp = charge.get(t, 0.0) / WIDTH
-                points.append(f"{t - WIDTH:.6e} 0 {t:.6e} {amp:.6e} {t + WIDTH:.6e} 0")
-            points.append("1 0")
-            commands.append(f"alter @ik_{name}[pwl] = [ {' '.join(points)} ]")
-        commands.append(f"tran {STEP:g} {length:g} 0 {STEP:g}")
+            commands.append(f"alter @ik_{name}[pwl] = [ {kick_pwl(times, dict(kicks.get(name, [])))} ]")
+        commands.append(f"tran {step:g} {length:g} 0 {step:g}")
         self.sim(*commands)
         names = ["v(vd)"] + [f"v({n})" for n in self.NODES.values()] + [f"v(xosc.{g})" for g in GATES] + \
-            ["i(vpush)"]
+            ["i(vpush)", "i(vcoil_p)", "i(vcoil_n)"]
         path = self.sim.folder / "noise_kick.txt"
         self.sim(f"wrdata {path.name} " + " ".join(names))
         t, columns = read_columns(path, len(names))
         waves = dict(zip(["vd", *self.NODES], columns[: 1 + len(self.NODES)]))
         for k, g in enumerate(GATES):
             waves[g] = columns[1 + len(self.NODES) + k]
-        waves["icore"] = sum(columns[1 + len(self.NODES) + len(GATES):])
+        first = 1 + len(self.NODES) + len(GATES)
+        waves["icore"] = columns[first]
+        # i(vcoil_p) flows from tp into the coil, so the load draws its negative from tp
+        waves["icell"] = 0.5 * (columns[first + 2] - columns[first + 1])
         waves["t"] = t
         return waves
 
@@ -190,12 +208,29 @@ class NoiseDeck:
         self.sim.close()
 
 
+def coil():
+    """The coil cell's inductance, series loss at this corner's coil Q, and differential capacitance
+    (its two capacitors to vss in series), read from blocks/coil.spice."""
+    text = (ROOT / "blocks" / "coil.spice").read_text()
+    values = {}
+    for name in ("L1", "C1", "C2"):
+        found = re.findall(rf"(?m)^{name} \S+ \S+ ([0-9.]+)([nf])\s*$", text)
+        if len(found) != 1:
+            raise SimulationFailed(f"blocks/coil.spice: no single {name} of a plain value")
+        values[name] = float(found[0][0]) * {"n": 1e-9, "f": 1e-15}[found[0][1]]
+    found = re.findall(r"(?m)^R1 \S+ \S+ \{2\*3\.14159265\*([0-9.e]+)\*([0-9.e-]+)/coil_q\}\s*$", text)
+    if len(found) != 1 or not np.isclose(float(found[0][1]), values["L1"], rtol=1e-9):
+        raise SimulationFailed("blocks/coil.spice: its R1 is not omega L / coil_q at the L1 it holds")
+    if "SIGNOFF_COIL_Q" not in os.environ:
+        raise SimulationFailed("SIGNOFF_COIL_Q is not set: the coil's loss is the corner's")
+    r = 2 * np.pi * float(found[0][0]) * values["L1"] / float(os.environ["SIGNOFF_COIL_Q"])
+    return values["L1"], r, values["C1"] * values["C2"] / (values["C1"] + values["C2"])
+
+
 def tank_capacitance(f0):
-    """The tank's differential capacitance at f0 against the coil's 1.5 nH (the coil cell)."""
-    return 1 / ((2 * np.pi * f0) ** 2 * COIL_H)
+    """The tank's differential capacitance at f0 against the coil's inductance."""
+    return 1 / ((2 * np.pi * f0) ** 2 * coil()[0])
 
-
-COIL_H = 1.5e-9
 GRID = 2 * np.pi * np.arange(BIAS_POINTS) / BIAS_POINTS
 FILE_OFFSETS = np.logspace(3, 8, 26)
 
@@ -214,18 +249,28 @@ def steady(waves, cycles=8):
     return amplitudes, f, float(np.mean(waves["icore"][window]))
 
 
+def shift(waves, cycles=8):
+    """The describing function of a steady run's last `cycles` cycles: the frequency it gives across
+    the coil, its Groszkowski part (relative), the load's capacitance over the cycle, the run's own
+    frequency and the core's mean current."""
+    v_n, i_n, f_run = pn.phasors(waves["t"], waves["vd"], cycles, other=waves["icell"])
+    l_coil, r_coil, c_coil = coil()
+    f_df, c_core = pn.describing_frequency(v_n[:15], i_n[:15], f_run, l_coil, c_coil, r_coil)
+    icore = steady(waves, cycles)[2]
+    return {"f": f_df, "groszkowski": pn.groszkowski(np.abs(v_n[:15])), "c_core": c_core, "f_run": f_run,
+            "icore": icore}
+
+
 class Budget:
     """The budget at one code: ISF of each kicked node, spectra at the cycle's bias points."""
 
     def __init__(self, kd, nd, band, code, f_bench, supply_kick=True):
         self.band, self.code = band, code
         kicks, length = kick_times(f_bench)
-        self.ref = kd.run(band, code, length, {"tp": [(t, 0.0) for t in kicks]})
-        # its first SHIFT_LENGTH, kick-free, is a steady run as long as the other codes' and the base of
-        # the pushing and gate runs
-        self.early = {name: w[self.ref["t"] <= SHIFT_LENGTH] for name, w in self.ref.items()}
+        self.ref = kd.run(band, code, length, {"tp": [(t, 0.0) for t in kicks]}, step=KICK_STEP)
+        # a steady run as long as the other codes', at their step: the base of the pushing and gate runs
+        self.base = kd.run(band, code, SHIFT_LENGTH)
         self.amplitudes, self.f0, self.icore = steady(self.ref)
-        self.groszkowski_hz = self.f0 * pn.groszkowski(self.amplitudes[:15])
         self.v1 = float(self.amplitudes[0])
         self.q_max = tank_capacitance(self.f0) * self.v1     # differential charge swing (normalisation only)
         top = max(fingers(code))
@@ -233,7 +278,7 @@ class Budget:
         self.gamma, self.gamma_points = {}, {}
         for group, node in kicked.items():
             dq = CHARGE[group]
-            run = kd.run(band, code, length, {node: [(t, dq) for t in kicks]})
+            run = kd.run(band, code, length, {node: [(t, dq) for t in kicks]}, step=KICK_STEP)
             phases, dphis = isf.phase_steps(self.ref["t"], self.ref["vd"], run["t"], run["vd"], kicks, WIDTH)
             phases, gamma = isf.isf(phases, dphis, dq, self.q_max)
             self.gamma_points[group] = (phases, gamma)
@@ -376,13 +421,9 @@ def noise(vdd):
     kd, nd = KickDeck(vdd), NoiseDeck(vdd)
     # vosc's kick is printed, not added (see the noise notes), so it runs at the trimmed code only
     budgets = {c: Budget(kd, nd, band, c, measured[c], supply_kick=(c == code)) for c in (code, 15)}
-    steadies = {}
-    for c in codes:
-        run = budgets[c].early if c in budgets else kd.run(band, c, SHIFT_LENGTH)
-        amplitudes, f0, icore = steady(run)
-        steadies[c] = (f0 * pn.groszkowski(amplitudes[:15]), f0, icore)
+    steadies = {c: shift(budgets[c].base if c in budgets else kd.run(band, c, SHIFT_LENGTH)) for c in codes}
     # the supply's pushing at both codes (the supply is the same; the core's response is not)
-    bases = {c: budgets[c].early for c in (code, 15)}
+    bases = {c: budgets[c].base for c in (code, 15)}
     push = {c: pushing(kd, band, c, bases[c]) for c in (code, 15)}
     k_a, k_b, gate_moves = gate_gains(kd, band, code, bases[code])
     kvco = -(k_a + k_b)
@@ -390,20 +431,23 @@ def noise(vdd):
     kd.close()
     nd.close()
 
-    # the Groszkowski shift against finger code, the budget's, against the bench's frequencies
+    # the describing function's shift against finger code, against the bench's frequencies
     ref = 15
     span = max(measured.values()) - min(measured.values())
-    errors = [abs((steadies[c][0] - steadies[ref][0]) - (measured[c] - measured[ref])) for c in codes]
+    move = lambda c, key="f": steadies[c][key] - steadies[ref][key]
+    errors = [abs(move(c) - (measured[c] - measured[ref])) for c in codes]
     for c in codes:
-        print(f"shift_code{c}: bench {(measured[c] - measured[ref]) / 1e6:+.2f} MHz, budget (Groszkowski) "
-              f"{(steadies[c][0] - steadies[ref][0]) / 1e6:+.2f} MHz, groszkowski {steadies[c][0] / 1e6:+.2f} MHz "
-              f"at {steadies[c][1] / 1e9:.4f} GHz, core current {steadies[c][2] * 1e3:.2f} mA")
+        s = steadies[c]
+        print(f"shift_code{c}: bench {(measured[c] - measured[ref]) / 1e6:+.2f} MHz, budget "
+              f"{move(c) / 1e6:+.2f} MHz (Groszkowski {(s['groszkowski'] - steadies[ref]['groszkowski']) * s['f'] / 1e6:+.2f}), "
+              f"describing function {s['f'] / 1e9:.4f} GHz against the run's {s['f_run'] / 1e9:.4f}, "
+              f"groszkowski {s['groszkowski'] * s['f'] / 1e6:+.2f} MHz, load capacitance {s['c_core'] * 1e15:.1f} fF, "
+              f"core current {s['icore'] * 1e3:.2f} mA")
     print(f"shift_span_mhz = {span / 1e6:.2f}")
     shift_error = 100 * max(errors) / span if span > 0 else float("inf")
-    # the Groszkowski path of the core's flicker: d(shift)/d(core current), local slopes
+    # the flicker path of the core's current: d(the whole shift)/d(core current), local slopes
     def slope(a, b):
-        (ga, _, ia), (gb, _, ib) = steadies[a], steadies[b]
-        return (gb - ga) / (ib - ia)
+        return (steadies[b]["f"] - steadies[a]["f"]) / (steadies[b]["icore"] - steadies[a]["icore"])
     s_g = {code: slope(codes[0], codes[1]) if len(codes) > 1 else 0.0, 15: slope(codes[-2], codes[-1])}
 
     # the gate network's frequency density: both parts through their gains, with their cross-spectrum
@@ -439,7 +483,7 @@ def noise(vdd):
         for group, g in bc.gamma.items():
             dc, rms = isf.dc_and_rms(g)
             print(f"isf_code{c}_{group}: gamma_dc {dc:+.4f} gamma_rms {rms:.4f}")
-        print(f"groszkowski_slope_code{c}_mhz_ma = {s_g[c] / 1e9:.3f}")
+        print(f"shift_slope_code{c}_mhz_ma = {s_g[c] / 1e9:.3f}")
         for name, kind, values in sc:
             print(f"pn_code{c}_{name}: " + " ".join(f"{at(values, f):.1f}" for f in OFFSETS) +
                   " dBc/Hz at " + " ".join(f"{f:.0e}" for f in OFFSETS))

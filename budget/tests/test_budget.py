@@ -1,7 +1,9 @@
 """Unit tests of the noise budget's own code (python3 -m unittest discover -s budget/tests -t .).
 
 Each case reads its inputs from tests/cases/budget_*.txt (self-written, with the known answer in
-their comments): a kicked sinusoid whose ISF is known, harmonics with a known Groszkowski shift, one
+their comments): a kicked sinusoid whose ISF is known, harmonics with a known Groszkowski shift, Van
+der Pol's oscillator and a tank with a tanh element integrated directly (the energy balance and the
+describing function against the integrated frequency), one
 source with its flicker corner below and above the offset, flat spectra with known integrals, and
 truncated inputs, which must raise."""
 
@@ -73,22 +75,94 @@ class KickedSine(unittest.TestCase):
             pn.white_term(np.zeros(4), np.zeros(4))
 
 
+def integrate_ode(rhs, y0, cycles, points=2000):
+    """A directly integrated oscillator (scipy, DOP853), sampled `points` times a cycle of 2 pi."""
+    from scipy.integrate import solve_ivp
+    end = 2 * np.pi * cycles
+    t = np.linspace(0, end, int(cycles * points))
+    run = solve_ivp(rhs, (0, end), y0, t_eval=t, method="DOP853", rtol=1e-12, atol=1e-13)
+    if not run.success:
+        raise RuntimeError(run.message)
+    return run.t, run.y
+
+
+def tanh_tank(c, vs, offset, c_n):
+    """The tanh case's tank: C v' = -i_L - v/q + (a/q) vs tanh((v - offset)/vs) - c_n v^2 v', L i_L' = v.
+    Returns time, v and the load's current (the loss, the element and c_n) into it."""
+    q, a = c["q"], c["a"]
+    element = lambda v: (a / q) * vs * np.tanh((v - offset) / vs)
+    rhs = lambda t, y: [(-y[1] - y[0] / q + element(y[0])) / (1 + c_n * y[0] ** 2), y[0]]
+    t, (v, i_l) = integrate_ode(rhs, [0.1, 0.0], c["cycles"])
+    dv = (-i_l - v / q + element(v)) / (1 + c_n * v ** 2)
+    return t, v, v / q - element(v) + c_n * v ** 2 * dv
+
+
 class Groszkowski(unittest.TestCase):
+    """The energy balance of a memoryless element across an LC tank, and the describing function."""
+
     def test_known_harmonics(self):
         c = case("budget_groszkowski.txt")
         f = c["frequency_hz"]
-        t = np.arange(0, 20 / f, 1 / f / 200)
+        t = np.arange(0, 20 / f, 1 / f / 1000)
         w = 2 * np.pi * f
-        v = c["v1"] * np.sin(w * t) + c["v3"] * np.cos(3 * w * t + c["p3"]) + c["v5"] * np.cos(5 * w * t)
-        amplitudes, f_read = pn.harmonics(t, v, cycles=8)
-        self.assertAlmostEqual(f_read / f, 1.0, places=4)
-        np.testing.assert_allclose(amplitudes[[0, 2, 4]], [c["v1"], c["v3"], c["v5"]], rtol=2e-3, atol=2e-4)
-        self.assertAlmostEqual(pn.groszkowski(amplitudes[:15]), c["expected"], delta=5e-5)
+        for v3, v5, expected in ((c["v3"], c["v5"], c["expected"]), (c["v3_b"], c["v5_b"], c["expected_b"])):
+            v = c["v1"] * np.sin(w * t) + v3 * np.cos(3 * w * t + c["p3"]) + v5 * np.cos(5 * w * t)
+            amplitudes, f_read = pn.harmonics(t, v, cycles=8)
+            self.assertAlmostEqual(f_read / f, 1.0, places=4)
+            np.testing.assert_allclose(amplitudes[[0, 2, 4]], [c["v1"], v3, v5], rtol=2e-3, atol=2e-4)
+            self.assertAlmostEqual(pn.groszkowski(amplitudes[:15]), expected, delta=5e-5)
+
+    def test_van_der_pol(self):
+        c = case("budget_van_der_pol.txt")
+        for eps in (c["eps_small"], c["eps_large"]):
+            t, (x, _) = integrate_ode(lambda t, y: [y[1], -y[0] + eps * (1 - y[0] ** 2) * y[1]], [2.0, 0.0], c["cycles"])
+            amplitudes, f = pn.harmonics(t, x, cycles=8, points=1024)
+            shift = 2 * np.pi * f - 1
+            self.assertAlmostEqual(shift, -eps ** 2 / 16, delta=c["closed_form_tolerance"])
+            self.assertAlmostEqual(pn.groszkowski(amplitudes[:100]), shift, delta=c["energy_tolerance"])
+            self.assertAlmostEqual(amplitudes[2] / amplitudes[0], eps / 8, delta=eps ** 3 / 8)
+
+    def test_tanh_tank(self):
+        c = case("budget_tanh_tank.txt")
+        for vs, offset, order in ((c["vs"], 0.0, (2, 4)), (c["vs_offset"], c["offset"], (1, 2))):
+            t, v, _ = tanh_tank(c, vs, offset, 0.0)
+            amplitudes, f = pn.harmonics(t, v, cycles=8, points=1024)
+            # the case's order of harmonics: the third over the fifth, or the second over the third
+            self.assertGreater(amplitudes[order[0]], 2 * amplitudes[order[1]])
+            shift = 2 * np.pi * f - 1
+            self.assertLess(shift, -0.01)
+            self.assertAlmostEqual(pn.groszkowski(amplitudes[:100]) / shift, 1.0, delta=c["tolerance"] / abs(shift) * 10)
+            self.assertAlmostEqual(pn.groszkowski(amplitudes[:100]), shift, delta=c["tolerance"])
+
+    def test_describing_function(self):
+        c = case("budget_tanh_tank.txt")
+        for c_n in (0.0, c["c_n"]):
+            t, v, i = tanh_tank(c, c["vs"], 0.0, c_n)
+            v_n, i_n, f = pn.phasors(t, v, cycles=8, points=1024, other=i)
+            f_df, c_core = pn.describing_frequency(v_n[:100], i_n[:100], f, 1.0, 1.0)
+            self.assertAlmostEqual(f_df / f, 1.0, delta=c["tolerance"])
+            if c_n == 0:
+                self.assertAlmostEqual(c_core, 0.0, delta=c["tolerance"])   # a memoryless element
+            else:
+                # c_n v^2 over the cycle, weighted by (dv/dt)^2: between 0 and c_n V^2
+                self.assertGreater(c_core, 0.02)
+                self.assertLess(c_core, c_n * np.max(v) ** 2)
+                # the harmonics alone miss it
+                self.assertGreater(abs((1 + pn.groszkowski(np.abs(v_n[:100]))) / (2 * np.pi * f) - 1), 0.01)
+
+    def test_linear_capacitor(self):
+        t = np.linspace(0, 40 * np.pi, 40000)
+        v = np.cos(t) + 0.1 * np.cos(3 * t + 0.4)
+        i = -2e-3 * (np.sin(t) + 0.3 * np.sin(3 * t + 0.4)) + 1e-3 * np.tanh(v)   # 2 mF and an element
+        v_n, i_n, f = pn.phasors(t, v, cycles=8, points=1024, other=i)
+        self.assertAlmostEqual(pn.core_capacitance(v_n[:100], i_n[:100]) / (2 * np.pi * f) / 2e-3, 1.0, places=4)
 
     def test_short_waveform_fails(self):
         t = np.linspace(0, 1e-9, 50)
         with self.assertRaises(isf.TruncatedInput):
             pn.harmonics(t, np.sin(2 * np.pi * 3.2e9 * t), cycles=8)
+        with self.assertRaises(isf.TruncatedInput):
+            pn.core_capacitance(np.ones(4), np.ones(3))
 
 
 class Corners(unittest.TestCase):
