@@ -115,9 +115,9 @@ def groszkowski(amplitudes):
 
 
 def core_capacitance(v_n, i_n):
-    """The capacitance a current i (into the element, harmonics i_n) across v (harmonics v_n, the
-    fundamental first) shows over the cycle, <i dv/dt> / <(dv/dt)^2>, in units of i over w v (F when
-    multiplied by 1/w): returned as sum n Im(I_n V_n*) / sum n^2 |V_n|^2, which is w C_core."""
+    """w C_core = sum n Im(I_n V_n*) / sum n^2 |V_n|^2 (siemens): w times the capacitance
+    <i dv/dt> / <(dv/dt)^2> that a current i into an element (harmonics i_n) shows over the cycle
+    across its voltage v (harmonics v_n), the fundamental first."""
     v_n, i_n = np.asarray(v_n, complex), np.asarray(i_n, complex)
     if v_n.size < 2 or v_n.size != i_n.size:
         raise TruncatedInput(f"{v_n.size} voltage and {i_n.size} current harmonics")

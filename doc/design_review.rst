@@ -259,3 +259,18 @@ Review of the drawn core
      - high
      - |pushing x rejection| at most 1.2 MHz/V over 1-5 MHz; supply_jitter measured with every vdd-fed pin carrying the tone. Done here: clk_driver's last stage on vclk, and the supply bench with the tone on the regulator and on every vdd-fed pin of the deck (the band and finger bits, en, hold and the filter's vdd); the pushing and the bits are the core's
      - Row supply_jitter from the model bench (benches/pllbench/supply.py, commit 450df97): 8.16 (tt), 7.82 (ss_hot), 12.44 ps pp (ff_cold), not measured at ss_cold where clk_out did not swing (20.37 ps pp at the tank's edges); with the duty corrector in cml2cmos 8.49 (tt), 6.28 (ss_hot), 19.22 (ss_cold) and 3.74 ps pp (ff_cold) (commit 3890325); led by the core's own vdd path (D2) and at ff_cold by the shifters and pump; |pushing x rejection| over 1-5 MHz 1.19-3.41 MHz/V, met at ss_hot only. Listed: pinclock:spec:supply_jitter, d1_pushing_rejection, osc_pushing
+   * - D5
+     - The budget's Groszkowski shift was -1/2 sum (n^2-1)/n (Vn/V1)^2: the third harmonic's shift 3 times low, Van der Pol's -eps^2/48 for -eps^2/16
+     - medium
+     - The energy balance of a memoryless element across the tank, f/f0 = sqrt(sum Vn^2 / sum n^2 Vn^2) (budget/phase_noise.py; the noise notes, Equations)
+     - make budget-test (budget/tests/test_budget.py, Groszkowski): synthetic harmonics with the third above the fifth and the fifth above the third; Van der Pol integrated directly at eps 0.1 and 0.3 against -eps^2/16 and against the balance on its harmonics (within 8e-8); a tank with a tanh element integrated directly, odd harmonics and, offset, the second above the third (within 2e-7); the case budget_groszkowski now rests on the balance. Passes
+   * - D6
+     - ISF kick runs at a 5.5 ps step bias Gamma_dc on an ideal tank kicked at one node (+0.073 on the test's tank, exact 0)
+     - medium
+     - Kick runs at 1.5 ps, 200 steps a cycle up to 3.33 GHz (benches/pllbench/noise.py); the steady runs stay at the oscillator bench's 5.5 ps
+     - make budget-test (budget/tests/test_ideal_tank.py): the bench's kicks and reading on an ideal differential tank in ngspice (a tanh B-source across an ideal LC, 0.9 V swing), |Gamma_dc| < 0.005 and Gamma_rms within 3% of 0.354 at the bench's step: -0.0039 and 0.351; passes. On the drawn core at tt Gamma_dc of tp moves from -0.094 to -0.091. The noise bench's CPU rose from 3.4-3.8 to 5.0-5.4 CPU-minutes a corner (R12: 4; the noise notes, Results), listed in signoff/pending (r12_cpu_noise)
+   * - D7
+     - The oscillator bench moves 67-177 MHz between finger codes, the budget's Groszkowski shift 3-16 MHz (shift_tracking 91-95%); the flicker path's slope from the harmonics alone
+     - high
+     - The budget's frequency is the core's large-signal describing function: the harmonics and the capacitance that the load's current (the coil's current, measured) shows over the cycle, <i dv/dt>/<(dv/dt)^2>; the flicker path's slope s_G from that whole shift between codes
+     - Row shift_tracking from the noise bench at the four corners (signoff sim signoff/pinclock.toml noise, commit 6d486dc): 0.2 (tt), 0.3 (ss_hot), 0.5 (ss_cold), 0.2% (ff_cold), met; the describing function is within 1.7 MHz of each run's own frequency. The corrected path raises the core's own noise at 1 MHz by 6-10 dB, to -107.4 to -110.2 dBc/Hz without the supply (phase_noise_1mhz, still missed; the design failures, the noise budget, item 10). make budget-test checks the describing function on a directly integrated tank with a nonlinear capacitor

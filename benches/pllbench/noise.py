@@ -41,7 +41,7 @@ sys.path.insert(0, str(ROOT))
 from budget import isf, phase_noise as pn, spectra  # noqa: E402  (the project's budget package)
 
 STEP = 5.5e-12          # steady runs, as the oscillator bench's frequency runs: 50+ steps a cycle
-KICK_STEP = 1.5e-12     # kick runs: 200 steps a cycle up to 3.33 GHz (5.5 ps biased Gamma_dc by 0.01-0.03)
+KICK_STEP = 1.5e-12     # kick runs: 200 steps a cycle up to 3.33 GHz (5.5 ps biased Gamma_dc)
 SETTLE = 8e-9           # from rest: full swing by 3-5 ns (oscillator notes, Start-up); the reference run
                         # takes out the slower drift
 KICKS = 20              # kicks a node, swept over the cycle

@@ -860,23 +860,28 @@ Every figure here is an estimate of the noise budget.
    nV/rtHz) the regulator's line would be -109.4 dBc/Hz at 1 MHz by itself, so the row leaves the regulator
    little room even then. Fix: open; the pushing must fall about 5 times (the varactor's bias nodes, vd and
    va, follow vosc, and the fingers' capacitance follows the swing, which follows vosc), or vosc's noise by
-   10-14 dB.
+   10-14 dB. With the budget corrected (items 8-10; commit 6d486dc) the row reads -101.1 (tt), -104.2 (ss_hot),
+   -99.1 (ss_cold) and -99.8 dBc/Hz (ff_cold), and -107.4 to -110.2 without the supply: the tank, the
+   fingers and the gate network alone no longer meet it at tt and ff_cold (item 10).
 4. **The Groszkowski shift does not track the shift against finger code (error 91-95% of the span).** The
    oscillator bench moves 122.5 MHz (tt), 67.0 (ss_hot), 172.3 (ss_cold) and 177.4 MHz (ff_cold) from one code
    below the trimmed code to 15 on the drawn core; the budget's Groszkowski shift from the tank voltage's
    harmonics moves 8.2, 3.4, 10.4 and 15.5 MHz the same way.
    Cause: the shift against finger code is the fingers' capacitance, which grows with the swing (the
-   oscillator notes), not the harmonic content. Fix: open; the budget's shift follows the architecture
-   ("Groszkowski shift from the harmonics against finger code") and the row stays unmet with its figure.
-   It also means the up-conversion that the specification expects to grow with excess gain is not the
-   dominant one here (item 5).
+   oscillator notes), not the harmonic content. Fix (budget): the budget's frequency is the core's
+   describing function, the harmonics with the capacitance that the load's current shows over the cycle
+   (the noise notes, Equations). The shift then tracks the bench within 0.2-0.5% of the span at the four
+   corners (commit 6d486dc), the harmonics' part being 17-30% of it. The flicker path takes its slope from
+   that shift (item 10).
 5. **Trim does not lower the phase noise at 100 kHz (stretch row: -2.56 dB at tt, -2.10 at ss_hot, -2.92 at
    ss_cold, -2.38 at ff_cold, against at least +3).** The trimmed code is the noisier one. Causes: at 100 kHz
    the supply (item 3) leads, and the pushing is larger at the trimmed code (-378.9 against -281.8 MHz/V at
    tt); the core's own terms are worse trimmed too (-117.4 against -119.0 dBc/Hz at 1 MHz without the supply,
    tt; the swing is smaller), and the ISF's mean grows as the gain falls (Gamma_dc of tp -0.094 at code 8,
    -0.034 at code 15, tt), the opposite of the paper's harmonic mechanism: the capacitive one of item 4 grows
-   as the swing leaves the supply's limit. Fix: open (stretch).
+   as the swing leaves the supply's limit. With the budget corrected (commit 6d486dc): -3.07 (tt), -2.15
+   (ss_hot), -2.52 (ss_cold), -2.68 dB (ff_cold); the core's current path is larger at the trimmed code too
+   (s_G 1.3-2.2 times that at 15). Fix: open (stretch).
 6. **The edges' jitter read picoseconds on nodes that no device charges** (model bench, random jitter, a
    designer's run at tt). The first estimate took the edge's current as the current its hold carried at the
    crossing, and held every node of the path: the tank buffer's AC-coupled gates (xtb.gp, xtb.gn), the
@@ -891,3 +896,25 @@ Every figure here is an estimate of the noise budget.
    level until the first divided edge, so the receiver's AC coupling (its 55 ns time constant) started off its
    running bias and the first rising edge only brought its input back to the threshold. Fix (deck): the pin
    sits at its mean at the operating point and steps to its level at once; refc's edge is then 74 ps.
+8. **The Groszkowski shift was low by a factor n** (design review D5). The budget balanced the reactive power
+   harmonic by harmonic, -1/2 sum (n^2-1)/n (V_n/V_1)^2; the energy balance of a memoryless element weighs
+   each harmonic by n once more (dv/dt), f/f0 = sqrt(sum V_n^2 / sum n^2 V_n^2). The third harmonic's shift
+   was 3 times low and its flicker path 9.5 dB low. The self-written test case had its answer from the
+   same form, so it passed. Fix (budget): the energy balance, tested against Van der Pol's closed form and
+   against tanks integrated directly (scipy), whose answers do not come from the budget's own formula.
+9. **The ISF's kick runs at 5.5 ps biased Gamma_dc** (design review D6). On an ideal differential tank
+   kicked at one node (Gamma_dc 0 by symmetry) the bench's kicks read +0.073 at 5.5 ps (57 steps a cycle),
+   -0.002 to -0.004 from 3 ps down; the rest is the kick's own second order. Fix (bench): kick runs at
+   1.5 ps; the ideal tank is a unit test. It costs the noise bench about 1.6 CPU-minutes a corner
+   (r12_cpu_noise).
+10. **The corrected flicker path of the core's current raises the core's own noise to the row** (the noise
+   budget at commit 6d486dc, estimates). With s_G from the describing function's whole shift (-68 to -104
+   MHz/mA at the trimmed codes, was -2.3 to -6.1 from the harmonics alone) the path gives -107.8 (tt),
+   -111.4 (ss_hot), -110.5 (ss_cold) and -107.9 dBc/Hz (ff_cold) at 1 MHz by itself, and the budget without
+   the supply is -107.4 to -110.2 dBc/Hz, 6.3 to 10.3 dB worse than before. Cause: the load's capacitance
+   over the cycle follows the swing (55-144 fF over the codes), so a slow current of the core's devices
+   moves the frequency 15-30 times more than its harmonics do. The flicker current comes from finger 3 at
+   tt (code 8): its NMOS source switch (nfet_01v8 at the minimum 0.15 um) 45%, its NMOS pair (lvt, 0.15 um)
+   40%, its PMOS pair 11% (a designer's .noise, the noise notes, Results). Fix: open. The switch and the
+   pair need more area or length, or the capacitance's dependence on the swing must fall; about 3 dB
+   brings the core's own terms to the row at tt and ff_cold, and the supply (item 3) still leads.

@@ -16,7 +16,9 @@ hold the extracted core once its layout key is set).
    `benches/pllbench/calibrate.py`), imported, not copied. The budget runs at the band and finger
    code it picks, vtune at vmid (0.9 V), and again at code 15 for the trim's gain.
 2. **ISF from kicks.** The oscillator bench's deck (its copy in the run folder has the regulator's output
-   reach vosc through a 0 V source, for the pushing run) with a current source on each noise node. From rest,
+   reach vosc through a 0 V source, for the pushing run, and the coil through one at each tank node, for the
+   describing function of step 5) with a current source on each noise node, at a 1.5 ps step (200 steps a
+   cycle up to 3.33 GHz). From rest,
    8 ns to full swing, then 20 triangular kicks of 16 ps, 4 cycles and 1/20 of a cycle apart, so that their
    phases sweep one cycle: one transient a node (tp, tn, the source of the largest finger that is on for
    the NMOS and for the PMOS side, and at the trimmed code vosc) and one reference run with the same sources at zero (the same
@@ -46,10 +48,12 @@ hold the extracted core once its layout key is set).
    gates), solved for both parts since each run moves both; -(K_A + K_B) is the gates' share of Kvco
    (the diffusions' junctions on vtune tune too). The pushing comes from a run with vosc 10 mV below
    the regulator's output (the series source) against the same run without it, at both codes.
-5. **Groszkowski shift against finger code.** From the harmonics of v(tp) - v(tn) over the last 8
-   cycles of a steady run at each of four codes (one below the trimmed code, the trimmed code, one
-   halfway to 15, and 15), against the frequencies the oscillator bench itself measures at those
-   codes (22 ns from rest, 8 periods from 18.5 ns, as the tuning bench counts them).
+5. **Shift against finger code.** From a steady run at each of four codes (one below the trimmed code,
+   the trimmed code, one halfway to 15, and 15; 22 ns from rest at the oscillator bench's 5.5 ps step):
+   over its last 8 cycles, the harmonics of v(tp) - v(tn) and of the current that the coil's load (the
+   core, the peak detector and the tank buffer) draws from the tank, (i_tp - i_tn)/2. They give the
+   core's describing function (below), against the frequencies the oscillator bench itself measures at
+   those codes (22 ns from rest, 8 periods from 18.5 ns, as the tuning bench counts them).
 
 ## Equations (budget/phase_noise.py)
 
@@ -74,14 +78,40 @@ A slow source x through its gain K = df/dx (narrow-band FM, S_phi = K^2 S_x/df^2
 
     L(df) = K^2 S_x(df) / (2 df^2)
 
-Groszkowski (same paper, section V: the reactive power of the harmonics balanced at the fundamental):
+**The frequency of a distorted swing.** Groszkowski's shift (same paper, section V) is an energy
+balance. Across a linear tank (L, C, G) a memoryless element i = g(v) stores no energy over a cycle,
+<g(v) dv/dt> = 0. Multiplying the tank's node equation by dv/dt and averaging leaves
+C <(dv/dt)^2> = <v^2>/L, so with V_n the harmonics of the differential tank voltage
 
-    (f - f0)/f0 = -1/2 sum_{n>=2} (n^2 - 1)/n (V_n/V_1)^2
+    (f/f0)^2 = sum_n V_n^2 / sum_n n^2 V_n^2,   (f - f0)/f0 ~ -1/2 sum_{n>=2} (n^2 - 1) (V_n/V_1)^2
 
-and its flicker path: a slow current of the core's devices moves the harmonic content as a change of
-the core's current does, so with s_G = d(f - f0)/dI_core (between adjacent codes of step 5: below the
-trimmed code and at it, or the two highest for code 15) and the core's cycle-mean flicker current at
-the finger sources, L(df) = s_G^2 S_fl,core(df) / (2 df^2).
+For Van der Pol's oscillator (third harmonic eps/8) this is the known -eps^2/16. The budget first
+carried a factor 1/n in each term (the reactive power balanced harmonic by harmonic, without the
+weight n that dv/dt gives it), which put the third harmonic's shift 3 times low.
+
+The core is not memoryless: its devices' charge follows the swing. The same balance holds with the
+capacitance that the core's current i into the tank's load shows over the cycle,
+
+    C_core = <i dv/dt> / <(dv/dt)^2> = sum_n n Im(I_n V_n*) / (w sum_n n^2 |V_n|^2)
+
+which is zero for a memoryless element and C for a capacitor C. So the core's large-signal describing
+function gives the frequency
+
+    f = sqrt(sum_n V_n^2 / sum_n n^2 V_n^2) / (2 pi sqrt(L_eff (C_coil + C_core)))
+
+with the coil's 1.5 nH, its 12.5 fF differential capacitance and its series loss seen in parallel at
+w, L_eff = L (1 + (R/wL)^2) (the coil cell's values, read from its netlist, and the corner's coil Q).
+We use the energy-weighted C_core rather than the fundamental's quadrature current alone, Im(I_1/V_1)/w:
+a memoryless element's fundamental has a quadrature part whenever the swing has harmonics, so that
+figure would count Groszkowski's shift twice. The budget's shift between codes is the change of f; its
+Groszkowski part is the change of the square root's factor, the rest is the change of C_core.
+
+**The flicker path of the core's current.** A slow current of the core's devices moves the swing, and
+the swing moves both parts of f, as a change of the core's current does between codes. With
+s_G = df/dI_core between adjacent codes of step 5 (below the trimmed code and at it, or the two highest
+for code 15), from the whole f, and the core's cycle-mean flicker current at the finger sources,
+L(df) = s_G^2 S_fl,core(df) / (2 df^2) (the source core_groszkowski of noise_sources.txt, kind
+groszkowski, keeps its name in the file's format).
 
 The sources are taken as uncorrelated and their L added.
 
@@ -98,76 +128,146 @@ The sources are taken as uncorrelated and their L added.
 - **vosc's kick.** Its ISF is nearly constant (0.008-0.013 over the cycle): the kick reads the start
   of the pushing only, and the regulator holds a low-impedance node, so the supply enters the budget
   through the pushing and its voltage density; the kick's ISF is printed, not added.
-- **The Groszkowski flicker path and the ISF mean** describe one mechanism two ways (the paper's
-  sections III and V); the budget adds both, which can count the harmonic up-conversion twice
-  (conservative). Both stay 10-20 dB under the total at 1 MHz.
+- **The flicker path of the core's current and the ISF mean** describe one mechanism two ways (the
+  paper's sections III and V); the budget adds both, which can count the harmonic up-conversion twice
+  (conservative). The ISF's mean stays 10-13 dB under the total at 1 MHz; the path of the core's current
+  no longer does (Results).
+- **The path's slope between codes.** s_G is taken between finger codes, as the whole shift moves
+  there. A code step also changes which devices carry the current (from code 7 to 8 every finger
+  switches) and so the capacitance at any swing, which a slow current at one code does not. The local
+  slopes over the four codes are printed, so the spread is seen (Results).
 - **Bias points.** The varactor gates and the bank midpoints sit at their DC bias, not their swing;
   the tank nodes' common mode at the slow sources' bias is the cycle's mean.
 - **Validity.** L(df) is the linear estimate (small phase deviations): it passes 0 dBc/Hz near 1 kHz
   for the free-running oscillator, where the loop (2 MHz) takes over; the figures below are at 100 kHz
   and above.
 
-Checks of the method (designer's runs at tt, band 8, code 9, with the bench's own deck code): the ISF
+Checks of the method. The kick runs, with the bench's own kicks (its charge, width, spacing and phases,
+`kick_pwl` and `kick_times`) and its reading (budget/isf.py), are run on an ideal differential tank in
+ngspice (1.5 nH, 3.3 pF from each node to ground, 300 ohm, a tanh element of 6.7 mS limited at 2.4 mA,
+about 0.9 V differential like the core's swing), kicked at tp. Its ISF is known: Gamma_dc is 0 by
+symmetry and, for its near-sinusoid, Gamma = cos(phi)/2 against q_max = C_diff V_1 (Gamma_rms 0.354).
+The unit test (`budget/tests/test_ideal_tank.py`) holds the bench's step to |Gamma_dc| < 0.005 and
+Gamma_rms within 3%. Against the step (designer's runs of that test's `kick_run(step)`, 10 fC kicks):
+
+| step ps | steps a cycle | Gamma_dc | Gamma_rms | largest error against cos(phi)/2 |
+|---|---|---|---|---|
+| 5.5 | 57 | +0.0731 | 0.3286 | 0.161 |
+| 3.0 | 104 | -0.0019 | 0.3508 | 0.018 |
+| 1.5 | 208 | -0.0039 | 0.3509 | 0.018 |
+| 0.5 | 625 | -0.0034 | 0.3501 | 0.017 |
+
+The 0.003 left at fine steps is the kick's own second order: it grows with the charge (-0.0062 at 20
+fC, 1.5 ps) and is 0.010 at 10 fC when the tank swings 0.25 V (the kick then 1.2% of the swing, not
+0.3%). On the drawn core at tt the finer step moves Gamma_dc of tp from -0.094 to -0.091.
+
+The old checks (designer's runs at tt, band 8, code 9, with the bench's own deck code): the ISF
 of tp with 5, 10 and 20 fC kicks agrees within 0.006 at every phase (Gamma_dc -0.153, -0.154, -0.158;
 Gamma_rms 0.490-0.491), so the kicks are small; two kick sets a few picoseconds apart in phase give
 Gamma_dc within about 0.01. The budget's own code is unit-tested on cases with known answers
-(`make budget-test`: a kicked sinusoid whose ISF is known, harmonics with a known Groszkowski shift,
-the flicker corner below and above the offset, flat spectra with known integrals, truncated inputs
-that must raise).
+(`make budget-test`: a kicked sinusoid whose ISF is known, harmonics with a known Groszkowski shift in
+both orders (the third above the fifth and the fifth above the third), Van der Pol's oscillator
+integrated directly (scipy) against its closed form -eps^2/16 at eps 0.1 and 0.3, a tank with a tanh
+element integrated directly with odd harmonics and, offset, with the second above the third, the
+describing function of the same tank with a nonlinear capacitor across it, the flicker corner below
+and above the offset, flat spectra with known integrals, truncated inputs that must raise). On
+those runs the energy balance gives Van der Pol's integrated frequency within 8e-8 and the tanh tank's
+within 2e-7 (relative); the old form with its 1/n gives a third of Van der Pol's shift (-0.00187
+against the integrated -0.00558 at eps 0.3). With the capacitor (c_n v^2, C_core 0.064 of the tank's)
+the describing function gives the integrated frequency within 1e-8, where the harmonics alone miss it
+by 3.1%.
 
 ## Results (estimates)
 
-Noise runs `signoff sim signoff/pinclock.toml noise --corner CORNER` at commit 7a47129, on the drawn
-core's extraction (re-centred; the whole PLL's configuration gives osc_core its layout), the four
-corners side by side on 8 cores. Phase noise in dBc/Hz at the trimmed code at the band the calibration
-picks, vtune 0.9 V; "by kind" sums the sources of a kind at 1 MHz (from each run's noise_sources.txt).
+Noise runs `signoff sim signoff/pinclock.toml noise --corner CORNER --out /work/runs/budget_noise_CORNER_6d486dc
+-j 1` at commit 6d486dc, on the drawn core's extraction, one corner after another (ss_hot, ss_cold,
+ff_cold, tt) with other work on the machine (load average 3.5-6.7 on 8 cores). The design is main's as of
+commit 8bc4844 (the regulator, the core's bits and the pushing are being changed beside this work). Phase
+noise in dBc/Hz at the trimmed code at the band the calibration picks, vtune 0.9 V; "by kind" sums the
+sources of a kind at 1 MHz (from each run's noise_sources.txt). "Core current" is the flicker path of the
+core's current through s_G (the Equations).
 
-| corner | band, code | f0 GHz | pn_1mhz_dbc | without the supply | thermal | flicker (ISF mean) | Groszkowski | gate network | supply | Kvco (gates) MHz/V | pushing MHz/V, trimmed / 15 |
+| corner | band, code | f0 GHz | pn_1mhz_dbc | without the supply | thermal | flicker (ISF mean) | core current | gate network | supply | Kvco (gates) MHz/V | pushing MHz/V, trimmed / 15 |
 |---|---|---|---|---|---|---|---|---|---|---|---|
-| tt | 9, 8 | 3.2041 | -102.26 | -117.40 | -118.3 | -131.1 | -137.3 | -126.0 | -102.4 | -162.3 | -378.9 / -281.8 |
-| ss_hot | 12, 11 | 3.2190 | -105.37 | -116.57 | -118.0 | -131.8 | -140.7 | -122.8 | -105.7 | -166.2 | -232.5 / -181.8 |
-| ss_cold | 4, 7 | 3.2163 | -99.55 | -117.35 | -118.3 | -128.2 | -134.2 | -128.0 | -99.6 | -168.9 | -597.6 / -426.5 |
-| ff_cold | 7, 6 | 3.2024 | -100.54 | -117.75 | -118.4 | -131.2 | -133.5 | -129.8 | -100.6 | -145.5 | -505.3 / -383.9 |
+| tt | 9, 8 | 3.2070 | -101.14 | -107.39 | -118.3 | -131.2 | -107.8 | -125.9 | -102.3 | -164.6 | -382.3 / -284.4 |
+| ss_hot | 12, 11 | 3.2219 | -104.20 | -110.23 | -118.0 | -131.7 | -111.4 | -122.7 | -105.4 | -168.2 | -239.6 / -187.4 |
+| ss_cold | 4, 7 | 3.2193 | -99.14 | -109.71 | -118.3 | -128.2 | -110.5 | -127.8 | -99.5 | -174.2 | -603.5 / -429.4 |
+| ff_cold | 7, 6 | 3.2053 | -99.78 | -107.49 | -118.4 | -131.0 | -107.9 | -129.6 | -100.6 | -150.4 | -507.4 / -383.9 |
 
-| corner | pn at 100 kHz, trimmed / code 15 | trim_gain_100k_db | shift span MHz (bench) | budget's Groszkowski shift over it MHz | shift_error_pct | Gamma of tp, dc / rms, trimmed | CPU min: calibration / budget / total |
-|---|---|---|---|---|---|---|---|
-| tt | -72.03 / -74.59 | -2.56 | 122.46 | 8.17 | 93.3 | -0.094 / 0.445 | 2.03 / 1.36 / 3.39 |
-| ss_hot | -76.25 / -78.35 | -2.10 | 66.97 | 3.41 | 94.9 | -0.042 / 0.404 | 2.19 / 1.24 / 3.43 |
-| ss_cold | -69.87 / -72.80 | -2.92 | 172.26 | 10.43 | 93.9 | -0.120 / 0.521 | 2.37 / 1.31 / 3.68 |
-| ff_cold | -69.25 / -71.63 | -2.38 | 177.35 | 15.47 | 91.3 | -0.138 / 0.493 | 2.49 / 1.32 / 3.81 |
+The shift against finger code, from one code below the trimmed code to 15: the bench's, the budget's
+(the describing function), its Groszkowski part (the harmonics' factor alone) and the change of the
+load's capacitance over the cycle; the describing function against each steady run's own frequency;
+s_G at the trimmed code (to the code below) and at 15 (to the code below it), and the local slopes
+over the four codes in order.
 
-Rows: phase_noise_1mhz (at most -110 dBc/Hz) is missed at every corner, shift_tracking (at most 25%)
-and the stretch row trim_noise_gain (at least 3 dB) too (signoff/pending; the design failures, the noise
-budget, items 3-5). The phase noise by source at tt is in `doc/plots/noise_tt.png` (drawn by
-`budget/plot.py` from that run's noise_sources.txt). On the first cut's schematic core (commit 746cff6)
-the same bench gave -101.66 (tt), -104.34 (ss_hot) and -99.59 dBc/Hz (ss_cold) at 1 MHz.
+| corner | codes | bench MHz | budget MHz | Groszkowski part MHz | C_core change fF | shift_error_pct | describing function against the run, MHz | s_G MHz/mA, trimmed / 15 | local slopes MHz/mA |
+|---|---|---|---|---|---|---|---|---|---|
+| tt | 7, 8, 11, 15 | 122.46 | 122.74 | 27.58 | -95.8 | 0.2 | +1.5 to +1.6 | -104.1 / -46.7 | -105, -68, -47 |
+| ss_hot | 10, 11, 13, 15 | 66.97 | 67.14 | 11.19 | -54.8 | 0.3 | +1.5 to +1.7 | -68.5 / -49.5 | -69, -63, -49 |
+| ss_cold | 6, 7, 11, 15 | 172.26 | 173.20 | 34.35 | -143.5 | 0.5 | +1.4 to +1.7 | -93.0 / -73.9 | -92, -92, -74 |
+| ff_cold | 5, 6, 10, 15 | 177.35 | 177.69 | 52.83 | -126.3 | 0.2 | +1.4 to +1.7 | -103.1 / -46.8 | -103, -66, -47 |
+
+| corner | pn at 100 kHz, trimmed / code 15 | trim_gain_100k_db | Gamma of tp, dc / rms, trimmed | CPU min: calibration / budget / total |
+|---|---|---|---|---|
+| tt | -70.90 / -73.97 | -3.07 | -0.091 / 0.449 | 2.12 / 2.84 / 4.96 |
+| ss_hot | -74.85 / -77.00 | -2.15 | -0.050 / 0.406 | 1.98 / 3.08 / 5.07 |
+| ss_cold | -69.43 / -71.95 | -2.52 | -0.116 / 0.517 | 1.93 / 3.05 / 4.98 |
+| ff_cold | -68.62 / -71.29 | -2.68 | -0.136 / 0.495 | 2.45 / 2.96 / 5.41 |
+
+Rows: shift_tracking (at most 25%) is met at every corner. phase_noise_1mhz (at most -110 dBc/Hz) is
+missed at every corner, and so is the stretch row trim_noise_gain (at least 3 dB) (signoff/pending; the
+design failures, the noise budget, items 3, 5 and 10). The phase noise by source at tt is in
+`doc/plots/noise_tt.png` (drawn by `budget/plot.py` from that run's noise_sources.txt). Before the
+correction (commit 7a47129, the same design) the budget gave -102.26, -105.37, -99.55 and -100.54 dBc/Hz
+at 1 MHz, -116.6 to -117.8 without the supply, and its Groszkowski path -133.5 to -140.7.
 
 What the figures say:
-- **The supply leads** at every offset from 10 kHz to 10 MHz: vosc's own noise (29 nV/rtHz at 1 MHz at
-  tt, the regulator's; 2.8 uV/rtHz at 1 kHz, its flicker) through a pushing of -233 to -598 MHz/V at the
-  trimmed codes. Without it the budget is -116.6 to -117.8 dBc/Hz at 1 MHz.
-- **Next come the tank's thermal terms** (-118.0 to -118.4 dBc/Hz at 1 MHz) and the gate network
-  (-122.8 to -129.8). The gate network's density comes from Rg's thermal noise and the bias node's, its
-  flicker at 100 kHz from the bias devices.
-- **Flicker through the ISF's mean** is 10-13 dB under the thermal terms at 1 MHz; the Groszkowski path
-  is lower still (s_G = -2.3 to -6.1 MHz/mA).
-- **Shift against finger code**: the Groszkowski shift is 3.4-15.5 MHz over the span between the codes,
-  5-9% of what the bench measures; the rest is the fingers' capacitance following the swing.
-- **Trim**: the trimmed code is 2.1-2.9 dB noisier at 100 kHz than code 15, not 3 dB quieter.
+- **The describing function follows the bench.** Its frequency is 1.4-1.7 MHz above each steady run's
+  own (0.05%), at every code. The budget's shift tracks the bench's within 0.2-0.5% of the span.
+- **Most of the shift is the load's capacitance.** Over the span the capacitance that the core, the peak
+  detector and the tank buffer show over the cycle grows by 55-144 fF (3-9% of the tank's) with the
+  finger code. The harmonics' part, with the balance's corrected weights, is 17-30% of the span.
+- **The core's current path now counts at 1 MHz.** s_G from the whole shift is -47 to -104 MHz/mA,
+  15-30 times the old harmonic slope, so the path rises 24-30 dB: -107.8 to -111.4 dBc/Hz at 1 MHz by
+  itself at the trimmed codes. Without the supply the budget is now -107.4 to -110.2 dBc/Hz, 6.3 (ss_hot)
+  to 10.3 dB (ff_cold) worse than before. At tt and ff_cold this path alone misses the row.
+- **Which devices.** A designer's .noise at tt (band 9, code 8, the ten bias points of the bench's
+  cycle; only finger 3 on) splits the core's cycle-mean flicker current at 1 MHz: 51.1 pA/rtHz at the
+  NMOS sources and 20.8 at the PMOS ones. Of the sum's power, finger 3's NMOS source switch
+  (nfet_01v8 64/0.15, the kit's minimum length) gives 45%, its NMOS pair (lvt 112/0.15 a side) 40%, its
+  PMOS pair (lvt 168/0.35 a side) 11% and its PMOS switch 1.4%.
+- **The slope between codes is an upper estimate at the low codes.** From code 7 to 8 (tt) every finger
+  switches, and the slope is -105 MHz/mA against -68 between codes 8 and 11. With the middle slope the
+  path would be 3.7 dB lower at tt and 3.9 dB at ff_cold (-111.5 and -111.8 dBc/Hz), within 2 dB of the
+  row.
+- **The supply still leads the total** at every corner: -99.5 to -105.4 dBc/Hz at 1 MHz, through the
+  pushing.
+- **Trim**: the trimmed code is 2.2-3.1 dB noisier at 100 kHz than code 15, not 3 dB quieter. The core's
+  current path adds to it: s_G is 1.3-2.2 times larger at the trimmed code than at 15.
+- **The kick step**: at 1.5 ps Gamma_dc of tp at tt is -0.091 (-0.094 at 5.5 ps, commit 7a47129).
 
-CPU (R12: 4 CPU-minutes a corner): 3.39-3.81 with the four corners and other benches running at once on
-8 cores; the calibration on the oscillator bench takes 2.03-2.49 of them (band search at 15, trim, band
-check, the trim again where the band moved), the budget 1.24-1.36 (12 kick runs of 33-35 ns, 8 runs of
-22 ns, 100 .noise runs of 36 points, 3 ngspice processes). On the extracted core the core's current is
+CPU (R12: 4 CPU-minutes a corner): 4.96-5.41, with other work on the machine. The calibration on the
+oscillator bench takes 1.93-2.45 of it, the budget 2.84-3.08 (1.24-1.36 before). The budget's kick runs
+(12 of 33-35 ns) now take 200 steps a cycle; the rest is 6 steady runs of 22 ns, 2 pushing and 2 gate
+runs, 100 .noise runs of 36 points, 3 ngspice processes. On the extracted core the core's current is
 read as vosc's whole load through the series source (the core and the peak detector's bias), since the
 extracted devices carry no schematic names; only its differences between codes enter (s_G).
 
+The designer's device split: `python3 /work/runs/budget_devices_tt/devices.py` on the tt run's header
+and cells (the bench's KickDeck and NoiseDeck at band 9, code 8; .noise at 1 MHz at the ten bias points
+of a 22 ns steady run, each 1overf generator into the held NMOS and PMOS source groups).
+
 ## Open
 
-- phase_noise_1mhz: the supply's line; the pushing (osc_pushing) or the regulator's noise must fall.
-- shift_tracking: the budget's shift is the Groszkowski shift (the architecture's); the fingers' capacitance
-  against the swing is not in it.
+- phase_noise_1mhz: the supply's line leads (the pushing, osc_pushing, or the regulator's noise must fall),
+  and the core's current path is now at the row by itself at tt and ff_cold: the core's flicker at its
+  sources (the NMOS source switch and the NMOS pair, at 0.15 um) or the load capacitance's dependence on
+  the swing must fall about 3 dB for the core's own terms to reach the row at tt and ff_cold, and more to
+  leave the supply room.
 - trim_noise_gain (stretch): trim raises the noise here.
+- CPU: the noise bench is 1.0-1.4 CPU-minutes over R12's 4 (r12_cpu_noise).
+- The model bench's random jitter takes the oscillator's line from this budget: it has not been run with
+  the corrected flicker path and the finer kicks.
 - The file noise_sources.txt of each run (budget/spectra.py's format) is for the loop's random jitter;
   the model bench does not read it yet.
 
@@ -244,8 +344,10 @@ there is one. A chain's nodes alternate, so this samples both kinds of edge alon
 - The clock regulator's noise on the clock path's delays is not counted: the hold deck's vclk is a
   source. The pump's noise while both sides are off is not counted either.
 - The tank buffer's noise is taken as independent in the divided clock and at clk_out.
-- The oscillator's budget is this note's, with its known limits (above): 5.5 ps kick steps, and the
-  Groszkowski shift from the tank's harmonics.
+- The oscillator's budget is this note's. The table below was made with the budget before its
+  correction (kicks at 5.5 ps, the Groszkowski shift with its 1/n, and s_G from the harmonics alone). The
+  corrected flicker path raises the oscillator's own line (Results above); the model bench has not been
+  run with it.
 - The reference receiver's input edge is the divided clock's through 50 ohm: its swing over its slope is
   95 ps at tt and 67-130 ps at ss_cold (falling, rising), against the loop deck's 100 ps crystal edges.
 
