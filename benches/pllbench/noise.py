@@ -42,6 +42,9 @@ from budget import isf, phase_noise as pn, spectra  # noqa: E402  (the project's
 
 STEP = 5.5e-12          # steady runs, as the oscillator bench's frequency runs: 50+ steps a cycle
 KICK_STEP = 1.5e-12     # kick runs: 200 steps a cycle up to 3.33 GHz (5.5 ps biased Gamma_dc)
+# ngspice can stall at one kick's breakpoint for one step and not another ("Timestep too small", met at
+# 1.5 ps with kicks on 3.2 GHz's grid): then every kick run of the code is redone at the next, finer step
+KICK_STEPS = (KICK_STEP, 1.4e-12, 1.3e-12)
 SETTLE = 8e-9           # from rest: full swing by 3-5 ns (oscillator notes, Start-up); the reference run
                         # takes out the slower drift
 KICKS = 20              # kicks a node, swept over the cycle
@@ -266,23 +269,40 @@ class Budget:
 
     def __init__(self, kd, nd, band, code, f_bench, supply_kick=True):
         self.band, self.code = band, code
-        kicks, length = kick_times(f_bench)
-        self.ref = kd.run(band, code, length, {"tp": [(t, 0.0) for t in kicks]}, step=KICK_STEP)
         # a steady run as long as the other codes', at their step: the base of the pushing and gate runs
         self.base = kd.run(band, code, SHIFT_LENGTH)
+        top = max(fingers(code))
+        kicked = {"tp": "tp", "tn": "tn", "sn": f"sn{top}", "sp": f"sp{top}", **({"vosc": "vosc"} if supply_kick else {})}
+        for step in KICK_STEPS:
+            try:
+                self.kick_runs(kd, f_bench, kicked, step)
+                break
+            except SimulationFailed as failed:
+                if "Timestep too small" not in str(failed) or step == KICK_STEPS[-1]:
+                    raise
+                print(f"kick_runs_code{code}: stalled at {step * 1e12:g} ps, redone finer ({failed})")
+        self.kick_step = step
+        self.bias_points(nd)
+    def kick_runs(self, kd, f_bench, kicked, step):
+        """The reference run and one kick run a kicked node, all at one step: the ISF of each node."""
+        band, code = self.band, self.code
+        kicks, length = kick_times(f_bench)
+        self.ref = kd.run(band, code, length, {"tp": [(t, 0.0) for t in kicks]}, step=step)
         self.amplitudes, self.f0, self.icore = steady(self.ref)
         self.v1 = float(self.amplitudes[0])
         self.q_max = tank_capacitance(self.f0) * self.v1     # differential charge swing (normalisation only)
-        top = max(fingers(code))
-        kicked = {"tp": "tp", "tn": "tn", "sn": f"sn{top}", "sp": f"sp{top}", **({"vosc": "vosc"} if supply_kick else {})}
         self.gamma, self.gamma_points = {}, {}
         for group, node in kicked.items():
             dq = CHARGE[group]
-            run = kd.run(band, code, length, {node: [(t, dq) for t in kicks]}, step=KICK_STEP)
+            run = kd.run(band, code, length, {node: [(t, dq) for t in kicks]}, step=step)
             phases, dphis = isf.phase_steps(self.ref["t"], self.ref["vd"], run["t"], run["vd"], kicks, WIDTH)
             phases, gamma = isf.isf(phases, dphis, dq, self.q_max)
             self.gamma_points[group] = (phases, gamma)
             self.gamma[group] = isf.resample(phases, gamma, GRID)
+
+    def bias_points(self, nd):
+        """.noise at the reference run's last whole cycle, at the phases of GRID."""
+        band, code = self.band, self.code
         # the bias points: the reference run's last whole cycle at the phases of GRID
         rise = isf.crossings(self.ref["t"], self.ref["vd"])
         times = rise[-2] + (rise[-1] - rise[-2]) * GRID / (2 * np.pi)
