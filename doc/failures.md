@@ -918,3 +918,9 @@ Every figure here is an estimate of the noise budget.
    40%, its PMOS pair 11% (a designer's .noise, the noise notes, Results). Fix: open. The switch and the
    pair need more area or length, or the capacitance's dependence on the swing must fall; about 3 dB
    brings the core's own terms to the row at tt and ff_cold, and the supply (item 3) still leads.
+11. **ngspice stalled at a kick's breakpoint at 1.5 ps** (a designer's check of the model bench's oscillator
+   line at tt, band 9, code 8, vtune 0.915 V). "Timestep too small" at 20.65 ns, a kick's edge, in the reference
+   run; the same run passed at 1.4, 1.25 and 5.5 ps. The model bench spaces its kicks on 3.2 GHz's grid, so
+   its breakpoints fall on round times; the noise bench's four corners did not stall. Fix (bench): a code's
+   kick runs are redone together at 1.4 ps, then 1.3 ps, when one stalls (they must share their steps), and
+   the bench prints it.

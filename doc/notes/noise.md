@@ -4,9 +4,8 @@ Package `budget/` (the equations, the ISF from kicks, the source file, integrals
 (`benches/pll.py noise`, module `benches/pllbench/noise.py`, on the oscillator bench's deck `benches/osc.sp`),
 unit tests `budget/tests/` (`make budget-test`, inputs `tests/cases/budget_*`). Every figure below is an
 estimate of the noise budget, not a measurement of a part, and names its run: "noise run" is
-`signoff sim signoff/pinclock.toml noise --corner CORNER` at the commit named in the table. Schematics;
-the core is not drawn, so nothing here is extracted yet (the bench takes $SIGNOFF_NETLIST, which will
-hold the extracted core once its layout key is set).
+`signoff sim signoff/pinclock.toml noise --corner CORNER` at the commit named in the table. The bench
+takes $SIGNOFF_NETLIST, which holds the drawn core's extraction.
 
 ## Method
 
@@ -18,8 +17,9 @@ hold the extracted core once its layout key is set).
 2. **ISF from kicks.** The oscillator bench's deck (its copy in the run folder has the regulator's output
    reach vosc through a 0 V source, for the pushing run, and the coil through one at each tank node, for the
    describing function of step 5) with a current source on each noise node, at a 1.5 ps step (200 steps a
-   cycle up to 3.33 GHz). From rest,
-   8 ns to full swing, then 20 triangular kicks of 16 ps, 4 cycles and 1/20 of a cycle apart, so that their
+   cycle up to 3.33 GHz). ngspice can stall at one kick's breakpoint at one step and not at another
+   ("Timestep too small"); the code's kick runs are then all redone at 1.4 ps, and at 1.3 ps after that,
+   and the bench prints the stall. From rest, 8 ns to full swing, then 20 triangular kicks of 16 ps, 4 cycles and 1/20 of a cycle apart, so that their
    phases sweep one cycle: one transient a node (tp, tn, the source of the largest finger that is on for
    the NMOS and for the PMOS side, and at the trimmed code vosc) and one reference run with the same sources at zero (the same
    breakpoints, so the same time steps until the first kick). Charges: 10 fC on a tank node, 20 fC on a
@@ -267,7 +267,11 @@ of a 22 ns steady run, each 1overf generator into the held NMOS and PMOS source 
 - trim_noise_gain (stretch): trim raises the noise here.
 - CPU: the noise bench is 1.0-1.4 CPU-minutes over R12's 4 (r12_cpu_noise).
 - The model bench's random jitter takes the oscillator's line from this budget: it has not been run with
-  the corrected flicker path and the finer kicks.
+  the corrected flicker path and the finer kicks. A designer's check of its oscillator line alone
+  (`jitter.oscillator` at tt, band 9, code 8, vtune 0.915 V, the model's lock at commit 778d76f; on the
+  tt noise run's header and cells, commit f62c4be) runs, after a stall at 1.5 ps redone at 1.4 ps: the
+  free-running line without the supply is -78.5, -108.3 and -135.2 dBc/Hz at 100 kHz, 1 MHz and 10 MHz,
+  and it took 1.9 CPU-minutes (0.48 in the model bench before), so r12_cpu_model will grow by about 1.4.
 - The file noise_sources.txt of each run (budget/spectra.py's format) is for the loop's random jitter;
   the model bench does not read it yet.
 
