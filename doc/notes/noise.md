@@ -78,9 +78,9 @@ A slow source x through its gain K = df/dx (narrow-band FM, S_phi = K^2 S_x/df^2
 
     L(df) = K^2 S_x(df) / (2 df^2)
 
-**The frequency of a distorted swing.** Groszkowski's shift (same paper, section V) is an energy
-balance. Across a linear tank (L, C, G) a memoryless element i = g(v) stores no energy over a cycle,
-<g(v) dv/dt> = 0. Multiplying the tank's node equation by dv/dt and averaging leaves
+**The frequency of a distorted swing.** Groszkowski's shift (same paper, section I, equation (1),
+and section V) is an energy balance. Across a linear tank (L, C, G) a memoryless element i = g(v)
+stores no energy over a cycle, <g(v) dv/dt> = 0. Multiplying the tank's node equation by dv/dt and averaging leaves
 C <(dv/dt)^2> = <v^2>/L, so with V_n the harmonics of the differential tank voltage
 
     (f/f0)^2 = sum_n V_n^2 / sum_n n^2 V_n^2,   (f - f0)/f0 ~ -1/2 sum_{n>=2} (n^2 - 1) (V_n/V_1)^2
