@@ -223,7 +223,10 @@ at 1 MHz, -116.6 to -117.8 without the supply, and its Groszkowski path -133.5 t
 
 What the figures say:
 - **The describing function follows the bench.** Its frequency is 1.4-1.7 MHz above each steady run's
-  own (0.05%), at every code. The budget's shift tracks the bench's within 0.2-0.5% of the span.
+  own (0.05%), at every code. The budget's shift tracks the bench's within 0.2-0.5% of the span. Its
+  C_core is measured on the same circuit, so the row checks the budget's model of the tank (the coil, the
+  energy balance, the harmonics read at the bench's step), not a prediction from the devices' models. What
+  it adds is the split into the harmonics' part and the capacitance's, and the slope of the flicker path.
 - **Most of the shift is the load's capacitance.** Over the span the capacitance that the core, the peak
   detector and the tank buffer show over the cycle grows by 55-144 fF (3-9% of the tank's) with the
   finger code. The harmonics' part, with the balance's corrected weights, is 17-30% of the span.
