@@ -268,9 +268,9 @@ Review of the drawn core
      - ISF kick runs at a 5.5 ps step bias Gamma_dc on an ideal tank kicked at one node (+0.073 on the test's tank, exact 0)
      - medium
      - Kick runs at 1.5 ps, 200 steps a cycle up to 3.33 GHz (benches/pllbench/noise.py), redone together at 1.4 then 1.3 ps when ngspice stalls at a kick's breakpoint (the design failures, the noise budget, item 11); the steady runs stay at the oscillator bench's 5.5 ps
-     - make budget-test (budget/tests/test_ideal_tank.py): the bench's kicks and reading on an ideal differential tank in ngspice (a tanh B-source across an ideal LC, 0.9 V swing), |Gamma_dc| < 0.005 and Gamma_rms within 3% of 0.354 at the bench's step: -0.0039 and 0.351; passes. On the drawn core at tt Gamma_dc of tp moves from -0.094 to -0.091. The noise bench's CPU rose from 3.4-3.8 to 5.0-5.4 CPU-minutes a corner (R12: 4; the noise notes, Results), listed in signoff/pending (r12_cpu_noise)
+     - make budget-test (budget/tests/test_ideal_tank.py): the bench's kicks and reading on an ideal differential tank in ngspice (a tanh B-source across an ideal LC, 0.9 V swing), |Gamma_dc| < 0.005 and Gamma_rms within 3% of 0.354 at the bench's step: -0.0039 and 0.351; passes. On the drawn core at tt Gamma_dc of tp moves from -0.094 to -0.091. The noise bench's CPU rose from 3.4-3.8 to 4.6-5.5 CPU-minutes a corner (R12: 4; the noise notes, Results), listed in signoff/pending (r12_cpu_noise)
    * - D7
      - The oscillator bench moves 67-177 MHz between finger codes, the budget's Groszkowski shift 3-16 MHz (shift_tracking 91-95%); the flicker path's slope from the harmonics alone
      - high
      - The budget's frequency is the core's large-signal describing function: the harmonics and the capacitance that the load's current (the coil's current, measured) shows over the cycle, <i dv/dt>/<(dv/dt)^2>; the flicker path's slope s_G from that whole shift between codes
-     - Row shift_tracking from the noise bench at the four corners (signoff sim signoff/pinclock.toml noise, commit 6d486dc): 0.2 (tt), 0.3 (ss_hot), 0.5 (ss_cold), 0.2% (ff_cold), met; the describing function is within 1.7 MHz of each run's own frequency. The corrected path raises the core's own noise at 1 MHz by 6-10 dB, to -107.4 to -110.2 dBc/Hz without the supply (phase_noise_1mhz, still missed; the design failures, the noise budget, item 10). make budget-test checks the describing function on a directly integrated tank with a nonlinear capacitor
+     - Row shift_tracking from the noise bench at the four corners (signoff sim signoff/pinclock.toml noise, commit 6d486dc, the same at f62c4be): 0.2 (tt), 0.3 (ss_hot), 0.5 (ss_cold), 0.2% (ff_cold), met; the describing function is within 1.7 MHz of each run's own frequency. The corrected path raises the core's own noise at 1 MHz by 6-10 dB, to -107.4 to -110.2 dBc/Hz without the supply (phase_noise_1mhz, still missed; the design failures, the noise budget, item 10). make budget-test checks the describing function on a directly integrated tank with a nonlinear capacitor

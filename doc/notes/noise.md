@@ -181,7 +181,9 @@ by 3.1%.
 
 Noise runs `signoff sim signoff/pinclock.toml noise --corner CORNER --out /work/runs/budget_noise_CORNER_6d486dc
 -j 1` at commit 6d486dc, on the drawn core's extraction, one corner after another (ss_hot, ss_cold,
-ff_cold, tt) with other work on the machine (load average 3.5-6.7 on 8 cores). The design is main's as of
+ff_cold, tt) with other work on the machine (load average 3.5-6.7 on 8 cores). The same runs at commit
+f62c4be (the kick runs' retry; folders budget_noise_CORNER_f62c4be) printed the same figures at every
+corner, none stalled, and took 4.62-5.45 CPU-minutes. The design is main's as of
 commit 8bc4844 (the regulator, the core's bits and the pushing are being changed beside this work). Phase
 noise in dBc/Hz at the trimmed code at the band the calibration picks, vtune 0.9 V; "by kind" sums the
 sources of a kind at 1 MHz (from each run's noise_sources.txt). "Core current" is the flicker path of the
