@@ -22,7 +22,7 @@ H = G/(1 + G) and E = 1/(1 + G)). The sources, each measured here (benches share
     oscillator, regulator
                   the noise budget (benches/pllbench/noise.py, budget/) at the codes and vtune the
                   model locked at: ISF from kicks and .noise spectra, the gate network and the
-                  Groszkowski path; its supply line (vosc's noise through the pushing, design
+                  flicker path of the core's current; its supply line (vosc's noise through the pushing, design
                   review R8) is the regulator's, the rest the oscillator's; through |E|^2
 
 Prints rj_ps and rj_SOURCE_ps, the output's phase noise at a few offsets, and writes
