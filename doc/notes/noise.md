@@ -305,7 +305,7 @@ test checks a second-order loop worked by hand (`budget/tests/test_loop.py`).
 | pump | .noise of the pump's output current, held at the locked vtune, on the clock regulator, with its source alone on and with its sink alone on (`model_jitter_pump.sp`): 1 kHz-100 MHz, and at k·fref for k = 1-100 | each side through its window in lock, then (2πN/icp)² \|H\|²/2 |
 | filter | .noise of the varactor's voltage (vtune less its gate) from R1 and R3 as the lpf's netlist has them, with the table's capacitors and gate network, loop open | Kvco² S/(2f²) \|E\|² |
 | divider and detector | the clock path's edges: one transient, then each signal node held at its crossing (below) | (2πf0)² S_t/2 \|H\|² |
-| oscillator | the noise budget (this note's method) at the model's band, finger code and locked vtune: the tank, the fingers, the gate network and the Groszkowski path, without the supply | \|E\|² |
+| oscillator | the noise budget (this note's method) at the model's band, finger code and locked vtune: the tank, the fingers, the gate network and the flicker path of the core's current, without the supply | \|E\|² |
 | regulator | the same budget's supply line: vosc's .noise through the pushing (design review R8) | \|E\|² |
 | output buffer | the same edges, from the tank buffer to clk_out with the ADC's 200 fF | (2πf0)² S_t/2, directly |
 
@@ -313,7 +313,7 @@ The regulator and the oscillator come from one run of the budget, so vosc's nois
 the regulator's line. The budget runs at the codes and vtune the model locked at (the noise bench's runs
 are at vmid), with the kicks spaced for 3.2 GHz; it costs one kick run for each of tp, tn and the largest
 finger's two sources, their reference run, 40 .noise runs, the pushing run, two gate runs and one steady
-run at the next code down for the Groszkowski slope.
+run at the next code down for the slope of the core's current path (s_G).
 
 **The pump's window.** The pump steers its current to the filter only while the detector's output is
 on. In lock the detector's up, which drives the pump's sink, is on for the reset pulse plus the locked
