@@ -312,8 +312,9 @@ test checks a second-order loop worked by hand (`budget/tests/test_loop.py`).
 The regulator and the oscillator come from one run of the budget, so vosc's noise is counted once, in
 the regulator's line. The budget runs at the codes and vtune the model locked at (the noise bench's runs
 are at vmid), with the kicks spaced for 3.2 GHz; it costs one kick run for each of tp, tn and the largest
-finger's two sources, their reference run, 40 .noise runs, the pushing run, two gate runs and one steady
-run at the next code down for the slope of the core's current path (s_G).
+finger's two sources, their reference run, 40 .noise runs, a steady run at the locked code (the base of
+the pushing run and the two gate runs) and one at the next code down for the slope of the core's
+current path (s_G).
 
 **The pump's window.** The pump steers its current to the filter only while the detector's output is
 on. In lock the detector's up, which drives the pump's sink, is on for the reset pulse plus the locked
