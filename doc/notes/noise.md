@@ -229,6 +229,9 @@ What the figures say:
   C_core is measured on the same circuit, so the row checks the budget's model of the tank (the coil, the
   energy balance, the harmonics read at the bench's step), not a prediction from the devices' models. What
   it adds is the split into the harmonics' part and the capacitance's, and the slope of the flicker path.
+  The 0.05% is about what the trapezoidal rule costs at the bench's 5.5 ps: it runs an LC slow by
+  (wh)^2/12, 0.10% (3.3 MHz) at 3.2 GHz, against 0.008% at 1.5 ps. The same code at tt reads 3.2070 GHz in
+  the 1.5 ps reference run and 3.2034 GHz in the 5.5 ps steady run. Between codes it cancels.
 - **Most of the shift is the load's capacitance.** Over the span the capacitance that the core, the peak
   detector and the tank buffer show over the cycle grows by 55-144 fF (3-9% of the tank's) with the
   finger code. The harmonics' part, with the balance's corrected weights, is 17-30% of the span.
