@@ -10,6 +10,7 @@
     python3 benches/pll.py core     the drawn core alone, extracted, on the coil: every band at code 15
     python3 benches/pll.py noise    the oscillator's noise budget (estimates): ISF from kicks, .noise spectra, trim
     python3 benches/pll.py pushing  the oscillator's pushing by path at the trimmed code: one vosc source a path
+    python3 benches/pll.py pushing_tail  the same with the finger switches as current sources on an ideal bias (an estimate)
     python3 benches/pll.py spur     the detector, pump and filter in lock with the oscillator's measured gain: the reference spur
 
 Each mode but logic and flow (which no transistor corner bears on) includes $SIGNOFF_HEADER (models,
@@ -32,12 +33,13 @@ from pllbench.loop import loop
 from pllbench.model import model
 from pllbench.noise import noise
 from pllbench.oscillator import tuning
-from pllbench.pushing import pushing
+from pllbench.pushing import pushing, pushing_tail
 from pllbench.spur import spur
 from pllbench.spice import Ngspice, SimulationFailed
 
 MODES = {"tuning": tuning, "loop": loop, "logic": logic, "model": model, "drift": drift, "core": core, "noise": noise,
-         "spur": spur, "flow": flow, "pushing": pushing}
+         "spur": spur, "flow": flow, "pushing": pushing,
+         "pushing_tail": pushing_tail}
 
 
 def main():
