@@ -31,7 +31,8 @@ with vosc: the switch's Vsg in the on state is VBIAS instead of vosc. For the ba
 TAIL_VBIAS, at the trimmed code: the small-signal excess gain (Re(Y) at the tank's resonance with the
 fingers on against all fingers off, at the operating point), the current from the switches' path at rest,
 whether the core starts from rest, its tank swing and frequency, and the pushing by path, their sum and the
-whole (every source stepped, the gate's too)."""
+whole (every source stepped, the gate's too). Where the swing falls short of the base's, the lowest code
+above the trimmed one that restores it (16: none), with its excess gain, shift and whole pushing."""
 
 import re
 
@@ -41,7 +42,7 @@ from .spice import ROOT, Ngspice, SimulationFailed, environment
 
 PATHS = ("pair", "switch", "inverter", "bias", "well", "band", "tank", "wire")
 TAIL_PATHS = PATHS + ("gate",)
-TAIL_VBIAS = (0.55, 0.70, 0.85, 1.00)   # the switches' on-state Vsg, against vosc in the base
+TAIL_VBIAS = (0.55, 0.70, 0.85, 1.00, 1.15)   # the switches' on-state Vsg, against vosc in the base
 STEP_VOLTS = 0.01
 VA_SLOPES = (1.0, 2.0, 3.0)
 LENGTH = 31e-9          # from rest: the gate network settles by 20 ns on an ideal vosc
@@ -208,8 +209,8 @@ def pushing(vdd):
 
 def tail_figures(sim, tag, band, code, vdd, vbias, paths):
     """One core's figures at the trimmed code, printed under `tag`: excess gain, current at rest, start,
-    swing, frequency, and the pushing by path, their sum and the whole. Returns the frequency (None when it
-    does not start)."""
+    swing, frequency, and the pushing by path, their sum and the whole. Returns the frequency and the swing
+    (None when it does not start)."""
     gain, f_start, rest = excess_gain(sim, band, code, vdd, vbias)
     print(f"{tag}_excess_gain = {gain:.3f}")
     print(f"{tag}_f_start_ghz = {f_start / 1e9:.4f}")
@@ -218,7 +219,7 @@ def tail_figures(sim, tag, band, code, vdd, vbias, paths):
         f0, _, _ = frequency(sim, {}, band, code, vdd, vbias)
     except SimulationFailed:
         print(f"{tag}_starts = 0")
-        return None
+        return None, None
     whole, last = swing(sim)
     print(f"{tag}_starts = 1")
     print(f"{tag}_f0_ghz = {f0 / 1e9:.5f}")
@@ -233,7 +234,27 @@ def tail_figures(sim, tag, band, code, vdd, vbias, paths):
     f, _, _ = frequency(sim, {path: STEP_VOLTS for path in paths}, band, code, vdd, vbias)
     print(f"{tag}_pushing_sum_mhz_v = {total / 1e6:.1f}")
     print(f"{tag}_pushing_all_mhz_v = {(f - f0) / STEP_VOLTS / 1e6:.1f}")
-    return f0
+    return f0, last
+
+
+def code_kept(sim, tag, band, code, vdd, vbias, target, f_base):
+    """Above the trimmed code, the lowest code whose swing reaches `target` (the base's at the trimmed code),
+    with its excess gain, frequency shift against the base and whole pushing."""
+    for up in range(code + 1, 16):
+        try:
+            f0, _, _ = frequency(sim, {}, band, up, vdd, vbias)
+        except SimulationFailed:
+            continue
+        if swing(sim)[1] >= target:
+            break
+    else:
+        print(f"{tag}_code_kept = 16")
+        return
+    f, _, _ = frequency(sim, {path: STEP_VOLTS for path in TAIL_PATHS}, band, up, vdd, vbias)
+    print(f"{tag}_code_kept = {up}")
+    print(f"{tag}_code_kept_excess_gain = {excess_gain(sim, band, up, vdd, vbias)[0]:.3f}")
+    print(f"{tag}_code_kept_shift_mhz = {(f0 - f_base) / 1e6:.1f}")
+    print(f"{tag}_code_kept_pushing_all_mhz_v = {(f - f0) / STEP_VOLTS / 1e6:.1f}")
 
 
 def pushing_tail(vdd):
@@ -250,7 +271,7 @@ def pushing_tail(vdd):
     # cleared the trim's threshold
     paths, _ = split_core(netlist)
     sim = Ngspice("pushing", {"PATHS": paths}, source=ROOT / "benches" / "pushing.sp")
-    f_base = tail_figures(sim, "base", band, code, vdd, 0.0, PATHS)
+    f_base, swing_base = tail_figures(sim, "base", band, code, vdd, 0.0, PATHS)
     if f_base is None:
         raise SimulationFailed(f"band {band}, code {code}: the base core does not start")
     frequency(sim, {}, band, code - 1, vdd)
@@ -262,7 +283,9 @@ def pushing_tail(vdd):
     sim = Ngspice("pushing_tail", {"PATHS": paths}, source=ROOT / "benches" / "pushing.sp")
     for vbias in TAIL_VBIAS:
         tag = f"tail{round(vbias * 1000)}"
-        f = tail_figures(sim, tag, band, code, vdd, vbias, TAIL_PATHS)
+        f, last = tail_figures(sim, tag, band, code, vdd, vbias, TAIL_PATHS)
         if f is not None:
             print(f"{tag}_shift_mhz = {(f - f_base) / 1e6:.1f}")
+        if f is None or last < swing_base:
+            code_kept(sim, tag, band, code, vdd, vbias, swing_base, f_base)
     sim.close()
