@@ -258,4 +258,4 @@ Review of the drawn core
      - 30 mV pp on vdd through ldo_osc's rejection and the core's pushing, peaked by the loop's error transfer, with clk_driver and the divider: about 3.1-5.0 ps pp against 3
      - high
      - |pushing x rejection| at most 1.2 MHz/V over 1-5 MHz; supply_jitter measured with every vdd-fed pin carrying the tone. Done here: clk_driver's last stage on vclk, and the supply bench with the tone on the regulator and on every vdd-fed pin of the deck (the band and finger bits, en, hold and the filter's vdd); the pushing and the bits are the core's
-     - Row supply_jitter from the model bench (benches/pllbench/supply.py, commit 450df97): 8.16 (tt), 7.82 (ss_hot), 12.44 ps pp (ff_cold), not measured at ss_cold where clk_out did not swing (20.37 ps pp at the tank's edges); with the duty corrector in cml2cmos 8.49 (tt), 6.28 (ss_hot), 19.22 (ss_cold) and 3.74 ps pp (ff_cold) (commit 3890325); led by the core's own vdd path (D2) and at ff_cold by the shifters and pump; |pushing x rejection| over 1-5 MHz 1.19-3.41 MHz/V, met at ss_hot only. The pushing by path at the trimmed code (benches/pllbench/pushing.py, commit 7c4941a at tt and ss_cold, 80249a4 at ss_hot and ff_cold): the finger switches lead, -521 to -784 MHz/V, the varactor's bias gives +17 to +100; a bias of the varactor from vosc alone cannot cancel it (the oscillator notes, section Pushing by path). Listed: pinclock:spec:supply_jitter, d1_pushing_rejection, osc_pushing
+     - Row supply_jitter from the model bench (benches/pllbench/supply.py, commit 450df97): 8.16 (tt), 7.82 (ss_hot), 12.44 ps pp (ff_cold), not measured at ss_cold where clk_out did not swing (20.37 ps pp at the tank's edges); with the duty corrector in cml2cmos 8.49 (tt), 6.28 (ss_hot), 19.22 (ss_cold) and 3.74 ps pp (ff_cold) (commit 3890325); led by the core's own vdd path (D2) and at ff_cold by the shifters and pump; |pushing x rejection| over 1-5 MHz 1.19-3.41 MHz/V, met at ss_hot only. The pushing by path at the trimmed code (benches/pllbench/pushing.py, commit 7c4941a at tt and ss_cold, 80249a4 at ss_hot and ff_cold): the finger switches lead, -521 to -784 MHz/V, the varactor's bias gives +17 to +100; a bias of the varactor from vosc alone cannot cancel it (the oscillator notes, section Pushing by path). The finger switches as current sources on an ideal bias (mode pushing_tail, signoff sim doc/pushing/tail.toml pushing_tail, commit 9756815, tt and ss_cold): -94 MHz/V at tt only at 74% of the swing; with the swing kept -265 to -327 (tt) and -269 to -504 MHz/V (ss_cold); not kept (the design failures, the oscillator, item 20). Listed: pinclock:spec:supply_jitter, d1_pushing_rejection, osc_pushing

@@ -303,6 +303,58 @@ MHz: an amplifier and a new port of the core. With a gain of 3 its input-referre
 about 3 nV/rtHz, a tenth of vosc's own 29 nV/rtHz at tt: a few mS of transconductance, 1-2 mA from vosc by
 hand. Both lie outside the varactor's bias network.
 
+Attempt on the fingers: the switches as current sources (an estimate with an ideal bias; not kept). The field's
+usual cure for a swing that follows the supply is a tail current. In this core the PMOS source switches can be
+that tail: in the on state their gate sits at vss, through the NMOS of their inverter, so they are triode
+switches with Vsg = vosc. Mode pushing_tail of the pushing bench moves those four NMOS sources from vss to their
+own port (path gate), an ideal source at vosc - Vbias that moves with vosc, so the on-state Vsg is Vbias. The
+inverters' PMOS stay on vosc: they set only the off state. For each Vbias the bench gives, at the trimmed code,
+the excess gain (Re(Y) at the start-up resonance, fingers on against off; at the trimmed code, where the row's
+is at code 15), the current at rest, whether the core
+starts from rest, its differential peak swing, its shift against the base, and the pushing by path. Where the
+swing falls short of the base's, it also finds the lowest code that restores it, as a new trim would.
+
+`signoff sim doc/pushing/tail.toml pushing_tail --corner C --out /work/runs/tail2_C -j 1` at tt and ss_cold,
+commit 9756815 (doc/pushing/tail.toml is a designer's configuration, run outside CI). The base lines repeat the
+pushing run to the digit. The trim's threshold lies between the base's swing one code below (1.066 V at tt,
+0.992 V at ss_cold) and at the trimmed code. Pushing in MHz/V:
+
+| corner, Vbias | excess gain | rest, mA | swing, V | shift, MHz | switch | gate | pair | all stepped | code that restores the swing: code, excess gain, all stepped |
+|---|---|---|---|---|---|---|---|---|---|
+| tt, base (code 8) | 3.63 | 2.67 | 1.128 | | -621.9 | | +140.4 | -379.1 | |
+| tt, 0.55 V | 1.72 | 0.90 | 0.437 | +327 | -509.8 | +324.5 | +97.5 | +207.2 | none up to 15 |
+| tt, 0.70 V | 2.62 | 1.62 | 0.836 | +175 | -1324.1 | +1004.8 | +134.6 | -94.0 | none up to 15 |
+| tt, 0.85 V | 3.07 | 2.06 | 0.985 | +79 | -898.0 | +398.6 | +140.2 | -268.9 | 12, 4.41, -264.7 |
+| tt, 1.00 V | 3.32 | 2.32 | 1.055 | +39 | -741.2 | +188.4 | +139.5 | -313.8 | 10, 4.06, -291.0 |
+| tt, 1.15 V | 3.48 | 2.50 | 1.093 | +18 | -673.9 | +106.0 | +139.3 | -326.7 | 9, 3.87, -310.1 |
+| ss_cold, base (code 7) | 1.67 | 0.70 | 1.072 | | -783.6 | | +150.6 | -592.8 | |
+| ss_cold, 0.55 V | 0.16 | 0.05 | does not start | | | | | | none |
+| ss_cold, 0.70 V | 0.84 | 0.30 | does not start | | | | | | none |
+| ss_cold, 0.85 V | 1.34 | 0.53 | 0.644 | +161 | -1170.2 | +516.9 | +92.5 | -298.8 | 14, 2.60, -269.3 |
+| ss_cold, 1.00 V | 1.52 | 0.62 | 0.952 | +68 | -1012.8 | +420.2 | +137.8 | -432.3 | 9, 1.93, -425.0 |
+| ss_cold, 1.15 V | 1.60 | 0.67 | 1.024 | +27 | -865.8 | +182.9 | +148.9 | -504.1 | 8, 1.82, -484.6 |
+
+The pushing falls only where the swing is given up. At tt, 0.70 V gives -94 MHz/V, but at 74% of the swing,
+below the trim's threshold even at code 15. At 0.55 V the sign turns (+207): the switch's and the gate's paths,
+which cancel for a perfect source, leave -185, and the positive paths (the pairs' bodies, the varactor's bias
+and well, +263) outweigh them. At ss_cold the core starts only from a Vbias between 0.70 and 0.85 V. The only
+Vbias that keeps the swing above the trim's threshold at the trimmed code, 1.15 V, leaves -327 (tt) and -504
+MHz/V (ss_cold), and the codes that restore the swing leave -265 to -310 (tt) and -269 to -485 MHz/V (ss_cold). The
+cause is headroom. vosc is 1.40 V and Vtn + |Vtp| of the pairs is near it when cold, so at full swing the
+switch has no Vds left to act as a source: it falls back into triode, and the swing follows vosc again. The sum
+of the paths misses the whole by up to 220 MHz/V at ss_cold, 0.85 V: the core is then near its start-up limit
+and not linear over a 10 mV step.
+
+What a real bias would take, none of it designed: a PMOS diode from vosc, a fraction of a switch's unit, fed
+by a current mirrored from the regulator's vbn (35% low at ss_cold today); the diode would set the current
+density rather than a Vbias, so it tracks the switch's threshold across the corners. The core gains a port for
+vbn, and the four inverters' NMOS sources leave vss for the bias line. The bias line's noise reaches the
+tank through the gate path: +106 to +1005 MHz/V above. At 400 MHz/V, -120 dBc/Hz at 1 MHz asks for under
+3.5 nV/rtHz on the line, about a tenth of vosc's own. So the line needs an RC filter well under 1 MHz: for
+example about 100 kohm and 10 pF of MIM, about 5000 um2 beside the PMOS switches' row (8% of the core's area).
+A finger turning on then shares its switch's gate charge (up to about 0.8 pF for bit 3) with that capacitor.
+Since the estimate leaves the pushing at -265 MHz/V or worse with the amplitude kept, we did not draw it.
+
 ### Crossings
 
 We ran the core's, the coil's and the peak detector's shortest benches once at four crossings that the ranges
@@ -542,7 +594,8 @@ In "pinclock: design failures", section "The oscillator: osc_core, peak_det".
    and ss_cold only, and the drift, loop and model benches were not run on it.
 9. Pushing: -379 (tt) and -593 MHz/V (ss_cold) at the trimmed code against the plan's 80, led by the finger
    switches' path (-622 and -784 MHz/V). The varactor's bias from vosc cannot cancel it without a reference
-   other than vosc (section Pushing by path).
+   other than vosc, and the finger switches as current sources cut it only with the swing (section Pushing by
+   path).
 
 ## Found wrong or inconsistent in the plan and in other files
 
