@@ -3,10 +3,12 @@
 
     python3 doc/plots/plot.py tuning RUN_FOLDER doc/plots/tuning_tt.png "RUN"
     python3 doc/plots/plot.py lock RUN_FOLDER doc/plots/lock_tt.png "RUN"
+    python3 doc/plots/plot.py tail RUN_FOLDER,RUN_FOLDER doc/plots/pushing_tail.png "RUN"
 
 RUN_FOLDER is where a run of the bench left its files at tt (for `signoff sim signoff/pinclock.toml
 BENCH --corner tt`, build/signoff/pinclock.sim.BENCH/spec/BENCH/tt); RUN names that run, and each
-plot's title carries it.
+plot's title carries it. The tail plot takes the folders of bench pushing_tail at several corners,
+with commas between them.
 """
 
 import sys
@@ -90,5 +92,33 @@ def lock(folder, out, run):
     fig.savefig(out)
 
 
+def tail(folders, out, run):
+    """Pushing against swing at the trimmed code, for the switches' on-state Vsg of bench pushing_tail."""
+    fig, ax = plt.subplots(figsize=(6.4, 4.2))
+    for folder, colour in zip(str(folders).split(","), ("tab:blue", "tab:red")):
+        folder = Path(folder)
+        values = printed(folder)
+        tags = sorted({k.split("_")[0] for k in values if k.startswith("tail") and k.endswith("_starts")},
+                      key=lambda tag: int(tag[4:]))
+        started = [tag for tag in tags if values[f"{tag}_starts"] == "1"]
+        x = [float(values[f"{tag}_swing_last_v"]) for tag in started]
+        y = [float(values[f"{tag}_pushing_all_mhz_v"]) for tag in started]
+        ax.plot(x, y, "o-", color=colour, label=f"{folder.name}, switch Vsg from ideal bias")
+        for tag, xi, yi in zip(started, x, y):
+            ax.annotate(f"{int(tag[4:]) / 1000:.2f} V", (xi, yi), textcoords="offset points", xytext=(4, 4),
+                        fontsize=7, color=colour)
+        ax.plot(float(values["base_swing_last_v"]), float(values["base_pushing_all_mhz_v"]), "*", ms=12,
+                color=colour, label=f"{folder.name}, base (Vsg = vosc)")
+        ax.axvline(float(values["base_swing_code_below_v"]), color=colour, ls=":", lw=1)
+    ax.axhspan(-80, 80, color="0.9", zorder=0, label="within 80 MHz/V")
+    ax.set_xlabel("differential peak swing at the trimmed code (V); dotted: base one code below")
+    ax.set_ylabel("pushing, all paths stepped (MHz/V)")
+    ax.set_title(f"Finger switches as current sources (estimate)\n{run}", fontsize=8)
+    ax.grid(True, lw=0.3)
+    ax.legend(fontsize=7, loc="lower left")
+    fig.tight_layout()
+    fig.savefig(out, dpi=90)
+
+
 if __name__ == "__main__":
-    {"tuning": tuning, "lock": lock}[sys.argv[1]](Path(sys.argv[2]), Path(sys.argv[3]), sys.argv[4])
+    {"tuning": tuning, "lock": lock, "tail": tail}[sys.argv[1]](Path(sys.argv[2]), Path(sys.argv[3]), sys.argv[4])

@@ -305,13 +305,13 @@ benches, which is not committed; the benches are in benches/unit/.
    switches' on-state gate at vosc - Vbias on an ideal source that moves with vosc (mode pushing_tail of the
    pushing bench, `signoff sim doc/pushing/tail.toml pushing_tail --corner C -j 1`, commit 9756815, tt and
    ss_cold), the pushing falls only as the swing does: -94 MHz/V at tt with Vbias 0.70 V, but at 74% of the
-   swing and below the trim's threshold even at code 15; at ss_cold the core does not start below a Vbias of
-   0.70-0.85 V. The one Vbias that keeps the swing above the threshold, 1.15 V, leaves -327 (tt) and -504 MHz/V
-   (ss_cold), and the codes that restore the base's swing leave -265 to -310 and -269 to -485. Cause: headroom.
-   On 1.40 V, with Vtn + |Vtp| of the pairs near vosc when cold, the switch has no Vds left at full swing and
-   works in triode again. A real bias would add vbn as a port, a diode and an RC filter of about 10 pF on the
-   gate line, whose noise reaches the tank at +106 to +1005 MHz/V. Not kept, not drawn (the oscillator notes,
-   section Pushing by path). Fix: open, as in item 19.
+   swing, below the trim's threshold, with no code up to 15 that restores the base's swing; at ss_cold the
+   core does not start below a Vbias of 0.70-0.85 V. The one Vbias that keeps the swing above the threshold,
+   1.15 V, leaves -327 (tt) and -504 MHz/V (ss_cold), and the codes that restore the base's swing leave -265
+   to -310 and -269 to -485. Cause: headroom. On 1.40 V, with Vtn + |Vtp| of the pairs near vosc when cold,
+   the switch has no Vds left at full swing and works in triode again. A real bias would add vbn as a port, a
+   diode and an RC filter of about 10 pF on the gate line, whose noise reaches the tank at +106 to +1005
+   MHz/V. Not kept, not drawn (the oscillator notes, section Pushing by path). Fix: open, as in item 19.
 
 ## The regulator: ldo
 

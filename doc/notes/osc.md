@@ -334,16 +334,19 @@ pushing run to the digit. The trim's threshold lies between the base's swing one
 | ss_cold, 1.00 V | 1.52 | 0.62 | 0.952 | +68 | -1012.8 | +420.2 | +137.8 | -432.3 | 9, 1.93, -425.0 |
 | ss_cold, 1.15 V | 1.60 | 0.67 | 1.024 | +27 | -865.8 | +182.9 | +148.9 | -504.1 | 8, 1.82, -484.6 |
 
+The pushing against the swing at the trimmed code is in `doc/plots/pushing_tail.png` (`python3 doc/plots/plot.py
+tail` on the two runs' folders).
+
 The pushing falls only where the swing is given up. At tt, 0.70 V gives -94 MHz/V, but at 74% of the swing,
-below the trim's threshold even at code 15. At 0.55 V the sign turns (+207): the switch's and the gate's paths,
-which cancel for a perfect source, leave -185, and the positive paths (the pairs' bodies, the varactor's bias
-and well, +263) outweigh them. At ss_cold the core starts only from a Vbias between 0.70 and 0.85 V. The only
-Vbias that keeps the swing above the trim's threshold at the trimmed code, 1.15 V, leaves -327 (tt) and -504
-MHz/V (ss_cold), and the codes that restore the swing leave -265 to -310 (tt) and -269 to -485 MHz/V (ss_cold). The
-cause is headroom. vosc is 1.40 V and Vtn + |Vtp| of the pairs is near it when cold, so at full swing the
-switch has no Vds left to act as a source: it falls back into triode, and the swing follows vosc again. The sum
-of the paths misses the whole by up to 220 MHz/V at ss_cold, 0.85 V: the core is then near its start-up limit
-and not linear over a 10 mV step.
+below the trim's threshold, and no code up to 15 restores the base's swing. At 0.55 V the sign turns (+207): the
+switch's and the gate's paths, which cancel for a perfect source, leave -185, and the positive paths (the pairs'
+bodies, the varactor's bias and well, +263) outweigh them. At ss_cold the core starts only from a Vbias between
+0.70 and 0.85 V. The only Vbias that keeps the swing above the trim's threshold at the trimmed code, 1.15 V,
+leaves -327 (tt) and -504 MHz/V (ss_cold), and the codes that restore the swing leave -265 to -310 (tt) and -269
+to -485 MHz/V (ss_cold). The cause is headroom. vosc is 1.40 V and Vtn + |Vtp| of the pairs is near it when
+cold, so at full swing the switch has no Vds left to act as a source: it falls back into triode, and the swing
+follows vosc again. The sum of the paths misses the whole by up to 220 MHz/V at ss_cold, 0.85 V: the core is
+then near its start-up limit and not linear over a 10 mV step.
 
 What a real bias would take, none of it designed: a PMOS diode from vosc, a fraction of a switch's unit, fed
 by a current mirrored from the regulator's vbn (35% low at ss_cold today); the diode would set the current
