@@ -135,3 +135,4 @@ come from `doc/datasheet.py` on the sign-off run's values.
 | `signoff/` | the sign-off configurations, the locked limits, the pending list |
 | `doc/` | datasheet, interfaces, review table, failures, each block's notes, plots |
 | `doc/crossings/` | a designer's configuration of the cells' unit benches at crossings of the ranges, run outside CI (`make crossings`) |
+| `doc/pushing/` | a designer's configuration of the pushing bench with the finger switches as current sources on an ideal bias, run outside CI (`signoff sim doc/pushing/tail.toml pushing_tail --corner C`) |
