@@ -33,7 +33,7 @@ every corner from that run's values (written by doc/datasheet.py), with the code
 picks and the figures the benches print beside the rows; the specification's limits are in
 `signoff/pinclock.limits.toml` and `signoff/osc_core.limits.toml`.
 
-Every bench that holds the oscillator core simulates its extraction (tuning, model, loop, noise,
+Every bench that holds the oscillator core simulates its extraction (tuning, model, loop, noise, pushing,
 spur, drift and the core's own bench). The other cells are schematics with junction areas and
 estimated wire loads; signoff's table says "on the schematic" for those runs because of them.
 
@@ -135,3 +135,4 @@ come from `doc/datasheet.py` on the sign-off run's values.
 | `signoff/` | the sign-off configurations, the locked limits, the pending list |
 | `doc/` | datasheet, interfaces, review table, failures, each block's notes, plots |
 | `doc/crossings/` | a designer's configuration of the cells' unit benches at crossings of the ranges, run outside CI (`make crossings`) |
+| `doc/pushing/` | a designer's configuration of the pushing bench with the finger switches as current sources on an ideal bias, run outside CI (`signoff sim doc/pushing/tail.toml pushing_tail --corner C`) |
