@@ -232,10 +232,12 @@ regulator, peak detector or tank buffer, each point a run from rest counted over
 The paths:
 - pair: the PMOS pairs' bodies (the pairs' sources sit on sp0-sp3, behind the finger switches);
 - switch: the finger switches' sources and bodies, through which vosc feeds the pairs and sets the swing;
-- inverter: the switches' gate inverters;
+- inverter: the switches' gate inverters (with the bits levelled also the second ones, fv, which gate the NMOS
+  switches);
 - bias: the varactor's bias devices on vosc, the diode xpb (vd) and the follower xnf (va);
 - well: the varactor's bodies;
-- band: the band switches' gates;
+- band: the band switches' gates (with the bits levelled the band bits' inverters, which put vosc on the gates
+  of the units in and on the drains and sources of the units out);
 - tank: the tank's DC resistor from tp to vosc.
 
 `signoff sim signoff/pinclock.toml pushing --corner C --out /work/runs/push_paths2_C -j 1`, commit 7c4941a at tt
@@ -247,6 +249,12 @@ and ss_cold, commit 80249a4 at ss_hot and ff_cold (the same circuit), MHz/V:
 | ss_hot: 12, 11 | -521.4 | +142.4 | +99.7 | +54.7 | -6.8 | +0.7, 0, 0 | -230.9 | -235.2 | 0.891, 0.476 |
 | ss_cold: 4, 7 | -783.6 | +150.6 | +16.8 | +47.9 | -24.3 | +0.3, -0.3, 0 | -592.5 | -592.8 | 0.893, 0.001 |
 | ff_cold: 7, 6 | -682.5 | +130.7 | +29.3 | +34.8 | -6.4 | 0, -0.3, 0 | -494.5 | -494.9 | 0.904, 0.141 |
+
+With the bits levelled (section The bits' levels) the NMOS finger switches are gated from vosc through their
+second inverters, and the inverter path carries their part: at tt -35.1 MHz/V (inverter), -5.2 (band), -620.5
+(switch), +138.6 (pair), +69.0 (bias), +44.5 (well), sum -408.7, all stepped -410.4 (`signoff sim
+signoff/pinclock.toml pushing --corner tt --out /work/runs/bits_pushing_tt -j 1`, commit 979fb06, 3.77
+CPU-minutes); the other corners were not run.
 
 The pushing falls as the core warms (tt's models: -547 at -40 C, -379 at 27 C, -221 MHz/V at 125 C; the
 attempts below). The paths add up to the whole within 6 MHz/V. The whole matches the noise bench's pushing
