@@ -55,7 +55,7 @@ Design review of the plan
      - Detector-side timing on the raw rail
      - medium
      - Receiver and detector on vclk; up and dn level-shifted to the pump
-     - Built in blocks/pinclock_analog.spice; the model bench measures every clock-path stage's delay on its own rail and the detector, shifters and pump's charge against vclk and against vdd (benches/pllbench/supply.py; the model's notes, section Supply jitter, commit 450df97): the vclk side stays under 0.5 ps pp in all, but the shifters and pump on vdd give 0.34-0.87 ps pp and 7.31 at ff_cold, where the up and down shifters' widths do not move alike; row supply_jitter misses (pinclock:spec:supply_jitter, listed)
+     - Built in blocks/pinclock_analog.spice; the model bench measures every clock-path stage's delay on its own rail and the detector, shifters and pump's charge against vclk and against vdd (benches/pllbench/supply.py; the model's notes, section Supply jitter, commit 450df97): the vclk side stays under 0.5 ps pp in all, but the shifters and pump on vdd give 0.34-0.87 ps pp and 7.31 at ff_cold, where the up and down shifters' widths do not move alike; row supply_jitter, which missed (led by the core's vdd path, D2), is met at every corner with the bits levelled, the shifters and pump there 0.25-2.19 ps pp at the worst tone (the model bench at commit f139ac1)
    * - R7
      - Regulators at their dropout at 1.71 V
      - medium
@@ -258,7 +258,12 @@ Review of the drawn core
      - 30 mV pp on vdd through ldo_osc's rejection and the core's pushing, peaked by the loop's error transfer, with clk_driver and the divider: about 3.1-5.0 ps pp against 3
      - high
      - |pushing x rejection| at most 1.2 MHz/V over 1-5 MHz; supply_jitter measured with every vdd-fed pin carrying the tone. Done here: clk_driver's last stage on vclk, and the supply bench with the tone on the regulator and on every vdd-fed pin of the deck (the band and finger bits, en, hold and the filter's vdd); the pushing and the bits are the core's
-     - Row supply_jitter from the model bench (benches/pllbench/supply.py, commit 450df97): 8.16 (tt), 7.82 (ss_hot), 12.44 ps pp (ff_cold), not measured at ss_cold where clk_out did not swing (20.37 ps pp at the tank's edges); with the duty corrector in cml2cmos 8.49 (tt), 6.28 (ss_hot), 19.22 (ss_cold) and 3.74 ps pp (ff_cold) (commit 3890325); led by the core's own vdd path (D2) and at ff_cold by the shifters and pump; |pushing x rejection| over 1-5 MHz 1.19-3.41 MHz/V, met at ss_hot only. The pushing by path at the trimmed code (benches/pllbench/pushing.py, commit 7c4941a at tt and ss_cold, 80249a4 at ss_hot and ff_cold): the finger switches lead, -521 to -784 MHz/V, the varactor's bias gives +17 to +100; a bias of the varactor from vosc alone cannot cancel it (the oscillator notes, section Pushing by path). The finger switches as current sources on an ideal bias (mode pushing_tail, signoff sim doc/pushing/tail.toml pushing_tail, commit 9756815, tt and ss_cold): -94 MHz/V at tt only at 74% of the swing; with the swing kept -265 to -327 (tt) and -269 to -504 MHz/V (ss_cold); not kept (the design failures, the oscillator, item 20). Listed: pinclock:spec:supply_jitter, d1_pushing_rejection, osc_pushing
+     - Row supply_jitter from the model bench (benches/pllbench/supply.py, commit 450df97): 8.16 (tt), 7.82 (ss_hot), 12.44 ps pp (ff_cold), not measured at ss_cold where clk_out did not swing (20.37 ps pp at the tank's edges); with the duty corrector in cml2cmos 8.49 (tt), 6.28 (ss_hot), 19.22 (ss_cold) and 3.74 ps pp (ff_cold) (commit 3890325); led by the core's own vdd path (D2) and at ff_cold by the shifters and pump; |pushing x rejection| over 1-5 MHz 1.19-3.41 MHz/V, met at ss_hot only. The pushing by path at the trimmed code (benches/pllbench/pushing.py, commit 7c4941a at tt and ss_cold, 80249a4 at ss_hot and ff_cold): the finger switches lead, -521 to -784 MHz/V, the varactor's bias gives +17 to +100; a bias of the varactor from vosc alone cannot cancel it (the oscillator notes, section Pushing by path). The finger switches as current sources on an ideal bias (mode pushing_tail, signoff sim doc/pushing/tail.toml pushing_tail, commit 9756815, tt and ss_cold): -94 MHz/V at tt only at 74% of the swing; with the swing kept -265 to -327 (tt) and -269 to -504 MHz/V (ss_cold); not kept (the design failures, the oscillator, item 20). With the bits levelled (D2; commit f139ac1) supply_jitter is 0.90-1.72 ps pp, met at every corner, and |pushing x rejection| 1.17-3.61 MHz/V, met at ss_hot only. Listed: d1_pushing_rejection, osc_pushing
+   * - D2
+     - The band and finger bits carried raw vdd into the tank: a band bit at 1 biased its switch's junctions at vdd through 46 kohm, and the NMOS finger switches were gated at vdd; every bench drove the bits from ideal sources, so none saw it
+     - high
+     - Every bit levelled to vosc inside the core by minimum inverters on vosc: the band switch gated by the inverted bit, its drain and source biased by the bit at vosc; the NMOS finger switch gated by a second inverter (10 um for the same Ron at Vgs = vosc); drawn in the core's layout (SIGNOFF PASS of signoff/osc_core.toml at commit 8f7a034). The supply bench ripples every vdd-fed source of its deck, the bits' drivers included, and its step fits no longer extrapolate past the span they observe
+     - Row osc_vdd_sensitivity (unit bench osc_core_vdd, vdd alone stepped 10 mV at the calibrated codes of tt, vosc held): 0.07 (tt) and 0 MHz/V (ss_hot, ss_cold, ff_cold) at commit ee6cd6a, against 14.6, 25.8, 21.9 and 5.4 MHz/V on the core of commit 8bc4844; the same bench shows the off band switches at Vgs -0.90 V or lower over the whole swing and no junction below -73 mV. Row supply_jitter from the model bench (commit f139ac1): 1.72 (tt), 0.90 (ss_hot), 1.36 (ss_cold) and 1.37 ps pp (ff_cold), met at every corner, against 8.49, 6.28, 19.22 and 3.74 in the CI run of commit 5dd489d; the core's vdd path 0.07-0.46 ps pp against 3.09-20.73 (the oscillator notes, section The bits' levels); tuning rows and band steps unchanged at tt and ss_cold (tuning bench)
    * - D5
      - The budget's Groszkowski shift was -1/2 sum (n^2-1)/n (Vn/V1)^2: the third harmonic's shift 3 times low, Van der Pol's -eps^2/48 for -eps^2/16
      - medium

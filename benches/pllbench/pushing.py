@@ -8,10 +8,11 @@ path's own port. The wiring capacitors to vosc stay on vosc (path wire).
 
     pair      the PMOS pairs' bodies
     switch    the finger switches: the pairs' sources through them, against the swing
-    inverter  the finger switches' gate inverters
+    inverter  the finger switches' gate inverters (fb and fv)
     bias      the varactor's bias: the devices on vd or va (the diode xpb, the follower xnf)
     well      the varactor's well: the bodies of the devices whose gate is a varactor gate
-    band      the band switches' gates
+    band      the band bits' inverters, which put vosc on the switches' gates (units in) and on
+              their drains and sources (units out)
     tank      the tank's DC path to vosc (the resistor from tp)
     wire      vosc itself: the wiring capacitors only
 
@@ -64,7 +65,7 @@ def classify(nodes, model):
     drain, gate, source, body = nodes
     if gate in GATES:
         return "well"
-    if gate == "vosc" and "nfet" in model and re.fullmatch(r"[xy]\d", drain):
+    if re.fullmatch(r"b[gv]\d", drain):
         return "band"
     if gate in ("tp", "tn"):
         return "pair"

@@ -285,7 +285,6 @@ benches, which is not committed; the benches are in benches/unit/.
    Cause: the fingers' gate capacitance grows as the thresholds fall, and ff with 125 C, which the limits file
    never pairs, gives the lowest thresholds. Fix: none yet; re-centring the range moves the loop's figures
    (signoff/pending, x_ff_hot_tuning_top).
-
 19. **The drawn core's pushing is 5 to 7 times the plan's 80 MHz/V, and its varactor's bias cannot cancel
    it.** At the trimmed code the pushing is -379 (tt), -235 (ss_hot), -593 (ss_cold) and -495 MHz/V
    (ff_cold) (`signoff sim signoff/pinclock.toml pushing --corner C -j 1`, commits 7c4941a and 80249a4). Cause:
@@ -312,6 +311,15 @@ benches, which is not committed; the benches are in benches/unit/.
    the switch has no Vds left at full swing and works in triode again. A real bias would add vbn as a port, a
    diode and an RC filter of about 10 pF on the gate line, whose noise reaches the tank at +106 to +1005
    MHz/V. Not kept, not drawn (the oscillator notes, section Pushing by path). Fix: open, as in item 19.
+21. **vdd into the tank through the bits.** The band and finger bits come from the logic at 0/vdd and the core
+   ran them as they came: a band bit at 1 held its off switch's drain and source at vdd through 46 kohm, and the
+   NMOS finger switches were gated at vdd. With vosc held the oscillator moved 5.4 (ff_cold) to 25.8 MHz/V (ss_hot)
+   with vdd, the largest line of the supply jitter (design review of the drawn core, D2). No bench saw it, as
+   every one drove the bits from ideal sources. Fix: every bit levelled to vosc inside the core by minimum
+   inverters on vosc (the band switch gated by the inverted bit, its drain and source biased by the bit at vosc;
+   the NMOS finger switch gated by a second inverter, 10 um for the same Ron at Vgs = vosc); unit bench
+   osc_core_vdd and row osc_vdd_sensitivity, 0 to 0.07 MHz/V at the four corners (the oscillator notes, section
+   The bits' levels).
 
 ## The regulator: ldo
 
