@@ -66,7 +66,7 @@ xls_wide vclk vdd vss wide wide_out lvlshift
 *      1.05-1.50 MHz; with 2000 uA and blocks/lpf.spice's R1 and C2 it crosses at 1.50-2.39 MHz
 *      (pinclock: design failures, the loop, item 21) ----
 xcp vdd vss cp_up cp_upb cp_dn cp_dnb cpout vbn_clk vclk cp icp=2000u
-xlpf cpout vtune vss vdd hold vmid vlo vhi lpf
+xlpf cpout vtune vss vdd hold vmid vlo vhi en_osc pgood_osc lpf
 
 * ---- vtune window (design review R4) ----
 xvt_lo vdd vss vlo vtune ref_dig vt_lo comparator

@@ -1,12 +1,16 @@
 * unit bench: the filter's hold (pinclock: architecture, section Changes after the first cut; design review F11)
-* The filter alone, its pump output open (the detector holds the pump off while hold = 1). C1, in
-* and vtune start at 0 V (the first calibration after power-up, the worst start); hold rises at
-* 10 ns, stays high for 3 us, and falls at 3.01 us; the run goes on 1 us with hold low.
+* The filter alone, its pump output open (the detector holds the pump off while hold = 1), en_osc
+* high. C1, in and vtune start at 0 V, where the idle pull-down leaves them at every start; hold and
+* pgood_osc rise at 10 ns (the buffer starts with pgood_osc), hold stays high for 3 us and falls at
+* 3.01 us; the run goes on 1 us with hold low.
 * Figures:
 *   vmid_v                 the ladder's vmid before hold rises
 *   vmid_kick_mv           its largest drop in the 50 ns after hold rises (the buffer's turn-on)
 *   vmid_sag_mv            its largest drop after that, while C1 charges
 *   c1_settle_us           from hold rising until C1 (c1top) is within 10 mV of its final value
+*   first_count_mv         vtune's mean less its held value over the band search's first window,
+*                          33 to 97 reference cycles after pgood_osc rises (the logic's notes,
+*                          section The sequence: synchroniser, oscillator on, band settle, 64 cycles)
 *   vtune_held_v           vtune at the end of the hold; vtune_offset_mv = vtune - vmid there
 *   vtune_release_mv       vtune's move from the end of the hold to 100 ns after hold falls
 *   vtune_drift_mv_us      vtune's drift over the last 0.5 us (hold low, pump open): leakage
@@ -17,7 +21,8 @@
 .param vdd=1.8
 Vdd vdd 0 {vdd}
 Vhold hold 0 pwl(0 0 10n 0 10.1n {vdd} 3.01u {vdd} 3.0101u 0)
-xlpf in vtune 0 vdd hold vmid vlo vhi lpf
+Vpg pgood_osc 0 pwl(0 0 10n 0 10.1n 1.40)
+xlpf in vtune 0 vdd hold vmid vlo vhi vdd pgood_osc lpf
 .ic v(in)=0 v(vtune)=0 v(xlpf.c1top)=0
 .option method=trap
 .control
@@ -33,6 +38,8 @@ let lvl = c1_end - 0.01
 meas tran t_c1 when v(xlpf.c1top)=$&lvl rise=1
 let c1_settle_us = (t_c1 - 10n)*1e6
 meas tran vtune_held_v find v(vtune) at=3u
+meas tran vt_first avg v(vtune) from=340n to=980n
+let first_count_mv = (vt_first - vtune_held_v)*1e3
 meas tran vmid_end find v(vmid) at=3u
 let vtune_offset_mv = (vtune_held_v - vmid_end)*1e3
 meas tran vt_after find v(vtune) at=3.11u
@@ -52,6 +59,7 @@ echo "vmid_v = $&vmid_v"
 echo "vmid_kick_mv = $&vmid_kick_mv"
 echo "vmid_sag_mv = $&vmid_sag_mv"
 echo "c1_settle_us = $&c1_settle_us"
+echo "first_count_mv = $&first_count_mv"
 echo "vtune_held_v = $&vtune_held_v"
 echo "vtune_offset_mv = $&vtune_offset_mv"
 echo "vtune_release_mv = $&vtune_release_mv"
