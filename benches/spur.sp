@@ -17,8 +17,10 @@
 
 Vdd vdd 0 {vdd}
 Vvss vss 0 0
-* the clock regulator enabled
+* the clock regulator enabled; the filter's en_osc high and its pgood_osc at the regulators' level
 Ven_clk en_clk vss {vdd}
+Ven_osc en_osc vss {vdd}
+Vpgood_osc pgood_osc vclk 0
 * hold high at the operating point and for the first 2 ns: the detector starts in reset
 Vhold hold 0 pwl(0 {vdd} 2n {vdd} 2.04n 0)
 * the clock path's load on vclk

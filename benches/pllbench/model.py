@@ -201,7 +201,7 @@ def blocks(vdd, vt):
     held = held_node(body, c1_node)
     held_probe = "vmid" if held == "vmid" else f"xlpf.{held}"
     mapping = {"in": "fin", "vtune": "fvt", "vss": "0", "vdd": "vdd", "hold": "hold", "vmid": "vmid",
-               "vlo": "vlo", "vhi": "vhi"}
+               "vlo": "vlo", "vhi": "vhi", "en_osc": "en", "pgood_osc": "pgood_clk"}
     if unknown := [p for p in ports if p not in mapping]:
         raise SimulationFailed(f"lpf has ports this bench does not know: {unknown}")
     lpf = "xlpf " + " ".join(mapping[p] for p in ports) + " lpf"

@@ -18,7 +18,8 @@ Vdn dn 0 0
 Vdnb dnb 0 {vdd}
 Vout out 0 dc @VT@ ac 1
 xcp vdd 0 up upb dn dnb out vbn_clk vclk cp icp=@ICP@
-* ---- the filter as built: in and vtune held by sources, hold from Vhold ----
+* ---- the filter as built: in and vtune held by sources, hold from Vhold; en_osc is en, and its
+*      pgood_osc is ldo_clk's pgood (the same regulator, the same level) ----
 Vhold hold 0 0
 Vfin fin 0 @VT@
 Vfvt fvt 0 @VT@

@@ -44,7 +44,7 @@ Ikick 0 tp pulse(0 300u 0.2n 10p 10p 50p 1)
 * ---- the loop filter ----
 Vin vin 0 @VT@
 Rin vin in 1meg
-xlpf in vtune 0 vdd hold vmid vlo vhi lpf
+xlpf in vtune 0 vdd hold vmid vlo vhi en pgood_osc lpf
 .option method=trap klu
 .save v(tp) v(tn) v(vosc) v(vtune) i(vsense)
 .end
