@@ -259,3 +259,8 @@ Review of the drawn core
      - high
      - |pushing x rejection| at most 1.2 MHz/V over 1-5 MHz; supply_jitter measured with every vdd-fed pin carrying the tone. Done here: clk_driver's last stage on vclk, and the supply bench with the tone on the regulator and on every vdd-fed pin of the deck (the band and finger bits, en, hold and the filter's vdd); the pushing and the bits are the core's
      - Row supply_jitter from the model bench (benches/pllbench/supply.py, commit 450df97): 8.16 (tt), 7.82 (ss_hot), 12.44 ps pp (ff_cold), not measured at ss_cold where clk_out did not swing (20.37 ps pp at the tank's edges); with the duty corrector in cml2cmos 8.49 (tt), 6.28 (ss_hot), 19.22 (ss_cold) and 3.74 ps pp (ff_cold) (commit 3890325); led by the core's own vdd path (D2) and at ff_cold by the shifters and pump; |pushing x rejection| over 1-5 MHz 1.19-3.41 MHz/V, met at ss_hot only. Listed: pinclock:spec:supply_jitter, d1_pushing_rejection, osc_pushing
+   * - D4
+     - Idle (en_osc = 0, hold = 1): the hold buffer drove vtune to vmid while vosc, the varactor's well, sat near 0 V: about 570 um2 of p+ forward-biased into its well
+     - high
+     - The hold buffer's bias and tail switched by pgood_osc; a 1/1 um NMOS pulls vtune (and with hold = 1, C1 and in) to vss while en_osc = 0; lpf's ports en_osc and pgood_osc. The buffer made five times wider, so that C1 still reaches vmid before the band search's first window now that it starts with pgood_osc ("pinclock: design failures", the loop, items 22 and 23)
+     - Row idle_forward_bias from the idle bench (benches/unit/idle.sp: the whole analog part from vdd = 0 in idle, every junction of the core and the filter, every corner): 0.148 (tt), 0.132 (ss_hot), 0.145 (ss_cold), 0.156 V (ff_cold), met (signoff sim signoff/pinclock.toml unit_idle --corner C, commit 38a91ec); the filter before the fix gives 0.629 V at tt on the same deck (a designer's run). unit_lpf_hold: the first count's vtune within 5.2 mV of its held value at every corner (commit 87bcfb3)

@@ -23,11 +23,11 @@ met are on the pending list (signoff/pending), each with its reason.
 | vdd, vss | supply | 1.8 V ± 5% | the only supply; both regulators run from it |
 | ref | in | 100 MHz, 0/vdd | reference, AC-coupled inside |
 | clk_out | out | 0/vclk (1.40 V), 3.2 GHz | the ADC's sampling clock, into 200 fF; the ADC's clock input takes a 0/vclk swing |
-| en_osc, en_clk | in | 0/vdd | enable of the oscillator's and the clock path's regulators |
-| pgood_osc, pgood_clk | out | 0/1.40 V | regulator output above 95% of 1.40 V |
+| en_osc, en_clk | in | 0/vdd | enable of the oscillator's and the clock path's regulators; en_osc = 0 also holds vtune at vss |
+| pgood_osc, pgood_clk | out | 0/1.40 V | regulator output above 95% of 1.40 V; pgood_osc also starts the filter's hold buffer |
 | b0–b3 | in | 0/vdd | band code, b0 least significant; up = frequency up |
 | f0–f3 | in | 0/vdd | finger code, 15 = full gain; 0 stops the oscillator |
-| hold | in | 0/vdd | ties the filter to vmid (vdd/2) and holds the detector cleared, during calibration |
+| hold | in | 0/vdd | ties the filter to vmid (vdd/2) once pgood_osc is high, and holds the detector cleared, during calibration |
 | amp_ok | out | 0/vdd | oscillator amplitude above its threshold, sampled at each reference edge |
 | vt_lo, vt_hi | out | 0/vdd | vtune below vdd/6, above 5 vdd/6, sampled at each reference edge |
 | wide_out | out | 0/vdd | up or dn lasted more than about 1 ns in the last cycle |

@@ -83,7 +83,8 @@ benches, which is not committed; the benches are in benches/unit/.
    (|Vt| about 1.0 V against 0.85 V) and the NMOS has 80 mV of overdrive, several kohm in series with
    144 pF. Fix: low-threshold gates (their terminals sit near 0.9 V with the gate at the far rail
    when open, so they leak no more): 0.6-1.5 us over the corners with the first cut's 144 pF, and
-   0.85-2.09 us with the re-derived 254 pF and a 24-unit tail (unit_lpf_hold).
+   0.85-2.09 us with the re-derived 254 pF and a 24-unit tail (unit_lpf_hold); 0.20-0.50 us from
+   pgood_osc with the 120-unit tail (item 23).
 13. **Band decisions in one running transient read the wrong band.** The first calibration switched
    bands inside one transient with 20 ns of settling: the second search counted band 4 at 3.31 GHz,
    above band 8, and ended in band 4 (tt). Cause: the bank's switch biases move through 46 kohm; a
@@ -173,6 +174,24 @@ benches, which is not committed; the benches are in benches/unit/.
    The spread of the gain over the corners (1.6:1 in crossover) leaves ss_hot's phase margin 1.3 deg
    inside its limit; C3/C2 = 0.43 against the plan's 0.2 (signoff/pending, loop_gain_spread and
    lpf_c3_over_c2).
+
+22. **In idle the hold buffer forward-biased the varactor (design review of the drawn core, D4).**
+   With en_osc = 0 and hold = 1, the logic's idle, the buffer drove vtune to vmid while ldo_osc was
+   off: the varactor's p+ on vtune stood 0.63 V above its well on vosc at tt, vosc was lifted to
+   0.22 V through the junction, and the buffer's current went into the substrate (benches/unit/idle.sp
+   on the filter of commit 8bc4844, a designer's run). Cause: the buffer was biased from hold alone,
+   and nothing held vtune while the well was low. Fix: the buffer's bias diode and tail share a
+   source switched by pgood_osc, and an NMOS on en_osc's inverse pulls vtune to vss (blocks/lpf.spice);
+   row idle_forward_bias, 0.13-0.16 V at the four corners (the pump's notes, section Idle).
+23. **Started with pgood_osc, the buffer left the first count 0.32 V low.** The band search's first
+   window opens 0.34 us after pgood_osc, and the 24-unit tail slewed C1 from 0 V in 2.1 us at ss_hot:
+   vtune's mean over that window was 319 mV below its held value (unit_lpf_hold at ss_hot, the
+   buffer switched by pgood_osc). Before, the buffer had charged C1 in idle. Cause: C1 charges through
+   the same node the count reads, and in and vtune reach C1 through R1 and R3, so no split of the
+   buffer keeps vtune still while C1 charges. Fix: the buffer five times wider (tail, pair, mirror,
+   C1's gate): C1 within 10 mV 0.20-0.50 us after pgood_osc, the first count within 5.2 mV, at
+   2.2-4.5 mW while it holds (0.50-0.96 before); three and five times gave -29.5 and -5.2 mV at
+   ss_hot (designer's runs).
 
 ## The oscillator: osc_core, peak_det
 

@@ -50,7 +50,9 @@ diode-connected unit device.
   drive the pump's switch gates (0.17 pF on cp.dn and cp.dnb, 0.80 pF on cp.up and cp.upb at icp =
   1125 µA): their last stages are sized for it (lvlshift k3, k4 = 2, 7 and 5, 28).
 - hold (from the logic) → pfd.hold and lpf.hold: the detector held in reset, the filter at a
-  buffered vmid.
+  buffered vmid. The buffer runs only while ldo_osc's pgood is high (pgood_osc → lpf.pgood_osc),
+  and en_osc → lpf.en_osc pulls vtune to vss while it is 0, so that the varactor's p+ on vtune is
+  never above its well on vosc (design review of the drawn core, D4).
 - cp.out → lpf.in; lpf.vtune → osc_core.vtune and the window comparators.
 - peak_det vpk, vth → comparator amp_ok (inp = vpk, inn = vth).
 - vt_lo: comparator with inp = vlo, inn = vtune (1 when vtune is below 0.3 V); vt_hi: inp = vtune,
@@ -90,7 +92,7 @@ diode-connected unit device.
 | pfd | ref_rx, last div_tspc2, hold | rising-edge detector of two static NAND flip-flops; reset pulse 381-621 ps over the corners (the plan's ≈ 150 ps was too short for the pump's switch drivers); ref to up and div to dn 381-606 ps; hold = 1 holds it cleared (up = dn = 0), and after hold falls each side fires on its next rising edge; wide rewritten at each of the detector's resets, 0.55-0.93 ns after the later input edge, and held until the next; its threshold is 0.844-1.106 ns of phase error over the corners ("pinclock: edge-path cells", section pfd) |
 | lvlshift | pfd, div_tspc2 | 0/vclk in, 0/vdd out; passes 150 ps pulses and 400 MHz; equal delay for up and dn paths; parameters k3, k4 size its last two stages for the load (1, 1 for 10 fF) |
 | cp | lvlshift | up = 1 sources Icp into out, dn = 1 sinks it; Icp set by the subcircuit parameter icp (the loop derivation in blocks/lpf.spice sets it at the top level); mismatch ≤ 2% over out = 0.4–1.4 V |
-| lpf | cp, osc_core | R1 C1 C2 R3 C3 derived from the measured gain and the vtune node's own capacitance (blocks/lpf.spice); hold = 1 ties C1, in and vtune to a buffered copy of vmid (within 4.2 mV; C1 from 0 V settles within 0.85-2.09 µs over the corners, unit_lpf_hold); the buffer draws 0.50-0.96 mW while hold = 1 and nothing otherwise; vmid = vdd/2, vlo = vdd/6, vhi = 5 vdd/6 |
+| lpf | cp, osc_core | R1 C1 C2 R3 C3 derived from the measured gain and the vtune node's own capacitance (blocks/lpf.spice); hold = 1 ties C1, in and vtune to a buffered copy of vmid (within 3.6 mV; the buffer starts with pgood_osc, and C1 from 0 V settles within 0.20-0.50 µs of it over the corners, unit_lpf_hold); the buffer draws 2.2-4.5 mW while hold = 1 and pgood_osc = 1, and nothing otherwise; en_osc = 0 pulls vtune to vss (about 3 kΩ; unit_idle); vmid = vdd/2, vlo = vdd/6, vhi = 5 vdd/6 |
 | tank_buf | tank | ≤ 40 fF on each tank node |
 | div_cml2 | tank_buf | divides 2.6–4.0 GHz at every corner |
 | cml2cmos | CML | 0/vclk, duty 50 ± 5% at 1.6 and 3.2 GHz |

@@ -195,21 +195,80 @@ way: 0.02 MHz at ss_cold, 1.5 deg at ss_hot (signoff/pending, loop_gain_spread).
 
 ### The filter's hold (unit_lpf_hold)
 
-The filter alone; C1, in and vtune from 0 V; hold high for 3 us, then low for 1 us (pump open).
+The buffer starts with pgood_osc, not with hold. In idle the logic holds hold = 1 while ldo_osc is
+off, and a buffer running then drove vtune to vmid with the varactor's well at 0 V (section Idle).
+So at every start C1, in and vtune begin at 0 V, where the idle pull-down left them, and the band
+search's first window opens 0.34 us after pgood_osc (the logic's notes, section The sequence:
+the synchroniser, 23 cycles of oscillator on, the band's settle). The 24-unit tail slewed C1 in
+2.1 us at ss_hot, and that first window saw vtune 0.32 V low on average, about 65 MHz: enough to
+turn the search's first decision. We made the buffer five times wider (tail, pair, mirror and C1's
+gate), so it slews C1 in about 0.25 us. The price is its power while it holds.
+
+The bench: the filter alone; C1, in and vtune from 0 V; hold and pgood_osc high for 3 us, then hold
+low for 1 us (pump open). Runs: `signoff sim signoff/pinclock.toml unit_lpf_hold --corner C`,
+commit 87bcfb3.
 
 | Figure (unit_lpf_hold) | tt | ss_hot | ss_cold | ff_cold |
 |---|---|---|---|---|
-| C1 within 10 mV of its final value after hold rises, us | 1.35 | 2.09 | 1.87 | 0.85 |
-| vtune - vmid at the end of the hold, mV | -2.0 | -2.2 | -4.1 | -1.7 |
-| vtune's move in the 100 ns after hold falls, mV | -1.3 | -1.9 | -0.2 | -0.2 |
-| vmid's drop while C1 charges (200 kohm to vmb), mV | 19.5 | 19.0 | 19.5 | 19.5 |
-| vmid's dip in the 50 ns after hold rises (the buffer turning on), mV | 188 | 186 | 155 | 191 |
-| power of the buffer while hold = 1, uW (nothing while hold = 0) | 695 | 496 | 526 | 959 |
-| vtune's drift with hold low and the pump open, mV/us | -0.05 | 0.06 | -0.03 | -0.08 |
+| C1 within 10 mV of its final value after pgood_osc rises, us | 0.32 | 0.50 | 0.46 | 0.20 |
+| vtune's mean less its held value over the first count's window, mV | -0.37 | -5.17 | -2.73 | -0.004 |
+| vtune - vmid at the end of the hold, mV | -1.8 | -1.1 | -3.6 | -1.6 |
+| vtune's move in the 100 ns after hold falls, mV | 0.01 | 0.03 | -0.04 | -0.01 |
+| vmid's drop while C1 charges (200 kohm to vmb), mV | 24.9 | 30.9 | 26.9 | 19.4 |
+| vmid's dip in the 50 ns after the buffer starts, mV | 216 | 203 | 185 | 211 |
+| power of the buffer while hold = 1, uW (nothing while hold = 0) | 3198 | 2243 | 2408 | 4475 |
+| vtune's drift with hold low and the pump open, mV/us | -0.04 | -0.05 | 0.00 | -0.01 |
+
+With the 24-unit tail (commit 69f72c4, the buffer started with hold) C1 settled in 0.86-2.10 us and
+the buffer drew 0.50-0.96 mW. At ss_hot the first count now sees vtune 5.2 mV low, about 1 MHz, a
+twelfth of a count's 12.5 MHz (signoff/pending, lpf_hold_settle).
 
 The first cut tied in and vtune to the ladder's vmid (5 kohm) and let C1 charge through R1: vmid sank
 to 0.35 V while it did (design review F11). The dip at turn-on is the pair's gate capacitance on the
 ladder's 5 kohm; it is over within 50 ns and nothing reads vmid then.
+
+### Idle (unit_idle)
+
+In idle the logic holds en_osc = 0 and hold = 1. ldo_osc is off and its discharge holds vosc near
+0 V. The varactor is a pfet_01v8 with its diffusions on vtune and its well on vosc. So anything
+that lifts vtune in idle forward-biases about 570 um2 of p+ into that well. The first filter did
+exactly that: its buffer, biased from hold, drove vtune to vmid (design review of the drawn core, D4).
+
+We fixed it in two parts. The buffer's bias diode and tail share a source node, ns, and one switch
+on pgood_osc takes it to vss, so the buffer runs only once vosc is within 5% of its level. A 1/1 um
+NMOS on vtune, gated by en_osc's inverse, pulls vtune to vss while en_osc = 0. With hold = 1 the
+gates tie C1 and in to vtune, so the pull-down holds them too, against vmb's 200 kohm from vmid.
+In lock the pull-down's gate is at 0 V. It leaks at most 25 pA from vtune at 1.4 V (ff and ss at
+125 C; a designer's operating points) and adds 0.6-0.7 fF to vtune's 3.2-3.9 pF.
+
+The bench starts the whole analog part (pinclock_analog, the core's extraction among its cells)
+from vdd = 0, ramps vdd in 1 us and stays in idle to 5 us, the reference running. It reads every
+p+ against its well on vosc or vdd, every n+ of the core and the filter against vss, and the well
+on vosc against the substrate, over the whole run. Runs: `signoff sim signoff/pinclock.toml
+unit_idle --corner C`, commit 38a91ec.
+
+| Figure (unit_idle) | tt | ss_hot | ss_cold | ff_cold |
+|---|---|---|---|---|
+| largest forward bias, V (row idle_forward_bias, at most 0.3) | 0.148 | 0.132 | 0.145 | 0.156 |
+| where | pgood_osc | pgood_osc | pgood_osc | pgood_osc |
+| largest forward bias of the core's n+, V | 0.002 | 0.002 | 0.002 | 0.002 |
+| vosc / vtune / C1 in idle, mV | 1.4 / 18.9 / 19.5 | 7.3 / 28.7 / 29.6 | 0.7 / 13.9 / 14.5 | 0.7 / 14.7 / 15.3 |
+| current from vdd in idle, mA | 1.39 | 1.10 | 1.10 | 1.87 |
+
+The same deck with the filter of commit 8bc4844 (the buffer on hold, no pull-down), a designer's
+run at tt, gives 0.629 V at vtune against vosc: vosc rests at 0.22 V, lifted by the varactor's
+junction, and vtune at 0.82 V; 1.61 mA from vdd. The largest figure now is pgood_osc over vosc,
+the p+ of ldo_osc's pgood stage in its well on vosc. It peaks 0.77 us into vdd's ramp. With the
+switch off, ns follows hold up through the bias diode, and the switch's gate overlap carries that
+rise onto pgood_osc, which the regulator holds low only through its 0.5 um pull-down until its
+comparator is up. With the switch's gate tied to vss instead (a designer's run at tt) the figure is
+5 mV. vtune's own largest is 51 mV above vosc, also during the ramp. Once vdd is up every junction
+is within 2 mV of zero bias, and after 1.5 us pgood_osc sits 1.4 mV below vosc. A faster ramp of vdd
+than the bench's 1 us would raise the bump on pgood_osc.
+
+The idle current is 1.1-1.9 mA from vdd: the regulators' references, the ladder (90 uA), the
+comparators, the receiver on vdd and whatever the cells on vdd draw with vclk off. We have not
+broken it down yet. The architecture's power budget gives no idle figure, so no row judges it.
 
 ### The whole loop (the loop bench)
 
