@@ -61,6 +61,9 @@ diode-connected unit device.
   is the architecture's k·Vref/Rcp with another k.
 - peak_det takes vbn_osc as a seventh port, after the architecture's six: the architecture's bias
   table feeds the detector from vbn, and its port list has no pin for it.
+- lpf takes en_osc and pgood_osc as its ninth and tenth ports, after the architecture's eight: its
+  section Changes after the drawn core asks for the hold buffer on pgood_osc and vtune at vss while
+  en_osc = 0, and its port list has no pin for either.
 
 ## Rules for parts not built yet
 
