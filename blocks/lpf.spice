@@ -104,8 +104,8 @@ xhp2 vtune holdb vmb vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=0.35 ad=2.32 as=2.32 
 * ---- idle: vtune to vss while en_osc = 0 ----
 xei enb en_osc vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xen enb en_osc vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
-* pull-down 1/1 um: about 3 kohm at Vgs = vdd against vmid's 200 kohm to vmb (vtune about 15 mV);
-*   C1 through it in about 1 us. Off in lock: Vgs = 0 at l = 1, under 1 fF on vtune
+* pull-down 1/1 um: about 3 kohm at Vgs = vdd against vmid's 200 kohm to vmb (vtune 14-29 mV in idle);
+*   C1 through it in about 1 us. Off in lock: Vgs = 0 at l = 1, at most 25 pA and 0.7 fF on vtune
 xpd vtune enb vss vss sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 *
 * ---- ladder: six equal units of 3.33 kohm from vdd: vlo = vdd/6, vmid = vdd/2, vhi = 5 vdd/6
