@@ -266,6 +266,28 @@ comparator is up. With the switch's gate tied to vss instead (a designer's run a
 is within 2 mV of zero bias, and after 1.5 us pgood_osc sits 1.4 mV below vosc. A faster ramp of vdd
 than the bench's 1 us would raise the bump on pgood_osc.
 
+What else moved at tt: the CI run of commit 5dd489d (the datasheet's tables) against
+`signoff sim signoff/pinclock.toml BENCH --corner tt` at commit 38a91ec, whose filter has the
+devices that later commits keep:
+
+| Bench | Figure | CI run | with the fix |
+|---|---|---|---|
+| spur | reference_spur, dBc | -55.73 | -55.73 |
+| loop | lock_typical, lock_hold; power, mW; model_settling, % | 1, 1; 31.22; 27.3 | 1, 1; 31.22; 27.3 |
+| model | loop_bandwidth, MHz; phase_margin, deg | 2.3854; 59.193 | 2.3854; 59.193 |
+| model | lock_time, us | 15.6 | 16.33 |
+| model | supply_jitter, ps pp | 8.494 | 8.569 |
+
+Two figures of the model bench moved. lock_time: the buffer's held level is 0.6 mV lower
+(vmid_held_v 0.89876 against 0.89936 V), and the model's band check makes one more move of
+0.73 us before it ends on the same codes (band 9, finger 8); with the 24-unit buffer and the
+pull-down (a designer's run) it is 15.6 us again. supply_jitter: the model bench's fit of the core's
+vdd path reads -16.04 MHz/V where it read -14.35; the 24-unit buffer with the pull-down gives 8.561
+ps pp, and the deck with the filter's pgood_osc on en instead of ldo_osc's pgood gives 8.565 (both
+designer's runs of the model bench at tt). So it comes with the idle pull-down on vtune or its
+inverter, not with the buffer's size or the enable switch's load on pgood_osc. The path is not
+found yet (signoff/pending, supply_jitter).
+
 The idle current is 1.1-1.9 mA from vdd: the regulators' references, the ladder (90 uA), the
 comparators, the receiver on vdd and whatever the cells on vdd draw with vclk off. We have not
 broken it down yet. The architecture's power budget gives no idle figure, so no row judges it.
