@@ -263,4 +263,4 @@ Review of the drawn core
      - Idle (en_osc = 0, hold = 1): the hold buffer drove vtune to vmid while vosc, the varactor's well, sat near 0 V: about 570 um2 of p+ forward-biased into its well
      - high
      - The hold buffer's bias and tail switched by pgood_osc; a 1/1 um NMOS pulls vtune (and with hold = 1, C1 and in) to vss while en_osc = 0; lpf's ports en_osc and pgood_osc. The buffer made five times wider, so that C1 still reaches vmid before the band search's first window now that it starts with pgood_osc ("pinclock: design failures", the loop, items 22 and 23)
-     - Row idle_forward_bias from the idle bench (benches/unit/idle.sp: the whole analog part from vdd = 0 in idle, every junction of the core and the filter, every corner): 0.148 (tt), 0.132 (ss_hot), 0.145 (ss_cold), 0.156 V (ff_cold), met (signoff sim signoff/pinclock.toml unit_idle --corner C, commit 38a91ec); the filter before the fix gives 0.629 V at tt on the same deck (a designer's run). unit_lpf_hold: the first count's vtune within 5.2 mV of its held value at every corner (commit 87bcfb3)
+     - Row idle_forward_bias from the idle bench (benches/unit/idle.sp: the whole analog part from vdd = 0 in idle, every junction of the core and the filter, every corner): 0.148 (tt), 0.132 (ss_hot), 0.145 (ss_cold), 0.156 V (ff_cold), met (signoff sim signoff/pinclock.toml unit_idle --corner C, commit 38a91ec); the filter before the fix gives 0.629 V at tt on the same deck (a designer's run). unit_lpf_hold: the first count's vtune within 5.2 mV of its held value at every corner (commit 87bcfb3); at tt the spur and loop benches give the CI run's figures (reference_spur -55.73 dBc; lock_typical, lock_hold; 31.22 mW), and the model bench lock_time 16.33 us (15.6) and supply_jitter 8.569 ps pp (8.494) (commit 38a91ec; the pump's notes, section Idle)
