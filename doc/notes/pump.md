@@ -279,7 +279,7 @@ devices that later commits keep:
 | model | supply_jitter, ps pp | 8.494 | 8.569 |
 
 Two figures of the model bench moved. lock_time: the buffer's held level is 0.6 mV lower
-(vmid_held_v 0.89876 against 0.89936 V), and the model's band check makes one more move of
+(vmid_held_v 0.89876 V; 0.89938 with the 24-unit buffer and the pull-down, a designer's run), and the model's band check makes one more move of
 0.73 us before it ends on the same codes (band 9, finger 8); with the 24-unit buffer and the
 pull-down (a designer's run) it is 15.6 us again. supply_jitter: the model bench's fit of the core's
 vdd path reads -16.04 MHz/V where it read -14.35; the 24-unit buffer with the pull-down gives 8.561
