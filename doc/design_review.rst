@@ -264,6 +264,11 @@ Review of the drawn core
      - high
      - Every bit levelled to vosc inside the core by minimum inverters on vosc: the band switch gated by the inverted bit, its drain and source biased by the bit at vosc; the NMOS finger switch gated by a second inverter (10 um for the same Ron at Vgs = vosc); drawn in the core's layout (SIGNOFF PASS of signoff/osc_core.toml at commit 8f7a034). The supply bench ripples every vdd-fed source of its deck, the bits' drivers included, and its step fits no longer extrapolate past the span they observe
      - Row osc_vdd_sensitivity (unit bench osc_core_vdd, vdd alone stepped 10 mV at the calibrated codes of tt, vosc held): 0.07 (tt) and 0 MHz/V (ss_hot, ss_cold, ff_cold) at commit ee6cd6a, against 14.6, 25.8, 21.9 and 5.4 MHz/V on the core of commit 8bc4844; the same bench shows the off band switches at Vgs -0.90 V or lower over the whole swing and no junction below -73 mV. Row supply_jitter from the model bench (commit f139ac1): 1.72 (tt), 0.90 (ss_hot), 1.36 (ss_cold) and 1.37 ps pp (ff_cold), met at every corner, against 8.49, 6.28, 19.22 and 3.74 in the CI run of commit 5dd489d; the core's vdd path 0.07-0.46 ps pp against 3.09-20.73 (the oscillator notes, section The bits' levels); tuning rows and band steps unchanged at tt and ss_cold (tuning bench)
+   * - D4
+     - Idle (en_osc = 0, hold = 1): the hold buffer drove vtune to vmid while vosc, the varactor's well, sat near 0 V: about 570 um2 of p+ forward-biased into its well
+     - high
+     - The hold buffer's bias and tail switched by pgood_osc; a 1/1 um NMOS pulls vtune (and with hold = 1, C1 and in) to vss while en_osc = 0; lpf's ports en_osc and pgood_osc. The buffer made five times wider, so that C1 still reaches vmid before the band search's first window now that it starts with pgood_osc ("pinclock: design failures", the loop, items 22 and 23)
+     - Row idle_forward_bias from the idle bench (benches/unit/idle.sp: the whole analog part from vdd = 0 in idle, every junction of the core and the filter, every corner): 0.148 (tt), 0.132 (ss_hot), 0.145 (ss_cold), 0.156 V (ff_cold), met (signoff sim signoff/pinclock.toml unit_idle --corner C, commit 38a91ec); the filter before the fix gives 0.629 V at tt on the same deck (a designer's run). unit_lpf_hold: the first count's vtune within 5.2 mV of its held value at every corner (commit 87bcfb3); at tt the spur and loop benches give the CI run's figures (reference_spur -55.73 dBc; lock_typical, lock_hold; 31.22 mW), and the model bench lock_time 16.33 us (15.6) and supply_jitter 8.569 ps pp (8.494) (commit 38a91ec; the pump's notes, section Idle)
    * - D5
      - The budget's Groszkowski shift was -1/2 sum (n^2-1)/n (Vn/V1)^2: the third harmonic's shift 3 times low, Van der Pol's -eps^2/48 for -eps^2/16
      - medium
