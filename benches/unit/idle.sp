@@ -6,8 +6,10 @@
 * 0/vdd through 50 ohm, as the logic needs it to take a start.
 * Junctions read, their forward bias over the whole run (p side less n side):
 *   core, p+ in the well on vosc: the pair's and the finger switches' diffusions (tp, tn, sp0-sp3),
-*     the switches' inverters (fb0-fb3), the varactor's (vtune) and its bias diode's (vd)
-*   core, n+ in the p-well on vss: tp, tn, sn0-sn3, fb0-fb3, the band switches' x0-x3 and y0-y3,
+*     the bits' inverters (fb0-fb3, fv0-fv3, bg0-bg3, bv0-bv3), the varactor's (vtune) and its bias
+*     diode's (vd)
+*   core, n+ in the p-well on vss: tp, tn, sn0-sn3, the bits' inverters (fb, fv, bg, bv 0-3), the band
+*     switches' x0-x3 and y0-y3,
 *     the follower's va and its drain on vosc; the well on vosc against the substrate
 *   ldo_osc's pgood stage, the other p+ in a well on vosc: pgood_osc
 *   lpf, p+ in wells on vdd: holdb, ba, vmb, c1top, in, vtune, enb; n+ on vss: holdb, nb, ns, bt,
@@ -75,7 +77,7 @@ foreach node tp tn vtune
     set p_vosc_at = $node
   end
 end
-foreach node sp0 sp1 sp2 sp3 fb0 fb1 fb2 fb3 vd
+foreach node sp0 sp1 sp2 sp3 fb0 fb1 fb2 fb3 fv0 fv1 fv2 fv3 bg0 bg1 bg2 bg3 bv0 bv1 bv2 bv3 vd
   let fwd = vecmax(v(xdut.xosc.$node) - vo)
   if fwd > p_vosc_max_v
     let p_vosc_max_v = fwd
@@ -92,7 +94,7 @@ foreach node tp tn
     set n_core_at = $node
   end
 end
-foreach node sn0 sn1 sn2 sn3 fb0 fb1 fb2 fb3 x0 x1 x2 x3 y0 y1 y2 y3 va
+foreach node sn0 sn1 sn2 sn3 fb0 fb1 fb2 fb3 fv0 fv1 fv2 fv3 bg0 bg1 bg2 bg3 bv0 bv1 bv2 bv3 x0 x1 x2 x3 y0 y1 y2 y3 va
   let fwd = vecmax(-v(xdut.xosc.$node))
   if fwd > n_core_max_v
     let n_core_max_v = fwd
