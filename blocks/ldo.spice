@@ -49,27 +49,30 @@ xmsw vrep pgb vref vss sky130_fd_pr__nfet_03v3_nvt w=1 l=0.5 ad=0.29 as=0.29 pd=
 xrf vbn vref vss sky130_fd_pr__res_high_po w=0.35 l=1000
 xcf vref vss sky130_fd_pr__cap_mim_m3_1 w=70 l=70
 
-* --- error amplifier: one-unit tail (18 uA at tt), NMOS pair with a mirror load ---
+* --- error amplifier: eight-unit tail (142 uA at tt), NMOS pair with a mirror load ---
 * fb side 11 times wider: in weak inversion fb settles n*kT/q*ln(11) = 0.11 V below vref, a
 * PTAT step that cancels the +0.26 mV/K of vbn (unit device above its zero-TC current)
-xmea da fb tail vss sky130_fd_pr__nfet_01v8_lvt w=10 l=1 m=11 ad=2.9 as=2.9 pd=20.58 ps=20.58
-xmeb ea vref tail vss sky130_fd_pr__nfet_01v8_lvt w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
-* mirror: short (w=1.5 l=0.75) so that its pole stays near 100 MHz with the 11 drains of xmea on da;
-* its offset (fb regulates 5 mV lower than with l = 2) is in the divider below
-xmed da da vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1.5 l=0.75 ad=0.435 as=0.435 pd=3.58 ps=3.58
-xmeo ea da vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1.5 l=0.75 ad=0.435 as=0.435 pd=3.58 ps=3.58
-* tail: one unit on vbn (18 uA at tt: 0.28 V across it)
-xmet tail vbn vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-* lag network to vdd: mid-band gain Gm*Rz = 0.19 mS * 35.6 kohm = 6.6, zero at 1/(2 pi Rz Cz) =
-* 1/(2 pi 35.6 kohm 4.05 pF) = 1.1 MHz; tied to vdd so that ea follows the supply
-xrz ea zc vss sky130_fd_pr__res_high_po w=0.35 l=35
-xcz zc vdd sky130_fd_pr__cap_mim_m3_1 w=45 l=45
+* 71 uA a side: gm 1.75 / 1.34 mS, the pair's thermal noise 6 nV/rtHz at vout (1 MHz, tt)
+xmea da fb tail vss sky130_fd_pr__nfet_01v8_lvt w=10 l=0.5 m=55 ad=2.9 as=2.9 pd=20.58 ps=20.58
+xmeb ea vref tail vss sky130_fd_pr__nfet_01v8_lvt w=10 l=0.5 m=5 ad=2.9 as=2.9 pd=20.58 ps=20.58
+* mirror: w/l = 5.3, so that da follows vdd with the 55 drains of xmea on it (the feed-forward below
+* leans on it) and the 71 uA leave 0.26 V across xmeb at ss_hot
+xmed da da vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=0.75 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xmeo ea da vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=0.75 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* tail: eight units on vref, whose filter keeps the unit device's flicker out of the pair
+xmet tail vref vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 m=8 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* lag network to vdd: mid-band gain Gm*Rz = 1.52 mS * 5.34 kohm = 8.1, zero at 1/(2 pi Rz Cz) =
+* 1/(2 pi 5.34 kohm 26.5 pF) = 1.1 MHz; tied to vdd so that ea follows the supply; a larger Cz
+* slows the start (Cz is slewed by the tail from vdd)
+xrz ea zc vss sky130_fd_pr__res_high_po w=0.35 l=4.4
+xcz zc vdd sky130_fd_pr__cap_mim_m3_1 w=115 l=115
 
 * --- gate buffer: native follower (Vgs = -0.2..+0.1 V), so ea stays inside 0.45..1.6 V while gp
 * spans 0.5 V (ss_cold, 10 mA) to 1.6 V (no load); 40 um so that gp reaches vdd - 0.1 V at no load
 xmf vdd ea gp vss sky130_fd_pr__nfet_03v3_nvt w=10 l=0.5 m=4 ad=2.9 as=2.9 pd=20.58 ps=20.58
-* 60 uA (3 units): gm = 1.25 mS against 0.95 pF of pass gate plus wiring, pole above 100 MHz
-xmfs gp vbn vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 m=3 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* 60 uA (3 units): gm = 1.25 mS against 0.95 pF of pass gate plus wiring, pole above 100 MHz;
+* on vref, so that the unit device's flicker does not reach the pass gate
+xmfs gp vref vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 m=3 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * --- pass and output capacitor ---
 * W = 1000 um: 10 mA at ss_cold, vdd = 1.695 V with gp = 0.53 V; Vds = 0.30 V > Vdsat = 0.20 V
@@ -82,29 +85,32 @@ xcom1 vout vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30 m=264
 xcom2 vout vss sky130_fd_pr__cap_mim_m3_2 w=30 l=30 m=264
 
 * --- divider: vout - r1 - tap - r2 - fb - r3 - vss, 19 uA; each resistor is 230.7 ohm per um of
-* (l + 1.205 um), the 1.205 um being the ends; fb = 0.7561 V at vout = 1.40 V; r1 follows vout_v
-xr1 vout tap vss sky130_fd_pr__res_high_po w=1.41 l={173.205*(vout_v/0.7561-1)-11.685}
+* (l + 1.205 um), the 1.205 um being the ends; fb = 0.7622 V at vout = 1.40 V; r1 follows vout_v
+xr1 vout tap vss sky130_fd_pr__res_high_po w=1.41 l={173.205*(vout_v/0.7622-1)-11.685}
 * r2 = 6.05% of r3: tap sits 6.05% above fb, which sets the pgood threshold near 95% of vout
 xr2 tap fb vss sky130_fd_pr__res_high_po w=1.41 l=9.275
 * r3: 230.7 ohm/um * 173.2 um = 40 kohm
 xr3 fb vss vss sky130_fd_pr__res_high_po w=1.41 l=172
-* start compensation: while pgb is high, cb = 6.1 pF from fb to vss makes the divider flat at its dc
-* ratio, cff/(cff + cb + 0.8 pF) = 0.544, so vout rises straight to 1.40 V; without it fb follows vout
-* 0.91:1 through cff and vout creeps the last 40% with r1 * cff = 0.28 us. Disconnected in regulation
+* start compensation: while pgb is high, cb = 24.3 pF from fb to vss makes the divider flat at its dc
+* ratio, cff/(cff + cb + the rest of fb) = 0.54, so vout rises straight to 1.40 V; without it fb follows
+* vout through cff and vout creeps the last 40% with r1 * cff. Disconnected in regulation
 * (its bottom plate floats on the switch), so the loop and the rejection below are unchanged
-xcb fb cbn sky130_fd_pr__cap_mim_m3_1 w=55 l=55
+xcb fb cbn sky130_fd_pr__cap_mim_m3_1 w=110 l=110
 xscb cbn pgb vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
-* cff = 8.2 pF: the divider is flat above 0.6 MHz, which removes the pole of fb (18 kohm with the
-* 0.5 pF of the wide input device) and lowers the amplifier's noise gain from 1.84 to 1
-xcff vout fb sky130_fd_pr__cap_mim_m3_1 w=64 l=64
-* supply feed-forward: 0.30 pF from vdd against the 9.0 pF at fb puts 3.3% of the ripple on fb; the
-* loop then cancels what the pass lets through, (1 + gds/gm of the pass - follower gain)/(mid-band
-* gain * follower gain) = 0.25/(6.6 * 0.9) = 4% by estimate, 3.3% best in simulation over the
-* corners (w = 11.6..13.0 swept); 1-10 MHz rejection goes from -27..-32 dB to -39.5..-68 dB
-xck vdd ckm sky130_fd_pr__cap_mim_m3_1 w=12.2 l=12.2
-* roll-off: 10.4 kohm turns the feed-forward 45 deg at 51 MHz, where the loop gain is gone and the
-* whole feed-forward over-corrects (10 mA, 20-50 MHz: -26 -> -31 dB at ss_cold; 8-13 kohm swept)
-xrck ckm fb vss sky130_fd_pr__res_high_po w=0.35 l=9.5
+* cff = 32.8 pF: fb is capacitive above 0.25 MHz, so the amplifier's noise gain is 1 at 1 MHz and the
+* divider's thermal noise reaches vout as 4 nV/rtHz there (15 with 8.2 pF)
+xcff vout fb sky130_fd_pr__cap_mim_m3_1 w=128 l=128
+* supply feed-forward: ck and c2 in series, 1.03 pF from vdd against the 36 pF at fb, put 2.9% of the
+* ripple on fb; the loop then cancels what the pass lets through (its gds and the follower's 6% loss
+* of gain, 6.5-13.6 mS at the oscillator's load); ck = c2 swept over w = 31..33 um
+xck vdd ckm sky130_fd_pr__cap_mim_m3_1 w=32 l=32
+* high-pass: 45.7 kohm * (ck + c2) = 0.19 us, near the lag network's Rz * Cz, so that the feed-forward
+* follows the amplifier's gain, which rises below its zero (l = 35..60 um swept)
+xrm ckm vss vss sky130_fd_pr__res_high_po w=0.35 l=45
+xc2 ckm ckn sky130_fd_pr__cap_mim_m3_1 w=32 l=32
+* roll-off: 2.95 kohm turns the feed-forward 45 deg near 50 MHz, where the loop gain is gone and the
+* whole feed-forward over-corrects
+xrck ckn fb vss sky130_fd_pr__res_high_po w=0.35 l=2
 
 * --- power good: tap against the Vgs of xmcn (w=2 l=3 at 3.6 uA, 0.55 of xmn1's current per square,
 * 0.11 V below vbn), which stays within 1% of fb's level over the corners, so pgood trips 4.2 to 5.5%
@@ -129,12 +135,12 @@ xmdn vout pgb vss vss sky130_fd_pr__nfet_01v8 w=9 l=9 ad=2.61 as=2.61 pd=18.58 p
 *      m counted, and the port); vout is a supply, carried by its 2.8 nF ----
 * gp: the pass gate's bus along its 200 devices: 150 um, 207 contacts
 cw_gp gp vss 25.4f
-* ea: amplifier output to the follower, enable switch and lag network: 20 um, 8 contacts
-cw_ea ea vss 2.4f
-* da: amplifier mirror: 10 um, 14 contacts
-cw_da da vss 1.7f
-* tail: amplifier tail: 10 um, 13 contacts
-cw_tail tail vss 1.6f
+* ea: amplifier output to the follower, enable switch and lag network: 20 um, 12 contacts
+cw_ea ea vss 2.6f
+* da: amplifier mirror, along the 55 devices of xmea: 60 um, 58 contacts
+cw_da da vss 8.9f
+* tail: amplifier tail, along the pair: 60 um, 68 contacts
+cw_tail tail vss 9.4f
 * pg: beta multiplier's PMOS gate bus: 20 um, 66 contacts
 cw_pg pg vss 5.3f
 * sr: RB: 5 um, 9 contacts
@@ -143,22 +149,24 @@ cw_sr sr vss 0.9f
 cw_su su vss 0.7f
 * vrep: fast start's replica: 10 um, 27 contacts
 cw_vrep vrep vss 2.4f
-* vref: reference filter to the amplifier: 20 um, 4 contacts
-cw_vref vref vss 2.2f
-* fb: divider tap, feed-forward and fast-start capacitors: 20 um, 16 contacts
-cw_fb fb vss 2.8f
+* vref: reference filter to the amplifier, its tail and the follower's sink: 40 um, 19 contacts
+cw_vref vref vss 5.0f
+* fb: divider tap, feed-forward and fast-start capacitors, along the 55 devices of xmea: 60 um, 60 contacts
+cw_fb fb vss 9.0f
 * tap: pgood comparator's tap: 10 um, 3 contacts
 cw_tap tap vss 1.1f
 * zc: lag network: 10 um, 2 contacts
 cw_zc zc vss 1.1f
 * cbn: fast-start capacitor's switch: 5 um, 2 contacts
 cw_cbn cbn vss 0.6f
-* ckm: divider's ripple network: 10 um, 2 contacts
-cw_ckm ckm vss 1.1f
+* ckm: feed-forward's high-pass: 10 um, 3 contacts
+cw_ckm ckm vss 1.2f
+* ckn: feed-forward to its roll-off resistor: 5 um, 2 contacts
+cw_ckn ckn vss 0.6f
 * pgb: pgood comparator to its inverter and the discharge switch: 20 um, 8 contacts
 cw_pgb pgb vss 2.4f
-* vbn: bias to the client cells' mirrors: 200 um, 28 contacts
-cw_vbn vbn vss 21.4f
+* vbn: bias to the client cells' mirrors: 200 um, 24 contacts
+cw_vbn vbn vss 21.2f
 * pgood: to the logic's input: 150 um, 3 contacts
 cw_pgood pgood vss 15.2f
 .ends ldo
