@@ -124,8 +124,9 @@ xmin pgood pgb vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd
 xmip pgood pgb vout vout sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * --- enable and discharge ---
-* en = 0: ea to vdd, the follower lifts gp to within 0.12 V of vdd, pass off (3 uA of leakage at ss_hot)
-xmen ea en vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* en = 0: ea to vdd, the follower lifts gp to within 0.12 V of vdd, pass off (3 uA of leakage at ss_hot);
+* w = 20 um holds ea within 30 mV of vdd against the tail, which the amplifier sinks from ea with vout low
+xmen ea en vdd vdd sky130_fd_pr__pfet_01v8 w=20 l=0.15 ad=5.8 as=5.8 pd=40.58 ps=40.58
 * pgb = 1 (vout below the pgood threshold): 0.1 mA pulls vout to 0 once en = 0, against the pass
 * leakage (3 uA at ss_hot); its 0.62 pF gate is the comparator's load: pgb moves at 3.6 uA / 0.62 pF
 * = 6 V/us, so pgood ignores the 0.1 us droop of a 9 mA load step and rises once vout has settled
