@@ -49,23 +49,23 @@ xmsw vrep pgb vref vss sky130_fd_pr__nfet_03v3_nvt w=1 l=0.5 ad=0.29 as=0.29 pd=
 xrf vbn vref vss sky130_fd_pr__res_high_po w=0.35 l=1000
 xcf vref vss sky130_fd_pr__cap_mim_m3_1 w=70 l=70
 
-* --- error amplifier: eight-unit tail (142 uA at tt), NMOS pair with a mirror load ---
+* --- error amplifier: twelve-unit tail (212 uA at tt), NMOS pair with a mirror load ---
 * fb side 11 times wider: in weak inversion fb settles n*kT/q*ln(11) = 0.11 V below vref, a
 * PTAT step that cancels the +0.26 mV/K of vbn (unit device above its zero-TC current)
-* 71 uA a side: gm 1.75 / 1.34 mS, the pair's thermal noise 6 nV/rtHz at vout (1 MHz, tt)
-xmea da fb tail vss sky130_fd_pr__nfet_01v8_lvt w=10 l=0.5 m=55 ad=2.9 as=2.9 pd=20.58 ps=20.58
-xmeb ea vref tail vss sky130_fd_pr__nfet_01v8_lvt w=10 l=0.5 m=5 ad=2.9 as=2.9 pd=20.58 ps=20.58
-* mirror: w/l = 5.3, so that da follows vdd with the 55 drains of xmea on it (the feed-forward below
-* leans on it) and the 71 uA leave 0.26 V across xmeb at ss_hot
-xmed da da vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=0.75 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xmeo ea da vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=0.75 ad=1.16 as=1.16 pd=8.58 ps=8.58
-* tail: eight units on vref, whose filter keeps the unit device's flicker out of the pair
-xmet tail vref vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 m=8 ad=0.58 as=0.58 pd=4.58 ps=4.58
-* lag network to vdd: mid-band gain Gm*Rz = 1.52 mS * 5.34 kohm = 8.1, zero at 1/(2 pi Rz Cz) =
-* 1/(2 pi 5.34 kohm 26.5 pF) = 1.1 MHz; tied to vdd so that ea follows the supply; a larger Cz
+* 106 uA a side: the pair's thermal noise 5 nV/rtHz at vout (1 MHz, tt)
+xmea da fb tail vss sky130_fd_pr__nfet_01v8_lvt w=10 l=0.5 m=77 ad=2.9 as=2.9 pd=20.58 ps=20.58
+xmeb ea vref tail vss sky130_fd_pr__nfet_01v8_lvt w=10 l=0.5 m=7 ad=2.9 as=2.9 pd=20.58 ps=20.58
+* mirror: w/l = 8, so that da follows vdd with the 77 drains of xmea on it (the feed-forward below
+* leans on it) and leaves xmeb in saturation at ss_hot
+xmed da da vdd vdd sky130_fd_pr__pfet_01v8_lvt w=6 l=0.75 ad=1.74 as=1.74 pd=12.58 ps=12.58
+xmeo ea da vdd vdd sky130_fd_pr__pfet_01v8_lvt w=6 l=0.75 ad=1.74 as=1.74 pd=12.58 ps=12.58
+* tail: twelve units on vref, whose filter keeps the unit device's flicker out of the pair
+xmet tail vref vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 m=12 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* lag network to vdd: Rz = 3.55 kohm against the pair's 2.25 mS, zero at 1/(2 pi Rz Cz) =
+* 1/(2 pi 3.55 kohm 39.8 pF) = 1.1 MHz; tied to vdd so that ea follows the supply; a larger Cz
 * slows the start (Cz is slewed by the tail from vdd)
-xrz ea zc vss sky130_fd_pr__res_high_po w=0.35 l=4.4
-xcz zc vdd sky130_fd_pr__cap_mim_m3_1 w=115 l=115
+xrz ea zc vss sky130_fd_pr__res_high_po w=0.35 l=2.6
+xcz zc vdd sky130_fd_pr__cap_mim_m3_1 w=141 l=141
 
 * --- gate buffer: native follower (Vgs = -0.2..+0.1 V), so ea stays inside 0.45..1.6 V while gp
 * spans 0.5 V (ss_cold, 10 mA) to 1.6 V (no load); 40 um so that gp reaches vdd - 0.1 V at no load
@@ -125,7 +125,7 @@ xmip pgood pgb vout vout sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2
 
 * --- enable and discharge ---
 * en = 0: ea to vdd, the follower lifts gp to within 0.12 V of vdd, pass off (3 uA of leakage at ss_hot);
-* w = 20 um holds ea within 30 mV of vdd against the tail, which the amplifier sinks from ea with vout low
+* w = 20 um holds ea near vdd against the tail, which the amplifier sinks from ea with vout low
 xmen ea en vdd vdd sky130_fd_pr__pfet_01v8 w=20 l=0.15 ad=5.8 as=5.8 pd=40.58 ps=40.58
 * pgb = 1 (vout below the pgood threshold): 0.1 mA pulls vout to 0 once en = 0, against the pass
 * leakage (3 uA at ss_hot); its 0.62 pF gate is the comparator's load: pgb moves at 3.6 uA / 0.62 pF
@@ -136,12 +136,12 @@ xmdn vout pgb vss vss sky130_fd_pr__nfet_01v8 w=9 l=9 ad=2.61 as=2.61 pd=18.58 p
 *      m counted, and the port); vout is a supply, carried by its 2.8 nF ----
 * gp: the pass gate's bus along its 200 devices: 150 um, 207 contacts
 cw_gp gp vss 25.4f
-* ea: amplifier output to the follower, enable switch and lag network: 20 um, 12 contacts
-cw_ea ea vss 2.6f
-* da: amplifier mirror, along the 55 devices of xmea: 60 um, 58 contacts
-cw_da da vss 8.9f
-* tail: amplifier tail, along the pair: 60 um, 68 contacts
-cw_tail tail vss 9.4f
+* ea: amplifier output to the follower, enable switch and lag network: 20 um, 14 contacts
+cw_ea ea vss 2.7f
+* da: amplifier mirror, along the 77 devices of xmea: 80 um, 80 contacts
+cw_da da vss 12.0f
+* tail: amplifier tail, along the pair: 80 um, 96 contacts
+cw_tail tail vss 12.8f
 * pg: beta multiplier's PMOS gate bus: 20 um, 66 contacts
 cw_pg pg vss 5.3f
 * sr: RB: 5 um, 9 contacts
@@ -150,10 +150,10 @@ cw_sr sr vss 0.9f
 cw_su su vss 0.7f
 * vrep: fast start's replica: 10 um, 27 contacts
 cw_vrep vrep vss 2.4f
-* vref: reference filter to the amplifier, its tail and the follower's sink: 40 um, 19 contacts
-cw_vref vref vss 5.0f
-* fb: divider tap, feed-forward and fast-start capacitors, along the 55 devices of xmea: 60 um, 60 contacts
-cw_fb fb vss 9.0f
+* vref: reference filter to the amplifier, its tail and the follower's sink: 40 um, 25 contacts
+cw_vref vref vss 5.3f
+* fb: divider tap, feed-forward and fast-start capacitors, along the 77 devices of xmea: 80 um, 82 contacts
+cw_fb fb vss 12.1f
 * tap: pgood comparator's tap: 10 um, 3 contacts
 cw_tap tap vss 1.1f
 * zc: lag network: 10 um, 2 contacts
