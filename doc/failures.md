@@ -372,6 +372,24 @@ benches, which is not committed; the benches are in benches/unit/.
     multiplier, whose unit current goes as 1/(mu R^2); the corners pair the resistor's corner with the
     process's, so the two cancel there. Fix: none yet (signoff/pending, ldo_reference_crossings).
 
+23. vosc's noise at 1 MHz was 25-33 nV/rtHz at the oscillator's load, which with the oscillator's pushing
+    set the supply's line in the phase noise (-99.6 to -105.7 dBc/Hz at 1 MHz). Cause: an amplifier of
+    18 uA (the pair's thermal noise 18-26 nV), the divider's thermal noise with a noise gain above one at
+    1 MHz (12-16 nV), a small mirror's flicker (9-11 nV) and the unit device's flicker reaching the tail
+    through vbn. Fix: twelve tail units on vref, the pair 7/77 at l = 0.5, mirror w = 6, cff 32.8 pF, the
+    follower's sink on vref: 7.0-9.1 nV (the regulator's notes, section A quieter regulator).
+24. Five times the pair's width at the first cut's tail and mirror cut the rejection at 1 MHz from -46.4 to -32.7
+    dB (tt) and the margin to 63.8 deg. Cause: the 55 drains on da kept the mirror's node from following
+    vdd, and the feed-forward leans on it. Fix: the mirror widened with the current (w = 4, then 6).
+25. The lag zero moved to 0.27 MHz (125 pF), to match fb's corner after cff grew, made the rejection flat
+    but start_pgood_us 1.55-2.95 us against 1.5 (a tail boosted while pgb is high: 1.27-2.20 us). Cause:
+    the slow pole-zero pair of the lag network leaves vout creeping after the fast start. Fix: the lag
+    zero stays at 1.1 MHz (39.8 pF) and the feed-forward gets its own high-pass with the lag network's
+    time constant (2 x 2.07 pF, 45.7 kohm): start_pgood_us 0.66-1.14 us.
+26. With en = 0, vout sat at 267 mV at ss_hot (17 mV before). Cause: the amplifier, still running, sinks
+    its eight-unit tail from ea, and the 2 um enable switch let ea fall to 1.37 V, so the pass conducted
+    45 uA. Fix: the enable switch 20 um wide (16-18 mV).
+
 ## The CML clock path: tank_buf, div_cml2, cml2cmos
 
 1. **div_cml2, standard-threshold stack.** First cut: track and hold pairs nfet_01v8 4/0.15 µm.
@@ -858,9 +876,12 @@ Every figure here is an estimate of the noise budget.
    (ss_cold) dBc/Hz by itself. Without the supply the budget gives -116.6 to -117.8 dBc/Hz: the tank, the
    fingers and the varactor's gate network alone would meet the row. At the plan's own figures (80 MHz/V, 60
    nV/rtHz) the regulator's line would be -109.4 dBc/Hz at 1 MHz by itself, so the row leaves the regulator
-   little room even then. Fix: open; the pushing must fall about 5 times (the varactor's bias nodes, vd and
-   va, follow vosc, and the fingers' capacitance follows the swing, which follows vosc), or vosc's noise by
-   10-14 dB.
+   little room even then. Fix: vosc's noise cut 10-11 dB by a quieter regulator (25-33 -> 7.0-9.1 nV/rtHz at
+   1 MHz; the regulator's notes, section A quieter regulator, and its design failures, item 23): -112.01
+   (tt), -113.61 (ss_hot), -110.20 (ss_cold), -110.60 (ff_cold) dBc/Hz (`signoff sim signoff/pinclock.toml
+   noise --corner C -j 1`, commit 7d183f8), met with 0.20 dB to spare at ss_cold; the supply's line still
+   leads there (-111.1 dBc/Hz), and a lower pushing (the varactor's bias nodes, vd and va, follow vosc, and
+   the fingers' capacitance follows the swing, which follows vosc) would give the row room.
 4. **The Groszkowski shift does not track the shift against finger code (error 91-95% of the span).** The
    oscillator bench moves 122.5 MHz (tt), 67.0 (ss_hot), 172.3 (ss_cold) and 177.4 MHz (ff_cold) from one code
    below the trimmed code to 15 on the drawn core; the budget's Groszkowski shift from the tank voltage's

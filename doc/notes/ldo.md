@@ -32,44 +32,51 @@ Topology:
 - Fast start (first-cut review F15): while vout is below the pgood threshold or en = 0 (the comparator
   output pgb high), (1) a native switch ties vref to a replica of the vbn branch (two units of the same
   mirror device and diode, 26-40 uA), which charges the filter capacitor in about 0.3 us without loading
-  vbn, and (2) an nfet connects 6.1 pF (MIM) from fb to vss, which makes the divider flat at its dc ratio
-  (cff/(cff + 6.1 pF + 0.8 pF) = 0.544), so vout rises straight to its value. In regulation (pgb 0.1 V)
-  both are off: the filter alone sets vref, and the 6.1 pF hangs from fb on an open switch, so the loop,
+  vbn, and (2) an nfet connects 24.3 pF (MIM) from fb to vss, which makes the divider flat at its dc ratio
+  (cff/(cff + 24.3 pF + the rest of fb) = 0.54), so vout rises straight to its value. In regulation (pgb 0.1 V)
+  both are off: the filter alone sets vref, and the 24.3 pF hangs from fb on an open switch, so the loop,
   the rejection and the noise are those of the cell without them (tables below).
-- Error amplifier: five-transistor, lvt NMOS pair with the fb side 11 times wider than the vref side. In
-  weak inversion this puts fb n*kT/q*ln(11) = 0.11 V below vref, a PTAT step that cancels the +0.26 mV/K of
-  the unit device's Vgs (20 uA is above its zero-TC current): vout holds within 0.8% over the corners with
-  no extra branch. Lag network (35.6 kohm + 4.05 pF MIM to vdd) for DC gain and a flat mid band (gain 6.6).
-  The mirror is short (lvt w=1.5 l=0.75) so that its pole stays near 100 MHz with the junctions of the
-  wide device's 11 drains on its node; its offset moves fb 5 mV down, which the divider takes up.
-- Gate buffer: native nfet_03v3_nvt source follower (Vgs -0.2..+0.1 V) sunk by 3 units (60 uA), so the
-  amplifier output stays inside 0.45..1.6 V while the pass gate spans 0.5 V (ss_cold, 10 mA) to vdd - 0.1 V.
+- Error amplifier: five-transistor, lvt NMOS pair (l = 0.5) with the fb side 11 times wider than the vref
+  side (77 and 7 devices of 10 um). In weak inversion this puts fb n*kT/q*ln(11) = 0.11 V below vref, a PTAT
+  step that cancels the +0.26 mV/K of the unit device's Vgs (20 uA is above its zero-TC current): vout holds
+  within 1.1% over the corners with no extra branch. The tail is twelve units (212 uA at tt), for the
+  pair's noise (section A quieter regulator), and its gate is vref, so that the reference filter keeps the
+  unit device's flicker out of the pair. Lag network (3.55 kohm + 39.8 pF MIM to vdd, zero at 1.1 MHz) for
+  DC gain and a flat mid band. The mirror (lvt w=6 l=0.75) keeps da following vdd with the 77 drains of
+  the wide device on it.
+- Gate buffer: native nfet_03v3_nvt source follower (Vgs -0.2..+0.1 V) sunk by 3 units (60 uA) on vref, so
+  the amplifier output stays inside 0.45..1.6 V while the pass gate spans 0.5 V (ss_cold, 10 mA) to vdd -
+  0.1 V.
 - Pass: pfet_01v8 1000/0.15 (one instance, m = 200). Output capacitor: nfet_01v8 MOS capacitor, 238000 um2,
   1.84 nF at 1.4 V (one instance), and two MIM layers stacked over it (cap_mim_m3_1 and cap_mim_m3_2,
   480 pF each): 2.8 nF, the dominant pole.
-- Divider: res_high_po 31.6 + 2.4 + 40.0 kohm (19 uA) with a tap for pgood; fb regulates at 0.7561 V; 8.2 pF
-  across the top makes the divider flat above 0.6 MHz (removes the pole of the wide input device at fb,
-  noise gain 1.84 -> 1).
-- Supply feed-forward: 0.30 pF MIM from vdd to fb (3.3% of the ripple on fb) through 10.4 kohm. The loop
-  then cancels the ripple that the pass and the follower let through; 1-10 MHz rejection goes from
-  -27..-32 dB to -39.5..-68 dB. The resistor turns the feed-forward 45 deg at 51 MHz, where the loop gain
-  is gone and the whole feed-forward would over-correct.
+- Divider: res_high_po 31.6 + 2.4 + 40.0 kohm (19 uA) with a tap for pgood; fb regulates at 0.7622 V; 32.8
+  pF across the top makes fb capacitive above 0.25 MHz (noise gain 1 at 1 MHz, and the divider's thermal
+  noise small there).
+- Supply feed-forward: two 2.07 pF MIM in series from vdd to fb (2.9% of the ripple on fb), their middle
+  node on 45.7 kohm to vss, then 2.95 kohm into fb. The loop then cancels the ripple that the pass and the
+  follower let through. The middle node's resistor makes the feed-forward a high-pass with the lag
+  network's time constant, so that it follows the amplifier's gain, which rises below the lag zero. The
+  series resistor turns it 45 deg near 50 MHz, where the loop gain is gone and the whole feed-forward would
+  over-correct.
 - pgood: the tap against the Vgs of an nfet w=2 l=3 fed 2/11 of the core current from a mirror copy, then an
   inverter whose pull-up comes from vout (own well). pgood is undervoltage only, high level = vout.
-- en = 0: a pfet pulls the amplifier output to vdd, the follower lifts the pass gate to vdd - 0.12 V; an
+- en = 0: a pfet (w=20) pulls the amplifier output to vdd against the tail, the follower lifts the pass gate to vdd - 0.12 V; an
   nfet (w=9 l=9) on the comparator output pulls vout to 0 while vout is below the pgood threshold. Its
   0.62 pF gate also slows the comparator, so a 0.1 us droop does not reach pgood.
 
-Instance count: 40 devices (26 MOS, one of them the output capacitor; 7 res_high_po; 7 MIM; pass and output
-capacitors one instance each) and 17 ideal capacitors, the wire-load estimates.
+Instance count: 42 devices (26 MOS, one of them the output capacitor; 8 res_high_po; 8 MIM; pass and output
+capacitors one instance each) and 18 ideal capacitors, the wire-load estimates.
 
 Area estimate (drawn devices only, no layout): MOS capacitor 238000 um2, with the two output MIM layers
-over it; other MIM 14300 um2; pass 200 devices of 5 um x 0.15 um.
+over it; other MIM 55300 um2 (14300 before the quieter amplifier: the lag network's 19900, cff's 16400 and
+the fast start's 12100 of it); pass 200 devices of 5 um x 0.15 um.
 
-Quiescent current (en = 1, `unit_ldo_dc`, tt, 181 uA): core 40 uA, fast-start replica 40 uA, amplifier
-18 uA, follower 58 uA, divider 19 uA, comparator 3.6 uA, start-up pull-up 1.4 uA. With en = 0 the
-reference, replica, amplifier and follower keep running (ioff_ua below). Both regulators: 0.65 mW from
-1.8 V, against 0.6 mW in the architecture's power budget (the replica's 2 x 40 uA; see Open problems).
+Quiescent current (en = 1, `unit_ldo_dc`, tt, 375 uA): core 40 uA, fast-start replica 40 uA, amplifier
+212 uA, follower 58 uA, divider 19 uA, comparator 3.6 uA, start-up pull-up 1.4 uA. With en = 0 the
+reference, replica, amplifier and follower keep running (351 uA at tt). Both regulators: 1.35 mW from
+1.8 V, against 0.6 mW in the architecture's power budget (the amplifier's 2 x 212 uA and the replica's 2 x
+40 uA; see Open problems).
 
 ### Cold start, the figures the model needs
 
@@ -96,6 +103,9 @@ already settled (en raised later; `unit_ldo_tran`, below) pgood comes 0.52-1.02 
 high from the start of a 1 us ramp 0.67-1.15 us after vdd passes 1.6 V.
 
 ### Figures (schematic)
+
+These tables are of the first cut's cell, before the quieter amplifier of commit 4eb5480; the present
+cell's figures are in section A quieter regulator.
 
 DC, `signoff sim build/ldo.toml unit_ldo_dc --corner C` (vout_err_pct: largest error against 1.40 V over
 vdd 1.695..1.95 V x load 0.5..10 mA; line at 4 mA; load 0.5 -> 10 mA at the corner's vdd; headroom and
@@ -193,6 +203,9 @@ on a machine shared with four other jobs, load average about 3 on 8 cores).
 
 ### The rejection in the two-block bench
 
+This section's table is of the first cut's cell; the present cell's two-block figures are in section A
+quieter regulator.
+
 The model bench now measures ldo_osc with the drawn core on its coil as its load, at the calibrated
 band and finger code (benches/pllbench/supply.py; the model's notes, section Supply jitter). We take
 the rejection by AC at the operating point, where the core is replaced by what the two-block
@@ -262,6 +275,149 @@ the beta multiplier's, I ~ 1/(mu R^2), and res_high_po is +13% at the high corne
    +37% at ss_cold and +10% at ff_cold against what those cells were designed and calibrated with, and
    it raises the regulators' quiescent power to 0.80 mW. It is ready as a change that the client cells'
    owners re-check together.
+
+### A quieter regulator (design review D1)
+
+The oscillator's frequency moves with vosc by several hundred MHz/V, so vosc's noise at 1 MHz and the
+rejection from 1 to 5 MHz set the supply's line in the phase noise and in the supply jitter. The first
+cut gave 25-33 nV/rtHz at 1 MHz with the oscillator's load. We found its sources with ngspice's .noise and
+its per-device contributions (the unit bench now prints them in groups). The input pair led (18-26 nV),
+then the divider's thermal noise (12-16 nV), the mirror (9-12 nV) and the bias (6-8 nV), most of it the
+unit device's flicker reaching the tail through vbn.
+
+We gave the pair twelve tail units (212 uA at tt) and kept it in weak inversion (7 and 77 devices of 10 um
+at l = 0.5, the same 11:1 ratio and PTAT step). The tail and the follower's sink now take their gate from
+vref, which the reference filter keeps quiet above 16 kHz. cff grew from 8.2 to 32.8 pF, so fb is
+capacitive above 0.25 MHz: the noise gain is one at 1 MHz and the divider's noise current meets a larger
+capacitor. The fast start's capacitor grew with it (24.3 pF), so the divider stays flat at its dc ratio
+during the start. The lag network scales with the pair's gm (3.55 kohm, 39.8 pF), so its zero stays at
+1.1 MHz and the loop keeps its crossover.
+
+The rejection from 1 to 5 MHz comes from the supply feed-forward, and the feed-forward has to follow the
+amplifier's gain. That gain rises below the lag zero, with its phase. In the first cut, fb's own corner
+(the divider against fb's capacitance) sat near the lag zero and gave the feed-forward the same shape.
+With cff four times larger, fb's corner moved to 0.25 MHz. We gave the feed-forward its own high-pass
+instead: two 2.07 pF capacitors in series, their middle node on 45.7 kohm to vss, a time constant near
+the lag network's. Its size was swept at the four corners (w = 31-34 um, 35-60 um of resistor).
+
+The cost: 194 uA more a regulator at tt (375 against 181 uA), 0.70 mW for the two, and 41000 um2 more of
+MIM a regulator (the lag network, cff and the fast start's capacitor), about 17% of the output capacitor's
+area. The enable switch is 20 um wide, so that it holds ea at vdd against the larger tail when en = 0.
+
+What is left: the rejection from 1 to 5 MHz is about where it was (-42.6 to -48.7 dB against -43.5 to
+-49.2). Its limit is the spread over the corners of what the feed-forward must cancel. The pass's gds,
+which grows with the corner's vdd, is two thirds of it (4.3 mS at ss_hot, 10.1 mS at ff_cold at the
+oscillator's load), and the follower's 6-8% loss of gain the rest. A feed-forward sized for ss_hot leaves
+ff_cold about 4 dB short, and the other way round. The aims of design review D1 (-120 dBc/Hz for the
+regulator's line; |pushing x rejection| at most 1.2 MHz/V) are not reached with today's pushing.
+
+Unit benches at the oscillator's load (4.4 mA and 8.5 mS, tt's figures from the model bench), before
+(`signoff sim signoff/pinclock.toml unit_ldo_noise --corner C` and `unit_ldo_ac`, benches of commit
+738bf91 on the cell of commit 8bc4844, runs /work/runs/ldo_noise_before_C and ldo_ac_before_C) and after
+(the same benches, commit 7d183f8, runs /work/runs/ldo_final_noise_C and ldo_final_ac_C):
+
+| Figure | tt | ss_hot | ss_cold | ff_cold |
+|---|---|---|---|---|
+| vout's noise at 1 MHz, nV/rtHz, before / after | 29.2 / 8.0 | 33.0 / 9.1 | 25.3 / 7.0 | 26.6 / 7.5 |
+| by source after: pair / mirror / divider | 5.2 / 2.5 / 4.5 | 6.7 / 2.9 / 4.3 | 4.7 / 2.7 / 3.4 | 4.1 / 2.2 / 4.9 |
+| by source after: bias (reference, filter, tail, sink) / lag resistor / follower and pass | 2.9 / 0.8 / 0.6 | 3.0 / 1.2 / 0.9 | 2.3 / 0.9 / 0.6 | 3.1 / 0.5 / 0.4 |
+| by source before: pair / mirror / divider / bias | 21.2 / 10.0 / 15.7 / 7.0 | 25.8 / 11.5 / 15.5 / 5.6 | 18.4 / 10.4 / 12.3 / 5.5 | 17.8 / 9.0 / 15.5 / 7.8 |
+| largest density 0.3-10 MHz at 4 mA, nV/rtHz (R8: at most 60), before / after | 49.6 / 20.6 | 55.8 / 20.3 | 43.9 / 16.0 | 44.5 / 21.7 |
+| rms 0.3-10 MHz at 4 mA, uV, before / after | 67.3 / 19.4 | 79.9 / 22.8 | 61.3 / 17.5 | 57.3 / 17.1 |
+| rejection at 1 / 2 / 5 MHz, dB, before | -46.4 / -48.3 / -48.7 | -43.8 / -45.1 / -45.0 | -53.0 / -58.2 / -49.2 | -48.2 / -45.3 / -43.5 |
+| rejection at 1 / 2 / 5 MHz, dB, after | -45.4 / -49.1 / -52.3 | -42.6 / -43.7 / -45.2 | -48.7 / -55.2 / -51.0 | -45.2 / -47.6 / -44.1 |
+| rejection at 10 / 20 / 50 MHz, dB, before | -45.9 / -42.4 / -38.2 | -43.3 / -40.8 / -37.8 | -43.2 / -38.7 / -35.1 | -44.2 / -47.2 / -43.1 |
+| rejection at 10 / 20 / 50 MHz, dB, after | -51.6 / -48.7 / -44.3 | -46.2 / -46.0 / -43.6 | -46.6 / -42.8 / -39.9 | -43.9 / -45.0 / -47.0 |
+| worst over 1-5 / 5-50 MHz, dB, before | -46.4 / -38.2 | -43.8 / -37.8 | -49.2 / -35.1 | -43.5 / -43.1 |
+| worst over 1-5 / 5-50 MHz, dB, after | -45.4 / -44.3 | -42.6 / -43.6 | -48.7 / -39.9 | -44.1 / -43.8 |
+| loop crossover MHz / margin deg, before | 11.9 / 78.7 | 8.7 / 80.3 | 11.6 / 77.3 | 14.8 / 78.5 |
+| loop crossover MHz / margin deg, after | 13.1 / 81.6 | 9.1 / 82.9 | 13.0 / 80.6 | 16.7 / 81.6 |
+
+The same benches at the other loads, after: margin 70.0-74.3 deg at 0.5 mA, 78.9-80.2 at 4 mA and 74.9-77.7
+at 10 mA (crossover 14.6-26.2 MHz); at 10 mA the rejection at 50 MHz is -40.6 (tt), -43.0 (ss_hot), -37.0
+(ss_cold), -42.2 dB (ff_cold), where it was -33.9, -34.6, -31.6 and -38.9 dB.
+
+DC, transient and start, after (`signoff sim signoff/pinclock.toml unit_ldo_dc`, `unit_ldo_tran`,
+`unit_ldo_start --corner C`, commit 7d183f8, runs /work/runs/ldo_final_dc_C, ldo_final_tran_C,
+ldo_final_start_C):
+
+| Figure | tt | ss_hot | ss_cold | ff_cold |
+|---|---|---|---|---|
+| vout_nom_v (4 mA) / vout_err_pct | 1.401 / 0.81 | 1.397 / 1.10 | 1.397 / 0.56 | 1.399 / 0.77 |
+| line_mv_per_v / load_mv | 29.5 / 10.7 | 29.6 / 18.0 | 26.6 / 9.4 | 29.9 / 8.0 |
+| headroom_v (1.695 V, 10 mA; R7: at least 0.25) | 0.302 | 0.306 | 0.303 | 0.306 |
+| iq_ua (4 mA) / with en = 0 | 375 / 351 | 378 / 356 | 249 / 230 | 381 / 354 |
+| vout with en = 0, mV | 1.1 | 17.6 | 0.0 | 0.2 |
+| pgood_th_pct | 6.07 | 6.44 | 4.85 | 5.54 |
+| step 1 -> 10 mA: droop / settle to 2 mV, mV / ns | 38.1 / 405 | 52.8 / 548 | 37.1 / 489 | 30.4 / 298 |
+| pgood's minimum during the step, V | 1.367 | 1.352 | 1.363 | 1.372 |
+| start_pgood_us (row ldo_start_us, at most 1.5), before / after | 0.80 / 0.71 | 0.89 / 0.81 | 1.21 / 1.14 | 0.76 / 0.66 |
+
+Both regulators at vdd = 1.695 V with 5.4 and 10 mA (benches/ldo_headroom.sp, run by hand as an op with
+signoff's header of each corner, commit 7d183f8): vclk 1.391-1.394 V, 0.301-0.304 V across the pass.
+
+In the system, the noise bench (`signoff sim signoff/pinclock.toml noise --corner C --out
+/work/runs/ldo_noise_bench2_C -j 1`, commit 7d183f8, the four corners) and the model bench (`model`, the
+same commit, runs /work/runs/ldo_model2_C, tt and ss_cold). Before: the CI run of commit 5dd489d (the
+datasheet's tables; the noise bench's figures as at commit 7a47129) and the model bench at commit 450df97
+for the rejection and its product with the pushing:
+
+| Figure | tt | ss_hot | ss_cold | ff_cold |
+|---|---|---|---|---|
+| pn_1mhz_dbc (row phase_noise_1mhz, at most -110), before / after | -102.26 / -112.01 | -105.37 / -113.61 | -99.55 / -110.20 | -100.54 / -110.60 |
+| the supply's line at 1 MHz (noise_sources.txt), dBc/Hz, after | -113.50 | -116.67 | -111.13 | -111.53 |
+| without the supply, dBc/Hz, after | -117.39 | -116.58 | -117.38 | -117.77 |
+| pushing at the trimmed code, MHz/V (noise bench) | -381.5 | -235.7 | -569.4 | -505.9 |
+| supply_jitter, ps pp (at most 3), before / after | 8.49 / 7.77 | 6.28 | 19.22 / 21.27 | 3.74 |
+| pushing_x_psrr_1_5mhz_mhz_v (D1: at most 1.2), before / after | 1.79 / 2.00 | 1.19 | 2.13 / 2.46 | 3.41 |
+| ldo_osc in the two-block deck: worst over 1-5 / 1-50 MHz, dB, before | -46.4 / -38.2 | -45.7 / -37.1 | -49.1 / -37.1 | -43.3 / -43.3 |
+| the same, after | -45.35 / -44.26 | | -47.80 / -41.64 | |
+| ldo_osc at 1 / 4.15 / 17.2 / 50 MHz, dB, after | -45.35 / -51.92 / -49.29 / -44.26 | | -47.80 / -53.52 / -44.85 / -41.64 | |
+| two-block transient at 50 / 17.2 MHz, dB, after | -44.37 / -48.58 | | -43.13 / -44.18 | |
+| ldo_clk, worst over 1-50 MHz, dB, before / after | -34.9 / -41.31 | -35.0 | -32.3 / -37.47 | -39.8 |
+| random_jitter, ps, before / after; the regulator's line after | 0.619 / 0.473; 0.141 | 0.640 | 0.985 / 0.655; 0.286 | 0.677 |
+| cpu_min, noise / model, after | 3.43 / 9.05 | 2.97 | 3.47 / 10.17 | 3.54 |
+
+The phase noise at 1 MHz now meets -110 dBc/Hz at the four corners, with 0.20 dB to spare at ss_cold. The
+supply's line is still the largest term there (-111.1 dBc/Hz at ss_cold), 9 dB above the aim of -120, with
+the oscillator's pushing of -236 to -569 MHz/V: -120 at every corner needs about 2.5 nV/rtHz at ss_cold's
+pushing, or the pushing near 150-200 MHz/V with today's 7-9 nV. The regulator's line in the random jitter fell
+from 0.440 and 0.869 ps to 0.141 and 0.286 ps (tt, ss_cold), inside the plan's 0.40. The supply jitter
+moved the other way at ss_cold (19.22 -> 21.27 ps pp at its 1 MHz tone): ldo_osc's rejection at 1 MHz there
+is -47.8 dB against -49.1 before, and |pushing x rejection| over 1-5 MHz is 2.00 (tt) and 2.46 MHz/V
+(ss_cold) against 1.79 and 2.13. The rejection from 5 to 50 MHz is 4.5-6 dB better in the two-block deck
+(-41.6 dB at worst, the architecture's -40 dB now met by ldo_osc there) and ldo_clk's 5.2-6.4 dB better.
+The model bench was not run at ss_hot and ff_cold for this cell.
+
+Attempts, in order (unit benches at the oscillator's load; figures at tt unless named):
+1. The pair five times wider at the first cut's tail: the 55 drains on da kept it from following vdd,
+   and the rejection at 1 MHz fell to -32.7 dB, margin 63.8 deg. Not kept; a wider mirror (w = 3-6)
+   brought it back.
+2. Five tail units on vbn with the lag network scaled: the pair 21.2 -> 10.3 nV, but the unit device's
+   flicker reached the tail (9.2 nV, xmn1). The tail and the follower's sink on vref: kept.
+3. cff four times larger: the divider 15.7 -> 4.5 nV; kept, with the fast start's capacitor scaled.
+4. The lag zero moved to 0.27 MHz (125 pF), to match fb's new corner: the rejection flat over 1-50 MHz,
+   -43.9 to -53.3 dB over 1-5 MHz, noise 7.5-9.8 nV; but start_pgood_us 1.55-2.95 us, against 1.5: the
+   slow pole-zero pair leaves vout creeping. A tail boosted 16 or 32 units while pgb is high gave 1.27-2.20
+   us. Not kept.
+5. The divider four times lower in resistance (76 uA) with cff 32.8 pF, so that fb's corner stays at the
+   lag zero: noise 9.9-12.8 nV (the noise gain at 1 MHz is 1.4 again), worst over 1-5 MHz -39.6 dB
+   (ff_cold). Not kept.
+6. The high-pass feed-forward, eight tail units (commit 4eb5480): noise 7.8-10.3 nV, worst over 1-5 MHz
+   -43.0 to -47.9 dB. Kept.
+7. A longer pass (l = 0.3, 2000 um, and the follower doubled), to cut its gds: worst over 1-5 MHz -43.3
+   dB at the best feed-forward; with l = 0.2 the four corners came within 1.1 dB of each other (-44.5 to
+   -45.6 dB), but 5-50 MHz fell to -35.7 dB. Not kept.
+8. More mid-band gain (Rz 1.7 times, the follower doubled): worst over 1-5 MHz -41.3 to -42.6 dB, 5-50
+   MHz -32 to -37 dB; twice the gain with twice the output capacitor (5.6 nF, 0.24 mm2 more a regulator):
+   -42.0 dB at the best of two sizes. Not kept.
+9. A pfet from vdd into the pass gate (gate on vref, 45 uA, the sink raised to match), so that the gate
+   follows vdd by more than the follower's gain: worst over 1-5 MHz -33 to -40 dB. Not kept (as in the
+   first cut, design failures item 4).
+10. Twelve tail units and the pair 7/77 (commit 7d183f8): noise 7.0-9.1 nV, worst over 1-5 MHz -42.6 to
+    -48.7 dB. Kept. A larger feed-forward (w = 33 um) trades ss_hot and tt for ff_cold (-40.4 and -43.0
+    against -45.6 dB); weighted by the pushing it would lower the worst |pushing x rejection| from 3.07 to
+    2.68 MHz/V, which is within the spread between this bench and the model's; not changed.
 
 ### Crossings outside the limits file's corners
 
@@ -361,11 +517,12 @@ In "pinclock: design failures", section "The regulator: ldo".
 
 ### Open problems
 
-- PSRR from 1 to 10 MHz is -39.5 dB at ss_hot (0.5 mA at 1 MHz; 10 mA at 3-10 MHz) and -40.2 dB or
-  better elsewhere, against -40 dB; the first cut, without junctions, missed only at ss_hot 0.5 mA, 1 MHz
-  (-38.7 dB). The feed-forward cancellation is sharp: its capacitor swept from w = 11.6 to 13.0 um moves
-  the worst point between ff_cold and ss_hot by 2-4 dB. From 20 to 50 MHz it is -36.2..-43.2 dB at 10 mA
-  and -39.8..-47.8 dB at 4 mA after three recorded attempts (above).
+- PSRR at the oscillator's load is -42.6 (ss_hot) to -48.7 dB (ss_cold) over 1-5 MHz and -39.9 to -44.3 dB
+  over 5-50 MHz; at 10 mA, 50 MHz, -37.0 dB at ss_cold (section A quieter regulator). The feed-forward
+  cancellation is sharp: its capacitors swept from w = 31 to 34 um move the worst point between ff_cold
+  and ss_hot by 3-5 dB, because the pass's gds, which it cancels, grows with the corner's vdd. With
+  today's pushing, |pushing x rejection| over 1-5 MHz is 2.00-2.46 MHz/V (model bench, tt and ss_cold)
+  against design review D1's 1.2.
 - The reference's accuracy rests on the limits file's pairing of the resistor corner with process and
   temperature: at crossings (R low and 125 C) vout reaches 1.608 V (see Crossings).
 - vbn unit current is 13.0 uA at ss_cold (-35%; 19.8-20.3 uA elsewhere), the beta multiplier's
@@ -373,12 +530,13 @@ In "pinclock: design failures", section "The regulator: ldo".
   above brings it to 17.8-21.9 uA but is not adopted (it moves every client's bias).
 - pgood is undervoltage only (trips 4.2-5.6% below vout; no overvoltage flag), and its high level is vout
   (1.40 V), not vdd. The interface table says 0/vdd and the behavioural stand-in flags a +-5% window.
-- Quiescent current 181 uA at tt (122 at ss_cold), of which the fast start's replica takes 40 uA: both
-  regulators draw 0.65 mW against the architecture's 0.6 mW budget line. The replica could be switched
+- Quiescent current 375 uA at tt (249 at ss_cold), of which the amplifier takes 212 uA (for its noise) and
+  the fast start's replica 40 uA: both regulators draw 1.35 mW against the architecture's 0.6 mW budget
+  line. The replica could be switched
   off in regulation, but then it must be running again before its switch closes on a droop; not done.
 - Shut-down with a 1.4 kohm load: vout takes 4.9-7.2 us to fall below 0.1 V (2.8 nF on the output).
-- Load step 1 -> 10 mA: droop 35-57 mV (2.5-4.1%) and a 0.5-1.1 us tail to within 2 mV; release overshoot
-  25-39 mV. No ringing.
+- Load step 1 -> 10 mA: droop 30-53 mV (2.2-3.8%) and a 0.3-0.55 us tail to within 2 mV; release overshoot
+  19-33 mV. No ringing.
 - The MOS output capacitor's channel resistance is not in the quasi-static model; the 10 um channel length
   should be checked once drawn (extraction or an RC ladder).
 - The follower and the fast-start switch are 3.3 V native devices (nfet_03v3_nvt, l >= 0.5): thick-oxide and

@@ -142,6 +142,13 @@ budget, items 3-5). The phase noise by source at tt is in `doc/plots/noise_tt.pn
 `budget/plot.py` from that run's noise_sources.txt). On the first cut's schematic core (commit 746cff6)
 the same bench gave -101.66 (tt), -104.34 (ss_hot) and -99.59 dBc/Hz (ss_cold) at 1 MHz.
 
+With the quieter regulator (vosc's noise 7.0-9.1 nV/rtHz at 1 MHz; the regulator's notes, section A
+quieter regulator) the same bench gives -112.01 (tt), -113.61 (ss_hot), -110.20 (ss_cold) and -110.60
+dBc/Hz (ff_cold) at 1 MHz, and phase_noise_1mhz is met at every corner (`signoff sim
+signoff/pinclock.toml noise --corner C -j 1`, commit 7d183f8). The supply's line is then -113.5 (tt),
+-116.7 (ss_hot), -111.1 (ss_cold) and -111.5 dBc/Hz (ff_cold), still the largest term at tt, ss_cold and
+ff_cold; the tables above are of the earlier regulator.
+
 What the figures say:
 - **The supply leads** at every offset from 10 kHz to 10 MHz: vosc's own noise (29 nV/rtHz at 1 MHz at
   tt, the regulator's; 2.8 uV/rtHz at 1 kHz, its flicker) through a pushing of -233 to -598 MHz/V at the
@@ -164,7 +171,8 @@ extracted devices carry no schematic names; only its differences between codes e
 
 ## Open
 
-- phase_noise_1mhz: the supply's line; the pushing (osc_pushing) or the regulator's noise must fall.
+- phase_noise_1mhz: met with the quieter regulator, 0.20 dB to spare at ss_cold; the supply's line leads there,
+  and a lower pushing (osc_pushing) would give it room.
 - shift_tracking: the budget's shift is the Groszkowski shift (the architecture's); the fingers' capacitance
   against the swing is not in it.
 - trim_noise_gain (stretch): trim raises the noise here.
