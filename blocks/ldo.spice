@@ -86,9 +86,9 @@ xcom2 vout vss sky130_fd_pr__cap_mim_m3_2 w=30 l=30 m=264
 
 * --- divider: vout - r1 - tap - r2 - fb - r3 - vss, 19 uA; each resistor is 230.7 ohm per um of
 * (l + 1.205 um), the 1.205 um being the ends; fb = 0.7622 V at vout = 1.40 V; r1 follows vout_v
-xr1 vout tap vss sky130_fd_pr__res_high_po w=1.41 l={173.205*(vout_v/0.7622-1)-11.685}
-* r2 = 6.05% of r3: tap sits 6.05% above fb, which sets the pgood threshold near 95% of vout
-xr2 tap fb vss sky130_fd_pr__res_high_po w=1.41 l=9.275
+xr1 vout tap vss sky130_fd_pr__res_high_po w=1.41 l={173.205*(vout_v/0.7622-1)-10.212}
+* r2 = 5.20% of r3: tap sits 5.20% above fb, which sets the pgood threshold near 95% of vout
+xr2 tap fb vss sky130_fd_pr__res_high_po w=1.41 l=7.802
 * r3: 230.7 ohm/um * 173.2 um = 40 kohm
 xr3 fb vss vss sky130_fd_pr__res_high_po w=1.41 l=172
 * start compensation: while pgb is high, cb = 24.3 pF from fb to vss makes the divider flat at its dc
@@ -101,8 +101,8 @@ xscb cbn pgb vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 
 * divider's thermal noise reaches vout as 4 nV/rtHz there (15 with 8.2 pF)
 xcff vout fb sky130_fd_pr__cap_mim_m3_1 w=128 l=128
 * supply feed-forward: ck and c2 in series, 1.03 pF from vdd against the 36 pF at fb, put 2.9% of the
-* ripple on fb; the loop then cancels what the pass lets through (its gds and the follower's 6% loss
-* of gain, 6.5-13.6 mS at the oscillator's load); ck = c2 swept over w = 31..33 um
+* ripple on fb; the loop then cancels what the pass lets through (its gds and the follower's 6-8% loss
+* of gain, 6.5-13.6 mS at the oscillator's load); ck = c2 swept over w = 31..34 um
 xck vdd ckm sky130_fd_pr__cap_mim_m3_1 w=32 l=32
 * high-pass: 45.7 kohm * (ck + c2) = 0.19 us, near the lag network's Rz * Cz, so that the feed-forward
 * follows the amplifier's gain, which rises below its zero (l = 35..60 um swept)
@@ -113,7 +113,7 @@ xc2 ckm ckn sky130_fd_pr__cap_mim_m3_1 w=32 l=32
 xrck ckn fb vss sky130_fd_pr__res_high_po w=0.35 l=2
 
 * --- power good: tap against the Vgs of xmcn (w=2 l=3 at 3.6 uA, 0.55 of xmn1's current per square,
-* 0.11 V below vbn), which stays within 1% of fb's level over the corners, so pgood trips 4.2 to 5.5%
+* 0.11 V below vbn), which stays within 1% of fb's level over the corners, so pgood trips 4.1 to 5.7%
 * below vout ---
 xmcn pgb tap vss vss sky130_fd_pr__nfet_01v8 w=2 l=3 ad=0.58 as=0.58 pd=4.58 ps=4.58
 * 2/11 of the core current, 3.6 uA
