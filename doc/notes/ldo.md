@@ -314,7 +314,7 @@ regulator's line; |pushing x rejection| at most 1.2 MHz/V) are not reached with 
 Unit benches at the oscillator's load (4.4 mA and 8.5 mS, tt's figures from the model bench), before
 (`signoff sim signoff/pinclock.toml unit_ldo_noise --corner C` and `unit_ldo_ac`, benches of commit
 738bf91 on the cell of commit 8bc4844, runs /work/runs/ldo_noise_before_C and ldo_ac_before_C) and after
-(the same benches, commit 7d183f8, runs /work/runs/ldo_final_noise_C and ldo_final_ac_C):
+(the same benches, commit 2b4a06c, runs /work/runs/ldo_r_noise_C and ldo_r_ac_C):
 
 | Figure | tt | ss_hot | ss_cold | ff_cold |
 |---|---|---|---|---|
@@ -338,8 +338,7 @@ at 10 mA (crossover 14.6-26.2 MHz); at 10 mA the rejection at 50 MHz is -40.6 (t
 (ss_cold), -42.2 dB (ff_cold), where it was -33.9, -34.6, -31.6 and -38.9 dB.
 
 DC, transient and start, after (`signoff sim signoff/pinclock.toml unit_ldo_dc`, `unit_ldo_tran`,
-`unit_ldo_start --corner C`, commit 7d183f8, runs /work/runs/ldo_final_dc_C, ldo_final_tran_C,
-ldo_final_start_C):
+`unit_ldo_start --corner C`, commit 2b4a06c, runs /work/runs/ldo_r_dc_C, ldo_r_tran_C, ldo_r_start_C):
 
 | Figure | tt | ss_hot | ss_cold | ff_cold |
 |---|---|---|---|---|
@@ -348,17 +347,19 @@ ldo_final_start_C):
 | headroom_v (1.695 V, 10 mA; R7: at least 0.25) | 0.302 | 0.306 | 0.303 | 0.306 |
 | iq_ua (4 mA) / with en = 0 | 375 / 351 | 378 / 356 | 249 / 230 | 381 / 354 |
 | vout with en = 0, mV | 1.1 | 17.6 | 0.0 | 0.2 |
-| pgood_th_pct | 6.07 | 6.44 | 4.85 | 5.54 |
+| pgood_th_pct (4.23-5.52 before) | 5.30 | 5.67 | 4.06 | 4.75 |
 | step 1 -> 10 mA: droop / settle to 2 mV, mV / ns | 38.1 / 405 | 52.8 / 548 | 37.1 / 489 | 30.4 / 298 |
 | pgood's minimum during the step, V | 1.367 | 1.352 | 1.363 | 1.372 |
-| start_pgood_us (row ldo_start_us, at most 1.5), before / after | 0.80 / 0.71 | 0.89 / 0.81 | 1.21 / 1.14 | 0.76 / 0.66 |
+| start_pgood_us (row ldo_start_us, at most 1.5), before / after | 0.80 / 0.77 | 0.89 / 0.87 | 1.21 / 1.25 | 0.76 / 0.73 |
 
 Both regulators at vdd = 1.695 V with 5.4 and 10 mA (benches/ldo_headroom.sp, run by hand as an op with
-signoff's header of each corner, commit 7d183f8): vclk 1.391-1.394 V, 0.301-0.304 V across the pass.
+signoff's header of each corner, commit 7d183f8, whose divider has the same r1 + r2): vclk 1.391-1.394 V,
+0.301-0.304 V across the pass.
 
 In the system, the noise bench (`signoff sim signoff/pinclock.toml noise --corner C --out
 /work/runs/ldo_noise_bench2_C -j 1`, commit 7d183f8, the four corners) and the model bench (`model`, the
-same commit, runs /work/runs/ldo_model2_C, tt and ss_cold). Before: the CI run of commit 5dd489d (the
+same commit, runs /work/runs/ldo_model2_C, tt and ss_cold). Commit 2b4a06c after them moves only the
+pgood threshold (r2 shorter, r1 longer by as much), not the regulation. Before: the CI run of commit 5dd489d (the
 datasheet's tables; the noise bench's figures as at commit 7a47129) and the model bench at commit 450df97
 for the rejection and its product with the pushing:
 
@@ -404,7 +405,8 @@ Attempts, in order (unit benches at the oscillator's load; figures at tt unless 
    lag zero: noise 9.9-12.8 nV (the noise gain at 1 MHz is 1.4 again), worst over 1-5 MHz -39.6 dB
    (ff_cold). Not kept.
 6. The high-pass feed-forward, eight tail units (commit 4eb5480): noise 7.8-10.3 nV, worst over 1-5 MHz
-   -43.0 to -47.9 dB. Kept.
+   -43.0 to -47.9 dB. Kept. With fb at 0.7622 V (the pair's offset moved), the pgood threshold moved to
+   4.9-6.4% below vout; r2 re-trimmed to 5.20% of r3 (commit 2b4a06c) brings it to 4.1-5.7%.
 7. A longer pass (l = 0.3, 2000 um, and the follower doubled), to cut its gds: worst over 1-5 MHz -43.3
    dB at the best feed-forward; with l = 0.2 the four corners came within 1.1 dB of each other (-44.5 to
    -45.6 dB), but 5-50 MHz fell to -35.7 dB. Not kept.
