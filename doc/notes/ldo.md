@@ -530,7 +530,7 @@ In "pinclock: design failures", section "The regulator: ldo".
 - vbn unit current is 13.0 uA at ss_cold (-35%; 19.8-20.3 uA elsewhere), the beta multiplier's
   1/(mu R^2). Client cells (CML tails, comparators, pump) see 35% less current at ss_cold. Attempt 3
   above brings it to 17.8-21.9 uA but is not adopted (it moves every client's bias).
-- pgood is undervoltage only (trips 4.2-5.6% below vout; no overvoltage flag), and its high level is vout
+- pgood is undervoltage only (trips 4.1-5.7% below vout; no overvoltage flag), and its high level is vout
   (1.40 V), not vdd. The interface table says 0/vdd and the behavioural stand-in flags a +-5% window.
 - Quiescent current 375 uA at tt (249 at ss_cold), of which the amplifier takes 212 uA (for its noise) and
   the fast start's replica 40 uA: both regulators draw 1.35 mW against the architecture's 0.6 mW budget
