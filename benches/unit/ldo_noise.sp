@@ -49,7 +49,8 @@ noise v(vout) vdd lin 1 1meg 1meg 1
 setplot noise5
 let noise_1m_osc_nv = onoise_spectrum*1e9
 print noise_1m_osc_nv
-* by source at 1 MHz: input pair, mirror, divider, lag resistor, bias (reference, filter, tail, follower sink), follower and pass
+* by source at 1 MHz: input pair, mirror, divider, lag resistor, bias (reference, filter, tail, follower sink), follower and pass,
+* feed-forward resistors
 let src_pair_nv = 1e9*sqrt(onoise.m.xdut.xmea.msky130_fd_pr__nfet_01v8_lvt^2 + onoise.m.xdut.xmeb.msky130_fd_pr__nfet_01v8_lvt^2)
 let src_mirror_nv = 1e9*sqrt(onoise.m.xdut.xmed.msky130_fd_pr__pfet_01v8_lvt^2 + onoise.m.xdut.xmeo.msky130_fd_pr__pfet_01v8_lvt^2)
 let div2 = onoise_r.xdut.xr1.rbody^2 + onoise_r.xdut.xr1.rhead^2 + onoise_r.xdut.xr2.rbody^2 + onoise_r.xdut.xr2.rhead^2
@@ -61,7 +62,8 @@ let ref2 = ref2 + onoise_r.xdut.xrb.rbody^2 + onoise_r.xdut.xrb.rhead^2 + onoise
 let ref2 = ref2 + onoise.m.xdut.xmet.msky130_fd_pr__nfet_01v8^2 + onoise.m.xdut.xmfs.msky130_fd_pr__nfet_01v8^2
 let src_bias_nv = 1e9*sqrt(ref2)
 let src_pass_nv = 1e9*sqrt(onoise.m.xdut.xmf.msky130_fd_pr__nfet_03v3_nvt^2 + onoise.m.xdut.xmp.msky130_fd_pr__pfet_01v8^2)
-let src_ff_nv = 1e9*sqrt(onoise_r.xdut.xrck.rbody^2 + onoise_r.xdut.xrck.rhead^2)
+let ff2 = onoise_r.xdut.xrck.rbody^2 + onoise_r.xdut.xrck.rhead^2
+let src_ff_nv = 1e9*sqrt(ff2 + onoise_r.xdut.xrm.rbody^2 + onoise_r.xdut.xrm.rhead^2)
 print src_pair_nv src_mirror_nv src_divider_nv src_lag_nv src_bias_nv src_pass_nv src_ff_nv
 shell python3 $ROOT/benches/unit/ldo_cpu.py
 .endc

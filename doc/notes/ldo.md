@@ -314,13 +314,14 @@ regulator's line; |pushing x rejection| at most 1.2 MHz/V) are not reached with 
 Unit benches at the oscillator's load (4.4 mA and 8.5 mS, tt's figures from the model bench), before
 (`signoff sim signoff/pinclock.toml unit_ldo_noise --corner C` and `unit_ldo_ac`, benches of commit
 738bf91 on the cell of commit 8bc4844, runs /work/runs/ldo_noise_before_C and ldo_ac_before_C) and after
-(the same benches, commit 2b4a06c, runs /work/runs/ldo_r_noise_C and ldo_r_ac_C):
+(the same benches, commit 2b4a06c, runs /work/runs/ldo_r_noise_C and ldo_r_ac_C; the feed-forward's resistors
+from the noise bench of the next commit, runs /work/runs/ldo_r2_noise_C):
 
 | Figure | tt | ss_hot | ss_cold | ff_cold |
 |---|---|---|---|---|
 | vout's noise at 1 MHz, nV/rtHz, before / after | 29.2 / 8.0 | 33.0 / 9.1 | 25.3 / 7.0 | 26.6 / 7.5 |
 | by source after: pair / mirror / divider | 5.2 / 2.5 / 4.5 | 6.7 / 2.9 / 4.3 | 4.7 / 2.7 / 3.4 | 4.1 / 2.2 / 4.9 |
-| by source after: bias (reference, filter, tail, sink) / lag resistor / follower and pass | 2.9 / 0.8 / 0.6 | 3.0 / 1.2 / 0.9 | 2.3 / 0.9 / 0.6 | 3.1 / 0.5 / 0.4 |
+| by source after: bias (reference, filter, tail, sink) / lag resistor / follower and pass / feed-forward's resistors | 2.9 / 0.8 / 0.6 / 1.1 | 3.0 / 1.2 / 0.9 / 1.2 | 2.3 / 0.9 / 0.6 / 0.9 | 3.1 / 0.5 / 0.4 / 1.0 |
 | by source before: pair / mirror / divider / bias | 21.2 / 10.0 / 15.7 / 7.0 | 25.8 / 11.5 / 15.5 / 5.6 | 18.4 / 10.4 / 12.3 / 5.5 | 17.8 / 9.0 / 15.5 / 7.8 |
 | largest density 0.3-10 MHz at 4 mA, nV/rtHz (R8: at most 60), before / after | 49.6 / 20.6 | 55.8 / 20.3 | 43.9 / 16.0 | 44.5 / 21.7 |
 | rms 0.3-10 MHz at 4 mA, uV, before / after | 67.3 / 19.4 | 79.9 / 22.8 | 61.3 / 17.5 | 57.3 / 17.1 |
