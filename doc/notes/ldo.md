@@ -315,7 +315,7 @@ Unit benches at the oscillator's load (4.4 mA and 8.5 mS, tt's figures from the 
 (`signoff sim signoff/pinclock.toml unit_ldo_noise --corner C` and `unit_ldo_ac`, benches of commit
 738bf91 on the cell of commit 8bc4844, runs /work/runs/ldo_noise_before_C and ldo_ac_before_C) and after
 (the same benches, commit 2b4a06c, runs /work/runs/ldo_r_noise_C and ldo_r_ac_C; the feed-forward's resistors
-from the noise bench of the next commit, runs /work/runs/ldo_r2_noise_C):
+from unit_ldo_noise at commit 3041a91, runs /work/runs/ldo_r2_noise_C):
 
 | Figure | tt | ss_hot | ss_cold | ff_cold |
 |---|---|---|---|---|
