@@ -358,8 +358,8 @@ signoff's header of each corner, commit 7d183f8, whose divider has the same r1 +
 0.301-0.304 V across the pass.
 
 In the system, the noise bench (`signoff sim signoff/pinclock.toml noise --corner C --out
-/work/runs/ldo_noise_bench2_C -j 1`, commit 7d183f8, the four corners) and the model bench (`model`, the
-same commit, runs /work/runs/ldo_model2_C, tt and ss_cold). Commit 2b4a06c after them moves only the
+/work/runs/ldo_noise_bench2_C -j 1`, commit 7d183f8) and the model bench (`model`, the same commit, runs
+/work/runs/ldo_model2_C), both at the four corners. Commit 2b4a06c after them moves only the
 pgood threshold (r2 shorter, r1 longer by as much), not the regulation. Before: the CI run of commit 5dd489d (the
 datasheet's tables; the noise bench's figures as at commit 7a47129) and the model bench at commit 450df97
 for the rejection and its product with the pushing:
@@ -370,26 +370,31 @@ for the rejection and its product with the pushing:
 | the supply's line at 1 MHz (noise_sources.txt), dBc/Hz, after | -113.50 | -116.67 | -111.13 | -111.53 |
 | without the supply, dBc/Hz, after | -117.39 | -116.58 | -117.38 | -117.77 |
 | pushing at the trimmed code, MHz/V (noise bench) | -381.5 | -235.7 | -569.4 | -505.9 |
-| supply_jitter, ps pp (at most 3), before / after | 8.49 / 7.77 | 6.28 | 19.22 / 21.27 | 3.74 |
-| pushing_x_psrr_1_5mhz_mhz_v (D1: at most 1.2), before / after | 1.79 / 2.00 | 1.19 | 2.13 / 2.46 | 3.41 |
+| supply_jitter, ps pp (at most 3), before / after | 8.49 / 7.77 | 6.28 / 6.52 | 19.22 / 21.27 | 3.74 / 59.54 |
+| pushing_x_psrr_1_5mhz_mhz_v (D1: at most 1.2), before / after | 1.79 / 2.00 | 1.19 / 1.43 | 2.13 / 2.46 | 3.41 / 3.07 |
 | ldo_osc in the two-block deck: worst over 1-5 / 1-50 MHz, dB, before | -46.4 / -38.2 | -45.7 / -37.1 | -49.1 / -37.1 | -43.3 / -43.3 |
-| the same, after | -45.35 / -44.26 | | -47.80 / -41.64 | |
-| ldo_osc at 1 / 4.15 / 17.2 / 50 MHz, dB, after | -45.35 / -51.92 / -49.29 / -44.26 | | -47.80 / -53.52 / -44.85 / -41.64 | |
-| two-block transient at 50 / 17.2 MHz, dB, after | -44.37 / -48.58 | | -43.13 / -44.18 | |
-| ldo_clk, worst over 1-50 MHz, dB, before / after | -34.9 / -41.31 | -35.0 | -32.3 / -37.47 | -39.8 |
-| random_jitter, ps, before / after; the regulator's line after | 0.619 / 0.473; 0.141 | 0.640 | 0.985 / 0.655; 0.286 | 0.677 |
-| cpu_min, noise / model, after | 3.43 / 9.05 | 2.97 | 3.47 / 10.17 | 3.54 |
+| the same, after | -45.35 / -44.26 | -44.03 / -42.97 | -47.80 / -41.64 | -44.21 / -43.57 |
+| ldo_osc at 1 / 4.15 / 17.2 / 50 MHz, dB, after | -45.35 / -51.92 / -49.29 / -44.26 | -44.03 / -47.12 / -46.43 / -42.97 | -47.80 / -53.52 / -44.85 / -41.64 | -45.15 / -44.21 / -44.59 / -47.19 |
+| two-block transient at 50 / 17.2 MHz, dB, after | -44.37 / -48.58 | -42.94 / -45.32 | -43.13 / -44.18 | -47.49 / -45.26 |
+| ldo_clk, worst over 1-50 MHz, dB, before / after | -34.9 / -41.31 | -35.0 / -42.00 | -32.3 / -37.47 | -39.8 / -41.59 |
+| random_jitter, ps, before / after; the regulator's line after | 0.619 / 0.473; 0.141 | 0.640 / 0.538; 0.120 | 0.985 / 0.655; 0.286 | 0.677 / 0.462; 0.185 |
+| cpu_min, noise / model, after | 3.43 / 9.05 | 2.97 / 9.67 | 3.47 / 10.17 | 3.54 / 9.72 |
 
 The phase noise at 1 MHz now meets -110 dBc/Hz at the four corners, with 0.20 dB to spare at ss_cold. The
 supply's line is still the largest term there (-111.1 dBc/Hz at ss_cold), 9 dB above the aim of -120, with
 the oscillator's pushing of -236 to -569 MHz/V: -120 at every corner needs about 2.5 nV/rtHz at ss_cold's
 pushing, or the pushing near 150-200 MHz/V with today's 7-9 nV. The regulator's line in the random jitter fell
-from 0.440 and 0.869 ps to 0.141 and 0.286 ps (tt, ss_cold), inside the plan's 0.40. The supply jitter
+from 0.351-0.869 ps to 0.120-0.286 ps, inside the plan's 0.40 at every corner. The supply jitter
 moved the other way at ss_cold (19.22 -> 21.27 ps pp at its 1 MHz tone): ldo_osc's rejection at 1 MHz there
 is -47.8 dB against -49.1 before, and |pushing x rejection| over 1-5 MHz is 2.00 (tt) and 2.46 MHz/V
-(ss_cold) against 1.79 and 2.13. The rejection from 5 to 50 MHz is 4.5-6 dB better in the two-block deck
-(-41.6 dB at worst, the architecture's -40 dB now met by ldo_osc there) and ldo_clk's 5.2-6.4 dB better.
-The model bench was not run at ss_hot and ff_cold for this cell.
+(ss_cold) against 1.79 and 2.13 (1.43 and 3.07 at ss_hot and ff_cold, against 1.19 and 3.41). The
+rejection's worst over 1-50 MHz is 0.3-6 dB better in the two-block deck (-41.6 dB at worst, the
+architecture's -40 dB now met by ldo_osc at every corner) and ldo_clk's 1.8-7.0 dB better. At ff_cold the
+supply jitter reads 59.54 ps pp: the core's own vdd path, 58.93 ps pp at 1 MHz, its step response fitted
+with two slow terms of opposite sign, one at the fit's 300 ns bound (core_vdd_static_mhz_v -229.9 MHz/V
+against -4.2 at commit 450df97). The regulator's line there is 2.13 ps pp. The deck's base and vdd-step
+runs (supply_push.sp of that run, rerun by hand with .save of vbn_osc) give the same frequencies within 2
+kHz with the first cut's regulator in place of this one: the fit moved, not the oscillator.
 
 Attempts, in order (unit benches at the oscillator's load; figures at tt unless named):
 1. The pair five times wider at the first cut's tail: the 55 drains on da kept it from following vdd,
