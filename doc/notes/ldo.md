@@ -303,6 +303,8 @@ the lag network's. Its size was swept at the four corners (w = 31-34 um, 35-60 u
 The cost: 194 uA more a regulator at tt (375 against 181 uA), 0.70 mW for the two, and 41000 um2 more of
 MIM a regulator (the lag network, cff and the fast start's capacitor), about 17% of the output capacitor's
 area. The enable switch is 20 um wide, so that it holds ea at vdd against the larger tail when en = 0.
+The loop bench's power row reads 31.92 mW at tt, against 31.22 mW before and at most 36 (`signoff sim
+signoff/pinclock.toml loop --corner tt -j 1`, commit 7d183f8, run /work/runs/ldo_loop_tt; locked).
 
 What is left: the rejection from 1 to 5 MHz is about where it was (-42.6 to -48.7 dB against -43.5 to
 -49.2). Its limit is the spread over the corners of what the feed-forward must cancel. The pass's gds,
