@@ -394,9 +394,13 @@ rejection's worst over 1-50 MHz is 0.3-6 dB better in the two-block deck (-41.6 
 architecture's -40 dB now met by ldo_osc at every corner) and ldo_clk's 1.8-7.0 dB better. At ff_cold the
 supply jitter reads 59.54 ps pp: the core's own vdd path, 58.93 ps pp at 1 MHz, its step response fitted
 with two slow terms of opposite sign, one at the fit's 300 ns bound (core_vdd_static_mhz_v -229.9 MHz/V
-against -4.2 at commit 450df97). The regulator's line there is 2.13 ps pp. The deck's base and vdd-step
-runs (supply_push.sp of that run, rerun by hand with .save of vbn_osc) give the same frequencies within 2
-kHz with the first cut's regulator in place of this one: the fit moved, not the oscillator.
+against -4.2 at commit 450df97). The regulator's line there is 2.13 ps pp. The same tree with the first
+cut's regulator gives 3.743 ps pp at ff_cold, its core's vdd path fitted with one term (2.68 MHz/V at 14.8
+ns; `signoff sim signoff/pinclock.toml model --corner ff_cold -j 1`, run
+/work/runs/ldo_model_before_ff_cold). The two bench runs' vdd-step time errors differ by 30-40 fs, and a
+rerun by hand of the deck's supply_push.sp with each regulator gives them within 2 fs (and the windowed
+frequencies within 2 kHz): the step fit turns numerical noise of tens of fs into that figure, not the
+regulator.
 
 Attempts, in order (unit benches at the oscillator's load; figures at tt unless named):
 1. The pair five times wider at the first cut's tail: the 55 drains on da kept it from following vdd,
