@@ -258,4 +258,4 @@ Review of the drawn core
      - 30 mV pp on vdd through ldo_osc's rejection and the core's pushing, peaked by the loop's error transfer, with clk_driver and the divider: about 3.1-5.0 ps pp against 3
      - high
      - |pushing x rejection| at most 1.2 MHz/V over 1-5 MHz; supply_jitter measured with every vdd-fed pin carrying the tone. Done here: clk_driver's last stage on vclk, and the supply bench with the tone on the regulator and on every vdd-fed pin of the deck (the band and finger bits, en, hold and the filter's vdd); the pushing and the bits are the core's; the regulator: a quieter amplifier (twelve tail units on vref, cff 32.8 pF) and a feed-forward with its own high-pass (commits 4eb5480, 470e032, 7d183f8)
-     - Row supply_jitter from the model bench (benches/pllbench/supply.py, commit 450df97): 8.16 (tt), 7.82 (ss_hot), 12.44 ps pp (ff_cold), not measured at ss_cold where clk_out did not swing (20.37 ps pp at the tank's edges); with the duty corrector in cml2cmos 8.49 (tt), 6.28 (ss_hot), 19.22 (ss_cold) and 3.74 ps pp (ff_cold) (commit 3890325); led by the core's own vdd path (D2) and at ff_cold by the shifters and pump; |pushing x rejection| over 1-5 MHz 1.19-3.41 MHz/V, met at ss_hot only. The regulator's part: vosc's noise at 1 MHz 25-33 -> 7.0-9.1 nV/rtHz at the oscillator's load and the rejection over 5-50 MHz -35.1..-43.1 -> -39.9..-44.3 dB (unit_ldo_noise and unit_ldo_ac, commit 7d183f8); over 1-5 MHz -42.6..-48.7 dB, about where it was; in the model bench (commit 7d183f8) |pushing x rejection| 2.00 (tt), 1.43 (ss_hot), 2.46 (ss_cold), 3.07 MHz/V (ff_cold) (1.79, 1.19, 2.13, 3.41 before), ldo_osc -40 dB over 1-50 MHz met at every corner (-41.64 dB at worst), the regulator's random-jitter line 0.120-0.286 ps (0.351-0.869 before), supply_jitter 7.77, 6.52, 21.27, 59.54 ps pp (8.49, 6.28, 19.22, 3.74 before; at ff_cold the core's own vdd path's step fit, 58.93 ps pp, with the regulator's line 2.13); the noise bench's pn_1mhz -112.01 to -110.20 dBc/Hz at the four corners (row phase_noise_1mhz met), the supply's line -111.1 to -116.7 dBc/Hz against the aim of -120 (the regulator's notes, section A quieter regulator). Listed: pinclock:spec:supply_jitter, d1_pushing_rejection, osc_pushing
+     - Row supply_jitter from the model bench (benches/pllbench/supply.py, commit 450df97): 8.16 (tt), 7.82 (ss_hot), 12.44 ps pp (ff_cold), not measured at ss_cold where clk_out did not swing (20.37 ps pp at the tank's edges); with the duty corrector in cml2cmos 8.49 (tt), 6.28 (ss_hot), 19.22 (ss_cold) and 3.74 ps pp (ff_cold) (commit 3890325); led by the core's own vdd path (D2) and at ff_cold by the shifters and pump; |pushing x rejection| over 1-5 MHz 1.19-3.41 MHz/V, met at ss_hot only. The regulator's part: vosc's noise at 1 MHz 25-33 -> 7.0-9.1 nV/rtHz at the oscillator's load and the rejection over 5-50 MHz -35.1..-43.1 -> -39.9..-44.3 dB (unit_ldo_noise and unit_ldo_ac, commit 7d183f8); over 1-5 MHz -42.6..-48.7 dB, about where it was; in the model bench (commit 7d183f8) |pushing x rejection| 2.00 (tt), 1.43 (ss_hot), 2.46 (ss_cold), 3.07 MHz/V (ff_cold) (1.79, 1.19, 2.13, 3.41 before), ldo_osc -40 dB over 1-50 MHz met at every corner (-41.64 dB at worst), the regulator's random-jitter line 0.120-0.286 ps (0.351-0.869 before), supply_jitter 7.77, 6.52, 21.27, 59.54 ps pp (8.49, 6.28, 19.22, 3.74 before; at ff_cold the core's own vdd path's step fit, 58.93 ps pp, with the regulator's line 2.13, where the same tree with the first cut's regulator gives 3.743: the fit moves on tens of fs of the deck's edges); the noise bench's pn_1mhz -112.01 to -110.20 dBc/Hz at the four corners (row phase_noise_1mhz met), the supply's line -111.1 to -116.7 dBc/Hz against the aim of -120 (the regulator's notes, section A quieter regulator). Listed: pinclock:spec:supply_jitter, d1_pushing_rejection, osc_pushing
