@@ -223,6 +223,13 @@ design failures, the noise budget, items 3, 5 and 10). The phase noise by source
 correction (commit 7a47129, the same design) the budget gave -102.26, -105.37, -99.55 and -100.54 dBc/Hz
 at 1 MHz, -116.6 to -117.8 without the supply, and its Groszkowski path -133.5 to -140.7.
 
+With the quieter regulator (vosc's noise 7.0-9.1 nV/rtHz at 1 MHz; the regulator's notes, section A
+quieter regulator) the bench before the correction above gave -112.01 (tt), -113.61 (ss_hot), -110.20
+(ss_cold) and -110.60 dBc/Hz (ff_cold) at 1 MHz (`signoff sim signoff/pinclock.toml noise --corner C -j
+1`, commit 7d183f8, a branch without the correction), with the supply's line at -113.5 (tt), -116.7
+(ss_hot), -111.1 (ss_cold) and -111.5 dBc/Hz (ff_cold). With the correction the core's own terms alone
+are -107.4 to -110.2, so the row stays missed; the tables above are of the earlier regulator.
+
 What the figures say:
 - **The describing function follows the bench.** Its frequency is 1.4-1.7 MHz above each steady run's
   own (0.05%), at every code. The budget's shift tracks the bench's within 0.2-0.5% of the span. Its
@@ -272,6 +279,8 @@ of a 22 ns steady run, each 1overf generator into the held NMOS and PMOS source 
   sources (the NMOS source switch and the NMOS pair, at 0.15 um) or the load capacitance's dependence on
   the swing must fall about 3 dB for the core's own terms to reach the row at tt and ff_cold, and more to
   leave the supply room.
+  The quieter regulator puts the supply's line at -111.1 to -116.7 dBc/Hz (the regulator's notes, section
+  A quieter regulator).
 - trim_noise_gain (stretch): trim raises the noise here.
 - CPU: the noise bench is 1.0-1.4 CPU-minutes over R12's 4 (r12_cpu_noise).
 - The model bench's random jitter takes the oscillator's line from this budget: it has not been run with
