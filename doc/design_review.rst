@@ -277,7 +277,7 @@ Review of the drawn core
    * - D6
      - ISF kick runs at a 5.5 ps step bias Gamma_dc on an ideal tank kicked at one node (+0.073 on the test's tank, exact 0)
      - medium
-     - Kick runs at 1.5 ps, 200 steps a cycle up to 3.33 GHz (benches/pllbench/noise.py), redone together at 1.4 then 1.3 ps when ngspice stalls at a kick's breakpoint (the design failures, the noise budget, item 11); the steady runs stay at the oscillator bench's 5.5 ps
+     - Kick runs at 1.4 ps, 214 steps a cycle at 3.33 GHz (benches/pllbench/noise.py; 1.5 ps stalled at a kick's breakpoint in five of eight runs of the CI run of commit d022fca), redone together at 1.3 ps when ngspice stalls (the design failures, the noise budget, item 11); the steady runs stay at the oscillator bench's 5.5 ps
      - make budget-test (budget/tests/test_ideal_tank.py): the bench's kicks and reading on an ideal differential tank in ngspice (a tanh B-source across an ideal LC, 0.9 V swing), |Gamma_dc| < 0.005 and Gamma_rms within 3% of 0.354 at the bench's step: -0.0039 and 0.351; passes. On the drawn core at tt Gamma_dc of tp moves from -0.094 to -0.091. The noise bench's CPU rose from 3.4-3.8 to 4.6-5.5 CPU-minutes a corner (R12: 4; the noise notes, Results), listed in signoff/pending (r12_cpu_noise)
    * - D7
      - The oscillator bench moves 67-177 MHz between finger codes, the budget's Groszkowski shift 3-16 MHz (shift_tracking 91-95%); the flicker path's slope from the harmonics alone

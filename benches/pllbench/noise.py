@@ -41,10 +41,11 @@ sys.path.insert(0, str(ROOT))
 from budget import isf, phase_noise as pn, spectra  # noqa: E402  (the project's budget package)
 
 STEP = 5.5e-12          # steady runs, as the oscillator bench's frequency runs: 50+ steps a cycle
-KICK_STEP = 1.5e-12     # kick runs: 200 steps a cycle up to 3.33 GHz (5.5 ps biased Gamma_dc)
-# ngspice can stall at one kick's breakpoint for one step and not another ("Timestep too small", met at
-# 1.5 ps with kicks on 3.2 GHz's grid): then every kick run of the code is redone at the next, finer step
-KICK_STEPS = (KICK_STEP, 1.4e-12, 1.3e-12)
+KICK_STEP = 1.4e-12     # kick runs: 214 steps a cycle at 3.33 GHz (5.5 ps biased Gamma_dc); 1.5 ps stalled
+                        # at a kick's breakpoint in five of eight runs of the model and noise benches
+# a stall at one step ("Timestep too small") redoes every kick run of the code at the next, finer step;
+# signoff voids the run all the same, as it prints ngspice's error
+KICK_STEPS = (KICK_STEP, 1.3e-12)
 SETTLE = 8e-9           # from rest: full swing by 3-5 ns (oscillator notes, Start-up); the reference run
                         # takes out the slower drift
 KICKS = 20              # kicks a node, swept over the cycle

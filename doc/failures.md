@@ -1000,4 +1000,8 @@ Every figure here is an estimate of the noise budget.
    run; the same run passed at 1.4, 1.25 and 5.5 ps. The model bench spaces its kicks on 3.2 GHz's grid, so
    its breakpoints fall on round times; the noise bench's four corners did not stall. Fix (bench): a code's
    kick runs are redone together at 1.4 ps, then 1.3 ps, when one stalls (they must share their steps), and
-   the bench prints it.
+   the bench prints it. In the CI run of commit d022fca the stall came at 1.5 ps in all four model runs and in
+   the noise run at ss_hot; each retry at 1.4 ps ran, but signoff voids a command whose output holds
+   ngspice's error, so every row of the model bench and two of the noise bench had no figure. Fix: the kick
+   step itself is 1.4 ps (214 steps a cycle at 3.33 GHz), the retry at 1.3 ps kept; a stall still voids the
+   run.

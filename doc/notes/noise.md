@@ -16,9 +16,10 @@ takes $SIGNOFF_NETLIST, which holds the drawn core's extraction.
    code it picks, vtune at vmid (0.9 V), and again at code 15 for the trim's gain.
 2. **ISF from kicks.** The oscillator bench's deck (its copy in the run folder has the regulator's output
    reach vosc through a 0 V source, for the pushing run, and the coil through one at each tank node, for the
-   describing function of step 5) with a current source on each noise node, at a 1.5 ps step (200 steps a
-   cycle up to 3.33 GHz). ngspice can stall at one kick's breakpoint at one step and not at another
-   ("Timestep too small"); the code's kick runs are then all redone at 1.4 ps, and at 1.3 ps after that,
+   describing function of step 5) with a current source on each noise node, at a 1.4 ps step (214 steps a
+   cycle at 3.33 GHz; 1.5 ps stalled in five of the eight model and noise runs of the CI run of commit
+   d022fca). ngspice can stall at one kick's breakpoint at one step and not at another
+   ("Timestep too small"); the code's kick runs are then all redone at 1.3 ps,
    and the bench prints the stall. From rest, 8 ns to full swing, then 20 triangular kicks of 16 ps, 4 cycles and 1/20 of a cycle apart, so that their
    phases sweep one cycle: one transient a node (tp, tn, the source of the largest finger that is on for
    the NMOS and for the PMOS side, and at the trimmed code vosc) and one reference run with the same sources at zero (the same
