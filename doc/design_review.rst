@@ -264,6 +264,11 @@ Review of the drawn core
      - high
      - Every bit levelled to vosc inside the core by minimum inverters on vosc: the band switch gated by the inverted bit, its drain and source biased by the bit at vosc; the NMOS finger switch gated by a second inverter (10 um for the same Ron at Vgs = vosc); drawn in the core's layout (SIGNOFF PASS of signoff/osc_core.toml at commit 8f7a034). The supply bench ripples every vdd-fed source of its deck, the bits' drivers included, and its step fits no longer extrapolate past the span they observe
      - Row osc_vdd_sensitivity (unit bench osc_core_vdd, vdd alone stepped 10 mV at the calibrated codes of tt, vosc held): 0.07 (tt) and 0 MHz/V (ss_hot, ss_cold, ff_cold) at commit ee6cd6a, against 14.6, 25.8, 21.9 and 5.4 MHz/V on the core of commit 8bc4844; the same bench shows the off band switches at Vgs -0.90 V or lower over the whole swing and no junction below -73 mV. Row supply_jitter from the model bench (commit f139ac1): 1.72 (tt), 0.90 (ss_hot), 1.36 (ss_cold) and 1.37 ps pp (ff_cold), met at every corner, against 8.49, 6.28, 19.22 and 3.74 in the CI run of commit 5dd489d; the core's vdd path 0.07-0.46 ps pp against 3.09-20.73 (the oscillator notes, section The bits' levels); tuning rows and band steps unchanged at tt and ss_cold (tuning bench)
+   * - D3
+     - Calibrated at -40 C the trim keeps about 6% of amplitude margin; at 125 C the coil's Q is 26% lower, the amplitude watch misses and, with amp_track, steps the finger code inside the running loop (about -25 MHz a step), so vtune moves 0.11-0.14 V towards vt_lo and the loop reports a loss of lock
+     - high
+     - Not built yet: the trim keeps margin for the whole temperature range; no code changes while locked except through hold and a band check; a logic case and a transistor run of the step
+     - None yet; listed in signoff/pending (d3_trim_margin)
    * - D4
      - Idle (en_osc = 0, hold = 1): the hold buffer drove vtune to vmid while vosc, the varactor's well, sat near 0 V: about 570 um2 of p+ forward-biased into its well
      - high
