@@ -167,19 +167,24 @@ def excess_gain(sim, band, code, vdd, vbias=0.0):
     return (g_off - g_code) / g_off, fr, rest
 
 
-def pushing(vdd):
+def trimmed_deck(vdd):
+    """The codes of the oscillator bench's calibration, the core's netlist and its deck split by path."""
     tank = Tank(vdd)
     cal = bench_calibration(tank)
     tank.close()
     if cal.fail_amp:
         raise SimulationFailed("the gain trim found no code that clears (fail_amp): no trimmed code to judge")
-    band, code = cal.band, cal.finger
-    print(f"band_code = {band}")
-    print(f"finger_code = {code}")
+    print(f"band_code = {cal.band}")
+    print(f"finger_code = {cal.finger}")
     _, netlist, _ = environment()
     paths, moved = split_core(netlist)
-    print("devices_by_path: " + ", ".join(f"{path} {count}" for path, count in moved.items()))
     sim = Ngspice("pushing", {"PATHS": paths}, source=ROOT / "benches" / "pushing.sp")
+    return cal.band, cal.finger, netlist, moved, sim
+
+
+def pushing(vdd):
+    band, code, netlist, moved, sim = trimmed_deck(vdd)
+    print("devices_by_path: " + ", ".join(f"{path} {count}" for path, count in moved.items()))
     f0, vd0, va0 = frequency(sim, {}, band, code, vdd)
     print(f"f0_ghz = {f0 / 1e9:.5f}")
     print(f"vd_v = {vd0:.4f}")
@@ -259,19 +264,9 @@ def code_kept(sim, tag, band, code, vdd, vbias, target, f_base):
 
 
 def pushing_tail(vdd):
-    tank = Tank(vdd)
-    cal = bench_calibration(tank)
-    tank.close()
-    if cal.fail_amp:
-        raise SimulationFailed("the gain trim found no code that clears (fail_amp): no trimmed code to judge")
-    band, code = cal.band, cal.finger
-    print(f"band_code = {band}")
-    print(f"finger_code = {code}")
-    _, netlist, _ = environment()
+    band, code, netlist, _, sim = trimmed_deck(vdd)
     # the base: the switches' gates at vss in the on state; and its swing one code below, the lowest that
     # cleared the trim's threshold
-    paths, _ = split_core(netlist)
-    sim = Ngspice("pushing", {"PATHS": paths}, source=ROOT / "benches" / "pushing.sp")
     f_base, swing_base = tail_figures(sim, "base", band, code, vdd, 0.0, PATHS)
     if f_base is None:
         raise SimulationFailed(f"band {band}, code {code}: the base core does not start")
