@@ -359,6 +359,12 @@ cold, so at full swing the switch has no Vds left to act as a source: it falls b
 follows vosc again. The sum of the paths misses the whole by up to 220 MHz/V at ss_cold, 0.85 V: the core is
 then near its start-up limit and not linear over a 10 mV step.
 
+These runs are of the core before its bits were levelled to vosc. On the levelled core the mode no longer
+models the attempt: the NMOS finger switches are now gated by a second inverter from fb, and with fb's low
+level at vosc - Vbias that inverter half-turns them off (inverter path -6400 MHz/V at 0.70 V, tt, and a
+failed measure at the next Vbias; `signoff sim doc/pushing/tail.toml pushing_tail --corner tt -j 1`, commit
+1c21377). Not mended; the mode would need the NMOS switches' gates driven from f directly.
+
 What a real bias would take, none of it designed: a PMOS diode from vosc, a fraction of a switch's unit, fed
 by a current mirrored from the regulator's vbn (35% low at ss_cold today); the diode would set the current
 density rather than a Vbias, so it tracks the switch's threshold across the corners. The core gains a port for
