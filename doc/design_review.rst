@@ -258,7 +258,7 @@ Review of the drawn core
      - 30 mV pp on vdd through ldo_osc's rejection and the core's pushing, peaked by the loop's error transfer, with clk_driver and the divider: about 3.1-5.0 ps pp against 3
      - high
      - |pushing x rejection| at most 1.2 MHz/V over 1-5 MHz; supply_jitter measured with every vdd-fed pin carrying the tone. Done here: clk_driver's last stage on vclk, and the supply bench with the tone on the regulator and on every vdd-fed pin of the deck (the band and finger bits, en, hold and the filter's vdd); the pushing and the bits are the core's; the regulator: a quieter amplifier (twelve tail units on vref, cff 32.8 pF) and a feed-forward with its own high-pass (commits 4eb5480, 470e032, 7d183f8)
-     - Row supply_jitter from the model bench (benches/pllbench/supply.py, commit 450df97): 8.16 (tt), 7.82 (ss_hot), 12.44 ps pp (ff_cold), not measured at ss_cold where clk_out did not swing (20.37 ps pp at the tank's edges); with the duty corrector in cml2cmos 8.49 (tt), 6.28 (ss_hot), 19.22 (ss_cold) and 3.74 ps pp (ff_cold) (commit 3890325); led by the core's own vdd path (D2) and at ff_cold by the shifters and pump; |pushing x rejection| over 1-5 MHz 1.19-3.41 MHz/V, met at ss_hot only. The pushing by path at the trimmed code (benches/pllbench/pushing.py, commit 7c4941a at tt and ss_cold, 80249a4 at ss_hot and ff_cold): the finger switches lead, -521 to -784 MHz/V, the varactor's bias gives +17 to +100; a bias of the varactor from vosc alone cannot cancel it (the oscillator notes, section Pushing by path). The finger switches as current sources on an ideal bias (mode pushing_tail, signoff sim doc/pushing/tail.toml pushing_tail, commit 9756815, tt and ss_cold): -94 MHz/V at tt only at 74% of the swing; with the swing kept -265 to -327 (tt) and -269 to -504 MHz/V (ss_cold); not kept (the design failures, the oscillator, item 20). With the bits levelled (D2; commit f139ac1) supply_jitter is 0.90-1.72 ps pp, met at every corner, and |pushing x rejection| 1.17-3.61 MHz/V, met at ss_hot only. The regulator's part: vosc's noise at 1 MHz 25-33 -> 7.0-9.1 nV/rtHz at the oscillator's load and the rejection over 5-50 MHz -35.1..-43.1 -> -39.9..-44.3 dB (unit_ldo_noise and unit_ldo_ac, commit 7d183f8); over 1-5 MHz -42.6..-48.7 dB, about where it was; in the model bench (commit 7d183f8) |pushing x rejection| 2.00 (tt), 1.43 (ss_hot), 2.46 (ss_cold), 3.07 MHz/V (ff_cold) (1.79, 1.19, 2.13, 3.41 before), ldo_osc -40 dB over 1-50 MHz met at every corner (-41.64 dB at worst), the regulator's random-jitter line 0.120-0.286 ps (0.351-0.869 before), supply_jitter 7.77, 6.52, 21.27, 59.54 ps pp (8.49, 6.28, 19.22, 3.74 before; at ff_cold the core's own vdd path's step fit, 58.93 ps pp, with the regulator's line 2.13, where the same tree with the first cut's regulator gives 3.743: the fit moved on tens of fs of the deck's edges; its time constants are bounded by the span after the step since commit f139ac1); the noise bench's pn_1mhz -112.01 to -110.20 dBc/Hz at the four corners (met on the budget before its correction for D5-D7; with it the core's own terms alone give -107.4 to -110.2, so the row stays missed), the supply's line -111.1 to -116.7 dBc/Hz against the aim of -120 (the regulator's notes, section A quieter regulator). Listed: pinclock:spec:phase_noise_1mhz, d1_pushing_rejection, osc_pushing
+     - Row supply_jitter from the model bench (benches/pllbench/supply.py, commit 450df97): 8.16 (tt), 7.82 (ss_hot), 12.44 ps pp (ff_cold), not measured at ss_cold where clk_out did not swing (20.37 ps pp at the tank's edges); with the duty corrector in cml2cmos 8.49 (tt), 6.28 (ss_hot), 19.22 (ss_cold) and 3.74 ps pp (ff_cold) (commit 3890325); led by the core's own vdd path (D2) and at ff_cold by the shifters and pump; |pushing x rejection| over 1-5 MHz 1.19-3.41 MHz/V, met at ss_hot only. The pushing by path at the trimmed code (benches/pllbench/pushing.py, commit 7c4941a at tt and ss_cold, 80249a4 at ss_hot and ff_cold): the finger switches lead, -521 to -784 MHz/V, the varactor's bias gives +17 to +100; a bias of the varactor from vosc alone cannot cancel it (the oscillator notes, section Pushing by path). The finger switches as current sources on an ideal bias (mode pushing_tail, signoff sim doc/pushing/tail.toml pushing_tail, commit 9756815, tt and ss_cold): -94 MHz/V at tt only at 74% of the swing; with the swing kept -265 to -327 (tt) and -269 to -504 MHz/V (ss_cold); not kept (the design failures, the oscillator, item 20). With the bits levelled (D2; commit f139ac1) supply_jitter is 0.90-1.72 ps pp, met at every corner, and |pushing x rejection| 1.17-3.61 MHz/V, met at ss_hot only. The regulator's part: vosc's noise at 1 MHz 25-33 -> 7.0-9.1 nV/rtHz at the oscillator's load and the rejection over 5-50 MHz -35.1..-43.1 -> -39.9..-44.3 dB (unit_ldo_noise and unit_ldo_ac, commit 7d183f8); over 1-5 MHz -42.6..-48.7 dB, about where it was; in the model bench (commit 7d183f8) |pushing x rejection| 2.00 (tt), 1.43 (ss_hot), 2.46 (ss_cold), 3.07 MHz/V (ff_cold) (1.79, 1.19, 2.13, 3.41 before), ldo_osc -40 dB over 1-50 MHz met at every corner (-41.64 dB at worst), the regulator's random-jitter line 0.120-0.286 ps (0.351-0.869 before), supply_jitter 7.77, 6.52, 21.27, 59.54 ps pp (8.49, 6.28, 19.22, 3.74 before; at ff_cold the core's own vdd path's step fit, 58.93 ps pp, with the regulator's line 2.13, where the same tree with the first cut's regulator gives 3.743: the fit moved on tens of fs of the deck's edges; its time constants are bounded by the span after the step since commit f139ac1); the noise bench's pn_1mhz -112.01 to -110.20 dBc/Hz at the four corners (met on the budget before its correction for D5-D7; with it the core's own terms alone give -107.4 to -110.2, so the row stays missed), the supply's line -111.1 to -116.7 dBc/Hz against the aim of -120 (the regulator's notes, section A quieter regulator). In the CI run of commit 7350879 (bits levelled, the quieter regulator): supply_jitter 1.686 (tt), 2.109 (ss_hot), 3.054 (ss_cold) and 2.242 ps pp (ff_cold), missed at ss_cold; |pushing x rejection| over 1-5 MHz 2.22, 1.58, 2.63 and 3.26 MHz/V; the pushing at the trimmed codes -416, -263, -628 and -540 MHz/V. Listed: pinclock:spec:supply_jitter, pinclock:spec:phase_noise_1mhz, d1_pushing_rejection, osc_pushing
    * - D2
      - The band and finger bits carried raw vdd into the tank: a band bit at 1 biased its switch's junctions at vdd through 46 kohm, and the NMOS finger switches were gated at vdd; every bench drove the bits from ideal sources, so none saw it
      - high

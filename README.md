@@ -24,7 +24,7 @@ every corner with the run that made it, the codes the calibration picks, the are
 
 ## Results
 
-Figures from the CI run of commit 5dd489d on 2026-12-23 (`.ci/run` on a clean clone with an empty
+Figures from the CI run of commit 7350879 on 2026-12-24 (`.ci/run` on a clean clone with an empty
 HOME, which runs `make test`: the drawn core built and extracted, the noise budget's unit tests,
 then `signoff run` on signoff/osc_core.toml and signoff/pinclock.toml), called "the CI run" below.
 Its verdict: SIGNOFF PASS on signoff/osc_core.toml and SIGNOFF OPEN on signoff/pinclock.toml, every
@@ -34,48 +34,51 @@ picks and the figures the benches print beside the rows; the specification's lim
 `signoff/pinclock.limits.toml` and `signoff/osc_core.limits.toml`.
 
 Every bench that holds the oscillator core simulates its extraction (tuning, model, loop, noise, pushing,
-spur, drift and the core's own bench). The other cells are schematics with junction areas and
+spur, drift, idle and the core's own benches). The other cells are schematics with junction areas and
 estimated wire loads; signoff's table says "on the schematic" for those runs because of them.
 
-Met at every corner where the row is judged: the four tuning rows; loop_bandwidth (1.65-2.39 MHz),
-phase_margin (57.2-63.5°), lock_time (15.3-19.1 µs); random_jitter (0.62-0.98 ps, an estimate,
-its stretch row too); reference_spur (-52.5 to -56.2 dBc) and reference_spur_mismatch (-53.2 to
--56.9 dBc over ten samples at tt); lock_typical and lock_hold; model_peak_error (3.5-10.0%); power
-(31.22 mW at tt); the flow's rows (setup slack 0.050 ns, hold slack 0.065 ns, DRC, LVS and
-antennas 0); the project's rows for the detector (F7, F9), the reference receiver, the
-comparator's kickback, the regulator's start, and clk_out's swing and duty in the model's path
-deck. The drawn core passes DRC in KLayout's and Magic's decks and matches its schematic in LVS,
+Met at every corner where the row is judged: the four tuning rows; loop_bandwidth (1.60-2.40 MHz),
+phase_margin (56.1-63.7°), lock_time (14.9-19.1 µs); random_jitter (0.53-0.71 ps, an estimate,
+its stretch row too); codes_match; shift_tracking (0.2-0.6%, an estimate); reference_spur (-52.3 to
+-56.1 dBc) and reference_spur_mismatch (-54.0 to -56.5 dBc over ten samples at tt); lock_typical and
+lock_hold; model_peak_error (5.4-10.0%); power (31.88 mW at tt); the flow's rows (setup slack
+0.050 ns, hold slack 0.065 ns, DRC, LVS and antennas 0); the project's rows for the detector (F7,
+F9), the reference receiver, the comparator's kickback, the regulator's start, clk_out's swing and
+duty in the model's path deck, the oscillator's sensitivity to vdd with the bits levelled to vosc
+(0-0.07 MHz/V against 0.5) and the largest forward bias of a junction in idle (0.13-0.16 V against
+0.3). The drawn core passes DRC in KLayout's and Magic's decks and matches its schematic in LVS,
 and its own row core_coverage is met.
 
-Missed, each in `signoff/pending` with its best figure, reason and attempts: supply_jitter (3.74-
-19.22 ps pp against 3, an estimate), phase_noise_1mhz (-99.6 to -105.4 dBc/Hz against -110, an
-estimate) and shift_tracking (91-95% against 25), all three through the oscillator's pushing and
-the core's vdd paths; codes_match at ss_hot; model_settling at tt, ss_cold and ff_cold (27.3-33.3%
+Missed, each in `signoff/pending` with its best figure, reason and attempts: supply_jitter at
+ss_cold (3.054 ps pp against 3, an estimate; 1.69-2.24 elsewhere), through the regulator's
+rejection and the oscillator's pushing (-263 to -628 MHz/V); phase_noise_1mhz (-104.0 to -108.3
+dBc/Hz against -110, an estimate), led by the core's own flicker up-converted through the
+describing function's shift, then the supply; model_settling at tt, ss_cold and ff_cold (27.3-37.5%
 against 20); logic_bench (23 failures from 11 of 313 cases); the project's model_codes_agree at
-ss_hot and ff_cold, the drift rows case1_drift_* at tt, ss_hot and ff_cold, and clk_out's duty
-through clk_driver at ss_cold with vclk 1.36 V and a ±5% input (unit_clk_out_duty_min, 41.4%);
-the stretch row trim_noise_gain.
+ss_hot, the drift rows case1_drift_* at tt, ss_hot and ff_cold, and clk_out's duty through
+clk_driver at ss_cold with vclk 1.36 V and a ±5% input (unit_clk_out_duty_min, 41.4%); the
+stretch row trim_noise_gain.
 
 All four planted faults were caught in the CI run: bank_unit_open (one MIM unit of the core's band
 bit 3 drawn without its top-plate tab) by LVS in the core's configuration; pump_reference_half
-(the pump's reference resistors at half length) moves loop_bandwidth to 2.66-4.12 MHz, out of its 1.3-2.7 at three corners;
+(the pump's reference resistors at half length) moves loop_bandwidth to 2.58-4.27 MHz, out of its 1.3-2.7 at three corners;
 cp_dummy_wrong_node (the pump's dummy buffer's PMOS input device with its drain on the pump's
-output) raises reference_spur to -41.55 dBc at tt and -37.34 dBc at ff_cold; logic_window_short
+output) raises reference_spur to -41.37 dBc at tt and -37.41 dBc at ff_cold; logic_window_short
 (every count window one cycle short) fails the stand-in's case cold_tt (make logic-standin, which
 passes without it on its listed misses, tests/cases/logic_standin_misses.txt).
 
-The loop at tt in the CI run: band 9, finger code 8, calibrated vtune 0.904 V, peak phase error
-589 ps after the 0.5 ns step, within 20% of the step after 110 ns (the model: 80 ns). Both
-regulators keep ≥ 0.297 V across their pass devices at vdd = 1.695 V at every corner (design
+The loop at tt in the CI run: band 9, finger code 8, calibrated vtune 0.899 V, peak phase error
+590 ps after the 0.5 ns step, within 20% of the step after 110 ns (the model: 80 ns). Both
+regulators keep ≥ 0.298 V across their pass devices at vdd = 1.695 V at every corner (design
 review R7, which asks 0.25 V).
 
-CPU (design review R12): the CI run took 326.2 CPU-minutes (user 321.3, system 4.9) and 3690 s of
-wall time on 8 cores (the sign-off rows 2409 s, the faults 1182 s), against the architecture's 150
+CPU (design review R12): the CI run took 460.7 CPU-minutes (user 455.1, system 5.6) and 4984 s of
+wall time on 8 cores (the sign-off rows 3263 s, the faults 1589 s), against the architecture's 150
 CPU-minutes, which would let a 2-core machine finish in 120 minutes; on two cores this run would
-need at least 163 minutes (an estimate: its CPU over two, not run there). A corner of the loop
-bench takes 19-23 CPU-minutes, the model bench 9.6-10.5, the tuning bench 7.8-8.7, the spur bench
-3.1-3.8 a corner or sample (fourteen runs); each over its allocation stands in the pending list
-(r12_cpu_*), as does the whole run.
+need at least 230 minutes (an estimate: its CPU over two, not run there). A corner of the loop
+bench takes 25-29 CPU-minutes, the model bench 12.6-13.7, the tuning bench 10.8-11.8, the noise
+bench 7.1-8.2, the spur bench 4.5-5.5 a corner or sample (fourteen runs); each over its allocation
+stands in the pending list (r12_cpu_*), as does the whole run.
 
 ## Sign-off
 

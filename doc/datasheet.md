@@ -73,44 +73,44 @@ The corners: tt (27 C, 1.80 V), ss_hot (125 C, 1.71 V), ss_cold (-40 C, 1.71 V),
 specification, section Corners). The oscillator's drift rows set their own temperatures.
 
 <!-- tables written by doc/datasheet.py: do not edit by hand -->
-Figures of the CI run of commit 5dd489d; a dash: the row is not judged at that corner; "no value": the run gave none.
+Figures of the CI run of commit 7350879; a dash: the row is not judged at that corner; "no value": the run gave none.
 
 | Row | Limit | tt | ss_hot | ss_cold | ff_cold | Netlist |
 |---|---|---|---|---|---|---|
-| tuning_low | ≤ 3.12 GHz | 2.9283 | 2.8443 | 2.9947 | 2.9844 | transistors, extracted core |
-| tuning_high | ≥ 3.28 GHz | 3.4598 | 3.4086 | 3.662 | 3.4651 | transistors, extracted core |
-| band_overlap | ≥ 10 MHz | 135.72 | 130.79 | 161.16 | 131.69 | transistors, extracted core |
-| tuning_slope | ≥ 25 MHz/V | 91.61 | 112.04 | 48.54 | 68.21 | transistors, extracted core |
-| loop_bandwidth | 1.3 to 2.7 MHz | 2.3854 | 2.2581 | 1.6475 | 2.0695 | model from transistor blocks, extracted core |
-| phase_margin | ≥ 55 deg | 59.193 | 57.221 | 63.464 | 61.098 | model from transistor blocks, extracted core |
-| lock_time | ≤ 20 us | 15.6 | 15.25 | 17.69 | 19.13 | model from transistor blocks, extracted core |
-| random_jitter | ≤ 1.5 ps | 0.6193 | 0.6401 | 0.9845 | 0.677 | model from transistor blocks, extracted core |
-| random_jitter_stretch (stretch) | ≤ 1.2 ps | 0.6193 | 0.6401 | 0.9845 | 0.677 | model from transistor blocks, extracted core |
-| supply_jitter | ≤ 3 ps | 8.494 | 6.283 | 19.219 | 3.743 | model from transistor blocks, extracted core |
-| codes_match | ≥ 1 | 1 | 0 | 1 | 1 | model from transistor blocks, extracted core |
-| band_code (stretch) | printed | 9 | 11 | 3 | 7 | model from transistor blocks, extracted core |
+| tuning_low | ≤ 3.12 GHz | 2.9285 | 2.8431 | 2.9957 | 2.9863 | transistors, extracted core |
+| tuning_high | ≥ 3.28 GHz | 3.4548 | 3.4019 | 3.6577 | 3.4629 | transistors, extracted core |
+| band_overlap | ≥ 10 MHz | 135.89 | 130.75 | 161.81 | 132.08 | transistors, extracted core |
+| tuning_slope | ≥ 25 MHz/V | 90.79 | 110.81 | 47.58 | 67.2 | transistors, extracted core |
+| loop_bandwidth | 1.3 to 2.7 MHz | 2.3945 | 2.404 | 1.595 | 2.0641 | model from transistor blocks, extracted core |
+| phase_margin | ≥ 55 deg | 59.203 | 56.056 | 63.674 | 61.078 | model from transistor blocks, extracted core |
+| lock_time | ≤ 20 us | 16.28 | 14.93 | 17.53 | 19.09 | model from transistor blocks, extracted core |
+| random_jitter | ≤ 1.5 ps | 0.5298 | 0.5744 | 0.7073 | 0.5482 | model from transistor blocks, extracted core |
+| random_jitter_stretch (stretch) | ≤ 1.2 ps | 0.5298 | 0.5744 | 0.7073 | 0.5482 | model from transistor blocks, extracted core |
+| supply_jitter | ≤ 3 ps | 1.686 | 2.109 | 3.054 | 2.242 | model from transistor blocks, extracted core |
+| codes_match | ≥ 1 | 1 | 1 | 1 | 1 | model from transistor blocks, extracted core |
+| band_code (stretch) | printed | 9 | 12 | 3 | 7 | model from transistor blocks, extracted core |
 | finger_code (stretch) | printed | 8 | 11 | 7 | 6 | model from transistor blocks, extracted core |
-| phase_noise_1mhz | ≤ -110 dBc/Hz | -102.26 | -105.37 | -99.55 | -100.54 | noise budget (estimate), extracted core |
-| shift_tracking | ≤ 25 % | 93.3 | 94.9 | 93.9 | 91.3 | noise budget (estimate), extracted core |
-| trim_noise_gain (stretch) | ≥ 3 dB | -2.56 | -2.1 | -2.92 | -2.38 | noise budget (estimate), extracted core |
-| reference_spur | ≤ -42 dBc | -55.73 | -54.39 | -52.51 | -56.2 | transistors, extracted core |
+| phase_noise_1mhz | ≤ -110 dBc/Hz | -105.23 | -108.29 | -105.93 | -104.04 | noise budget (estimate), extracted core |
+| shift_tracking | ≤ 25 % | 0.2 | 0.2 | 0.6 | 0.2 | noise budget (estimate), extracted core |
+| trim_noise_gain (stretch) | ≥ 3 dB | -3.48 | -2.27 | -2.18 | -2.96 | noise budget (estimate), extracted core |
+| reference_spur | ≤ -42 dBc | -55.83 | -54.49 | -52.32 | -56.11 | transistors, extracted core |
 | lock_typical | ≥ 1 | 1 | — | — | — | transistors, extracted core |
 | lock_hold | ≥ 1 | 1 | 1 | 1 | 1 | transistors, extracted core |
-| model_peak_error | ≤ 20 % | 6 | 10 | 8.7 | 3.5 | model against the transistor deck, extracted core |
-| model_settling | ≤ 20 % | 27.3 | 11.1 | 33.3 | 31.3 | model against the transistor deck, extracted core |
-| power | ≤ 36 mW | 31.22 | — | — | — | transistors, extracted core |
+| model_peak_error | ≤ 20 % | 6.3 | 10 | 8.9 | 5.4 | model against the transistor deck, extracted core |
+| model_settling | ≤ 20 % | 27.3 | 11.1 | 33.3 | 37.5 | model against the transistor deck, extracted core |
+| power | ≤ 36 mW | 31.878 | — | — | — | transistors, extracted core |
 | logic_bench | ≤ 0 | 23 | — | — | — | RTL |
 | flow_setup_slack | ≥ 0 ns | 0.05 | — | — | — | routed layout |
 | flow_hold_slack | ≥ 0 ns | 0.065 | — | — | — | routed layout |
 | flow_drc | ≤ 0 | 0 | — | — | — | routed layout |
 | flow_lvs | ≤ 0 | 0 | — | — | — | routed layout |
 | flow_antenna | ≤ 0 | 0 | — | — | — | routed layout |
-| osc_core_area (stretch) | printed | 61877 (the bounding box of osc_core) |  |  |  | drawn layout |
-| model_codes_agree | ≥ 1 | 1 | 0 | 1 | 0 | model against the transistor deck, extracted core |
-| clk_out_swing | ≥ 0.9 | 1.121 | 1.094 | 1.09 | 1.13 | model from transistor blocks, extracted core |
-| clk_out_duty | 45 to 55 % | 53.06 | 52.37 | 50.84 | 51.48 | model from transistor blocks, extracted core |
-| case1_drift_hot_from_cold | 0.4 to 1.4 V | 0.2855 | 0.4078 | — | 0.2107 | transistors, extracted core |
-| case1_drift_cold_from_hot | 0.4 to 1.4 V | 1.494 | 1.507 | — | 1.2176 | transistors, extracted core |
+| osc_core_area (stretch) | printed | 67739 (the bounding box of osc_core) |  |  |  | drawn layout |
+| model_codes_agree | ≥ 1 | 1 | 0 | 1 | 1 | model against the transistor deck, extracted core |
+| clk_out_swing | ≥ 0.9 | 1.123 | 1.095 | 1.091 | 1.131 | model from transistor blocks, extracted core |
+| clk_out_duty | 45 to 55 % | 53.08 | 52.51 | 50.86 | 51.49 | model from transistor blocks, extracted core |
+| case1_drift_hot_from_cold | 0.4 to 1.4 V | 0.2679 | 0.3798 | — | 0.2337 | transistors, extracted core |
+| case1_drift_cold_from_hot | 0.4 to 1.4 V | 1.4734 | 1.4986 | — | 1.1776 | transistors, extracted core |
 | f9_wide_margin | ≥ 200 ps | 1306.1 | 1206.1 | 988.31 | 1395.8 | transistors (unit bench) |
 | pfd_dead_zone | ≥ 0.8 | 1.0471 | 1.0382 | 1.0414 | 1.0608 | transistors (unit bench) |
 | pfd_gain_near_zero | ≤ 1.25 | 1.0483 | 1.0408 | 1.0447 | 1.063 | transistors (unit bench) |
@@ -119,40 +119,42 @@ Figures of the CI run of commit 5dd489d; a dash: the row is not judged at that c
 | pfd_reset_whole | ≥ 95 % | 100.84 | 100.73 | 101.95 | 101.02 | transistors (unit bench) |
 | case2_ref_dig_duty | 45 to 55 % | 50.045 | 50.101 | 49.964 | 50.035 | transistors (unit bench) |
 | case3_comparator_ripple | ≤ 1600 uV | 5.573 | 6.7406 | 0.76949 | 5.349 | transistors (unit bench) |
+| osc_vdd_sensitivity | ≤ 0.5 MHz/V | 0.067887 | 0 | 0 | 0 | transistors (unit bench) |
 | cml2cmos_out_duty_min | ≥ 45 % | 50.239 | 49.63 | 50.712 | 50.582 | transistors (unit bench) |
 | cml2cmos_out_duty_max | ≤ 55 % | 50.789 | 50.253 | 51.848 | 51.156 | transistors (unit bench) |
 | unit_clk_out_swing | ≥ 0.9 | 1.1221 | 1.0655 | 0.99165 | 1.1326 | transistors (unit bench) |
 | unit_clk_out_duty_min | ≥ 45 % | 51.488 | 45.563 | 41.355 | 50.439 | transistors (unit bench) |
 | unit_clk_out_duty_max | ≤ 55 % | 53.358 | 52.886 | 54.651 | 51.697 | transistors (unit bench) |
-| ldo_start_us | ≤ 1.5 us | 0.79931 | 0.88816 | 1.211 | 0.764 | transistors (unit bench) |
-| reference_spur_mismatch | ≤ -42 dBc | -56.85 to -53.15 over 10 samples | | | | transistors, extracted core |
+| idle_forward_bias | ≤ 0.3 V | 0.14918 | 0.13317 | 0.14625 | 0.15728 | transistors (unit bench) |
+| ldo_start_us | ≤ 1.5 us | 0.77332 | 0.86768 | 1.2533 | 0.729 | transistors (unit bench) |
+| reference_spur_mismatch | ≤ -42 dBc | -56.49 to -54.04 over 10 samples | | | | transistors, extracted core |
 
 The codes that the calibration picks, in the same run:
 
 | Corner | Oscillator bench: band, trimmed finger code | Model with the logic: band, finger code | Transistor deck's searches: band, finger code | Calibrated vtune on the deck (V) |
 |---|---|---|---|---|
-| tt | 9, 8 | 9, 8 | 9, 8 | 0.9040 |
-| ss_hot | 12, 11 | 11, 11 | 12, 12 | 0.9094 |
-| ss_cold | 4, 7 | 3, 7 | 3, 7 | 0.8261 |
-| ff_cold | 7, 6 | 7, 6 | 7, 6 | 0.8842 |
+| tt | 9, 8 | 9, 8 | 9, 8 | 0.8993 |
+| ss_hot | 12, 11 | 12, 11 | 12, 12 | 0.8920 |
+| ss_cold | 4, 7 | 3, 7 | 3, 7 | 0.8301 |
+| ff_cold | 7, 6 | 7, 6 | 7, 6 | 0.8919 |
 
 Figures that the benches print beside the rows, in the same run:
 
 | Figure | tt | ss_hot | ss_cold | ff_cold |
 |---|---|---|---|---|
-| oscillator gain at the locked point, oscillator bench, in the design's direction (MHz/V) | 221.7 | 227.9 | 252.4 | 201.9 |
-| oscillator gain at the calibrated point, deck (MHz/V) | -216.95 | -225.25 | -215.35 | -186.44 |
-| ldo_osc across its pass device at vdd 1.695 V (V) | 0.2989 | 0.3017 | 0.2973 | 0.3025 |
-| ldo_clk across its pass device at vdd 1.695 V (V) | 0.3018 | 0.3056 | 0.2999 | 0.3050 |
-| detector and pump: charge a second of error in lock (uA) | 1319.6 | 1110 | 957.67 | 1458.4 |
-| detector and pump: static phase offset in lock (ps) | 69.849 | 94.703 | 134.21 | 73.22 |
-| power from vdd, locked, 200 fF on clk_out (mW) | 31.220 | 29.521 | 23.579 | 34.174 |
-| peak phase error after a 0.5 ns reference step, deck (ps) | 588.7 | 602.3 | 597.5 | 597.0 |
+| oscillator gain at the locked point, oscillator bench, in the design's direction (MHz/V) | 220.8 | 226.9 | 253.9 | 202.4 |
+| oscillator gain at the calibrated point, deck (MHz/V) | -218.60 | -225.82 | -213.66 | -189.61 |
+| ldo_osc across its pass device at vdd 1.695 V (V) | 0.2986 | 0.3004 | 0.2998 | 0.3028 |
+| ldo_clk across its pass device at vdd 1.695 V (V) | 0.3023 | 0.3055 | 0.3029 | 0.3058 |
+| detector and pump: charge a second of error in lock (uA) | 1327.8 | 1124.3 | 925.19 | 1456.5 |
+| detector and pump: static phase offset in lock (ps) | 69.798 | 92.743 | 137.09 | 73.409 |
+| power from vdd, locked, 200 fF on clk_out (mW) | 31.878 | 30.223 | 23.914 | 34.825 |
+| peak phase error after a 0.5 ns reference step, deck (ps) | 589.6 | 601.4 | 599.6 | 608.3 |
 | settling within 20% of the step, deck (ns) | 110.0 | 90.0 | 120.0 | 160.0 |
-| clk_out's swing in the supply bench's path deck (V) | 1.567 | 1.523 | 1.523 | 1.579 |
-| oscillator gain at the spur bench's locked point (MHz/V) | -218.73 | -225.79 | -251.34 | -194.02 |
-| static phase offset in the spur bench's lock (ps) | 132.17 | 167.76 | 180.38 | 131.40 |
-| vtune's ripple over a reference period, drift removed (mV pp) | 6.2834 | 6.6995 | 7.4654 | 7.4953 |
+| clk_out's swing in the supply bench's path deck (V) | 1.572 | 1.527 | 1.523 | 1.581 |
+| oscillator gain at the spur bench's locked point (MHz/V) | -217.46 | -225.92 | -253.65 | -195.29 |
+| static phase offset in the spur bench's lock (ps) | 131.73 | 164.89 | 184.01 | 132.74 |
+| vtune's ripple over a reference period, drift removed (mV pp) | 6.2546 | 6.5851 | 7.5872 | 7.4482 |
 <!-- end of the tables written by doc/datasheet.py -->
 
 ## Area
