@@ -106,8 +106,7 @@ def time_error(base, other):
 def step_fit(u, x, delta):
     """A step of delta (V) at u = 0 and the time error x(u) it leaves: the frequency's step response
     k(u) = k_end - sum b_i exp(-u/tau_i) (Hz/V), from x(u) = -(delta/f0) integral of k, with one or two
-    time constants searched on a log grid
-    up to u's span. Returns (k_end, [(b_i, tau_i)], rms residual / rms x)."""
+    time constants searched on a log grid up to u's span. Returns (k_end, [(b_i, tau_i)], rms residual / rms x)."""
     scale = -delta / TARGET_HZ
     best = None
     # time constants up to the span after the step: a slower one is not measured, and two of them can
