@@ -26,10 +26,6 @@ AGAINST = {name: "model against the transistor deck, extracted core"
 KIND = {"tuning": "transistors", "loop": "transistors", "spur": "transistors", "drift": "transistors",
         "noise": "noise budget (estimate)", "model": "model from transistor blocks",
         "logic": "RTL", "flow": "routed layout", "osc_core": "drawn layout"}
-# what a row's figure is, where its name alone could be read otherwise
-MEANS = {"loop_bandwidth": "unity gain of Icp·Z(s)·Kvco/(N·s)"}
-# a figure that a bench prints under a row, in a line of its own: (bench, name printed, what it is)
-UNDER = {"loop_bandwidth": ("model", "closed_loop_3db_mhz", "closed-loop -3 dB frequency from the same gain (MHz), not a row")}
 
 
 def rows(config):
@@ -95,11 +91,7 @@ def tables(folder):
             # a figure of the layout, judged at no corner
             cells = ["; ".join(f"{number(v)} ({where})" for where, v in got.items()), "", "", ""]
         label = f"{name} (stretch)" if row.get("stretch") else name
-        if name in MEANS:
-            label = f"{label} ({MEANS[name]})"
         lines.append(f"| {label} | {limit(row)} | " + " | ".join(cells) + f" | {kind} |")
-        if name in UNDER:
-            lines.extend(under(folder, kind, *UNDER[name]))
     for row, got, kind in sampled:
         figures = [float(v) for v in got.values()]
         span = (f"{number(min(figures))} to {number(max(figures))} over {len(figures)} samples" if figures
@@ -113,15 +105,6 @@ def printed(folder, bench, corner, name):
     log = folder / bench / corner / "command.log"
     found = re.findall(rf"(?m)^{name} = (\S+)$", log.read_text()) if log.is_file() else []
     return found[-1] if found else "—"
-
-
-def under(folder, kind, bench, name, what):
-    """The line under a row for a figure its bench printed; none where the run printed it at no corner."""
-    cells = [printed(folder, bench, corner, name) for corner in CORNERS]
-    if all(cell == "—" for cell in cells):
-        return []
-    cells = ["no value" if cell == "—" else cell for cell in cells]
-    return [f"| {what} | printed | " + " | ".join(cells) + f" | {kind} |"]
 
 
 # figures that the benches print beside the rows: (bench, name printed, what it is)

@@ -37,7 +37,9 @@ Every bench that holds the oscillator core simulates its extraction (tuning, mod
 spur, drift, idle and the core's own benches). The other cells are schematics with junction areas and
 estimated wire loads; signoff's table says "on the schematic" for those runs because of them.
 
-Met at every corner where the row is judged: the four tuning rows; loop_bandwidth (1.60-2.40 MHz),
+Met at every corner where the row is judged: the four tuning rows; loop_bandwidth, the unity-gain
+frequency of the open-loop gain (1.60-2.40 MHz; the closed-loop -3 dB frequency from the same gain
+is 2.54-4.29 MHz in the model bench of the CI run of commit 037fd63),
 phase_margin (56.1-63.7°), lock_time (14.9-19.1 µs); random_jitter (0.53-0.71 ps, an estimate,
 its stretch row too); codes_match; shift_tracking (0.2-0.6%, an estimate); reference_spur (-52.3 to
 -56.1 dBc) and reference_spur_mismatch (-54.0 to -56.5 dBc over ten samples at tt); lock_typical and

@@ -72,6 +72,11 @@ The corners: tt (27 C, 1.80 V), ss_hot (125 C, 1.71 V), ss_cold (-40 C, 1.71 V),
 1.89 V), each with its resistor and capacitor corner and the coil's Q at that temperature (the
 specification, section Corners). The oscillator's drift rows set their own temperatures.
 
+The row loop_bandwidth is the unity-gain frequency of the open-loop gain Icp·Z(s)·Kvco/(N·s), and
+the closed-loop -3 dB frequency from the same gain is 4.159 (tt), 4.287 (ss_hot), 2.536 (ss_cold)
+and 3.352 MHz (ff_cold) (closed_loop_3db_mhz of the model bench in the CI run of commit 037fd63,
+whose model bench gave the loop_bandwidth figures below).
+
 <!-- tables written by doc/datasheet.py: do not edit by hand -->
 Figures of the CI run of commit 7350879; a dash: the row is not judged at that corner; "no value": the run gave none.
 
@@ -161,7 +166,7 @@ Figures that the benches print beside the rows, in the same run:
 
 | Part | Size | Run |
 |---|---|---|
-| osc_core, drawn | 206.96 × 298.98 µm, 61877 µm² (bounding box) | the CI run (row osc_core_area) |
+| osc_core, drawn | 212.56 × 318.68 µm, 67739 µm² (bounding box) | the CI run (row osc_core_area); the sides from the CI run of commit 037fd63 (the bounding box of its build/layout/osc_core.gds, read with KLayout) |
 | pinclock_logic, routed on sky130hd | 285.77 × 285.77 µm die, 28238 µm² of cells | the CI run, flow bench (die_width_um, die_height_um, cell_area_um2) |
 | the other cells | not drawn | |
 
