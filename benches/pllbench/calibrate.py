@@ -54,6 +54,7 @@ report(cal) prints them. The model bench may call search(vdd) for the codes and 
 import os
 import re
 import resource
+from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass, field
 from pathlib import Path
 
@@ -283,26 +284,13 @@ def band_check(count, band):
             return band, int(abs(current - TARGET_COUNT) > FAIL_COUNTS)
 
 
-def end_time(sim):
-    """The last time point of the session's last transient."""
-    text = sim("let tend_ = time[length(time)-1]", "print tend_")
-    found = re.search(r"(?m)^tend_ = ([-+0-9.eE]+)", text)
-    if not found:
-        raise SimulationFailed(f"{sim.name}: the end of the last run was not printed")
-    return float(found.group(1))
-
-
 def amplitude(osc, band, code):
     """From rest on the oscillator bench: whether the code clears (8 of 8 samples), and vpk - vth over
-    the last 8 ns of the run."""
-    ok = osc.clears(band, code)
-    end = end_time(osc.sim)
-    vpk, vth = osc.sim.measure(f"vpk_ avg v(vpk) from={end - 9e-9:.6e} to={end - 1e-9:.6e}",
-                               f"vth_ avg v(vth) from={end - 9e-9:.6e} to={end - 1e-9:.6e}")
+    the last 8 ns of the run (Oscillator.whole_run)."""
+    ok, margin, wave = osc.whole_run(band, code)
     # the waveform, so that the model's table on the same process takes this run (model.Tank)
-    osc.sim("wrdata amp_cal.txt v(vpk) v(vth) v(amp_ok)")
-    osc.waves[(band, code)] = read_columns(osc.sim.folder / "amp_cal.txt", 3)
-    return ok, vpk - vth
+    osc.waves[(band, code)] = read_columns(wave, 3)
+    return ok, margin
 
 
 def trim(osc, cal, band):
@@ -370,6 +358,48 @@ def calibrated_vtune(deck, cal):
     return cal.vtune_cal
 
 
+class Ahead:
+    """The gain trims made ahead, beside the deck's counts: the oscillator bench's own calibration
+    (the model bench's, from the store) names the bands that the deck's searches will most likely
+    trim at, and each band's binary search runs in a process of its own. The deck's trims then take
+    those runs from the store, or wait for the one being made; a band the deck does not pick costs
+    CPU only. Nothing here decides anything: the deck's trims are made by trim() as before."""
+
+    def __init__(self, vdd):
+        self.vdd, self.stopped = vdd, False
+        self.pool = ThreadPoolExecutor(3)
+        self.pool.submit(self.run)
+
+    def run(self):
+        from .model import Tank, bench_calibration
+        try:
+            tank = Tank(self.vdd, osc=Oscillator(self.vdd, "_ahead"))
+            try:
+                cal = bench_calibration(tank)
+            finally:
+                tank.close()
+            bands = list(dict.fromkeys(band for step, band, _ in cal.sequence if step == "trim"))
+            for k, band in enumerate(bands[:2]):
+                if not self.stopped:
+                    self.pool.submit(self.trim, band, f"_ahead{k}")
+        except (SimulationFailed, RuntimeError):
+            pass
+
+    def trim(self, band, label):
+        osc = Oscillator(self.vdd, label)
+        try:
+            lowest_clearing(lambda code: not self.stopped and osc.whole_run(band, code)[0])
+        except SimulationFailed:
+            pass
+        finally:
+            osc.close()
+
+    def stop(self):
+        """No new run ahead; the one being made ends by itself."""
+        self.stopped = True
+        self.pool.shutdown(wait=False)
+
+
 def search(vdd, keep=False):
     """The calibration at this corner on transistors (see the module's text). With keep=True the deck
     stays open (Calibration.deck) for the loop bench."""
@@ -378,7 +408,10 @@ def search(vdd, keep=False):
     deck = Deck(vdd, 8, 15, 1)
     cal.vmid = deck.held["xdut.vmid"]
     osc = Oscillator(vdd)
+    ahead = Ahead(vdd) if keep else None
     sequence(cal, lambda code: Counter(deck, cal, code), lambda band: trim(osc, cal, band))
+    if ahead:
+        ahead.stop()
     band, finger = cal.band, cal.finger
     final = [p for p in cal.points if (p[0], p[1]) == (band, finger)]
     if not final:

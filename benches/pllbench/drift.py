@@ -70,4 +70,5 @@ def drift(vdd):
         print(f"{name}_vd_run_v = {osc.bias(band, fing, VMID, *run)[0]:.4f}")
         print(f"vtune_{name}_v = {v:.4f}")
     print(f"osc_runs = {osc.runs}")
+    print(f"# oscillator bench runs taken from the store: {osc.store.taken}")
     osc.close()

@@ -37,6 +37,7 @@ import numpy as np
 from . import noise
 from .model import ICLK_LOAD, Deck, cpu_minutes, filter_elements, instance_parameter, subckt
 from .spice import N_DIV, REF_PERIOD, ROOT, TARGET_HZ, SimulationFailed, environment
+from .store import kept
 
 sys.path.insert(0, str(ROOT))
 from budget import integrate, loop, pll, spectra  # noqa: E402  (the project's budget package)
@@ -395,7 +396,16 @@ def pump_and_filter(vdd, vt, values, duty_sink, duty_source):
 
 def oscillator(vdd, band, code, vtune):
     """The free-running oscillator's phase noise at FILE_OFFSETS (linear), without the supply and the
-    supply's line alone, and what the clock path's deck takes from it (the tank's swing)."""
+    supply's line alone, and what the clock path's deck takes from it (the tank's swing). Kept in the
+    store that every bench of the run shares (benches/pllbench/store.py)."""
+    own, supply, osc = kept("jitter_oscillator", [ROOT / "benches" / "osc.sp"], [vdd, band, code, vtune],
+                            lambda: [list(map(float, part)) if isinstance(part, np.ndarray) else part
+                                     for part in oscillator_runs(vdd, band, code, vtune)],
+                            files=[ROOT / "blocks" / "coil.spice"])
+    return np.array(own), np.array(supply), osc
+
+
+def oscillator_runs(vdd, band, code, vtune):
     kd, nd = noise.KickDeck(vdd, vtune), noise.NoiseDeck(vdd, vtune)
     try:
         budget = noise.Budget(kd, nd, band, code, TARGET_HZ, supply_kick=False)

@@ -24,6 +24,8 @@ that table the model's cold start with the logic's RTL picks its codes, which mu
 (model_codes_agree; design review F2).
 """
 
+from concurrent.futures import ThreadPoolExecutor
+
 import numpy as np
 
 from .calibrate import SETTLE, report, search
@@ -96,7 +98,14 @@ def loop(vdd):
 
 
 def step(vdd, cal):
-    """On the calibration's deck (cal.deck): the start in lock, the step and the run proper."""
+    """On the calibration's deck (cal.deck): the start in lock, the step and the run proper. The model's
+    run of the same step needs only the calibration, so it runs beside the deck's."""
+    with ThreadPoolExecutor(1) as pool:
+        model = pool.submit(model_step, vdd, cal, STEP_S)
+        deck_step(vdd, cal, model)
+
+
+def deck_step(vdd, cal, model):
     deck = cal.deck
     # from rest at the calibrated codes, hold released, the preset holding vtune at the calibrated vtune:
     # the divided clock's period and phase there
@@ -168,12 +177,14 @@ def step(vdd, cal):
     cpu_deck = deck.sim.cpu_min()
     deck.close()
     t, (pin_v, refc_v, div_v, vtune, idd, vosc, vclk) = read_columns(deck.sim.folder / "loop.txt", 7)
-    judge(t, pin_v, refc_v, div_v, vtune, idd, vdd, deck.held["xdut.vclk"], lock_start, step_edge, stop, cal)
+    judge(t, pin_v, refc_v, div_v, vtune, idd, vdd, deck.held["xdut.vclk"], lock_start, step_edge, stop, cal,
+          model.result())
     print(f"cpu_deck_min = {cpu_deck:.2f}")
 
 
-def judge(t, pin_v, refc_v, div_v, vtune, idd, vdd, vclk, lock_start, step_edge, stop, cal):
-    """Lock as the specification defines it on transistors, and the step's peak and settling."""
+def judge(t, pin_v, refc_v, div_v, vtune, idd, vdd, vclk, lock_start, step_edge, stop, cal, model):
+    """Lock as the specification defines it on transistors, and the step's peak and settling; model:
+    model_step's figures for the comparison."""
     pin = rising(t, pin_v, vdd / 2)
     refc = rising(t, refc_v, vclk / 2)
     div = rising(t, div_v, vclk / 2)
@@ -234,7 +245,7 @@ def judge(t, pin_v, refc_v, div_v, vtune, idd, vdd, vclk, lock_start, step_edge,
     print(f"settling_from_lock_ns = {settle_lock * 1e9:.1f}")
     print("phase_errors_ps: " + " ".join(f"{e * 1e12:.0f}" for e in at_det))
     print(f"vtune_end_v = {vtune[-1]:.4f}")
-    model_peak, model_settle, (model_band, model_finger) = model_step(vdd, cal, STEP_S)
+    model_peak, model_settle, (model_band, model_finger) = model
     # the model's calibration on the table fitted to this deck against the deck's own searches
     # (design review F2): the same band and finger code
     print(f"model_band_on_deck_table = {model_band}")

@@ -28,7 +28,8 @@ from .calibrate import COUNT_WINDOW, Calibration, sequence
 from .charge import locked_error
 from .oscillator import lowest_clearing
 from .spice import (ERRORS, N_DIV, REF_PERIOD, ROOT, TARGET_HZ, Ngspice, SimulationFailed, environment,
-                    read_columns, rising)
+                    read_columns, rising, side_by_side)
+from .store import kept
 
 MODEL = ROOT / "model"
 DECKS = MODEL / "decks"
@@ -319,7 +320,13 @@ EDGE_CYCLES = 6          # phases a side in one run of the detector's deck
 
 def edges(vdd, vclk):
     """The detector: its reset pulse, wide's thresholds each side (through its level shifter) and
-    wide's delay after the later edge; the receiver on vdd and a comparator's clock-to-out."""
+    wide's delay after the later edge; the receiver on vdd and a comparator's clock-to-out. Kept in
+    the store that every bench of the run shares (benches/pllbench/store.py)."""
+    return kept("model_edges", [DECKS / "model_edges.sp", DECKS / "model_cmp.sp"], [vdd, vclk],
+                lambda: edge_runs(vdd, vclk))
+
+
+def edge_runs(vdd, vclk):
     sim = Deck("model_edges", {"VCLK": f"{vclk:.4f}"})
     half = vdd / 2
     runs = 0
@@ -386,7 +393,12 @@ def edges(vdd, vclk):
 
 def regulators(vdd):
     """The regulators' start: pgood after power-up with en high from the start (the references'
-    own start), and after en with the references settled; their output levels."""
+    own start), and after en with the references settled; their output levels. Kept in the store
+    that every bench of the run shares (benches/pllbench/store.py)."""
+    return kept("model_ldo", [DECKS / "model_ldo.sp"], [vdd], lambda: regulator_runs(vdd))
+
+
+def regulator_runs(vdd):
     sim = Deck("model_ldo", {"ROSC": f"{1.40 / IOSC_LOAD:.1f}", "RCLK": f"{1.40 / ICLK_LOAD:.1f}"})
     out = {}
     sim("alterparam up = 0", "reset", "tran 2n 2.5u 0 2n")
@@ -436,31 +448,46 @@ class Tank:
         leaves its zero-amplitude level by 10 mV. early (the trim's decisions): the run pauses at the
         first sample and ends there when amp_ok is low, which decides the logic's rule; the entry
         then has its decision and its zero-amplitude level (at 1 ns, before the pause, as the whole
-        run's) and no level (complete() runs it whole where the table needs it)."""
-        from .oscillator import TRIM_SETTLE, TRIM_STEP
+        run's) and no level (complete() runs it whole where the table needs it). The runs are kept in
+        the store that every bench of the run shares (benches/pllbench/store.py)."""
         key = (band, code)
         if key in self.amp and not (key in self.partial and not early):
             return self.amp[key]
+        if key in self.osc.waves and not early:
+            entry, partial = self.levels(*self.osc.waves[key]), False
+        elif not early:
+            entry, partial = self.levels(*read_columns(self.osc.whole_run(band, code)[2], 3)), False
+        else:
+            entry, partial = self.osc.kept(["tank_amplitude", band, code, early], lambda: self.early_run(band, code))
+        self.amp[key] = tuple(entry)
+        if partial:
+            self.partial.add(key)
+        else:
+            self.partial.discard(key)
+        return self.amp[key]
+
+    def early_run(self, band, code):
+        """The trim's run: paused at the first sample, ended there when amp_ok is low (the entry, and
+        whether it ended there)."""
+        from .oscillator import TRIM_SETTLE, TRIM_STEP
         samples = [TRIM_SETTLE + 8e-9 + k * REF_PERIOD for k in range(8)]
         sim = self.osc.sim
-        if key in self.osc.waves and not early:
-            t, (vpk, vth, ok) = self.osc.waves[key]
-        else:
-            self.osc.start(band, code, [(0, 0.9), (1, 0.9)], samples[-1] + 1e-9, TRIM_STEP,
-                           pause=samples[0] if early else None)
-            if early:
-                sim(f"wrdata amp.txt v(vpk) v(vth) v(amp_ok)", "delete all")
-                t, (vpk, vth, ok) = read_columns(sim.folder / "amp.txt", 3)
-                if not np.interp(samples[0], t, ok) > self.vdd / 2:
-                    zero = float(np.interp(1e-9, t, vpk - vth))
-                    self.amp[key] = (False, float("nan"), float("nan"), zero, float("nan"))
-                    self.partial.add(key)
-                    self.osc.left_paused(sim)
-                    return self.amp[key]
-                sim("resume")
-            sim(f"wrdata amp.txt v(vpk) v(vth) v(amp_ok)")
-            t, (vpk, vth, ok) = read_columns(sim.folder / "amp.txt", 3)
-        self.partial.discard(key)
+        self.osc.start(band, code, [(0, 0.9), (1, 0.9)], samples[-1] + 1e-9, TRIM_STEP, pause=samples[0])
+        sim(f"wrdata {sim.name}_amp.txt v(vpk) v(vth) v(amp_ok)", "delete all")
+        t, (vpk, vth, ok) = read_columns(sim.folder / f"{sim.name}_amp.txt", 3)
+        if not np.interp(samples[0], t, ok) > self.vdd / 2:
+            zero = float(np.interp(1e-9, t, vpk - vth))
+            self.osc.left_paused(sim)
+            return [False, float("nan"), float("nan"), zero, float("nan")], True
+        sim("resume")
+        sim(f"wrdata {sim.name}_amp.txt v(vpk) v(vth) v(amp_ok)")
+        return list(self.levels(*read_columns(sim.folder / f"{sim.name}_amp.txt", 3))), False
+
+    def levels(self, t, waves):
+        """A whole run's entry from its waveforms: cleared, level, start, zero-amplitude level, tau."""
+        from .oscillator import TRIM_SETTLE
+        samples = [TRIM_SETTLE + 8e-9 + k * REF_PERIOD for k in range(8)]
+        vpk, vth, ok = waves
         margin = vpk - vth
         clears = all(np.interp(s, t, ok) > self.vdd / 2 for s in samples)
         zero = float(np.interp(1e-9, t, margin))
@@ -473,8 +500,7 @@ class Tank:
             tau = (rise[1] - rise[0]) / 2.2
         else:
             tau = float("nan")
-        self.amp[key] = (clears, level, start, zero, tau)
-        return self.amp[key]
+        return (bool(clears), level, start, zero, tau)
 
     def complete(self, band):
         """Every amplitude run at this band that ended early, run again whole (its entry keeps its place)."""
@@ -509,7 +535,13 @@ def vtune_load(vdd, band, fing, v0):
     calibrated codes: two runs from rest at v0, one with vtune stepped by VT_DV at VT_SETTLE. Their
     difference, cycle by cycle: the charge from the source, q(t) = dv (c_lo - (c_lo - c_hi) e^(-t/tau)),
     and the frequency, f(t) = f_end - (f_end - f_0)(1 - (1 - k) ...): the share of the step that
-    the varactor sees at once is 1 - k, the rest comes with tau = rg (cc + cv)."""
+    the varactor sees at once is 1 - k, the rest comes with tau = rg (cc + cv). Kept in the store
+    that every bench of the run shares (benches/pllbench/store.py)."""
+    return kept("model_vtune", [DECKS / "model_vtune.sp"], [vdd, band, fing, v0],
+                lambda: vtune_runs(vdd, band, fing, v0))
+
+
+def vtune_runs(vdd, band, fing, v0):
     bits = {f"B{k}": vdd * ((band >> k) & 1) for k in range(4)}
     bits.update({f"F{k}": vdd * ((fing >> k) & 1) for k in range(4)})
     sim = Deck("model_vtune", {"V0": f"{v0:.5f}", "T1": f"{VT_SETTLE:g}", **bits})
@@ -1034,11 +1066,14 @@ def run_model(vdd, tank):
     print(f"codes_match_c = {part_c}")
     print(f"codes_match = {int(part_a and part_b and part_c)}")
     print(f"osc_runs = {tank.osc.runs}")
-    # the random jitter through the model's loop, an estimate (benches/pllbench/jitter.py)
+    print(f"# oscillator bench runs taken from the store: {tank.osc.store.taken}")
+    # the random jitter (benches/pllbench/jitter.py) and the supply's tone (benches/pllbench/supply.py)
+    # through the model's loop, estimates; neither uses the other's runs, so they run side by side
     from .jitter import random_jitter
-    random_jitter(vdd, text, cold, values, extra["vclk_v"])
-    # the supply's tone through the model's loop (benches/pllbench/supply.py)
     from .supply import supply_jitter
     vt_lock = extra["vtune_cal_v"] if math.isfinite(extra["vtune_cal_v"]) else 0.9
-    supply_jitter(vdd, band, fing, vt_lock, extra["vclk_v"], extra["pump_e_lock_ps"] * 1e-12,
-                  extra["pump_gain_lock_ua"] * 1e-6, text)
+    print("# the random jitter and the supply's tone ran side by side: each of their cpu_jitter_* and "
+          "cpu_supply_* figures counts the runs of both that ended in its span")
+    side_by_side(lambda: random_jitter(vdd, text, cold, values, extra["vclk_v"]),
+                 lambda: supply_jitter(vdd, band, fing, vt_lock, extra["vclk_v"], extra["pump_e_lock_ps"] * 1e-12,
+                                       extra["pump_gain_lock_ua"] * 1e-6, text))

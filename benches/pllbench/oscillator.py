@@ -9,10 +9,12 @@ core's current changes) settle with 5-10 ns time constants; 22 ns leaves the cou
 within 1 MHz of its value at 60 ns at tt and within 4 MHz at ss_cold, the slowest corner."""
 
 import re
+import shutil
 
 import numpy as np
 
-from .spice import REF_PERIOD, TARGET_HZ, Ngspice, SimulationFailed
+from .spice import REF_PERIOD, ROOT, TARGET_HZ, Ngspice, SimulationFailed, environment
+from .store import Store
 
 STEP = 5.5e-12         # frequency runs: 50 steps a cycle up to 3.64 GHz (the highest band at ss_cold)
 STEPS_A_CYCLE = 50.5   # a band's curve runs at 50 steps a cycle of its highest frequency (at vtune 0.4 V)
@@ -47,12 +49,16 @@ class Oscillator:
 
     self.sim is the whole deck (comparator included) for amplitude runs; frequency runs use a
     second process of the same deck without the comparator (self.fsim). Frequencies are kept by
-    (band, code, vtune, temperature, coil Q): a run from rest gives the same number every time."""
+    (band, code, vtune, temperature, coil Q): a run from rest gives the same number every time. The
+    runs' results are also kept in the store that every bench of the run shares (benches/pllbench/store.py);
+    runs counts the runs asked for, made or taken."""
 
-    def __init__(self, vdd):
+    def __init__(self, vdd, label=""):
+        """label: a suffix for the processes' decks and logs, where two benches' instances share a folder."""
         self.vdd, self.runs, self.freqs, self.biases = vdd, 0, {}, {}
-        self.sim = Ngspice("osc", {"AMP": COMPARATOR})
-        self.fsim = Ngspice("osc", {"AMP": "* comparator left out: frequency runs"}, "osc_freq")
+        self.sim = Ngspice("osc", {"AMP": COMPARATOR}, f"osc{label}")
+        self.fsim = Ngspice("osc", {"AMP": "* comparator left out: frequency runs"}, f"osc_freq{label}")
+        self.store = Store("osc", [deck_text(s) for s in (self.sim, self.fsim)])
         # the amplitude runs whose waveforms were written (calibrate.amplitude): (band, code) ->
         # (time, [vpk, vth, amp_ok]), for the model's table on the same process (model.Tank)
         self.waves = {}
@@ -82,6 +88,13 @@ class Oscillator:
             f"tran {step:g} {length:g} 0 {step:g}")
         self.runs += 1
 
+    def kept(self, args, make):
+        """make() once for every bench of the run (the store), counted in runs when taken."""
+        taken = self.store.taken
+        value = self.store.get([self.vdd, *args], make)
+        self.runs += self.store.taken - taken
+        return value
+
     def left_paused(self, sim):
         """The process's last run ended in a pause: the next run resets first (a transient started
         after a paused one without reset took 15% more CPU on the whole deck; doc/failures.md, the
@@ -92,13 +105,16 @@ class Oscillator:
         """From rest, at fixed vtune: the mean frequency of 8 periods from 18.5 ns."""
         key = (band, fing, round(vtune, 4), temp, coil_q)
         if key not in self.freqs:
-            self.start(band, fing, [(0, vtune), (1, vtune)], FREQ_LENGTH, step, temp=temp, coil_q=coil_q, sim=self.fsim)
-            ta, tb = self.fsim.measure(f"ta when v(vd)=0 rise=1 from={COUNT_FROM:g}", f"tb when v(vd)=0 rise=9 from={COUNT_FROM:g}")
-            if not 0 < tb - ta < 8 / 2e9:
-                raise SimulationFailed(f"band {band}, code {fing}, vtune {vtune}: no oscillation ({tb - ta:g} s for 8 periods)")
-            self.freqs[key] = 8 / (tb - ta)
-            self.biases[key] = tuple(self.fsim.measure(f"vdb avg v(xosc.vd) from={COUNT_FROM:g}",
-                                                       f"vab avg v(xosc.va) from={COUNT_FROM:g}"))
+            def make():
+                self.start(band, fing, [(0, vtune), (1, vtune)], FREQ_LENGTH, step, temp=temp, coil_q=coil_q, sim=self.fsim)
+                ta, tb = self.fsim.measure(f"ta when v(vd)=0 rise=1 from={COUNT_FROM:g}",
+                                           f"tb when v(vd)=0 rise=9 from={COUNT_FROM:g}")
+                if not 0 < tb - ta < 8 / 2e9:
+                    raise SimulationFailed(f"band {band}, code {fing}, vtune {vtune}: no oscillation ({tb - ta:g} s for 8 periods)")
+                return [8 / (tb - ta), *self.fsim.measure(f"vdb avg v(xosc.vd) from={COUNT_FROM:g}",
+                                                          f"vab avg v(xosc.va) from={COUNT_FROM:g}")]
+            f, vdb, vab = self.kept(["frequency", *key, step], make)
+            self.freqs[key], self.biases[key] = f, (vdb, vab)
         return self.freqs[key]
 
     def bias(self, band, fing, vtune, temp=None, coil_q=None):
@@ -107,6 +123,11 @@ class Oscillator:
         return self.biases[(band, fing, round(vtune, 4), temp, coil_q)]
 
     def clears(self, band, fing, temp=None, coil_q=None, early=False):
+        """run_clears, kept in the store."""
+        return self.kept(["clears", band, fing, temp, coil_q, early],
+                         lambda: self.run_clears(band, fing, temp, coil_q, early))
+
+    def run_clears(self, band, fing, temp=None, coil_q=None, early=False):
         """From rest at this finger code: amp_ok high in 8 of 8 reference samples after the settle.
         early: the run pauses at the first sample and ends there when amp_ok is low, which already
         decides the logic's 8 of 8 (the run's end is then not the full run's); otherwise it goes on
@@ -125,13 +146,38 @@ class Oscillator:
         values = self.sim.measure(*(f"amp{k} find v(amp_ok) at={t:g}" for k, t in enumerate(samples)))
         return all(value > self.vdd / 2 for value in values)
 
+    def whole_run(self, band, fing):
+        """From rest at vmid, the whole trim run: whether the code clears (8 of 8 samples), vpk - vth over
+        the run's last 8 ns, and the path of its waveforms (vpk, vth, amp_ok), kept in the store."""
+        args = ["whole_run", band, fing]
+        wave = self.store.files([self.vdd, *args]) / "amp.txt"
+
+        def make():
+            ok = self.run_clears(band, fing)
+            text = self.sim("let tend_ = time[length(time)-1]", "print tend_")
+            found = re.search(r"(?m)^tend_ = ([-+0-9.eE]+)", text)
+            if not found:
+                raise SimulationFailed(f"{self.sim.name}: the end of the last run was not printed")
+            end = float(found.group(1))
+            vpk, vth = self.sim.measure(f"vpk_ avg v(vpk) from={end - 9e-9:.6e} to={end - 1e-9:.6e}",
+                                        f"vth_ avg v(vth) from={end - 9e-9:.6e} to={end - 1e-9:.6e}")
+            self.sim(f"wrdata {self.sim.name}_whole.txt v(vpk) v(vth) v(amp_ok)")
+            wave.parent.mkdir(parents=True, exist_ok=True)
+            shutil.copy(self.sim.folder / f"{self.sim.name}_whole.txt", wave)
+            return [ok, vpk - vth]
+        ok, margin = self.kept(args, make)
+        return ok, margin, wave
+
     def margin(self, band, fing, temp=None, coil_q=None):
         """From rest at this finger code: vpk - vth over the 8 samples' span (volts)."""
         samples = [TRIM_SETTLE + 8e-9 + k * REF_PERIOD for k in range(8)]
-        self.start(band, fing, [(0, VMID), (1, VMID)], samples[-1] + 1e-9, TRIM_STEP, temp=temp, coil_q=coil_q)
-        vpk, vth = self.sim.measure(f"mpk avg v(vpk) from={samples[0]:g} to={samples[-1]:g}",
-                                    f"mth avg v(vth) from={samples[0]:g} to={samples[-1]:g}")
-        return vpk - vth
+
+        def make():
+            self.start(band, fing, [(0, VMID), (1, VMID)], samples[-1] + 1e-9, TRIM_STEP, temp=temp, coil_q=coil_q)
+            vpk, vth = self.sim.measure(f"mpk avg v(vpk) from={samples[0]:g} to={samples[-1]:g}",
+                                        f"mth avg v(vth) from={samples[0]:g} to={samples[-1]:g}")
+            return vpk - vth
+        return self.kept(["margin", band, fing, temp, coil_q], make)
 
     def band_search(self, fing=15, temp=None, coil_q=None):
         """Successive approximation at vtune = vmid (band code up = frequency up): the highest band
@@ -186,6 +232,13 @@ class Oscillator:
     def close(self):
         self.sim.close()
         self.fsim.close()
+
+
+def deck_text(sim):
+    """A session's deck as the store keys it: the header, the netlist and the tree by name, not by path."""
+    header, netlist, _ = environment()
+    text = (sim.folder / f"{sim.name}.sp").read_text()
+    return text.replace(str(header), "@HEADER@").replace(str(netlist), "@NETLIST@").replace(str(ROOT), "@ROOT@")
 
 
 def slopes(f):
@@ -261,6 +314,7 @@ def tuning(vdd):
     print(f"headroom_osc_v = {1.695 - vosc:.4f}")
     print(f"headroom_clk_v = {1.695 - vclk:.4f}")
     print(f"osc_runs = {osc.runs}")
+    print(f"# oscillator bench runs taken from the store: {osc.store.taken}")
     osc.close()
     with open(osc.fsim.folder / "curves.txt", "w") as out:
         out.write(f"# static tuning curves at finger code {fing}: vtune then GHz of bands 0-15 (benches/pllbench/oscillator.py)\n")

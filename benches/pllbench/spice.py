@@ -1,9 +1,13 @@
 """The machinery every bench mode shares: the signoff environment, one ngspice process in pipe
 mode on one deck, and the readers of what it writes. No physics lives here."""
 
+import io
 import os
 import re
 import subprocess
+import sys
+import threading
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import numpy as np
@@ -116,3 +120,39 @@ def read_columns(path, count):
     return data[:, 0], [data[:, 2 * k + 1] for k in range(count)]
 
 
+
+
+class _ThreadOut:
+    """sys.stdout while tasks run side by side: each task's thread writes into its own buffer."""
+
+    def __init__(self, out):
+        self.out, self.buffers = out, {}
+
+    def write(self, text):
+        return self.buffers.get(threading.get_ident(), self.out).write(text)
+
+    def flush(self):
+        self.out.flush()
+
+
+def side_by_side(*tasks):
+    """Run independent tasks (functions of no arguments, each with its own ngspice processes and files)
+    at once, then print what each printed, in their order, as if they had run one after the other.
+    Returns their results; the first task that failed raises, once all have ended."""
+    real = sys.stdout
+    proxy = _ThreadOut(real)
+    buffers = [io.StringIO() for _ in tasks]
+
+    def run(k):
+        proxy.buffers[threading.get_ident()] = buffers[k]
+        return tasks[k]()
+
+    sys.stdout = proxy
+    try:
+        with ThreadPoolExecutor(len(tasks)) as pool:
+            futures = [pool.submit(run, k) for k in range(len(tasks))]
+    finally:
+        sys.stdout = real
+    for buffer in buffers:
+        real.write(buffer.getvalue())
+    return [future.result() for future in futures]

@@ -174,7 +174,7 @@ def oscillator(vdd):
         band, fing = cal.band, cal.finger
         cpu_calibration = cpu_minutes(tank.osc.sim, tank.osc.fsim)
         vlock, kvco, points = locked_point(tank, band, fing)
-        runs = tank.osc.runs
+        runs, taken = tank.osc.runs, tank.osc.store.taken
     finally:
         tank.close()
     cpu_points = cpu_minutes()
@@ -185,6 +185,7 @@ def oscillator(vdd):
     print("# calibration on the oscillator bench: " + ", ".join(f"{s} band {b} code {c}" for s, b, c in cal.sequence))
     print("# static points at the calibrated codes: " + ", ".join(f"{v:.3f} V {f / 1e9:.5f} GHz" for v, f in points))
     print(f"osc_runs = {runs}")
+    print(f"# oscillator bench runs taken from the store: {taken}")
     print(f"vtune_lock_v = {vlock:.4f}")
     print(f"kvco_mhz_v = {kvco / 1e6:.2f}")
     print(f"c_vtune_osc_pf = {load['c3_osc'] * 1e12:.4f}")

@@ -125,6 +125,7 @@ come from `doc/datasheet.py` on the sign-off run's values.
 | `blocks/` | one leaf cell a file (SPICE subcircuits on sky130_fd_pr), and `pinclock_analog.spice`, the level above |
 | `views/behavioural/` | a stand-in of each cell with the same ports (B sources, XSPICE with every delay given) |
 | `benches/pll.py`, `benches/pllbench/` | the command benches that the rows name: the script and its modes, one module a mode |
+| `build/runs/` | made by the benches, not committed: the runs they share, kept by what each depends on (`benches/pllbench/store.py`) |
 | `benches/osc.sp`, `benches/loop.sp`, `benches/ldo_headroom.sp` | the decks those benches drive |
 | `benches/unit/` | each cell's own unit benches (plain ngspice decks) |
 | `benches/core.sp` | the drawn core alone on the coil (bench core of signoff/osc_core.toml) |

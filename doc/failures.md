@@ -157,6 +157,28 @@ benches, which is not committed; the benches are in benches/unit/.
    bench at tt runs 13 counts and 2 preset trials and then about 590 ns of the step run, about 13
    CPU-minutes of deck against the allocation's 12 for the whole bench (17.6 measured for the
    bench at tt, the machine otherwise idle, before the pump's charge rows added about 40 s).
+   - The CI run of commit 037fd63 on a slower machine of 8 cores took 8454 s, more than CI's 7200 s: 41580
+     CPU-seconds of user time, every bench about twice its CPU of the run of commit 7350879, the loop
+     bench past its 45-minute time-out at three corners and the faults 2786 s. Every corner ran the
+     oscillator bench's calibration in the tuning, model, noise and spur benches (about 4 CPU-minutes
+     each on that machine, half the spur bench), and the faults ran it again.
+   - Fix: the benches keep what they make by what it depends on (benches/pllbench/store.py): the
+     oscillator bench's runs, the regulators' and the detector's runs, vtune's load and the
+     oscillator's noise for the jitter. A bench takes a run that another bench of the sign-off run has
+     made, and a fault's copy of the project takes what its patch leaves alone. With the store in use
+     the tuning, noise and spur benches at tt printed the same figures as without it (signoff sim
+     signoff/pinclock.toml BENCH --corner tt -j 1, commit 52cfefb against the change, on a machine as
+     slow as that one): the tuning and spur benches took 5 and 18 of their oscillator runs from it,
+     the noise bench its whole calibration; the spur bench took 3.49 CPU-minutes against 7.31 and the
+     noise bench 7.74 against 11.67. The model bench, making every run itself,
+     printed the same figures as before up to its jitter (the run without the store was stopped
+     there), and the same again with its jitter and supply tone side by side.
+   - The model bench runs its random jitter and its supply tone side by side, and the loop bench its
+     model step beside the deck's step and its gain trims ahead, beside the deck's counts, at the bands
+     that the oscillator bench's calibration names. That shortens them, not their CPU: the loop bench
+     at tt took 41.8 minutes with its model step beside the deck (45.8 CPU-minutes, 37.6 of them the
+     deck's, at a load of 2 to 5 on 8 cores) and printed the same figures up to its model step as
+     the run before, which passed its 45-minute time-out in the model step.
 
 21. **The loop's gain fell with the drawn core and the wire loads (rows loop_bandwidth and
    phase_margin).** With the core's extraction in every bench (re-centred) and the cells' wire loads, the
