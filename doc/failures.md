@@ -179,6 +179,11 @@ benches, which is not committed; the benches are in benches/unit/.
      at tt took 41.8 minutes with its model step beside the deck (45.8 CPU-minutes, 37.6 of them the
      deck's, at a load of 2 to 5 on 8 cores) and printed the same figures up to its model step as
      the run before, which passed its 45-minute time-out in the model step.
+   - The first CI run with the store (commit 310b25f, stopped by hand after 50 minutes) lost four of
+     the spur bench's ten mismatch samples to its 10-minute time-out: a sample took 9.3-9.7
+     CPU-minutes with every core busy, its calibration its own (each sample's mismatch is its own).
+     The time-outs guard against a hang and allocate nothing, so the spur bench's is now 20 minutes
+     and the loop bench's 60; the CPU allocations stand as before, in the pending list.
 
 21. **The loop's gain fell with the drawn core and the wire loads (rows loop_bandwidth and
    phase_margin).** With the core's extraction in every bench (re-centred) and the cells' wire loads, the
