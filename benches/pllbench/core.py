@@ -50,6 +50,7 @@ class Core(Oscillator):
         self.fsim = Ngspice("core", {"NETLIST": netlist}, source=ROOT / "benches" / "core.sp")
         self.sim = self.fsim
         self.state = {id(self.fsim): (None, None)}      # as Oscillator: the process's last (temp, coil Q)
+        self.store = None                                 # its runs serve no other bench
 
     def close(self):
         self.fsim.close()

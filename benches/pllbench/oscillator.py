@@ -89,7 +89,10 @@ class Oscillator:
         self.runs += 1
 
     def kept(self, args, make):
-        """make() once for every bench of the run (the store), counted in runs when taken."""
+        """make() once for every bench of the run (the store), counted in runs when taken; without a
+        store (the core bench's own deck), make() every time."""
+        if self.store is None:
+            return make()
         taken = self.store.taken
         value = self.store.get([self.vdd, *args], make)
         self.runs += self.store.taken - taken
