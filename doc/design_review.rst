@@ -86,7 +86,7 @@ Design review of the plan
      - No run-time split: CI could pass 150 CPU-minutes
      - medium
      - A CPU allocation for each bench, which prints its own CPU time
-     - Every bench prints cpu_min; benches over their allocation are listed (r12_cpu_tuning, r12_cpu_drift, r12_cpu_loop), and the whole run (r12_cpu_whole: 166.6 CPU-minutes against 150 in the CI run of commit 6116005, the drawn core and the noise bench included); the model bench (4.7-5.8 a corner) and the noise bench (3.1-3.5) are within their allocations; attempts and what bounds the tuning and loop benches in "pinclock: design failures", the loop, item 20
+     - Every bench prints cpu_min; the benches share the runs that they would repeat (benches/pllbench/store.py: the oscillator bench's calibration, the regulators', detector's and vtune's runs, the oscillator's noise for the jitter), each kept by what it depends on, with the same printed figures at tt (the design failures, the loop, item 20); every bench over its allocation is listed (r12_cpu_*), and so is the whole run (r12_cpu_whole); attempts and what bounds the tuning and loop benches in "pinclock: design failures", the loop, item 20
 
 Second review of the plan
 -------------------------
