@@ -82,6 +82,16 @@ bench takes 25-29 CPU-minutes, the model bench 12.6-13.7, the tuning bench 10.8-
 bench 7.1-8.2, the spur bench 4.5-5.5 a corner or sample (fourteen runs); each over its allocation
 stands in the pending list (r12_cpu_*), as does the whole run.
 
+The benches now share the runs that they repeated (benches/pllbench/store.py): the oscillator
+bench's calibration, the regulators', detector's and vtune's runs and the oscillator's noise for
+the jitter are made once a sign-off run, each kept by what it depends on, and the printed figures
+at tt are the same. In the CI run of commit e8393f0, on a slower machine of 8 cores, the loop bench
+took 43.3-53.1 CPU-minutes a corner, the model bench 22.8-24.8, the tuning bench 19.1-21.1, the noise
+bench 6.8-7.2 and the spur bench 3.3-3.7 a corner and 8.0-9.7 a mismatch sample; the whole run took
+677.4 CPU-minutes (user 670.4, system 7.0) and 6341 s of wall time (the sign-off rows 5237 s, the
+faults 912 s against 2786 s in the run of commit 037fd63 on a machine as slow), exit 0: SIGNOFF PASS
+osc_core, SIGNOFF OPEN pinclock (38 of 46 rows, the misses listed), faults 3 of 3.
+
 ## Sign-off
 
 The project's sign-off is `signoff`, a tool that this project needs (it is on the machine's PATH;
