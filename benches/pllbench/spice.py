@@ -120,8 +120,6 @@ def read_columns(path, count):
     return data[:, 0], [data[:, 2 * k + 1] for k in range(count)]
 
 
-
-
 class _ThreadOut:
     """sys.stdout while tasks run side by side: each task's thread writes into its own buffer."""
 

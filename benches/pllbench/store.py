@@ -10,6 +10,7 @@ is making waits for it. The store lives in build/runs/ and is never read across 
 """
 
 import fcntl
+import functools
 import hashlib
 import json
 import os
@@ -69,6 +70,7 @@ def reached(netlist_text, deck_text):
     return "\n".join(outside + [line for name in sorted(wanted) for line in subckts[name]])
 
 
+@functools.cache
 def _ngspice_version():
     done = subprocess.run(["ngspice", "-v"], capture_output=True, text=True, stdin=subprocess.DEVNULL)
     version = (done.stdout + done.stderr).strip()
@@ -77,8 +79,10 @@ def _ngspice_version():
     return version
 
 
+@functools.cache
 def _code():
-    """The benches' code and the budget package's, which the noise runs' readers use."""
+    """The benches' code and the budget package's, which the noise runs' readers use (read once a
+    process: the code that the process runs)."""
     digest = hashlib.sha256()
     for path in sorted([*(ROOT / "benches" / "pllbench").glob("*.py"), *(ROOT / "budget").glob("*.py")]):
         digest.update(str(path.relative_to(ROOT)).encode() + b"\0" + path.read_bytes() + b"\0")
@@ -122,7 +126,7 @@ class Store:
                     return entry["value"]
             shutil.rmtree(files, ignore_errors=True)
             value = make()
-            written = sorted(path.name for path in files.iterdir()) if files.is_dir() else []
+            written = sorted(entry.name for entry in files.iterdir()) if files.is_dir() else []
             part = kept.with_suffix(f".{os.getpid()}")
             part.write_text(json.dumps({"args": args, "value": value, "files": written}))
             part.rename(kept)
